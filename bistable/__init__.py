@@ -1,0 +1,3 @@
+"""bistable-drift-bench"""
+
+__version__ = "0.1.0"

@@ -1,0 +1,108 @@
+"""Cell netlists extracted from the kit's layouts"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from .config import LIBRARY_PREFIX
+
+EXTRACT_TCL = Path(__file__).parent / "extract.tcl"
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_paths(kit_root, cell):
+    ref = Path(kit_root) / "libs.ref" / LIBRARY_PREFIX
+    return {
+        "mag": ref / "mag" / f"{cell}.mag",
+        "spice": ref / "spice" / f"{LIBRARY_PREFIX}.spice",
+        "lef": ref / "lef" / f"{LIBRARY_PREFIX}.lef",
+        "magicrc": Path(kit_root) / "libs.tech" / "magic" / f"{Path(kit_root).name}.magicrc",
+    }
+
+
+def subckt_ports(text, cell):
+    pattern = re.compile(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+    match = pattern.search(text)
+    if not match:
+        raise NetlistError(f"no .subckt {cell} found")
+    ports = []
+    for word in match.group(1).split():
+        if "=" in word:
+            break
+        ports.append(word)
+    # continuation lines
+    rest = text[match.end():].splitlines()[1:]
+    for line in rest:
+        if not line.startswith("+"):
+            break
+        ports.extend(w for w in line[1:].split() if "=" not in w)
+    return ports
+
+
+def kit_ports(kit_root, cell):
+    return subckt_ports(kit_paths(kit_root, cell)["spice"].read_text(), cell)
+
+
+def extract(kit_root, cell, out_dir):
+    """Extract CELL with Magic, C-only, into OUT_DIR/CELL.spice and check its port order."""
+    paths = kit_paths(kit_root, cell)
+    for key in ("mag", "spice", "magicrc"):
+        if not paths[key].is_file():
+            raise NetlistError(f"kit file {paths[key]} does not exist")
+    if shutil.which("magic") is None:
+        raise NetlistError("magic is not on PATH")
+    out_dir = Path(out_dir).resolve()
+    work = out_dir / "work" / cell
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+
+    # work on a copy, because Magic writes its .ext beside the layout
+    shutil.copy(paths["mag"], work / paths["mag"].name)
+    out = out_dir / f"{cell}.spice"
+    env = dict(os.environ, BISTABLE_CELL=cell, BISTABLE_OUT=str(out.with_suffix(".tmp")))
+    result = subprocess.run(
+        ["magic", "-dnull", "-noconsole", "-rcfile", str(paths["magicrc"]), str(EXTRACT_TCL)],
+        cwd=work,
+        env=env,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        check=False,
+    )
+    (work / "magic.log").write_text(result.stdout + result.stderr)
+    temporary = out.with_suffix(".tmp")
+    if result.returncode != 0 or not temporary.is_file():
+        raise NetlistError(f"Magic failed to extract {cell}; see {work / 'magic.log'}")
+    text = temporary.read_text()
+
+    # the port order must be the kit's
+    extracted = subckt_ports(text, cell)
+    expected = kit_ports(kit_root, cell)
+    if extracted != expected:
+        raise NetlistError(f"{cell}: extracted ports {extracted} differ from the kit's {expected}")
+    devices = [line for line in text.splitlines() if line[:1].upper() == "X"]
+    capacitors = [line for line in text.splitlines() if line[:1].upper() == "C"]
+    if not devices or not capacitors:
+        raise NetlistError(f"{cell}: extraction holds {len(devices)} devices and {len(capacitors)} capacitors")
+    os.replace(temporary, out)
+    return out
+
+
+def lef_area(kit_root, cell):
+    """Cell area in square microns from the kit's LEF SIZE."""
+    text = kit_paths(kit_root, cell)["lef"].read_text()
+    match = re.search(
+        rf"^MACRO\s+{re.escape(cell)}\s*$(.*?)^END\s+{re.escape(cell)}\s*$", text, re.MULTILINE | re.DOTALL
+    )
+    if not match:
+        raise NetlistError(f"no MACRO {cell} in the kit's LEF")
+    size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.MULTILINE)
+    if not size:
+        raise NetlistError(f"MACRO {cell} has no SIZE")
+    return float(size.group(1)) * float(size.group(2))

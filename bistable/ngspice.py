@@ -1,0 +1,99 @@
+"""ngspice batch runs"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from .rawfile import RawFileError, read_raw
+
+
+class SimulationError(Exception):
+    pass
+
+
+# log lines that void a run even when ngspice exits 0
+FATAL_PATTERNS = [
+    r"timestep too small",
+    r"\berror\b",
+    r"simulation\(s\) aborted",
+    r"transient analysis aborted",
+    r"\baborted\b",
+    r"singular matrix",
+    r"gmin stepping failed",
+    r"source stepping failed",
+    r"iteration limit reached",
+    r"could not find",
+    r"unknown subckt",
+    r"no such vector",
+]
+FATAL = re.compile("|".join(FATAL_PATTERNS), re.IGNORECASE)
+
+# harmless lines that match the patterns above
+BENIGN = re.compile(r"^\s*(note:|warning: .*isn't|.*errors? = 0)", re.IGNORECASE)
+
+
+def version():
+    result = subprocess.run(["ngspice", "--version"], capture_output=True, text=True, check=False)
+    for line in result.stdout.splitlines():
+        if "ngspice-" in line:
+            return line.strip(" *")
+    raise SimulationError("ngspice --version printed no version line")
+
+
+def check_log(text, deck):
+    for line in text.splitlines():
+        if FATAL.search(line) and not BENIGN.search(line):
+            raise SimulationError(f"{deck}: ngspice reported: {line.strip()}")
+
+
+def run(deck_text, folder, name, vectors, tstop, keep_raw=False, timeout_factor=None):
+    """Run one deck in its run folder and return the named vectors as arrays."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    if raw.exists():
+        raw.unlink()
+
+    # one thread, and no user or folder start-up file
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_NO_DATASEEDS="1")
+    env.pop("SPICE_SCRIPTS", None)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", "-r", raw.name, deck.name],
+            cwd=folder,
+            capture_output=True,
+            text=True,
+            env=env,
+            check=False,
+        )
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+
+    # judge the run before anything is measured
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {result.returncode}; see {log}")
+    check_log(text, deck)
+    if not raw.exists():
+        raise SimulationError(f"{deck}: ngspice wrote no raw file; see {log}")
+    try:
+        data = read_raw(raw)
+    except RawFileError as error:
+        raise SimulationError(str(error)) from error
+    finally:
+        if not keep_raw and raw.exists():
+            raw.unlink()
+    missing = [vector for vector in vectors if vector.lower() not in data]
+    if missing:
+        raise SimulationError(f"{deck}: raw file lacks {', '.join(missing)}")
+    last = float(data["time"][-1])
+    if last < tstop * (1 - 1e-9):
+        raise SimulationError(f"{deck}: transient stopped at {last:.4g} s, short of tstop {tstop:.4g} s")
+    return {key: np.asarray(value) for key, value in data.items()}
