@@ -1,0 +1,472 @@
+"""Liberty writer"""
+
+import json
+import math
+import os
+import tempfile
+from pathlib import Path
+
+
+class LibertyError(Exception):
+    pass
+
+
+FORMAT = 1
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+
+# axes each kind of arc may use, in either order
+KIND_VARIABLES = {
+    "delay": {"input_net_transition", "total_output_net_capacitance"},
+    "constraint": {"constrained_pin_transition", "related_pin_transition"},
+}
+KIND_TABLES = {"delay": DELAY_TABLES, "constraint": CONSTRAINT_TABLES}
+
+TRANSITION_VARIABLES = ("input_net_transition", "constrained_pin_transition", "related_pin_transition")
+WAVEFORM_TEMPLATE = "bistable_driver_waveform"
+WAVEFORM_NAME = "ramp"
+WAVEFORM_VOLTAGES = (0.0, 0.5, 1.0)
+
+
+def _number(value):
+    return "%.7g" % value
+
+
+def _exact(value):
+    return repr(float(value))
+
+
+def _quote(text):
+    text = str(text)
+    if '"' in text or "\n" in text or "\\" in text:
+        raise LibertyError(f"cannot write {text!r} as a Liberty string")
+    return f'"{text}"'
+
+
+def _bare(value):
+    return str(getattr(value, "value", value))
+
+
+def _is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+# Results store
+
+def _load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read results file {path}: {error.strerror}") from error
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise LibertyError(f"{path}: not valid JSON ({error})") from error
+    if not isinstance(data, dict):
+        raise LibertyError(f"{path}: results file does not hold a JSON object")
+    if data.get("format") != FORMAT:
+        raise LibertyError(f"{path}: results format {data.get('format')!r}, expected {FORMAT}")
+    for key in ("cell", "provenance", "area", "pg_pins", "storage", "pins", "timing"):
+        if key not in data:
+            raise LibertyError(f"{path}: results file lacks {key!r}")
+    provenance = data["provenance"]
+    if not isinstance(provenance, dict) or not isinstance(provenance.get("hash"), str) or not provenance["hash"]:
+        raise LibertyError(f"{path}: provenance has no hash")
+    if not isinstance(data["cell"], str) or not data["cell"]:
+        raise LibertyError(f"{path}: cell name is missing")
+    return data
+
+
+def _check_axis(values, where):
+    if not isinstance(values, list) or not values or not all(_is_number(v) for v in values):
+        raise LibertyError(f"{where} must be a list of finite numbers")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise LibertyError(f"{where} must be rising")
+
+
+def _check_arc(arc, where):
+    kind = arc.get("kind")
+    if kind not in KIND_VARIABLES:
+        raise LibertyError(f"{where}: unknown arc kind {kind!r}")
+    for key in ("pin", "related_pin", "timing_type", "variable_1", "index_1", "tables"):
+        if key not in arc:
+            raise LibertyError(f"{where}: arc lacks {key!r}")
+    if kind == "delay" and "timing_sense" not in arc:
+        raise LibertyError(f"{where}: delay arc lacks 'timing_sense'")
+    for key in ("when", "sdf_cond"):
+        if arc.get(key) is not None and not isinstance(arc[key], str):
+            raise LibertyError(f"{where}: {key} must be a string or null")
+
+    # check the axes by name
+    two_dimensional = arc.get("variable_2") is not None
+    variables = [arc["variable_1"]] + ([arc["variable_2"]] if two_dimensional else [])
+    for variable in variables:
+        if variable not in KIND_VARIABLES[kind]:
+            raise LibertyError(f"{where}: {variable!r} is not an axis of a {kind} table")
+    if len(set(variables)) != len(variables):
+        raise LibertyError(f"{where}: both axes are {variables[0]!r}")
+    _check_axis(arc["index_1"], f"{where}: index_1")
+    if two_dimensional:
+        _check_axis(arc.get("index_2"), f"{where}: index_2")
+    elif arc.get("index_2") is not None:
+        raise LibertyError(f"{where}: index_2 is given without variable_2")
+
+    # check each table against its indexes
+    tables = arc["tables"]
+    if not isinstance(tables, dict) or not tables:
+        raise LibertyError(f"{where}: arc has no tables")
+    rows = len(arc["index_1"])
+    columns = len(arc["index_2"]) if two_dimensional else None
+    for name, table in tables.items():
+        if name not in KIND_TABLES[kind]:
+            raise LibertyError(f"{where}: {name!r} is not a {kind} table")
+        label = f"{where}: {name}"
+        if not isinstance(table, list) or len(table) != rows:
+            count = len(table) if isinstance(table, list) else "no"
+            raise LibertyError(f"{label} has {count} rows for {rows} entries of index_1")
+        if two_dimensional:
+            for number, row in enumerate(table):
+                if not isinstance(row, list) or len(row) != columns:
+                    raise LibertyError(f"{label} row {number} does not have {columns} entries of index_2")
+                if not all(_is_number(v) for v in row):
+                    raise LibertyError(f"{label} row {number} holds a value that is not a finite number")
+        elif not all(_is_number(v) for v in table):
+            raise LibertyError(f"{label} holds a value that is not a finite number")
+
+
+def _check_cell(data, path, voltage_names):
+    cell = data["cell"]
+    where = f"{path} ({cell})"
+    if not _is_number(data["area"]) or data["area"] <= 0:
+        raise LibertyError(f"{where}: area must be a positive number")
+
+    # check the supply pins
+    for entry in data["pg_pins"]:
+        if not isinstance(entry, list) or len(entry) != 2:
+            raise LibertyError(f"{where}: pg_pins entry {entry!r} is not [name, type]")
+        if entry[0] not in voltage_names:
+            raise LibertyError(f"{where}: pg_pin {entry[0]} has no voltage_map in the header")
+
+    # check the storage group
+    storage = data["storage"]
+    if not isinstance(storage, dict) or storage.get("group") not in ("ff", "latch"):
+        raise LibertyError(f"{where}: storage group must be ff or latch")
+    if not isinstance(storage.get("names"), list) or not storage["names"]:
+        raise LibertyError(f"{where}: storage group has no state names")
+    if not isinstance(storage.get("attributes"), dict):
+        raise LibertyError(f"{where}: storage group has no attributes")
+
+    # check the signal pins
+    names = set()
+    for pin in data["pins"]:
+        if not isinstance(pin, dict) or pin.get("direction") not in ("input", "output", "inout"):
+            raise LibertyError(f"{where}: pin {pin!r} has no direction")
+        if pin.get("name") in names:
+            raise LibertyError(f"{where}: pin {pin.get('name')} is listed twice")
+        names.add(pin.get("name"))
+        if pin["direction"] != "output":
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if not _is_number(pin.get(key)):
+                    raise LibertyError(f"{where}: input pin {pin['name']} lacks {key}")
+
+    # check the timing arcs
+    if not isinstance(data["timing"], list):
+        raise LibertyError(f"{where}: timing must be a list of arcs")
+    for number, arc in enumerate(data["timing"]):
+        label = f"{where} arc {number}"
+        if not isinstance(arc, dict):
+            raise LibertyError(f"{label} is not an object")
+        _check_arc(arc, f"{label} ({arc.get('timing_type')} {arc.get('related_pin')}->{arc.get('pin')})")
+        for key in ("pin", "related_pin"):
+            if arc[key] not in names:
+                raise LibertyError(f"{label}: {key} {arc[key]} is not a pin of the cell")
+
+
+def read_store(results_paths, header, cells=None):
+    voltage_names = {name for name, _ in header.voltage_map}
+    paths = [Path(p) for p in results_paths]
+    if not paths:
+        raise LibertyError("no results files given")
+
+    # load every file, then compare provenance
+    loaded = [(path, _load(path)) for path in paths]
+    first_path, first = loaded[0]
+    for path, data in loaded[1:]:
+        if data["provenance"]["hash"] != first["provenance"]["hash"]:
+            raise LibertyError(
+                f"results of different runs: {first['cell']} ({first_path}) has provenance "
+                f"{first['provenance']['hash']}, {data['cell']} ({path}) has {data['provenance']['hash']}"
+            )
+
+    by_cell = {}
+    for path, data in loaded:
+        if data["cell"] in by_cell:
+            raise LibertyError(f"cell {data['cell']} appears in {by_cell[data['cell']][0]} and {path}")
+        by_cell[data["cell"]] = (path, data)
+
+    # pick the cells asked for
+    chosen = list(by_cell) if cells is None else list(cells)
+    missing = [cell for cell in chosen if cell not in by_cell]
+    if missing:
+        raise LibertyError(f"no results for {', '.join(missing)}")
+    for cell in chosen:
+        path, data = by_cell[cell]
+        _check_cell(data, path, voltage_names)
+    return [by_cell[cell][1] for cell in chosen]
+
+
+# Library header
+
+def _check_units(header):
+    carried = dict(header.carried)
+    time_unit = _bare(carried.get("time_unit", ""))
+    if time_unit != "1ns":
+        raise LibertyError(f"{header.path}: time_unit is {time_unit or 'missing'}, results are in ns")
+    load_unit = carried.get("capacitive_load_unit")
+    if (
+        not isinstance(load_unit, list)
+        or len(load_unit) != 2
+        or float(load_unit[0]) != 1.0
+        or _bare(load_unit[1]).lower() != "pf"
+    ):
+        raise LibertyError(f"{header.path}: capacitive_load_unit is {load_unit!r}, results are in pF")
+
+
+def _carried_line(name, value):
+    if isinstance(value, list):
+        parts = [_exact(v) if _is_number(v) else _quote(_bare(v)) for v in value]
+        return f"{name} ({', '.join(parts)});"
+    if _is_number(value):
+        return f"{name} : {_exact(value)};"
+    return f"{name} : {_quote(_bare(value))};"
+
+
+def _header_lines(header, library_name):
+    thresholds = header.thresholds
+    lines = [f"library ({_quote(library_name)}) {{"]
+    body = [_carried_line(name, value) for name, value in header.carried]
+
+    # copy the thresholds unchanged
+    body += [
+        f"input_threshold_pct_rise : {_exact(thresholds.input_rise)};",
+        f"input_threshold_pct_fall : {_exact(thresholds.input_fall)};",
+        f"output_threshold_pct_rise : {_exact(thresholds.output_rise)};",
+        f"output_threshold_pct_fall : {_exact(thresholds.output_fall)};",
+        f"slew_lower_threshold_pct_rise : {_exact(thresholds.lower_rise)};",
+        f"slew_lower_threshold_pct_fall : {_exact(thresholds.lower_fall)};",
+        f"slew_upper_threshold_pct_rise : {_exact(thresholds.upper_rise)};",
+        f"slew_upper_threshold_pct_fall : {_exact(thresholds.upper_fall)};",
+        f"slew_derate_from_library : {_exact(thresholds.derate)};",
+    ]
+
+    # add the operating point and supplies
+    body += [
+        f"default_operating_conditions : {_quote(header.operating_conditions)};",
+        f"operating_conditions ({_quote(header.operating_conditions)}) {{",
+        f"    process : {_exact(header.process)};",
+        f"    temperature : {_exact(header.temperature)};",
+        f"    voltage : {_exact(header.voltage)};",
+        "}",
+    ]
+    body += [f"voltage_map ({_quote(name)}, {_exact(value)});" for name, value in header.voltage_map]
+    return lines, body
+
+
+# Templates and tables
+
+def _template_key(arc):
+    variables = (arc["variable_1"], arc.get("variable_2"))
+    sizes = (len(arc["index_1"]), len(arc["index_2"]) if arc.get("variable_2") is not None else None)
+    return arc["kind"], variables, sizes
+
+
+def _templates(cells):
+    names = {}
+    for data in cells:
+        for arc in data["timing"]:
+            key = _template_key(arc)
+            if key in names:
+                continue
+            kind, _, sizes = key
+            base = f"bistable_{kind}_" + "x".join(str(s) for s in sizes if s is not None)
+            name = base
+            suffix = 2
+            while name in names.values():
+                name = f"{base}_{suffix}"
+                suffix += 1
+            names[key] = name
+    return names
+
+
+def _template_lines(key, name):
+    _, variables, _ = key
+    lines = [f"lu_table_template ({_quote(name)}) {{"]
+    for number, variable in enumerate(variables, start=1):
+        if variable is not None:
+            lines.append(f"    variable_{number} : {_quote(variable)};")
+    lines.append("}")
+    return lines
+
+
+def _index(values):
+    return _quote(", ".join(_number(v) for v in values))
+
+
+def _values_lines(rows):
+    if len(rows) == 1:
+        return [f"    values ({rows[0]});"]
+    lines = [f"    values ({rows[0]}, \\"]
+    lines += [f"        {row}, \\" for row in rows[1:-1]]
+    lines.append(f"        {rows[-1]});")
+    return lines
+
+
+def _table_lines(name, template, arc, table):
+    lines = [f"{name} ({_quote(template)}) {{", f"    index_1 ({_index(arc['index_1'])});"]
+    if arc.get("variable_2") is not None:
+        lines.append(f"    index_2 ({_index(arc['index_2'])});")
+        rows = [_index(row) for row in table]
+    else:
+        rows = [_index(table)]
+    lines += _values_lines(rows)
+    lines.append("}")
+    return lines
+
+
+def _waveform_lines(cells, thresholds):
+    # Sample the ramp at the delay tables' input transitions. Constraint axes stand in only when no cell
+    # has a delay arc, because every cell refers to the ramp.
+    transitions = set()
+    for wanted in (("input_net_transition",), TRANSITION_VARIABLES):
+        for data in cells:
+            for arc in data["timing"]:
+                for axis, index in (("variable_1", "index_1"), ("variable_2", "index_2")):
+                    if arc.get(axis) in wanted:
+                        transitions.update(float(_number(v)) for v in arc[index])
+        if transitions:
+            break
+    if not transitions:
+        raise LibertyError("no transition axis in the results to build the driver waveform from")
+    transitions = sorted(transitions)
+
+    rows = [[voltage * thresholds.ramp(t, rising=True) for voltage in WAVEFORM_VOLTAGES] for t in transitions]
+    lines = [
+        f"lu_table_template ({_quote(WAVEFORM_TEMPLATE)}) {{",
+        '    variable_1 : "input_net_transition";',
+        '    variable_2 : "normalized_voltage";',
+        "}",
+        f"normalized_driver_waveform ({_quote(WAVEFORM_TEMPLATE)}) {{",
+        f"    driver_waveform_name : {_quote(WAVEFORM_NAME)};",
+        f"    index_1 ({_index(transitions)});",
+        f"    index_2 ({_index(WAVEFORM_VOLTAGES)});",
+    ]
+    lines += _values_lines([_index(row) for row in rows])
+    lines.append("}")
+    return lines
+
+
+# Cells
+
+def _indent(lines, depth=1):
+    return ["    " * depth + line for line in lines]
+
+
+def _timing_lines(arc, template):
+    lines = ["timing () {", f"    related_pin : {_quote(arc['related_pin'])};"]
+    lines.append(f"    timing_type : {_quote(arc['timing_type'])};")
+    if arc["kind"] == "delay":
+        lines.append(f"    timing_sense : {_quote(arc['timing_sense'])};")
+    for key in ("when", "sdf_cond"):
+        if arc.get(key) is not None:
+            lines.append(f"    {key} : {_quote(arc[key])};")
+    for name in KIND_TABLES[arc["kind"]]:
+        if name in arc["tables"]:
+            lines += _indent(_table_lines(name, template, arc, arc["tables"][name]))
+    lines.append("}")
+    return lines
+
+
+def _cell_lines(data, templates):
+    pg_pins = data["pg_pins"]
+    power = [name for name, kind in pg_pins if kind == "primary_power"]
+    ground = [name for name, kind in pg_pins if kind == "primary_ground"]
+    lines = [f"cell ({_quote(data['cell'])}) {{", f"    area : {_number(data['area'])};"]
+    lines += [
+        f"    driver_waveform_rise : {_quote(WAVEFORM_NAME)};",
+        f"    driver_waveform_fall : {_quote(WAVEFORM_NAME)};",
+    ]
+
+    # write the supply pins
+    for name, kind in pg_pins:
+        lines += [
+            f"    pg_pin ({_quote(name)}) {{",
+            f"        pg_type : {_quote(kind)};",
+            f"        voltage_name : {_quote(name)};",
+            "    }",
+        ]
+
+    # write the storage group
+    storage = data["storage"]
+    names = ", ".join(_quote(name) for name in storage["names"])
+    lines.append(f"    {storage['group']} ({names}) {{")
+    lines += [f"        {key} : {_quote(value)};" for key, value in storage["attributes"].items()]
+    lines.append("    }")
+
+    # write the signal pins with the arcs that end on them
+    for pin in data["pins"]:
+        lines.append(f"    pin ({_quote(pin['name'])}) {{")
+        body = [f"direction : {_quote(pin['direction'])};"]
+        if pin.get("clock"):
+            body.append("clock : true;")
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if pin.get(key) is not None:
+                body.append(f"{key} : {_number(pin[key])};")
+        if power:
+            body.append(f"related_power_pin : {_quote(power[0])};")
+        if ground:
+            body.append(f"related_ground_pin : {_quote(ground[0])};")
+        if pin.get("function") is not None:
+            body.append(f"function : {_quote(pin['function'])};")
+        for arc in data["timing"]:
+            if arc["pin"] == pin["name"]:
+                body += _timing_lines(arc, templates[_template_key(arc)])
+        lines += _indent(body, 2)
+        lines.append("    }")
+    lines.append("}")
+    return lines
+
+
+def library_text(cells, header, library_name):
+    _check_units(header)
+    templates = _templates(cells)
+    opening, body = _header_lines(header, library_name)
+    for key, name in templates.items():
+        body += _template_lines(key, name)
+    body += _waveform_lines(cells, header.thresholds)
+    for data in cells:
+        body += _cell_lines(data, templates)
+    return "\n".join(opening + _indent(body) + ["}", ""])
+
+
+def write_library(results_paths, header, library_name, out_path, cells=None):
+    """Write the Liberty of the stored results and return its path."""
+    cells = read_store(results_paths, header, cells)
+    text = library_text(cells, header, library_name)
+
+    # write beside the target, then rename over it
+    out_path = Path(out_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{out_path.name}.", suffix=".tmp", dir=out_path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            os.fchmod(stream.fileno(), 0o644)
+            stream.write(text)
+        os.replace(temporary, out_path)
+    except BaseException as error:
+        Path(temporary).unlink(missing_ok=True)
+        if isinstance(error, OSError):
+            raise LibertyError(f"cannot write {out_path}: {error}") from error
+        raise
+    return out_path

@@ -1,0 +1,357 @@
+"""Liberty writer tests"""
+
+import json
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+from liberty.parser import parse_liberty
+
+from bistable import liberty
+from bistable.liberty import LibertyError, write_library
+from bistable.thresholds import THRESHOLD_KEYS, read_header
+
+CASES = Path(__file__).parent / "cases"
+STORE = CASES / "liberty"
+HEADER = CASES / "header_derate05.lib"
+FLOP = STORE / "ff.json"
+LATCH = STORE / "latch.json"
+OTHER_RUN = STORE / "ff_other_run.json"
+GARBLED = STORE / "garbled.json"
+LIBRARY = "bistable_test"
+
+
+def text_of(value):
+    return value.value if hasattr(value, "value") else str(value)
+
+
+def numbers(value):
+    return [float(x) for x in text_of(value).split(",")]
+
+
+def written_tables(path):
+    """Every table of a written Liberty, keyed by arc and by named coordinates."""
+    library = parse_liberty(Path(path).read_text())
+    templates = {}
+    for group in library.get_groups("lu_table_template"):
+        variables = [text_of(group[key]) for key in ("variable_1", "variable_2") if group[key] is not None]
+        templates[text_of(group.args[0])] = variables
+    tables = {}
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                arc = (text_of(cell.args[0]), text_of(pin.args[0]), text_of(timing["related_pin"]),
+                       text_of(timing["timing_type"]))
+                for table in timing.groups:
+                    variables = templates[text_of(table.args[0])]
+                    axes = [numbers(table[f"index_{n + 1}"][0]) for n in range(len(variables))]
+                    rows = [numbers(row) for row in table["values"]]
+                    key = arc + (table.group_name,)
+                    assert key not in tables, f"{key} written twice"
+                    tables[key] = named(variables, axes, rows)
+    return tables
+
+
+def named(variables, axes, rows):
+    if len(variables) == 1:
+        values = rows[0] if len(rows) == 1 else [row[0] for row in rows]
+        return {frozenset({(variables[0], x)}): v for x, v in zip(axes[0], values)}
+    return {
+        frozenset({(variables[0], x), (variables[1], y)}): rows[i][j]
+        for i, x in enumerate(axes[0])
+        for j, y in enumerate(axes[1])
+    }
+
+
+def store_tables(*paths):
+    tables = {}
+    for path in paths:
+        data = json.loads(Path(path).read_text())
+        for arc in data["timing"]:
+            variables = [arc["variable_1"]] + ([arc["variable_2"]] if arc.get("variable_2") else [])
+            axes = [arc["index_1"]] + ([arc["index_2"]] if arc.get("variable_2") else [])
+            for name, table in arc["tables"].items():
+                rows = table if len(variables) == 2 else [table]
+                key = (data["cell"], arc["pin"], arc["related_pin"], arc["timing_type"], name)
+                tables[key] = named(variables, axes, rows)
+    return tables
+
+
+def point(**coordinates):
+    return frozenset(coordinates.items())
+
+
+@pytest.fixture(scope="module")
+def header():
+    return read_header(HEADER)
+
+
+@pytest.fixture
+def written(tmp_path, header):
+    path = write_library([FLOP, LATCH], header, LIBRARY, tmp_path / "lib" / "test.lib")
+    print(f"wrote {path}")
+    return path
+
+
+def test_tables_read_back(written):
+    got = written_tables(written)
+    want = store_tables(FLOP, LATCH)
+    assert set(got) == set(want)
+    for key in want:
+        assert got[key] == want[key], key
+    print(f"compared {len(want)} tables")
+
+    # two entries of each constraint, named by axis
+    setup = got[("bistable_test_ff", "D", "CLK", "setup_rising", "rise_constraint")]
+    flop = json.loads(FLOP.read_text())
+    stored = next(a for a in flop["timing"] if a["timing_type"] == "setup_rising")["tables"]["rise_constraint"]
+    assert setup[point(constrained_pin_transition=1.2, related_pin_transition=0.015)] == stored[2][0]
+    assert setup[point(constrained_pin_transition=0.02, related_pin_transition=0.9)] == stored[0][1]
+
+    # the latch stores this arc with its axes the other way round
+    setup = got[("bistable_test_latch", "D", "GATE", "setup_falling", "fall_constraint")]
+    latch = json.loads(LATCH.read_text())
+    arc = next(a for a in latch["timing"] if a["timing_type"] == "setup_falling")
+    assert arc["variable_1"] == "related_pin_transition"
+    stored = arc["tables"]["fall_constraint"]
+    assert setup[point(constrained_pin_transition=1.2, related_pin_transition=0.015)] == stored[0][2]
+    assert setup[point(constrained_pin_transition=0.02, related_pin_transition=0.9)] == stored[1][0]
+
+
+def test_cells_and_pins(written):
+    library = parse_liberty(written.read_text())
+    flop = json.loads(FLOP.read_text())
+    cells = {text_of(c.args[0]): c for c in library.get_groups("cell")}
+    assert list(cells) == ["bistable_test_ff", "bistable_test_latch"]
+    cell = cells["bistable_test_ff"]
+    assert float(cell["area"]) == flop["area"]
+    assert text_of(cell["driver_waveform_rise"]) == "ramp"
+    assert text_of(cell["driver_waveform_fall"]) == "ramp"
+
+    # supply pins
+    pg_pins = [[text_of(g.args[0]), text_of(g["pg_type"])] for g in cell.get_groups("pg_pin")]
+    assert pg_pins == flop["pg_pins"]
+
+    # storage group
+    storage = cell.get_groups("ff")[0]
+    assert [text_of(a) for a in storage.args] == ["IQ", "IQ_N"]
+    assert text_of(storage["clocked_on"]) == "CLK"
+    assert text_of(storage["next_state"]) == "D"
+    latch = cells["bistable_test_latch"].get_groups("latch")[0]
+    assert text_of(latch["enable"]) == "GATE"
+    assert text_of(latch["data_in"]) == "D"
+
+    # signal pins
+    pins = {text_of(p.args[0]): p for p in cell.get_groups("pin")}
+    for stored in flop["pins"]:
+        pin = pins[stored["name"]]
+        assert text_of(pin["direction"]) == stored["direction"]
+        assert text_of(pin["related_power_pin"]) == "VPWR"
+        assert text_of(pin["related_ground_pin"]) == "VGND"
+        for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+            if key in stored:
+                assert float(pin[key]) == stored[key]
+        if stored.get("clock"):
+            assert text_of(pin["clock"]) == "true"
+        else:
+            assert pin["clock"] is None
+        if "function" in stored:
+            assert text_of(pin["function"]) == stored["function"]
+
+    # conditions only where the store has them
+    timings = {
+        text_of(t["timing_type"]): t
+        for p in cells["bistable_test_latch"].get_groups("pin")
+        for t in p.get_groups("timing")
+    }
+    assert text_of(timings["setup_falling"]["when"]) == "!Q"
+    assert text_of(timings["setup_falling"]["sdf_cond"]) == "Q == 1'b0"
+    assert timings["hold_falling"]["when"] is None
+    assert text_of(timings["combinational"]["timing_sense"]) == "positive_unate"
+
+
+def test_header_thresholds(written):
+    source = {a.name: a.value for a in parse_liberty(HEADER.read_text()).attributes}
+    library = parse_liberty(written.read_text())
+    attributes = {a.name: a.value for a in library.attributes}
+    for key in THRESHOLD_KEYS:
+        assert float(attributes[key]) == float(source[key]), key
+    assert float(attributes["slew_derate_from_library"]) == 0.5
+    assert float(attributes["slew_lower_threshold_pct_rise"]) == 30.0
+    assert float(attributes["slew_upper_threshold_pct_rise"]) == 70.0
+    for key in ("time_unit", "capacitive_load_unit", "nom_voltage", "default_operating_conditions"):
+        assert str(attributes[key]) == str(source[key]), key
+    assert [a.value for a in library.attributes if a.name == "voltage_map"] == [
+        a.value for a in parse_liberty(HEADER.read_text()).attributes if a.name == "voltage_map"
+    ]
+    conditions = library.get_groups("operating_conditions")
+    assert len(conditions) == 1 and text_of(conditions[0].args[0]) == "test_025C_1v80"
+    assert float(conditions[0]["voltage"]) == 1.8
+    assert not library.get_groups("wire_load")
+
+    # ramp of the delay tables' transitions
+    waveform = library.get_groups("normalized_driver_waveform")[0]
+    assert text_of(waveform["driver_waveform_name"]) == "ramp"
+    transitions = numbers(waveform["index_1"][0])
+    assert transitions == [0.01, 0.012, 0.07, 0.08, 0.45, 0.6]
+    assert numbers(waveform["index_2"][0]) == [0.0, 0.5, 1.0]
+    rows = [numbers(row) for row in waveform["values"]]
+    for transition, row in zip(transitions, rows, strict=True):
+        assert row[0] == 0.0
+        assert row[2] == pytest.approx(transition * 0.5 / 0.4, rel=1e-6)
+        assert row[1] == pytest.approx(transition * 0.5 / 0.4 / 2, rel=1e-6)
+
+
+def test_templates_named_by_shape(written):
+    library = parse_liberty(written.read_text())
+    templates = {
+        text_of(g.args[0]): [text_of(g[k]) for k in ("variable_1", "variable_2") if g[k] is not None]
+        for g in library.get_groups("lu_table_template")
+    }
+    assert templates["bistable_constraint_3x2"] == ["constrained_pin_transition", "related_pin_transition"]
+    assert templates["bistable_constraint_2x3"] == ["related_pin_transition", "constrained_pin_transition"]
+    assert templates["bistable_constraint_3"] == ["related_pin_transition"]
+    assert templates["bistable_delay_3x4"] == ["input_net_transition", "total_output_net_capacitance"]
+    assert templates["bistable_delay_4x3"] == ["total_output_net_capacitance", "input_net_transition"]
+    assert len(templates) == 6
+
+
+@pytest.mark.parametrize("order", [(FLOP, OTHER_RUN), (OTHER_RUN, FLOP)], ids=["first", "second"])
+def test_mixed_provenance_refused(tmp_path, header, order):
+    hashes = [json.loads(p.read_text())["provenance"]["hash"] for p in order]
+    assert hashes[0] != hashes[1]
+    with pytest.raises(LibertyError) as error:
+        write_library(list(order), header, LIBRARY, tmp_path / "test.lib")
+    message = str(error.value)
+    print(message)
+    for name in ("bistable_test_ff", "bistable_test_ff_other", hashes[0], hashes[1]):
+        assert name in message
+    assert not list(tmp_path.iterdir())
+
+
+def test_missing_file_refused(tmp_path, header):
+    with pytest.raises(LibertyError, match="cannot read"):
+        write_library([FLOP, STORE / "absent.json"], header, LIBRARY, tmp_path / "test.lib")
+    assert not list(tmp_path.iterdir())
+
+
+def test_garbled_file_refused(tmp_path, header):
+    with pytest.raises(LibertyError, match="not valid JSON"):
+        write_library([FLOP, GARBLED], header, LIBRARY, tmp_path / "test.lib")
+    assert not list(tmp_path.iterdir())
+
+
+def extra_row(arc):
+    arc["tables"]["rise_constraint"].append(list(arc["tables"]["rise_constraint"][-1]))
+
+
+def missing_row(arc):
+    arc["tables"]["fall_constraint"].pop()
+
+
+def short_row(arc):
+    arc["tables"]["rise_constraint"][1].pop()
+
+
+def null_entry(arc):
+    arc["tables"]["fall_constraint"][0][1] = None
+
+
+def falling_index(arc):
+    arc["index_2"] = list(reversed(arc["index_2"]))
+
+
+@pytest.mark.parametrize("damage", [extra_row, missing_row, short_row, null_entry, falling_index])
+def test_bad_table_refused(tmp_path, header, damage):
+    data = json.loads(FLOP.read_text())
+    damage(next(a for a in data["timing"] if a["timing_type"] == "hold_rising"))
+    broken = tmp_path / "broken.json"
+    broken.write_text(json.dumps(data))
+    out = tmp_path / "out"
+    with pytest.raises(LibertyError) as error:
+        write_library([broken], header, LIBRARY, out / "test.lib")
+    print(error.value)
+    assert "hold_rising" in str(error.value)
+    assert not out.exists()
+
+
+def test_duplicate_and_unknown_cells_refused(tmp_path, header):
+    with pytest.raises(LibertyError, match="appears in"):
+        write_library([FLOP, LATCH, FLOP], header, LIBRARY, tmp_path / "test.lib")
+    with pytest.raises(LibertyError, match="no results for bistable_test_dff"):
+        write_library([FLOP], header, LIBRARY, tmp_path / "test.lib", cells=["bistable_test_dff"])
+    assert not list(tmp_path.iterdir())
+
+
+def test_cells_chosen(tmp_path, header):
+    path = write_library([FLOP, LATCH], header, LIBRARY, tmp_path / "test.lib", cells=["bistable_test_latch"])
+    library = parse_liberty(path.read_text())
+    assert [text_of(c.args[0]) for c in library.get_groups("cell")] == ["bistable_test_latch"]
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [('time_unit : "1ns"', 'time_unit : "1ps"'), ('capacitive_load_unit (1.0, "pf")', 'capacitive_load_unit (1.0, "ff")')],
+    ids=["time", "load"],
+)
+def test_foreign_units_refused(tmp_path, old, new):
+    text = HEADER.read_text()
+    assert old in text
+    other = tmp_path / "header.lib"
+    other.write_text(text.replace(old, new))
+    with pytest.raises(LibertyError, match="results are in"):
+        write_library([FLOP], read_header(other), LIBRARY, tmp_path / "test.lib")
+    assert not (tmp_path / "test.lib").exists()
+
+
+def test_file_appears_only_by_rename(tmp_path, header, monkeypatch):
+    out = tmp_path / "test.lib"
+    out.write_text("previous library\n")
+    renames = []
+    real_replace = os.replace
+
+    # record the rename, then let it happen
+    def recording(source, target):
+        renames.append((Path(source), Path(target)))
+        assert Path(source).parent == Path(target).parent
+        assert parse_liberty(Path(source).read_text()).get_groups("cell")
+        assert out.read_text() == "previous library\n"
+        real_replace(source, target)
+
+    monkeypatch.setattr(liberty.os, "replace", recording)
+    write_library([FLOP], header, LIBRARY, out)
+    assert [target for _, target in renames] == [out]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["test.lib"]
+
+    # a failed rename leaves the previous file and no temporary one
+    def failing(source, target):
+        raise OSError(28, "No space left on device")
+
+    monkeypatch.setattr(liberty.os, "replace", failing)
+    out.write_text("previous library\n")
+    with pytest.raises(LibertyError, match="cannot write"):
+        write_library([FLOP], header, LIBRARY, out)
+    assert out.read_text() == "previous library\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["test.lib"]
+
+
+def test_opensta_reads_library(written, tmp_path):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    script = tmp_path / "read.tcl"
+    script.write_text(
+        f"read_liberty {written}\n"
+        f"puts \"cells [llength [get_lib_cells {LIBRARY}/*]]\"\n"
+    )
+    result = subprocess.run(
+        [sta, "-no_init", "-no_splash", "-exit", str(script)],
+        capture_output=True, text=True, timeout=60, check=False,
+    )
+    output = result.stdout + result.stderr
+    print(output)
+    assert result.returncode == 0
+    assert "warning" not in output.lower()
+    assert "error" not in output.lower()
+    assert "cells 2" in result.stdout.splitlines()
