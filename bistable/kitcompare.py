@@ -1,0 +1,346 @@
+"""Constraint agreement with the kit"""
+
+import argparse
+import csv
+import json
+import math
+import re
+import statistics
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
+CONSTRAINT_PREFIXES = ("setup_", "hold_", "recovery_", "removal_", "non_seq_")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+GOAL_PCT = 10.0
+BIN_PCT = 5.0
+BIN_COUNT = 10
+BAR_WIDTH = 40
+
+ARC_NAME = re.compile(r"^[^\s-]+-[^\s-]+$")
+INDEX = re.compile(r"^\d+( \d+)?$")
+
+
+class KitCompareError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Entry:
+    line: int
+    cell: str
+    arc: str
+    timing_type: str
+    table: str
+    index: str
+    own: float
+    kit: float
+    error_pct: float
+
+    @property
+    def constraint(self):
+        return is_constraint(self.timing_type)
+
+    @property
+    def kind(self):
+        if self.table in DELAY_TABLES:
+            return self.table
+        return f"{self.timing_type} {self.table}"
+
+    def describe(self, full=True):
+        where = f"{self.cell} {self.arc} {self.timing_type} {self.table}" if full else f"{self.cell} {self.arc}"
+        return f"{where} [{self.index}] own {self.own:g} ps, kit {self.kit:g} ps"
+
+
+def is_constraint(timing_type):
+    return timing_type.startswith(CONSTRAINT_PREFIXES)
+
+
+def error_pct(own, kit, floor_ps):
+    return abs(own - kit) / max(abs(kit), floor_ps) * 100.0
+
+
+def read_pairs(csv_path, floor_ps):
+    csv_path = Path(csv_path)
+    try:
+        text = csv_path.read_text()
+    except OSError as error:
+        raise KitCompareError(f"cannot read {csv_path}: {error.strerror}") from error
+    rows = list(csv.reader(text.splitlines()))
+    if not rows:
+        raise KitCompareError(f"{csv_path} is empty")
+
+    # check the header
+    header = [name.strip() for name in rows[0]]
+    missing = [name for name in COLUMNS if name not in header]
+    if missing:
+        raise KitCompareError(f"{csv_path} lacks the column(s) {', '.join(missing)}")
+    if len(set(header)) != len(header):
+        raise KitCompareError(f"{csv_path} repeats a column name")
+    position = {name: header.index(name) for name in COLUMNS}
+
+    # parse every row, refusing any that does not read cleanly
+    entries = []
+    for line, row in enumerate(rows[1:], start=2):
+        where = f"{csv_path}:{line}"
+        if len(row) != len(header):
+            raise KitCompareError(f"{where}: {len(row)} fields, the header has {len(header)}")
+        field = {name: row[position[name]].strip() for name in COLUMNS}
+        if not all(field.values()):
+            raise KitCompareError(f"{where}: empty field")
+        if not ARC_NAME.match(field["arc"]):
+            raise KitCompareError(f"{where}: arc {field['arc']!r} is not RELATED-PIN")
+        if not INDEX.match(field["index"]):
+            raise KitCompareError(f"{where}: index {field['index']!r} is not one or two integers")
+        constraint = is_constraint(field["timing_type"])
+        allowed = CONSTRAINT_TABLES if constraint else CONSTRAINT_TABLES + DELAY_TABLES
+        if field["table"] not in allowed:
+            raise KitCompareError(f"{where}: table {field['table']!r} does not belong to {field['timing_type']}")
+        try:
+            own = float(field["own_ps"])
+            kit = float(field["kit_ps"])
+        except ValueError as error:
+            raise KitCompareError(f"{where}: own_ps or kit_ps is not a number") from error
+        if not (math.isfinite(own) and math.isfinite(kit)):
+            raise KitCompareError(f"{where}: own_ps or kit_ps is not finite")
+        entries.append(
+            Entry(
+                line=line,
+                cell=field["cell"],
+                arc=field["arc"],
+                timing_type=field["timing_type"],
+                table=field["table"],
+                index=field["index"],
+                own=own,
+                kit=kit,
+                error_pct=error_pct(own, kit, floor_ps),
+            )
+        )
+    return entries
+
+
+def _result_files(results_paths):
+    if isinstance(results_paths, (str, Path)):
+        results_paths = [results_paths]
+    files = []
+    for path in map(Path, results_paths):
+        if path.is_dir():
+            found = sorted(path.glob("*.json"))
+            if not found:
+                raise KitCompareError(f"results folder {path} holds no .json file")
+            files.extend(found)
+        elif path.is_file():
+            files.append(path)
+        else:
+            raise KitCompareError(f"results file {path} does not exist")
+    if not files:
+        raise KitCompareError("no results file was given, so the arcs of the library are unknown")
+    return files
+
+
+def library_arcs(results_paths):
+    """(cell, arc, timing_type, table) of every constraint table in the results store."""
+    arcs = set()
+    for path in _result_files(results_paths):
+        try:
+            data = json.loads(path.read_text())
+        except (OSError, ValueError) as error:
+            raise KitCompareError(f"cannot read results file {path}: {error}") from error
+        if not isinstance(data, dict) or data.get("format") != 1:
+            raise KitCompareError(f"{path} is not a results file of format 1")
+        try:
+            for timing in data["timing"]:
+                if timing["kind"] != "constraint":
+                    continue
+                arc = f"{timing['related_pin']}-{timing['pin']}"
+                if not timing["tables"]:
+                    raise KitCompareError(f"{path}: constraint arc {arc} has no table")
+                for table in timing["tables"]:
+                    arcs.add((data["cell"], arc, timing["timing_type"], table))
+        except (KeyError, TypeError) as error:
+            raise KitCompareError(f"{path}: timing entry lacks {error}") from error
+    if not arcs:
+        raise KitCompareError("the results store holds no constraint arc")
+    return arcs
+
+
+def histogram(errors):
+    counts = [0] * (BIN_COUNT + 1)
+    for value in errors:
+        counts[min(int(value // BIN_PCT), BIN_COUNT)] += 1
+    return counts
+
+
+def bin_labels():
+    labels = [f"{i * BIN_PCT:g}-{(i + 1) * BIN_PCT:g} %" for i in range(BIN_COUNT)]
+    return labels + [f">={BIN_COUNT * BIN_PCT:g} %"]
+
+
+def summarise(entries):
+    """Median and worst entry of every kind, constraint kinds first."""
+    kinds = {}
+    for entry in entries:
+        kinds.setdefault(entry.kind, []).append(entry)
+
+    def order(kind):
+        members = kinds[kind]
+        if members[0].constraint:
+            return (0, kind)
+        if kind in DELAY_TABLES:
+            return (1, f"{DELAY_TABLES.index(kind)}")
+        return (2, kind)
+
+    summary = {}
+    for kind in sorted(kinds, key=order):
+        members = kinds[kind]
+        worst = max(members, key=lambda entry: entry.error_pct)
+        errors = [entry.error_pct for entry in members]
+        summary[kind] = {
+            "constraint": members[0].constraint,
+            "count": len(members),
+            "median_pct": statistics.median(errors),
+            "worst_pct": worst.error_pct,
+            "worst": worst.describe(),
+            "worst_short": worst.describe(full=False),
+            "histogram": histogram(errors),
+        }
+    return summary
+
+
+def _text_histogram(counts):
+    scale = max(1.0, max(counts) / BAR_WIDTH)
+    lines = []
+    for label, count in zip(bin_labels(), counts):
+        bar = "#" * math.ceil(count / scale) if count else ""
+        lines.append(f"  {label:>10}  {count:5d}  {bar}".rstrip())
+    return lines
+
+
+def write_plot(summary, path):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+    from matplotlib.ticker import MaxNLocator
+
+    kinds = list(summary)
+    columns = 2 if len(kinds) > 1 else 1
+    rows = math.ceil(len(kinds) / columns)
+    height = 2.6 * rows
+    figure = Figure(figsize=(6 * columns, height))
+    FigureCanvasAgg(figure)
+    labels = [label.replace(" %", "") for label in bin_labels()]
+    for number, kind in enumerate(kinds, start=1):
+        axes = figure.add_subplot(rows, columns, number)
+        item = summary[kind]
+        colour = "tab:blue" if item["constraint"] else "tab:gray"
+        note = "" if item["constraint"] else ", information"
+        axes.bar(range(len(labels)), item["histogram"], color=colour)
+        axes.set_xticks(range(len(labels)), labels, fontsize=7)
+        axes.yaxis.set_major_locator(MaxNLocator(integer=True))
+        axes.set_title(f"{kind} (median {item['median_pct']:.1f} %{note})", fontsize=9)
+        axes.set_xlabel("error against the kit (%)", fontsize=8)
+        axes.set_ylabel("entries", fontsize=8)
+    figure.subplots_adjust(
+        left=0.08, right=0.98, bottom=0.6 / height, top=1 - 0.35 / height, hspace=0.9, wspace=0.25
+    )
+    figure.savefig(path, dpi=80)
+
+
+def run(csv_path, results_paths, report_dir, bound_pct=25.0, floor_ps=10.0):
+    report_dir = Path(report_dir)
+    report_dir.mkdir(parents=True, exist_ok=True)
+    text_path = report_dir / "kitcompare.txt"
+    plot_path = report_dir / "kitcompare.png"
+    plot_path.unlink(missing_ok=True)
+    reasons = []
+
+    # read both inputs
+    entries = []
+    arcs = set()
+    if not floor_ps > 0:
+        reasons.append(f"floor of {floor_ps} ps must be positive")
+    else:
+        try:
+            entries = read_pairs(csv_path, floor_ps)
+        except KitCompareError as error:
+            reasons.append(str(error))
+    try:
+        arcs = library_arcs(results_paths)
+    except KitCompareError as error:
+        reasons.append(str(error))
+
+    # pair every constraint table of the library
+    constraints = [entry for entry in entries if entry.constraint]
+    if entries and not constraints:
+        reasons.append(f"{csv_path} holds no constraint entry")
+    paired = {(entry.cell, entry.arc, entry.timing_type, entry.table) for entry in constraints}
+    missing = sorted(arcs - paired) if entries else []
+    for cell, arc, timing_type, table in missing:
+        reasons.append(f"{cell} {arc} {timing_type} {table} has no pair with the kit")
+
+    # judge the median over all constraint entries
+    median = statistics.median(entry.error_pct for entry in constraints) if constraints else None
+    if median is not None and median > bound_pct:
+        reasons.append(f"median constraint error {median:.2f} % exceeds {bound_pct:g} %")
+    worst = max(constraints, key=lambda entry: entry.error_pct) if constraints else None
+    summary = summarise(entries)
+    passed = not reasons
+
+    # write the report
+    lines = [f"Kit comparison of {csv_path}", ""]
+    lines.append(f"Error of an entry is |own - kit| / max(|kit|, {floor_ps:g} ps).")
+    if median is not None:
+        lines.append(
+            f"Constraint entries: {len(constraints)}, median error {median:.2f} % "
+            f"(limit {bound_pct:g} %, goal {GOAL_PCT:g} %)"
+        )
+        lines.append(f"Worst constraint entry: {worst.error_pct:.2f} %, {worst.describe()}")
+    if summary:
+        width = max(len(kind) for kind in summary)
+        lines += ["", f"{'kind':<{width}}  {'entries':>7}  {'median %':>8}  {'worst %':>8}  worst entry"]
+        for kind, item in summary.items():
+            note = "" if item["constraint"] else "  (information)"
+            lines.append(
+                f"{kind:<{width}}  {item['count']:7d}  {item['median_pct']:8.2f}  "
+                f"{item['worst_pct']:8.2f}  {item['worst_short']}{note}"
+            )
+        for kind, item in summary.items():
+            lines += ["", f"Histogram of {kind}"] + _text_histogram(item["histogram"])
+    lines += ["", f"Result: {'PASS' if passed else 'FAIL'}"]
+    lines += [f"  {reason}" for reason in reasons]
+    report = "\n".join(lines) + "\n"
+    print(report, end="")
+    text_path.write_text(report)
+    if summary:
+        write_plot(summary, plot_path)
+
+    return {
+        "passed": passed,
+        "median_pct": median,
+        "bound_pct": bound_pct,
+        "goal_pct": GOAL_PCT,
+        "constraint_count": len(constraints),
+        "worst": worst.describe() if worst else None,
+        "worst_pct": worst.error_pct if worst else None,
+        "kinds": summary,
+        "missing": missing,
+        "reasons": reasons,
+        "report": str(text_path),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Compare constraint tables with the kit's library")
+    parser.add_argument("csv", help="reference CSV written by signoff")
+    parser.add_argument("results", nargs="+", help="results store files or folders of one corner")
+    parser.add_argument("--report-dir", required=True)
+    parser.add_argument("--bound-pct", type=float, default=25.0)
+    parser.add_argument("--floor-ps", type=float, default=10.0)
+    options = parser.parse_args(argv)
+    outcome = run(options.csv, options.results, options.report_dir, options.bound_pct, options.floor_ps)
+    return 0 if outcome["passed"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
