@@ -1,0 +1,17 @@
+// Flip-flop with an asynchronous reset, which the library cannot map
+
+module async_reset (
+    input  wire clk,
+    input  wire reset_n,
+    input  wire d,
+    output reg  q
+);
+
+    // clear on reset, else capture d
+    always @(posedge clk or negedge reset_n)
+        if (!reset_n)
+            q <= 1'b0;
+        else
+            q <= d;
+
+endmodule
