@@ -1,0 +1,629 @@
+"""Flop-to-flop timed path gate"""
+
+import math
+import os
+import re
+import resource
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import deck, netlist, ngspice
+from .crossings import Hold, Levels, MeasurementError, Transition, first_crossing, judge
+from .thresholds import read_header
+
+CELL = "sky130_fd_sc_hd__dfxbp_1"
+STA_DIR = Path(__file__).resolve().parent.parent / "sta"
+NETLIST_DIR = Path("build/netlists")
+REPORT_PATH = Path("build/reports/paths.txt")
+WORK_DIR = Path("build/paths")
+
+BOUND = 0.10
+WIRE_CAP = 5e-15
+CLOCK_TRANSITION = 0.05e-9
+DATA_TRANSITION = 0.05e-9
+PERIOD = 10e-9
+RESOLUTION = 0.5e-12
+BRACKET = (0.0, 1.0e-9)
+
+# testbench timeline, in seconds
+PRECONDITION_EDGES = (0.2e-9, 1.4e-9)
+PULSE_WIDTH = 0.5e-9
+SETTLED = 2.4e-9
+DATA_EDGE = 2.6e-9
+LAUNCH = 3.6e-9
+EARLIEST_CAPTURE = 3.2e-9
+REFERENCE_OFFSET = 1.5e-9
+WINDOW = 1.5e-9
+
+EDGES = ("rise", "fall")
+CHECKS = ("setup", "hold")
+SECTIONS = [(check, edge) for check in CHECKS for edge in EDGES]
+
+
+class PathError(Exception):
+    pass
+
+
+class ReportError(PathError):
+    pass
+
+
+class BracketError(PathError):
+    pass
+
+
+# bisection of one offset in batches
+
+
+class Boundary:
+    """The offset at which a monotone pass/fail outcome changes, searched a batch at a time."""
+
+    def __init__(self, name, kind, low, high, passes_above, resolution, widen_count, points):
+        if low == high:
+            raise BracketError(f"{name}: bracket ends are equal ({low:.4g})")
+        if resolution <= 0 or points < 1 or widen_count < 0:
+            raise BracketError(f"{name}: resolution, points and widen count must be positive")
+        self.name = name
+        self.kind = kind
+        self.low, self.high = sorted((low, high))
+        self.passes_above = passes_above
+        self.resolution = resolution
+        self.widen_count = widen_count
+        self.points = points
+        self.known = {}
+        self.widened = 0
+        self.bracketed = False
+
+    def done(self):
+        return self.bracketed and self.high - self.low <= self.resolution
+
+    def value(self):
+        if not self.done():
+            raise BracketError(f"{self.name}: search has not converged")
+        return (self.low + self.high) / 2
+
+    def pending(self):
+        if not self.bracketed:
+            return [x for x in (self.low, self.high) if x not in self.known]
+        width = self.high - self.low
+        if width <= self.resolution:
+            return []
+        count = min(self.points, math.ceil(width / self.resolution) - 1)
+        return [self.low + width * k / (count + 1) for k in range(1, count + 1)]
+
+    def record(self, offsets, passed):
+        self.known.update(zip(offsets, passed))
+        if not self.bracketed:
+            self._check_ends()
+            return
+
+        # keep the change nearest the passing end
+        inside = sorted(x for x in self.known if self.low <= x <= self.high)
+        walk = inside[::-1] if self.passes_above else inside
+        for nearer, farther in zip(walk, walk[1:]):
+            if not self.known[farther]:
+                self.low, self.high = sorted((nearer, farther))
+                break
+        self.known = {x: self.known[x] for x in (self.low, self.high)}
+
+    def _check_ends(self):
+        if self.low not in self.known or self.high not in self.known:
+            return
+        low, high = self.known[self.low], self.known[self.high]
+        if high == self.passes_above and low != self.passes_above:
+            self.bracketed = True
+            return
+        ends = f"{_outcome(low)} at {self.low * 1e12:.1f} ps and {_outcome(high)} at {self.high * 1e12:.1f} ps"
+        if low != high:
+            raise BracketError(f"{self.name}: outcome runs the wrong way, {ends}")
+        if self.widened >= self.widen_count:
+            raise BracketError(f"{self.name}: no bracket after {self.widened} widenings, {ends}")
+
+        # double the bracket towards the side the change must lie on
+        width = self.high - self.low
+        if low == self.passes_above:
+            self.low -= width
+        else:
+            self.high += width
+        self.widened += 1
+
+
+def _outcome(passed):
+    return "pass" if passed else "fail"
+
+
+def search(boundaries, evaluate, max_rounds):
+    """Run every boundary search together, one batch of probes per round."""
+    rounds = 0
+    while True:
+        batch = [(boundary, x) for boundary in boundaries for x in boundary.pending()]
+        if not batch:
+            break
+        rounds += 1
+        if rounds > max_rounds:
+            names = ", ".join(b.name for b in boundaries if not b.done())
+            raise BracketError(f"{names}: no convergence in {max_rounds} rounds")
+        passed = evaluate(batch)
+        if len(passed) != len(batch):
+            raise PathError(f"{len(passed)} outcomes returned for {len(batch)} probes")
+        for boundary in boundaries:
+            mine = [(x, p) for (b, x), p in zip(batch, passed) if b is boundary]
+            if mine:
+                boundary.record([x for x, _ in mine], [p for _, p in mine])
+    return {boundary.name: boundary.value() for boundary in boundaries}
+
+
+# error bound
+
+
+def relative_error(sta, spice):
+    if spice == 0:
+        raise PathError("the ngspice figure is zero, so no relative error can be formed")
+    return abs(sta - spice) / abs(spice)
+
+
+def worst_error(errors):
+    """Name and value of the largest error."""
+    if not errors:
+        raise PathError("no figures to compare")
+    name = max(errors, key=lambda key: errors[key])
+    return name, errors[name]
+
+
+def within_bound(errors, bound=BOUND):
+    name, error = worst_error(errors)
+    return name, error, error <= bound
+
+
+# OpenSTA side
+
+
+@dataclass(frozen=True)
+class Check:
+    arrival: float
+    requirement: float
+    slack: float
+    edge: str
+
+
+NUMBER = r"-?\d+\.\d+"
+REPORT_LINES = [
+    re.compile(r"^Startpoint: .+$"),
+    re.compile(r"^Endpoint: .+$"),
+    re.compile(r"^Path Group: \S+$"),
+    re.compile(r"^Path Type: (max|min)$"),
+    re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description$"),
+    re.compile(r"^-+$"),
+    re.compile(rf"^\s*(?:{NUMBER}\s+)+(?:[\^v]\s+)?[A-Za-z].*$"),
+]
+
+
+def parse_units(lines):
+    units = {}
+    for line in lines:
+        match = re.fullmatch(r"\s*(\w+) (\S+)", line)
+        if not match:
+            raise ReportError(f"unparsed units line: {line!r}")
+        units[match.group(1)] = match.group(2)
+    for quantity, expected in (("time", "1ns"), ("capacitance", "1pF")):
+        if units.get(quantity) != expected:
+            raise ReportError(f"report {quantity} unit is {units.get(quantity)!r}, not {expected}")
+    return units
+
+
+def parse_check(check, edge, lines):
+    label = f"{check} {edge}"
+    for line in lines:
+        if line.strip() and not any(pattern.match(line) for pattern in REPORT_LINES):
+            raise ReportError(f"{label}: unparsed report line {line!r}")
+    text = "\n".join(lines)
+    if "Endpoint: capture " not in text or "Startpoint: launch " not in text:
+        raise ReportError(f"{label}: the path is not launch to capture")
+    path_type = re.search(r"^Path Type: (max|min)$", text, re.MULTILINE)
+    if not path_type or path_type.group(1) != ("max" if check == "setup" else "min"):
+        raise ReportError(f"{label}: wrong or missing path type")
+
+    def one(pattern, what):
+        found = re.findall(pattern, text, re.MULTILINE)
+        if not found:
+            raise ReportError(f"{label}: no {what} line")
+        return found
+
+    arrival = float(one(rf"^\s*({NUMBER})\s+data arrival time$", "data arrival time")[0])
+    # OpenSTA shows a setup requirement negated in its delay column, a hold requirement as is
+    library = float(one(rf"^\s*({NUMBER})\s+{NUMBER}\s+library {check} time$", f"library {check} time")[0])
+    requirement = -library if check == "setup" else library
+    slacks = one(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)$", "slack")
+    if len(slacks) != 1:
+        raise ReportError(f"{label}: {len(slacks)} slack lines")
+    slack = float(slacks[0][0])
+    marks = one(rf"^\s*(?:{NUMBER}\s+)+([\^v]) capture/D \(", "capture/D")
+    mark = "^" if edge == "rise" else "v"
+    if marks != [mark]:
+        raise ReportError(f"{label}: capture/D edges are {marks}, {mark} expected")
+
+    # check the report's own arithmetic
+    required = float(one(rf"^\s*({NUMBER})\s+data required time$", "data required time")[0])
+    margin = required - arrival if check == "setup" else arrival - required
+    if abs(margin - slack) > 2e-4:
+        raise ReportError(f"{label}: arrival {arrival}, required {required} and slack {slack} do not agree")
+    return Check(arrival=arrival * 1e-9, requirement=requirement * 1e-9, slack=slack * 1e-9, edge=edge)
+
+
+def parse_report(text):
+    """Checks of the path from the output of sta/path.tcl, keyed by (check, edge)."""
+    sections = {}
+    current = None
+    for line in text.splitlines():
+        if line.startswith("== "):
+            current = line[3:].strip()
+            if current in sections:
+                raise ReportError(f"section {current!r} appears twice")
+            sections[current] = []
+            continue
+        if re.match(r"^\s*(Error|\[ERROR)", line) or re.search(r"not found|black box", line, re.IGNORECASE):
+            raise ReportError(f"OpenSTA reported: {line.strip()}")
+        if current is None:
+            if line.strip() and not line.startswith("Warning"):
+                raise ReportError(f"unparsed line before the first section: {line!r}")
+            continue
+        sections[current].append(line)
+    expected = ["units"] + [f"{check} {edge}" for check, edge in SECTIONS] + ["end"]
+    missing = [name for name in expected if name not in sections]
+    if missing:
+        raise ReportError(f"report lacks section {', '.join(missing)}")
+    extra = [name for name in sections if name not in expected]
+    if extra:
+        raise ReportError(f"report has unknown section {', '.join(extra)}")
+    if any(line.strip() for line in sections["end"]):
+        raise ReportError("report has lines after its end")
+    parse_units([line for line in sections["units"] if line.strip()])
+    return {(check, edge): parse_check(check, edge, sections[f"{check} {edge}"]) for check, edge in SECTIONS}
+
+
+def sta_figures(checks, period=PERIOD):
+    """Arrival and zero-slack capture offsets from the parsed checks."""
+    figures = {}
+    for edge in EDGES:
+        setup = checks[("setup", edge)]
+        hold = checks[("hold", edge)]
+        if abs(setup.arrival - hold.arrival) > 1e-13:
+            raise ReportError(f"{edge}: setup and hold paths disagree on the arrival")
+        figures[f"arrival {edge}"] = setup.arrival
+        figures[f"setup offset {edge}"] = period - setup.slack
+        figures[f"hold offset {edge}"] = hold.slack
+
+        # check the slacks against arrival and requirement, which agree while the clock tree has no cells
+        if abs(figures[f"setup offset {edge}"] - (setup.arrival + setup.requirement)) > 2e-13:
+            raise ReportError(f"setup {edge}: the slack does not match arrival plus setup")
+        if abs(figures[f"hold offset {edge}"] - (hold.arrival - hold.requirement)) > 2e-13:
+            raise ReportError(f"hold {edge}: the slack does not match arrival minus hold")
+    return figures
+
+
+def run_sta(lib_path, work_dir, clock_transition=CLOCK_TRANSITION, data_transition=DATA_TRANSITION,
+            wire_cap=WIRE_CAP, period=PERIOD):
+    """Run sta/path.tcl on LIB_PATH and return its output."""
+    lib_path = Path(lib_path).resolve()
+    if not lib_path.is_file():
+        raise PathError(f"Liberty {lib_path} does not exist")
+    if shutil.which("sta") is None:
+        raise PathError("sta is not on PATH")
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    env = dict(
+        os.environ,
+        BISTABLE_LIBERTY=str(lib_path),
+        BISTABLE_PERIOD_NS=f"{period * 1e9:.6g}",
+        BISTABLE_CLOCK_TRANSITION_NS=f"{clock_transition * 1e9:.6g}",
+        BISTABLE_DATA_TRANSITION_NS=f"{data_transition * 1e9:.6g}",
+        BISTABLE_WIRE_PF=f"{wire_cap * 1e12:.6g}",
+    )
+    result = subprocess.run(
+        ["sta", "-no_init", "-no_splash", "-exit", str(STA_DIR / "path.tcl")],
+        cwd=work_dir,
+        env=env,
+        stdin=subprocess.DEVNULL,
+        capture_output=True,
+        text=True,
+        check=False,
+    )
+    text = result.stdout + result.stderr
+    (work_dir / "sta.txt").write_text(text)
+    if result.returncode != 0:
+        raise PathError(f"sta exited {result.returncode}; see {work_dir / 'sta.txt'}")
+    return text
+
+
+# ngspice side
+
+
+@dataclass(frozen=True)
+class Bench:
+    models: str
+    options: str
+    netlist: Path
+    ports: tuple
+    vdd: float
+    temperature: float
+    levels: Levels
+    thresholds: object
+    tran_options: object
+    constraint_load: float
+    wire_cap: float
+    clock_transition: float
+    data_transition: float
+
+
+def bench(config, netlist_dir=NETLIST_DIR, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION,
+          data_transition=DATA_TRANSITION):
+    path = Path(netlist_dir) / f"{CELL}.spice"
+    if not path.is_file():
+        netlist.extract(str(config.corner.kit_root), CELL, str(netlist_dir))
+    header = read_header(config.corner.liberty_header)
+    return Bench(
+        models=deck.model_lines(config.corner),
+        options=deck.options_line(config.options),
+        netlist=path.resolve(),
+        ports=tuple(netlist.subckt_ports(path.read_text(), CELL)),
+        vdd=config.corner.vdd,
+        temperature=config.corner.temperature,
+        levels=Levels.from_thresholds(
+            header.thresholds, config.corner.vdd, config.criteria.pushout_pct, config.criteria.glitch_pct
+        ),
+        thresholds=header.thresholds,
+        tran_options=config.options,
+        constraint_load=config.criteria.constraint_load,
+        wire_cap=wire_cap,
+        clock_transition=clock_transition,
+        data_transition=data_transition,
+    )
+
+
+def edge_points(edges, vdd, thresholds, transition, start_high=False):
+    """PWL points of a signal whose edges cross their input threshold at the given times."""
+    level = vdd if start_high else 0.0
+    points = [(0.0, level)]
+    for moment, rising in edges:
+        ramp = thresholds.ramp(transition, rising)
+        fraction = thresholds.input_rise / 100 if rising else 1 - thresholds.input_fall / 100
+        begin = moment - fraction * ramp
+        if begin <= points[-1][0]:
+            raise PathError(f"edge at {moment:.4g} s overlaps the one before")
+        target = vdd if rising else 0.0
+        points += [(begin, level), (begin + ramp, target)]
+        level = target
+    return points
+
+
+def copy_lines(index, offset, rising, bench, launch):
+    """Sources and the two flops of one copy of the path."""
+    clock_edges = []
+    for moment in PRECONDITION_EDGES:
+        clock_edges += [(moment, True), (moment + PULSE_WIDTH, False)]
+    ramps = dict(vdd=bench.vdd, thresholds=bench.thresholds, transition=bench.clock_transition)
+    clock_launch = deck.pwl(edge_points(clock_edges + [(launch, True)], **ramps))
+    clock_capture = deck.pwl(edge_points(clock_edges + [(launch + offset, True)], **ramps))
+    data = deck.pwl(
+        edge_points([(DATA_EDGE, rising)], bench.vdd, bench.thresholds, bench.data_transition, start_high=not rising)
+    )
+
+    def instance(name, clock, d, q, q_n):
+        nets = {"CLK": clock, "D": d, "Q": q, "Q_N": q_n, "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
+        missing = [port for port in bench.ports if port not in nets]
+        if missing:
+            raise PathError(f"{CELL} has ports {missing} that the path does not connect")
+        return f"x{name}_{index} " + " ".join(nets[port] for port in bench.ports) + f" {CELL}"
+
+    i = index
+    return "\n".join(
+        [
+            f"* copy {i}, offset {offset * 1e12:.3f} ps",
+            f"vclk1_{i} clk1_{i} 0 {clock_launch}",
+            f"vclk2_{i} clk2_{i} 0 {clock_capture}",
+            f"vd_{i} d1_{i} 0 {data}",
+            instance("launch", f"clk1_{i}", f"d1_{i}", f"d2_{i}", f"qn1_{i}"),
+            f"cwire_{i} d2_{i} 0 {bench.wire_cap:.6g}",
+            instance("capture", f"clk2_{i}", f"d2_{i}", f"q2_{i}", f"qn2_{i}"),
+            f"cload_{i} q2_{i} 0 {bench.constraint_load:.6g}",
+        ]
+    )
+
+
+def simulate(offsets, rising, bench, folder, name):
+    """One transient with a copy of the path for every capture offset; returns the waves and the deck's times."""
+    launch = max(LAUNCH, EARLIEST_CAPTURE - min(offsets))
+    # round the stop time up to whole picoseconds, so the deck states it exactly
+    tstop = math.ceil((launch + max(offsets) + WINDOW) * 1e12) * 1e-12
+    copies = "\n\n".join(copy_lines(i, offset, rising, bench, launch) for i, offset in enumerate(offsets))
+    vectors = []
+    for i in range(len(offsets)):
+        vectors += [f"v(clk1_{i})", f"v(clk2_{i})", f"v(d2_{i})", f"v(q2_{i})"]
+    saves = "\n".join(f".save {' '.join(vectors[i:i + 8])}" for i in range(0, len(vectors), 8))
+    text = deck.render(
+        "path.sp",
+        count=len(offsets),
+        models=bench.models,
+        netlist=bench.netlist,
+        options=bench.options,
+        temperature=f"{bench.temperature:g}",
+        vdd=f"{bench.vdd:g}",
+        copies=copies,
+        saves=saves,
+        tran=deck.tran_line(bench.tran_options, tstop),
+    )
+    waves = ngspice.run(text, folder, name, vectors, tstop)
+    return waves, launch, tstop
+
+
+def expected_capture(index, rising, reference=None):
+    return [
+        Hold(high=not rising, start=SETTLED),
+        Transition(rising=rising, launch=f"v(clk2_{index})", launch_rising=True, after=SETTLED, reference=reference),
+        Hold(high=rising),
+    ]
+
+
+def judge_copy(waves, index, kind, rising, bench, tstop, reference):
+    """Whether FF2 captured the new value (setup side) or kept the old one (hold side)."""
+    output = f"v(q2_{index})"
+    if kind == "setup":
+        outcome = judge(waves, output, expected_capture(index, rising, reference), bench.levels, tstop)
+    elif kind == "hold":
+        outcome = judge(waves, output, [Hold(high=not rising, start=SETTLED)], bench.levels, tstop)
+    else:
+        raise PathError(f"unknown check {kind!r}")
+    return outcome.passes("pushout")
+
+
+def measure_reference(waves, index, rising, bench, launch, tstop):
+    """FF2's clock-to-output delay with data long stable, and the arrival at FF2/D."""
+    outcome = judge(waves, f"v(q2_{index})", expected_capture(index, rising), bench.levels, tstop)
+    if not outcome.pushout or outcome.delays[0] is None:
+        raise MeasurementError(f"reference copy failed: {'; '.join(outcome.reasons)}")
+    time_axis = waves["time"]
+    levels = bench.levels
+    clock = first_crossing(time_axis, waves[f"v(clk1_{index})"], levels.input_rise, True, SETTLED)
+    level = levels.input_rise if rising else levels.input_fall
+    data = first_crossing(time_axis, waves[f"v(d2_{index})"], level, rising, clock)
+    if clock is None or data is None:
+        raise MeasurementError("the launch clock or FF2/D never crossed its threshold")
+    if abs(clock - launch) > 1e-12:
+        raise MeasurementError(f"launch clock crossed at {clock:.6g} s, not {launch:.6g} s")
+    return outcome.delays[0], data - clock
+
+
+def measure_edge(edge, bench, search_config, work_dir, points):
+    """Arrival and both capture offsets of one data edge, by batched ngspice runs."""
+    rising = edge == "rise"
+    folder = Path(work_dir) / edge
+    low, high = BRACKET
+    boundaries = [
+        Boundary(f"setup side, {edge} data", "setup", low, high, True, RESOLUTION, search_config.widen_count, points),
+        Boundary(f"hold side, {edge} data", "hold", low, high, False, RESOLUTION, search_config.widen_count, points),
+    ]
+    state = {"round": 0, "reference": None, "arrival": None}
+
+    # a setup and a hold probe at one offset share their copy
+    def evaluate(batch):
+        first = state["reference"] is None
+        offsets = sorted({x for _, x in batch} | ({REFERENCE_OFFSET} if first else set()))
+        name = f"round{state['round']:02d}"
+        print(f"paths: {edge} data, {name}, {len(offsets)} copies", flush=True)
+        waves, launch, tstop = simulate(offsets, rising, bench, folder, name)
+        state["round"] += 1
+        index = {x: i for i, x in enumerate(offsets)}
+        if first:
+            state["reference"], state["arrival"] = measure_reference(
+                waves, index[REFERENCE_OFFSET], rising, bench, launch, tstop
+            )
+        return [
+            judge_copy(waves, index[x], boundary.kind, rising, bench, tstop, state["reference"])
+            for boundary, x in batch
+        ]
+
+    offsets = search(boundaries, evaluate, search_config.max_rounds)
+    return {
+        f"arrival {edge}": state["arrival"],
+        f"setup offset {edge}": offsets[f"setup side, {edge} data"],
+        f"hold offset {edge}": offsets[f"hold side, {edge} data"],
+        f"reference {edge}": state["reference"],
+        f"rounds {edge}": state["round"],
+    }
+
+
+def measure(config, work_dir, netlist_dir=NETLIST_DIR, wire_cap=WIRE_CAP):
+    """ngspice figures of the path for both data edges, two runs at a time."""
+    setting = bench(config, netlist_dir, wire_cap)
+    points = max(1, config.search.batch_size // (len(EDGES) * len(CHECKS)))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        futures = [pool.submit(measure_edge, edge, setting, config.search, work_dir, points) for edge in EDGES]
+        results = [future.result() for future in futures]
+    merged = {}
+    for result in results:
+        merged.update(result)
+    return merged
+
+
+# the gate
+
+
+def compare(sta, spice, bound=BOUND):
+    figures = {}
+    for name in sta:
+        if name not in spice or spice[name] is None:
+            raise PathError(f"no ngspice figure for {name}")
+        figures[name] = {"sta": sta[name], "ngspice": spice[name], "error": relative_error(sta[name], spice[name])}
+    worst, error, passed = within_bound({name: value["error"] for name, value in figures.items()}, bound)
+    return figures, worst, error, passed
+
+
+def write_report(path, result):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = [
+        f"Timed path {CELL} to {CELL}",
+        "",
+        f"Liberty: {result['liberty']}",
+        f"Wire {result['wire_cap'] * 1e15:g} fF, clock and data transitions "
+        f"{CLOCK_TRANSITION * 1e12:g} ps and {DATA_TRANSITION * 1e12:g} ps, offset resolution {RESOLUTION * 1e12:g} ps",
+        f"ngspice reference CLK-to-Q of FF2: rise {result['ngspice']['reference rise'] * 1e12:.2f} ps, "
+        f"fall {result['ngspice']['reference fall'] * 1e12:.2f} ps",
+        "",
+        f"{'figure':<20}{'OpenSTA ps':>12}{'ngspice ps':>12}{'error %':>10}{'bound %':>10}",
+    ]
+    for name, figure in result["figures"].items():
+        lines.append(
+            f"{name:<20}{figure['sta'] * 1e12:>12.2f}{figure['ngspice'] * 1e12:>12.2f}"
+            f"{figure['error'] * 100:>10.2f}{result['bound'] * 100:>10.1f}"
+        )
+    lines += [
+        "",
+        f"Worst: {result['worst']}, {result['worst_error'] * 100:.2f} %",
+        f"Status: {result['status']}",
+        f"CPU time: {result['cpu_seconds']:.1f} s",
+        "",
+    ]
+    path.write_text("\n".join(lines))
+
+
+def _cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def run(config, lib_path, report_path=REPORT_PATH, work_dir=WORK_DIR, measured=None, wire_cap=WIRE_CAP):
+    """Time the path with OpenSTA on LIB_PATH and compare it with ngspice; MEASURED reuses ngspice figures."""
+    start = _cpu()
+    work_dir = Path(work_dir)
+
+    # run OpenSTA first, because it is quick and fails early
+    print(f"paths: OpenSTA on {lib_path}", flush=True)
+    checks = parse_report(run_sta(lib_path, work_dir / "sta", wire_cap=wire_cap))
+    sta = sta_figures(checks)
+
+    # simulate unless the ngspice figures are given
+    if measured is None:
+        measured = measure(config, work_dir / "ngspice", wire_cap=wire_cap)
+    figures, worst, error, passed = compare(sta, measured)
+
+    result = {
+        "status": "pass" if passed else "fail",
+        "passed": passed,
+        "liberty": str(lib_path),
+        "bound": BOUND,
+        "wire_cap": wire_cap,
+        "figures": figures,
+        "worst": worst,
+        "worst_error": error,
+        "ngspice": measured,
+        "cpu_seconds": _cpu() - start,
+    }
+    write_report(report_path, result)
+    print(f"paths: worst {worst} {error * 100:.2f} %, {result['status']}", flush=True)
+    return result
+

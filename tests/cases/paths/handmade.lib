@@ -1,0 +1,119 @@
+/* Test data for the timed-path gate. Every table holds made-up round
+   numbers, chosen only to exercise the OpenSTA side of the gate. They are
+   not characterised and must not be used to time anything. */
+library (handmade_paths) {
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    capacitive_load_unit (1, pf);
+    pulling_resistance_unit : "1kohm";
+    nom_process : 1;
+    nom_temperature : 25;
+    nom_voltage : 1.8;
+    input_threshold_pct_rise : 50;
+    input_threshold_pct_fall : 50;
+    output_threshold_pct_rise : 50;
+    output_threshold_pct_fall : 50;
+    slew_lower_threshold_pct_rise : 20;
+    slew_lower_threshold_pct_fall : 20;
+    slew_upper_threshold_pct_rise : 80;
+    slew_upper_threshold_pct_fall : 80;
+    slew_derate_from_library : 1;
+    default_operating_conditions : typical;
+    operating_conditions (typical) {
+        process : 1;
+        voltage : 1.8;
+        temperature : 25;
+    }
+    lu_table_template (delay_2x2) {
+        variable_1 : input_net_transition;
+        variable_2 : total_output_net_capacitance;
+        index_1 ("0.01, 0.5");
+        index_2 ("0.001, 0.01");
+    }
+    lu_table_template (constraint_2x2) {
+        variable_1 : related_pin_transition;
+        variable_2 : constrained_pin_transition;
+        index_1 ("0.01, 0.5");
+        index_2 ("0.01, 0.5");
+    }
+    cell (sky130_fd_sc_hd__dfxbp_1) {
+        area : 25;
+        ff (IQ, IQ_N) {
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            capacitance : 0.002;
+        }
+        pin (D) {
+            direction : input;
+            capacitance : 0.002;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint (constraint_2x2) {
+                    values ("0.1, 0.2", "0.1, 0.2");
+                }
+                fall_constraint (constraint_2x2) {
+                    values ("0.2, 0.3", "0.2, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint (constraint_2x2) {
+                    values ("-0.05, -0.05", "-0.05, -0.05");
+                }
+                fall_constraint (constraint_2x2) {
+                    values ("-0.1, -0.1", "-0.1, -0.1");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            timing () {
+                related_pin : "CLK";
+                timing_type : rising_edge;
+                timing_sense : non_unate;
+                cell_rise (delay_2x2) {
+                    values ("0.3, 0.4", "0.4, 0.5");
+                }
+                cell_fall (delay_2x2) {
+                    values ("0.3, 0.4", "0.4, 0.5");
+                }
+                rise_transition (delay_2x2) {
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+                fall_transition (delay_2x2) {
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+            }
+        }
+        pin (Q_N) {
+            direction : output;
+            function : "IQ_N";
+            timing () {
+                related_pin : "CLK";
+                timing_type : rising_edge;
+                timing_sense : non_unate;
+                cell_rise (delay_2x2) {
+                    values ("0.3, 0.4", "0.4, 0.5");
+                }
+                cell_fall (delay_2x2) {
+                    values ("0.3, 0.4", "0.4, 0.5");
+                }
+                rise_transition (delay_2x2) {
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+                fall_transition (delay_2x2) {
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+            }
+        }
+    }
+}
