@@ -35,7 +35,13 @@ SCHEMA = {
         "warm_window_ps": float,
         "batch_size": int,
     },
-    "criteria": {"pushout_pct": float, "glitch_pct": float, "table": str, "constraint_load_ff": float},
+    "criteria": {
+        "pushout_pct": float,
+        "glitch_pct": float,
+        "table": str,
+        "constraint_load_ff": float,
+        "capacitance_transition_ns": float,
+    },
     "grids": dict,
 }
 
@@ -79,6 +85,7 @@ class Criteria:
     glitch_pct: float
     table: str
     constraint_load: float
+    capacitance_transition: float
 
 
 @dataclass(frozen=True)
@@ -201,7 +208,7 @@ def load(path):
     # criteria and search limits
     if criteria["table"] not in ("pushout", "pass_fail"):
         raise ConfigError(f"{path}: [criteria] table must be 'pushout' or 'pass_fail'")
-    for key in ("pushout_pct", "glitch_pct", "constraint_load_ff"):
+    for key in ("pushout_pct", "glitch_pct", "constraint_load_ff", "capacitance_transition_ns"):
         if criteria[key] <= 0:
             raise ConfigError(f"{path}: [criteria] {key} must be positive")
     if len(search["window_ps"]) != 2 or search["window_ps"][0] >= search["window_ps"][1]:
@@ -266,6 +273,7 @@ def load(path):
             glitch_pct=criteria["glitch_pct"],
             table=criteria["table"],
             constraint_load=criteria["constraint_load_ff"] * 1e-15,
+            capacitance_transition=criteria["capacitance_transition_ns"] * 1e-9,
         ),
         grids=grids,
         text=text,

@@ -6,6 +6,9 @@ import numpy as np
 
 MEASUREMENT_VERSION = "1"
 
+# a hold window opens at a crossing of its own limit, so the limit itself must count as inside
+EDGE = 1e-6
+
 
 class MeasurementError(Exception):
     pass
@@ -155,14 +158,14 @@ def judge(waves, output, expected, levels, end):
             threshold = levels.output_rise if segment.high else levels.output_fall
             if start_pf is not None:
                 worst = extreme(time, values, start_pf, stop, high=not segment.high)
-                if worst is not None and (worst < threshold if segment.high else worst > threshold):
+                if worst is not None and (worst < threshold - EDGE if segment.high else worst > threshold + EDGE):
                     outcome.pass_fail = False
                     outcome.reasons.append(f"pass_fail: {output} left its level before {stop:.4g}")
             if start_po is not None:
                 worst = extreme(time, values, start_po, stop, high=not segment.high)
                 if worst is not None:
                     outcome.extremes.append(worst)
-                    if worst < vdd - glitch if segment.high else worst > glitch:
+                    if worst < vdd - glitch - EDGE if segment.high else worst > glitch + EDGE:
                         outcome.pushout = False
                         outcome.reasons.append(f"pushout: {output} glitched to {worst:.3f} V before {stop:.4g}")
             continue

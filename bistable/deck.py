@@ -48,7 +48,7 @@ def options_line(options):
 
 
 def tran_line(options, tstop):
-    return f".tran {options.tstep:.6g} {tstop:.6g} 0 {options.tmax:.6g}"
+    return f".tran {options.tstep:.6g} {tstop:.12g} 0 {options.tmax:.6g}"
 
 
 def template(name):
@@ -59,11 +59,11 @@ def template(name):
     return Template(text)
 
 
-def render(name, **fields):
+def render(template_name, **fields):
     try:
-        return template(name).substitute(**fields)
+        return template(template_name).substitute(**fields)
     except KeyError as error:
-        raise DeckError(f"{name}: no value for ${error.args[0]}") from error
+        raise DeckError(f"{template_name}: no value for ${error.args[0]}") from error
 
 
 def templates_digest():

@@ -23,7 +23,6 @@ COARSE_STORAGE = re.compile(
 )
 
 # stop a hung Yosys run after this long, which fails the check
-TIMEOUT_S = 300
 
 
 class SynthError(Exception):
@@ -118,17 +117,13 @@ def _run_yosys(design, top, lib_path, log_path):
         before_json = folder / "before.json"
         after_json = folder / "after.json"
         script.write_text(yosys_script(design, top, lib_path, before_json, after_json))
-        try:
-            result = subprocess.run(
-                [yosys, "-q", "-l", str(log_path), "-s", str(script)],
-                capture_output=True,
-                text=True,
-                env=environment,
-                timeout=TIMEOUT_S,
-                check=False,
-            )
-        except subprocess.TimeoutExpired as error:
-            raise SynthError(f"yosys did not finish within {TIMEOUT_S} s") from error
+        result = subprocess.run(
+            [yosys, "-q", "-l", str(log_path), "-s", str(script)],
+            capture_output=True,
+            text=True,
+            env=environment,
+            check=False,
+        )
 
         # keep the pre-mapping count when dfflibmap is what failed
         before = parse_stat(before_json.read_text(), "pre-mapping") if before_json.is_file() else None

@@ -1,0 +1,153 @@
+"""bistable command line"""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import config as config_module
+
+
+def _config(args):
+    return config_module.load(args.config)
+
+
+def cmd_netlist(args):
+    from . import netlist
+
+    config = _config(args)
+    for cell in config.cells:
+        path = netlist.extract(config.corner.kit_root, cell, args.out)
+        print(f"{cell}: extracted to {path}, ports match the kit's subcircuit")
+    return 0
+
+
+def cmd_characterise(args):
+    from . import tables
+
+    config = _config(args)
+    cells = args.cells or config.cells
+    for cell in cells:
+        if cell not in config.cells:
+            raise config_module.ConfigError(f"{cell} is not in {config.path}")
+        tables.characterise(config, cell, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work)
+    return 0
+
+
+def cmd_liberty(args):
+    from . import liberty, thresholds
+
+    config = _config(args)
+    header = thresholds.read_header(config.corner.liberty_header)
+    paths = [config.results_dir / f"{cell}.json" for cell in config.cells]
+    out = config.lib_dir / f"{config.library}.lib"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    liberty.write_library(paths, header, config.library, out, cells=list(config.cells))
+    print(f"wrote {out} with {len(paths)} cells from {config.results_dir}")
+    return 0
+
+
+def cmd_unseen(args):
+    from . import unseen
+
+    config = _config(args)
+    result = unseen.run(config, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
+                        report_path=Path(args.report))
+    return 0 if result["passed"] else 1
+
+
+def cmd_kitcompare(args):
+    from . import kitcompare
+
+    config = _config(args)
+    paths = [config.results_dir / f"{cell}.json" for cell in config.cells]
+    result = kitcompare.run(args.csv, paths, args.report_dir)
+    return 0 if result["passed"] else 1
+
+
+def cmd_paths(args):
+    from . import paths
+
+    config = _config(args)
+    lib = Path(args.lib) if args.lib else config.lib_dir / f"{config.library}.lib"
+    result = paths.run(config, lib, Path(args.report), Path(args.work) / "paths")
+    return 0 if result.get("passed") else 1
+
+
+def cmd_synth(args):
+    from . import synth
+
+    config = _config(args)
+    lib = Path(args.lib) if args.lib else config.lib_dir / f"{config.library}.lib"
+    result = synth.run(lib, Path(args.report))
+    return 0 if result.get("passed") else 1
+
+
+def cmd_refine(args):
+    from . import refine
+
+    config = _config(args)
+    refine.run(config, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
+               report_path=Path(args.report))
+    return 0
+
+
+def cmd_bench(args):
+    from . import bench
+
+    config = _config(args)
+    bench.run(config, worker_counts=args.workers, netlist_dir=args.netlists, work_dir=args.work,
+              report_path=Path(args.report))
+    return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="bistable", description="Characterise sequential cells of sky130A.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    def command(name, function, help_text):
+        sub = commands.add_parser(name, help=help_text)
+        sub.add_argument("config", help="run configuration (TOML)")
+        sub.add_argument("--netlists", default="build/netlists")
+        sub.add_argument("--work", default="build/work")
+        sub.set_defaults(function=function)
+        return sub
+
+    sub = command("netlist", cmd_netlist, "extract cell netlists from the kit's layouts")
+    sub.add_argument("--out", default="build/netlists")
+    sub = command("characterise", cmd_characterise, "solve every table and write the results store")
+    sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--cells", nargs="*")
+    command("liberty", cmd_liberty, "write Liberty from the results store")
+    sub = command("unseen", cmd_unseen, "check constraint tables at unseen points")
+    sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--report", default="build/reports/unseen.txt")
+    sub = command("kitcompare", cmd_kitcompare, "constraint agreement with the kit")
+    sub.add_argument("--csv", required=True)
+    sub.add_argument("--report-dir", default="build/reports")
+    sub = command("paths", cmd_paths, "time flop-to-flop paths in OpenSTA and ngspice")
+    sub.add_argument("--lib")
+    sub.add_argument("--report", default="build/reports/paths.txt")
+    sub = command("synth", cmd_synth, "map a small design with Yosys onto the library")
+    sub.add_argument("--lib")
+    sub.add_argument("--report", default="build/reports/synth.txt")
+    sub = command("refine", cmd_refine, "grid study of the constraint and delay tables")
+    sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--report", default="build/reports/refine.txt")
+    sub = command("bench", cmd_bench, "time the characterisation with several worker counts")
+    sub.add_argument("--workers", type=int, nargs="+", default=[2, 0])
+    sub.add_argument("--report", default="build/reports/bench.txt")
+
+    args = parser.parse_args(argv)
+    try:
+        return args.function(args)
+    except Exception as error:
+        if getattr(args, "traceback", False):
+            raise
+        name = type(error).__name__
+        print(f"bistable {args.command}: {name}: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
