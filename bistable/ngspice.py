@@ -28,6 +28,8 @@ FATAL_PATTERNS = [
     r"could not find",
     r"unknown subckt",
     r"no such vector",
+    r"\binterrupted\b",
+    r"\bignored\b",
 ]
 FATAL = re.compile("|".join(FATAL_PATTERNS), re.IGNORECASE)
 
@@ -43,14 +45,20 @@ def version():
     raise SimulationError("ngspice --version printed no version line")
 
 
-def check_log(text, deck):
+def check_log(text, deck, allowed=None):
     for line in text.splitlines():
+        if allowed is not None and allowed.search(line):
+            continue
         if FATAL.search(line) and not BENIGN.search(line):
             raise SimulationError(f"{deck}: ngspice reported: {line.strip()}")
 
 
-def run(deck_text, folder, name, vectors, tstop, keep_raw=False, timeout_factor=None):
-    """Run one deck in its run folder and return the named vectors as arrays."""
+def run(deck_text, folder, name, vectors, tstop, keep_raw=False, allowed=None):
+    """Run one deck in its run folder and return the named vectors as arrays.
+
+    ALLOWED is a compiled pattern of log lines that the caller expects and judges itself,
+    such as a measurement that may find no crossing.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -77,13 +85,13 @@ def run(deck_text, folder, name, vectors, tstop, keep_raw=False, timeout_factor=
     text = result.stdout + result.stderr
     log.write_text(text)
 
-    # judge the run before anything is measured
-    if result.returncode != 0:
-        raise SimulationError(f"{deck}: ngspice exited {result.returncode}; see {log}")
-    check_log(text, deck)
-    if not raw.exists():
-        raise SimulationError(f"{deck}: ngspice wrote no raw file; see {log}")
+    # judge the run before anything is measured, and drop the raw file of a failed run too
     try:
+        if result.returncode != 0:
+            raise SimulationError(f"{deck}: ngspice exited {result.returncode}; see {log}")
+        check_log(text, deck, allowed)
+        if not raw.exists():
+            raise SimulationError(f"{deck}: ngspice wrote no raw file; see {log}")
         data = read_raw(raw)
     except RawFileError as error:
         raise SimulationError(str(error)) from error

@@ -31,7 +31,10 @@ def read_raw(path):
             marker = line
             break
         if line.startswith("Variables:"):
-            count = int(header.get("No. Variables", "0"))
+            try:
+                count = int(header.get("No. Variables", "0"))
+            except ValueError as error:
+                raise RawFileError(f"{path}: garbled variable count") from error
             for _ in range(count):
                 end = data.find(b"\n", offset)
                 if end < 0:

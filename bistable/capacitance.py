@@ -1,0 +1,215 @@
+"""Input pin capacitance"""
+
+from pathlib import Path
+
+import numpy as np
+
+from . import deck, ngspice, thresholds
+from .netlist import NetlistError, subckt_ports
+
+# supply ports and the deck nodes they are tied to
+SUPPLY_NODES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
+
+# clock pins get a preconditioning pulse so that the cell starts in a known state
+CLOCK_PINS = ("CLK", "CLK_N", "GATE", "GATE_N")
+
+# timeline, seconds
+LEAD = 0.2e-9
+PRECONDITION_HOLD = 1.0e-9
+SETTLE = 1.0e-9
+GAP = 0.5e-9
+TAIL = 0.1e-9
+
+# the current left at the end of a window may carry at most this share of the charge
+SETTLED_SHARE = 1e-3
+
+
+class CapacitanceError(Exception):
+    pass
+
+
+def timeline(rise_ramp, fall_ramp):
+    """Edge starts and charge windows of the pin waveform, in seconds."""
+    pulse_rise = LEAD
+    pulse_fall = pulse_rise + rise_ramp + PRECONDITION_HOLD
+    rise = pulse_fall + fall_ramp + PRECONDITION_HOLD
+    rise_end = rise + rise_ramp + SETTLE
+    fall = rise_end + GAP
+    fall_end = fall + fall_ramp + SETTLE
+    return {
+        "pulse": (pulse_rise, pulse_fall),
+        "rise": (rise, rise_end),
+        "fall": (fall, fall_end),
+        "tstop": fall_end + TAIL,
+    }
+
+
+def pin_source(vdd, rise_ramp, fall_ramp, times, precondition):
+    points = [(0.0, 0.0)]
+    if precondition:
+        start, stop = times["pulse"]
+        points += [(start, 0.0), (start + rise_ramp, vdd), (stop, vdd), (stop + fall_ramp, 0.0)]
+    rise = times["rise"][0]
+    fall = times["fall"][0]
+    points += [(rise, 0.0), (rise + rise_ramp, vdd), (fall, vdd), (fall + fall_ramp, 0.0)]
+    return deck.pwl(points)
+
+
+def gate_inputs(text, cell):
+    """Ports that reach only transistor gates, so they float unless a source holds them."""
+    gates = set()
+    others = set()
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == cell
+            continue
+        if keyword == ".ends":
+            inside = False
+            continue
+        if not inside or keyword[0] not in "xm" or len(words) < 6:
+            continue
+        model = words[5].lower()
+        if keyword[0] == "x" and "fet" not in model:
+            others.update(words[1:-1])
+            continue
+        drain, gate, source, body = words[1:5]
+        gates.add(gate)
+        others.update((drain, source, body))
+    return gates - others
+
+
+def check_states(ports, inputs, pin, side_states):
+    if pin not in ports:
+        raise CapacitanceError(f"pin {pin} is not a port ({' '.join(ports)})")
+    if pin in SUPPLY_NODES:
+        raise CapacitanceError(f"pin {pin} is a supply")
+    if not side_states:
+        raise CapacitanceError(f"no side state given for pin {pin}")
+    for state in side_states:
+        for name, level in state.items():
+            if name == pin or name in SUPPLY_NODES or name not in ports:
+                raise CapacitanceError(f"side state names {name}, which is not another input")
+            if level not in (0, 1):
+                raise CapacitanceError(f"side state {name}={level!r} must be 0 or 1")
+        floating = sorted(inputs - set(state) - {pin})
+        if floating:
+            raise CapacitanceError(f"side state {state} leaves {', '.join(floating)} undriven")
+
+
+def instance_lines(index, cell, ports, pin, state, source):
+    nodes = []
+    for port in ports:
+        if port == pin:
+            nodes.append(f"pin_{index}")
+        elif port in SUPPLY_NODES:
+            nodes.append(SUPPLY_NODES[port])
+        elif port in state:
+            nodes.append("vdd" if state[port] else "0")
+        else:
+            nodes.append(f"open_{index}_{port.lower()}")
+    label = " ".join(f"{name}={level}" for name, level in state.items()) or "no side inputs"
+    return "\n".join([
+        f"* state {index}: {label}",
+        f"Vpin_{index} pin_{index} 0 {source}",
+        f"Xcell_{index} {' '.join(nodes)} {cell}",
+    ])
+
+
+def charge(time, current, start, end):
+    """Integral of CURRENT over [START, END], trapezoidal, with interpolated ends."""
+    inside = (time > start) & (time < end)
+    t = np.concatenate([[start], time[inside], [end]])
+    i = np.concatenate([[np.interp(start, time, current)], current[inside], [np.interp(end, time, current)]])
+    return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
+
+
+def edge_capacitance(time, current, window, vdd, rising, label):
+    start, end = window
+    if time[0] > start or time[-1] < end:
+        raise CapacitanceError(f"{label}: waveform does not cover {start:.4g} to {end:.4g} s")
+
+    # ngspice counts source current into the positive terminal, so a rising pin draws a negative charge
+    total = charge(time, current, start, end)
+    if total == 0 or (total < 0) != rising:
+        raise CapacitanceError(f"{label}: pin source delivered {total:.4g} C, of the wrong sign")
+    left = abs(float(np.interp(end, time, current))) * SETTLE
+    if left > SETTLED_SHARE * abs(total):
+        raise CapacitanceError(f"{label}: pin current has not settled by {end:.4g} s")
+    return abs(total) / vdd
+
+
+def simulate(config, cell, pin, side_states, netlist_path, work_dir, transition):
+    """Rise and fall capacitance in farads for every side state, from one deck."""
+    netlist_path = Path(netlist_path)
+    try:
+        cell_text = netlist_path.read_text()
+        ports = subckt_ports(cell_text, cell)
+    except OSError as error:
+        raise CapacitanceError(f"cannot read netlist {netlist_path}: {error.strerror}") from error
+    except NetlistError as error:
+        raise CapacitanceError(f"{netlist_path}: {error}") from error
+    check_states(ports, gate_inputs(cell_text, cell), pin, side_states)
+
+    # take the ramps from the header's slew thresholds
+    levels = thresholds.read_header(config.corner.liberty_header).thresholds
+    rise_ramp = levels.ramp(transition, True)
+    fall_ramp = levels.ramp(transition, False)
+    times = timeline(rise_ramp, fall_ramp)
+    vdd = config.corner.vdd
+    source = pin_source(vdd, rise_ramp, fall_ramp, times, pin in CLOCK_PINS)
+
+    # place one instance per side state
+    instances = [instance_lines(index, cell, ports, pin, state, source) for index, state in enumerate(side_states)]
+    vectors = [f"i(vpin_{index})" for index in range(len(side_states))]
+    deck_text = deck.render(
+        "capacitance.sp",
+        models=deck.model_lines(config.corner),
+        netlist=netlist_path.resolve(),
+        temperature=f"{config.corner.temperature:g}",
+        options=deck.options_line(config.options),
+        vdd=f"{vdd:g}",
+        instances="\n\n".join(instances),
+        saves=" ".join(vectors),
+        tran=deck.tran_line(config.options, times["tstop"]),
+    )
+    folder = Path(work_dir) / f"capacitance_{cell}_{pin}"
+    waves = ngspice.run(deck_text, folder, "capacitance", vectors, times["tstop"])
+
+    # integrate the charge over each edge and its settling
+    time = waves["time"]
+    results = []
+    for index, state in enumerate(side_states):
+        current = waves[vectors[index]]
+        label = f"{cell} {pin} state {state}"
+        rise = edge_capacitance(time, current, times["rise"], vdd, True, f"{label} rise")
+        fall = edge_capacitance(time, current, times["fall"], vdd, False, f"{label} fall")
+        results.append({"state": dict(state), "rise": rise, "fall": fall})
+    return results
+
+
+def largest(results):
+    """Largest rise, fall and mean over the side states, each with the state that gave it."""
+    if not results:
+        raise CapacitanceError("no side state was measured")
+    picked = {}
+    for key, state_key, value in (
+        ("rise_capacitance", "rise_state", lambda r: r["rise"]),
+        ("fall_capacitance", "fall_state", lambda r: r["fall"]),
+        ("capacitance", "capacitance_state", lambda r: 0.5 * (r["rise"] + r["fall"])),
+    ):
+        best = max(results, key=value)
+        picked[key] = value(best) * 1e12
+        picked[state_key] = dict(best["state"])
+    return picked
+
+
+def measure(config, cell, pin, side_states, netlist_path, work_dir, transition):
+    """Capacitance of PIN in pF, the largest over SIDE_STATES; TRANSITION is the table transition in seconds."""
+    if not 0 < transition < 1e-6:
+        raise CapacitanceError(f"transition {transition!r} must be positive and given in seconds")
+    return largest(simulate(config, cell, pin, side_states, netlist_path, work_dir, transition))

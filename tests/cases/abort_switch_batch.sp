@@ -1,0 +1,9 @@
+* Transient abort in plain batch mode, with a partial raw file
+I1 0 a pwl(0 0 1n 0 1.001n 1m)
+D1 a b dmod
+L1 b 0 1n
+S1 a 0 a 0 sw
+.model dmod d
+.model sw sw vt=0.5 vh=0.2 ron=1 roff=1g
+.tran 1p 10n 0 1p
+.end

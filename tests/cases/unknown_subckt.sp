@@ -1,0 +1,7 @@
+* RC step with a call to a subcircuit that is not defined
+Vin in 0 pwl(0 0 1n 0 1.001n 1)
+R1 in out 10k
+C1 out 0 100f
+Xload out 0 nosuchcell
+.tran 10p 10n 0 10p
+.end

@@ -1,0 +1,113 @@
+"""ngspice runner"""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from bistable import ngspice
+from bistable.crossings import first_crossing
+
+CASES = Path(__file__).parent / "cases"
+RESISTANCE = 10e3
+CAPACITANCE = 100e-15
+
+
+def run_case(name, folder, vectors=("v(out)",), tstop=10e-9):
+    deck = (CASES / f"{name}.sp").read_text()
+    return ngspice.run(deck, folder, name, list(vectors), tstop)
+
+
+def assert_fails(name, folder, match, **options):
+    with pytest.raises(ngspice.SimulationError, match=match) as caught:
+        run_case(name, folder, **options)
+    print(f"{name}: {caught.value}")
+    assert not (folder / f"{name}.raw").exists(), "raw file left behind after a failed run"
+    return (folder / f"{name}.log").read_text()
+
+
+@pytest.mark.ngspice
+def test_rc_step_delay(tmp_path):
+    waves = run_case("rc_step", tmp_path, vectors=("v(in)", "v(out)"))
+    time = waves["time"]
+
+    # measure the delay between the 50 % points of step and output
+    launched = first_crossing(time, waves["v(in)"], 0.5, True)
+    arrived = first_crossing(time, waves["v(out)"], 0.5, True)
+    delay = arrived - launched
+    expected = RESISTANCE * CAPACITANCE * math.log(2)
+    error = delay / expected - 1
+    print(f"RC step delay {delay * 1e12:.3f} ps, R*C*ln 2 {expected * 1e12:.3f} ps, error {error * 100:+.4f} %")
+    assert abs(error) < 0.005
+    assert not (tmp_path / "rc_step.raw").exists()
+
+
+@pytest.mark.ngspice
+def test_abort_with_status_zero(tmp_path):
+    log = assert_fails("abort_switch", tmp_path, "(?i)timestep too small", vectors=("v(a)",))
+    assert "simulation(s) aborted" in log
+
+
+@pytest.mark.ngspice
+def test_abort_in_batch_mode(tmp_path):
+    assert_fails("abort_switch_batch", tmp_path, "exited 1", vectors=("v(a)",))
+
+
+@pytest.mark.ngspice
+def test_stop_condition_before_tstop(tmp_path):
+    assert_fails("stop_early", tmp_path, "interrupted")
+
+
+@pytest.mark.ngspice
+def test_transient_short_of_tstop(tmp_path):
+    assert_fails("rc_step", tmp_path, "short of tstop", tstop=20e-9)
+
+
+@pytest.mark.ngspice
+def test_missing_vector(tmp_path):
+    assert_fails("missing_vector", tmp_path, "lacks v\\(nowhere\\)", vectors=("v(out)", "v(nowhere)"))
+
+
+@pytest.mark.ngspice
+def test_ignored_instance_line(tmp_path):
+    assert_fails("bad_instance", tmp_path, "ignored")
+
+
+@pytest.mark.ngspice
+def test_unknown_subckt(tmp_path):
+    assert_fails("unknown_subckt", tmp_path, "exited 1")
+
+
+def test_missing_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="not on PATH"):
+        run_case("rc_step", tmp_path)
+
+
+# log lines taken from ngspice-45 runs of the decks in tests/cases
+FATAL_LINES = [
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-09, timestep = 1.25e-24: trouble with sw-instance s1",
+    "run simulation(s) aborted",
+    "run simulation interrupted",
+    "Warning: 'c1 out 0' is not a valid capacitor instance line, ignored!",
+    "Error: unknown subckt: xload out 0 nosuchcell",
+    "Warning: singular matrix:  check node float1",
+    "Warning: Dynamic gmin stepping failed",
+]
+BENIGN_LINES = [
+    "Note: No compatibility mode selected!",
+    "Note: Starting true gmin stepping",
+    "Note: Transient op finished successfully",
+    "No. of Data Rows : 1018",
+]
+
+
+@pytest.mark.parametrize("line", FATAL_LINES)
+def test_check_log_fatal(line):
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log(f"Circuit: * deck\n{line}\n", "deck.sp")
+
+
+@pytest.mark.parametrize("line", BENIGN_LINES)
+def test_check_log_benign(line):
+    ngspice.check_log(f"Circuit: * deck\n{line}\n", "deck.sp")
