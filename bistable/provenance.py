@@ -38,7 +38,9 @@ def included_files(paths):
         seen[path] = sha256_file(path)
         for line in path.read_text(errors="replace").splitlines():
             match = INCLUDE.match(line)
-            if match:
+
+            # a .lib line with one word opens a section of this file and names no other file
+            if match and (match.group(1).lower() != "lib" or len(line.split()) > 2):
                 stack.append((path.parent / match.group(2)).resolve())
     return dict(sorted((str(path), digest) for path, digest in seen.items()))
 

@@ -120,7 +120,12 @@ def read_header(path):
     missing = [key for key in THRESHOLD_KEYS if key not in attributes]
     if missing:
         raise HeaderError(f"{path}: header lacks {', '.join(missing)}")
-    values = {key: float(attributes[key]) for key in THRESHOLD_KEYS}
+    values = {}
+    for key in THRESHOLD_KEYS:
+        try:
+            values[key] = float(attributes[key])
+        except (TypeError, ValueError) as error:
+            raise HeaderError(f"{path}: {key} is not a number ({attributes[key]})") from error
     for edge in ("rise", "fall"):
         lower = values[f"slew_lower_threshold_pct_{edge}"]
         upper = values[f"slew_upper_threshold_pct_{edge}"]

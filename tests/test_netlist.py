@@ -1,0 +1,83 @@
+"""Cell extraction tests"""
+
+from pathlib import Path
+
+import pytest
+
+from bistable import netlist
+from bistable.netlist import NetlistError
+
+KIT = Path("/opt/pdk/sky130A")
+CELL = "sky130_fd_sc_hd__dfxbp_1"
+KIT_FOLDERS = [KIT / "libs.ref" / "sky130_fd_sc_hd" / name for name in ("mag", "maglef", "spice", "lef")]
+KIT_FOLDERS.append(KIT / "libs.tech" / "magic")
+
+
+def snapshot():
+    """Names and modification times of the kit folders Magic reads."""
+    state = {}
+    for folder in KIT_FOLDERS:
+        state[str(folder)] = folder.stat().st_mtime_ns
+        for entry in folder.iterdir():
+            state[str(entry)] = entry.stat().st_mtime_ns
+    return state
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    before = snapshot()
+    path = netlist.extract(KIT, CELL, tmp_path_factory.mktemp("netlists"))
+    return path, before, snapshot()
+
+
+def test_extract_ports_and_devices(extracted):
+    path, before, after = extracted
+    text = path.read_text()
+    assert netlist.subckt_ports(text, CELL) == "CLK D VGND VNB VPB VPWR Q Q_N".split()
+    lines = text.splitlines()
+    assert any(line[:1].upper() == "X" for line in lines)
+    assert any(line[:1].upper() == "C" for line in lines)
+    assert not path.with_suffix(".tmp").exists()
+    assert after == before
+
+
+def test_ports_with_continuation_lines():
+    text = (
+        "* hand-written cell\n"
+        ".subckt other_cell A B\n"
+        ".ends\n"
+        ".SUBCKT test_cell CLK D\n"
+        "+ VGND VNB VPB\n"
+        "+ VPWR Q Q_N w=1\n"
+        "X0 Q D VGND VNB model\n"
+        "+ l=0.15\n"
+        ".ends\n"
+    )
+    assert netlist.subckt_ports(text, "test_cell") == "CLK D VGND VNB VPB VPWR Q Q_N".split()
+    with pytest.raises(NetlistError, match="no .subckt test"):
+        netlist.subckt_ports(text, "test")
+
+
+def test_port_order_mismatch(monkeypatch, tmp_path):
+    monkeypatch.setattr(netlist, "kit_ports", lambda kit_root, cell: "D CLK VGND VNB VPB VPWR Q Q_N".split())
+    with pytest.raises(NetlistError, match="extracted ports .* differ from the kit's"):
+        netlist.extract(KIT, CELL, tmp_path)
+    assert not (tmp_path / f"{CELL}.spice").exists()
+
+
+def test_cell_without_layout(tmp_path):
+    with pytest.raises(NetlistError, match="sky130_fd_sc_hd__madeupflop_1.mag does not exist"):
+        netlist.extract(KIT, "sky130_fd_sc_hd__madeupflop_1", tmp_path)
+
+
+def test_lef_area():
+    # read the SIZE of the macro independently of the module's pattern
+    lines = (KIT / "libs.ref" / "sky130_fd_sc_hd" / "lef" / "sky130_fd_sc_hd.lef").read_text().splitlines()
+    start = lines.index(f"MACRO {CELL}")
+    size = next(line.split() for line in lines[start:] if line.strip().startswith("SIZE"))
+    width, height = float(size[1]), float(size[3])
+    assert (width, height) == (8.74, 2.72)
+    assert netlist.lef_area(KIT, CELL) == pytest.approx(width * height, rel=1e-12)
+    assert netlist.lef_area(KIT, CELL) == pytest.approx(23.7728, rel=1e-12)
+    with pytest.raises(NetlistError, match="no MACRO"):
+        netlist.lef_area(KIT, "sky130_fd_sc_hd__madeupflop_1")
