@@ -1,0 +1,51 @@
+"""Grid study tests"""
+
+import pytest
+
+from bistable.refine import study
+
+AXIS = [0.01, 0.5, 1.5]
+NAMES = ("rise_constraint", "fall_constraint")
+
+
+def solver(rise, fall):
+    asked = []
+
+    def solve(points):
+        assert not set(points) & set(asked)
+        asked.extend(points)
+        return {(x, y): {"rise_constraint": rise(x, y), "fall_constraint": fall(x, y)} for x, y in points}
+
+    return solve
+
+
+def test_bilinear_needs_no_points():
+    solve = solver(lambda x, y: 50 + 30 * x - 20 * y + 40 * x * y, lambda x, y: -80 + 10 * x + 60 * y - 5 * x * y)
+    axis_1, axis_2, history, _ = study(AXIS, AXIS, solve, NAMES, 0.1, (10, 10))
+    assert (axis_1, axis_2) == (AXIS, AXIS)
+    assert len(history) == 1
+    assert history[0]["worst_centre"] == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("curved_axis", [1, 2])
+def test_curvature_refines_its_own_axis(curved_axis):
+    def bent(x, y):
+        u, v = (x, y) if curved_axis == 1 else (y, x)
+        return 400 * u * u + 20 * v + 50
+
+    solve = solver(bent, lambda x, y: 100 + 10 * x + 10 * y)
+    axes = study(AXIS, AXIS, solve, NAMES, 0.1, (10, 10))
+    curved, straight = (axes[0], axes[1]) if curved_axis == 1 else (axes[1], axes[0])
+    assert straight == AXIS
+    assert len(curved) > len(AXIS)
+    assert set(AXIS) <= set(curved)
+    assert curved == sorted(curved)
+    assert all(step[f"insert_{3 - curved_axis}"] == [] for step in axes[2])
+
+
+@pytest.mark.parametrize("caps", [(4, 3), (5, 5), (3, 3)])
+def test_caps_hold(caps):
+    solve = solver(lambda x, y: 900 * x * x + 700 * y * y, lambda x, y: 900 * x * x + 700 * y * y)
+    axis_1, axis_2, history, _ = study(AXIS, AXIS, solve, NAMES, 0.1, caps)
+    assert (len(axis_1), len(axis_2)) == (max(caps[0], 3), max(caps[1], 3))
+    assert history[-1]["worst_centre"] > 1
