@@ -29,6 +29,7 @@ check: library
 	    "signoff run signoff/bistable.toml" \
 	    "bistable kitcompare $(CONFIG) --csv $(SIGNOFF_CSV)" \
 	    "bistable unseen $(CONFIG) --workers $(WORKERS)" \
+	    "bistable crosscheck $(CI_CONFIG)" \
 	    "bistable paths $(CI_CONFIG)" \
 	    "bistable synth $(CI_CONFIG)"; do \
 	  echo "=== $$step"; \

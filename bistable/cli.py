@@ -83,6 +83,15 @@ def cmd_synth(args):
     return 0 if result.get("passed") else 1
 
 
+def cmd_crosscheck(args):
+    from . import crosscheck
+
+    config = _config(args)
+    lib = Path(args.lib) if args.lib else config.lib_dir / f"{config.library}.lib"
+    result = crosscheck.run(config, lib, netlist_dir=args.netlists, work_dir=args.work, report_path=args.report)
+    return 0 if result["passed"] else 1
+
+
 def cmd_refine(args):
     from . import refine
 
@@ -131,6 +140,9 @@ def main(argv=None):
     sub = command("synth", cmd_synth, "map a small design with Yosys onto the library")
     sub.add_argument("--lib")
     sub.add_argument("--report", default="build/reports/synth.txt")
+    sub = command("crosscheck", cmd_crosscheck, "written setup and hold against a separate ngspice deck")
+    sub.add_argument("--lib")
+    sub.add_argument("--report", default="build/reports/crosscheck.txt")
     sub = command("refine", cmd_refine, "grid study of the constraint and delay tables")
     sub.add_argument("--workers", type=int, default=0)
     sub.add_argument("--report", default="build/reports/refine.txt")
@@ -139,6 +151,9 @@ def main(argv=None):
     sub.add_argument("--report", default="build/reports/bench.txt")
 
     args = parser.parse_args(argv)
+
+    # report progress line by line, also through a pipe
+    sys.stdout.reconfigure(line_buffering=True)
     try:
         return args.function(args)
     except Exception as error:

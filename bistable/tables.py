@@ -159,25 +159,24 @@ def solve_constraints(runner, points, log=print):
     return points
 
 
-def measure_delays(runner, arc, transitions, loads):
-    """CLK-to-output tables, one probe per point, both output edges of both outputs."""
+def measure_delay_points(runner, arc, pairs):
+    """CLK-to-output figures at (transition, load) pairs, one probe each, both edges of every output."""
     header = runner.header
     vdd = runner.config.corner.vdd
-    cells = [(i, j) for i in range(len(transitions)) for j in range(len(loads))]
-    probes = [arcs.flop_delay_probe(transitions[i], loads[j], header.thresholds, vdd) for i, j in cells]
-    waves = runner.run(probes, "delay")
     levels = runner.levels
-    shape = (len(transitions), len(loads))
-    tables = {output: {name: [[None] * shape[1] for _ in range(shape[0])]
-                       for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-              for output in arc.outputs}
-    for (i, j), probe, wave in zip(cells, probes, waves):
+    glitch = levels.glitch_pct / 100 * levels.vdd
+    probes = [arcs.flop_delay_probe(transition, load, header.thresholds, vdd) for transition, load in pairs]
+    waves = runner.run(probes, "delay")
+    out = []
+    for (transition, load), probe, wave in zip(pairs, probes, waves):
         time_axis = wave["time"]
         clock = wave["v(clk)"]
+        figures = {output: {} for output in arc.outputs}
+        where = f"at transition {transition * 1e9:g} ns, load {load * 1e15:g} fF"
         for edge, after in (("first", probe.marks["after_first"]), ("second", probe.marks["after_second"])):
             launched = first_crossing(time_axis, clock, levels.input_rise, True, after)
             if launched is None:
-                raise MeasurementError(f"{runner.spec.name}: clock never crossed at {edge} edge")
+                raise MeasurementError(f"{runner.spec.name}: clock never crossed at the {edge} edge {where}")
             for output in arc.outputs:
                 rising = (edge == "first") == (output == "Q")
                 level = levels.output_rise if rising else levels.output_fall
@@ -185,23 +184,35 @@ def measure_delays(runner, arc, transitions, loads):
 
                 # the output must sit at its old rail when the edge is launched
                 start = extreme(time_axis, values, after - 0.1e-9, launched, high=not rising)
-                glitch = levels.glitch_pct / 100 * levels.vdd
                 if start is None or (start > glitch if rising else start < levels.vdd - glitch):
                     raise MeasurementError(
-                        f"{runner.spec.name} {output} at transition {transitions[i] * 1e9:g} ns, load "
-                        f"{loads[j] * 1e15:g} fF: not settled at its old rail when the {edge} edge was launched"
+                        f"{runner.spec.name} {output} {where}: not settled at its old rail when the {edge} "
+                        f"edge was launched"
                     )
                 crossed = first_crossing(time_axis, values, level, rising, launched)
                 slew = output_slew(time_axis, values, levels, rising, launched)
                 if crossed is None or slew is None or crossed - launched <= 0:
                     raise MeasurementError(
-                        f"{runner.spec.name} {output} {'rise' if rising else 'fall'} at transition "
-                        f"{transitions[i] * 1e9:g} ns, load {loads[j] * 1e15:g} fF: no complete output edge"
+                        f"{runner.spec.name} {output} {'rise' if rising else 'fall'} {where}: no complete output edge"
                     )
-                delay_name = "cell_rise" if rising else "cell_fall"
-                slew_name = "rise_transition" if rising else "fall_transition"
-                tables[output][delay_name][i][j] = (crossed - launched) * 1e9
-                tables[output][slew_name][i][j] = header.thresholds.written_transition(slew, rising) * 1e9
+                figures[output]["cell_rise" if rising else "cell_fall"] = (crossed - launched) * 1e9
+                figures[output]["rise_transition" if rising else "fall_transition"] = (
+                    header.thresholds.written_transition(slew, rising) * 1e9
+                )
+        out.append(figures)
+    return out
+
+
+def measure_delays(runner, arc, transitions, loads):
+    """CLK-to-output tables over the grid of TRANSITIONS by LOADS."""
+    pairs = [(transition, load) for transition in transitions for load in loads]
+    figures = measure_delay_points(runner, arc, pairs)
+    tables = {}
+    for output in arc.outputs:
+        tables[output] = {}
+        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            flat = [figure[output][name] for figure in figures]
+            tables[output][name] = [flat[i * len(loads):(i + 1) * len(loads)] for i in range(len(transitions))]
     return tables
 
 
@@ -292,10 +303,17 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
             solved.append((arc, grid, points))
         everything = [point for _, _, points in solved for point in points]
         log(f" {len(spec.constraint_arcs)} constraint arcs: {len(everything)} points")
+        cpu_before, wall_before = runner.cpu, time.time()
         solve_constraints(runner, everything, log)
         for arc, grid, points in solved:
             timing.append(constraint_entry(config, arc, grid, points))
             stats[arc.timing_type] = {"points": len(points), "probes": sum(point.probes for point in points)}
+        stats["all"] = {
+            "points": len(everything),
+            "probes": sum(point.probes for point in everything),
+            "ngspice_cpu_seconds": round(runner.cpu - cpu_before, 1),
+            "wall_seconds": round(time.time() - wall_before, 1),
+        }
 
         # pin capacitance
         pins = [dict(pin) for pin in spec.pins]

@@ -1,0 +1,11 @@
+* bistable constraint cross-check: $cell at $corner, $count instances
+$models
+.include $netlist
+.temp $temperature
+.option seed=1 klu
+$options
+vvdd vdd 0 $vdd
+$instances
+$measures
+$tran
+.end

@@ -1,0 +1,152 @@
+"""Grid study of the constraint and delay tables"""
+
+from pathlib import Path
+
+from . import arcs, interpolate, tables
+from .crossings import Levels
+from .pool import Pool
+from .thresholds import read_header
+
+BOUND_PCT = 5.0
+FLOOR_PS = 2.0
+MAX_CONSTRAINT_POINTS = 10
+MAX_DELAY_POINTS = 12
+MAX_PASSES = 8
+
+
+def bound_ps(value_ps):
+    return max(BOUND_PCT / 100 * abs(value_ps), FLOOR_PS)
+
+
+def midpoints(axis):
+    return [0.5 * (low + high) for low, high in zip(axis, axis[1:])]
+
+
+def study(axis_1, axis_2, solve, table_names, resolution_ps, caps):
+    """Refine two axes until every cell of every table passes the bound; SOLVE maps points to values in ps."""
+    axis_1, axis_2 = list(axis_1), list(axis_2)
+    known = {}
+    history = []
+    for number in range(MAX_PASSES):
+        mids_1, mids_2 = midpoints(axis_1), midpoints(axis_2)
+        wanted = [(x, y) for x in axis_1 for y in axis_2]
+        wanted += [(x, y) for x in mids_1 for y in axis_2]
+        wanted += [(x, y) for x in axis_1 for y in mids_2]
+        wanted += [(x, y) for x in mids_1 for y in mids_2]
+        missing = [point for point in wanted if point not in known]
+        if missing:
+            known.update(solve(missing))
+
+        def interpolated(name, x, y):
+            values = [[known[(a, b)][name] for b in axis_2] for a in axis_1]
+            return interpolate.lookup(axis_1, axis_2, values, x, y)
+
+        # axis errors as shares of the bound, worst over rows, columns and tables
+        error_1 = [max(abs(known[(x, y)][name] - interpolated(name, x, y)) / bound_ps(known[(x, y)][name])
+                       for y in axis_2 for name in table_names) for x in mids_1]
+        error_2 = [max(abs(known[(x, y)][name] - interpolated(name, x, y)) / bound_ps(known[(x, y)][name])
+                       for x in axis_1 for name in table_names) for y in mids_2]
+        insert_1, insert_2 = set(), set()
+        worst_centre = 0.0
+        for k, x in enumerate(mids_1):
+            for l, y in enumerate(mids_2):
+                for name in table_names:
+                    value = known[(x, y)][name]
+                    centre = abs(value - interpolated(name, x, y)) / bound_ps(value)
+                    worst_centre = max(worst_centre, centre)
+                    budget = error_1[k] + error_2[l] + 2 * resolution_ps / bound_ps(value)
+                    if budget > 1 or centre > 1:
+                        (insert_1 if error_1[k] >= error_2[l] else insert_2).add(k if error_1[k] >= error_2[l] else l)
+        history.append({
+            "pass": number + 1, "axis_1": list(axis_1), "axis_2": list(axis_2),
+            "worst_axis_1": max(error_1, default=0.0), "worst_axis_2": max(error_2, default=0.0),
+            "worst_centre": worst_centre, "insert_1": sorted(insert_1), "insert_2": sorted(insert_2),
+        })
+        room_1 = caps[0] - len(axis_1)
+        room_2 = caps[1] - len(axis_2)
+        chosen_1 = sorted(insert_1, key=lambda k: -error_1[k])[:max(room_1, 0)]
+        chosen_2 = sorted(insert_2, key=lambda l: -error_2[l])[:max(room_2, 0)]
+        if not chosen_1 and not chosen_2:
+            break
+        axis_1 = sorted(axis_1 + [mids_1[k] for k in chosen_1])
+        axis_2 = sorted(axis_2 + [mids_2[l] for l in chosen_2])
+    return axis_1, axis_2, history, known
+
+
+def _rounded(values):
+    return [float(f"{value:.6g}") for value in values]
+
+
+def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work",
+        report_path=Path("build/reports/refine.txt"), log=print):
+    header = read_header(config.corner.liberty_header)
+    levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
+                                    config.criteria.glitch_pct)
+    resolution_ps = config.search.resolution * 1e12
+    lines = [f"Grid study, bound {BOUND_PCT:g} % or {FLOOR_PS:g} ps, resolution {resolution_ps:g} ps, "
+             f"criterion {config.criteria.table}", ""]
+    fragment = []
+    for cell in config.cells:
+        spec = arcs.cell_spec(cell)
+        netlist = Path(netlist_dir) / f"{cell}.spice"
+        with Pool(workers, Path(work_dir) / config.name / cell / "refine") as pool:
+            runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
+
+            # constraint grids
+            for arc in spec.constraint_arcs:
+                grid = config.grid(cell, arc.timing_class)
+
+                def solve(points, arc=arc):
+                    batch = [tables.ConstraintPoint(arc, rising, x * 1e-9, y * 1e-9, config.criteria.constraint_load)
+                             for x, y in points for rising in (True, False)]
+                    tables.solve_constraints(runner, batch, log)
+                    out = {}
+                    for index, point in enumerate(points):
+                        rise, fall = batch[2 * index], batch[2 * index + 1]
+                        out[point] = {"rise_constraint": rise.values[config.criteria.table] * 1e12,
+                                      "fall_constraint": fall.values[config.criteria.table] * 1e12}
+                    return out
+
+                log(f"{cell} {arc.timing_class}: study from {grid['constrained']} x {grid['related']}")
+                axis_1, axis_2, history, _ = study(grid["constrained"], grid["related"], solve,
+                                                   ("rise_constraint", "fall_constraint"), resolution_ps,
+                                                   (MAX_CONSTRAINT_POINTS, MAX_CONSTRAINT_POINTS))
+                lines.append(f"{cell} {arc.timing_class}")
+                for step in history:
+                    lines.append(
+                        f"  pass {step['pass']}: {len(step['axis_1'])} x {len(step['axis_2'])}, worst share of "
+                        f"bound: constrained axis {step['worst_axis_1']:.2f}, related axis "
+                        f"{step['worst_axis_2']:.2f}, cell centres {step['worst_centre']:.2f}"
+                    )
+                fragment += [f"[grids.{cell}.{arc.timing_class}]", f"constrained = {_rounded(axis_1)}",
+                             f"related = {_rounded(axis_2)}", ""]
+
+            # delay grids
+            for arc in spec.delay_arcs:
+                grid = config.grid(cell, arc.timing_class)
+                names = [f"{output}:{table}" for output in arc.outputs
+                         for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+
+                def solve(points, arc=arc):
+                    figures = tables.measure_delay_points(runner, arc, [(x * 1e-9, y * 1e-15) for x, y in points])
+                    return {point: {f"{output}:{table}": value * 1e3 for output, values in figure.items()
+                                    for table, value in values.items()} for point, figure in zip(points, figures)}
+
+                log(f"{cell} {arc.timing_class}: study from {len(grid['transition'])} x {len(grid['load_ff'])}")
+                axis_1, axis_2, history, _ = study(grid["transition"], grid["load_ff"], solve, names, 0.0,
+                                                   (MAX_DELAY_POINTS, MAX_DELAY_POINTS))
+                lines.append(f"{cell} {arc.timing_class}")
+                for step in history:
+                    lines.append(
+                        f"  pass {step['pass']}: {len(step['axis_1'])} x {len(step['axis_2'])}, worst share of "
+                        f"bound: transition axis {step['worst_axis_1']:.2f}, load axis {step['worst_axis_2']:.2f}, "
+                        f"cell centres {step['worst_centre']:.2f}"
+                    )
+                fragment += [f"[grids.{cell}.{arc.timing_class}]", f"transition = {_rounded(axis_1)}",
+                             f"load_ff = {_rounded(axis_2)}", ""]
+
+    lines += ["", "Grids to commit in the run configuration:", ""] + fragment
+    report_path = Path(report_path)
+    report_path.parent.mkdir(parents=True, exist_ok=True)
+    report_path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))

@@ -1,0 +1,77 @@
+Design review
+=============
+
+The first plan of the bench was reviewed before any design work, and a second review added the cases at the end of the table. Each finding has a row here with its severity, the fix or the reason for none, and the test or run that covers it. A row whose part is not built yet says so plainly, and the part stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - 1
+     - high
+     - dlxtp_1 setup_falling at GATE 0.01 ns, D 0.01 ns, 2 fF: a transparent latch's Q is launched by D, so a GATE-to-Q reference is negative and no bracket forms.
+     - Every expected output transition names the pin that launches it (``Transition.launch`` in ``bistable/crossings.py``). Latch setup is to be judged on the D-to-Q delay against a D-to-Q reference with GATE open.
+     - ``tests/test_arcs.py`` checks that every arc's reference probe passes its own criterion with a positive reference delay, for the arcs built so far (dfxbp_1). The dlxtp_1 tables are not built yet and stand in ``signoff/pending``.
+   * - 2
+     - high
+     - dlclkp_2 GATE hold fall and setup rise: a clipped or missing pulse ends low like a whole one, so an end-value check passes both ends of the bracket.
+     - Both criteria judge the expected waveform over the whole window as a sequence of holds and transitions, so a gated pulse must rise within P, stay within G of the supply until CLK falls, and fall within P.
+     - ``tests/test_criteria.py`` builds a whole pulse, a clipped pulse and a missing pulse; the clipped and missing ones fail. The dlclkp_2 tables are not built yet and stand in ``signoff/pending``.
+   * - 3
+     - high
+     - One probe of a batch fails to converge, ngspice aborts the transient, writes a partial raw file and exits 0, and every probe is judged on a cut waveform.
+     - ``bistable.ngspice.run`` fails a run on a non-zero exit, an error or abort line in the log, a missing raw file or vector, and a last time point short of tstop. A failed run is never measured.
+     - ``tests/test_ngspice.py`` runs a deck built to abort and a deck that stops short, and both must raise. There is no cache yet, so the check that nothing was cached is not written (the cache stands in ``signoff/pending``).
+   * - 4
+     - high
+     - Refinement as first planned costs 8 to 12 CPU-h, far over the CI limit.
+     - Grids are chosen once by ``bistable refine`` and committed in the run configuration. The reference is measured once per point. CI solves the committed grids only.
+     - ``bistable bench`` times the CI sample with 2 workers and with all cores, and the closing figures are in ``doc/results.rst``. Warm-started brackets are not built yet, and the six-cell CI budget stands in ``signoff/pending``.
+   * - 5
+     - high
+     - dfrtp_4 RESET_B to Q fall_transition has its knee in the last slew interval, and a delay grid capped at 7 points cannot add a point.
+     - Delay axes may grow to 12 points (``MAX_DELAY_POINTS`` in ``bistable/refine.py``).
+     - ``bistable refine`` runs the study on every delay arc built so far (dfxbp_1 CLK to Q and Q_N), and signoff's arcs check judges between points. dfrtp_4 is not built yet.
+   * - 6
+     - medium
+     - dfxbp_1 hold_rising rise, where the 2 ps floor applies: both axes pass their midpoint test, yet a cell centre is off by more than 2 ps.
+     - The study also solves cell centres and accepts a cell only where the axis errors plus twice the resolution stay within the bound. The resolution is 0.1 ps.
+     - The unseen-point gate (``bistable unseen``), whose points lie off the grid in both axes and include the last interval of each, runs in every CI run.
+   * - 7
+     - medium
+     - The tolerance fault changes tstep while tmax is in the deck, so nothing drifts and the test fails on a clean copy.
+     - The baseline is to be written by the drift command itself, the tolerance set from measured noise, and the option change chosen by its measured drift.
+     - Not covered yet: the drift bench and its tolerance fault are not built and stand in ``signoff/pending``.
+   * - 8
+     - medium
+     - A changed G is a cache hit judged at the old level, and an interrupted run leaves a library built from two model versions.
+     - Results files carry the run's provenance hash, are written by rename, and the Liberty writer refuses mixed provenance. The cache key is to include the measurement settings.
+     - ``tests/test_liberty.py`` refuses mixed provenance in both file orders and checks the write by rename. The cache is not built yet, so the cache test is not written.
+   * - 9
+     - medium
+     - A baseline taken with one criterion and constraint load, checked with another, is called irreproducible instead of naming the change.
+     - The provenance holds the criterion, the constraint load, the windows and a hash of the deck templates (``bistable/provenance.py``).
+     - Not covered yet: the drift report is not built and stands in ``signoff/pending``.
+   * - 10
+     - medium
+     - Constraint entries 20 % high throughout pass a 25 % median.
+     - No change to the gate. The specification gives 25 % with a 10 ps floor for constraint entries, the median is printed on every run and 10 % is the goal.
+     - ``bistable kitcompare`` in every CI run, with its histograms in ``build/reports/kitcompare.txt`` and ``.png``.
+   * - 11
+     - medium
+     - setup_rising and hold_rising exchanged, or every setup doubled: a path check that compares only arrivals never reads the constraint tables.
+     - The path check also compares capture: ngspice bisects the capture offset at which the capturing flop fails, against OpenSTA's zero-slack offsets for setup and hold.
+     - ``bistable paths`` in every CI run, and ``tests/test_paths.py`` runs it on a copy of the Liberty with the two timing types exchanged, which must fail.
+   * - 12
+     - low
+     - A header whose derate is not 1: dividing where Liberty multiplies gives ramps 4 times too slow at a derate of 0.5.
+     - The threshold time is the transition times the derate, and written transitions are the measured time divided by the derate.
+     - ``tests/test_thresholds.py`` and ``tests/test_liberty.py`` on ``tests/cases/header_derate05.lib`` (derate 0.5, 30/70 % thresholds).
