@@ -26,9 +26,11 @@ def vectors(spec, index, pins):
     return [f"v({pin.lower()}_{index})" for pin in pins]
 
 
-def render(config, spec, probes, name, netlist):
-    # round the stop time up to whole picoseconds, so the deck's text states it exactly
-    tstop = math.ceil(max(probe.end for probe in probes) / 1e-12 - 1e-6) * 1e-12
+def render(config, spec, probes, name, netlist, tmax=None):
+    # put the stop time on the tstep grid, so the deck's text states it exactly; a stop time a hair
+    # past the last step once made ngspice abort with a collapsed time step at tstop
+    step = config.options.tstep
+    tstop = math.ceil(max(probe.end for probe in probes) / step - 1e-6) * step
     instances = []
     saved = []
     for index, probe in enumerate(probes):
@@ -47,7 +49,7 @@ def render(config, spec, probes, name, netlist):
         vdd=f"{config.corner.vdd:g}",
         instances="\n".join(instances),
         save=" ".join(saved),
-        tran=deck.tran_line(config.options, tstop),
+        tran=deck.tran_line(config.options, tstop, tmax),
     )
     return text, saved, tstop
 
@@ -60,9 +62,9 @@ def waves_of(waves, spec, index, pins):
     return out
 
 
-def simulate(config, spec, probes, folder, name, netlist):
+def simulate(config, spec, probes, folder, name, netlist, tmax=None):
     """Run one batch deck and return each probe's own waveforms."""
-    text, saved, tstop = render(config, spec, probes, name, netlist)
+    text, saved, tstop = render(config, spec, probes, name, netlist, tmax)
     waves = ngspice.run(text, folder, name, saved, tstop)
     pins = list(spec.inputs) + list(spec.outputs)
     return [waves_of(waves, spec, index, pins) for index in range(len(probes))]

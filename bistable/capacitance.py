@@ -175,7 +175,7 @@ def simulate(config, cell, pin, side_states, netlist_path, work_dir, transition)
         vdd=f"{vdd:g}",
         instances="\n\n".join(instances),
         saves=" ".join(vectors),
-        tran=deck.tran_line(config.options, times["tstop"]),
+        tran=deck.tran_line(config.options, times["tstop"], config.options.delay_tmax),
     )
     folder = Path(work_dir) / f"capacitance_{cell}_{pin}"
     waves = ngspice.run(deck_text, folder, "capacitance", vectors, times["tstop"])

@@ -26,7 +26,14 @@ SCHEMA = {
         "temperature": float,
         "liberty_header": str,
     },
-    "ngspice": {"method": str, "reltol": float, "abstol": float, "tstep_ps": float, "tmax_ps": float},
+    "ngspice": {
+        "method": str,
+        "reltol": float,
+        "abstol": float,
+        "tstep_ps": float,
+        "tmax_ps": float,
+        "delay_tmax_ps": float,
+    },
     "search": {
         "resolution_ps": float,
         "window_ps": list,
@@ -67,6 +74,7 @@ class Options:
     abstol: float
     tstep: float
     tmax: float
+    delay_tmax: float
 
 
 @dataclass(frozen=True)
@@ -215,8 +223,8 @@ def load(path):
         raise ConfigError(f"{path}: [search] window_ps must be [low, high]")
     if search["resolution_ps"] <= 0 or search["max_rounds"] < 1 or search["batch_size"] < 1:
         raise ConfigError(f"{path}: [search] resolution, max_rounds and batch_size must be positive")
-    if ngspice["tstep_ps"] <= 0 or ngspice["tmax_ps"] <= 0:
-        raise ConfigError(f"{path}: [ngspice] tstep_ps and tmax_ps must be positive")
+    if min(ngspice["tstep_ps"], ngspice["tmax_ps"], ngspice["delay_tmax_ps"]) <= 0:
+        raise ConfigError(f"{path}: [ngspice] tstep_ps, tmax_ps and delay_tmax_ps must be positive")
 
     # grids, one table per cell and timing class
     grids = {}
@@ -259,6 +267,7 @@ def load(path):
             abstol=ngspice["abstol"],
             tstep=ngspice["tstep_ps"] * 1e-12,
             tmax=ngspice["tmax_ps"] * 1e-12,
+            delay_tmax=ngspice["delay_tmax_ps"] * 1e-12,
         ),
         search=Search(
             resolution=search["resolution_ps"] * 1e-12,

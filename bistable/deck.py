@@ -47,8 +47,8 @@ def options_line(options):
     return f".option method={options.method} reltol={options.reltol:g} abstol={options.abstol:g}"
 
 
-def tran_line(options, tstop):
-    return f".tran {options.tstep:.6g} {tstop:.12g} 0 {options.tmax:.6g}"
+def tran_line(options, tstop, tmax=None):
+    return f".tran {options.tstep:.6g} {tstop:.12g} 0 {(tmax or options.tmax):.6g}"
 
 
 def template(name):

@@ -77,6 +77,7 @@ def fields(config, header, netlists):
         "abstol": config.options.abstol,
         "tstep": config.options.tstep,
         "tmax": config.options.tmax,
+        "delay_tmax": config.options.delay_tmax,
         "thresholds": {key: getattr(thresholds, key) for key in thresholds.__dataclass_fields__},
         "criterion": config.criteria.table,
         "pushout_pct": config.criteria.pushout_pct,

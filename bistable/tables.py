@@ -51,7 +51,7 @@ class Runner:
         self.probes = 0
         self.cpu = 0.0
 
-    def run(self, probes, tag):
+    def run(self, probes, tag, tmax=None):
         """Simulate PROBES in batches and return each probe's waveforms, in order."""
         order = sorted(range(len(probes)), key=lambda index: probes[index].end)
         # spread a small round over every worker, and cap the deck size on a large one
@@ -63,7 +63,8 @@ class Runner:
         def simulate(folder, job):
             name, chunk = job
             started = time.process_time()
-            waves = batch.simulate(self.config, self.spec, [probes[i] for i in chunk], folder, name, self.netlist)
+            waves = batch.simulate(self.config, self.spec, [probes[i] for i in chunk], folder, name, self.netlist,
+                                   tmax)
             return waves, started
 
         before = os.times()
@@ -166,7 +167,8 @@ def measure_delay_points(runner, arc, pairs):
     levels = runner.levels
     glitch = levels.glitch_pct / 100 * levels.vdd
     probes = [arcs.flop_delay_probe(transition, load, header.thresholds, vdd) for transition, load in pairs]
-    waves = runner.run(probes, "delay")
+    # output slews of a few tens of picoseconds need a finer largest step than the constraint searches
+    waves = runner.run(probes, "delay", tmax=runner.config.options.delay_tmax)
     out = []
     for (transition, load), probe, wave in zip(pairs, probes, waves):
         time_axis = wave["time"]
