@@ -150,20 +150,21 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
             edge = "RISE" if captured_high else "FALL"
             level = (thresholds.output_rise if captured_high else thresholds.output_fall) / 100 * vdd
             measures += [
-                f".meas tran clock{index} WHEN v(clk{index})={thresholds.input_rise / 100 * vdd:g} RISE=2",
-                f".meas tran out{index} WHEN v(q{index})={level:g} {edge}=1 FROM={MEASURED - 1e-9:g}",
-                f".meas tran worst{index} {'MIN' if captured_high else 'MAX'} v(q{index}) "
-                f"FROM={MEASURED + WINDOW - 1.5e-9:g} TO={MEASURED + WINDOW:g}",
+                f"meas tran clock{index} when v(clk{index})={thresholds.input_rise / 100 * vdd:g} rise=2",
+                f"meas tran out{index} when v(q{index})={level:g} {edge.lower()}=1 from={MEASURED - 1e-9:g}",
+                f"meas tran worst{index} {'min' if captured_high else 'max'} v(q{index}) "
+                f"from={MEASURED + WINDOW - 1.5e-9:g} to={MEASURED + WINDOW:g}",
             ]
         text = deck.render(
             "crosscheck.sp", cell=cell, corner=config.corner.name, count=len(cases),
             models=deck.model_lines(config.corner), netlist=netlist.resolve(),
             temperature=f"{config.corner.temperature:g}", options=deck.options_line(config.options),
             vdd=f"{vdd:g}", instances="\n".join(lines), measures="\n".join(measures),
-            tran=deck.tran_line(config.options, MEASURED + WINDOW),
+            tran=deck.tran_line(config.options, MEASURED + WINDOW), raw="crosscheck.raw",
+            saves=" ".join(f"v(q{index})" for index in range(len(cases))),
         )
         folder = Path(work_dir) / config.name / cell / "crosscheck"
-        ngspice.run(text, folder, "crosscheck", [], MEASURED + WINDOW, allowed=MEASURE_FAILED)
+        ngspice.run(text, folder, "crosscheck", ["v(q0)"], MEASURED + WINDOW, allowed=MEASURE_FAILED)
         log_text = (folder / "crosscheck.log").read_text()
         measured = {}
         for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE):

@@ -57,11 +57,12 @@ class Bracket:
             if self.widened >= self.widen_count:
                 self.fail(self._outcomes())
                 return
-            width = self.high - self.low
+            # each widening moves the open end twice as far as the one before
+            step = (self.high - self.low) * (2 if self.widened else 1)
             if low_outcome is True:
-                self.high, self.low = self.low, self.low - width
+                self.high, self.low = self.low, self.low - step
             elif high_outcome is False:
-                self.low, self.high = self.high, self.high + width
+                self.low, self.high = self.high, self.high + step
             self.widened += 1
             return
 

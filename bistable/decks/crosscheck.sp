@@ -6,6 +6,10 @@ $models
 $options
 vvdd vdd 0 $vdd
 $instances
-$measures
 $tran
+.control
+run
+$measures
+write $raw $saves
+.endc
 .end
