@@ -29,14 +29,19 @@ RESOLUTION = 0.5e-12
 BRACKET = (0.0, 1.0e-9)
 
 # testbench timeline, in seconds
-PRECONDITION_EDGES = (0.2e-9, 1.4e-9)
+LAUNCH_PRECONDITION = (0.2e-9, 1.4e-9)
+CAPTURE_PRECONDITION = (0.2e-9, 1.0e-9)
 PULSE_WIDTH = 0.5e-9
+OLD_DATA_EDGE = 0.9e-9
 SETTLED = 2.4e-9
 DATA_EDGE = 2.6e-9
 LAUNCH = 3.6e-9
 EARLIEST_CAPTURE = 3.2e-9
-REFERENCE_OFFSET = 1.5e-9
 WINDOW = 1.5e-9
+
+# capture offsets far from the data edge, for FF2's own clock-to-output delays
+REFERENCE_OFFSET = 1.5e-9
+HOLD_REFERENCE_OFFSET = -0.4e-9
 
 EDGES = ("rise", "fall")
 CHECKS = ("setup", "hold")
@@ -399,17 +404,40 @@ def edge_points(edges, vdd, thresholds, transition, start_high=False):
     return points
 
 
-def copy_lines(index, offset, rising, bench, launch):
+@dataclass(frozen=True)
+class Copy:
+    """One copy of the path: FF2's value before its capture edge (old or new) and the capture offset."""
+
+    prior: str
+    offset: float
+
+
+# prior value of FF2 for each search
+PRIOR = {"setup": "old", "hold": "old", "hold from new": "new"}
+
+
+def copy_lines(index, copy, rising, bench, launch):
     """Sources and the two flops of one copy of the path."""
-    clock_edges = []
-    for moment in PRECONDITION_EDGES:
-        clock_edges += [(moment, True), (moment + PULSE_WIDTH, False)]
-    ramps = dict(vdd=bench.vdd, thresholds=bench.thresholds, transition=bench.clock_transition)
-    clock_launch = deck.pwl(edge_points(clock_edges + [(launch, True)], **ramps))
-    clock_capture = deck.pwl(edge_points(clock_edges + [(launch + offset, True)], **ramps))
-    data = deck.pwl(
-        edge_points([(DATA_EDGE, rising)], bench.vdd, bench.thresholds, bench.data_transition, start_high=not rising)
-    )
+    old = not rising
+    clock = dict(vdd=bench.vdd, thresholds=bench.thresholds, transition=bench.clock_transition)
+
+    # precondition FF1 to the old value and FF2 to its prior value, then launch the new value
+    def pulses(moments, last):
+        edges = []
+        for moment in moments:
+            edges += [(moment, True), (moment + PULSE_WIDTH, False)]
+        return deck.pwl(edge_points(edges + [(last, True)], **clock))
+
+    clock_launch = pulses(LAUNCH_PRECONDITION, launch)
+    clock_capture = pulses(CAPTURE_PRECONDITION, launch + copy.offset)
+    data_edges = [(DATA_EDGE, rising)]
+    first = old
+    if copy.prior == "new":
+        data_edges.insert(0, (OLD_DATA_EDGE, old))
+        first = not old
+    elif copy.prior != "old":
+        raise PathError(f"unknown prior state {copy.prior!r}")
+    data = deck.pwl(edge_points(data_edges, bench.vdd, bench.thresholds, bench.data_transition, start_high=first))
 
     def instance(name, clock, d, q, q_n):
         nets = {"CLK": clock, "D": d, "Q": q, "Q_N": q_n, "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
@@ -421,7 +449,7 @@ def copy_lines(index, offset, rising, bench, launch):
     i = index
     return "\n".join(
         [
-            f"* copy {i}, offset {offset * 1e12:.3f} ps",
+            f"* copy {i}, FF2 at the {copy.prior} value, offset {copy.offset * 1e12:.3f} ps",
             f"vclk1_{i} clk1_{i} 0 {clock_launch}",
             f"vclk2_{i} clk2_{i} 0 {clock_capture}",
             f"vd_{i} d1_{i} 0 {data}",
@@ -433,104 +461,135 @@ def copy_lines(index, offset, rising, bench, launch):
     )
 
 
-def simulate(offsets, rising, bench, folder, name):
-    """One transient with a copy of the path for every capture offset; returns the waves and the deck's times."""
+def simulate(copies, rising, bench, folder, name):
+    """One transient of all copies; returns the waves, the launch edge and the stop time."""
+    offsets = [copy.offset for copy in copies]
     launch = max(LAUNCH, EARLIEST_CAPTURE - min(offsets))
+
     # round the stop time up to whole picoseconds, so the deck states it exactly
     tstop = math.ceil((launch + max(offsets) + WINDOW) * 1e12) * 1e-12
-    copies = "\n\n".join(copy_lines(i, offset, rising, bench, launch) for i, offset in enumerate(offsets))
+    text = "\n\n".join(copy_lines(i, copy, rising, bench, launch) for i, copy in enumerate(copies))
     vectors = []
-    for i in range(len(offsets)):
+    for i in range(len(copies)):
         vectors += [f"v(clk1_{i})", f"v(clk2_{i})", f"v(d2_{i})", f"v(q2_{i})"]
     saves = "\n".join(f".save {' '.join(vectors[i:i + 8])}" for i in range(0, len(vectors), 8))
-    text = deck.render(
+    deck_text = deck.render(
         "path.sp",
-        count=len(offsets),
+        count=len(copies),
         models=bench.models,
         netlist=bench.netlist,
         options=bench.options,
         temperature=f"{bench.temperature:g}",
         vdd=f"{bench.vdd:g}",
-        copies=copies,
+        copies=text,
         saves=saves,
         tran=deck.tran_line(bench.tran_options, tstop),
     )
-    waves = ngspice.run(text, folder, name, vectors, tstop)
+    waves = ngspice.run(deck_text, folder, name, vectors, tstop)
     return waves, launch, tstop
 
 
-def expected_capture(index, rising, reference=None):
+def capture(index, start_high, reference=None):
+    """FF2 holds one value, moves to the other on its capture edge, and holds that."""
     return [
-        Hold(high=not rising, start=SETTLED),
-        Transition(rising=rising, launch=f"v(clk2_{index})", launch_rising=True, after=SETTLED, reference=reference),
-        Hold(high=rising),
+        Hold(high=start_high, start=SETTLED),
+        Transition(
+            rising=not start_high, launch=f"v(clk2_{index})", launch_rising=True, after=SETTLED, reference=reference
+        ),
+        Hold(high=not start_high),
     ]
 
 
-def judge_copy(waves, index, kind, rising, bench, tstop, reference):
+def judge_copy(waves, index, kind, rising, bench, tstop, references):
     """Whether FF2 captured the new value (setup side) or kept the old one (hold side)."""
     output = f"v(q2_{index})"
+    old_high = not rising
     if kind == "setup":
-        outcome = judge(waves, output, expected_capture(index, rising, reference), bench.levels, tstop)
+        expected = capture(index, old_high, references["setup"])
     elif kind == "hold":
-        outcome = judge(waves, output, [Hold(high=not rising, start=SETTLED)], bench.levels, tstop)
+        expected = [Hold(high=old_high, start=SETTLED)]
+    elif kind == "hold from new":
+        expected = capture(index, not old_high, references["hold"])
     else:
         raise PathError(f"unknown check {kind!r}")
-    return outcome.passes("pushout")
+    return judge(waves, output, expected, bench.levels, tstop).passes("pushout")
 
 
-def measure_reference(waves, index, rising, bench, launch, tstop):
-    """FF2's clock-to-output delay with data long stable, and the arrival at FF2/D."""
-    outcome = judge(waves, f"v(q2_{index})", expected_capture(index, rising), bench.levels, tstop)
+def reference_delay(waves, index, start_high, bench, tstop):
+    """FF2's clock-to-output delay in a copy whose data is long stable around the capture edge."""
+    outcome = judge(waves, f"v(q2_{index})", capture(index, start_high), bench.levels, tstop)
     if not outcome.pushout or outcome.delays[0] is None:
-        raise MeasurementError(f"reference copy failed: {'; '.join(outcome.reasons)}")
+        raise MeasurementError(f"reference copy {index} failed: {'; '.join(outcome.reasons)}")
+    return outcome.delays[0]
+
+
+def arrival(waves, index, rising, bench, launch):
+    """Launch clock edge to FF2/D, both at their input thresholds."""
     time_axis = waves["time"]
     levels = bench.levels
     clock = first_crossing(time_axis, waves[f"v(clk1_{index})"], levels.input_rise, True, SETTLED)
+    if clock is None:
+        raise MeasurementError("the launch clock never crossed its threshold")
     level = levels.input_rise if rising else levels.input_fall
     data = first_crossing(time_axis, waves[f"v(d2_{index})"], level, rising, clock)
-    if clock is None or data is None:
-        raise MeasurementError("the launch clock or FF2/D never crossed its threshold")
+    if data is None:
+        raise MeasurementError("FF2/D never crossed its threshold after the launch edge")
     if abs(clock - launch) > 1e-12:
         raise MeasurementError(f"launch clock crossed at {clock:.6g} s, not {launch:.6g} s")
-    return outcome.delays[0], data - clock
+    return data - clock
 
 
 def measure_edge(edge, bench, search_config, work_dir, points):
-    """Arrival and both capture offsets of one data edge, by batched ngspice runs."""
+    """Arrival and the capture offsets of one data edge, by batched ngspice runs."""
     rising = edge == "rise"
     folder = Path(work_dir) / edge
     low, high = BRACKET
+    # search the hold side from both prior values of FF2 and keep the lower offset, because a capture edge
+    # that must move Q to the old value is upset earlier than one that only keeps it
+    sides = (("setup", True), ("hold", False), ("hold from new", False))
     boundaries = [
-        Boundary(f"setup side, {edge} data", "setup", low, high, True, RESOLUTION, search_config.widen_count, points),
-        Boundary(f"hold side, {edge} data", "hold", low, high, False, RESOLUTION, search_config.widen_count, points),
+        Boundary(f"{kind} side, {edge} data", kind, low, high, above, RESOLUTION, search_config.widen_count, points)
+        for kind, above in sides
     ]
-    state = {"round": 0, "reference": None, "arrival": None}
+    state = {"round": 0, "references": None, "arrival": None}
+    setup_reference = Copy("old", REFERENCE_OFFSET)
+    hold_reference = Copy("new", HOLD_REFERENCE_OFFSET)
 
-    # a setup and a hold probe at one offset share their copy
+    # probes of different searches that need the same stimulus share one copy
     def evaluate(batch):
-        first = state["reference"] is None
-        offsets = sorted({x for _, x in batch} | ({REFERENCE_OFFSET} if first else set()))
-        name = f"round{state['round']:02d}"
-        print(f"paths: {edge} data, {name}, {len(offsets)} copies", flush=True)
-        waves, launch, tstop = simulate(offsets, rising, bench, folder, name)
-        state["round"] += 1
-        index = {x: i for i, x in enumerate(offsets)}
+        first = state["references"] is None
+        wanted = {Copy(PRIOR[boundary.kind], x) for boundary, x in batch}
         if first:
-            state["reference"], state["arrival"] = measure_reference(
-                waves, index[REFERENCE_OFFSET], rising, bench, launch, tstop
-            )
+            wanted |= {setup_reference, hold_reference}
+        copies = sorted(wanted, key=lambda copy: (copy.prior, copy.offset))
+        name = f"round{state['round']:02d}"
+        print(f"paths: {edge} data, {name}, {len(copies)} copies", flush=True)
+        waves, launch, tstop = simulate(copies, rising, bench, folder, name)
+        state["round"] += 1
+        index = {copy: i for i, copy in enumerate(copies)}
+        if first:
+            state["references"] = {
+                "setup": reference_delay(waves, index[setup_reference], not rising, bench, tstop),
+                "hold": reference_delay(waves, index[hold_reference], rising, bench, tstop),
+            }
+            state["arrival"] = arrival(waves, index[setup_reference], rising, bench, launch)
         return [
-            judge_copy(waves, index[x], boundary.kind, rising, bench, tstop, state["reference"])
+            judge_copy(waves, index[Copy(PRIOR[boundary.kind], x)], boundary.kind, rising, bench, tstop,
+                       state["references"])
             for boundary, x in batch
         ]
 
     offsets = search(boundaries, evaluate, search_config.max_rounds)
+    hold_old = offsets[f"hold side, {edge} data"]
+    hold_new = offsets[f"hold from new side, {edge} data"]
     return {
         f"arrival {edge}": state["arrival"],
         f"setup offset {edge}": offsets[f"setup side, {edge} data"],
-        f"hold offset {edge}": offsets[f"hold side, {edge} data"],
-        f"reference {edge}": state["reference"],
+        f"hold offset {edge}": min(hold_old, hold_new),
+        f"hold offset {edge}, FF2 at old": hold_old,
+        f"hold offset {edge}, FF2 at new": hold_new,
+        f"reference {edge}": state["references"]["setup"],
+        f"hold reference {edge}": state["references"]["hold"],
         f"rounds {edge}": state["round"],
     }
 
@@ -570,8 +629,6 @@ def write_report(path, result):
         f"Liberty: {result['liberty']}",
         f"Wire {result['wire_cap'] * 1e15:g} fF, clock and data transitions "
         f"{CLOCK_TRANSITION * 1e12:g} ps and {DATA_TRANSITION * 1e12:g} ps, offset resolution {RESOLUTION * 1e12:g} ps",
-        f"ngspice reference CLK-to-Q of FF2: rise {result['ngspice']['reference rise'] * 1e12:.2f} ps, "
-        f"fall {result['ngspice']['reference fall'] * 1e12:.2f} ps",
         "",
         f"{'figure':<20}{'OpenSTA ps':>12}{'ngspice ps':>12}{'error %':>10}{'bound %':>10}",
     ]
@@ -580,6 +637,19 @@ def write_report(path, result):
             f"{name:<20}{figure['sta'] * 1e12:>12.2f}{figure['ngspice'] * 1e12:>12.2f}"
             f"{figure['error'] * 100:>10.2f}{result['bound'] * 100:>10.1f}"
         )
+
+    # list the ngspice figures behind the table
+    measured = result["ngspice"]
+    lines += ["", f"{'ngspice detail':<34}{'rise ps':>10}{'fall ps':>10}"]
+    for label, key in (
+        ("FF2 CLK-to-Q, new value", "reference"),
+        ("FF2 CLK-to-Q, old value", "hold reference"),
+        ("hold offset, FF2 at old value", "hold offset {}, FF2 at old"),
+        ("hold offset, FF2 at new value", "hold offset {}, FF2 at new"),
+    ):
+        values = [measured.get(key.format(edge) if "{}" in key else f"{key} {edge}") for edge in EDGES]
+        if None not in values:
+            lines.append(f"{label:<34}{values[0] * 1e12:>10.2f}{values[1] * 1e12:>10.2f}")
     lines += [
         "",
         f"Worst: {result['worst']}, {result['worst_error'] * 100:.2f} %",

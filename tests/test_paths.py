@@ -209,6 +209,26 @@ def test_edges_cross_at_stated_times():
     assert volts[0] == 0.0 and volts[-1] == 0.0
 
 
+def test_copy_preconditions_capture_flop():
+    thresholds = read_header(load(CONFIG).corner.liberty_header).thresholds
+    setting = paths.Bench(
+        models="", options="", netlist=Path("cell.spice"), ports=("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"),
+        vdd=1.8, temperature=25.0, levels=None, thresholds=thresholds, tran_options=None, constraint_load=2e-15,
+        wire_cap=5e-15, clock_transition=0.05e-9, data_transition=0.05e-9,
+    )
+
+    # data source of a rising data edge, from each prior value of FF2
+    def data_source(prior):
+        lines = paths.copy_lines(0, paths.Copy(prior, 0.4e-9), True, setting, paths.LAUNCH).splitlines()
+        return next(line for line in lines if line.startswith("vd_0")).split("pwl(")[1].split()
+
+    from_old, from_new = data_source("old"), data_source("new")
+    assert from_old[1] == "0" and len(from_old) == 6
+    assert from_new[1] == "1.8" and len(from_new) == 10
+    with pytest.raises(paths.PathError):
+        data_source("neither")
+
+
 # the gate on the characterised library
 
 
