@@ -5,12 +5,18 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from . import deck, ngspice
+from . import arcs, deck, ngspice
 from .thresholds import read_header
 
 # margin either side of the written value
 MARGIN_PCT = 5.0
 MARGIN_PS = 2.0
+
+# written pin capacitance against a resistor-driven charge
+CAPACITANCE_PCT = 5.0
+CHARGE_RESISTOR = 20e3
+CHARGE_RISE = 1.0e-9
+CHARGE_FALL = 5.0e-9
 
 # stimulus timeline in seconds, kept apart from the characterisation timelines on purpose
 PRESET_RISE = 0.1e-9
@@ -75,8 +81,56 @@ def value_at(lib_path, cell, pin, timing_type, table, constrained, related):
     return values[i][j]
 
 
-def _ramp(start, duration, low, high):
-    return [(start, low), (start + duration, high)]
+def written_capacitance(lib_path, cell):
+    """Input pin capacitance (pF) of a cell in the written Liberty."""
+    library = parse_liberty(Path(lib_path).read_text())
+    for cell_group in library.get_groups("cell"):
+        if str(cell_group.args[0]).strip('"') != cell:
+            continue
+        out = {}
+        for pin_group in cell_group.get_groups("pin"):
+            if str(pin_group["direction"]).strip('"') != "input":
+                continue
+            value = pin_group["capacitance"]
+            if value is None:
+                raise CrosscheckError(f"{cell} pin {pin_group.args[0]} has no capacitance")
+            out[str(pin_group.args[0]).strip('"')] = float(value)
+        return out
+    raise CrosscheckError(f"{lib_path}: no cell {cell}")
+
+
+def capacitance_lines(index, spec, pin, state, vdd):
+    """An instance whose PIN is charged through a resistor, the charge read by ngspice's own integral."""
+    nets = []
+    for port in spec.ports:
+        if port == pin:
+            nets.append(f"cp{index}")
+        elif port in ("VGND", "VNB"):
+            nets.append("0")
+        elif port in ("VPB", "VPWR"):
+            nets.append("vdd")
+        elif port in state:
+            nets.append("vdd" if state[port] else "0")
+        else:
+            nets.append(f"cfloat{index}_{port.lower()}")
+    step = [(0, 0), (CHARGE_RISE, 0), (CHARGE_RISE + FAST, vdd), (CHARGE_FALL, vdd), (CHARGE_FALL + FAST, 0)]
+    return [
+        f"xc{index} {' '.join(nets)} {spec.name}",
+        f"vcs{index} cs{index} 0 {deck.pwl(step)}",
+        f"rcs{index} cs{index} cp{index} {CHARGE_RESISTOR:g}",
+    ], [
+        f"meas tran qrise{index} integ i(vcs{index}) from={CHARGE_RISE - 0.1e-9:g} to={CHARGE_FALL - 0.1e-9:g}",
+        f"meas tran qfall{index} integ i(vcs{index}) from={CHARGE_FALL - 0.1e-9:g} to={MEASURED + WINDOW:g}",
+    ]
+
+
+def capacitance_row(cell, pin, written, separate):
+    """Judge a written capacitance against the separate charge, both in pF."""
+    if not separate > 0:
+        raise CrosscheckError(f"{cell} pin {pin}: the separate charge is {separate}")
+    error = abs(written - separate) / separate * 100
+    return {"cell": cell, "kind": "capacitance", "pin": pin, "written_pf": written, "separate_pf": separate,
+            "error_pct": error, "as_expected": error <= CAPACITANCE_PCT}
 
 
 def _instance(index, cell, clock_points, data_points, load):
@@ -140,8 +194,14 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
                                       ("outside", written - margin)):
                     cases.append((timing_type, data_rising, table, written, label, offset))
 
-        # one deck, one instance per case
+        # one deck, one instance per case and per pin and side state
+        spec = arcs.cell_spec(cell)
+        capacitance_cases = [(pin, state) for pin, states in spec.capacitance_states.items() for state in states]
         lines, measures = [], []
+        for index, (pin, state) in enumerate(capacitance_cases):
+            instance, charge = capacitance_lines(index, spec, pin, state, vdd)
+            lines += instance
+            measures += charge
         for index, (timing_type, data_rising, _, _, _, offset) in enumerate(cases):
             clock, data = stimulus(timing_type, data_rising, offset, constrained * 1e-9, related * 1e-9,
                                    thresholds, vdd)
@@ -169,6 +229,20 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
         measured = {}
         for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE):
             measured[name.lower()] = float(value)
+
+        # written capacitance against the largest charge over the side states
+        written_pins = written_capacitance(lib_path, cell)
+        for pin in spec.capacitance_states:
+            charges = []
+            for index, (other, state) in enumerate(capacitance_cases):
+                if other != pin:
+                    continue
+                try:
+                    rise, fall = measured[f"qrise{index}"], measured[f"qfall{index}"]
+                except KeyError as error:
+                    raise CrosscheckError(f"{cell} pin {pin}: charge measurement missing from the log") from error
+                charges.append(0.5 * (abs(rise) + abs(fall)) / vdd * 1e12)
+            rows.append(capacitance_row(cell, pin, written_pins[pin], max(charges)))
 
         # judge each case by its own delay and the level it keeps
         references = {}
@@ -203,10 +277,18 @@ def _report(rows, config, constrained, related, report_path, log):
     lines = [
         f"Written setup and hold against a separate ngspice deck, at D {constrained:g} ns, CLK {related:g} ns, "
         f"P {config.criteria.pushout_pct:g} %, G {config.criteria.glitch_pct:g} %",
-        f"Each value must work at +{MARGIN_PCT:g} % or {MARGIN_PS:g} ps and fail at the same margin below it",
+        f"Each value must work at +{MARGIN_PCT:g} % or {MARGIN_PS:g} ps and fail at the same margin below it,",
+        f"and each pin capacitance must lie within {CAPACITANCE_PCT:g} % of a resistor-driven charge",
         "",
     ]
     for row in rows:
+        if row.get("kind") == "capacitance":
+            lines.append(
+                f"{row['cell']:28} pin {row['pin']:8} capacitance written {row['written_pf'] * 1e3:.4f} fF, "
+                f"resistor-driven charge {row['separate_pf'] * 1e3:.4f} fF, {row['error_pct']:.2f} % "
+                f"(at most {CAPACITANCE_PCT:g} %){'' if row['as_expected'] else '  UNEXPECTED'}"
+            )
+            continue
         delay = "none" if row["delay_ps"] is None else f"{row['delay_ps']:.1f} ps"
         lines.append(
             f"{row['cell']:28} {row['timing_type']:12} {row['table']:16} written {row['written_ps']:8.1f} ps "

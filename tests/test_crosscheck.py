@@ -119,3 +119,21 @@ def test_setup_values_far_too_large_fail(tmp_path):
     result = crosscheck.run(run, lib, netlist_dir=path.parent, work_dir=tmp_path / "work")
     assert result["passed"] is False
     assert any(row["label"] == "outside" and row["passed"] for row in result["rows"])
+
+
+def test_capacitance_bound_just_either_side():
+    assert crosscheck.capacitance_row(CELL, "D", 1.049e-3, 1.0e-3)["as_expected"] is True
+    assert crosscheck.capacitance_row(CELL, "D", 1.051e-3, 1.0e-3)["as_expected"] is False
+    assert crosscheck.capacitance_row(CELL, "D", 0.949e-3, 1.0e-3)["as_expected"] is False
+    with pytest.raises(CrosscheckError):
+        crosscheck.capacitance_row(CELL, "D", 1.0e-3, 0.0)
+
+
+def test_written_capacitance_is_read_per_pin(tmp_path):
+    lib = written(tmp_path, cell="bistable_test_ff", setup_ns=0.2, hold_ns=-0.1,
+                  index_1=[0.01, 0.5], index_2=[0.02, 0.3])
+    data = json.loads((CASES / "liberty" / "ff.json").read_text())
+    expected = {pin["name"]: pin["capacitance"] for pin in data["pins"] if pin["direction"] == "input"}
+    assert crosscheck.written_capacitance(lib, "bistable_test_ff") == pytest.approx(expected)
+    with pytest.raises(CrosscheckError):
+        crosscheck.written_capacitance(lib, "no_such_cell")
