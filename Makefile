@@ -6,7 +6,7 @@ CI_CONFIG ?= configs/ci.toml
 WORKERS ?= 0
 SIGNOFF_CSV ?= build/signoff/bistable/models/reference.tt.csv
 
-.PHONY: install library check test gates bench refine clean
+.PHONY: install library check test bench refine sample clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
@@ -37,6 +37,11 @@ check: library
 	done; \
 	echo "=== signoff/pending"; cat signoff/pending; \
 	exit $$status
+
+# the committed sample that signoff's rebuilt check compares with the library just built
+sample:
+	mkdir -p doc/samples
+	cp build/lib/tt/bistable_tt.lib doc/samples/bistable_tt.lib
 
 bench: install
 	bistable bench $(CI_CONFIG) --workers 2 0

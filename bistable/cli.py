@@ -97,7 +97,7 @@ def cmd_refine(args):
 
     config = _config(args)
     refine.run(config, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
-               report_path=Path(args.report))
+               report_path=Path(args.report), classes=args.classes)
     return 0
 
 
@@ -146,6 +146,7 @@ def main(argv=None):
     sub = command("refine", cmd_refine, "grid study of the constraint and delay tables")
     sub.add_argument("--workers", type=int, default=0)
     sub.add_argument("--report", default="build/reports/refine.txt")
+    sub.add_argument("--classes", nargs="*", help="timing classes to study, such as hold_rising")
     sub = command("bench", cmd_bench, "time the characterisation with several worker counts")
     sub.add_argument("--workers", type=int, nargs="+", default=[2, 0])
     sub.add_argument("--report", default="build/reports/bench.txt")

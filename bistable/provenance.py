@@ -10,7 +10,10 @@ from . import deck, ngspice
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+[\"']?([^\"'\s]+)", re.IGNORECASE)
 
 # sources whose change moves measured values
-METHOD_SOURCES = ("arcs.py", "batch.py", "crossings.py", "search.py", "tables.py", "capacitance.py")
+METHOD_SOURCES = (
+    "arcs.py", "batch.py", "capacitance.py", "crossings.py", "deck.py", "ngspice.py", "rawfile.py", "search.py",
+    "tables.py",
+)
 
 
 class ProvenanceError(Exception):
@@ -56,9 +59,10 @@ def method_digest():
     package = Path(__file__).parent
     for name in METHOD_SOURCES:
         path = package / name
-        if path.is_file():
-            digest.update(name.encode())
-            digest.update(path.read_bytes())
+        if not path.is_file():
+            raise ProvenanceError(f"method source {path} does not exist")
+        digest.update(Path(name).name.encode())
+        digest.update(path.read_bytes())
     return digest.hexdigest()
 
 

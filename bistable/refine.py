@@ -22,7 +22,7 @@ def midpoints(axis):
     return [0.5 * (low + high) for low, high in zip(axis, axis[1:])]
 
 
-def study(axis_1, axis_2, solve, table_names, resolution_ps, caps):
+def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
     """Refine two axes until every cell of every table passes the bound; SOLVE maps points to values in ps."""
     axis_1, axis_2 = list(axis_1), list(axis_2)
     known = {}
@@ -62,6 +62,8 @@ def study(axis_1, axis_2, solve, table_names, resolution_ps, caps):
             "worst_axis_1": max(error_1, default=0.0), "worst_axis_2": max(error_2, default=0.0),
             "worst_centre": worst_centre, "insert_1": sorted(insert_1), "insert_2": sorted(insert_2),
         })
+        log(f"  pass {number + 1}: {axis_1} x {axis_2}: worst share of bound {history[-1]['worst_axis_1']:.2f} "
+            f"and {history[-1]['worst_axis_2']:.2f} on the axes, {worst_centre:.2f} at cell centres")
         room_1 = caps[0] - len(axis_1)
         room_2 = caps[1] - len(axis_2)
         chosen_1 = sorted(insert_1, key=lambda k: -error_1[k])[:max(room_1, 0)]
@@ -78,7 +80,7 @@ def _rounded(values):
 
 
 def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work",
-        report_path=Path("build/reports/refine.txt"), log=print):
+        report_path=Path("build/reports/refine.txt"), log=print, classes=None):
     header = read_header(config.corner.liberty_header)
     levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
                                     config.criteria.glitch_pct)
@@ -89,11 +91,14 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
     for cell in config.cells:
         spec = arcs.cell_spec(cell)
         netlist = Path(netlist_dir) / f"{cell}.spice"
-        with Pool(workers, Path(work_dir) / config.name / cell / "refine") as pool:
+        folder = "refine" if not classes else "refine_" + "_".join(sorted(classes))
+        with Pool(workers, Path(work_dir) / config.name / cell / folder) as pool:
             runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
 
             # constraint grids
             for arc in spec.constraint_arcs:
+                if classes and arc.timing_class not in classes:
+                    continue
                 grid = config.grid(cell, arc.timing_class)
 
                 def solve(points, arc=arc):
@@ -123,6 +128,8 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
 
             # delay grids
             for arc in spec.delay_arcs:
+                if classes and arc.timing_class not in classes:
+                    continue
                 grid = config.grid(cell, arc.timing_class)
                 names = [f"{output}:{table}" for output in arc.outputs
                          for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]

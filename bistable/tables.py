@@ -54,8 +54,8 @@ class Runner:
     def run(self, probes, tag, tmax=None):
         """Simulate PROBES in batches and return each probe's waveforms, in order."""
         order = sorted(range(len(probes)), key=lambda index: probes[index].end)
-        # spread a small round over every worker, and cap the deck size on a large one
-        count = max(-(-len(order) // self.config.search.batch_size), min(self.pool.workers, len(order)))
+        # split by count alone, so the decks and their results do not depend on the number of workers
+        count = -(-len(order) // self.config.search.batch_size)
         size = -(-len(order) // count)
         chunks = [order[start:start + size] for start in range(0, len(order), size)]
         names = [f"{tag}_{number:04d}" for number in range(len(chunks))]

@@ -75,3 +75,38 @@ First review
      - A header whose derate is not 1: dividing where Liberty multiplies gives ramps 4 times too slow at a derate of 0.5.
      - The threshold time is the transition times the derate, and written transitions are the measured time divided by the derate.
      - ``tests/test_thresholds.py`` and ``tests/test_liberty.py`` on ``tests/cases/header_derate05.lib`` (derate 0.5, 30/70 % thresholds).
+
+Second review
+-------------
+
+The second review read the plan and the specification and simulated nothing. Its cases were checked against the bench as built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - 1
+     - high
+     - CI signs off a sample of cells, so a writer fault on a cell outside the sample lands unseen, and the six cells cost more than the CI limit on 2 cores.
+     - CI characterises every cell of ``configs/sky130hd_tt.toml`` and runs ``signoff run signoff/bistable.toml`` whole, besides ``signoff/ci.toml``. Both configurations carry the planted writer fault. The kit-median and unseen-point gates run on the whole library. Decks are split by count, not by the number of workers, so a 2-core run renders the same decks.
+     - ``.ci/run`` (``make check``). Only dfxbp_1 is built, so the six-cell budget is not shown yet and stands in ``signoff/pending``.
+   * - 2
+     - medium
+     - Recovery, removal and pin capacitance have no independent check, so a factor of 2 or an exchange passes every row.
+     - ``bistable crosscheck`` reads the written Liberty and checks each written pin capacitance within 5 % of a resistor-driven charge measured by ngspice's own integral, and each setup and hold value at one grid point (it must work 5 % or 2 ps above the value and fail the same margin below it), in a deck written apart from the characterisation.
+     - ``bistable crosscheck`` in every CI run, and ``tests/test_crosscheck.py``, which checks that values far too large fail. Recovery and removal come with dfrtp_4, which is not built, and the rule stands in ``signoff/pending``.
+   * - 3
+     - medium
+     - A drift report that lists every changed provenance field blames a comment-only model change for a reltol drift, and blames another cell's netlist for an irreproducible drift.
+     - To be built with the drift bench: drifted points are rerun with each changed option, and the cell's own netlist, put back one at a time, and a changed model file is blamed only for what remains.
+     - Not covered yet: the drift bench is not built, and the rule stands in ``signoff/pending``.
+   * - 4
+     - medium
+     - The provenance omits the measurement code, so results of two measurement methods mix in one library and a deliberate code change reads as irreproducible.
+     - The provenance holds ``method_code``, the SHA-256 of the measurement, search, deck and reader sources, so the writer's provenance check refuses results of two methods.
+     - ``tests/test_provenance.py`` checks that a changed method source changes the digest and that a missing source fails, and ``tests/test_liberty.py`` that mixed provenance is refused.

@@ -38,3 +38,37 @@ def test_missing_include(models):
     (models / "models.lib").unlink()
     with pytest.raises(ProvenanceError, match="models.lib does not exist"):
         provenance.included_files([models / "top.spice"])
+
+
+def test_method_code_enters_the_provenance(tmp_path, monkeypatch):
+    from bistable import provenance
+
+    # a change to any measurement or search source must change the method digest
+    source = tmp_path / "measure.py"
+    source.write_text("LEVEL = 0.5\n")
+    monkeypatch.setattr(provenance, "METHOD_SOURCES", ("crossings.py", str(source)))
+    before = provenance.method_digest()
+    source.write_text("LEVEL = 0.4\n")
+    after = provenance.method_digest()
+    assert before != after
+    assert provenance.digest({"method_code": before}) != provenance.digest({"method_code": after})
+
+
+def test_method_sources_exist():
+    from pathlib import Path
+
+    from bistable import provenance
+
+    package = Path(provenance.__file__).parent
+    for name in provenance.METHOD_SOURCES:
+        assert (package / name).is_file(), name
+
+
+def test_missing_method_source_fails(monkeypatch):
+    import pytest
+
+    from bistable import provenance
+
+    monkeypatch.setattr(provenance, "METHOD_SOURCES", ("no_such_module.py",))
+    with pytest.raises(provenance.ProvenanceError):
+        provenance.method_digest()
