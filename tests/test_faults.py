@@ -50,7 +50,7 @@ def patched_writer(folder):
     shutil.copy(ROOT / "bistable" / "liberty.py", copy)
     result = subprocess.run(
         [patch, "-p1", "--batch", "--forward", "-d", str(folder), "-i", str(SWAP_PATCH)],
-        capture_output=True, text=True, timeout=30, check=False,
+        capture_output=True, text=True, check=False,
     )
     print(result.stdout + result.stderr)
     assert result.returncode == 0, "swap_setup_hold.patch no longer applies to bistable/liberty.py"

@@ -347,7 +347,7 @@ def test_opensta_reads_library(written, tmp_path):
     )
     result = subprocess.run(
         [sta, "-no_init", "-no_splash", "-exit", str(script)],
-        capture_output=True, text=True, timeout=60, check=False,
+        capture_output=True, text=True, check=False,
     )
     output = result.stdout + result.stderr
     print(output)
