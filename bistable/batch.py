@@ -5,7 +5,6 @@ import math
 from pathlib import Path
 
 from . import deck, ngspice
-from .crossings import MeasurementError
 
 SUPPLY_NETS = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
 

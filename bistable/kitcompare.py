@@ -1,12 +1,10 @@
 """Constraint agreement with the kit"""
 
-import argparse
 import csv
 import json
 import math
 import re
 import statistics
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -328,19 +326,3 @@ def run(csv_path, results_paths, report_dir, bound_pct=25.0, floor_ps=10.0):
         "reasons": reasons,
         "report": str(text_path),
     }
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Compare constraint tables with the kit's library")
-    parser.add_argument("csv", help="reference CSV written by signoff")
-    parser.add_argument("results", nargs="+", help="results store files or folders of one corner")
-    parser.add_argument("--report-dir", required=True)
-    parser.add_argument("--bound-pct", type=float, default=25.0)
-    parser.add_argument("--floor-ps", type=float, default=10.0)
-    options = parser.parse_args(argv)
-    outcome = run(options.csv, options.results, options.report_dir, options.bound_pct, options.floor_ps)
-    return 0 if outcome["passed"] else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -75,6 +75,17 @@ def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
     return axis_1, axis_2, history, known
 
 
+def _summary(cell, timing_class, history, axis_names):
+    lines = [f"{cell} {timing_class}"]
+    for step in history:
+        lines.append(
+            f"  pass {step['pass']}: {len(step['axis_1'])} x {len(step['axis_2'])}, worst share of bound: "
+            f"{axis_names[0]} axis {step['worst_axis_1']:.2f}, {axis_names[1]} axis {step['worst_axis_2']:.2f}, "
+            f"cell centres {step['worst_centre']:.2f}"
+        )
+    return lines
+
+
 def _rounded(values):
     return [float(f"{value:.6g}") for value in values]
 
@@ -116,13 +127,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 axis_1, axis_2, history, _ = study(grid["constrained"], grid["related"], solve,
                                                    ("rise_constraint", "fall_constraint"), resolution_ps,
                                                    (MAX_CONSTRAINT_POINTS, MAX_CONSTRAINT_POINTS))
-                lines.append(f"{cell} {arc.timing_class}")
-                for step in history:
-                    lines.append(
-                        f"  pass {step['pass']}: {len(step['axis_1'])} x {len(step['axis_2'])}, worst share of "
-                        f"bound: constrained axis {step['worst_axis_1']:.2f}, related axis "
-                        f"{step['worst_axis_2']:.2f}, cell centres {step['worst_centre']:.2f}"
-                    )
+                lines += _summary(cell, arc.timing_class, history, ("constrained", "related"))
                 fragment += [f"[grids.{cell}.{arc.timing_class}]", f"constrained = {_rounded(axis_1)}",
                              f"related = {_rounded(axis_2)}", ""]
 
@@ -142,13 +147,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 log(f"{cell} {arc.timing_class}: study from {len(grid['transition'])} x {len(grid['load_ff'])}")
                 axis_1, axis_2, history, _ = study(grid["transition"], grid["load_ff"], solve, names, 0.0,
                                                    (MAX_DELAY_POINTS, MAX_DELAY_POINTS))
-                lines.append(f"{cell} {arc.timing_class}")
-                for step in history:
-                    lines.append(
-                        f"  pass {step['pass']}: {len(step['axis_1'])} x {len(step['axis_2'])}, worst share of "
-                        f"bound: transition axis {step['worst_axis_1']:.2f}, load axis {step['worst_axis_2']:.2f}, "
-                        f"cell centres {step['worst_centre']:.2f}"
-                    )
+                lines += _summary(cell, arc.timing_class, history, ("transition", "load"))
                 fragment += [f"[grids.{cell}.{arc.timing_class}]", f"transition = {_rounded(axis_1)}",
                              f"load_ff = {_rounded(axis_2)}", ""]
 

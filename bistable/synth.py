@@ -1,12 +1,10 @@
 """Flip-flop mapping with Yosys"""
 
-import argparse
 import json
 import os
 import re
 import shutil
 import subprocess
-import sys
 import tempfile
 from pathlib import Path
 
@@ -197,18 +195,3 @@ def run(lib_path, report_path, design="synth/regs.v", top="regs"):
         "reasons": reasons,
         "report": str(report_path),
     }
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Map a small design onto the library's flip-flops with Yosys")
-    parser.add_argument("lib", help="Liberty file")
-    parser.add_argument("--report", required=True)
-    parser.add_argument("--design", default="synth/regs.v")
-    parser.add_argument("--top", default="regs")
-    options = parser.parse_args(argv)
-    outcome = run(options.lib, options.report, options.design, options.top)
-    return 0 if outcome["passed"] else 1
-
-
-if __name__ == "__main__":
-    sys.exit(main())
