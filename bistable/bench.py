@@ -34,7 +34,7 @@ def run(config, worker_counts=(2, 0), netlist_dir="build/netlists", work_dir="bu
             })
 
     lines = [
-        f"Characterisation of {', '.join(config.cells)} at {config.corner.name} on {os.cpu_count()} cores",
+        f"Characterisation of {', '.join(config.cells)} at {config.corner.name} on {default_workers()} cores",
         "",
         f"{'cell':28} {'workers':>7} {'points':>6} {'probes/point':>12} {'CPU-s/point':>11} "
         f"{'constraint wall s':>17} {'total wall s':>12} {'ngspice CPU-s':>13}",

@@ -8,7 +8,8 @@ from pathlib import Path
 
 
 def default_workers():
-    return max(1, os.cpu_count() or 1)
+    """Cores this process may run on, which is fewer than the machine's under an affinity mask."""
+    return max(1, len(os.sched_getaffinity(0)))
 
 
 class Pool:
