@@ -1,5 +1,7 @@
 """Grid study of the constraint and delay tables"""
 
+import math
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import arcs, interpolate, tables
@@ -13,6 +15,9 @@ MAX_CONSTRAINT_POINTS = 10
 MAX_DELAY_POINTS = 12
 MAX_PASSES = 8
 
+# share of the bound that an axis may take once refined, leaving room for the other axis and the resolution
+TARGET_SHARE = 0.4
+
 
 def bound_ps(value_ps):
     return max(BOUND_PCT / 100 * abs(value_ps), FLOOR_PS)
@@ -20,6 +25,25 @@ def bound_ps(value_ps):
 
 def midpoints(axis):
     return [0.5 * (low + high) for low, high in zip(axis, axis[1:])]
+
+
+def subdivide(axis, marked, errors, cap):
+    """Points to add in the marked intervals, most erroneous first, within the cap on the axis.
+
+    Interpolation error falls with the square of the interval, so an interval whose midpoint
+    error is E shares of the bound is cut into ceil(sqrt(E / TARGET_SHARE)) parts, at least two.
+    """
+    room = cap - len(axis)
+    added = []
+    for k in sorted(marked, key=lambda k: -errors[k]):
+        if room <= 0:
+            break
+        parts = max(2, math.ceil(math.sqrt(errors[k] / TARGET_SHARE)))
+        parts = min(parts, room + 1)
+        low, high = axis[k], axis[k + 1]
+        added += [low + (high - low) * i / parts for i in range(1, parts)]
+        room -= parts - 1
+    return added
 
 
 def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
@@ -56,7 +80,10 @@ def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
                     worst_centre = max(worst_centre, centre)
                     budget = error_1[k] + error_2[l] + 2 * resolution_ps / bound_ps(value)
                     if budget > 1 or centre > 1:
-                        (insert_1 if error_1[k] >= error_2[l] else insert_2).add(k if error_1[k] >= error_2[l] else l)
+                        if error_1[k] >= error_2[l] or error_1[k] > TARGET_SHARE:
+                            insert_1.add(k)
+                        if error_2[l] > error_1[k] or error_2[l] > TARGET_SHARE:
+                            insert_2.add(l)
         history.append({
             "pass": number + 1, "axis_1": list(axis_1), "axis_2": list(axis_2),
             "worst_axis_1": max(error_1, default=0.0), "worst_axis_2": max(error_2, default=0.0),
@@ -64,14 +91,12 @@ def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
         })
         log(f"  pass {number + 1}: {axis_1} x {axis_2}: worst share of bound {history[-1]['worst_axis_1']:.2f} "
             f"and {history[-1]['worst_axis_2']:.2f} on the axes, {worst_centre:.2f} at cell centres")
-        room_1 = caps[0] - len(axis_1)
-        room_2 = caps[1] - len(axis_2)
-        chosen_1 = sorted(insert_1, key=lambda k: -error_1[k])[:max(room_1, 0)]
-        chosen_2 = sorted(insert_2, key=lambda l: -error_2[l])[:max(room_2, 0)]
-        if not chosen_1 and not chosen_2:
+        added_1 = subdivide(axis_1, insert_1, error_1, caps[0])
+        added_2 = subdivide(axis_2, insert_2, error_2, caps[1])
+        if not added_1 and not added_2:
             break
-        axis_1 = sorted(axis_1 + [mids_1[k] for k in chosen_1])
-        axis_2 = sorted(axis_2 + [mids_2[l] for l in chosen_2])
+        axis_1 = sorted(axis_1 + added_1)
+        axis_2 = sorted(axis_2 + added_2)
     return axis_1, axis_2, history, known
 
 
@@ -104,18 +129,16 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
         netlist = Path(netlist_dir) / f"{cell}.spice"
         folder = "refine" if not classes else "refine_" + "_".join(sorted(classes))
         with Pool(workers, Path(work_dir) / config.name / cell / folder) as pool:
-            runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
 
-            # constraint grids
-            for arc in spec.constraint_arcs:
-                if classes and arc.timing_class not in classes:
-                    continue
+            # constraint grids, every arc's study in its own thread so their rounds share the pool
+            def constraint_study(arc):
                 grid = config.grid(cell, arc.timing_class)
+                runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
 
-                def solve(points, arc=arc):
+                def solve(points):
                     batch = [tables.ConstraintPoint(arc, rising, x * 1e-9, y * 1e-9, config.criteria.constraint_load)
                              for x, y in points for rising in (True, False)]
-                    tables.solve_constraints(runner, batch, log)
+                    tables.solve_constraints(runner, batch, lambda text: log(f"{arc.timing_class}: {text.strip()}"))
                     out = {}
                     for index, point in enumerate(points):
                         rise, fall = batch[2 * index], batch[2 * index + 1]
@@ -126,10 +149,17 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 log(f"{cell} {arc.timing_class}: study from {grid['constrained']} x {grid['related']}")
                 axis_1, axis_2, history, _ = study(grid["constrained"], grid["related"], solve,
                                                    ("rise_constraint", "fall_constraint"), resolution_ps,
-                                                   (MAX_CONSTRAINT_POINTS, MAX_CONSTRAINT_POINTS))
-                lines += _summary(cell, arc.timing_class, history, ("constrained", "related"))
-                fragment += [f"[grids.{cell}.{arc.timing_class}]", f"constrained = {_rounded(axis_1)}",
-                             f"related = {_rounded(axis_2)}", ""]
+                                                   (MAX_CONSTRAINT_POINTS, MAX_CONSTRAINT_POINTS),
+                                                   lambda text: log(f"{arc.timing_class}: {text.strip()}"))
+                return (_summary(cell, arc.timing_class, history, ("constrained", "related")),
+                        [f"[grids.{cell}.{arc.timing_class}]", f"constrained = {_rounded(axis_1)}",
+                         f"related = {_rounded(axis_2)}", ""])
+
+            chosen = [arc for arc in spec.constraint_arcs if not classes or arc.timing_class in classes]
+            with ThreadPoolExecutor(max_workers=max(1, len(chosen))) as studies:
+                for summary, grid_lines in studies.map(constraint_study, chosen):
+                    lines += summary
+                    fragment += grid_lines
 
             # delay grids
             for arc in spec.delay_arcs:
@@ -139,7 +169,9 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 names = [f"{output}:{table}" for output in arc.outputs
                          for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
 
-                def solve(points, arc=arc):
+                runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
+
+                def solve(points, arc=arc, runner=runner):
                     figures = tables.measure_delay_points(runner, arc, [(x * 1e-9, y * 1e-15) for x, y in points])
                     return {point: {f"{output}:{table}": value * 1e3 for output, values in figure.items()
                                     for table, value in values.items()} for point, figure in zip(points, figures)}
