@@ -21,6 +21,7 @@ REPORT_PATH = Path("build/reports/paths.txt")
 WORK_DIR = Path("build/paths")
 
 BOUND = 0.10
+HAND_TOLERANCE = 0.5e-12
 WIRE_CAP = 5e-15
 CLOCK_TRANSITION = 0.05e-9
 DATA_TRANSITION = 0.05e-9
@@ -660,6 +661,29 @@ def write_report(path, result):
     path.write_text("\n".join(lines))
 
 
+def hand_arrivals(config, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION):
+    """FF1's CLK-to-Q read from the stored tables at the path's slew and load, as OpenSTA should find it."""
+    import json
+
+    from . import interpolate
+
+    path = config.results_dir / f"{CELL}.json"
+    try:
+        results = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise PathError(f"cannot read {path}: {error}") from error
+    pins = {pin["name"]: pin for pin in results["pins"]}
+    arcs = [t for t in results["timing"] if t["kind"] == "delay" and t["pin"] == "Q" and t["related_pin"] == "CLK"]
+    if len(arcs) != 1:
+        raise PathError(f"{path}: {len(arcs)} CLK-to-Q arcs")
+    out = {}
+    for edge, table, capacitance in (("rise", "cell_rise", "rise_capacitance"), ("fall", "cell_fall", "fall_capacitance")):
+        load = wire_cap * 1e12 + pins["D"][capacitance]
+        out[f"arrival {edge}"] = interpolate.arc_value(
+            arcs[0], table, input_net_transition=clock_transition * 1e9, total_output_net_capacitance=load) * 1e-9
+    return out
+
+
 def _cpu():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -675,6 +699,13 @@ def run(config, lib_path, report_path=REPORT_PATH, work_dir=WORK_DIR, measured=N
     print(f"paths: OpenSTA on {lib_path}", flush=True)
     checks = parse_report(run_sta(lib_path, work_dir / "sta", wire_cap=wire_cap))
     sta = sta_figures(checks)
+
+    # OpenSTA's arrivals must be the table lookup done by hand, which catches a swapped edge or a wrong load
+    for name, expected in hand_arrivals(config, wire_cap).items():
+        if abs(sta[name] - expected) > HAND_TOLERANCE:
+            raise PathError(f"OpenSTA's {name} {sta[name] * 1e12:.2f} ps differs from the table lookup "
+                            f"{expected * 1e12:.2f} ps by more than {HAND_TOLERANCE * 1e12:g} ps")
+        print(f"paths: OpenSTA {name} {sta[name] * 1e12:.2f} ps, table lookup {expected * 1e12:.2f} ps", flush=True)
 
     # simulate unless the ngspice figures are given
     if measured is None:

@@ -256,3 +256,35 @@ def test_exchanged_constraints_fail(tmp_path):
     print((tmp_path / "exchanged.txt").read_text())
     assert real["status"] == "pass"
     assert swapped["status"] == "fail" and swapped["worst_error"] > paths.BOUND
+
+
+def test_hand_arrival_is_the_table_lookup(tmp_path):
+    import dataclasses
+    import json
+
+    from bistable import config as config_module
+
+    # a store whose CLK-to-Q tables are the made-up ones of the Liberty test case
+    data = json.loads((Path(__file__).parent / "cases" / "liberty" / "ff.json").read_text())
+    data["cell"] = paths.CELL
+    (tmp_path / f"{paths.CELL}.json").write_text(json.dumps(data))
+    run = dataclasses.replace(config_module.load("configs/ci.toml"), results_dir=tmp_path)
+    arrivals = paths.hand_arrivals(run, wire_cap=5e-15, clock_transition=0.04e-9)
+
+    # by hand: slew 0.04 ns is half way from 0.01 to 0.07; load 0.005 + 0.00162 pF is
+    # (0.00662 - 0.003) / (0.02 - 0.003) of the way from 0.003 to 0.02
+    share = (0.00662 - 0.003) / (0.017)
+    low = 1.010131 + share * (1.010262 - 1.010131)
+    high = 1.011861 + share * (1.011992 - 1.011861)
+    assert arrivals["arrival rise"] == pytest.approx(0.5 * (low + high) * 1e-9, abs=1e-16)
+    assert arrivals["arrival rise"] != pytest.approx(arrivals["arrival fall"], abs=1e-15)
+
+
+def test_hand_arrival_needs_the_store(tmp_path):
+    import dataclasses
+
+    from bistable import config as config_module
+
+    run = dataclasses.replace(config_module.load("configs/ci.toml"), results_dir=tmp_path)
+    with pytest.raises(paths.PathError):
+        paths.hand_arrivals(run)
