@@ -138,7 +138,10 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 def solve(points):
                     batch = [tables.ConstraintPoint(arc, rising, x * 1e-9, y * 1e-9, config.criteria.constraint_load)
                              for x, y in points for rising in (True, False)]
-                    tables.solve_constraints(runner, batch, lambda text: log(f"{arc.timing_class}: {text.strip()}"))
+                    # only the table's criterion shapes the grid; pass-fail starts from the pushout value
+                    needed = ("pushout",) if config.criteria.table == "pushout" else tables.CRITERIA
+                    tables.solve_constraints(runner, batch, lambda text: log(f"{arc.timing_class}: {text.strip()}"),
+                                             criteria=needed)
                     out = {}
                     for index, point in enumerate(points):
                         rise, fall = batch[2 * index], batch[2 * index + 1]

@@ -28,6 +28,7 @@ class ConstraintPoint:
     reference: float = None
     values: dict = field(default_factory=dict)
     probes: int = 0
+    guess: float = None
 
     @property
     def label(self):
@@ -107,18 +108,23 @@ def measure_references(runner, points):
         point.reference = delay
 
 
-def solve_constraints(runner, points, log=print):
-    """Pushout and pass-fail values of every point by batched bisection."""
+def solve_constraints(runner, points, log=print, criteria=CRITERIA):
+    """Pushout and, unless left out of CRITERIA, pass-fail values of every point by batched bisection."""
     config = runner.config
     search = config.search
     measure_references(runner, points)
     log(f"  references: {len(points)} points measured")
 
+    # a point with a guess starts from a narrow bracket around it, which the bracket check keeps safe
     brackets = []
     for point in points:
+        if point.guess is None:
+            low, high = search.window
+        else:
+            low, high = point.guess - search.warm_window, point.guess + search.warm_window
         brackets.append((point, Bracket(
             label=f"{runner.spec.name} {point.label} pushout", criterion="pushout",
-            low=search.window[0], high=search.window[1], resolution=search.resolution,
+            low=low, high=high, resolution=search.resolution,
             widen_count=search.widen_count, max_rounds=search.max_rounds,
         )))
     seen = {id(point): {} for point in points}
@@ -142,7 +148,7 @@ def solve_constraints(runner, points, log=print):
                 raise SearchError(f"{bracket.label}: {bracket.why}")
             if bracket.state == "done" and bracket.criterion not in point.values:
                 point.values[bracket.criterion] = bracket.value
-                if bracket.criterion == "pushout":
+                if bracket.criterion == "pushout" and "pass_fail" in criteria:
                     passing = seen[id(point)][bracket.value]
                     if not passing.pass_fail:
                         raise SearchError(f"{bracket.label}: the solved pushout value fails pass-fail")
@@ -155,7 +161,7 @@ def solve_constraints(runner, points, log=print):
         brackets.extend(opened)
         solved = sum(len(point.values) for point in points)
         open_count = sum(bracket.state == "open" for _, bracket in brackets)
-        log(f"  round {round_number}: {len(probes)} probes, {solved} of {2 * len(points)} searches solved, "
+        log(f"  round {round_number}: {len(probes)} probes, {solved} of {len(criteria) * len(points)} searches solved, "
             f"{open_count} open")
     return points
 
@@ -237,6 +243,46 @@ def constraint_points(config, spec, arc):
     return points, grid
 
 
+def _seed_indices(count):
+    """Every other index and the last, so every other index lies between two seeds."""
+    return sorted(set(range(0, count, 2)) | {count - 1})
+
+
+def split_seeds(solved):
+    seeds, others = [], []
+    for _, grid, points in solved:
+        rows = _seed_indices(len(grid["constrained"]))
+        columns = _seed_indices(len(grid["related"]))
+        for point in points:
+            i, j = _grid_position(grid, point)
+            (seeds if i in rows and j in columns else others).append(point)
+    return seeds, others
+
+
+def guess_from_seeds(solved, criterion):
+    """Guess each unsolved point from the seeds of its table, interpolated as the Liberty will be."""
+    from . import interpolate
+
+    for _, grid, points in solved:
+        rows = _seed_indices(len(grid["constrained"]))
+        columns = _seed_indices(len(grid["related"]))
+        for data_rising in (True, False):
+            table = {_grid_position(grid, point): point for point in points if point.data_rising == data_rising}
+            values = [[table[(i, j)].values[criterion] for j in columns] for i in rows]
+            for (i, j), point in table.items():
+                if criterion in point.values:
+                    continue
+                point.guess = interpolate.lookup(
+                    [grid["constrained"][k] for k in rows], [grid["related"][k] for k in columns], values,
+                    grid["constrained"][i], grid["related"][j],
+                )
+
+
+def _grid_position(grid, point):
+    return (grid["constrained"].index(round(point.constrained_slew * 1e9, 12)),
+            grid["related"].index(round(point.related_slew * 1e9, 12)))
+
+
 def constraint_entry(config, arc, grid, points):
     rows, columns = len(grid["constrained"]), len(grid["related"])
     per_criterion = {}
@@ -247,8 +293,7 @@ def constraint_entry(config, arc, grid, points):
             for point in points:
                 if point.data_rising != data_rising:
                     continue
-                i = grid["constrained"].index(round(point.constrained_slew * 1e9, 12))
-                j = grid["related"].index(round(point.related_slew * 1e9, 12))
+                i, j = _grid_position(grid, point)
                 table[i][j] = point.values[criterion] * 1e9
             per_criterion[criterion][name] = table
     return {
@@ -306,7 +351,12 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
         everything = [point for _, _, points in solved for point in points]
         log(f" {len(spec.constraint_arcs)} constraint arcs: {len(everything)} points")
         cpu_before, wall_before = runner.cpu, time.time()
-        solve_constraints(runner, everything, log)
+        seeds, others = split_seeds(solved)
+        log(f"  {len(seeds)} seed points from the full window")
+        solve_constraints(runner, seeds, log)
+        guess_from_seeds(solved, config.criteria.table)
+        log(f"  {len(others)} points from brackets around their seeds' interpolation")
+        solve_constraints(runner, others, log)
         for arc, grid, points in solved:
             timing.append(constraint_entry(config, arc, grid, points))
             stats[arc.timing_type] = {"points": len(points), "probes": sum(point.probes for point in points)}

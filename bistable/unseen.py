@@ -90,9 +90,15 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 raise UnseenError(f"{cell} {arc.pin} {arc.timing_type}: results hold {len(matches)} tables")
             entry = matches[0]
             for data_rising in (True, False):
+                table = "rise_constraint" if data_rising else "fall_constraint"
                 for constrained, related in points_for(entry["index_1"], entry["index_2"]):
-                    points.append(tables.ConstraintPoint(arc, data_rising, constrained * 1e-9, related * 1e-9,
-                                                         config.criteria.constraint_load))
+                    point = tables.ConstraintPoint(arc, data_rising, constrained * 1e-9, related * 1e-9,
+                                                   config.criteria.constraint_load)
+
+                    # start near the table's value; the bracket check still proves both ends
+                    point.guess = interpolate.arc_value(entry, table, constrained_pin_transition=constrained,
+                                                        related_pin_transition=related) * 1e-9
+                    points.append(point)
                     entries.append(entry)
         log(f"{cell}: {len(points)} unseen points")
         with Pool(workers, Path(work_dir) / config.name / cell / "unseen") as pool:
