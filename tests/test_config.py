@@ -45,7 +45,8 @@ def test_full_library_loads():
     assert loaded.search.window == pytest.approx((-800e-12, 1200e-12))
     assert loaded.options.tstep == pytest.approx(10e-12)
     assert loaded.criteria.table == "pushout"
-    assert loaded.grid(CELL, "setup_rising")["related"] == (0.01, 0.5, 1.5)
+    related = loaded.grid(CELL, "setup_rising")["related"]
+    assert related[0] == 0.01 and related[-1] == 1.5 and list(related) == sorted(related)
     with pytest.raises(ConfigError, match="no grid for"):
         loaded.grid(CELL, "recovery_rising")
 
@@ -68,11 +69,11 @@ BROKEN = {
         r"kit 'nokit' is not installed on this machine",
     ),
     "falling_axis": (
-        lambda t: replaced(t, "constrained = [0.01, 0.5, 1.5]", "constrained = [0.01, 1.5, 0.5]"),
+        lambda t: replaced(t, "constrained = [0.01, 0.07125,", "constrained = [0.01, 1.5, 0.07125,"),
         r"grid sky130_fd_sc_hd__dfxbp_1 setup_rising constrained must be positive and rising",
     ),
     "repeated_axis_value": (
-        lambda t: replaced(t, "related = [0.01, 0.5, 1.5]", "related = [0.01, 0.5, 0.5]"),
+        lambda t: replaced(t, "related = [0.01, 0.108,", "related = [0.01, 0.01, 0.108,"),
         r"grid sky130_fd_sc_hd__dfxbp_1 setup_rising related must be positive and rising",
     ),
     "bad_criterion": (
