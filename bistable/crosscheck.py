@@ -181,18 +181,18 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
     rows = []
     for cell in config.cells:
         netlist = Path(netlist_dir) / f"{cell}.spice"
-        grid = config.grid(cell, "setup_rising")
-        constrained = grid["constrained"][len(grid["constrained"]) // 2]
-        related = grid["related"][len(grid["related"]) // 2]
         cases = []
         for timing_type in ("setup_rising", "hold_rising"):
+            # the middle point of each arc's own grid
+            grid = config.grid(cell, timing_type)
+            slews = (grid["constrained"][len(grid["constrained"]) // 2], grid["related"][len(grid["related"]) // 2])
             for data_rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
-                written = value_at(lib_path, cell, "D", timing_type, table, constrained, related) * 1e-9
+                written = value_at(lib_path, cell, "D", timing_type, table, *slews) * 1e-9
                 margin = max(MARGIN_PCT / 100 * abs(written), MARGIN_PS * 1e-12)
                 far = 2.5e-9
                 for label, offset in (("reference", far), ("inside", written + margin),
                                       ("outside", written - margin)):
-                    cases.append((timing_type, data_rising, table, written, label, offset))
+                    cases.append((timing_type, data_rising, table, written, label, offset, slews))
 
         # one deck, one instance per case and per pin and side state
         spec = arcs.cell_spec(cell)
@@ -202,8 +202,8 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
             instance, charge = capacitance_lines(index, spec, pin, state, vdd)
             lines += instance
             measures += charge
-        for index, (timing_type, data_rising, _, _, _, offset) in enumerate(cases):
-            clock, data = stimulus(timing_type, data_rising, offset, constrained * 1e-9, related * 1e-9,
+        for index, (timing_type, data_rising, _, _, _, offset, slews) in enumerate(cases):
+            clock, data = stimulus(timing_type, data_rising, offset, slews[0] * 1e-9, slews[1] * 1e-9,
                                    thresholds, vdd)
             lines += _instance(index, cell, clock, data, load)
             captured_high = data_rising if timing_type == "setup_rising" else not data_rising
@@ -246,7 +246,7 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
 
         # judge each case by its own delay and the level it keeps
         references = {}
-        for index, (timing_type, data_rising, table, written, label, offset) in enumerate(cases):
+        for index, (timing_type, data_rising, table, written, label, offset, slews) in enumerate(cases):
             try:
                 delay = measured[f"out{index}"] - measured[f"clock{index}"]
                 worst = measured[f"worst{index}"]
@@ -264,18 +264,19 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
             expected = label == "inside"
             rows.append({
                 "cell": cell, "timing_type": timing_type, "table": table, "written_ps": written * 1e12,
+                "constrained_ns": slews[0], "related_ns": slews[1],
                 "offset_ps": offset * 1e12, "label": label, "delay_ps": None if delay is None else delay * 1e12,
                 "reference_ps": references[key] * 1e12, "passed": passed, "as_expected": passed == expected,
             })
-    return _report(rows, config, constrained, related, report_path, log)
+    return _report(rows, config, report_path, log)
 
 
-def _report(rows, config, constrained, related, report_path, log):
+def _report(rows, config, report_path, log):
     if not rows:
         raise CrosscheckError("no case was judged")
     ok = all(row["as_expected"] for row in rows)
     lines = [
-        f"Written setup and hold against a separate ngspice deck, at D {constrained:g} ns, CLK {related:g} ns, "
+        f"Written setup and hold against a separate ngspice deck, at the middle point of each arc's grid, "
         f"P {config.criteria.pushout_pct:g} %, G {config.criteria.glitch_pct:g} %",
         f"Each value must work at +{MARGIN_PCT:g} % or {MARGIN_PS:g} ps and fail at the same margin below it,",
         f"and each pin capacitance must lie within {CAPACITANCE_PCT:g} % of a resistor-driven charge",
@@ -291,7 +292,8 @@ def _report(rows, config, constrained, related, report_path, log):
             continue
         delay = "none" if row["delay_ps"] is None else f"{row['delay_ps']:.1f} ps"
         lines.append(
-            f"{row['cell']:28} {row['timing_type']:12} {row['table']:16} written {row['written_ps']:8.1f} ps "
+            f"{row['cell']:28} {row['timing_type']:12} {row['table']:16} D {row['constrained_ns']:g} ns, "
+            f"CLK {row['related_ns']:g} ns, written {row['written_ps']:8.1f} ps "
             f"{row['label']:8} at {row['offset_ps']:8.1f} ps: delay {delay} against reference "
             f"{row['reference_ps']:.1f} ps, {'works' if row['passed'] else 'fails'}"
             f"{'' if row['as_expected'] else '  UNEXPECTED'}"

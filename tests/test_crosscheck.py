@@ -93,14 +93,15 @@ def test_stimulus_places_the_data_crossing_by_hand():
 def test_an_unexpected_outcome_fails_the_report():
     run = config.load("configs/ci.toml")
     rows = [{"cell": CELL, "timing_type": "setup_rising", "table": "rise_constraint", "written_ps": 100.0,
+             "constrained_ns": 0.5, "related_ns": 0.5,
              "offset_ps": 95.0, "label": "outside", "delay_ps": 400.0, "reference_ps": 390.0, "passed": True,
              "as_expected": False}]
     good = copy.deepcopy(rows)
     good[0].update(passed=False, as_expected=True)
-    assert crosscheck._report(rows, run, 0.5, 0.5, None, lambda text: None)["passed"] is False
-    assert crosscheck._report(good, run, 0.5, 0.5, None, lambda text: None)["passed"] is True
+    assert crosscheck._report(rows, run, None, lambda text: None)["passed"] is False
+    assert crosscheck._report(good, run, None, lambda text: None)["passed"] is True
     with pytest.raises(CrosscheckError):
-        crosscheck._report([], run, 0.5, 0.5, None, lambda text: None)
+        crosscheck._report([], run, None, lambda text: None)
 
 
 @pytest.mark.ngspice
