@@ -13,8 +13,8 @@ CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfxbp_1"
 
 
-def store(tmp_path, name, cell, setup_ns, hold_ns, index_1, index_2, transpose=False):
-    """A results store with flat constraint tables, written for the test."""
+def store(tmp_path, name, cell, setup_ns, hold_ns, index_1, index_2, transpose=False, grids=None):
+    """A results store with flat constraint tables, written for the test; GRIDS may give each arc its own axes."""
     data = json.loads((CASES / "liberty" / "ff.json").read_text())
     data["cell"] = cell
     for arc in data["timing"]:
@@ -22,6 +22,8 @@ def store(tmp_path, name, cell, setup_ns, hold_ns, index_1, index_2, transpose=F
             continue
         value = setup_ns if arc["timing_type"] == "setup_rising" else hold_ns
         arc["variable_1"], arc["variable_2"] = "constrained_pin_transition", "related_pin_transition"
+        if grids:
+            index_1, index_2 = grids[arc["timing_type"]]
         arc["index_1"], arc["index_2"] = list(index_1), list(index_2)
         tables = {}
         for name_index, table in enumerate(("rise_constraint", "fall_constraint")):
@@ -108,18 +110,19 @@ def test_an_unexpected_outcome_fails_the_report():
 @pytest.mark.slow
 def test_setup_values_far_too_large_fail(tmp_path):
     run = config.load("configs/ci.toml")
-    grid = run.grid(CELL, "setup_rising")
+    grids = {name: (run.grid(CELL, name)["constrained"], run.grid(CELL, name)["related"])
+             for name in ("setup_rising", "hold_rising")}
     path = netlist.extract(run.corner.kit_root, CELL, tmp_path / "netlists")
     header = thresholds.read_header(run.corner.liberty_header)
 
     # every setup 0.45 ns and every hold 0.3 ns: both far above what the cell needs
     results = store(tmp_path, "store", cell=CELL, setup_ns=0.45, hold_ns=0.3,
-                    index_1=grid["constrained"], index_2=grid["related"])
+                    index_1=None, index_2=None, grids=grids)
     lib = tmp_path / "wrong.lib"
     liberty.write_library([results], header, "wrong", lib)
     result = crosscheck.run(run, lib, netlist_dir=path.parent, work_dir=tmp_path / "work")
     assert result["passed"] is False
-    assert any(row["label"] == "outside" and row["passed"] for row in result["rows"])
+    assert any(row.get("label") == "outside" and row["passed"] for row in result["rows"])
 
 
 def test_capacitance_bound_just_either_side():
