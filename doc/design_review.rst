@@ -33,8 +33,8 @@ First review
    * - 4
      - high
      - Refinement as first planned costs 8 to 12 CPU-h, far over the CI limit.
-     - Grids are chosen once by ``bistable refine`` and committed in the run configuration. The reference is measured once per point. CI solves the committed grids only.
-     - ``bistable bench`` times the CI sample with 2 workers and with all cores, and the closing figures are in ``doc/results.rst``. Warm-started brackets are not built yet, and the six-cell CI budget stands in ``signoff/pending``.
+     - Grids are chosen once by ``bistable refine`` and committed in the run configuration. The reference is measured once per point. Every other point of a table is a seed solved from the full window, and the rest start from a bracket around their seeds' interpolation. CI solves the committed grids only.
+     - ``bistable bench`` times the CI sample with 2 workers and with all cores, and ``.ci/run`` was started on a clean clone pinned to 2 cores and stopped partway; the figures are in ``doc/results.rst``. Both budgets are missed, and they stand in ``signoff/pending`` with the measured figures.
    * - 5
      - high
      - dfrtp_4 RESET_B to Q fall_transition has its knee in the last slew interval, and a delay grid capped at 7 points cannot add a point.
