@@ -141,4 +141,4 @@ The budget of the architecture is at most 6 CPU-s per constraint point, with abo
 
 ``.ci/run`` was started on a clean clone of main pinned to 2 cores (``taskset -c 0,1``, with an empty HOME). It was stopped after 21 min 20 s, when the characterisation had reached the ninth round of its seed phase, so the 2-core time was not measured to the end. From the rates of that run, the characterisation alone would need well over an hour on 2 cores, so the 50-minute budget on 2 cores is missed and stands in ``signoff/pending``. The run on all 8 cores is given in the closing figures of this page.
 
-On all 8 cores of this machine, with an empty HOME, a first clean clone of main ran ``.ci/run`` in 2,417 s (40 min). Its characterisation took 1,730 s and 11,011 CPU-s of ngspice for the same 10,032 probes and 632 decks as the run above, signoff ended in SIGNOFF PASS on both configurations, and every gate passed with the figures given above (the rebuilt library gave the same unseen-point and path figures). One slow test failed in that run, because its made-up results store gave both constraint arcs the setup grid, and the test was fixed before a second clean-clone run.
+On all 8 cores of this machine, with an empty HOME, a first clean clone of main ran ``.ci/run`` in 2,417 s (40 min). Its characterisation took 1,730 s and 11,011 CPU-s of ngspice for the same 10,032 probes and 632 decks as the run above, signoff ended in SIGNOFF PASS on both configurations, and every gate passed with the figures given above (the rebuilt library gave the same unseen-point and path figures). One slow test failed in that run, because its made-up results store gave both constraint arcs the setup grid, and the test was fixed. A second clean clone (commit 44aee70) then ran ``.ci/run`` to the end with exit 0 in 2,416 s (40 min) on all 8 cores, with 270 tests passed, SIGNOFF PASS on both configurations and every gate passed.
