@@ -90,8 +90,26 @@ def extract(kit_root, cell, out_dir):
     capacitors = [line for line in text.splitlines() if line[:1].upper() == "C"]
     if not devices or not capacitors:
         raise NetlistError(f"{cell}: extraction holds {len(devices)} devices and {len(capacitors)} capacitors")
+    temporary.write_text(canonical(text))
     os.replace(temporary, out)
     return out
+
+
+def canonical(text):
+    """Capacitor lines sorted by their nodes and value and numbered afresh.
+
+    Magic writes the coupling capacitors of one layout in a different order and numbering on every
+    run, so the file's hash, which enters the provenance, would change with nothing changed.
+    """
+    lines = text.splitlines()
+    positions = [number for number, line in enumerate(lines) if re.match(r"^C\S*\s", line)]
+    if not positions:
+        return text
+    if positions != list(range(positions[0], positions[-1] + 1)):
+        raise NetlistError("capacitor lines of the extraction are not one block")
+    bodies = sorted(lines[number].split(None, 1)[1] for number in positions)
+    lines[positions[0]:positions[-1] + 1] = [f"C{index} {body}" for index, body in enumerate(bodies)]
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else "")
 
 
 def lef_area(kit_root, cell):

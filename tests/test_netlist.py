@@ -81,3 +81,26 @@ def test_lef_area():
     assert netlist.lef_area(KIT, CELL) == pytest.approx(23.7728, rel=1e-12)
     with pytest.raises(NetlistError, match="no MACRO"):
         netlist.lef_area(KIT, "sky130_fd_sc_hd__madeupflop_1")
+
+
+def test_two_extractions_are_the_same_file(extracted, tmp_path):
+    path, _, _ = extracted
+    again = netlist.extract(KIT, CELL, tmp_path / "again")
+    print(f"{path}: {len(path.read_text().splitlines())} lines")
+    assert again.read_bytes() == path.read_bytes()
+
+
+def test_capacitors_sorted_and_renumbered():
+    head = ".subckt cell A B VGND\nX0 A B VGND VGND nfet w=1 l=0.15\n"
+    tail = ".ends\n"
+    one = head + "C0 B VGND 0.2f\nC1 A VGND 0.1f\nC2 A B 0\n" + tail
+    two = head + "C0 A B 0\nC1 B VGND 0.2f\nC2 A VGND 0.1f\n" + tail
+    assert netlist.canonical(one) == netlist.canonical(two)
+    assert netlist.canonical(one) == head + "C0 A B 0\nC1 A VGND 0.1f\nC2 B VGND 0.2f\n" + tail
+    assert netlist.canonical(head + tail) == head + tail
+
+
+def test_capacitors_in_two_blocks_fail():
+    split = "C0 A B 0\nX0 A B VGND VGND nfet w=1 l=0.15\nC1 B VGND 0.2f\n"
+    with pytest.raises(NetlistError, match="not one block"):
+        netlist.canonical(split)
