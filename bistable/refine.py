@@ -11,8 +11,8 @@ from .thresholds import read_header
 
 BOUND_PCT = 5.0
 FLOOR_PS = 2.0
-MAX_CONSTRAINT_POINTS = 10
-MAX_DELAY_POINTS = 12
+# count limit of an axis, which only stops a runaway study
+COUNT_LIMIT = 24
 MAX_PASSES = 8
 
 # share of the bound that an axis may take once refined, leaving room for the other axis and the resolution
@@ -47,23 +47,38 @@ def subdivide(axis, marked, errors, cap):
 
 
 def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
-    """Refine two axes until every cell of every table passes the bound; SOLVE maps points to values in ps."""
+    """Refine two axes until every cell of every table passes the bound.
+
+    SOLVE takes a list of points and a dict of predicted values per point (possibly empty)
+    and returns the solved values in ps. The last history entry says whether the study passed.
+    """
     axis_1, axis_2 = list(axis_1), list(axis_2)
     known = {}
     history = []
+    previous = None
+    passed = False
     for number in range(MAX_PASSES):
         mids_1, mids_2 = midpoints(axis_1), midpoints(axis_2)
-        wanted = [(x, y) for x in axis_1 for y in axis_2]
-        wanted += [(x, y) for x in mids_1 for y in axis_2]
-        wanted += [(x, y) for x in axis_1 for y in mids_2]
-        wanted += [(x, y) for x in mids_1 for y in mids_2]
-        missing = [point for point in wanted if point not in known]
-        if missing:
-            known.update(solve(missing))
 
-        def interpolated(name, x, y):
-            values = [[known[(a, b)][name] for b in axis_2] for a in axis_1]
-            return interpolate.lookup(axis_1, axis_2, values, x, y)
+        def interpolated(name, x, y, axes=(axis_1, axis_2)):
+            values = [[known[(a, b)][name] for b in axes[1]] for a in axes[0]]
+            return interpolate.lookup(axes[0], axes[1], values, x, y)
+
+        def guesses(points, axes):
+            return {point: {name: interpolated(name, *point, axes=axes) for name in table_names} for point in points}
+
+        # grid points first, predicted from the last pass's grid once there is one
+        on_grid = [(x, y) for x in axis_1 for y in axis_2 if (x, y) not in known]
+        if on_grid:
+            known.update(solve(on_grid, guesses(on_grid, previous) if previous else {}))
+
+        # midpoints and cell centres, predicted from this pass's grid
+        between = [(x, y) for x in mids_1 for y in axis_2]
+        between += [(x, y) for x in axis_1 for y in mids_2]
+        between += [(x, y) for x in mids_1 for y in mids_2]
+        between = [point for point in between if point not in known]
+        if between:
+            known.update(solve(between, guesses(between, (axis_1, axis_2))))
 
         # axis errors as shares of the bound, worst over rows, columns and tables
         error_1 = [max(abs(known[(x, y)][name] - interpolated(name, x, y)) / bound_ps(known[(x, y)][name])
@@ -91,12 +106,18 @@ def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
         })
         log(f"  pass {number + 1}: {axis_1} x {axis_2}: worst share of bound {history[-1]['worst_axis_1']:.2f} "
             f"and {history[-1]['worst_axis_2']:.2f} on the axes, {worst_centre:.2f} at cell centres")
+        if not insert_1 and not insert_2:
+            passed = True
+            break
         added_1 = subdivide(axis_1, insert_1, error_1, caps[0])
         added_2 = subdivide(axis_2, insert_2, error_2, caps[1])
         if not added_1 and not added_2:
+            log(f"  the count limit {caps} stops the study with cells still out of bound")
             break
+        previous = (list(axis_1), list(axis_2))
         axis_1 = sorted(axis_1 + added_1)
         axis_2 = sorted(axis_2 + added_2)
+    history[-1]["passed"] = passed
     return axis_1, axis_2, history, known
 
 
@@ -108,6 +129,8 @@ def _summary(cell, timing_class, history, axis_names):
             f"{axis_names[0]} axis {step['worst_axis_1']:.2f}, {axis_names[1]} axis {step['worst_axis_2']:.2f}, "
             f"cell centres {step['worst_centre']:.2f}"
         )
+    verdict = "passes" if history[-1]["passed"] else "MISSES its bound (count limit or pass limit reached)"
+    lines.append(f"  {cell} {timing_class} {verdict}")
     return lines
 
 
@@ -124,6 +147,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
     lines = [f"Grid study, bound {BOUND_PCT:g} % or {FLOOR_PS:g} ps, resolution {resolution_ps:g} ps, "
              f"criterion {config.criteria.table}", ""]
     fragment = []
+    missed = []
     for cell in config.cells:
         spec = arcs.cell_spec(cell)
         netlist = Path(netlist_dir) / f"{cell}.spice"
@@ -135,9 +159,15 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 grid = config.grid(cell, arc.timing_class)
                 runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
 
-                def solve(points):
+                def solve(points, predicted):
                     batch = [tables.ConstraintPoint(arc, rising, x * 1e-9, y * 1e-9, config.criteria.constraint_load)
                              for x, y in points for rising in (True, False)]
+
+                    # start a predicted point from a narrow bracket, which the bracket check keeps safe
+                    for point, (x, y) in zip(batch, [p for p in points for _ in range(2)]):
+                        if (x, y) in predicted:
+                            name = "rise_constraint" if point.data_rising else "fall_constraint"
+                            point.guess = predicted[(x, y)][name] * 1e-12
                     # only the table's criterion shapes the grid; pass-fail starts from the pushout value
                     needed = ("pushout",) if config.criteria.table == "pushout" else tables.CRITERIA
                     tables.solve_constraints(runner, batch, lambda text: log(f"{arc.timing_class}: {text.strip()}"),
@@ -152,8 +182,9 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 log(f"{cell} {arc.timing_class}: study from {grid['constrained']} x {grid['related']}")
                 axis_1, axis_2, history, _ = study(grid["constrained"], grid["related"], solve,
                                                    ("rise_constraint", "fall_constraint"), resolution_ps,
-                                                   (MAX_CONSTRAINT_POINTS, MAX_CONSTRAINT_POINTS),
+                                                   (COUNT_LIMIT, COUNT_LIMIT),
                                                    lambda text: log(f"{arc.timing_class}: {text.strip()}"))
+                missed.extend([] if history[-1]["passed"] else [f"{cell} {arc.timing_class}"])
                 return (_summary(cell, arc.timing_class, history, ("constrained", "related")),
                         [f"[grids.{cell}.{arc.timing_class}]", f"constrained = {_rounded(axis_1)}",
                          f"related = {_rounded(axis_2)}", ""])
@@ -174,20 +205,23 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
 
                 runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
 
-                def solve(points, arc=arc, runner=runner):
+                def solve(points, predicted, arc=arc, runner=runner):
                     figures = tables.measure_delay_points(runner, arc, [(x * 1e-9, y * 1e-15) for x, y in points])
                     return {point: {f"{output}:{table}": value * 1e3 for output, values in figure.items()
                                     for table, value in values.items()} for point, figure in zip(points, figures)}
 
                 log(f"{cell} {arc.timing_class}: study from {len(grid['transition'])} x {len(grid['load_ff'])}")
                 axis_1, axis_2, history, _ = study(grid["transition"], grid["load_ff"], solve, names, 0.0,
-                                                   (MAX_DELAY_POINTS, MAX_DELAY_POINTS))
+                                                   (COUNT_LIMIT, COUNT_LIMIT))
+                missed.extend([] if history[-1]["passed"] else [f"{cell} {arc.timing_class}"])
                 lines += _summary(cell, arc.timing_class, history, ("transition", "load"))
                 fragment += [f"[grids.{cell}.{arc.timing_class}]", f"transition = {_rounded(axis_1)}",
                              f"load_ff = {_rounded(axis_2)}", ""]
 
     lines += ["", "Grids to commit in the run configuration:", ""] + fragment
+    lines += ["", f"grid study: {'MISSED by ' + ', '.join(missed) if missed else 'every arc passes'}"]
     report_path = Path(report_path)
     report_path.parent.mkdir(parents=True, exist_ok=True)
     report_path.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
+    return {"passed": not missed, "missed": missed}

@@ -8,12 +8,14 @@ AXIS = [0.01, 0.5, 1.5]
 NAMES = ("rise_constraint", "fall_constraint")
 
 
-def solver(rise, fall):
+def solver(rise, fall, predictions=None):
     asked = []
 
-    def solve(points):
+    def solve(points, predicted):
         assert not set(points) & set(asked)
         asked.extend(points)
+        if predictions is not None:
+            predictions.append((list(points), dict(predicted)))
         return {(x, y): {"rise_constraint": rise(x, y), "fall_constraint": fall(x, y)} for x, y in points}
 
     return solve
@@ -25,6 +27,7 @@ def test_bilinear_needs_no_points():
     assert (axis_1, axis_2) == (AXIS, AXIS)
     assert len(history) == 1
     assert history[0]["worst_centre"] == pytest.approx(0, abs=1e-9)
+    assert history[-1]["passed"]
 
 
 @pytest.mark.parametrize("curved_axis", [1, 2])
@@ -49,3 +52,32 @@ def test_caps_hold(caps):
     axis_1, axis_2, history, _ = study(AXIS, AXIS, solve, NAMES, 0.1, caps)
     assert (len(axis_1), len(axis_2)) == (max(caps[0], 3), max(caps[1], 3))
     assert history[-1]["worst_centre"] > 1
+    assert not history[-1]["passed"]
+
+
+def test_count_limit_is_24():
+    from bistable import refine
+
+    assert refine.COUNT_LIMIT == 24
+
+
+def test_grid_points_cold_first_then_predicted():
+    calls = []
+    rise = lambda x, y: 400 * x * x + 20 * y + 50
+    fall = lambda x, y: -30 + 15 * x - 12 * y + 7 * x * y
+    study(AXIS, AXIS, solver(rise, fall, calls), NAMES, 0.1, (24, 24))
+
+    # pass 1: the grid cold, then every midpoint and centre predicted from the grid
+    grid_points, predicted = calls[0]
+    assert set(grid_points) == {(x, y) for x in AXIS for y in AXIS}
+    assert predicted == {}
+    between, predicted = calls[1]
+    assert set(predicted) == set(between)
+    # by hand: the centre of the cell 0.01-0.5 by 0.5-1.5 is the mean of its four corners
+    x, y = 0.255, 1.0
+    by_hand = 0.5 * (0.5 * (rise(0.01, 0.5) + rise(0.5, 0.5)) + 0.5 * (rise(0.01, 1.5) + rise(0.5, 1.5)))
+    assert predicted[(x, y)]["rise_constraint"] == pytest.approx(by_hand)
+
+    # later passes predict their new grid points from the grid before them
+    for points, predicted in calls[2:]:
+        assert set(predicted) == set(points)
