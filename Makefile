@@ -4,44 +4,59 @@ PYTHON ?= python3
 CONFIG ?= configs/sky130hd_tt.toml
 CI_CONFIG ?= configs/ci.toml
 WORKERS ?= 0
+RELEASE_LIB ?= doc/samples/bistable_tt.lib
 SIGNOFF_CSV ?= build/signoff/bistable/models/reference.tt.csv
 
-.PHONY: install library check test bench refine sample clean
+.PHONY: install netlists library ci-library check test bench refine sample clean
 
 install:
 	$(PYTHON) -m pip install --quiet -e ".[test]"
 
-library: install
+netlists: install
 	bistable netlist $(CONFIG)
+
+# the release library: the CI sample's points first, then every other point of every committed grid
+library: netlists
 	bistable characterise $(CONFIG) --workers $(WORKERS)
 	bistable liberty $(CONFIG)
+	bistable characterise $(CI_CONFIG) --workers $(WORKERS)
+	bistable liberty $(CI_CONFIG)
+	bistable tie $(CONFIG) --release build/lib/tt/bistable_tt.lib --report build/reports/tie_build.txt
+
+# the CI sample alone, which is all that CI characterises
+ci-library: netlists
+	bistable characterise $(CI_CONFIG) --workers $(WORKERS)
 	bistable liberty $(CI_CONFIG)
 
 test: install
 	$(PYTHON) -m pytest -ra
 
-# every step runs, and the target fails if any of them failed
-check: library
+# every step runs, and the target fails if any of them failed; the gates judge the committed release library
+check: ci-library
 	@status=0; \
 	for step in \
 	    "$(PYTHON) -m pytest -ra" \
 	    "signoff run signoff/ci.toml" \
 	    "signoff run signoff/bistable.toml" \
-	    "bistable kitcompare $(CONFIG) --csv $(SIGNOFF_CSV)" \
-	    "bistable unseen $(CONFIG) --workers $(WORKERS)" \
-	    "bistable crosscheck $(CI_CONFIG)" \
-	    "bistable paths $(CI_CONFIG)" \
-	    "bistable synth $(CI_CONFIG)"; do \
+	    "bistable tie $(CONFIG) --release $(RELEASE_LIB)" \
+	    "bistable kitcompare $(CONFIG) --csv $(SIGNOFF_CSV) --lib $(RELEASE_LIB)" \
+	    "bistable unseen $(CONFIG) --lib $(RELEASE_LIB) --workers $(WORKERS)" \
+	    "bistable crosscheck $(CONFIG) --lib $(RELEASE_LIB)" \
+	    "bistable paths $(CONFIG) --lib $(RELEASE_LIB)" \
+	    "bistable synth $(CONFIG) --lib $(RELEASE_LIB)"; do \
 	  echo "=== $$step"; \
-	  if $$step; then echo "=== passed: $$step"; else echo "=== FAILED: $$step"; status=1; fi; \
+	  started=$$(date +%s); \
+	  if $$step; then result=passed; else result=FAILED; status=1; fi; \
+	  echo "=== $$result in $$(( $$(date +%s) - started )) s: $$step"; \
 	done; \
 	echo "=== signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# the committed sample that signoff's rebuilt check compares with the library just built
+# commit both libraries with their provenance records after `make library`
 sample:
 	mkdir -p doc/samples
-	cp build/lib/tt/bistable_tt.lib doc/samples/bistable_tt.lib
+	cp build/lib/tt/bistable_tt.lib build/lib/tt/bistable_tt.provenance.json doc/samples/
+	cp build/lib/ci/bistable_ci.lib build/lib/ci/bistable_ci.provenance.json doc/samples/
 
 bench: install
 	bistable bench $(CI_CONFIG) --workers 2 0

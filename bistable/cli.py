@@ -50,7 +50,8 @@ def cmd_unseen(args):
     from . import unseen
 
     config = _config(args)
-    result = unseen.run(config, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
+    lib = Path(args.lib) if args.lib else config.lib_dir / f"{config.library}.lib"
+    result = unseen.run(config, lib, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
                         report_path=Path(args.report))
     return 0 if result["passed"] else 1
 
@@ -59,8 +60,8 @@ def cmd_kitcompare(args):
     from . import kitcompare
 
     config = _config(args)
-    paths = [config.results_dir / f"{cell}.json" for cell in config.cells]
-    result = kitcompare.run(args.csv, paths, args.report_dir)
+    library = [Path(args.lib)] if args.lib else [config.results_dir / f"{cell}.json" for cell in config.cells]
+    result = kitcompare.run(args.csv, library, args.report_dir)
     return 0 if result["passed"] else 1
 
 
@@ -91,13 +92,24 @@ def cmd_crosscheck(args):
     return 0 if result["passed"] else 1
 
 
+def cmd_tie(args):
+    from . import tie
+
+    config = _config(args)
+    if config.sample_of is not None:
+        raise config_module.ConfigError(f"{config.path} is a sample configuration; name the release configuration")
+    result = tie.run(config, Path(args.release), Path(args.sample), netlist_dir=args.netlists,
+                     report_path=Path(args.report))
+    return 0 if result["passed"] else 1
+
+
 def cmd_refine(args):
     from . import refine
 
     config = _config(args)
-    refine.run(config, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
-               report_path=Path(args.report), classes=args.classes)
-    return 0
+    result = refine.run(config, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
+                        report_path=Path(args.report), classes=args.classes)
+    return 0 if result["passed"] else 1
 
 
 def cmd_bench(args):
@@ -129,9 +141,11 @@ def main(argv=None):
     command("liberty", cmd_liberty, "write Liberty from the results store")
     sub = command("unseen", cmd_unseen, "check constraint tables at unseen points")
     sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--lib")
     sub.add_argument("--report", default="build/reports/unseen.txt")
     sub = command("kitcompare", cmd_kitcompare, "constraint agreement with the kit")
     sub.add_argument("--csv", required=True)
+    sub.add_argument("--lib", help="written library whose constraint tables must all be paired")
     sub.add_argument("--report-dir", default="build/reports")
     sub = command("paths", cmd_paths, "time flop-to-flop paths in OpenSTA and ngspice")
     sub.add_argument("--lib")
@@ -142,6 +156,10 @@ def main(argv=None):
     sub = command("crosscheck", cmd_crosscheck, "written setup and hold against a separate ngspice deck")
     sub.add_argument("--lib")
     sub.add_argument("--report", default="build/reports/crosscheck.txt")
+    sub = command("tie", cmd_tie, "committed release library against the checkout and the fresh CI library")
+    sub.add_argument("--release", default="doc/samples/bistable_tt.lib")
+    sub.add_argument("--sample", default="build/lib/ci/bistable_ci.lib")
+    sub.add_argument("--report", default="build/reports/tie.txt")
     sub = command("refine", cmd_refine, "grid study of the constraint and delay tables")
     sub.add_argument("--workers", type=int, default=0)
     sub.add_argument("--report", default="build/reports/refine.txt")

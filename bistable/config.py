@@ -1,5 +1,6 @@
 """Run configuration"""
 
+import dataclasses
 import hashlib
 import json
 import os
@@ -53,6 +54,9 @@ SCHEMA = {
 }
 
 GRID_KEYS = {"constrained": list, "related": list, "transition": list, "load_ff": list}
+
+# a sample configuration names its own run and takes every other setting from its release configuration
+SAMPLE_RUN = {"name": str, "library": str, "lib_dir": str, "results_dir": str, "sample_of": str}
 
 
 @dataclass(frozen=True)
@@ -110,6 +114,7 @@ class RunConfig:
     criteria: Criteria
     grids: dict = field(hash=False)
     text: str = field(repr=False, hash=False, default="")
+    sample_of: Path = None
 
     def grid(self, cell, timing_class):
         try:
@@ -168,18 +173,71 @@ def kit_cells(root):
     return {p.stem for p in folder.glob(f"{LIBRARY_PREFIX}__*.mag")}
 
 
-def load(path):
-    from .arcs import CELL_KINDS
-
-    path = Path(path)
+def _read(path):
     try:
         text = path.read_text()
     except OSError as error:
         raise ConfigError(f"cannot read run configuration {path}: {error.strerror}") from error
     try:
-        raw = tomllib.loads(text)
+        return text, tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: {error}") from error
+
+
+def sample_grids(grids):
+    """The CI sample of every table: constraint tables at the four corners of their grid, delay tables whole."""
+    out = {}
+    for cell, classes in grids.items():
+        out[cell] = {}
+        for timing_class, axes in classes.items():
+            if "constrained" in axes:
+                out[cell][timing_class] = {key: (values[0], values[-1]) if len(values) > 1 else values
+                                           for key, values in axes.items()}
+            else:
+                out[cell][timing_class] = dict(axes)
+    return out
+
+
+def _load_sample(path, text, raw):
+    for section in raw:
+        if section != "run":
+            raise ConfigError(f"{path}: a sample configuration takes [{section}] from its release configuration, "
+                              f"so it holds [run] alone")
+    run = raw.get("run")
+    if not isinstance(run, dict):
+        raise ConfigError(f"{path}: missing section [run]")
+    for key in run:
+        if key not in SAMPLE_RUN:
+            raise ConfigError(f"{path}: unknown key {key!r} in [run] of a sample configuration")
+    for key in SAMPLE_RUN:
+        if key not in run:
+            raise ConfigError(f"{path}: [run] lacks {key!r}")
+    run = {key: _typed("run", key, run[key], kind) for key, kind in SAMPLE_RUN.items()}
+
+    # the release configuration is named relative to the working folder, as every path of a run is
+    release_path = Path(run["sample_of"])
+    release = load(release_path)
+    if release.sample_of is not None:
+        raise ConfigError(f"{path}: {release_path} is itself a sample configuration")
+    if Path(run["results_dir"]).resolve() == release.results_dir.resolve():
+        raise ConfigError(f"{path}: results_dir {run['results_dir']} is the release run's own; "
+                          f"a sample keeps its results apart")
+    if Path(run["lib_dir"]).resolve() == release.lib_dir.resolve():
+        raise ConfigError(f"{path}: lib_dir {run['lib_dir']} is the release run's own")
+    return dataclasses.replace(
+        release, path=path, name=run["name"], library=run["library"], lib_dir=Path(run["lib_dir"]),
+        results_dir=Path(run["results_dir"]), grids=sample_grids(release.grids), text=text,
+        sample_of=release_path,
+    )
+
+
+def load(path):
+    from .arcs import CELL_KINDS
+
+    path = Path(path)
+    text, raw = _read(path)
+    if isinstance(raw.get("run"), dict) and "sample_of" in raw["run"]:
+        return _load_sample(path, text, raw)
     _check_keys(raw, path)
     typed = {
         section: {key: _typed(section, key, raw[section][key], kind) for key, kind in keys.items()}

@@ -138,10 +138,25 @@ def _result_files(results_paths):
     return files
 
 
+def written_arcs(lib_path):
+    """(cell, arc, timing_type, table) of every constraint table of a written library."""
+    from .liberty import LibertyError, read_written
+
+    try:
+        tables, _ = read_written(lib_path)
+    except LibertyError as error:
+        raise KitCompareError(str(error)) from error
+    return {(cell, f"{related}-{pin}", timing_type, table)
+            for cell, pin, related, timing_type, _, table in tables if is_constraint(timing_type)}
+
+
 def library_arcs(results_paths):
-    """(cell, arc, timing_type, table) of every constraint table in the results store."""
+    """(cell, arc, timing_type, table) of every constraint table in the results store or written library."""
     arcs = set()
     for path in _result_files(results_paths):
+        if path.suffix == ".lib":
+            arcs |= written_arcs(path)
+            continue
         try:
             data = json.loads(path.read_text())
         except (OSError, ValueError) as error:
@@ -160,7 +175,7 @@ def library_arcs(results_paths):
         except (KeyError, TypeError) as error:
             raise KitCompareError(f"{path}: timing entry lacks {error}") from error
     if not arcs:
-        raise KitCompareError("the results store holds no constraint arc")
+        raise KitCompareError("the library holds no constraint arc")
     return arcs
 
 

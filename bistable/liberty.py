@@ -455,12 +455,23 @@ def library_text(cells, header, library_name):
     return "\n".join(banner + opening + _indent(body) + ["}", ""])
 
 
+def provenance_record(cells, library_name):
+    first = cells[0]["provenance"]
+    return json.dumps({"library": library_name, "hash": first["hash"], "fields": first.get("fields")},
+                      indent=1, sort_keys=True) + "\n"
+
+
 def write_library(results_paths, header, library_name, out_path, cells=None):
-    """Write the Liberty of the stored results and return its path."""
+    """Write the Liberty of the stored results, and its run's provenance beside it, and return its path."""
     cells = read_store(results_paths, header, cells)
     text = library_text(cells, header, library_name)
+    out_path = Path(out_path)
+    _write(out_path.with_name(out_path.stem + ".provenance.json"), provenance_record(cells, library_name))
+    return _write(out_path, text)
 
-    # write beside the target, then rename over it
+
+def _write(out_path, text):
+    """Write beside the target, then rename over it."""
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(prefix=f".{out_path.name}.", suffix=".tmp", dir=out_path.parent)
@@ -475,3 +486,102 @@ def write_library(results_paths, header, library_name, out_path, cells=None):
             raise LibertyError(f"cannot write {out_path}: {error}") from error
         raise
     return out_path
+
+
+# Written libraries
+
+READ_TABLES = DELAY_TABLES + CONSTRAINT_TABLES
+PIN_FIGURES = ("capacitance", "rise_capacitance", "fall_capacitance")
+
+
+def _printed(attribute, where):
+    values = attribute if isinstance(attribute, list) else [attribute]
+    out = []
+    for value in values:
+        text = getattr(value, "value", value)
+        if not isinstance(text, str):
+            raise LibertyError(f"{where}: {text!r} is not a quoted list")
+        out.append(tuple(token.strip() for token in text.split(",")))
+    return out
+
+
+def _plain(value):
+    return getattr(value, "value", value)
+
+
+def table_label(key):
+    cell, pin, related, timing_type, when, table = key
+    condition = f" when {when}" if when else ""
+    return f"{cell} {related}->{pin} {timing_type}{condition} {table}"
+
+
+def read_written(lib_path):
+    """Every timing table and input pin figure of a written library, with numbers as printed.
+
+    Tables are keyed by (cell, pin, related pin, timing type, when, table) and hold the template's
+    variables, index_1, index_2 (None for one axis) and the rows of values.
+    """
+    from liberty.parser import parse_liberty
+
+    try:
+        text = Path(lib_path).read_text()
+    except OSError as error:
+        raise LibertyError(f"cannot read {lib_path}: {error.strerror}") from error
+    try:
+        library = parse_liberty(text)
+    except Exception as error:
+        raise LibertyError(f"{lib_path}: Liberty that cannot be read ({type(error).__name__}: {error})") from error
+    templates = {}
+    for group in library.get_groups("lu_table_template"):
+        templates[_plain(group.args[0])] = (_plain(group.get("variable_1")), _plain(group.get("variable_2")))
+    tables, figures = {}, {}
+    for cell in library.get_groups("cell"):
+        cell_name = _plain(cell.args[0])
+        for pin in cell.get_groups("pin"):
+            pin_name = _plain(pin.args[0])
+            for name in PIN_FIGURES:
+                if pin.get(name) is not None:
+                    figures[(cell_name, pin_name, name)] = float(pin[name])
+            for timing in pin.get_groups("timing"):
+                for table in timing.groups:
+                    if table.group_name not in READ_TABLES:
+                        continue
+                    key = (cell_name, pin_name, _plain(timing.get("related_pin")), _plain(timing.get("timing_type")),
+                           _plain(timing.get("when")), table.group_name)
+                    where = f"{lib_path}: {table_label(key)}"
+                    if key in tables:
+                        raise LibertyError(f"{where} is written twice")
+                    template = templates.get(_plain(table.args[0])) if table.args else None
+                    if template is None:
+                        raise LibertyError(f"{where} names no known template")
+                    if table.get("index_1") is None or table.get("values") is None:
+                        raise LibertyError(f"{where} lacks index_1 or values")
+                    index_1 = _printed(table["index_1"], where)[0]
+                    index_2 = _printed(table["index_2"], where)[0] if table.get("index_2") is not None else None
+                    values = _printed(table["values"], where)
+
+                    # a one-dimensional table prints its values as one row
+                    if index_2 is None and len(values) == 1:
+                        values = [(value,) for value in values[0]]
+                    if len(values) != len(index_1) or any(len(row) != len(index_2 or (0,)) for row in values):
+                        raise LibertyError(f"{where}: values do not match index_1 by index_2")
+                    tables[key] = {"variables": template, "index_1": index_1, "index_2": index_2, "values": values}
+    if not tables:
+        raise LibertyError(f"{lib_path}: no timing table found")
+    return tables, figures
+
+
+def written_arc(tables, key):
+    """One written table as an arc of the results store's form, numbers as floats, for interpolate.arc_value."""
+    if key not in tables:
+        raise LibertyError(f"the library has no {table_label(key)}")
+    table = tables[key]
+    try:
+        return {
+            "variable_1": table["variables"][0], "variable_2": table["variables"][1],
+            "index_1": [float(v) for v in table["index_1"]],
+            "index_2": None if table["index_2"] is None else [float(v) for v in table["index_2"]],
+            "tables": {key[-1]: [[float(v) for v in row] for row in table["values"]]},
+        }
+    except ValueError as error:
+        raise LibertyError(f"{table_label(key)}: {error}") from error

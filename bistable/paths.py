@@ -661,26 +661,23 @@ def write_report(path, result):
     path.write_text("\n".join(lines))
 
 
-def hand_arrivals(config, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION):
-    """FF1's CLK-to-Q read from the stored tables at the path's slew and load, as OpenSTA should find it."""
-    import json
+def hand_arrivals(lib_path, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION):
+    """FF1's CLK-to-Q read from the written tables at the path's slew and load, as OpenSTA should find it."""
+    from . import interpolate, liberty
 
-    from . import interpolate
-
-    path = config.results_dir / f"{CELL}.json"
     try:
-        results = json.loads(path.read_text())
-    except (OSError, ValueError) as error:
-        raise PathError(f"cannot read {path}: {error}") from error
-    pins = {pin["name"]: pin for pin in results["pins"]}
-    arcs = [t for t in results["timing"] if t["kind"] == "delay" and t["pin"] == "Q" and t["related_pin"] == "CLK"]
-    if len(arcs) != 1:
-        raise PathError(f"{path}: {len(arcs)} CLK-to-Q arcs")
-    out = {}
-    for edge, table, capacitance in (("rise", "cell_rise", "rise_capacitance"), ("fall", "cell_fall", "fall_capacitance")):
-        load = wire_cap * 1e12 + pins["D"][capacitance]
-        out[f"arrival {edge}"] = interpolate.arc_value(
-            arcs[0], table, input_net_transition=clock_transition * 1e9, total_output_net_capacitance=load) * 1e-9
+        tables, figures = liberty.read_written(lib_path)
+        out = {}
+        for edge, table, capacitance in (("rise", "cell_rise", "rise_capacitance"),
+                                         ("fall", "cell_fall", "fall_capacitance")):
+            if (CELL, "D", capacitance) not in figures:
+                raise PathError(f"{lib_path}: {CELL} pin D has no {capacitance}")
+            load = wire_cap * 1e12 + figures[(CELL, "D", capacitance)]
+            arc = liberty.written_arc(tables, (CELL, "Q", "CLK", "rising_edge", None, table))
+            out[f"arrival {edge}"] = interpolate.arc_value(
+                arc, table, input_net_transition=clock_transition * 1e9, total_output_net_capacitance=load) * 1e-9
+    except liberty.LibertyError as error:
+        raise PathError(str(error)) from error
     return out
 
 
@@ -701,7 +698,7 @@ def run(config, lib_path, report_path=REPORT_PATH, work_dir=WORK_DIR, measured=N
     sta = sta_figures(checks)
 
     # OpenSTA's arrivals must be the table lookup done by hand, which catches a swapped edge or a wrong load
-    for name, expected in hand_arrivals(config, wire_cap).items():
+    for name, expected in hand_arrivals(lib_path, wire_cap).items():
         if abs(sta[name] - expected) > HAND_TOLERANCE:
             raise PathError(f"OpenSTA's {name} {sta[name] * 1e12:.2f} ps differs from the table lookup "
                             f"{expected * 1e12:.2f} ps by more than {HAND_TOLERANCE * 1e12:g} ps")

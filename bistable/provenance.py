@@ -66,6 +66,17 @@ def method_digest():
     return digest.hexdigest()
 
 
+def run_fields(config, netlist_dir="build/netlists"):
+    """Provenance of a run of CONFIG from the checkout: its header, every cell's netlist, its grids."""
+    from .thresholds import read_header
+
+    netlists = [Path(netlist_dir) / f"{cell}.spice" for cell in config.cells]
+    for netlist in netlists:
+        if not netlist.is_file():
+            raise ProvenanceError(f"{netlist} does not exist; run `bistable netlist` first")
+    return fields(config, read_header(config.corner.liberty_header), netlists)
+
+
 def fields(config, header, netlists):
     thresholds = header.thresholds
     return {
@@ -90,8 +101,16 @@ def fields(config, header, netlists):
         "window": list(config.search.window),
         "resolution": config.search.resolution,
         "widen_count": config.search.widen_count,
+        "max_rounds": config.search.max_rounds,
+        "warm_window": config.search.warm_window,
+        "batch_size": config.search.batch_size,
+        "capacitance_transition": config.criteria.capacitance_transition,
         "decks": deck.templates_digest(),
         "method_code": method_digest(),
+        "cells": list(config.cells),
+        "grids": {cell: {timing_class: {axis: list(values) for axis, values in sorted(axes.items())}
+                         for timing_class, axes in sorted(config.grids[cell].items())}
+                  for cell in config.cells},
     }
 
 

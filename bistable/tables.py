@@ -259,6 +259,17 @@ def split_seeds(solved):
     return seeds, others
 
 
+def split_sample(solved):
+    """The CI sample's points (the four corners of every table), in the order a sample run lists them."""
+    sample, rest = [], []
+    for _, grid, points in solved:
+        corners = ({0, len(grid["constrained"]) - 1}, {0, len(grid["related"]) - 1})
+        for point in points:
+            i, j = _grid_position(grid, point)
+            (sample if i in corners[0] and j in corners[1] else rest).append(point)
+    return sample, rest
+
+
 def guess_from_seeds(solved, criterion):
     """Guess each unsolved point from the seeds of its table, interpolated as the Liberty will be."""
     from . import interpolate
@@ -318,7 +329,7 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
         raise CharacterisationError(f"{netlist} does not exist; run `bistable netlist` first")
     levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
                                     config.criteria.glitch_pct)
-    fields = provenance.fields(config, header, [netlist])
+    fields = provenance.run_fields(config, netlist_dir)
     timing = []
     stats = {}
     with Pool(workers, Path(work_dir) / config.name / cell) as pool:
@@ -351,12 +362,21 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
         everything = [point for _, _, points in solved for point in points]
         log(f" {len(spec.constraint_arcs)} constraint arcs: {len(everything)} points")
         cpu_before, wall_before = runner.cpu, time.time()
+
+        # the CI sample first and alone, so that a sample run renders the same decks and prints the same values
+        sample, rest = split_sample(solved)
+        log(f"  {len(sample)} CI sample points from the full window")
+        solve_constraints(runner, sample, log)
         seeds, others = split_seeds(solved)
-        log(f"  {len(seeds)} seed points from the full window")
-        solve_constraints(runner, seeds, log)
-        guess_from_seeds(solved, config.criteria.table)
-        log(f"  {len(others)} points from brackets around their seeds' interpolation")
-        solve_constraints(runner, others, log)
+        remaining = {id(point) for point in rest}
+        seeds = [point for point in seeds if id(point) in remaining]
+        if seeds:
+            log(f"  {len(seeds)} seed points from the full window")
+            solve_constraints(runner, seeds, log)
+        if others:
+            guess_from_seeds(solved, config.criteria.table)
+            log(f"  {len(others)} points from brackets around their seeds' interpolation")
+            solve_constraints(runner, others, log)
         for arc, grid, points in solved:
             timing.append(constraint_entry(config, arc, grid, points))
             stats[arc.timing_type] = {"points": len(points), "probes": sum(point.probes for point in points)}

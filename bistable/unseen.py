@@ -1,9 +1,8 @@
 """Constraint tables at unseen points"""
 
-import json
 from pathlib import Path
 
-from . import arcs, interpolate, tables
+from . import arcs, interpolate, liberty, tables
 from .crossings import Levels
 from .pool import Pool
 from .thresholds import read_header
@@ -14,6 +13,12 @@ PICKS = ((-1, 0.3, -1, 0.7), (0, 0.7, -1, 0.35), (-1, 0.65, 0, 0.3), ("middle", 
 
 BOUND_PCT = 5.0
 FLOOR_PS = 2.0
+
+# points that a separately written bisection found out of bound against an earlier grid, kept on the list
+# once the grid passes them: (constrained, related) transitions in ns
+FOUND = {
+    ("sky130_fd_sc_hd__dfxbp_1", "setup_rising", "rise_constraint"): ((0.0126, 0.0421), (0.0100, 0.0700)),
+}
 
 
 class UnseenError(Exception):
@@ -62,44 +67,53 @@ def judge_points(rows):
     return worst
 
 
-def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work",
+def plan(written, cell, spec):
+    """The fixed unseen points of every constraint table of CELL in a written library, axes matched by name."""
+    out = []
+    for arc in spec.constraint_arcs:
+        for data_rising in (True, False):
+            table = "rise_constraint" if data_rising else "fall_constraint"
+            try:
+                entry = liberty.written_arc(written, (cell, arc.pin, arc.related_pin, arc.timing_type, arc.when, table))
+            except liberty.LibertyError as error:
+                raise UnseenError(str(error)) from error
+            axes = dict(zip((entry["variable_1"], entry["variable_2"]), (entry["index_1"], entry["index_2"])))
+            if set(axes) != {"constrained_pin_transition", "related_pin_transition"}:
+                raise UnseenError(f"{cell} {arc.timing_type} {table} has axes {sorted(map(str, axes))}")
+            chosen = points_for(axes["constrained_pin_transition"], axes["related_pin_transition"])
+            chosen += [point for point in FOUND.get((cell, arc.timing_type, table), ()) if point not in chosen]
+            out += [(arc, data_rising, table, entry, constrained, related) for constrained, related in chosen]
+    return out
+
+
+def run(config, lib_path, workers=None, netlist_dir="build/netlists", work_dir="build/work",
         report_path=Path("build/reports/unseen.txt"), log=print):
+    """Fresh bisection at the fixed unseen points of every constraint table of LIB_PATH."""
     header = read_header(config.corner.liberty_header)
     levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
                                     config.criteria.glitch_pct)
+    try:
+        written, _ = liberty.read_written(lib_path)
+    except liberty.LibertyError as error:
+        raise UnseenError(str(error)) from error
     rows = []
     for cell in config.cells:
         spec = arcs.cell_spec(cell)
-        results_path = config.results_dir / f"{cell}.json"
-        try:
-            results = json.loads(results_path.read_text())
-        except (OSError, json.JSONDecodeError) as error:
-            raise UnseenError(f"cannot read results {results_path}: {error}") from error
         netlist = Path(netlist_dir) / f"{cell}.spice"
         if not netlist.is_file():
             raise UnseenError(f"{netlist} does not exist")
 
-        # fresh points of every constraint table
         points = []
         entries = []
-        for arc in spec.constraint_arcs:
-            matches = [t for t in results["timing"]
-                       if t["kind"] == "constraint" and t["pin"] == arc.pin and t["timing_type"] == arc.timing_type
-                       and t["related_pin"] == arc.related_pin]
-            if len(matches) != 1:
-                raise UnseenError(f"{cell} {arc.pin} {arc.timing_type}: results hold {len(matches)} tables")
-            entry = matches[0]
-            for data_rising in (True, False):
-                table = "rise_constraint" if data_rising else "fall_constraint"
-                for constrained, related in points_for(entry["index_1"], entry["index_2"]):
-                    point = tables.ConstraintPoint(arc, data_rising, constrained * 1e-9, related * 1e-9,
-                                                   config.criteria.constraint_load)
+        for arc, data_rising, table, entry, constrained, related in plan(written, cell, spec):
+            point = tables.ConstraintPoint(arc, data_rising, constrained * 1e-9, related * 1e-9,
+                                           config.criteria.constraint_load)
 
-                    # start near the table's value; the bracket check still proves both ends
-                    point.guess = interpolate.arc_value(entry, table, constrained_pin_transition=constrained,
-                                                        related_pin_transition=related) * 1e-9
-                    points.append(point)
-                    entries.append(entry)
+            # start near the table's value; the bracket check still proves both ends
+            point.guess = interpolate.arc_value(entry, table, constrained_pin_transition=constrained,
+                                                related_pin_transition=related) * 1e-9
+            points.append(point)
+            entries.append(entry)
         log(f"{cell}: {len(points)} unseen points")
         with Pool(workers, Path(work_dir) / config.name / cell / "unseen") as pool:
             runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
@@ -120,8 +134,8 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
     worst = judge_points(rows)
     passed = worst["ratio"] <= 1.0
     lines = [
-        f"Unseen constraint points, criterion {config.criteria.table}, P {config.criteria.pushout_pct:g} %, "
-        f"G {config.criteria.glitch_pct:g} %",
+        f"Unseen constraint points of {lib_path}, criterion {config.criteria.table}, "
+        f"P {config.criteria.pushout_pct:g} %, G {config.criteria.glitch_pct:g} %",
         f"Bound: {BOUND_PCT:g} % or {FLOOR_PS:g} ps, whichever is larger",
         "",
         f"{'cell':28} {'timing_type':13} {'table':16} {'constr ns':>9} {'related ns':>10} "

@@ -33,12 +33,12 @@ First review
    * - 4
      - high
      - Refinement as first planned costs 8 to 12 CPU-h, far over the CI limit.
-     - Grids are chosen once by ``bistable refine`` and committed in the run configuration. The reference is measured once per point. Every other point of a table is a seed solved from the full window, and the rest start from a bracket around their seeds' interpolation. CI solves the committed grids only.
-     - ``bistable bench`` times the CI sample with 2 workers and with all cores, and ``.ci/run`` was started on a clean clone pinned to 2 cores and stopped partway; the figures are in ``doc/results.rst``. Both budgets are missed, and they stand in ``signoff/pending`` with the measured figures.
+     - Grids are chosen once by ``bistable refine`` and committed in the run configuration. The reference is measured once per point. Every other point of a table is a seed solved from the full window, and the rest start from a bracket around their seeds' interpolation. CI solves a fixed sample (``configs/ci.toml``), and the whole library is built by ``make library`` outside CI and committed.
+     - The timed ``.ci/run`` on a clean clone pinned to 2 cores and the timed ``make library`` run, both in ``doc/results.rst``. The per-point budget of 16 probes is not met yet and stands in ``signoff/pending`` with the measured figure.
    * - 5
      - high
      - dfrtp_4 RESET_B to Q fall_transition has its knee in the last slew interval, and a delay grid capped at 7 points cannot add a point.
-     - Delay axes may grow to 12 points (``MAX_DELAY_POINTS`` in ``bistable/refine.py``).
+     - Every axis may grow to the count limit of 24 points (``COUNT_LIMIT`` in ``bistable/refine.py``).
      - ``bistable refine`` runs the study on every delay arc built so far (dfxbp_1 CLK to Q and Q_N), and signoff's arcs check judges between points. dfrtp_4 is not built yet.
    * - 6
      - medium
@@ -93,8 +93,8 @@ The second review read the plan and the specification and simulated nothing. Its
    * - 1
      - high
      - CI signs off a sample of cells, so a writer fault on a cell outside the sample lands unseen, and the six cells cost more than the CI limit on 2 cores.
-     - CI characterises every cell of ``configs/sky130hd_tt.toml`` and runs ``signoff run signoff/bistable.toml`` whole, besides ``signoff/ci.toml``. Both configurations carry the planted writer fault. The kit-median and unseen-point gates run on the whole library. Decks are split by count, not by the number of workers, so a 2-core run renders the same decks.
-     - ``.ci/run`` (``make check``). Only dfxbp_1 is built, so the six-cell budget is not shown yet and stands in ``signoff/pending``.
+     - CI characterises every cell and every arc of the library at a fixed sample of points (``configs/ci.toml``), and runs ``signoff run signoff/ci.toml`` whole on that library, with the planted writer fault. It also runs ``signoff run signoff/bistable.toml`` whole on the committed release library, and every accuracy gate judges that library. Decks are split by count, not by the number of workers, so a 2-core run renders the same decks.
+     - ``.ci/run`` (``make check``). Only dfxbp_1 is built, so the six-cell budget is estimated from the measured share of one cell and stands in ``signoff/pending``.
    * - 2
      - medium
      - Recovery, removal and pin capacitance have no independent check, so a factor of 2 or an exchange passes every row.
@@ -110,3 +110,53 @@ The second review read the plan and the specification and simulated nothing. Its
      - The provenance omits the measurement code, so results of two measurement methods mix in one library and a deliberate code change reads as irreproducible.
      - The provenance holds ``method_code``, the SHA-256 of the measurement, search, deck and reader sources, so the writer's provenance check refuses results of two methods.
      - ``tests/test_provenance.py`` checks that a changed method source changes the digest and that a missing source fails, and ``tests/test_liberty.py`` that mixed provenance is refused.
+
+Review of the second plan
+-------------------------
+
+The second plan moved CI to a fixed sample of every arc, warm-started the searches and drove probes with ``alter`` on one cell instance. It was reviewed by reading and by one ngspice sweep, and the plan was fixed before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - 13
+     - high
+     - A pass-fail search started from the pushout value must double outward to find a failing end, so a point costs about 22 probes against a budget of 12 to 16.
+     - Each criterion is to be predicted from its own solved neighbours, outcomes reused only where they bound the other search, and the mean held to 16 probes a point.
+     - Not covered yet. The per-criterion prediction is not built, the pass-fail search still starts from the pushout value, and the 16-probe budget stands in ``signoff/pending`` with the measured mean.
+   * - 14
+     - high
+     - CI sample points are the corners of their tables, up to 517 ps apart, so a corner predicted from another needs more doublings than a cold search.
+     - The sample's points are solved cold from the configured window, first and alone (``tables.split_sample`` in ``bistable/tables.py``).
+     - ``tests/test_tables.py`` checks that the release run's first search is exactly the CI run's, in the same order. The timed 2-core ``.ci/run`` in ``doc/results.rst`` gives the sample's cost. The drift budget waits for the drift bench, which stands in ``signoff/pending``.
+   * - 15
+     - high
+     - The grid study adds a row and the release library is not rebuilt. The corners do not move, so a corner-only tie, ``[[rebuilt]]`` and signoff all pass on the old grid.
+     - The provenance of a run holds its grids, and ``bistable tie`` recomputes the release library's provenance hash from the checkout and names every field that differs. The entry tie also compares index values.
+     - ``tests/test_tie.py`` changes a grid in a copy of the run configuration and expects the provenance tie to fail naming that grid, and changes an index value and expects the entry tie to fail. ``bistable tie`` runs in every CI run.
+   * - 16
+     - high
+     - The release run and the CI run reach a corner from different brackets, and clock-to-Q is not monotone at the 0.05 ps scale, so two bisections end 0.14 ps apart with nothing changed.
+     - Both runs solve the sample's points first, cold, in the same decks, so the entry tie compares for equality as printed. Magic also wrote the coupling capacitors of one layout in a different order on every extraction, so ``bistable netlist`` now sorts and renumbers them, and the netlist and its hash are the same on every run.
+     - ``bistable tie`` in the clean-clone ``.ci/run`` after ``make library sample`` (``doc/results.rst``), and ``tests/test_netlist.py``, which extracts the cell twice and compares the files byte for byte.
+   * - 17
+     - high
+     - The writer fault in ``signoff/bistable.toml`` rebuilds ``build/lib``, but that configuration judges the committed release library, which the fault never touches, so the fault is never caught.
+     - ``[[fault]]`` entries stand in ``signoff/ci.toml`` only, whose library CI rebuilds from its own results. ``signoff/bistable.toml`` says in a comment why it has none.
+     - signoff's faults check of ``signoff/ci.toml`` in every CI run.
+   * - 18
+     - medium
+     - In an alter-driven loop one transient aborts, ngspice exits 0, and the next probe's raw file is the aborted one again.
+     - Every raw file is to be checked against its own probe: its stop time and its input crossings at the programmed times.
+     - Not covered yet. Probes still run as batch decks, whose aborted or short runs fail (``tests/test_ngspice.py``). The alter-driven probe runs stand in ``signoff/pending``.
+   * - 19
+     - low
+     - The reference probe of a warm point taken at the warm half-width, where clock-to-Q is already within 2 ps of its limit.
+     - The reference always keeps the configured full window, whatever the point's bracket.
+     - ``tests/test_tables.py`` checks that a warm point gets the same reference probe as a cold one, and ``tests/test_arcs.py`` that every reference probe passes its own criterion with a positive delay.

@@ -68,4 +68,27 @@ Pin capacitance is the charge drawn from the pin's source over each edge, divide
 Grids
 -----
 
-The committed grids come from ``bistable refine``, which solves the midpoint of every interval on both axes and the centre of every cell, and inserts a row or column where the axis errors and twice the resolution add up to more than 5 % or 2 ps. A constraint axis holds at most 10 points and a delay axis at most 12.
+The committed grids come from ``bistable refine``, which starts from the grids of the run configuration and solves the midpoint of every interval on both axes and the centre of every cell. Where the axis errors and twice the resolution add up to more than 5 % or 2 ps, it splits the interval into as many parts as the square root of its error share asks for, and it goes on until every midpoint and every cell centre passes. An axis holds at most 24 points, a count limit that only stops a runaway study, and an arc that misses its bound there is reported and the command exits 1. The grid points of the first pass are solved from the full window, and every other point starts from a bracket around its interpolation on the grid already solved, which the bracket check keeps safe.
+
+Release library and CI sample
+-----------------------------
+
+``make library`` solves every point of every committed grid into ``build/results/tt`` and writes ``build/lib/tt/bistable_tt.lib``. It solves the CI sample's points first and alone, cold from the full window, and then the rest: every other row and column and the last ones from the full window, and the points between them from brackets around their interpolation.
+
+``configs/ci.toml`` names the CI sample. It takes every setting of the release configuration and keeps only the four corners of each constraint grid, with every delay grid and every pin capacitance whole, in its own results folder ``build/results/ci``. Because its points are exactly the release run's first search, in the same order, both runs render the same decks and print the same values. ``make sample`` commits both libraries with their provenance records (``doc/samples/*.provenance.json``).
+
+In CI the release library is not rebuilt. ``bistable tie`` ties it to the checkout in two ways.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tie
+     - fails when
+   * - provenance
+     - the hash of the provenance recomputed from the checkout (corner, models, every cell's netlist, ngspice version, options, search settings, criteria, thresholds, deck templates, method code, cells and grids) differs from the hash that the release library carries; the report names each field that differs
+   * - entries
+     - an entry or index value of the fresh CI library differs from the release library's at the same point, as printed, or a table or pin capacitance is written in one library only
+
+Either failure means that the committed release library is stale. Rebuild it with ``make library sample``.
+
+Magic writes the coupling capacitors of a layout in a different order and numbering on every extraction. ``bistable netlist`` sorts them by their nodes and value and numbers them afresh, so the netlist and its hash do not change when nothing else did.

@@ -97,21 +97,50 @@ def test_missing_configuration(tmp_path):
         config.load(tmp_path / "absent.toml")
 
 
-def test_ci_sample_matches_full_library():
-    full = tomllib.loads(FULL.read_text())
-    sample = tomllib.loads(CI.read_text())
+def test_ci_sample_takes_the_release_settings(monkeypatch):
+    monkeypatch.chdir(CONFIGS.parent)
+    release = config.load(FULL)
+    sample = config.load(CI)
+    assert sample.sample_of == Path("configs/sky130hd_tt.toml")
+    assert sample.cells == release.cells
+    assert (sample.corner, sample.options, sample.search, sample.criteria) == (
+        release.corner, release.options, release.search, release.criteria)
+    assert sample.results_dir != release.results_dir and sample.lib_dir != release.lib_dir
 
-    # compare every section but the run names and the grids
-    assert set(sample) == set(full)
-    for section in set(full) - {"run", "grids"}:
-        assert sample[section] == full[section], section
-    own = {"name", "library", "lib_dir", "cells"}
-    assert set(sample["run"]) == set(full["run"])
-    assert {k: v for k, v in sample["run"].items() if k not in own} == {
-        k: v for k, v in full["run"].items() if k not in own
-    }
+    # constraint tables at their four corners, delay tables whole
+    for cell in release.cells:
+        for timing_class, axes in release.grids[cell].items():
+            if "constrained" in axes:
+                expected = {key: (values[0], values[-1]) for key, values in axes.items()}
+            else:
+                expected = axes
+            assert sample.grids[cell][timing_class] == expected, timing_class
 
-    # check the cells and their grids
-    assert sample["run"]["cells"] and set(sample["run"]["cells"]) <= set(full["run"]["cells"])
-    assert sample["grids"] == {cell: full["grids"][cell] for cell in sample["run"]["cells"]}
-    config.load(CI)
+
+SAMPLE = """[run]
+name = "ci"
+library = "bistable_ci"
+lib_dir = "build/lib/ci"
+results_dir = "build/results/ci"
+sample_of = "configs/sky130hd_tt.toml"
+"""
+
+BROKEN_SAMPLES = {
+    "other_section": (SAMPLE + "[search]\nbatch_size = 8\n", r"takes \[search\] from its release configuration"),
+    "unknown_key": (replaced(SAMPLE, "[run]\n", "[run]\ncells = []\n"), r"unknown key 'cells' in \[run\]"),
+    "missing_key": (replaced(SAMPLE, 'library = "bistable_ci"\n', ""), r"\[run\] lacks 'library'"),
+    "shared_results": (replaced(SAMPLE, "build/results/ci", "build/results/tt"), r"results_dir .* is the release run's own"),
+    "shared_lib_dir": (replaced(SAMPLE, "build/lib/ci", "build/lib/tt"), r"lib_dir .* is the release run's own"),
+    "no_release": (replaced(SAMPLE, "configs/sky130hd_tt.toml", "configs/absent.toml"), "cannot read run configuration"),
+    "sample_of_sample": (replaced(SAMPLE, "configs/sky130hd_tt.toml", "configs/ci.toml"), "is itself a sample"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(BROKEN_SAMPLES))
+def test_broken_sample(case, tmp_path, monkeypatch):
+    text, message = BROKEN_SAMPLES[case]
+    monkeypatch.chdir(CONFIGS.parent)
+    path = tmp_path / f"{case}.toml"
+    path.write_text(text)
+    with pytest.raises(ConfigError, match=message):
+        config.load(path)

@@ -316,14 +316,17 @@ def test_file_appears_only_by_rename(tmp_path, header, monkeypatch):
     def recording(source, target):
         renames.append((Path(source), Path(target)))
         assert Path(source).parent == Path(target).parent
-        assert parse_liberty(Path(source).read_text()).get_groups("cell")
+        if Path(target) == out:
+            assert parse_liberty(Path(source).read_text()).get_groups("cell")
+        else:
+            assert json.loads(Path(source).read_text())["hash"]
         assert out.read_text() == "previous library\n"
         real_replace(source, target)
 
     monkeypatch.setattr(liberty.os, "replace", recording)
     write_library([FLOP], header, LIBRARY, out)
-    assert [target for _, target in renames] == [out]
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["test.lib"]
+    assert [target for _, target in renames] == [tmp_path / "test.provenance.json", out]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["test.lib", "test.provenance.json"]
 
     # a failed rename leaves the previous file and no temporary one
     def failing(source, target):
@@ -334,7 +337,7 @@ def test_file_appears_only_by_rename(tmp_path, header, monkeypatch):
     with pytest.raises(LibertyError, match="cannot write"):
         write_library([FLOP], header, LIBRARY, out)
     assert out.read_text() == "previous library\n"
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["test.lib"]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["test.lib", "test.provenance.json"]
 
 
 def test_opensta_reads_library(written, tmp_path):

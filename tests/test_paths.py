@@ -12,7 +12,7 @@ from bistable.thresholds import read_header
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "paths"
 CONFIG = ROOT / "configs" / "sky130hd_tt.toml"
-CI_LIBERTY = ROOT / "build" / "lib" / "ci" / "bistable_ci.lib"
+RELEASE_LIBERTY = ROOT / "doc" / "samples" / "bistable_tt.lib"
 
 
 def report_text():
@@ -235,7 +235,7 @@ def test_copy_preconditions_capture_flop():
 @pytest.mark.ngspice
 @pytest.mark.slow
 def test_exchanged_constraints_fail(tmp_path):
-    liberty = Path(os.environ.get("BISTABLE_CI_LIBERTY", CI_LIBERTY))
+    liberty = Path(os.environ.get("BISTABLE_RELEASE_LIBERTY", RELEASE_LIBERTY))
     if not liberty.is_file():
         pytest.fail(f"{liberty} does not exist, so the gate cannot run")
     config = load(CONFIG)
@@ -258,18 +258,22 @@ def test_exchanged_constraints_fail(tmp_path):
     assert swapped["status"] == "fail" and swapped["worst_error"] > paths.BOUND
 
 
-def test_hand_arrival_is_the_table_lookup(tmp_path):
-    import dataclasses
+def written_flop(tmp_path):
     import json
 
-    from bistable import config as config_module
+    from bistable import liberty as liberty_module
+    from bistable.thresholds import read_header
 
-    # a store whose CLK-to-Q tables are the made-up ones of the Liberty test case
+    # a library whose CLK-to-Q tables are the made-up ones of the Liberty test case
     data = json.loads((Path(__file__).parent / "cases" / "liberty" / "ff.json").read_text())
     data["cell"] = paths.CELL
     (tmp_path / f"{paths.CELL}.json").write_text(json.dumps(data))
-    run = dataclasses.replace(config_module.load("configs/ci.toml"), results_dir=tmp_path)
-    arrivals = paths.hand_arrivals(run, wire_cap=5e-15, clock_transition=0.04e-9)
+    header = read_header(Path(__file__).parent / "cases" / "header_derate05.lib")
+    return liberty_module.write_library([tmp_path / f"{paths.CELL}.json"], header, "hand", tmp_path / "hand.lib")
+
+
+def test_hand_arrival_is_the_table_lookup(tmp_path):
+    arrivals = paths.hand_arrivals(written_flop(tmp_path), wire_cap=5e-15, clock_transition=0.04e-9)
 
     # by hand: slew 0.04 ns is half way from 0.01 to 0.07; load 0.005 + 0.00162 pF is
     # (0.00662 - 0.003) / (0.02 - 0.003) of the way from 0.003 to 0.02
@@ -280,11 +284,10 @@ def test_hand_arrival_is_the_table_lookup(tmp_path):
     assert arrivals["arrival rise"] != pytest.approx(arrivals["arrival fall"], abs=1e-15)
 
 
-def test_hand_arrival_needs_the_store(tmp_path):
-    import dataclasses
-
-    from bistable import config as config_module
-
-    run = dataclasses.replace(config_module.load("configs/ci.toml"), results_dir=tmp_path)
-    with pytest.raises(paths.PathError):
-        paths.hand_arrivals(run)
+def test_hand_arrival_needs_the_library(tmp_path):
+    with pytest.raises(paths.PathError, match="cannot read"):
+        paths.hand_arrivals(tmp_path / "absent.lib")
+    lib = written_flop(tmp_path)
+    lib.write_text(lib.read_text().replace("rise_capacitance : 0.00162;", ""))
+    with pytest.raises(paths.PathError, match="pin D has no rise_capacitance"):
+        paths.hand_arrivals(lib)

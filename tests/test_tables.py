@@ -1,5 +1,7 @@
 """Seeds and guesses of the constraint tables"""
 
+from pathlib import Path
+
 import pytest
 
 from bistable import arcs, tables
@@ -48,3 +50,73 @@ def test_guess_is_the_interpolation_of_the_seeds():
         assert point.guess == pytest.approx(expected * 1e-12)
     assert all(point.guess is not None for point in others)
     assert all(point.guess is None for point in seeds)
+
+
+def test_release_run_solves_the_ci_sample_first_in_its_order(monkeypatch):
+    from bistable import config
+
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    release = config.load("configs/sky130hd_tt.toml")
+    sample = config.load("configs/ci.toml")
+
+    def keys(points):
+        return [(p.arc.timing_type, p.data_rising, p.constrained_slew, p.related_slew, p.load) for p in points]
+
+    for cell in release.cells:
+        spec = arcs.cell_spec(cell)
+        solved = {}
+        for name, run in (("release", release), ("sample", sample)):
+            solved[name] = []
+            for arc in spec.constraint_arcs:
+                points, grid = tables.constraint_points(run, spec, arc)
+                solved[name].append((arc, grid, points))
+
+        # the release run's first call is exactly the sample run's only one
+        first, rest = tables.split_sample(solved["release"])
+        whole, nothing = tables.split_sample(solved["sample"])
+        assert nothing == []
+        assert keys(first) == keys(whole)
+        assert len(first) == 4 * 2 * len(spec.constraint_arcs)
+        assert len(first) + len(rest) == sum(len(points) for _, _, points in solved["release"])
+
+
+def test_sample_of_a_two_by_three_grid():
+    grid = {"constrained": (0.01, 1.5), "related": (0.01, 0.5, 1.5)}
+    arc, points = points_of(grid, None)
+    sample, rest = tables.split_sample([(arc, grid, points)])
+    assert {tables._grid_position(grid, point) for point in sample} == {(0, 0), (0, 2), (1, 0), (1, 2)}
+    assert {tables._grid_position(grid, point) for point in rest} == {(0, 1), (1, 1)}
+    assert len(sample) == 8
+
+
+def test_reference_keeps_the_full_window_for_a_warm_point(monkeypatch):
+    from bistable import thresholds
+
+    header = thresholds.read_header(Path(__file__).parent / "cases" / "header_derate05.lib")
+    grid = {"constrained": (0.01, 1.5), "related": (0.01, 1.5)}
+    arc, points = points_of(grid, None)
+    warm = [tables.ConstraintPoint(p.arc, p.data_rising, p.constrained_slew, p.related_slew, p.load, guess=70e-12)
+            for p in points]
+
+    # capture the reference probes of cold and warm points without simulating
+    class Captured(Exception):
+        pass
+
+    class Runner:
+        header = None
+        config = type("Run", (), {"corner": type("Corner", (), {"vdd": 1.8})()})()
+
+        def run(self, probes, tag):
+            raise Captured(probes)
+
+    runner = Runner()
+    runner.header = header
+    seen = []
+    for batch in (points, warm):
+        with pytest.raises(Captured) as caught:
+            tables.measure_references(runner, batch)
+        seen.append(caught.value.args[0])
+    assert [p.sources for p in seen[0]] == [p.sources for p in seen[1]]
+    offsets = [arcs.reference_offset(p.arc.timing_type, p.data_rising, p.constrained_slew, p.related_slew,
+                                     header.thresholds) for p in warm]
+    assert min(offsets) > 0.3e-9

@@ -1,8 +1,15 @@
 """Unseen point tests"""
 
+from pathlib import Path
+
 import pytest
 
-from bistable.unseen import UnseenError, bound_ps, judge_points, points_for
+from bistable import arcs, interpolate, liberty
+from bistable.thresholds import read_header
+from bistable.unseen import FOUND, UnseenError, bound_ps, judge_points, plan, points_for
+
+CASES = Path(__file__).parent / "cases"
+CELL = "sky130_fd_sc_hd__dfxbp_1"
 
 AXES = [
     ([0.01, 0.5, 1.5], [0.01, 0.5, 1.5]),
@@ -62,3 +69,58 @@ def test_bound_edge(solved, share, passes):
 def test_no_points():
     with pytest.raises(UnseenError, match="no unseen point"):
         judge_points([])
+
+
+@pytest.fixture
+def written(tmp_path):
+    header = read_header(CASES / "header_derate05.lib")
+    path = liberty.write_library([CASES / "kitcompare" / "results_tt.json"], header, "unseen", tmp_path / "u.lib")
+    return path
+
+
+def test_plan_covers_every_table_and_the_found_points(written):
+    tables, _ = liberty.read_written(written)
+    chosen = plan(tables, CELL, arcs.cell_spec(CELL))
+    kinds = {(arc.timing_type, table) for arc, _, table, _, _, _ in chosen}
+    assert kinds == {(t, n) for t in ("setup_rising", "hold_rising") for n in ("rise_constraint", "fall_constraint")}
+    found = [(c, r) for arc, _, table, _, c, r in chosen if (arc.timing_type, table) == ("setup_rising", "rise_constraint")]
+    for point in FOUND[(CELL, "setup_rising", "rise_constraint")]:
+        assert point in found
+    assert all((c, r) not in found for c, r in [(0.1, 0.1), (1.0, 1.0)])
+
+
+@pytest.mark.parametrize("constrained, related", [(0.37, 0.7), (1.1, 0.2), (0.05, 0.8), (0.9, 0.016)])
+def test_written_tables_interpolate_as_the_store(tmp_path, constrained, related):
+    import json
+
+    # ff.json's constraint tables are 3 by 2 with every entry different; points lie off the grid in both
+    # axes, in the first and the last interval of each
+    store = CASES / "liberty" / "ff.json"
+    header = read_header(CASES / "header_derate05.lib")
+    path = liberty.write_library([store], header, "interp", tmp_path / "i.lib")
+    tables, _ = liberty.read_written(path)
+    data = json.loads(store.read_text())
+    checked = 0
+    for arc in data["timing"]:
+        if arc["kind"] != "constraint":
+            continue
+        for table in arc["tables"]:
+            entry = liberty.written_arc(tables, (data["cell"], arc["pin"], arc["related_pin"], arc["timing_type"],
+                                                 None, table))
+            written = interpolate.arc_value(entry, table, constrained_pin_transition=constrained,
+                                            related_pin_transition=related)
+            stored = interpolate.arc_value(arc, table, constrained_pin_transition=constrained,
+                                           related_pin_transition=related)
+            assert written == pytest.approx(stored, abs=1e-6)
+            checked += 1
+    assert checked == 4
+
+
+def test_plan_without_a_table_fails(written):
+    text = written.read_text()
+    start = text.index('timing_type : "hold_rising";')
+    begin = text.index("fall_constraint (", start)
+    written.write_text(text[:begin] + text[text.index("}", begin) + 1:])
+    tables, _ = liberty.read_written(written)
+    with pytest.raises(UnseenError, match="no sky130_fd_sc_hd__dfxbp_1 CLK->D hold_rising fall_constraint"):
+        plan(tables, CELL, arcs.cell_spec(CELL))

@@ -2,12 +2,18 @@
 
 bistable-drift-bench characterises the setup, hold and clock-to-output timing of sequential cells of the sky130A `sky130_fd_sc_hd` library with ngspice and writes Liberty that OpenSTA and Yosys read. Every number in the written library comes from the bench's own ngspice runs on the kit's device models (`libs.tech/combined/sky130.lib.spice`) and on netlists that Magic extracts from the kit's layouts.
 
-On a fresh machine of the project's kind, these two commands are all you need:
+The release library is built outside CI and committed, and CI characterises a fixed sample of it afresh and ties the two together. On a fresh machine of the project's kind:
 
 ```
-make library    # installs the package, extracts netlists, solves every table, writes build/lib/tt and build/lib/ci
-make check      # installs, builds the library, runs the tests, signoff and every gate that CI runs
+make library sample    # extracts netlists, solves every point of every committed grid and the CI sample, commits both libraries
+make check             # characterises the CI sample only, then runs the tests, both sign-off runs and every gate
 ```
+
+| command | builds | time on this machine |
+|---|---|---|
+| `make library` | `build/lib/tt/bistable_tt.lib` from every point of the committed grids, the CI sample's points first, and `build/lib/ci/bistable_ci.lib` from the sample alone | see `doc/results.rst` (Library) |
+| `make sample` | copies both libraries and their provenance records into `doc/samples/` | seconds |
+| `make check` | `build/lib/ci/bistable_ci.lib` only, then judges it and the committed release library | see `doc/results.rst` (CI) |
 
 `.ci/run` installs the system and Python packages it uses and then calls `make check`.
 
@@ -37,20 +43,25 @@ make check      # installs, builds the library, runs the tests, signoff and ever
 | `bistable synth CONFIG` | maps `synth/regs.v` onto the library with Yosys |
 | `bistable refine CONFIG` | the grid study that chooses the committed grids |
 | `bistable bench CONFIG` | times a characterisation with 2 workers and with every core |
+| `bistable tie CONFIG --release LIB` | recomputes the release library's provenance hash from the checkout, and compares every entry of the fresh CI library with the release library's |
 
-A run configuration (`configs/sky130hd_tt.toml`) names the corner, the shipped Liberty header whose thresholds are used, the cells, the committed grids, the ngspice options, the search limits, the pushout limit P, the glitch limit G, the table criterion and the constraint load. An unknown key, a missing file, a cell that is not in the kit, or a kit that is not installed stops the command before any simulation.
+A run configuration (`configs/sky130hd_tt.toml`) names the corner, the shipped Liberty header whose thresholds are used, the cells, the committed grids, the ngspice options, the search limits, the pushout limit P, the glitch limit G, the table criterion and the constraint load. An unknown key, a missing file, a cell that is not in the kit, or a kit that is not installed stops the command before any simulation. `configs/ci.toml` is a sample configuration: it names its own run, library and folders and takes everything else from the release configuration that its `sample_of` names. Its constraint tables hold the four corners of each committed grid, and its delay tables and pin capacitances are the whole committed grid.
 
 ## Gates
 
-`make check` runs every gate below after the tests and both sign-off runs, and fails when any of them fails.
+`make check` runs every gate below after the tests and both sign-off runs, and fails when any of them fails. Every gate but the CI sign-off judges the committed release library `doc/samples/bistable_tt.lib`.
 
 | gate | bound |
 |---|---|
-| `signoff run signoff/ci.toml` and `signoff run signoff/bistable.toml` | last line SIGNOFF PASS, or SIGNOFF OPEN with every failure listed in `signoff/pending` |
-| constraint agreement with the kit | median error at most 25 % over max(\|kit\|, 10 ps), the specification's figure; 10 % is the goal |
+| `signoff run signoff/ci.toml` on the fresh CI library and `signoff run signoff/bistable.toml` on the committed release library | last line SIGNOFF PASS, or SIGNOFF OPEN with every failure listed in `signoff/pending` |
+| provenance tie (`bistable tie`) | the provenance hash recomputed from the checkout (grids, method code, options, models, netlists) equals the release library's |
+| entry tie (`bistable tie`) | every entry and index value of the fresh CI library equals the release library's at the same point, as printed |
+| constraint agreement with the kit | median error at most 25 % over max(\|kit\|, 10 ps), the specification's figure |
 | unseen constraint points | worst error at most 5 % or 2 ps, whichever is larger |
 | cross-check of written values | setup and hold work 5 % or 2 ps above the written value and fail as far below it; pin capacitance within 5 % |
 | timed flop-to-flop path | arrival and capture offsets within 10 % of ngspice |
 | Yosys mapping | every register of `synth/regs.v` mapped onto the library |
 
-The method is described in `doc/method.rst`, the latest figures in `doc/results.rst`, and the design review in `doc/design_review.rst`. What is not met yet is listed in `signoff/pending`. `doc/samples/bistable_tt.lib` is a copy of the generated tt library, written by `make sample` after `make library`, which signoff's rebuilt check compares with every new build.
+When a tie fails, the report names the provenance fields or the entries that differ. Rebuild the release library with `make library sample` and commit it.
+
+The method is described in `doc/method.rst`, the latest figures in `doc/results.rst`, and the design review in `doc/design_review.rst`. What is not met yet is listed in `signoff/pending`.
