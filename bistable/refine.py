@@ -67,12 +67,12 @@ def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
         def guesses(points, axes):
             return {point: {name: interpolated(name, *point, axes=axes) for name in table_names} for point in points}
 
-        # grid points first, predicted from the last pass's grid once there is one
+        # solve the grid points first, predicted from the last pass's grid once there is one
         on_grid = [(x, y) for x in axis_1 for y in axis_2 if (x, y) not in known]
         if on_grid:
             known.update(solve(on_grid, guesses(on_grid, previous) if previous else {}))
 
-        # midpoints and cell centres, predicted from this pass's grid
+        # solve midpoints and cell centres, predicted from this pass's grid
         between = [(x, y) for x in mids_1 for y in axis_2]
         between += [(x, y) for x in axis_1 for y in mids_2]
         between += [(x, y) for x in mids_1 for y in mids_2]

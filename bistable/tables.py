@@ -363,7 +363,7 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
         log(f" {len(spec.constraint_arcs)} constraint arcs: {len(everything)} points")
         cpu_before, wall_before = runner.cpu, time.time()
 
-        # the CI sample first and alone, so that a sample run renders the same decks and prints the same values
+        # solve the CI sample first and alone, so that a sample run renders the same decks and prints the same values
         sample, rest = split_sample(solved)
         log(f"  {len(sample)} CI sample points from the full window")
         solve_constraints(runner, sample, log)

@@ -154,7 +154,7 @@ def run(config, release_lib, sample_lib, netlist_dir="build/netlists", report_pa
     """Both ties; a check that cannot run raises, a tie that does not hold fails."""
     lines = [f"Release library {release_lib} against the checkout and the CI library {sample_lib}", ""]
 
-    # provenance recomputed from the checkout
+    # recompute the provenance from the checkout
     tie = check_provenance(config, release_lib, netlist_dir)
     if tie["passed"]:
         lines.append(f"provenance: PASS, the checkout hashes to the release library's {tie['hash']}")
@@ -163,7 +163,7 @@ def run(config, release_lib, sample_lib, netlist_dir="build/netlists", report_pa
                      f"{tie['committed']}; {REBUILD}. Fields that differ:")
         lines += [f"  {line}" for line in tie["differences"]]
 
-    # entries of the fresh CI library
+    # compare the entries of the fresh CI library
     found = compare_entries(read_entries(release_lib), read_entries(sample_lib))
     if not found:
         lines.append("entries: PASS, every entry and index value of the CI library equals the release library's")

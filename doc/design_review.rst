@@ -127,7 +127,7 @@ The second plan moved CI to a fixed sample of every arc, warm-started the search
      - test or run that covers it
    * - 13
      - high
-     - A pass-fail search started from the pushout value must double outward to find a failing end, so a point costs about 22 probes against a budget of 12 to 16.
+     - dfxbp_1 setup at 0.01 ns on both pins reaches its 10 % pushout at 70.4 ps and stops switching below 41.0 ps. A pass-fail search started from the pushout value sees only passing outcomes within 3 ps of it and must double out to 46 ps and below, so a point costs about 22 probes, not the planned mean of 12.
      - Each criterion is to be predicted from its own solved neighbours, outcomes reused only where they bound the other search, and the mean held to 16 probes a point.
      - Not covered yet. The per-criterion prediction is not built, the pass-fail search still starts from the pushout value, and the 16-probe budget stands in ``signoff/pending`` with the measured mean.
    * - 14
