@@ -69,11 +69,11 @@ BROKEN = {
         r"kit 'nokit' is not installed on this machine",
     ),
     "falling_axis": (
-        lambda t: replaced(t, "constrained = [0.01, 0.07125,", "constrained = [0.01, 1.5, 0.07125,"),
+        lambda t: replaced(t, "constrained = [0.01, ", "constrained = [0.01, 1.5, "),
         r"grid sky130_fd_sc_hd__dfxbp_1 setup_rising constrained must be positive and rising",
     ),
     "repeated_axis_value": (
-        lambda t: replaced(t, "related = [0.01, 0.108,", "related = [0.01, 0.01, 0.108,"),
+        lambda t: replaced(t, "related = [0.01, ", "related = [0.01, 0.01, "),
         r"grid sky130_fd_sc_hd__dfxbp_1 setup_rising related must be positive and rising",
     ),
     "bad_criterion": (
