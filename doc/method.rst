@@ -92,3 +92,8 @@ In CI the release library is not rebuilt. ``bistable tie`` ties it to the checko
 Either failure means that the committed release library is stale. Rebuild it with ``make library sample``.
 
 Magic writes the coupling capacitors of a layout in a different order and numbering on every extraction. ``bistable netlist`` sorts them by their nodes and value and numbers them afresh, so the netlist and its hash do not change when nothing else did.
+
+Unseen points
+-------------
+
+``bistable unseen`` reads every constraint table of the library that it is given, matches its axes by name, and solves fresh points with the project's bisection, each started from a bracket around the table's own value. For each table it takes four points off the grid in both axes (fractions 0.3 to 0.7 of an interval, never its midpoint): one in the last interval of both axes, one in the first interval of the constrained axis and the last of the related one, the reverse, and one near the middle of the table. It adds the points that a separate check once found out of bound (``FOUND`` in ``bistable/unseen.py``), which stay on the list after the grid passes them. The gate fails when any point is off its interpolated table value by more than 5 % or 2 ps, whichever is larger.
