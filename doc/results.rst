@@ -6,7 +6,7 @@ Every figure on this page names the run that made it. The runs were made on an 8
 Grids
 -----
 
-The committed grids of ``configs/sky130hd_tt.toml`` come from the grid study, which first ran from the kit's index values (0.01, 0.5 and 1.5 ns on both constraint axes) with a cap of 10 points an axis and reached 10 by 10 on both constraint arcs. The setup_rising grid missed its bound there (1.08 of the bound on the related axis), so the study was run on from those grids with the count limit of 24 points an axis, one arc at a time:
+The committed grids of ``configs/sky130hd_tt.toml`` come from the grid study, which first ran from the kit's index values (0.01, 0.5 and 1.5 ns on both constraint axes) with a cap of 10 points an axis and reached 10 by 10 on both constraint arcs. The setup_rising grid missed its bound there (1.08 of the bound on the related axis), so the study was run on from those grids with the count limit of 24 points an axis, each arc in a run of its own:
 
 ::
 
@@ -67,7 +67,7 @@ Neither arc met the study's own rule. From pass 2 on, every single midpoint and 
 
 The committed grids are the pass 2 grids of both arcs: 13 by 16 for setup_rising and 14 by 16 for hold_rising, where every midpoint and cell centre is within the bound on its own and the worst is 0.82 of it. The study's rule is not met on either arc, and both stand in ``signoff/pending`` with these figures. The unseen-point gate below judges the committed tables. The CLK-to-output grid (the kit's seven transitions and seven loads) passed the first study at 0.30 of the bound and was not studied again.
 
-Before the study, ``bistable unseen`` solved the two setup_rising rise_constraint points that a separately written bisection had found out of bound, with the project's own bisection, against the earlier committed table (run on the 10 by 10 library, 1 worker):
+While the study ran, ``bistable unseen`` solved the two setup_rising rise_constraint points that a separately written bisection had found out of bound, with the project's own bisection, against the earlier committed 10 by 10 table (1 worker):
 
 .. list-table::
    :header-rows: 1
@@ -126,4 +126,94 @@ Pin capacitance at a 0.1 ns transition, the largest over the side states:
 CI
 --
 
-@@CIRUN@@
+``.ci/run`` was run to its end on a clean clone of main (commit 6301575) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 1,069 s (17.8 min), within the 45-minute budget. Its steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - time (s)
+     - share
+   * - apt and pip installs, netlist extraction, ``bistable liberty configs/ci.toml``
+     - 31
+     - 3 %
+   * - ``bistable characterise configs/ci.toml`` (2 workers)
+     - 393
+     - 37 %
+   * - ``pytest`` (315 tests)
+     - 190
+     - 18 %
+   * - ``signoff run signoff/ci.toml``
+     - 29
+     - 3 %
+   * - ``signoff run signoff/bistable.toml``
+     - 10
+     - 1 %
+   * - ``bistable tie``
+     - 2
+     - 0.2 %
+   * - ``bistable kitcompare``
+     - 3
+     - 0.3 %
+   * - ``bistable unseen`` (18 points)
+     - 260
+     - 24 %
+   * - ``bistable crosscheck``
+     - 14
+     - 1 %
+   * - ``bistable paths``
+     - 137
+     - 13 %
+   * - ``bistable synth``
+     - 1
+     - 0.1 %
+
+The CI sample took 502 probes in 35 decks and 654 CPU-s of ngspice: 49 delay points, the pin capacitances, and 16 constraint points solved cold in 453 probes (28.3 a point, 226 s of wall time). Each round of the cold searches holds 16 probes, one deck, so only one of the two cores works through most of the sample.
+
+One more cell of four constraint tables, solved and judged as dfxbp_1 is, adds its characterisation (393 s), its part of both sign-off runs (about 39 s), its unseen points (260 s) and its cross-check (14 s), about 706 s in all, while the tests, the timed path and the rest (about 363 s) stay. Six such cells would take about 363 + 6 x 706 = 4,600 s (77 min) on 2 cores, over the 45-minute budget, and the cells with more constraint tables (sdfxtp_1, edfxtp_1, dfrtp_4) would add more. So six cells do not fit as the sample is run now, and the budget stands in ``signoff/pending`` with this figure.
+
+Gates
+-----
+
+All from the 2-core ``.ci/run`` above, on the committed release library (the CI sign-off on the fresh CI library).
+
+.. list-table::
+   :header-rows: 1
+
+   * - gate
+     - figure
+     - bound
+   * - ``signoff run signoff/ci.toml``
+     - SIGNOFF PASS, the rebuilt check against ``doc/samples/bistable_ci.lib`` and the exchanged setup/hold fault among its 6 passed checks
+     - SIGNOFF PASS
+   * - ``signoff run signoff/bistable.toml``
+     - SIGNOFF PASS; signoff gives the constraints 14 % from the kit's at the median, which it does not judge
+     - SIGNOFF PASS
+   * - provenance tie
+     - the checkout hashes to the release library's ``e70b6ee0...``
+     - equal
+   * - entry tie
+     - every entry and index value of the fresh CI library equals the release library's, as printed
+     - equal
+   * - constraint agreement with the kit (``bistable kitcompare``)
+     - median 13.73 % over 864 entries (setup rise 20.33 %, setup fall 10.00 %, hold rise 18.17 %, hold fall 8.62 %)
+     - 25 %
+   * - unseen points (``bistable unseen``, 18 points)
+     - worst 1.80 ps against 2.32 ps (setup_rising rise_constraint at D 0.0100 ns, CLK 0.0700 ns); the other found point, D 0.0126 ns and CLK 0.0421 ns, 1.09 ps against 2.88 ps
+     - 5 % or 2 ps
+   * - cross-check (``bistable crosscheck``)
+     - every setup and hold at the middle point of its grid works 5 % or 2 ps above the written value and fails as far below it; CLK capacitance within 1.75 % and D within 1.95 % of a resistor-driven charge
+     - 5 %
+   * - timed path (``bistable paths``)
+     - worst 1.50 % (hold offset, rising data: OpenSTA 394.2 ps, ngspice 400.2 ps); arrivals 349.5 and 350.3 ps against 348.3 and 350.0 ps
+     - 10 %
+   * - Yosys mapping (``bistable synth``)
+     - 12 of 12 registers mapped onto sky130_fd_sc_hd__dfxbp_1
+     - every register
+
+The two found points were solved afresh against the committed table, and both now lie within their bound. The one at D 0.0100 ns and CLK 0.0700 ns came out at 46.44 ps here and at 46.95 ps in the earlier run against the old table, whose bracket started from another value, which is the kind of scatter that the grid study ran into.
+
+Speed
+-----
+
+The architecture's budget is at most 16 probes per constraint point, both criteria and the reference, as a mean over a run. The release run above took 24.7, so the budget is missed and stands in ``signoff/pending``. The cold CI sample points took 28.3 probes each, as the architecture expects (about 28).

@@ -5,15 +5,15 @@ bistable-drift-bench characterises the setup, hold and clock-to-output timing of
 The release library is built outside CI and committed, and CI characterises a fixed sample of it afresh and ties the two together. On a fresh machine of the project's kind:
 
 ```
-make library sample    # extracts netlists, solves every point of every committed grid and the CI sample, commits both libraries
+make library sample    # extracts netlists, solves every committed grid and the CI sample, copies both libraries into doc/samples
 make check             # characterises the CI sample only, then runs the tests, both sign-off runs and every gate
 ```
 
 | command | builds | time on this machine |
 |---|---|---|
-| `make library` | `build/lib/tt/bistable_tt.lib` from every point of the committed grids, the CI sample's points first, and `build/lib/ci/bistable_ci.lib` from the sample alone | see `doc/results.rst` (Library) |
-| `make sample` | copies both libraries and their provenance records into `doc/samples/` | seconds |
-| `make check` | `build/lib/ci/bistable_ci.lib` only, then judges it and the committed release library | see `doc/results.rst` (CI) |
+| `make library` | `build/lib/tt/bistable_tt.lib` from every point of the committed grids, the CI sample's points first, and `build/lib/ci/bistable_ci.lib` from the sample alone | 52 min with 8 workers on 8 cores |
+| `make sample` | copies both libraries and their provenance records into `doc/samples/`, to be committed | seconds |
+| `make check` | `build/lib/ci/bistable_ci.lib` only, then judges it and the committed release library | 17.8 min for `.ci/run` on 2 cores |
 
 `.ci/run` installs the system and Python packages it uses and then calls `make check`.
 
