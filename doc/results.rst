@@ -126,7 +126,7 @@ Pin capacitance at a 0.1 ns transition, the largest over the side states:
 CI
 --
 
-``.ci/run`` was run to its end on a clean clone of main (commit 6301575) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 1,069 s (17.8 min), within the 45-minute budget. Its steps:
+``.ci/run`` was run to its end on a clean clone of main (commit 6301575) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 1,069 s (17.8 min), within the 45-minute budget. A second such run, on commit 0c9cd91, which changed only the documents and ``signoff/pending``, ended with exit 0 in 1,105 s (18.4 min), its CI sample taking 426 s and its unseen points 279 s. The steps of the first run:
 
 .. list-table::
    :header-rows: 1
