@@ -59,7 +59,7 @@ sample:
 	cp build/lib/ci/bistable_ci.lib build/lib/ci/bistable_ci.provenance.json doc/samples/
 
 bench: install
-	bistable bench $(CI_CONFIG) --workers 2 0
+	bistable bench $(CONFIG) --workers $(WORKERS)
 
 refine: install
 	bistable refine $(CONFIG) --workers $(WORKERS)

@@ -8,7 +8,11 @@ from .crossings import Hold, Transition
 PRE_RISE = 0.05e-9
 PRE_FALL = 0.35e-9
 OLD_VALUE_EDGE = 0.5e-9
-FIRST_FREE = 0.9e-9
+
+# Measured edges start 1.0 ns after D's old-value edge, so that the master storage node has reached its
+# rail. With 0.4 ns it was still about 0.1 V short and hold_rising at the smallest transitions came out
+# 3 to 4 ps less negative; the value stops moving once the old value has been held 0.8 ns.
+FIRST_FREE = 1.5e-9
 FAST_TRANSITION = 0.01e-9
 
 # observation margins after the measured edges
@@ -84,13 +88,14 @@ def cell_spec(name):
 
 @dataclass
 class Probe:
-    """One instance of the cell in a batch deck, with its sources, load and expected output."""
+    """One transient of the cell instance, with its sources, output load and expected output."""
 
     sources: dict
     load: float
     expected: dict
     end: float
     marks: dict = field(default_factory=dict)
+    currents: tuple = ()
 
 
 def _ramp(start, duration, low, high):

@@ -1,51 +1,97 @@
-"""Characterisation timing with several worker counts"""
+"""Probe cost of chunked runs against one ngspice process per probe"""
 
 import dataclasses
-import json
 import os
+import time
 from pathlib import Path
 
-from . import tables
-from .pool import default_workers
+from . import arcs, tables, thresholds as thresholds_module
+from .crossings import Levels
+from .pool import Pool
 
 
-def run(config, worker_counts=(2, 0), netlist_dir="build/netlists", work_dir="build/work",
+class BenchError(Exception):
+    pass
+
+
+def fixed_points(config, spec):
+    """The corners of every constraint table, both edges, which every run solves cold."""
+    solved = []
+    for arc in spec.constraint_arcs:
+        points, grid = tables.constraint_points(config, spec, arc)
+        solved.append((arc, grid, points))
+    sample, _ = tables.split_sample(solved)
+    return sample
+
+
+def solve(config, spec, netlist, pool, levels, header, log):
+    points = fixed_points(config, spec)
+    runner = tables.Runner(config, spec, netlist, pool, levels, header, lambda text: None)
+    started = time.time()
+    tables.solve_constraints(runner, points, lambda text: None)
+    return {
+        "points": points,
+        "probes": runner.probes,
+        "runs": runner.decks,
+        "cpu": runner.cpu,
+        "wall": time.time() - started,
+    }
+
+
+def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work",
         report_path=Path("build/reports/bench.txt"), log=print):
-    rows = []
-    for requested in worker_counts:
-        workers = requested or default_workers()
-        scratch = Path("build/bench") / f"workers{workers}"
-        trial = dataclasses.replace(config, results_dir=scratch, name=f"{config.name}_bench{workers}")
-        for cell in config.cells:
-            log(f"=== {cell} with {workers} workers")
-            path = tables.characterise(trial, cell, workers=workers, netlist_dir=netlist_dir, work_dir=work_dir,
-                                       log=log)
-            statistics = json.loads(Path(path).read_text())["statistics"]
-            constraints = statistics["constraints"]["all"]
-            rows.append({
-                "cell": cell,
-                "workers": workers,
-                "points": constraints["points"],
-                "probes_per_point": constraints["probes"] / constraints["points"],
-                "cpu_per_point": constraints["ngspice_cpu_seconds"] / constraints["points"],
-                "constraint_wall": constraints["wall_seconds"],
-                "wall": statistics["wall_seconds"],
-                "cpu": statistics["ngspice_cpu_seconds"],
-            })
+    """Solve one fixed set of points twice on the same workers and report both costs and their ratio."""
+    header = thresholds_module.read_header(config.corner.liberty_header)
+    levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
+                                    config.criteria.glitch_pct)
+    single = dataclasses.replace(config, search=dataclasses.replace(config.search, batch_size=1))
+    modes = (
+        (f"chunks of up to {config.search.batch_size} alter-driven probes", config),
+        ("one ngspice process per probe", single),
+    )
+    lines = []
+    for cell in config.cells:
+        spec = arcs.cell_spec(cell)
+        netlist = Path(netlist_dir) / f"{cell}.spice"
+        if not netlist.is_file():
+            raise BenchError(f"{netlist} does not exist; run `bistable netlist` first")
+        results = []
+        with Pool(workers, Path(work_dir) / config.name / cell / "bench") as pool:
+            for label, mode in modes:
+                log(f"{cell}: {label} on {pool.workers} workers")
+                result = solve(mode, spec, netlist, pool, levels, header, log)
+                log(f"  {result['probes']} probes in {result['runs']} ngspice runs, {result['cpu']:.1f} CPU-s, "
+                    f"{result['wall']:.0f} s")
+                results.append((label, result))
+            used = pool.workers
 
-    lines = [
-        f"Characterisation of {', '.join(config.cells)} at {config.corner.name} on {default_workers()} cores",
-        "",
-        f"{'cell':28} {'workers':>7} {'points':>6} {'probes/point':>12} {'CPU-s/point':>11} "
-        f"{'constraint wall s':>17} {'total wall s':>12} {'ngspice CPU-s':>13}",
-    ]
-    for row in rows:
-        lines.append(
-            f"{row['cell']:28} {row['workers']:7d} {row['points']:6d} {row['probes_per_point']:12.1f} "
-            f"{row['cpu_per_point']:11.2f} {row['constraint_wall']:17.0f} {row['wall']:12.0f} {row['cpu']:13.0f}"
-        )
+        # both ways must reach the same values, or the comparison means nothing
+        chunked, separate = results[0][1], results[1][1]
+        worst = 0.0
+        for first, second in zip(chunked["points"], separate["points"]):
+            for criterion in tables.CRITERIA:
+                worst = max(worst, abs(first.values[criterion] - second.values[criterion]))
+        if chunked["probes"] == 0 or separate["probes"] == 0:
+            raise BenchError(f"{cell}: a mode ran no probe")
+        ratio = (separate["cpu"] / separate["probes"]) / (chunked["cpu"] / chunked["probes"])
+
+        lines += [
+            f"{cell} at {config.corner.name}: {len(chunked['points'])} constraint points (the corners of every "
+            f"table, both criteria, solved cold), {used} workers, {os.cpu_count()} cores",
+            "",
+            f"{'mode':48} {'probes':>7} {'runs':>6} {'CPU-s':>8} {'CPU-s/probe':>11} {'wall s':>7}",
+        ]
+        for label, result in results:
+            lines.append(f"{label:48} {result['probes']:7d} {result['runs']:6d} {result['cpu']:8.1f} "
+                         f"{result['cpu'] / result['probes']:11.3f} {result['wall']:7.0f}")
+        lines += [
+            "",
+            f"CPU-s per probe, one process per probe over chunks: {ratio:.2f}",
+            f"largest difference of a solved value between the two: {worst * 1e12:.3f} ps",
+            "",
+        ]
     report_path = Path(report_path)
     report_path.parent.mkdir(parents=True, exist_ok=True)
-    report_path.write_text("\n".join(lines) + "\n")
+    report_path.write_text("\n".join(lines))
     print("\n".join(lines))
-    return rows
+    return lines

@@ -1,14 +1,13 @@
 """Input pin capacitance"""
 
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
-from . import deck, ngspice, thresholds
+from . import batch, thresholds
+from .arcs import Probe
 from .netlist import NetlistError, subckt_ports
-
-# supply ports and the deck nodes they are tied to
-SUPPLY_NODES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 
 # clock pins get a preconditioning pulse so that the cell starts in a known state
 CLOCK_PINS = ("CLK", "CLK_N", "GATE", "GATE_N")
@@ -45,6 +44,7 @@ def timeline(rise_ramp, fall_ramp):
 
 
 def pin_source(vdd, rise_ramp, fall_ramp, times, precondition):
+    """PWL points of the pin waveform."""
     points = [(0.0, 0.0)]
     if precondition:
         start, stop = times["pulse"]
@@ -52,7 +52,7 @@ def pin_source(vdd, rise_ramp, fall_ramp, times, precondition):
     rise = times["rise"][0]
     fall = times["fall"][0]
     points += [(rise, 0.0), (rise + rise_ramp, vdd), (fall, vdd), (fall + fall_ramp, 0.0)]
-    return deck.pwl(points)
+    return points
 
 
 def gate_inputs(text, cell):
@@ -86,38 +86,19 @@ def gate_inputs(text, cell):
 def check_states(ports, inputs, pin, side_states):
     if pin not in ports:
         raise CapacitanceError(f"pin {pin} is not a port ({' '.join(ports)})")
-    if pin in SUPPLY_NODES:
+    if pin in batch.SUPPLY_NETS:
         raise CapacitanceError(f"pin {pin} is a supply")
     if not side_states:
         raise CapacitanceError(f"no side state given for pin {pin}")
     for state in side_states:
         for name, level in state.items():
-            if name == pin or name in SUPPLY_NODES or name not in ports:
+            if name == pin or name in batch.SUPPLY_NETS or name not in ports:
                 raise CapacitanceError(f"side state names {name}, which is not another input")
             if level not in (0, 1):
                 raise CapacitanceError(f"side state {name}={level!r} must be 0 or 1")
         floating = sorted(inputs - set(state) - {pin})
         if floating:
             raise CapacitanceError(f"side state {state} leaves {', '.join(floating)} undriven")
-
-
-def instance_lines(index, cell, ports, pin, state, source):
-    nodes = []
-    for port in ports:
-        if port == pin:
-            nodes.append(f"pin_{index}")
-        elif port in SUPPLY_NODES:
-            nodes.append(SUPPLY_NODES[port])
-        elif port in state:
-            nodes.append("vdd" if state[port] else "0")
-        else:
-            nodes.append(f"open_{index}_{port.lower()}")
-    label = " ".join(f"{name}={level}" for name, level in state.items()) or "no side inputs"
-    return "\n".join([
-        f"* state {index}: {label}",
-        f"Vpin_{index} pin_{index} 0 {source}",
-        f"Xcell_{index} {' '.join(nodes)} {cell}",
-    ])
 
 
 def charge(time, current, start, end):
@@ -144,7 +125,7 @@ def edge_capacitance(time, current, window, vdd, rising, label):
 
 
 def simulate(config, cell, pin, side_states, netlist_path, work_dir, transition):
-    """Rise and fall capacitance in farads for every side state, from one deck."""
+    """Rise and fall capacitance in farads for every side state, from one probe run."""
     netlist_path = Path(netlist_path)
     try:
         cell_text = netlist_path.read_text()
@@ -163,28 +144,26 @@ def simulate(config, cell, pin, side_states, netlist_path, work_dir, transition)
     vdd = config.corner.vdd
     source = pin_source(vdd, rise_ramp, fall_ramp, times, pin in CLOCK_PINS)
 
-    # place one instance per side state
-    instances = [instance_lines(index, cell, ports, pin, state, source) for index, state in enumerate(side_states)]
-    vectors = [f"i(vpin_{index})" for index in range(len(side_states))]
-    deck_text = deck.render(
-        "capacitance.sp",
-        models=deck.model_lines(config.corner),
-        netlist=netlist_path.resolve(),
-        temperature=f"{config.corner.temperature:g}",
-        options=deck.options_line(config.options),
-        vdd=f"{vdd:g}",
-        instances="\n\n".join(instances),
-        saves=" ".join(vectors),
-        tran=deck.tran_line(config.options, times["tstop"], config.options.delay_tmax),
-    )
+    # one probe per side state on one instance, the other inputs held by their own sources
+    held = sorted({name for state in side_states for name in state})
+    instance = SimpleNamespace(name=cell, ports=tuple(ports), inputs=(pin, *held), outputs=())
+    probes = []
+    for state in side_states:
+        sources = {pin: source}
+        for name in held:
+            level = vdd if state[name] else 0.0
+            sources[name] = [(0.0, level), (times["tstop"], level)]
+        probes.append(Probe(sources=sources, load=0.0, expected={}, end=times["tstop"], currents=(pin,)))
     folder = Path(work_dir) / f"capacitance_{cell}_{pin}"
-    waves = ngspice.run(deck_text, folder, "capacitance", vectors, times["tstop"])
+    runs = batch.simulate(config, instance, probes, folder, "capacitance", netlist_path,
+                          config.options.delay_tmax)
+    vector = f"i({batch.source_name(pin)})"
 
     # integrate the charge over each edge and its settling
-    time = waves["time"]
     results = []
-    for index, state in enumerate(side_states):
-        current = waves[vectors[index]]
+    for state, waves in zip(side_states, runs):
+        time = waves["time"]
+        current = waves[vector]
         label = f"{cell} {pin} state {state}"
         rise = edge_capacitance(time, current, times["rise"], vdd, True, f"{label} rise")
         fall = edge_capacitance(time, current, times["fall"], vdd, False, f"{label} fall")

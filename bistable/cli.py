@@ -116,7 +116,7 @@ def cmd_bench(args):
     from . import bench
 
     config = _config(args)
-    bench.run(config, worker_counts=args.workers, netlist_dir=args.netlists, work_dir=args.work,
+    bench.run(config, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
               report_path=Path(args.report))
     return 0
 
@@ -164,8 +164,8 @@ def main(argv=None):
     sub.add_argument("--workers", type=int, default=0)
     sub.add_argument("--report", default="build/reports/refine.txt")
     sub.add_argument("--classes", nargs="*", help="timing classes to study, such as hold_rising")
-    sub = command("bench", cmd_bench, "time the characterisation with several worker counts")
-    sub.add_argument("--workers", type=int, nargs="+", default=[2, 0])
+    sub = command("bench", cmd_bench, "compare probe costs of chunked runs and one ngspice process per probe")
+    sub.add_argument("--workers", type=int, default=0)
     sub.add_argument("--report", default="build/reports/bench.txt")
 
     args = parser.parse_args(argv)

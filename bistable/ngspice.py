@@ -53,6 +53,40 @@ def check_log(text, deck, allowed=None):
             raise SimulationError(f"{deck}: ngspice reported: {line.strip()}")
 
 
+def _invoke(deck_text, folder, name, arguments):
+    """Write the deck, run ngspice on it in FOLDER and keep its log; returns the log text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+
+    # one thread, and no user or folder start-up file
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_NO_DATASEEDS="1")
+    env.pop("SPICE_SCRIPTS", None)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", *arguments, deck.name],
+            cwd=folder,
+            stdout=subprocess.PIPE,
+            stderr=subprocess.STDOUT,
+            text=True,
+            env=env,
+            check=False,
+        )
+    except FileNotFoundError as error:
+        raise SimulationError("ngspice is not on PATH") from error
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        raise SimulationError(f"{deck}: ngspice exited {result.returncode}; see {log}")
+    return result.stdout
+
+
+def run_control(deck_text, folder, name):
+    """Run a deck whose control block writes its own raw files; the caller reads and judges them."""
+    return _invoke(deck_text, folder, name, [])
+
+
 def run(deck_text, folder, name, vectors, tstop, keep_raw=False, allowed=None):
     """Run one deck in its run folder and return the named vectors as arrays.
 
@@ -60,35 +94,15 @@ def run(deck_text, folder, name, vectors, tstop, keep_raw=False, allowed=None):
     such as a measurement that may find no crossing.
     """
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     raw = folder / f"{name}.raw"
     log = folder / f"{name}.log"
-    deck.write_text(deck_text)
     if raw.exists():
         raw.unlink()
 
-    # one thread, and no user or folder start-up file
-    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_NO_DATASEEDS="1")
-    env.pop("SPICE_SCRIPTS", None)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", "-r", raw.name, deck.name],
-            cwd=folder,
-            capture_output=True,
-            text=True,
-            env=env,
-            check=False,
-        )
-    except FileNotFoundError as error:
-        raise SimulationError("ngspice is not on PATH") from error
-    text = result.stdout + result.stderr
-    log.write_text(text)
-
     # judge the run before anything is measured, and drop the raw file of a failed run too
     try:
-        if result.returncode != 0:
-            raise SimulationError(f"{deck}: ngspice exited {result.returncode}; see {log}")
+        text = _invoke(deck_text, folder, name, ["-r", raw.name])
         check_log(text, deck, allowed)
         if not raw.exists():
             raise SimulationError(f"{deck}: ngspice wrote no raw file; see {log}")

@@ -167,9 +167,9 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                     for point, (x, y) in zip(batch, [p for p in points for _ in range(2)]):
                         if (x, y) in predicted:
                             name = "rise_constraint" if point.data_rising else "fall_constraint"
-                            point.guess = predicted[(x, y)][name] * 1e-12
-                    # only the table's criterion shapes the grid; pass-fail starts from the pushout value
-                    needed = ("pushout",) if config.criteria.table == "pushout" else tables.CRITERIA
+                            point.guesses[config.criteria.table] = predicted[(x, y)][name] * 1e-12
+                    # only the table's criterion shapes the grid
+                    needed = (config.criteria.table,)
                     tables.solve_constraints(runner, batch, lambda text: log(f"{arc.timing_class}: {text.strip()}"),
                                              criteria=needed)
                     out = {}

@@ -6,7 +6,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arcs, batch, netlist as netlist_module, provenance, thresholds as thresholds_module
+from . import arcs, batch, interpolate, netlist as netlist_module, provenance, thresholds as thresholds_module
 from .crossings import Levels, MeasurementError, extreme, first_crossing, judge, output_slew
 from .pool import Pool
 from .search import Bracket, SearchError
@@ -25,20 +25,28 @@ class ConstraintPoint:
     constrained_slew: float
     related_slew: float
     load: float
+    side: str = None
     reference: float = None
     values: dict = field(default_factory=dict)
     probes: int = 0
-    guess: float = None
+    guesses: dict = field(default_factory=dict)
+    half_width: float = None
+
+    def key(self):
+        """What makes two probes the same probe: outcomes are shared only between searches of one key."""
+        return (self.arc.pin, self.arc.related_pin, self.arc.timing_type, self.arc.when, self.side,
+                self.data_rising, self.constrained_slew, self.related_slew, self.load)
 
     @property
     def label(self):
         edge = "rise" if self.data_rising else "fall"
-        return (f"{self.arc.pin} {self.arc.timing_type} {edge}_constraint at {self.arc.pin} "
+        side = f" with {self.side}" if self.side else ""
+        return (f"{self.arc.pin} {self.arc.timing_type} {edge}_constraint{side} at {self.arc.pin} "
                 f"{self.constrained_slew * 1e9:g} ns, {self.arc.related_pin} {self.related_slew * 1e9:g} ns")
 
 
 class Runner:
-    """Batches probes of one cell into decks and runs them on the pool."""
+    """Splits probes of one cell into chunks and runs each chunk as one ngspice run on the pool."""
 
     def __init__(self, config, spec, netlist, pool, levels, header, log=print):
         self.config = config
@@ -80,6 +88,11 @@ class Runner:
                 out[index] = wave
         return out
 
+    def outcomes(self, probes, tag):
+        """Both criteria of every constraint probe, judged on Q."""
+        waves = self.run(probes, tag)
+        return [judge(wave, "v(q)", probe.expected["Q"], self.levels, probe.end) for probe, wave in zip(probes, waves)]
+
 
 def constraint_probe(runner, point, offset, reference):
     return arcs.flop_constraint_probe(
@@ -95,9 +108,8 @@ def measure_references(runner, points):
         offset = arcs.reference_offset(point.arc.timing_type, point.data_rising, point.constrained_slew,
                                        point.related_slew, runner.header.thresholds)
         probes.append(constraint_probe(runner, point, offset, None))
-    waves = runner.run(probes, "reference")
-    for point, probe, wave in zip(points, probes, waves):
-        outcome = judge(wave, "v(q)", probe.expected["Q"], runner.levels, probe.end)
+    outcomes = runner.outcomes(probes, "reference")
+    for point, outcome in zip(points, outcomes):
         point.probes += 1
         delay = outcome.delays[0] if outcome.delays else None
         if not (outcome.pass_fail and outcome.pushout) or delay is None or delay <= 0:
@@ -108,61 +120,71 @@ def measure_references(runner, points):
         point.reference = delay
 
 
+def open_search(runner, point, criterion):
+    """A cold bracket over the configured window, or a warm one around the point's prediction."""
+    search = runner.config.search
+    label = f"{runner.spec.name} {point.label} {criterion}"
+    guess = point.guesses.get(criterion)
+    if guess is None:
+        low, high = search.window
+        return Bracket(label=label, criterion=criterion, low=low, high=high, resolution=search.resolution,
+                       widen_count=search.widen_count, max_rounds=search.max_rounds)
+    half_width = point.half_width or search.warm_window
+    return Bracket.around(label, criterion, guess, half_width, search.resolution, search.widen_count,
+                          search.max_rounds)
+
+
 def solve_constraints(runner, points, log=print, criteria=CRITERIA):
-    """Pushout and, unless left out of CRITERIA, pass-fail values of every point by batched bisection."""
-    config = runner.config
-    search = config.search
+    """Values of every point for each of CRITERIA, by batched bisection with outcomes shared between criteria."""
     measure_references(runner, points)
     log(f"  references: {len(points)} points measured")
+    searches = [(point, open_search(runner, point, criterion)) for point in points for criterion in criteria]
 
-    # a point with a guess starts from a narrow bracket around it, which the bracket check keeps safe
-    brackets = []
-    for point in points:
-        if point.guess is None:
-            low, high = search.window
-        else:
-            low, high = point.guess - search.warm_window, point.guess + search.warm_window
-        brackets.append((point, Bracket(
-            label=f"{runner.spec.name} {point.label} pushout", criterion="pushout",
-            low=low, high=high, resolution=search.resolution,
-            widen_count=search.widen_count, max_rounds=search.max_rounds,
-        )))
-    seen = {id(point): {} for point in points}
+    # every outcome seen at a point and side state, which both of its searches may use
+    seen = {point.key(): {} for point in points}
+
+    def share():
+        for point, bracket in searches:
+            for offset, outcome in seen[point.key()].items():
+                bracket.learn(offset, outcome.passes(bracket.criterion))
+
     round_number = 0
-    while any(bracket.state == "open" for _, bracket in brackets):
+    while any(bracket.state == "open" for _, bracket in searches):
         round_number += 1
-        requests = [(point, bracket, offset) for point, bracket in brackets for offset in bracket.pending()]
-        probes = [constraint_probe(runner, point, offset, point.reference) for point, _, offset in requests]
-        waves = runner.run(probes, f"round{round_number:02d}")
-        for (point, bracket, offset), probe, wave in zip(requests, probes, waves):
-            outcome = judge(wave, "v(q)", probe.expected["Q"], runner.levels, probe.end)
-            seen[id(point)][offset] = outcome
-            bracket.record(offset, outcome.passes(bracket.criterion))
-            point.probes += 1
+        share()
 
-        # close this round's brackets and open pass-fail searches behind solved pushout ones
-        opened = []
-        for point, bracket in brackets:
+        # one probe per point and offset, however many searches asked for it
+        requests = {}
+        for point, bracket in searches:
+            for offset in bracket.pending():
+                requests.setdefault((point.key(), offset), (point, offset, []))[2].append(bracket)
+        asked = list(requests.values())
+        probes = [constraint_probe(runner, point, offset, point.reference) for point, offset, _ in asked]
+        outcomes = runner.outcomes(probes, f"round{round_number:02d}") if probes else []
+        for (point, offset, brackets), outcome in zip(asked, outcomes):
+            seen[point.key()][offset] = outcome
+            point.probes += 1
+            for bracket in brackets:
+                bracket.record(offset, outcome.passes(bracket.criterion))
+
+        # close this round's brackets
+        share()
+        for point, bracket in searches:
             bracket.advance()
             if bracket.state == "failed":
                 raise SearchError(f"{bracket.label}: {bracket.why}")
             if bracket.state == "done" and bracket.criterion not in point.values:
                 point.values[bracket.criterion] = bracket.value
-                if bracket.criterion == "pushout" and "pass_fail" in criteria:
-                    passing = seen[id(point)][bracket.value]
-                    if not passing.pass_fail:
-                        raise SearchError(f"{bracket.label}: the solved pushout value fails pass-fail")
-                    opened.append((point, Bracket(
-                        label=f"{runner.spec.name} {point.label} pass_fail", criterion="pass_fail",
-                        low=bracket.value - search.warm_window, high=bracket.value,
-                        resolution=search.resolution, widen_count=search.widen_count,
-                        max_rounds=search.max_rounds, known={bracket.value: True},
-                    )))
-        brackets.extend(opened)
         solved = sum(len(point.values) for point in points)
-        open_count = sum(bracket.state == "open" for _, bracket in brackets)
-        log(f"  round {round_number}: {len(probes)} probes, {solved} of {len(criteria) * len(points)} searches solved, "
+        open_count = sum(bracket.state == "open" for _, bracket in searches)
+        log(f"  round {round_number}: {len(probes)} probes, {solved} of {len(searches)} searches solved, "
             f"{open_count} open")
+
+    # the pass-fail boundary never lies above the pushout boundary
+    for point in points:
+        if "pushout" in point.values and "pass_fail" in criteria:
+            if not seen[point.key()][point.values["pushout"]].pass_fail:
+                raise SearchError(f"{runner.spec.name} {point.label}: the solved pushout value fails pass-fail")
     return points
 
 
@@ -243,50 +265,93 @@ def constraint_points(config, spec, arc):
     return points, grid
 
 
-def _seed_indices(count):
-    """Every other index and the last, so every other index lies between two seeds."""
-    return sorted(set(range(0, count, 2)) | {count - 1})
+def wave_strides(solved):
+    """Strides of the waves after the corners, from the largest power of two below the longest axis to 1."""
+    longest = max(len(grid[axis]) for _, grid, _ in solved for axis in ("constrained", "related"))
+    strides = []
+    stride = 1
+    while stride < longest - 1:
+        strides.insert(0, stride)
+        stride *= 2
+    return strides
 
 
-def split_seeds(solved):
-    seeds, others = [], []
+def axis_level(count, stride):
+    """Indices of one axis solved by the wave of STRIDE: every STRIDE-th index and the last, or both ends."""
+    if stride is None:
+        return {0, count - 1}
+    return set(range(0, count, stride)) | {count - 1}
+
+
+def plan_waves(solved):
+    """Every point of every table in waves: the four corners first, then each stride's new points.
+
+    Returns (points, stride) pairs, the stride None for the corners. The first wave is the CI sample.
+    The last index of each axis belongs to it, so every later wave lies between solved points and its
+    predictions are interpolations.
+    """
+    levels = [None] + wave_strides(solved)
+    waves = [([], stride) for stride in levels]
     for _, grid, points in solved:
-        rows = _seed_indices(len(grid["constrained"]))
-        columns = _seed_indices(len(grid["related"]))
+        rows, columns = len(grid["constrained"]), len(grid["related"])
         for point in points:
             i, j = _grid_position(grid, point)
-            (seeds if i in rows and j in columns else others).append(point)
-    return seeds, others
+            for number, stride in enumerate(levels):
+                if i in axis_level(rows, stride) and j in axis_level(columns, stride):
+                    waves[number][0].append(point)
+                    break
+    return [(wave, stride) for wave, stride in waves if wave]
 
 
 def split_sample(solved):
     """The CI sample's points (the four corners of every table), in the order a sample run lists them."""
-    sample, rest = [], []
+    waves = [wave for wave, _ in plan_waves(solved)]
+    return waves[0], [point for wave in waves[1:] for point in wave]
+
+
+def lagrange(nodes, values, x):
+    """Quadratic through the three nodes nearest X, or the line through two."""
+    if len(nodes) < 3:
+        return interpolate.lookup(nodes, None, values, x)
+    nearest = sorted(sorted(range(len(nodes)), key=lambda k: (abs(nodes[k] - x), k))[:3])
+    total = 0.0
+    for a in nearest:
+        weight = 1.0
+        for b in nearest:
+            if a != b:
+                weight *= (x - nodes[b]) / (nodes[a] - nodes[b])
+        total += weight * values[a]
+    return total
+
+
+def predict(solved, wave, criteria, half_width):
+    """Guess every point of WAVE from the solved points of its own table and criterion.
+
+    The guess is a quadratic through the three nearest solved points of each axis, which follows the
+    bend of a constraint surface at small transitions far better than the bilinear lookup does.
+    """
+    waiting = {id(point) for point in wave}
     for _, grid, points in solved:
-        corners = ({0, len(grid["constrained"]) - 1}, {0, len(grid["related"]) - 1})
-        for point in points:
-            i, j = _grid_position(grid, point)
-            (sample if i in corners[0] and j in corners[1] else rest).append(point)
-    return sample, rest
-
-
-def guess_from_seeds(solved, criterion):
-    """Guess each unsolved point from the seeds of its table, interpolated as the Liberty will be."""
-    from . import interpolate
-
-    for _, grid, points in solved:
-        rows = _seed_indices(len(grid["constrained"]))
-        columns = _seed_indices(len(grid["related"]))
         for data_rising in (True, False):
-            table = {_grid_position(grid, point): point for point in points if point.data_rising == data_rising}
-            values = [[table[(i, j)].values[criterion] for j in columns] for i in rows]
-            for (i, j), point in table.items():
-                if criterion in point.values:
+            table = [point for point in points if point.data_rising == data_rising]
+            for criterion in criteria:
+                known = {_grid_position(grid, point): point.values[criterion]
+                         for point in table if criterion in point.values}
+                if not known:
                     continue
-                point.guess = interpolate.lookup(
-                    [grid["constrained"][k] for k in rows], [grid["related"][k] for k in columns], values,
-                    grid["constrained"][i], grid["related"][j],
-                )
+                rows = sorted({i for i, _ in known})
+                columns = sorted({j for _, j in known})
+                xs = [grid["constrained"][i] for i in rows]
+                ys = [grid["related"][j] for j in columns]
+                values = [[known[(i, j)] for j in columns] for i in rows]
+                for point in table:
+                    if id(point) not in waiting:
+                        continue
+                    i, j = _grid_position(grid, point)
+                    x, y = grid["constrained"][i], grid["related"][j]
+                    along = [lagrange(ys, row, y) for row in values]
+                    point.guesses[criterion] = lagrange(xs, along, x)
+                    point.half_width = half_width
 
 
 def _grid_position(grid, point):
@@ -363,20 +428,18 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
         log(f" {len(spec.constraint_arcs)} constraint arcs: {len(everything)} points")
         cpu_before, wall_before = runner.cpu, time.time()
 
-        # solve the CI sample first and alone, so that a sample run renders the same decks and prints the same values
-        sample, rest = split_sample(solved)
-        log(f"  {len(sample)} CI sample points from the full window")
-        solve_constraints(runner, sample, log)
-        seeds, others = split_seeds(solved)
-        remaining = {id(point) for point in rest}
-        seeds = [point for point in seeds if id(point) in remaining]
-        if seeds:
-            log(f"  {len(seeds)} seed points from the full window")
-            solve_constraints(runner, seeds, log)
-        if others:
-            guess_from_seeds(solved, config.criteria.table)
-            log(f"  {len(others)} points from brackets around their seeds' interpolation")
-            solve_constraints(runner, others, log)
+        # solve the CI sample first and alone, so that a sample run renders the same decks and prints the same
+        # values, then each finer wave from brackets around its prediction
+        for number, (wave, stride) in enumerate(plan_waves(solved)):
+            if stride is None:
+                log(f"  wave {number}: {len(wave)} CI sample points from the full window")
+            else:
+                # widen the bracket with the spacing its prediction spans
+                half_width = config.search.warm_window * stride
+                predict(solved, wave, CRITERIA, half_width)
+                log(f"  wave {number}: {len(wave)} points of stride {stride}, brackets of "
+                    f"{half_width * 1e12:g} ps around their predictions")
+            solve_constraints(runner, wave, log)
         for arc, grid, points in solved:
             timing.append(constraint_entry(config, arc, grid, points))
             stats[arc.timing_type] = {"points": len(points), "probes": sum(point.probes for point in points)}
@@ -386,6 +449,12 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
             "ngspice_cpu_seconds": round(runner.cpu - cpu_before, 1),
             "wall_seconds": round(time.time() - wall_before, 1),
         }
+        stats["waves"] = [{"stride": stride, "points": len(wave), "probes": sum(point.probes for point in wave)}
+                          for wave, stride in plan_waves(solved)]
+        constraint_probes = stats["all"]["probes"]
+        log(f"  constraints: {len(everything)} points, {constraint_probes} probes, "
+            f"{constraint_probes / len(everything):.1f} probes per point, "
+            f"{stats['all']['ngspice_cpu_seconds'] / max(1, constraint_probes):.3f} ngspice CPU-s per probe")
 
         # pin capacitance
         pins = [dict(pin) for pin in spec.pins]
@@ -424,6 +493,6 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
     }
     path = config.results_dir / f"{cell}.json"
     write_json(path, result)
-    log(f"{cell}: {probes} probes in {decks} decks, {cpu:.0f} CPU-s of ngspice, "
+    log(f"{cell}: {probes} probes in {decks} ngspice runs, {cpu:.0f} CPU-s of ngspice, "
         f"{time.time() - started:.0f} s; wrote {path}")
     return path

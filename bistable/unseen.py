@@ -109,15 +109,15 @@ def run(config, lib_path, workers=None, netlist_dir="build/netlists", work_dir="
             point = tables.ConstraintPoint(arc, data_rising, constrained * 1e-9, related * 1e-9,
                                            config.criteria.constraint_load)
 
-            # start near the table's value; the bracket check still proves both ends
-            point.guess = interpolate.arc_value(entry, table, constrained_pin_transition=constrained,
-                                                related_pin_transition=related) * 1e-9
+            # start from the table's value, which the search brackets before it halves
+            point.guesses[config.criteria.table] = interpolate.arc_value(
+                entry, table, constrained_pin_transition=constrained, related_pin_transition=related) * 1e-9
             points.append(point)
             entries.append(entry)
         log(f"{cell}: {len(points)} unseen points")
         with Pool(workers, Path(work_dir) / config.name / cell / "unseen") as pool:
             runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
-            tables.solve_constraints(runner, points, log)
+            tables.solve_constraints(runner, points, log, criteria=(config.criteria.table,))
         for point, entry in zip(points, entries):
             table = "rise_constraint" if point.data_rising else "fall_constraint"
             interpolated = interpolate.arc_value(

@@ -95,3 +95,70 @@ def test_known_outcomes_not_probed_again():
     assert HIGH not in probed and 200 * PS not in probed
     assert len(probed) == len(set(probed)) == search.probes
     assert 150.5 * PS <= search.value < 150.5 * PS + RESOLUTION
+
+
+def warm(centre, half_width=1.5 * PS, widen_count=8):
+    return Bracket.around("D setup_rising pushout", "pushout", centre, half_width, RESOLUTION, widen_count, 40)
+
+
+@pytest.mark.parametrize("boundary, second", [(70.93 * PS, 69.5 * PS), (71.07 * PS, 72.5 * PS)])
+def test_warm_bracket_probes_its_prediction_then_one_end(boundary, second):
+    search = warm(71.0 * PS)
+    probed = drive(search, boundary)
+    assert probed[:2] == [71.0 * PS, pytest.approx(second)]
+    assert search.state == "done" and search.widened == 0
+    assert boundary <= search.value < boundary + RESOLUTION
+    # a 1.5 ps half of the bracket takes four halvings to pass below 0.1 ps
+    assert len(probed) == 6
+
+
+@pytest.mark.parametrize("miss", [30 * PS, -30 * PS])
+def test_warm_bracket_30_ps_off(miss):
+    boundary = 123.456 * PS
+    search = warm(boundary + miss)
+    probed = drive(search, boundary)
+    assert search.state == "done"
+    assert boundary <= search.value < boundary + RESOLUTION
+    print(f"prediction {miss / PS:+.0f} ps off: {len(probed)} probes, {search.widened} widenings")
+
+
+def test_learned_outcomes_narrow_the_bracket_in_either_order():
+    for order in ((10 * PS, 14 * PS, 12 * PS, 13 * PS), (13 * PS, 12 * PS, 14 * PS, 10 * PS)):
+        search = bracket()
+        for offset in order:
+            search.learn(offset, offset >= 12.5 * PS)
+        probed = drive(search, 12.5 * PS)
+        # the ends are never probed, the search starts from the fail at 12 ps and the pass at 13 ps
+        assert LOW not in probed and HIGH not in probed
+        assert all(12 * PS < offset < 13 * PS for offset in probed)
+        assert 12.5 * PS <= search.value < 12.6 * PS
+
+
+def test_learned_outcome_bounds_a_widening():
+    # the prediction is 40 ps high, and another search already saw a fail at 80.2 ps
+    search = warm(120 * PS)
+    search.learn(80.2 * PS, False)
+    probed = drive(search, 80.3 * PS)
+    assert search.state == "done" and 80.3 * PS <= search.value < 80.4 * PS
+    assert all(offset > 80.2 * PS for offset in probed)
+    print(f"{len(probed)} probes with the learned bound")
+
+
+def test_contradicting_learned_outcomes_are_left_unused():
+    # a learned pass below an own fail must not end the search
+    search = bracket(low=0.0, high=10 * PS)
+    search.record(0.0, False)
+    search.record(10 * PS, True)
+    search.record(5 * PS, False)
+    search.learn(4 * PS, True)
+    assert search.outcomes() == {0.0: False, 10 * PS: True, 5 * PS: False}
+    drive(search, 7.77 * PS)
+    assert search.state == "done" and 7.77 * PS <= search.value < 7.87 * PS
+
+
+def test_own_outcomes_win_over_learned_ones():
+    search = bracket()
+    search.learn(HIGH, False)
+    search.record(HIGH, True)
+    search.learn(HIGH, False)
+    assert search.known[HIGH] is True and HIGH not in search.learned

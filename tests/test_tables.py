@@ -1,4 +1,4 @@
-"""Seeds and guesses of the constraint tables"""
+"""Waves, predictions and searches of the constraint tables"""
 
 from pathlib import Path
 
@@ -17,39 +17,176 @@ def points_of(grid, value):
     return arc, out
 
 
-def test_seeds_are_every_other_point_and_the_last():
-    grid = {"constrained": (0.01, 0.1, 0.5, 1.5), "related": (0.01, 0.5, 1.5)}
+def test_waves_of_a_13_by_16_grid():
+    grid = {"constrained": tuple(0.01 * (k + 1) for k in range(13)), "related": tuple(0.02 * (k + 1) for k in range(16))}
     arc, points = points_of(grid, None)
-    seeds, others = tables.split_seeds([(arc, grid, points)])
+    solved = [(arc, grid, points)]
+    waves = tables.plan_waves(solved)
+    assert [stride for _, stride in waves] == [None, 8, 4, 2, 1]
+    positions = [{tables._grid_position(grid, point) for point in wave} for wave, _ in waves]
 
-    # rows 0, 2, 3 and columns 0, 2 of both edges
-    assert len(seeds) == 2 * 3 * 2
-    assert len(others) == len(points) - len(seeds)
-    positions = {tables._grid_position(grid, point) for point in seeds}
-    assert positions == {(i, j) for i in (0, 2, 3) for j in (0, 2)}
+    # the corners, then each stride's new points, every point once
+    assert positions[0] == {(0, 0), (0, 15), (12, 0), (12, 15)}
+    assert positions[1] == {(i, j) for i in (0, 8, 12) for j in (0, 8, 15)} - positions[0]
+    assert sum(len(wave) for wave, _ in waves) == len(points)
+    assert len({id(point) for wave, _ in waves for point in wave}) == len(points)
+    print("points per wave:", [len(wave) for wave, _ in waves])
+
+    # each wave's solved rows and columns reach both ends of the grid, so its predictions interpolate
+    done = set()
+    for number, (wave, _) in enumerate(waves):
+        if number:
+            assert {i for i, _ in done} >= {0, 12} and {j for _, j in done} >= {0, 15}
+        done |= {tables._grid_position(grid, point) for point in wave}
 
 
-def test_guess_is_the_interpolation_of_the_seeds():
-    grid = {"constrained": (0.01, 0.1, 0.5, 1.5), "related": (0.01, 0.5, 1.5)}
+def test_waves_of_two_points_an_axis():
+    grid = {"constrained": (0.01, 1.5), "related": (0.01, 1.5)}
     arc, points = points_of(grid, None)
-    seeds, others = tables.split_seeds([(arc, grid, points)])
+    waves = tables.plan_waves([(arc, grid, points)])
+    assert len(waves) == 1 and len(waves[0][0]) == 8
 
-    # seed values that differ at every corner, falling edge offset by 1 ns
-    for point in seeds:
-        i, j = tables._grid_position(grid, point)
-        point.values["pushout"] = (100 * i + 10 * j + (0 if point.data_rising else 1000)) * 1e-12
-    tables.guess_from_seeds([(arc, grid, points)], "pushout")
 
-    # by hand: row 1 (0.1 ns) lies 0.09/0.49 of the way from row 0 to row 2 (values 0 and 200 ps);
-    # column 1 (0.5 ns) lies 0.49/1.49 of the way from column 0 to column 2 (values 0 and 20 ps)
-    for point in others:
-        i, j = tables._grid_position(grid, point)
-        if (i, j) != (1, 1):
-            continue
-        expected = 200 * 0.09 / 0.49 + 20 * 0.49 / 1.49 + (0 if point.data_rising else 1000)
-        assert point.guess == pytest.approx(expected * 1e-12)
-    assert all(point.guess is not None for point in others)
-    assert all(point.guess is None for point in seeds)
+def surface(x, y):
+    """A quadratic in each axis, whose corners all differ, in seconds."""
+    return (40 + 120 * x - 30 * x * x + 55 * y - 8 * y * y + 17 * x * y) * 1e-12
+
+
+def test_prediction_reproduces_a_quadratic_surface_off_the_grid():
+    grid = {"constrained": (0.01, 0.05, 0.2, 0.6, 1.0, 1.5), "related": (0.01, 0.03, 0.1, 0.45, 0.9, 1.2, 1.5)}
+    arc, points = points_of(grid, None)
+    solved = [(arc, grid, points)]
+    waves = tables.plan_waves(solved)
+    first, stride = waves[0]
+    for point in first:
+        point.values["pushout"] = surface(point.constrained_slew * 1e9, point.related_slew * 1e9)
+        point.values["pass_fail"] = point.values["pushout"] - 30e-12
+    second, stride = waves[1]
+    tables.predict(solved, second, tables.CRITERIA, 3e-12)
+
+    # two solved points an axis give the plane through the corners, which a hand lookup also gives
+    for point in second:
+        x, y = point.constrained_slew * 1e9, point.related_slew * 1e9
+        fx, fy = (x - 0.01) / 1.49, (y - 0.01) / 1.49
+        corners = [[surface(a, b) for b in (0.01, 1.5)] for a in (0.01, 1.5)]
+        plane = ((1 - fx) * (1 - fy) * corners[0][0] + fx * (1 - fy) * corners[1][0]
+                 + (1 - fx) * fy * corners[0][1] + fx * fy * corners[1][1])
+        assert point.guesses["pushout"] == pytest.approx(plane, abs=1e-18)
+        assert point.guesses["pass_fail"] == pytest.approx(plane - 30e-12, abs=1e-18)
+        assert point.half_width == 3e-12
+
+    # with three or more solved points an axis the quadratic is exact, in the last interval too
+    for point in second:
+        point.values["pushout"] = surface(point.constrained_slew * 1e9, point.related_slew * 1e9)
+        point.values["pass_fail"] = point.values["pushout"] + 5e-12
+    rest = [point for wave, _ in waves[2:] for point in wave]
+    tables.predict(solved, rest, ("pushout",), 1.5e-12)
+    checked = 0
+    for point in rest:
+        x, y = point.constrained_slew * 1e9, point.related_slew * 1e9
+        assert point.guesses["pushout"] == pytest.approx(surface(x, y), abs=1e-18), (x, y)
+        assert "pass_fail" not in point.guesses
+        checked += x == 1.0 and y == 1.2
+    assert checked == 2
+
+
+def test_lagrange_picks_the_nearest_three_nodes():
+    nodes = (0.0, 1.0, 2.0, 10.0)
+    values = (0.0, 1.0, 4.0, 0.0)
+    # nearest three to 1.5 are 0, 1 and 2, which lie on x squared
+    assert tables.lagrange(nodes, values, 1.5) == pytest.approx(2.25)
+    # nearest three to 8 are 1, 2 and 10
+    expected = sum(v * w for v, w in zip((1.0, 4.0, 0.0), (
+        (8 - 2) * (8 - 10) / ((1 - 2) * (1 - 10)), (8 - 1) * (8 - 10) / ((2 - 1) * (2 - 10)),
+        (8 - 1) * (8 - 2) / ((10 - 1) * (10 - 2)))))
+    assert tables.lagrange(nodes, values, 8.0) == pytest.approx(expected)
+    assert tables.lagrange((0.0, 2.0), (1.0, 5.0), 0.5) == pytest.approx(2.0)
+
+
+class FakeRunner:
+    """Judges constraint probes against known boundaries instead of simulating them."""
+
+    def __init__(self, boundaries, window=(-800e-12, 1200e-12), warm_window=1.5e-12):
+        from types import SimpleNamespace
+
+        self.boundaries = boundaries
+        self.spec = SimpleNamespace(name="cell")
+        self.header = SimpleNamespace(thresholds=None)
+        self.config = SimpleNamespace(search=SimpleNamespace(
+            window=window, resolution=0.1e-12, widen_count=8, max_rounds=40, warm_window=warm_window))
+        self.probes = []
+
+    def outcomes(self, probes, tag):
+        from bistable.crossings import Outcome
+
+        out = []
+        for point, offset, reference in probes:
+            self.probes.append((point.key(), offset, reference))
+            if reference is None:
+                out.append(Outcome(True, True, delays=[300e-12]))
+                continue
+            pushout, pass_fail = self.boundaries[point.key()]
+            out.append(Outcome(offset >= pass_fail, offset >= pushout))
+        return out
+
+
+@pytest.fixture
+def fake_probes(monkeypatch):
+    monkeypatch.setattr(tables, "constraint_probe", lambda runner, point, offset, reference: (point, offset, reference))
+    monkeypatch.setattr(tables.arcs, "reference_offset", lambda *args: 1e-9)
+
+
+@pytest.mark.parametrize("criterion", tables.CRITERIA)
+@pytest.mark.parametrize("miss", [30e-12, -30e-12])
+def test_prediction_30_ps_off_reaches_the_cold_value(fake_probes, criterion, miss):
+    arc = arcs.ConstraintArc("D", "CLK", "setup_rising", "setup_rising")
+    boundaries = {"pushout": 71.234e-12, "pass_fail": 40.987e-12}
+    values = {}
+    for start in ("cold", "warm"):
+        point = tables.ConstraintPoint(arc, True, 0.01e-9, 0.07e-9, 2e-15)
+        runner = FakeRunner({point.key(): (boundaries["pushout"], boundaries["pass_fail"])})
+        if start == "warm":
+            point.guesses = {name: value + (miss if name == criterion else 0) for name, value in boundaries.items()}
+        tables.solve_constraints(runner, [point], log=lambda text: None)
+        values[start] = point.values
+        print(f"{start}: {point.probes} probes, pushout {point.values['pushout'] * 1e12:.3f} ps, "
+              f"pass-fail {point.values['pass_fail'] * 1e12:.3f} ps")
+    for name in tables.CRITERIA:
+        assert abs(values["warm"][name] - values["cold"][name]) < 0.1e-12
+        assert boundaries[name] <= values["warm"][name] < boundaries[name] + 0.1e-12
+
+
+def test_outcomes_are_shared_within_a_side_state_only(fake_probes):
+    arc = arcs.ConstraintArc("SCE", "CLK", "setup_rising", "setup_rising")
+
+    # two side states at one point, with boundaries far apart in both orders
+    first = tables.ConstraintPoint(arc, True, 0.1e-9, 0.1e-9, 2e-15, side="D=1 SCD=0")
+    second = tables.ConstraintPoint(arc, True, 0.1e-9, 0.1e-9, 2e-15, side="D=0 SCD=1")
+    assert first.key() != second.key()
+    boundaries = {first.key(): (80.05e-12, 20.05e-12), second.key(): (20.15e-12, -40.15e-12)}
+    for order in ((first, second), (second, first)):
+        for point in order:
+            point.values, point.probes = {}, 0
+            point.guesses = {"pushout": 50e-12, "pass_fail": 0.0}
+        runner = FakeRunner(boundaries)
+        tables.solve_constraints(runner, list(order), log=lambda text: None)
+        for point in order:
+            pushout, pass_fail = boundaries[point.key()]
+            assert pushout <= point.values["pushout"] < pushout + 0.1e-12
+            assert pass_fail <= point.values["pass_fail"] < pass_fail + 0.1e-12
+
+
+def test_one_probe_per_point_and_offset(fake_probes):
+    arc = arcs.ConstraintArc("D", "CLK", "setup_rising", "setup_rising")
+    point = tables.ConstraintPoint(arc, True, 0.01e-9, 0.01e-9, 2e-15)
+
+    # both criteria start cold from one window, so their first probes coincide
+    runner = FakeRunner({point.key(): (70.05e-12, 41.05e-12)})
+    tables.solve_constraints(runner, [point], log=lambda text: None)
+    offsets = [(key, offset) for key, offset, reference in runner.probes if reference is not None]
+    assert len(offsets) == len(set(offsets))
+    assert point.probes == len(runner.probes)
+    print(f"cold point: {point.probes} probes for both criteria and the reference")
 
 
 def test_release_run_solves_the_ci_sample_first_in_its_order(monkeypatch):
@@ -95,8 +232,8 @@ def test_reference_keeps_the_full_window_for_a_warm_point(monkeypatch):
     header = thresholds.read_header(Path(__file__).parent / "cases" / "header_derate05.lib")
     grid = {"constrained": (0.01, 1.5), "related": (0.01, 1.5)}
     arc, points = points_of(grid, None)
-    warm = [tables.ConstraintPoint(p.arc, p.data_rising, p.constrained_slew, p.related_slew, p.load, guess=70e-12)
-            for p in points]
+    warm = [tables.ConstraintPoint(p.arc, p.data_rising, p.constrained_slew, p.related_slew, p.load,
+                                   guesses={"pushout": 70e-12, "pass_fail": 40e-12}) for p in points]
 
     # capture the reference probes of cold and warm points without simulating
     class Captured(Exception):
@@ -106,7 +243,7 @@ def test_reference_keeps_the_full_window_for_a_warm_point(monkeypatch):
         header = None
         config = type("Run", (), {"corner": type("Corner", (), {"vdd": 1.8})()})()
 
-        def run(self, probes, tag):
+        def outcomes(self, probes, tag):
             raise Captured(probes)
 
     runner = Runner()

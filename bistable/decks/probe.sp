@@ -1,11 +1,15 @@
-* bistable probe batch $name: $cell at $corner, $count probes
+* bistable probe chunk $name: $cell at $corner, $count probes on one instance
 $models
 .include $netlist
 .temp $temperature
 .option seed=1 klu
 $options
 vvdd vdd 0 $vdd
-$instances
-.save $save
-$tran
+$circuit
+
+.control
+set filetype=binary
+$probes
+quit
+.endc
 .end
