@@ -162,16 +162,26 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 def solve(points, predicted):
                     batch = [tables.ConstraintPoint(arc, rising, x * 1e-9, y * 1e-9, config.criteria.constraint_load)
                              for x, y in points for rising in (True, False)]
-
-                    # start a predicted point from a narrow bracket, which the bracket check keeps safe
-                    for point, (x, y) in zip(batch, [p for p in points for _ in range(2)]):
-                        if (x, y) in predicted:
-                            name = "rise_constraint" if point.data_rising else "fall_constraint"
-                            point.guesses[config.criteria.table] = predicted[(x, y)][name] * 1e-12
                     # only the table's criterion shapes the grid
                     needed = (config.criteria.table,)
-                    tables.solve_constraints(runner, batch, lambda text: log(f"{arc.timing_class}: {text.strip()}"),
-                                             criteria=needed)
+
+                    def log_arc(text):
+                        log(f"{arc.timing_class}: {text.strip()}")
+
+                    # a first grid with nothing to predict from is solved in waves, as a characterisation is
+                    axes = {"constrained": tuple(sorted({x for x, _ in points})),
+                            "related": tuple(sorted({y for _, y in points}))}
+                    if not predicted and len(points) == len(axes["constrained"]) * len(axes["related"]):
+                        tables.solve_in_waves(runner, [(arc, axes, batch)], needed, log_arc)
+                        predicted = None
+
+                    if predicted is not None:
+                        # start a predicted point from a warm bracket around its prediction
+                        for point, (x, y) in zip(batch, [p for p in points for _ in range(2)]):
+                            if (x, y) in predicted:
+                                name = "rise_constraint" if point.data_rising else "fall_constraint"
+                                point.guesses[config.criteria.table] = predicted[(x, y)][name] * 1e-12
+                        tables.solve_constraints(runner, batch, log_arc, criteria=needed)
                     out = {}
                     for index, point in enumerate(points):
                         rise, fall = batch[2 * index], batch[2 * index + 1]

@@ -359,6 +359,20 @@ def _grid_position(grid, point):
             grid["related"].index(round(point.related_slew * 1e9, 12)))
 
 
+def solve_in_waves(runner, solved, criteria=CRITERIA, log=print):
+    """Solve every point of the (arc, grid, points) tables in SOLVED, the corners cold and the rest warm."""
+    for number, (wave, stride) in enumerate(plan_waves(solved)):
+        if stride is None:
+            log(f"  wave {number}: {len(wave)} corner points from the full window")
+        else:
+            # widen the bracket with the spacing its prediction spans
+            half_width = runner.config.search.warm_window * stride
+            predict(solved, wave, criteria, half_width)
+            log(f"  wave {number}: {len(wave)} points of stride {stride}, brackets of "
+                f"{half_width * 1e12:g} ps around their predictions")
+        solve_constraints(runner, wave, log, criteria)
+
+
 def constraint_entry(config, arc, grid, points):
     rows, columns = len(grid["constrained"]), len(grid["related"])
     per_criterion = {}
@@ -430,16 +444,7 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
 
         # solve the CI sample first and alone, so that a sample run renders the same decks and prints the same
         # values, then each finer wave from brackets around its prediction
-        for number, (wave, stride) in enumerate(plan_waves(solved)):
-            if stride is None:
-                log(f"  wave {number}: {len(wave)} CI sample points from the full window")
-            else:
-                # widen the bracket with the spacing its prediction spans
-                half_width = config.search.warm_window * stride
-                predict(solved, wave, CRITERIA, half_width)
-                log(f"  wave {number}: {len(wave)} points of stride {stride}, brackets of "
-                    f"{half_width * 1e12:g} ps around their predictions")
-            solve_constraints(runner, wave, log)
+        solve_in_waves(runner, solved, CRITERIA, log)
         for arc, grid, points in solved:
             timing.append(constraint_entry(config, arc, grid, points))
             stats[arc.timing_type] = {"points": len(points), "probes": sum(point.probes for point in points)}

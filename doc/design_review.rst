@@ -28,12 +28,12 @@ First review
    * - 3
      - high
      - One probe of a batch fails to converge, ngspice aborts the transient, writes a partial raw file and exits 0, and every probe is judged on a cut waveform.
-     - ``bistable.ngspice.run`` fails a run on a non-zero exit, an error or abort line in the log, a missing raw file or vector, and a last time point short of tstop. A failed run is never measured.
-     - ``tests/test_ngspice.py`` runs a deck built to abort and a deck that stops short, and both must raise. There is no cache yet, so the check that nothing was cached is not written (the cache stands in ``signoff/pending``).
+     - ``bistable.ngspice.run`` and the probe chunks of ``bistable.batch`` fail a run on a non-zero exit, an error or abort line in the log, a missing raw file or vector, and a last time point short of the stop time, in a chunk probe by probe. A failed run is never measured.
+     - ``tests/test_ngspice.py`` runs a deck built to abort and a deck that stops short, and ``tests/test_batch.py`` a chunk whose middle probe aborts; all must raise, and no raw file may be left. There is no cache yet, so the check that nothing was cached is not written (the cache stands in ``signoff/pending``).
    * - 4
      - high
      - Refinement as first planned costs 8 to 12 CPU-h, far over the CI limit.
-     - Grids are chosen once by ``bistable refine`` and committed in the run configuration. The reference is measured once per point. Every other point of a table is a seed solved from the full window, and the rest start from a bracket around their seeds' interpolation. CI solves a fixed sample (``configs/ci.toml``), and the whole library is built by ``make library`` outside CI and committed.
+     - Grids are chosen once by ``bistable refine`` and committed in the run configuration. The reference is measured once per point. The corners of every table are solved from the full window, and finer waves start from brackets around predictions from the points already solved. CI solves a fixed sample (``configs/ci.toml``), and the whole library is built by ``make library`` outside CI and committed.
      - The timed ``.ci/run`` on a clean clone pinned to 2 cores and the timed ``make library`` run, both in ``doc/results.rst``. The per-point budget of 16 probes is not met yet and stands in ``signoff/pending`` with the measured figure.
    * - 5
      - high
@@ -128,12 +128,12 @@ The second plan moved CI to a fixed sample of every arc, warm-started the search
    * - 13
      - high
      - dfxbp_1 setup at 0.01 ns on both pins reaches its 10 % pushout at 70.4 ps and stops switching below 41.0 ps. A pass-fail search started from the pushout value sees only passing outcomes within 3 ps of it and must double out to 46 ps and below, so a point costs about 22 probes, not the planned mean of 12.
-     - Each criterion is to be predicted from its own solved neighbours, outcomes reused only where they bound the other search, and the mean held to 16 probes a point.
-     - Not covered yet. The per-criterion prediction is not built, the pass-fail search still starts from the pushout value, and the 16-probe budget stands in ``signoff/pending`` with the measured mean.
+     - Both criteria of a point are searched at once, each predicted from its own table's solved values of that criterion, in waves whose later points lie between solved ones. A warm search probes its prediction and then one end. Outcomes of one criterion's probes are used by the other's search only where they lie inside its bracket or bound its widening, and only within one point and side state (``bistable/search.py``, ``bistable/tables.py``).
+     - ``tests/test_tables.py`` solves a point cold and with each criterion's prediction 30 ps high and 30 ps low and gets the same values within the resolution, and checks that two side states at one point never share outcomes. The probes per point of the whole dfxbp_1 run are in ``doc/results.rst``.
    * - 14
      - high
      - CI sample points are the corners of their tables, up to 517 ps apart, so a corner predicted from another needs more doublings than a cold search.
-     - The sample's points are solved cold from the configured window, first and alone (``tables.split_sample`` in ``bistable/tables.py``).
+     - The sample's points are the first wave, solved cold from the configured window and alone (``tables.plan_waves`` in ``bistable/tables.py``).
      - ``tests/test_tables.py`` checks that the release run's first search is exactly the CI run's, in the same order. The timed 2-core ``.ci/run`` in ``doc/results.rst`` gives the sample's cost. The drift budget waits for the drift bench, which stands in ``signoff/pending``.
    * - 15
      - high
@@ -153,8 +153,8 @@ The second plan moved CI to a fixed sample of every arc, warm-started the search
    * - 18
      - medium
      - In an alter-driven loop one transient aborts, ngspice exits 0, and the next probe's raw file is the aborted one again.
-     - Every raw file is to be checked against its own probe: its stop time and its input crossings at the programmed times.
-     - Not covered yet. Probes still run as batch decks, whose aborted or short runs fail (``tests/test_ngspice.py``). The alter-driven probe runs stand in ``signoff/pending``.
+     - Every raw file is checked against its own probe: its last time point must be that probe's stop time, and each input must cross half the supply at the probe's programmed times within 1 fs (``batch.check_own`` in ``bistable/batch.py``). The failure names the probe's place in its chunk, and no raw file of the chunk is kept.
+     - ``tests/test_batch.py`` runs a chunk of five whose third probe aborts and expects the failure to name that probe with nothing left behind, and applies ``tests/faults/shift_raw_names.patch`` to a copy of the package, which the own-probe check must catch. ``signoff/ci.toml`` plants the same patch as a ``[[fault]]``.
    * - 19
      - low
      - The reference probe of a warm point taken at the warm half-width, where clock-to-Q is already within 2 ps of its limit.

@@ -11,7 +11,9 @@ Delay and slew thresholds and the slew derate are read from the shipped Liberty 
 Probes
 ------
 
-A probe is one instance of the cell in a batch deck, with its own sources and load. Many probes share one transient, one deck per worker, and each worker runs one ngspice process at a time in its own run folder with ``OMP_NUM_THREADS=1``. A run fails, and nothing of it is measured, when ngspice exits non-zero, prints an error or abort line, writes no raw file, lacks a saved vector, or stops short of tstop.
+A probe is one transient of one cell instance with its own sources and output load. Probes run in chunks of up to ``batch_size`` (16), one ngspice batch process per chunk, from ``bistable/decks/probe.sp``. The deck holds a single instance of the cell, and its ``.control`` block sets each probe's sources and loads with ``alter``, runs ``tran`` to that probe's own stop time and writes that probe's binary raw file. The models are parsed once per chunk, and each transient takes its own time steps, so a probe's waveforms do not depend on the other probes of its chunk or on the number of workers. ``tests/test_batch.py`` runs one probe alone and in the fifth place of a chunk of eight and gets the same crossing times to 1e-16 s. Each worker runs one ngspice process at a time in its own run folder with ``OMP_NUM_THREADS=1``.
+
+A chunk fails, and nothing of it is measured or kept, when ngspice exits non-zero or prints an error or abort line, or when any raw file is missing, unreadable, lacks a vector, or is not its own probe's. ngspice goes on after a transient aborts inside a control block and exits 0, so every raw file is checked against its own probe. Its last time point must equal the probe's stop time, and every input must cross half the supply exactly where the probe's PWL points put it (within 1 fs, far below the 0.1 ps resolution). The failure names the probe by its place in the chunk. PWL times are stated on a 1 fs grid, because ngspice 45 aborted delay probes with a collapsed time step at a clock edge stated to 11 or 12 digits. The planted fault ``tests/faults/shift_raw_names.patch`` writes each probe's raw file under its neighbour's name. ``tests/test_batch.py`` applies it to a copy of the package and expects the own-probe check to fail, and ``signoff/ci.toml`` plants it as a ``[[fault]]``.
 
 Every probe starts from a known state. A fast clock pulse with D at a chosen level sets Q to the opposite of the value that the measured edge must produce, so every measured edge is a real transition.
 
@@ -36,6 +38,35 @@ Every probe starts from a known state. A fast clock pulse with D at a chosen lev
 
 Setup is the time by which D's delay-threshold crossing precedes CLK's, and hold the time by which it follows.
 
+The measured edges start at 1.5 ns (``FIRST_FREE`` in ``bistable/arcs.py``), 1.0 ns after D's old-value edge of a hold probe at 0.5 ns. After D falls, the master storage node (a_466_413# in dfxbp_1) is pulled up through high-threshold pfets with a tail of about 90 ps per e-fold, and it is within 1.2 mV of its rail only 0.8 ns later. The measured edges used to start at 0.9 ns, when the node was still about 0.1 V short, so the new D overturned it more easily and hold_rising came out 3 to 4 ps less negative at the smallest transitions. A table indexed only by the two transitions describes a cell whose state has settled, so the later start is the right stimulus. Each line below is one search of hold_rising rise_constraint at tt by the project's bisection, pushout criterion, one probe per ngspice run, with the timeline changed in a copy of ``bistable/arcs.py``. Moving only the preconditioning pulse away, or leaving Q_N unloaded, changed the value by 0.25 ps or less.
+
+.. list-table::
+   :header-rows: 1
+
+   * - timeline
+     - D 0.01 ns, CLK 0.01 ns (ps)
+     - D 0.059 ns, CLK 0.07125 ns (ps)
+   * - old value held 0.4 ns (measured edges at 0.9 ns)
+     - -27.17
+     - -29.49
+   * - Q_N unloaded, otherwise the same
+     - -27.17
+     - -29.49
+   * - old value held 0.6 ns
+     - -30.47
+     - -32.18
+   * - old value held 0.8 ns
+     - -30.83
+     - -32.48
+   * - old value held 1.0 ns (measured edges at 1.5 ns, as built)
+     - -30.83
+     - -32.48
+   * - old value held 6.0 ns
+     - -30.90
+     - -32.48
+
+At D 0.5 ns, CLK 0.5 ns the same change moved hold_rising rise by -0.5 ps, setup and hold fall moved by 0.2 ps or less, and the first edge of a delay probe by 0.26 to 0.39 ps. The later start lengthens every transient by 0.6 ns, which cost 13 to 16 ms of analysis on a 60 ms probe. A separately written hold probe still gives -31.7 and -32.1 ps at these two points. With tmax 2 ps instead of 10 ps the first point moves from -30.83 to -31.69 ps, so what is left of that difference is of the size of the time step's effect.
+
 Criteria
 --------
 
@@ -56,24 +87,30 @@ P and G are 10 % by default. The reference delay of a table point is measured on
 Search
 ------
 
-Each table point, edge and criterion is solved by bisection of the offset. The first round probes both ends of the starting window (-800 to 1200 ps). Where the low end passes or the high end fails, the open end is moved out, each time twice as far, up to the configured count. A bracket that still cannot be formed stops the run with a message naming the cell, arc and point and the outcomes seen. The search ends when the bracket is narrower than the resolution (0.1 ps), and the passing end is the value. The pass-fail search starts from the solved pushout value, which always passes it.
+Each table point, edge and criterion is solved by bisection of the offset. Both criteria of a point are searched at once, each in its own bracket, and every probe's outcome is judged by both criteria. An outcome seen at a point is used by the other criterion's search wherever it lies inside that search's bracket or bounds its widening, so a probe is never repeated at the same offset. Outcomes are keyed by the point and its side state, so one side state's outcome never brackets another's. Near a boundary clock-to-Q is not monotone at the 0.05 ps scale, so an outcome of the other search that contradicts a search's own is left unused. The search ends when the bracket is narrower than the resolution (0.1 ps), and the passing end is the value.
+
+A cold search probes both ends of the configured window (-800 to 1200 ps). A warm search starts from a prediction with a stated half-width. It probes the prediction first and then only the end of the bracket on the side that this outcome points to, which forms a bracket half as wide as a probe of both ends would, with one probe fewer. Where the end turns out to lie on the wrong side, the open end is moved out by the bracket's width and then each time twice as far, up to ``widen_count`` (6) times. A bracket that still cannot be formed stops the run with a message naming the cell, arc and point and the outcomes seen.
+
+The tables of a cell are solved in waves. The first wave is the four corners of every table, the CI sample, solved cold. Each later wave adds the points of a finer stride, every 8th, 4th, 2nd and then every index of each axis together with the last one, so every later point lies between points already solved. Each criterion of a later point is predicted from its own table's solved values of the same criterion, the pushout bracket from pushout values and the pass-fail bracket from pass-fail values, because the two boundaries lie tens of picoseconds apart. The prediction is a quadratic through the three nearest solved points along each axis, which follows the bend of a constraint surface at small transitions. The half-width is ``warm_window_ps`` (1.5 ps) times the wave's stride, so the coarse waves, whose predictions span a wider gap, start from wider brackets. The reference probe always keeps the full window, whatever the prediction.
+
+Every characterisation prints the probes per constraint point and the ngspice CPU-s per probe, and writes them with the points and probes of each wave into the results file's ``statistics``. ``bistable bench CONFIG`` solves the corners of every constraint table twice on the same workers, once in chunks and once with one ngspice process per probe (a chunk size of 1, which is how lctime and CharLib drive ngspice), and prints both costs, their ratio, and the largest difference between the values the two reach.
 
 Delays and capacitance
 ----------------------
 
 A delay probe has two measured clock edges: Q rises and Q_N falls on the first, and the reverse on the second. Before each edge the outputs must sit within G of their old rails, so a load too heavy for the preconditioning edge to settle is an error. Both outputs carry the table's load. Output slews of a few tens of picoseconds need a finer largest time step than the constraint searches, so delay and capacitance decks use ``delay_tmax_ps`` (2 ps) where constraint decks use ``tmax_ps`` (10 ps).
 
-Pin capacitance is the charge drawn from the pin's source over each edge, divided by the supply, with the other inputs held at each side state and the largest kept.
+Pin capacitance is the charge drawn from the pin's source over each edge, divided by the supply, with the other inputs held at each side state by their own sources and the largest kept. The side states of a pin are the probes of one chunk. Delay probes run in chunks too.
 
 Grids
 -----
 
-The committed grids come from ``bistable refine``, which starts from the grids of the run configuration and solves the midpoint of every interval on both axes and the centre of every cell. Where the axis errors and twice the resolution add up to more than 5 % or 2 ps, it splits the interval into as many parts as the square root of its error share asks for, and it goes on until every midpoint and every cell centre passes. An axis holds at most 24 points, a count limit that only stops a runaway study, and an arc that misses its bound there is reported and the command exits 1. The grid points of the first pass are solved from the full window, and every other point starts from a bracket around its interpolation on the grid already solved, which the bracket check keeps safe.
+The committed grids come from ``bistable refine``, which starts from the grids of the run configuration and solves the midpoint of every interval on both axes and the centre of every cell. Where the axis errors and twice the resolution add up to more than 5 % or 2 ps, it splits the interval into as many parts as the square root of its error share asks for, and it goes on until every midpoint and every cell centre passes. An axis holds at most 24 points, a count limit that only stops a runaway study, and an arc that misses its bound there is reported and the command exits 1. The grid points of the first pass are solved from the full window, and every other point starts from a warm bracket around its interpolation on the grid already solved.
 
 Release library and CI sample
 -----------------------------
 
-``make library`` solves every point of every committed grid into ``build/results/tt`` and writes ``build/lib/tt/bistable_tt.lib``. It solves the CI sample's points first and alone, cold from the full window, and then the rest: every other row and column and the last ones from the full window, and the points between them from brackets around their interpolation.
+``make library`` solves every point of every committed grid into ``build/results/tt`` and writes ``build/lib/tt/bistable_tt.lib``. The CI sample is its first wave, solved alone and cold, and the later waves follow as described under Search.
 
 ``configs/ci.toml`` names the CI sample. It takes every setting of the release configuration and keeps only the four corners of each constraint grid, with every delay grid and every pin capacitance whole, in its own results folder ``build/results/ci``. Because its points are exactly the release run's first search, in the same order, both runs render the same decks and print the same values. ``make sample`` commits both libraries with their provenance records (``doc/samples/*.provenance.json``).
 

@@ -42,7 +42,7 @@ make check             # characterises the CI sample only, then runs the tests, 
 | `bistable paths CONFIG` | times a flop-to-flop path in OpenSTA and in ngspice, arrival and capture |
 | `bistable synth CONFIG` | maps `synth/regs.v` onto the library with Yosys |
 | `bistable refine CONFIG` | the grid study that chooses the committed grids |
-| `bistable bench CONFIG` | times a characterisation with 2 workers and with every core |
+| `bistable bench CONFIG` | solves the corners of every constraint table in chunks of alter-driven probes and again with one ngspice process per probe, on the same workers, and prints both costs and their ratio |
 | `bistable tie CONFIG --release LIB` | recomputes the release library's provenance hash from the checkout, and compares every entry of the fresh CI library with the release library's |
 
 A run configuration (`configs/sky130hd_tt.toml`) names the corner, the shipped Liberty header whose thresholds are used, the cells, the committed grids, the ngspice options, the search limits, the pushout limit P, the glitch limit G, the table criterion and the constraint load. An unknown key, a missing file, a cell that is not in the kit, or a kit that is not installed stops the command before any simulation. `configs/ci.toml` is a sample configuration: it names its own run, library and folders and takes everything else from the release configuration that its `sample_of` names. Its constraint tables hold the four corners of each committed grid, and its delay tables and pin capacitances are the whole committed grid.
