@@ -44,7 +44,10 @@ def model_lines(corner):
 
 
 def options_line(options):
-    return f".option method={options.method} reltol={options.reltol:g} abstol={options.abstol:g}"
+    # ngspice 45 evaluates the device models on two OpenMP threads unless num_threads says otherwise, whatever
+    # OMP_NUM_THREADS holds; with every core busy the second thread made a chunk up to ten times slower
+    return (f".option method={options.method} reltol={options.reltol:g} abstol={options.abstol:g} "
+            f"num_threads=1")
 
 
 def tran_line(options, tstop, tmax=None):

@@ -61,7 +61,7 @@ def _invoke(deck_text, folder, name, arguments):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
 
-    # one thread, and no user or folder start-up file
+    # one thread, and no user or folder start-up file; the decks also set num_threads=1, which ngspice obeys
     env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_NO_DATASEEDS="1")
     env.pop("SPICE_SCRIPTS", None)
     try:
