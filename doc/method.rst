@@ -11,7 +11,7 @@ Delay and slew thresholds and the slew derate are read from the shipped Liberty 
 Probes
 ------
 
-A probe is one transient of one cell instance with its own sources and output load. Probes run in chunks of up to ``batch_size`` (16), one ngspice batch process per chunk, from ``bistable/decks/probe.sp``. The deck holds a single instance of the cell, and its ``.control`` block sets each probe's sources and loads with ``alter``, runs ``tran`` to that probe's own stop time and writes that probe's binary raw file. The models are parsed once per chunk, and each transient takes its own time steps, so a probe's waveforms do not depend on the other probes of its chunk or on the number of workers. ``tests/test_batch.py`` runs one probe alone and in the fifth place of a chunk of eight and gets the same crossing times to 1e-16 s. Each worker runs one ngspice process at a time in its own run folder with ``OMP_NUM_THREADS=1``.
+A probe is one transient of one cell instance with its own sources and output load. Probes run in chunks of up to ``batch_size`` (16), one ngspice batch process per chunk, from ``bistable/decks/probe.sp``. The deck holds a single instance of the cell, and its ``.control`` block sets each probe's sources and loads with ``alter``, runs ``tran`` to that probe's own stop time and writes that probe's binary raw file. The models are parsed once per chunk, and each transient takes its own time steps, so a probe's waveforms do not depend on the other probes of its chunk or on the number of workers. ``tests/test_batch.py`` runs one probe alone and in the fifth place of a chunk of eight and gets the same crossing times to 1e-16 s. Each worker runs one ngspice process at a time in its own run folder. ngspice 45 evaluates the device models on two OpenMP threads unless ``num_threads`` says otherwise, and it ignores ``OMP_NUM_THREADS``, so every deck sets ``.option num_threads=1``. One chunk of 16 setup and hold probes took 2.5 to 3.2 CPU-s on one thread and 4.0 to 4.5 CPU-s on two with the machine otherwise idle (three runs of each), and 2.8 to 3.0 CPU-s against 21 to 31 CPU-s while a library run kept eight two-thread chunks busy on the 8 cores (two runs of each).
 
 A chunk fails, and nothing of it is measured or kept, when ngspice exits non-zero or prints an error or abort line, or when any raw file is missing, unreadable, lacks a vector, or is not its own probe's. ngspice goes on after a transient aborts inside a control block and exits 0, so every raw file is checked against its own probe. Its last time point must equal the probe's stop time, and every input must cross half the supply exactly where the probe's PWL points put it (within 1 fs, far below the 0.1 ps resolution). The failure names the probe by its place in the chunk. PWL times are stated on a 1 fs grid, because ngspice 45 aborted delay probes with a collapsed time step at a clock edge stated to 11 or 12 digits. The planted fault ``tests/faults/shift_raw_names.patch`` writes each probe's raw file under its neighbour's name. ``tests/test_batch.py`` applies it to a copy of the package and expects the own-probe check to fail, and ``signoff/ci.toml`` plants it as a ``[[fault]]``.
 
