@@ -101,9 +101,45 @@ Both missed, so the grid had to be refined there. Both points stay on the fixed 
 Library
 -------
 
-``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine: 864 constraint points (13 by 16 setup_rising and 14 by 16 hold_rising, both edges) and 49 delay points, in 21,393 probes and 1,368 decks, 20,409 CPU-s of ngspice and 2,808 s of wall time for the characterisation on 8 busy cores. The constraint points took 21,344 probes, 24.7 a point with both criteria and the reference, and 20,289 CPU-s, 23.5 a point (0.95 CPU-s a probe). The 16 CI sample points were solved first, then 254 seed points from the full window and 594 points from brackets around their seeds' interpolation. The run's provenance hash is ``e70b6ee0a3b12e4c82f812c2656b32c1df697e8c2248cf8580a2d20561910b96``.
+``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine (the code of commit d07ec6f, copied into ``doc/samples`` by commit 2144561), in 8 min 2 s with the CI sample and the tie check. The release characterisation solved 864 constraint points (13 by 16 setup_rising and 14 by 16 hold_rising, both edges) and 49 delay points in 12,758 probes and 835 ngspice runs, 2,062 CPU-s of ngspice and 399 s of wall time on 8 busy cores. The constraint points took 12,709 probes, 14.7 a point with both criteria and the reference, and 2,004 CPU-s (0.158 CPU-s a probe, 2.3 a point). The run's provenance hash is ``8b75d515aa645f92e5085e65624de080f3ab973cd5e16c00a7c41fc9d174a236``.
 
-The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml`` (502 probes in 35 decks, 456 CPU-s, 250 s), and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's. A CI sample characterised earlier in the session, on 2 workers of a machine with every core busy, also equalled the release library at every entry.
+.. list-table::
+   :header-rows: 1
+
+   * - wave
+     - stride
+     - points
+     - probes
+     - probes a point
+   * - 0 (the CI sample, cold)
+     - corners
+     - 16
+     - 426
+     - 26.6
+   * - 1
+     - 8
+     - 20
+     - 446
+     - 22.3
+   * - 2
+     - 4
+     - 54
+     - 1,073
+     - 19.9
+   * - 3
+     - 2
+     - 180
+     - 2,890
+     - 16.1
+   * - 4
+     - 1
+     - 594
+     - 7,874
+     - 13.3
+
+The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml`` (475 probes in 36 ngspice runs, 115 CPU-s, 63 s), and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's.
+
+Against the library of the batch decks (commit 9087b40), the constraint entries moved by a median of 0.22 to 0.46 ps per table. The largest moves were in hold_rising: -3.85 ps at D 0.01 ns, CLK 0.01 ns in the rise table, from the settled timeline (``doc/method.rst``, Probes), and 3.59 ps in the fall table at D 0.667 ns, CLK 0.041 ns. setup_rising moved by at most 1.25 ps, and the delay tables by at most 0.36 ps (Q cell_rise and Q_N cell_fall at the smallest transitions, which the later first edge moves).
 
 Pin capacitance at a 0.1 ns transition, the largest over the side states:
 
@@ -115,8 +151,8 @@ Pin capacitance at a 0.1 ns transition, the largest over the side states:
      - fall_capacitance (fF)
      - capacitance (fF)
    * - CLK
-     - 2.0376
-     - 2.0370
+     - 2.0375
+     - 2.0371
      - 2.0373
    * - D
      - 1.8296

@@ -55,7 +55,7 @@ BROKEN = {
     "unknown_key": (lambda t: replaced(t, "[ngspice]\n", "[ngspice]\nspeed = 2\n"), r"unknown key 'speed' in \[ngspice\]"),
     "unknown_section": (lambda t: t + "\n[extras]\nspeed = 2\n", r"unknown section \[extras\]"),
     "missing_section": (lambda t: without_section(t, "criteria"), r"missing section \[criteria\]"),
-    "missing_key": (lambda t: replaced(t, "widen_count = 3\n", ""), r"\[search\] lacks 'widen_count'"),
+    "missing_key": (lambda t: replaced(t, "widen_count = 6\n", ""), r"\[search\] lacks 'widen_count'"),
     "missing_header": (
         lambda t: replaced(t, "sky130_fd_sc_hd__tt_025C_1v80.lib", "sky130_fd_sc_hd__absent.lib"),
         r"Liberty header .*sky130_fd_sc_hd__absent\.lib does not exist",

@@ -97,7 +97,7 @@ def test_known_outcomes_not_probed_again():
     assert 150.5 * PS <= search.value < 150.5 * PS + RESOLUTION
 
 
-def warm(centre, half_width=1.5 * PS, widen_count=8):
+def warm(centre, half_width=1.5 * PS, widen_count=6):
     return Bracket.around("D setup_rising pushout", "pushout", centre, half_width, RESOLUTION, widen_count, 40)
 
 

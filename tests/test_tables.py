@@ -113,7 +113,7 @@ class FakeRunner:
         self.spec = SimpleNamespace(name="cell")
         self.header = SimpleNamespace(thresholds=None)
         self.config = SimpleNamespace(search=SimpleNamespace(
-            window=window, resolution=0.1e-12, widen_count=8, max_rounds=40, warm_window=warm_window))
+            window=window, resolution=0.1e-12, widen_count=6, max_rounds=40, warm_window=warm_window))
         self.probes = []
 
     def outcomes(self, probes, tag):
