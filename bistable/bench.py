@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import arcs, tables, thresholds as thresholds_module
 from .crossings import Levels
+from .netlist import extracted
 from .pool import Pool
 
 
@@ -52,9 +53,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
     lines = []
     for cell in config.cells:
         spec = arcs.cell_spec(cell)
-        netlist = Path(netlist_dir) / f"{cell}.spice"
-        if not netlist.is_file():
-            raise BenchError(f"{netlist} does not exist; run `bistable netlist` first")
+        netlist = extracted(netlist_dir, cell)
         results = []
         with Pool(workers, Path(work_dir) / config.name / cell / "bench") as pool:
             for label, mode in modes:

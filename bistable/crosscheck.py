@@ -6,6 +6,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import arcs, deck, ngspice
+from .netlist import extracted
 from .thresholds import read_header
 
 # margin either side of the written value
@@ -180,7 +181,7 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
     glitch = config.criteria.glitch_pct / 100 * vdd
     rows = []
     for cell in config.cells:
-        netlist = Path(netlist_dir) / f"{cell}.spice"
+        netlist = extracted(netlist_dir, cell)
         cases = []
         for timing_type in ("setup_rising", "hold_rising"):
             # the middle point of each arc's own grid

@@ -95,6 +95,14 @@ def extract(kit_root, cell, out_dir):
     return out
 
 
+def extracted(netlist_dir, cell):
+    """Path of CELL's extracted netlist, which `bistable netlist` must have written."""
+    path = Path(netlist_dir) / f"{cell}.spice"
+    if not path.is_file():
+        raise NetlistError(f"{path} does not exist; run `bistable netlist` first")
+    return path
+
+
 def canonical(text):
     """Capacitor lines sorted by their nodes and value and numbered afresh.
 

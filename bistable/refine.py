@@ -6,6 +6,7 @@ from pathlib import Path
 
 from . import arcs, interpolate, tables
 from .crossings import Levels
+from .netlist import extracted
 from .pool import Pool
 from .thresholds import read_header
 
@@ -150,7 +151,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
     missed = []
     for cell in config.cells:
         spec = arcs.cell_spec(cell)
-        netlist = Path(netlist_dir) / f"{cell}.spice"
+        netlist = extracted(netlist_dir, cell)
         folder = "refine" if not classes else "refine_" + "_".join(sorted(classes))
         with Pool(workers, Path(work_dir) / config.name / cell / folder) as pool:
 

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from . import arcs, interpolate, liberty, tables
 from .crossings import Levels
+from .netlist import extracted
 from .pool import Pool
 from .thresholds import read_header
 
@@ -99,9 +100,7 @@ def run(config, lib_path, workers=None, netlist_dir="build/netlists", work_dir="
     rows = []
     for cell in config.cells:
         spec = arcs.cell_spec(cell)
-        netlist = Path(netlist_dir) / f"{cell}.spice"
-        if not netlist.is_file():
-            raise UnseenError(f"{netlist} does not exist")
+        netlist = extracted(netlist_dir, cell)
 
         points = []
         entries = []

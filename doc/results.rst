@@ -65,9 +65,43 @@ Note that the hold_rising grid, which passed in the first study (0.73, 0.76 and 
 
 Neither arc met the study's own rule. From pass 2 on, every single midpoint and cell centre was within the bound, yet some cells still had two axis errors that added up to more than it, so the study kept inserting. The errors did not shrink as the intervals were halved. setup_rising pass 4, which halved more intervals at small slews and filled the related axis to its count limit, was worse than pass 3 (0.90 against 0.70 on the constrained axis, 0.94 against 0.59 at cell centres). An interpolation error that comes from curvature falls by four for each halving, so this points at scatter in the solved values themselves, of up to about 1.8 ps where the 2 ps floor applies.
 
-One source of that scatter was measured after the study, at setup_rising rise_constraint, D 0.0100 ns and CLK 0.0700 ns, with a script written for the check and not committed. Run one probe to a deck, 0.1 ps apart from 45.0 to 48.0 ps, the pushout outcome is monotone and turns from fail to pass between 47.2 and 47.3 ps, where clock-to-Q falls by only 0.14 ps for each 0.1 ps of setup. The same point solved cold alone came out at 47.29 ps, and solved cold in a batch of 16 points at 47.41 ps. Solved by ``bistable unseen`` from brackets around the table's value, in decks shared with the other 17 unseen points, it came out at 46.95 ps against the old table and 46.44 ps against the new one. A probe in a batch deck is stepped at every other probe's edges, so its clock-to-Q can move with the deck it shares. At 0.14 ps of clock-to-Q for each 0.1 ps of setup, the 0.85 ps between 46.44 and 47.29 ps is about 0.12 ps of clock-to-Q. The alter-driven probe runs on one instance (``spec:simulation:alter_probes`` in ``signoff/pending``) are meant to remove that dependence, and the study is to be run again after them. The setup run was stopped when it had begun the midpoints of pass 5, and the hold run when it had solved the new grid points of pass 3, because at that rate neither could end before the count limit and the library run it would have needed did not fit this session.
+One source of that scatter was measured after the study, at setup_rising rise_constraint, D 0.0100 ns and CLK 0.0700 ns, with a script written for the check and not committed. Run one probe to a deck, 0.1 ps apart from 45.0 to 48.0 ps, the pushout outcome is monotone and turns from fail to pass between 47.2 and 47.3 ps, where clock-to-Q falls by only 0.14 ps for each 0.1 ps of setup. The same point solved cold alone came out at 47.29 ps, and solved cold in a batch of 16 points at 47.41 ps. Solved by ``bistable unseen`` from brackets around the table's value, in decks shared with the other 17 unseen points, it came out at 46.95 ps against the old table and 46.44 ps against the new one. A probe in a batch deck is stepped at every other probe's edges, so its clock-to-Q can move with the deck it shares. At 0.14 ps of clock-to-Q for each 0.1 ps of setup, the 0.85 ps between 46.44 and 47.29 ps is about 0.12 ps of clock-to-Q. The setup run was stopped when it had begun the midpoints of pass 5, and the hold run when it had solved the new grid points of pass 3, because at that rate neither could end before the count limit and the library run it would have needed did not fit this session.
 
-The committed grids are the pass 2 grids of both arcs: 13 by 16 for setup_rising and 14 by 16 for hold_rising, where every midpoint and cell centre is within the bound on its own and the worst is 0.82 of it. The study's rule is not met on either arc, and both stand in ``signoff/pending`` with these figures. The unseen-point gate below judges the committed tables. The CLK-to-output grid (the kit's seven transitions and seven loads) passed the first study at 0.30 of the bound and was not studied again.
+The pass 2 grids of both arcs were committed: 13 by 16 for setup_rising and 14 by 16 for hold_rising, where every midpoint and cell centre was within the bound on its own and the worst was 0.82 of it.
+
+After the probes moved to one cell instance driven by ``alter`` (``doc/method.rst``, Probes), the study was run again from the committed grids, at the code of commit 2144561:
+
+::
+
+   taskset -c 2-7 bistable refine configs/sky130hd_tt.toml --workers 6
+
+For its first 7 minutes a 2-core ``.ci/run`` shared the machine on cores 0 and 1. Every arc passed in its first pass, so the committed grids stand:
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - grid
+     - first axis
+     - second axis
+     - cell centres
+   * - setup_rising
+     - 13 x 16
+     - 0.27
+     - 0.39
+     - 0.40
+   * - hold_rising
+     - 14 x 16
+     - 0.33
+     - 0.42
+     - 0.52
+   * - rising_edge (CLK to Q and Q_N)
+     - 7 x 7
+     - 0.30
+     - 0.12
+     - 0.31
+
+The study took 13 min of wall time and 65.8 CPU-min of user time. Its first grid was solved in waves, as a characterisation is, and its midpoints and centres from warm brackets around their interpolation. With each probe alone on its instance the worst shares fell from 0.63 to 0.82 to 0.27 to 0.52, so the earlier misses came from the batch decks' scatter and not from the grids.
 
 While the study ran, ``bistable unseen`` solved the two setup_rising rise_constraint points that a separately written bisection had found out of bound, with the project's own bisection, against the earlier committed 10 by 10 table (1 worker):
 

@@ -104,3 +104,10 @@ def test_capacitors_in_two_blocks_fail():
     split = "C0 A B 0\nX0 A B VGND VGND nfet w=1 l=0.15\nC1 B VGND 0.2f\n"
     with pytest.raises(NetlistError, match="not one block"):
         netlist.canonical(split)
+
+
+def test_missing_extracted_netlist_names_the_command(tmp_path):
+    with pytest.raises(netlist.NetlistError, match=r"sky130_fd_sc_hd__dfxbp_1.spice does not exist; run `bistable netlist`"):
+        netlist.extracted(tmp_path, "sky130_fd_sc_hd__dfxbp_1")
+    (tmp_path / "sky130_fd_sc_hd__dfxbp_1.spice").write_text("* stand-in\n")
+    assert netlist.extracted(tmp_path, "sky130_fd_sc_hd__dfxbp_1") == tmp_path / "sky130_fd_sc_hd__dfxbp_1.spice"
