@@ -101,9 +101,9 @@ For its first 7 minutes a 2-core ``.ci/run`` shared the machine on cores 0 and 1
      - 0.12
      - 0.31
 
-The study took 13 min of wall time and 65.8 CPU-min of user time. Its first grid was solved in waves, as a characterisation is, and its midpoints and centres from warm brackets around their interpolation. With each probe alone on its instance the worst shares fell from 0.63 to 0.82 to 0.27 to 0.52, so the earlier misses came from the batch decks' scatter and not from the grids.
+The study took 13 min of wall time and 65.8 CPU-min of user time. Its first grid was solved in waves, as a characterisation is, and its midpoints and centres from warm brackets around their interpolation. With each probe alone on its instance the worst shares on the same grids fell from between 0.44 and 0.82 to between 0.27 and 0.52, so the earlier misses came from the batch decks' scatter and not from the grids.
 
-While the study ran, ``bistable unseen`` solved the two setup_rising rise_constraint points that a separately written bisection had found out of bound, with the project's own bisection, against the earlier committed 10 by 10 table (1 worker):
+While the earlier study ran, ``bistable unseen`` solved the two setup_rising rise_constraint points that a separately written bisection had found out of bound, with the project's own bisection, against the earlier committed 10 by 10 table (1 worker):
 
 .. list-table::
    :header-rows: 1
@@ -130,7 +130,7 @@ While the study ran, ``bistable unseen`` solved the two setup_rising rise_constr
      - 3.67
      - 2.35
 
-Both missed, so the grid had to be refined there. Both points stay on the fixed unseen list, and the figures against the committed library are in the gate table below.
+Both missed the 10 by 10 table, so the grid had to be refined there. Both points stay on the fixed unseen list, and the figures against the committed library are in the gate table below.
 
 Library
 -------
@@ -198,7 +198,7 @@ Pin capacitance at a 0.1 ns transition, the largest over the side states:
 CI
 --
 
-``.ci/run`` was run to its end on a clean clone of main (commit 6301575) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 1,069 s (17.8 min), within the 45-minute budget. A second such run, on commit 0c9cd91, which changed only the documents and ``signoff/pending``, ended with exit 0 in 1,105 s (18.4 min), its CI sample taking 426 s and its unseen points 279 s. The steps of the first run:
+``.ci/run`` was run to its end on a clean clone of main (commit 943c237) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 313 s (5.2 min), within the 45-minute budget. Its steps:
 
 .. list-table::
    :header-rows: 1
@@ -207,42 +207,36 @@ CI
      - time (s)
      - share
    * - apt and pip installs, netlist extraction, ``bistable liberty configs/ci.toml``
-     - 31
-     - 3 %
+     - 23
+     - 7 %
    * - ``bistable characterise configs/ci.toml`` (2 workers)
-     - 393
-     - 37 %
-   * - ``pytest`` (315 tests)
-     - 190
-     - 18 %
+     - 73
+     - 23 %
+   * - ``pytest`` (339 tests)
+     - 96
+     - 31 %
    * - ``signoff run signoff/ci.toml``
-     - 29
-     - 3 %
+     - 22
+     - 7 %
    * - ``signoff run signoff/bistable.toml``
-     - 10
-     - 1 %
-   * - ``bistable tie``
-     - 2
-     - 0.2 %
-   * - ``bistable kitcompare``
-     - 3
-     - 0.3 %
+     - 9
+     - 3 %
+   * - ``bistable tie``, ``bistable kitcompare`` and ``bistable synth``
+     - 5
+     - 2 %
    * - ``bistable unseen`` (18 points)
-     - 260
-     - 24 %
+     - 17
+     - 5 %
    * - ``bistable crosscheck``
-     - 14
-     - 1 %
+     - 15
+     - 5 %
    * - ``bistable paths``
-     - 137
-     - 13 %
-   * - ``bistable synth``
-     - 1
-     - 0.1 %
+     - 53
+     - 17 %
 
-The CI sample took 502 probes in 35 decks and 654 CPU-s of ngspice: 49 delay points, the pin capacitances, and 16 constraint points solved cold in 453 probes (28.3 a point, 226 s of wall time). Each round of the cold searches holds 16 probes, one deck, so only one of the two cores works through most of the sample.
+The CI sample took 475 probes in 36 ngspice runs and 117 CPU-s of ngspice: 49 delay points, the pin capacitances, and 16 constraint points solved cold in 426 probes (26.6 a point, 0.169 CPU-s a probe). An earlier run of the same kind, on commit 2144561 while the grid study kept the other 6 cores busy, took 419 s and failed one test that still expected ``widen_count = 3``, which commit 07917e0 brought up to date.
 
-One more cell of four constraint tables, solved and judged as dfxbp_1 is, adds its characterisation (393 s), its part of both sign-off runs (about 39 s), its unseen points (260 s) and its cross-check (14 s), about 706 s in all, while the tests, the timed path and the rest (about 363 s) stay. Six such cells would take about 363 + 6 x 706 = 4,600 s (77 min) on 2 cores, over the 45-minute budget, and the cells with more constraint tables (sdfxtp_1, edfxtp_1, dfrtp_4) would add more. So six cells do not fit as the sample is run now, and the budget stands in ``signoff/pending`` with this figure.
+One table of four corner points costs about 16 s of the sample on 2 cores and about 4 s of unseen points, and a cell adds about 8 s of delays and capacitance, 25 s of the two sign-off runs and 15 s of cross-check. The six cells of the specification solve 46 constraint tables in the sample (dfxbp_1 4, dfrtp_4 6, sdfxtp_1 16 with SCE in both orders, edfxtp_1 12 with DE in both orders, dlxtp_1 4, dlclkp_2 4). With the tests, the installs and two more timed paths (latch and gated clock, about 53 s each) that comes to about 27 min on 2 cores, within the 45-minute budget. This is a projection from one cell. It can only be measured when the other five cells are built, so it stands in ``signoff/pending``.
 
 Gates
 -----
@@ -256,36 +250,62 @@ All from the 2-core ``.ci/run`` above, on the committed release library (the CI 
      - figure
      - bound
    * - ``signoff run signoff/ci.toml``
-     - SIGNOFF PASS, the rebuilt check against ``doc/samples/bistable_ci.lib`` and the exchanged setup/hold fault among its 6 passed checks
+     - SIGNOFF PASS, the rebuilt check against ``doc/samples/bistable_ci.lib`` and both planted faults (exchanged setup/hold, shifted raw file names) among its 6 passed checks
      - SIGNOFF PASS
    * - ``signoff run signoff/bistable.toml``
      - SIGNOFF PASS; signoff gives the constraints 14 % from the kit's at the median, which it does not judge
      - SIGNOFF PASS
    * - provenance tie
-     - the checkout hashes to the release library's ``e70b6ee0...``
+     - the checkout hashes to the release library's ``8b75d515...``
      - equal
    * - entry tie
      - every entry and index value of the fresh CI library equals the release library's, as printed
      - equal
    * - constraint agreement with the kit (``bistable kitcompare``)
-     - median 13.73 % over 864 entries (setup rise 20.33 %, setup fall 10.00 %, hold rise 18.17 %, hold fall 8.62 %)
+     - median 14.22 % over 864 entries (setup rise 20.85 %, setup fall 10.04 %, hold rise 20.21 %, hold fall 8.37 %)
      - 25 %
    * - unseen points (``bistable unseen``, 18 points)
-     - worst 1.80 ps against 2.32 ps (setup_rising rise_constraint at D 0.0100 ns, CLK 0.0700 ns); the other found point, D 0.0126 ns and CLK 0.0421 ns, 1.09 ps against 2.88 ps
+     - worst 1.69 ps against 2.86 ps (setup_rising rise_constraint at D 0.0126 ns, CLK 0.0421 ns); the other found point, D 0.0100 ns and CLK 0.0700 ns, 0.84 ps against 2.37 ps
      - 5 % or 2 ps
    * - cross-check (``bistable crosscheck``)
-     - every setup and hold at the middle point of its grid works 5 % or 2 ps above the written value and fails as far below it; CLK capacitance within 1.75 % and D within 1.95 % of a resistor-driven charge
+     - every setup and hold at the middle point of its grid works 5 % or 2 ps above the written value and fails as far below it; CLK capacitance within 1.74 % and D within 1.95 % of a resistor-driven charge
      - 5 %
    * - timed path (``bistable paths``)
-     - worst 1.50 % (hold offset, rising data: OpenSTA 394.2 ps, ngspice 400.2 ps); arrivals 349.5 and 350.3 ps against 348.3 and 350.0 ps
+     - worst 0.97 % (hold offset, falling data: OpenSTA 389.2 ps, ngspice 393.0 ps); arrivals 349.6 and 350.3 ps against 348.3 and 350.0 ps
      - 10 %
    * - Yosys mapping (``bistable synth``)
      - 12 of 12 registers mapped onto sky130_fd_sc_hd__dfxbp_1
      - every register
 
-The two found points were solved afresh against the committed table, and both now lie within their bound. The one at D 0.0100 ns and CLK 0.0700 ns came out at 46.44 ps here and at 46.95 ps in the earlier run against the old table, whose bracket started from another value, which is the kind of scatter that the grid study ran into.
+The hold_rising rise median against the kit rose from 18.17 % to 20.21 %, because the settled timeline moved hold at small transitions by up to 3.85 ps away from the kit's values.
 
 Speed
 -----
 
-The architecture's budget is at most 16 probes per constraint point, both criteria and the reference, as a mean over a run. The release run above took 24.7, so the budget is missed and stands in ``signoff/pending``. The cold CI sample points took 28.3 probes each, as the architecture expects (about 28).
+The architecture's budget is at most 16 probes per constraint point, both criteria and the reference, as a mean over a run. The release run above took 14.7, and the cold CI sample points 26.6 each, against about 28 expected. The earlier release run of batch decks took 24.7 probes and 23.5 CPU-s a point, where this one took 2.3 CPU-s a point. The probes alone on their instance, ngspice on one thread and the fewer probes each account for part of that.
+
+``bistable bench configs/sky130hd_tt.toml --workers 8`` solved the 16 corner points of the four constraint tables twice on the same 8 workers, on an otherwise idle machine, at commit 943c237:
+
+.. list-table::
+   :header-rows: 1
+
+   * - mode
+     - probes
+     - ngspice runs
+     - CPU-s
+     - CPU-s a probe
+     - wall (s)
+   * - chunks of up to 16 alter-driven probes
+     - 426
+     - 32
+     - 68.8
+     - 0.162
+     - 41
+   * - one ngspice process per probe
+     - 426
+     - 426
+     - 228.3
+     - 0.536
+     - 34
+
+One process per probe costs 3.32 times the CPU-s of the chunks, and both reach the same values to the last digit. Each round of the cold corners holds 32 probes, so the chunked run kept only 2 of the 8 workers busy and took longer on the clock, while one process per probe spread the same round over every worker.
