@@ -1,6 +1,5 @@
 """Probe runs on one cell instance"""
 
-import hashlib
 import math
 from pathlib import Path
 
@@ -186,7 +185,3 @@ def simulate(config, spec, probes, folder, name, netlist, tmax=None):
         for path in paths:
             if path.exists():
                 path.unlink()
-
-
-def deck_key(text):
-    return hashlib.sha256(text.encode()).hexdigest()

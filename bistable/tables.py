@@ -403,9 +403,7 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
     started = time.time()
     header = thresholds_module.read_header(config.corner.liberty_header)
     spec = arcs.cell_spec(cell)
-    netlist = Path(netlist_dir) / f"{cell}.spice"
-    if not netlist.is_file():
-        raise CharacterisationError(f"{netlist} does not exist; run `bistable netlist` first")
+    netlist = netlist_module.extracted(netlist_dir, cell)
     levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
                                     config.criteria.glitch_pct)
     fields = provenance.run_fields(config, netlist_dir)
