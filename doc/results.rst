@@ -198,7 +198,7 @@ Pin capacitance at a 0.1 ns transition, the largest over the side states:
 CI
 --
 
-``.ci/run`` was run to its end on a clean clone of main (commit 943c237) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 313 s (5.2 min), within the 45-minute budget. Its steps:
+``.ci/run`` was run to its end on a clean clone of main (commit 21ac126) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 340 s (5.7 min), within the 45-minute budget. Its steps:
 
 .. list-table::
    :header-rows: 1
@@ -207,41 +207,41 @@ CI
      - time (s)
      - share
    * - apt and pip installs, netlist extraction, ``bistable liberty configs/ci.toml``
-     - 23
-     - 7 %
+     - 28
+     - 8 %
    * - ``bistable characterise configs/ci.toml`` (2 workers)
-     - 73
-     - 23 %
+     - 85
+     - 25 %
    * - ``pytest`` (339 tests)
      - 96
-     - 31 %
+     - 28 %
    * - ``signoff run signoff/ci.toml``
-     - 22
+     - 25
      - 7 %
    * - ``signoff run signoff/bistable.toml``
-     - 9
+     - 10
      - 3 %
    * - ``bistable tie``, ``bistable kitcompare`` and ``bistable synth``
-     - 5
+     - 7
      - 2 %
    * - ``bistable unseen`` (18 points)
-     - 17
+     - 16
      - 5 %
    * - ``bistable crosscheck``
-     - 15
+     - 17
      - 5 %
    * - ``bistable paths``
-     - 53
-     - 17 %
+     - 56
+     - 16 %
 
-The CI sample took 475 probes in 36 ngspice runs and 117 CPU-s of ngspice: 49 delay points, the pin capacitances, and 16 constraint points solved cold in 426 probes (26.6 a point, 0.169 CPU-s a probe). An earlier run of the same kind, on commit 2144561 while the grid study kept the other 6 cores busy, took 419 s and failed one test that still expected ``widen_count = 3``, which commit 07917e0 brought up to date.
+The CI sample took 475 probes in 36 ngspice runs and 139 CPU-s of ngspice: 49 delay points, the pin capacitances, and 16 constraint points solved cold in 426 probes (26.6 a point, 0.196 CPU-s a probe). The same run on commit 943c237, whose library differed only in its provenance hash, took 313 s. A run on commit 2144561 while the grid study kept the other 6 cores busy took 419 s and failed one test that still expected ``widen_count = 3``, which commit 07917e0 brought up to date.
 
-One table of four corner points costs about 16 s of the sample on 2 cores and about 4 s of unseen points, and a cell adds about 8 s of delays and capacitance, 25 s of the two sign-off runs and 15 s of cross-check. The six cells of the specification solve 46 constraint tables in the sample (dfxbp_1 4, dfrtp_4 6, sdfxtp_1 16 with SCE in both orders, edfxtp_1 12 with DE in both orders, dlxtp_1 4, dlclkp_2 4). With the tests, the installs and two more timed paths (latch and gated clock, about 53 s each) that comes to about 27 min on 2 cores, within the 45-minute budget. This is a projection from one cell. It can only be measured when the other five cells are built, so it stands in ``signoff/pending``.
+One table of four corner points costs about 18 s of the sample on 2 cores and about 4 s of unseen points, and a cell adds about 8 s of delays and capacitance, 30 s of the two sign-off runs and 17 s of cross-check. The six cells of the specification solve 46 constraint tables in the sample (dfxbp_1 4, dfrtp_4 6, sdfxtp_1 16 with SCE in both orders, edfxtp_1 12 with DE in both orders, dlxtp_1 4, dlclkp_2 4). With the tests, the installs and two more timed paths (latch and gated clock, about 56 s each) that comes to about 27 min on 2 cores, within the 45-minute budget. This is a projection from one cell. It can only be measured when the other five cells are built, so it stands in ``signoff/pending``.
 
 Gates
 -----
 
-All from the 2-core ``.ci/run`` above, on the committed release library (the CI sign-off on the fresh CI library).
+All from the 2-core ``.ci/run`` on commit 21ac126 above, on the committed release library (the CI sign-off on the fresh CI library).
 
 .. list-table::
    :header-rows: 1
