@@ -38,7 +38,7 @@ Every probe starts from a known state. A fast clock pulse with D at a chosen lev
 
 Setup is the time by which D's delay-threshold crossing precedes CLK's, and hold the time by which it follows.
 
-The measured edges start at 1.5 ns (``FIRST_FREE`` in ``bistable/arcs.py``), 1.0 ns after D's old-value edge of a hold probe at 0.5 ns. After D falls, the master storage node (a_466_413# in dfxbp_1) is pulled up through high-threshold pfets with a tail of about 90 ps per e-fold, and it is within 1.2 mV of its rail only 0.8 ns later. The measured edges used to start at 0.9 ns, when the node was still about 0.1 V short, so the new D overturned it more easily and hold_rising came out 3 to 4 ps less negative at the smallest transitions. A table indexed only by the two transitions describes a cell whose state has settled, so the later start is the right stimulus. Each line below is one search of hold_rising rise_constraint at tt by the project's bisection, pushout criterion, one probe per ngspice run, with the timeline changed in a copy of ``bistable/arcs.py``. Moving only the preconditioning pulse away, or leaving Q_N unloaded, changed the value by 0.25 ps or less.
+The measured edges start at 1.5 ns (``FIRST_FREE`` in ``bistable/arcs.py``), 1.0 ns after D's old-value edge of a hold probe at 0.5 ns. After D falls, the master storage node (a_466_413# in dfxbp_1) is pulled up through high-threshold pfets with a tail of about 90 ps per e-fold, and it is within 1.2 mV of its rail only 0.8 ns later. The measured edges used to start at 0.9 ns, when the node was still about 0.1 V short, so the new D overturned it more easily and hold_rising came out 3 to 4 ps less negative at the smallest transitions. A table indexed only by the two transitions describes a cell whose state has settled, so the later start is the right stimulus. Each line below is one search of hold_rising rise_constraint at tt by the project's bisection, pushout criterion, one probe per ngspice run, with the timeline constants of ``bistable/arcs.py`` changed by a script written for the study and not committed (code of commit 9087b40). Moving only the preconditioning pulse away, or leaving Q_N unloaded, changed the value by 0.25 ps or less.
 
 .. list-table::
    :header-rows: 1
