@@ -25,7 +25,7 @@ def fixed_points(config, spec):
     return sample
 
 
-def solve(config, spec, netlist, pool, levels, header, log):
+def solve(config, spec, netlist, pool, levels, header):
     points = fixed_points(config, spec)
     runner = tables.Runner(config, spec, netlist, pool, levels, header, lambda text: None)
     started = time.time()
@@ -58,7 +58,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
         with Pool(workers, Path(work_dir) / config.name / cell / "bench") as pool:
             for label, mode in modes:
                 log(f"{cell}: {label} on {pool.workers} workers")
-                result = solve(mode, spec, netlist, pool, levels, header, log)
+                result = solve(mode, spec, netlist, pool, levels, header)
                 log(f"  {result['probes']} probes in {result['runs']} ngspice runs, {result['cpu']:.1f} CPU-s, "
                     f"{result['wall']:.0f} s")
                 results.append((label, result))

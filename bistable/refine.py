@@ -174,9 +174,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                             "related": tuple(sorted({y for _, y in points}))}
                     if not predicted and len(points) == len(axes["constrained"]) * len(axes["related"]):
                         tables.solve_in_waves(runner, [(arc, axes, batch)], needed, log_arc)
-                        predicted = None
-
-                    if predicted is not None:
+                    else:
                         # start a predicted point from a warm bracket around its prediction
                         for point, (x, y) in zip(batch, [p for p in points for _ in range(2)]):
                             if (x, y) in predicted:
