@@ -28,7 +28,8 @@ ci-library: netlists
 	bistable characterise $(CI_CONFIG) --workers $(WORKERS)
 	bistable liberty $(CI_CONFIG)
 
-test: install
+# the store tests read the CI sample's own results
+test: ci-library
 	$(PYTHON) -m pytest -ra
 
 # every step runs, and the target fails if any of them failed; the gates judge the committed release library

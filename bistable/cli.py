@@ -7,6 +7,20 @@ from pathlib import Path
 from . import config as config_module
 
 
+def workers(text):
+    """--workers: 0 for every core this process may run on, or a count no larger than that."""
+    from .pool import default_workers
+
+    try:
+        count = int(text)
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from error
+    if not 0 <= count <= default_workers():
+        raise argparse.ArgumentTypeError(f"{count} is outside 0 to {default_workers()}, the cores this process "
+                                         f"may run on (0 takes them all)")
+    return count
+
+
 def _config(args):
     return config_module.load(args.config)
 
@@ -38,11 +52,9 @@ def cmd_liberty(args):
 
     config = _config(args)
     header = thresholds.read_header(config.corner.liberty_header)
-    paths = [config.results_dir / f"{cell}.json" for cell in config.cells]
     out = config.lib_dir / f"{config.library}.lib"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    liberty.write_library(paths, header, config.library, out, cells=list(config.cells))
-    print(f"wrote {out} with {len(paths)} cells from {config.results_dir}")
+    liberty.write_run(config, header, out, netlist_dir=args.netlists)
+    print(f"wrote {out} with {len(config.cells)} cells from {config.results_dir}")
     return 0
 
 
@@ -136,11 +148,11 @@ def main(argv=None):
     sub = command("netlist", cmd_netlist, "extract cell netlists from the kit's layouts")
     sub.add_argument("--out", default="build/netlists")
     sub = command("characterise", cmd_characterise, "solve every table and write the results store")
-    sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--workers", type=workers, default=0)
     sub.add_argument("--cells", nargs="*")
     command("liberty", cmd_liberty, "write Liberty from the results store")
     sub = command("unseen", cmd_unseen, "check constraint tables at unseen points")
-    sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--workers", type=workers, default=0)
     sub.add_argument("--lib")
     sub.add_argument("--report", default="build/reports/unseen.txt")
     sub = command("kitcompare", cmd_kitcompare, "constraint agreement with the kit")
@@ -161,11 +173,11 @@ def main(argv=None):
     sub.add_argument("--sample", default="build/lib/ci/bistable_ci.lib")
     sub.add_argument("--report", default="build/reports/tie.txt")
     sub = command("refine", cmd_refine, "grid study of the constraint and delay tables")
-    sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--workers", type=workers, default=0)
     sub.add_argument("--report", default="build/reports/refine.txt")
     sub.add_argument("--classes", nargs="*", help="timing classes to study, such as hold_rising")
     sub = command("bench", cmd_bench, "compare probe costs of chunked runs and one ngspice process per probe")
-    sub.add_argument("--workers", type=int, default=0)
+    sub.add_argument("--workers", type=workers, default=0)
     sub.add_argument("--report", default="build/reports/bench.txt")
 
     args = parser.parse_args(argv)

@@ -1,16 +1,17 @@
 """Constraint agreement with the kit"""
 
 import csv
-import json
 import math
 import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import store
+from .store import CONSTRAINT_TABLES
+
 COLUMNS = ("cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps")
 CONSTRAINT_PREFIXES = ("setup_", "hold_", "recovery_", "removal_", "non_seq_")
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 GOAL_PCT = 10.0
 BIN_PCT = 5.0
@@ -158,22 +159,14 @@ def library_arcs(results_paths):
             arcs |= written_arcs(path)
             continue
         try:
-            data = json.loads(path.read_text())
-        except (OSError, ValueError) as error:
-            raise KitCompareError(f"cannot read results file {path}: {error}") from error
-        if not isinstance(data, dict) or data.get("format") != 1:
-            raise KitCompareError(f"{path} is not a results file of format 1")
-        try:
-            for timing in data["timing"]:
-                if timing["kind"] != "constraint":
-                    continue
+            data = store.read(path)
+        except store.StoreError as error:
+            raise KitCompareError(str(error)) from error
+        for timing in data["timing"]:
+            if timing["kind"] == "constraint":
                 arc = f"{timing['related_pin']}-{timing['pin']}"
-                if not timing["tables"]:
-                    raise KitCompareError(f"{path}: constraint arc {arc} has no table")
                 for table in timing["tables"]:
                     arcs.add((data["cell"], arc, timing["timing_type"], table))
-        except (KeyError, TypeError) as error:
-            raise KitCompareError(f"{path}: timing entry lacks {error}") from error
     if not arcs:
         raise KitCompareError("the library holds no constraint arc")
     return arcs

@@ -6,22 +6,15 @@ import os
 import tempfile
 from pathlib import Path
 
+from . import store
+from .store import CONSTRAINT_TABLES, DELAY_TABLES, KIND_TABLES, is_number as _is_number
+
 
 class LibertyError(Exception):
     pass
 
 
 FORMAT = 1
-
-DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
-CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
-
-# axes each kind of arc may use, in either order
-KIND_VARIABLES = {
-    "delay": {"input_net_transition", "total_output_net_capacitance"},
-    "constraint": {"constrained_pin_transition", "related_pin_transition"},
-}
-KIND_TABLES = {"delay": DELAY_TABLES, "constraint": CONSTRAINT_TABLES}
 
 TRANSITION_VARIABLES = ("input_net_transition", "constrained_pin_transition", "related_pin_transition")
 WAVEFORM_TEMPLATE = "bistable_driver_waveform"
@@ -48,173 +41,24 @@ def _bare(value):
     return str(getattr(value, "value", value))
 
 
-def _is_number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
-
-
 # Results store
 
-def _load(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise LibertyError(f"cannot read results file {path}: {error.strerror}") from error
-    try:
-        data = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise LibertyError(f"{path}: not valid JSON ({error})") from error
-    if not isinstance(data, dict):
-        raise LibertyError(f"{path}: results file does not hold a JSON object")
-    if data.get("format") != FORMAT:
-        raise LibertyError(f"{path}: results format {data.get('format')!r}, expected {FORMAT}")
-    for key in ("cell", "provenance", "area", "pg_pins", "storage", "pins", "timing"):
-        if key not in data:
-            raise LibertyError(f"{path}: results file lacks {key!r}")
-    provenance = data["provenance"]
-    if not isinstance(provenance, dict) or not isinstance(provenance.get("hash"), str) or not provenance["hash"]:
-        raise LibertyError(f"{path}: provenance has no hash")
-    if not isinstance(data["cell"], str) or not data["cell"]:
-        raise LibertyError(f"{path}: cell name is missing")
-    return data
-
-
-def _check_axis(values, where):
-    if not isinstance(values, list) or not values or not all(_is_number(v) for v in values):
-        raise LibertyError(f"{where} must be a list of finite numbers")
-    if any(b <= a for a, b in zip(values, values[1:])):
-        raise LibertyError(f"{where} must be rising")
-
-
-def _check_arc(arc, where):
-    kind = arc.get("kind")
-    if kind not in KIND_VARIABLES:
-        raise LibertyError(f"{where}: unknown arc kind {kind!r}")
-    for key in ("pin", "related_pin", "timing_type", "variable_1", "index_1", "tables"):
-        if key not in arc:
-            raise LibertyError(f"{where}: arc lacks {key!r}")
-    if kind == "delay" and "timing_sense" not in arc:
-        raise LibertyError(f"{where}: delay arc lacks 'timing_sense'")
-    for key in ("when", "sdf_cond"):
-        if arc.get(key) is not None and not isinstance(arc[key], str):
-            raise LibertyError(f"{where}: {key} must be a string or null")
-
-    # check the axes by name
-    two_dimensional = arc.get("variable_2") is not None
-    variables = [arc["variable_1"]] + ([arc["variable_2"]] if two_dimensional else [])
-    for variable in variables:
-        if variable not in KIND_VARIABLES[kind]:
-            raise LibertyError(f"{where}: {variable!r} is not an axis of a {kind} table")
-    if len(set(variables)) != len(variables):
-        raise LibertyError(f"{where}: both axes are {variables[0]!r}")
-    _check_axis(arc["index_1"], f"{where}: index_1")
-    if two_dimensional:
-        _check_axis(arc.get("index_2"), f"{where}: index_2")
-    elif arc.get("index_2") is not None:
-        raise LibertyError(f"{where}: index_2 is given without variable_2")
-
-    # check each table against its indexes
-    tables = arc["tables"]
-    if not isinstance(tables, dict) or not tables:
-        raise LibertyError(f"{where}: arc has no tables")
-    rows = len(arc["index_1"])
-    columns = len(arc["index_2"]) if two_dimensional else None
-    for name, table in tables.items():
-        if name not in KIND_TABLES[kind]:
-            raise LibertyError(f"{where}: {name!r} is not a {kind} table")
-        label = f"{where}: {name}"
-        if not isinstance(table, list) or len(table) != rows:
-            count = len(table) if isinstance(table, list) else "no"
-            raise LibertyError(f"{label} has {count} rows for {rows} entries of index_1")
-        if two_dimensional:
-            for number, row in enumerate(table):
-                if not isinstance(row, list) or len(row) != columns:
-                    raise LibertyError(f"{label} row {number} does not have {columns} entries of index_2")
-                if not all(_is_number(v) for v in row):
-                    raise LibertyError(f"{label} row {number} holds a value that is not a finite number")
-        elif not all(_is_number(v) for v in table):
-            raise LibertyError(f"{label} holds a value that is not a finite number")
-
-
-def _check_cell(data, path, voltage_names):
-    cell = data["cell"]
-    where = f"{path} ({cell})"
-    if not _is_number(data["area"]) or data["area"] <= 0:
-        raise LibertyError(f"{where}: area must be a positive number")
-
-    # check the supply pins
-    for entry in data["pg_pins"]:
-        if not isinstance(entry, list) or len(entry) != 2:
-            raise LibertyError(f"{where}: pg_pins entry {entry!r} is not [name, type]")
-        if entry[0] not in voltage_names:
-            raise LibertyError(f"{where}: pg_pin {entry[0]} has no voltage_map in the header")
-
-    # check the storage group
-    storage = data["storage"]
-    if not isinstance(storage, dict) or storage.get("group") not in ("ff", "latch"):
-        raise LibertyError(f"{where}: storage group must be ff or latch")
-    if not isinstance(storage.get("names"), list) or not storage["names"]:
-        raise LibertyError(f"{where}: storage group has no state names")
-    if not isinstance(storage.get("attributes"), dict):
-        raise LibertyError(f"{where}: storage group has no attributes")
-
-    # check the signal pins
-    names = set()
-    for pin in data["pins"]:
-        if not isinstance(pin, dict) or pin.get("direction") not in ("input", "output", "inout"):
-            raise LibertyError(f"{where}: pin {pin!r} has no direction")
-        if pin.get("name") in names:
-            raise LibertyError(f"{where}: pin {pin.get('name')} is listed twice")
-        names.add(pin.get("name"))
-        if pin["direction"] != "output":
-            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
-                if not _is_number(pin.get(key)):
-                    raise LibertyError(f"{where}: input pin {pin['name']} lacks {key}")
-
-    # check the timing arcs
-    if not isinstance(data["timing"], list):
-        raise LibertyError(f"{where}: timing must be a list of arcs")
-    for number, arc in enumerate(data["timing"]):
-        label = f"{where} arc {number}"
-        if not isinstance(arc, dict):
-            raise LibertyError(f"{label} is not an object")
-        _check_arc(arc, f"{label} ({arc.get('timing_type')} {arc.get('related_pin')}->{arc.get('pin')})")
-        for key in ("pin", "related_pin"):
-            if arc[key] not in names:
-                raise LibertyError(f"{label}: {key} {arc[key]} is not a pin of the cell")
+def _check_supplies(data, voltage_names):
+    for name, _ in data["pg_pins"]:
+        if name not in voltage_names:
+            raise LibertyError(f"{data['cell']}: pg_pin {name} has no voltage_map in the header")
 
 
 def read_store(results_paths, header, cells=None):
+    """Cells of the stored results, each checked on its own and against the header's supplies."""
+    try:
+        loaded = store.read_many(results_paths, cells)
+    except store.StoreError as error:
+        raise LibertyError(str(error)) from error
     voltage_names = {name for name, _ in header.voltage_map}
-    paths = [Path(p) for p in results_paths]
-    if not paths:
-        raise LibertyError("no results files given")
-
-    # load every file, then compare provenance
-    loaded = [(path, _load(path)) for path in paths]
-    first_path, first = loaded[0]
-    for path, data in loaded[1:]:
-        if data["provenance"]["hash"] != first["provenance"]["hash"]:
-            raise LibertyError(
-                f"results of different runs: {first['cell']} ({first_path}) has provenance "
-                f"{first['provenance']['hash']}, {data['cell']} ({path}) has {data['provenance']['hash']}"
-            )
-
-    by_cell = {}
-    for path, data in loaded:
-        if data["cell"] in by_cell:
-            raise LibertyError(f"cell {data['cell']} appears in {by_cell[data['cell']][0]} and {path}")
-        by_cell[data["cell"]] = (path, data)
-
-    # pick the cells asked for
-    chosen = list(by_cell) if cells is None else list(cells)
-    missing = [cell for cell in chosen if cell not in by_cell]
-    if missing:
-        raise LibertyError(f"no results for {', '.join(missing)}")
-    for cell in chosen:
-        path, data = by_cell[cell]
-        _check_cell(data, path, voltage_names)
-    return [by_cell[cell][1] for cell in chosen]
+    for data in loaded:
+        _check_supplies(data, voltage_names)
+    return loaded
 
 
 # Library header
@@ -463,17 +307,44 @@ def provenance_record(cells, library_name):
 
 def write_library(results_paths, header, library_name, out_path, cells=None):
     """Write the Liberty of the stored results, and its run's provenance beside it, and return its path."""
-    cells = read_store(results_paths, header, cells)
+    return write_cells(read_store(results_paths, header, cells), header, library_name, out_path)
+
+
+def write_run(config, header, out_path, netlist_dir="build/netlists"):
+    """Write the library of CONFIG from results that its run, as the checkout stands, would make."""
+    try:
+        cells = store.read_run(config, netlist_dir)
+    except store.StoreError as error:
+        raise LibertyError(str(error)) from error
+    voltage_names = {name for name, _ in header.voltage_map}
+    for data in cells:
+        _check_supplies(data, voltage_names)
+    return write_cells(cells, header, config.library, out_path)
+
+
+def write_cells(cells, header, library_name, out_path):
+    # compose both files before the folder is made, so a failure leaves nothing behind
     text = library_text(cells, header, library_name)
+    record = provenance_record(cells, library_name)
     out_path = Path(out_path)
-    _write(out_path.with_name(out_path.stem + ".provenance.json"), provenance_record(cells, library_name))
-    return _write(out_path, text)
+    made = [folder for folder in [out_path.parent, *out_path.parent.parents] if not folder.exists()]
+    try:
+        _write(out_path.with_name(out_path.stem + ".provenance.json"), record)
+        return _write(out_path, text)
+    except BaseException:
+        for folder in made:
+            if folder.is_dir() and not any(folder.iterdir()):
+                folder.rmdir()
+        raise
 
 
 def _write(out_path, text):
     """Write beside the target, then rename over it."""
     out_path = Path(out_path)
-    out_path.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        out_path.parent.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise LibertyError(f"cannot write {out_path}: {error}") from error
     handle, temporary = tempfile.mkstemp(prefix=f".{out_path.name}.", suffix=".tmp", dir=out_path.parent)
     try:
         with os.fdopen(handle, "w") as stream:

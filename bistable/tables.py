@@ -1,17 +1,16 @@
 """Constraint and delay tables of a cell"""
 
-import json
 import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import arcs, batch, interpolate, netlist as netlist_module, provenance, thresholds as thresholds_module
+from . import arcs, batch, interpolate, netlist as netlist_module, provenance, store, thresholds as thresholds_module
 from .crossings import Levels, MeasurementError, extreme, first_crossing, judge, output_slew
 from .pool import Pool
 from .search import Bracket, SearchError
 
-CRITERIA = ("pushout", "pass_fail")
+CRITERIA = store.CRITERIA
 
 
 class CharacterisationError(Exception):
@@ -244,14 +243,6 @@ def measure_delays(runner, arc, transitions, loads):
             flat = [figure[output][name] for figure in figures]
             tables[output][name] = [flat[i * len(loads):(i + 1) * len(loads)] for i in range(len(transitions))]
     return tables
-
-
-def write_json(path, data):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    temporary = path.with_suffix(".tmp")
-    temporary.write_text(json.dumps(data, indent=1))
-    os.replace(temporary, path)
 
 
 def constraint_points(config, spec, arc):
@@ -494,8 +485,7 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
             "constraints": stats,
         },
     }
-    path = config.results_dir / f"{cell}.json"
-    write_json(path, result)
+    path = store.write(store.cell_path(config, cell), result)
     log(f"{cell}: {probes} probes in {decks} ngspice runs, {cpu:.0f} CPU-s of ngspice, "
         f"{time.time() - started:.0f} s; wrote {path}")
     return path

@@ -1,9 +1,9 @@
 """Planted faults"""
 
-import importlib.util
 import json
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 from liberty.parser import parse_liberty
@@ -42,23 +42,26 @@ def stored_tables(path):
     return {arc["timing_type"]: arc["tables"] for arc in data["timing"] if arc["kind"] == "constraint"}
 
 
-def patched_writer(folder):
+def patched_library(folder, out):
+    """Write OUT from the stored flop with a patched copy of the package, in a process of its own."""
     patch = shutil.which("patch")
     assert patch, "patch is not on PATH"
+    shutil.copytree(ROOT / "bistable", folder / "bistable", ignore=shutil.ignore_patterns("__pycache__"))
     copy = folder / "bistable" / "liberty.py"
-    copy.parent.mkdir(parents=True)
-    shutil.copy(ROOT / "bistable" / "liberty.py", copy)
     result = subprocess.run(
         [patch, "-p1", "--batch", "--forward", "-d", str(folder), "-i", str(SWAP_PATCH)],
         capture_output=True, text=True, check=False,
     )
     print(result.stdout + result.stderr)
-    assert result.returncode == 0, "swap_setup_hold.patch no longer applies to bistable/liberty.py"
+    assert result.returncode == 0 and "offset" not in result.stdout, \
+        "swap_setup_hold.patch no longer applies to bistable/liberty.py as written"
     assert copy.read_text() != (ROOT / "bistable" / "liberty.py").read_text()
-    spec = importlib.util.spec_from_file_location("liberty_swap_setup_hold", copy)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    script = ("import sys; from bistable import liberty; from bistable.thresholds import read_header; "
+              "liberty.write_library([sys.argv[1]], read_header(sys.argv[2]), 'bistable_test', sys.argv[3])")
+    done = subprocess.run([sys.executable, "-c", script, str(FLOP), str(HEADER), str(out)],
+                          capture_output=True, text=True, cwd=folder, env={"PYTHONPATH": str(folder)}, check=False)
+    assert done.returncode == 0, done.stderr
+    return out
 
 
 def test_swap_setup_hold_patch(tmp_path):
@@ -74,8 +77,7 @@ def test_swap_setup_hold_patch(tmp_path):
     print("clean writer keeps setup_rising and hold_rising apart")
 
     # write with the patched copy
-    module = patched_writer(tmp_path / "patched")
-    faulty = module.write_library([FLOP], header, "bistable_test", tmp_path / "faulty.lib")
+    faulty = patched_library(tmp_path / "patched", tmp_path / "faulty.lib")
     tables = constraint_tables(faulty, "bistable_test_ff", "D")
     assert tables["setup_rising"] == stored["hold_rising"]
     assert tables["hold_rising"] == stored["setup_rising"]

@@ -1,0 +1,366 @@
+"""Results store"""
+
+import json
+import math
+import os
+import tempfile
+from pathlib import Path
+
+from . import provenance
+
+FORMAT = 1
+KEYS = ("cell", "corner", "provenance", "area", "pg_pins", "storage", "pins", "timing")
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
+CRITERIA = ("pushout", "pass_fail")
+
+# axes each kind of arc may use, in either order
+KIND_VARIABLES = {
+    "delay": {"input_net_transition", "total_output_net_capacitance"},
+    "constraint": {"constrained_pin_transition", "related_pin_transition"},
+}
+KIND_TABLES = {"delay": DELAY_TABLES, "constraint": CONSTRAINT_TABLES}
+
+
+class StoreError(Exception):
+    pass
+
+
+def is_number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def cell_path(config, cell):
+    return Path(config.results_dir) / f"{cell}.json"
+
+
+def arc_key(arc):
+    return arc.get("kind"), arc.get("pin"), arc.get("related_pin"), arc.get("timing_type"), arc.get("when")
+
+
+def arc_label(key):
+    kind, pin, related, timing_type, when = key
+    condition = f" when {when}" if when else ""
+    return f"{kind} arc {related}->{pin} {timing_type}{condition}"
+
+
+# Reading
+
+def read(path):
+    """One cell's results, checked on their own: format, provenance hash, corner and every table's shape."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StoreError(f"cannot read results file {path}: {error.strerror}") from error
+    try:
+        data = json.loads(text)
+    except json.JSONDecodeError as error:
+        raise StoreError(f"{path}: not valid JSON ({error})") from error
+    check(data, path)
+    return data
+
+
+def read_many(paths, cells=None):
+    """The results of several cells of one run, in the order of CELLS (or of PATHS)."""
+    paths = [Path(p) for p in paths]
+    if not paths:
+        raise StoreError("no results files given")
+    loaded = [(path, read(path)) for path in paths]
+
+    # every file must come from the same run
+    first_path, first = loaded[0]
+    for path, data in loaded[1:]:
+        if data["provenance"]["hash"] != first["provenance"]["hash"]:
+            raise StoreError(
+                f"results of different runs: {first['cell']} ({first_path}) has provenance "
+                f"{first['provenance']['hash']}, {data['cell']} ({path}) has {data['provenance']['hash']}"
+            )
+    by_cell = {}
+    for path, data in loaded:
+        if data["cell"] in by_cell:
+            raise StoreError(f"cell {data['cell']} appears in {by_cell[data['cell']][0]} and {path}")
+        by_cell[data["cell"]] = (path, data)
+
+    # pick the cells asked for
+    chosen = list(by_cell) if cells is None else list(cells)
+    missing = [cell for cell in chosen if cell not in by_cell]
+    if missing:
+        raise StoreError(f"no results for {', '.join(missing)}")
+    return [by_cell[cell][1] for cell in chosen]
+
+
+def read_run(config, netlist_dir="build/netlists", cells=None):
+    """Every cell's results of CONFIG, each checked against the configuration and the checkout as they are now."""
+    cells = list(config.cells if cells is None else cells)
+    if not cells:
+        raise StoreError(f"{config.path} names no cell")
+    fields = provenance.run_fields(config, netlist_dir)
+    paths = []
+    for cell in cells:
+        path = cell_path(config, cell)
+        if not path.is_file():
+            raise StoreError(f"no results for {cell}: {path} does not exist; run `bistable characterise` first")
+        paths.append(path)
+    loaded = read_many(paths, cells)
+    for path, data in zip(paths, loaded):
+        check_run(data, config, fields, path)
+    return loaded
+
+
+# Writing
+
+def write(path, data):
+    """Store one cell's results under a temporary name and rename it over PATH."""
+    path = Path(path)
+    check(data, path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
+    try:
+        with os.fdopen(handle, "w") as stream:
+            os.fchmod(stream.fileno(), 0o644)
+            json.dump(data, stream, indent=1)
+        os.replace(temporary, path)
+    except BaseException:
+        Path(temporary).unlink(missing_ok=True)
+        raise
+    return path
+
+
+# The file on its own
+
+def check(data, path):
+    if not isinstance(data, dict):
+        raise StoreError(f"{path}: results file does not hold a JSON object")
+    if data.get("format") != FORMAT:
+        raise StoreError(f"{path}: results format {data.get('format')!r}, expected {FORMAT}")
+    for key in KEYS:
+        if key not in data:
+            raise StoreError(f"{path}: results file lacks {key!r}")
+    for key in ("cell", "corner"):
+        if not isinstance(data[key], str) or not data[key]:
+            raise StoreError(f"{path}: {key} name is missing")
+    where = f"{path} ({data['cell']})"
+
+    # recompute the provenance hash from the stored fields
+    record = data["provenance"]
+    if not isinstance(record, dict) or not isinstance(record.get("hash"), str) or not record["hash"]:
+        raise StoreError(f"{where}: provenance has no hash")
+    fields = record.get("fields")
+    if not isinstance(fields, dict) or not fields:
+        raise StoreError(f"{where}: provenance has no fields")
+    recomputed = provenance.digest(fields)
+    if recomputed != record["hash"]:
+        raise StoreError(f"{where}: provenance hash {record['hash']} is not the hash of its own fields "
+                         f"({recomputed}); the file was edited after its run")
+    if fields.get("corner") != data["corner"]:
+        raise StoreError(f"{where}: corner {data['corner']!r}, but its run was at corner {fields.get('corner')!r}")
+    if "cells" in fields and data["cell"] not in fields["cells"]:
+        raise StoreError(f"{where}: cell {data['cell']} is not among the cells of its run")
+    _check_cell(data, where)
+
+
+def _check_cell(data, where):
+    if not is_number(data["area"]) or data["area"] <= 0:
+        raise StoreError(f"{where}: area must be a positive number")
+    if not isinstance(data["pg_pins"], list) or not data["pg_pins"]:
+        raise StoreError(f"{where}: pg_pins must be a list of [name, type]")
+    for entry in data["pg_pins"]:
+        if not isinstance(entry, list) or len(entry) != 2 or not all(isinstance(word, str) for word in entry):
+            raise StoreError(f"{where}: pg_pins entry {entry!r} is not [name, type]")
+
+    # check the storage group
+    storage = data["storage"]
+    if not isinstance(storage, dict) or storage.get("group") not in ("ff", "latch"):
+        raise StoreError(f"{where}: storage group must be ff or latch")
+    if not isinstance(storage.get("names"), list) or not storage["names"]:
+        raise StoreError(f"{where}: storage group has no state names")
+    if not isinstance(storage.get("attributes"), dict):
+        raise StoreError(f"{where}: storage group has no attributes")
+
+    # check the signal pins
+    if not isinstance(data["pins"], list):
+        raise StoreError(f"{where}: pins must be a list")
+    names = set()
+    for pin in data["pins"]:
+        if not isinstance(pin, dict) or pin.get("direction") not in ("input", "output", "inout"):
+            raise StoreError(f"{where}: pin {pin!r} has no direction")
+        if pin.get("name") in names:
+            raise StoreError(f"{where}: pin {pin.get('name')} is listed twice")
+        names.add(pin.get("name"))
+        if pin["direction"] != "output":
+            for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if not is_number(pin.get(key)):
+                    raise StoreError(f"{where}: input pin {pin['name']} lacks {key}")
+
+    # check the timing arcs
+    if not isinstance(data["timing"], list):
+        raise StoreError(f"{where}: timing must be a list of arcs")
+    seen = set()
+    for number, arc in enumerate(data["timing"]):
+        label = f"{where} arc {number}"
+        if not isinstance(arc, dict):
+            raise StoreError(f"{label} is not an object")
+        check_arc(arc, f"{label} ({arc.get('timing_type')} {arc.get('related_pin')}->{arc.get('pin')})")
+        for key in ("pin", "related_pin"):
+            if arc[key] not in names:
+                raise StoreError(f"{label}: {key} {arc[key]} is not a pin of the cell")
+        if arc_key(arc) in seen:
+            raise StoreError(f"{where}: {arc_label(arc_key(arc))} is stored twice")
+        seen.add(arc_key(arc))
+
+
+def _check_axis(values, where):
+    if not isinstance(values, list) or not values or not all(is_number(v) for v in values):
+        raise StoreError(f"{where} must be a list of finite numbers")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise StoreError(f"{where} must be rising")
+
+
+def check_arc(arc, where):
+    kind = arc.get("kind")
+    if kind not in KIND_VARIABLES:
+        raise StoreError(f"{where}: unknown arc kind {kind!r}")
+    for key in ("pin", "related_pin", "timing_type", "variable_1", "index_1", "tables"):
+        if key not in arc:
+            raise StoreError(f"{where}: arc lacks {key!r}")
+    if kind == "delay" and "timing_sense" not in arc:
+        raise StoreError(f"{where}: delay arc lacks 'timing_sense'")
+    for key in ("when", "sdf_cond"):
+        if arc.get(key) is not None and not isinstance(arc[key], str):
+            raise StoreError(f"{where}: {key} must be a string or null")
+
+    # check the axes by name
+    two_dimensional = arc.get("variable_2") is not None
+    variables = [arc["variable_1"]] + ([arc["variable_2"]] if two_dimensional else [])
+    for variable in variables:
+        if variable not in KIND_VARIABLES[kind]:
+            raise StoreError(f"{where}: {variable!r} is not an axis of a {kind} table")
+    if len(set(variables)) != len(variables):
+        raise StoreError(f"{where}: both axes are {variables[0]!r}")
+    _check_axis(arc["index_1"], f"{where}: index_1")
+    if two_dimensional:
+        _check_axis(arc.get("index_2"), f"{where}: index_2")
+    elif arc.get("index_2") is not None:
+        raise StoreError(f"{where}: index_2 is given without variable_2")
+
+    # check each table against its indexes, and the tables of every criterion of a constraint arc
+    rows = len(arc["index_1"])
+    columns = len(arc["index_2"]) if two_dimensional else None
+    _check_tables(arc["tables"], kind, rows, columns, where)
+    if kind == "constraint" and "criteria" in arc:
+        criteria = arc["criteria"]
+        if not isinstance(criteria, dict) or not criteria:
+            raise StoreError(f"{where}: criteria must map each criterion to its tables")
+        for criterion, tables in criteria.items():
+            if criterion not in CRITERIA:
+                raise StoreError(f"{where}: unknown criterion {criterion!r}")
+            _check_tables(tables, kind, rows, columns, f"{where} {criterion}")
+
+
+def _check_tables(tables, kind, rows, columns, where):
+    if not isinstance(tables, dict) or not tables:
+        raise StoreError(f"{where}: arc has no tables")
+    for name, table in tables.items():
+        if name not in KIND_TABLES[kind]:
+            raise StoreError(f"{where}: {name!r} is not a {kind} table")
+        label = f"{where}: {name}"
+        if not isinstance(table, list) or len(table) != rows:
+            count = len(table) if isinstance(table, list) else "no"
+            raise StoreError(f"{label} has {count} rows for {rows} entries of index_1")
+        if columns is not None:
+            for number, row in enumerate(table):
+                if not isinstance(row, list) or len(row) != columns:
+                    raise StoreError(f"{label} row {number} does not have {columns} entries of index_2")
+                if not all(is_number(v) for v in row):
+                    raise StoreError(f"{label} row {number} holds a value that is not a finite number")
+        elif not all(is_number(v) for v in table):
+            raise StoreError(f"{label} holds a value that is not a finite number")
+
+
+# The file against the run that is asked for
+
+def _shown(value):
+    text = json.dumps(value, sort_keys=True)
+    return text if len(text) <= 60 else text[:57] + "..."
+
+
+def differences(stored, wanted, name=""):
+    """Every leaf at which two provenance records differ, as 'name: stored X, now Y'."""
+    if isinstance(stored, dict) and isinstance(wanted, dict):
+        out = []
+        for key in sorted(set(stored) | set(wanted)):
+            out += differences(stored.get(key), wanted.get(key), f"{name}.{key}" if name else key)
+        return out
+    if stored == wanted:
+        return []
+    return [f"{name}: stored {_shown(stored)}, now {_shown(wanted)}"]
+
+
+def check_run(data, config, fields, path):
+    """DATA must come from a run of CONFIG as the checkout stands (FIELDS), and hold every arc of its cell."""
+    from . import arcs
+
+    where = f"{path} ({data['cell']})"
+    if data["corner"] != config.corner.name:
+        raise StoreError(f"{where}: results at corner {data['corner']!r}, the configuration is at "
+                         f"{config.corner.name!r}")
+
+    # every provenance field of the run as it would be made now
+    changed = differences(data["provenance"]["fields"], json.loads(json.dumps(fields)))
+    if changed:
+        details = "; ".join(changed[:4]) + (f"; and {len(changed) - 4} more" if len(changed) > 4 else "")
+        raise StoreError(f"{where}: results of another run than {config.path} as the checkout stands "
+                         f"({details}); run `bistable characterise` again")
+
+    # the cell's pins and storage as its kind defines them
+    spec = arcs.cell_spec(data["cell"])
+    stored_pins = {pin["name"]: pin["direction"] for pin in data["pins"]}
+    wanted_pins = {pin["name"]: pin["direction"] for pin in spec.pins}
+    if stored_pins != wanted_pins:
+        raise StoreError(f"{where}: pins {stored_pins} are not the cell's {wanted_pins}")
+    if data["storage"] != spec.storage:
+        raise StoreError(f"{where}: storage group {_shown(data['storage'])} is not the cell's")
+
+    # every arc of the cell on its configured grid, and no other
+    expected = expected_arcs(config, spec)
+    found = {arc_key(arc): arc for arc in data["timing"]}
+    missing = [arc_label(key) for key in expected if key not in found]
+    if missing:
+        raise StoreError(f"{where}: lacks {', '.join(missing)}")
+    extra = [arc_label(key) for key in found if key not in expected]
+    if extra:
+        raise StoreError(f"{where}: holds {', '.join(extra)}, which the cell's kind does not have")
+    for key, (index_1, index_2, tables) in expected.items():
+        arc = found[key]
+        if arc["index_1"] != index_1 or arc.get("index_2") != index_2:
+            raise StoreError(f"{where}: {arc_label(key)} is not on the configured grid")
+        if sorted(arc["tables"]) != sorted(tables):
+            raise StoreError(f"{where}: {arc_label(key)} holds tables {sorted(arc['tables'])}, "
+                             f"not {sorted(tables)}")
+        if key[0] == "constraint":
+            if arc.get("criterion") != config.criteria.table:
+                raise StoreError(f"{where}: {arc_label(key)} holds the {arc.get('criterion')} criterion, "
+                                 f"the configuration asks for {config.criteria.table}")
+            criteria = arc.get("criteria")
+            if not isinstance(criteria, dict) or sorted(criteria) != sorted(CRITERIA):
+                raise StoreError(f"{where}: {arc_label(key)} lacks the tables of both criteria")
+            if arc["tables"] != criteria[config.criteria.table]:
+                raise StoreError(f"{where}: {arc_label(key)} writes tables that are not its "
+                                 f"{config.criteria.table} criterion's")
+
+
+def expected_arcs(config, spec):
+    """(index_1, index_2, table names) of every arc of SPEC, keyed as arc_key keys them."""
+    expected = {}
+    for arc in spec.delay_arcs:
+        grid = config.grid(spec.name, arc.timing_class)
+        for output in arc.outputs:
+            expected[("delay", output, arc.related_pin, arc.timing_type, None)] = (
+                list(grid["transition"]), [value / 1000 for value in grid["load_ff"]], DELAY_TABLES)
+    for arc in spec.constraint_arcs:
+        grid = config.grid(spec.name, arc.timing_class)
+        expected[("constraint", arc.pin, arc.related_pin, arc.timing_type, arc.when)] = (
+            list(grid["constrained"]), list(grid["related"]), CONSTRAINT_TABLES)
+    return expected

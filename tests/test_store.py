@@ -1,0 +1,254 @@
+"""Results store: one reader and writer, and the checks of a stored run against the checkout"""
+
+import copy
+import json
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from bistable import cli, kitcompare, provenance, store
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = Path(__file__).parent / "cases"
+FLOP = CASES / "liberty" / "ff.json"
+LATCH = CASES / "liberty" / "latch.json"
+OTHER_RUN = CASES / "liberty" / "ff_other_run.json"
+CELL = "sky130_fd_sc_hd__dfxbp_1"
+
+# the CI sample's own results store, written by `make ci-library` before the tests run
+CI_STORE = ROOT / "build" / "results" / "ci" / f"{CELL}.json"
+
+
+def stored(path, data):
+    path.write_text(json.dumps(data))
+    return path
+
+
+def rehashed(data):
+    """DATA with a provenance hash that matches its fields again, as a run with those fields would write it."""
+    data["provenance"]["hash"] = provenance.digest(data["provenance"]["fields"])
+    return data
+
+
+# The file on its own
+
+def test_read_a_stored_cell():
+    data = store.read(FLOP)
+    assert data["cell"] == "bistable_test_ff"
+    assert provenance.digest(data["provenance"]["fields"]) == data["provenance"]["hash"]
+
+
+def test_replaced_hash(tmp_path):
+    data = json.loads(FLOP.read_text())
+    data["provenance"]["hash"] = "0" * 64
+    with pytest.raises(store.StoreError, match="is not the hash of its own fields"):
+        store.read(stored(tmp_path / "ff.json", data))
+
+
+def test_edited_field(tmp_path):
+    data = json.loads(FLOP.read_text())
+    data["provenance"]["fields"]["store"] = "edited"
+    with pytest.raises(store.StoreError, match="the file was edited after its run"):
+        store.read(stored(tmp_path / "ff.json", data))
+
+
+def test_corner_unlike_its_run(tmp_path):
+    data = json.loads(FLOP.read_text())
+    data["corner"] = "ff"
+    with pytest.raises(store.StoreError, match="corner 'ff', but its run was at corner 'tt'"):
+        store.read(stored(tmp_path / "ff.json", data))
+
+
+def test_arc_stored_twice(tmp_path):
+    data = json.loads(FLOP.read_text())
+    data["timing"].append(copy.deepcopy(data["timing"][-1]))
+    with pytest.raises(store.StoreError, match="is stored twice"):
+        store.read(stored(tmp_path / "ff.json", data))
+
+
+def test_non_finite_entry(tmp_path):
+    data = json.loads(FLOP.read_text())
+    arc = next(arc for arc in data["timing"] if arc["kind"] == "constraint")
+    arc["tables"]["rise_constraint"][0][0] = float("nan")
+    with pytest.raises(store.StoreError, match="not a finite number"):
+        store.read(stored(tmp_path / "ff.json", data))
+
+
+@pytest.mark.parametrize("text, message", [("", "not valid JSON"), ("[1, 2]", "does not hold a JSON object"),
+                                           ('{"format": 2}', "results format 2, expected 1")])
+def test_garbled_file(text, message, tmp_path):
+    path = tmp_path / "garbled.json"
+    path.write_text(text)
+    with pytest.raises(store.StoreError, match=message):
+        store.read(path)
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(store.StoreError, match="cannot read results file"):
+        store.read(tmp_path / "absent.json")
+
+
+def test_write_and_read_back(tmp_path):
+    data = store.read(FLOP)
+    path = store.write(tmp_path / "results" / "ff.json", data)
+    assert store.read(path) == data
+    assert [p.name for p in path.parent.iterdir()] == ["ff.json"]
+
+
+def test_write_refuses_what_read_refuses(tmp_path):
+    data = json.loads(FLOP.read_text())
+    data["provenance"]["fields"]["store"] = "edited"
+    with pytest.raises(store.StoreError, match="not the hash of its own fields"):
+        store.write(tmp_path / "results" / "ff.json", data)
+    assert not (tmp_path / "results").exists()
+
+
+@pytest.mark.parametrize("order", [(FLOP, OTHER_RUN), (OTHER_RUN, FLOP)], ids=["flop first", "other run first"])
+def test_cells_of_different_runs(order):
+    with pytest.raises(store.StoreError, match="results of different runs") as caught:
+        store.read_many(order)
+    assert "bistable_test_ff " in str(caught.value) and "bistable_test_ff_other " in str(caught.value)
+
+
+def test_cells_of_one_run_in_the_order_asked():
+    cells = store.read_many([FLOP, LATCH], cells=["bistable_test_latch", "bistable_test_ff"])
+    assert [data["cell"] for data in cells] == ["bistable_test_latch", "bistable_test_ff"]
+
+
+# A real store of the CI sample against the run that is asked for
+
+def sample_run(tmp_path, release_edit=None):
+    """A release configuration and its CI sample with their own folders under TMP_PATH; returns the sample's path."""
+    if not CI_STORE.is_file():
+        pytest.fail(f"{CI_STORE} does not exist; run `make ci-library` before the tests")
+    text = (ROOT / "configs" / "sky130hd_tt.toml").read_text()
+    text = text.replace('lib_dir = "build/lib/tt"', f'lib_dir = "{tmp_path}/release/lib"')
+    text = text.replace('results_dir = "build/results/tt"', f'results_dir = "{tmp_path}/release/results"')
+    if release_edit:
+        old, new = release_edit
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    (tmp_path / "release.toml").write_text(text)
+    (tmp_path / "results").mkdir()
+    shutil.copy(CI_STORE, tmp_path / "results" / CI_STORE.name)
+    sample = tmp_path / "ci.toml"
+    sample.write_text(f'[run]\nname = "ci"\nlibrary = "bistable_ci"\nlib_dir = "{tmp_path}/lib"\n'
+                      f'results_dir = "{tmp_path}/results"\nsample_of = "{tmp_path}/release.toml"\n')
+    return sample
+
+
+def write_liberty(sample, capsys):
+    """Run `bistable liberty` on SAMPLE; returns its exit status and what it printed on stderr."""
+    status = cli.main(["liberty", str(sample), "--netlists", str(ROOT / "build" / "netlists")])
+    err = capsys.readouterr().err
+    print(err.strip())
+    return status, err
+
+
+def edit_store(tmp_path, edit):
+    path = tmp_path / "results" / CI_STORE.name
+    data = json.loads(path.read_text())
+    edit(data)
+    path.write_text(json.dumps(data))
+
+
+def test_ci_store_writes_its_library(tmp_path, capsys):
+    sample = sample_run(tmp_path)
+    status, err = write_liberty(sample, capsys)
+    assert status == 0, err
+    assert (tmp_path / "lib" / "bistable_ci.lib").is_file()
+    assert (tmp_path / "lib" / "bistable_ci.provenance.json").is_file()
+
+
+def drop_hold(data):
+    data["timing"] = [arc for arc in data["timing"] if arc["timing_type"] != "hold_rising"]
+
+
+def drop_q_n(data):
+    data["pins"] = [pin for pin in data["pins"] if pin["name"] != "Q_N"]
+    data["timing"] = [arc for arc in data["timing"] if arc["pin"] != "Q_N"]
+
+
+def corner_ff(data):
+    data["corner"] = "ff"
+    data["provenance"]["fields"]["corner"] = "ff"
+    rehashed(data)
+
+
+def replace_hash(data):
+    data["provenance"]["hash"] = provenance.digest({"corner": "tt"})
+
+
+def only_corner_ff(data):
+    data["corner"] = "ff"
+
+
+def older_code(data):
+    data["provenance"]["fields"]["method_code"] = "0" * 64
+    rehashed(data)
+
+
+def rise_table_only(data):
+    arc = next(arc for arc in data["timing"] if arc["timing_type"] == "setup_rising")
+    del arc["tables"]["fall_constraint"]
+    del arc["criteria"]["pushout"]["fall_constraint"]
+    del arc["criteria"]["pass_fail"]["fall_constraint"]
+
+
+def pass_fail_written(data):
+    arc = next(arc for arc in data["timing"] if arc["timing_type"] == "setup_rising")
+    arc["tables"] = arc["criteria"]["pass_fail"]
+
+
+TAMPERED = {
+    "hash replaced": (replace_hash, "is not the hash of its own fields"),
+    "corner changed to ff": (only_corner_ff, "corner 'ff', but its run was at corner 'tt'"),
+    "an ff run": (corner_ff, "results at corner 'ff', the configuration is at 'tt'"),
+    "hold arcs removed": (drop_hold, "lacks constraint arc CLK->D hold_rising"),
+    "pin Q_N and its arcs removed": (drop_q_n, "pins .* are not the cell's"),
+    "older method code": (older_code, "method_code: stored \"0000"),
+    "one table of an arc removed": (rise_table_only, "holds tables \\['rise_constraint'\\]"),
+    "tables of the other criterion": (pass_fail_written, "writes tables that are not its pushout criterion's"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(TAMPERED))
+def test_tampered_ci_store(case, tmp_path, capsys):
+    edit, message = TAMPERED[case]
+    sample = sample_run(tmp_path)
+    edit_store(tmp_path, edit)
+    status, err = write_liberty(sample, capsys)
+    assert status == 2
+    assert re.search(message, err), err
+    assert not (tmp_path / "lib").exists(), "a failed run left its library folder behind"
+
+
+OLDER_CONFIGURATION = {
+    "P 25 %": (("pushout_pct = 10.0", "pushout_pct = 25.0"), r"pushout_pct: stored 10\.0, now 25\.0"),
+    "G 20 %": (("glitch_pct = 10.0", "glitch_pct = 20.0"), r"glitch_pct: stored 10\.0, now 20\.0"),
+    "another grid": (("constrained = [0.01, 0.040625", "constrained = [0.02, 0.040625"),
+                     r"grids.sky130_fd_sc_hd__dfxbp_1.setup_rising.constrained: stored \[0.01, 1.5\], now \[0.02, 1.5\]"),
+    "pass-fail written": (('table = "pushout"', 'table = "pass_fail"'), r"criterion: stored \"pushout\""),
+    "another tmax": (("tmax_ps = 10.0", "tmax_ps = 5.0"), r"tmax: stored 1e-11, now 5e-12"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(OLDER_CONFIGURATION))
+def test_ci_store_of_another_configuration(case, tmp_path, capsys):
+    edit, message = OLDER_CONFIGURATION[case]
+    sample = sample_run(tmp_path, edit)
+    status, err = write_liberty(sample, capsys)
+    assert status == 2
+    assert re.search(message, err), err
+    assert "results of another run than" in err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_kitcompare_reads_through_the_store(tmp_path):
+    data = json.loads(FLOP.read_text())
+    data["provenance"]["hash"] = "0" * 64
+    with pytest.raises(kitcompare.KitCompareError, match="is not the hash of its own fields"):
+        kitcompare.library_arcs([stored(tmp_path / "ff.json", data)])
+    assert ("bistable_test_ff", "CLK-D", "setup_rising", "rise_constraint") in kitcompare.library_arcs([FLOP])
