@@ -3,6 +3,7 @@
 import dataclasses
 import hashlib
 import json
+import math
 import os
 import tomllib
 from dataclasses import dataclass, field
@@ -53,7 +54,51 @@ SCHEMA = {
     "grids": dict,
 }
 
-GRID_KEYS = {"constrained": list, "related": list, "transition": list, "load_ff": list}
+# axes of the grid of each kind of table
+GRID_AXES = {"constraint": ("constrained", "related"), "delay": ("transition", "load_ff")}
+GRID_KEYS = {key for axes in GRID_AXES.values() for key in axes}
+
+# ngspice 45 takes these for .option method and prints a warning for any other, then runs its default
+METHODS = ("gear", "trap", "trapezoidal")
+
+
+@dataclass(frozen=True)
+class Range:
+    low: float
+    high: float
+    low_included: bool = True
+    high_included: bool = True
+
+    def holds(self, value):
+        above = value >= self.low if self.low_included else value > self.low
+        below = value <= self.high if self.high_included else value < self.high
+        return above and below
+
+    def __str__(self):
+        return f"{'[' if self.low_included else '('}{self.low:g}, {self.high:g}{']' if self.high_included else ')'}"
+
+
+# the span of the kit's hd corners bounds the supply and temperature; P is a share of the reference delay,
+# and G must stay below half the supply, where a hold level and a switching output would overlap
+RANGES = {
+    ("corner", "vdd"): Range(0.0, 1.95, low_included=False),
+    ("corner", "temperature"): Range(-40.0, 100.0),
+    ("ngspice", "reltol"): Range(0.0, 0.01, low_included=False),
+    ("ngspice", "abstol"): Range(0.0, 1e-9, low_included=False),
+    ("ngspice", "tstep_ps"): Range(0.0, 100.0, low_included=False),
+    ("ngspice", "tmax_ps"): Range(0.0, 100.0, low_included=False),
+    ("ngspice", "delay_tmax_ps"): Range(0.0, 100.0, low_included=False),
+    ("search", "resolution_ps"): Range(0.0, 10.0, low_included=False),
+    ("search", "widen_count"): Range(0, 16),
+    ("search", "max_rounds"): Range(1, 64),
+    ("search", "warm_window_ps"): Range(0.0, 1000.0, low_included=False),
+    ("search", "batch_size"): Range(1, 1024),
+    ("criteria", "pushout_pct"): Range(0.0, 100.0, low_included=False),
+    ("criteria", "glitch_pct"): Range(0.0, 50.0, low_included=False, high_included=False),
+    ("criteria", "constraint_load_ff"): Range(0.0, 1000.0, low_included=False),
+    ("criteria", "capacitance_transition_ns"): Range(0.0, 10.0, low_included=False),
+}
+WINDOW_RANGE = Range(-10000.0, 10000.0)
 
 # a sample configuration names its own run and takes every other setting from its release configuration
 SAMPLE_RUN = {"name": str, "library": str, "lib_dir": str, "results_dir": str, "sample_of": str}
@@ -131,7 +176,56 @@ def _typed(section, key, value, kind):
         return float(value)
     if not isinstance(value, kind) or isinstance(value, bool) and kind is not bool:
         raise ConfigError(f"[{section}] {key} must be {kind.__name__}, not {value!r}")
+    if kind is float and not math.isfinite(value):
+        raise ConfigError(f"[{section}] {key} must be a finite number, not {value!r}")
     return value
+
+
+def _check_ranges(typed, path):
+    for (section, key), allowed in RANGES.items():
+        value = typed[section][key]
+        if not allowed.holds(value):
+            raise ConfigError(f"{path}: [{section}] {key} = {value!r} is outside its range {allowed}")
+
+
+def _check_window(search, path):
+    window = search["window_ps"]
+    if len(window) != 2 or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in window):
+        raise ConfigError(f"{path}: [search] window_ps must be two numbers [low, high] in ps, not {window!r}")
+    if not all(math.isfinite(v) and WINDOW_RANGE.holds(v) for v in window) or window[0] >= window[1]:
+        raise ConfigError(f"{path}: [search] window_ps must be [low, high] with low < high, both in "
+                          f"{WINDOW_RANGE} ps, not {window!r}")
+
+    # a warm bracket narrower than the resolution would end before its first probe
+    low, high = window
+    if not search["resolution_ps"] <= search["warm_window_ps"] <= (high - low) / 2:
+        raise ConfigError(f"{path}: [search] warm_window_ps = {search['warm_window_ps']!r} must lie between "
+                          f"resolution_ps ({search['resolution_ps']!r}) and half the window ({(high - low) / 2:g})")
+
+
+def _check_grids(grids, path):
+    """Every cell has a grid for each timing class of its arcs, with the axes of that kind, and no other."""
+    from .arcs import cell_spec
+
+    for cell, classes in grids.items():
+        spec = cell_spec(cell)
+        kinds = {arc.timing_class: "constraint" for arc in spec.constraint_arcs}
+        kinds.update({arc.timing_class: "delay" for arc in spec.delay_arcs})
+        for timing_class in classes:
+            if timing_class not in kinds:
+                raise ConfigError(f"{path}: grid class {timing_class!r} of {cell} is not a class of its arcs "
+                                  f"({', '.join(sorted(kinds))})")
+        for timing_class, kind in sorted(kinds.items()):
+            if timing_class not in classes:
+                raise ConfigError(f"{path}: [grids] lacks {cell}.{timing_class}")
+            axes = classes[timing_class]
+            for key in GRID_AXES[kind]:
+                if key not in axes:
+                    raise ConfigError(f"{path}: grid {cell} {timing_class} lacks its {key!r} axis")
+            for key in axes:
+                if key not in GRID_AXES[kind]:
+                    raise ConfigError(f"{path}: {key!r} is not an axis of the {kind} grid {cell} {timing_class} "
+                                      f"(its axes are {', '.join(GRID_AXES[kind])})")
 
 
 def _check_keys(raw, path):
@@ -154,7 +248,8 @@ def _check_keys(raw, path):
 
 
 def _check_axis(cell, timing_class, key, values, path):
-    if not values or not all(isinstance(v, (int, float)) and not isinstance(v, bool) for v in values):
+    if not isinstance(values, list) or not values or not all(
+            isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v) for v in values):
         raise ConfigError(f"{path}: grid {cell} {timing_class} {key} must be a list of numbers")
     if any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
         raise ConfigError(f"{path}: grid {cell} {timing_class} {key} must be positive and rising")
@@ -263,7 +358,26 @@ def load(path):
     if corner["section"] not in sections:
         raise ConfigError(f"{path}: section {corner['section']!r} is not in {model_lib}")
 
+    # the corner must be the one the header describes, because the written library states it
+    _check_ranges(typed, path)
+    from .thresholds import HeaderError, read_header
+    try:
+        conditions = read_header(header)
+    except HeaderError as error:
+        raise ConfigError(f"{path}: {error}") from error
+    if abs(conditions.voltage - corner["vdd"]) > 1e-9 or abs(conditions.temperature - corner["temperature"]) > 1e-9:
+        raise ConfigError(f"{path}: [corner] vdd {corner['vdd']:g} V and temperature {corner['temperature']:g} C "
+                          f"are not the header's operating conditions ({conditions.voltage:g} V, "
+                          f"{conditions.temperature:g} C in {header.name})")
+    if ngspice["method"].lower() not in METHODS:
+        raise ConfigError(f"{path}: [ngspice] method {ngspice['method']!r} is not one that ngspice knows "
+                          f"({', '.join(METHODS)})")
+
     # cells must exist in the kit and have a kind
+    if not run["cells"] or not all(isinstance(cell, str) for cell in run["cells"]):
+        raise ConfigError(f"{path}: [run] cells must name at least one cell")
+    if len(set(run["cells"])) != len(run["cells"]):
+        raise ConfigError(f"{path}: [run] cells names a cell twice")
     available = kit_cells(root)
     for cell in run["cells"]:
         if cell not in available:
@@ -274,24 +388,20 @@ def load(path):
     # criteria and search limits
     if criteria["table"] not in ("pushout", "pass_fail"):
         raise ConfigError(f"{path}: [criteria] table must be 'pushout' or 'pass_fail'")
-    for key in ("pushout_pct", "glitch_pct", "constraint_load_ff", "capacitance_transition_ns"):
-        if criteria[key] <= 0:
-            raise ConfigError(f"{path}: [criteria] {key} must be positive")
-    if len(search["window_ps"]) != 2 or search["window_ps"][0] >= search["window_ps"][1]:
-        raise ConfigError(f"{path}: [search] window_ps must be [low, high]")
-    if search["resolution_ps"] <= 0 or search["max_rounds"] < 1 or search["batch_size"] < 1:
-        raise ConfigError(f"{path}: [search] resolution, max_rounds and batch_size must be positive")
-    if min(ngspice["tstep_ps"], ngspice["tmax_ps"], ngspice["delay_tmax_ps"]) <= 0:
-        raise ConfigError(f"{path}: [ngspice] tstep_ps, tmax_ps and delay_tmax_ps must be positive")
+    _check_window(search, path)
 
     # grids, one table per cell and timing class
     grids = {}
+    if not isinstance(raw["grids"], dict):
+        raise ConfigError(f"{path}: [grids] must be a table")
     for cell in run["cells"]:
         cell_grids = raw["grids"].get(cell)
         if not isinstance(cell_grids, dict):
             raise ConfigError(f"{path}: [grids] has no entry for {cell}")
         grids[cell] = {}
         for timing_class, axes in cell_grids.items():
+            if not isinstance(axes, dict):
+                raise ConfigError(f"{path}: grid {cell} {timing_class} must be a table of axes")
             for key in axes:
                 if key not in GRID_KEYS:
                     raise ConfigError(f"{path}: unknown grid key {key!r} in {cell} {timing_class}")
@@ -301,6 +411,7 @@ def load(path):
     for cell in raw["grids"]:
         if cell not in run["cells"]:
             raise ConfigError(f"{path}: [grids] names {cell}, which is not in [run] cells")
+    _check_grids(grids, path)
 
     return RunConfig(
         path=path,

@@ -30,6 +30,7 @@ FATAL_PATTERNS = [
     r"no such vector",
     r"\binterrupted\b",
     r"\bignored\b",
+    r"unsupported integration method",
 ]
 FATAL = re.compile("|".join(FATAL_PATTERNS), re.IGNORECASE)
 

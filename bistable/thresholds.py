@@ -1,5 +1,6 @@
 """Thresholds and header of the shipped Liberty"""
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -106,6 +107,17 @@ def _string(value):
     return str(value).strip('"')
 
 
+def _finite(value, key, path):
+    """A header number, which must be finite: liberty-parser reads nan, inf and 1e400 as floats."""
+    try:
+        number = float(value)
+    except (TypeError, ValueError) as error:
+        raise HeaderError(f"{path}: {key} is not a number ({value})") from error
+    if not math.isfinite(number):
+        raise HeaderError(f"{path}: {key} is {value}, not a finite number")
+    return number
+
+
 def read_header(path):
     path = Path(path)
     try:
@@ -120,12 +132,10 @@ def read_header(path):
     missing = [key for key in THRESHOLD_KEYS if key not in attributes]
     if missing:
         raise HeaderError(f"{path}: header lacks {', '.join(missing)}")
-    values = {}
-    for key in THRESHOLD_KEYS:
-        try:
-            values[key] = float(attributes[key])
-        except (TypeError, ValueError) as error:
-            raise HeaderError(f"{path}: {key} is not a number ({attributes[key]})") from error
+    values = {key: _finite(attributes[key], key, path) for key in THRESHOLD_KEYS}
+    for key, value in values.items():
+        if key.endswith(("_pct_rise", "_pct_fall")) and not 0 <= value <= 100:
+            raise HeaderError(f"{path}: {key} is {value}, not a share of the supply in percent")
     for edge in ("rise", "fall"):
         lower = values[f"slew_lower_threshold_pct_{edge}"]
         upper = values[f"slew_upper_threshold_pct_{edge}"]
@@ -156,9 +166,17 @@ def read_header(path):
     if chosen is None:
         raise HeaderError(f"{path}: no operating_conditions group named {default!r}")
     chosen_attributes = {a.name: a.value for a in chosen.attributes}
+    for key in ("voltage", "temperature"):
+        if key not in chosen_attributes:
+            raise HeaderError(f"{path}: operating_conditions {_string(chosen.args[0])} lacks {key}")
     carried = tuple((key, attributes[key]) for key in CARRIED_KEYS if key in attributes)
+    for key, value in carried:
+        for part in value if isinstance(value, list) else [value]:
+            if isinstance(part, (int, float)) and not math.isfinite(part):
+                raise HeaderError(f"{path}: {key} is {part}, not a finite number")
     voltage_map = tuple(
-        (_string(a.value[0]), float(a.value[1])) for a in library.attributes if a.name == "voltage_map"
+        (_string(a.value[0]), _finite(a.value[1], f"voltage_map {_string(a.value[0])}", path))
+        for a in library.attributes if a.name == "voltage_map"
     )
     return Header(
         path=path,
@@ -166,8 +184,8 @@ def read_header(path):
         thresholds=thresholds,
         carried=carried,
         operating_conditions=_string(chosen.args[0]),
-        voltage=float(chosen_attributes["voltage"]),
-        temperature=float(chosen_attributes["temperature"]),
-        process=float(chosen_attributes.get("process", 1.0)),
+        voltage=_finite(chosen_attributes["voltage"], "voltage", path),
+        temperature=_finite(chosen_attributes["temperature"], "temperature", path),
+        process=_finite(chosen_attributes.get("process", 1.0), "process", path),
         voltage_map=voltage_map,
     )

@@ -111,3 +111,9 @@ def test_check_log_fatal(line):
 @pytest.mark.parametrize("line", BENIGN_LINES)
 def test_check_log_benign(line):
     ngspice.check_log(f"Circuit: * deck\n{line}\n", "deck.sp")
+
+
+@pytest.mark.ngspice
+def test_unknown_method(tmp_path):
+    log = assert_fails("unknown_method", tmp_path, "unsupported integration method")
+    assert "ci_curOpt" in log

@@ -257,3 +257,20 @@ def test_reference_keeps_the_full_window_for_a_warm_point(monkeypatch):
     offsets = [arcs.reference_offset(p.arc.timing_type, p.data_rising, p.constrained_slew, p.related_slew,
                                      header.thresholds) for p in warm]
     assert min(offsets) > 0.3e-9
+
+
+@pytest.mark.parametrize("constrained, related", [((0.01, 1.5), (0.01, 1.5)), ((0.1,), (0.01, 1.5)),
+                                                  ((0.1,), (0.1,)), ((0.01, 1.5), (0.01, 0.5, 1.5))])
+def test_small_grids_solve_in_waves(fake_probes, constrained, related):
+    # a grid of one or two points an axis is all corners, so no later wave may be left empty
+    grid = {"constrained": constrained, "related": related}
+    arc, points = points_of(grid, None)
+    runner = FakeRunner({point.key(): (70.05e-12 + point.constrained_slew * 1e-3, 41.05e-12) for point in points})
+    waves = tables.plan_waves([(arc, grid, points)])
+    assert all(wave for wave, _ in waves)
+    tables.solve_in_waves(runner, [(arc, grid, points)], log=lambda text: None)
+    for point in points:
+        pushout, pass_fail = runner.boundaries[point.key()]
+        assert pushout <= point.values["pushout"] < pushout + 0.1e-12
+        assert pass_fail <= point.values["pass_fail"] < pass_fail + 0.1e-12
+    print(f"{len(constrained)} by {len(related)}: {len(waves)} waves, {len(runner.probes)} probes")
