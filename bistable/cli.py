@@ -179,6 +179,8 @@ def main(argv=None):
             raise
         name = type(error).__name__
         print(f"bistable {args.command}: {name}: {error}", file=sys.stderr)
+        for note in getattr(error, "__notes__", []):
+            print(f"bistable {args.command}: {note}", file=sys.stderr)
         return 2
 
 
