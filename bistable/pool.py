@@ -125,6 +125,8 @@ class Pool:
     """A thread pool whose tasks each borrow a run folder of their own for the length of one run."""
 
     def __init__(self, workers, work_dir):
+        if workers is not None and (isinstance(workers, bool) or not isinstance(workers, int) or workers < 0):
+            raise ValueError(f"workers must be a count of 0 or more (0 for every core), not {workers!r}")
         self.workers = workers or default_workers()
         self.work_dir = Path(work_dir)
         self.lock = FolderLock(self.work_dir).acquire()

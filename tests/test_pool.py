@@ -243,3 +243,10 @@ def test_failed_ngspice_run_stops_queue(tmp_path):
     print("raised", caught.value, caught.value.__notes__, "logs", logs)
     assert logs == ["deck0.log", "deck1.log"]
     assert caught.value.__notes__ == ["2 queued runs of this round were not started"]
+
+
+@pytest.mark.parametrize("workers", [-1, 1.5, True])
+def test_worker_count_refused(workers, tmp_path):
+    with pytest.raises(ValueError, match="workers must be a count"):
+        Pool(workers, tmp_path / "work")
+    assert not (tmp_path / "work").exists()
