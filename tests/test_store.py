@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from bistable import cli, kitcompare, provenance, store
+from bistable import cli, config, kitcompare, provenance, store
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -252,3 +252,16 @@ def test_kitcompare_reads_through_the_store(tmp_path):
     with pytest.raises(kitcompare.KitCompareError, match="is not the hash of its own fields"):
         kitcompare.library_arcs([stored(tmp_path / "ff.json", data)])
     assert ("bistable_test_ff", "CLK-D", "setup_rising", "rise_constraint") in kitcompare.library_arcs([FLOP])
+
+
+@pytest.mark.parametrize("value", ["nan", "inf", "1e400"])
+def test_ci_store_with_a_non_finite_derate(value, tmp_path, capsys):
+    shipped = config.load(ROOT / "configs" / "sky130hd_tt.toml").corner.liberty_header
+    header = tmp_path / "header.lib"
+    header.write_text(re.sub(r"slew_derate_from_library : [0-9.]+;", f"slew_derate_from_library : {value};",
+                             shipped.read_text()[:200000], count=1))
+    sample = sample_run(tmp_path, ("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib", str(header)))
+    status, err = write_liberty(sample, capsys)
+    assert status == 2
+    assert re.search(r"slew_derate_from_library is (nan|inf), not a finite number", err), err
+    assert not (tmp_path / "lib").exists()

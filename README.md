@@ -45,7 +45,33 @@ make check             # characterises the CI sample only, then runs the tests, 
 | `bistable bench CONFIG` | solves the corners of every constraint table in chunks of alter-driven probes and again with one ngspice process per probe, on the same workers, and prints both costs and their ratio |
 | `bistable tie CONFIG --release LIB` | recomputes the release library's provenance hash from the checkout, and compares every entry of the fresh CI library with the release library's |
 
-A run configuration (`configs/sky130hd_tt.toml`) names the corner, the shipped Liberty header whose thresholds are used, the cells, the committed grids, the ngspice options, the search limits, the pushout limit P, the glitch limit G, the table criterion and the constraint load. An unknown key, a missing file, a cell that is not in the kit, or a kit that is not installed stops the command before any simulation. `configs/ci.toml` is a sample configuration: it names its own run, library and folders and takes everything else from the release configuration that its `sample_of` names. Its constraint tables hold the four corners of each committed grid, and its delay tables and pin capacitances are the whole committed grid.
+A run configuration (`configs/sky130hd_tt.toml`) names the corner, the shipped Liberty header whose thresholds are used, the cells, the committed grids, the ngspice options, the search limits, the pushout limit P, the glitch limit G, the table criterion and the constraint load. An unknown key, a missing file, a cell that is not in the kit, or a kit that is not installed stops the command before any simulation, and so does any of the checks below. `configs/ci.toml` is a sample configuration: it names its own run, library and folders and takes everything else from the release configuration that its `sample_of` names. Its constraint tables hold the four corners of each committed grid, and its delay tables and pin capacitances are the whole committed grid.
+
+## Inputs, results and work folders
+
+A configuration is checked whole when it is loaded, before any simulation. Every number must be finite and within its range below, and a value past either end is refused with the setting's name. The corner's `vdd` and `temperature` must be the operating conditions of its Liberty header, whose thresholds, derate and supplies must be finite too. The ngspice method must be `gear`, `trap` or `trapezoidal`. For any other name ngspice 45 prints "unsupported integration method" and runs its default, so a log with that line fails the run as well. `cells` names at least one cell, each once, and every cell has a grid for each timing class of its arcs, with exactly the axes of that kind (`constrained` and `related` for a constraint table, `transition` and `load_ff` for a delay table). `window_ps` is two numbers from -10000 to 10000 ps, low first, and `warm_window_ps` lies between `resolution_ps` and half the window.
+
+| setting | range |
+|---|---|
+| `vdd` | above 0, at most 1.95 V (the highest supply of the kit's hd corners) |
+| `temperature` | -40 to 100 C |
+| `reltol` | above 0, at most 0.01 |
+| `abstol` | above 0, at most 1e-9 A |
+| `tstep_ps`, `tmax_ps`, `delay_tmax_ps` | above 0, at most 100 ps |
+| `resolution_ps` | above 0, at most 10 ps |
+| `widen_count` | 0 to 16 |
+| `max_rounds` | 1 to 64 |
+| `warm_window_ps` | above 0, at most 1000 ps |
+| `batch_size` | 1 to 1024 |
+| `pushout_pct` (P) | above 0, at most 100 |
+| `glitch_pct` (G) | above 0, below 50, so that a held level stays apart from a switching one |
+| `constraint_load_ff` | above 0, at most 1000 fF |
+| `capacitance_transition_ns` | above 0, at most 10 ns |
+| `--workers` | 0 (every core the process may use) up to that number of cores |
+
+Each cell's results are written to `build/results/CORNER/CELL.json` under a temporary name and then renamed. Every command that reads the results store goes through `bistable/store.py`, which recomputes the provenance hash from the file's own fields and checks the corner and the shape of every table. `bistable liberty` also computes the provenance that a run of the configuration would have now (grids, criterion, P, G, options, models, netlists and method code) and refuses results that differ in any field, naming each one. It refuses a cell that lacks an arc or a pin of its kind or holds one more, too. The library folder is made only when there is a library to write. The store tests read the CI sample's own results, so `make test` characterises the sample first.
+
+Each run locks its work folder through a `.lock` file beside it. A second run on the same folder, or on a folder that holds it, stops at once and names the first run's process, command and start time. The lock files may stay where they are. When one ngspice run of a round fails, the queued runs of that round are not started, and the error says how many were left.
 
 ## Gates
 
