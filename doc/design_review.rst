@@ -160,3 +160,63 @@ The second plan moved CI to a fixed sample of every arc, warm-started the search
      - The reference probe of a warm point taken at the warm half-width, where clock-to-Q is already within 2 ps of its limit.
      - The reference always keeps the configured full window, whatever the point's bracket.
      - ``tests/test_tables.py`` checks that a warm point gets the same reference probe as a cold one, and ``tests/test_arcs.py`` that every reference probe passes its own criterion with a positive delay.
+
+Bad inputs
+----------
+
+The bench was given 45 bad inputs, as a new user or a careless script would give them. The netlist, raw-file and runner faults were all caught, and the ten below were not. Each now stops the command with a message that names the problem, and leaves nothing half-written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - B1
+     - high
+     - ``bistable liberty`` wrote a library with exit 0 from a results file whose provenance hash was replaced, whose corner was changed to ff, whose hold arcs or pins were removed, or which came from an older configuration (P 25 %, another grid). With one cell nothing was compared.
+     - One results store module (``bistable/store.py``) writes by rename and reads for every command. The reader recomputes the provenance hash from the file's own fields and checks the corner and every table's shape. ``bistable liberty`` also recomputes the provenance of the run as the checkout stands and names every field that differs, and checks that each cell holds exactly the arcs and pins of its kind on the configured grid.
+     - ``tests/test_store.py`` tampers with a copy of the CI sample's own results store in each of these ways, and with the fixtures, and expects ``bistable liberty`` to fail naming the problem.
+   * - B2
+     - medium
+     - A header derate of ``nan``, ``inf`` or ``1e400`` was accepted, and ``nan`` reached the written header and the driver waveform.
+     - Every number of the header must be finite (``thresholds.read_header``), and the header is read when the configuration is loaded.
+     - ``tests/test_config.py`` and ``tests/test_store.py`` (the real CI store) with each of the three values.
+   * - B3
+     - high
+     - ``method = "gaer"`` ran with ngspice's default method, because ngspice only prints "unsupported integration method" and goes on.
+     - The configuration takes only ``gear``, ``trap`` and ``trapezoidal``, and that log line fails a run.
+     - ``tests/test_config.py`` loads ``gaer``, and ``tests/test_ngspice.py`` runs ``tests/cases/unknown_method.sp``.
+   * - B4
+     - medium
+     - ``pushout_pct = 150``, ``glitch_pct = 150``, a negative ``vdd``, ``widen_count`` or ``warm_window_ps``, ``--workers -1`` and ``cells = []`` were accepted or failed late. A missing grid axis or ``window_ps`` given as text gave a bare ``KeyError`` or ``TypeError``.
+     - Every setting has a range (``config.RANGES``, listed in the README), the corner must be its header's operating conditions, and the axes, window and cells are checked by name.
+     - ``tests/test_config.py`` loads the value just past each end of every range, and each of the cases named here. ``tests/test_cli.py`` and ``tests/test_pool.py`` refuse the worker counts.
+   * - B5
+     - low
+     - A misspelt grid class (``hold_risng``) was found only after 70 s of delay simulation.
+     - Every grid class and axis is checked against the cell's kind when the configuration is loaded.
+     - ``tests/test_config.py``, which refuses any subprocess while a configuration loads.
+   * - B6
+     - medium
+     - A constraint grid of 2 points an axis crashed with ``ZeroDivisionError`` after all of its simulation, because every point was a corner and the second wave was empty.
+     - ``tables.plan_waves`` leaves out empty waves.
+     - ``tests/test_tables.py`` solves grids of 2 by 2, 1 by 2, 1 by 1 and 2 by 3 points in waves. The CI sample is such a grid and is characterised in every CI run.
+   * - B7
+     - medium
+     - Two runs at once in one work folder broke each other with misleading raw-file errors, because the pool deletes the work folder of a run in progress.
+     - Each pool locks its work folder through a lock file beside it, and a second run on that folder or on a folder that holds it stops at once, naming the first run's process, command and start time.
+     - ``tests/test_pool.py``, with a second pool in the same process and in another one, a killed holder and a garbled lock file.
+   * - B8
+     - low
+     - After one ngspice run was killed, the rest of the round's queued runs still ran for 20 s before the error was reported.
+     - After the first failure a round starts none of its queued runs, and the error says how many were left.
+     - ``tests/test_pool.py`` counts the calls with one and two workers and runs four ngspice decks whose second fails.
+   * - B9
+     - low
+     - ``bistable liberty`` left an empty ``build/lib/...`` behind when it failed.
+     - The library and its provenance record are composed first, and the folder is made only to write them.
+     - Every failing case of ``tests/test_store.py`` checks that no library folder was made.
