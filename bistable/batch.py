@@ -7,9 +7,11 @@ import numpy as np
 
 from . import deck, ngspice
 from .crossings import crossings
+from .netlist import SUPPLIES, instance_line
 from .rawfile import RawFileError, read_raw
 
-SUPPLY_NETS = {"VGND": "0", "VNB": "0", "VPB": "vdd", "VPWR": "vdd"}
+# rail nets of the deck
+RAILS = {"ground": "0", "power": "vdd"}
 
 # a probe's input crossings must land this close to their programmed times, which is far below the search
 # resolution, so a raw file written for another probe of the chunk is told apart
@@ -18,12 +20,6 @@ OWN_PROBE_TOLERANCE = 1e-15
 
 class ProbeError(ngspice.SimulationError):
     pass
-
-
-def instance_line(spec, name="x0"):
-    """The cell instance, with its supply ports on the supply nets and every other port on a net of its name."""
-    nets = [SUPPLY_NETS.get(port) or port.lower() for port in spec.ports]
-    return f"{name} {' '.join(nets)} {spec.name}"
 
 
 def source_name(pin):
@@ -75,7 +71,8 @@ def render(config, spec, probes, name, netlist, tmax=None):
     first = probes[0]
 
     # the circuit, holding the first probe's values until the control block alters them
-    circuit = [instance_line(spec)]
+    signals = {port: port.lower() for port in spec.ports if port not in SUPPLIES}
+    circuit = [instance_line("x0", spec.name, spec.ports, signals, RAILS)]
     for pin in spec.inputs:
         circuit.append(f"{source_name(pin)} {pin.lower()} 0 pwl({vector_text(first.sources[pin])})")
     for pin in spec.outputs:

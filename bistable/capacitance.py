@@ -7,7 +7,7 @@ import numpy as np
 
 from . import batch, thresholds
 from .arcs import Probe
-from .netlist import NetlistError, subckt_ports
+from .netlist import SUPPLIES, NetlistError, subckt_ports
 
 # clock pins get a preconditioning pulse so that the cell starts in a known state
 CLOCK_PINS = ("CLK", "CLK_N", "GATE", "GATE_N")
@@ -86,13 +86,13 @@ def gate_inputs(text, cell):
 def check_states(ports, inputs, pin, side_states):
     if pin not in ports:
         raise CapacitanceError(f"pin {pin} is not a port ({' '.join(ports)})")
-    if pin in batch.SUPPLY_NETS:
+    if pin in SUPPLIES:
         raise CapacitanceError(f"pin {pin} is a supply")
     if not side_states:
         raise CapacitanceError(f"no side state given for pin {pin}")
     for state in side_states:
         for name, level in state.items():
-            if name == pin or name in batch.SUPPLY_NETS or name not in ports:
+            if name == pin or name in SUPPLIES or name not in ports:
                 raise CapacitanceError(f"side state names {name}, which is not another input")
             if level not in (0, 1):
                 raise CapacitanceError(f"side state {name}={level!r} must be 0 or 1")

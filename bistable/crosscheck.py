@@ -6,7 +6,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from . import arcs, deck, ngspice
-from .netlist import extracted
+from .netlist import SUPPLIES, extracted, instance_line, subckt_ports
 from .thresholds import read_header
 
 # margin either side of the written value
@@ -26,6 +26,9 @@ OLD_EDGE = 0.8e-9
 MEASURED = 6.0e-9
 WINDOW = 4.0e-9
 FAST = 0.01e-9
+
+# rail nets of the deck
+RAILS = {"ground": "0", "power": "vdd"}
 
 
 # an instance that never switches leaves its measurement failed, which is judged as a failure here
@@ -100,23 +103,21 @@ def written_capacitance(lib_path, cell):
     raise CrosscheckError(f"{lib_path}: no cell {cell}")
 
 
-def capacitance_lines(index, spec, pin, state, vdd):
+def capacitance_lines(index, cell, ports, pin, state, vdd):
     """An instance whose PIN is charged through a resistor, the charge read by ngspice's own integral."""
-    nets = []
-    for port in spec.ports:
+    signals = {}
+    for port in ports:
+        if port in SUPPLIES:
+            continue
         if port == pin:
-            nets.append(f"cp{index}")
-        elif port in ("VGND", "VNB"):
-            nets.append("0")
-        elif port in ("VPB", "VPWR"):
-            nets.append("vdd")
+            signals[port] = f"cp{index}"
         elif port in state:
-            nets.append("vdd" if state[port] else "0")
+            signals[port] = "vdd" if state[port] else "0"
         else:
-            nets.append(f"cfloat{index}_{port.lower()}")
+            signals[port] = f"cfloat{index}_{port.lower()}"
     step = [(0, 0), (CHARGE_RISE, 0), (CHARGE_RISE + FAST, vdd), (CHARGE_FALL, vdd), (CHARGE_FALL + FAST, 0)]
     return [
-        f"xc{index} {' '.join(nets)} {spec.name}",
+        instance_line(f"xc{index}", cell, ports, signals, RAILS),
         f"vcs{index} cs{index} 0 {deck.pwl(step)}",
         f"rcs{index} cs{index} cp{index} {CHARGE_RESISTOR:g}",
     ], [
@@ -134,10 +135,10 @@ def capacitance_row(cell, pin, written, separate):
             "error_pct": error, "as_expected": error <= CAPACITANCE_PCT}
 
 
-def _instance(index, cell, clock_points, data_points, load):
-    nets = [f"clk{index}", f"d{index}", "0", "0", "vdd", "vdd", f"q{index}", f"qn{index}"]
+def _instance(index, cell, ports, clock_points, data_points, load):
+    signals = {"CLK": f"clk{index}", "D": f"d{index}", "Q": f"q{index}", "Q_N": f"qn{index}"}
     return [
-        f"x{index} {' '.join(nets)} {cell}",
+        instance_line(f"x{index}", cell, ports, signals, RAILS),
         f"vclk{index} clk{index} 0 {deck.pwl(clock_points)}",
         f"vd{index} d{index} 0 {deck.pwl(data_points)}",
         f"cq{index} q{index} 0 {load:.6g}",
@@ -197,16 +198,17 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
 
         # one deck, one instance per case and per pin and side state
         spec = arcs.cell_spec(cell)
+        ports = subckt_ports(netlist.read_text(), cell)
         capacitance_cases = [(pin, state) for pin, states in spec.capacitance_states.items() for state in states]
         lines, measures = [], []
         for index, (pin, state) in enumerate(capacitance_cases):
-            instance, charge = capacitance_lines(index, spec, pin, state, vdd)
+            instance, charge = capacitance_lines(index, cell, ports, pin, state, vdd)
             lines += instance
             measures += charge
         for index, (timing_type, data_rising, _, _, _, offset, slews) in enumerate(cases):
             clock, data = stimulus(timing_type, data_rising, offset, slews[0] * 1e-9, slews[1] * 1e-9,
                                    thresholds, vdd)
-            lines += _instance(index, cell, clock, data, load)
+            lines += _instance(index, cell, ports, clock, data, load)
             captured_high = data_rising if timing_type == "setup_rising" else not data_rising
             edge = "RISE" if captured_high else "FALL"
             level = (thresholds.output_rise if captured_high else thresholds.output_fall) / 100 * vdd

@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from .config import LIBRARY_PREFIX
@@ -13,6 +14,48 @@ EXTRACT_TCL = Path(__file__).parent / "extract.tcl"
 
 class NetlistError(Exception):
     pass
+
+
+@dataclass(frozen=True)
+class Supply:
+    rail: str
+    pg_type: str
+
+
+# supply ports of the kit's cells, each on the ground or power rail
+SUPPLIES = {
+    "VGND": Supply("ground", "primary_ground"),
+    "VNB": Supply("ground", "pwell"),
+    "VPB": Supply("power", "nwell"),
+    "VPWR": Supply("power", "primary_power"),
+}
+
+
+def pg_pins(ports):
+    """Liberty pg_pin names and types of the supply ports, in port order."""
+    return [[port, SUPPLIES[port].pg_type] for port in ports if port in SUPPLIES]
+
+
+def instance_line(name, cell, ports, signals, rails):
+    """An X line of CELL with its ports in order.
+
+    SIGNALS gives the net of every signal port and RAILS the net of each rail ("ground", "power").
+    """
+    unknown = [port for port in signals if port not in ports]
+    if unknown:
+        raise NetlistError(f"{name}: {cell} has no port {', '.join(unknown)}")
+    nets = []
+    for port in ports:
+        if port in SUPPLIES:
+            if port in signals:
+                raise NetlistError(f"{name}: port {port} of {cell} is a supply and takes no signal net")
+            net = rails.get(SUPPLIES[port].rail)
+        else:
+            net = signals.get(port)
+        if not net:
+            raise NetlistError(f"{name}: port {port} of {cell} is left unconnected")
+        nets.append(net)
+    return f"{name} {' '.join(nets)} {cell}"
 
 
 def kit_paths(kit_root, cell):

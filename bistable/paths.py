@@ -12,6 +12,7 @@ from pathlib import Path
 
 from . import deck, netlist, ngspice
 from .crossings import Hold, Levels, MeasurementError, Transition, first_crossing, judge
+from .search import Bracket
 from .thresholds import read_header
 
 CELL = "sky130_fd_sc_hd__dfxbp_1"
@@ -26,7 +27,6 @@ WIRE_CAP = 5e-15
 CLOCK_TRANSITION = 0.05e-9
 DATA_TRANSITION = 0.05e-9
 PERIOD = 10e-9
-RESOLUTION = 0.5e-12
 BRACKET = (0.0, 1.0e-9)
 
 # testbench timeline, in seconds
@@ -43,6 +43,9 @@ WINDOW = 1.5e-9
 # capture offsets far from the data edge, for FF2's own clock-to-output delays
 REFERENCE_OFFSET = 1.5e-9
 HOLD_REFERENCE_OFFSET = -0.4e-9
+
+# rail nets of path.sp
+RAILS = {"ground": "vgnd", "power": "vpwr"}
 
 EDGES = ("rise", "fall")
 CHECKS = ("setup", "hold")
@@ -61,105 +64,64 @@ class BracketError(PathError):
     pass
 
 
-# bisection of one offset in batches
+# bisection of the capture offsets
 
 
-class Boundary:
-    """The offset at which a monotone pass/fail outcome changes, searched a batch at a time."""
+@dataclass
+class Side:
+    """One offset search of a data edge.
 
-    def __init__(self, name, kind, low, high, passes_above, resolution, widen_count, points):
-        if low == high:
-            raise BracketError(f"{name}: bracket ends are equal ({low:.4g})")
-        if resolution <= 0 or points < 1 or widen_count < 0:
-            raise BracketError(f"{name}: resolution, points and widen count must be positive")
-        self.name = name
-        self.kind = kind
-        self.low, self.high = sorted((low, high))
-        self.passes_above = passes_above
-        self.resolution = resolution
-        self.widen_count = widen_count
-        self.points = points
-        self.known = {}
-        self.widened = 0
-        self.bracketed = False
+    A side that passes at low offsets is searched on the negated offset, because a Bracket fails low and
+    passes high.
+    """
 
-    def done(self):
-        return self.bracketed and self.high - self.low <= self.resolution
+    kind: str
+    passes_low: bool
+    bracket: Bracket
 
+    def offset(self, position):
+        # subtract from +0.0, so that a zero end gives +0.0 and the deck states 0.000 ps rather than -0.000 ps
+        return 0.0 - position if self.passes_low else position
+
+    @property
     def value(self):
-        if not self.done():
-            raise BracketError(f"{self.name}: search has not converged")
-        return (self.low + self.high) / 2
-
-    def pending(self):
-        if not self.bracketed:
-            return [x for x in (self.low, self.high) if x not in self.known]
-        width = self.high - self.low
-        if width <= self.resolution:
-            return []
-        count = min(self.points, math.ceil(width / self.resolution) - 1)
-        return [self.low + width * k / (count + 1) for k in range(1, count + 1)]
-
-    def record(self, offsets, passed):
-        self.known.update(zip(offsets, passed))
-        if not self.bracketed:
-            self._check_ends()
-            return
-
-        # keep the change nearest the passing end
-        inside = sorted(x for x in self.known if self.low <= x <= self.high)
-        walk = inside[::-1] if self.passes_above else inside
-        for nearer, farther in zip(walk, walk[1:]):
-            if not self.known[farther]:
-                self.low, self.high = sorted((nearer, farther))
-                break
-        self.known = {x: self.known[x] for x in (self.low, self.high)}
-
-    def _check_ends(self):
-        if self.low not in self.known or self.high not in self.known:
-            return
-        low, high = self.known[self.low], self.known[self.high]
-        if high == self.passes_above and low != self.passes_above:
-            self.bracketed = True
-            return
-        ends = f"{_outcome(low)} at {self.low * 1e12:.1f} ps and {_outcome(high)} at {self.high * 1e12:.1f} ps"
-        if low != high:
-            raise BracketError(f"{self.name}: outcome runs the wrong way, {ends}")
-        if self.widened >= self.widen_count:
-            raise BracketError(f"{self.name}: no bracket after {self.widened} widenings, {ends}")
-
-        # double the bracket towards the side the change must lie on
-        width = self.high - self.low
-        if low == self.passes_above:
-            self.low -= width
-        else:
-            self.high += width
-        self.widened += 1
+        return self.offset(self.bracket.value)
 
 
-def _outcome(passed):
-    return "pass" if passed else "fail"
+def open_side(kind, edge, passes_low, search_config, ends=BRACKET):
+    low, high = (-ends[1], -ends[0]) if passes_low else ends
+    bracket = Bracket(label=f"{kind} side, {edge} data", criterion="pushout", low=low, high=high,
+                      resolution=search_config.resolution, widen_count=search_config.widen_count,
+                      max_rounds=search_config.max_rounds)
+    return Side(kind, passes_low, bracket)
 
 
-def search(boundaries, evaluate, max_rounds):
-    """Run every boundary search together, one batch of probes per round."""
-    rounds = 0
-    while True:
-        batch = [(boundary, x) for boundary in boundaries for x in boundary.pending()]
-        if not batch:
-            break
-        rounds += 1
-        if rounds > max_rounds:
-            names = ", ".join(b.name for b in boundaries if not b.done())
-            raise BracketError(f"{names}: no convergence in {max_rounds} rounds")
-        passed = evaluate(batch)
-        if len(passed) != len(batch):
-            raise PathError(f"{len(passed)} outcomes returned for {len(batch)} probes")
-        for boundary in boundaries:
-            mine = [(x, p) for (b, x), p in zip(batch, passed) if b is boundary]
-            if mine:
-                boundary.record([x for x, _ in mine], [p for _, p in mine])
-    return {boundary.name: boundary.value() for boundary in boundaries}
+def failure(side):
+    """Why a side's search failed, with every outcome it saw by offset."""
+    outcomes = sorted((side.offset(position), passed) for position, passed in side.bracket.outcomes().items())
+    seen = ", ".join(f"{offset * 1e12:.1f} ps {'pass' if passed else 'fail'}" for offset, passed in outcomes)
+    negated = " (searched on the negated offset)" if side.passes_low else ""
+
+    # drop the bracket's own list of outcomes, which is by searched position
+    why = side.bracket.why.partition("; outcomes ")[0]
+    return f"{side.bracket.label}: {why}{negated}; outcomes by offset {seen or 'none'}"
+
+
+def search(sides, evaluate):
+    """Run every side's search together, one batch of probes per round; returns each side's offset by label."""
+    while any(side.bracket.state == "open" for side in sides):
+        asked = [(side, position) for side in sides for position in side.bracket.pending()]
+        if asked:
+            passed = evaluate([(side, side.offset(position)) for side, position in asked])
+            if len(passed) != len(asked):
+                raise PathError(f"{len(passed)} outcomes returned for {len(asked)} probes")
+            for (side, position), outcome in zip(asked, passed):
+                side.bracket.record(position, outcome)
+        for side in sides:
+            side.bracket.advance()
+            if side.bracket.state == "failed":
+                raise BracketError(failure(side))
+    return {side.bracket.label: side.value for side in sides}
 
 
 # error bound
@@ -441,11 +403,8 @@ def copy_lines(index, copy, rising, bench, launch):
     data = deck.pwl(edge_points(data_edges, bench.vdd, bench.thresholds, bench.data_transition, start_high=first))
 
     def instance(name, clock, d, q, q_n):
-        nets = {"CLK": clock, "D": d, "Q": q, "Q_N": q_n, "VGND": "vgnd", "VNB": "vgnd", "VPB": "vpwr", "VPWR": "vpwr"}
-        missing = [port for port in bench.ports if port not in nets]
-        if missing:
-            raise PathError(f"{CELL} has ports {missing} that the path does not connect")
-        return f"x{name}_{index} " + " ".join(nets[port] for port in bench.ports) + f" {CELL}"
+        signals = {"CLK": clock, "D": d, "Q": q, "Q_N": q_n}
+        return netlist.instance_line(f"x{name}_{index}", CELL, bench.ports, signals, RAILS)
 
     i = index
     return "\n".join(
@@ -540,18 +499,15 @@ def arrival(waves, index, rising, bench, launch):
     return data - clock
 
 
-def measure_edge(edge, bench, search_config, work_dir, points):
+def measure_edge(edge, bench, search_config, work_dir):
     """Arrival and the capture offsets of one data edge, by batched ngspice runs."""
     rising = edge == "rise"
     folder = Path(work_dir) / edge
-    low, high = BRACKET
+
     # search the hold side from both prior values of FF2 and keep the lower offset, because a capture edge
     # that must move Q to the old value is upset earlier than one that only keeps it
-    sides = (("setup", True), ("hold", False), ("hold from new", False))
-    boundaries = [
-        Boundary(f"{kind} side, {edge} data", kind, low, high, above, RESOLUTION, search_config.widen_count, points)
-        for kind, above in sides
-    ]
+    sides = [open_side(kind, edge, passes_low, search_config)
+             for kind, passes_low in (("setup", False), ("hold", True), ("hold from new", True))]
     state = {"round": 0, "references": None, "arrival": None}
     setup_reference = Copy("old", REFERENCE_OFFSET)
     hold_reference = Copy("new", HOLD_REFERENCE_OFFSET)
@@ -559,7 +515,7 @@ def measure_edge(edge, bench, search_config, work_dir, points):
     # probes of different searches that need the same stimulus share one copy
     def evaluate(batch):
         first = state["references"] is None
-        wanted = {Copy(PRIOR[boundary.kind], x) for boundary, x in batch}
+        wanted = {Copy(PRIOR[side.kind], x) for side, x in batch}
         if first:
             wanted |= {setup_reference, hold_reference}
         copies = sorted(wanted, key=lambda copy: (copy.prior, copy.offset))
@@ -575,12 +531,11 @@ def measure_edge(edge, bench, search_config, work_dir, points):
             }
             state["arrival"] = arrival(waves, index[setup_reference], rising, bench, launch)
         return [
-            judge_copy(waves, index[Copy(PRIOR[boundary.kind], x)], boundary.kind, rising, bench, tstop,
-                       state["references"])
-            for boundary, x in batch
+            judge_copy(waves, index[Copy(PRIOR[side.kind], x)], side.kind, rising, bench, tstop, state["references"])
+            for side, x in batch
         ]
 
-    offsets = search(boundaries, evaluate, search_config.max_rounds)
+    offsets = search(sides, evaluate)
     hold_old = offsets[f"hold side, {edge} data"]
     hold_new = offsets[f"hold from new side, {edge} data"]
     return {
@@ -598,9 +553,8 @@ def measure_edge(edge, bench, search_config, work_dir, points):
 def measure(config, work_dir, netlist_dir=NETLIST_DIR, wire_cap=WIRE_CAP):
     """ngspice figures of the path for both data edges, two runs at a time."""
     setting = bench(config, netlist_dir, wire_cap)
-    points = max(1, config.search.batch_size // (len(EDGES) * len(CHECKS)))
     with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(measure_edge, edge, setting, config.search, work_dir, points) for edge in EDGES]
+        futures = [pool.submit(measure_edge, edge, setting, config.search, work_dir) for edge in EDGES]
         results = [future.result() for future in futures]
     merged = {}
     for result in results:
@@ -629,7 +583,8 @@ def write_report(path, result):
         "",
         f"Liberty: {result['liberty']}",
         f"Wire {result['wire_cap'] * 1e15:g} fF, clock and data transitions "
-        f"{CLOCK_TRANSITION * 1e12:g} ps and {DATA_TRANSITION * 1e12:g} ps, offset resolution {RESOLUTION * 1e12:g} ps",
+        f"{CLOCK_TRANSITION * 1e12:g} ps and {DATA_TRANSITION * 1e12:g} ps, "
+        f"offsets at the passing end, resolution {result['resolution'] * 1e12:g} ps",
         "",
         f"{'figure':<20}{'OpenSTA ps':>12}{'ngspice ps':>12}{'error %':>10}{'bound %':>10}",
     ]
@@ -651,6 +606,9 @@ def write_report(path, result):
         values = [measured.get(key.format(edge) if "{}" in key else f"{key} {edge}") for edge in EDGES]
         if None not in values:
             lines.append(f"{label:<34}{values[0] * 1e12:>10.2f}{values[1] * 1e12:>10.2f}")
+    rounds = [measured.get(f"rounds {edge}") for edge in EDGES]
+    if None not in rounds:
+        lines.append(f"{'ngspice rounds':<34}{rounds[0]:>10}{rounds[1]:>10}")
     lines += [
         "",
         f"Worst: {result['worst']}, {result['worst_error'] * 100:.2f} %",
@@ -715,6 +673,7 @@ def run(config, lib_path, report_path=REPORT_PATH, work_dir=WORK_DIR, measured=N
         "liberty": str(lib_path),
         "bound": BOUND,
         "wire_cap": wire_cap,
+        "resolution": config.search.resolution,
         "figures": figures,
         "worst": worst,
         "worst_error": error,

@@ -482,7 +482,7 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
         "corner": config.corner.name,
         "provenance": {"hash": provenance.digest(fields), "fields": fields},
         "area": netlist_module.lef_area(config.corner.kit_root, cell),
-        "pg_pins": [["VGND", "primary_ground"], ["VNB", "pwell"], ["VPB", "nwell"], ["VPWR", "primary_power"]],
+        "pg_pins": netlist_module.pg_pins(spec.ports),
         "storage": spec.storage,
         "pins": pins,
         "timing": timing,

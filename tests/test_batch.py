@@ -96,6 +96,13 @@ def test_chunk_renders_one_instance_and_a_transient_per_probe(setting):
     assert len(set(stops)) > 1
 
 
+def test_probe_deck_instance_line_is_unchanged(setting):
+    run, header, path = setting
+    text, _, _ = batch.render(run, arcs.cell_spec(CELL), eight_probes(header), "chunk", path)
+    instances = [line for line in text.splitlines() if line.startswith("x")]
+    assert instances == [f"x0 clk d 0 0 vdd vdd q q_n {CELL}"]
+
+
 @pytest.mark.ngspice
 def test_probe_alone_and_fifth_of_eight_cross_at_the_same_times(setting, tmp_path):
     run, header, path = setting

@@ -141,3 +141,35 @@ def test_written_capacitance_is_read_per_pin(tmp_path):
     assert crosscheck.written_capacitance(lib, "bistable_test_ff") == pytest.approx(expected)
     with pytest.raises(CrosscheckError):
         crosscheck.written_capacitance(lib, "no_such_cell")
+
+
+# instances of the cross-check deck
+
+
+PORTS = "CLK D VGND VNB VPB VPWR Q Q_N".split()
+
+
+def test_instance_takes_the_cell_port_order():
+    points = [(0, 0), (1e-9, 1.8)]
+    assert crosscheck._instance(4, CELL, PORTS, points, points, 2e-15)[0] == \
+        f"x4 clk4 d4 0 0 vdd vdd q4 qn4 {CELL}"
+    reordered = "D Q_N VPB CLK VGND Q VPWR VNB".split()
+    lines = crosscheck._instance(4, CELL, reordered, points, points, 2e-15)
+    assert lines[0] == f"x4 d4 qn4 vdd clk4 0 q4 vdd 0 {CELL}"
+    assert lines[1].startswith("vclk4 clk4 0 ") and lines[2].startswith("vd4 d4 0 ")
+
+
+def test_capacitance_instance_takes_the_cell_port_order():
+    lines, _ = crosscheck.capacitance_lines(1, CELL, PORTS, "D", {"CLK": 1.0}, 1.8)
+    assert lines[0] == f"xc1 vdd cp1 0 0 vdd vdd cfloat1_q cfloat1_q_n {CELL}"
+    reordered = "Q VPWR CLK VNB Q_N D VGND VPB".split()
+    lines, _ = crosscheck.capacitance_lines(1, CELL, reordered, "D", {"CLK": 0.0}, 1.8)
+    assert lines[0] == f"xc1 cfloat1_q vdd 0 0 cfloat1_q_n cp1 0 vdd {CELL}"
+
+
+def test_instance_on_a_cell_without_q_n_fails():
+    ports = [port for port in PORTS if port != "Q_N"]
+    with pytest.raises(netlist.NetlistError, match=f"x0: {CELL} has no port Q_N"):
+        crosscheck._instance(0, CELL, ports, [(0, 0)], [(0, 0)], 2e-15)
+    with pytest.raises(netlist.NetlistError, match=f"x0: port SET_B of {CELL} is left unconnected"):
+        crosscheck._instance(0, CELL, PORTS + ["SET_B"], [(0, 0)], [(0, 0)], 2e-15)

@@ -111,3 +111,39 @@ def test_missing_extracted_netlist_names_the_command(tmp_path):
         netlist.extracted(tmp_path, "sky130_fd_sc_hd__dfxbp_1")
     (tmp_path / "sky130_fd_sc_hd__dfxbp_1.spice").write_text("* stand-in\n")
     assert netlist.extracted(tmp_path, "sky130_fd_sc_hd__dfxbp_1") == tmp_path / "sky130_fd_sc_hd__dfxbp_1.spice"
+
+
+# instance lines and supply pins
+
+
+PORTS = "CLK D VGND VNB VPB VPWR Q Q_N".split()
+SIGNALS = {"CLK": "clk", "D": "d", "Q": "q", "Q_N": "qn"}
+RAILS = {"ground": "0", "power": "vdd"}
+
+
+def test_instance_line_follows_the_port_order():
+    assert netlist.instance_line("x1", CELL, PORTS, SIGNALS, RAILS) == f"x1 clk d 0 0 vdd vdd q qn {CELL}"
+    reordered = "Q_N VPWR D VNB Q VGND CLK VPB".split()
+    assert netlist.instance_line("x1", CELL, reordered, SIGNALS, RAILS) == f"x1 qn vdd d 0 q 0 clk vdd {CELL}"
+
+
+@pytest.mark.parametrize(
+    "ports, signals, rails, match",
+    [
+        (PORTS + ["SET_B"], SIGNALS, RAILS, f"x1: port SET_B of {CELL} is left unconnected"),
+        (PORTS, {key: SIGNALS[key] for key in ("CLK", "D", "Q")}, RAILS, f"x1: port Q_N of {CELL} is left unconnected"),
+        ([port for port in PORTS if port != "Q_N"], SIGNALS, RAILS, f"x1: {CELL} has no port Q_N"),
+        (PORTS, dict(SIGNALS, RESET_B="rb"), RAILS, f"x1: {CELL} has no port RESET_B"),
+        (PORTS, SIGNALS, {"ground": "0"}, f"x1: port VPB of {CELL} is left unconnected"),
+        (PORTS, dict(SIGNALS, VPWR="vdd"), RAILS, f"x1: port VPWR of {CELL} is a supply"),
+    ],
+)
+def test_instance_line_names_the_port_it_cannot_connect(ports, signals, rails, match):
+    with pytest.raises(NetlistError, match=match):
+        netlist.instance_line("x1", CELL, ports, signals, rails)
+
+
+def test_pg_pins_in_port_order():
+    assert netlist.pg_pins(PORTS) == [["VGND", "primary_ground"], ["VNB", "pwell"], ["VPB", "nwell"],
+                                      ["VPWR", "primary_power"]]
+    assert netlist.pg_pins(["VPWR", "A", "VGND"]) == [["VPWR", "primary_power"], ["VGND", "primary_ground"]]

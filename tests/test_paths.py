@@ -1,5 +1,6 @@
 """Timed-path gate"""
 
+import dataclasses
 import os
 from pathlib import Path
 
@@ -104,7 +105,7 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
 
     monkeypatch.setattr(paths, "simulate", broken)
     with pytest.raises(ngspice.SimulationError):
-        paths.measure_edge("rise", None, load(CONFIG).search, tmp_path, 6)
+        paths.measure_edge("rise", None, load(CONFIG).search, tmp_path)
 
 
 # error bound
@@ -143,54 +144,117 @@ def test_missing_ngspice_figure_fails():
         paths.compare({"arrival rise": 1e-10}, {"arrival fall": 1e-10})
 
 
-# bisection
+# offset searches
 
 
-def run_search(boundary, edge_at):
-    def evaluate(batch):
-        if boundary.passes_above:
-            return [x >= edge_at for _, x in batch]
-        return [x <= edge_at for _, x in batch]
-
-    return paths.search([boundary], evaluate, max_rounds=20)[boundary.name]
+PS = 1e-12
 
 
-@pytest.mark.parametrize("passes_above", [True, False])
-@pytest.mark.parametrize("ends", [(0.0, 1e-9), (1e-9, 0.0)])
-def test_search_finds_boundary(passes_above, ends):
-    boundary = paths.Boundary("side", "setup", *ends, passes_above, 0.5e-12, 3, 6)
-    found = run_search(boundary, 432.1e-12)
-    print("boundary found at", found * 1e12, "ps")
-    assert abs(found - 432.1e-12) <= 0.5e-12
+class FakePath:
+    """Outcomes of a made-up path in place of ngspice: each check passes on its own side of a boundary offset."""
+
+    def __init__(self, monkeypatch, boundaries, backwards=()):
+        self.boundaries = boundaries
+        self.backwards = backwards
+        self.runs = []
+        monkeypatch.setattr(paths, "simulate", self.simulate)
+        monkeypatch.setattr(paths, "reference_delay", lambda waves, index, start_high, bench, tstop: 300 * PS)
+        monkeypatch.setattr(paths, "arrival", lambda waves, index, rising, bench, launch: 350 * PS)
+        monkeypatch.setattr(paths, "judge_copy", self.judge)
+
+    def simulate(self, copies, rising, bench, folder, name):
+        self.runs.append(list(copies))
+        return copies, paths.LAUNCH, 10e-9
+
+    def judge(self, waves, index, kind, rising, bench, tstop, references):
+        offset = waves[index].offset
+        passes_high = (kind == "setup") != (kind in self.backwards)
+        return offset >= self.boundaries[kind] if passes_high else offset <= self.boundaries[kind]
 
 
-@pytest.mark.parametrize("passes_above", [True, False])
-def test_search_widens(passes_above):
-    boundary = paths.Boundary("side", "hold", 0.0, 1e-9, passes_above, 0.5e-12, 3, 6)
-    assert abs(run_search(boundary, -1.7e-9) + 1.7e-9) <= 0.5e-12
-    boundary = paths.Boundary("side", "hold", 0.0, 1e-9, passes_above, 0.5e-12, 3, 6)
-    assert abs(run_search(boundary, 2.3e-9) - 2.3e-9) <= 0.5e-12
+def search_config(**changes):
+    return dataclasses.replace(load(CONFIG).search, **changes)
 
 
-def test_search_without_bracket_fails():
-    boundary = paths.Boundary("setup side, rise data", "setup", 0.0, 1e-9, True, 0.5e-12, 2, 6)
-    with pytest.raises(paths.BracketError, match=r"setup side, rise data: no bracket after 2 widenings, fail .* fail"):
-        run_search(boundary, 10e-9)
+BOUNDARIES = {"setup": 435.03 * PS, "hold": 409.47 * PS, "hold from new": 400.21 * PS}
 
 
-def test_search_wrong_way_fails():
-    boundary = paths.Boundary("hold side, fall data", "hold", 0.0, 1e-9, True, 0.5e-12, 3, 6)
+def test_offsets_are_the_passing_ends(monkeypatch, tmp_path):
+    fake = FakePath(monkeypatch, BOUNDARIES)
+    config = search_config()
+    result = paths.measure_edge("rise", None, config, tmp_path)
+    print({name: value / PS for name, value in result.items() if "offset" in name})
 
-    def evaluate(batch):
-        return [x <= 0.5e-9 for _, x in batch]
+    # setup passes high and hold passes low, and each value is a passing offset within the resolution
+    setup = result["setup offset rise"]
+    assert BOUNDARIES["setup"] <= setup < BOUNDARIES["setup"] + config.resolution
+    for kind, key in (("hold", "hold offset rise, FF2 at old"), ("hold from new", "hold offset rise, FF2 at new")):
+        assert BOUNDARIES[kind] - config.resolution < result[key] <= BOUNDARIES[kind]
+        assert fake.judge([paths.Copy("old", result[key])], 0, kind, True, None, None, None)
 
-    with pytest.raises(paths.BracketError, match="hold side, fall data: outcome runs the wrong way"):
-        paths.search([boundary], evaluate, max_rounds=20)
+    # one run per round, the first with both ends of every search and the two references
+    assert result["rounds rise"] == len(fake.runs) <= config.max_rounds
+    assert len(fake.runs[0]) == 6
+    assert all(len(copies) <= 3 for copies in fake.runs[1:])
 
 
-def test_equal_ends_fail():
-    with pytest.raises(paths.BracketError):
-        paths.Boundary("side", "setup", 1e-9, 1e-9, True, 0.5e-12, 3, 6)
+@pytest.mark.parametrize("old, new", [(409.47 * PS, 400.21 * PS), (400.21 * PS, 409.47 * PS)])
+def test_hold_offset_is_the_least_over_both_prior_values(monkeypatch, tmp_path, old, new):
+    FakePath(monkeypatch, dict(BOUNDARIES, **{"hold": old, "hold from new": new}))
+    result = paths.measure_edge("fall", None, search_config(), tmp_path)
+    lesser = "old" if old < new else "new"
+    assert result["hold offset fall"] == result[f"hold offset fall, FF2 at {lesser}"]
+    assert result["hold offset fall"] == pytest.approx(min(old, new), abs=0.1 * PS)
+
+
+# two widenings reach 4 ns on the setup side and -3 ns on the hold side, whose step starts at its 0 ps end
+@pytest.mark.parametrize("kind, reached, missed, negated", [
+    ("setup", 3.9e-9, 4.1e-9, ""),
+    ("hold from new", -2.9e-9, -3.1e-9, " (searched on the negated offset)"),
+])
+def test_search_without_bracket_fails(monkeypatch, tmp_path, kind, reached, missed, negated):
+    FakePath(monkeypatch, dict(BOUNDARIES, **{kind: reached}))
+    result = paths.measure_edge("rise", None, search_config(widen_count=2), tmp_path)
+    assert result[f"{kind.replace(' from new', '')} offset rise"] == pytest.approx(reached, abs=0.1 * PS)
+
+    FakePath(monkeypatch, dict(BOUNDARIES, **{kind: missed}))
+    with pytest.raises(paths.BracketError) as error:
+        paths.measure_edge("rise", None, search_config(widen_count=2), tmp_path)
+    message = str(error.value)
+    print(message)
+    assert message.startswith(f"{kind} side, rise data: no bracket formed after widening 2 times")
+    assert negated in message
+    assert message.count("outcomes") == 1
+    assert "; outcomes by offset " in message and " pass" not in message.split("; outcomes by offset ")[1]
+
+
+def test_search_running_backwards_fails(monkeypatch, tmp_path):
+    FakePath(monkeypatch, BOUNDARIES, backwards=("hold",))
+    with pytest.raises(paths.BracketError, match=r"hold side, rise data: passes at the low end .* "
+                                                 r"\(searched on the negated offset\); outcomes by offset "
+                                                 r"0\.0 ps fail, 1000\.0 ps pass"):
+        paths.measure_edge("rise", None, search_config(), tmp_path)
+
+
+def test_round_limit_just_either_side(monkeypatch, tmp_path):
+    # the ends take one round and 1000 ps halves below 0.1 ps in fourteen more
+    FakePath(monkeypatch, BOUNDARIES)
+    result = paths.measure_edge("rise", None, search_config(max_rounds=15), tmp_path)
+    assert result["rounds rise"] == 15
+    FakePath(monkeypatch, BOUNDARIES)
+    with pytest.raises(paths.BracketError, match=r"side, rise data: still 0\.122 ps wide after 14 rounds"):
+        paths.measure_edge("rise", None, search_config(max_rounds=14), tmp_path)
+
+
+def test_report_states_the_resolution(tmp_path):
+    result = {"liberty": "hand.lib", "wire_cap": 5e-15, "resolution": 0.1 * PS, "bound": paths.BOUND,
+              "figures": {"arrival rise": {"sta": 350 * PS, "ngspice": 349 * PS, "error": 0.003}},
+              "ngspice": {"rounds rise": 15, "rounds fall": 16}, "worst": "arrival rise", "worst_error": 0.003,
+              "status": "pass", "cpu_seconds": 1.0}
+    paths.write_report(tmp_path / "paths.txt", result)
+    text = (tmp_path / "paths.txt").read_text()
+    assert "offsets at the passing end, resolution 0.1 ps" in text
+    assert "ngspice rounds                            15        16" in text
 
 
 # deck stimulus
@@ -227,6 +291,12 @@ def test_copy_preconditions_capture_flop():
     assert from_new[1] == "1.8" and len(from_new) == 10
     with pytest.raises(paths.PathError):
         data_source("neither")
+
+    # both flops on the path's rails, in the cell's port order
+    lines = paths.copy_lines(3, paths.Copy("old", 0.0), True, setting, paths.LAUNCH).splitlines()
+    assert lines[0] == "* copy 3, FF2 at the old value, offset 0.000 ps"
+    assert f"xlaunch_3 clk1_3 d1_3 vgnd vgnd vpwr vpwr d2_3 qn1_3 {paths.CELL}" in lines
+    assert f"xcapture_3 clk2_3 d2_3 vgnd vgnd vpwr vpwr q2_3 qn2_3 {paths.CELL}" in lines
 
 
 # the gate on the characterised library
