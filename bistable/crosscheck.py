@@ -1,12 +1,14 @@
 """Written setup and hold values against a separate simulation"""
 
 import re
+from contextlib import ExitStack
 from pathlib import Path
 
 from liberty.parser import parse_liberty
 
 from . import arcs, deck, ngspice
 from .netlist import SUPPLIES, extracted, instance_line, subckt_ports
+from .pool import FolderLock
 from .thresholds import read_header
 
 # margin either side of the written value
@@ -174,6 +176,15 @@ def stimulus(timing_type, data_rising, offset, data_slew, clock_slew, thresholds
 
 
 def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", report_path=None, log=print):
+    # lock every cell's folder before anything runs
+    folders = {cell: Path(work_dir) / config.name / cell / "crosscheck" for cell in config.cells}
+    with ExitStack() as locks:
+        for folder in folders.values():
+            locks.enter_context(FolderLock(folder))
+        return _run(config, lib_path, netlist_dir, folders, report_path, log)
+
+
+def _run(config, lib_path, netlist_dir, folders, report_path, log):
     header = read_header(config.corner.liberty_header)
     thresholds = header.thresholds
     vdd = config.corner.vdd
@@ -226,7 +237,7 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
             tran=deck.tran_line(config.options, MEASURED + WINDOW), raw="crosscheck.raw",
             saves=" ".join(f"v(q{index})" for index in range(len(cases))),
         )
-        folder = Path(work_dir) / config.name / cell / "crosscheck"
+        folder = folders[cell]
         ngspice.run(text, folder, "crosscheck", ["v(q0)"], MEASURED + WINDOW, allowed=MEASURE_FAILED)
         log_text = (folder / "crosscheck.log").read_text()
         measured = {}

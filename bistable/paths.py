@@ -12,6 +12,7 @@ from pathlib import Path
 
 from . import deck, netlist, ngspice
 from .crossings import Hold, Levels, MeasurementError, Transition, first_crossing, judge
+from .pool import FolderLock
 from .search import Bracket
 from .thresholds import read_header
 
@@ -647,8 +648,12 @@ def _cpu():
 
 def run(config, lib_path, report_path=REPORT_PATH, work_dir=WORK_DIR, measured=None, wire_cap=WIRE_CAP):
     """Time the path with OpenSTA on LIB_PATH and compare it with ngspice; MEASURED reuses ngspice figures."""
+    with FolderLock(work_dir):
+        return _run(config, lib_path, report_path, Path(work_dir), measured, wire_cap)
+
+
+def _run(config, lib_path, report_path, work_dir, measured, wire_cap):
     start = _cpu()
-    work_dir = Path(work_dir)
 
     # run OpenSTA first, because it is quick and fails early
     print(f"paths: OpenSTA on {lib_path}", flush=True)

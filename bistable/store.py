@@ -300,7 +300,7 @@ def differences(stored, wanted, name=""):
 
 def check_run(data, config, fields, path):
     """DATA must come from a run of CONFIG as the checkout stands (FIELDS), and hold every arc of its cell."""
-    from . import arcs
+    from . import arcs, netlist
 
     where = f"{path} ({data['cell']})"
     if data["corner"] != config.corner.name:
@@ -320,6 +320,8 @@ def check_run(data, config, fields, path):
     wanted_pins = {pin["name"]: pin["direction"] for pin in spec.pins}
     if stored_pins != wanted_pins:
         raise StoreError(f"{where}: pins {stored_pins} are not the cell's {wanted_pins}")
+    if data["pg_pins"] != netlist.pg_pins(spec.ports):
+        raise StoreError(f"{where}: pg_pins {data['pg_pins']} are not the cell's {netlist.pg_pins(spec.ports)}")
     if data["storage"] != spec.storage:
         raise StoreError(f"{where}: storage group {_shown(data['storage'])} is not the cell's")
 

@@ -250,3 +250,18 @@ def test_worker_count_refused(workers, tmp_path):
     with pytest.raises(ValueError, match="workers must be a count"):
         Pool(workers, tmp_path / "work")
     assert not (tmp_path / "work").exists()
+
+
+def test_paths_and_crosscheck_lock_their_folders(tmp_path):
+    from types import SimpleNamespace
+
+    from bistable import crosscheck, paths
+
+    # a held folder stops both commands before they run a tool
+    with FolderLock(tmp_path / "paths"):
+        with pytest.raises(FolderInUse, match="paths is in use by pid"):
+            paths.run(None, tmp_path / "absent.lib", work_dir=tmp_path / "paths")
+    with FolderLock(tmp_path / "work" / "ci" / "cell" / "crosscheck"):
+        run = SimpleNamespace(name="ci", cells=("cell",), corner=SimpleNamespace(liberty_header=None))
+        with pytest.raises(FolderInUse, match="crosscheck is in use by pid"):
+            crosscheck.run(run, tmp_path / "absent.lib", work_dir=tmp_path / "work")

@@ -202,7 +202,12 @@ def pass_fail_written(data):
     arc["tables"] = arc["criteria"]["pass_fail"]
 
 
+def drop_pwell(data):
+    data["pg_pins"] = [pin for pin in data["pg_pins"] if pin[0] != "VNB"]
+
+
 TAMPERED = {
+    "pg_pin VNB removed": (drop_pwell, "pg_pins .* are not the cell's"),
     "hash replaced": (replace_hash, "is not the hash of its own fields"),
     "corner changed to ff": (only_corner_ff, "corner 'ff', but its run was at corner 'tt'"),
     "an ff run": (corner_ff, "results at corner 'ff', the configuration is at 'tt'"),
