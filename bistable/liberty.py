@@ -49,16 +49,20 @@ def _check_supplies(data, voltage_names):
             raise LibertyError(f"{data['cell']}: pg_pin {name} has no voltage_map in the header")
 
 
-def read_store(results_paths, header, cells=None):
-    """Cells of the stored results, each checked on its own and against the header's supplies."""
+def _stored(read, header):
+    """The cells that READ takes from the results store, each checked against the header's supplies."""
     try:
-        loaded = store.read_many(results_paths, cells)
+        cells = read()
     except store.StoreError as error:
         raise LibertyError(str(error)) from error
     voltage_names = {name for name, _ in header.voltage_map}
-    for data in loaded:
+    for data in cells:
         _check_supplies(data, voltage_names)
-    return loaded
+    return cells
+
+
+def read_store(results_paths, header, cells=None):
+    return _stored(lambda: store.read_many(results_paths, cells), header)
 
 
 # Library header
@@ -312,13 +316,7 @@ def write_library(results_paths, header, library_name, out_path, cells=None):
 
 def write_run(config, header, out_path, netlist_dir="build/netlists"):
     """Write the library of CONFIG from results that its run, as the checkout stands, would make."""
-    try:
-        cells = store.read_run(config, netlist_dir)
-    except store.StoreError as error:
-        raise LibertyError(str(error)) from error
-    voltage_names = {name for name, _ in header.voltage_map}
-    for data in cells:
-        _check_supplies(data, voltage_names)
+    cells = _stored(lambda: store.read_run(config, netlist_dir), header)
     return write_cells(cells, header, config.library, out_path)
 
 

@@ -220,3 +220,8 @@ The bench was given 45 bad inputs, as a new user or a careless script would give
      - ``bistable liberty`` left an empty ``build/lib/...`` behind when it failed.
      - The library and its provenance record are composed first, and the folder is made only to write them.
      - Every failing case of ``tests/test_store.py`` checks that no library folder was made.
+   * - B10
+     - medium
+     - The supply ports were mapped to nets in five places, and ``crosscheck._instance`` wrote a fixed port order that breaks on any other cell. ``bistable paths`` kept its own bisection, which returned the midpoint of a 0.5 ps bracket, while the tables take the passing end at the configured resolution.
+     - One supply table and one instance line built from the cell's port list (``netlist.SUPPLIES`` and ``netlist.instance_line``), used by the probe decks, the capacitance probes, the cross-check and the timed path, and ``pg_pins`` written from the same table. ``bistable paths`` searches with ``search.Bracket`` at the configured resolution and takes the passing end.
+     - ``tests/test_netlist.py`` and ``tests/test_crosscheck.py`` build instance lines from port lists in two orders and refuse an unconnected or unknown port. ``tests/test_batch.py`` checks that the probe deck's instance line is unchanged. ``tests/test_paths.py`` checks that each offset is the passing end within 0.1 ps for a setup and a hold search, keeps the lesser hold offset in both orders and fails a bracket that cannot be formed. The timed path gate runs in every CI run.

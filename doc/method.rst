@@ -134,3 +134,8 @@ Unseen points
 -------------
 
 ``bistable unseen`` reads every constraint table of the library that it is given, matches its axes by name, and solves fresh points with the project's bisection, each started from a bracket around the table's own value. For each table it takes four points off the grid in both axes (fractions 0.3 to 0.7 of an interval, never its midpoint): one in the last interval of both axes, one in the first interval of the constrained axis and the last of the related one, the reverse, and one near the middle of the table. It adds the points that a separate check once found out of bound (``FOUND`` in ``bistable/unseen.py``), which stay on the list after the grid passes them. The gate fails when any point is off its interpolated table value by more than 5 % or 2 ps, whichever is larger.
+
+Timed paths
+-----------
+
+``bistable paths`` builds a path of two dfxbp_1 flops joined by a 5 fF wire, times it in OpenSTA (``sta/path.tcl``) on the library it is given, and simulates the same path at transistor level. OpenSTA's arrival at the second flop's D must first equal the table lookup done by hand within 0.5 ps. ngspice then finds the capture offsets, the time from the launch clock edge to the capture clock edge at which the second flop's outcome changes, with the same bisection as the tables (``search.Bracket``). Each search ends at the configured resolution (0.1 ps) and takes the passing end. The setup side passes at large offsets. The hold side passes at small ones and is searched on the negated offset, from both prior values of the second flop, and the lesser offset is kept. Every open search of one data edge puts its probe into the same deck as a copy of the path, one deck a round. OpenSTA's figures are the offsets of zero setup and zero hold slack, and each must lie within 10 % of ngspice's.
