@@ -135,7 +135,7 @@ Both missed the 10 by 10 table, so the grid had to be refined there. Both points
 Library
 -------
 
-``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine (the code of commit b2c0e97, copied into ``doc/samples`` by the commit that follows it), in 8 min 10 s with the CI sample and the tie check. The release characterisation solved 864 constraint points (13 by 16 setup_rising and 14 by 16 hold_rising, both edges) and 49 delay points in 12,758 probes and 835 ngspice runs, 2,075 CPU-s of ngspice and 403 s of wall time on 8 busy cores. The constraint points took 12,709 probes, 14.7 a point with both criteria and the reference, and 2,028 CPU-s (0.160 CPU-s a probe, 2.3 a point). The run's provenance hash is ``863001ecb8412b2c0ffc4afcb5a22633a360104e66aff423769f74a4cfa7841d``. An earlier run of the same method (commit d07ec6f), whose code differed only by an unused function and the place of the netlist check, wrote every entry of both libraries exactly as this one did, with the same probe counts.
+``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine (the code of commit a9ab4c3, copied into ``doc/samples`` by the commit that follows it), in 8 min 31 s with the CI sample and the tie check. The release characterisation solved 864 constraint points (13 by 16 setup_rising and 14 by 16 hold_rising, both edges) and 49 delay points in 12,758 probes and 835 ngspice runs, 2,165 CPU-s of ngspice and 418 s of wall time on 8 busy cores. The constraint points took 12,709 probes, 14.7 a point with both criteria and the reference, and 2,120 CPU-s (0.167 CPU-s a probe, 2.5 a point). The run's provenance hash is ``0f90fcb4026356479f67540ee3295364cdd0ee84681f5a97d1fd76c2c696df12``. Its code differs from that of the run before (commit b2c0e97) in the results store, the shared instance line and a fatal log line, none of which moves a value. Every entry of both libraries is as that run wrote it, with the same probe counts, and only the provenance hash changed.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +171,7 @@ Library
      - 7,874
      - 13.3
 
-The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml`` (475 probes in 36 ngspice runs, 130 CPU-s, 72 s), and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's.
+The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml`` (475 probes in 36 ngspice runs, 131 CPU-s, 75 s), and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's.
 
 Against the library of the batch decks (commit 9087b40), the constraint entries moved by a median of 0.22 to 0.46 ps per table. The largest moves were in hold_rising: -3.85 ps at D 0.01 ns, CLK 0.01 ns in the rise table, from the settled timeline (``doc/method.rst``, Probes), and 3.59 ps in the fall table at D 0.667 ns, CLK 0.041 ns. setup_rising moved by at most 1.25 ps, and the delay tables by at most 0.36 ps (Q cell_rise and Q_N cell_fall at the smallest transitions, which the later first edge moves).
 
