@@ -198,7 +198,7 @@ Pin capacitance at a 0.1 ns transition, the largest over the side states:
 CI
 --
 
-``.ci/run`` was run to its end on a clean clone of main (commit 21ac126) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 340 s (5.7 min), within the 45-minute budget. Its steps:
+``.ci/run`` was run to its end on a clean clone of main (commit 85d1067) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 293 s (4.9 min), within the 45-minute budget. Its steps:
 
 .. list-table::
    :header-rows: 1
@@ -207,41 +207,41 @@ CI
      - time (s)
      - share
    * - apt and pip installs, netlist extraction, ``bistable liberty configs/ci.toml``
-     - 28
+     - 22
      - 8 %
    * - ``bistable characterise configs/ci.toml`` (2 workers)
-     - 85
-     - 25 %
-   * - ``pytest`` (339 tests)
-     - 96
-     - 28 %
+     - 71
+     - 24 %
+   * - ``pytest`` (479 tests)
+     - 87
+     - 30 %
    * - ``signoff run signoff/ci.toml``
-     - 25
-     - 7 %
+     - 24
+     - 8 %
    * - ``signoff run signoff/bistable.toml``
-     - 10
+     - 8
      - 3 %
    * - ``bistable tie``, ``bistable kitcompare`` and ``bistable synth``
-     - 7
+     - 6
      - 2 %
    * - ``bistable unseen`` (18 points)
      - 16
      - 5 %
    * - ``bistable crosscheck``
-     - 17
+     - 16
      - 5 %
-   * - ``bistable paths``
-     - 56
-     - 16 %
+   * - ``bistable paths`` (15 rounds an edge)
+     - 43
+     - 15 %
 
-The CI sample took 475 probes in 36 ngspice runs and 139 CPU-s of ngspice: 49 delay points, the pin capacitances, and 16 constraint points solved cold in 426 probes (26.6 a point, 0.196 CPU-s a probe). The same run on commit 943c237, whose library differed only in its provenance hash, took 313 s. A run on commit 2144561 while the grid study kept the other 6 cores busy took 419 s and failed one test that still expected ``widen_count = 3``, which commit 07917e0 brought up to date.
+The CI sample took 475 probes in 36 ngspice runs and 114 CPU-s of ngspice: 49 delay points, the pin capacitances, and 16 constraint points solved cold in 426 probes (26.6 a point, 0.170 CPU-s a probe). The run before it on commit 9b3b992 took 268 s and failed one test, because the planted writer swap applied to ``bistable/liberty.py`` 4 lines off its stated place after an edit there. Commit 85d1067 moved the patch to the new line numbers. The timed path now bisects to the configured 0.1 ps in 15 rounds an edge, where it took 6 rounds of up to 12 copies to 0.5 ps before, and took 43 s against 56 s at commit 21ac126, which took 340 s in all.
 
-One table of four corner points costs about 18 s of the sample on 2 cores and about 4 s of unseen points, and a cell adds about 8 s of delays and capacitance, 30 s of the two sign-off runs and 17 s of cross-check. The six cells of the specification solve 46 constraint tables in the sample (dfxbp_1 4, dfrtp_4 6, sdfxtp_1 16 with SCE in both orders, edfxtp_1 12 with DE in both orders, dlxtp_1 4, dlclkp_2 4). With the tests, the installs and two more timed paths (latch and gated clock, about 56 s each) that comes to about 27 min on 2 cores, within the 45-minute budget. This is a projection from one cell. It can only be measured when the other five cells are built, so it stands in ``signoff/pending``.
+One table of four corner points costs about 18 s of the sample on 2 cores and about 4 s of unseen points, and a cell adds about 8 s of delays and capacitance, 30 s of the two sign-off runs and 17 s of cross-check. The six cells of the specification solve 46 constraint tables in the sample (dfxbp_1 4, dfrtp_4 6, sdfxtp_1 16 with SCE in both orders, edfxtp_1 12 with DE in both orders, dlxtp_1 4, dlclkp_2 4). With the tests, the installs and two more timed paths (latch and gated clock, about 45 s each) that comes to about 27 min on 2 cores, within the 45-minute budget. This is a projection from one cell. It can only be measured when the other five cells are built, so it stands in ``signoff/pending``.
 
 Gates
 -----
 
-All from the 2-core ``.ci/run`` on commit 21ac126 above, on the committed release library (the CI sign-off on the fresh CI library).
+All from the 2-core ``.ci/run`` on commit 85d1067 above, on the committed release library (the CI sign-off on the fresh CI library).
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ All from the 2-core ``.ci/run`` on commit 21ac126 above, on the committed releas
      - SIGNOFF PASS; signoff gives the constraints 14 % from the kit's at the median, which it does not judge
      - SIGNOFF PASS
    * - provenance tie
-     - the checkout hashes to the release library's ``863001ec...``
+     - the checkout hashes to the release library's ``0f90fcb4...``
      - equal
    * - entry tie
      - every entry and index value of the fresh CI library equals the release library's, as printed
@@ -271,7 +271,7 @@ All from the 2-core ``.ci/run`` on commit 21ac126 above, on the committed releas
      - every setup and hold at the middle point of its grid works 5 % or 2 ps above the written value and fails as far below it; CLK capacitance within 1.74 % and D within 1.95 % of a resistor-driven charge
      - 5 %
    * - timed path (``bistable paths``)
-     - worst 0.97 % (hold offset, falling data: OpenSTA 389.2 ps, ngspice 393.0 ps); arrivals 349.6 and 350.3 ps against 348.3 and 350.0 ps
+     - worst 0.98 % (hold offset, falling data: OpenSTA 389.2 ps, ngspice 393.07 ps, the passing end at 0.1 ps); arrivals 349.6 and 350.3 ps against 348.3 and 350.0 ps
      - 10 %
    * - Yosys mapping (``bistable synth``)
      - 12 of 12 registers mapped onto sky130_fd_sc_hd__dfxbp_1
