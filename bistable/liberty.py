@@ -1,7 +1,6 @@
 """Liberty writer"""
 
 import json
-import math
 import os
 import tempfile
 from pathlib import Path
@@ -13,8 +12,6 @@ from .store import CONSTRAINT_TABLES, DELAY_TABLES, KIND_TABLES, is_number as _i
 class LibertyError(Exception):
     pass
 
-
-FORMAT = 1
 
 TRANSITION_VARIABLES = ("input_net_transition", "constrained_pin_transition", "related_pin_transition")
 WAVEFORM_TEMPLATE = "bistable_driver_waveform"
