@@ -4,15 +4,35 @@ from dataclasses import dataclass, field
 
 from .crossings import Hold, Transition
 
-# preconditioning pulse and the first free time after it (seconds)
-PRE_RISE = 0.05e-9
-PRE_FALL = 0.35e-9
-OLD_VALUE_EDGE = 0.5e-9
 
-# Measured edges start 1.0 ns after D's old-value edge, so that the master storage node has reached its
-# rail. With 0.4 ns it was still about 0.1 V short and hold_rising at the smallest transitions came out
+@dataclass(frozen=True)
+class Timeline:
+    """Preconditioning pulse, old-value edge and the first free time of a kind's probes (seconds)."""
+
+    pre_rise: float
+    pre_fall: float
+    old_value_edge: float
+    first_free: float
+    open_at: float = None
+
+
+# Measured edges of a flop start 1.0 ns after D's old-value edge, so that the master storage node has reached
+# its rail. With 0.4 ns it was still about 0.1 V short and hold_rising at the smallest transitions came out
 # 3 to 4 ps less negative; the value stops moving once the old value has been held 0.8 ns.
-FIRST_FREE = 1.5e-9
+FLOP = Timeline(pre_rise=0.05e-9, pre_fall=0.35e-9, old_value_edge=0.5e-9, first_free=1.5e-9)
+
+# A latch needs a longer preconditioning pulse than a flop, because GATE to Q takes about 0.3 ns. GATE then
+# opens again at 0.9 ns, before any measured edge, and stays open for at least 1.1 ns.
+LATCH = Timeline(pre_rise=0.05e-9, pre_fall=0.45e-9, old_value_edge=0.6e-9, first_free=2.0e-9, open_at=0.9e-9)
+
+# The clock gate's preconditioning pulse must let GCLK rise to its rail and fall again before GATE's old
+# value is set, and the latch inside it holds that value 1.1 ns before the measured edges.
+CLOCK_GATE = Timeline(pre_rise=0.05e-9, pre_fall=0.65e-9, old_value_edge=0.9e-9, first_free=2.0e-9)
+
+PRE_RISE = FLOP.pre_rise
+PRE_FALL = FLOP.pre_fall
+OLD_VALUE_EDGE = FLOP.old_value_edge
+FIRST_FREE = FLOP.first_free
 FAST_TRANSITION = 0.01e-9
 
 # observation margins after the measured edges
@@ -22,14 +42,19 @@ REFERENCE_GAP = 1.0e-9
 SETTLE_BASE = 0.8e-9
 SETTLE_PER_FARAD = 3.0e4
 
+# the measured clock pulse of a clock gate stays high this long between its two ramps
+CLOCK_HIGH = 1.0e-9
+
 CELL_KINDS = {
     "sky130_fd_sc_hd__dfxbp_1": "flop_both_outputs",
+    "sky130_fd_sc_hd__dlxtp_1": "latch_high",
+    "sky130_fd_sc_hd__dlclkp_2": "clock_gate",
 }
-
 
 @dataclass(frozen=True)
 class CellSpec:
     name: str
+    kind: str
     ports: tuple
     inputs: tuple
     outputs: tuple
@@ -39,6 +64,7 @@ class CellSpec:
     constraint_arcs: tuple
     delay_arcs: tuple
     capacitance_states: dict
+    attributes: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -65,6 +91,7 @@ def cell_spec(name):
     if kind == "flop_both_outputs":
         return CellSpec(
             name=name,
+            kind=kind,
             ports=("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"),
             inputs=("CLK", "D"),
             outputs=("Q", "Q_N"),
@@ -82,6 +109,55 @@ def cell_spec(name):
             ),
             delay_arcs=(DelayArc("CLK", ("Q", "Q_N"), "rising_edge", "non_unate", "rising_edge"),),
             capacitance_states={"CLK": [{"D": 0.0}, {"D": 1.0}], "D": [{"CLK": 0.0}, {"CLK": 1.0}]},
+        )
+    if kind == "latch_high":
+        return CellSpec(
+            name=name,
+            kind=kind,
+            ports=("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"),
+            inputs=("D", "GATE"),
+            outputs=("Q",),
+            clock="GATE",
+            storage={"group": "latch", "names": ["IQ", "IQ_N"], "attributes": {"data_in": "D", "enable": "GATE"}},
+            pins=(
+                {"name": "D", "direction": "input", "clock": False},
+                {"name": "GATE", "direction": "input", "clock": True},
+                {"name": "Q", "direction": "output", "function": "IQ"},
+            ),
+            constraint_arcs=(
+                ConstraintArc("D", "GATE", "setup_falling", "setup_falling"),
+                ConstraintArc("D", "GATE", "hold_falling", "hold_falling"),
+            ),
+            delay_arcs=(
+                DelayArc("GATE", ("Q",), "rising_edge", "non_unate", "rising_edge"),
+                DelayArc("D", ("Q",), "combinational", "positive_unate", "combinational"),
+            ),
+            capacitance_states={"D": [{"GATE": 0.0}, {"GATE": 1.0}], "GATE": [{"D": 0.0}, {"D": 1.0}]},
+        )
+    if kind == "clock_gate":
+        return CellSpec(
+            name=name,
+            kind=kind,
+            ports=("CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"),
+            inputs=("CLK", "GATE"),
+            outputs=("GCLK",),
+            clock="CLK",
+            storage={"group": "statetable", "names": ["CLK GATE", "M0"],
+                     "attributes": {"table": "L L : - : L, L H : - : H, H - : - : N"}},
+            pins=(
+                {"name": "CLK", "direction": "input", "clock": True, "attributes": {"clock_gate_clock_pin": True}},
+                {"name": "GATE", "direction": "input", "clock": False, "attributes": {"clock_gate_enable_pin": True}},
+                {"name": "GCLK", "direction": "output",
+                 "attributes": {"clock_gate_out_pin": True, "state_function": "(CLK&M0)"}},
+                {"name": "M0", "direction": "internal", "attributes": {"internal_node": "M0"}},
+            ),
+            constraint_arcs=(
+                ConstraintArc("GATE", "CLK", "setup_rising", "setup_rising"),
+                ConstraintArc("GATE", "CLK", "hold_rising", "hold_rising"),
+            ),
+            delay_arcs=(DelayArc("CLK", ("GCLK",), "combinational", "positive_unate", "combinational"),),
+            capacitance_states={"CLK": [{"GATE": 0.0}, {"GATE": 1.0}], "GATE": [{"CLK": 0.0}, {"CLK": 1.0}]},
+            attributes={"clock_gating_integrated_cell": "latch_posedge"},
         )
     raise KeyError(f"{name} has no kind in bistable.arcs")
 
@@ -121,6 +197,21 @@ def crossing_fraction(thresholds, rising):
     return pct / 100.0 if rising else 1.0 - pct / 100.0
 
 
+def _first(reference):
+    """The reference delay of a probe's first transition, from a single delay or a tuple of them."""
+    if reference is None or isinstance(reference, float):
+        return reference
+    return reference[0]
+
+
+def _edge_times(timeline, setup, offset, related_at, constrained_at):
+    """Crossings of the related and constrained edges; both start at or after the timeline's first free time."""
+    lead = offset if setup else -offset
+    related_cross = timeline.first_free + max(related_at, constrained_at + lead)
+    constrained_cross = related_cross - offset if setup else related_cross + offset
+    return related_cross, constrained_cross
+
+
 def flop_constraint_probe(timing_type, data_rising, offset, constrained_slew, related_slew, load,
                           thresholds, vdd, reference=None):
     """A setup or hold probe of a D flip-flop; OFFSET is the setup or hold time in seconds."""
@@ -132,9 +223,7 @@ def flop_constraint_probe(timing_type, data_rising, offset, constrained_slew, re
     data_at = crossing_fraction(thresholds, data_rising) * data_ramp
 
     # the measured clock crossing, late enough that every edge starts after the preconditioning
-    lead = offset if setup else -offset
-    clock_cross = FIRST_FREE + max(clock_at, data_at + lead)
-    data_cross = clock_cross - offset if setup else clock_cross + offset
+    clock_cross, data_cross = _edge_times(FLOP, setup, offset, clock_at, data_at)
     clock_start = clock_cross - clock_at
     data_start = data_cross - data_at
 
@@ -152,7 +241,8 @@ def flop_constraint_probe(timing_type, data_rising, offset, constrained_slew, re
     end = max(clock_start + clock_ramp + OUTPUT_WINDOW, data_start + data_ramp + INPUT_SETTLE)
     expected = [
         Hold(high=not captured_high, start=FIRST_FREE),
-        Transition(rising=captured_high, launch="v(clk)", launch_rising=True, after=FIRST_FREE, reference=reference),
+        Transition(rising=captured_high, launch="v(clk)", launch_rising=True, after=FIRST_FREE,
+                   reference=_first(reference)),
         Hold(high=captured_high),
     ]
     return Probe(
@@ -164,40 +254,207 @@ def flop_constraint_probe(timing_type, data_rising, offset, constrained_slew, re
     )
 
 
+def latch_constraint_probe(timing_type, data_rising, offset, constrained_slew, related_slew, load,
+                           thresholds, vdd, reference=None):
+    """A setup_falling or hold_falling probe of a latch that is transparent while GATE is high.
+
+    Setup is judged on Q following D, launched by D, within P of the D-to-Q delay with GATE held open, and
+    Q must keep the new value after GATE falls. Hold is judged on Q keeping the old value after GATE falls.
+    """
+    setup = timing_type.startswith("setup")
+    fast = thresholds.ramp(FAST_TRANSITION, True)
+    gate_ramp = thresholds.ramp(related_slew, False)
+    data_ramp = thresholds.ramp(constrained_slew, data_rising)
+    gate_at = crossing_fraction(thresholds, False) * gate_ramp
+    data_at = crossing_fraction(thresholds, data_rising) * data_ramp
+    gate_cross, data_cross = _edge_times(LATCH, setup, offset, gate_at, data_at)
+    gate_start = gate_cross - gate_at
+    data_start = data_cross - data_at
+
+    old_data = 0.0 if data_rising else vdd
+    new_data = vdd - old_data
+    gate_edges = []
+    data_edges = []
+
+    # hold: a gate pulse stores the new value, D returns to the old one, and opening GATE is a real transition
+    if setup:
+        pre_data = old_data
+    else:
+        pre_data = new_data
+        gate_edges += [(LATCH.pre_rise, fast, vdd), (LATCH.pre_fall, fast, 0.0)]
+        data_edges.append((LATCH.old_value_edge, fast, old_data))
+    gate_edges += [(LATCH.open_at, fast, vdd), (gate_start, gate_ramp, 0.0)]
+    data_edges.append((data_start, data_ramp, new_data))
+
+    end = max(gate_start + gate_ramp + OUTPUT_WINDOW, data_start + data_ramp + INPUT_SETTLE)
+    if setup:
+        expected = [
+            Hold(high=not data_rising, start=LATCH.first_free),
+            Transition(rising=data_rising, launch="v(d)", launch_rising=data_rising, after=LATCH.first_free,
+                       reference=_first(reference)),
+            Hold(high=data_rising),
+        ]
+    else:
+        expected = [
+            Transition(rising=not data_rising, launch="v(gate)", launch_rising=True, after=LATCH.old_value_edge,
+                       reference=_first(reference)),
+            Hold(high=not data_rising),
+        ]
+    return Probe(
+        sources={"D": _source(pre_data, data_edges), "GATE": _source(0.0, gate_edges)},
+        load=load,
+        expected={"Q": expected},
+        end=end,
+        marks={"clock_cross": gate_cross, "data_cross": data_cross},
+    )
+
+
+def clock_gate_constraint_probe(timing_type, data_rising, offset, constrained_slew, related_slew, load,
+                                thresholds, vdd, reference=None):
+    """A GATE setup_rising or hold_rising probe of an integrated clock gate.
+
+    The measured CLK pulse either passes whole to GCLK, which must rise within P, stay within G of the supply
+    until CLK falls and fall within P, or is blocked, and GCLK must stay within G of ground. A blocked probe's
+    real transitions are the GCLK pulse of its preconditioning clock pulse.
+    """
+    setup = timing_type.startswith("setup")
+    fast = thresholds.ramp(FAST_TRANSITION, True)
+    clock_ramp = thresholds.ramp(related_slew, True)
+    clock_fall_ramp = thresholds.ramp(related_slew, False)
+    gate_ramp = thresholds.ramp(constrained_slew, data_rising)
+    clock_at = crossing_fraction(thresholds, True) * clock_ramp
+    gate_at = crossing_fraction(thresholds, data_rising) * gate_ramp
+    clock_cross, gate_cross = _edge_times(CLOCK_GATE, setup, offset, clock_at, gate_at)
+    clock_start = clock_cross - clock_at
+    gate_start = gate_cross - gate_at
+    clock_fall = clock_start + clock_ramp + CLOCK_HIGH
+
+    passes = data_rising if setup else not data_rising
+    old_gate = 0.0 if data_rising else vdd
+    new_gate = vdd - old_gate
+    pre_gate = old_gate if setup else new_gate
+    gate_edges = []
+    if not setup:
+        gate_edges.append((CLOCK_GATE.old_value_edge, fast, old_gate))
+    gate_edges.append((gate_start, gate_ramp, new_gate))
+    clock_edges = [(CLOCK_GATE.pre_rise, fast, vdd), (CLOCK_GATE.pre_fall, fast, 0.0),
+                   (clock_start, clock_ramp, vdd), (clock_fall, clock_fall_ramp, 0.0)]
+
+    end = max(clock_fall + clock_fall_ramp + OUTPUT_WINDOW, gate_start + gate_ramp + INPUT_SETTLE)
+    rise_reference, fall_reference = (None, None) if reference is None else reference
+    after = CLOCK_GATE.first_free if passes else 0.0
+    expected = [Hold(high=False, start=CLOCK_GATE.first_free)] if passes else []
+    expected += [
+        Transition(rising=True, launch="v(clk)", launch_rising=True, after=after, reference=rise_reference),
+        Hold(high=True),
+        Transition(rising=False, launch="v(clk)", launch_rising=False, after=after, reference=fall_reference),
+        Hold(high=False),
+    ]
+    return Probe(
+        sources={"CLK": _source(0.0, clock_edges), "GATE": _source(pre_gate, gate_edges)},
+        load=load,
+        expected={"GCLK": expected},
+        end=end,
+        marks={"clock_cross": clock_cross, "data_cross": gate_cross},
+    )
+
+
+CONSTRAINT_PROBES = {
+    "flop_both_outputs": flop_constraint_probe,
+    "latch_high": latch_constraint_probe,
+    "clock_gate": clock_gate_constraint_probe,
+}
+
+
+def constraint_probe(spec, timing_type, data_rising, offset, constrained_slew, related_slew, load, thresholds, vdd,
+                     reference=None):
+    """A constraint probe of SPEC's kind; REFERENCE holds the reference delay of each expected transition."""
+    return CONSTRAINT_PROBES[spec.kind](timing_type, data_rising, offset, constrained_slew, related_slew, load,
+                                        thresholds, vdd, reference=reference)
+
+
 def reference_offset(timing_type, data_rising, constrained_slew, related_slew, thresholds):
     """An offset a full window away from any interaction of the two edges."""
-    clock_ramp = thresholds.ramp(related_slew, True)
+    related_rising = timing_type.endswith("_rising")
+    clock_ramp = thresholds.ramp(related_slew, related_rising)
     data_ramp = thresholds.ramp(constrained_slew, data_rising)
-    clock_at = crossing_fraction(thresholds, True)
+    clock_at = crossing_fraction(thresholds, related_rising)
     data_at = crossing_fraction(thresholds, data_rising)
     if timing_type.startswith("setup"):
         return (1 - data_at) * data_ramp + clock_at * clock_ramp + REFERENCE_GAP
     return data_at * data_ramp + (1 - clock_at) * clock_ramp + REFERENCE_GAP
 
 
-def flop_delay_probe(transition, load, thresholds, vdd):
-    """Two measured clock edges: Q rises on the first and falls on the second."""
+def _settle(load):
+    return SETTLE_BASE + load * SETTLE_PER_FARAD
+
+
+def edge_delay_probe(timeline, clock, data, outputs, transition, load, thresholds, vdd):
+    """Two measured clock edges with D moved in between: OUTPUTS rise (or fall, for False) on the first."""
     fast = thresholds.ramp(FAST_TRANSITION, True)
     clock_ramp = thresholds.ramp(transition, True)
-    settle = SETTLE_BASE + load * SETTLE_PER_FARAD
+    settle = _settle(load)
 
     # the preconditioning edge must settle through the load before the first measured edge
-    first = max(FIRST_FREE, PRE_RISE + fast + settle)
+    first = max(timeline.first_free, timeline.pre_rise + fast + settle)
     first_end = first + clock_ramp + settle
     data_fall = first_end + fast + 0.1e-9
     second = data_fall + fast + 0.3e-9
     end = second + clock_ramp + settle
     clock_edges = [
-        (PRE_RISE, fast, vdd), (PRE_FALL, fast, 0.0),
+        (timeline.pre_rise, fast, vdd), (timeline.pre_fall, fast, 0.0),
         (first, clock_ramp, vdd), (first_end, fast, 0.0),
         (second, clock_ramp, vdd),
     ]
-    data_edges = [(OLD_VALUE_EDGE, fast, vdd), (data_fall, fast, 0.0)]
+    data_edges = [(timeline.old_value_edge, fast, vdd), (data_fall, fast, 0.0)]
     clock_at = crossing_fraction(thresholds, True) * clock_ramp
     return Probe(
-        sources={"CLK": _source(0.0, clock_edges), "D": _source(0.0, data_edges)},
+        sources={clock: _source(0.0, clock_edges), data: _source(0.0, data_edges)},
         load=load,
         expected={},
         end=end,
-        marks={"first": first + clock_at, "second": second + clock_at, "after_first": first, "after_second": second},
+        marks={
+            "first": first + clock_at, "second": second + clock_at, "after_first": first, "after_second": second,
+            "edges": [
+                (first, clock, True, dict(outputs)),
+                (second, clock, True, {output: not rising for output, rising in outputs.items()}),
+            ],
+        },
     )
+
+
+def flop_delay_probe(transition, load, thresholds, vdd):
+    """Two measured clock edges: Q rises on the first and falls on the second."""
+    return edge_delay_probe(FLOP, "CLK", "D", {"Q": True, "Q_N": False}, transition, load, thresholds, vdd)
+
+
+def through_delay_probe(timeline, launch, enable, outputs, transition, load, thresholds, vdd):
+    """LAUNCH rises and then falls with ENABLE held high from the start; OUTPUTS follow it."""
+    rise_ramp = thresholds.ramp(transition, True)
+    fall_ramp = thresholds.ramp(transition, False)
+    settle = _settle(load)
+    first = timeline.first_free
+    second = first + rise_ramp + settle
+    end = second + fall_ramp + settle
+    return Probe(
+        sources={launch: _source(0.0, [(first, rise_ramp, vdd), (second, fall_ramp, 0.0)]),
+                 enable: [(0.0, vdd), (end, vdd)]},
+        load=load,
+        expected={},
+        end=end,
+        marks={"edges": [(first, launch, True, {output: True for output in outputs}),
+                         (second, launch, False, {output: False for output in outputs})]},
+    )
+
+
+def delay_probe(spec, arc, transition, load, thresholds, vdd):
+    """A probe with two measured edges of ARC's related pin; marks["edges"] says how each output moves."""
+    if spec.kind == "flop_both_outputs":
+        return flop_delay_probe(transition, load, thresholds, vdd)
+    if spec.kind == "latch_high" and arc.timing_type == "rising_edge":
+        return edge_delay_probe(LATCH, "GATE", "D", {"Q": True}, transition, load, thresholds, vdd)
+    if spec.kind == "latch_high" and arc.timing_type == "combinational":
+        return through_delay_probe(LATCH, "D", "GATE", arc.outputs, transition, load, thresholds, vdd)
+    if spec.kind == "clock_gate" and arc.timing_type == "combinational":
+        return through_delay_probe(CLOCK_GATE, "CLK", "GATE", arc.outputs, transition, load, thresholds, vdd)
+    raise KeyError(f"{spec.name}: no delay probe for {arc.related_pin} {arc.timing_type}")

@@ -40,8 +40,41 @@ def exact_points(points):
     return [(float(f"{round(time / TIME_GRID) * TIME_GRID:.12g}"), float(f"{volts:.9g}")) for time, volts in points]
 
 
+def _whole_steps(gap, step):
+    count = gap / step
+    return count >= 0.5 and abs(count - round(count)) < 1e-6
+
+
+def stated_sources(sources, step):
+    """PWL points of every source as the deck states them, with no two successive breakpoints of the probe a
+    whole number of STEPs apart.
+
+    ngspice 45 aborted delay probes with "Timestep too small" at the end of a 2.5 ns ramp when tmax was
+    2 ps: after a quiet stretch of steps of exactly tmax the time lands a few 1e-24 s short of the
+    breakpoint. About a third of such probes failed, and none once the breakpoint moved by 1 fs, so a
+    breakpoint that ends a whole number of steps is moved 1 fs later.
+    """
+    stated = {pin: exact_points(points) for pin, points in sources.items()}
+    moved = {}
+    previous = None
+    for time in sorted({time for points in stated.values() for time, _ in points}):
+        new = time
+        if previous is not None and _whole_steps(new - previous, step):
+            new = float(f"{new + TIME_GRID:.12g}")
+            if _whole_steps(new - previous, step):
+                raise ProbeError(f"a step of {step:.3g} s divides the {TIME_GRID:g} s grid of PWL times, so no "
+                                 f"breakpoint can be moved off a whole number of steps")
+        moved[time] = new
+        previous = new
+    out = {pin: [(moved[time], volts) for time, volts in points] for pin, points in stated.items()}
+    for pin, points in out.items():
+        if any(later <= earlier for (earlier, _), (later, _) in zip(points, points[1:])):
+            raise ProbeError(f"PWL times of {pin} no longer rise once moved off whole steps: {points}")
+    return out
+
+
 def vector_text(points):
-    return " ".join(f"{time:.12g} {volts:.9g}" for time, volts in exact_points(points))
+    return " ".join(f"{time:.12g} {volts:.9g}" for time, volts in points)
 
 
 def stop_time(config, probe):
@@ -68,13 +101,15 @@ def render(config, spec, probes, name, netlist, tmax=None):
         missing = [pin for pin in spec.inputs if pin not in probe.sources]
         if missing:
             raise ProbeError(f"{name} probe {index}: no source for {', '.join(missing)}")
+    step = tmax or config.options.tmax
+    stated = [stated_sources({pin: probe.sources[pin] for pin in spec.inputs}, step) for probe in probes]
     first = probes[0]
 
     # the circuit, holding the first probe's values until the control block alters them
     signals = {port: port.lower() for port in spec.ports if port not in SUPPLIES}
     circuit = [instance_line("x0", spec.name, spec.ports, signals, RAILS)]
     for pin in spec.inputs:
-        circuit.append(f"{source_name(pin)} {pin.lower()} 0 pwl({vector_text(first.sources[pin])})")
+        circuit.append(f"{source_name(pin)} {pin.lower()} 0 pwl({vector_text(stated[0][pin])})")
     for pin in spec.outputs:
         circuit.append(f"{load_name(pin)} {pin.lower()} 0 {first.load:.9g}")
 
@@ -88,7 +123,7 @@ def render(config, spec, probes, name, netlist, tmax=None):
         files.append(raw_name(name, index))
         control.append(f"echo bistable probe {index} of {len(probes)}")
         for pin in spec.inputs:
-            control.append(f"alter @{source_name(pin)}[pwl] = [ {vector_text(probe.sources[pin])} ]")
+            control.append(f"alter @{source_name(pin)}[pwl] = [ {vector_text(stated[index][pin])} ]")
         for pin in spec.outputs:
             control.append(f"alter {load_name(pin)} = {probe.load:.9g}")
         control.append(deck.tran_line(config.options, tstop, tmax).lstrip("."))
@@ -108,7 +143,7 @@ def render(config, spec, probes, name, netlist, tmax=None):
         circuit="\n".join(circuit),
         probes="\n".join(control),
     )
-    return text, files, stops
+    return text, files, stops, stated
 
 
 def programmed_crossings(points, level):
@@ -126,8 +161,12 @@ def measured_crossings(time, values, level):
     return sorted(rising + falling)
 
 
-def check_own(spec, probe, waves, tstop, vdd, label):
-    """Fail unless WAVES are this probe's own: its stop time reached and its inputs crossing where programmed."""
+def check_own(spec, probe, waves, tstop, vdd, label, stated=None):
+    """Fail unless WAVES are this probe's own: its stop time reached and its inputs crossing where programmed.
+
+    STATED holds the PWL points of each input as the deck states them, by default the probe's own on the
+    1 fs grid.
+    """
     time = waves["time"]
     if time[-1] < tstop * (1 - 1e-9):
         raise ProbeError(f"{label}: transient stopped at {time[-1]:.6g} s, short of its stop time {tstop:.6g} s")
@@ -136,7 +175,8 @@ def check_own(spec, probe, waves, tstop, vdd, label):
                          f"so the raw file is not this probe's")
     level = 0.5 * vdd
     for pin in spec.inputs:
-        wanted = programmed_crossings(exact_points(probe.sources[pin]), level)
+        points = stated[pin] if stated is not None else exact_points(probe.sources[pin])
+        wanted = programmed_crossings(points, level)
         seen = measured_crossings(time, waves[f"v({pin.lower()})"], level)
         same = len(wanted) == len(seen) and all(
             sense_w == sense_s and abs(time_w - time_s) <= OWN_PROBE_TOLERANCE
@@ -151,7 +191,7 @@ def check_own(spec, probe, waves, tstop, vdd, label):
 
 def simulate(config, spec, probes, folder, name, netlist, tmax=None):
     """Run one chunk of probes and return each probe's own waveforms, in order."""
-    text, files, stops = render(config, spec, probes, name, netlist, tmax)
+    text, files, stops, stated = render(config, spec, probes, name, netlist, tmax)
     folder = Path(folder)
     paths = [folder / file for file in files]
     for path in paths:
@@ -162,7 +202,7 @@ def simulate(config, spec, probes, folder, name, netlist, tmax=None):
 
         # every raw file is checked against its own probe before any of them is measured
         out = []
-        for index, (probe, path, tstop) in enumerate(zip(probes, paths, stops)):
+        for index, (probe, path, tstop, points) in enumerate(zip(probes, paths, stops, stated)):
             label = f"{folder / name}.sp probe {index} of {len(probes)}"
             if not path.exists():
                 raise ProbeError(f"{label}: ngspice wrote no raw file {path.name}; see {folder / name}.log")
@@ -174,7 +214,7 @@ def simulate(config, spec, probes, folder, name, netlist, tmax=None):
             if missing:
                 raise ProbeError(f"{label}: raw file lacks {', '.join(missing)}")
             waves = {key: np.asarray(value) for key, value in data.items()}
-            check_own(spec, probe, waves, tstop, config.corner.vdd, label)
+            check_own(spec, probe, waves, tstop, config.corner.vdd, label, points)
             out.append(waves)
         ngspice.check_log(log, f"{folder / name}.sp")
         return out

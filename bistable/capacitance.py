@@ -15,7 +15,12 @@ CLOCK_PINS = ("CLK", "CLK_N", "GATE", "GATE_N")
 # timeline, seconds
 LEAD = 0.2e-9
 PRECONDITION_HOLD = 1.0e-9
-SETTLE = 1.0e-9
+
+# The GATE pin of dlclkp_2 with CLK low still drew 7.8 nA 1 ns after its falling edge and 1.5 nA 3 ns after,
+# through coupling to an internal stack node that settles slowly, so every edge is given 4 ns to settle.
+# The current left at the end is still judged as if it flowed on for 1 ns.
+SETTLE = 4.0e-9
+LEFT_HORIZON = 1.0e-9
 GAP = 0.5e-9
 TAIL = 0.1e-9
 
@@ -118,7 +123,7 @@ def edge_capacitance(time, current, window, vdd, rising, label):
     total = charge(time, current, start, end)
     if total == 0 or (total < 0) != rising:
         raise CapacitanceError(f"{label}: pin source delivered {total:.4g} C, of the wrong sign")
-    left = abs(float(np.interp(end, time, current))) * SETTLE
+    left = abs(float(np.interp(end, time, current))) * LEFT_HORIZON
     if left > SETTLED_SHARE * abs(total):
         raise CapacitanceError(f"{label}: pin current has not settled by {end:.4g} s")
     return abs(total) / vdd

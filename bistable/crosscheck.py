@@ -2,8 +2,10 @@
 
 import re
 from contextlib import ExitStack
+from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
 from liberty.parser import parse_liberty
 
 from . import arcs, deck, ngspice
@@ -25,16 +27,17 @@ CHARGE_FALL = 5.0e-9
 PRESET_RISE = 0.1e-9
 PRESET_FALL = 0.5e-9
 OLD_EDGE = 0.8e-9
+REOPEN = 1.2e-9
 MEASURED = 6.0e-9
 WINDOW = 4.0e-9
+SETTLE = 1.5e-9
+CLOCK_HIGH = 1.5e-9
+FAR_SETUP = 2.5e-9
 FAST = 0.01e-9
+TIME_GRID = 1e-15
 
 # rail nets of the deck
 RAILS = {"ground": "0", "power": "vdd"}
-
-
-# an instance that never switches leaves its measurement failed, which is judged as a failure here
-MEASURE_FAILED = re.compile(r"^\s*(error: measure\s+out\d+\b|out\d+\s*=\s*failed)", re.IGNORECASE)
 
 
 class CrosscheckError(Exception):
@@ -87,6 +90,15 @@ def value_at(lib_path, cell, pin, timing_type, table, constrained, related):
     return values[i][j]
 
 
+def middle_point(lib_path, cell, pin, timing_type, table):
+    """Constrained and related transition (ns) at the middle index of each axis of a written table, and its value."""
+    first, index_1, index_2, values = read_constraint(lib_path, cell, pin, timing_type, table)
+    i, j = len(index_1) // 2, len(index_2) // 2
+    if first == "constrained_pin_transition":
+        return index_1[i], index_2[j], values[i][j]
+    return index_2[j], index_1[i], values[i][j]
+
+
 def written_capacitance(lib_path, cell):
     """Input pin capacitance (pF) of a cell in the written Liberty."""
     library = parse_liberty(Path(lib_path).read_text())
@@ -137,47 +149,280 @@ def capacitance_row(cell, pin, written, separate):
             "error_pct": error, "as_expected": error <= CAPACITANCE_PCT}
 
 
-def _instance(index, cell, ports, clock_points, data_points, load):
-    signals = {"CLK": f"clk{index}", "D": f"d{index}", "Q": f"q{index}", "Q_N": f"qn{index}"}
-    return [
-        instance_line(f"x{index}", cell, ports, signals, RAILS),
-        f"vclk{index} clk{index} 0 {deck.pwl(clock_points)}",
-        f"vd{index} d{index} 0 {deck.pwl(data_points)}",
-        f"cq{index} q{index} 0 {load:.6g}",
-        f"cqn{index} qn{index} 0 {load:.6g}",
-    ]
+
+# stimulus and expected outputs of one instance
 
 
-def stimulus(timing_type, data_rising, offset, data_slew, clock_slew, thresholds, vdd):
-    """Clock and data PWL points of one instance; OFFSET in seconds, a setup or hold time."""
-    low, high = (0.0, vdd)
-    fast = FAST * thresholds.derate / ((thresholds.upper_rise - thresholds.lower_rise) / 100)
-    clock_ramp = clock_slew * thresholds.derate / ((thresholds.upper_rise - thresholds.lower_rise) / 100)
-    if data_rising:
-        data_ramp = data_slew * thresholds.derate / ((thresholds.upper_rise - thresholds.lower_rise) / 100)
-        data_share = thresholds.input_rise / 100
+@dataclass(frozen=True)
+class Edge:
+    """OUTPUT crosses its threshold after the input crossing at LAUNCH, then stays near its new rail until UNTIL."""
+
+    output: str
+    rising: bool
+    launch: float
+    until: float = None
+
+
+@dataclass(frozen=True)
+class Level:
+    """OUTPUT stays within the glitch limit of one rail from START to the end of the run."""
+
+    output: str
+    high: bool
+    start: float
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    sources: dict
+    checks: tuple
+    end: float
+
+
+def ramp(thresholds, transition, rising):
+    """Full ramp of an input edge whose lower-to-upper time is TRANSITION times the derate."""
+    if rising:
+        share = (thresholds.upper_rise - thresholds.lower_rise) / 100
     else:
-        data_ramp = data_slew * thresholds.derate / ((thresholds.upper_fall - thresholds.lower_fall) / 100)
-        data_share = 1 - thresholds.input_fall / 100
-    clock_start = MEASURED - thresholds.input_rise / 100 * clock_ramp
-    clock = [(0, low), (PRESET_RISE, low), (PRESET_RISE + fast, high), (PRESET_FALL, high),
-             (PRESET_FALL + fast, low), (clock_start, low), (clock_start + clock_ramp, high)]
-    crossing = MEASURED - offset if timing_type == "setup_rising" else MEASURED + offset
-    data_start = crossing - data_share * data_ramp
-    new, old = (high, low) if data_rising else (low, high)
-    if timing_type == "setup_rising":
-        data = [(0, old), (data_start, old), (data_start + data_ramp, new)]
+        share = (thresholds.upper_fall - thresholds.lower_fall) / 100
+    return transition * thresholds.derate / share
+
+
+def crossing_share(thresholds, rising):
+    """Part of the ramp that lies before the input delay threshold."""
+    return thresholds.input_rise / 100 if rising else 1 - thresholds.input_fall / 100
+
+
+class Wave:
+    """PWL points of one source, built edge by edge."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+
+    def move(self, start, duration, target):
+        if start <= self.points[-1][0]:
+            raise CrosscheckError(f"an edge at {start * 1e12:.1f} ps does not fit the stimulus timeline")
+        self.points += [(start, self.points[-1][1]), (start + duration, target)]
+        return self
+
+    def cross(self, crossing, duration, target, share):
+        """An edge whose delay threshold crossing lies at CROSSING."""
+        return self.move(crossing - share * duration, duration, target)
+
+
+def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_slew, thresholds, vdd):
+    """Sources and expected outputs of one instance; OFFSET (s) is the setup or hold time, None for no
+    constrained edge at all, and DATA_RISING picks rise_constraint."""
+    setup = timing_type.startswith("setup")
+    fast = ramp(thresholds, FAST, True)
+    old, new = (0.0, vdd) if data_rising else (vdd, 0.0)
+    data_ramp = ramp(thresholds, constrained_slew, data_rising)
+    data_share = crossing_share(thresholds, data_rising)
+    data_cross = None if offset is None else (MEASURED - offset if setup else MEASURED + offset)
+    data_start = None if offset is None else data_cross - data_share * data_ramp
+
+    # build the constrained pin, which a hold instance starts on the new value and then parks on the old one
+    data = Wave(old if setup else new)
+    if not setup:
+        data.move(OLD_EDGE, fast, old)
+    if data_cross is not None:
+        data.cross(data_cross, data_ramp, new, data_share)
+
+    if kind == "flop_both_outputs":
+        clock_ramp = ramp(thresholds, related_slew, True)
+        clock = Wave(0.0).move(PRESET_RISE, fast, vdd).move(PRESET_FALL, fast, 0.0)
+        clock.cross(MEASURED, clock_ramp, vdd, crossing_share(thresholds, True))
+        captured_high = data_rising if setup else not data_rising
+        sources = {"CLK": clock.points, "D": data.points}
+        checks = (Edge("Q", captured_high, MEASURED),)
+
+    elif kind == "latch_high":
+        gate_ramp = ramp(thresholds, related_slew, False)
+        gate = Wave(0.0).move(PRESET_RISE, fast, vdd)
+
+        # store the new value of a hold instance, then open again so that Q moves back to the old one
+        if not setup:
+            gate.move(PRESET_FALL, fast, 0.0).move(REOPEN, fast, vdd)
+        gate.cross(MEASURED, gate_ramp, 0.0, crossing_share(thresholds, False))
+        gate_start = gate.points[-2][0]
+        sources = {"D": data.points, "GATE": gate.points}
+        if setup:
+            checks = (Edge("Q", data_rising, data_cross),)
+        else:
+            start = gate_start if data_start is None else min(gate_start, data_start)
+            checks = (Level("Q", not data_rising, start),)
+
+    elif kind == "clock_gate":
+        rise_ramp = ramp(thresholds, related_slew, True)
+        fall_ramp = ramp(thresholds, related_slew, False)
+
+        # pulse CLK once, and expect GCLK to pass it whole or to stay low
+        clock = Wave(0.0).cross(MEASURED, rise_ramp, vdd, crossing_share(thresholds, True))
+        clock_start = clock.points[-2][0]
+        clock.move(clock.points[-1][0] + CLOCK_HIGH, fall_ramp, 0.0)
+        clock_fall = clock.points[-2][0] + crossing_share(thresholds, False) * fall_ramp
+        sources = {"CLK": clock.points, "GATE": data.points}
+        if data_rising == setup:
+            checks = (Edge("GCLK", True, MEASURED, until=clock_fall), Edge("GCLK", False, clock_fall))
+        else:
+            checks = (Level("GCLK", False, clock_start),)
+
     else:
-        # hold: preset Q to the new level, then park D at the old level before the clock
-        data = [(0, new), (OLD_EDGE, new), (OLD_EDGE + fast, old), (data_start, old), (data_start + data_ramp, new)]
-    if data_start <= (OLD_EDGE + fast if timing_type != "setup_rising" else 0.0):
-        raise CrosscheckError(f"offset {offset * 1e12:.1f} ps does not fit the stimulus timeline")
-    return clock, data
+        raise CrosscheckError(f"no cross-check stimulus for cell kind {kind}")
+
+    last = max(points[-1][0] for points in sources.values())
+    return Stimulus(sources=sources, checks=checks, end=max(MEASURED + WINDOW, last + SETTLE))
 
 
-def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", report_path=None, log=print):
+# judging the waveforms
+
+
+def first_crossing(time, values, level, rising, after):
+    """First time after AFTER at which VALUES crosses LEVEL in the given direction, interpolated."""
+    above = values >= level
+    moves = (~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:])
+    for i in np.nonzero(moves)[0]:
+        at = time[i] + (level - values[i]) * (time[i + 1] - time[i]) / (values[i + 1] - values[i])
+        if at > after:
+            return float(at)
+    return None
+
+
+def worst_value(time, values, start, stop, high, with_start=True):
+    """Lowest value over [START, STOP] when the output should be high, else the highest.
+
+    An edge's hold starts where the output crosses the glitch limit, so there the start itself is left out.
+    """
+    inside = (time > start) & (time < stop)
+    ends = [start, stop] if with_start else [stop]
+    samples = np.concatenate([values[inside], np.interp(ends, time, values)])
+    return float(samples.min() if high else samples.max())
+
+
+@dataclass(frozen=True)
+class Limits:
+    vdd: float
+    output_rise: float
+    output_fall: float
+    pushout: float
+    glitch: float
+
+    @classmethod
+    def of(cls, thresholds, vdd, pushout_pct, glitch_pct):
+        return cls(vdd, thresholds.output_rise / 100 * vdd, thresholds.output_fall / 100 * vdd,
+                   1 + pushout_pct / 100, glitch_pct / 100 * vdd)
+
+
+def judge(checks, time, outputs, end, limits, references=None):
+    """Passed or not, the delay of each Edge (None for a Level or a missing edge), and the reasons in words."""
+    passed = True
+    delays = []
+    notes = []
+
+    def near_rail(value, high):
+        return value >= limits.vdd - limits.glitch if high else value <= limits.glitch
+
+    for number, check in enumerate(checks):
+        values = outputs[check.output]
+        if isinstance(check, Level):
+            worst = worst_value(time, values, check.start, end, check.high)
+            delays.append(None)
+            notes.append(f"{check.output} held {'high' if check.high else 'low'}, worst {worst:.3f} V")
+            if not near_rail(worst, check.high):
+                passed = False
+                notes[-1] += " (past G)"
+            continue
+
+        # find the edge and compare its delay with the reference
+        word = "rise" if check.rising else "fall"
+        level = limits.output_rise if check.rising else limits.output_fall
+        crossed = first_crossing(time, values, level, check.rising, check.launch)
+        if crossed is None:
+            passed = False
+            delays.append(None)
+            notes.append(f"{check.output} made no {word}")
+            continue
+        delay = crossed - check.launch
+        delays.append(delay)
+        note = f"{check.output} {word} {delay * 1e12:.1f} ps"
+        reference = references[number] if references else None
+        if reference is not None:
+            note += f" (limit {limits.pushout * reference * 1e12:.1f} ps)"
+            if delay > limits.pushout * reference:
+                passed = False
+                note += " past P"
+        if delay <= 0:
+            passed = False
+            note += " before its launch"
+
+        # judge the new level from the time it comes within G of its rail
+        stop = end if check.until is None else check.until
+        rail = limits.vdd - limits.glitch if check.rising else limits.glitch
+        settled = first_crossing(time, values, rail, check.rising, crossed)
+        if settled is None or settled >= stop:
+            passed = False
+            note += ", never within G of its rail"
+        else:
+            worst = worst_value(time, values, settled, stop, check.rising, with_start=False)
+            note += f", worst {worst:.3f} V"
+            if not near_rail(worst, check.rising):
+                passed = False
+                note += " (past G)"
+        notes.append(note)
+    return passed, delays, notes
+
+
+# the deck
+
+
+def net(pin, index):
+    return f"{pin.lower().replace('_', '')}{index}"
+
+
+def pwl(points):
+    """PWL text with every time on a 1 fs grid."""
+    return "pwl(" + " ".join(f"{round(t / TIME_GRID) * TIME_GRID:.15g} {v:.6g}" for t, v in points) + ")"
+
+
+def instance_lines(index, cell, ports, sources, outputs, load):
+    """An instance of CELL with a PWL source on each input in SOURCES and LOAD on each output."""
+    signals = {pin: net(pin, index) for pin in [*sources, *outputs]}
+    lines = [instance_line(f"x{index}", cell, ports, signals, RAILS)]
+    lines += [f"v{net(pin, index)} {net(pin, index)} 0 {pwl(points)}" for pin, points in sources.items()]
+    lines += [f"c{net(pin, index)} {net(pin, index)} 0 {load:.6g}" for pin in outputs]
+    return lines
+
+
+def cases_of(spec, lib_path, thresholds, vdd):
+    """Reference, inside and outside instances of every constraint table at its middle point."""
+    cases = []
+    for arc in spec.constraint_arcs:
+        setup = arc.timing_type.startswith("setup")
+        for data_rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
+            constrained, related, value = middle_point(lib_path, spec.name, arc.pin, arc.timing_type, table)
+            written = value * 1e-9
+            margin = max(MARGIN_PCT / 100 * abs(written), MARGIN_PS * 1e-12)
+            offsets = [("inside", written + margin), ("outside", written - margin)]
+            made = {label: stimulus(spec.kind, arc.timing_type, data_rising, offset, constrained * 1e-9,
+                                    related * 1e-9, thresholds, vdd) for label, offset in offsets}
+
+            # add a reference for a table whose outputs move, with the constrained edge far away or left out
+            if any(isinstance(check, Edge) for check in made["inside"].checks):
+                far = FAR_SETUP if setup else None
+                made = {"reference": stimulus(spec.kind, arc.timing_type, data_rising, far, constrained * 1e-9,
+                                              related * 1e-9, thresholds, vdd), **made}
+                offsets = [("reference", far), *offsets]
+            for label, offset in offsets:
+                cases.append({"arc": arc, "table": table, "written": written, "label": label, "offset": offset,
+                              "constrained": constrained, "related": related, "stimulus": made[label]})
+    return cases
+
+
+def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", report_path=None, log=print,
+        cells=None):
     # lock every cell's folder before anything runs
-    folders = {cell: Path(work_dir) / config.name / cell / "crosscheck" for cell in config.cells}
+    cells = list(cells or config.cells)
+    folders = {cell: Path(work_dir) / config.name / cell / "crosscheck" for cell in cells}
     with ExitStack() as locks:
         for folder in folders.values():
             locks.enter_context(FolderLock(folder))
@@ -189,64 +434,45 @@ def _run(config, lib_path, netlist_dir, folders, report_path, log):
     thresholds = header.thresholds
     vdd = config.corner.vdd
     load = config.criteria.constraint_load
-    pushout = 1 + config.criteria.pushout_pct / 100
-    glitch = config.criteria.glitch_pct / 100 * vdd
+    limits = Limits.of(thresholds, vdd, config.criteria.pushout_pct, config.criteria.glitch_pct)
     rows = []
-    for cell in config.cells:
+    for cell, folder in folders.items():
         netlist = extracted(netlist_dir, cell)
-        cases = []
-        for timing_type in ("setup_rising", "hold_rising"):
-            # the middle point of each arc's own grid
-            grid = config.grid(cell, timing_type)
-            slews = (grid["constrained"][len(grid["constrained"]) // 2], grid["related"][len(grid["related"]) // 2])
-            for data_rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
-                written = value_at(lib_path, cell, "D", timing_type, table, *slews) * 1e-9
-                margin = max(MARGIN_PCT / 100 * abs(written), MARGIN_PS * 1e-12)
-                far = 2.5e-9
-                for label, offset in (("reference", far), ("inside", written + margin),
-                                      ("outside", written - margin)):
-                    cases.append((timing_type, data_rising, table, written, label, offset, slews))
-
-        # one deck, one instance per case and per pin and side state
         spec = arcs.cell_spec(cell)
         ports = subckt_ports(netlist.read_text(), cell)
+        cases = cases_of(spec, lib_path, thresholds, vdd)
+        written_pins = written_capacitance(lib_path, cell)
+
+        # render one deck, one instance per case and per pin and side state
         capacitance_cases = [(pin, state) for pin, states in spec.capacitance_states.items() for state in states]
         lines, measures = [], []
         for index, (pin, state) in enumerate(capacitance_cases):
             instance, charge = capacitance_lines(index, cell, ports, pin, state, vdd)
             lines += instance
             measures += charge
-        for index, (timing_type, data_rising, _, _, _, offset, slews) in enumerate(cases):
-            clock, data = stimulus(timing_type, data_rising, offset, slews[0] * 1e-9, slews[1] * 1e-9,
-                                   thresholds, vdd)
-            lines += _instance(index, cell, ports, clock, data, load)
-            captured_high = data_rising if timing_type == "setup_rising" else not data_rising
-            edge = "RISE" if captured_high else "FALL"
-            level = (thresholds.output_rise if captured_high else thresholds.output_fall) / 100 * vdd
-            measures += [
-                f"meas tran clock{index} when v(clk{index})={thresholds.input_rise / 100 * vdd:g} rise=2",
-                f"meas tran out{index} when v(q{index})={level:g} {edge.lower()}=1 from={MEASURED - 1e-9:g}",
-                f"meas tran worst{index} {'min' if captured_high else 'max'} v(q{index}) "
-                f"from={MEASURED + WINDOW - 1.5e-9:g} to={MEASURED + WINDOW:g}",
-            ]
+        for index, case in enumerate(cases):
+            lines += instance_lines(index, cell, ports, case["stimulus"].sources, spec.outputs, load)
+        stop = max(case["stimulus"].end for case in cases)
+        saves = [f"v({net(pin, index)})" for index in range(len(cases)) for pin in spec.outputs]
         text = deck.render(
             "crosscheck.sp", cell=cell, corner=config.corner.name, count=len(cases),
             models=deck.model_lines(config.corner), netlist=netlist.resolve(),
             temperature=f"{config.corner.temperature:g}", options=deck.options_line(config.options),
             vdd=f"{vdd:g}", instances="\n".join(lines), measures="\n".join(measures),
-            tran=deck.tran_line(config.options, MEASURED + WINDOW), raw="crosscheck.raw",
-            saves=" ".join(f"v(q{index})" for index in range(len(cases))),
+            tran=deck.tran_line(config.options, stop), raw="crosscheck.raw", saves=" ".join(saves),
         )
-        folder = folders[cell]
-        ngspice.run(text, folder, "crosscheck", ["v(q0)"], MEASURED + WINDOW, allowed=MEASURE_FAILED)
-        log_text = (folder / "crosscheck.log").read_text()
+        log(f"{cell}: {len(cases)} constraint instances and {len(capacitance_cases)} charge instances, "
+            f"{stop * 1e9:g} ns")
+        waves = ngspice.run(text, folder, "crosscheck", saves, stop)
         measured = {}
-        for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE):
+        for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", (folder / "crosscheck.log").read_text(),
+                                      re.MULTILINE):
             measured[name.lower()] = float(value)
 
-        # written capacitance against the largest charge over the side states
-        written_pins = written_capacitance(lib_path, cell)
+        # compare written capacitance with the largest charge over the side states
         for pin in spec.capacitance_states:
+            if pin not in written_pins:
+                raise CrosscheckError(f"{lib_path}: {cell} pin {pin} is not written as an input")
             charges = []
             for index, (other, state) in enumerate(capacitance_cases):
                 if other != pin:
@@ -258,29 +484,27 @@ def _run(config, lib_path, netlist_dir, folders, report_path, log):
                 charges.append(0.5 * (abs(rise) + abs(fall)) / vdd * 1e12)
             rows.append(capacitance_row(cell, pin, written_pins[pin], max(charges)))
 
-        # judge each case by its own delay and the level it keeps
+        # judge each instance, the references first
         references = {}
-        for index, (timing_type, data_rising, table, written, label, offset, slews) in enumerate(cases):
-            try:
-                delay = measured[f"out{index}"] - measured[f"clock{index}"]
-                worst = measured[f"worst{index}"]
-            except KeyError:
-                delay, worst = None, None
-            captured_high = data_rising if timing_type == "setup_rising" else not data_rising
-            key = (timing_type, table)
+        time = waves["time"]
+        for index, case in enumerate(cases):
+            arc, table, label = case["arc"], case["table"], case["label"]
+            outputs = {pin: waves[f"v({net(pin, index)})"] for pin in spec.outputs}
+            key = (arc.timing_type, table)
+            passed, delays, notes = judge(case["stimulus"].checks, time, outputs, stop, limits,
+                                          references.get(key))
             if label == "reference":
-                if delay is None or delay <= 0:
-                    raise CrosscheckError(f"{cell} {timing_type} {table}: reference instance did not switch")
-                references[key] = delay
-                continue
-            settled = worst is not None and (worst >= vdd - glitch if captured_high else worst <= glitch)
-            passed = delay is not None and delay > 0 and delay <= pushout * references[key] and settled
-            expected = label == "inside"
+                if not passed:
+                    raise CrosscheckError(f"{cell} {arc.timing_type} {table}: reference instance failed: "
+                                          f"{'; '.join(notes)}")
+                references[key] = delays
             rows.append({
-                "cell": cell, "timing_type": timing_type, "table": table, "written_ps": written * 1e12,
-                "constrained_ns": slews[0], "related_ns": slews[1],
-                "offset_ps": offset * 1e12, "label": label, "delay_ps": None if delay is None else delay * 1e12,
-                "reference_ps": references[key] * 1e12, "passed": passed, "as_expected": passed == expected,
+                "cell": cell, "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+                "table": table, "written_ps": case["written"] * 1e12, "constrained_ns": case["constrained"],
+                "related_ns": case["related"], "label": label,
+                "offset_ps": None if case["offset"] is None else case["offset"] * 1e12,
+                "delays_ps": [None if delay is None else delay * 1e12 for delay in delays], "notes": notes,
+                "passed": passed, "as_expected": passed == (label != "outside"),
             })
     return _report(rows, config, report_path, log)
 
@@ -290,27 +514,27 @@ def _report(rows, config, report_path, log):
         raise CrosscheckError("no case was judged")
     ok = all(row["as_expected"] for row in rows)
     lines = [
-        f"Written setup and hold against a separate ngspice deck, at the middle point of each arc's grid, "
-        f"P {config.criteria.pushout_pct:g} %, G {config.criteria.glitch_pct:g} %",
+        f"Written setup and hold against a separate ngspice deck, at the middle index of each axis of every "
+        f"written constraint table, P {config.criteria.pushout_pct:g} %, G {config.criteria.glitch_pct:g} %",
         f"Each value must work at +{MARGIN_PCT:g} % or {MARGIN_PS:g} ps and fail at the same margin below it,",
         f"and each pin capacitance must lie within {CAPACITANCE_PCT:g} % of a resistor-driven charge",
         "",
     ]
     for row in rows:
+        mark = "" if row["as_expected"] else "  UNEXPECTED"
         if row.get("kind") == "capacitance":
             lines.append(
                 f"{row['cell']:28} pin {row['pin']:8} capacitance written {row['written_pf'] * 1e3:.4f} fF, "
                 f"resistor-driven charge {row['separate_pf'] * 1e3:.4f} fF, {row['error_pct']:.2f} % "
-                f"(at most {CAPACITANCE_PCT:g} %){'' if row['as_expected'] else '  UNEXPECTED'}"
+                f"(at most {CAPACITANCE_PCT:g} %){mark}"
             )
             continue
-        delay = "none" if row["delay_ps"] is None else f"{row['delay_ps']:.1f} ps"
+        offset = "no edge" if row["offset_ps"] is None else f"{row['offset_ps']:.1f} ps"
         lines.append(
-            f"{row['cell']:28} {row['timing_type']:12} {row['table']:16} D {row['constrained_ns']:g} ns, "
-            f"CLK {row['related_ns']:g} ns, written {row['written_ps']:8.1f} ps "
-            f"{row['label']:8} at {row['offset_ps']:8.1f} ps: delay {delay} against reference "
-            f"{row['reference_ps']:.1f} ps, {'works' if row['passed'] else 'fails'}"
-            f"{'' if row['as_expected'] else '  UNEXPECTED'}"
+            f"{row['cell']:28} {row['pin']} {row['timing_type']:13} {row['table']:15} "
+            f"{row['pin']} {row['constrained_ns']:g} ns, {row['related_pin']} {row['related_ns']:g} ns, "
+            f"written {row['written_ps']:.1f} ps, {row['label']} at {offset}: {'; '.join(row['notes'])}, "
+            f"{'works' if row['passed'] else 'fails'}{mark}"
         )
     lines.append(f"crosscheck: {'PASS' if ok else 'FAIL'}")
     if report_path:

@@ -138,6 +138,9 @@ def judge(waves, output, expected, levels, end):
     """Judge one output against its expected sequence of holds and transitions, both criteria."""
     time = waves["time"]
     values = waves[output]
+    for name, vector in waves.items():
+        if np.shape(vector) != np.shape(time):
+            raise MeasurementError(f"{name} holds {np.size(vector)} points, the time axis {np.size(time)}")
     vdd = levels.vdd
     glitch = levels.glitch_pct / 100 * vdd
     outcome = Outcome(pass_fail=True, pushout=True)

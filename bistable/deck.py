@@ -69,9 +69,14 @@ def render(template_name, **fields):
         raise DeckError(f"{template_name}: no value for ${error.args[0]}") from error
 
 
+# templates whose decks make the library's numbers; the check decks (cross-check, timed paths) are left out,
+# so that a new check deck does not make the committed release library stale
+CHARACTERISATION_TEMPLATES = ("probe.sp",)
+
+
 def templates_digest():
     digest = hashlib.sha256()
-    for path in sorted(DECKS.glob("*.sp")):
+    for path in sorted(DECKS / name for name in CHARACTERISATION_TEMPLATES):
         digest.update(path.name.encode())
         digest.update(path.read_bytes())
     return digest.hexdigest()

@@ -215,6 +215,46 @@ def summarise(entries):
     return summary
 
 
+def constraint_groups(entries, key):
+    """Count, median and worst entry of the constraint entries, grouped by KEY and in the order of the keys."""
+    groups = {}
+    for entry in entries:
+        if entry.constraint:
+            groups.setdefault(key(entry), []).append(entry)
+    out = {}
+    for name in sorted(groups):
+        members = groups[name]
+        worst = max(members, key=lambda entry: entry.error_pct)
+        out[name] = {
+            "count": len(members),
+            "median_pct": statistics.median(entry.error_pct for entry in members),
+            "worst_pct": worst.error_pct,
+            "worst_index": worst.index,
+        }
+    return out
+
+
+def per_cell(entries):
+    return constraint_groups(entries, lambda entry: entry.cell)
+
+
+def per_table(entries):
+    return constraint_groups(entries, lambda entry: (entry.cell, entry.arc, entry.timing_type, entry.table))
+
+
+def _group_lines(title, groups, columns):
+    rows = [[*((name,) if isinstance(name, str) else name), f"{item['count']:d}", f"{item['median_pct']:.2f}",
+             f"{item['worst_pct']:.2f}", f"[{item['worst_index']}]"] for name, item in groups.items()]
+    header = [*columns, "entries", "median %", "worst %", "worst at"]
+    widths = [max(len(row[number]) for row in [header, *rows]) for number in range(len(header))]
+    lines = ["", title]
+    for row in [header, *rows]:
+        cells = [text.ljust(width) if number < len(columns) else text.rjust(width)
+                 for number, (text, width) in enumerate(zip(row, widths))]
+        lines.append("  ".join(cells).rstrip())
+    return lines
+
+
 def _text_histogram(counts):
     scale = max(1.0, max(counts) / BAR_WIDTH)
     lines = []
@@ -291,6 +331,8 @@ def run(csv_path, results_paths, report_dir, bound_pct=25.0, floor_ps=10.0):
         reasons.append(f"median constraint error {median:.2f} % exceeds {bound_pct:g} %")
     worst = max(constraints, key=lambda entry: entry.error_pct) if constraints else None
     summary = summarise(entries)
+    cells = per_cell(entries)
+    tables = per_table(entries)
     passed = not reasons
 
     # write the report
@@ -311,6 +353,10 @@ def run(csv_path, results_paths, report_dir, bound_pct=25.0, floor_ps=10.0):
                 f"{kind:<{width}}  {item['count']:7d}  {item['median_pct']:8.2f}  "
                 f"{item['worst_pct']:8.2f}  {item['worst_short']}{note}"
             )
+    if cells:
+        lines += _group_lines("Constraint error per cell", cells, ["cell"])
+        lines += _group_lines("Constraint error per table", tables, ["cell", "arc", "timing_type", "table"])
+    if summary:
         for kind, item in summary.items():
             lines += ["", f"Histogram of {kind}"] + _text_histogram(item["histogram"])
     lines += ["", f"Result: {'PASS' if passed else 'FAIL'}"]
@@ -330,6 +376,8 @@ def run(csv_path, results_paths, report_dir, bound_pct=25.0, floor_ps=10.0):
         "worst": worst.describe() if worst else None,
         "worst_pct": worst.error_pct if worst else None,
         "kinds": summary,
+        "cells": cells,
+        "tables": tables,
         "missing": missing,
         "reasons": reasons,
         "report": str(text_path),

@@ -233,11 +233,21 @@ def _timing_lines(arc, template):
     return lines
 
 
+def _attribute_lines(attributes):
+    """Simple attributes of a cell or pin: booleans bare, every other value quoted."""
+    lines = []
+    for name, value in attributes.items():
+        text = ("true" if value else "false") if isinstance(value, bool) else _quote(value)
+        lines.append(f"{name} : {text};")
+    return lines
+
+
 def _cell_lines(data, templates):
     pg_pins = data["pg_pins"]
     power = [name for name, kind in pg_pins if kind == "primary_power"]
     ground = [name for name, kind in pg_pins if kind == "primary_ground"]
     lines = [f"cell ({_quote(data['cell'])}) {{", f"    area : {_number(data['area'])};"]
+    lines += [f"    {line}" for line in _attribute_lines(data.get("attributes", {}))]
     lines += [
         f"    driver_waveform_rise : {_quote(WAVEFORM_NAME)};",
         f"    driver_waveform_fall : {_quote(WAVEFORM_NAME)};",
@@ -274,6 +284,7 @@ def _cell_lines(data, templates):
             body.append(f"related_ground_pin : {_quote(ground[0])};")
         if pin.get("function") is not None:
             body.append(f"function : {_quote(pin['function'])};")
+        body += _attribute_lines(pin.get("attributes", {}))
         for arc in data["timing"]:
             if arc["pin"] == pin["name"]:
                 body += _timing_lines(arc, templates[_template_key(arc)])

@@ -140,7 +140,7 @@ def _rounded(values):
 
 
 def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work",
-        report_path=Path("build/reports/refine.txt"), log=print, classes=None):
+        report_path=Path("build/reports/refine.txt"), log=print, classes=None, cells=None):
     header = read_header(config.corner.liberty_header)
     levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
                                     config.criteria.glitch_pct)
@@ -149,7 +149,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
              f"criterion {config.criteria.table}", ""]
     fragment = []
     missed = []
-    for cell in config.cells:
+    for cell in cells or config.cells:
         spec = arcs.cell_spec(cell)
         netlist = extracted(netlist_dir, cell)
         folder = "refine" if not classes else "refine_" + "_".join(sorted(classes))

@@ -14,6 +14,8 @@ KEYS = ("cell", "corner", "provenance", "area", "pg_pins", "storage", "pins", "t
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 CRITERIA = ("pushout", "pass_fail")
+STORAGE_GROUPS = ("ff", "latch", "statetable")
+DIRECTIONS = ("input", "output", "inout", "internal")
 
 # axes each kind of arc may use, in either order
 KIND_VARIABLES = {
@@ -172,24 +174,31 @@ def _check_cell(data, where):
 
     # check the storage group
     storage = data["storage"]
-    if not isinstance(storage, dict) or storage.get("group") not in ("ff", "latch"):
-        raise StoreError(f"{where}: storage group must be ff or latch")
+    if not isinstance(storage, dict) or storage.get("group") not in STORAGE_GROUPS:
+        raise StoreError(f"{where}: storage group must be one of {', '.join(STORAGE_GROUPS)}")
     if not isinstance(storage.get("names"), list) or not storage["names"]:
         raise StoreError(f"{where}: storage group has no state names")
     if not isinstance(storage.get("attributes"), dict):
         raise StoreError(f"{where}: storage group has no attributes")
+    cell_attributes = data.get("attributes", {})
+    if not isinstance(cell_attributes, dict) or not all(isinstance(value, str) for value in cell_attributes.values()):
+        raise StoreError(f"{where}: cell attributes must map names to text")
 
     # check the signal pins
     if not isinstance(data["pins"], list):
         raise StoreError(f"{where}: pins must be a list")
     names = set()
     for pin in data["pins"]:
-        if not isinstance(pin, dict) or pin.get("direction") not in ("input", "output", "inout"):
+        if not isinstance(pin, dict) or pin.get("direction") not in DIRECTIONS:
             raise StoreError(f"{where}: pin {pin!r} has no direction")
         if pin.get("name") in names:
             raise StoreError(f"{where}: pin {pin.get('name')} is listed twice")
         names.add(pin.get("name"))
-        if pin["direction"] != "output":
+        attributes = pin.get("attributes", {})
+        if not isinstance(attributes, dict) or not all(
+                isinstance(value, (str, bool)) for value in attributes.values()):
+            raise StoreError(f"{where}: pin {pin['name']} attributes must map names to text or true/false")
+        if pin["direction"] in ("input", "inout"):
             for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if not is_number(pin.get(key)):
                     raise StoreError(f"{where}: input pin {pin['name']} lacks {key}")
@@ -324,6 +333,12 @@ def check_run(data, config, fields, path):
         raise StoreError(f"{where}: pg_pins {data['pg_pins']} are not the cell's {netlist.pg_pins(spec.ports)}")
     if data["storage"] != spec.storage:
         raise StoreError(f"{where}: storage group {_shown(data['storage'])} is not the cell's")
+    if data.get("attributes", {}) != spec.attributes:
+        raise StoreError(f"{where}: cell attributes {_shown(data.get('attributes', {}))} are not the cell's")
+    stored_attributes = {pin["name"]: pin.get("attributes", {}) for pin in data["pins"]}
+    wanted_attributes = {pin["name"]: pin.get("attributes", {}) for pin in spec.pins}
+    if stored_attributes != wanted_attributes:
+        raise StoreError(f"{where}: pin attributes {_shown(stored_attributes)} are not the cell's")
 
     # every arc of the cell on its configured grid, and no other
     expected = expected_arcs(config, spec)

@@ -1,4 +1,4 @@
-"""Flip-flop mapping with Yosys"""
+"""Register mapping with Yosys"""
 
 import json
 import os
@@ -20,7 +20,8 @@ COARSE_STORAGE = re.compile(
     r"^\$(ff|dff|dffe|adff|adffe|aldff|aldffe|sdff|sdffe|sdffce|dffsr|dffsre|dlatch|adlatch|dlatchsr|sr|mem|mem_v2)$"
 )
 
-# stop a hung Yosys run after this long, which fails the check
+# SystemVerilog goes through the slang frontend, which reads always_latch
+READERS = {".sv": "read_slang"}
 
 
 class SynthError(Exception):
@@ -31,8 +32,8 @@ def is_internal_storage(cell_type):
     return bool(FINE_STORAGE.match(cell_type) or COARSE_STORAGE.match(cell_type))
 
 
-def library_flops(lib_path):
-    """Names of the cells of a Liberty file that hold an ff group."""
+def library_registers(lib_path):
+    """Names of the cells of a Liberty file that hold an ff or a latch group."""
     lib_path = Path(lib_path)
     try:
         library = parse_liberty(lib_path.read_text())
@@ -40,12 +41,13 @@ def library_flops(lib_path):
         raise SynthError(f"cannot read library {lib_path}: {error.strerror}") from error
     except Exception as error:
         raise SynthError(f"{lib_path}: liberty-parser could not read it ({error})") from error
-    flops = {
-        str(cell.args[0]).strip('"') for cell in library.get_groups("cell") if cell.get_groups("ff")
+    registers = {
+        str(cell.args[0]).strip('"') for cell in library.get_groups("cell")
+        if cell.get_groups("ff") or cell.get_groups("latch")
     }
-    if not flops:
-        raise SynthError(f"{lib_path} has no flip-flop cell")
-    return flops
+    if not registers:
+        raise SynthError(f"{lib_path} has no flip-flop or latch cell")
+    return registers
 
 
 def parse_stat(text, label):
@@ -66,7 +68,7 @@ def count_registers(before):
     return sum(count for kind, count in before.items() if FINE_STORAGE.match(kind))
 
 
-def assess(before, after, flops):
+def assess(before, after, library):
     """Register count before mapping, mapped cells after, and the reasons for a failure."""
     reasons = []
 
@@ -78,21 +80,32 @@ def assess(before, after, flops):
     if registers == 0 and not coarse:
         reasons.append("the design holds no register")
 
-    # count library flip-flops and leftovers after mapping
-    mapped = {kind: count for kind, count in after.items() if kind in flops and count}
+    # count library registers and leftovers after mapping
+    mapped = {kind: count for kind, count in after.items() if kind in library and count}
     left = {kind: count for kind, count in after.items() if is_internal_storage(kind) and count}
     for kind, count in sorted(left.items()):
         reasons.append(f"{count} {kind} left unmapped")
     total = sum(mapped.values())
     if not left and not coarse and total != registers:
-        reasons.append(f"{registers} registers before mapping but {total} library flip-flops after")
+        reasons.append(f"{registers} registers before mapping but {total} library registers after")
     return registers, mapped, left, reasons
+
+
+def _read_line(design):
+    reader = READERS.get(Path(design).suffix)
+    if reader is None:
+        return f'read_verilog "{design}"'
+
+    # Yosys 0.69 stops with "Bad command" on a quoted read_slang file name, so the name goes bare
+    if re.search(r"\s", str(design)):
+        raise SynthError(f"design path {design} holds white space, which {reader} cannot read")
+    return f"{reader} {design}"
 
 
 def yosys_script(design, top, lib_path, before_json, after_json):
     return "\n".join(
         [
-            f'read_verilog "{design}"',
+            _read_line(design),
             f"synth -top {top} -flatten -noabc",
             f'tee -q -o "{before_json}" stat -json',
             f'dfflibmap -liberty "{lib_path}"',
@@ -145,6 +158,7 @@ def run(lib_path, report_path, design="synth/regs.v", top="regs"):
     report_path.parent.mkdir(parents=True, exist_ok=True)
     log_path = report_path.with_suffix(".yosys.log")
     registers = None
+    before = None
     mapped = None
     left = {}
     reasons = []
@@ -157,13 +171,13 @@ def run(lib_path, report_path, design="synth/regs.v", top="regs"):
             raise SynthError(f"library {lib_path} does not exist")
         if not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", top):
             raise SynthError(f"top {top!r} is not a plain module name")
-        flops = library_flops(lib_path)
+        library = library_registers(lib_path)
         print(f"mapping {design} (top {top}) onto {lib_path}")
         before, after, failure = _run_yosys(design, top, lib_path, log_path)
         if failure:
             registers = count_registers(before) if before is not None else None
             raise SynthError(failure)
-        registers, mapped, left, reasons = assess(before, after, flops)
+        registers, mapped, left, reasons = assess(before, after, library)
     except SynthError as error:
         reasons.append(str(error))
     passed = not reasons
@@ -171,12 +185,13 @@ def run(lib_path, report_path, design="synth/regs.v", top="regs"):
     # write the report
     total = sum(mapped.values()) if mapped is not None else None
     lines = [
-        f"Flip-flop mapping of {design} (top {top})",
+        f"Register mapping of {design} (top {top})",
         "",
         f"Library: {lib_path}",
         f"Registers before mapping: {'not counted' if registers is None else registers}",
-        f"Library flip-flops after mapping: {'not counted' if total is None else total}",
     ]
+    lines += [f"  {kind}: {count}" for kind, count in sorted((before or {}).items()) if FINE_STORAGE.match(kind)]
+    lines.append(f"Library registers after mapping: {'not counted' if total is None else total}")
     lines += [f"  {kind}: {count}" for kind, count in sorted((mapped or {}).items())]
     if left:
         lines.append("Internal storage cells left: " + ", ".join(f"{k} {c}" for k, c in sorted(left.items())))

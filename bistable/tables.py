@@ -88,14 +88,18 @@ class Runner:
         return out
 
     def outcomes(self, probes, tag):
-        """Both criteria of every constraint probe, judged on Q."""
+        """Both criteria of every constraint probe, judged on the output that its expected waveform names."""
         waves = self.run(probes, tag)
-        return [judge(wave, "v(q)", probe.expected["Q"], self.levels, probe.end) for probe, wave in zip(probes, waves)]
+        out = []
+        for probe, wave in zip(probes, waves):
+            (output, expected), = probe.expected.items()
+            out.append(judge(wave, f"v({output.lower()})", expected, self.levels, probe.end))
+        return out
 
 
 def constraint_probe(runner, point, offset, reference):
-    return arcs.flop_constraint_probe(
-        point.arc.timing_type, point.data_rising, offset, point.constrained_slew, point.related_slew,
+    return arcs.constraint_probe(
+        runner.spec, point.arc.timing_type, point.data_rising, offset, point.constrained_slew, point.related_slew,
         point.load, runner.header.thresholds, runner.config.corner.vdd, reference=reference,
     )
 
@@ -110,13 +114,14 @@ def measure_references(runner, points):
     outcomes = runner.outcomes(probes, "reference")
     for point, outcome in zip(points, outcomes):
         point.probes += 1
-        delay = outcome.delays[0] if outcome.delays else None
-        if not (outcome.pass_fail and outcome.pushout) or delay is None or delay <= 0:
+        delays = outcome.delays
+        if not (outcome.pass_fail and outcome.pushout) or not delays or any(
+                delay is None or delay <= 0 for delay in delays):
             raise CharacterisationError(
                 f"{runner.spec.name} {point.label}: reference probe fails its own criterion "
                 f"({'; '.join(outcome.reasons) or 'delay not positive'})"
             )
-        point.reference = delay
+        point.reference = tuple(delays)
 
 
 def open_search(runner, point, criterion):
@@ -188,26 +193,28 @@ def solve_constraints(runner, points, log=print, criteria=CRITERIA):
 
 
 def measure_delay_points(runner, arc, pairs):
-    """CLK-to-output figures at (transition, load) pairs, one probe each, both edges of every output."""
+    """Delays and output slews at (transition, load) pairs, one probe each, both edges of every output."""
     header = runner.header
     vdd = runner.config.corner.vdd
     levels = runner.levels
     glitch = levels.glitch_pct / 100 * levels.vdd
-    probes = [arcs.flop_delay_probe(transition, load, header.thresholds, vdd) for transition, load in pairs]
+    probes = [arcs.delay_probe(runner.spec, arc, transition, load, header.thresholds, vdd)
+              for transition, load in pairs]
     # output slews of a few tens of picoseconds need a finer largest step than the constraint searches
     waves = runner.run(probes, "delay", tmax=runner.config.options.delay_tmax)
     out = []
     for (transition, load), probe, wave in zip(pairs, probes, waves):
         time_axis = wave["time"]
-        clock = wave["v(clk)"]
         figures = {output: {} for output in arc.outputs}
         where = f"at transition {transition * 1e9:g} ns, load {load * 1e15:g} fF"
-        for edge, after in (("first", probe.marks["after_first"]), ("second", probe.marks["after_second"])):
-            launched = first_crossing(time_axis, clock, levels.input_rise, True, after)
+        for number, (after, pin, pin_rising, moves) in enumerate(probe.marks["edges"]):
+            edge = ("first", "second")[number] if number < 2 else f"edge {number + 1}"
+            threshold = levels.input_rise if pin_rising else levels.input_fall
+            launched = first_crossing(time_axis, wave[f"v({pin.lower()})"], threshold, pin_rising, after)
             if launched is None:
-                raise MeasurementError(f"{runner.spec.name}: clock never crossed at the {edge} edge {where}")
+                raise MeasurementError(f"{runner.spec.name}: {pin} never crossed at the {edge} edge {where}")
             for output in arc.outputs:
-                rising = (edge == "first") == (output == "Q")
+                rising = moves[output]
                 level = levels.output_rise if rising else levels.output_fall
                 values = wave[f"v({output.lower()})"]
 
@@ -475,6 +482,7 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
         "area": netlist_module.lef_area(config.corner.kit_root, cell),
         "pg_pins": netlist_module.pg_pins(spec.ports),
         "storage": spec.storage,
+        "attributes": spec.attributes,
         "pins": pins,
         "timing": timing,
         "statistics": {

@@ -1,64 +1,310 @@
 """Reference probes of every arc"""
 
+from pathlib import Path
+
 import pytest
 
 from bistable import arcs, batch, config, thresholds
-from bistable.crossings import Levels, judge
+from bistable.crossings import Hold, Levels, Transition, judge
 
-CELL = "sky130_fd_sc_hd__dfxbp_1"
-NETLIST = "build/netlists/sky130_fd_sc_hd__dfxbp_1.spice"
+ROOT = Path(__file__).resolve().parent.parent
+NETLISTS = ROOT / "build" / "netlists"
+FLOP = "sky130_fd_sc_hd__dfxbp_1"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+GATE = "sky130_fd_sc_hd__dlclkp_2"
+CELLS = (FLOP, LATCH, GATE)
+TIMELINES = {"flop_both_outputs": arcs.FLOP, "latch_high": arcs.LATCH, "clock_gate": arcs.CLOCK_GATE}
+SLEW_CORNERS = ((0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9))
+VDD = 1.8
 
 
 @pytest.fixture(scope="module")
-def setting(tmp_path_factory):
-    from bistable import netlist
-
-    run = config.load("configs/sky130hd_tt.toml")
-    folder = tmp_path_factory.mktemp("netlists")
-    path = netlist.extract(run.corner.kit_root, CELL, folder)
+def setting():
+    run = config.load(ROOT / "configs" / "sky130hd_tt.toml")
     header = thresholds.read_header(run.corner.liberty_header)
     levels = Levels.from_thresholds(header.thresholds, run.corner.vdd, run.criteria.pushout_pct,
                                     run.criteria.glitch_pct)
-    return run, header, levels, path
+    return run, header, levels
 
+
+def netlist_of(cell):
+    path = NETLISTS / f"{cell}.spice"
+    assert path.is_file(), f"{path} does not exist; run `bistable netlist` first"
+    return path
+
+
+def judged(probe, wave, levels):
+    (output, expected), = probe.expected.items()
+    return judge(wave, f"v({output.lower()})", expected, levels, probe.end)
+
+
+def reference_probe(run, header, spec, timing_type, data_rising, constrained, related, reference=None):
+    offset = arcs.reference_offset(timing_type, data_rising, constrained, related, header.thresholds)
+    return arcs.constraint_probe(spec, timing_type, data_rising, offset, constrained, related,
+                                 run.criteria.constraint_load, header.thresholds, run.corner.vdd,
+                                 reference=reference)
+
+
+def passes_pulse(timing_type, data_rising):
+    """Whether the measured clock pulse of a clock gate probe reaches GCLK."""
+    return data_rising if timing_type.startswith("setup") else not data_rising
+
+
+# With ngspice
 
 @pytest.mark.ngspice
-def test_every_reference_probe_passes_its_own_criterion(setting, tmp_path):
-    run, header, levels, path = setting
-    spec = arcs.cell_spec(CELL)
+@pytest.mark.parametrize("cell", CELLS)
+def test_every_reference_probe_passes_its_own_criterion(setting, cell, tmp_path):
+    run, header, levels = setting
+    spec = arcs.cell_spec(cell)
     cases = []
 
-    # the corners of the slew ranges, both edges of both constraint arcs
+    # collect the corners of the slew ranges, both edges of every constraint arc
     for arc in spec.constraint_arcs:
         for data_rising in (True, False):
-            for constrained, related in ((0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9)):
-                offset = arcs.reference_offset(arc.timing_type, data_rising, constrained, related, header.thresholds)
-                probe = arcs.flop_constraint_probe(arc.timing_type, data_rising, offset, constrained, related,
-                                                   run.criteria.constraint_load, header.thresholds, run.corner.vdd)
+            for constrained, related in SLEW_CORNERS:
+                probe = reference_probe(run, header, spec, arc.timing_type, data_rising, constrained, related)
                 cases.append((arc.timing_type, data_rising, constrained, related, probe))
-    print(f"simulating {len(cases)} reference probes")
-    waves = batch.simulate(run, spec, [case[-1] for case in cases], tmp_path, "reference", path)
+    print(f"{cell}: simulating {len(cases)} reference probes")
+    waves = batch.simulate(run, spec, [case[-1] for case in cases], tmp_path, "reference", netlist_of(cell))
 
-    for (timing_type, data_rising, constrained, related, probe), wave in zip(cases, waves):
-        outcome = judge(wave, "v(q)", probe.expected["Q"], levels, probe.end)
-        label = f"{timing_type} {'rise' if data_rising else 'fall'} D {constrained} CLK {related}"
+    # judge each probe against its own expected output
+    for (timing_type, data_rising, constrained, related, probe), wave in zip(cases, waves, strict=True):
+        outcome = judged(probe, wave, levels)
+        label = (f"{timing_type} {'rise' if data_rising else 'fall'} {spec.constraint_arcs[0].pin} "
+                 f"{constrained * 1e9:g} ns {spec.clock} {related * 1e9:g} ns")
+        print(f"{label}: delays {[round(delay * 1e12, 2) for delay in outcome.delays if delay is not None]} ps")
         assert outcome.pass_fail and outcome.pushout, f"{label}: {outcome.reasons}"
-        assert outcome.delays and outcome.delays[0] > 0, label
+        assert outcome.delays and all(delay is not None and delay > 0 for delay in outcome.delays), label
+        if spec.kind == "clock_gate":
+            assert len(outcome.delays) == 2, label
 
 
 @pytest.mark.ngspice
-def test_probe_is_judged_against_its_reference(setting, tmp_path):
-    run, header, levels, path = setting
-    spec = arcs.cell_spec(CELL)
+def test_flop_probe_is_judged_against_its_reference(setting, tmp_path):
+    run, header, levels = setting
+    spec = arcs.cell_spec(FLOP)
     arc = spec.constraint_arcs[0]
 
-    # with D far too late the setup probe must fail both criteria
-    offset = arcs.reference_offset(arc.timing_type, True, 0.1e-9, 0.1e-9, header.thresholds)
-    reference = arcs.flop_constraint_probe(arc.timing_type, True, offset, 0.1e-9, 0.1e-9,
-                                           run.criteria.constraint_load, header.thresholds, run.corner.vdd)
+    # move D far too late, which must fail both criteria
+    reference = reference_probe(run, header, spec, arc.timing_type, True, 0.1e-9, 0.1e-9)
     late = arcs.flop_constraint_probe(arc.timing_type, True, -0.3e-9, 0.1e-9, 0.1e-9,
                                       run.criteria.constraint_load, header.thresholds, run.corner.vdd,
                                       reference=1e-9)
-    waves = batch.simulate(run, spec, [reference, late], tmp_path, "late", path)
+    waves = batch.simulate(run, spec, [reference, late], tmp_path, "late", netlist_of(FLOP))
     outcome = judge(waves[1], "v(q)", late.expected["Q"], levels, late.end)
+    print(f"late setup: {outcome.reasons}")
     assert not outcome.pass_fail and not outcome.pushout
+
+
+@pytest.mark.ngspice
+@pytest.mark.parametrize("cell", (LATCH, GATE))
+def test_late_setup_and_early_hold_fail_both_criteria(setting, cell, tmp_path):
+    run, header, levels = setting
+    spec = arcs.cell_spec(cell)
+    netlist = netlist_of(cell)
+    slew = 0.1e-9
+    cases = [(arc.timing_type, data_rising) for arc in spec.constraint_arcs for data_rising in (True, False)]
+
+    # measure the reference delays of every case first
+    references = [reference_probe(run, header, spec, timing_type, data_rising, slew, slew)
+                  for timing_type, data_rising in cases]
+    waves = batch.simulate(run, spec, references, tmp_path, "reference", netlist)
+    delays = []
+    for probe, wave in zip(references, waves, strict=True):
+        outcome = judged(probe, wave, levels)
+        assert outcome.pass_fail and outcome.pushout, outcome.reasons
+        delays.append(tuple(outcome.delays))
+
+    # put the constrained edge 0.5 ns on the wrong side, setup too late and hold too early
+    probes = [arcs.constraint_probe(spec, timing_type, data_rising, -0.5e-9, slew, slew, run.criteria.constraint_load,
+                                    header.thresholds, run.corner.vdd, reference=reference)
+              for (timing_type, data_rising), reference in zip(cases, delays)]
+    waves = batch.simulate(run, spec, probes, tmp_path, "wrong_side", netlist)
+    for (timing_type, data_rising), probe, wave in zip(cases, probes, waves, strict=True):
+        outcome = judged(probe, wave, levels)
+        print(f"{cell} {timing_type} {'rise' if data_rising else 'fall'} at -0.5 ns: {outcome.reasons}")
+        assert not outcome.pass_fail, (timing_type, data_rising)
+        assert not outcome.pushout, (timing_type, data_rising)
+
+
+# Without ngspice
+
+def edges_of(points):
+    """(start, end, from, to) of every ramp of a PWL source."""
+    return [(t0, t1, v0, v1) for (t0, v0), (t1, v1) in zip(points, points[1:]) if v0 != v1]
+
+
+def level_at(points, time):
+    """The level a PWL source holds at TIME, which must not lie inside one of its ramps."""
+    for t0, t1, v0, v1 in edges_of(points):
+        assert not t0 < time < t1, f"{time} lies inside a ramp"
+    level = points[0][1]
+    for moment, value in points:
+        if moment <= time:
+            level = value
+    return level
+
+
+def preconditioning(timeline):
+    return {time for time in (timeline.pre_rise, timeline.pre_fall, timeline.old_value_edge, timeline.open_at)
+            if time is not None}
+
+
+def constraint_cases():
+    for cell in CELLS:
+        spec = arcs.cell_spec(cell)
+        for arc in spec.constraint_arcs:
+            for data_rising in (True, False):
+                for offset in (-0.6e-9, -0.05e-9, 0.0, 0.05e-9, 0.6e-9):
+                    for constrained, related in SLEW_CORNERS:
+                        yield spec, arc.timing_type, data_rising, offset, constrained, related
+
+
+def early_edges(probe, timeline):
+    """Edges that start before the first free time and are not preconditioning, on the deck's 1 fs grid."""
+    early = []
+    for pin, points in probe.sources.items():
+        for start, _, _, _ in edges_of(batch.exact_points(points)):
+            if start < timeline.first_free and start not in preconditioning(timeline):
+                early.append((pin, start))
+    return early
+
+
+def test_constraint_edges_start_after_the_first_free_time(setting):
+    _, header, _ = setting
+    count = 0
+    for spec, timing_type, data_rising, offset, constrained, related in constraint_cases():
+        timeline = TIMELINES[spec.kind]
+        probe = arcs.constraint_probe(spec, timing_type, data_rising, offset, constrained, related, 2e-15,
+                                      header.thresholds, VDD, reference=(50e-12, 60e-12))
+        assert early_edges(probe, timeline) == [], (spec.name, timing_type, data_rising, offset)
+        assert probe.marks["clock_cross"] >= timeline.first_free
+        assert probe.marks["data_cross"] >= timeline.first_free
+        count += 1
+    print(f"{count} constraint probes start their measured edges at or after their kind's first free time")
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_delay_edges_start_after_the_first_free_time(setting, cell):
+    _, header, _ = setting
+    spec = arcs.cell_spec(cell)
+    timeline = TIMELINES[spec.kind]
+    found = {}
+    for arc in spec.delay_arcs:
+        for transition in (0.01e-9, 1.5e-9):
+            for load in (0.5e-15, 300e-15):
+                probe = arcs.delay_probe(spec, arc, transition, load, header.thresholds, VDD)
+                early = early_edges(probe, timeline)
+                early += [(pin, after) for after, pin, _, _ in probe.marks["edges"] if after < timeline.first_free]
+                if early:
+                    found[(arc.related_pin, arc.timing_type, transition, load)] = sorted(set(early))
+                print(f"{cell} {arc.related_pin} {arc.timing_type} {transition * 1e9:g} ns {load * 1e15:g} fF: "
+                      f"first edge at {probe.marks['edges'][0][0] * 1e9:.4f} ns, "
+                      f"first free {timeline.first_free * 1e9:g} ns")
+    assert found == {}
+
+
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_latch_hold_preconditioning(setting, data_rising):
+    _, header, _ = setting
+    spec = arcs.cell_spec(LATCH)
+    timeline = arcs.LATCH
+    old, new = (0.0, VDD) if data_rising else (VDD, 0.0)
+    probe = arcs.constraint_probe(spec, "hold_falling", data_rising, 0.05e-9, 0.2e-9, 0.3e-9, 2e-15,
+                                  header.thresholds, VDD, reference=(80e-12,))
+    gate = probe.sources["GATE"]
+    data = probe.sources["D"]
+    gate_edges = edges_of(gate)
+    data_edges = edges_of(data)
+
+    # check the GATE pulse with D at the new value, then D's return to the old value with GATE closed
+    assert [edge[0] for edge in gate_edges[:2]] == [timeline.pre_rise, timeline.pre_fall]
+    assert gate_edges[0][3] == VDD and gate_edges[1][3] == 0.0
+    assert data[0][1] == new and level_at(data, timeline.pre_fall) == new
+    assert data_edges[0][0] == timeline.old_value_edge and data_edges[0][3] == old
+    assert gate_edges[1][1] <= timeline.old_value_edge
+
+    # check GATE opens on the old value and closes at the measured edge, before D's new value
+    assert gate_edges[2][0] == timeline.open_at and gate_edges[2][3] == VDD
+    assert data_edges[0][1] <= timeline.open_at
+    assert gate_edges[3][0] >= timeline.first_free and gate_edges[3][3] == 0.0
+    assert data_edges[1][0] >= timeline.first_free and data_edges[1][3] == new
+    assert len(gate_edges) == 4 and len(data_edges) == 2
+    assert probe.marks["data_cross"] - probe.marks["clock_cross"] == pytest.approx(0.05e-9, abs=1e-18)
+
+    # expect Q to move to the old value when GATE opens, and to hold it
+    transition, hold = probe.expected["Q"]
+    assert transition == Transition(rising=not data_rising, launch="v(gate)", launch_rising=True,
+                                    after=timeline.old_value_edge, reference=80e-12)
+    assert hold == Hold(high=not data_rising)
+    print(f"latch hold {'rise' if data_rising else 'fall'}: GATE {gate}, D {data}")
+
+
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_latch_setup_needs_no_pulse(setting, data_rising):
+    _, header, _ = setting
+    spec = arcs.cell_spec(LATCH)
+    old = 0.0 if data_rising else VDD
+    probe = arcs.constraint_probe(spec, "setup_falling", data_rising, 0.1e-9, 0.2e-9, 0.3e-9, 2e-15,
+                                  header.thresholds, VDD, reference=(70e-12,))
+    gate_edges = edges_of(probe.sources["GATE"])
+    data_edges = edges_of(probe.sources["D"])
+
+    # check D holds the old value while GATE opens and moves before GATE closes
+    assert probe.sources["D"][0][1] == old
+    assert [edge[0] for edge in gate_edges] == [arcs.LATCH.open_at, pytest.approx(gate_edges[1][0])]
+    assert gate_edges[1][0] >= arcs.LATCH.first_free
+    assert len(data_edges) == 1 and data_edges[0][0] >= arcs.LATCH.first_free
+    hold, transition, held = probe.expected["Q"]
+    assert hold == Hold(high=not data_rising, start=arcs.LATCH.first_free)
+    assert transition.launch == "v(d)" and transition.rising is data_rising and transition.reference == 70e-12
+    assert held == Hold(high=data_rising)
+    print(f"latch setup {'rise' if data_rising else 'fall'}: GATE edges {gate_edges}, D edges {data_edges}")
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_clock_gate_preconditioning(setting, timing_type, data_rising):
+    _, header, _ = setting
+    spec = arcs.cell_spec(GATE)
+    timeline = arcs.CLOCK_GATE
+    passes = passes_pulse(timing_type, data_rising)
+    old, new = (0.0, VDD) if data_rising else (VDD, 0.0)
+    probe = arcs.constraint_probe(spec, timing_type, data_rising, 0.08e-9, 0.2e-9, 0.3e-9, 2e-15,
+                                  header.thresholds, VDD, reference=(90e-12, 110e-12))
+    clock = probe.sources["CLK"]
+    gate = probe.sources["GATE"]
+    clock_edges = edges_of(clock)
+    gate_edges = edges_of(gate)
+
+    # check the fast CLK pulse ends before GATE's old value is set
+    assert [edge[0] for edge in clock_edges[:2]] == [timeline.pre_rise, timeline.pre_fall]
+    assert clock_edges[1][1] <= timeline.old_value_edge
+
+    # check GATE's level during that pulse and its old and new values
+    pre_gate = new if timing_type.startswith("hold") else old
+    assert gate[0][1] == pre_gate and level_at(gate, timeline.pre_fall) == pre_gate
+    if timing_type.startswith("hold"):
+        assert gate_edges[0][0] == timeline.old_value_edge and gate_edges[0][3] == old
+    assert gate_edges[-1][0] >= timeline.first_free and gate_edges[-1][3] == new
+
+    # check the measured pulse stays high CLOCK_HIGH between its ramps
+    assert clock_edges[2][0] >= timeline.first_free
+    assert clock_edges[3][0] - clock_edges[2][1] == pytest.approx(arcs.CLOCK_HIGH, abs=1e-18)
+
+    # check the expected transitions; a blocked probe judges its preconditioning pulse, which GATE lets through
+    expected = probe.expected["GCLK"]
+    transitions = [segment for segment in expected if isinstance(segment, Transition)]
+    assert [(t.rising, t.launch, t.launch_rising, t.reference) for t in transitions] == [
+        (True, "v(clk)", True, 90e-12), (False, "v(clk)", False, 110e-12)]
+    if passes:
+        assert expected[0] == Hold(high=False, start=timeline.first_free)
+        assert all(t.after == timeline.first_free for t in transitions)
+    else:
+        assert pre_gate == VDD
+        assert all(t.after < timeline.pre_rise for t in transitions)
+    assert expected[-1] == Hold(high=False)
+    print(f"clock gate {timing_type} {'rise' if data_rising else 'fall'}: "
+          f"{'passes' if passes else 'blocks'} the measured pulse; GATE {gate}")
+

@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 SHIFT_PATCH = Path(__file__).parent / "faults" / "shift_raw_names.patch"
 CELL = "sky130_fd_sc_hd__dfxbp_1"
+CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_2"
+STEP = 2e-12
 
 
 @pytest.fixture(scope="module")
@@ -87,7 +89,7 @@ def test_chunk_renders_one_instance_and_a_transient_per_probe(setting):
     run, header, path = setting
     spec = arcs.cell_spec(CELL)
     probes = eight_probes(header)
-    text, files, stops = batch.render(run, spec, probes, "chunk", path)
+    text, files, stops, _ = batch.render(run, spec, probes, "chunk", path)
     lines = text.splitlines()
     assert lines[0].startswith("* bistable probe chunk chunk")
     assert sum(line.startswith("x") for line in lines) == 1
@@ -98,7 +100,7 @@ def test_chunk_renders_one_instance_and_a_transient_per_probe(setting):
 
 def test_probe_deck_instance_line_is_unchanged(setting):
     run, header, path = setting
-    text, _, _ = batch.render(run, arcs.cell_spec(CELL), eight_probes(header), "chunk", path)
+    text, _, _, _ = batch.render(run, arcs.cell_spec(CELL), eight_probes(header), "chunk", path)
     instances = [line for line in text.splitlines() if line.startswith("x")]
     assert instances == [f"x0 clk d 0 0 vdd vdd q q_n {CELL}"]
 
@@ -191,3 +193,147 @@ else:
         outcomes[label] = done.stdout
     assert "caught: " in outcomes["patched"] and "probe 0 of 3" in outcomes["patched"]
     assert "not caught" in outcomes["product"]
+
+
+# Breakpoints a whole number of steps apart
+
+def moved_times(sources, step=STEP):
+    """(pin, stated time, time the deck states) of every point that stated_sources moved."""
+    stated = batch.stated_sources(sources, step)
+    return [(pin, before, after) for pin in sources
+            for (before, _), (after, _) in zip(batch.exact_points(sources[pin]), stated[pin]) if before != after]
+
+
+def test_gap_off_the_step_is_left_alone():
+    sources = {"CLK": [(0.0, 0.0), (1.2345e-9, 0.0), (1.3e-9, 1.8)]}
+    assert batch.stated_sources(sources, STEP) == {"CLK": batch.exact_points(sources["CLK"])}
+    print("gaps of 617.25 and 32.75 steps left alone")
+
+
+def test_single_source_without_a_whole_gap_moves_nothing():
+    sources = {"D": [(0.0, 1.8), (0.5031e-9, 1.8), (0.5156e-9, 0.0), (1.7772e-9, 0.0), (1.9021e-9, 1.8)]}
+    assert moved_times(sources) == []
+    print("no whole gap in one source, nothing moved")
+
+
+def test_breakpoint_a_whole_number_of_steps_on_moves_by_one_femtosecond():
+    sources = {"CLK": [(0.0, 0.0), (1.2345e-9, 0.0), (1.2345e-9 + 2.5e-9, 1.8)]}
+    moved = moved_times(sources)
+    print(f"moved {moved}")
+    assert moved == [("CLK", pytest.approx(3.7345e-9, abs=1e-24), pytest.approx(3.7345e-9 + 1e-15, abs=1e-24))]
+    stated = batch.stated_sources(sources, STEP)["CLK"]
+    count = (stated[2][0] - stated[1][0]) / STEP
+    assert count - 1250 == pytest.approx(0.0005, rel=1e-6)
+
+
+@pytest.mark.parametrize("off", [-1e-15, 1e-15], ids=["short", "long"])
+def test_gap_just_off_a_whole_number_of_steps(off):
+    sources = {"CLK": [(0.0, 0.0), (1.2345e-9, 0.0), (1.2345e-9 + 2.5e-9 + off, 1.8)]}
+    assert moved_times(sources) == []
+    assert moved_times(sources, step=10e-12) == []
+    print(f"gap of 1250 steps {off * 1e15:+g} fs left alone")
+
+
+def test_whole_gap_across_sources_moves_the_later_breakpoint():
+    # start D's edge exactly 300 steps after CLK's ramp ends
+    sources = {"CLK": [(0.0, 0.0), (1.2345e-9, 0.0), (1.3e-9, 1.8)],
+               "D": [(0.0, 0.0), (1.3e-9 + 0.6e-9, 0.0), (1.95e-9, 1.8)]}
+    moved = moved_times(sources)
+    print(f"moved {moved}")
+    assert moved == [("D", pytest.approx(1.9e-9, abs=1e-24), pytest.approx(1.9e-9 + 1e-15, abs=1e-24))]
+
+
+def test_move_that_makes_the_next_gap_whole_moves_that_one_too():
+    # make the second gap 1 fs over a whole number of steps, until the first move takes that femtosecond
+    sources = {"CLK": [(0.0, 0.0), (1.2345e-9, 0.0), (1.7345e-9, 1.8), (1.7345e-9 + 0.2e-9 + 1e-15, 0.0)]}
+    moved = moved_times(sources)
+    print(f"moved {moved}")
+    assert [pin for pin, _, _ in moved] == ["CLK", "CLK"]
+    assert all(after - before == pytest.approx(1e-15, abs=1e-24) for _, before, after in moved)
+
+
+def test_step_that_divides_the_time_grid_ends(tmp_path, monkeypatch):
+    # load a delay_tmax of 0.001 ps, which the configuration accepts
+    text = (ROOT / "configs" / "sky130hd_tt.toml").read_text().replace("delay_tmax_ps = 2.0", "delay_tmax_ps = 0.001")
+    (tmp_path / "fine.toml").write_text(text)
+    step = config.load(tmp_path / "fine.toml").options.delay_tmax
+    calls = []
+    whole_steps = batch._whole_steps
+
+    # count the gap checks, so that a move that never ends stops the test
+    def counted(gap, step):
+        calls.append(gap)
+        assert len(calls) < 10000, f"still moving a breakpoint after {len(calls)} checks at a step of {step:g} s"
+        return whole_steps(gap, step)
+
+    # a step that divides the 1 fs grid cannot be left by a move, so the deck is refused
+    monkeypatch.setattr(batch, "_whole_steps", counted)
+    with pytest.raises(batch.ProbeError, match="divides"):
+        batch.stated_sources({"CLK": [(0.0, 0.0), (1.5e-9, 0.0), (1.6e-9, 1.8)]}, step)
+    print(f"{len(calls)} gap checks at a step of {step:g} s")
+
+
+def test_check_own_expects_the_moved_breakpoint(monkeypatch):
+    spec = arcs.cell_spec(CELL)
+    probe = arcs.Probe(sources={"CLK": [(0.0, 0.0), (1.2345e-9, 0.0), (3.7345e-9, 1.8)],
+                                "D": [(0.0, 0.0), (1.0e-9 + 1e-15, 0.0), (1.1e-9, 1.8)]},
+                       load=1e-15, expected={}, end=4e-9)
+    stated = batch.stated_sources(probe.sources, STEP)
+    assert stated != {pin: batch.exact_points(points) for pin, points in probe.sources.items()}
+
+    # build waveforms that follow the deck's points exactly
+    corners = sorted({time for points in stated.values() for time, _ in points} | {4e-9})
+    time = np.unique(np.concatenate([np.linspace(0, 4e-9, 401), corners]))
+    waves = {"time": time}
+    for pin, points in stated.items():
+        xs, ys = zip(*points)
+        waves[f"v({pin.lower()})"] = np.interp(time, xs, ys)
+    batch.check_own(spec, probe, waves, 4e-9, 1.8, "stated", stated)
+
+    # tighten the tolerance below 0.5 fs, by which the unmoved point puts the CLK crossing early
+    monkeypatch.setattr(batch, "OWN_PROBE_TOLERANCE", 0.2e-15)
+    batch.check_own(spec, probe, waves, 4e-9, 1.8, "stated", stated)
+    with pytest.raises(batch.ProbeError, match="CLK crosses at rise 2484.5005 ps, programmed rise 2484.5000 ps"):
+        batch.check_own(spec, probe, waves, 4e-9, 1.8, "unmoved")
+
+
+@pytest.mark.ngspice
+def test_slow_clock_gate_delay_probe_runs_through(tmp_path, monkeypatch):
+    run = config.load(ROOT / "configs" / "sky130hd_tt.toml")
+    header = thresholds.read_header(run.corner.liberty_header)
+    spec = arcs.cell_spec(CLOCK_GATE)
+    arc = spec.delay_arcs[0]
+    netlist = ROOT / "build" / "netlists" / f"{CLOCK_GATE}.spice"
+    assert netlist.is_file(), f"{netlist} does not exist; run `bistable netlist` first"
+    step = run.options.delay_tmax
+    probe = arcs.delay_probe(spec, arc, 1.5e-9, 0.5e-15, header.thresholds, run.corner.vdd)
+
+    # check that this probe's CLK fall ramp ends a whole number of delay steps after it starts
+    stated = batch.stated_sources({pin: probe.sources[pin] for pin in spec.inputs}, step)
+    moved = [(pin, before, after) for pin in spec.inputs
+             for (before, _), (after, _) in zip(batch.exact_points(probe.sources[pin]), stated[pin]) if before != after]
+    print(f"moved breakpoints {moved}")
+    assert moved
+
+    # record what each probe is checked against
+    checked = []
+    check_own = batch.check_own
+
+    def recording(spec, probe, waves, tstop, vdd, label, points=None):
+        checked.append(points)
+        return check_own(spec, probe, waves, tstop, vdd, label, points)
+
+    monkeypatch.setattr(batch, "check_own", recording)
+    waves, = batch.simulate(run, spec, [probe], tmp_path, "gclk", netlist, tmax=step)
+    assert checked == [stated]
+    assert waves["time"][-1] == pytest.approx(batch.stop_time(run, probe), rel=1e-9)
+
+    # compare CLK's crossings with the hand calculation, and find GCLK following both edges
+    ramp = 1.5e-9 / 0.6
+    first = probe.marks["edges"][0][0]
+    second = first + ramp + arcs.SETTLE_BASE + 0.5e-15 * arcs.SETTLE_PER_FARAD
+    clock = crossings(waves["time"], waves["v(clk)"], 0.9)
+    gated = crossings(waves["time"], waves["v(gclk)"], 0.9)
+    print(f"CLK crosses at {clock * 1e9} ns, GCLK at {gated * 1e9} ns")
+    np.testing.assert_allclose(clock, [first + ramp / 2, second + ramp / 2], rtol=0, atol=1e-15)
+    assert len(gated) == 2 and all(gated > clock)

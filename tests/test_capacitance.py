@@ -122,7 +122,7 @@ def test_settling_limit(share, settled):
     time = np.array([0.0, 1e-12, 100e-12, 101e-12, 1e-9 - 1e-15, 1e-9])
     pulse = -1e-5
     charge = pulse * 100e-12
-    residue = share * abs(charge) / capacitance.SETTLE
+    residue = share * abs(charge) / capacitance.LEFT_HORIZON
     current = np.array([0.0, pulse, pulse, 0.0, 0.0, residue])
     if settled:
         value = capacitance.edge_capacitance(time, current, (0.0, 1e-9), 1.0, True, "pulse")

@@ -15,6 +15,8 @@ CONFIGS = Path(__file__).resolve().parents[1] / "configs"
 FULL = CONFIGS / "sky130hd_tt.toml"
 CI = CONFIGS / "ci.toml"
 CELL = "sky130_fd_sc_hd__dfxbp_1"
+CELLS = ("sky130_fd_sc_hd__dfxbp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2")
+CELLS_LINE = "cells = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]"
 
 
 @pytest.fixture(autouse=True)
@@ -38,7 +40,7 @@ def without_section(text, name):
 
 def test_full_library_loads():
     loaded = config.load(FULL)
-    assert loaded.cells == (CELL,)
+    assert loaded.cells == CELLS
     assert loaded.corner.kit_root == Path("/opt/pdk/sky130A")
     assert loaded.corner.liberty_header.is_file()
     assert loaded.corner.vdd == 1.8
@@ -62,7 +64,7 @@ BROKEN = {
         r"Liberty header .*sky130_fd_sc_hd__absent\.lib does not exist",
     ),
     "cell_not_in_kit": (
-        lambda t: replaced(t, f'cells = ["{CELL}"]', f'cells = ["{CELL}", "sky130_fd_sc_hd__madeupflop_1"]'),
+        lambda t: replaced(t, CELLS_LINE, f'cells = ["{CELL}", "sky130_fd_sc_hd__madeupflop_1"]'),
         r"cell 'sky130_fd_sc_hd__madeupflop_1' is not in the kit sky130A",
     ),
     "kit_not_installed": (
@@ -195,8 +197,8 @@ def test_non_finite_setting(value, tmp_path):
 
 
 NAMED = {
-    "no_cells": (lambda t: replaced(t, f'cells = ["{CELL}"]', "cells = []"), r"cells must name at least one cell"),
-    "cell_twice": (lambda t: replaced(t, f'cells = ["{CELL}"]', f'cells = ["{CELL}", "{CELL}"]'),
+    "no_cells": (lambda t: replaced(t, CELLS_LINE, "cells = []"), r"cells must name at least one cell"),
+    "cell_twice": (lambda t: replaced(t, CELLS_LINE, f'cells = ["{CELL}", "{CELL}"]'),
                    r"names a cell twice"),
     "unknown_method": (lambda t: replaced(t, 'method = "gear"', 'method = "gaer"'),
                        r"method 'gaer' is not one that ngspice knows"),

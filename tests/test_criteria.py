@@ -102,3 +102,144 @@ def test_launch_never_crosses():
     data = waves(clk=[(0, 0), (END, 0.5)], q=edge(2 * NS, True))
     with pytest.raises(MeasurementError, match="launching pin v\\(clk\\) never crossed"):
         judge(data, "v(q)", rise_after_clock(), LEVELS, END)
+
+
+# Clock gate pulses judged against their rise and fall references
+
+RISE_REFERENCE = 0.2 * NS
+FALL_REFERENCE = 0.15 * NS
+
+
+def gate_expected():
+    return [
+        Hold(high=False, start=0.0),
+        Transition(True, "v(clk)", True, 0.0, RISE_REFERENCE),
+        Hold(high=True),
+        Transition(False, "v(clk)", False, 0.0, FALL_REFERENCE),
+        Hold(high=False),
+    ]
+
+
+def gate_pulse(rise_delay, fall_delay):
+    """GCLK crossing 0.9 V RISE_DELAY after the clock rises and FALL_DELAY after it falls."""
+    rise = edge(1.05 * NS + rise_delay, True)
+    fall = edge(3.05 * NS + fall_delay, False)
+    return rise[:3] + fall[1:]
+
+
+@pytest.mark.parametrize(
+    "rise_factor, fall_factor, pushout",
+    [(1 + 1e-4, 1 - 1e-4, False), (1 - 1e-4, 1 + 1e-4, False), (1 - 1e-4, 1 - 1e-4, True)],
+    ids=["late_rise", "late_fall", "both_inside"],
+)
+def test_clock_gate_pushout_limit(rise_factor, fall_factor, pushout):
+    rise_delay = 1.1 * RISE_REFERENCE * rise_factor
+    fall_delay = 1.1 * FALL_REFERENCE * fall_factor
+    outcome = judge(waves(clk=CLOCK, gclk=gate_pulse(rise_delay, fall_delay)), "v(gclk)", gate_expected(), LEVELS,
+                    END)
+    print(f"rise {rise_delay / NS:.6f} ns, fall {fall_delay / NS:.6f} ns: {outcome.reasons}")
+    assert outcome.delays == [pytest.approx(rise_delay, rel=1e-9), pytest.approx(fall_delay, rel=1e-9)]
+    assert outcome.pushout is pushout
+    assert outcome.pass_fail is True
+
+
+def test_garbled_output_fails():
+    data = waves(clk=CLOCK, gclk=gate_pulse(0.15 * NS, 0.15 * NS))
+    data["v(gclk)"] = data["v(gclk)"][:-1]
+    with pytest.raises(MeasurementError):
+        judge(data, "v(gclk)", gate_expected(), LEVELS, END)
+    print("a GCLK vector one point short is refused")
+
+
+def test_output_with_a_hole_fails_both():
+    data = waves(clk=CLOCK, gclk=gate_pulse(0.15 * NS, 0.15 * NS))
+    data["v(gclk)"][3] = np.nan
+    outcome = judge(data, "v(gclk)", gate_expected(), LEVELS, END)
+    print(outcome.reasons)
+    assert outcome.pass_fail is False and outcome.pushout is False
+
+
+# A latch whose Q follows D while GATE is high and must keep it after GATE falls
+
+D_RISE = [(0, 0), (1.0 * NS, 0), (1.1 * NS, VDD), (END, VDD)]
+D_FALL = [(0, VDD), (1.0 * NS, VDD), (1.1 * NS, 0), (END, 0)]
+GATE_FALL = [(0, VDD), (2.0 * NS, VDD), (2.1 * NS, 0), (END, 0)]
+
+
+def latch_expected(rising):
+    return [
+        Hold(high=not rising, start=0.5 * NS),
+        Transition(rising, "v(d)", rising, 0.5 * NS, REFERENCE),
+        Hold(high=rising),
+    ]
+
+
+def latch_output(rising, disturbances):
+    """Q following D with the reference delay, then each (time, level) of DISTURBANCES as a 0.2 ns spike."""
+    start, new = (0.0, VDD) if rising else (VDD, 0.0)
+    points = [(0, start), (1.05 * NS + REFERENCE - 0.05 * NS, start), (1.05 * NS + REFERENCE + 0.05 * NS, new)]
+    for at, level in disturbances:
+        points += [(at - 0.1 * NS, new), (at, level), (at + 0.1 * NS, new)]
+    return points + [(END, new)]
+
+
+def latch_waves(rising, disturbances):
+    return waves(d=D_RISE if rising else D_FALL, gate=GATE_FALL, q=latch_output(rising, disturbances))
+
+
+def past_glitch(rising, margin):
+    """A level MARGIN inside (positive) or outside the glitch band of the new rail."""
+    return VDD - 0.18 + margin if rising else 0.18 - margin
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_latch_keeps_the_value_it_followed(rising):
+    outcome = judge(latch_waves(rising, []), "v(q)", latch_expected(rising), LEVELS, END)
+    assert outcome.pass_fail and outcome.pushout, outcome.reasons
+    assert outcome.delays == [pytest.approx(REFERENCE)]
+    print(f"Q {'rises' if rising else 'falls'} {outcome.delays[0] / NS:.3f} ns after D and keeps its value")
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_latch_returning_to_the_old_value_fails_both(rising):
+    old = 0.0 if rising else VDD
+    q = latch_output(rising, [])[:3] + [(2.4 * NS, VDD - old), (2.5 * NS, old), (END, old)]
+    outcome = judge(waves(d=D_RISE if rising else D_FALL, gate=GATE_FALL, q=q), "v(q)", latch_expected(rising),
+                    LEVELS, END)
+    print(outcome.reasons)
+    assert outcome.pass_fail is False
+    assert outcome.pushout is False
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("margin, pushout", [(1e-3, True), (-1e-3, False)], ids=["inside", "past"])
+def test_latch_glitch_after_gate_falls(rising, margin, pushout):
+    level = past_glitch(rising, margin)
+    outcome = judge(latch_waves(rising, [(2.4 * NS, level)]), "v(q)", latch_expected(rising), LEVELS, END)
+    print(f"spike to {level:.3f} V: {outcome.reasons}")
+
+    # the hold starts where Q enters the band, so a spike inside the band is not the extreme
+    band = past_glitch(rising, 0.0)
+    assert outcome.extremes[-1] == pytest.approx(min(level, band) if rising else max(level, band))
+    assert outcome.pushout is pushout
+    assert outcome.pass_fail is True
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("order", [(1e-3, -1e-3), (-1e-3, 1e-3)], ids=["worse_second", "worse_first"])
+def test_latch_worst_of_two_glitches(rising, order):
+    levels = [past_glitch(rising, margin) for margin in order]
+    spikes = list(zip((2.4 * NS, 3.4 * NS), levels))
+    outcome = judge(latch_waves(rising, spikes), "v(q)", latch_expected(rising), LEVELS, END)
+    worst = past_glitch(rising, -1e-3)
+    assert outcome.extremes[-1] == pytest.approx(worst)
+    assert outcome.pushout is False
+    print(f"spikes to {[round(level, 3) for level in levels]} V: worst {outcome.extremes[-1]:.3f} V")
+    assert outcome.pass_fail is True
+
+
+def test_latch_data_that_never_moves():
+    data = waves(d=[(0, 0), (END, 0.5)], gate=GATE_FALL, q=latch_output(True, []))
+    with pytest.raises(MeasurementError, match="launching pin v\\(d\\) never crossed"):
+        judge(data, "v(q)", latch_expected(True), LEVELS, END)
+    print("a D that never crosses is refused")

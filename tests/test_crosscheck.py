@@ -2,15 +2,21 @@
 
 import copy
 import json
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from bistable import config, crosscheck, liberty, netlist, thresholds
-from bistable.crosscheck import CrosscheckError
+from bistable.crosscheck import CrosscheckError, Edge, Level
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfxbp_1"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+GATE = "sky130_fd_sc_hd__dlclkp_2"
+CI_LIBRARY = ROOT / "build" / "lib" / "ci" / "bistable_ci.lib"
 
 
 def store(tmp_path, name, cell, setup_ns, hold_ns, index_1, index_2, transpose=False, grids=None):
@@ -71,36 +77,192 @@ def test_missing_table_and_file_fail(tmp_path):
         crosscheck.value_at(tmp_path / "none.lib", "bistable_test_ff", "D", "setup_rising", "rise_constraint", 0.5, 0.3)
 
 
-def test_stimulus_places_the_data_crossing_by_hand():
-    header = thresholds.read_header(CASES / "header_derate05.lib")
-    t = header.thresholds
-    clock, data = crosscheck.stimulus("setup_rising", True, 100e-12, 0.4e-9, 0.2e-9, t, 1.8)
+def test_middle_point_takes_the_middle_index_of_each_axis(tmp_path):
+    for transpose in (False, True):
+        folder = tmp_path / str(transpose)
+        folder.mkdir()
+        lib = written(folder, cell="bistable_test_ff", setup_ns=0.2, hold_ns=-0.1,
+                      index_1=[0.01, 0.5, 1.5], index_2=[0.02, 1.0], transpose=transpose)
+        print(f"middle point, axes transposed {transpose}")
+        assert crosscheck.middle_point(lib, "bistable_test_ff", "D", "setup_rising", "rise_constraint") \
+            == pytest.approx((0.5, 1.0, 0.2 + 0.01 + 0.1))
 
-    # ramp = transition * 0.5 / 0.4, crossing at half the ramp for 50 % thresholds
-    data_ramp = 0.4e-9 * 0.5 / 0.4
-    start, end = data[1][0], data[2][0]
-    assert end - start == pytest.approx(data_ramp)
-    assert start + 0.5 * data_ramp == pytest.approx(crosscheck.MEASURED - 100e-12)
-    clock_ramp = 0.2e-9 * 0.5 / 0.4
-    assert clock[-1][0] - clock[-2][0] == pytest.approx(clock_ramp)
-    assert clock[-2][0] + 0.5 * clock_ramp == pytest.approx(crosscheck.MEASURED)
+    # a table of the four corners falls back to its last point
+    lib = written(tmp_path, cell="bistable_test_ff", setup_ns=0.2, hold_ns=-0.1,
+                  index_1=[0.01, 1.5], index_2=[0.02, 1.0])
+    assert crosscheck.middle_point(lib, "bistable_test_ff", "D", "hold_rising", "fall_constraint") \
+        == pytest.approx((1.5, 1.0, -0.1 + 0.001 + 0.01 + 0.1))
 
-    # hold moves D after the clock, and an offset that does not fit raises
-    _, hold = crosscheck.stimulus("hold_rising", False, 50e-12, 0.4e-9, 0.2e-9, t, 1.8)
-    assert hold[3][0] + 0.5 * data_ramp == pytest.approx(crosscheck.MEASURED + 50e-12)
+
+def header():
+    return thresholds.read_header(CASES / "header_derate05.lib").thresholds
+
+
+# ramp = transition * 0.5 / 0.4, crossing at half the ramp for 50 % thresholds
+def ramp_of(transition):
+    return transition * 0.5 / 0.4
+
+
+def crossings_of(points, level=0.9):
+    """Times at which PWL points cross LEVEL, either way."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (level - v0) / (v1 - v0) * (t1 - t0))
+    return found
+
+
+def test_flop_stimulus_places_each_crossing_by_hand():
+    t = header()
+    made = crosscheck.stimulus("flop_both_outputs", "setup_rising", True, 100e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    data, clock = made.sources["D"], made.sources["CLK"]
+    assert data[-1][0] - data[-2][0] == pytest.approx(ramp_of(0.4e-9))
+    assert crossings_of(data) == pytest.approx([crosscheck.MEASURED - 100e-12])
+    assert crossings_of(clock)[-1] == pytest.approx(crosscheck.MEASURED)
+    assert clock[-1][0] - clock[-2][0] == pytest.approx(ramp_of(0.2e-9))
+    assert made.checks == (Edge("Q", True, crosscheck.MEASURED),)
+
+    # hold parks D on the old value before the clock and moves it after; no offset means no edge
+    made = crosscheck.stimulus("flop_both_outputs", "hold_rising", False, 50e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    assert made.sources["D"][0][1] == 0.0
+    assert crossings_of(made.sources["D"])[-1] == pytest.approx(crosscheck.MEASURED + 50e-12)
+    assert made.checks == (Edge("Q", True, crosscheck.MEASURED),)
+    made = crosscheck.stimulus("flop_both_outputs", "hold_rising", False, None, 0.4e-9, 0.2e-9, t, 1.8)
+    assert len(crossings_of(made.sources["D"])) == 1
     with pytest.raises(CrosscheckError):
-        crosscheck.stimulus("setup_rising", True, 7e-9, 0.4e-9, 0.2e-9, t, 1.8)
+        crosscheck.stimulus("flop_both_outputs", "setup_rising", True, 7e-9, 0.4e-9, 0.2e-9, t, 1.8)
+
+
+def test_latch_stimulus_places_each_crossing_by_hand():
+    t = header()
+    print("latch setup: D moves while GATE is open, and Q must follow D")
+    made = crosscheck.stimulus("latch_high", "setup_falling", False, 120e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    gate, data = made.sources["GATE"], made.sources["D"]
+    assert len(crossings_of(gate)) == 2 and crossings_of(gate)[-1] == pytest.approx(crosscheck.MEASURED)
+    assert gate[-1] == (pytest.approx(crosscheck.MEASURED + 0.5 * ramp_of(0.2e-9)), 0.0)
+    assert data[0][1] == 1.8 and crossings_of(data) == pytest.approx([crosscheck.MEASURED - 120e-12])
+    assert made.checks == (Edge("Q", False, pytest.approx(crosscheck.MEASURED - 120e-12)),)
+
+    print("latch hold: a GATE pulse stores the new value, GATE opens on the old one, D moves after it closes")
+    made = crosscheck.stimulus("latch_high", "hold_falling", True, 30e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    gate, data = made.sources["GATE"], made.sources["D"]
+    assert len(crossings_of(gate)) == 4 and crossings_of(gate)[-1] == pytest.approx(crosscheck.MEASURED)
+    assert data[0][1] == 1.8 and crossings_of(data)[-1] == pytest.approx(crosscheck.MEASURED + 30e-12)
+
+    # Q is watched from the first of the GATE fall and the D edge, here the slower D edge
+    start = crosscheck.MEASURED + 30e-12 - 0.5 * ramp_of(0.4e-9)
+    assert made.checks == (Level("Q", False, pytest.approx(start)),)
+
+
+@pytest.mark.parametrize("timing_type, rising, passes", [
+    ("setup_rising", True, True), ("setup_rising", False, False),
+    ("hold_rising", True, False), ("hold_rising", False, True)])
+def test_clock_gate_stimulus_passes_or_blocks_the_pulse(timing_type, rising, passes):
+    t = header()
+    made = crosscheck.stimulus("clock_gate", timing_type, rising, 40e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    clock, gate = made.sources["CLK"], made.sources["GATE"]
+    rise, fall = crossings_of(clock)
+    assert rise == pytest.approx(crosscheck.MEASURED)
+    assert fall == pytest.approx(rise + ramp_of(0.2e-9) + crosscheck.CLOCK_HIGH)
+    sign = -1 if timing_type.startswith("setup") else 1
+    assert crossings_of(gate)[-1] == pytest.approx(crosscheck.MEASURED + sign * 40e-12)
+    print(f"{timing_type} {'rise' if rising else 'fall'}: {made.checks}")
+    if passes:
+        assert made.checks == (Edge("GCLK", True, crosscheck.MEASURED, until=pytest.approx(fall)),
+                               Edge("GCLK", False, pytest.approx(fall)))
+    else:
+        assert made.checks == (Level("GCLK", False, pytest.approx(clock[1][0])),)
+    assert made.end >= fall + 0.5 * ramp_of(0.2e-9) + crosscheck.SETTLE
+
+
+# judging waveforms by hand
+
+LIMITS = crosscheck.Limits(vdd=1.8, output_rise=0.9, output_fall=0.9, pushout=1.1, glitch=0.18)
+END = 10e-9
+
+
+def judged(checks, points, references=None):
+    """Judge a Q built from PWL points (ns, V), sampled every 1 ps."""
+    time = np.arange(0, END + 0.5e-12, 1e-12)
+    values = np.interp(time, [p[0] * 1e-9 for p in points], [p[1] for p in points])
+    return crosscheck.judge(checks, time, {"Q": values}, END, LIMITS, references)
+
+
+def test_edge_delay_just_either_side_of_p():
+    # Q crosses 0.9 V 0.1 ns after its ramp starts; the reference 0.4 ns gives a limit of 0.44 ns
+    check = (Edge("Q", True, 2e-9),)
+    for start, passes in ((2.3395, True), (2.3405, False)):
+        passed, delays, notes = judged(check, [(0, 0), (start, 0), (start + 0.2, 1.8), (10, 1.8)], [0.4e-9])
+        print(f"Q starts at {start} ns: {notes}")
+        assert passed is passes
+        assert delays[0] == pytest.approx((start + 0.1 - 2) * 1e-9, abs=1e-15)
+    passed, delays, _ = judged(check, [(0, 0), (10, 0)], [0.4e-9])
+    assert not passed and delays == [None]
+
+
+def test_edge_fall_delay_just_either_side_of_p():
+    check = (Edge("Q", False, 2e-9),)
+    assert judged(check, [(0, 1.8), (2.3395, 1.8), (2.5395, 0), (10, 0)], [0.4e-9])[0] is True
+    assert judged(check, [(0, 1.8), (2.3405, 1.8), (2.5405, 0), (10, 0)], [0.4e-9])[0] is False
+
+
+def test_edge_must_reach_and_keep_its_rail_within_g():
+    check = (Edge("Q", True, 2e-9),)
+
+    # the glitch limit lies at 1.62 V: Q stops just short of it, or comes back past it after settling
+    for top, passes in ((1.621, True), (1.619, False)):
+        assert judged(check, [(0, 0), (2.1, 0), (2.3, top), (10, top)])[0] is passes
+    for dip, passes in ((1.621, True), (1.619, False)):
+        points = [(0, 0), (2.1, 0), (2.3, 1.8), (5, 1.8), (5.1, dip), (5.2, 1.8), (10, 1.8)]
+        passed, _, notes = judged(check, points)
+        print(f"dip to {dip} V: {notes}")
+        assert passed is passes
+
+
+def test_clock_gate_pulse_must_settle_before_clk_falls():
+    # the rise is held only until the CLK fall, which launches the fall edge
+    checks = (Edge("Q", True, 2e-9, until=4e-9), Edge("Q", False, 4e-9))
+    whole = [(0, 0), (2.1, 0), (2.3, 1.8), (4.1, 1.8), (4.3, 0), (10, 0)]
+    passed, delays, _ = judged(checks, whole, [0.2e-9, 0.2e-9])
+    assert passed and delays == [pytest.approx(0.2e-9), pytest.approx(0.2e-9)]
+
+    # the rise comes within G only after CLK has fallen, so the pulse is clipped
+    for late, passes in ((3.99, True), (4.01, False)):
+        points = [(0, 0), (2.1, 0), (2.3, 1.5), (late, 1.61), (late + 0.02, 1.8), (4.1, 1.8), (4.3, 0), (10, 0)]
+        passed, _, notes = judged(checks, points)
+        print(f"GCLK within G at {late + 0.001} ns: {notes}")
+        assert passed is passes
+
+    # a late fall past P fails on its own
+    late = [(0, 0), (2.1, 0), (2.3, 1.8), (4.135, 1.8), (4.335, 0), (10, 0)]
+    passed, delays, notes = judged(checks, late, [0.2e-9, 0.21e-9])
+    assert not passed and delays[1] == pytest.approx(0.235e-9, abs=1e-15) and "past P" in notes[1]
+
+
+@pytest.mark.parametrize("high, worst, passes", [
+    (False, 0.179, True), (False, 0.181, False), (True, 1.621, True), (True, 1.619, False)])
+def test_level_just_either_side_of_g(high, worst, passes):
+    rail = 1.8 if high else 0.0
+    points = [(0, rail), (5, rail), (5.1, worst), (5.2, rail), (10, rail)]
+    passed, delays, notes = judged((Level("Q", high, 3e-9),), points)
+    print(f"held {'high' if high else 'low'} with a glitch to {worst} V: {notes}")
+    assert passed is passes and delays == [None]
+
+    # the same glitch before the start does not count
+    assert judged((Level("Q", high, 5.3e-9),), points)[0] is True
 
 
 def test_an_unexpected_outcome_fails_the_report():
     run = config.load("configs/ci.toml")
-    rows = [{"cell": CELL, "timing_type": "setup_rising", "table": "rise_constraint", "written_ps": 100.0,
-             "constrained_ns": 0.5, "related_ns": 0.5,
-             "offset_ps": 95.0, "label": "outside", "delay_ps": 400.0, "reference_ps": 390.0, "passed": True,
-             "as_expected": False}]
+    rows = [{"cell": LATCH, "pin": "D", "related_pin": "GATE", "timing_type": "setup_falling",
+             "table": "rise_constraint", "written_ps": 100.0, "constrained_ns": 1.5, "related_ns": 1.5,
+             "offset_ps": 95.0, "label": "outside", "delays_ps": [400.0], "notes": ["Q rise 400.0 ps"],
+             "passed": True, "as_expected": False}]
     good = copy.deepcopy(rows)
     good[0].update(passed=False, as_expected=True)
-    assert crosscheck._report(rows, run, None, lambda text: None)["passed"] is False
+    lines = []
+    assert crosscheck._report(rows, run, None, lines.append)["passed"] is False
+    assert "UNEXPECTED" in lines[0] and lines[0].endswith("crosscheck: FAIL")
     assert crosscheck._report(good, run, None, lambda text: None)["passed"] is True
     with pytest.raises(CrosscheckError):
         crosscheck._report([], run, None, lambda text: None)
@@ -120,9 +282,54 @@ def test_setup_values_far_too_large_fail(tmp_path):
                     index_1=None, index_2=None, grids=grids)
     lib = tmp_path / "wrong.lib"
     liberty.write_library([results], header, "wrong", lib)
-    result = crosscheck.run(run, lib, netlist_dir=path.parent, work_dir=tmp_path / "work")
+    result = crosscheck.run(run, lib, netlist_dir=path.parent, work_dir=tmp_path / "work", cells=[CELL])
     assert result["passed"] is False
     assert any(row.get("label") == "outside" and row["passed"] for row in result["rows"])
+
+
+def swapped(text, cells, swap):
+    """A copy of a written library with setup and hold, or the rise and fall tables, swapped in CELLS."""
+    one, other = {"setup_hold": ('timing_type : "setup_', 'timing_type : "hold_'),
+                  "edges": ("rise_constraint (", "fall_constraint (")}[swap]
+    starts = [match.start() for match in re.finditer(r'^\s*cell \("', text, re.MULTILINE)] + [len(text)]
+    pieces = [text[:starts[0]]]
+    for begin, end in zip(starts, starts[1:]):
+        block = text[begin:end]
+        if re.match(r'\s*cell \("([^"]+)"', block).group(1) in cells:
+            block = block.replace(one, "\0").replace(other, one).replace("\0", other)
+        pieces.append(block)
+    return "".join(pieces)
+
+
+def test_swap_copy_by_hand():
+    text = ('cell ("a") {\n timing_type : "setup_rising";\n rise_constraint (t) {\n fall_constraint (t) {\n}\n'
+            'cell ("b") {\n timing_type : "hold_rising";\n}\n')
+    assert swapped(text, {"a"}, "setup_hold") == text.replace("setup_rising", "hold_rising", 1)
+    assert swapped(text, {"a"}, "edges") == text.replace("rise_constraint", "X").replace(
+        "fall_constraint", "rise_constraint").replace("X", "fall_constraint")
+    assert swapped(text, {"b"}, "setup_hold").endswith('timing_type : "setup_rising";\n}\n')
+
+
+@pytest.mark.ngspice
+@pytest.mark.slow
+@pytest.mark.parametrize("swap", ["setup_hold", "edges"])
+def test_planted_swap_in_a_copy_fails(tmp_path, swap):
+    run = config.load("configs/ci.toml")
+    assert CI_LIBRARY.is_file(), f"{CI_LIBRARY} is missing; `make test` writes it first"
+    text = CI_LIBRARY.read_text()
+    copy_path = tmp_path / f"swapped_{swap}.lib"
+    copy_path.write_text(swapped(text, set(run.cells), swap))
+    assert copy_path.read_text() != text
+
+    # every cell must show an unexpected outcome
+    print(f"cross-check a copy of {CI_LIBRARY} with {swap} swapped in {', '.join(run.cells)}")
+    result = crosscheck.run(run, copy_path, netlist_dir=ROOT / "build" / "netlists", work_dir=tmp_path / "work")
+    assert result["passed"] is False
+    for cell in run.cells:
+        rows = [row for row in result["rows"] if row["cell"] == cell and "timing_type" in row]
+        assert any(not row["as_expected"] for row in rows), f"{cell}: the planted {swap} swap went unnoticed"
+
+
 
 
 def test_capacitance_bound_just_either_side():
@@ -151,12 +358,24 @@ PORTS = "CLK D VGND VNB VPB VPWR Q Q_N".split()
 
 def test_instance_takes_the_cell_port_order():
     points = [(0, 0), (1e-9, 1.8)]
-    assert crosscheck._instance(4, CELL, PORTS, points, points, 2e-15)[0] == \
-        f"x4 clk4 d4 0 0 vdd vdd q4 qn4 {CELL}"
+    sources = {"CLK": points, "D": points}
+    lines = crosscheck.instance_lines(4, CELL, PORTS, sources, ("Q", "Q_N"), 2e-15)
+    assert lines[0] == f"x4 clk4 d4 0 0 vdd vdd q4 qn4 {CELL}"
     reordered = "D Q_N VPB CLK VGND Q VPWR VNB".split()
-    lines = crosscheck._instance(4, CELL, reordered, points, points, 2e-15)
+    lines = crosscheck.instance_lines(4, CELL, reordered, sources, ("Q", "Q_N"), 2e-15)
     assert lines[0] == f"x4 d4 qn4 vdd clk4 0 q4 vdd 0 {CELL}"
-    assert lines[1].startswith("vclk4 clk4 0 ") and lines[2].startswith("vd4 d4 0 ")
+    assert lines[1] == "vclk4 clk4 0 pwl(0 0 1e-09 1.8)" and lines[2].startswith("vd4 d4 0 ")
+    assert lines[3:] == ["cq4 q4 0 2e-15", "cqn4 qn4 0 2e-15"]
+
+    # the clock gate's ports
+    gate_ports = "CLK GATE VGND VNB VPB VPWR GCLK".split()
+    lines = crosscheck.instance_lines(0, GATE, gate_ports, {"CLK": points, "GATE": points}, ("GCLK",), 2e-15)
+    assert lines[0] == f"x0 clk0 gate0 0 0 vdd vdd gclk0 {GATE}"
+
+
+def test_pwl_times_on_a_femtosecond_grid():
+    assert crosscheck.pwl([(0, 0), (6.0000004e-9, 1.8), (12.3456789012e-9, 0)]) == \
+        "pwl(0 0 6e-09 1.8 1.2345679e-08 0)"
 
 
 def test_capacitance_instance_takes_the_cell_port_order():
@@ -169,7 +388,8 @@ def test_capacitance_instance_takes_the_cell_port_order():
 
 def test_instance_on_a_cell_without_q_n_fails():
     ports = [port for port in PORTS if port != "Q_N"]
+    sources = {"CLK": [(0, 0)], "D": [(0, 0)]}
     with pytest.raises(netlist.NetlistError, match=f"x0: {CELL} has no port Q_N"):
-        crosscheck._instance(0, CELL, ports, [(0, 0)], [(0, 0)], 2e-15)
+        crosscheck.instance_lines(0, CELL, ports, sources, ("Q", "Q_N"), 2e-15)
     with pytest.raises(netlist.NetlistError, match=f"x0: port SET_B of {CELL} is left unconnected"):
-        crosscheck._instance(0, CELL, PORTS + ["SET_B"], [(0, 0)], [(0, 0)], 2e-15)
+        crosscheck.instance_lines(0, CELL, PORTS + ["SET_B"], sources, ("Q", "Q_N"), 2e-15)

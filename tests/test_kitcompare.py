@@ -96,3 +96,78 @@ def test_worst_entry_either_order(tmp_path, name):
     assert "[0 1]" in kind["worst"]
     assert outcome["worst_pct"] == pytest.approx(35.0)
     assert outcome["median_pct"] == pytest.approx(8.5)
+
+
+# per cell and per table, three cells against a library of their constraint tables
+
+THREE_CELLS = CASES / "three_cells.lib"
+FLOP = "sky130_fd_sc_hd__dfxbp_1"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+GATE = "sky130_fd_sc_hd__dlclkp_2"
+
+# (median, worst, index of the worst) of every table, from the errors written into the two CSV files
+TABLES = {
+    (FLOP, "CLK-D", "setup_rising", "rise_constraint"): (12.0, 30.0, "2 0"),
+    (FLOP, "CLK-D", "setup_rising", "fall_constraint"): (4.0, 6.0, "0 1"),
+    (FLOP, "CLK-D", "hold_rising", "rise_constraint"): (8.0, 8.0, "0 0"),
+    (FLOP, "CLK-D", "hold_rising", "fall_constraint"): (30.0, 50.0, "3 1"),
+    (LATCH, "GATE-D", "setup_falling", "rise_constraint"): (9.0, 27.0, "2 0"),
+    (LATCH, "GATE-D", "setup_falling", "fall_constraint"): (14.0, 14.0, "0 1"),
+    (LATCH, "GATE-D", "hold_falling", "rise_constraint"): (15.0, 25.0, "1 0"),
+    (LATCH, "GATE-D", "hold_falling", "fall_constraint"): (7.0, 7.0, "0 1"),
+    (GATE, "CLK-GATE", "setup_rising", "rise_constraint"): (11.0, 60.0, "0 0"),
+    (GATE, "CLK-GATE", "setup_rising", "fall_constraint"): (2.0, 2.0, "0 1"),
+    (GATE, "CLK-GATE", "hold_rising", "rise_constraint"): (17.0, 18.0, "1 0"),
+    (GATE, "CLK-GATE", "hold_rising", "fall_constraint"): (35.0, 35.0, "0 1"),
+}
+CELLS = {FLOP: (10, 11.0, 50.0), LATCH: (7, 9.0, 27.0), GATE: (7, 16.0, 60.0)}
+
+
+@pytest.mark.parametrize("name", ["per_table_forward.csv", "per_table_reversed.csv"])
+def test_median_and_worst_per_cell_and_table(tmp_path, capsys, name):
+    # the same rows, forward and reversed; the delay rows of the latch and the gate do not count
+    outcome = compare(name, tmp_path, results=THREE_CELLS)
+    assert outcome["passed"], outcome["reasons"]
+    assert outcome["constraint_count"] == 24
+    assert outcome["median_pct"] == pytest.approx(11.5)
+
+    print("check every table")
+    assert set(outcome["tables"]) == set(TABLES)
+    for table, (median, worst, index) in TABLES.items():
+        item = outcome["tables"][table]
+        assert (item["median_pct"], item["worst_pct"], item["worst_index"]) == \
+            (pytest.approx(median), pytest.approx(worst), index), table
+
+    print("check every cell")
+    for cell, (count, median, worst) in CELLS.items():
+        item = outcome["cells"][cell]
+        assert (item["count"], item["median_pct"], item["worst_pct"]) == \
+            (count, pytest.approx(median), pytest.approx(worst)), cell
+
+    # both groupings reach the text report and stdout
+    text = (tmp_path / "report" / "kitcompare.txt").read_text()
+    shown = capsys.readouterr().out
+    for output in (text, shown):
+        lines = output.splitlines()
+        assert "Constraint error per cell" in lines and "Constraint error per table" in lines
+        row = next(line for line in lines if line.startswith(f"{LATCH}  ") and "hold_falling" in line
+                   and "rise_constraint" in line)
+        assert row.split()[-5:] == ["2", "15.00", "25.00", "[1", "0]"]
+        row = next(line for line in lines if line.split()[:1] == [GATE] and len(line.split()) == 6)
+        assert row.split()[1:] == ["7", "16.00", "60.00", "[0", "0]"]
+
+
+def test_per_table_median_is_not_the_gate(tmp_path):
+    # dfxbp_1 hold_rising fall_constraint has a median of 30 %, over the limit, while the library's is 11.5 %
+    outcome = compare("per_table_forward.csv", tmp_path, results=THREE_CELLS)
+    assert outcome["tables"][(FLOP, "CLK-D", "hold_rising", "fall_constraint")]["median_pct"] > outcome["bound_pct"]
+    assert outcome["passed"]
+
+
+def test_garbled_line_among_three_cells_fails(tmp_path):
+    # line 10 joins its cell and arc with a semicolon
+    outcome = compare("per_table_garbled.csv", tmp_path, results=THREE_CELLS)
+    assert not outcome["passed"]
+    assert outcome["median_pct"] is None and outcome["tables"] == {} and outcome["cells"] == {}
+    assert any("per_table_garbled.csv:10" in reason for reason in outcome["reasons"])
+    assert "Result: FAIL" in (tmp_path / "report" / "kitcompare.txt").read_text()

@@ -18,6 +18,7 @@ STORE = CASES / "liberty"
 HEADER = CASES / "header_derate05.lib"
 FLOP = STORE / "ff.json"
 LATCH = STORE / "latch.json"
+CLOCK_GATE = STORE / "clock_gate.json"
 OTHER_RUN = STORE / "ff_other_run.json"
 GARBLED = STORE / "garbled.json"
 LIBRARY = "bistable_test"
@@ -358,3 +359,128 @@ def test_opensta_reads_library(written, tmp_path):
     assert "warning" not in output.lower()
     assert "error" not in output.lower()
     assert "cells 2" in result.stdout.splitlines()
+
+
+# A clock gate and a latch beside the flop
+
+@pytest.fixture
+def written_gate(tmp_path, header):
+    path = write_library([FLOP, LATCH, CLOCK_GATE], header, LIBRARY, tmp_path / "lib" / "gate.lib")
+    print(f"wrote {path}")
+    return path
+
+
+def cells_of(path):
+    return {text_of(cell.args[0]): cell for cell in parse_liberty(Path(path).read_text()).get_groups("cell")}
+
+
+def test_clock_gate_cell(written_gate):
+    stored = json.loads(CLOCK_GATE.read_text())
+    cell = cells_of(written_gate)["bistable_test_clock_gate"]
+    assert text_of(cell["clock_gating_integrated_cell"]) == "latch_posedge"
+    assert not cell.get_groups("ff") and not cell.get_groups("latch")
+
+    # storage as a state table
+    statetable, = cell.get_groups("statetable")
+    assert [text_of(name) for name in statetable.args] == ["CLK GATE", "M0"]
+    assert text_of(statetable["table"]) == stored["storage"]["attributes"]["table"]
+    assert text_of(statetable["table"]) == "L L : - : L, L H : - : H, H - : - : N"
+
+    # clock gating roles of the pins and the internal state pin
+    pins = {text_of(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert list(pins) == ["CLK", "GATE", "GCLK", "M0"]
+    assert text_of(pins["CLK"]["clock_gate_clock_pin"]) == "true"
+    assert text_of(pins["CLK"]["clock"]) == "true"
+    assert text_of(pins["GATE"]["clock_gate_enable_pin"]) == "true"
+    assert text_of(pins["GCLK"]["clock_gate_out_pin"]) == "true"
+    assert text_of(pins["GCLK"]["state_function"]) == "(CLK&M0)"
+    assert pins["GCLK"]["function"] is None
+    assert text_of(pins["M0"]["direction"]) == "internal"
+    assert text_of(pins["M0"]["internal_node"]) == "M0"
+    for key in ("capacitance", "rise_capacitance", "fall_capacitance", "clock"):
+        assert pins["M0"][key] is None, key
+    for name in ("CLK", "GATE", "GCLK"):
+        assert pins[name]["internal_node"] is None, name
+
+    # the other cells carry none of it
+    for name in ("bistable_test_ff", "bistable_test_latch"):
+        other = cells_of(written_gate)[name]
+        assert other["clock_gating_integrated_cell"] is None
+        assert not other.get_groups("statetable")
+        assert all(pin["clock_gate_clock_pin"] is None for pin in other.get_groups("pin"))
+    print(f"clock gate pins {list(pins)}")
+
+
+def test_clock_gate_tables_read_back(written_gate):
+    got = written_tables(written_gate)
+    want = store_tables(FLOP, LATCH, CLOCK_GATE)
+    assert set(got) == set(want)
+    for key in want:
+        assert got[key] == want[key], key
+
+    # the project's reader sees the same tables and only the input pins' figures
+    tables, figures = liberty.read_written(written_gate)
+    gate_tables = sorted(key for key in tables if key[0] == "bistable_test_clock_gate")
+    assert gate_tables == sorted(("bistable_test_clock_gate",) + key[1:4] + (None, key[4])
+                                 for key in want if key[0] == "bistable_test_clock_gate")
+    stored = json.loads(CLOCK_GATE.read_text())
+    wanted = {("bistable_test_clock_gate", pin["name"], key): pin[key] for pin in stored["pins"]
+              for key in liberty.PIN_FIGURES if key in pin}
+    assert {key: value for key, value in figures.items() if key[0] == "bistable_test_clock_gate"} == wanted
+    assert {key[1] for key in wanted} == {"CLK", "GATE"}
+    print(f"read back {len(gate_tables)} clock gate tables and {len(wanted)} pin figures")
+
+
+def test_latch_storage_group(tmp_path, header):
+    path = write_library([LATCH], header, LIBRARY, tmp_path / "latch.lib")
+    cell = cells_of(path)["bistable_test_latch"]
+    latch, = cell.get_groups("latch")
+    assert [text_of(name) for name in latch.args] == ["IQ", "IQ_N"]
+    assert text_of(latch["data_in"]) == "D"
+    assert text_of(latch["enable"]) == "GATE"
+    assert not cell.get_groups("ff") and not cell.get_groups("statetable")
+    assert cell["clock_gating_integrated_cell"] is None
+    pins = {text_of(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert text_of(pins["Q"]["function"]) == "IQ"
+    assert text_of(pins["GATE"]["clock"]) == "true"
+    print(f"latch group {[text_of(name) for name in latch.args]} with data_in D and enable GATE")
+
+
+def test_unwritable_attribute_refused(tmp_path, header):
+    data = json.loads(CLOCK_GATE.read_text())
+    gclk = next(pin for pin in data["pins"] if pin["name"] == "GCLK")
+    gclk["attributes"]["state_function"] = '(CLK&"M0")'
+    broken = tmp_path / "clock_gate.json"
+    broken.write_text(json.dumps(data))
+    with pytest.raises(LibertyError, match="cannot write"):
+        write_library([broken], header, LIBRARY, tmp_path / "out" / "gate.lib")
+    assert not (tmp_path / "out").exists()
+    print("a state function holding a quote is refused")
+
+
+def run_opensta(path, tmp_path, cells):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    script = tmp_path / "read_gate.tcl"
+    lines = [f"read_liberty {path}", f'puts "cells [llength [get_lib_cells {LIBRARY}/*]]"']
+    for cell in cells:
+        lines.append(f"foreach pin [get_lib_pins {LIBRARY}/{cell}/*] "
+                     f'{{ puts "pin {cell}/[get_full_name $pin] [get_property $pin direction]" }}')
+    script.write_text("\n".join(lines) + "\n")
+    result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
+                            capture_output=True, text=True, check=False)
+    output = result.stdout + result.stderr
+    print(output)
+    assert result.returncode == 0
+    assert "warning" not in output.lower()
+    assert "error" not in output.lower()
+    return result.stdout.splitlines()
+
+
+def test_opensta_reads_clock_gate_and_latch(written_gate, tmp_path):
+    lines = run_opensta(written_gate, tmp_path, ["bistable_test_clock_gate", "bistable_test_latch"])
+    assert "cells 3" in lines
+    for pin, direction in (("CLK", "input"), ("GATE", "input"), ("GCLK", "output"), ("M0", "internal")):
+        assert f"pin bistable_test_clock_gate/{pin} {direction}" in lines, pin
+    for pin, direction in (("D", "input"), ("GATE", "input"), ("Q", "output")):
+        assert f"pin bistable_test_latch/{pin} {direction}" in lines, pin

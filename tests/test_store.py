@@ -8,17 +8,19 @@ from pathlib import Path
 
 import pytest
 
-from bistable import cli, config, kitcompare, provenance, store
+from bistable import arcs, cli, config, kitcompare, netlist, provenance, store
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 FLOP = CASES / "liberty" / "ff.json"
 LATCH = CASES / "liberty" / "latch.json"
 OTHER_RUN = CASES / "liberty" / "ff_other_run.json"
+CLOCK_GATE = CASES / "liberty" / "clock_gate.json"
 CELL = "sky130_fd_sc_hd__dfxbp_1"
+GATE_CELL = "sky130_fd_sc_hd__dlclkp_2"
 
 # the CI sample's own results store, written by `make ci-library` before the tests run
-CI_STORE = ROOT / "build" / "results" / "ci" / f"{CELL}.json"
+CI_RESULTS = ROOT / "build" / "results" / "ci"
 
 
 def stored(path, data):
@@ -121,8 +123,10 @@ def test_cells_of_one_run_in_the_order_asked():
 
 def sample_run(tmp_path, release_edit=None):
     """A release configuration and its CI sample with their own folders under TMP_PATH; returns the sample's path."""
-    if not CI_STORE.is_file():
-        pytest.fail(f"{CI_STORE} does not exist; run `make ci-library` before the tests")
+    release = config.load(ROOT / "configs" / "sky130hd_tt.toml")
+    missing = [cell for cell in release.cells if not (CI_RESULTS / f"{cell}.json").is_file()]
+    if missing:
+        pytest.fail(f"{CI_RESULTS} has no results for {', '.join(missing)}; run `make ci-library` before the tests")
     text = (ROOT / "configs" / "sky130hd_tt.toml").read_text()
     text = text.replace('lib_dir = "build/lib/tt"', f'lib_dir = "{tmp_path}/release/lib"')
     text = text.replace('results_dir = "build/results/tt"', f'results_dir = "{tmp_path}/release/results"')
@@ -132,7 +136,8 @@ def sample_run(tmp_path, release_edit=None):
         text = text.replace(old, new, 1)
     (tmp_path / "release.toml").write_text(text)
     (tmp_path / "results").mkdir()
-    shutil.copy(CI_STORE, tmp_path / "results" / CI_STORE.name)
+    for cell in release.cells:
+        shutil.copy(CI_RESULTS / f"{cell}.json", tmp_path / "results" / f"{cell}.json")
     sample = tmp_path / "ci.toml"
     sample.write_text(f'[run]\nname = "ci"\nlibrary = "bistable_ci"\nlib_dir = "{tmp_path}/lib"\n'
                       f'results_dir = "{tmp_path}/results"\nsample_of = "{tmp_path}/release.toml"\n')
@@ -147,11 +152,12 @@ def write_liberty(sample, capsys):
     return status, err
 
 
-def edit_store(tmp_path, edit):
-    path = tmp_path / "results" / CI_STORE.name
-    data = json.loads(path.read_text())
-    edit(data)
-    path.write_text(json.dumps(data))
+def edit_store(tmp_path, edit, cells=(CELL,)):
+    for cell in cells:
+        path = tmp_path / "results" / f"{cell}.json"
+        data = json.loads(path.read_text())
+        edit(data)
+        path.write_text(json.dumps(data))
 
 
 def test_ci_store_writes_its_library(tmp_path, capsys):
@@ -159,6 +165,10 @@ def test_ci_store_writes_its_library(tmp_path, capsys):
     status, err = write_liberty(sample, capsys)
     assert status == 0, err
     assert (tmp_path / "lib" / "bistable_ci.lib").is_file()
+    text = (tmp_path / "lib" / "bistable_ci.lib").read_text()
+    written = re.findall(r'^    cell \("([^"]+)"\)', text, re.MULTILINE)
+    assert written == list(config.load(ROOT / "configs" / "sky130hd_tt.toml").cells)
+    print(f"wrote {', '.join(written)}")
     assert (tmp_path / "lib" / "bistable_ci.provenance.json").is_file()
 
 
@@ -219,15 +229,41 @@ TAMPERED = {
 }
 
 
+# edits that make another run, applied to every cell's file so that the cells still share one run
+RUN_WIDE = ("an ff run", "older method code")
+
+
 @pytest.mark.parametrize("case", sorted(TAMPERED))
 def test_tampered_ci_store(case, tmp_path, capsys):
     edit, message = TAMPERED[case]
     sample = sample_run(tmp_path)
-    edit_store(tmp_path, edit)
+    cells = config.load(ROOT / "configs" / "sky130hd_tt.toml").cells if case in RUN_WIDE else (CELL,)
+    edit_store(tmp_path, edit, cells)
     status, err = write_liberty(sample, capsys)
     assert status == 2
     assert re.search(message, err), err
     assert not (tmp_path / "lib").exists(), "a failed run left its library folder behind"
+
+
+GATE_TAMPERED = {
+    "out pin attribute dropped": (
+        lambda data: next(pin for pin in data["pins"] if pin["name"] == "GCLK")["attributes"].pop("clock_gate_out_pin"),
+        "pin attributes .* are not the cell's"),
+    "not a clock gate": (lambda data: data.pop("attributes"), "cell attributes \\{\\} are not the cell's"),
+    "ff storage": (lambda data: data["storage"].update(group="ff"), "storage group .* is not the cell's"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GATE_TAMPERED))
+def test_tampered_clock_gate_in_the_ci_store(case, tmp_path, capsys):
+    edit, message = GATE_TAMPERED[case]
+    sample = sample_run(tmp_path)
+    edit_store(tmp_path, edit, (GATE_CELL,))
+    status, err = write_liberty(sample, capsys)
+    assert status == 2
+    assert re.search(message, err), err
+    assert GATE_CELL in err
+    assert not (tmp_path / "lib").exists()
 
 
 OLDER_CONFIGURATION = {
@@ -270,3 +306,173 @@ def test_ci_store_with_a_non_finite_derate(value, tmp_path, capsys):
     assert status == 2
     assert re.search(r"slew_derate_from_library is (nan|inf), not a finite number", err), err
     assert not (tmp_path / "lib").exists()
+
+
+# Clock gates, latches and what the store takes from them
+
+def test_read_a_stored_clock_gate():
+    data = store.read(CLOCK_GATE)
+    assert data["storage"]["group"] == "statetable"
+    internal = next(pin for pin in data["pins"] if pin["direction"] == "internal")
+    assert internal["name"] == "M0" and "capacitance" not in internal
+    print(f"read {data['cell']} with pins {[pin['name'] for pin in data['pins']]}")
+
+
+def with_storage_group(data):
+    data["storage"]["group"] = "flipflop"
+
+
+def with_bidirectional_pin(data):
+    data["pins"][1]["direction"] = "bidirectional"
+
+
+def with_numeric_pin_attribute(data):
+    data["pins"][0]["attributes"]["clock_gate_clock_pin"] = 1
+
+
+def with_listed_pin_attribute(data):
+    data["pins"][2]["attributes"]["state_function"] = ["CLK", "M0"]
+
+
+def with_null_pin_attribute(data):
+    data["pins"][3]["attributes"]["internal_node"] = None
+
+
+def with_pin_attributes_as_list(data):
+    data["pins"][3]["attributes"] = [["internal_node", "M0"]]
+
+
+def with_boolean_cell_attribute(data):
+    data["attributes"]["clock_gating_integrated_cell"] = True
+
+
+def without_input_capacitance(data):
+    del data["pins"][1]["capacitance"]
+
+
+def without_inout_capacitance(data):
+    data["pins"][3]["direction"] = "inout"
+
+
+REFUSED = {
+    "storage group flipflop": (with_storage_group, "storage group must be one of ff, latch, statetable"),
+    "pin direction bidirectional": (with_bidirectional_pin, "has no direction"),
+    "pin attribute 1": (with_numeric_pin_attribute, "pin CLK attributes must map names to text or true/false"),
+    "pin attribute list": (with_listed_pin_attribute, "pin GCLK attributes must map names to text or true/false"),
+    "pin attribute null": (with_null_pin_attribute, "pin M0 attributes must map names to text or true/false"),
+    "pin attributes not a map": (with_pin_attributes_as_list, "pin M0 attributes must map"),
+    "cell attribute true": (with_boolean_cell_attribute, "cell attributes must map names to text"),
+    "input pin without capacitance": (without_input_capacitance, "input pin GATE lacks capacitance"),
+    "inout pin without capacitance": (without_inout_capacitance, "input pin M0 lacks capacitance"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(REFUSED))
+def test_clock_gate_store_refused(case, tmp_path):
+    edit, message = REFUSED[case]
+    data = json.loads(CLOCK_GATE.read_text())
+    edit(data)
+    with pytest.raises(store.StoreError, match=message) as caught:
+        store.read(stored(tmp_path / "clock_gate.json", data))
+    print(caught.value)
+
+
+@pytest.mark.parametrize("group", ["ff", "latch", "statetable"])
+def test_every_storage_group_is_taken(group, tmp_path):
+    data = json.loads(CLOCK_GATE.read_text())
+    data["storage"]["group"] = group
+    assert store.read(stored(tmp_path / "clock_gate.json", data))["storage"]["group"] == group
+    print(f"storage group {group} taken")
+
+
+def test_output_and_internal_pins_need_no_capacitance(tmp_path):
+    data = json.loads(LATCH.read_text())
+    data["pins"].append({"name": "IQ", "direction": "internal"})
+    assert [pin["direction"] for pin in store.read(stored(tmp_path / "latch.json", data))["pins"]] == [
+        "input", "input", "output", "internal"]
+    print("output Q and internal IQ taken without capacitance")
+
+
+@pytest.fixture(scope="module")
+def release_fields():
+    run = config.load(ROOT / "configs" / "sky130hd_tt.toml")
+    return run, provenance.run_fields(run, ROOT / "build" / "netlists")
+
+
+def clock_gate_record(run, fields):
+    """A dlclkp_2 record on the release grids, as a run with FIELDS would store it, with made-up entries."""
+    spec = arcs.cell_spec(GATE_CELL)
+    data = json.loads(CLOCK_GATE.read_text())
+    data["cell"] = GATE_CELL
+    data["provenance"] = {"fields": json.loads(json.dumps(fields))}
+    rehashed(data)
+    data["pg_pins"] = netlist.pg_pins(spec.ports)
+    for arc in data["timing"]:
+        if arc["kind"] == "delay":
+            grid = run.grid(GATE_CELL, arc["timing_type"])
+            arc["index_1"], arc["index_2"] = list(grid["transition"]), [value / 1000 for value in grid["load_ff"]]
+        else:
+            grid = run.grid(GATE_CELL, arc["timing_type"])
+            arc["index_1"], arc["index_2"] = list(grid["constrained"]), list(grid["related"])
+        shape = [[0.05 + 0.01 * row + 0.001 * column for column in range(len(arc["index_2"]))]
+                 for row in range(len(arc["index_1"]))]
+        arc["tables"] = {name: copy.deepcopy(shape) for name in arc["tables"]}
+        if arc["kind"] == "constraint":
+            arc["criteria"] = {"pushout": copy.deepcopy(arc["tables"]),
+                               "pass_fail": {name: [[v - 0.004 for v in row] for row in table]
+                                             for name, table in arc["tables"].items()}}
+    return data
+
+
+def other_enable_pin(data):
+    next(pin for pin in data["pins"] if pin["name"] == "GATE")["attributes"] = {}
+
+
+def clock_gate_negedge(data):
+    data["attributes"]["clock_gating_integrated_cell"] = "latch_negedge"
+
+
+def no_cell_attributes(data):
+    del data["attributes"]
+
+
+def other_state_table(data):
+    data["storage"]["attributes"]["table"] = "L L : - : L, L H : - : H"
+
+
+def no_internal_pin(data):
+    data["pins"] = [pin for pin in data["pins"] if pin["name"] != "M0"]
+
+
+def other_state_function(data):
+    next(pin for pin in data["pins"] if pin["name"] == "GCLK")["attributes"]["state_function"] = "(CLK|M0)"
+
+
+NOT_THE_CELLS = {
+    "enable pin attribute dropped": (other_enable_pin, "pin attributes .* are not the cell's"),
+    "state function changed": (other_state_function, "pin attributes .* are not the cell's"),
+    "negative edge clock gate": (clock_gate_negedge, "cell attributes .* are not the cell's"),
+    "cell attributes dropped": (no_cell_attributes, "cell attributes \\{\\} are not the cell's"),
+    "state table changed": (other_state_table, "storage group .* is not the cell's"),
+    "internal pin dropped": (no_internal_pin, "pins .* are not the cell's"),
+}
+
+
+def test_clock_gate_record_of_the_run(release_fields, tmp_path):
+    run, fields = release_fields
+    data = clock_gate_record(run, fields)
+    path = stored(tmp_path / f"{GATE_CELL}.json", data)
+    store.check_run(store.read(path), run, fields, path)
+    print(f"{GATE_CELL} record with {len(data['timing'])} arcs matches its kind")
+
+
+@pytest.mark.parametrize("case", sorted(NOT_THE_CELLS))
+def test_clock_gate_record_unlike_its_kind(case, release_fields, tmp_path):
+    run, fields = release_fields
+    edit, message = NOT_THE_CELLS[case]
+    data = clock_gate_record(run, fields)
+    edit(data)
+    path = stored(tmp_path / f"{GATE_CELL}.json", data)
+    with pytest.raises(store.StoreError, match=message) as caught:
+        store.check_run(store.read(path), run, fields, path)
+    print(caught.value)

@@ -9,20 +9,57 @@ from bistable import synth
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "synth"
 ONE_FLOP = CASES / "one_flop.lib"
+FLOP_LATCH_GATE = CASES / "flop_latch_gate.lib"
+FLOP = "sky130_fd_sc_hd__dfxbp_1"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
 
-# regs.v holds shift_q[7:0] and count_q[3:0]
-REGS_REGISTERS = 8 + 4
+# regs.v holds shift_q[7:0] and count_q[3:0] in flip-flops and snapshot_q[3:0] in latches
+REGS_FLOPS = 8 + 4
+REGS_LATCHES = 4
 
 
 def test_regs_maps_every_register(tmp_path):
-    print("map synth/regs.v onto one_flop.lib")
-    outcome = synth.run(ONE_FLOP, tmp_path / "synth.txt")
+    print("map synth/regs.v onto flop_latch_gate.lib")
+    outcome = synth.run(FLOP_LATCH_GATE, tmp_path / "synth.txt")
     assert outcome["passed"], outcome["reasons"]
-    assert outcome["registers"] == REGS_REGISTERS
-    assert outcome["mapped_by_cell"] == {"sky130_fd_sc_hd__dfxbp_1": REGS_REGISTERS}
+    assert outcome["registers"] == REGS_FLOPS + REGS_LATCHES
+    assert outcome["mapped_by_cell"] == {FLOP: REGS_FLOPS, LATCH: REGS_LATCHES}
     text = (tmp_path / "synth.txt").read_text()
-    assert f"Registers before mapping: {REGS_REGISTERS}" in text
-    assert f"Library flip-flops after mapping: {REGS_REGISTERS}" in text
+    assert f"Registers before mapping: {REGS_FLOPS + REGS_LATCHES}" in text
+    assert f"  $_DLATCH_P_: {REGS_LATCHES}" in text
+    assert f"Library registers after mapping: {REGS_FLOPS + REGS_LATCHES}" in text
+
+
+def test_latch_left_unmapped_fails(tmp_path):
+    print("map synth/regs.v onto one_flop.lib, which has no latch cell")
+    outcome = synth.run(ONE_FLOP, tmp_path / "synth.txt")
+    assert not outcome["passed"]
+    assert outcome["registers"] == REGS_FLOPS + REGS_LATCHES and outcome["mapped"] is None
+    assert "D latches are not supported" in outcome["reasons"][0]
+    assert "Result: FAIL" in (tmp_path / "synth.txt").read_text()
+
+
+def test_always_latch_maps_through_slang(tmp_path):
+    print("map an always_latch with an enable, read by read_slang")
+    outcome = synth.run(FLOP_LATCH_GATE, tmp_path / "synth.txt", design=CASES / "latch_enable.sv",
+                        top="latch_enable")
+    assert outcome["passed"], outcome["reasons"]
+    assert outcome["mapped_by_cell"] == {LATCH: 2}
+
+
+def test_reader_follows_the_file_suffix():
+    print("read .sv through read_slang and .v through read_verilog")
+    script = synth.yosys_script(CASES / "latch_enable.sv", "latch_enable", FLOP_LATCH_GATE, "b.json", "a.json")
+    assert script.splitlines()[0] == f"read_slang {CASES / 'latch_enable.sv'}"
+    script = synth.yosys_script(CASES / "async_reset.v", "async_reset", FLOP_LATCH_GATE, "b.json", "a.json")
+    assert script.splitlines()[0] == f'read_verilog "{CASES / "async_reset.v"}"'
+    with pytest.raises(synth.SynthError, match="white space"):
+        synth.yosys_script(Path("/tmp/a folder/latch.sv"), "latch", FLOP_LATCH_GATE, "b.json", "a.json")
+
+
+def test_clock_gate_is_not_a_register():
+    print("read the register cells of flop_latch_gate.lib")
+    assert synth.library_registers(FLOP_LATCH_GATE) == {FLOP, LATCH}
 
 
 def test_async_reset_fails(tmp_path):
@@ -55,12 +92,13 @@ def test_yosys_error_fails(tmp_path):
     assert "ERROR" in outcome["reasons"][0]
 
 
-def test_library_without_flops_fails(tmp_path):
-    print("map onto a library with no ff group")
-    lib = tmp_path / "no_flop.lib"
-    lib.write_text(ONE_FLOP.read_text().replace("ff (IQ, IQ_N)", "latch (IQ, IQ_N)"))
+def test_library_without_registers_fails(tmp_path):
+    print("map onto a library with neither an ff nor a latch group")
+    lib = tmp_path / "no_register.lib"
+    lib.write_text(ONE_FLOP.read_text().replace("ff (IQ, IQ_N)", "statetable (\"CLK D\", \"IQ\")"))
     outcome = synth.run(lib, tmp_path / "synth.txt")
     assert not outcome["passed"]
+    assert "no flip-flop or latch cell" in outcome["reasons"][0]
 
 
 def test_assess_leftover_and_count():
@@ -77,6 +115,11 @@ def test_assess_leftover_and_count():
 
     # fewer library flops than registers
     assert synth.assess(before, {"sky130_fd_sc_hd__dfxbp_1": 2}, flops)[3]
+
+    # a latch left as Yosys's own cell
+    registers, mapped, left, reasons = synth.assess(
+        {"$_DFF_P_": 3, "$_DLATCH_P_": 1}, {"sky130_fd_sc_hd__dfxbp_1": 3, "$_DLATCH_P_": 1}, flops)
+    assert (registers, left) == (4, {"$_DLATCH_P_": 1}) and reasons == ["1 $_DLATCH_P_ left unmapped"]
 
     # coarse cells and designs without registers
     assert synth.assess({"$dff": 1}, {"sky130_fd_sc_hd__dfxbp_1": 1}, flops)[3]

@@ -241,6 +241,7 @@ def test_reference_keeps_the_full_window_for_a_warm_point(monkeypatch):
 
     class Runner:
         header = None
+        spec = arcs.cell_spec("sky130_fd_sc_hd__dfxbp_1")
         config = type("Run", (), {"corner": type("Corner", (), {"vdd": 1.8})()})()
 
         def outcomes(self, probes, tag):

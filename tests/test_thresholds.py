@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from bistable import arcs, batch
 from bistable.thresholds import HeaderError, read_header
 
 KIT_HEADER = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
@@ -62,3 +63,115 @@ def test_truncated_header(tmp_path):
 def test_missing_header(tmp_path):
     with pytest.raises(HeaderError, match="cannot read Liberty header"):
         read_header(tmp_path / "absent.lib")
+
+
+# Edge placement of the latch and clock gate probes against a hand calculation
+
+NS = 1e-9
+HALF = 0.9
+
+
+def crossings_of(points, level=HALF):
+    """Programmed crossings of a PWL source as the deck states it, with their senses."""
+    return batch.programmed_crossings(batch.exact_points(points), level)
+
+
+def derate_thresholds():
+    thresholds = read_header(DERATE_HEADER).thresholds
+    assert thresholds.derate == 0.5 and thresholds.slew_levels(True) == pytest.approx((0.3, 0.7))
+    return thresholds
+
+
+@pytest.mark.parametrize("cell, launch, enable, output", [
+    ("sky130_fd_sc_hd__dlxtp_1", "D", "GATE", "Q"),
+    ("sky130_fd_sc_hd__dlclkp_2", "CLK", "GATE", "GCLK"),
+])
+def test_through_probe_edges(cell, launch, enable, output):
+    spec = arcs.cell_spec(cell)
+    arc = next(arc for arc in spec.delay_arcs if arc.timing_type == "combinational")
+    probe = arcs.delay_probe(spec, arc, 0.2 * NS, 2e-15, derate_thresholds(), 1.8)
+
+    # a 0.2 ns transition is a 0.25 ns ramp (0.2 x 0.5 / 0.4), so the 50 % crossing lies 0.125 ns in, and the
+    # second edge follows the end of the first after 0.8 ns + 30 ps per fF
+    first = probe.marks["edges"][0][0]
+    assert first >= 1.5e-9
+    second = first + 0.25 * NS + 0.8 * NS + 2 * 0.03 * NS
+    found = crossings_of(probe.sources[launch])
+    print(f"{cell} {launch} crosses at {[(round(t / NS, 6), rising) for t, rising in found]} ns")
+    assert found == [(pytest.approx(first + 0.125 * NS, abs=1e-18), True),
+                     (pytest.approx(second + 0.125 * NS, abs=1e-18), False)]
+
+    # the 30 % to 70 % time is the transition times the derate, not divided by it
+    lower = crossings_of(probe.sources[launch], 0.3 * 1.8)[0][0]
+    upper = crossings_of(probe.sources[launch], 0.7 * 1.8)[0][0]
+    assert upper - lower == pytest.approx(0.2 * NS * 0.5, abs=1e-18)
+
+    # each mark opens its edge just before the launch crossing, and the enable stays high throughout
+    assert probe.marks["edges"] == [(pytest.approx(first, abs=1e-18), launch, True, {output: True}),
+                                    (pytest.approx(second, abs=1e-18), launch, False, {output: False})]
+    assert crossings_of(probe.sources[enable]) == []
+    assert all(volts == 1.8 for _, volts in probe.sources[enable])
+
+
+@pytest.mark.parametrize("load_ff, first_ns", [(2.0, 2.0), (37.9, 2.0), (37.95, 2.001)],
+                         ids=["light", "inside", "past"])
+def test_latch_gate_edge_probe(load_ff, first_ns):
+    spec = arcs.cell_spec("sky130_fd_sc_hd__dlxtp_1")
+    arc = next(arc for arc in spec.delay_arcs if arc.timing_type == "rising_edge")
+    probe = arcs.delay_probe(spec, arc, 0.2 * NS, load_ff * 1e-15, derate_thresholds(), 1.8)
+
+    # the first edge waits for the preconditioning pulse (0.05 ns + a 0.0125 ns ramp) to settle through the
+    # load, 0.8 ns + 30 ps per fF, which passes 2.0 ns at 37.917 fF
+    settle = 0.8 * NS + load_ff * 0.03 * NS
+    first = first_ns * NS
+    first_end = first + 0.25 * NS + settle
+    data_fall = first_end + 0.0125 * NS + 0.1 * NS
+    second = data_fall + 0.0125 * NS + 0.3 * NS
+    gate = crossings_of(probe.sources["GATE"])
+    print(f"{load_ff} fF: GATE crosses at {[(round(t / NS, 6), rising) for t, rising in gate]} ns")
+    wanted = [(0.05 * NS + 0.00625 * NS, True), (0.45 * NS + 0.00625 * NS, False), (first + 0.125 * NS, True),
+              (first_end + 0.00625 * NS, False), (second + 0.125 * NS, True)]
+    assert gate == [(pytest.approx(time, abs=1e-18), rising) for time, rising in wanted]
+    assert crossings_of(probe.sources["D"]) == [(pytest.approx(0.6 * NS + 0.00625 * NS, abs=1e-18), True),
+                                                (pytest.approx(data_fall + 0.00625 * NS, abs=1e-18), False)]
+    assert [mark[:3] for mark in probe.marks["edges"]] == [(pytest.approx(first, abs=1e-18), "GATE", True),
+                                                           (pytest.approx(second, abs=1e-18), "GATE", True)]
+    assert [mark[3] for mark in probe.marks["edges"]] == [{"Q": True}, {"Q": False}]
+
+
+@pytest.mark.parametrize("offset_ns, gate_ns, data_ns",
+                         [(0.3, 2.55, 2.25), (-0.124, 2.126, 2.25), (-0.126, 2.125, 2.251)],
+                         ids=["early", "data_bound", "gate_bound"])
+def test_latch_setup_edges(offset_ns, gate_ns, data_ns):
+    spec = arcs.cell_spec("sky130_fd_sc_hd__dlxtp_1")
+    probe = arcs.constraint_probe(spec, "setup_falling", True, offset_ns * NS, 0.4 * NS, 0.2 * NS, 2e-15,
+                                  derate_thresholds(), 1.8)
+
+    # D's 0.5 ns ramp crosses 0.25 ns in and GATE's 0.25 ns ramp 0.125 ns in; the later of the two
+    # lead times puts the edges, past 2.0 ns, and the switch lies at an offset of -0.125 ns
+    gate = crossings_of(probe.sources["GATE"])
+    data = crossings_of(probe.sources["D"])
+    print(f"setup {offset_ns} ns: GATE {gate}, D {data}")
+    assert gate[-1] == (pytest.approx(gate_ns * NS, abs=1e-18), False)
+    assert data == [(pytest.approx(data_ns * NS, abs=1e-18), True)]
+    assert gate[-1][0] - data[0][0] == pytest.approx(offset_ns * NS, abs=1e-18)
+    assert min(gate_ns - 0.125, data_ns - 0.25) == pytest.approx(2.0)
+    assert probe.marks == {"clock_cross": pytest.approx(gate_ns * NS, abs=1e-18),
+                           "data_cross": pytest.approx(data_ns * NS, abs=1e-18)}
+
+
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_clock_gate_hold_edges(data_rising):
+    spec = arcs.cell_spec("sky130_fd_sc_hd__dlclkp_2")
+    probe = arcs.constraint_probe(spec, "hold_rising", data_rising, 0.1 * NS, 0.4 * NS, 0.2 * NS, 2e-15,
+                                  derate_thresholds(), 1.8, reference=(0.1 * NS, 0.12 * NS))
+
+    # CLK rises at 2.0 + max(0.125, 0.25 - 0.1) ns, GATE follows 0.1 ns later, CLK falls after 1 ns high
+    clock_rise = 2.15 * NS
+    clock_fall = clock_rise - 0.125 * NS + 0.25 * NS + 1.0 * NS + 0.125 * NS
+    clock = crossings_of(probe.sources["CLK"])
+    gate = crossings_of(probe.sources["GATE"])
+    print(f"hold {'rise' if data_rising else 'fall'}: CLK {clock}, GATE {gate}")
+    assert clock[2:] == [(pytest.approx(clock_rise, abs=1e-18), True), (pytest.approx(clock_fall, abs=1e-18), False)]
+    assert gate[-1] == (pytest.approx(2.25 * NS, abs=1e-18), data_rising)
+    assert gate[0] == (pytest.approx(0.9 * NS + 0.00625 * NS, abs=1e-18), not data_rising)

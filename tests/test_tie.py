@@ -24,8 +24,9 @@ def checkout(tmp_path, monkeypatch):
     monkeypatch.chdir(ROOT)
     netlists = tmp_path / "netlists"
     netlists.mkdir()
-    (netlists / f"{CELL}.spice").write_text("* stand-in netlist\n.subckt x a b\n.ends\n")
     release = config.load(ROOT / "configs" / "sky130hd_tt.toml")
+    for cell in release.cells:
+        (netlists / f"{cell}.spice").write_text(f"* stand-in netlist\n.subckt {cell} a b\n.ends\n")
     fields = provenance.run_fields(release, netlists)
     lib = tmp_path / "bistable_tt.lib"
     lib.write_text(f"/* banner\n   Thresholds from x.lib, run provenance {provenance.digest(fields)}. */\nlibrary (x) {{\n}}\n")
