@@ -162,7 +162,7 @@ def main(argv=None):
     sub.add_argument("--csv", required=True)
     sub.add_argument("--lib", help="written library whose constraint tables must all be paired")
     sub.add_argument("--report-dir", default="build/reports")
-    sub = command("paths", cmd_paths, "time flop-to-flop paths in OpenSTA and ngspice")
+    sub = command("paths", cmd_paths, "time the flop-to-flop, flop-to-latch and gated-clock paths in OpenSTA and ngspice")
     sub.add_argument("--lib")
     sub.add_argument("--report", default="build/reports/paths.txt")
     sub = command("synth", cmd_synth, "map a small design with Yosys onto the library")

@@ -54,8 +54,11 @@ def check_log(text, deck, allowed=None):
             raise SimulationError(f"{deck}: ngspice reported: {line.strip()}")
 
 
-def _invoke(deck_text, folder, name, arguments):
-    """Write the deck, run ngspice on it in FOLDER and keep its log; returns the log text."""
+def _invoke(deck_text, folder, name, arguments, timeout=None):
+    """Write the deck, run ngspice on it in FOLDER and keep its log; returns the log text.
+
+    TIMEOUT in seconds, where given, ends a run that hangs and fails it.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
@@ -71,12 +74,16 @@ def _invoke(deck_text, folder, name, arguments):
             cwd=folder,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,
+            stdin=subprocess.DEVNULL,
             text=True,
             env=env,
             check=False,
+            timeout=timeout,
         )
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimulationError(f"{deck}: ngspice timed out after {timeout} s") from error
     log.write_text(result.stdout)
     if result.returncode != 0:
         raise SimulationError(f"{deck}: ngspice exited {result.returncode}; see {log}")
@@ -88,7 +95,7 @@ def run_control(deck_text, folder, name):
     return _invoke(deck_text, folder, name, [])
 
 
-def run(deck_text, folder, name, vectors, tstop, keep_raw=False, allowed=None):
+def run(deck_text, folder, name, vectors, tstop, keep_raw=False, allowed=None, timeout=None):
     """Run one deck in its run folder and return the named vectors as arrays.
 
     ALLOWED is a compiled pattern of log lines that the caller expects and judges itself,
@@ -103,7 +110,7 @@ def run(deck_text, folder, name, vectors, tstop, keep_raw=False, allowed=None):
 
     # judge the run before anything is measured, and drop the raw file of a failed run too
     try:
-        text = _invoke(deck_text, folder, name, ["-r", raw.name])
+        text = _invoke(deck_text, folder, name, ["-r", raw.name], timeout)
         check_log(text, deck, allowed)
         if not raw.exists():
             raise SimulationError(f"{deck}: ngspice wrote no raw file; see {log}")

@@ -1,4 +1,4 @@
-"""Flop-to-flop timed path gate"""
+"""Timed path gate"""
 
 import math
 import os
@@ -6,6 +6,7 @@ import re
 import resource
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -16,7 +17,9 @@ from .pool import FolderLock
 from .search import Bracket
 from .thresholds import read_header
 
-CELL = "sky130_fd_sc_hd__dfxbp_1"
+FLOP = "sky130_fd_sc_hd__dfxbp_1"
+LATCH = "sky130_fd_sc_hd__dlxtp_1"
+CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_2"
 STA_DIR = Path(__file__).resolve().parent.parent / "sta"
 NETLIST_DIR = Path("build/netlists")
 REPORT_PATH = Path("build/reports/paths.txt")
@@ -30,6 +33,11 @@ DATA_TRANSITION = 0.05e-9
 PERIOD = 10e-9
 BRACKET = (0.0, 1.0e-9)
 
+# ngspice processes at once, and the time after which a tool run counts as failed
+PROCESSES = 3
+STA_TIMEOUT = 120
+NGSPICE_TIMEOUT = 600
+
 # testbench timeline, in seconds
 LAUNCH_PRECONDITION = (0.2e-9, 1.4e-9)
 CAPTURE_PRECONDITION = (0.2e-9, 1.0e-9)
@@ -41,11 +49,22 @@ LAUNCH = 3.6e-9
 EARLIEST_CAPTURE = 3.2e-9
 WINDOW = 1.5e-9
 
-# capture offsets far from the data edge, for FF2's own clock-to-output delays
+# the latch opens long before the launch and closes at the capture offset
+GATE_OPEN = 1.0e-9
+
+# the measured pulse of the gated clock, threshold to threshold, as in the clock gate's own probes
+CLOCK_HIGH = 1.0e-9
+
+# capture offsets far from the data edge, for the capturing cell's own delays
 REFERENCE_OFFSET = 1.5e-9
 HOLD_REFERENCE_OFFSET = -0.4e-9
 
-# rail nets of path.sp
+# OpenSTA closes the latch 1 ps after the launch edge. Every arrival then lies past the latch's borrow
+# limit, so the reported slack is taken at the closing edge and carries the setup margin.
+LATCH_CLOSE_NS = 0.001
+LATCH_OPEN_NS = 1.0
+
+# rail nets of the path decks
 RAILS = {"ground": "vgnd", "power": "vpwr"}
 
 EDGES = ("rise", "fall")
@@ -152,10 +171,13 @@ def within_bound(errors, bound=BOUND):
 
 @dataclass(frozen=True)
 class Check:
+    """One check of an OpenSTA report; times in seconds, the arrival from the launch clock edge."""
+
     arrival: float
     requirement: float
     slack: float
     edge: str
+    offset: float
 
 
 NUMBER = r"-?\d+\.\d+"
@@ -167,6 +189,15 @@ REPORT_LINES = [
     re.compile(r"^\s*Cap\s+Slew\s+Delay\s+Time\s+Description$"),
     re.compile(r"^-+$"),
     re.compile(rf"^\s*(?:{NUMBER}\s+)+(?:[\^v]\s+)?[A-Za-z].*$"),
+    re.compile(r"^Time Borrowing Information$"),
+    re.compile(rf"^(?:\S+ nominal pulse width|library setup time|max time borrow|actual time borrow)\s+{NUMBER}$"),
+]
+LATENCY_LINES = [
+    re.compile(r"^Clock \S+$"),
+    re.compile(r"^(rise -> rise|fall -> fall)$"),
+    re.compile(r"^\s+min\s+max$"),
+    re.compile(r"^-+$"),
+    re.compile(rf"^\s*(?:{NUMBER}\s+){{1,2}}(?:source latency|network latency \S+|latency|skew)$"),
 ]
 
 
@@ -183,14 +214,15 @@ def parse_units(lines):
     return units
 
 
-def parse_check(check, edge, lines):
+def parse_check(check, edge, lines, endpoint="capture", pin="D"):
+    """One setup or hold check to ENDPOINT/PIN, with the capture offset at which its slack would be zero."""
     label = f"{check} {edge}"
     for line in lines:
         if line.strip() and not any(pattern.match(line) for pattern in REPORT_LINES):
             raise ReportError(f"{label}: unparsed report line {line!r}")
     text = "\n".join(lines)
-    if "Endpoint: capture " not in text or "Startpoint: launch " not in text:
-        raise ReportError(f"{label}: the path is not launch to capture")
+    if f"Endpoint: {endpoint} " not in text or "Startpoint: launch " not in text:
+        raise ReportError(f"{label}: the path is not launch to {endpoint}")
     path_type = re.search(r"^Path Type: (max|min)$", text, re.MULTILINE)
     if not path_type or path_type.group(1) != ("max" if check == "setup" else "min"):
         raise ReportError(f"{label}: wrong or missing path type")
@@ -202,28 +234,87 @@ def parse_check(check, edge, lines):
         return found
 
     arrival = float(one(rf"^\s*({NUMBER})\s+data arrival time$", "data arrival time")[0])
-    # OpenSTA shows a setup requirement negated in its delay column, a hold requirement as is
-    library = float(one(rf"^\s*({NUMBER})\s+{NUMBER}\s+library {check} time$", f"library {check} time")[0])
-    requirement = -library if check == "setup" else library
     slacks = one(rf"^\s*({NUMBER})\s+slack \((MET|VIOLATED)\)$", "slack")
     if len(slacks) != 1:
         raise ReportError(f"{label}: {len(slacks)} slack lines")
     slack = float(slacks[0][0])
-    marks = one(rf"^\s*(?:{NUMBER}\s+)+([\^v]) capture/D \(", "capture/D")
+    marks = one(rf"^\s*(?:{NUMBER}\s+)+([\^v]) {endpoint}/{pin} \(", f"{endpoint}/{pin}")
     mark = "^" if edge == "rise" else "v"
     if marks != [mark]:
-        raise ReportError(f"{label}: capture/D edges are {marks}, {mark} expected")
+        raise ReportError(f"{label}: {endpoint}/{pin} edges are {marks}, {mark} expected")
+
+    # the launch clock edge opens the data path and the capture clock edge the required path
+    clocks = re.findall(rf"^\s*{NUMBER}\s+({NUMBER})\s+clock \S+ \((rise|fall) edge\)$", text, re.MULTILINE)
+    if len(clocks) != 2:
+        raise ReportError(f"{label}: {len(clocks)} clock edge lines, 2 expected")
+    (launch, launch_edge), (capture, _) = [(float(time), direction) for time, direction in clocks]
+    if launch_edge != "rise":
+        raise ReportError(f"{label}: the launch clock edge is a {launch_edge} edge")
+
+    # a latch's setup is reported with the time it may borrow, and its requirement stands in that section
+    borrowing = "Time Borrowing Information" in text
+    if borrowing:
+        if check != "setup":
+            raise ReportError(f"{label}: a hold check borrows time")
+        width = float(one(rf"^\S+ nominal pulse width\s+({NUMBER})$", "nominal pulse width")[0])
+        library = float(one(rf"^library setup time\s+({NUMBER})$", "library setup time")[0])
+        limit = float(one(rf"^max time borrow\s+({NUMBER})$", "max time borrow")[0])
+        borrowed = float(one(rf"^actual time borrow\s+({NUMBER})$", "actual time borrow")[0])
+        if abs(limit - borrowed) > 1e-4:
+            raise ReportError(f"{label}: the latch borrows {borrowed} ns of its {limit} ns limit, so the slack "
+                              f"does not reach the closing edge")
+        capture += width
+    else:
+        # OpenSTA shows a setup requirement negated in its delay column, a hold requirement as is
+        pattern = rf"^\s*({NUMBER})\s+{NUMBER}\s+library {check} time$"
+        library = float(one(pattern, f"library {check} time")[0])
+    requirement = -library if check == "setup" else library
 
     # check the report's own arithmetic
     required = float(one(rf"^\s*({NUMBER})\s+data required time$", "data required time")[0])
     margin = required - arrival if check == "setup" else arrival - required
     if abs(margin - slack) > 2e-4:
         raise ReportError(f"{label}: arrival {arrival}, required {required} and slack {slack} do not agree")
-    return Check(arrival=arrival * 1e-9, requirement=requirement * 1e-9, slack=slack * 1e-9, edge=edge)
+
+    # find the capture offset of zero slack from the closing capture edge
+    offset = capture - launch - slack if check == "setup" else capture - launch + slack
+    return Check(arrival=(arrival - launch) * 1e-9, requirement=requirement * 1e-9, slack=slack * 1e-9, edge=edge,
+                 offset=offset * 1e-9)
 
 
-def parse_report(text):
-    """Checks of the path from the output of sta/path.tcl, keyed by (check, edge)."""
+def parse_latency(lines, pin):
+    """Network latency of the rising and the falling clock at PIN, from report_clock_latency."""
+    for line in lines:
+        if line.strip() and not any(pattern.match(line) for pattern in LATENCY_LINES):
+            raise ReportError(f"clock latency: unparsed report line {line!r}")
+    latency = {}
+    current = None
+    for line in lines:
+        heading = re.fullmatch(r"(rise|fall) -> \1", line.strip())
+        if heading:
+            current = heading.group(1)
+            if current in latency:
+                raise ReportError(f"clock latency: {line.strip()} appears twice")
+            latency[current] = []
+            continue
+        match = re.fullmatch(rf"\s*((?:{NUMBER}\s+){{1,2}})network latency (\S+)", line)
+        if match and match.group(2) == pin:
+            if current is None:
+                raise ReportError(f"clock latency: {pin} before any edge heading")
+            latency[current] += [float(value) for value in match.group(1).split()]
+    figures = {}
+    for edge in EDGES:
+        values = latency.get(edge)
+        if not values:
+            raise ReportError(f"clock latency: no {edge} network latency at {pin}")
+        if max(values) - min(values) > 1e-4:
+            raise ReportError(f"clock latency: {pin} {edge} latencies {values} differ")
+        figures[f"clock {edge}"] = values[0] * 1e-9
+    return figures
+
+
+def report_sections(text, names):
+    """Lines of each '== NAME' section of an OpenSTA script's output; every name must appear once."""
     sections = {}
     current = None
     for line in text.splitlines():
@@ -240,7 +331,7 @@ def parse_report(text):
                 raise ReportError(f"unparsed line before the first section: {line!r}")
             continue
         sections[current].append(line)
-    expected = ["units"] + [f"{check} {edge}" for check, edge in SECTIONS] + ["end"]
+    expected = ["units"] + list(names) + ["end"]
     missing = [name for name in expected if name not in sections]
     if missing:
         raise ReportError(f"report lacks section {', '.join(missing)}")
@@ -250,11 +341,11 @@ def parse_report(text):
     if any(line.strip() for line in sections["end"]):
         raise ReportError("report has lines after its end")
     parse_units([line for line in sections["units"] if line.strip()])
-    return {(check, edge): parse_check(check, edge, sections[f"{check} {edge}"]) for check, edge in SECTIONS}
+    return sections
 
 
-def sta_figures(checks, period=PERIOD):
-    """Arrival and zero-slack capture offsets from the parsed checks."""
+def sta_figures(checks, latency=None):
+    """Arrival and zero-slack capture offsets from the parsed checks, with the clock latency if given."""
     figures = {}
     for edge in EDGES:
         setup = checks[("setup", edge)]
@@ -262,20 +353,23 @@ def sta_figures(checks, period=PERIOD):
         if abs(setup.arrival - hold.arrival) > 1e-13:
             raise ReportError(f"{edge}: setup and hold paths disagree on the arrival")
         figures[f"arrival {edge}"] = setup.arrival
-        figures[f"setup offset {edge}"] = period - setup.slack
-        figures[f"hold offset {edge}"] = hold.slack
+        figures[f"setup offset {edge}"] = setup.offset
+        figures[f"hold offset {edge}"] = hold.offset
 
-        # check the slacks against arrival and requirement, which agree while the clock tree has no cells
-        if abs(figures[f"setup offset {edge}"] - (setup.arrival + setup.requirement)) > 2e-13:
+        # check the offsets against arrival and requirement, which agree while the capture clock has no cells
+        if abs(setup.offset - (setup.arrival + setup.requirement)) > 2e-13:
             raise ReportError(f"setup {edge}: the slack does not match arrival plus setup")
-        if abs(figures[f"hold offset {edge}"] - (hold.arrival - hold.requirement)) > 2e-13:
+        if abs(hold.offset - (hold.arrival - hold.requirement)) > 2e-13:
             raise ReportError(f"hold {edge}: the slack does not match arrival minus hold")
+    if latency:
+        figures.update(latency)
     return figures
 
 
-def run_sta(lib_path, work_dir, clock_transition=CLOCK_TRANSITION, data_transition=DATA_TRANSITION,
-            wire_cap=WIRE_CAP, period=PERIOD):
-    """Run sta/path.tcl on LIB_PATH and return its output."""
+def run_sta(lib_path, work_dir, script="ff2ff.tcl", clock_transition=CLOCK_TRANSITION,
+            data_transition=DATA_TRANSITION, wire_cap=WIRE_CAP, period=PERIOD, timeout=None):
+    """Run one of the sta/ scripts on LIB_PATH and return its output."""
+    timeout = STA_TIMEOUT if timeout is None else timeout
     lib_path = Path(lib_path).resolve()
     if not lib_path.is_file():
         raise PathError(f"Liberty {lib_path} does not exist")
@@ -290,20 +384,27 @@ def run_sta(lib_path, work_dir, clock_transition=CLOCK_TRANSITION, data_transiti
         BISTABLE_CLOCK_TRANSITION_NS=f"{clock_transition * 1e9:.6g}",
         BISTABLE_DATA_TRANSITION_NS=f"{data_transition * 1e9:.6g}",
         BISTABLE_WIRE_PF=f"{wire_cap * 1e12:.6g}",
+        BISTABLE_LATCH_OPEN_NS=f"{LATCH_OPEN_NS:.6g}",
+        BISTABLE_LATCH_CLOSE_NS=f"{LATCH_CLOSE_NS:.6g}",
     )
-    result = subprocess.run(
-        ["sta", "-no_init", "-no_splash", "-exit", str(STA_DIR / "path.tcl")],
-        cwd=work_dir,
-        env=env,
-        stdin=subprocess.DEVNULL,
-        capture_output=True,
-        text=True,
-        check=False,
-    )
+    log = work_dir / f"{Path(script).stem}.txt"
+    try:
+        result = subprocess.run(
+            ["sta", "-no_init", "-no_splash", "-exit", str(STA_DIR / script)],
+            cwd=work_dir,
+            env=env,
+            stdin=subprocess.DEVNULL,
+            capture_output=True,
+            text=True,
+            check=False,
+            timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as error:
+        raise PathError(f"sta on {script} timed out after {timeout} s") from error
     text = result.stdout + result.stderr
-    (work_dir / "sta.txt").write_text(text)
+    log.write_text(text)
     if result.returncode != 0:
-        raise PathError(f"sta exited {result.returncode}; see {work_dir / 'sta.txt'}")
+        raise PathError(f"sta exited {result.returncode}; see {log}")
     return text
 
 
@@ -314,8 +415,8 @@ def run_sta(lib_path, work_dir, clock_transition=CLOCK_TRANSITION, data_transiti
 class Bench:
     models: str
     options: str
-    netlist: Path
-    ports: tuple
+    netlists: dict
+    ports: dict
     vdd: float
     temperature: float
     levels: Levels
@@ -327,17 +428,21 @@ class Bench:
     data_transition: float
 
 
-def bench(config, netlist_dir=NETLIST_DIR, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION,
+def bench(config, cells, netlist_dir=NETLIST_DIR, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION,
           data_transition=DATA_TRANSITION):
-    path = Path(netlist_dir) / f"{CELL}.spice"
-    if not path.is_file():
-        netlist.extract(str(config.corner.kit_root), CELL, str(netlist_dir))
+    netlists, ports = {}, {}
+    for cell in cells:
+        path = Path(netlist_dir) / f"{cell}.spice"
+        if not path.is_file():
+            netlist.extract(str(config.corner.kit_root), cell, str(netlist_dir))
+        netlists[cell] = path.resolve()
+        ports[cell] = tuple(netlist.subckt_ports(path.read_text(), cell))
     header = read_header(config.corner.liberty_header)
     return Bench(
         models=deck.model_lines(config.corner),
         options=deck.options_line(config.options),
-        netlist=path.resolve(),
-        ports=tuple(netlist.subckt_ports(path.read_text(), CELL)),
+        netlists=netlists,
+        ports=ports,
         vdd=config.corner.vdd,
         temperature=config.corner.temperature,
         levels=Levels.from_thresholds(
@@ -368,124 +473,50 @@ def edge_points(edges, vdd, thresholds, transition, start_high=False):
     return points
 
 
+def pulses(moments, last, bench):
+    """Clock source of preconditioning pulses followed by one rising edge."""
+    edges = []
+    for moment in moments:
+        edges += [(moment, True), (moment + PULSE_WIDTH, False)]
+    return deck.pwl(edge_points(edges + [(last, True)], bench.vdd, bench.thresholds, bench.clock_transition))
+
+
+def launch_data(rising, prior, bench):
+    """Data source of the launch flop: the old value, or the new one first for a capture cell at the new value."""
+    old = not rising
+    edges = [(DATA_EDGE, rising)]
+    first = old
+    if prior == "new":
+        edges.insert(0, (OLD_DATA_EDGE, old))
+        first = not old
+    elif prior != "old":
+        raise PathError(f"unknown prior state {prior!r}")
+    return deck.pwl(edge_points(edges, bench.vdd, bench.thresholds, bench.data_transition, start_high=first))
+
+
+def place(name, cell, bench, signals):
+    return netlist.instance_line(name, cell, bench.ports[cell], signals, RAILS)
+
+
 @dataclass(frozen=True)
 class Copy:
-    """One copy of the path: FF2's value before its capture edge (old or new) and the capture offset."""
+    """One copy of the path: the capture cell's value before its capture edge (old or new) and the offset."""
 
     prior: str
     offset: float
 
 
-# prior value of FF2 for each search
-PRIOR = {"setup": "old", "hold": "old", "hold from new": "new"}
+@dataclass(frozen=True)
+class SearchPlan:
+    """One offset search of each data edge and the prior value of the capture cell that it starts from."""
 
-
-def copy_lines(index, copy, rising, bench, launch):
-    """Sources and the two flops of one copy of the path."""
-    old = not rising
-    clock = dict(vdd=bench.vdd, thresholds=bench.thresholds, transition=bench.clock_transition)
-
-    # precondition FF1 to the old value and FF2 to its prior value, then launch the new value
-    def pulses(moments, last):
-        edges = []
-        for moment in moments:
-            edges += [(moment, True), (moment + PULSE_WIDTH, False)]
-        return deck.pwl(edge_points(edges + [(last, True)], **clock))
-
-    clock_launch = pulses(LAUNCH_PRECONDITION, launch)
-    clock_capture = pulses(CAPTURE_PRECONDITION, launch + copy.offset)
-    data_edges = [(DATA_EDGE, rising)]
-    first = old
-    if copy.prior == "new":
-        data_edges.insert(0, (OLD_DATA_EDGE, old))
-        first = not old
-    elif copy.prior != "old":
-        raise PathError(f"unknown prior state {copy.prior!r}")
-    data = deck.pwl(edge_points(data_edges, bench.vdd, bench.thresholds, bench.data_transition, start_high=first))
-
-    def instance(name, clock, d, q, q_n):
-        signals = {"CLK": clock, "D": d, "Q": q, "Q_N": q_n}
-        return netlist.instance_line(f"x{name}_{index}", CELL, bench.ports, signals, RAILS)
-
-    i = index
-    return "\n".join(
-        [
-            f"* copy {i}, FF2 at the {copy.prior} value, offset {copy.offset * 1e12:.3f} ps",
-            f"vclk1_{i} clk1_{i} 0 {clock_launch}",
-            f"vclk2_{i} clk2_{i} 0 {clock_capture}",
-            f"vd_{i} d1_{i} 0 {data}",
-            instance("launch", f"clk1_{i}", f"d1_{i}", f"d2_{i}", f"qn1_{i}"),
-            f"cwire_{i} d2_{i} 0 {bench.wire_cap:.6g}",
-            instance("capture", f"clk2_{i}", f"d2_{i}", f"q2_{i}", f"qn2_{i}"),
-            f"cload_{i} q2_{i} 0 {bench.constraint_load:.6g}",
-        ]
-    )
-
-
-def simulate(copies, rising, bench, folder, name):
-    """One transient of all copies; returns the waves, the launch edge and the stop time."""
-    offsets = [copy.offset for copy in copies]
-    launch = max(LAUNCH, EARLIEST_CAPTURE - min(offsets))
-
-    # round the stop time up to whole picoseconds, so the deck states it exactly
-    tstop = math.ceil((launch + max(offsets) + WINDOW) * 1e12) * 1e-12
-    text = "\n\n".join(copy_lines(i, copy, rising, bench, launch) for i, copy in enumerate(copies))
-    vectors = []
-    for i in range(len(copies)):
-        vectors += [f"v(clk1_{i})", f"v(clk2_{i})", f"v(d2_{i})", f"v(q2_{i})"]
-    saves = "\n".join(f".save {' '.join(vectors[i:i + 8])}" for i in range(0, len(vectors), 8))
-    deck_text = deck.render(
-        "path.sp",
-        count=len(copies),
-        models=bench.models,
-        netlist=bench.netlist,
-        options=bench.options,
-        temperature=f"{bench.temperature:g}",
-        vdd=f"{bench.vdd:g}",
-        copies=text,
-        saves=saves,
-        tran=deck.tran_line(bench.tran_options, tstop),
-    )
-    waves = ngspice.run(deck_text, folder, name, vectors, tstop)
-    return waves, launch, tstop
-
-
-def capture(index, start_high, reference=None):
-    """FF2 holds one value, moves to the other on its capture edge, and holds that."""
-    return [
-        Hold(high=start_high, start=SETTLED),
-        Transition(
-            rising=not start_high, launch=f"v(clk2_{index})", launch_rising=True, after=SETTLED, reference=reference
-        ),
-        Hold(high=not start_high),
-    ]
-
-
-def judge_copy(waves, index, kind, rising, bench, tstop, references):
-    """Whether FF2 captured the new value (setup side) or kept the old one (hold side)."""
-    output = f"v(q2_{index})"
-    old_high = not rising
-    if kind == "setup":
-        expected = capture(index, old_high, references["setup"])
-    elif kind == "hold":
-        expected = [Hold(high=old_high, start=SETTLED)]
-    elif kind == "hold from new":
-        expected = capture(index, not old_high, references["hold"])
-    else:
-        raise PathError(f"unknown check {kind!r}")
-    return judge(waves, output, expected, bench.levels, tstop).passes("pushout")
-
-
-def reference_delay(waves, index, start_high, bench, tstop):
-    """FF2's clock-to-output delay in a copy whose data is long stable around the capture edge."""
-    outcome = judge(waves, f"v(q2_{index})", capture(index, start_high), bench.levels, tstop)
-    if not outcome.pushout or outcome.delays[0] is None:
-        raise MeasurementError(f"reference copy {index} failed: {'; '.join(outcome.reasons)}")
-    return outcome.delays[0]
+    kind: str
+    passes_low: bool
+    prior: str = "old"
 
 
 def arrival(waves, index, rising, bench, launch):
-    """Launch clock edge to FF2/D, both at their input thresholds."""
+    """Launch clock edge to the end of the wire, both at their input thresholds."""
     time_axis = waves["time"]
     levels = bench.levels
     clock = first_crossing(time_axis, waves[f"v(clk1_{index})"], levels.input_rise, True, SETTLED)
@@ -494,72 +525,458 @@ def arrival(waves, index, rising, bench, launch):
     level = levels.input_rise if rising else levels.input_fall
     data = first_crossing(time_axis, waves[f"v(d2_{index})"], level, rising, clock)
     if data is None:
-        raise MeasurementError("FF2/D never crossed its threshold after the launch edge")
+        raise MeasurementError("the launched data never crossed its threshold after the launch edge")
     if abs(clock - launch) > 1e-12:
         raise MeasurementError(f"launch clock crossed at {clock:.6g} s, not {launch:.6g} s")
     return data - clock
 
 
-def measure_edge(edge, bench, search_config, work_dir):
-    """Arrival and the capture offsets of one data edge, by batched ngspice runs."""
-    rising = edge == "rise"
-    folder = Path(work_dir) / edge
+def delays(waves, index, expected, bench, tstop, what):
+    """Delays of the expected transitions of a reference copy, which must pass its own criterion."""
+    outcome = judge(waves, f"v(q2_{index})", expected, bench.levels, tstop)
+    if not outcome.pushout or None in outcome.delays:
+        raise MeasurementError(f"reference copy {index} ({what}) failed: {'; '.join(outcome.reasons)}")
+    return outcome.delays
+
+
+class Design:
+    """A timed path: its Verilog and Tcl under sta/, its deck template, and how ngspice times it."""
+
+    name = ""
+    title = ""
+    cells = ()
+    endpoint = ("capture", "D")
+    searches = ()
+    latency_pin = None
+
+    @property
+    def script(self):
+        return f"{self.name}.tcl"
+
+    @property
+    def template(self):
+        return f"path_{self.name}.sp"
+
+    def sections(self):
+        names = [f"{check} {edge}" for check, edge in SECTIONS]
+        return names + (["clock latency"] if self.latency_pin else [])
+
+    def parse_report(self, text):
+        """Figures of the path from the output of its sta/ script."""
+        sections = report_sections(text, self.sections())
+        instance, pin = self.endpoint
+        checks = {(check, edge): parse_check(check, edge, sections[f"{check} {edge}"], instance, pin)
+                  for check, edge in SECTIONS}
+        latency = parse_latency(sections["clock latency"], self.latency_pin) if self.latency_pin else None
+        return sta_figures(checks, latency)
+
+    def hand(self, lib_path, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION):
+        """Launch clock-to-output at the path's slew and load, looked up in the written tables."""
+        return table_lookups(lib_path, FLOP, "Q", "CLK", "rising_edge", "arrival", self.cells[1], self.endpoint[1],
+                             wire_cap, clock_transition)
+
+    def references(self, rising):
+        return {}
+
+    def stop(self, launch, offsets):
+        # round up to whole picoseconds, so the deck states the stop time exactly
+        return math.ceil((launch + max(offsets) + WINDOW) * 1e12) * 1e-12
+
+    def launch_side(self, index, copy, rising, bench, launch):
+        """Launch flop with its clock and data sources and the wire to the capture cell."""
+        i = index
+        return [
+            f"vclk1_{i} clk1_{i} 0 {pulses(LAUNCH_PRECONDITION, launch, bench)}",
+            f"vd_{i} d1_{i} 0 {launch_data(rising, copy.prior, bench)}",
+            place(f"xlaunch_{i}", FLOP, bench, {"CLK": f"clk1_{i}", "D": f"d1_{i}", "Q": f"d2_{i}", "Q_N": f"qn1_{i}"}),
+            f"cwire_{i} d2_{i} 0 {bench.wire_cap:.6g}",
+        ]
+
+
+def simulate(design, copies, rising, bench, folder, name):
+    """One transient of all copies; returns the waves, the launch edge and the stop time."""
+    offsets = [copy.offset for copy in copies]
+    launch = max(LAUNCH, EARLIEST_CAPTURE - min(offsets))
+    tstop = design.stop(launch, offsets)
+    text = "\n\n".join(design.copy_lines(i, copy, rising, bench, launch) for i, copy in enumerate(copies))
+    vectors = []
+    for i in range(len(copies)):
+        vectors += [f"v(clk1_{i})", f"v(clk2_{i})", f"v(d2_{i})", f"v(q2_{i})"]
+    saves = "\n".join(f".save {' '.join(vectors[i:i + 8])}" for i in range(0, len(vectors), 8))
+    includes = "\n".join(f".include {bench.netlists[cell]}" for cell in dict.fromkeys(design.cells))
+    deck_text = deck.render(
+        design.template,
+        count=len(copies),
+        models=bench.models,
+        includes=includes,
+        options=bench.options,
+        temperature=f"{bench.temperature:g}",
+        vdd=f"{bench.vdd:g}",
+        copies=text,
+        saves=saves,
+        tran=deck.tran_line(bench.tran_options, tstop),
+    )
+    waves = run_deck(deck_text, folder, name, vectors, tstop)
+    return waves, launch, tstop
+
+
+def run_deck(deck_text, folder, name, vectors, tstop, timeout=None):
+    """One path deck in its folder, judged by the shared log and raw file checks, with a time limit."""
+    timeout = NGSPICE_TIMEOUT if timeout is None else timeout
+    return ngspice.run(deck_text, folder, name, vectors, tstop, timeout=timeout)
+
+
+# flop to flop
+
+
+class FlopToFlop(Design):
+    """Two dfxbp_1 flops joined by the wire."""
+
+    name = "ff2ff"
+    title = f"{FLOP} to {FLOP}"
+    cells = (FLOP, FLOP)
 
     # search the hold side from both prior values of FF2 and keep the lower offset, because a capture edge
     # that must move Q to the old value is upset earlier than one that only keeps it
-    sides = [open_side(kind, edge, passes_low, search_config)
-             for kind, passes_low in (("setup", False), ("hold", True), ("hold from new", True))]
-    state = {"round": 0, "references": None, "arrival": None}
-    setup_reference = Copy("old", REFERENCE_OFFSET)
-    hold_reference = Copy("new", HOLD_REFERENCE_OFFSET)
+    searches = (SearchPlan("setup", False), SearchPlan("hold", True), SearchPlan("hold from new", True, "new"))
+
+    def references(self, rising):
+        return {"setup": Copy("old", REFERENCE_OFFSET), "hold": Copy("new", HOLD_REFERENCE_OFFSET)}
+
+    def copy_lines(self, index, copy, rising, bench, launch):
+        i = index
+        return "\n".join(
+            [
+                f"* copy {i}, FF2 at the {copy.prior} value, offset {copy.offset * 1e12:.3f} ps",
+                f"vclk1_{i} clk1_{i} 0 {pulses(LAUNCH_PRECONDITION, launch, bench)}",
+                f"vclk2_{i} clk2_{i} 0 {pulses(CAPTURE_PRECONDITION, launch + copy.offset, bench)}",
+                f"vd_{i} d1_{i} 0 {launch_data(rising, copy.prior, bench)}",
+                place(f"xlaunch_{i}", FLOP, bench,
+                      {"CLK": f"clk1_{i}", "D": f"d1_{i}", "Q": f"d2_{i}", "Q_N": f"qn1_{i}"}),
+                f"cwire_{i} d2_{i} 0 {bench.wire_cap:.6g}",
+                place(f"xcapture_{i}", FLOP, bench,
+                      {"CLK": f"clk2_{i}", "D": f"d2_{i}", "Q": f"q2_{i}", "Q_N": f"qn2_{i}"}),
+                f"cload_{i} q2_{i} 0 {bench.constraint_load:.6g}",
+            ]
+        )
+
+    @staticmethod
+    def capture(index, start_high, reference=None):
+        """FF2 holds one value, moves to the other on its capture edge, and holds that."""
+        return [
+            Hold(high=start_high, start=SETTLED),
+            Transition(rising=not start_high, launch=f"v(clk2_{index})", launch_rising=True, after=SETTLED,
+                       reference=reference),
+            Hold(high=not start_high),
+        ]
+
+    def judge(self, waves, index, kind, rising, bench, tstop, measured):
+        """Whether FF2 captured the new value (setup side) or kept the old one (hold side)."""
+        old_high = not rising
+        if kind == "setup":
+            expected = self.capture(index, old_high, measured["setup"])
+        elif kind == "hold":
+            expected = [Hold(high=old_high, start=SETTLED)]
+        elif kind == "hold from new":
+            expected = self.capture(index, not old_high, measured["hold"])
+        else:
+            raise PathError(f"unknown check {kind!r}")
+        return judge(waves, f"v(q2_{index})", expected, bench.levels, tstop).passes("pushout")
+
+    def measure(self, waves, index, rising, bench, tstop, launch):
+        """FF2's clock-to-output delays to each value and the arrival, from the reference copies."""
+        setup, hold = index["setup"], index["hold"]
+        return {
+            "setup": delays(waves, setup, self.capture(setup, rising is False), bench, tstop, "new value")[0],
+            "hold": delays(waves, hold, self.capture(hold, rising), bench, tstop, "old value")[0],
+            "arrival": arrival(waves, setup, rising, bench, launch),
+        }
+
+    def figures(self, edge, offsets, measured, rounds):
+        hold_old, hold_new = offsets["hold"], offsets["hold from new"]
+        return {
+            f"arrival {edge}": measured["arrival"],
+            f"setup offset {edge}": offsets["setup"],
+            f"hold offset {edge}": min(hold_old, hold_new),
+            f"hold offset {edge}, FF2 at old": hold_old,
+            f"hold offset {edge}, FF2 at new": hold_new,
+            f"reference {edge}": measured["setup"],
+            f"hold reference {edge}": measured["hold"],
+            f"rounds {edge}": rounds,
+        }
+
+    details = (
+        ("FF2 CLK-to-Q, new value", "reference {}"),
+        ("FF2 CLK-to-Q, old value", "hold reference {}"),
+        ("hold offset, FF2 at old value", "hold offset {}, FF2 at old"),
+        ("hold offset, FF2 at new value", "hold offset {}, FF2 at new"),
+    )
+
+
+# flop to latch
+
+
+class FlopToLatch(Design):
+    """A dfxbp_1 launching into the D pin of a dlxtp_1 latch, captured when GATE falls."""
+
+    name = "ff2latch"
+    title = f"{FLOP} to {LATCH} D, latch closing on GATE falling"
+    cells = (FLOP, LATCH)
+    searches = (SearchPlan("setup", False), SearchPlan("hold", True))
+
+    def references(self, rising):
+        return {"setup": Copy("old", REFERENCE_OFFSET)}
+
+    def copy_lines(self, index, copy, rising, bench, launch):
+        i = index
+        gate = edge_points([(GATE_OPEN, True), (launch + copy.offset, False)], bench.vdd, bench.thresholds,
+                           bench.clock_transition)
+        return "\n".join(
+            [f"* copy {i}, latch closing at offset {copy.offset * 1e12:.3f} ps"]
+            + self.launch_side(i, copy, rising, bench, launch)
+            + [
+                f"vclk2_{i} clk2_{i} 0 {deck.pwl(gate)}",
+                place(f"xcapture_{i}", LATCH, bench, {"D": f"d2_{i}", "GATE": f"clk2_{i}", "Q": f"q2_{i}"}),
+                f"cload_{i} q2_{i} 0 {bench.constraint_load:.6g}",
+            ]
+        )
+
+    @staticmethod
+    def follow(index, rising, reference=None):
+        """Q follows D through the open latch and keeps the new value once GATE has fallen."""
+        return [
+            Hold(high=not rising, start=SETTLED),
+            Transition(rising=rising, launch=f"v(d2_{index})", launch_rising=rising, after=SETTLED,
+                       reference=reference),
+            Hold(high=rising),
+        ]
+
+    def judge(self, waves, index, kind, rising, bench, tstop, measured):
+        """Whether Q took the new value for good (setup side) or kept the old one (hold side)."""
+        if kind == "setup":
+            expected = self.follow(index, rising, measured["setup"])
+        elif kind == "hold":
+            expected = [Hold(high=not rising, start=SETTLED)]
+        else:
+            raise PathError(f"unknown check {kind!r}")
+        return judge(waves, f"v(q2_{index})", expected, bench.levels, tstop).passes("pushout")
+
+    def measure(self, waves, index, rising, bench, tstop, launch):
+        """The latch's D-to-Q delay with GATE open and the arrival, from the reference copy."""
+        setup = index["setup"]
+        return {
+            "setup": delays(waves, setup, self.follow(setup, rising), bench, tstop, "open latch")[0],
+            "arrival": arrival(waves, setup, rising, bench, launch),
+        }
+
+    def figures(self, edge, offsets, measured, rounds):
+        return {
+            f"arrival {edge}": measured["arrival"],
+            f"setup offset {edge}": offsets["setup"],
+            f"hold offset {edge}": offsets["hold"],
+            f"reference {edge}": measured["setup"],
+            f"rounds {edge}": rounds,
+        }
+
+    details = (("latch D-to-Q, GATE open", "reference {}"),)
+
+
+# gated clock
+
+
+class GatedClock(Design):
+    """A dfxbp_1 clocked through a dlclkp_2 whose GATE a dfxbp_1 on the ungated clock launches."""
+
+    name = "gated"
+    title = f"{FLOP} to {CLOCK_GATE} GATE, GCLK to the CLK of a {FLOP}"
+    cells = (FLOP, CLOCK_GATE, FLOP)
+    endpoint = ("clock_gate", "GATE")
+    latency_pin = "gated/CLK"
+    searches = (SearchPlan("setup", False), SearchPlan("hold", True))
+
+    def references(self, rising):
+        # the pulse passes whole at the new GATE value of a rising edge and at the old value of a falling one
+        return {"pulse": Copy("old", REFERENCE_OFFSET if rising else HOLD_REFERENCE_OFFSET)}
+
+    def hand(self, lib_path, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION):
+        lookups = table_lookups(lib_path, FLOP, "Q", "CLK", "rising_edge", "arrival", CLOCK_GATE, "GATE", wire_cap,
+                                clock_transition)
+        lookups.update(table_lookups(lib_path, CLOCK_GATE, "GCLK", "CLK", "combinational", "clock", FLOP, "CLK",
+                                     wire_cap, clock_transition))
+        return lookups
+
+    def stop(self, launch, offsets):
+        return math.ceil((launch + max(offsets) + CLOCK_HIGH + WINDOW) * 1e12) * 1e-12
+
+    def copy_lines(self, index, copy, rising, bench, launch):
+        i = index
+        edges = []
+        for moment in CAPTURE_PRECONDITION:
+            edges += [(moment, True), (moment + PULSE_WIDTH, False)]
+        rise = launch + copy.offset
+        edges += [(rise, True), (rise + CLOCK_HIGH, False)]
+        clock = edge_points(edges, bench.vdd, bench.thresholds, bench.clock_transition)
+        return "\n".join(
+            [f"* copy {i}, clock gate CLK at offset {copy.offset * 1e12:.3f} ps"]
+            + self.launch_side(i, copy, rising, bench, launch)
+            + [
+                f"vclk2_{i} clk2_{i} 0 {deck.pwl(clock)}",
+                place(f"xclock_gate_{i}", CLOCK_GATE, bench,
+                      {"CLK": f"clk2_{i}", "GATE": f"d2_{i}", "GCLK": f"q2_{i}"}),
+                f"cgclk_{i} q2_{i} 0 {bench.wire_cap:.6g}",
+                place(f"xgated_{i}", FLOP, bench, {"CLK": f"q2_{i}", "D": "vgnd", "Q": f"q3_{i}", "Q_N": f"qn3_{i}"}),
+            ]
+        )
+
+    @staticmethod
+    def pulse(index, references=(None, None)):
+        """GCLK rises within P, stays within G of the supply until CLK falls, and falls within P."""
+        rise, fall = references
+        clock = f"v(clk2_{index})"
+        return [
+            Hold(high=False, start=SETTLED),
+            Transition(rising=True, launch=clock, launch_rising=True, after=SETTLED, reference=rise),
+            Hold(high=True),
+            Transition(rising=False, launch=clock, launch_rising=False, after=SETTLED, reference=fall),
+            Hold(high=False),
+        ]
+
+    def judge(self, waves, index, kind, rising, bench, tstop, measured):
+        """Whether the measured clock pulse passed whole or was blocked, as the side expects."""
+        if kind not in ("setup", "hold"):
+            raise PathError(f"unknown check {kind!r}")
+
+        # the new GATE value decides the setup side and the old value the hold side
+        passes = rising if kind == "setup" else not rising
+        if passes:
+            expected = self.pulse(index, (measured["rise"], measured["fall"]))
+        else:
+            expected = [Hold(high=False, start=SETTLED)]
+        return judge(waves, f"v(q2_{index})", expected, bench.levels, tstop).passes("pushout")
+
+    def measure(self, waves, index, rising, bench, tstop, launch):
+        """CLK-to-GCLK delays of a whole pulse at the flop's clock pin and the arrival, from the reference copy."""
+        pulse = index["pulse"]
+        rise, fall = delays(waves, pulse, self.pulse(pulse), bench, tstop, "whole pulse")
+        return {"rise": rise, "fall": fall, "arrival": arrival(waves, pulse, rising, bench, launch)}
+
+    def figures(self, edge, offsets, measured, rounds):
+        figures = {
+            f"arrival {edge}": measured["arrival"],
+            f"setup offset {edge}": offsets["setup"],
+            f"hold offset {edge}": offsets["hold"],
+            f"pulse rise {edge}": measured["rise"],
+            f"pulse fall {edge}": measured["fall"],
+            f"rounds {edge}": rounds,
+        }
+
+        # compare the gated clock on the rising data edge, whose GATE has settled high well before the pulse
+        if edge == "rise":
+            figures["clock rise"] = measured["rise"]
+            figures["clock fall"] = measured["fall"]
+        return figures
+
+    details = (
+        ("CLK-to-GCLK rise, whole pulse", "pulse rise {}"),
+        ("CLK-to-GCLK fall, whole pulse", "pulse fall {}"),
+    )
+
+
+DESIGNS = (FlopToFlop(), FlopToLatch(), GatedClock())
+DESIGN = {design.name: design for design in DESIGNS}
+
+
+# hand lookups
+
+
+def table_lookups(lib_path, cell, pin, related, timing_type, name, load_cell, load_pin, wire_cap, transition):
+    """CELL's RELATED-to-PIN delay of each edge at TRANSITION into the wire and LOAD_CELL's LOAD_PIN."""
+    from . import interpolate, liberty
+
+    try:
+        tables, figures = liberty.read_written(lib_path)
+        out = {}
+        for edge, table, capacitance in (("rise", "cell_rise", "rise_capacitance"),
+                                         ("fall", "cell_fall", "fall_capacitance")):
+            if (load_cell, load_pin, capacitance) not in figures:
+                raise PathError(f"{lib_path}: {load_cell} pin {load_pin} has no {capacitance}")
+            load = wire_cap * 1e12 + figures[(load_cell, load_pin, capacitance)]
+            arc = liberty.written_arc(tables, (cell, pin, related, timing_type, None, table))
+            out[f"{name} {edge}"] = interpolate.arc_value(
+                arc, table, input_net_transition=transition * 1e9, total_output_net_capacitance=load) * 1e-9
+    except liberty.LibertyError as error:
+        raise PathError(str(error)) from error
+    return out
+
+
+def check_hand(design, sta, lib_path, wire_cap=WIRE_CAP):
+    """OpenSTA's arrivals must be the table lookup done by hand, which catches a swapped edge or a wrong load."""
+    for name, expected in design.hand(lib_path, wire_cap).items():
+        if abs(sta[name] - expected) > HAND_TOLERANCE:
+            raise PathError(f"{design.name}: OpenSTA's {name} {sta[name] * 1e12:.2f} ps differs from the table "
+                            f"lookup {expected * 1e12:.2f} ps by more than {HAND_TOLERANCE * 1e12:g} ps")
+        print(f"paths: {design.name} OpenSTA {name} {sta[name] * 1e12:.2f} ps, table lookup "
+              f"{expected * 1e12:.2f} ps", flush=True)
+
+
+# ngspice runs
+
+
+def measure_edge(design, edge, bench, search_config, work_dir, stopping=None):
+    """ngspice figures of one design and data edge, one deck of every open search's copies a round."""
+    rising = edge == "rise"
+    folder = Path(work_dir) / design.name / edge
+    sides = [open_side(entry.kind, edge, entry.passes_low, search_config) for entry in design.searches]
+    prior = {entry.kind: entry.prior for entry in design.searches}
+    references = design.references(rising)
+    state = {"round": 0, "measured": None}
 
     # probes of different searches that need the same stimulus share one copy
     def evaluate(batch):
-        first = state["references"] is None
-        wanted = {Copy(PRIOR[side.kind], x) for side, x in batch}
+        if stopping is not None and stopping.is_set():
+            raise PathError(f"{design.name} {edge} data stopped, because another search failed")
+        first = state["measured"] is None
+        wanted = {Copy(prior[side.kind], x) for side, x in batch}
         if first:
-            wanted |= {setup_reference, hold_reference}
+            wanted |= set(references.values())
         copies = sorted(wanted, key=lambda copy: (copy.prior, copy.offset))
         name = f"round{state['round']:02d}"
-        print(f"paths: {edge} data, {name}, {len(copies)} copies", flush=True)
-        waves, launch, tstop = simulate(copies, rising, bench, folder, name)
+        print(f"paths: {design.name}, {edge} data, {name}, {len(copies)} copies", flush=True)
+        waves, launch, tstop = simulate(design, copies, rising, bench, folder, name)
         state["round"] += 1
         index = {copy: i for i, copy in enumerate(copies)}
         if first:
-            state["references"] = {
-                "setup": reference_delay(waves, index[setup_reference], not rising, bench, tstop),
-                "hold": reference_delay(waves, index[hold_reference], rising, bench, tstop),
-            }
-            state["arrival"] = arrival(waves, index[setup_reference], rising, bench, launch)
+            places = {key: index[copy] for key, copy in references.items()}
+            state["measured"] = design.measure(waves, places, rising, bench, tstop, launch)
         return [
-            judge_copy(waves, index[Copy(PRIOR[side.kind], x)], side.kind, rising, bench, tstop, state["references"])
+            design.judge(waves, index[Copy(prior[side.kind], x)], side.kind, rising, bench, tstop, state["measured"])
             for side, x in batch
         ]
 
-    offsets = search(sides, evaluate)
-    hold_old = offsets[f"hold side, {edge} data"]
-    hold_new = offsets[f"hold from new side, {edge} data"]
-    return {
-        f"arrival {edge}": state["arrival"],
-        f"setup offset {edge}": offsets[f"setup side, {edge} data"],
-        f"hold offset {edge}": min(hold_old, hold_new),
-        f"hold offset {edge}, FF2 at old": hold_old,
-        f"hold offset {edge}, FF2 at new": hold_new,
-        f"reference {edge}": state["references"]["setup"],
-        f"hold reference {edge}": state["references"]["hold"],
-        f"rounds {edge}": state["round"],
-    }
+    found = search(sides, evaluate)
+    offsets = {entry.kind: found[f"{entry.kind} side, {edge} data"] for entry in design.searches}
+    return design.figures(edge, offsets, state["measured"], state["round"])
 
 
-def measure(config, work_dir, netlist_dir=NETLIST_DIR, wire_cap=WIRE_CAP):
-    """ngspice figures of the path for both data edges, two runs at a time."""
-    setting = bench(config, netlist_dir, wire_cap)
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = [pool.submit(measure_edge, edge, setting, config.search, work_dir) for edge in EDGES]
-        results = [future.result() for future in futures]
-    merged = {}
-    for result in results:
-        merged.update(result)
+def measure(config, designs, work_dir, netlist_dir=NETLIST_DIR, wire_cap=WIRE_CAP):
+    """ngspice figures of every design and data edge, at most PROCESSES runs at a time."""
+    cells = sorted({cell for design in designs for cell in design.cells})
+    setting = bench(config, cells, netlist_dir, wire_cap)
+    workers = max(1, min(PROCESSES, len(os.sched_getaffinity(0))))
+    stopping = threading.Event()
+    merged = {design.name: {} for design in designs}
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [(design, pool.submit(measure_edge, design, edge, setting, config.search, work_dir, stopping))
+                   for design in designs for edge in EDGES]
+        try:
+            for design, future in futures:
+                merged[design.name].update(future.result())
+        except BaseException:
+            # let the other searches end at their next round rather than run to the end
+            stopping.set()
+            for _, future in futures:
+                future.cancel()
+            raise
     return merged
 
 
@@ -567,6 +984,7 @@ def measure(config, work_dir, netlist_dir=NETLIST_DIR, wire_cap=WIRE_CAP):
 
 
 def compare(sta, spice, bound=BOUND):
+    """Figures of one design with their errors, and its worst."""
     figures = {}
     for name in sta:
         if name not in spice or spice[name] is None:
@@ -580,36 +998,38 @@ def write_report(path, result):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     lines = [
-        f"Timed path {CELL} to {CELL}",
+        "Timed paths",
         "",
         f"Liberty: {result['liberty']}",
         f"Wire {result['wire_cap'] * 1e15:g} fF, clock and data transitions "
         f"{CLOCK_TRANSITION * 1e12:g} ps and {DATA_TRANSITION * 1e12:g} ps, "
         f"offsets at the passing end, resolution {result['resolution'] * 1e12:g} ps",
-        "",
-        f"{'figure':<20}{'OpenSTA ps':>12}{'ngspice ps':>12}{'error %':>10}{'bound %':>10}",
     ]
-    for name, figure in result["figures"].items():
-        lines.append(
-            f"{name:<20}{figure['sta'] * 1e12:>12.2f}{figure['ngspice'] * 1e12:>12.2f}"
-            f"{figure['error'] * 100:>10.2f}{result['bound'] * 100:>10.1f}"
-        )
+    details = {design.name: design.details for design in DESIGNS}
+    for name, design in result["designs"].items():
+        lines += [
+            "",
+            f"{name}: {design['title']}",
+            "",
+            f"{'figure':<20}{'OpenSTA ps':>12}{'ngspice ps':>12}{'error %':>10}{'bound %':>10}",
+        ]
+        for figure_name, figure in design["figures"].items():
+            lines.append(
+                f"{figure_name:<20}{figure['sta'] * 1e12:>12.2f}{figure['ngspice'] * 1e12:>12.2f}"
+                f"{figure['error'] * 100:>10.2f}{result['bound'] * 100:>10.1f}"
+            )
 
-    # list the ngspice figures behind the table
-    measured = result["ngspice"]
-    lines += ["", f"{'ngspice detail':<34}{'rise ps':>10}{'fall ps':>10}"]
-    for label, key in (
-        ("FF2 CLK-to-Q, new value", "reference"),
-        ("FF2 CLK-to-Q, old value", "hold reference"),
-        ("hold offset, FF2 at old value", "hold offset {}, FF2 at old"),
-        ("hold offset, FF2 at new value", "hold offset {}, FF2 at new"),
-    ):
-        values = [measured.get(key.format(edge) if "{}" in key else f"{key} {edge}") for edge in EDGES]
-        if None not in values:
-            lines.append(f"{label:<34}{values[0] * 1e12:>10.2f}{values[1] * 1e12:>10.2f}")
-    rounds = [measured.get(f"rounds {edge}") for edge in EDGES]
-    if None not in rounds:
-        lines.append(f"{'ngspice rounds':<34}{rounds[0]:>10}{rounds[1]:>10}")
+        # list the ngspice figures behind the table
+        measured = design["ngspice"]
+        lines += ["", f"{'ngspice detail':<34}{'rise ps':>10}{'fall ps':>10}"]
+        for label, key in details.get(name, ()):
+            values = [measured.get(key.format(edge)) for edge in EDGES]
+            if None not in values:
+                lines.append(f"{label:<34}{values[0] * 1e12:>10.2f}{values[1] * 1e12:>10.2f}")
+        rounds = [measured.get(f"rounds {edge}") for edge in EDGES]
+        if None not in rounds:
+            lines.append(f"{'ngspice rounds':<34}{rounds[0]:>10}{rounds[1]:>10}")
+        lines.append(f"{'worst':<20}{design['worst']}, {design['worst_error'] * 100:.2f} %")
     lines += [
         "",
         f"Worst: {result['worst']}, {result['worst_error'] * 100:.2f} %",
@@ -620,57 +1040,45 @@ def write_report(path, result):
     path.write_text("\n".join(lines))
 
 
-def hand_arrivals(lib_path, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION):
-    """FF1's CLK-to-Q read from the written tables at the path's slew and load, as OpenSTA should find it."""
-    from . import interpolate, liberty
-
-    try:
-        tables, figures = liberty.read_written(lib_path)
-        out = {}
-        for edge, table, capacitance in (("rise", "cell_rise", "rise_capacitance"),
-                                         ("fall", "cell_fall", "fall_capacitance")):
-            if (CELL, "D", capacitance) not in figures:
-                raise PathError(f"{lib_path}: {CELL} pin D has no {capacitance}")
-            load = wire_cap * 1e12 + figures[(CELL, "D", capacitance)]
-            arc = liberty.written_arc(tables, (CELL, "Q", "CLK", "rising_edge", None, table))
-            out[f"arrival {edge}"] = interpolate.arc_value(
-                arc, table, input_net_transition=clock_transition * 1e9, total_output_net_capacitance=load) * 1e-9
-    except liberty.LibertyError as error:
-        raise PathError(str(error)) from error
-    return out
-
-
 def _cpu():
     own = resource.getrusage(resource.RUSAGE_SELF)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def run(config, lib_path, report_path=REPORT_PATH, work_dir=WORK_DIR, measured=None, wire_cap=WIRE_CAP):
-    """Time the path with OpenSTA on LIB_PATH and compare it with ngspice; MEASURED reuses ngspice figures."""
+def run(config, lib_path, report_path=REPORT_PATH, work_dir=WORK_DIR, measured=None, wire_cap=WIRE_CAP,
+        designs=DESIGNS, netlist_dir=NETLIST_DIR):
+    """Time every design with OpenSTA on LIB_PATH and compare it with ngspice; MEASURED reuses ngspice figures."""
     with FolderLock(work_dir):
-        return _run(config, lib_path, report_path, Path(work_dir), measured, wire_cap)
+        return _run(config, lib_path, report_path, Path(work_dir), measured, wire_cap, designs, netlist_dir)
 
 
-def _run(config, lib_path, report_path, work_dir, measured, wire_cap):
+def _run(config, lib_path, report_path, work_dir, measured, wire_cap, designs, netlist_dir):
     start = _cpu()
 
     # run OpenSTA first, because it is quick and fails early
-    print(f"paths: OpenSTA on {lib_path}", flush=True)
-    checks = parse_report(run_sta(lib_path, work_dir / "sta", wire_cap=wire_cap))
-    sta = sta_figures(checks)
-
-    # OpenSTA's arrivals must be the table lookup done by hand, which catches a swapped edge or a wrong load
-    for name, expected in hand_arrivals(lib_path, wire_cap).items():
-        if abs(sta[name] - expected) > HAND_TOLERANCE:
-            raise PathError(f"OpenSTA's {name} {sta[name] * 1e12:.2f} ps differs from the table lookup "
-                            f"{expected * 1e12:.2f} ps by more than {HAND_TOLERANCE * 1e12:g} ps")
-        print(f"paths: OpenSTA {name} {sta[name] * 1e12:.2f} ps, table lookup {expected * 1e12:.2f} ps", flush=True)
+    sta = {}
+    for design in designs:
+        print(f"paths: {design.name} OpenSTA on {lib_path}", flush=True)
+        text = run_sta(lib_path, work_dir / design.name / "sta", design.script, wire_cap=wire_cap)
+        sta[design.name] = design.parse_report(text)
+        check_hand(design, sta[design.name], lib_path, wire_cap)
 
     # simulate unless the ngspice figures are given
     if measured is None:
-        measured = measure(config, work_dir / "ngspice", wire_cap=wire_cap)
-    figures, worst, error, passed = compare(sta, measured)
+        measured = measure(config, designs, work_dir / "ngspice", netlist_dir, wire_cap)
+
+    # compare every design, and take the worst over all of them
+    results = {}
+    errors = {}
+    for design in designs:
+        if design.name not in measured:
+            raise PathError(f"no ngspice figures for {design.name}")
+        figures, worst, error, _ = compare(sta[design.name], measured[design.name])
+        results[design.name] = {"title": design.title, "figures": figures, "worst": worst, "worst_error": error,
+                                "ngspice": measured[design.name]}
+        errors.update({f"{design.name} {name}": figure["error"] for name, figure in figures.items()})
+    worst, error, passed = within_bound(errors)
 
     result = {
         "status": "pass" if passed else "fail",
@@ -679,7 +1087,7 @@ def _run(config, lib_path, report_path, work_dir, measured, wire_cap):
         "bound": BOUND,
         "wire_cap": wire_cap,
         "resolution": config.search.resolution,
-        "figures": figures,
+        "designs": results,
         "worst": worst,
         "worst_error": error,
         "ngspice": measured,
@@ -688,4 +1096,3 @@ def _run(config, lib_path, report_path, work_dir, measured, wire_cap):
     write_report(report_path, result)
     print(f"paths: worst {worst} {error * 100:.2f} %, {result['status']}", flush=True)
     return result
-

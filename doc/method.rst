@@ -36,7 +36,36 @@ Every probe starts from a known state. A fast clock pulse with D at a chosen lev
      - D falls after CLK, was high
      - holds 0, rises on CLK to the captured 1, and does not glitch back
 
-Setup is the time by which D's delay-threshold crossing precedes CLK's, and hold the time by which it follows.
+Setup is the time by which the constrained pin's delay-threshold crossing precedes the related pin's, and hold the time by which it follows. A rise_constraint is the constrained pin rising and a fall_constraint is it falling.
+
+The latch (dlxtp_1) is transparent while GATE is high, so its Q is launched by D and not by GATE. Its setup probe holds GATE open from 0.9 ns with D at the old value, and D then changes before GATE falls. Q must follow D within P of the D-to-Q reference delay, which is taken with GATE falling a full window after D, and keep the new value after GATE closes. Its hold probe stores the new value with a GATE pulse from 0.05 to 0.45 ns, moves D back to the old value at 0.6 ns and opens GATE at 0.9 ns, so Q makes a real transition to the old value. GATE then falls, D changes after it, and Q must keep the old value within G. The measured edges of a latch start at 2.0 ns, so the storage has held its value for at least 1.1 ns with GATE open.
+
+The clock gate (dlclkp_2) is judged on GCLK over a whole CLK pulse, which stays high for 1.0 ns between its two ramps of the related transition. Where the measured pulse must pass (setup rise, hold fall), GCLK must rise within P of its reference, stay within G of the supply until CLK falls, and fall within P of its own reference. Where it must be blocked (setup fall, hold rise), GCLK must stay within G of ground over the whole window. The preconditioning CLK pulse (0.05 to 0.65 ns) stores GATE's first level in the gate's latch, GATE's old value follows at 0.9 ns for a hold probe, and the measured edges start at 2.0 ns. A blocked probe's only transitions are the GCLK pulse of its preconditioning pulse, so its reference delays are those of that pulse, and so is a latch hold probe's (the GATE-to-Q delay of the opening edge). For these probes the pushout criterion is decided by the glitch limit alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and table
+     - constrained edge
+     - expected output
+   * - dlxtp_1 setup_falling
+     - D changes before GATE falls
+     - Q follows D within P of the D-to-Q reference and keeps the new value
+   * - dlxtp_1 hold_falling
+     - D changes after GATE falls
+     - Q keeps the old value within G
+   * - dlclkp_2 setup_rising, rise_constraint
+     - GATE rises before CLK
+     - GCLK passes the whole CLK pulse
+   * - dlclkp_2 setup_rising, fall_constraint
+     - GATE falls before CLK
+     - GCLK stays low within G
+   * - dlclkp_2 hold_rising, rise_constraint
+     - GATE rises after CLK, was low
+     - GCLK stays low within G
+   * - dlclkp_2 hold_rising, fall_constraint
+     - GATE falls after CLK, was high
+     - GCLK passes the whole CLK pulse
 
 The measured edges start at 1.5 ns (``FIRST_FREE`` in ``bistable/arcs.py``), 1.0 ns after D's old-value edge of a hold probe at 0.5 ns. After D falls, the master storage node (a_466_413# in dfxbp_1) is pulled up through high-threshold pfets with a tail of about 90 ps per e-fold, and it is within 1.2 mV of its rail only 0.8 ns later. The measured edges used to start at 0.9 ns, when the node was still about 0.1 V short, so the new D overturned it more easily and hold_rising came out 3 to 4 ps less negative at the smallest transitions. A table indexed only by the two transitions describes a cell whose state has settled, so the later start is the right stimulus. Each line below is one search of hold_rising rise_constraint at tt by the project's bisection, pushout criterion, one probe per ngspice run, with the timeline constants of ``bistable/arcs.py`` changed by a script written for the study and not committed (code of commit 9087b40). Moving only the preconditioning pulse away, or leaving Q_N unloaded, changed the value by 0.25 ps or less.
 
@@ -98,9 +127,11 @@ Every characterisation prints the probes per constraint point and the ngspice CP
 Delays and capacitance
 ----------------------
 
-A delay probe has two measured clock edges: Q rises and Q_N falls on the first, and the reverse on the second. Before each edge the outputs must sit within G of their old rails, so a load too heavy for the preconditioning edge to settle is an error. Both outputs carry the table's load. Output slews of a few tens of picoseconds need a finer largest time step than the constraint searches, so delay and capacitance decks use ``delay_tmax_ps`` (2 ps) where constraint decks use ``tmax_ps`` (10 ps).
+A delay probe has two measured edges of the arc's related pin. For a flop's CLK (and the latch's GATE) both are rising, and D moves between them, so Q rises and Q_N falls on the first and the reverse on the second. For a combinational arc (the latch's D to Q with GATE held open, the clock gate's CLK to GCLK with GATE held high) the related pin rises and then falls, and the output follows it. Before each edge the outputs must sit within G of their old rails, so a load too heavy for the preconditioning edge to settle is an error. Both outputs carry the table's load. Output slews of a few tens of picoseconds need a finer largest time step than the constraint searches, so delay and capacitance decks use ``delay_tmax_ps`` (2 ps) where constraint decks use ``tmax_ps`` (10 ps).
 
-Pin capacitance is the charge drawn from the pin's source over each edge, divided by the supply, with the other inputs held at each side state by their own sources and the largest kept. The side states of a pin are the probes of one chunk. Delay probes run in chunks too.
+Pin capacitance is the charge drawn from the pin's source over each edge, divided by the supply, with the other inputs held at each side state by their own sources and the largest kept. The side states of a pin are the probes of one chunk. Delay probes run in chunks too. Each edge's charge is integrated over 4 ns after its ramp, and the current left at the end, flowing on for 1 ns, may carry at most 0.1 % of that charge. The GATE pin of dlclkp_2 with CLK low still drew 7.8 nA 1 ns after its falling edge and 1.5 nA 3 ns after, through an internal stack node that settles slowly, which failed that test with the earlier 1 ns window.
+
+ngspice 45 aborted a CLK-to-GCLK delay probe of dlclkp_2 (transition 1.5 ns, 0.5 fF) with "Timestep too small" at the end of CLK's 2.5 ns falling ramp, with ``delay_tmax_ps`` at 2 ps. The ramp lasts exactly 1250 steps of 2 ps, and after a quiet stretch of steps of exactly tmax the time lands a few 1e-24 s short of the breakpoint. Moving the end of the same ramp in 1 ps steps from 7.280 to 7.340 ns, 17 of 61 probes aborted, none with tmax at 1, 2.5 or 10 ps, and none once the breakpoint moved by 1 fs. The probe decks therefore move a breakpoint that lies a whole number of tmax steps after the previous breakpoint of the probe 1 fs later (``batch.stated_sources``), and the own-probe check expects the moved times.
 
 Grids
 -----
@@ -135,7 +166,137 @@ Unseen points
 
 ``bistable unseen`` reads every constraint table of the library that it is given, matches its axes by name, and solves fresh points with the project's bisection, each started from a bracket around the table's own value. For each table it takes four points off the grid in both axes (fractions 0.3 to 0.7 of an interval, never its midpoint): one in the last interval of both axes, one in the first interval of the constrained axis and the last of the related one, the reverse, and one near the middle of the table. It adds the points that a separate check once found out of bound (``FOUND`` in ``bistable/unseen.py``), which stay on the list after the grid passes them. The gate fails when any point is off its interpolated table value by more than 5 % or 2 ps, whichever is larger.
 
+Cross-check
+-----------
+
+``bistable crosscheck`` simulates the written library once more in a deck of its own (``bistable/decks/crosscheck.sp``), with its own timeline and its own reading of the waveforms, so that a fault shared by the probes and the tables cannot hide. For each constraint table it takes the middle index of each axis of the written table, which is the last point of a table of four corners. One instance places the constrained edge 5 % or 2 ps, whichever is larger, on the passing side of the written value and must work, and another places it as far on the failing side and must fail. A table whose output moves also gets a reference instance, with the constrained edge 2.5 ns ahead of the related edge for setup and left out for hold, and its delays are the reference of P.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - table
+     - works when
+   * - dfxbp_1
+     - setup_rising, hold_rising
+     - Q moves to the captured value within P of the CLK-to-Q reference and then stays within G of its rail
+   * - dlxtp_1
+     - setup_falling
+     - Q follows D within P of the D-to-Q delay taken with GATE open, and stays within G of the new rail after GATE falls
+   * - dlxtp_1
+     - hold_falling
+     - Q keeps the old value within G after GATE falls
+   * - dlclkp_2
+     - setup_rising rise, hold_rising fall
+     - GCLK rises within P of the CLK-to-GCLK reference, stays within G of the supply until CLK falls, and falls within P
+   * - dlclkp_2
+     - setup_rising fall, hold_rising rise
+     - GCLK stays within G of ground through the whole CLK pulse
+
+The written capacitance of every input pin must lie within 5 % of the charge drawn through a 20 kOhm resistor over a rising and a falling step, divided by the supply and taken at the side state that draws the most. ``tests/test_crosscheck.py`` swaps setup with hold, and the rise tables with the fall tables, in copies of the CI library, and every cell of each copy must show an unexpected outcome.
+
+Kit comparison
+--------------
+
+``bistable kitcompare`` reads the pairs of table entries that signoff writes and takes the error of each as ``|own - kit| / max(|kit|, 10 ps)``. The gate is the median over every constraint entry of the library, which must be at most 25 %. The report also gives the median and the worst entry of each cell and of each constraint table (cell, arc, timing type, rise or fall table), so you can see which tables pull the median. These figures are not judged. A line that cannot be read fails the comparison.
+
 Timed paths
 -----------
 
-``bistable paths`` builds a path of two dfxbp_1 flops joined by a 5 fF wire, times it in OpenSTA (``sta/path.tcl``) on the library it is given, and simulates the same path at transistor level. OpenSTA's arrival at the second flop's D must first equal the table lookup done by hand within 0.5 ps. ngspice then finds the capture offsets, the time from the launch clock edge to the capture clock edge at which the second flop's outcome changes, with the same bisection as the tables (``search.Bracket``). Each search ends at the configured resolution (0.1 ps) and takes the passing end. The setup side passes at large offsets. The hold side passes at small ones and is searched on the negated offset, from both prior values of the second flop, and the lesser offset is kept. Every open search of one data edge puts its probe into the same deck as a copy of the path, one deck a round. OpenSTA's figures are the offsets of zero setup and zero hold slack, and each must lie within 10 % of ngspice's.
+``bistable paths CONFIG --lib LIBRARY`` times three small designs in OpenSTA on the library that you give it, simulates each of them at transistor level in ngspice, and compares the two. Each design has its own Verilog netlist and Tcl script under ``sta/`` and its own deck template under ``bistable/decks/``, and one runner drives them all.
+
+.. list-table::
+   :header-rows: 1
+
+   * - design
+     - files
+     - path
+     - capture check
+   * - ff2ff
+     - ``sta/ff2ff.v``, ``sta/ff2ff.tcl``, ``path_ff2ff.sp``
+     - dfxbp_1 Q into the D pin of a second dfxbp_1
+     - D setup_rising and hold_rising at CLK rising
+   * - ff2latch
+     - ``sta/ff2latch.v``, ``sta/ff2latch.tcl``, ``path_ff2latch.sp``
+     - dfxbp_1 Q into the D pin of a dlxtp_1 latch
+     - D setup_falling and hold_falling at GATE falling, when the latch closes
+   * - gated
+     - ``sta/gated.v``, ``sta/gated.tcl``, ``path_gated.sp``
+     - dfxbp_1 Q into the GATE pin of a dlclkp_2, whose GCLK clocks a second dfxbp_1
+     - OpenSTA's clock gating setup and hold checks on GATE at CLK rising
+
+In every design the launch flop drives a 5 fF wire to the capture pin, and every clock and data input has a 50 ps transition. In the gated design GCLK drives the same 5 fF wire to the CLK pin of the gated flop. The report (``build/reports/paths.txt``) lists every figure of every design with its OpenSTA value, its ngspice value and its error, the worst figure of each design, and the worst over all of them. The gate passes when every figure lies within 10 % of ngspice's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - OpenSTA
+     - ngspice
+   * - arrival rise, fall
+     - data arrival time at the capture pin, from the launch clock edge
+     - launch CLK to the capture pin, both at their input thresholds, in the reference copy
+   * - setup offset rise, fall
+     - launch edge to closing capture edge at zero setup slack
+     - least offset at which the setup side passes
+   * - hold offset rise, fall
+     - launch edge to closing capture edge at zero hold slack
+     - greatest offset at which the hold side passes
+   * - clock rise, fall (gated only)
+     - network latency of the gated flop's CLK (``report_clock_latency``)
+     - CLK to GCLK of a whole pulse, at the gated flop's CLK pin
+
+Before any simulation, OpenSTA's arrivals and clock latencies must equal a table lookup done by hand within 0.5 ps. The lookup reads cell_rise or cell_fall of the launch flop's CLK to Q, and of the clock gate's CLK to GCLK, at 50 ps into the wire plus the rise_capacitance or fall_capacitance of the pin it drives. A swapped edge, a doubled table or a wrong load therefore stops the run. The latch's own GATE to Q and D to Q arcs are not on any timed path, so they are not looked up.
+
+ngspice finds each capture offset, the time from the launch clock edge to the closing capture edge at which the capture cell's outcome changes, with the same bisection as the tables (``search.Bracket``). Each search ends at the configured resolution (0.1 ps) and takes the passing end. The setup side passes at large offsets. The hold side passes at small ones and is searched on the negated offset. Every open search of one design and data edge puts its probe into the same deck as a copy of the design, one deck a round. The first deck also holds the reference copies, whose capture edge lies far from the data edge, and those give the reference delays and the arrival. Every outcome is judged by the pushout criterion with P and G of the run configuration (10 % each).
+
+Flop to flop
+~~~~~~~~~~~~
+
+The capture flop must move to the new value within P of its own clock-to-output delay on the setup side and keep the old value within G on the hold side. The hold side is searched from both prior values of the capture flop, and the lesser offset is kept.
+
+Flop to latch
+~~~~~~~~~~~~~
+
+GATE rises 1.0 ns into the transient, long before the launch edge, so the latch is transparent and Q settles at the old value. GATE falls at the capture offset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - side
+     - passes when
+   * - setup
+     - Q follows D within P of the latch's D to Q delay, and keeps the new value within G after GATE falls
+   * - hold
+     - Q keeps the old value within G to the end of the transient, while D changes after GATE falls
+
+The D to Q delay is measured in a reference copy whose GATE falls 1.5 ns after the launch edge.
+
+OpenSTA counts data that arrive while a latch is transparent as borrowed time, and it reports zero slack up to the borrow limit, which would hide the setup margin. ``sta/ff2latch.tcl`` therefore opens the latch 1 ns before the launch edge and closes it 1 ps after, so every arrival lies past the limit and the slack is measured at the closing edge. The setup offset is the closing edge less the setup slack. OpenSTA checks hold against the closing edge one period before the next launch edge, and the hold offset is that closing edge plus the hold slack, measured from that launch edge. A latch setup report whose actual time borrow is below its max time borrow fails the run.
+
+Gated clock
+~~~~~~~~~~~
+
+The clock gate's CLK gets two preconditioning pulses, stays low while GATE settles at the old value, and then rises at the capture offset for a pulse 1.0 ns wide. The gated flop's D is tied low, and only GCLK is judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - GATE edge
+     - setup side expects
+     - hold side expects
+   * - rise
+     - pulse passed
+     - pulse blocked
+   * - fall
+     - pulse blocked
+     - pulse passed
+
+A passed pulse must rise within P of its reference CLK to GCLK delay, stay within G of the supply until CLK falls, and fall within P of its reference delay. A blocked pulse must stay within G of ground. The reference pulse comes 1.5 ns after the launch edge for a rising GATE and 0.4 ns before it for a falling GATE, so GATE is high when CLK rises in both. The rising GATE's reference pulse gives the ngspice clock figures.
+
+OpenSTA takes the dlclkp_2 library's setup_rising and hold_rising tables of GATE as clock gating checks (the report names the clock gate a "clock gating-check end-point"). The capture clock reaches the clock gate's CLK without cells, so the offsets follow from the slacks as in the flop path.
+
+Runs and failures
+~~~~~~~~~~~~~~~~~
+
+The six searches (three designs, two data edges) run at most three ngspice processes at once, and every deck sets ``.option num_threads=1`` through the run configuration's options line. The command fails, and writes no report, when OpenSTA or ngspice is missing, when a section or a check is missing from an OpenSTA report (OpenSTA prints "No paths found." for a check that the library lacks), when a report line does not parse, when OpenSTA runs longer than 120 s or an ngspice deck longer than 600 s, or when a search cannot form its bracket. When one search fails, the queued searches are not started and the running ones stop at their next round. A figure past the bound never fails the command early. It is reported with its error, and the command exits 1.

@@ -2,42 +2,64 @@
 
 import dataclasses
 import os
+import time
 from pathlib import Path
+from types import SimpleNamespace
 
+import numpy as np
 import pytest
 
 from bistable import ngspice, paths
 from bistable.config import load
+from bistable.crossings import Levels
 from bistable.thresholds import read_header
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "paths"
 CONFIG = ROOT / "configs" / "sky130hd_tt.toml"
 RELEASE_LIBERTY = ROOT / "doc" / "samples" / "bistable_tt.lib"
+HANDMADE = CASES / "handmade.lib"
+PS = 1e-12
 
 
-def report_text():
-    return (CASES / "report.txt").read_text()
+def report_text(name="ff2ff"):
+    return (CASES / f"report_{name}.txt").read_text()
+
+
+def thresholds():
+    return read_header(load(CONFIG).corner.liberty_header).thresholds
 
 
 # report parsing
 
+# figures of each design on the handmade library, worked out by hand in test_sta_on_test_liberty
+HANDMADE_FIGURES = {
+    "ff2ff": {"arrival rise": 374.8, "setup offset rise": 496.6, "hold offset rise": 424.8,
+              "arrival fall": 374.8, "setup offset fall": 596.6, "hold offset fall": 474.8},
+    "ff2latch": {"arrival rise": 371.5, "setup offset rise": 502.6, "hold offset rise": 411.5,
+                 "arrival fall": 371.5, "setup offset fall": 542.6, "hold offset fall": 451.5},
+    "gated": {"arrival rise": 372.6, "setup offset rise": 513.9, "hold offset rise": 432.6,
+              "arrival fall": 372.6, "setup offset fall": 553.9, "hold offset fall": 462.6,
+              "clock rise": 254.8, "clock fall": 274.8},
+}
 
-def test_report_gives_offsets():
-    figures = paths.sta_figures(paths.parse_report(report_text()))
-    print("parsed", {name: round(value * 1e12, 2) for name, value in figures.items()})
-    assert figures["arrival rise"] == pytest.approx(374.8e-12)
-    assert figures["setup offset rise"] == pytest.approx(496.6e-12)
-    assert figures["hold offset rise"] == pytest.approx(424.8e-12)
-    assert figures["setup offset fall"] == pytest.approx(596.6e-12)
-    assert figures["hold offset fall"] == pytest.approx(474.8e-12)
+
+@pytest.mark.parametrize("name", list(HANDMADE_FIGURES))
+def test_report_gives_offsets(name):
+    figures = paths.DESIGN[name].parse_report(report_text(name))
+    print(name, {key: round(value / PS, 2) for key, value in figures.items()})
+    assert figures.keys() == HANDMADE_FIGURES[name].keys()
+    for key, value in HANDMADE_FIGURES[name].items():
+        assert figures[key] == pytest.approx(value * PS, abs=0.01 * PS), key
 
 
-@pytest.mark.parametrize("section", ["units", "setup rise", "setup fall", "hold rise", "hold fall", "end"])
-def test_missing_section_fails(section):
-    text = report_text().replace(f"== {section}\n", "")
+@pytest.mark.parametrize("name, section", [(design.name, section) for design in paths.DESIGNS
+                                           for section in ["units"] + design.sections() + ["end"]])
+def test_missing_section_fails(name, section):
+    text = report_text(name)
+    assert f"== {section}\n" in text
     with pytest.raises(paths.ReportError):
-        paths.parse_report(text)
+        paths.DESIGN[name].parse_report(text.replace(f"== {section}\n", ""))
 
 
 @pytest.mark.parametrize(
@@ -50,34 +72,120 @@ def test_missing_section_fails(section):
         (" time 1ns", " time 1ps"),
         ("^ capture/D", "v capture/D"),
         ("Path Type: min", "Path Type: max"),
+        ("10.0000   clock clk (rise edge)", "10.0000   clock clk (rize edge)"),
     ],
 )
 def test_garbled_report_fails(old, new):
     text = report_text()
     assert old in text
     with pytest.raises(paths.ReportError):
-        paths.parse_report(text.replace(old, new, 1))
+        paths.DESIGN["ff2ff"].parse_report(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("gate nominal pulse width                1.0010", "gate nominal pulse width                1.00l0"),
+        ("library setup time                     -0.1711", "library setup time                     -0.17 1"),
+        ("max time borrow                         0.8299", "max time borow                          0.8299"),
+        ("actual time borrow                      0.8299", "actual time borrow                      0.8299 ns"),
+        ("Time Borrowing Information", "Time Borrowing Info"),
+        ("0.0010    0.0010   clock gate (fall edge)", "0.0010    0.0010   clock gate (fell edge)"),
+        ("^ capture/D", "v capture/D"),
+    ],
+)
+def test_garbled_latch_report_fails(old, new):
+    text = report_text("ff2latch")
+    assert old in text
+    with pytest.raises(paths.ReportError):
+        paths.DESIGN["ff2latch"].parse_report(text.replace(old, new, 1))
+
+
+def test_latch_borrowing_under_its_limit_fails():
+    text = report_text("ff2latch").replace("actual time borrow                      0.8299",
+                                          "actual time borrow                      0.4000", 1)
+    with pytest.raises(paths.ReportError, match="slack does not reach the closing edge"):
+        paths.DESIGN["ff2latch"].parse_report(text)
+
+
+def test_latch_report_without_borrowing_fails():
+    # a setup check of the latch that shows neither its borrowing nor a library setup time line
+    text = report_text("ff2latch")
+    head, _, tail = text.partition("Time Borrowing Information")
+    tail = tail.split("\n\n\n", 1)[1]
+    with pytest.raises(paths.ReportError, match="no library setup time line"):
+        paths.DESIGN["ff2latch"].parse_report(head + "\n" + tail)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("         0.2548 network latency gated/CLK", "         0.25x8 network latency gated/CLK"),
+        ("         0.2748 network latency gated/CLK", "         0.2748 network latncy gated/CLK"),
+        ("rise -> rise", "rise -> fall"),
+        ("fall -> fall", "rise -> rise"),
+        ("         0.2548 network latency gated/CLK", "         0.2548 network latency launch/CLK"),
+        ("         0.2548 network latency gated/CLK", " 0.2500  0.2548 network latency gated/CLK"),
+        ("Clock clk", "Clock clk clk"),
+    ],
+)
+def test_garbled_latency_fails(old, new):
+    text = report_text("gated")
+    assert old in text
+    with pytest.raises(paths.ReportError):
+        paths.DESIGN["gated"].parse_report(text.replace(old, new, 1))
+
+
+@pytest.mark.parametrize("name", list(HANDMADE_FIGURES))
+def test_report_lacking_a_check_fails(name):
+    # OpenSTA prints this in place of a check that the library does not hold
+    text = report_text(name)
+    head, _, tail = text.partition("== setup fall\n")
+    tail = tail[tail.index("== hold rise\n"):]
+    with pytest.raises(paths.ReportError, match="setup fall"):
+        paths.DESIGN[name].parse_report(head + "== setup fall\nNo paths found.\n" + tail)
 
 
 def test_error_line_fails():
-    text = report_text().replace("== end", "Error: path.tcl, 20 invalid command name\n== end")
+    text = report_text().replace("== end", "Error: ff2ff.tcl, 20 invalid command name\n== end")
     with pytest.raises(paths.ReportError):
-        paths.parse_report(text)
+        paths.DESIGN["ff2ff"].parse_report(text)
 
 
 def test_sta_on_test_liberty(tmp_path):
-    text = paths.run_sta(CASES / "handmade.lib", tmp_path)
-    figures = paths.sta_figures(paths.parse_report(text))
+    for design in paths.DESIGNS:
+        figures = design.parse_report(paths.run_sta(HANDMADE, tmp_path / design.name, design.script))
+        for key, value in HANDMADE_FIGURES[design.name].items():
+            assert figures[key] == pytest.approx(value * PS, abs=0.01 * PS), (design.name, key)
 
-    # clock-to-output at 50 ps clock transition and 2 fF pin plus 5 fF wire
-    assert figures["arrival rise"] == pytest.approx(374.8e-12, abs=0.1e-12)
-    assert figures["hold offset fall"] == pytest.approx(474.8e-12, abs=0.1e-12)
+    # by hand, launch clock-to-Q at 50 ps clock transition: 0.3 + 0.04 / 0.49 * 0.1 ns, plus 0.1 ns times the
+    # load's share from 1 to 10 fF: 2 fF pin and 5 fF wire for ff2ff, the latch's 1.7 fF D, the clock gate's
+    # 1.8 fF GATE; the output slew is 0.05 ns plus the same share of 0.1 ns
+    launch = 0.3 + 0.04 / 0.49 * 0.1
+    assert launch + (0.0067 - 0.001) / 0.009 * 0.1 == pytest.approx(0.3715, abs=1e-4)
+    assert launch + (0.0068 - 0.001) / 0.009 * 0.1 == pytest.approx(0.3726, abs=1e-4)
+
+    # the latch's setup at 0.1133 ns on D: 0.11 rising, 0.15 falling, plus 0.1 ns times (0.1133 - 0.01) / 0.49;
+    # hold is -0.04 and -0.08; offsets are arrival plus setup and arrival minus hold
+    slew = 0.05 + (0.0067 - 0.001) / 0.009 * 0.1
+    share = (slew - 0.01) / 0.49 * 0.1
+    assert 0.3715 + 0.11 + share == pytest.approx(0.5026, abs=1e-4)
+    assert 0.3715 + 0.15 + share == pytest.approx(0.5426, abs=1e-4)
+    assert 0.3715 + 0.04 == pytest.approx(0.4115)
+
+    # the clock gate: setup 0.12 and 0.16 plus the share at 0.1144 ns, hold -0.06 and -0.09; CLK to GCLK
+    # into the 5 fF wire and the flop's 2 fF CLK is 0.18 (rise) and 0.2 (fall) plus the same terms as launch
+    slew = 0.05 + (0.0068 - 0.001) / 0.009 * 0.1
+    share = (slew - 0.01) / 0.49 * 0.1
+    assert 0.3726 + 0.12 + share == pytest.approx(0.5139, abs=1e-4)
+    assert 0.3726 + 0.09 == pytest.approx(0.4626)
+    assert 0.18 + 0.04 / 0.49 * 0.1 + (0.007 - 0.001) / 0.009 * 0.1 == pytest.approx(0.2548, abs=1e-4)
 
 
 def test_sta_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(paths.PathError, match="sta is not on PATH"):
-        paths.run_sta(CASES / "handmade.lib", tmp_path)
+        paths.run_sta(HANDMADE, tmp_path)
 
 
 def test_liberty_missing_fails(tmp_path):
@@ -92,20 +200,126 @@ def test_garbage_liberty_fails(tmp_path):
         paths.run_sta(garbage, tmp_path)
 
 
-def test_cell_missing_from_liberty_fails(tmp_path):
+@pytest.mark.parametrize("name, cell", [("ff2ff", paths.FLOP), ("ff2latch", paths.LATCH),
+                                        ("gated", paths.CLOCK_GATE)])
+def test_cell_missing_from_liberty_fails(tmp_path, name, cell):
     other = tmp_path / "other.lib"
-    other.write_text((CASES / "handmade.lib").read_text().replace("cell (sky130_fd_sc_hd__dfxbp_1)", "cell (other)"))
+    other.write_text(HANDMADE.read_text().replace(f"cell ({cell})", "cell (other)"))
+    design = paths.DESIGN[name]
     with pytest.raises(paths.ReportError, match="black box"):
-        paths.parse_report(paths.run_sta(other, tmp_path))
+        design.parse_report(paths.run_sta(other, tmp_path, design.script))
+
+
+def drop_timing(text, cell, timing_type):
+    """The library text without CELL's timing group of TIMING_TYPE."""
+    head, _, body = text.partition(f"cell ({cell})")
+    group = body.rindex("timing () {", 0, body.index(f"timing_type : {timing_type};"))
+    start = body.rindex("\n", 0, group) + 1
+
+    # find the group's closing brace
+    depth = 0
+    for end in range(group, len(body)):
+        depth += {"{": 1, "}": -1}.get(body[end], 0)
+        if body[end] == "}" and depth == 0:
+            break
+    return head + f"cell ({cell})" + body[:start] + body[end + 2:]
+
+
+@pytest.mark.parametrize("name, cell, timing_type", [
+    ("ff2latch", paths.LATCH, "setup_falling"),
+    ("ff2latch", paths.LATCH, "hold_falling"),
+    ("gated", paths.CLOCK_GATE, "setup_rising"),
+    ("gated", paths.CLOCK_GATE, "hold_rising"),
+])
+def test_liberty_without_a_check_fails(tmp_path, name, cell, timing_type):
+    lib = tmp_path / "lacking.lib"
+    lib.write_text(drop_timing(HANDMADE.read_text(), cell, timing_type))
+    design = paths.DESIGN[name]
+    text = paths.run_sta(lib, tmp_path, design.script)
+    with pytest.raises(paths.ReportError, match="No paths found|no library"):
+        design.parse_report(text)
+
+
+def test_sta_timeout_fails(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "sta"
+    fake.write_text("#!/bin/sh\nexec /bin/sleep 30\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(bin_dir))
+    monkeypatch.setattr(paths, "STA_TIMEOUT", 1)
+    with pytest.raises(paths.PathError, match="timed out after 1 s"):
+        paths.run_sta(HANDMADE, tmp_path / "work", "gated.tcl")
+
+
+def test_ngspice_timeout_fails(tmp_path, monkeypatch):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text("#!/bin/sh\nexec /bin/sleep 30\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", str(bin_dir))
+    monkeypatch.setattr(paths, "NGSPICE_TIMEOUT", 1)
+    with pytest.raises(ngspice.SimulationError, match="timed out after 1 s"):
+        paths.run_deck("* title\n.end\n", tmp_path / "run", "deck", ["v(q2_0)"], 1e-9)
+
+
+def test_ngspice_missing_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(ngspice.SimulationError, match="ngspice is not on PATH"):
+        paths.run_deck("* title\n.end\n", tmp_path / "run", "deck", ["v(q2_0)"], 1e-9)
+
+
+@pytest.mark.ngspice
+def test_ngspice_error_fails(tmp_path):
+    deck = "* unknown subcircuit\nx1 a b nothing\nv1 a 0 1\n.tran 1p 10p\n.end\n"
+    with pytest.raises(ngspice.SimulationError):
+        paths.run_deck(deck, tmp_path / "run", "deck", ["v(a)"], 10e-12)
 
 
 def test_failed_simulation_fails(tmp_path, monkeypatch):
     def broken(*args, **kwargs):
-        raise ngspice.SimulationError("path.sp: ngspice reported: timestep too small")
+        raise ngspice.SimulationError("path_ff2ff.sp: ngspice reported: timestep too small")
 
     monkeypatch.setattr(paths, "simulate", broken)
-    with pytest.raises(ngspice.SimulationError):
-        paths.measure_edge("rise", None, load(CONFIG).search, tmp_path)
+    for design in paths.DESIGNS:
+        with pytest.raises(ngspice.SimulationError):
+            paths.measure_edge(design, "rise", None, load(CONFIG).search, tmp_path)
+
+
+# the command fails whenever a tool cannot run
+
+
+def fake_netlists(folder):
+    folder.mkdir()
+    ports = {paths.FLOP: "CLK D VGND VNB VPB VPWR Q Q_N", paths.LATCH: "D GATE VGND VNB VPB VPWR Q",
+             paths.CLOCK_GATE: "CLK GATE VGND VNB VPB VPWR GCLK"}
+    for cell, line in ports.items():
+        (folder / f"{cell}.spice").write_text(f".subckt {cell} {line}\n.ends\n")
+    return folder
+
+
+def test_run_without_sta_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(paths.PathError, match="sta is not on PATH"):
+        paths.run(load(CONFIG), HANDMADE, tmp_path / "paths.txt", tmp_path / "work")
+    assert not (tmp_path / "paths.txt").exists()
+
+
+@pytest.mark.parametrize("script", ["", "exec /bin/sleep 30\n"], ids=["missing", "timeout"])
+def test_run_without_ngspice_fails(tmp_path, monkeypatch, script):
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    (bin_dir / "sta").symlink_to(paths.shutil.which("sta"))
+    if script:
+        (bin_dir / "ngspice").write_text("#!/bin/sh\n" + script)
+        (bin_dir / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", str(bin_dir))
+    monkeypatch.setattr(paths, "NGSPICE_TIMEOUT", 1)
+    with pytest.raises(ngspice.SimulationError, match="not on PATH" if not script else "timed out"):
+        paths.run(load(CONFIG), HANDMADE, tmp_path / "paths.txt", tmp_path / "work",
+                  netlist_dir=fake_netlists(tmp_path / "netlists"))
+    assert not (tmp_path / "paths.txt").exists()
 
 
 # error bound
@@ -144,29 +358,76 @@ def test_missing_ngspice_figure_fails():
         paths.compare({"arrival rise": 1e-10}, {"arrival fall": 1e-10})
 
 
+def handmade_measured(errors):
+    """ngspice figures that differ from OpenSTA's on the handmade library by the given error, by name."""
+    measured = {}
+    for name, figures in HANDMADE_FIGURES.items():
+        measured[name] = {key: value * PS for key, value in figures.items()}
+        for key, error in errors.get(name, {}).items():
+            measured[name][key] = figures[key] * PS / (1 + error)
+    return measured
+
+
+@pytest.mark.parametrize("error, status", [(0.1001, "fail"), (0.0999, "pass")])
+@pytest.mark.parametrize("name, figure", [("ff2latch", "hold offset fall"), ("gated", "clock fall")])
+def test_run_at_the_bound(tmp_path, error, status, name, figure):
+    measured = handmade_measured({name: {figure: error}})
+    result = paths.run(load(CONFIG), HANDMADE, tmp_path / "paths.txt", tmp_path / "work", measured=measured)
+    text = (tmp_path / "paths.txt").read_text()
+    print(text)
+    assert result["status"] == status
+    assert result["worst"] == f"{name} {figure}"
+    assert result["designs"][name]["worst"] == figure
+    assert f"Status: {status}" in text
+    for design in paths.DESIGNS:
+        assert f"{design.name}: {design.title}" in text
+
+
+@pytest.mark.parametrize("designs", [paths.DESIGNS, paths.DESIGNS[::-1]], ids=["in order", "reversed"])
+@pytest.mark.parametrize("latch, gated", [(0.03, 0.05), (0.05, 0.03)])
+def test_run_takes_the_worst_design(tmp_path, designs, latch, gated):
+    measured = handmade_measured({"ff2latch": {"setup offset rise": latch}, "gated": {"hold offset rise": gated}})
+    result = paths.run(load(CONFIG), HANDMADE, tmp_path / "paths.txt", tmp_path / "work", measured=measured,
+                       designs=designs)
+    expected = "ff2latch setup offset rise" if latch > gated else "gated hold offset rise"
+    assert result["worst"] == expected
+    assert result["worst_error"] == pytest.approx(max(latch, gated))
+    assert f"Worst: {expected}, {max(latch, gated) * 100:.2f} %" in (tmp_path / "paths.txt").read_text()
+
+
+def test_run_without_a_design_figure_fails(tmp_path):
+    measured = handmade_measured({})
+    del measured["gated"]["clock fall"]
+    with pytest.raises(paths.PathError, match="no ngspice figure for clock fall"):
+        paths.run(load(CONFIG), HANDMADE, tmp_path / "paths.txt", tmp_path / "work", measured=measured)
+    del measured["gated"]
+    with pytest.raises(paths.PathError, match="no ngspice figures for gated"):
+        paths.run(load(CONFIG), HANDMADE, tmp_path / "paths.txt", tmp_path / "work", measured=measured)
+
+
 # offset searches
-
-
-PS = 1e-12
 
 
 class FakePath:
     """Outcomes of a made-up path in place of ngspice: each check passes on its own side of a boundary offset."""
 
-    def __init__(self, monkeypatch, boundaries, backwards=()):
+    def __init__(self, monkeypatch, design, boundaries, backwards=()):
         self.boundaries = boundaries
         self.backwards = backwards
         self.runs = []
         monkeypatch.setattr(paths, "simulate", self.simulate)
-        monkeypatch.setattr(paths, "reference_delay", lambda waves, index, start_high, bench, tstop: 300 * PS)
-        monkeypatch.setattr(paths, "arrival", lambda waves, index, rising, bench, launch: 350 * PS)
-        monkeypatch.setattr(paths, "judge_copy", self.judge)
+        monkeypatch.setattr(design, "measure", self.measure)
+        monkeypatch.setattr(design, "judge", self.judge)
 
-    def simulate(self, copies, rising, bench, folder, name):
+    def simulate(self, design, copies, rising, bench, folder, name):
         self.runs.append(list(copies))
         return copies, paths.LAUNCH, 10e-9
 
-    def judge(self, waves, index, kind, rising, bench, tstop, references):
+    @staticmethod
+    def measure(waves, index, rising, bench, tstop, launch):
+        return {"setup": 300 * PS, "hold": 310 * PS, "rise": 150 * PS, "fall": 160 * PS, "arrival": 350 * PS}
+
+    def judge(self, waves, index, kind, rising, bench, tstop, measured):
         offset = waves[index].offset
         passes_high = (kind == "setup") != (kind in self.backwards)
         return offset >= self.boundaries[kind] if passes_high else offset <= self.boundaries[kind]
@@ -179,32 +440,47 @@ def search_config(**changes):
 BOUNDARIES = {"setup": 435.03 * PS, "hold": 409.47 * PS, "hold from new": 400.21 * PS}
 
 
-def test_offsets_are_the_passing_ends(monkeypatch, tmp_path):
-    fake = FakePath(monkeypatch, BOUNDARIES)
+# the first round holds both ends of every search and the references; searches of one prior value share ends
+@pytest.mark.parametrize("name, first", [("ff2ff", 6), ("ff2latch", 3), ("gated", 3)])
+def test_offsets_are_the_passing_ends(monkeypatch, tmp_path, name, first):
+    design = paths.DESIGN[name]
+    fake = FakePath(monkeypatch, design, BOUNDARIES)
     config = search_config()
-    result = paths.measure_edge("rise", None, config, tmp_path)
-    print({name: value / PS for name, value in result.items() if "offset" in name})
+    result = paths.measure_edge(design, "rise", None, config, tmp_path)
+    print({key: value / PS for key, value in result.items() if "offset" in key})
 
     # setup passes high and hold passes low, and each value is a passing offset within the resolution
     setup = result["setup offset rise"]
     assert BOUNDARIES["setup"] <= setup < BOUNDARIES["setup"] + config.resolution
-    for kind, key in (("hold", "hold offset rise, FF2 at old"), ("hold from new", "hold offset rise, FF2 at new")):
-        assert BOUNDARIES[kind] - config.resolution < result[key] <= BOUNDARIES[kind]
-        assert fake.judge([paths.Copy("old", result[key])], 0, kind, True, None, None, None)
+    holds = [(entry.kind, result[f"hold offset rise{', FF2 at ' + entry.prior if name == 'ff2ff' else ''}"])
+             for entry in design.searches if entry.kind != "setup"]
+    for kind, value in holds:
+        assert BOUNDARIES[kind] - config.resolution < value <= BOUNDARIES[kind]
+        assert fake.judge([paths.Copy("old", value)], 0, kind, True, None, None, None)
 
-    # one run per round, the first with both ends of every search and the two references
+    # one run per round
     assert result["rounds rise"] == len(fake.runs) <= config.max_rounds
-    assert len(fake.runs[0]) == 6
-    assert all(len(copies) <= 3 for copies in fake.runs[1:])
+    assert len(fake.runs[0]) == first
+    assert all(len(copies) <= len(design.searches) for copies in fake.runs[1:])
 
 
 @pytest.mark.parametrize("old, new", [(409.47 * PS, 400.21 * PS), (400.21 * PS, 409.47 * PS)])
 def test_hold_offset_is_the_least_over_both_prior_values(monkeypatch, tmp_path, old, new):
-    FakePath(monkeypatch, dict(BOUNDARIES, **{"hold": old, "hold from new": new}))
-    result = paths.measure_edge("fall", None, search_config(), tmp_path)
+    design = paths.DESIGN["ff2ff"]
+    FakePath(monkeypatch, design, dict(BOUNDARIES, **{"hold": old, "hold from new": new}))
+    result = paths.measure_edge(design, "fall", None, search_config(), tmp_path)
     lesser = "old" if old < new else "new"
     assert result["hold offset fall"] == result[f"hold offset fall, FF2 at {lesser}"]
     assert result["hold offset fall"] == pytest.approx(min(old, new), abs=0.1 * PS)
+
+
+def test_gated_clock_figures_come_from_the_rising_data_edge(monkeypatch, tmp_path):
+    design = paths.DESIGN["gated"]
+    FakePath(monkeypatch, design, BOUNDARIES)
+    rise = paths.measure_edge(design, "rise", None, search_config(), tmp_path)
+    fall = paths.measure_edge(design, "fall", None, search_config(), tmp_path)
+    assert rise["clock rise"] == 150 * PS and rise["clock fall"] == 160 * PS
+    assert "clock rise" not in fall and fall["pulse rise fall"] == 150 * PS
 
 
 # two widenings reach 4 ns on the setup side and -3 ns on the hold side, whose step starts at its 0 ps end
@@ -213,13 +489,14 @@ def test_hold_offset_is_the_least_over_both_prior_values(monkeypatch, tmp_path, 
     ("hold from new", -2.9e-9, -3.1e-9, " (searched on the negated offset)"),
 ])
 def test_search_without_bracket_fails(monkeypatch, tmp_path, kind, reached, missed, negated):
-    FakePath(monkeypatch, dict(BOUNDARIES, **{kind: reached}))
-    result = paths.measure_edge("rise", None, search_config(widen_count=2), tmp_path)
+    design = paths.DESIGN["ff2ff"]
+    FakePath(monkeypatch, design, dict(BOUNDARIES, **{kind: reached}))
+    result = paths.measure_edge(design, "rise", None, search_config(widen_count=2), tmp_path)
     assert result[f"{kind.replace(' from new', '')} offset rise"] == pytest.approx(reached, abs=0.1 * PS)
 
-    FakePath(monkeypatch, dict(BOUNDARIES, **{kind: missed}))
+    FakePath(monkeypatch, design, dict(BOUNDARIES, **{kind: missed}))
     with pytest.raises(paths.BracketError) as error:
-        paths.measure_edge("rise", None, search_config(widen_count=2), tmp_path)
+        paths.measure_edge(design, "rise", None, search_config(widen_count=2), tmp_path)
     message = str(error.value)
     print(message)
     assert message.startswith(f"{kind} side, rise data: no bracket formed after widening 2 times")
@@ -228,41 +505,71 @@ def test_search_without_bracket_fails(monkeypatch, tmp_path, kind, reached, miss
     assert "; outcomes by offset " in message and " pass" not in message.split("; outcomes by offset ")[1]
 
 
-def test_search_running_backwards_fails(monkeypatch, tmp_path):
-    FakePath(monkeypatch, BOUNDARIES, backwards=("hold",))
+@pytest.mark.parametrize("name", ["ff2ff", "ff2latch", "gated"])
+def test_search_running_backwards_fails(monkeypatch, tmp_path, name):
+    design = paths.DESIGN[name]
+    FakePath(monkeypatch, design, BOUNDARIES, backwards=("hold",))
     with pytest.raises(paths.BracketError, match=r"hold side, rise data: passes at the low end .* "
                                                  r"\(searched on the negated offset\); outcomes by offset "
                                                  r"0\.0 ps fail, 1000\.0 ps pass"):
-        paths.measure_edge("rise", None, search_config(), tmp_path)
+        paths.measure_edge(design, "rise", None, search_config(), tmp_path)
 
 
 def test_round_limit_just_either_side(monkeypatch, tmp_path):
     # the ends take one round and 1000 ps halves below 0.1 ps in fourteen more
-    FakePath(monkeypatch, BOUNDARIES)
-    result = paths.measure_edge("rise", None, search_config(max_rounds=15), tmp_path)
+    design = paths.DESIGN["ff2latch"]
+    FakePath(monkeypatch, design, BOUNDARIES)
+    result = paths.measure_edge(design, "rise", None, search_config(max_rounds=15), tmp_path)
     assert result["rounds rise"] == 15
-    FakePath(monkeypatch, BOUNDARIES)
+    FakePath(monkeypatch, design, BOUNDARIES)
     with pytest.raises(paths.BracketError, match=r"side, rise data: still 0\.122 ps wide after 14 rounds"):
-        paths.measure_edge("rise", None, search_config(max_rounds=14), tmp_path)
+        paths.measure_edge(design, "rise", None, search_config(max_rounds=14), tmp_path)
+
+
+def test_failed_search_stops_the_others(monkeypatch, tmp_path):
+    # the first search fails at once, the queued ones never start and the running ones stop at their next round
+    calls = []
+
+    def simulate(design, copies, rising, bench, folder, name):
+        calls.append((design.name, rising))
+        if (design.name, rising) == ("ff2ff", True):
+            raise ngspice.SimulationError("ff2ff: ngspice reported: timestep too small")
+        time.sleep(0.05)
+        return copies, paths.LAUNCH, 10e-9
+
+    monkeypatch.setattr(paths, "simulate", simulate)
+    monkeypatch.setattr(paths, "bench", lambda *args, **kwargs: None)
+    for design in paths.DESIGNS:
+        monkeypatch.setattr(design, "measure", FakePath.measure)
+        monkeypatch.setattr(design, "judge", lambda waves, index, *args: waves[index].offset >= 0.5e-9)
+    with pytest.raises(ngspice.SimulationError, match="timestep too small"):
+        paths.measure(load(CONFIG), paths.DESIGNS, tmp_path)
+    print(calls)
+    assert len(calls) < 10
+    assert ("gated", True) not in calls and ("gated", False) not in calls
 
 
 def test_report_states_the_resolution(tmp_path):
+    design = {"title": "hand to hand", "figures": {"arrival rise": {"sta": 350 * PS, "ngspice": 349 * PS,
+                                                                    "error": 0.003}},
+              "worst": "arrival rise", "worst_error": 0.003, "ngspice": {"rounds rise": 15, "rounds fall": 16}}
     result = {"liberty": "hand.lib", "wire_cap": 5e-15, "resolution": 0.1 * PS, "bound": paths.BOUND,
-              "figures": {"arrival rise": {"sta": 350 * PS, "ngspice": 349 * PS, "error": 0.003}},
-              "ngspice": {"rounds rise": 15, "rounds fall": 16}, "worst": "arrival rise", "worst_error": 0.003,
+              "designs": {"ff2latch": design}, "worst": "ff2latch arrival rise", "worst_error": 0.003,
               "status": "pass", "cpu_seconds": 1.0}
     paths.write_report(tmp_path / "paths.txt", result)
     text = (tmp_path / "paths.txt").read_text()
+    print(text)
     assert "offsets at the passing end, resolution 0.1 ps" in text
+    assert "ff2latch: hand to hand" in text
     assert "ngspice rounds                            15        16" in text
+    assert "Worst: ff2latch arrival rise, 0.30 %" in text
 
 
 # deck stimulus
 
 
 def test_edges_cross_at_stated_times():
-    thresholds = read_header(load(CONFIG).corner.liberty_header).thresholds
-    points = paths.edge_points([(1e-9, True), (2e-9, False)], 1.8, thresholds, 0.05e-9)
+    points = paths.edge_points([(1e-9, True), (2e-9, False)], 1.8, thresholds(), 0.05e-9)
     times = [t for t, _ in points]
     volts = [v for _, v in points]
     assert times == sorted(times)
@@ -273,17 +580,40 @@ def test_edges_cross_at_stated_times():
     assert volts[0] == 0.0 and volts[-1] == 0.0
 
 
+def make_bench(**changes):
+    ports = {paths.FLOP: ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"),
+             paths.LATCH: ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"),
+             paths.CLOCK_GATE: ("CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK")}
+    values = dict(models="", options="", netlists={cell: Path(f"{cell}.spice") for cell in ports}, ports=ports,
+                  vdd=1.8, temperature=25.0, levels=None, thresholds=thresholds(), tran_options=load(CONFIG).options,
+                  constraint_load=2e-15, wire_cap=5e-15, clock_transition=0.05e-9, data_transition=0.05e-9)
+    values.update(changes)
+    return paths.Bench(**values)
+
+
+def source(lines, name):
+    """PWL points of the source NAME among a copy's lines."""
+    line = next(line for line in lines if line.startswith(f"{name} "))
+    numbers = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+    return list(zip(numbers[::2], numbers[1::2]))
+
+
+def crossings(points, level=0.9):
+    """Times at which a PWL source crosses LEVEL."""
+    found = []
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if (v0 - level) * (v1 - level) < 0:
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
+
+
 def test_copy_preconditions_capture_flop():
-    thresholds = read_header(load(CONFIG).corner.liberty_header).thresholds
-    setting = paths.Bench(
-        models="", options="", netlist=Path("cell.spice"), ports=("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"),
-        vdd=1.8, temperature=25.0, levels=None, thresholds=thresholds, tran_options=None, constraint_load=2e-15,
-        wire_cap=5e-15, clock_transition=0.05e-9, data_transition=0.05e-9,
-    )
+    setting = make_bench()
+    design = paths.DESIGN["ff2ff"]
 
     # data source of a rising data edge, from each prior value of FF2
     def data_source(prior):
-        lines = paths.copy_lines(0, paths.Copy(prior, 0.4e-9), True, setting, paths.LAUNCH).splitlines()
+        lines = design.copy_lines(0, paths.Copy(prior, 0.4e-9), True, setting, paths.LAUNCH).splitlines()
         return next(line for line in lines if line.startswith("vd_0")).split("pwl(")[1].split()
 
     from_old, from_new = data_source("old"), data_source("new")
@@ -293,13 +623,170 @@ def test_copy_preconditions_capture_flop():
         data_source("neither")
 
     # both flops on the path's rails, in the cell's port order
-    lines = paths.copy_lines(3, paths.Copy("old", 0.0), True, setting, paths.LAUNCH).splitlines()
+    lines = design.copy_lines(3, paths.Copy("old", 0.0), True, setting, paths.LAUNCH).splitlines()
     assert lines[0] == "* copy 3, FF2 at the old value, offset 0.000 ps"
-    assert f"xlaunch_3 clk1_3 d1_3 vgnd vgnd vpwr vpwr d2_3 qn1_3 {paths.CELL}" in lines
-    assert f"xcapture_3 clk2_3 d2_3 vgnd vgnd vpwr vpwr q2_3 qn2_3 {paths.CELL}" in lines
+    assert f"xlaunch_3 clk1_3 d1_3 vgnd vgnd vpwr vpwr d2_3 qn1_3 {paths.FLOP}" in lines
+    assert f"xcapture_3 clk2_3 d2_3 vgnd vgnd vpwr vpwr q2_3 qn2_3 {paths.FLOP}" in lines
 
 
-# the gate on the characterised library
+def test_latch_copy_opens_early_and_closes_at_the_offset():
+    lines = paths.DESIGN["ff2latch"].copy_lines(2, paths.Copy("old", 0.4e-9), False, make_bench(),
+                                                paths.LAUNCH).splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "* copy 2, latch closing at offset 400.000 ps"
+    assert f"xcapture_2 d2_2 clk2_2 vgnd vgnd vpwr vpwr q2_2 {paths.LATCH}" in lines
+    assert "cload_2 q2_2 0 2e-15" in lines and "cwire_2 d2_2 0 5e-15" in lines
+    assert crossings(source(lines, "vclk2_2")) == pytest.approx([paths.GATE_OPEN, paths.LAUNCH + 0.4e-9])
+    assert crossings(source(lines, "vclk1_2"))[-1] == pytest.approx(paths.LAUNCH)
+    assert source(lines, "vd_2")[0] == (0.0, 1.8)
+
+
+def test_clock_gate_copy_pulses_at_the_offset():
+    lines = paths.DESIGN["gated"].copy_lines(1, paths.Copy("old", -0.2e-9), True, make_bench(),
+                                             paths.LAUNCH).splitlines()
+    print("\n".join(lines))
+    assert f"xclock_gate_1 clk2_1 d2_1 vgnd vgnd vpwr vpwr q2_1 {paths.CLOCK_GATE}" in lines
+    assert f"xgated_1 q2_1 vgnd vgnd vgnd vpwr vpwr q3_1 qn3_1 {paths.FLOP}" in lines
+    assert "cgclk_1 q2_1 0 5e-15" in lines
+    rise = paths.LAUNCH - 0.2e-9
+    assert crossings(source(lines, "vclk2_1"))[-2:] == pytest.approx([rise, rise + paths.CLOCK_HIGH])
+    assert source(lines, "vd_1")[0] == (0.0, 0.0)
+
+
+@pytest.mark.parametrize("offsets", [(-1.0e-9, 0.5e-9), (0.5e-9, -1.0e-9)])
+@pytest.mark.parametrize("name, tail", [("ff2latch", paths.WINDOW), ("gated", paths.CLOCK_HIGH + paths.WINDOW)])
+def test_deck_launch_and_stop_follow_the_extreme_offsets(monkeypatch, tmp_path, offsets, name, tail):
+    decks = []
+    monkeypatch.setattr(paths, "run_deck", lambda text, *args, **kwargs: decks.append(text) or {})
+    copies = [paths.Copy("old", offset) for offset in offsets]
+    _, launch, tstop = paths.simulate(paths.DESIGN[name], copies, True, make_bench(), tmp_path, "round00")
+
+    # the earliest capture edge sets the launch, and the latest the stop time
+    assert launch == pytest.approx(paths.EARLIEST_CAPTURE + 1.0e-9)
+    assert tstop == pytest.approx(launch + 0.5e-9 + tail, abs=1e-12)
+    text = decks[0]
+    assert text.startswith(f"* bistable timed path {name}: 2 copies")
+    for cell in paths.DESIGN[name].cells:
+        assert text.count(f".include {cell}.spice") == 1
+
+
+def test_every_deck_sets_one_thread(tmp_path, monkeypatch):
+    options = paths.deck.options_line(load(CONFIG).options)
+    assert "num_threads=1" in options
+    decks = []
+    monkeypatch.setattr(paths, "run_deck", lambda text, *args, **kwargs: decks.append(text) or {})
+    for design in paths.DESIGNS:
+        template = paths.deck.DECKS / design.template
+        assert template.read_text().startswith(f"* bistable timed path {design.name}:")
+        paths.simulate(design, [paths.Copy("old", 0.0)], True, make_bench(options=options), tmp_path, "x")
+    assert all(options in text.splitlines() for text in decks)
+
+
+# judging the capture cell
+
+
+def levels():
+    return Levels.from_thresholds(thresholds(), 1.8, 10.0, 10.0)
+
+
+def waves_of(**signals):
+    """Waves of copy 0 from PWL points in nanoseconds and volts, on a 1 ps grid to 6 ns."""
+    time = np.arange(0, 6001) * 1e-12
+    waves = {"time": time}
+    for name, points in signals.items():
+        times, volts = zip(*points)
+        waves[f"v({name}_0)"] = np.interp(time, np.array(times) * 1e-9, volts)
+    return waves
+
+
+def step(at, rising, width=0.05):
+    """Points of a ramp whose midpoint lies at AT ns, from 0 to 6 ns."""
+    low, high = (0.0, 1.8) if rising else (1.8, 0.0)
+    return [(0.0, low), (at - width / 2, low), (at + width / 2, high), (6.0, high)]
+
+
+def pulse(rise, fall, top=1.8, width=0.05):
+    return [(0.0, 0.0), (rise - width / 2, 0.0), (rise + width / 2, top), (fall - width / 2, top),
+            (fall + width / 2, 0.0), (6.0, 0.0)]
+
+
+GATED = {"rise": 150 * PS, "fall": 160 * PS}
+CLOCK = pulse(4.0, 5.0)
+
+
+@pytest.mark.parametrize("gclk, rising, setup, hold", [
+    (pulse(4.15, 5.16), True, True, False),
+    ([(0.0, 0.0), (6.0, 0.0)], True, False, True),
+    (pulse(4.15, 5.16), False, False, True),
+    ([(0.0, 0.0), (6.0, 0.0)], False, True, False),
+    (pulse(4.17, 5.16), True, False, False),
+    (pulse(4.15, 5.18), False, False, False),
+    (pulse(4.15, 5.16, top=1.6), True, False, False),
+    ([(0.0, 0.0), (4.1, 0.0), (4.2, 0.3), (4.3, 0.0), (6.0, 0.0)], True, False, False),
+    ([(0.0, 0.0), (4.1, 0.0), (4.2, 0.15), (4.3, 0.0), (6.0, 0.0)], False, True, False),
+], ids=["whole on rising", "blocked on rising", "whole on falling", "blocked on falling", "late rise",
+        "late fall", "drooping", "glitch over G", "glitch under G"])
+def test_gated_pulse_judged_whole_or_blocked(gclk, rising, setup, hold):
+    design = paths.DESIGN["gated"]
+    waves = waves_of(clk2=CLOCK, q2=gclk)
+    setting = SimpleNamespace(levels=levels())
+    assert design.judge(waves, 0, "setup", rising, setting, 6e-9, GATED) is setup
+    assert design.judge(waves, 0, "hold", rising, setting, 6e-9, GATED) is hold
+
+
+@pytest.mark.parametrize("q2, setup, hold", [
+    (step(4.3, True), True, False),
+    ([(0.0, 0.0), (6.0, 0.0)], False, True),
+    (step(4.34, True), False, False),
+    (pulse(4.3, 4.6), False, False),
+    ([(0.0, 0.0), (4.2, 0.0), (4.3, 0.15), (4.4, 0.0), (6.0, 0.0)], False, True),
+    ([(0.0, 0.0), (4.2, 0.0), (4.3, 0.3), (4.4, 0.0), (6.0, 0.0)], False, False),
+], ids=["follows", "keeps", "late", "returns", "glitch under G", "glitch over G"])
+def test_latch_judged_on_following_or_keeping(q2, setup, hold):
+    design = paths.DESIGN["ff2latch"]
+    waves = waves_of(d2=step(3.95, True), q2=q2)
+    setting = SimpleNamespace(levels=levels())
+    measured = {"setup": 350 * PS}
+    assert design.judge(waves, 0, "setup", True, setting, 6e-9, measured) is setup
+    assert design.judge(waves, 0, "hold", True, setting, 6e-9, measured) is hold
+
+
+def test_reference_copy_must_pass():
+    design = paths.DESIGN["gated"]
+    setting = SimpleNamespace(levels=levels())
+    blocked = waves_of(clk1=step(3.6, True), clk2=CLOCK, d2=step(3.95, True), q2=[(0.0, 0.0), (6.0, 0.0)])
+    with pytest.raises(paths.MeasurementError, match="whole pulse"):
+        design.measure(blocked, {"pulse": 0}, True, setting, 6e-9, 3.6e-9)
+    whole = waves_of(clk1=step(3.6, True), clk2=CLOCK, d2=step(3.95, True), q2=pulse(4.15, 5.16))
+    measured = design.measure(whole, {"pulse": 0}, True, setting, 6e-9, 3.6e-9)
+    assert measured["rise"] == pytest.approx(150 * PS, abs=1e-15)
+    assert measured["fall"] == pytest.approx(160 * PS, abs=1e-15)
+    assert measured["arrival"] == pytest.approx(350 * PS, abs=1e-15)
+
+
+# hand lookups
+
+
+@pytest.mark.parametrize("name, figure, factor", [
+    ("ff2ff", "arrival rise", 2.0),
+    ("ff2latch", "arrival fall", 0.5),
+    ("gated", "clock rise", 2.0),
+    ("gated", "clock fall", 0.5),
+])
+def test_hand_lookup_catches_a_factor_of_two(name, figure, factor):
+    design = paths.DESIGN[name]
+    sta = design.parse_report(report_text(name))
+    paths.check_hand(design, sta, HANDMADE)
+    with pytest.raises(paths.PathError, match=f"{name}: OpenSTA's {figure}"):
+        paths.check_hand(design, dict(sta, **{figure: sta[figure] * factor}), HANDMADE)
+
+
+def test_hand_lookup_catches_a_swapped_clock_edge():
+    design = paths.DESIGN["gated"]
+    sta = design.parse_report(report_text("gated"))
+    swapped = dict(sta, **{"clock rise": sta["clock fall"], "clock fall": sta["clock rise"]})
+    with pytest.raises(paths.PathError, match="clock rise"):
+        paths.check_hand(design, swapped, HANDMADE)
 
 
 @pytest.mark.ngspice
@@ -310,13 +797,17 @@ def test_exchanged_constraints_fail(tmp_path):
         pytest.fail(f"{liberty} does not exist, so the gate cannot run")
     config = load(CONFIG)
 
-    # exchange the two constraint types by text
+    # exchange setup and hold of both clock edges by text
     text = liberty.read_text()
-    assert "setup_rising" in text and "hold_rising" in text
+    missing = [cell for cell in (paths.FLOP, paths.LATCH, paths.CLOCK_GATE) if f"cell (\"{cell}\")" not in text]
+    if missing:
+        pytest.fail(f"{liberty} lacks {', '.join(missing)}, so the gate cannot run")
+    for kind in ("rising", "falling"):
+        assert f"setup_{kind}" in text and f"hold_{kind}" in text
+        text = text.replace(f"setup_{kind}", "@exchange@").replace(f"hold_{kind}", f"setup_{kind}")
+        text = text.replace("@exchange@", f"hold_{kind}")
     exchanged = tmp_path / "exchanged.lib"
-    exchanged.write_text(
-        text.replace("setup_rising", "@exchange@").replace("hold_rising", "setup_rising").replace("@exchange@", "hold_rising")
-    )
+    exchanged.write_text(text)
 
     print("gate on", liberty)
     real = paths.run(config, liberty, tmp_path / "paths.txt", tmp_path / "work")
@@ -325,25 +816,26 @@ def test_exchanged_constraints_fail(tmp_path):
     swapped = paths.run(config, exchanged, tmp_path / "exchanged.txt", tmp_path / "work", measured=real["ngspice"])
     print((tmp_path / "exchanged.txt").read_text())
     assert real["status"] == "pass"
-    assert swapped["status"] == "fail" and swapped["worst_error"] > paths.BOUND
+    assert swapped["status"] == "fail"
+    for name, design in swapped["designs"].items():
+        assert design["worst_error"] > paths.BOUND, name
 
 
 def written_flop(tmp_path):
     import json
 
     from bistable import liberty as liberty_module
-    from bistable.thresholds import read_header
 
     # a library whose CLK-to-Q tables are the made-up ones of the Liberty test case
     data = json.loads((Path(__file__).parent / "cases" / "liberty" / "ff.json").read_text())
-    data["cell"] = paths.CELL
-    (tmp_path / f"{paths.CELL}.json").write_text(json.dumps(data))
+    data["cell"] = paths.FLOP
+    (tmp_path / f"{paths.FLOP}.json").write_text(json.dumps(data))
     header = read_header(Path(__file__).parent / "cases" / "header_derate05.lib")
-    return liberty_module.write_library([tmp_path / f"{paths.CELL}.json"], header, "hand", tmp_path / "hand.lib")
+    return liberty_module.write_library([tmp_path / f"{paths.FLOP}.json"], header, "hand", tmp_path / "hand.lib")
 
 
 def test_hand_arrival_is_the_table_lookup(tmp_path):
-    arrivals = paths.hand_arrivals(written_flop(tmp_path), wire_cap=5e-15, clock_transition=0.04e-9)
+    arrivals = paths.DESIGN["ff2ff"].hand(written_flop(tmp_path), wire_cap=5e-15, clock_transition=0.04e-9)
 
     # by hand: slew 0.04 ns is half way from 0.01 to 0.07; load 0.005 + 0.00162 pF is
     # (0.00662 - 0.003) / (0.02 - 0.003) of the way from 0.003 to 0.02
@@ -354,10 +846,28 @@ def test_hand_arrival_is_the_table_lookup(tmp_path):
     assert arrivals["arrival rise"] != pytest.approx(arrivals["arrival fall"], abs=1e-15)
 
 
+def test_hand_clock_gate_lookup(tmp_path):
+    lookups = paths.DESIGN["gated"].hand(HANDMADE)
+    assert lookups.keys() == {"arrival rise", "arrival fall", "clock rise", "clock fall"}
+
+    # CLK to GCLK into 5 fF and the flop's 2 fF CLK, at 50 ps: see test_sta_on_test_liberty
+    terms = 0.04 / 0.49 * 0.1 + (0.007 - 0.001) / 0.009 * 0.1
+    assert lookups["clock rise"] == pytest.approx((0.18 + terms) * 1e-9, abs=1e-16)
+    assert lookups["clock fall"] == pytest.approx((0.2 + terms) * 1e-9, abs=1e-16)
+
+
 def test_hand_arrival_needs_the_library(tmp_path):
     with pytest.raises(paths.PathError, match="cannot read"):
-        paths.hand_arrivals(tmp_path / "absent.lib")
+        paths.DESIGN["ff2ff"].hand(tmp_path / "absent.lib")
     lib = written_flop(tmp_path)
     lib.write_text(lib.read_text().replace("rise_capacitance : 0.00162;", ""))
     with pytest.raises(paths.PathError, match="pin D has no rise_capacitance"):
-        paths.hand_arrivals(lib)
+        paths.DESIGN["ff2ff"].hand(lib)
+    with pytest.raises(paths.PathError, match=f"the library has no {paths.CLOCK_GATE} CLK->GCLK"):
+        paths.DESIGN["gated"].hand(drop_gate_lookup(tmp_path))
+
+
+def drop_gate_lookup(tmp_path):
+    lib = tmp_path / "nogclk.lib"
+    lib.write_text(drop_timing(HANDMADE.read_text(), paths.CLOCK_GATE, "combinational"))
+    return lib

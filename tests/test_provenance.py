@@ -72,3 +72,27 @@ def test_missing_method_source_fails(monkeypatch):
     monkeypatch.setattr(provenance, "METHOD_SOURCES", ("no_such_module.py",))
     with pytest.raises(provenance.ProvenanceError):
         provenance.method_digest()
+
+
+def test_only_characterisation_templates_enter_the_digest(tmp_path, monkeypatch):
+    from bistable import deck
+
+    # copy the templates, then change a check deck and the probe deck in turn
+    for path in deck.DECKS.glob("*.sp"):
+        (tmp_path / path.name).write_text(path.read_text())
+    monkeypatch.setattr(deck, "DECKS", tmp_path)
+    before = deck.templates_digest()
+    (tmp_path / "crosscheck.sp").write_text((tmp_path / "crosscheck.sp").read_text() + "* changed\n")
+    (tmp_path / "path_new.sp").write_text("* a new check deck\n.end\n")
+    assert deck.templates_digest() == before
+    print("a changed cross-check deck and a new check deck leave the digest alone")
+    (tmp_path / "probe.sp").write_text((tmp_path / "probe.sp").read_text() + "* changed\n")
+    assert deck.templates_digest() != before
+
+
+def test_missing_characterisation_template_fails(tmp_path, monkeypatch):
+    from bistable import deck
+
+    monkeypatch.setattr(deck, "DECKS", tmp_path)
+    with pytest.raises(OSError):
+        deck.templates_digest()

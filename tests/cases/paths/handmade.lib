@@ -27,12 +27,16 @@ library (handmade_paths) {
         temperature : 25;
     }
     lu_table_template (delay_2x2) {
+        index_1 ("0.01, 0.5");
+        index_2 ("0.001, 0.01");
         variable_1 : input_net_transition;
         variable_2 : total_output_net_capacitance;
         index_1 ("0.01, 0.5");
         index_2 ("0.001, 0.01");
     }
     lu_table_template (constraint_2x2) {
+        index_1 ("0.01, 0.5");
+        index_2 ("0.01, 0.5");
         variable_1 : related_pin_transition;
         variable_2 : constrained_pin_transition;
         index_1 ("0.01, 0.5");
@@ -48,17 +52,25 @@ library (handmade_paths) {
             direction : input;
             clock : true;
             capacitance : 0.002;
+            rise_capacitance : 0.002;
+            fall_capacitance : 0.002;
         }
         pin (D) {
             direction : input;
             capacitance : 0.002;
+            rise_capacitance : 0.002;
+            fall_capacitance : 0.002;
             timing () {
                 related_pin : "CLK";
                 timing_type : setup_rising;
                 rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
                     values ("0.1, 0.2", "0.1, 0.2");
                 }
                 fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
                     values ("0.2, 0.3", "0.2, 0.3");
                 }
             }
@@ -66,9 +78,13 @@ library (handmade_paths) {
                 related_pin : "CLK";
                 timing_type : hold_rising;
                 rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
                     values ("-0.05, -0.05", "-0.05, -0.05");
                 }
                 fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
                     values ("-0.1, -0.1", "-0.1, -0.1");
                 }
             }
@@ -81,15 +97,23 @@ library (handmade_paths) {
                 timing_type : rising_edge;
                 timing_sense : non_unate;
                 cell_rise (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
                     values ("0.3, 0.4", "0.4, 0.5");
                 }
                 cell_fall (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
                     values ("0.3, 0.4", "0.4, 0.5");
                 }
                 rise_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
                     values ("0.05, 0.15", "0.05, 0.15");
                 }
                 fall_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
                     values ("0.05, 0.15", "0.05, 0.15");
                 }
             }
@@ -102,18 +126,212 @@ library (handmade_paths) {
                 timing_type : rising_edge;
                 timing_sense : non_unate;
                 cell_rise (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
                     values ("0.3, 0.4", "0.4, 0.5");
                 }
                 cell_fall (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
                     values ("0.3, 0.4", "0.4, 0.5");
                 }
                 rise_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
                     values ("0.05, 0.15", "0.05, 0.15");
                 }
                 fall_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
                     values ("0.05, 0.15", "0.05, 0.15");
                 }
             }
+        }
+    }
+    cell (sky130_fd_sc_hd__dlxtp_1) {
+        area : 15;
+        latch (IQ, IQ_N) {
+            enable : "GATE";
+            data_in : "D";
+        }
+        pin (D) {
+            direction : input;
+            capacitance : 0.0017;
+            rise_capacitance : 0.0017;
+            fall_capacitance : 0.0017;
+            timing () {
+                related_pin : "GATE";
+                timing_type : setup_falling;
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.11, 0.21", "0.11, 0.21");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.15, 0.25", "0.15, 0.25");
+                }
+            }
+            timing () {
+                related_pin : "GATE";
+                timing_type : hold_falling;
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.04, -0.04", "-0.04, -0.04");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.08, -0.08", "-0.08, -0.08");
+                }
+            }
+        }
+        pin (GATE) {
+            direction : input;
+            clock : true;
+            capacitance : 0.0018;
+            rise_capacitance : 0.0018;
+            fall_capacitance : 0.0018;
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            timing () {
+                related_pin : "GATE";
+                timing_type : rising_edge;
+                timing_sense : non_unate;
+                cell_rise (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.25, 0.35", "0.35, 0.45");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.27, 0.37", "0.37, 0.47");
+                }
+                rise_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+                fall_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+            }
+            timing () {
+                related_pin : "D";
+                timing_type : combinational;
+                timing_sense : positive_unate;
+                cell_rise (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.2, 0.3", "0.3, 0.4");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.22, 0.32", "0.32, 0.42");
+                }
+                rise_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+                fall_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+            }
+        }
+    }
+    cell (sky130_fd_sc_hd__dlclkp_2) {
+        area : 18;
+        clock_gating_integrated_cell : "latch_posedge";
+        statetable ("CLK GATE", "M0") {
+            table : "L L : - : L, L H : - : H, H - : - : N";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            clock_gate_clock_pin : true;
+            capacitance : 0.004;
+            rise_capacitance : 0.004;
+            fall_capacitance : 0.004;
+        }
+        pin (GATE) {
+            direction : input;
+            clock_gate_enable_pin : true;
+            capacitance : 0.0018;
+            rise_capacitance : 0.0018;
+            fall_capacitance : 0.0018;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.12, 0.22", "0.12, 0.22");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.16, 0.26", "0.16, 0.26");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.06, -0.06", "-0.06, -0.06");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.09, -0.09", "-0.09, -0.09");
+                }
+            }
+        }
+        pin (GCLK) {
+            direction : output;
+            clock_gate_out_pin : true;
+            state_function : "(CLK&M0)";
+            timing () {
+                related_pin : "CLK";
+                timing_type : combinational;
+                timing_sense : positive_unate;
+                cell_rise (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.18, 0.28", "0.28, 0.38");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.2, 0.3", "0.3, 0.4");
+                }
+                rise_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+                fall_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+            }
+        }
+        pin (M0) {
+            direction : internal;
+            internal_node : "M0";
         }
     }
 }

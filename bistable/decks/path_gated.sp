@@ -1,6 +1,6 @@
-* bistable timed path: $count copies of launch and capture flops
+* bistable timed path gated: $count copies of a launch flop, a clock gate and a gated flop
 $models
-.include $netlist
+$includes
 .temp $temperature
 .option seed=1
 $options

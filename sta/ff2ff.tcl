@@ -1,4 +1,4 @@
-# Flop-to-flop path checks
+# Flop-to-flop path
 
 # read the library and the path
 set here [file dirname [file normalize [info script]]]
