@@ -18,13 +18,13 @@ First review
    * - 1
      - high
      - dlxtp_1 setup_falling at GATE 0.01 ns, D 0.01 ns, 2 fF: a transparent latch's Q is launched by D, so a GATE-to-Q reference is negative and no bracket forms.
-     - Every expected output transition names the pin that launches it (``Transition.launch`` in ``bistable/crossings.py``). Latch setup is to be judged on the D-to-Q delay against a D-to-Q reference with GATE open.
-     - ``tests/test_arcs.py`` checks that every arc's reference probe passes its own criterion with a positive reference delay, for the arcs built so far (dfxbp_1). The dlxtp_1 tables are not built yet and stand in ``signoff/pending``.
+     - Every expected output transition names the pin that launches it (``Transition.launch`` in ``bistable/crossings.py``). Latch setup is judged on the D-to-Q delay against a D-to-Q reference taken with GATE falling a full window after D, and Q must keep the new value after GATE falls (``arcs.latch_constraint_probe``).
+     - ``tests/test_arcs.py`` checks that every arc's reference probe of dfxbp_1, dlxtp_1 and dlclkp_2 passes its own criterion with every reference delay positive, at the four corners of the slew range and both edges, and that a setup far too late and a hold far too early fail both criteria. The dlxtp_1 tables are solved at tt by the release run (``doc/results.rst``).
    * - 2
      - high
      - dlclkp_2 GATE hold fall and setup rise: a clipped or missing pulse ends low like a whole one, so an end-value check passes both ends of the bracket.
      - Both criteria judge the expected waveform over the whole window as a sequence of holds and transitions, so a gated pulse must rise within P, stay within G of the supply until CLK falls, and fall within P.
-     - ``tests/test_criteria.py`` builds a whole pulse, a clipped pulse and a missing pulse; the clipped and missing ones fail. The dlclkp_2 tables are not built yet and stand in ``signoff/pending``.
+     - ``tests/test_criteria.py`` builds a whole pulse, a clipped pulse and a missing pulse, and the clipped and missing ones fail. A GCLK rise or fall just over (1 + P/100) times its reference fails pushout and passes pass-fail, and one just under passes both. The dlclkp_2 tables are solved at tt by the release run (``doc/results.rst``).
    * - 3
      - high
      - One probe of a batch fails to converge, ngspice aborts the transient, writes a partial raw file and exits 0, and every probe is judged on a cut waveform.
@@ -225,3 +225,44 @@ The bench was given 45 bad inputs, as a new user or a careless script would give
      - The supply ports were mapped to nets in five places, and ``crosscheck._instance`` wrote a fixed port order that breaks on any other cell. ``bistable paths`` kept its own bisection, which returned the midpoint of a 0.5 ps bracket, while the tables take the passing end at the configured resolution.
      - One supply table and one instance line built from the cell's port list (``netlist.SUPPLIES`` and ``netlist.instance_line``), used by the probe decks, the capacitance probes, the cross-check and the timed path, and ``pg_pins`` written from the same table. ``bistable paths`` searches with ``search.Bracket`` at the configured resolution and takes the passing end.
      - ``tests/test_netlist.py`` and ``tests/test_crosscheck.py`` build instance lines from port lists in two orders and refuse an unconnected or unknown port. ``tests/test_batch.py`` checks that the probe deck's instance line is unchanged. ``tests/test_paths.py`` checks that each offset is the passing end within 0.1 ps for a setup and a hold search, keeps the lesser hold offset in both orders and fails a bracket that cannot be formed. The timed path gate runs in every CI run.
+
+Latch and clock gate
+--------------------
+
+These faults were found while dlxtp_1 and dlclkp_2 were built, by the CI sample run, by a scan of the delay probes and by the tests of the new probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - L1
+     - high
+     - The CLK-to-GCLK delay probe of dlclkp_2 at a transition of 1.5 ns and 0.5 fF aborted with "Timestep too small" at the end of CLK's 2.5 ns falling ramp, and so did D to Q of dlxtp_1 at the same point, which stopped the run. With ``delay_tmax_ps`` at 2 ps the ramp lasts exactly 1250 steps. Moving the ramp's end in 1 ps steps over 61 probes, 17 aborted.
+     - A breakpoint that lies a whole number of tmax steps after the probe's previous breakpoint is moved 1 fs later (``batch.stated_sources``), and the own-probe check expects the moved times. A step that divides the 1 fs grid is refused, and so is a move that would make a source's times stop rising.
+     - A scan of all 196 delay probes of the three cells' committed starting grids, one probe a deck: 2 aborted before the fix and none after. ``tests/test_batch.py`` runs the aborting probe through ``batch.simulate``, and checks the moves, gaps just off a whole number of steps in both directions, and the refused step.
+   * - L2
+     - medium
+     - The GATE pin of dlclkp_2 with CLK low still drew 7.8 nA 1 ns after its falling edge, through an internal stack node that settles slowly, so the capacitance's settling test failed and the cell could not be characterised. A longer window alone did not help, because the test multiplied the current left by the window's own length.
+     - Each edge's charge is integrated over 4 ns after its ramp, and the current left at the end is judged as if it flowed on for 1 ns, with the same 0.1 % share.
+     - ``tests/test_capacitance.py`` (a residue just inside and just past the share), and the capacitance of every input of the three cells in every CI sample run.
+   * - L3
+     - medium
+     - Every deck template entered the release provenance, so a new timed-path deck made the committed release library stale although no library number could move.
+     - Only the templates that make the library's numbers (``probe.sp``) enter the provenance.
+     - ``tests/test_provenance.py`` changes the cross-check deck and adds a check deck, which leave the digest alone, and changes the probe deck, which moves it. A missing probe template fails.
+   * - L4
+     - low
+     - A truncated output vector made ``judge`` stop with a bare ``IndexError``.
+     - ``judge`` checks that every vector has the time axis's length and raises ``MeasurementError`` otherwise.
+     - ``tests/test_criteria.py``, with a truncated and a NaN vector.
+   * - L5
+     - low
+     - The latch hold probe and the blocked clock-gate probes make no transition at their measured edge, so their reference delay is that of the preconditioning edge (GATE to Q when GATE opens, the GCLK pulse of the preconditioning CLK pulse), the same at every table point.
+     - No change. Their pushout criterion is decided by the glitch limit, as the specification's table asks, and ``doc/method.rst`` says so.
+     - ``tests/test_arcs.py`` checks that these probes' references are positive and that a hold far too early fails.
+
