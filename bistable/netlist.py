@@ -108,7 +108,10 @@ def extract(kit_root, cell, out_dir):
     # work on a copy, because Magic writes its .ext beside the layout
     shutil.copy(paths["mag"], work / paths["mag"].name)
     out = out_dir / f"{cell}.spice"
-    env = dict(os.environ, BISTABLE_CELL=cell, BISTABLE_OUT=str(out.with_suffix(".tmp")))
+    # the kit's magicrc finds its technology through PDK_ROOT and falls back to a folder under HOME, so it is
+    # pointed at the kit that the configuration names
+    env = dict(os.environ, PDK_ROOT=str(Path(kit_root).absolute().parent), BISTABLE_CELL=cell,
+               BISTABLE_OUT=str(out.with_suffix(".tmp")))
     result = subprocess.run(
         ["magic", "-dnull", "-noconsole", "-rcfile", str(paths["magicrc"]), str(EXTRACT_TCL)],
         cwd=work,
