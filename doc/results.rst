@@ -6,76 +6,9 @@ Every figure on this page names the run that made it. The runs were made on an 8
 Grids
 -----
 
-The committed grids of ``configs/sky130hd_tt.toml`` come from the grid study, which first ran from the kit's index values (0.01, 0.5 and 1.5 ns on both constraint axes) with a cap of 10 points an axis and reached 10 by 10 on both constraint arcs. The setup_rising grid missed its bound there (1.08 of the bound on the related axis), so the study was run on from those grids with the count limit of 24 points an axis, each arc in a run of its own:
+The committed grids of ``configs/sky130hd_tt.toml`` come from the grid study. Each pass below gives the worst midpoint error in shares of the bound (5 % or 2 ps), where a cell passes when its two axis errors and twice the resolution add up to at most 1.
 
-::
-
-   bistable refine configs/sky130hd_tt.toml --workers 7 --classes setup_rising
-   bistable refine configs/sky130hd_tt.toml --workers 4 --classes hold_rising
-
-The two runs shared the 8 cores. Their passes, as the worst midpoint error in shares of the bound (5 % or 2 ps), where a cell passes when its two axis errors and twice the resolution add up to at most 1:
-
-.. list-table::
-   :header-rows: 1
-
-   * - arc
-     - pass
-     - grid
-     - constrained axis
-     - related axis
-     - cell centres
-   * - setup_rising
-     - 1
-     - 10 x 10
-     - 0.66
-     - 1.01
-     - 1.06
-   * - setup_rising
-     - 2
-     - 13 x 16
-     - 0.44
-     - 0.63
-     - 0.82
-   * - setup_rising
-     - 3
-     - 16 x 19
-     - 0.70
-     - 0.61
-     - 0.59
-   * - setup_rising
-     - 4
-     - 17 x 24
-     - 0.90
-     - 0.78
-     - 0.94
-   * - hold_rising
-     - 1
-     - 10 x 10
-     - 0.72
-     - 0.98
-     - 1.13
-   * - hold_rising
-     - 2
-     - 14 x 16
-     - 0.63
-     - 0.74
-     - 0.63
-
-Note that the hold_rising grid, which passed in the first study (0.73, 0.76 and 0.88 at 10 by 10), missed at its cell centres in this run (1.13). The first study solved every point from the full window and this one starts the midpoints and centres from their interpolation, so the two runs reached the same points from different brackets.
-
-Neither arc met the study's own rule. From pass 2 on, every single midpoint and cell centre was within the bound, yet some cells still had two axis errors that added up to more than it, so the study kept inserting. The errors did not shrink as the intervals were halved. setup_rising pass 4, which halved more intervals at small slews and filled the related axis to its count limit, was worse than pass 3 (0.90 against 0.70 on the constrained axis, 0.94 against 0.59 at cell centres). An interpolation error that comes from curvature falls by four for each halving, so this points at scatter in the solved values themselves, of up to about 1.8 ps where the 2 ps floor applies.
-
-One source of that scatter was measured after the study, at setup_rising rise_constraint, D 0.0100 ns and CLK 0.0700 ns, with a script written for the check and not committed. Run one probe to a deck, 0.1 ps apart from 45.0 to 48.0 ps, the pushout outcome is monotone and turns from fail to pass between 47.2 and 47.3 ps, where clock-to-Q falls by only 0.14 ps for each 0.1 ps of setup. The same point solved cold alone came out at 47.29 ps, and solved cold in a batch of 16 points at 47.41 ps. Solved by ``bistable unseen`` from brackets around the table's value, in decks shared with the other 17 unseen points, it came out at 46.95 ps against the old table and 46.44 ps against the new one. A probe in a batch deck is stepped at every other probe's edges, so its clock-to-Q can move with the deck it shares. At 0.14 ps of clock-to-Q for each 0.1 ps of setup, the 0.85 ps between 46.44 and 47.29 ps is about 0.12 ps of clock-to-Q. The setup run was stopped when it had begun the midpoints of pass 5, and the hold run when it had solved the new grid points of pass 3, because at that rate neither could end before the count limit and the library run it would have needed did not fit this session.
-
-The pass 2 grids of both arcs were committed: 13 by 16 for setup_rising and 14 by 16 for hold_rising, where every midpoint and cell centre was within the bound on its own and the worst was 0.82 of it.
-
-After the probes moved to one cell instance driven by ``alter`` (``doc/method.rst``, Probes), the study was run again from the committed grids, at the code of commit 2144561:
-
-::
-
-   taskset -c 2-7 bistable refine configs/sky130hd_tt.toml --workers 6
-
-For its first 7 minutes a 2-core ``.ci/run`` shared the machine on cores 0 and 1. Every arc passed in its first pass, so the committed grids stand:
+The dfxbp_1 grids were chosen by earlier studies from the kit's index values. The last study ran from the committed grids, with probes alone on their instance, at the code of commit 2144561 (``taskset -c 2-7 bistable refine configs/sky130hd_tt.toml --workers 6``, 13 min), and every arc passed in its first pass:
 
 .. list-table::
    :header-rows: 1
@@ -101,104 +34,146 @@ For its first 7 minutes a 2-core ``.ci/run`` shared the machine on cores 0 and 1
      - 0.12
      - 0.31
 
-The study took 13 min of wall time and 65.8 CPU-min of user time. Its first grid was solved in waves, as a characterisation is, and its midpoints and centres from warm brackets around their interpolation. With each probe alone on its instance the worst shares on the same grids fell from between 0.44 and 0.82 to between 0.27 and 0.52, so the earlier misses came from the batch decks' scatter and not from the grids.
+The dlxtp_1 and dlclkp_2 grids were studied from the kit's index values (0.01, 0.5 and 1.5 ns on both constraint axes, the kit's seven transitions and each cell's seven loads) with the code of commit c03d6ec except that the D-to-Q and CLK-to-GCLK probes still made their first edge at 1.5 ns instead of the kinds' 2.0 ns, one run a cell on 3 workers each, side by side:
 
-While the earlier study ran, ``bistable unseen`` solved the two setup_rising rise_constraint points that a separately written bisection had found out of bound, with the project's own bisection, against the earlier committed 10 by 10 table (1 worker):
+::
+
+   bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__dlxtp_1 --workers 3
+   bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__dlclkp_2 --workers 3
 
 .. list-table::
    :header-rows: 1
 
-   * - D transition (ns)
-     - CLK transition (ns)
-     - earlier table (ps)
-     - project's bisection (ps)
-     - separate bisection (ps)
-     - error (ps)
-     - bound (ps)
-   * - 0.0126
-     - 0.0421
-     - 61.17
-     - 57.73
-     - 57.59
-     - 3.44
-     - 2.89
-   * - 0.0100
-     - 0.0700
-     - 50.62
-     - 46.95
-     - 47.13
-     - 3.67
-     - 2.35
+   * - arc
+     - passes
+     - grids of the passes
+     - last pass: first axis, second axis, cell centres
+   * - dlxtp_1 setup_falling
+     - 5
+     - 3 x 3, 8 x 7, 14 x 13, 15 x 15, 15 x 16
+     - 0.34, 0.33, 0.56
+   * - dlxtp_1 hold_falling
+     - 6
+     - 3 x 3, 10 x 7, 14 x 13, 15 x 14, 16 x 16, 16 x 17
+     - 0.40, 0.38, 0.42
+   * - dlxtp_1 rising_edge (GATE to Q)
+     - 1
+     - 7 x 7
+     - 0.32, 0.09, 0.33
+   * - dlxtp_1 combinational (D to Q)
+     - 1
+     - 7 x 7
+     - 0.26, 0.09, 0.27
+   * - dlclkp_2 setup_rising
+     - 4
+     - 3 x 3, 6 x 9, 7 x 12, 8 x 12
+     - 0.38, 0.34, 0.34
+   * - dlclkp_2 hold_rising
+     - 4
+     - 3 x 3, 6 x 10, 8 x 13, 9 x 15
+     - 0.36, 0.38, 0.49
+   * - dlclkp_2 combinational (CLK to GCLK)
+     - 1
+     - 7 x 7
+     - 0.56, 0.28, 0.58
 
-Both missed the 10 by 10 table, so the grid had to be refined there. Both points stay on the fixed unseen list, and the figures against the committed library are in the gate table below.
+The first passes missed by a factor of up to 8.8 (dlxtp_1 hold_falling on its constrained axis), so the kit's 3 by 3 constraint grids are far too coarse for 5 % or 2 ps between points. Every delay grid passed on the kit's own 7 by 7 points. The study was not repeated with the later start. The release library's delay tables are judged between grid points by signoff's arcs check.
 
 Library
 -------
 
-``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine (the code of commit a9ab4c3, copied into ``doc/samples`` by the commit that follows it), in 8 min 31 s with the CI sample and the tie check. The release characterisation solved 864 constraint points (13 by 16 setup_rising and 14 by 16 hold_rising, both edges) and 49 delay points in 12,758 probes and 835 ngspice runs, 2,165 CPU-s of ngspice and 418 s of wall time on 8 busy cores. The constraint points took 12,709 probes, 14.7 a point with both criteria and the reference, and 2,120 CPU-s (0.167 CPU-s a probe, 2.5 a point). The run's provenance hash is ``0f90fcb4026356479f67540ee3295364cdd0ee84681f5a97d1fd76c2c696df12``. Its code differs from that of the run before (commit b2c0e97) in the results store, the shared instance line and a fatal log line, none of which moves a value. Every entry of both libraries is as that run wrote it, with the same probe counts, and only the provenance hash changed.
+``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine, at the code of commit cfa18a7 (copied into ``doc/samples`` by commit 3f49c96), in 18 min 8 s with the CI sample and the tie check, and 75.7 CPU-min of user time. The run's provenance hash is ``6080430ca99afda5e3777739ef70faf7ec42bee213c178c385987c1ce76f4812``.
 
 .. list-table::
    :header-rows: 1
 
-   * - wave
-     - stride
-     - points
+   * - cell
+     - constraint points
      - probes
      - probes a point
-   * - 0 (the CI sample, cold)
-     - corners
-     - 16
-     - 426
-     - 26.6
-   * - 1
-     - 8
-     - 20
-     - 446
-     - 22.3
-   * - 2
-     - 4
-     - 54
-     - 1,073
-     - 19.9
-   * - 3
-     - 2
-     - 180
-     - 2,890
-     - 16.1
-   * - 4
-     - 1
-     - 594
-     - 7,874
-     - 13.3
+     - ngspice CPU-s
+     - CPU-s a probe
+     - cell wall time (s)
+   * - dfxbp_1
+     - 864
+     - 12,709
+     - 14.7
+     - 1,871
+     - 0.147
+     - 361
+   * - dlxtp_1
+     - 1,024
+     - 12,942
+     - 12.6
+     - 1,399
+     - 0.108
+     - 267
+   * - dlclkp_2
+     - 462
+     - 6,354
+     - 13.8
+     - 959
+     - 0.151
+     - 269
+   * - library
+     - 2,350
+     - 32,005
+     - 13.6
+     - 4,229
+     - 0.132
+     - 897
 
-The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml`` (475 probes in 36 ngspice runs, 131 CPU-s, 75 s), and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's.
+The constraint points of each cell are the corners of its tables (the CI sample, 16 points a cell, 391 to 426 probes, 24.4 to 26.6 a point) and then waves of finer strides, each started from a prediction. The delay probes add 49 points a delay arc, 196 in all. dlclkp_2 kept few of the 8 workers busy, because its rounds hold fewer searches and its delay probes at 296 fF run 9 ns of settling.
 
-Against the library of the batch decks (commit 9087b40), the constraint entries moved by a median of 0.22 to 0.46 ps per table. The largest moves were in hold_rising: -3.85 ps at D 0.01 ns, CLK 0.01 ns in the rise table, from the settled timeline (``doc/method.rst``, Probes), and 3.59 ps in the fall table at D 0.667 ns, CLK 0.041 ns. setup_rising moved by at most 1.25 ps, and the delay tables by at most 0.36 ps (Q cell_rise and Q_N cell_fall at the smallest transitions, which the later first edge moves).
+Against the release library of commit a9ab4c3, which held dfxbp_1 alone, every dfxbp_1 constraint entry is the same as printed, with the same probe counts. Its delay and slew entries moved by at most 0.001 ps and its pin capacitances by at most 1e-5 fF, because probe breakpoints that lay a whole number of time steps apart now move by 1 fs (``doc/method.rst``, Delays and capacitance).
 
 Pin capacitance at a 0.1 ns transition, the largest over the side states:
 
 .. list-table::
    :header-rows: 1
 
-   * - pin
+   * - cell
+     - pin
      - rise_capacitance (fF)
      - fall_capacitance (fF)
      - capacitance (fF)
-   * - CLK
+   * - dfxbp_1
+     - CLK
      - 2.0375
      - 2.0371
      - 2.0373
-   * - D
+   * - dfxbp_1
+     - D
      - 1.8296
      - 1.8295
      - 1.8295
+   * - dlxtp_1
+     - D
+     - 2.0448
+     - 2.0443
+     - 2.0446
+   * - dlxtp_1
+     - GATE
+     - 1.9829
+     - 1.9826
+     - 1.9827
+   * - dlclkp_2
+     - CLK
+     - 4.6306
+     - 4.6329
+     - 4.6318
+   * - dlclkp_2
+     - GATE
+     - 1.8972
+     - 1.9005
+     - 1.8988
 
-``make sample`` committed ``doc/samples/bistable_tt.lib`` and ``doc/samples/bistable_ci.lib`` with their provenance records.
+The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml``, and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's. ``make sample`` committed both libraries with their provenance records.
 
 CI
 --
 
-``.ci/run`` was run to its end on a clean clone of main (commit 85d1067) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 293 s (4.9 min), within the 45-minute budget. Its steps:
+``.ci/run`` was run to its end on a clean clone of main (commit 136fd98) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1``. It ended with exit 0 in 601 s (10.0 min), within the 45-minute budget. For its first 9 minutes the other 6 cores ran the same gates on the release library at the same commit, so its characterisation shared a busy machine.
 
 .. list-table::
    :header-rows: 1
@@ -207,41 +182,39 @@ CI
      - time (s)
      - share
    * - apt and pip installs, netlist extraction, ``bistable liberty configs/ci.toml``
-     - 22
-     - 8 %
-   * - ``bistable characterise configs/ci.toml`` (2 workers)
-     - 71
-     - 24 %
-   * - ``pytest`` (479 tests)
-     - 87
-     - 30 %
-   * - ``signoff run signoff/ci.toml``
      - 24
-     - 8 %
+     - 4 %
+   * - ``bistable characterise configs/ci.toml`` (2 workers; dfxbp_1 63, dlxtp_1 52, dlclkp_2 70)
+     - 185
+     - 31 %
+   * - ``pytest`` (682 tests)
+     - 212
+     - 35 %
+   * - ``signoff run signoff/ci.toml``
+     - 28
+     - 5 %
    * - ``signoff run signoff/bistable.toml``
-     - 8
-     - 3 %
+     - 9
+     - 1 %
    * - ``bistable tie``, ``bistable kitcompare`` and ``bistable synth``
      - 6
-     - 2 %
-   * - ``bistable unseen`` (18 points)
-     - 16
-     - 5 %
+     - 1 %
+   * - ``bistable unseen`` (50 points)
+     - 47
+     - 8 %
    * - ``bistable crosscheck``
-     - 16
-     - 5 %
-   * - ``bistable paths`` (15 rounds an edge)
-     - 43
-     - 15 %
+     - 26
+     - 4 %
+   * - ``bistable paths`` (three designs)
+     - 64
+     - 11 %
 
-The CI sample took 475 probes in 36 ngspice runs and 114 CPU-s of ngspice: 49 delay points, the pin capacitances, and 16 constraint points solved cold in 426 probes (26.6 a point, 0.170 CPU-s a probe). The run before it on commit 9b3b992 took 268 s and failed one test, because the planted writer swap applied to ``bistable/liberty.py`` 4 lines off its stated place after an edit there. Commit 85d1067 moved the patch to the new line numbers. The timed path now bisects to the configured 0.1 ps in 15 rounds an edge, where it took 6 rounds of up to 12 copies to 0.5 ps before, and took 43 s against 56 s at commit 21ac126, which took 340 s in all.
-
-One table of four corner points costs about 18 s of the sample on 2 cores and about 4 s of unseen points, and a cell adds about 8 s of delays and capacitance, 30 s of the two sign-off runs and 17 s of cross-check. The six cells of the specification solve 46 constraint tables in the sample (dfxbp_1 4, dfrtp_4 6, sdfxtp_1 16 with SCE in both orders, edfxtp_1 12 with DE in both orders, dlxtp_1 4, dlclkp_2 4). With the tests, the installs and two more timed paths (latch and gated clock, about 45 s each) that comes to about 27 min on 2 cores, within the 45-minute budget. This is a projection from one cell. It can only be measured when the other five cells are built, so it stands in ``signoff/pending``.
+The CI sample took 1,403 probes in 112 ngspice runs and 289 CPU-s of ngspice: 196 delay points, the six pin capacitances, and 48 constraint points solved cold in 1,207 probes (24.4 to 26.6 a point). One constraint table of the sample costs about 15 s on 2 cores and about 4 s of unseen points. The six cells of the specification solve 46 constraint tables in the sample, and the three cells built so far solve 12. With the delays, sign-off, cross-check and paths of the other three cells that projects to about 27 min on 2 cores, within the 45-minute budget. It can only be measured when dfrtp_4, sdfxtp_1 and edfxtp_1 are built, so it stands in ``signoff/pending``.
 
 Gates
 -----
 
-All from the 2-core ``.ci/run`` on commit 85d1067 above, on the committed release library (the CI sign-off on the fresh CI library).
+All from the 2-core ``.ci/run`` on commit 136fd98 above, on the committed release library (the CI sign-off on the fresh CI library).
 
 .. list-table::
    :header-rows: 1
@@ -250,41 +223,75 @@ All from the 2-core ``.ci/run`` on commit 85d1067 above, on the committed releas
      - figure
      - bound
    * - ``signoff run signoff/ci.toml``
-     - SIGNOFF PASS, the rebuilt check against ``doc/samples/bistable_ci.lib`` and both planted faults (exchanged setup/hold, shifted raw file names) among its 6 passed checks
+     - SIGNOFF PASS, with the rebuilt check against ``doc/samples/bistable_ci.lib``, 58 of 58 arcs items and both planted faults (exchanged setup/hold, shifted raw file names) among its 6 passed checks
      - SIGNOFF PASS
    * - ``signoff run signoff/bistable.toml``
-     - SIGNOFF PASS; signoff gives the constraints 14 % from the kit's at the median, which it does not judge
+     - SIGNOFF PASS, OpenSTA and Yosys read the library with no warning, 58 of 58 arcs items
      - SIGNOFF PASS
    * - provenance tie
-     - the checkout hashes to the release library's ``0f90fcb4...``
+     - the checkout hashes to the release library's ``6080430c...``
      - equal
    * - entry tie
      - every entry and index value of the fresh CI library equals the release library's, as printed
      - equal
    * - constraint agreement with the kit (``bistable kitcompare``)
-     - median 14.22 % over 864 entries (setup rise 20.85 %, setup fall 10.04 %, hold rise 20.21 %, hold fall 8.37 %)
+     - median 14.25 % over 2,350 entries; per cell and table below
      - 25 %
-   * - unseen points (``bistable unseen``, 18 points)
-     - worst 1.69 ps against 2.86 ps (setup_rising rise_constraint at D 0.0126 ns, CLK 0.0421 ns); the other found point, D 0.0100 ns and CLK 0.0700 ns, 0.84 ps against 2.37 ps
+   * - unseen points (``bistable unseen``, 50 points)
+     - worst 1.69 ps against 2.86 ps (dfxbp_1 setup_rising rise_constraint at D 0.0126 ns, CLK 0.0421 ns); dlxtp_1 worst 0.56 ps against 2.08 ps (hold_falling rise at D 0.0272 ns, GATE 1.3917 ns), dlclkp_2 worst 1.12 ps against 3.91 ps (hold_rising rise at GATE 0.2387 ns, CLK 0.3628 ns)
      - 5 % or 2 ps
    * - cross-check (``bistable crosscheck``)
-     - every setup and hold at the middle point of its grid works 5 % or 2 ps above the written value and fails as far below it; CLK capacitance within 1.74 % and D within 1.95 % of a resistor-driven charge
+     - every setup and hold of the three cells at the middle point of its grid works 5 % or 2 ps on its passing side and fails as far on the other; every pin capacitance within 0.33 % to 1.95 % of a resistor-driven charge
      - 5 %
-   * - timed path (``bistable paths``)
-     - worst 0.98 % (hold offset, falling data: OpenSTA 389.2 ps, ngspice 393.07 ps, the passing end at 0.1 ps); arrivals 349.6 and 350.3 ps against 348.3 and 350.0 ps
+   * - timed paths (``bistable paths``)
+     - worst 2.41 % (flop to latch, setup offset of falling data: OpenSTA 382.8 ps, ngspice 392.27 ps); flop to flop worst 0.98 %, gated clock worst 1.24 %
      - 10 %
    * - Yosys mapping (``bistable synth``)
-     - 12 of 12 registers mapped onto sky130_fd_sc_hd__dfxbp_1
+     - 16 of 16 registers mapped, 12 onto dfxbp_1 and 4 onto dlxtp_1
      - every register
 
-The hold_rising rise median against the kit rose from 18.17 % to 20.21 %, because the settled timeline moved hold at small transitions by up to 3.85 ps away from the kit's values.
+Kit agreement per cell and table, error over max(\|kit\|, 10 ps), from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - table
+     - entries
+     - median %
+   * - dfxbp_1
+     - setup_rising rise / fall
+     - 208 / 208
+     - 20.85 / 10.04
+   * - dfxbp_1
+     - hold_rising rise / fall
+     - 224 / 224
+     - 20.21 / 8.37
+   * - dlxtp_1
+     - setup_falling rise / fall
+     - 240 / 240
+     - 9.26 / 16.81
+   * - dlxtp_1
+     - hold_falling rise / fall
+     - 272 / 272
+     - 10.55 / 17.14
+   * - dlclkp_2
+     - setup_rising rise / fall
+     - 96 / 96
+     - 15.17 / 29.63
+   * - dlclkp_2
+     - hold_rising rise / fall
+     - 135 / 135
+     - 13.58 / 20.25
+
+The cell medians are 14.22 % (dfxbp_1), 12.73 % (dlxtp_1) and 18.66 % (dlclkp_2). The gate is the library's median, and one table, dlclkp_2 setup_rising fall_constraint (GATE falls before CLK, GCLK must stay within G of ground), lies over 25 % on its own, at 29.63 %. Its largest error is an entry of 65.5 ps against the kit's 5.3 ps. The goal of 10 % is met by no cell. Where the project's criteria and the kit's differ was not studied.
 
 Speed
 -----
 
-The architecture's budget is at most 16 probes per constraint point, both criteria and the reference, as a mean over a run. The release run above took 14.7, and the cold CI sample points 26.6 each, against about 28 expected. The earlier release run of batch decks took 24.7 probes and 23.5 CPU-s a point, where this one took 2.3 CPU-s a point. The probes alone on their instance, ngspice on one thread and the fewer probes each account for part of that.
+The architecture's budget is at most 16 probes per constraint point, both criteria and the reference, as a mean over a run. The release run above took 13.6, and the cold CI sample points 24.4 to 26.6 each, against about 28 expected.
 
-``bistable bench configs/sky130hd_tt.toml --workers 8`` solved the 16 corner points of the four constraint tables twice on the same 8 workers, on an otherwise idle machine, at commit 943c237:
+``bistable bench configs/sky130hd_tt.toml --workers 8`` solved the 16 corner points of the four dfxbp_1 constraint tables twice on the same 8 workers, on an otherwise idle machine, at commit 943c237, when dfxbp_1 was the only cell:
 
 .. list-table::
    :header-rows: 1
