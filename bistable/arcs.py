@@ -174,10 +174,6 @@ class Probe:
     currents: tuple = ()
 
 
-def _ramp(start, duration, low, high):
-    return [(start, low), (start + duration, high)]
-
-
 def _source(initial, edges):
     """PWL points from an initial level and a list of (start, duration, target) edges."""
     points = [(0.0, initial)]
@@ -204,12 +200,29 @@ def _first(reference):
     return reference[0]
 
 
-def _edge_times(timeline, setup, offset, related_at, constrained_at):
-    """Crossings of the related and constrained edges; both start at or after the timeline's first free time."""
+@dataclass(frozen=True)
+class Placed:
+    """Start, full ramp and delay-threshold crossing of the measured related and constrained edges."""
+
+    related_start: float
+    related_ramp: float
+    related_cross: float
+    constrained_start: float
+    constrained_ramp: float
+    constrained_cross: float
+
+
+def _place(timeline, setup, offset, thresholds, related_slew, related_rising, constrained_slew, constrained_rising):
+    """The measured edges OFFSET apart, the later one late enough that both start after the first free time."""
+    related_ramp = thresholds.ramp(related_slew, related_rising)
+    constrained_ramp = thresholds.ramp(constrained_slew, constrained_rising)
+    related_at = crossing_fraction(thresholds, related_rising) * related_ramp
+    constrained_at = crossing_fraction(thresholds, constrained_rising) * constrained_ramp
     lead = offset if setup else -offset
     related_cross = timeline.first_free + max(related_at, constrained_at + lead)
     constrained_cross = related_cross - offset if setup else related_cross + offset
-    return related_cross, constrained_cross
+    return Placed(related_cross - related_at, related_ramp, related_cross,
+                  constrained_cross - constrained_at, constrained_ramp, constrained_cross)
 
 
 def flop_constraint_probe(timing_type, data_rising, offset, constrained_slew, related_slew, load,
@@ -217,15 +230,9 @@ def flop_constraint_probe(timing_type, data_rising, offset, constrained_slew, re
     """A setup or hold probe of a D flip-flop; OFFSET is the setup or hold time in seconds."""
     setup = timing_type.startswith("setup")
     fast = thresholds.ramp(FAST_TRANSITION, True)
-    clock_ramp = thresholds.ramp(related_slew, True)
-    data_ramp = thresholds.ramp(constrained_slew, data_rising)
-    clock_at = crossing_fraction(thresholds, True) * clock_ramp
-    data_at = crossing_fraction(thresholds, data_rising) * data_ramp
-
-    # the measured clock crossing, late enough that every edge starts after the preconditioning
-    clock_cross, data_cross = _edge_times(FLOP, setup, offset, clock_at, data_at)
-    clock_start = clock_cross - clock_at
-    data_start = data_cross - data_at
+    placed = _place(FLOP, setup, offset, thresholds, related_slew, True, constrained_slew, data_rising)
+    clock_start, clock_ramp = placed.related_start, placed.related_ramp
+    data_start, data_ramp = placed.constrained_start, placed.constrained_ramp
 
     # the captured value and the opposite value preconditioned on Q
     captured_high = data_rising if setup else not data_rising
@@ -250,7 +257,7 @@ def flop_constraint_probe(timing_type, data_rising, offset, constrained_slew, re
         load=load,
         expected={"Q": expected},
         end=end,
-        marks={"clock_cross": clock_cross, "data_cross": data_cross},
+        marks={"clock_cross": placed.related_cross, "data_cross": placed.constrained_cross},
     )
 
 
@@ -263,13 +270,9 @@ def latch_constraint_probe(timing_type, data_rising, offset, constrained_slew, r
     """
     setup = timing_type.startswith("setup")
     fast = thresholds.ramp(FAST_TRANSITION, True)
-    gate_ramp = thresholds.ramp(related_slew, False)
-    data_ramp = thresholds.ramp(constrained_slew, data_rising)
-    gate_at = crossing_fraction(thresholds, False) * gate_ramp
-    data_at = crossing_fraction(thresholds, data_rising) * data_ramp
-    gate_cross, data_cross = _edge_times(LATCH, setup, offset, gate_at, data_at)
-    gate_start = gate_cross - gate_at
-    data_start = data_cross - data_at
+    placed = _place(LATCH, setup, offset, thresholds, related_slew, False, constrained_slew, data_rising)
+    gate_start, gate_ramp = placed.related_start, placed.related_ramp
+    data_start, data_ramp = placed.constrained_start, placed.constrained_ramp
 
     old_data = 0.0 if data_rising else vdd
     new_data = vdd - old_data
@@ -305,7 +308,7 @@ def latch_constraint_probe(timing_type, data_rising, offset, constrained_slew, r
         load=load,
         expected={"Q": expected},
         end=end,
-        marks={"clock_cross": gate_cross, "data_cross": data_cross},
+        marks={"clock_cross": placed.related_cross, "data_cross": placed.constrained_cross},
     )
 
 
@@ -319,14 +322,10 @@ def clock_gate_constraint_probe(timing_type, data_rising, offset, constrained_sl
     """
     setup = timing_type.startswith("setup")
     fast = thresholds.ramp(FAST_TRANSITION, True)
-    clock_ramp = thresholds.ramp(related_slew, True)
+    placed = _place(CLOCK_GATE, setup, offset, thresholds, related_slew, True, constrained_slew, data_rising)
+    clock_start, clock_ramp = placed.related_start, placed.related_ramp
+    gate_start, gate_ramp = placed.constrained_start, placed.constrained_ramp
     clock_fall_ramp = thresholds.ramp(related_slew, False)
-    gate_ramp = thresholds.ramp(constrained_slew, data_rising)
-    clock_at = crossing_fraction(thresholds, True) * clock_ramp
-    gate_at = crossing_fraction(thresholds, data_rising) * gate_ramp
-    clock_cross, gate_cross = _edge_times(CLOCK_GATE, setup, offset, clock_at, gate_at)
-    clock_start = clock_cross - clock_at
-    gate_start = gate_cross - gate_at
     clock_fall = clock_start + clock_ramp + CLOCK_HIGH
 
     passes = data_rising if setup else not data_rising
@@ -355,7 +354,7 @@ def clock_gate_constraint_probe(timing_type, data_rising, offset, constrained_sl
         load=load,
         expected={"GCLK": expected},
         end=end,
-        marks={"clock_cross": clock_cross, "data_cross": gate_cross},
+        marks={"clock_cross": placed.related_cross, "data_cross": placed.constrained_cross},
     )
 
 
