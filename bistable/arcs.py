@@ -406,19 +406,15 @@ def edge_delay_probe(timeline, clock, data, outputs, transition, load, threshold
         (second, clock_ramp, vdd),
     ]
     data_edges = [(timeline.old_value_edge, fast, vdd), (data_fall, fast, 0.0)]
-    clock_at = crossing_fraction(thresholds, True) * clock_ramp
     return Probe(
         sources={clock: _source(0.0, clock_edges), data: _source(0.0, data_edges)},
         load=load,
         expected={},
         end=end,
-        marks={
-            "first": first + clock_at, "second": second + clock_at, "after_first": first, "after_second": second,
-            "edges": [
-                (first, clock, True, dict(outputs)),
-                (second, clock, True, {output: not rising for output, rising in outputs.items()}),
-            ],
-        },
+        marks={"edges": [
+            (first, clock, True, dict(outputs)),
+            (second, clock, True, {output: not rising for output, rising in outputs.items()}),
+        ]},
     )
 
 
