@@ -82,7 +82,7 @@ The first passes missed by a factor of up to 8.8 (dlxtp_1 hold_falling on its co
 Library
 -------
 
-``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine, at the code of commit cfa18a7 (copied into ``doc/samples`` by commit 3f49c96), in 18 min 8 s with the CI sample and the tie check, and 75.7 CPU-min of user time. The run's provenance hash is ``6080430ca99afda5e3777739ef70faf7ec42bee213c178c385987c1ce76f4812``.
+``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine, at the code of commit f98e8f5 (copied into ``doc/samples`` by the commit that follows it), in 17 min 30 s with the CI sample and the tie check, and 71.7 CPU-min of user time. The run's provenance hash is ``f32a42e5d7ee8f03422736691a5e6e0dce348506489769958b4ef06f7dc5a694``.
 
 .. list-table::
    :header-rows: 1
@@ -98,30 +98,32 @@ Library
      - 864
      - 12,709
      - 14.7
-     - 1,871
-     - 0.147
-     - 361
+     - 1,604
+     - 0.126
+     - 325
    * - dlxtp_1
      - 1,024
      - 12,942
      - 12.6
-     - 1,399
-     - 0.108
-     - 267
+     - 1,472
+     - 0.114
+     - 285
    * - dlclkp_2
      - 462
      - 6,354
      - 13.8
-     - 959
-     - 0.151
-     - 269
+     - 857
+     - 0.135
+     - 231
    * - library
      - 2,350
      - 32,005
      - 13.6
-     - 4,229
-     - 0.132
-     - 897
+     - 3,933
+     - 0.123
+     - 841
+
+A run of the same grids at commit cfa18a7 wrote every entry as this one did, as printed, with the same probe counts, and took 18 min 8 s. Commits 7897619 and f98e8f5 only gathered the placement of the measured edges into one function and dropped unused marks, and every probe they render is the same as before, bit for bit, but they moved the method code's hash and so the provenance.
 
 The constraint points of each cell are the corners of its tables (the CI sample, 16 points a cell, 391 to 426 probes, 24.4 to 26.6 a point) and then waves of finer strides, each started from a prediction. The delay probes add 49 points a delay arc, 196 in all. dlclkp_2 kept few of the 8 workers busy, because its rounds hold fewer searches and its delay probes at 296 fF run 9 ns of settling.
 
@@ -173,7 +175,7 @@ The same ``make library`` then characterised the CI sample alone from ``configs/
 CI
 --
 
-``.ci/run`` was run to its end on a clean clone of main (commit 136fd98) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1``. It ended with exit 0 in 601 s (10.0 min), within the 45-minute budget. For its first 9 minutes the other 6 cores ran the same gates on the release library at the same commit, so its characterisation shared a busy machine.
+``.ci/run`` was run to its end on a clean clone of main (commit 136fd98, whose libraries carried the provenance of commit cfa18a7 and the same entries) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1``. It ended with exit 0 in 601 s (10.0 min), within the 45-minute budget. For its first 9 minutes the other 6 cores ran the same gates on the release library at the same commit, so its characterisation shared a busy machine.
 
 .. list-table::
    :header-rows: 1
