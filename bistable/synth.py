@@ -23,6 +23,9 @@ COARSE_STORAGE = re.compile(
 # SystemVerilog goes through the slang frontend, which reads always_latch
 READERS = {".sv": "read_slang"}
 
+# a Yosys run still going after this many seconds is ended, and the check fails
+YOSYS_TIMEOUT = 300
+
 
 class SynthError(Exception):
     pass
@@ -128,13 +131,17 @@ def _run_yosys(design, top, lib_path, log_path):
         before_json = folder / "before.json"
         after_json = folder / "after.json"
         script.write_text(yosys_script(design, top, lib_path, before_json, after_json))
-        result = subprocess.run(
-            [yosys, "-q", "-l", str(log_path), "-s", str(script)],
-            capture_output=True,
-            text=True,
-            env=environment,
-            check=False,
-        )
+        try:
+            result = subprocess.run(
+                [yosys, "-q", "-l", str(log_path), "-s", str(script)],
+                capture_output=True,
+                text=True,
+                env=environment,
+                check=False,
+                timeout=YOSYS_TIMEOUT,
+            )
+        except subprocess.TimeoutExpired as error:
+            raise SynthError(f"yosys did not finish within {YOSYS_TIMEOUT} s") from error
 
         # keep the pre-mapping count when dfflibmap is what failed
         before = parse_stat(before_json.read_text(), "pre-mapping") if before_json.is_file() else None

@@ -175,7 +175,7 @@ The same ``make library`` then characterised the CI sample alone from ``configs/
 CI
 --
 
-``.ci/run`` was run to its end on a clean clone of main (commit 136fd98, whose libraries carried the provenance of commit cfa18a7 and the same entries) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1``. It ended with exit 0 in 601 s (10.0 min), within the 45-minute budget. For its first 9 minutes the other 6 cores ran the same gates on the release library at the same commit, so its characterisation shared a busy machine.
+``.ci/run`` was run to its end on a clean clone of main (commit 04b7a96) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 677 s (11.3 min), within the 45-minute budget.
 
 .. list-table::
    :header-rows: 1
@@ -184,39 +184,41 @@ CI
      - time (s)
      - share
    * - apt and pip installs, netlist extraction, ``bistable liberty configs/ci.toml``
-     - 24
+     - 28
      - 4 %
-   * - ``bistable characterise configs/ci.toml`` (2 workers; dfxbp_1 63, dlxtp_1 52, dlclkp_2 70)
-     - 185
-     - 31 %
+   * - ``bistable characterise configs/ci.toml`` (2 workers; dfxbp_1 59, dlxtp_1 63, dlclkp_2 76)
+     - 198
+     - 29 %
    * - ``pytest`` (682 tests)
-     - 212
+     - 236
      - 35 %
    * - ``signoff run signoff/ci.toml``
-     - 28
-     - 5 %
+     - 27
+     - 4 %
    * - ``signoff run signoff/bistable.toml``
      - 9
      - 1 %
    * - ``bistable tie``, ``bistable kitcompare`` and ``bistable synth``
-     - 6
+     - 7
      - 1 %
    * - ``bistable unseen`` (50 points)
-     - 47
-     - 8 %
+     - 48
+     - 7 %
    * - ``bistable crosscheck``
-     - 26
+     - 30
      - 4 %
    * - ``bistable paths`` (three designs)
-     - 64
-     - 11 %
+     - 94
+     - 14 %
 
-The CI sample took 1,403 probes in 112 ngspice runs and 289 CPU-s of ngspice: 196 delay points, the six pin capacitances, and 48 constraint points solved cold in 1,207 probes (24.4 to 26.6 a point). One constraint table of the sample costs about 15 s on 2 cores and about 4 s of unseen points. The six cells of the specification solve 46 constraint tables in the sample, and the three cells built so far solve 12. With the delays, sign-off, cross-check and paths of the other three cells that projects to about 27 min on 2 cores, within the 45-minute budget. It can only be measured when dfrtp_4, sdfxtp_1 and edfxtp_1 are built, so it stands in ``signoff/pending``.
+An earlier run of the same steps at commit 136fd98, whose libraries held the same entries, took 601 s while the other 6 cores ran the gates, with paths at 64 s and pytest at 212 s, so the step times vary by about a third from run to run on this machine.
+
+The CI sample took 1,403 probes in 112 ngspice runs and 313 CPU-s of ngspice: 196 delay points, the six pin capacitances, and 48 constraint points solved cold in 1,207 probes (24.4 to 26.6 a point). One constraint table of the sample costs about 15 s on 2 cores and about 4 s of unseen points. The six cells of the specification solve 46 constraint tables in the sample, and the three cells built so far solve 12. With the delays, sign-off, cross-check and paths of the other three cells that projects to about 27 min on 2 cores, within the 45-minute budget. It can only be measured when dfrtp_4, sdfxtp_1 and edfxtp_1 are built, so it stands in ``signoff/pending``.
 
 Gates
 -----
 
-All from the 2-core ``.ci/run`` on commit 136fd98 above, on the committed release library (the CI sign-off on the fresh CI library).
+All from the 2-core ``.ci/run`` on commit 04b7a96 above, on the committed release library (the CI sign-off on the fresh CI library).
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +233,7 @@ All from the 2-core ``.ci/run`` on commit 136fd98 above, on the committed releas
      - SIGNOFF PASS, OpenSTA and Yosys read the library with no warning, 58 of 58 arcs items
      - SIGNOFF PASS
    * - provenance tie
-     - the checkout hashes to the release library's ``6080430c...``
+     - the checkout hashes to the release library's ``f32a42e5...``
      - equal
    * - entry tie
      - every entry and index value of the fresh CI library equals the release library's, as printed

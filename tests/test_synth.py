@@ -1,5 +1,6 @@
 """Yosys mapping tests"""
 
+import os
 from pathlib import Path
 
 import pytest
@@ -83,6 +84,19 @@ def test_missing_yosys_fails(tmp_path, monkeypatch):
     outcome = synth.run(ONE_FLOP, tmp_path / "synth.txt")
     assert not outcome["passed"]
     assert "yosys" in outcome["reasons"][0]
+
+
+def test_hung_yosys_fails(tmp_path, monkeypatch):
+    print("map with a yosys that never ends, under a 1 s limit")
+    stand_in = tmp_path / "bin" / "yosys"
+    stand_in.parent.mkdir()
+    stand_in.write_text("#!/bin/sh\nexec sleep 30\n")
+    stand_in.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{stand_in.parent}:{os.environ['PATH']}")
+    monkeypatch.setattr(synth, "YOSYS_TIMEOUT", 1)
+    outcome = synth.run(ONE_FLOP, tmp_path / "synth.txt")
+    assert not outcome["passed"]
+    assert "did not finish within 1 s" in outcome["reasons"][0]
 
 
 def test_yosys_error_fails(tmp_path):
