@@ -29,6 +29,10 @@ LATCH = Timeline(pre_rise=0.05e-9, pre_fall=0.45e-9, old_value_edge=0.6e-9, firs
 # value is set, and the latch inside it holds that value 1.1 ns before the measured edges.
 CLOCK_GATE = Timeline(pre_rise=0.05e-9, pre_fall=0.65e-9, old_value_edge=0.9e-9, first_free=2.0e-9)
 
+# The reset flop's recovery and removal probes clock a 1 into Q and then pull RESET_B low at the old-value
+# edge, so that Q falls before the measured edges; these start 1.0 ns later, as a flop's do.
+RESET = Timeline(pre_rise=0.05e-9, pre_fall=0.35e-9, old_value_edge=0.7e-9, first_free=1.7e-9)
+
 PRE_RISE = FLOP.pre_rise
 PRE_FALL = FLOP.pre_fall
 OLD_VALUE_EDGE = FLOP.old_value_edge
@@ -49,7 +53,13 @@ CELL_KINDS = {
     "sky130_fd_sc_hd__dfxbp_1": "flop_both_outputs",
     "sky130_fd_sc_hd__dlxtp_1": "latch_high",
     "sky130_fd_sc_hd__dlclkp_2": "clock_gate",
+    "sky130_fd_sc_hd__dfrtp_4": "flop_reset",
 }
+
+BOTH_CONSTRAINTS = ("rise_constraint", "fall_constraint")
+RISE_CONSTRAINT = ("rise_constraint",)
+ALL_DELAYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+FALL_DELAYS = ("cell_fall", "fall_transition")
 
 @dataclass(frozen=True)
 class CellSpec:
@@ -65,6 +75,7 @@ class CellSpec:
     delay_arcs: tuple
     capacitance_states: dict
     attributes: dict = field(default_factory=dict)
+    held: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)
@@ -75,6 +86,13 @@ class ConstraintArc:
     timing_class: str
     when: str = None
     sdf_cond: str = None
+    tables: tuple = BOTH_CONSTRAINTS
+
+    @property
+    def edges(self):
+        """The constrained pin's edges that the arc has a table for, True for rising."""
+        return tuple(rising for rising, name in ((True, "rise_constraint"), (False, "fall_constraint"))
+                     if name in self.tables)
 
 
 @dataclass(frozen=True)
@@ -84,6 +102,7 @@ class DelayArc:
     timing_type: str
     timing_sense: str
     timing_class: str
+    tables: tuple = ALL_DELAYS
 
 
 def cell_spec(name):
@@ -158,6 +177,40 @@ def cell_spec(name):
             delay_arcs=(DelayArc("CLK", ("GCLK",), "combinational", "positive_unate", "combinational"),),
             capacitance_states={"CLK": [{"GATE": 0.0}, {"GATE": 1.0}], "GATE": [{"CLK": 0.0}, {"CLK": 1.0}]},
             attributes={"clock_gating_integrated_cell": "latch_posedge"},
+        )
+    if kind == "flop_reset":
+        return CellSpec(
+            name=name,
+            kind=kind,
+            ports=("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"),
+            inputs=("CLK", "D", "RESET_B"),
+            outputs=("Q",),
+            clock="CLK",
+            storage={"group": "ff", "names": ["IQ", "IQ_N"],
+                     "attributes": {"clear": "!RESET_B", "clocked_on": "CLK", "next_state": "D"}},
+            pins=(
+                {"name": "CLK", "direction": "input", "clock": True},
+                {"name": "D", "direction": "input", "clock": False},
+                {"name": "RESET_B", "direction": "input", "clock": False},
+                {"name": "Q", "direction": "output", "function": "IQ"},
+            ),
+            constraint_arcs=(
+                ConstraintArc("D", "CLK", "setup_rising", "setup_rising"),
+                ConstraintArc("D", "CLK", "hold_rising", "hold_rising"),
+                ConstraintArc("RESET_B", "CLK", "recovery_rising", "recovery_rising", tables=RISE_CONSTRAINT),
+                ConstraintArc("RESET_B", "CLK", "removal_rising", "removal_rising", tables=RISE_CONSTRAINT),
+            ),
+            delay_arcs=(
+                DelayArc("CLK", ("Q",), "rising_edge", "non_unate", "rising_edge"),
+                DelayArc("RESET_B", ("Q",), "clear", "positive_unate", "clear", tables=FALL_DELAYS),
+            ),
+            capacitance_states={
+                "CLK": [{"D": 0.0, "RESET_B": 1.0}, {"D": 1.0, "RESET_B": 1.0}],
+                "D": [{"CLK": 0.0, "RESET_B": 1.0}, {"CLK": 1.0, "RESET_B": 1.0}],
+                "RESET_B": [{"CLK": 0.0, "D": 0.0}, {"CLK": 0.0, "D": 1.0}, {"CLK": 1.0, "D": 0.0},
+                            {"CLK": 1.0, "D": 1.0}],
+            },
+            held={"RESET_B": 1.0},
         )
     raise KeyError(f"{name} has no kind in bistable.arcs")
 
@@ -358,18 +411,77 @@ def clock_gate_constraint_probe(timing_type, data_rising, offset, constrained_sl
     )
 
 
+def reset_constraint_probe(timing_type, data_rising, offset, constrained_slew, related_slew, load, thresholds, vdd,
+                           reference=None):
+    """A recovery_rising or removal_rising probe of RESET_B against CLK, with D high throughout.
+
+    A clocked 1 sets Q high and RESET_B then pulls it low, so that the measured edges start from a real
+    transition. Recovery is judged on Q rising at CLK within P of the CLK-to-Q reference. Removal is judged
+    on Q staying low after the reset has pulled it down.
+    """
+    if not data_rising:
+        raise ValueError("recovery and removal are measured with RESET_B rising only")
+    recovery = timing_type.startswith("recovery")
+    fast = thresholds.ramp(FAST_TRANSITION, True)
+    placed = _place(RESET, recovery, offset, thresholds, related_slew, True, constrained_slew, True)
+    clock_edges = [(RESET.pre_rise, fast, vdd), (RESET.pre_fall, fast, 0.0),
+                   (placed.related_start, placed.related_ramp, vdd)]
+    reset_edges = [(RESET.old_value_edge, fast, 0.0), (placed.constrained_start, placed.constrained_ramp, vdd)]
+
+    end = max(placed.related_start + placed.related_ramp + OUTPUT_WINDOW,
+              placed.constrained_start + placed.constrained_ramp + INPUT_SETTLE)
+    if recovery:
+        expected = [
+            Hold(high=False, start=RESET.first_free),
+            Transition(rising=True, launch="v(clk)", launch_rising=True, after=RESET.first_free,
+                       reference=_first(reference)),
+            Hold(high=True),
+        ]
+    else:
+        expected = [
+            Transition(rising=False, launch="v(reset_b)", launch_rising=False, after=RESET.pre_fall,
+                       reference=_first(reference)),
+            Hold(high=False),
+        ]
+    return Probe(
+        sources={"CLK": _source(0.0, clock_edges), "D": [(0.0, vdd), (end, vdd)],
+                 "RESET_B": _source(vdd, reset_edges)},
+        load=load,
+        expected={"Q": expected},
+        end=end,
+        marks={"clock_cross": placed.related_cross, "data_cross": placed.constrained_cross},
+    )
+
+
 CONSTRAINT_PROBES = {
     "flop_both_outputs": flop_constraint_probe,
     "latch_high": latch_constraint_probe,
     "clock_gate": clock_gate_constraint_probe,
+    "flop_reset": flop_constraint_probe,
 }
+
+# timing types judged as setup is: the constrained edge precedes the related one
+LEADING = ("setup", "recovery")
+
+
+def _held(spec, probe, vdd):
+    """PROBE with a steady source on every pin that SPEC holds and the probe leaves undriven."""
+    for pin, level in spec.held.items():
+        if pin not in probe.sources:
+            probe.sources[pin] = [(0.0, level * vdd), (probe.end, level * vdd)]
+    return probe
 
 
 def constraint_probe(spec, timing_type, data_rising, offset, constrained_slew, related_slew, load, thresholds, vdd,
                      reference=None):
     """A constraint probe of SPEC's kind; REFERENCE holds the reference delay of each expected transition."""
-    return CONSTRAINT_PROBES[spec.kind](timing_type, data_rising, offset, constrained_slew, related_slew, load,
-                                        thresholds, vdd, reference=reference)
+    if timing_type.startswith(("recovery", "removal")):
+        make = reset_constraint_probe
+    else:
+        make = CONSTRAINT_PROBES[spec.kind]
+    probe = make(timing_type, data_rising, offset, constrained_slew, related_slew, load, thresholds, vdd,
+                 reference=reference)
+    return _held(spec, probe, vdd)
 
 
 def reference_offset(timing_type, data_rising, constrained_slew, related_slew, thresholds):
@@ -379,7 +491,7 @@ def reference_offset(timing_type, data_rising, constrained_slew, related_slew, t
     data_ramp = thresholds.ramp(constrained_slew, data_rising)
     clock_at = crossing_fraction(thresholds, related_rising)
     data_at = crossing_fraction(thresholds, data_rising)
-    if timing_type.startswith("setup"):
+    if timing_type.startswith(LEADING):
         return (1 - data_at) * data_ramp + clock_at * clock_ramp + REFERENCE_GAP
     return data_at * data_ramp + (1 - clock_at) * clock_ramp + REFERENCE_GAP
 
@@ -442,14 +554,46 @@ def through_delay_probe(timeline, launch, enable, outputs, transition, load, thr
     )
 
 
-def delay_probe(spec, arc, transition, load, thresholds, vdd):
-    """A probe with two measured edges of ARC's related pin; marks["edges"] says how each output moves."""
+def clear_delay_probe(timeline, transition, load, thresholds, vdd, clock_high=False):
+    """A clocked 1 on Q, then RESET_B falls with D high and CLK low (or high again): Q falls."""
+    fast = thresholds.ramp(FAST_TRANSITION, True)
+    fall_ramp = thresholds.ramp(transition, False)
+    settle = _settle(load)
+    first = max(timeline.first_free, timeline.pre_rise + fast + settle)
+    end = first + fall_ramp + settle
+    clock_edges = [(timeline.pre_rise, fast, vdd), (timeline.pre_fall, fast, 0.0)]
+    if clock_high:
+        clock_edges.append((timeline.old_value_edge, fast, vdd))
+    return Probe(
+        sources={"CLK": _source(0.0, clock_edges), "D": [(0.0, vdd), (end, vdd)],
+                 "RESET_B": _source(vdd, [(first, fall_ramp, 0.0)])},
+        load=load,
+        expected={},
+        end=end,
+        marks={"edges": [(first, "RESET_B", False, {"Q": False})]},
+    )
+
+
+def delay_probes(spec, arc, transition, load, thresholds, vdd):
+    """The probes of one point of ARC, one per side state, as (side state, probe) pairs.
+
+    Each probe carries the measured edges of ARC's related pin in marks["edges"], with the way each output
+    moves. The written table is the slowest side state's, table by table.
+    """
     if spec.kind == "flop_both_outputs":
-        return flop_delay_probe(transition, load, thresholds, vdd)
+        return [(None, flop_delay_probe(transition, load, thresholds, vdd))]
+    if spec.kind == "flop_reset" and arc.timing_type == "rising_edge":
+        probe = edge_delay_probe(FLOP, "CLK", "D", {"Q": True}, transition, load, thresholds, vdd)
+        return [(None, _held(spec, probe, vdd))]
+    if spec.kind == "flop_reset" and arc.timing_type == "clear":
+        # with CLK high the output edge is faster at slow RESET_B ramps, with CLK low slower
+        return [(f"CLK={int(high)}", clear_delay_probe(RESET, transition, load, thresholds, vdd, clock_high=high))
+                for high in (False, True)]
     if spec.kind == "latch_high" and arc.timing_type == "rising_edge":
-        return edge_delay_probe(LATCH, "GATE", "D", {"Q": True}, transition, load, thresholds, vdd)
+        return [(None, edge_delay_probe(LATCH, "GATE", "D", {"Q": True}, transition, load, thresholds, vdd))]
     if spec.kind == "latch_high" and arc.timing_type == "combinational":
-        return through_delay_probe(LATCH, "D", "GATE", arc.outputs, transition, load, thresholds, vdd)
+        return [(None, through_delay_probe(LATCH, "D", "GATE", arc.outputs, transition, load, thresholds, vdd))]
     if spec.kind == "clock_gate" and arc.timing_type == "combinational":
-        return through_delay_probe(CLOCK_GATE, "CLK", "GATE", arc.outputs, transition, load, thresholds, vdd)
+        return [(None, through_delay_probe(CLOCK_GATE, "CLK", "GATE", arc.outputs, transition, load, thresholds,
+                                           vdd))]
     raise KeyError(f"{spec.name}: no delay probe for {arc.related_pin} {arc.timing_type}")

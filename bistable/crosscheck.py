@@ -1,4 +1,4 @@
-"""Written setup and hold values against a separate simulation"""
+"""Written constraint values against a separate simulation"""
 
 import re
 from contextlib import ExitStack
@@ -36,6 +36,14 @@ FAR_SETUP = 2.5e-9
 FAST = 0.01e-9
 TIME_GRID = 1e-15
 
+# RESET_B of a reset flop falls at the old-value edge and must stay low this long before it rises again, so
+# that Q has fallen to its rail and the storage has settled before the measured edges
+RESET_HELD = 1.0e-9
+
+# timing types whose constrained edge precedes the related one, and those of an asynchronous reset
+LEADING = ("setup", "recovery")
+RESET_TYPES = ("recovery", "removal")
+
 # rail nets of the deck
 RAILS = {"ground": "0", "power": "vdd"}
 
@@ -44,12 +52,21 @@ class CrosscheckError(Exception):
     pass
 
 
-def read_constraint(lib_path, cell, pin, timing_type, table):
-    """Index and values of one constraint table of the written Liberty, axes by name."""
+def parsed(lib_path):
+    """The written Liberty, parsed; an unreadable file or text fails."""
     try:
-        library = parse_liberty(Path(lib_path).read_text())
+        text = Path(lib_path).read_text()
     except OSError as error:
         raise CrosscheckError(f"cannot read {lib_path}: {error.strerror}") from error
+    try:
+        return parse_liberty(text)
+    except Exception as error:
+        raise CrosscheckError(f"{lib_path}: Liberty that cannot be read ({type(error).__name__})") from error
+
+
+def read_constraint(lib_path, cell, pin, timing_type, table):
+    """Index and values of one constraint table of the written Liberty, axes by name."""
+    library = parsed(lib_path)
     templates = {}
     for group in library.get_groups("lu_table_template"):
         attributes = {a.name: str(a.value).strip('"') for a in group.attributes}
@@ -101,7 +118,7 @@ def middle_point(lib_path, cell, pin, timing_type, table):
 
 def written_capacitance(lib_path, cell):
     """Input pin capacitance (pF) of a cell in the written Liberty."""
-    library = parse_liberty(Path(lib_path).read_text())
+    library = parsed(lib_path)
     for cell_group in library.get_groups("cell"):
         if str(cell_group.args[0]).strip('"') != cell:
             continue
@@ -117,8 +134,16 @@ def written_capacitance(lib_path, cell):
     raise CrosscheckError(f"{lib_path}: no cell {cell}")
 
 
-def capacitance_lines(index, cell, ports, pin, state, vdd):
-    """An instance whose PIN is charged through a resistor, the charge read by ngspice's own integral."""
+def capacitance_lines(index, cell, ports, pin, state, vdd, inputs):
+    """An instance whose PIN is charged through a resistor, the charge read by ngspice's own integral.
+
+    Every other input must be held by STATE, because a floating input leaves the cell's state unknown.
+    """
+    undriven = [other for other in inputs if other != pin and other not in state]
+    unknown = [other for other in state if other not in inputs or other == pin]
+    if undriven or unknown:
+        raise CrosscheckError(f"{cell} pin {pin}: side state {state} leaves {undriven} undriven and names "
+                              f"{unknown}, which are not other inputs")
     signals = {}
     for port in ports:
         if port in SUPPLIES:
@@ -138,6 +163,22 @@ def capacitance_lines(index, cell, ports, pin, state, vdd):
         f"meas tran qrise{index} integ i(vcs{index}) from={CHARGE_RISE - 0.1e-9:g} to={CHARGE_FALL - 0.1e-9:g}",
         f"meas tran qfall{index} integ i(vcs{index}) from={CHARGE_FALL - 0.1e-9:g} to={MEASURED + WINDOW:g}",
     ]
+
+
+def largest_charge(cell, pin, capacitance_cases, measured, vdd):
+    """Capacitance (pF) of PIN at the side state that draws the most charge, from the measured integrals."""
+    charges = []
+    for index, (other, _) in enumerate(capacitance_cases):
+        if other != pin:
+            continue
+        try:
+            rise, fall = measured[f"qrise{index}"], measured[f"qfall{index}"]
+        except KeyError as error:
+            raise CrosscheckError(f"{cell} pin {pin}: charge measurement missing from the log") from error
+        charges.append(0.5 * (abs(rise) + abs(fall)) / vdd * 1e12)
+    if not charges:
+        raise CrosscheckError(f"{cell} pin {pin}: no side state was measured")
+    return max(charges)
 
 
 def capacitance_row(cell, pin, written, separate):
@@ -211,9 +252,13 @@ class Wave:
 
 
 def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_slew, thresholds, vdd):
-    """Sources and expected outputs of one instance; OFFSET (s) is the setup or hold time, None for no
-    constrained edge at all, and DATA_RISING picks rise_constraint."""
-    setup = timing_type.startswith("setup")
+    """Sources and expected outputs of one instance; OFFSET (s) is the setup, hold, recovery or removal time,
+    None for no constrained edge at all, and DATA_RISING picks rise_constraint."""
+    setup = timing_type.startswith(LEADING)
+    reset = timing_type.startswith(RESET_TYPES)
+    if reset and (kind != "flop_reset" or not data_rising):
+        raise CrosscheckError(f"{timing_type} is checked on a reset flop with RESET_B rising only, "
+                              f"not on kind {kind} with RESET_B {'rising' if data_rising else 'falling'}")
     fast = ramp(thresholds, FAST, True)
     old, new = (0.0, vdd) if data_rising else (vdd, 0.0)
     data_ramp = ramp(thresholds, constrained_slew, data_rising)
@@ -221,20 +266,40 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
     data_cross = None if offset is None else (MEASURED - offset if setup else MEASURED + offset)
     data_start = None if offset is None else data_cross - data_share * data_ramp
 
-    # build the constrained pin, which a hold instance starts on the new value and then parks on the old one
-    data = Wave(old if setup else new)
-    if not setup:
+    # build the constrained pin, which a hold instance starts on the new value and then parks on the old one;
+    # RESET_B is parked low the same way, so that it pulls a clocked 1 on Q down before it is released
+    parked = reset or not setup
+    data = Wave(new if parked else old)
+    if parked:
         data.move(OLD_EDGE, fast, old)
     if data_cross is not None:
+        if reset and data_start < OLD_EDGE + fast + RESET_HELD:
+            raise CrosscheckError(f"RESET_B rises {(data_start - OLD_EDGE - fast) * 1e12:.1f} ps after its fall, "
+                                  f"less than the {RESET_HELD * 1e12:.0f} ps that Q needs to settle low")
         data.cross(data_cross, data_ramp, new, data_share)
+    steady = {}
 
-    if kind == "flop_both_outputs":
+    if kind in ("flop_both_outputs", "flop_reset"):
         clock_ramp = ramp(thresholds, related_slew, True)
         clock = Wave(0.0).move(PRESET_RISE, fast, vdd).move(PRESET_FALL, fast, 0.0)
         clock.cross(MEASURED, clock_ramp, vdd, crossing_share(thresholds, True))
-        captured_high = data_rising if setup else not data_rising
-        sources = {"CLK": clock.points, "D": data.points}
-        checks = (Edge("Q", captured_high, MEASURED),)
+        clock_start = clock.points[-2][0]
+
+        # recovery clocks the 1 on D into Q, removal keeps Q cleared through the whole window
+        if reset:
+            sources = {"CLK": clock.points, "RESET_B": data.points}
+            steady["D"] = vdd
+            if setup:
+                checks = (Edge("Q", True, MEASURED),)
+            else:
+                start = clock_start if data_start is None else min(clock_start, data_start)
+                checks = (Level("Q", False, start),)
+        else:
+            captured_high = data_rising if setup else not data_rising
+            sources = {"CLK": clock.points, "D": data.points}
+            checks = (Edge("Q", captured_high, MEASURED),)
+            if kind == "flop_reset":
+                steady["RESET_B"] = vdd
 
     elif kind == "latch_high":
         gate_ramp = ramp(thresholds, related_slew, False)
@@ -270,8 +335,12 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
     else:
         raise CrosscheckError(f"no cross-check stimulus for cell kind {kind}")
 
+    # hold the remaining inputs steady to the end
     last = max(points[-1][0] for points in sources.values())
-    return Stimulus(sources=sources, checks=checks, end=max(MEASURED + WINDOW, last + SETTLE))
+    end = max(MEASURED + WINDOW, last + SETTLE)
+    for pin, level in steady.items():
+        sources[pin] = [(0.0, level), (end, level)]
+    return Stimulus(sources=sources, checks=checks, end=end)
 
 
 # judging the waveforms
@@ -393,22 +462,28 @@ def instance_lines(index, cell, ports, sources, outputs, load):
     return lines
 
 
+def margin_of(written):
+    """Distance (s) of the inside and outside instances from a written value."""
+    return max(MARGIN_PCT / 100 * abs(written), MARGIN_PS * 1e-12)
+
+
 def cases_of(spec, lib_path, thresholds, vdd):
-    """Reference, inside and outside instances of every constraint table at its middle point."""
+    """Reference, inside and outside instances of every constraint table that an arc has, at its middle point."""
     cases = []
     for arc in spec.constraint_arcs:
-        setup = arc.timing_type.startswith("setup")
-        for data_rising, table in ((True, "rise_constraint"), (False, "fall_constraint")):
+        leading = arc.timing_type.startswith(LEADING)
+        for data_rising in arc.edges:
+            table = "rise_constraint" if data_rising else "fall_constraint"
             constrained, related, value = middle_point(lib_path, spec.name, arc.pin, arc.timing_type, table)
             written = value * 1e-9
-            margin = max(MARGIN_PCT / 100 * abs(written), MARGIN_PS * 1e-12)
+            margin = margin_of(written)
             offsets = [("inside", written + margin), ("outside", written - margin)]
             made = {label: stimulus(spec.kind, arc.timing_type, data_rising, offset, constrained * 1e-9,
                                     related * 1e-9, thresholds, vdd) for label, offset in offsets}
 
             # add a reference for a table whose outputs move, with the constrained edge far away or left out
             if any(isinstance(check, Edge) for check in made["inside"].checks):
-                far = FAR_SETUP if setup else None
+                far = FAR_SETUP if leading else None
                 made = {"reference": stimulus(spec.kind, arc.timing_type, data_rising, far, constrained * 1e-9,
                                               related * 1e-9, thresholds, vdd), **made}
                 offsets = [("reference", far), *offsets]
@@ -447,7 +522,7 @@ def _run(config, lib_path, netlist_dir, folders, report_path, log):
         capacitance_cases = [(pin, state) for pin, states in spec.capacitance_states.items() for state in states]
         lines, measures = [], []
         for index, (pin, state) in enumerate(capacitance_cases):
-            instance, charge = capacitance_lines(index, cell, ports, pin, state, vdd)
+            instance, charge = capacitance_lines(index, cell, ports, pin, state, vdd, spec.inputs)
             lines += instance
             measures += charge
         for index, case in enumerate(cases):
@@ -473,16 +548,8 @@ def _run(config, lib_path, netlist_dir, folders, report_path, log):
         for pin in spec.capacitance_states:
             if pin not in written_pins:
                 raise CrosscheckError(f"{lib_path}: {cell} pin {pin} is not written as an input")
-            charges = []
-            for index, (other, state) in enumerate(capacitance_cases):
-                if other != pin:
-                    continue
-                try:
-                    rise, fall = measured[f"qrise{index}"], measured[f"qfall{index}"]
-                except KeyError as error:
-                    raise CrosscheckError(f"{cell} pin {pin}: charge measurement missing from the log") from error
-                charges.append(0.5 * (abs(rise) + abs(fall)) / vdd * 1e12)
-            rows.append(capacitance_row(cell, pin, written_pins[pin], max(charges)))
+            rows.append(capacitance_row(cell, pin, written_pins[pin],
+                                        largest_charge(cell, pin, capacitance_cases, measured, vdd)))
 
         # judge each instance, the references first
         references = {}
@@ -514,7 +581,7 @@ def _report(rows, config, report_path, log):
         raise CrosscheckError("no case was judged")
     ok = all(row["as_expected"] for row in rows)
     lines = [
-        f"Written setup and hold against a separate ngspice deck, at the middle index of each axis of every "
+        f"Written constraints against a separate ngspice deck, at the middle index of each axis of every "
         f"written constraint table, P {config.criteria.pushout_pct:g} %, G {config.criteria.glitch_pct:g} %",
         f"Each value must work at +{MARGIN_PCT:g} % or {MARGIN_PS:g} ps and fail at the same margin below it,",
         f"and each pin capacitance must lie within {CAPACITANCE_PCT:g} % of a resistor-driven charge",

@@ -162,7 +162,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
 
                 def solve(points, predicted):
                     batch = [tables.ConstraintPoint(arc, rising, x * 1e-9, y * 1e-9, config.criteria.constraint_load)
-                             for x, y in points for rising in (True, False)]
+                             for x, y in points for rising in arc.edges]
                     # only the table's criterion shapes the grid
                     needed = (config.criteria.table,)
 
@@ -176,21 +176,24 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                         tables.solve_in_waves(runner, [(arc, axes, batch)], needed, log_arc)
                     else:
                         # start a predicted point from a warm bracket around its prediction
-                        for point, (x, y) in zip(batch, [p for p in points for _ in range(2)]):
+                        for point, (x, y) in zip(batch, [p for p in points for _ in arc.edges]):
                             if (x, y) in predicted:
                                 name = "rise_constraint" if point.data_rising else "fall_constraint"
                                 point.guesses[config.criteria.table] = predicted[(x, y)][name] * 1e-12
                         tables.solve_constraints(runner, batch, log_arc, criteria=needed)
                     out = {}
+                    count = len(arc.edges)
                     for index, point in enumerate(points):
-                        rise, fall = batch[2 * index], batch[2 * index + 1]
-                        out[point] = {"rise_constraint": rise.values[config.criteria.table] * 1e12,
-                                      "fall_constraint": fall.values[config.criteria.table] * 1e12}
+                        out[point] = {
+                            ("rise_constraint" if solved.data_rising else "fall_constraint"):
+                                solved.values[config.criteria.table] * 1e12
+                            for solved in batch[count * index:count * (index + 1)]
+                        }
                     return out
 
                 log(f"{cell} {arc.timing_class}: study from {grid['constrained']} x {grid['related']}")
                 axis_1, axis_2, history, _ = study(grid["constrained"], grid["related"], solve,
-                                                   ("rise_constraint", "fall_constraint"), resolution_ps,
+                                                   arc.tables, resolution_ps,
                                                    (COUNT_LIMIT, COUNT_LIMIT),
                                                    lambda text: log(f"{arc.timing_class}: {text.strip()}"))
                 missed.extend([] if history[-1]["passed"] else [f"{cell} {arc.timing_class}"])
@@ -209,8 +212,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 if classes and arc.timing_class not in classes:
                     continue
                 grid = config.grid(cell, arc.timing_class)
-                names = [f"{output}:{table}" for output in arc.outputs
-                         for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")]
+                names = [f"{output}:{table}" for output in arc.outputs for table in arc.tables]
 
                 runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
 

@@ -24,6 +24,12 @@ KIND_VARIABLES = {
 }
 KIND_TABLES = {"delay": DELAY_TABLES, "constraint": CONSTRAINT_TABLES}
 
+# axes of every arc that the project characterises, in the order that check_run asks for
+ARC_VARIABLES = {
+    "delay": ("input_net_transition", "total_output_net_capacitance"),
+    "constraint": ("constrained_pin_transition", "related_pin_transition"),
+}
+
 
 class StoreError(Exception):
     pass
@@ -342,6 +348,8 @@ def check_run(data, config, fields, path):
 
     # every arc of the cell on its configured grid, and no other
     expected = expected_arcs(config, spec)
+    senses = {("delay", output, arc.related_pin, arc.timing_type, None): arc.timing_sense
+              for arc in spec.delay_arcs for output in arc.outputs}
     found = {arc_key(arc): arc for arc in data["timing"]}
     missing = [arc_label(key) for key in expected if key not in found]
     if missing:
@@ -351,8 +359,14 @@ def check_run(data, config, fields, path):
         raise StoreError(f"{where}: holds {', '.join(extra)}, which the cell's kind does not have")
     for key, (index_1, index_2, tables) in expected.items():
         arc = found[key]
+        if (arc["variable_1"], arc.get("variable_2")) != ARC_VARIABLES[key[0]]:
+            raise StoreError(f"{where}: {arc_label(key)} has axes {arc['variable_1']}, {arc.get('variable_2')}, "
+                             f"not {', '.join(ARC_VARIABLES[key[0]])}")
         if arc["index_1"] != index_1 or arc.get("index_2") != index_2:
             raise StoreError(f"{where}: {arc_label(key)} is not on the configured grid")
+        if key in senses and arc.get("timing_sense") != senses[key]:
+            raise StoreError(f"{where}: {arc_label(key)} has timing_sense {arc.get('timing_sense')!r}, "
+                             f"not {senses[key]!r}")
         if sorted(arc["tables"]) != sorted(tables):
             raise StoreError(f"{where}: {arc_label(key)} holds tables {sorted(arc['tables'])}, "
                              f"not {sorted(tables)}")
@@ -375,9 +389,9 @@ def expected_arcs(config, spec):
         grid = config.grid(spec.name, arc.timing_class)
         for output in arc.outputs:
             expected[("delay", output, arc.related_pin, arc.timing_type, None)] = (
-                list(grid["transition"]), [value / 1000 for value in grid["load_ff"]], DELAY_TABLES)
+                list(grid["transition"]), [value / 1000 for value in grid["load_ff"]], arc.tables)
     for arc in spec.constraint_arcs:
         grid = config.grid(spec.name, arc.timing_class)
         expected[("constraint", arc.pin, arc.related_pin, arc.timing_type, arc.when)] = (
-            list(grid["constrained"]), list(grid["related"]), CONSTRAINT_TABLES)
+            list(grid["constrained"]), list(grid["related"]), arc.tables)
     return expected

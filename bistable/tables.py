@@ -193,50 +193,78 @@ def solve_constraints(runner, points, log=print, criteria=CRITERIA):
 
 
 def measure_delay_points(runner, arc, pairs):
-    """Delays and output slews at (transition, load) pairs, one probe each, both edges of every output."""
+    """Delays and output slews at (transition, load) pairs, every edge of every output, the slowest side state's.
+
+    Each table takes the largest value over the side states of its point, so a delay and its slew can come
+    from different side states.
+    """
     header = runner.header
     vdd = runner.config.corner.vdd
+    sided = [arcs.delay_probes(runner.spec, arc, transition, load, header.thresholds, vdd)
+             for transition, load in pairs]
+    probes = [probe for states in sided for _, probe in states]
+    # output slews of a few tens of picoseconds need a finer largest step than the constraint searches
+    waves = iter(runner.run(probes, "delay", tmax=runner.config.options.delay_tmax))
+    out = []
+    for (transition, load), states in zip(pairs, sided):
+        where = f"at transition {transition * 1e9:g} ns, load {load * 1e15:g} fF"
+        measured = [_edge_figures(runner, arc, probe, next(waves), f"{where}{f' with {side}' if side else ''}")
+                    for side, probe in states]
+        out.append(slowest(measured, f"{runner.spec.name} {arc.related_pin} {arc.timing_type} {where}"))
+    return out
+
+
+def slowest(measured, where):
+    """Each output's tables, every value the largest over the side states of MEASURED."""
+    if not measured:
+        raise MeasurementError(f"{where}: no side state was measured")
+    names = {output: sorted(values) for output, values in measured[0].items()}
+    out = {output: {} for output in names}
+    for figures in measured:
+        if {output: sorted(values) for output, values in figures.items()} != names:
+            raise MeasurementError(f"{where}: side states measured different tables")
+        for output, values in figures.items():
+            for name, value in values.items():
+                out[output][name] = max(value, out[output].get(name, value))
+    return out
+
+
+def _edge_figures(runner, arc, probe, wave, where):
+    """Delay and written transition of every output at every measured edge of one delay probe."""
+    header = runner.header
     levels = runner.levels
     glitch = levels.glitch_pct / 100 * levels.vdd
-    probes = [arcs.delay_probe(runner.spec, arc, transition, load, header.thresholds, vdd)
-              for transition, load in pairs]
-    # output slews of a few tens of picoseconds need a finer largest step than the constraint searches
-    waves = runner.run(probes, "delay", tmax=runner.config.options.delay_tmax)
-    out = []
-    for (transition, load), probe, wave in zip(pairs, probes, waves):
-        time_axis = wave["time"]
-        figures = {output: {} for output in arc.outputs}
-        where = f"at transition {transition * 1e9:g} ns, load {load * 1e15:g} fF"
-        for number, (after, pin, pin_rising, moves) in enumerate(probe.marks["edges"]):
-            edge = ("first", "second")[number] if number < 2 else f"edge {number + 1}"
-            threshold = levels.input_rise if pin_rising else levels.input_fall
-            launched = first_crossing(time_axis, wave[f"v({pin.lower()})"], threshold, pin_rising, after)
-            if launched is None:
-                raise MeasurementError(f"{runner.spec.name}: {pin} never crossed at the {edge} edge {where}")
-            for output in arc.outputs:
-                rising = moves[output]
-                level = levels.output_rise if rising else levels.output_fall
-                values = wave[f"v({output.lower()})"]
+    time_axis = wave["time"]
+    figures = {output: {} for output in arc.outputs}
+    for number, (after, pin, pin_rising, moves) in enumerate(probe.marks["edges"]):
+        edge = ("first", "second")[number] if number < 2 else f"edge {number + 1}"
+        threshold = levels.input_rise if pin_rising else levels.input_fall
+        launched = first_crossing(time_axis, wave[f"v({pin.lower()})"], threshold, pin_rising, after)
+        if launched is None:
+            raise MeasurementError(f"{runner.spec.name}: {pin} never crossed at the {edge} edge {where}")
+        for output in arc.outputs:
+            rising = moves[output]
+            level = levels.output_rise if rising else levels.output_fall
+            values = wave[f"v({output.lower()})"]
 
-                # the output must sit at its old rail when the edge is launched
-                start = extreme(time_axis, values, after - 0.1e-9, launched, high=not rising)
-                if start is None or (start > glitch if rising else start < levels.vdd - glitch):
-                    raise MeasurementError(
-                        f"{runner.spec.name} {output} {where}: not settled at its old rail when the {edge} "
-                        f"edge was launched"
-                    )
-                crossed = first_crossing(time_axis, values, level, rising, launched)
-                slew = output_slew(time_axis, values, levels, rising, launched)
-                if crossed is None or slew is None or crossed - launched <= 0:
-                    raise MeasurementError(
-                        f"{runner.spec.name} {output} {'rise' if rising else 'fall'} {where}: no complete output edge"
-                    )
-                figures[output]["cell_rise" if rising else "cell_fall"] = (crossed - launched) * 1e9
-                figures[output]["rise_transition" if rising else "fall_transition"] = (
-                    header.thresholds.written_transition(slew, rising) * 1e9
+            # the output must sit at its old rail when the edge is launched
+            start = extreme(time_axis, values, after - 0.1e-9, launched, high=not rising)
+            if start is None or (start > glitch if rising else start < levels.vdd - glitch):
+                raise MeasurementError(
+                    f"{runner.spec.name} {output} {where}: not settled at its old rail when the {edge} "
+                    f"edge was launched"
                 )
-        out.append(figures)
-    return out
+            crossed = first_crossing(time_axis, values, level, rising, launched)
+            slew = output_slew(time_axis, values, levels, rising, launched)
+            if crossed is None or slew is None or crossed - launched <= 0:
+                raise MeasurementError(
+                    f"{runner.spec.name} {output} {'rise' if rising else 'fall'} {where}: no complete output edge"
+                )
+            figures[output]["cell_rise" if rising else "cell_fall"] = (crossed - launched) * 1e9
+            figures[output]["rise_transition" if rising else "fall_transition"] = (
+                header.thresholds.written_transition(slew, rising) * 1e9
+            )
+    return figures
 
 
 def measure_delays(runner, arc, transitions, loads):
@@ -246,7 +274,7 @@ def measure_delays(runner, arc, transitions, loads):
     tables = {}
     for output in arc.outputs:
         tables[output] = {}
-        for name in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        for name in arc.tables:
             flat = [figure[output][name] for figure in figures]
             tables[output][name] = [flat[i * len(loads):(i + 1) * len(loads)] for i in range(len(transitions))]
     return tables
@@ -255,7 +283,7 @@ def measure_delays(runner, arc, transitions, loads):
 def constraint_points(config, spec, arc):
     grid = config.grid(spec.name, arc.timing_class)
     points = []
-    for data_rising in (True, False):
+    for data_rising in arc.edges:
         for constrained in grid["constrained"]:
             for related in grid["related"]:
                 points.append(ConstraintPoint(arc, data_rising, constrained * 1e-9, related * 1e-9,
@@ -377,6 +405,8 @@ def constraint_entry(config, arc, grid, points):
     for criterion in CRITERIA:
         per_criterion[criterion] = {}
         for data_rising, name in ((True, "rise_constraint"), (False, "fall_constraint")):
+            if name not in arc.tables:
+                continue
             table = [[None] * columns for _ in range(rows)]
             for point in points:
                 if point.data_rising != data_rising:

@@ -72,7 +72,7 @@ def plan(written, cell, spec):
     """The fixed unseen points of every constraint table of CELL in a written library, axes matched by name."""
     out = []
     for arc in spec.constraint_arcs:
-        for data_rising in (True, False):
+        for data_rising in arc.edges:
             table = "rise_constraint" if data_rising else "fall_constraint"
             try:
                 entry = liberty.written_arc(written, (cell, arc.pin, arc.related_pin, arc.timing_type, arc.when, table))
@@ -137,12 +137,12 @@ def run(config, lib_path, workers=None, netlist_dir="build/netlists", work_dir="
         f"P {config.criteria.pushout_pct:g} %, G {config.criteria.glitch_pct:g} %",
         f"Bound: {BOUND_PCT:g} % or {FLOOR_PS:g} ps, whichever is larger",
         "",
-        f"{'cell':28} {'timing_type':13} {'table':16} {'constr ns':>9} {'related ns':>10} "
+        f"{'cell':28} {'timing_type':15} {'table':16} {'constr ns':>9} {'related ns':>10} "
         f"{'solved ps':>10} {'table ps':>10} {'error ps':>9} {'bound ps':>9}",
     ]
     for row in rows:
         lines.append(
-            f"{row['cell']:28} {row['timing_type']:13} {row['table']:16} {row['constrained_ns']:9.4f} "
+            f"{row['cell']:28} {row['timing_type']:15} {row['table']:16} {row['constrained_ns']:9.4f} "
             f"{row['related_ns']:10.4f} {row['solved_ps']:10.2f} {row['table_ps']:10.2f} "
             f"{row['error_ps']:9.2f} {row['bound_ps']:9.2f}"
         )

@@ -42,6 +42,8 @@ The latch (dlxtp_1) is transparent while GATE is high, so its Q is launched by D
 
 The clock gate (dlclkp_2) is judged on GCLK over a whole CLK pulse, which stays high for 1.0 ns between its two ramps of the related transition. Where the measured pulse must pass (setup rise, hold fall), GCLK must rise within P of its reference, stay within G of the supply until CLK falls, and fall within P of its own reference. Where it must be blocked (setup fall, hold rise), GCLK must stay within G of ground over the whole window. The preconditioning CLK pulse (0.05 to 0.65 ns) stores GATE's first level in the gate's latch, GATE's old value follows at 0.9 ns for a hold probe, and the measured edges start at 2.0 ns. A blocked probe's only transitions are the GCLK pulse of its preconditioning pulse, so its reference delays are those of that pulse, and so is a latch hold probe's (the GATE-to-Q delay of the opening edge). For these probes the pushout criterion is decided by the glitch limit alone.
 
+The reset flop (dfrtp_4) is probed for D setup and hold exactly as the plain flop, with RESET_B held high from the start. Its recovery and removal probes hold D high throughout. A CLK pulse from 0.05 to 0.35 ns clocks a 1 into Q, and RESET_B falls at 0.7 ns, so Q makes a real transition to 0 before the measured edges, which start at 1.7 ns. RESET_B then rises with the constrained transition and CLK with the related one. Recovery is the time by which RESET_B's delay-threshold crossing precedes CLK's, and Q must rise on CLK within P of the CLK-to-Q reference, which is taken with RESET_B released a full window before CLK. Removal is the time by which RESET_B's crossing follows CLK's, and Q must stay within G of ground from the reset's fall to the end of the window. The reference delay of a removal probe is the RESET_B-to-Q delay of that fall, which does not depend on the offset, so its pushout criterion is decided by the glitch limit alone. Both are rise_constraint tables only, because RESET_B is measured rising.
+
 .. list-table::
    :header-rows: 1
 
@@ -66,6 +68,12 @@ The clock gate (dlclkp_2) is judged on GCLK over a whole CLK pulse, which stays 
    * - dlclkp_2 hold_rising, fall_constraint
      - GATE falls after CLK, was high
      - GCLK passes the whole CLK pulse
+   * - dfrtp_4 recovery_rising
+     - RESET_B rises before CLK, D high
+     - Q rises on CLK within P of the CLK-to-Q reference
+   * - dfrtp_4 removal_rising
+     - RESET_B rises after CLK, D high
+     - Q stays low within G
 
 The measured edges start at 1.5 ns (``FIRST_FREE`` in ``bistable/arcs.py``), 1.0 ns after D's old-value edge of a hold probe at 0.5 ns. After D falls, the master storage node (a_466_413# in dfxbp_1) is pulled up through high-threshold pfets with a tail of about 90 ps per e-fold, and it is within 1.2 mV of its rail only 0.8 ns later. The measured edges used to start at 0.9 ns, when the node was still about 0.1 V short, so the new D overturned it more easily and hold_rising came out 3 to 4 ps less negative at the smallest transitions. A table indexed only by the two transitions describes a cell whose state has settled, so the later start is the right stimulus. Each line below is one search of hold_rising rise_constraint at tt by the project's bisection, pushout criterion, one probe per ngspice run, with the timeline constants of ``bistable/arcs.py`` changed by a script written for the study and not committed (code of commit 9087b40). Moving only the preconditioning pulse away, or leaving Q_N unloaded, changed the value by 0.25 ps or less.
 
@@ -118,7 +126,7 @@ Search
 
 Each table point, edge and criterion is solved by bisection of the offset. Both criteria of a point are searched at once, each in its own bracket, and every probe's outcome is judged by both criteria. An outcome seen at a point is used by the other criterion's search wherever it lies inside that search's bracket or bounds its widening, so a probe is never repeated at the same offset. Outcomes are keyed by the point and its side state, so one side state's outcome never brackets another's. Near a boundary clock-to-Q is not monotone at the 0.05 ps scale, so an outcome of the other search that contradicts a search's own is left unused. The search ends when the bracket is narrower than the resolution (0.1 ps), and the passing end is the value.
 
-A cold search probes both ends of the configured window (-800 to 1200 ps). A warm search starts from a prediction with a stated half-width. It probes the prediction first and then only the end of the bracket on the side that this outcome points to, which forms a bracket half as wide as a probe of both ends would, with one probe fewer. Where the end turns out to lie on the wrong side, the open end is moved out by the bracket's width and then each time twice as far, up to ``widen_count`` (6) times. A bracket that still cannot be formed stops the run with a message naming the cell, arc and point and the outcomes seen.
+A cold search probes both ends of the configured window (-800 to 1200 ps). A warm search starts from a prediction with a stated half-width. It probes the prediction first and then only the end of the bracket on the side that this outcome points to, which forms a bracket half as wide as a probe of both ends would, with one probe fewer. Where the end turns out to lie on the wrong side, the open end is moved out by the bracket's width and then each time twice as far, up to ``widen_count`` (8) times. A bracket that still cannot be formed stops the run with a message naming the cell, arc and point and the outcomes seen. ``widen_count`` was 6 until the grid study of dfrtp_4 recovery_rising stopped at RESET_B 0.5 ns, CLK 0.5 ns. Its prediction from the four corners (-209.6, +23.1 ps and the two others) was about -111 ps, the value is -211.7 ps, and six widenings of a 3 ps bracket reach only 96 ps from the prediction. Eight reach about 380 ps. A bracket that forms within six widenings ends where it did, so the change moves no value of the other cells.
 
 The tables of a cell are solved in waves. The first wave is the four corners of every table, the CI sample, solved cold. Each later wave adds the points of a finer stride, every 8th, 4th, 2nd and then every index of each axis together with the last one, so every later point lies between points already solved. Each criterion of a later point is predicted from its own table's solved values of the same criterion, the pushout bracket from pushout values and the pass-fail bracket from pass-fail values, because the two boundaries lie tens of picoseconds apart. The prediction is a quadratic through the three nearest solved points along each axis, which follows the bend of a constraint surface at small transitions. The half-width is ``warm_window_ps`` (1.5 ps) times the wave's stride, so the coarse waves, whose predictions span a wider gap, start from wider brackets. The reference probe always keeps the full window, whatever the prediction.
 
@@ -127,7 +135,7 @@ Every characterisation prints the probes per constraint point and the ngspice CP
 Delays and capacitance
 ----------------------
 
-A delay probe has two measured edges of the arc's related pin. For a flop's CLK (and the latch's GATE) both are rising, and D moves between them, so Q rises and Q_N falls on the first and the reverse on the second. For a combinational arc (the latch's D to Q with GATE held open, the clock gate's CLK to GCLK with GATE held high) the related pin rises and then falls, and the output follows it. Before each edge the outputs must sit within G of their old rails, so a load too heavy for the preconditioning edge to settle is an error. Both outputs carry the table's load. Output slews of a few tens of picoseconds need a finer largest time step than the constraint searches, so delay and capacitance decks use ``delay_tmax_ps`` (2 ps) where constraint decks use ``tmax_ps`` (10 ps).
+A delay probe has two measured edges of the arc's related pin. For a flop's CLK (and the latch's GATE) both are rising, and D moves between them, so Q rises and Q_N falls on the first and the reverse on the second. For a combinational arc (the latch's D to Q with GATE held open, the clock gate's CLK to GCLK with GATE held high) the related pin rises and then falls, and the output follows it. The clear arc of the reset flop (RESET_B to Q) has one measured edge: a CLK pulse clocks a 1 into Q with D high, and RESET_B falls with the table's transition, so only cell_fall and fall_transition are written. It is measured with CLK low and with CLK high again (from 0.7 ns), and each table takes the larger of the two at every point, so a delay and its slew can come from different side states. With CLK high the output edge stays sharp at slow RESET_B ramps (63 ps at 1.5 ns and 0.5 fF against 83 ps with CLK low), while the delays differ by less than 4 %. Before each edge the outputs must sit within G of their old rails, so a load too heavy for the preconditioning edge to settle is an error. Both outputs carry the table's load. Output slews of a few tens of picoseconds need a finer largest time step than the constraint searches, so delay and capacitance decks use ``delay_tmax_ps`` (2 ps) where constraint decks use ``tmax_ps`` (10 ps).
 
 Pin capacitance is the charge drawn from the pin's source over each edge, divided by the supply, with the other inputs held at each side state by their own sources and the largest kept. The side states of a pin are the probes of one chunk. Delay probes run in chunks too. Each edge's charge is integrated over 4 ns after its ramp, and the current left at the end, flowing on for 1 ns, may carry at most 0.1 % of that charge. The GATE pin of dlclkp_2 with CLK low still drew 7.8 nA 1 ns after its falling edge and 1.5 nA 3 ns after, through an internal stack node that settles slowly, which failed that test with the earlier 1 ns window.
 
@@ -192,8 +200,17 @@ Cross-check
    * - dlclkp_2
      - setup_rising fall, hold_rising rise
      - GCLK stays within G of ground through the whole CLK pulse
+   * - dfrtp_4
+     - setup_rising, hold_rising
+     - as dfxbp_1, with RESET_B held high
+   * - dfrtp_4
+     - recovery_rising
+     - Q rises within P of the CLK-to-Q reference, taken with RESET_B released 2.5 ns before CLK, and then stays within G of the supply
+   * - dfrtp_4
+     - removal_rising
+     - Q stays within G of ground from the first of the CLK and RESET_B ramps to the end of the window
 
-The written capacitance of every input pin must lie within 5 % of the charge drawn through a 20 kOhm resistor over a rising and a falling step, divided by the supply and taken at the side state that draws the most. ``tests/test_crosscheck.py`` swaps setup with hold, and the rise tables with the fall tables, in copies of the CI library, and every cell of each copy must show an unexpected outcome.
+Recovery and removal have a rise_constraint table only. With D high, a CLK pulse from 0.1 to 0.5 ns stores a 1, and RESET_B falls at 0.8 ns and stays low for at least 1 ns before it rises, so Q has fallen to ground before the measured edges. The written capacitance of every input pin must lie within 5 % of the charge drawn through a 20 kOhm resistor over a rising and a falling step, divided by the supply and taken at the side state that draws the most. ``tests/test_crosscheck.py`` swaps setup with hold, recovery with removal, and the rise with the fall table of every timing group that holds both, and negates the recovery and removal values, in copies of the CI library, and every cell that a copy changes must show an unexpected outcome.
 
 Kit comparison
 --------------

@@ -1,16 +1,19 @@
-// Shift register, counter and snapshot latch for register mapping
+// Shift register, counter, cleared register and snapshot latch for register mapping
 
 module regs (
     input  wire       clk,
+    input  wire       rst_n,
     input  wire       serial_in,
     input  wire       load,
     output wire [7:0] shift,
     output wire [3:0] count,
+    output wire [3:0] upper,
     output wire [3:0] snapshot
 );
 
     reg [7:0] shift_q;
     reg [3:0] count_q;
+    reg [3:0] upper_q;
     reg [3:0] snapshot_q;
 
     // shift in from the low end
@@ -21,6 +24,13 @@ module regs (
     always @(posedge clk)
         count_q <= count_q + 4'd1;
 
+    // clear at once while rst_n is low, else take the high nibble
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            upper_q <= 4'd0;
+        else
+            upper_q <= shift_q[7:4];
+
     // follow the low nibble while load is high, hold it otherwise
     always @*
         if (load)
@@ -28,6 +38,7 @@ module regs (
 
     assign shift = shift_q;
     assign count = count_q;
+    assign upper = upper_q;
     assign snapshot = snapshot_q;
 
 endmodule

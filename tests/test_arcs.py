@@ -12,8 +12,10 @@ NETLISTS = ROOT / "build" / "netlists"
 FLOP = "sky130_fd_sc_hd__dfxbp_1"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 GATE = "sky130_fd_sc_hd__dlclkp_2"
-CELLS = (FLOP, LATCH, GATE)
-TIMELINES = {"flop_both_outputs": arcs.FLOP, "latch_high": arcs.LATCH, "clock_gate": arcs.CLOCK_GATE}
+RESET = "sky130_fd_sc_hd__dfrtp_4"
+CELLS = (FLOP, LATCH, GATE, RESET)
+TIMELINES = {"flop_both_outputs": arcs.FLOP, "latch_high": arcs.LATCH, "clock_gate": arcs.CLOCK_GATE,
+             "flop_reset": arcs.FLOP}
 SLEW_CORNERS = ((0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9))
 VDD = 1.8
 
@@ -45,6 +47,13 @@ def reference_probe(run, header, spec, timing_type, data_rising, constrained, re
                                  reference=reference)
 
 
+def timeline_of(spec, timing_type):
+    """The timeline of a probe: recovery, removal and the clear arc use the reset flop's own."""
+    if timing_type.startswith(("recovery", "removal")) or timing_type == "clear":
+        return arcs.RESET
+    return TIMELINES[spec.kind]
+
+
 def passes_pulse(timing_type, data_rising):
     """Whether the measured clock pulse of a clock gate probe reaches GCLK."""
     return data_rising if timing_type.startswith("setup") else not data_rising
@@ -61,7 +70,7 @@ def test_every_reference_probe_passes_its_own_criterion(setting, cell, tmp_path)
 
     # collect the corners of the slew ranges, both edges of every constraint arc
     for arc in spec.constraint_arcs:
-        for data_rising in (True, False):
+        for data_rising in arc.edges:
             for constrained, related in SLEW_CORNERS:
                 probe = reference_probe(run, header, spec, arc.timing_type, data_rising, constrained, related)
                 cases.append((arc.timing_type, data_rising, constrained, related, probe))
@@ -71,7 +80,8 @@ def test_every_reference_probe_passes_its_own_criterion(setting, cell, tmp_path)
     # judge each probe against its own expected output
     for (timing_type, data_rising, constrained, related, probe), wave in zip(cases, waves, strict=True):
         outcome = judged(probe, wave, levels)
-        label = (f"{timing_type} {'rise' if data_rising else 'fall'} {spec.constraint_arcs[0].pin} "
+        pin = next(arc.pin for arc in spec.constraint_arcs if arc.timing_type == timing_type)
+        label = (f"{timing_type} {'rise' if data_rising else 'fall'} {pin} "
                  f"{constrained * 1e9:g} ns {spec.clock} {related * 1e9:g} ns")
         print(f"{label}: delays {[round(delay * 1e12, 2) for delay in outcome.delays if delay is not None]} ps")
         assert outcome.pass_fail and outcome.pushout, f"{label}: {outcome.reasons}"
@@ -98,13 +108,13 @@ def test_flop_probe_is_judged_against_its_reference(setting, tmp_path):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("cell", (LATCH, GATE))
+@pytest.mark.parametrize("cell", (LATCH, GATE, RESET))
 def test_late_setup_and_early_hold_fail_both_criteria(setting, cell, tmp_path):
     run, header, levels = setting
     spec = arcs.cell_spec(cell)
     netlist = netlist_of(cell)
     slew = 0.1e-9
-    cases = [(arc.timing_type, data_rising) for arc in spec.constraint_arcs for data_rising in (True, False)]
+    cases = [(arc.timing_type, data_rising) for arc in spec.constraint_arcs for data_rising in arc.edges]
 
     # measure the reference delays of every case first
     references = [reference_probe(run, header, spec, timing_type, data_rising, slew, slew)
@@ -126,6 +136,29 @@ def test_late_setup_and_early_hold_fail_both_criteria(setting, cell, tmp_path):
         print(f"{cell} {timing_type} {'rise' if data_rising else 'fall'} at -0.5 ns: {outcome.reasons}")
         assert not outcome.pass_fail, (timing_type, data_rising)
         assert not outcome.pushout, (timing_type, data_rising)
+
+
+@pytest.mark.ngspice
+def test_recovery_between_its_boundaries_is_late_but_switches(setting, tmp_path):
+    run, header, levels = setting
+    spec = arcs.cell_spec(RESET)
+    slew = 0.01e-9
+
+    # at 0.01 ns on both pins Q rises within P of its reference down to a recovery of about -210 ps, and at
+    # all down to about -288 ps, so -250 ps must fail pushout and pass pass-fail
+    reference = reference_probe(run, header, spec, "recovery_rising", True, slew, slew)
+    wave, = batch.simulate(run, spec, [reference], tmp_path, "reference", netlist_of(RESET))
+    delays = tuple(judged(reference, wave, levels).delays)
+    probes = [arcs.constraint_probe(spec, "recovery_rising", True, offset, slew, slew, run.criteria.constraint_load,
+                                    header.thresholds, run.corner.vdd, reference=delays)
+              for offset in (-0.15e-9, -0.25e-9, -0.35e-9)]
+    waves = batch.simulate(run, spec, probes, tmp_path, "between", netlist_of(RESET))
+    outcomes = [judged(probe, wave, levels) for probe, wave in zip(probes, waves, strict=True)]
+    for offset, outcome in zip((-150, -250, -350), outcomes):
+        print(f"recovery {offset} ps: delays {[None if d is None else round(d * 1e12, 2) for d in outcome.delays]} "
+              f"ps against {delays[0] * 1e12:.2f} ps; {outcome.reasons}")
+    assert [(outcome.pass_fail, outcome.pushout) for outcome in outcomes] == [(True, True), (True, False),
+                                                                              (False, False)]
 
 
 # Without ngspice
@@ -155,7 +188,7 @@ def constraint_cases():
     for cell in CELLS:
         spec = arcs.cell_spec(cell)
         for arc in spec.constraint_arcs:
-            for data_rising in (True, False):
+            for data_rising in arc.edges:
                 for offset in (-0.6e-9, -0.05e-9, 0.0, 0.05e-9, 0.6e-9):
                     for constrained, related in SLEW_CORNERS:
                         yield spec, arc.timing_type, data_rising, offset, constrained, related
@@ -175,7 +208,7 @@ def test_constraint_edges_start_after_the_first_free_time(setting):
     _, header, _ = setting
     count = 0
     for spec, timing_type, data_rising, offset, constrained, related in constraint_cases():
-        timeline = TIMELINES[spec.kind]
+        timeline = timeline_of(spec, timing_type)
         probe = arcs.constraint_probe(spec, timing_type, data_rising, offset, constrained, related, 2e-15,
                                       header.thresholds, VDD, reference=(50e-12, 60e-12))
         assert early_edges(probe, timeline) == [], (spec.name, timing_type, data_rising, offset)
@@ -189,19 +222,20 @@ def test_constraint_edges_start_after_the_first_free_time(setting):
 def test_delay_edges_start_after_the_first_free_time(setting, cell):
     _, header, _ = setting
     spec = arcs.cell_spec(cell)
-    timeline = TIMELINES[spec.kind]
     found = {}
     for arc in spec.delay_arcs:
+        timeline = timeline_of(spec, arc.timing_type)
         for transition in (0.01e-9, 1.5e-9):
             for load in (0.5e-15, 300e-15):
-                probe = arcs.delay_probe(spec, arc, transition, load, header.thresholds, VDD)
-                early = early_edges(probe, timeline)
-                early += [(pin, after) for after, pin, _, _ in probe.marks["edges"] if after < timeline.first_free]
-                if early:
-                    found[(arc.related_pin, arc.timing_type, transition, load)] = sorted(set(early))
-                print(f"{cell} {arc.related_pin} {arc.timing_type} {transition * 1e9:g} ns {load * 1e15:g} fF: "
-                      f"first edge at {probe.marks['edges'][0][0] * 1e9:.4f} ns, "
-                      f"first free {timeline.first_free * 1e9:g} ns")
+                for side, probe in arcs.delay_probes(spec, arc, transition, load, header.thresholds, VDD):
+                    early = early_edges(probe, timeline)
+                    early += [(pin, after) for after, pin, _, _ in probe.marks["edges"]
+                              if after < timeline.first_free]
+                    if early:
+                        found[(arc.related_pin, arc.timing_type, side, transition, load)] = sorted(set(early))
+                    print(f"{cell} {arc.related_pin} {arc.timing_type}{f' {side}' if side else ''} "
+                          f"{transition * 1e9:g} ns {load * 1e15:g} fF: first edge at "
+                          f"{probe.marks['edges'][0][0] * 1e9:.4f} ns, first free {timeline.first_free * 1e9:g} ns")
     assert found == {}
 
 

@@ -15,7 +15,7 @@ CONFIGS = Path(__file__).resolve().parents[1] / "configs"
 FULL = CONFIGS / "sky130hd_tt.toml"
 CI = CONFIGS / "ci.toml"
 CELL = "sky130_fd_sc_hd__dfxbp_1"
-CELLS = ("sky130_fd_sc_hd__dfxbp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2")
+CELLS = ("sky130_fd_sc_hd__dfxbp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__dfrtp_4")
 CELLS_LINE = "cells = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]"
 
 
@@ -58,7 +58,7 @@ BROKEN = {
     "unknown_key": (lambda t: replaced(t, "[ngspice]\n", "[ngspice]\nspeed = 2\n"), r"unknown key 'speed' in \[ngspice\]"),
     "unknown_section": (lambda t: t + "\n[extras]\nspeed = 2\n", r"unknown section \[extras\]"),
     "missing_section": (lambda t: without_section(t, "criteria"), r"missing section \[criteria\]"),
-    "missing_key": (lambda t: replaced(t, "widen_count = 6\n", ""), r"\[search\] lacks 'widen_count'"),
+    "missing_key": (lambda t: replaced(t, "widen_count = 8\n", ""), r"\[search\] lacks 'widen_count'"),
     "missing_header": (
         lambda t: replaced(t, "sky130_fd_sc_hd__tt_025C_1v80.lib", "sky130_fd_sc_hd__absent.lib"),
         r"Liberty header .*sky130_fd_sc_hd__absent\.lib does not exist",

@@ -243,3 +243,78 @@ def test_latch_data_that_never_moves():
     with pytest.raises(MeasurementError, match="launching pin v\\(d\\) never crossed"):
         judge(data, "v(q)", latch_expected(True), LEVELS, END)
     print("a D that never crosses is refused")
+
+
+# The reset flop's recovery and removal probes, judged on waveforms built at their programmed times
+
+def reset_probe(timing_type, offset, reference):
+    from bistable import arcs
+    from bistable.thresholds import read_header
+    from pathlib import Path
+
+    header = read_header(Path(__file__).parent / "cases" / "header_derate05.lib")
+    spec = arcs.cell_spec("sky130_fd_sc_hd__dfrtp_4")
+    return arcs.constraint_probe(spec, timing_type, True, offset, 0.2 * NS, 0.1 * NS, 2e-15, header.thresholds, VDD,
+                                 reference=(reference,))
+
+
+def reset_waves(probe, q):
+    signals = {pin.lower(): points + [(probe.end + NS, points[-1][1])] for pin, points in probe.sources.items()}
+    return waves(q=q + [(probe.end + NS, q[-1][1])], **signals)
+
+
+def reset_then(probe, after):
+    """Q clocked high, pulled low 0.3 ns after RESET_B falls, then AFTER's points."""
+    reset_fall = probe.sources["RESET_B"][1][0]
+    return [(0, 0), (0.3 * NS, 0), (0.35 * NS, VDD), (reset_fall + 0.28 * NS, VDD), (reset_fall + 0.33 * NS, 0)] + after
+
+
+@pytest.mark.parametrize("factor, pushout", [(1.1 - 1e-4, True), (1.1 + 1e-4, False), (2.0, False)],
+                         ids=["inside", "past", "late"])
+def test_recovery_late_rise_fails_pushout_only(factor, pushout):
+    reference = 0.38 * NS
+    probe = reset_probe("recovery_rising", -0.2 * NS, reference)
+    clock = probe.marks["clock_cross"]
+    rise = clock + factor * reference
+    q = reset_then(probe, [(rise - 0.02 * NS, 0), (rise + 0.02 * NS, VDD)])
+    outcome = judge(reset_waves(probe, q), "v(q)", probe.expected["Q"], LEVELS, probe.end)
+    print(f"Q rises {factor:g} x the reference after CLK: {outcome.reasons}")
+    assert outcome.delays == [pytest.approx(factor * reference, rel=1e-6)]
+    assert outcome.pushout is pushout
+    assert outcome.pass_fail is True
+
+
+def test_recovery_without_a_rise_fails_both():
+    probe = reset_probe("recovery_rising", -0.3 * NS, 0.38 * NS)
+    q = reset_then(probe, [])
+    outcome = judge(reset_waves(probe, q), "v(q)", probe.expected["Q"], LEVELS, probe.end)
+    assert outcome.pass_fail is False and outcome.pushout is False
+
+
+@pytest.mark.parametrize("level, pushout, pass_fail", [(0.18 - 1e-3, True, True), (0.18 + 1e-3, False, True),
+                                                       (0.9 + 1e-3, False, False)],
+                         ids=["inside", "past_g", "past_threshold"])
+def test_removal_glitch_after_clock(level, pushout, pass_fail):
+    reference = 0.28 * NS
+    probe = reset_probe("removal_rising", 0.1 * NS, reference)
+    clock = probe.marks["clock_cross"]
+    at = clock + 0.4 * NS
+    q = reset_then(probe, [(at - 0.1 * NS, 0), (at, level), (at + 0.1 * NS, 0)])
+    outcome = judge(reset_waves(probe, q), "v(q)", probe.expected["Q"], LEVELS, probe.end)
+    print(f"Q spikes to {level:.3f} V {0.4:g} ns after CLK: {outcome.reasons}")
+
+    # Q crosses 0.9 V 0.305 ns after RESET_B starts to fall, whose 12.5 ps ramp crosses half way
+    assert outcome.delays == [pytest.approx(0.305 * NS - 0.00625 * NS, abs=1e-15)]
+
+    # the hold opens where Q enters the glitch band, so the band edge is its least extreme
+    assert outcome.extremes[-1] == pytest.approx(max(level, 0.18))
+    assert outcome.pushout is pushout
+    assert outcome.pass_fail is pass_fail
+
+
+def test_removal_needs_the_reset_to_pull_q_down():
+    probe = reset_probe("removal_rising", 0.1 * NS, 0.28 * NS)
+    q = [(0, 0), (0.3 * NS, 0), (0.35 * NS, VDD)]
+    outcome = judge(reset_waves(probe, q), "v(q)", probe.expected["Q"], LEVELS, probe.end)
+    assert outcome.pass_fail is False and outcome.pushout is False
+    assert "never made its fall" in " ".join(outcome.reasons)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bistable import config, crosscheck, liberty, netlist, thresholds
+from bistable import arcs, config, crosscheck, liberty, netlist, thresholds
 from bistable.crosscheck import CrosscheckError, Edge, Level
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +16,7 @@ CASES = Path(__file__).parent / "cases"
 CELL = "sky130_fd_sc_hd__dfxbp_1"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 GATE = "sky130_fd_sc_hd__dlclkp_2"
+RESET_FLOP = "sky130_fd_sc_hd__dfrtp_4"
 CI_LIBRARY = ROOT / "build" / "lib" / "ci" / "bistable_ci.lib"
 
 
@@ -52,6 +53,18 @@ def written(tmp_path, **kwargs):
     path = store(tmp_path, "store", **kwargs)
     out = tmp_path / "lib.lib"
     liberty.write_library([path], header, "test", out)
+    return out
+
+
+def reset_library(tmp_path, drop=None):
+    """A written library of the reset flop store, each table's middle point its round value; DROP leaves out
+    one constraint arc by timing type."""
+    data = json.loads((CASES / "crosscheck" / "reset_flop.json").read_text())
+    data["timing"] = [arc for arc in data["timing"] if arc["timing_type"] != drop]
+    path = tmp_path / "reset_flop.json"
+    path.write_text(json.dumps(data))
+    out = tmp_path / "reset_flop.lib"
+    liberty.write_library([path], thresholds.read_header(CASES / "header_derate05.lib"), "test", out)
     return out
 
 
@@ -152,6 +165,150 @@ def test_latch_stimulus_places_each_crossing_by_hand():
     # Q is watched from the first of the GATE fall and the D edge, here the slower D edge
     start = crosscheck.MEASURED + 30e-12 - 0.5 * ramp_of(0.4e-9)
     assert made.checks == (Level("Q", False, pytest.approx(start)),)
+
+
+def test_reset_flop_stimulus_places_each_crossing_by_hand():
+    t = header()
+    fall = crosscheck.OLD_EDGE + 0.5 * ramp_of(crosscheck.FAST)
+
+    print("recovery: a clocked 1 on Q, RESET_B low, then RESET_B rises 60 ps before CLK")
+    made = crosscheck.stimulus("flop_reset", "recovery_rising", True, 60e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    clock, reset = made.sources["CLK"], made.sources["RESET_B"]
+    assert crossings_of(clock) == pytest.approx([crosscheck.PRESET_RISE + 0.5 * ramp_of(crosscheck.FAST),
+                                                 crosscheck.PRESET_FALL + 0.5 * ramp_of(crosscheck.FAST),
+                                                 crosscheck.MEASURED])
+    assert clock[-1][0] - clock[-2][0] == pytest.approx(ramp_of(0.2e-9))
+    assert reset[0] == (0.0, 1.8)
+    assert crossings_of(reset) == pytest.approx([fall, crosscheck.MEASURED - 60e-12])
+    assert reset[-1][0] - reset[-2][0] == pytest.approx(ramp_of(0.4e-9))
+    assert made.sources["D"] == [(0.0, 1.8), (made.end, 1.8)]
+    assert made.checks == (Edge("Q", True, crosscheck.MEASURED),)
+
+    print("removal: RESET_B rises 300 ps after CLK, and Q must stay low from the first of the two ramps")
+    made = crosscheck.stimulus("flop_reset", "removal_rising", True, 300e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    clock, reset = made.sources["CLK"], made.sources["RESET_B"]
+    assert crossings_of(clock)[-1] == pytest.approx(crosscheck.MEASURED)
+    assert crossings_of(reset) == pytest.approx([fall, crosscheck.MEASURED + 300e-12])
+    clock_start = crosscheck.MEASURED - 0.5 * ramp_of(0.2e-9)
+    assert made.checks == (Level("Q", False, pytest.approx(clock_start)),)
+    assert made.end >= crosscheck.MEASURED + 300e-12 + 0.5 * ramp_of(0.4e-9) + crosscheck.SETTLE
+
+    # a removal before CLK starts the watch at the RESET_B ramp
+    made = crosscheck.stimulus("flop_reset", "removal_rising", True, -300e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    start = crosscheck.MEASURED - 300e-12 - 0.5 * ramp_of(0.4e-9)
+    assert made.checks == (Level("Q", False, pytest.approx(start)),)
+
+
+def test_reset_flop_d_instances_hold_reset_b_high():
+    t = header()
+    for timing_type in ("setup_rising", "hold_rising"):
+        plain = crosscheck.stimulus("flop_both_outputs", timing_type, False, 80e-12, 0.4e-9, 0.2e-9, t, 1.8)
+        made = crosscheck.stimulus("flop_reset", timing_type, False, 80e-12, 0.4e-9, 0.2e-9, t, 1.8)
+        print(f"{timing_type}: {made.checks}")
+        assert made.sources["CLK"] == plain.sources["CLK"] and made.sources["D"] == plain.sources["D"]
+        assert made.sources["RESET_B"] == [(0.0, 1.8), (made.end, 1.8)]
+        assert made.checks == plain.checks and made.end == plain.end
+
+
+def test_reset_stimulus_is_refused_where_it_cannot_hold():
+    t = header()
+    with pytest.raises(CrosscheckError, match="RESET_B rising only"):
+        crosscheck.stimulus("flop_reset", "recovery_rising", False, 60e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    with pytest.raises(CrosscheckError, match="RESET_B rising only"):
+        crosscheck.stimulus("flop_both_outputs", "removal_rising", True, 60e-12, 0.4e-9, 0.2e-9, t, 1.8)
+
+    # RESET_B must stay low RESET_HELD after its fall; the ramp of 0.4 ns starts 0.25 ns before its crossing
+    fall_end = crosscheck.OLD_EDGE + ramp_of(crosscheck.FAST)
+    limit = crosscheck.MEASURED - (fall_end + crosscheck.RESET_HELD + 0.5 * ramp_of(0.4e-9))
+    print(f"largest recovery that leaves RESET_B low long enough: {limit * 1e12:.1f} ps")
+    crosscheck.stimulus("flop_reset", "recovery_rising", True, limit - 1e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    with pytest.raises(CrosscheckError, match="less than the 1000 ps"):
+        crosscheck.stimulus("flop_reset", "recovery_rising", True, limit + 1e-12, 0.4e-9, 0.2e-9, t, 1.8)
+
+
+def test_recovery_instance_judged_by_hand():
+    # Q low after the reset, rising 0.1 ns into its ramp; the reference 0.4 ns allows 0.44 ns
+    checks = crosscheck.stimulus("flop_reset", "recovery_rising", True, -200e-12, 0.4e-9, 0.4e-9, header(),
+                                 1.8).checks
+    launch = crosscheck.MEASURED * 1e9
+    for start, passes in ((launch + 0.3395, True), (launch + 0.3405, False)):
+        points = [(0, 1.8), (1.0, 1.8), (1.2, 0), (start, 0), (start + 0.2, 1.8), (10, 1.8)]
+        passed, delays, notes = judged(checks, points, [0.4e-9])
+        print(f"Q starts rising {start - launch:.4f} ns after CLK: {notes}")
+        assert passed is passes
+
+    # a reset that never pulled Q low leaves no edge to time
+    passed, delays, notes = judged(checks, [(0, 1.8), (10, 1.8)], [0.4e-9])
+    assert not passed and delays == [None] and "made no rise" in notes[0]
+
+
+def test_margin_just_either_side_of_40_ps():
+    # 5 % of 40 ps is the 2 ps floor
+    assert crosscheck.margin_of(39.9e-12) == pytest.approx(2e-12)
+    assert crosscheck.margin_of(-39.9e-12) == pytest.approx(2e-12)
+    assert crosscheck.margin_of(40.1e-12) == pytest.approx(2.005e-12)
+    assert crosscheck.margin_of(-558.1e-12) == pytest.approx(27.905e-12)
+
+
+def test_reset_flop_cases_take_the_tables_each_arc_has(tmp_path):
+    t = header()
+    lib = reset_library(tmp_path)
+    cases = crosscheck.cases_of(arcs.cell_spec(RESET_FLOP), lib, t, 1.8)
+    found = [(case["arc"].timing_type, case["table"], case["label"]) for case in cases]
+    for case in cases:
+        offset = "no edge" if case["offset"] is None else f"{case['offset'] * 1e12:.1f} ps"
+        print(f"{case['arc'].timing_type} {case['table']} {case['label']} at {offset}")
+    assert found == [
+        ("setup_rising", "rise_constraint", "reference"), ("setup_rising", "rise_constraint", "inside"),
+        ("setup_rising", "rise_constraint", "outside"), ("setup_rising", "fall_constraint", "reference"),
+        ("setup_rising", "fall_constraint", "inside"), ("setup_rising", "fall_constraint", "outside"),
+        ("hold_rising", "rise_constraint", "reference"), ("hold_rising", "rise_constraint", "inside"),
+        ("hold_rising", "rise_constraint", "outside"), ("hold_rising", "fall_constraint", "reference"),
+        ("hold_rising", "fall_constraint", "inside"), ("hold_rising", "fall_constraint", "outside"),
+        ("recovery_rising", "rise_constraint", "reference"), ("recovery_rising", "rise_constraint", "inside"),
+        ("recovery_rising", "rise_constraint", "outside"),
+        ("removal_rising", "rise_constraint", "inside"), ("removal_rising", "rise_constraint", "outside"),
+    ]
+
+    # recovery is placed as setup is, with a far release for its reference; removal as hold is
+    by_key = {key: case for key, case in zip(found, cases)}
+    recovery = {label: by_key[("recovery_rising", "rise_constraint", label)]
+                for label in ("reference", "inside", "outside")}
+    assert recovery["reference"]["offset"] == crosscheck.FAR_SETUP
+    assert recovery["inside"]["offset"] == pytest.approx(-211.7e-12 + 10.585e-12)
+    assert recovery["outside"]["offset"] == pytest.approx(-211.7e-12 - 10.585e-12)
+    assert (recovery["inside"]["constrained"], recovery["inside"]["related"]) == (0.5, 0.5)
+    assert crossings_of(recovery["inside"]["stimulus"].sources["RESET_B"])[-1] == \
+        pytest.approx(crosscheck.MEASURED + 201.115e-12)
+    removal = by_key[("removal_rising", "rise_constraint", "outside")]
+    assert removal["offset"] == pytest.approx(558.1e-12 - 27.905e-12)
+    assert crossings_of(removal["stimulus"].sources["RESET_B"])[-1] == \
+        pytest.approx(crosscheck.MEASURED + 530.195e-12)
+    assert isinstance(removal["stimulus"].checks[0], Level)
+
+
+def test_reset_flop_cases_fail_on_a_missing_or_garbled_table(tmp_path):
+    t = header()
+    spec = arcs.cell_spec(RESET_FLOP)
+    for drop in ("recovery_rising", "removal_rising"):
+        folder = tmp_path / drop
+        folder.mkdir()
+        with pytest.raises(CrosscheckError, match=f"no {drop} rise_constraint"):
+            crosscheck.cases_of(spec, reset_library(folder, drop=drop), t, 1.8)
+
+    # a recovery written as a fall table is not a recovery at all
+    text = reset_library(tmp_path).read_text()
+    start = text.index('timing_type : "recovery_rising"')
+    moved = tmp_path / "moved.lib"
+    moved.write_text(text[:start] + text[start:].replace("rise_constraint (", "fall_constraint (", 1))
+    with pytest.raises(CrosscheckError, match="recovery_rising has 0 rise_constraint tables"):
+        crosscheck.cases_of(spec, moved, t, 1.8)
+
+    # a library cut short does not parse
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text[:len(text) // 2])
+    with pytest.raises(CrosscheckError, match="cannot be read"):
+        crosscheck.cases_of(spec, garbled, t, 1.8)
 
 
 @pytest.mark.parametrize("timing_type, rising, passes", [
@@ -287,49 +444,130 @@ def test_setup_values_far_too_large_fail(tmp_path):
     assert any(row.get("label") == "outside" and row["passed"] for row in result["rows"])
 
 
+EXCHANGES = {
+    "setup_hold": ('timing_type : "setup_', 'timing_type : "hold_'),
+    "recovery_removal": ('timing_type : "recovery_', 'timing_type : "removal_'),
+    "edges": ("rise_constraint (", "fall_constraint ("),
+}
+
+
+def negated(match):
+    number = match.group(0)
+    return number[1:] if number.startswith("-") else "-" + number
+
+
+def planted(piece, swap):
+    """One timing group of a written cell, and what follows it up to the next group, with the swap planted."""
+    if swap == "negate_reset":
+        if not re.search(r'timing_type : "(recovery|removal)_', piece):
+            return piece
+        return re.sub(r"values \((.*?)\);",
+                      lambda match: re.sub(r"-?\d+(\.\d*)?(e[-+]?\d+)?", negated, match.group(0)), piece,
+                      flags=re.DOTALL)
+    one, other = EXCHANGES[swap]
+
+    # a group with a rise table only keeps it, so that the copy still has every table it had
+    if swap == "edges" and not (one in piece and other in piece):
+        return piece
+    return piece.replace(one, "\0").replace(other, one).replace("\0", other)
+
+
 def swapped(text, cells, swap):
-    """A copy of a written library with setup and hold, or the rise and fall tables, swapped in CELLS."""
-    one, other = {"setup_hold": ('timing_type : "setup_', 'timing_type : "hold_'),
-                  "edges": ("rise_constraint (", "fall_constraint (")}[swap]
+    """A copy of a written library with one planted swap in CELLS: setup with hold, recovery with removal, the
+    rise with the fall table of every group that has both, or the recovery and removal values negated."""
     starts = [match.start() for match in re.finditer(r'^\s*cell \("', text, re.MULTILINE)] + [len(text)]
     pieces = [text[:starts[0]]]
     for begin, end in zip(starts, starts[1:]):
         block = text[begin:end]
         if re.match(r'\s*cell \("([^"]+)"', block).group(1) in cells:
-            block = block.replace(one, "\0").replace(other, one).replace("\0", other)
+            groups = re.split(r"(?=^\s*timing \(\) \{)", block, flags=re.MULTILINE)
+            block = "".join(planted(group, swap) for group in groups)
         pieces.append(block)
     return "".join(pieces)
 
 
 def test_swap_copy_by_hand():
-    text = ('cell ("a") {\n timing_type : "setup_rising";\n rise_constraint (t) {\n fall_constraint (t) {\n}\n'
-            'cell ("b") {\n timing_type : "hold_rising";\n}\n')
+    text = ('cell ("a") {\n timing () {\n timing_type : "setup_rising";\n rise_constraint (t) {\n'
+            ' fall_constraint (t) {\n}\n timing () {\n timing_type : "recovery_rising";\n rise_constraint (t) {\n'
+            ' values ("-0.2117, 0.5, 1e-3", \\\n "0, -2.5e-02, 0.1");\n}\n}\n'
+            'cell ("b") {\n timing () {\n timing_type : "hold_rising";\n}\n timing () {\n'
+            ' timing_type : "removal_rising";\n}\n}\n')
+    print("setup with hold, and recovery with removal, only in the cells named")
     assert swapped(text, {"a"}, "setup_hold") == text.replace("setup_rising", "hold_rising", 1)
-    assert swapped(text, {"a"}, "edges") == text.replace("rise_constraint", "X").replace(
-        "fall_constraint", "rise_constraint").replace("X", "fall_constraint")
-    assert swapped(text, {"b"}, "setup_hold").endswith('timing_type : "setup_rising";\n}\n')
+    assert swapped(text, {"b"}, "setup_hold") == text.replace('"hold_rising', '"setup_rising')
+    assert swapped(text, {"a"}, "recovery_removal") == text.replace("recovery_rising", "removal_rising", 1)
+    assert swapped(text, {"b"}, "recovery_removal") == text.replace('"removal_rising', '"recovery_rising')
+
+    print("rise with fall only in a group that has both, so the recovery group keeps its rise table")
+    edges = swapped(text, {"a", "b"}, "edges")
+    first, second = edges.split('timing_type : "recovery_rising"')
+    assert first.index("fall_constraint") < first.index("rise_constraint")
+    assert "rise_constraint" in second and "fall_constraint" not in second
+
+    print("recovery and removal values negated, every other number kept")
+    negated_text = swapped(text, {"a", "b"}, "negate_reset")
+    assert 'values ("0.2117, -0.5, -1e-3", \\\n "-0, 2.5e-02, -0.1");' in negated_text
+    assert negated_text.replace("0.2117, -0.5, -1e-3", "-0.2117, 0.5, 1e-3").replace(
+        "-0, 2.5e-02, -0.1", "0, -2.5e-02, 0.1") == text
+    assert swapped(text, {"b"}, "negate_reset") == text
+
+
+def test_swaps_on_a_written_reset_flop_by_hand(tmp_path):
+    lib = reset_library(tmp_path)
+    text = lib.read_text()
+    spec = arcs.cell_spec(RESET_FLOP)
+    t = header()
+
+    # recovery and removal trade their middle values
+    copy_path = tmp_path / "recovery_removal.lib"
+    copy_path.write_text(swapped(text, {RESET_FLOP}, "recovery_removal"))
+    assert crosscheck.middle_point(copy_path, RESET_FLOP, "RESET_B", "recovery_rising", "rise_constraint")[2] \
+        == pytest.approx(0.5581)
+    assert crosscheck.middle_point(copy_path, RESET_FLOP, "RESET_B", "removal_rising", "rise_constraint")[2] \
+        == pytest.approx(-0.2117)
+
+    # negated values, with the D tables as written
+    copy_path.write_text(swapped(text, {RESET_FLOP}, "negate_reset"))
+    assert crosscheck.middle_point(copy_path, RESET_FLOP, "RESET_B", "recovery_rising", "rise_constraint")[2] \
+        == pytest.approx(0.2117)
+    assert crosscheck.middle_point(copy_path, RESET_FLOP, "RESET_B", "removal_rising", "rise_constraint")[2] \
+        == pytest.approx(-0.5581)
+    assert crosscheck.middle_point(copy_path, RESET_FLOP, "D", "hold_rising", "fall_constraint")[2] \
+        == pytest.approx(-0.13)
+
+    # the edges swap leaves the rise-only tables where they are, so the copy can still be checked
+    copy_path.write_text(swapped(text, {RESET_FLOP}, "edges"))
+    assert crosscheck.middle_point(copy_path, RESET_FLOP, "D", "setup_rising", "rise_constraint")[2] \
+        == pytest.approx(0.222)
+    print(f"edges swapped: {len(crosscheck.cases_of(spec, copy_path, t, 1.8))} cases")
 
 
 @pytest.mark.ngspice
 @pytest.mark.slow
-@pytest.mark.parametrize("swap", ["setup_hold", "edges"])
+@pytest.mark.parametrize("swap", ["setup_hold", "edges", "recovery_removal", "negate_reset"])
 def test_planted_swap_in_a_copy_fails(tmp_path, swap):
     run = config.load("configs/ci.toml")
     assert CI_LIBRARY.is_file(), f"{CI_LIBRARY} is missing; `make test` writes it first"
     text = CI_LIBRARY.read_text()
+
+    # the reset swaps touch the reset flop alone
+    reset_only = swap in ("recovery_removal", "negate_reset")
+    cells = [RESET_FLOP] if reset_only else list(run.cells)
     copy_path = tmp_path / f"swapped_{swap}.lib"
-    copy_path.write_text(swapped(text, set(run.cells), swap))
-    assert copy_path.read_text() != text
+    copy_path.write_text(swapped(text, set(cells), swap))
+    changed = copy_path.read_text() != text
+    assert changed, f"{swap}: nothing to swap in {', '.join(cells)} of {CI_LIBRARY}"
 
-    # every cell must show an unexpected outcome
-    print(f"cross-check a copy of {CI_LIBRARY} with {swap} swapped in {', '.join(run.cells)}")
-    result = crosscheck.run(run, copy_path, netlist_dir=ROOT / "build" / "netlists", work_dir=tmp_path / "work")
+    # every cell must show an unexpected outcome, a reset flop in its recovery or removal rows
+    print(f"cross-check a copy of {CI_LIBRARY} with {swap} swapped in {', '.join(cells)}")
+    result = crosscheck.run(run, copy_path, netlist_dir=ROOT / "build" / "netlists", work_dir=tmp_path / "work",
+                            cells=cells)
     assert result["passed"] is False
-    for cell in run.cells:
+    for cell in cells:
         rows = [row for row in result["rows"] if row["cell"] == cell and "timing_type" in row]
+        if reset_only:
+            rows = [row for row in rows if row["timing_type"] in ("recovery_rising", "removal_rising")]
         assert any(not row["as_expected"] for row in rows), f"{cell}: the planted {swap} swap went unnoticed"
-
-
 
 
 def test_capacitance_bound_just_either_side():
@@ -338,6 +576,43 @@ def test_capacitance_bound_just_either_side():
     assert crosscheck.capacitance_row(CELL, "D", 0.949e-3, 1.0e-3)["as_expected"] is False
     with pytest.raises(CrosscheckError):
         crosscheck.capacitance_row(CELL, "D", 1.0e-3, 0.0)
+
+
+def test_capacitance_instance_drives_every_other_input():
+    ports = list(arcs.cell_spec(RESET_FLOP).ports)
+    inputs = ("CLK", "D", "RESET_B")
+    lines, _ = crosscheck.capacitance_lines(0, RESET_FLOP, ports, "RESET_B", {"CLK": 1.0, "D": 0.0}, 1.8, inputs)
+    assert lines[0] == f"xc0 vdd 0 cp0 0 0 vdd vdd cfloat0_q {RESET_FLOP}"
+
+    # a side state that leaves RESET_B floating, or that names the charged pin, is refused
+    with pytest.raises(CrosscheckError, match=r"leaves \['RESET_B'\] undriven"):
+        crosscheck.capacitance_lines(0, RESET_FLOP, ports, "D", {"CLK": 1.0}, 1.8, inputs)
+    with pytest.raises(CrosscheckError, match=r"names \['D'\]"):
+        crosscheck.capacitance_lines(0, RESET_FLOP, ports, "D", {"CLK": 1.0, "RESET_B": 1.0, "D": 0.0}, 1.8, inputs)
+
+    # every side state of every kind drives every other input
+    for name in arcs.CELL_KINDS:
+        spec = arcs.cell_spec(name)
+        for pin, states in spec.capacitance_states.items():
+            for state in states:
+                crosscheck.capacitance_lines(0, name, list(spec.ports), pin, state, 1.8, spec.inputs)
+        print(f"{name}: {sum(len(states) for states in spec.capacitance_states.values())} side states")
+
+
+def test_largest_charge_in_either_order():
+    cases = [("RESET_B", {"CLK": 0.0}), ("D", {"CLK": 0.0}), ("RESET_B", {"CLK": 1.0})]
+    # 3.6 fC and 3.78 fC average over rise and fall at 1.8 V: 2.0 fF and 2.1 fF
+    low, high = {"qrise": 3.6e-15, "qfall": -3.6e-15}, {"qrise": 3.7e-15, "qfall": -3.86e-15}
+    for first, second in ((low, high), (high, low)):
+        measured = {f"{name}0": value for name, value in first.items()}
+        measured.update({f"{name}2": value for name, value in second.items()})
+        measured.update(qrise1=9e-15, qfall1=-9e-15)
+        assert crosscheck.largest_charge(RESET_FLOP, "RESET_B", cases, measured, 1.8) == pytest.approx(2.1e-3)
+    del measured["qfall2"]
+    with pytest.raises(CrosscheckError, match="missing from the log"):
+        crosscheck.largest_charge(RESET_FLOP, "RESET_B", cases, measured, 1.8)
+    with pytest.raises(CrosscheckError, match="no side state"):
+        crosscheck.largest_charge(RESET_FLOP, "CLK", cases, measured, 1.8)
 
 
 def test_written_capacitance_is_read_per_pin(tmp_path):
@@ -372,6 +647,15 @@ def test_instance_takes_the_cell_port_order():
     lines = crosscheck.instance_lines(0, GATE, gate_ports, {"CLK": points, "GATE": points}, ("GCLK",), 2e-15)
     assert lines[0] == f"x0 clk0 gate0 0 0 vdd vdd gclk0 {GATE}"
 
+    # the reset flop has Q alone, and every instance drives all three inputs
+    spec = arcs.cell_spec(RESET_FLOP)
+    for timing_type in ("setup_rising", "recovery_rising", "removal_rising"):
+        made = crosscheck.stimulus("flop_reset", timing_type, True, 100e-12, 0.4e-9, 0.2e-9, header(), 1.8)
+        lines = crosscheck.instance_lines(3, RESET_FLOP, list(spec.ports), made.sources, spec.outputs, 2e-15)
+        print(f"{timing_type}: {lines[0]}")
+        assert lines[0] == f"x3 clk3 d3 resetb3 0 0 vdd vdd q3 {RESET_FLOP}"
+        assert sorted(line.split()[0] for line in lines[1:]) == ["cq3", "vclk3", "vd3", "vresetb3"]
+
 
 def test_pwl_times_on_a_femtosecond_grid():
     assert crosscheck.pwl([(0, 0), (6.0000004e-9, 1.8), (12.3456789012e-9, 0)]) == \
@@ -379,10 +663,10 @@ def test_pwl_times_on_a_femtosecond_grid():
 
 
 def test_capacitance_instance_takes_the_cell_port_order():
-    lines, _ = crosscheck.capacitance_lines(1, CELL, PORTS, "D", {"CLK": 1.0}, 1.8)
+    lines, _ = crosscheck.capacitance_lines(1, CELL, PORTS, "D", {"CLK": 1.0}, 1.8, ("CLK", "D"))
     assert lines[0] == f"xc1 vdd cp1 0 0 vdd vdd cfloat1_q cfloat1_q_n {CELL}"
     reordered = "Q VPWR CLK VNB Q_N D VGND VPB".split()
-    lines, _ = crosscheck.capacitance_lines(1, CELL, reordered, "D", {"CLK": 0.0}, 1.8)
+    lines, _ = crosscheck.capacitance_lines(1, CELL, reordered, "D", {"CLK": 0.0}, 1.8, ("CLK", "D"))
     assert lines[0] == f"xc1 cfloat1_q vdd 0 0 cfloat1_q_n cp1 0 vdd {CELL}"
 
 

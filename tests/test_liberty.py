@@ -2,6 +2,7 @@
 
 import json
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -19,6 +20,7 @@ HEADER = CASES / "header_derate05.lib"
 FLOP = STORE / "ff.json"
 LATCH = STORE / "latch.json"
 CLOCK_GATE = STORE / "clock_gate.json"
+RESET = STORE / "reset.json"
 OTHER_RUN = STORE / "ff_other_run.json"
 GARBLED = STORE / "garbled.json"
 LIBRARY = "bistable_test"
@@ -458,7 +460,7 @@ def test_unwritable_attribute_refused(tmp_path, header):
     print("a state function holding a quote is refused")
 
 
-def run_opensta(path, tmp_path, cells):
+def run_opensta(path, tmp_path, cells, extra=()):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"
     script = tmp_path / "read_gate.tcl"
@@ -466,6 +468,7 @@ def run_opensta(path, tmp_path, cells):
     for cell in cells:
         lines.append(f"foreach pin [get_lib_pins {LIBRARY}/{cell}/*] "
                      f'{{ puts "pin {cell}/[get_full_name $pin] [get_property $pin direction]" }}')
+    lines += extra
     script.write_text("\n".join(lines) + "\n")
     result = subprocess.run([sta, "-no_init", "-no_splash", "-exit", str(script)],
                             capture_output=True, text=True, check=False)
@@ -484,3 +487,136 @@ def test_opensta_reads_clock_gate_and_latch(written_gate, tmp_path):
         assert f"pin bistable_test_clock_gate/{pin} {direction}" in lines, pin
     for pin, direction in (("D", "input"), ("GATE", "input"), ("Q", "output")):
         assert f"pin bistable_test_latch/{pin} {direction}" in lines, pin
+
+
+# A flop with an asynchronous clear beside the plain flop
+
+RESET_FF = "bistable_test_reset_ff"
+
+
+@pytest.fixture
+def written_reset(tmp_path, header):
+    path = write_library([FLOP, RESET], header, LIBRARY, tmp_path / "lib" / "reset.lib")
+    print(f"wrote {path}")
+    return path
+
+
+def timing_groups(cell, pin_name):
+    pin, = [pin for pin in cell.get_groups("pin") if text_of(pin.args[0]) == pin_name]
+    return {text_of(timing["timing_type"]): timing for timing in pin.get_groups("timing")}
+
+
+def test_reset_flop_storage_and_pins(written_reset):
+    cell = cells_of(written_reset)[RESET_FF]
+    storage, = cell.get_groups("ff")
+    assert [text_of(name) for name in storage.args] == ["IQ", "IQ_N"]
+    assert text_of(storage["clear"]) == "!RESET_B"
+    assert text_of(storage["clocked_on"]) == "CLK"
+    assert text_of(storage["next_state"]) == "D"
+    assert storage["preset"] is None
+    assert 'clear : "!RESET_B";' in written_reset.read_text()
+
+    # RESET_B is a data pin, not a clock
+    pins = {text_of(pin.args[0]): pin for pin in cell.get_groups("pin")}
+    assert list(pins) == ["CLK", "D", "RESET_B", "Q"]
+    assert pins["RESET_B"]["clock"] is None and text_of(pins["CLK"]["clock"]) == "true"
+    assert text_of(pins["RESET_B"]["direction"]) == "input"
+    assert text_of(pins["Q"]["function"]) == "IQ"
+
+    # the plain flop has no clear
+    assert cells_of(written_reset)["bistable_test_ff"].get_groups("ff")[0]["clear"] is None
+    print("ff group clears on !RESET_B")
+
+
+def test_recovery_and_removal_rise_only(written_reset):
+    timings = timing_groups(cells_of(written_reset)[RESET_FF], "RESET_B")
+    assert sorted(timings) == ["recovery_rising", "removal_rising"]
+    for timing_type, timing in timings.items():
+        assert text_of(timing["related_pin"]) == "CLK", timing_type
+        assert timing["timing_sense"] is None, timing_type
+        assert [table.group_name for table in timing.groups] == ["rise_constraint"], timing_type
+
+    # setup and hold of D keep both tables
+    timings = timing_groups(cells_of(written_reset)[RESET_FF], "D")
+    for timing_type in ("setup_rising", "hold_rising"):
+        assert [table.group_name for table in timings[timing_type].groups] == ["rise_constraint", "fall_constraint"]
+    print("recovery_rising and removal_rising hold rise_constraint alone")
+
+
+def test_clear_arc(written_reset):
+    timings = timing_groups(cells_of(written_reset)[RESET_FF], "Q")
+    assert sorted(timings) == ["clear", "rising_edge"]
+    clear = timings["clear"]
+    assert text_of(clear["related_pin"]) == "RESET_B"
+    assert text_of(clear["timing_sense"]) == "positive_unate"
+    assert [table.group_name for table in clear.groups] == ["cell_fall", "fall_transition"]
+    assert text_of(timings["rising_edge"]["timing_sense"]) == "non_unate"
+    assert [table.group_name for table in timings["rising_edge"].groups] == [
+        "cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+    print("clear arc RESET_B->Q positive_unate with cell_fall and fall_transition")
+
+
+def test_reset_tables_read_back(written_reset):
+    got = written_tables(written_reset)
+    want = store_tables(FLOP, RESET)
+    assert set(got) == set(want)
+    for key in want:
+        assert got[key] == want[key], key
+
+    # the project's reader sees the same tables, negative recovery entries included
+    tables, figures = liberty.read_written(written_reset)
+    reset_tables = sorted(key for key in tables if key[0] == RESET_FF)
+    assert reset_tables == sorted((RESET_FF,) + key[1:4] + (None, key[4]) for key in want if key[0] == RESET_FF)
+    recovery = liberty.written_arc(tables, (RESET_FF, "RESET_B", "CLK", "recovery_rising", None, "rise_constraint"))
+    stored = json.loads(RESET.read_text())
+    arc = next(arc for arc in stored["timing"] if arc["timing_type"] == "recovery_rising")
+    assert recovery["tables"]["rise_constraint"] == arc["tables"]["rise_constraint"]
+    assert recovery["tables"]["rise_constraint"][0][0] < 0
+    for absent in ((RESET_FF, "RESET_B", "CLK", "recovery_rising", None, "fall_constraint"),
+                   (RESET_FF, "Q", "RESET_B", "clear", None, "cell_rise")):
+        with pytest.raises(LibertyError, match="the library has no"):
+            liberty.written_arc(tables, absent)
+    wanted = {(RESET_FF, pin["name"], key): pin[key] for pin in stored["pins"]
+              for key in liberty.PIN_FIGURES if key in pin}
+    assert {key: value for key, value in figures.items() if key[0] == RESET_FF} == wanted
+    print(f"read back {len(reset_tables)} reset flop tables and {len(wanted)} pin figures")
+
+
+def test_garbled_reset_store_refused(tmp_path, header):
+    data = json.loads(RESET.read_text())
+    next(arc for arc in data["timing"] if arc["timing_type"] == "clear")["tables"]["cell_fall"].pop()
+    broken = tmp_path / "reset.json"
+    broken.write_text(json.dumps(data))
+    with pytest.raises(LibertyError, match="clear RESET_B->Q.*cell_fall has 2 rows for 3 entries"):
+        write_library([FLOP, broken], header, LIBRARY, tmp_path / "out" / "reset.lib")
+    broken.write_text(RESET.read_text()[:-200])
+    with pytest.raises(LibertyError, match="not valid JSON"):
+        write_library([FLOP, broken], header, LIBRARY, tmp_path / "out" / "reset.lib")
+    assert not (tmp_path / "out").exists()
+    print("a clear arc one row short and a cut-off store are refused")
+
+
+def test_opensta_reads_reset_flop(written_reset, tmp_path):
+    lines = run_opensta(written_reset, tmp_path, [RESET_FF], [f"report_lib_cell {LIBRARY}/{RESET_FF}"])
+    assert "cells 2" in lines
+    for pin, direction in (("CLK", "input"), ("D", "input"), ("RESET_B", "input"), ("Q", "output")):
+        assert f"pin {RESET_FF}/{pin} {direction}" in lines, pin
+
+    # read OpenSTA's arcs as pins, role and edges
+    report = [line.strip() for line in lines[lines.index("Timing arcs") + 1:] if line.strip()]
+    arcs = {}
+    edge = re.compile(r"[\^v] -> [\^v]")
+    for number, line in enumerate(report):
+        if re.fullmatch(r"\w+ -> \w+", line) and not edge.fullmatch(line):
+            edges = []
+            for following in report[number + 2:]:
+                if not edge.fullmatch(following):
+                    break
+                edges.append(following)
+            arcs[(line, report[number + 1])] = edges
+    assert arcs[("CLK -> RESET_B", "recovery")] == ["^ -> ^"]
+    assert arcs[("CLK -> RESET_B", "removal")] == ["^ -> ^"]
+    assert arcs[("RESET_B -> Q", "Reg Set/Clr")] == ["v -> v"]
+    assert arcs[("CLK -> Q", "Reg Clk to Q")] == ["^ -> ^", "^ -> v"]
+    print(f"OpenSTA arcs of {RESET_FF}: {sorted(arcs)}")
+

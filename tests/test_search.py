@@ -122,6 +122,21 @@ def test_warm_bracket_30_ps_off(miss):
     print(f"prediction {miss / PS:+.0f} ps off: {len(probed)} probes, {search.widened} widenings")
 
 
+@pytest.mark.parametrize("widen_count, state", [(6, "failed"), (8, "done")])
+def test_warm_bracket_100_ps_off(widen_count, state):
+    # dfrtp_4 recovery_rising at RESET_B 0.5 ns, CLK 0.5 ns: predicted about -111 ps from the corners,
+    # solved at -211.7 ps
+    boundary = -211.7 * PS
+    search = warm(-111.0 * PS, widen_count=widen_count)
+    drive(search, boundary)
+    assert search.state == state
+    if state == "done":
+        assert boundary <= search.value < boundary + RESOLUTION
+        assert search.widened == 7
+    else:
+        assert "after widening 6 times" in search.why
+
+
 def test_learned_outcomes_narrow_the_bracket_in_either_order():
     for order in ((10 * PS, 14 * PS, 12 * PS, 13 * PS), (13 * PS, 12 * PS, 14 * PS, 10 * PS)):
         search = bracket()

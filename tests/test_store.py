@@ -16,8 +16,10 @@ FLOP = CASES / "liberty" / "ff.json"
 LATCH = CASES / "liberty" / "latch.json"
 OTHER_RUN = CASES / "liberty" / "ff_other_run.json"
 CLOCK_GATE = CASES / "liberty" / "clock_gate.json"
+RESET = CASES / "liberty" / "reset.json"
 CELL = "sky130_fd_sc_hd__dfxbp_1"
 GATE_CELL = "sky130_fd_sc_hd__dlclkp_2"
+RESET_CELL = "sky130_fd_sc_hd__dfrtp_4"
 
 # the CI sample's own results store, written by `make ci-library` before the tests run
 CI_RESULTS = ROOT / "build" / "results" / "ci"
@@ -476,3 +478,191 @@ def test_clock_gate_record_unlike_its_kind(case, release_fields, tmp_path):
     with pytest.raises(store.StoreError, match=message) as caught:
         store.check_run(store.read(path), run, fields, path)
     print(caught.value)
+
+
+# A reset flop's record against a run of its own
+
+RESET_GRIDS = """
+[grids.sky130_fd_sc_hd__dfrtp_4.setup_rising]
+constrained = [0.01, 0.5, 1.5]
+related = [0.01, 0.5, 1.5]
+
+[grids.sky130_fd_sc_hd__dfrtp_4.hold_rising]
+constrained = [0.01, 0.5, 1.5]
+related = [0.01, 0.5, 1.5]
+
+[grids.sky130_fd_sc_hd__dfrtp_4.recovery_rising]
+constrained = [0.01, 0.5, 1.5]
+related = [0.01, 0.5, 1.5]
+
+[grids.sky130_fd_sc_hd__dfrtp_4.removal_rising]
+constrained = [0.01, 0.5, 1.5]
+related = [0.01, 0.5, 1.5]
+
+[grids.sky130_fd_sc_hd__dfrtp_4.rising_edge]
+transition = [0.01, 0.1, 1.5]
+load_ff = [0.5, 5.0, 50.0]
+
+[grids.sky130_fd_sc_hd__dfrtp_4.clear]
+transition = [0.01, 0.1, 1.5]
+load_ff = [0.5, 5.0, 50.0]
+"""
+
+
+def reset_run(tmp_path, edit=None):
+    """A dfrtp_4 run on the grids of reset.json under TMP_PATH, and its stored record; returns the config path."""
+    text = (ROOT / "configs" / "sky130hd_tt.toml").read_text()
+    text = text[:text.index("\n[grids.")] + "\n" + RESET_GRIDS
+    for old, new in (('name = "sky130hd_tt"', 'name = "reset_test"'),
+                     ('library = "bistable_tt"', 'library = "bistable_reset_test"'),
+                     ('lib_dir = "build/lib/tt"', f'lib_dir = "{tmp_path}/lib"'),
+                     ('results_dir = "build/results/tt"', f'results_dir = "{tmp_path}/results"')):
+        assert old in text, old
+        text = text.replace(old, new, 1)
+    text = re.sub(r"^cells = .*$", f'cells = ["{RESET_CELL}"]', text, count=1, flags=re.MULTILINE)
+    path = tmp_path / "reset.toml"
+    path.write_text(text)
+
+    # store reset.json as the run's own record of dfrtp_4
+    run = config.load(path)
+    data = json.loads(RESET.read_text())
+    data["cell"] = RESET_CELL
+    data["provenance"] = {"fields": json.loads(json.dumps(provenance.run_fields(run, ROOT / "build" / "netlists")))}
+    if edit:
+        edit(data)
+    rehashed(data)
+    run.results_dir.mkdir(parents=True)
+    stored(run.results_dir / f"{RESET_CELL}.json", data)
+    return path
+
+
+def reset_arc(data, timing_type):
+    return next(arc for arc in data["timing"] if arc["timing_type"] == timing_type)
+
+
+def test_read_a_stored_reset_flop():
+    data = store.read(RESET)
+    assert data["storage"]["attributes"]["clear"] == "!RESET_B"
+    assert sorted(reset_arc(data, "recovery_rising")["tables"]) == ["rise_constraint"]
+    assert sorted(reset_arc(data, "clear")["tables"]) == ["cell_fall", "fall_transition"]
+    assert [cell["cell"] for cell in store.read_many([FLOP, RESET])] == ["bistable_test_ff", "bistable_test_reset_ff"]
+    print(f"read {data['cell']} with {len(data['timing'])} arcs, in one run with {FLOP.name}")
+
+
+def test_reset_record_of_the_run(tmp_path, capsys):
+    path = reset_run(tmp_path)
+    run = config.load(path)
+    data, = store.read_run(run, ROOT / "build" / "netlists")
+    assert data["cell"] == RESET_CELL
+    print(f"{RESET_CELL} record with {len(data['timing'])} arcs matches its kind")
+
+    # write its library as `bistable liberty` does
+    status, err = write_liberty(path, capsys)
+    assert status == 0, err
+    text = (tmp_path / "lib" / "bistable_reset_test.lib").read_text()
+    assert 'clear : "!RESET_B";' in text
+    assert text.count('timing_type : "recovery_rising";') == 1 and text.count('timing_type : "clear";') == 1
+
+
+def recovery_with_fall_table(data):
+    arc = reset_arc(data, "recovery_rising")
+    for tables in (arc["tables"], arc["criteria"]["pushout"], arc["criteria"]["pass_fail"]):
+        tables["fall_constraint"] = copy.deepcopy(tables["rise_constraint"])
+
+
+def removal_with_fall_table(data):
+    arc = reset_arc(data, "removal_rising")
+    for tables in (arc["tables"], arc["criteria"]["pushout"], arc["criteria"]["pass_fail"]):
+        tables["fall_constraint"] = copy.deepcopy(tables["rise_constraint"])
+
+
+def recovery_fall_table_only(data):
+    arc = reset_arc(data, "recovery_rising")
+    for tables in (arc["tables"], arc["criteria"]["pushout"], arc["criteria"]["pass_fail"]):
+        tables["fall_constraint"] = tables.pop("rise_constraint")
+
+
+def clear_with_rise_delay(data):
+    arc = reset_arc(data, "clear")
+    arc["tables"]["cell_rise"] = copy.deepcopy(arc["tables"]["cell_fall"])
+
+
+def clear_without_transition(data):
+    del reset_arc(data, "clear")["tables"]["fall_transition"]
+
+
+def drop_clear(data):
+    data["timing"] = [arc for arc in data["timing"] if arc["timing_type"] != "clear"]
+
+
+def drop_recovery(data):
+    data["timing"] = [arc for arc in data["timing"] if arc["timing_type"] != "recovery_rising"]
+
+
+def storage_without_clear(data):
+    del data["storage"]["attributes"]["clear"]
+
+
+def drop_reset_pin(data):
+    data["pins"] = [pin for pin in data["pins"] if pin["name"] != "RESET_B"]
+    data["timing"] = [arc for arc in data["timing"] if "RESET_B" not in (arc["pin"], arc["related_pin"])]
+
+
+def clear_on_another_grid(data):
+    reset_arc(data, "clear")["index_2"] = [0.0005, 0.005, 0.06]
+
+
+def clear_negative_unate(data):
+    reset_arc(data, "clear")["timing_sense"] = "negative_unate"
+
+
+def recovery_axes_swapped(data):
+    arc = reset_arc(data, "recovery_rising")
+    arc["variable_1"], arc["variable_2"] = arc["variable_2"], arc["variable_1"]
+
+
+RESET_TAMPERED = {
+    "recovery with a fall_constraint": (
+        recovery_with_fall_table,
+        r"constraint arc CLK->RESET_B recovery_rising holds tables \['fall_constraint', 'rise_constraint'\], "
+        r"not \['rise_constraint'\]"),
+    "removal with a fall_constraint": (
+        removal_with_fall_table,
+        r"constraint arc CLK->RESET_B removal_rising holds tables \['fall_constraint', 'rise_constraint'\]"),
+    "recovery with its fall_constraint alone": (
+        recovery_fall_table_only, r"recovery_rising holds tables \['fall_constraint'\], not \['rise_constraint'\]"),
+    "clear arc with a cell_rise": (
+        clear_with_rise_delay,
+        r"delay arc RESET_B->Q clear holds tables \['cell_fall', 'cell_rise', 'fall_transition'\], "
+        r"not \['cell_fall', 'fall_transition'\]"),
+    "clear arc without fall_transition": (
+        clear_without_transition, r"delay arc RESET_B->Q clear holds tables \['cell_fall'\]"),
+    "clear arc removed": (drop_clear, r"lacks delay arc RESET_B->Q clear"),
+    "recovery arc removed": (drop_recovery, r"lacks constraint arc CLK->RESET_B recovery_rising"),
+    "ff group without clear": (storage_without_clear, r"storage group .* is not the cell's"),
+    "RESET_B and its arcs removed": (drop_reset_pin, r"pins .* are not the cell's"),
+    "clear arc off its grid": (clear_on_another_grid, r"delay arc RESET_B->Q clear is not on the configured grid"),
+    "clear arc negative_unate": (
+        clear_negative_unate,
+        r"delay arc RESET_B->Q clear has timing_sense 'negative_unate', not 'positive_unate'"),
+    "recovery axes swapped": (
+        recovery_axes_swapped,
+        r"recovery_rising has axes related_pin_transition, constrained_pin_transition"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(RESET_TAMPERED))
+def test_reset_record_unlike_its_kind(case, tmp_path, capsys):
+    edit, message = RESET_TAMPERED[case]
+    path = reset_run(tmp_path, edit)
+    run = config.load(path)
+    with pytest.raises(store.StoreError, match=message) as caught:
+        store.read_run(run, ROOT / "build" / "netlists")
+    print(caught.value)
+
+    # `bistable liberty` refuses it too, and leaves no library folder
+    status, err = write_liberty(path, capsys)
+    assert status == 2
+    assert re.search(message, err), err
+    assert not (tmp_path / "lib").exists()
+

@@ -11,33 +11,63 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "synth"
 ONE_FLOP = CASES / "one_flop.lib"
 FLOP_LATCH_GATE = CASES / "flop_latch_gate.lib"
+FLOP_LATCH_GATE_RESET = CASES / "flop_latch_gate_reset.lib"
+FLOP_RESET = CASES / "flop_reset.lib"
 FLOP = "sky130_fd_sc_hd__dfxbp_1"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
+RESET_FLOP = "sky130_fd_sc_hd__dfrtp_4"
 
-# regs.v holds shift_q[7:0] and count_q[3:0] in flip-flops and snapshot_q[3:0] in latches
+# regs.v holds shift_q[7:0] and count_q[3:0] in plain flip-flops, upper_q[3:0] in flip-flops cleared by
+# rst_n, and snapshot_q[3:0] in latches
 REGS_FLOPS = 8 + 4
+REGS_RESET_FLOPS = 4
 REGS_LATCHES = 4
+REGS_ALL = REGS_FLOPS + REGS_RESET_FLOPS + REGS_LATCHES
+NO_ASYNC_RESET = "dffs with async set or reset are not supported"
 
 
 def test_regs_maps_every_register(tmp_path):
-    print("map synth/regs.v onto flop_latch_gate.lib")
-    outcome = synth.run(FLOP_LATCH_GATE, tmp_path / "synth.txt")
+    print("map synth/regs.v onto flop_latch_gate_reset.lib")
+    outcome = synth.run(FLOP_LATCH_GATE_RESET, tmp_path / "synth.txt")
     assert outcome["passed"], outcome["reasons"]
-    assert outcome["registers"] == REGS_FLOPS + REGS_LATCHES
-    assert outcome["mapped_by_cell"] == {FLOP: REGS_FLOPS, LATCH: REGS_LATCHES}
+    assert outcome["registers"] == REGS_ALL
+    assert outcome["mapped_by_cell"] == {FLOP: REGS_FLOPS, RESET_FLOP: REGS_RESET_FLOPS, LATCH: REGS_LATCHES}
     text = (tmp_path / "synth.txt").read_text()
-    assert f"Registers before mapping: {REGS_FLOPS + REGS_LATCHES}" in text
+    assert f"Registers before mapping: {REGS_ALL}" in text
+    assert f"  $_DFF_PN0_: {REGS_RESET_FLOPS}" in text
     assert f"  $_DLATCH_P_: {REGS_LATCHES}" in text
-    assert f"Library registers after mapping: {REGS_FLOPS + REGS_LATCHES}" in text
+    assert f"Library registers after mapping: {REGS_ALL}" in text
+    assert f"  {RESET_FLOP}: {REGS_RESET_FLOPS}" in text
 
 
 def test_latch_left_unmapped_fails(tmp_path):
-    print("map synth/regs.v onto one_flop.lib, which has no latch cell")
-    outcome = synth.run(ONE_FLOP, tmp_path / "synth.txt")
+    print("map synth/regs.v onto flop_reset.lib, which has no latch cell")
+    outcome = synth.run(FLOP_RESET, tmp_path / "synth.txt")
     assert not outcome["passed"]
-    assert outcome["registers"] == REGS_FLOPS + REGS_LATCHES and outcome["mapped"] is None
+    assert outcome["registers"] == REGS_ALL and outcome["mapped"] is None
     assert "D latches are not supported" in outcome["reasons"][0]
     assert "Result: FAIL" in (tmp_path / "synth.txt").read_text()
+
+
+def test_reset_flop_left_unmapped_fails(tmp_path):
+    print("map synth/regs.v onto flop_latch_gate.lib, which has no reset flop")
+    outcome = synth.run(FLOP_LATCH_GATE, tmp_path / "synth.txt")
+    assert not outcome["passed"]
+    assert outcome["registers"] == REGS_ALL and outcome["mapped"] is None
+    assert "$_DFF_PN0_" in outcome["reasons"][0] and NO_ASYNC_RESET in outcome["reasons"][0]
+    assert "Result: FAIL" in (tmp_path / "synth.txt").read_text()
+
+
+def test_reset_flop_without_clear_fails(tmp_path):
+    print("map synth/regs.v onto a library whose dfrtp_4 has lost its clear attribute")
+    text = FLOP_LATCH_GATE_RESET.read_text()
+    assert text.count('clear : "!RESET_B";') == 1
+    lib = tmp_path / "no_clear.lib"
+    lib.write_text(text.replace('clear : "!RESET_B";', ""))
+    outcome = synth.run(lib, tmp_path / "synth.txt")
+    assert not outcome["passed"]
+    assert outcome["registers"] == REGS_ALL and outcome["mapped"] is None
+    assert NO_ASYNC_RESET in outcome["reasons"][0]
 
 
 def test_always_latch_maps_through_slang(tmp_path):
@@ -59,16 +89,27 @@ def test_reader_follows_the_file_suffix():
 
 
 def test_clock_gate_is_not_a_register():
-    print("read the register cells of flop_latch_gate.lib")
+    print("read the register cells of flop_latch_gate.lib and flop_latch_gate_reset.lib")
     assert synth.library_registers(FLOP_LATCH_GATE) == {FLOP, LATCH}
+    assert synth.library_registers(FLOP_LATCH_GATE_RESET) == {FLOP, LATCH, RESET_FLOP}
 
 
 def test_async_reset_fails(tmp_path):
-    print("map a flip-flop with an asynchronous reset")
+    print("map a flip-flop with an asynchronous reset onto one_flop.lib, which has no reset flop")
     outcome = synth.run(ONE_FLOP, tmp_path / "synth.txt", design=CASES / "async_reset.v", top="async_reset")
     assert not outcome["passed"]
     assert outcome["registers"] == 1 and outcome["mapped"] is None
+    assert NO_ASYNC_RESET in outcome["reasons"][0]
     assert "FAIL" in (tmp_path / "synth.txt").read_text()
+
+
+def test_async_reset_maps_onto_the_reset_flop(tmp_path):
+    print("map a flip-flop with an asynchronous reset onto flop_reset.lib")
+    outcome = synth.run(FLOP_RESET, tmp_path / "synth.txt", design=CASES / "async_reset.v", top="async_reset")
+    assert outcome["passed"], outcome["reasons"]
+    assert outcome["registers"] == 1
+    assert outcome["mapped_by_cell"] == {RESET_FLOP: 1}
+    assert "$_DFF_PN0_: 1" in (tmp_path / "synth.txt").read_text()
 
 
 def test_missing_library_fails(tmp_path):
@@ -134,6 +175,16 @@ def test_assess_leftover_and_count():
     registers, mapped, left, reasons = synth.assess(
         {"$_DFF_P_": 3, "$_DLATCH_P_": 1}, {"sky130_fd_sc_hd__dfxbp_1": 3, "$_DLATCH_P_": 1}, flops)
     assert (registers, left) == (4, {"$_DLATCH_P_": 1}) and reasons == ["1 $_DLATCH_P_ left unmapped"]
+
+    # a reset register mapped, then one left as Yosys's own cell
+    both = {"sky130_fd_sc_hd__dfxbp_1", "sky130_fd_sc_hd__dfrtp_4"}
+    before = {"$_DFF_P_": 2, "$_DFF_PN0_": 1}
+    registers, mapped, left, reasons = synth.assess(
+        before, {"sky130_fd_sc_hd__dfxbp_1": 2, "sky130_fd_sc_hd__dfrtp_4": 1}, both)
+    assert (registers, left, reasons) == (3, {}, [])
+    registers, mapped, left, reasons = synth.assess(
+        before, {"sky130_fd_sc_hd__dfxbp_1": 2, "$_DFF_PN0_": 1}, both)
+    assert left == {"$_DFF_PN0_": 1} and reasons == ["1 $_DFF_PN0_ left unmapped"]
 
     # coarse cells and designs without registers
     assert synth.assess({"$dff": 1}, {"sky130_fd_sc_hd__dfxbp_1": 1}, flops)[3]

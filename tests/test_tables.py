@@ -5,6 +5,7 @@ from pathlib import Path
 import pytest
 
 from bistable import arcs, tables
+from bistable.crossings import MeasurementError
 
 
 def points_of(grid, value):
@@ -213,7 +214,7 @@ def test_release_run_solves_the_ci_sample_first_in_its_order(monkeypatch):
         whole, nothing = tables.split_sample(solved["sample"])
         assert nothing == []
         assert keys(first) == keys(whole)
-        assert len(first) == 4 * 2 * len(spec.constraint_arcs)
+        assert len(first) == 4 * sum(len(arc.edges) for arc in spec.constraint_arcs)
         assert len(first) + len(rest) == sum(len(points) for _, _, points in solved["release"])
 
 
@@ -275,3 +276,20 @@ def test_small_grids_solve_in_waves(fake_probes, constrained, related):
         assert pushout <= point.values["pushout"] < pushout + 0.1e-12
         assert pass_fail <= point.values["pass_fail"] < pass_fail + 0.1e-12
     print(f"{len(constrained)} by {len(related)}: {len(waves)} waves, {len(runner.probes)} probes")
+
+
+@pytest.mark.parametrize("order", [0, 1], ids=["low_first", "high_first"])
+def test_slowest_side_state_takes_each_table_on_its_own(order):
+    # the delay is larger with CLK high and the slew with CLK low, as on dfrtp_4 at slow RESET_B ramps
+    low = {"Q": {"cell_fall": 0.9134, "fall_transition": 0.0833}}
+    high = {"Q": {"cell_fall": 0.9225, "fall_transition": 0.0634}}
+    measured = [low, high] if order == 0 else [high, low]
+    assert tables.slowest(measured, "test") == {"Q": {"cell_fall": 0.9225, "fall_transition": 0.0833}}
+    assert tables.slowest([low], "test") == low
+
+
+def test_slowest_refuses_a_missing_or_different_table():
+    with pytest.raises(MeasurementError, match="no side state"):
+        tables.slowest([], "test")
+    with pytest.raises(MeasurementError, match="different tables"):
+        tables.slowest([{"Q": {"cell_fall": 0.9, "fall_transition": 0.08}}, {"Q": {"cell_fall": 0.9}}], "test")

@@ -89,7 +89,7 @@ def derate_thresholds():
 def test_through_probe_edges(cell, launch, enable, output):
     spec = arcs.cell_spec(cell)
     arc = next(arc for arc in spec.delay_arcs if arc.timing_type == "combinational")
-    probe = arcs.delay_probe(spec, arc, 0.2 * NS, 2e-15, derate_thresholds(), 1.8)
+    (_, probe), = arcs.delay_probes(spec, arc, 0.2 * NS, 2e-15, derate_thresholds(), 1.8)
 
     # a 0.2 ns transition is a 0.25 ns ramp (0.2 x 0.5 / 0.4), so the 50 % crossing lies 0.125 ns in, and the
     # second edge follows the end of the first after 0.8 ns + 30 ps per fF
@@ -118,7 +118,7 @@ def test_through_probe_edges(cell, launch, enable, output):
 def test_latch_gate_edge_probe(load_ff, first_ns):
     spec = arcs.cell_spec("sky130_fd_sc_hd__dlxtp_1")
     arc = next(arc for arc in spec.delay_arcs if arc.timing_type == "rising_edge")
-    probe = arcs.delay_probe(spec, arc, 0.2 * NS, load_ff * 1e-15, derate_thresholds(), 1.8)
+    (_, probe), = arcs.delay_probes(spec, arc, 0.2 * NS, load_ff * 1e-15, derate_thresholds(), 1.8)
 
     # the first edge waits for the preconditioning pulse (0.05 ns + a 0.0125 ns ramp) to settle through the
     # load, 0.8 ns + 30 ps per fF, which passes 2.0 ns at 37.917 fF
@@ -175,3 +175,70 @@ def test_clock_gate_hold_edges(data_rising):
     assert clock[2:] == [(pytest.approx(clock_rise, abs=1e-18), True), (pytest.approx(clock_fall, abs=1e-18), False)]
     assert gate[-1] == (pytest.approx(2.25 * NS, abs=1e-18), data_rising)
     assert gate[0] == (pytest.approx(0.9 * NS + 0.00625 * NS, abs=1e-18), not data_rising)
+
+
+@pytest.mark.parametrize("timing_type, offset_ns, clock_ns, reset_ns", [
+    ("recovery_rising", 0.3, 2.25, 1.95),
+    ("recovery_rising", -0.2, 1.825, 2.025),
+    ("removal_rising", 0.3, 1.825, 2.125),
+    ("removal_rising", -0.2, 2.15, 1.95),
+])
+def test_reset_flop_recovery_and_removal_edges(timing_type, offset_ns, clock_ns, reset_ns):
+    spec = arcs.cell_spec("sky130_fd_sc_hd__dfrtp_4")
+    probe = arcs.constraint_probe(spec, timing_type, True, offset_ns * NS, 0.4 * NS, 0.2 * NS, 2e-15,
+                                  derate_thresholds(), 1.8, reference=(0.3 * NS,))
+
+    # RESET_B's 0.5 ns ramp crosses 0.25 ns in and CLK's 0.25 ns ramp 0.125 ns in; the later of the two lead
+    # times puts the edges past 1.7 ns, recovery with RESET_B first and removal with CLK first
+    clock = crossings_of(probe.sources["CLK"])
+    reset = crossings_of(probe.sources["RESET_B"])
+    print(f"{timing_type} {offset_ns} ns: CLK {clock}, RESET_B {reset}")
+    fast = 0.00625 * NS
+    assert clock == [(pytest.approx(0.05 * NS + fast, abs=1e-18), True),
+                     (pytest.approx(0.35 * NS + fast, abs=1e-18), False),
+                     (pytest.approx(clock_ns * NS, abs=1e-18), True)]
+    assert reset == [(pytest.approx(0.7 * NS + fast, abs=1e-18), False),
+                     (pytest.approx(reset_ns * NS, abs=1e-18), True)]
+    lead = clock_ns - reset_ns if timing_type.startswith("recovery") else reset_ns - clock_ns
+    assert lead == pytest.approx(offset_ns)
+    assert min(clock_ns - 0.125, reset_ns - 0.25) == pytest.approx(1.7)
+
+    # the 30 % to 70 % time of RESET_B's measured edge is its transition times the derate
+    lower = crossings_of(probe.sources["RESET_B"], 0.3 * 1.8)[-1][0]
+    upper = crossings_of(probe.sources["RESET_B"], 0.7 * 1.8)[-1][0]
+    assert upper - lower == pytest.approx(0.4 * NS * 0.5, abs=1e-18)
+
+    # D stays high, and Q must rise at CLK (recovery) or stay low once the reset has pulled it down (removal)
+    assert crossings_of(probe.sources["D"]) == [] and probe.sources["D"][0][1] == 1.8
+    if timing_type.startswith("recovery"):
+        assert [type(segment).__name__ for segment in probe.expected["Q"]] == ["Hold", "Transition", "Hold"]
+        assert probe.expected["Q"][1].launch == "v(clk)" and probe.expected["Q"][1].rising
+    else:
+        transition, hold = probe.expected["Q"]
+        assert transition.launch == "v(reset_b)" and not transition.rising and not transition.launch_rising
+        assert transition.after < 0.7 * NS and hold.high is False
+
+
+def test_reset_flop_refuses_a_falling_reset_constraint():
+    spec = arcs.cell_spec("sky130_fd_sc_hd__dfrtp_4")
+    with pytest.raises(ValueError, match="RESET_B rising only"):
+        arcs.constraint_probe(spec, "recovery_rising", False, 0.1 * NS, 0.4 * NS, 0.2 * NS, 2e-15,
+                              derate_thresholds(), 1.8)
+
+
+@pytest.mark.parametrize("clock_high", [False, True])
+def test_reset_flop_clear_probe_edges(clock_high):
+    spec = arcs.cell_spec("sky130_fd_sc_hd__dfrtp_4")
+    arc = next(arc for arc in spec.delay_arcs if arc.timing_type == "clear")
+    probes = dict(arcs.delay_probes(spec, arc, 0.4 * NS, 2e-15, derate_thresholds(), 1.8))
+    assert sorted(probes) == ["CLK=0", "CLK=1"]
+    probe = probes[f"CLK={int(clock_high)}"]
+
+    # a clocked 1, then RESET_B falls over a 0.5 ns ramp from 1.7 ns, crossing 0.25 ns in; CLK is high again
+    # from 0.7 ns for the other side state
+    fast = 0.00625 * NS
+    wanted = [(0.05 * NS + fast, True), (0.35 * NS + fast, False)] + ([(0.7 * NS + fast, True)] if clock_high else [])
+    assert crossings_of(probe.sources["CLK"]) == [(pytest.approx(time, abs=1e-18), rising) for time, rising in wanted]
+    assert crossings_of(probe.sources["RESET_B"]) == [(pytest.approx(1.95 * NS, abs=1e-18), False)]
+    assert crossings_of(probe.sources["D"]) == [] and probe.sources["D"][0][1] == 1.8
+    assert probe.marks["edges"] == [(pytest.approx(1.7 * NS, abs=1e-18), "RESET_B", False, {"Q": False})]

@@ -1,4 +1,4 @@
-// Flip-flop with an asynchronous reset, which the library cannot map
+// Flip-flop with an active-low asynchronous reset
 
 module async_reset (
     input  wire clk,

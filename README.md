@@ -1,6 +1,6 @@
 # bistable-drift-bench
 
-bistable-drift-bench characterises the setup, hold and clock-to-output timing of sequential cells of the sky130A `sky130_fd_sc_hd` library with ngspice and writes Liberty that OpenSTA and Yosys read. Every number in the written library comes from the bench's own ngspice runs on the kit's device models (`libs.tech/combined/sky130.lib.spice`) and on netlists that Magic extracts from the kit's layouts.
+bistable-drift-bench characterises the setup, hold, recovery, removal and clock-to-output timing of sequential cells of the sky130A `sky130_fd_sc_hd` library with ngspice and writes Liberty that OpenSTA and Yosys read. Every number in the written library comes from the bench's own ngspice runs on the kit's device models (`libs.tech/combined/sky130.lib.spice`) and on netlists that Magic extracts from the kit's layouts.
 
 The library holds these cells at the typical corner.
 
@@ -9,6 +9,7 @@ The library holds these cells at the typical corner.
 | `sky130_fd_sc_hd__dfxbp_1` | flip-flop, `ff` group, outputs Q and Q_N | D setup_rising and hold_rising (CLK) | CLK to Q and Q_N, rising_edge |
 | `sky130_fd_sc_hd__dlxtp_1` | latch transparent while GATE is high, `latch` group | D setup_falling and hold_falling (GATE) | GATE to Q, rising_edge; D to Q, combinational |
 | `sky130_fd_sc_hd__dlclkp_2` | integrated clock gate, `clock_gating_integrated_cell : "latch_posedge"` with a statetable | GATE setup_rising and hold_rising (CLK) | CLK to GCLK, combinational |
+| `sky130_fd_sc_hd__dfrtp_4` | flip-flop with active-low reset, `ff` group with `clear : "!RESET_B"` | D setup_rising and hold_rising (CLK) with RESET_B high; RESET_B recovery_rising and removal_rising (CLK), rise_constraint only | CLK to Q, rising_edge; RESET_B to Q, clear, cell_fall and fall_transition only |
 
 The release library is built outside CI and committed, and CI characterises a fixed sample of it afresh and ties the two together. On a fresh machine of the project's kind:
 
@@ -31,7 +32,7 @@ make check             # characterises the CI sample only, then runs the tests, 
 |---|---|
 | ngspice 45 | every transient |
 | Magic | C-only extraction of the kit's cell layouts |
-| OpenSTA (`sta`) | reading the Liberty and timing the flop-to-flop, flop-to-latch and gated-clock paths |
+| OpenSTA (`sta`) | reading the Liberty and timing the flop-to-flop, flop-to-latch, gated-clock and reset-release paths |
 | Yosys | mapping a small sequential design onto the library |
 | `signoff` | the sign-off of the written library |
 
@@ -46,7 +47,7 @@ make check             # characterises the CI sample only, then runs the tests, 
 | `bistable liberty CONFIG` | writes `build/lib/.../LIBRARY.lib` from the results store |
 | `bistable unseen CONFIG` | solves fresh constraint points off the grid and compares them with the interpolated tables |
 | `bistable kitcompare CONFIG --csv FILE` | constraint agreement with the kit's tables, from the pairs that signoff writes |
-| `bistable crosscheck CONFIG` | written setup, hold and pin capacitance against a separately written ngspice deck |
+| `bistable crosscheck CONFIG` | written setup, hold, recovery, removal and pin capacitance against a separately written ngspice deck |
 | `bistable paths CONFIG` | times the flop-to-flop, flop-to-latch and gated-clock paths in OpenSTA and in ngspice, arrival and capture |
 | `bistable synth CONFIG` | maps `synth/regs.v` onto the library with Yosys |
 | `bistable refine CONFIG` | the grid study that chooses the committed grids, for every cell or those that `--cells` names |
@@ -92,8 +93,8 @@ Each run locks its work folder through a `.lock` file beside it. A second run on
 | entry tie (`bistable tie`) | every entry and index value of the fresh CI library equals the release library's at the same point, as printed |
 | constraint agreement with the kit | median error at most 25 % over max(\|kit\|, 10 ps), the specification's figure |
 | unseen constraint points | worst error at most 5 % or 2 ps, whichever is larger |
-| cross-check of written values | setup and hold work 5 % or 2 ps above the written value and fail as far below it; pin capacitance within 5 % |
-| timed paths (flop to flop, flop to latch, gated clock) | arrival and capture offsets within 10 % of ngspice |
+| cross-check of written values | setup, hold, recovery and removal work 5 % or 2 ps above the written value and fail as far below it; pin capacitance within 5 % |
+| timed paths (flop to flop, flop to latch, gated clock, reset release) | arrival and capture offsets within 10 % of ngspice |
 | Yosys mapping | every register of `synth/regs.v` mapped onto the library |
 
 When a tie fails, the report names the provenance fields or the entries that differ. Rebuild the release library with `make library sample` and commit it.
