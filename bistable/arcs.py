@@ -1,6 +1,6 @@
 """Cell kinds, arcs and probe timelines"""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 from .crossings import Hold, Transition
 
@@ -30,7 +30,7 @@ LATCH = Timeline(pre_rise=0.05e-9, pre_fall=0.45e-9, old_value_edge=0.6e-9, firs
 CLOCK_GATE = Timeline(pre_rise=0.05e-9, pre_fall=0.65e-9, old_value_edge=0.9e-9, first_free=2.0e-9)
 
 # The reset flop's recovery and removal probes clock a 1 into Q and then pull RESET_B low at the old-value
-# edge, so that Q falls before the measured edges; these start 1.0 ns later, as a flop's do.
+# edge, so that Q falls before the measured edges; these start 1.0 ns after RESET_B's fall has ended.
 RESET = Timeline(pre_rise=0.05e-9, pre_fall=0.35e-9, old_value_edge=0.7e-9, first_free=1.7e-9)
 
 PRE_RISE = FLOP.pre_rise
@@ -415,25 +415,31 @@ def reset_constraint_probe(timing_type, data_rising, offset, constrained_slew, r
                            reference=None):
     """A recovery_rising or removal_rising probe of RESET_B against CLK, with D high throughout.
 
-    A clocked 1 sets Q high and RESET_B then pulls it low, so that the measured edges start from a real
-    transition. Recovery is judged on Q rising at CLK within P of the CLK-to-Q reference. Removal is judged
+    A clocked 1 sets Q high and RESET_B then pulls it low, falling with the constrained transition, so that
+    the measured edges start from a real transition. Recovery is judged on Q rising at CLK within P of the CLK-to-Q reference. Removal is judged
     on Q staying low after the reset has pulled it down.
     """
     if not data_rising:
         raise ValueError("recovery and removal are measured with RESET_B rising only")
     recovery = timing_type.startswith("recovery")
     fast = thresholds.ramp(FAST_TRANSITION, True)
-    placed = _place(RESET, recovery, offset, thresholds, related_slew, True, constrained_slew, True)
+
+    # RESET_B falls with the table's transition too, because the removal time remembers how it fell: on the
+    # reset-release path, whose flop pulls RESET_B down in about 110 ps, it came out 5 ps lower than after a
+    # 10 ps fall, and 1 ns or 2 ns more of reset did not change that
+    fall_ramp = thresholds.ramp(constrained_slew, False)
+    timeline = replace(RESET, first_free=RESET.first_free + fall_ramp)
+    placed = _place(timeline, recovery, offset, thresholds, related_slew, True, constrained_slew, True)
     clock_edges = [(RESET.pre_rise, fast, vdd), (RESET.pre_fall, fast, 0.0),
                    (placed.related_start, placed.related_ramp, vdd)]
-    reset_edges = [(RESET.old_value_edge, fast, 0.0), (placed.constrained_start, placed.constrained_ramp, vdd)]
+    reset_edges = [(RESET.old_value_edge, fall_ramp, 0.0), (placed.constrained_start, placed.constrained_ramp, vdd)]
 
     end = max(placed.related_start + placed.related_ramp + OUTPUT_WINDOW,
               placed.constrained_start + placed.constrained_ramp + INPUT_SETTLE)
     if recovery:
         expected = [
-            Hold(high=False, start=RESET.first_free),
-            Transition(rising=True, launch="v(clk)", launch_rising=True, after=RESET.first_free,
+            Hold(high=False, start=timeline.first_free),
+            Transition(rising=True, launch="v(clk)", launch_rising=True, after=timeline.first_free,
                        reference=_first(reference)),
             Hold(high=True),
         ]

@@ -268,14 +268,16 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
 
     # build the constrained pin, which a hold instance starts on the new value and then parks on the old one;
     # RESET_B is parked low the same way, so that it pulls a clocked 1 on Q down before it is released
+    # RESET_B falls with the constrained transition, because the removal time depends on how it fell
     parked = reset or not setup
+    park_ramp = ramp(thresholds, constrained_slew, not data_rising) if reset else fast
     data = Wave(new if parked else old)
     if parked:
-        data.move(OLD_EDGE, fast, old)
+        data.move(OLD_EDGE, park_ramp, old)
     if data_cross is not None:
-        if reset and data_start < OLD_EDGE + fast + RESET_HELD:
-            raise CrosscheckError(f"RESET_B rises {(data_start - OLD_EDGE - fast) * 1e12:.1f} ps after its fall, "
-                                  f"less than the {RESET_HELD * 1e12:.0f} ps that Q needs to settle low")
+        if reset and data_start < OLD_EDGE + park_ramp + RESET_HELD:
+            raise CrosscheckError(f"RESET_B rises {(data_start - OLD_EDGE - park_ramp) * 1e12:.1f} ps after its "
+                                  f"fall, less than the {RESET_HELD * 1e12:.0f} ps that Q needs to settle low")
         data.cross(data_cross, data_ramp, new, data_share)
     steady = {}
 

@@ -20,6 +20,7 @@ from .thresholds import read_header
 FLOP = "sky130_fd_sc_hd__dfxbp_1"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_2"
+RESET_FLOP = "sky130_fd_sc_hd__dfrtp_4"
 STA_DIR = Path(__file__).resolve().parent.parent / "sta"
 NETLIST_DIR = Path("build/netlists")
 REPORT_PATH = Path("build/reports/paths.txt")
@@ -69,7 +70,9 @@ RAILS = {"ground": "vgnd", "power": "vpwr"}
 
 EDGES = ("rise", "fall")
 CHECKS = ("setup", "hold")
-SECTIONS = [(check, edge) for check in CHECKS for edge in EDGES]
+
+# checks whose data must arrive before the capture edge, reported as max paths
+LATE_CHECKS = ("setup", "recovery")
 
 
 class PathError(Exception):
@@ -215,8 +218,9 @@ def parse_units(lines):
 
 
 def parse_check(check, edge, lines, endpoint="capture", pin="D"):
-    """One setup or hold check to ENDPOINT/PIN, with the capture offset at which its slack would be zero."""
+    """One setup, hold, recovery or removal check to ENDPOINT/PIN, with the capture offset of zero slack."""
     label = f"{check} {edge}"
+    late = check in LATE_CHECKS
     for line in lines:
         if line.strip() and not any(pattern.match(line) for pattern in REPORT_LINES):
             raise ReportError(f"{label}: unparsed report line {line!r}")
@@ -224,7 +228,7 @@ def parse_check(check, edge, lines, endpoint="capture", pin="D"):
     if f"Endpoint: {endpoint} " not in text or "Startpoint: launch " not in text:
         raise ReportError(f"{label}: the path is not launch to {endpoint}")
     path_type = re.search(r"^Path Type: (max|min)$", text, re.MULTILINE)
-    if not path_type or path_type.group(1) != ("max" if check == "setup" else "min"):
+    if not path_type or path_type.group(1) != ("max" if late else "min"):
         raise ReportError(f"{label}: wrong or missing path type")
 
     def one(pattern, what):
@@ -255,7 +259,7 @@ def parse_check(check, edge, lines, endpoint="capture", pin="D"):
     borrowing = "Time Borrowing Information" in text
     if borrowing:
         if check != "setup":
-            raise ReportError(f"{label}: a hold check borrows time")
+            raise ReportError(f"{label}: a {check} check borrows time")
         width = float(one(rf"^\S+ nominal pulse width\s+({NUMBER})$", "nominal pulse width")[0])
         library = float(one(rf"^library setup time\s+({NUMBER})$", "library setup time")[0])
         limit = float(one(rf"^max time borrow\s+({NUMBER})$", "max time borrow")[0])
@@ -265,19 +269,19 @@ def parse_check(check, edge, lines, endpoint="capture", pin="D"):
                               f"does not reach the closing edge")
         capture += width
     else:
-        # OpenSTA shows a setup requirement negated in its delay column, a hold requirement as is
+        # OpenSTA shows a setup or recovery requirement negated in its delay column, a hold or removal one as is
         pattern = rf"^\s*({NUMBER})\s+{NUMBER}\s+library {check} time$"
         library = float(one(pattern, f"library {check} time")[0])
-    requirement = -library if check == "setup" else library
+    requirement = -library if late else library
 
     # check the report's own arithmetic
     required = float(one(rf"^\s*({NUMBER})\s+data required time$", "data required time")[0])
-    margin = required - arrival if check == "setup" else arrival - required
+    margin = required - arrival if late else arrival - required
     if abs(margin - slack) > 2e-4:
         raise ReportError(f"{label}: arrival {arrival}, required {required} and slack {slack} do not agree")
 
     # find the capture offset of zero slack from the closing capture edge
-    offset = capture - launch - slack if check == "setup" else capture - launch + slack
+    offset = capture - launch - slack if late else capture - launch + slack
     return Check(arrival=(arrival - launch) * 1e-9, requirement=requirement * 1e-9, slack=slack * 1e-9, edge=edge,
                  offset=offset * 1e-9)
 
@@ -344,23 +348,27 @@ def report_sections(text, names):
     return sections
 
 
-def sta_figures(checks, latency=None):
-    """Arrival and zero-slack capture offsets from the parsed checks, with the clock latency if given."""
+def sta_figures(checks, latency=None, names=CHECKS, edges=EDGES):
+    """Arrival and zero-slack capture offsets from the parsed checks, with the clock latency if given.
+
+    NAMES are the late check (setup or recovery) and the early one (hold or removal).
+    """
+    late_name, early_name = names
     figures = {}
-    for edge in EDGES:
-        setup = checks[("setup", edge)]
-        hold = checks[("hold", edge)]
-        if abs(setup.arrival - hold.arrival) > 1e-13:
-            raise ReportError(f"{edge}: setup and hold paths disagree on the arrival")
-        figures[f"arrival {edge}"] = setup.arrival
-        figures[f"setup offset {edge}"] = setup.offset
-        figures[f"hold offset {edge}"] = hold.offset
+    for edge in edges:
+        late = checks[(late_name, edge)]
+        early = checks[(early_name, edge)]
+        if abs(late.arrival - early.arrival) > 1e-13:
+            raise ReportError(f"{edge}: {late_name} and {early_name} paths disagree on the arrival")
+        figures[f"arrival {edge}"] = late.arrival
+        figures[f"{late_name} offset {edge}"] = late.offset
+        figures[f"{early_name} offset {edge}"] = early.offset
 
         # check the offsets against arrival and requirement, which agree while the capture clock has no cells
-        if abs(setup.offset - (setup.arrival + setup.requirement)) > 2e-13:
-            raise ReportError(f"setup {edge}: the slack does not match arrival plus setup")
-        if abs(hold.offset - (hold.arrival - hold.requirement)) > 2e-13:
-            raise ReportError(f"hold {edge}: the slack does not match arrival minus hold")
+        if abs(late.offset - (late.arrival + late.requirement)) > 2e-13:
+            raise ReportError(f"{late_name} {edge}: the slack does not match arrival plus {late_name}")
+        if abs(early.offset - (early.arrival - early.requirement)) > 2e-13:
+            raise ReportError(f"{early_name} {edge}: the slack does not match arrival minus {early_name}")
     if latency:
         figures.update(latency)
     return figures
@@ -546,6 +554,8 @@ class Design:
     title = ""
     cells = ()
     endpoint = ("capture", "D")
+    checks = CHECKS
+    edges = EDGES
     searches = ()
     latency_pin = None
 
@@ -558,7 +568,7 @@ class Design:
         return f"path_{self.name}.sp"
 
     def sections(self):
-        names = [f"{check} {edge}" for check, edge in SECTIONS]
+        names = [f"{check} {edge}" for check in self.checks for edge in self.edges]
         return names + (["clock latency"] if self.latency_pin else [])
 
     def parse_report(self, text):
@@ -566,9 +576,9 @@ class Design:
         sections = report_sections(text, self.sections())
         instance, pin = self.endpoint
         checks = {(check, edge): parse_check(check, edge, sections[f"{check} {edge}"], instance, pin)
-                  for check, edge in SECTIONS}
+                  for check in self.checks for edge in self.edges}
         latency = parse_latency(sections["clock latency"], self.latency_pin) if self.latency_pin else None
-        return sta_figures(checks, latency)
+        return sta_figures(checks, latency, self.checks, self.edges)
 
     def hand(self, lib_path, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION):
         """Launch clock-to-output at the path's slew and load, looked up in the written tables."""
@@ -882,7 +892,88 @@ class GatedClock(Design):
     )
 
 
-DESIGNS = (FlopToFlop(), FlopToLatch(), GatedClock())
+# reset release
+
+
+class ResetRelease(Design):
+    """A dfxbp_1 driving RESET_B of a dfrtp_4 whose D is tied high, both on one clock."""
+
+    name = "reset"
+    title = f"{FLOP} to {RESET_FLOP} RESET_B, D tied high"
+    cells = (FLOP, RESET_FLOP)
+    endpoint = ("capture", "RESET_B")
+    checks = ("recovery", "removal")
+
+    # recovery and removal are rise_constraint tables, so only the release of the reset is timed
+    edges = ("rise",)
+
+    # The launch flop holds RESET_B high while the capture flop clocks in its 1 and then clears it, so Q makes a
+    # real transition at the measured edge. This is the launch data that a capture cell at the new value gets.
+    searches = (SearchPlan("recovery", False, "new"), SearchPlan("removal", True, "new"))
+
+    def references(self, rising):
+        return {"recovery": Copy("new", REFERENCE_OFFSET)}
+
+    def hand(self, lib_path, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION):
+        lookups = super().hand(lib_path, wire_cap, clock_transition)
+        return {"arrival rise": lookups["arrival rise"]}
+
+    def copy_lines(self, index, copy, rising, bench, launch):
+        if not rising:
+            raise PathError("the reset path is timed on RESET_B rising only")
+        i = index
+        return "\n".join(
+            [f"* copy {i}, capture CLK at offset {copy.offset * 1e12:.3f} ps"]
+            + self.launch_side(i, copy, rising, bench, launch)
+            + [
+                f"vclk2_{i} clk2_{i} 0 {pulses(CAPTURE_PRECONDITION, launch + copy.offset, bench)}",
+                place(f"xcapture_{i}", RESET_FLOP, bench,
+                      {"CLK": f"clk2_{i}", "D": "vpwr", "RESET_B": f"d2_{i}", "Q": f"q2_{i}"}),
+                f"cload_{i} q2_{i} 0 {bench.constraint_load:.6g}",
+            ]
+        )
+
+    @staticmethod
+    def release(index, reference=None):
+        """Q, cleared by the reset, rises on the capture edge and holds the 1."""
+        return [
+            Hold(high=False, start=SETTLED),
+            Transition(rising=True, launch=f"v(clk2_{index})", launch_rising=True, after=SETTLED,
+                       reference=reference),
+            Hold(high=True),
+        ]
+
+    def judge(self, waves, index, kind, rising, bench, tstop, measured):
+        """Whether Q rose on CLK (recovery side) or stayed cleared (removal side)."""
+        if kind == "recovery":
+            expected = self.release(index, measured["recovery"])
+        elif kind == "removal":
+            expected = [Hold(high=False, start=SETTLED)]
+        else:
+            raise PathError(f"unknown check {kind!r}")
+        return judge(waves, f"v(q2_{index})", expected, bench.levels, tstop).passes("pushout")
+
+    def measure(self, waves, index, rising, bench, tstop, launch):
+        """The capture flop's CLK-to-Q delay long after the release and the arrival, from the reference copy."""
+        recovery = index["recovery"]
+        return {
+            "recovery": delays(waves, recovery, self.release(recovery), bench, tstop, "released")[0],
+            "arrival": arrival(waves, recovery, rising, bench, launch),
+        }
+
+    def figures(self, edge, offsets, measured, rounds):
+        return {
+            f"arrival {edge}": measured["arrival"],
+            f"recovery offset {edge}": offsets["recovery"],
+            f"removal offset {edge}": offsets["removal"],
+            f"reference {edge}": measured["recovery"],
+            f"rounds {edge}": rounds,
+        }
+
+    details = (("capture CLK-to-Q, reset released", "reference {}"),)
+
+
+DESIGNS = (FlopToFlop(), FlopToLatch(), GatedClock(), ResetRelease())
 DESIGN = {design.name: design for design in DESIGNS}
 
 
@@ -967,7 +1058,7 @@ def measure(config, designs, work_dir, netlist_dir=NETLIST_DIR, wire_cap=WIRE_CA
     merged = {design.name: {} for design in designs}
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [(design, pool.submit(measure_edge, design, edge, setting, config.search, work_dir, stopping))
-                   for design in designs for edge in EDGES]
+                   for design in designs for edge in design.edges]
         try:
             for design, future in futures:
                 merged[design.name].update(future.result())
@@ -1006,6 +1097,7 @@ def write_report(path, result):
         f"offsets at the passing end, resolution {result['resolution'] * 1e12:g} ps",
     ]
     details = {design.name: design.details for design in DESIGNS}
+    edges = {design.name: design.edges for design in DESIGNS}
     for name, design in result["designs"].items():
         lines += [
             "",
@@ -1021,14 +1113,15 @@ def write_report(path, result):
 
         # list the ngspice figures behind the table
         measured = design["ngspice"]
-        lines += ["", f"{'ngspice detail':<34}{'rise ps':>10}{'fall ps':>10}"]
+        columns = edges.get(name, EDGES)
+        lines += ["", f"{'ngspice detail':<34}" + "".join(f"{edge + ' ps':>10}" for edge in columns)]
         for label, key in details.get(name, ()):
-            values = [measured.get(key.format(edge)) for edge in EDGES]
+            values = [measured.get(key.format(edge)) for edge in columns]
             if None not in values:
-                lines.append(f"{label:<34}{values[0] * 1e12:>10.2f}{values[1] * 1e12:>10.2f}")
-        rounds = [measured.get(f"rounds {edge}") for edge in EDGES]
+                lines.append(f"{label:<34}" + "".join(f"{value * 1e12:>10.2f}" for value in values))
+        rounds = [measured.get(f"rounds {edge}") for edge in columns]
         if None not in rounds:
-            lines.append(f"{'ngspice rounds':<34}{rounds[0]:>10}{rounds[1]:>10}")
+            lines.append(f"{'ngspice rounds':<34}" + "".join(f"{count:>10}" for count in rounds))
         lines.append(f"{'worst':<20}{design['worst']}, {design['worst_error'] * 100:.2f} %")
     lines += [
         "",

@@ -39,7 +39,7 @@ First review
      - high
      - dfrtp_4 RESET_B to Q fall_transition has its knee in the last slew interval, and a delay grid capped at 7 points cannot add a point.
      - Every axis may grow to the count limit of 24 points (``COUNT_LIMIT`` in ``bistable/refine.py``).
-     - ``bistable refine`` runs the study on every delay arc built so far (dfxbp_1 CLK to Q and Q_N, dlxtp_1 GATE to Q and D to Q, dlclkp_2 CLK to GCLK), and signoff's arcs check judges between points. dfrtp_4 is not built yet.
+     - ``bistable refine`` runs the study on every delay arc (dfxbp_1 CLK to Q and Q_N, dlxtp_1 GATE to Q and D to Q, dlclkp_2 CLK to GCLK, dfrtp_4 CLK to Q and RESET_B to Q), and signoff's arcs check judges between points. The study of dfrtp_4's clear arc grew its transition axis from 7 to 9 points, both new ones (0.863 and 1.075 ns) in the last interval, and its load axis to 9 (``doc/results.rst``).
    * - 6
      - medium
      - dfxbp_1 hold_rising rise, where the 2 ps floor applies: both axes pass their midpoint test, yet a cell centre is off by more than 2 ps.
@@ -98,8 +98,8 @@ The second review read the plan and the specification and simulated nothing. Its
    * - 2
      - medium
      - Recovery, removal and pin capacitance have no independent check, so a factor of 2 or an exchange passes every row.
-     - ``bistable crosscheck`` reads the written Liberty and checks each written pin capacitance within 5 % of a resistor-driven charge measured by ngspice's own integral, and each setup and hold value at one grid point (it must work 5 % or 2 ps above the value and fail the same margin below it), in a deck written apart from the characterisation.
-     - ``bistable crosscheck`` in every CI run, and ``tests/test_crosscheck.py``, which checks that values far too large fail. Recovery and removal come with dfrtp_4, which is not built, and the rule stands in ``signoff/pending``.
+     - ``bistable crosscheck`` reads the written Liberty and checks each written pin capacitance within 5 % of a resistor-driven charge measured by ngspice's own integral, and each setup, hold, recovery and removal value at one grid point (it must work 5 % or 2 ps above the value and fail the same margin below it), in a deck written apart from the characterisation.
+     - ``bistable crosscheck`` in every CI run, with dfrtp_4's recovery_rising and removal_rising at the middle point of each written table, and ``tests/test_crosscheck.py``, which checks that values far too large fail, and that copies of the CI library with setup and hold exchanged, recovery and removal exchanged, rise and fall tables exchanged, or recovery and removal negated each show an unexpected outcome.
    * - 3
      - medium
      - A drift report that lists every changed provenance field blames a comment-only model change for a reltol drift, and blames another cell's netlist for an irreproducible drift.
@@ -265,4 +265,39 @@ These faults were found while dlxtp_1 and dlclkp_2 were built, by the CI sample 
      - The latch hold probe and the blocked clock-gate probes make no transition at their measured edge, so their reference delay is that of the preconditioning edge (GATE to Q when GATE opens, the GCLK pulse of the preconditioning CLK pulse), the same at every table point.
      - No change. Their pushout criterion is decided by the glitch limit, as the specification's table asks, and ``doc/method.rst`` says so.
      - ``tests/test_arcs.py`` checks that these probes' references are positive and that a hold far too early fails.
+
+Reset flop
+----------
+
+These faults were found while dfrtp_4 was built, by its grid study, by its delay probes and by reading the results store's checks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - R1
+     - high
+     - The grid study of dfrtp_4 recovery_rising stopped at RESET_B 0.5 ns, CLK 0.5 ns. The prediction from the four corners of the 3 by 3 grid was about -111 ps, the value is -211.7 ps, and six widenings of the 3 ps warm bracket reach only 96 ps from the prediction, so no bracket formed.
+     - ``widen_count`` is 8, which reaches about 380 ps. A bracket that forms within six widenings ends where it did.
+     - ``tests/test_search.py`` solves that case with 8 and fails it with 6. The study then passed (``doc/results.rst``).
+   * - R2
+     - medium
+     - dfrtp_4 RESET_B to Q depends on the level of CLK. At a RESET_B transition of 1.5 ns and 0.5 fF the fall_transition is 83.3 ps with CLK low and 63.4 ps with CLK high, while cell_fall is 913.4 and 922.5 ps, so the slowest side state of the delay is not that of the slew.
+     - The clear arc is measured in both side states at every point, and each table takes the larger value, so a delay and its slew can come from different side states.
+     - ``tests/test_tables.py`` checks that each table takes its own largest value, with the side states in both orders, and that a side state with another set of tables fails. signoff's arcs check judges the clear tables at a grid point and between points.
+   * - R3
+     - medium
+     - The results store's check of a run accepted a clear arc stored as negative_unate, and an arc whose two axis variables were exchanged. dfrtp_4's constraint axes share their index values, so an exchanged arc would have been written transposed.
+     - ``store.check_run`` checks every arc's timing_sense against the cell's kind and its axis variables against the order the bench writes.
+     - ``tests/test_store.py`` refuses both, and eight other records unlike the reset flop's kind (a fall table on recovery or removal, a cell_rise on the clear arc, a missing arc, the ff group without clear, RESET_B missing, an arc off its grid).
+   * - R4
+     - high
+     - The reset-release path on a first dfrtp_4 library (3 by 3 tables, RESET_B falling in 10 ps in the probes): OpenSTA's offset of zero removal slack was 36.5 ps against ngspice's 51.7 ps, 29 % off against the 10 % bound. The removal time remembers how RESET_B fell: after the path flop's fall of about 110 ps it came out 5 ps lower than after a 10 ps fall, whatever the time held low after it. The other 10 ps came from the coarse table.
+     - The recovery and removal probes let RESET_B fall with the constrained transition as well, and the measured edges start 1.0 ns after that fall ends. The cross-check's own stimulus does the same. The grid study of recovery and removal was run again with these probes.
+     - ``bistable paths`` in every CI run on the release library, and ``tests/test_thresholds.py``, which places both RESET_B edges by hand on the header with a derate of 0.5. At the path's slews the probe gives 313.3 ps against 312.8 ps on the path.
 

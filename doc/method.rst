@@ -42,7 +42,7 @@ The latch (dlxtp_1) is transparent while GATE is high, so its Q is launched by D
 
 The clock gate (dlclkp_2) is judged on GCLK over a whole CLK pulse, which stays high for 1.0 ns between its two ramps of the related transition. Where the measured pulse must pass (setup rise, hold fall), GCLK must rise within P of its reference, stay within G of the supply until CLK falls, and fall within P of its own reference. Where it must be blocked (setup fall, hold rise), GCLK must stay within G of ground over the whole window. The preconditioning CLK pulse (0.05 to 0.65 ns) stores GATE's first level in the gate's latch, GATE's old value follows at 0.9 ns for a hold probe, and the measured edges start at 2.0 ns. A blocked probe's only transitions are the GCLK pulse of its preconditioning pulse, so its reference delays are those of that pulse, and so is a latch hold probe's (the GATE-to-Q delay of the opening edge). For these probes the pushout criterion is decided by the glitch limit alone.
 
-The reset flop (dfrtp_4) is probed for D setup and hold exactly as the plain flop, with RESET_B held high from the start. Its recovery and removal probes hold D high throughout. A CLK pulse from 0.05 to 0.35 ns clocks a 1 into Q, and RESET_B falls at 0.7 ns, so Q makes a real transition to 0 before the measured edges, which start at 1.7 ns. RESET_B then rises with the constrained transition and CLK with the related one. Recovery is the time by which RESET_B's delay-threshold crossing precedes CLK's, and Q must rise on CLK within P of the CLK-to-Q reference, which is taken with RESET_B released a full window before CLK. Removal is the time by which RESET_B's crossing follows CLK's, and Q must stay within G of ground from the reset's fall to the end of the window. The reference delay of a removal probe is the RESET_B-to-Q delay of that fall, which does not depend on the offset, so its pushout criterion is decided by the glitch limit alone. Both are rise_constraint tables only, because RESET_B is measured rising.
+The reset flop (dfrtp_4) is probed for D setup and hold exactly as the plain flop, with RESET_B held high from the start. Its recovery and removal probes hold D high throughout. A CLK pulse from 0.05 to 0.35 ns clocks a 1 into Q, and RESET_B falls from 0.7 ns with the constrained transition, so Q makes a real transition to 0 before the measured edges, which start 1.0 ns after the end of that fall. RESET_B then rises with the constrained transition and CLK with the related one. The removal time remembers how RESET_B fell. On the reset-release path, whose flop pulls RESET_B down in about 110 ps, removal came out 5 ps lower than after a 10 ps fall, and 1 ns or 2 ns more of reset did not change that. On a first library of 3 by 3 tables the path check's removal offset missed ngspice's by 29 % (36.5 against 51.7 ps), 10 ps of it from the coarse table and 5 ps from the fast fall. With both edges at the table's transition the probe gives 313.3 ps at that point (RESET_B 0.1096 ns, CLK 0.05 ns) against 312.8 ps on the path. Recovery is the time by which RESET_B's delay-threshold crossing precedes CLK's, and Q must rise on CLK within P of the CLK-to-Q reference, which is taken with RESET_B released a full window before CLK. Removal is the time by which RESET_B's crossing follows CLK's, and Q must stay within G of ground from the reset's fall to the end of the window. The reference delay of a removal probe is the RESET_B-to-Q delay of that fall, which does not depend on the offset, so its pushout criterion is decided by the glitch limit alone. Both are rise_constraint tables only, because RESET_B is measured rising.
 
 .. list-table::
    :header-rows: 1
@@ -220,7 +220,7 @@ Kit comparison
 Timed paths
 -----------
 
-``bistable paths CONFIG --lib LIBRARY`` times three small designs in OpenSTA on the library that you give it, simulates each of them at transistor level in ngspice, and compares the two. Each design has its own Verilog netlist and Tcl script under ``sta/`` and its own deck template under ``bistable/decks/``, and one runner drives them all.
+``bistable paths CONFIG --lib LIBRARY`` times four small designs in OpenSTA on the library that you give it, simulates each of them at transistor level in ngspice, and compares the two. Each design has its own Verilog netlist and Tcl script under ``sta/`` and its own deck template under ``bistable/decks/``, and one runner drives them all.
 
 .. list-table::
    :header-rows: 1
@@ -241,6 +241,10 @@ Timed paths
      - ``sta/gated.v``, ``sta/gated.tcl``, ``path_gated.sp``
      - dfxbp_1 Q into the GATE pin of a dlclkp_2, whose GCLK clocks a second dfxbp_1
      - OpenSTA's clock gating setup and hold checks on GATE at CLK rising
+   * - reset
+     - ``sta/reset.v``, ``sta/reset.tcl``, ``path_reset.sp``
+     - dfxbp_1 Q into the RESET_B pin of a dfrtp_4 whose D is tied high
+     - RESET_B recovery_rising and removal_rising at CLK rising, RESET_B rising only
 
 In every design the launch flop drives a 5 fF wire to the capture pin, and every clock and data input has a 50 ps transition. In the gated design GCLK drives the same 5 fF wire to the CLK pin of the gated flop. The report (``build/reports/paths.txt``) lists every figure of every design with its OpenSTA value, its ngspice value and its error, the worst figure of each design, and the worst over all of them. The gate passes when every figure lies within 10 % of ngspice's.
 
@@ -259,11 +263,17 @@ In every design the launch flop drives a 5 fF wire to the capture pin, and every
    * - hold offset rise, fall
      - launch edge to closing capture edge at zero hold slack
      - greatest offset at which the hold side passes
+   * - recovery offset rise (reset only)
+     - launch edge to capture edge at zero recovery slack
+     - least offset at which the recovery side passes
+   * - removal offset rise (reset only)
+     - launch edge to capture edge at zero removal slack
+     - greatest offset at which the removal side passes
    * - clock rise, fall (gated only)
      - network latency of the gated flop's CLK (``report_clock_latency``)
      - CLK to GCLK of a whole pulse, at the gated flop's CLK pin
 
-Before any simulation, OpenSTA's arrivals and clock latencies must equal a table lookup done by hand within 0.5 ps. The lookup reads cell_rise or cell_fall of the launch flop's CLK to Q, and of the clock gate's CLK to GCLK, at 50 ps into the wire plus the rise_capacitance or fall_capacitance of the pin it drives. A swapped edge, a doubled table or a wrong load therefore stops the run. The latch's own GATE to Q and D to Q arcs are not on any timed path, so they are not looked up.
+Before any simulation, OpenSTA's arrivals and clock latencies must equal a table lookup done by hand within 0.5 ps. The lookup reads cell_rise or cell_fall of the launch flop's CLK to Q, and of the clock gate's CLK to GCLK, at 50 ps into the wire plus the rise_capacitance or fall_capacitance of the pin it drives. A swapped edge, a doubled table or a wrong load therefore stops the run. The reset design has a rising arrival only. The latch's own GATE to Q and D to Q arcs are not on any timed path, so they are not looked up.
 
 ngspice finds each capture offset, the time from the launch clock edge to the closing capture edge at which the capture cell's outcome changes, with the same bisection as the tables (``search.Bracket``). Each search ends at the configured resolution (0.1 ps) and takes the passing end. The setup side passes at large offsets. The hold side passes at small ones and is searched on the negated offset. Every open search of one design and data edge puts its probe into the same deck as a copy of the design, one deck a round. The first deck also holds the reference copies, whose capture edge lies far from the data edge, and those give the reference delays and the arrival. Every outcome is judged by the pushout criterion with P and G of the run configuration (10 % each).
 
@@ -313,7 +323,24 @@ A passed pulse must rise within P of its reference CLK to GCLK delay, stay withi
 
 OpenSTA takes the dlclkp_2 library's setup_rising and hold_rising tables of GATE as clock gating checks (the report names the clock gate a "clock gating-check end-point"). The capture clock reaches the clock gate's CLK without cells, so the offsets follow from the slacks as in the flop path.
 
+Reset release
+~~~~~~~~~~~~~
+
+The launch flop holds RESET_B high while the dfrtp_4 clocks in a 1 at 1.0 ns, takes a 0 at 1.4 ns that clears Q, and releases RESET_B at the launch edge. Every measured edge of Q is therefore a real transition. The dfrtp_4's CLK rises at the capture offset, and only its Q is judged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - side
+     - passes when
+   * - recovery
+     - Q rises on CLK within P of the dfrtp_4's CLK to Q delay, and keeps the 1
+   * - removal
+     - Q stays within G of ground to the end of the transient
+
+The CLK to Q delay is measured in a reference copy whose CLK rises 1.5 ns after the launch edge. OpenSTA reports both checks in its ``asynchronous`` path group. Recovery is the setup-like check and removal the hold-like one, so the recovery offset is the arrival plus the recovery time and the removal offset is the arrival less the removal time. Recovery and removal are rise_constraint tables only, so the design has no falling data edge.
+
 Runs and failures
 ~~~~~~~~~~~~~~~~~
 
-The six searches (three designs, two data edges) run at most three ngspice processes at once, and every deck sets ``.option num_threads=1`` through the run configuration's options line. The command fails, and writes no report, when OpenSTA or ngspice is missing, when a section or a check is missing from an OpenSTA report (OpenSTA prints "No paths found." for a check that the library lacks), when a report line does not parse, when OpenSTA runs longer than 120 s or an ngspice deck longer than 600 s, or when a search cannot form its bracket. When one search fails, the queued searches are not started and the running ones stop at their next round. A figure past the bound never fails the command early. It is reported with its error, and the command exits 1.
+The seven searches (two data edges of each of the first three designs and the release of the reset design) run at most three ngspice processes at once, and every deck sets ``.option num_threads=1`` through the run configuration's options line. The command fails, and writes no report, when OpenSTA or ngspice is missing, when a section or a check is missing from an OpenSTA report (OpenSTA prints "No paths found." for a check that the library lacks), when a report line does not parse, when OpenSTA runs longer than 120 s or an ngspice deck longer than 600 s, or when a search cannot form its bracket. When one search fails, the queued searches are not started and the running ones stop at their next round. A figure past the bound never fails the command early. It is reported with its error, and the command exits 1.

@@ -303,8 +303,8 @@ def test_removal_glitch_after_clock(level, pushout, pass_fail):
     outcome = judge(reset_waves(probe, q), "v(q)", probe.expected["Q"], LEVELS, probe.end)
     print(f"Q spikes to {level:.3f} V {0.4:g} ns after CLK: {outcome.reasons}")
 
-    # Q crosses 0.9 V 0.305 ns after RESET_B starts to fall, whose 12.5 ps ramp crosses half way
-    assert outcome.delays == [pytest.approx(0.305 * NS - 0.00625 * NS, abs=1e-15)]
+    # Q crosses 0.9 V 0.305 ns after RESET_B starts to fall, whose 0.25 ns ramp crosses half way
+    assert outcome.delays == [pytest.approx(0.305 * NS - 0.125 * NS, abs=1e-15)]
 
     # the hold opens where Q enters the glitch band, so the band edge is its least extreme
     assert outcome.extremes[-1] == pytest.approx(max(level, 0.18))

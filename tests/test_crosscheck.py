@@ -169,7 +169,8 @@ def test_latch_stimulus_places_each_crossing_by_hand():
 
 def test_reset_flop_stimulus_places_each_crossing_by_hand():
     t = header()
-    fall = crosscheck.OLD_EDGE + 0.5 * ramp_of(crosscheck.FAST)
+    # RESET_B falls with the constrained transition as well, 0.4 ns here
+    fall = crosscheck.OLD_EDGE + 0.5 * ramp_of(0.4e-9)
 
     print("recovery: a clocked 1 on Q, RESET_B low, then RESET_B rises 60 ps before CLK")
     made = crosscheck.stimulus("flop_reset", "recovery_rising", True, 60e-12, 0.4e-9, 0.2e-9, t, 1.8)
@@ -217,8 +218,9 @@ def test_reset_stimulus_is_refused_where_it_cannot_hold():
     with pytest.raises(CrosscheckError, match="RESET_B rising only"):
         crosscheck.stimulus("flop_both_outputs", "removal_rising", True, 60e-12, 0.4e-9, 0.2e-9, t, 1.8)
 
-    # RESET_B must stay low RESET_HELD after its fall; the ramp of 0.4 ns starts 0.25 ns before its crossing
-    fall_end = crosscheck.OLD_EDGE + ramp_of(crosscheck.FAST)
+    # RESET_B must stay low RESET_HELD after its fall, whose ramp is the constrained one; the rising ramp of
+    # 0.4 ns starts 0.25 ns before its crossing
+    fall_end = crosscheck.OLD_EDGE + ramp_of(0.4e-9)
     limit = crosscheck.MEASURED - (fall_end + crosscheck.RESET_HELD + 0.5 * ramp_of(0.4e-9))
     print(f"largest recovery that leaves RESET_B low long enough: {limit * 1e12:.1f} ps")
     crosscheck.stimulus("flop_reset", "recovery_rising", True, limit - 1e-12, 0.4e-9, 0.2e-9, t, 1.8)

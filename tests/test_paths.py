@@ -41,6 +41,7 @@ HANDMADE_FIGURES = {
     "gated": {"arrival rise": 372.6, "setup offset rise": 513.9, "hold offset rise": 432.6,
               "arrival fall": 372.6, "setup offset fall": 553.9, "hold offset fall": 462.6,
               "clock rise": 254.8, "clock fall": 274.8},
+    "reset": {"arrival rise": 385.9, "recovery offset rise": 210.0, "removal offset rise": 61.9},
 }
 
 
@@ -136,7 +137,7 @@ def test_garbled_latency_fails(old, new):
         paths.DESIGN["gated"].parse_report(text.replace(old, new, 1))
 
 
-@pytest.mark.parametrize("name", list(HANDMADE_FIGURES))
+@pytest.mark.parametrize("name", ["ff2ff", "ff2latch", "gated"])
 def test_report_lacking_a_check_fails(name):
     # OpenSTA prints this in place of a check that the library does not hold
     text = report_text(name)
@@ -144,6 +145,44 @@ def test_report_lacking_a_check_fails(name):
     tail = tail[tail.index("== hold rise\n"):]
     with pytest.raises(paths.ReportError, match="setup fall"):
         paths.DESIGN[name].parse_report(head + "== setup fall\nNo paths found.\n" + tail)
+
+
+@pytest.mark.parametrize("check, following", [("recovery", "removal rise"), ("removal", "end")])
+def test_reset_report_lacking_a_check_fails(check, following):
+    text = report_text("reset")
+    head, _, tail = text.partition(f"== {check} rise\n")
+    tail = tail[tail.index(f"== {following}\n"):]
+    with pytest.raises(paths.ReportError, match=f"{check} rise"):
+        paths.DESIGN["reset"].parse_report(head + f"== {check} rise\nNo paths found.\n" + tail)
+
+
+@pytest.mark.parametrize(
+    "old, new",
+    [
+        ("9.7900   slack (MET)", "9.79O0   slack (MET)"),
+        ("0.1760   10.1760   library recovery time", "0.1760   10.1760   library recovery"),
+        ("0.3240    0.3240   library removal time", "0.3240    0.3240   library removal  time"),
+        ("^ capture/RESET_B", "v capture/RESET_B"),
+        ("^ capture/RESET_B", "^ capture/D"),
+        ("Path Type: max", "Path Type: min"),
+        ("Path Group: asynchronous", "Path Group: async group"),
+        ("0.0000    0.0000   clock clk (rise edge)\n                       0.0000    0.0000   clock source",
+         "0.0000    0.0000   clock clk (fall edge)\n                       0.0000    0.0000   clock source"),
+        ("== removal rise", "== removal fall"),
+    ],
+)
+def test_garbled_reset_report_fails(old, new):
+    text = report_text("reset")
+    assert old in text
+    with pytest.raises(paths.ReportError):
+        paths.DESIGN["reset"].parse_report(text.replace(old, new, 1))
+
+
+def test_reset_report_with_a_falling_section_fails():
+    # RESET_B has rise_constraint tables only, so a fall section is not the design's
+    text = report_text("reset").replace("== end\n", "== recovery fall\n== end\n")
+    with pytest.raises(paths.ReportError, match="unknown section recovery fall"):
+        paths.DESIGN["reset"].parse_report(text)
 
 
 def test_error_line_fails():
@@ -181,6 +220,14 @@ def test_sta_on_test_liberty(tmp_path):
     assert 0.3726 + 0.09 == pytest.approx(0.4626)
     assert 0.18 + 0.04 / 0.49 * 0.1 + (0.007 - 0.001) / 0.009 * 0.1 == pytest.approx(0.2548, abs=1e-4)
 
+    # the reset flop: the launch drives the wire and RESET_B's 3 fF rise capacitance; recovery -0.2 and
+    # removal 0.3 plus the same share of 0.1 ns at the RESET_B slew; recovery is added and removal taken off
+    arrival = launch + (0.008 - 0.001) / 0.009 * 0.1
+    assert arrival == pytest.approx(0.3859, abs=1e-4)
+    share = (0.05 + (0.008 - 0.001) / 0.009 * 0.1 - 0.01) / 0.49 * 0.1
+    assert arrival - 0.2 + share == pytest.approx(0.2100, abs=1e-4)
+    assert arrival - (0.3 + share) == pytest.approx(0.0619, abs=1e-4)
+
 
 def test_sta_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
@@ -201,7 +248,7 @@ def test_garbage_liberty_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name, cell", [("ff2ff", paths.FLOP), ("ff2latch", paths.LATCH),
-                                        ("gated", paths.CLOCK_GATE)])
+                                        ("gated", paths.CLOCK_GATE), ("reset", paths.RESET_FLOP)])
 def test_cell_missing_from_liberty_fails(tmp_path, name, cell):
     other = tmp_path / "other.lib"
     other.write_text(HANDMADE.read_text().replace(f"cell ({cell})", "cell (other)"))
@@ -230,6 +277,8 @@ def drop_timing(text, cell, timing_type):
     ("ff2latch", paths.LATCH, "hold_falling"),
     ("gated", paths.CLOCK_GATE, "setup_rising"),
     ("gated", paths.CLOCK_GATE, "hold_rising"),
+    ("reset", paths.RESET_FLOP, "recovery_rising"),
+    ("reset", paths.RESET_FLOP, "removal_rising"),
 ])
 def test_liberty_without_a_check_fails(tmp_path, name, cell, timing_type):
     lib = tmp_path / "lacking.lib"
@@ -293,7 +342,7 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
 def fake_netlists(folder):
     folder.mkdir()
     ports = {paths.FLOP: "CLK D VGND VNB VPB VPWR Q Q_N", paths.LATCH: "D GATE VGND VNB VPB VPWR Q",
-             paths.CLOCK_GATE: "CLK GATE VGND VNB VPB VPWR GCLK"}
+             paths.CLOCK_GATE: "CLK GATE VGND VNB VPB VPWR GCLK", paths.RESET_FLOP: "CLK D RESET_B VGND VNB VPB VPWR Q"}
     for cell, line in ports.items():
         (folder / f"{cell}.spice").write_text(f".subckt {cell} {line}\n.ends\n")
     return folder
@@ -369,7 +418,8 @@ def handmade_measured(errors):
 
 
 @pytest.mark.parametrize("error, status", [(0.1001, "fail"), (0.0999, "pass")])
-@pytest.mark.parametrize("name, figure", [("ff2latch", "hold offset fall"), ("gated", "clock fall")])
+@pytest.mark.parametrize("name, figure", [("ff2latch", "hold offset fall"), ("gated", "clock fall"),
+                                          ("reset", "removal offset rise")])
 def test_run_at_the_bound(tmp_path, error, status, name, figure):
     measured = handmade_measured({name: {figure: error}})
     result = paths.run(load(CONFIG), HANDMADE, tmp_path / "paths.txt", tmp_path / "work", measured=measured)
@@ -425,11 +475,12 @@ class FakePath:
 
     @staticmethod
     def measure(waves, index, rising, bench, tstop, launch):
-        return {"setup": 300 * PS, "hold": 310 * PS, "rise": 150 * PS, "fall": 160 * PS, "arrival": 350 * PS}
+        return {"setup": 300 * PS, "hold": 310 * PS, "rise": 150 * PS, "fall": 160 * PS, "recovery": 320 * PS,
+                "arrival": 350 * PS}
 
     def judge(self, waves, index, kind, rising, bench, tstop, measured):
         offset = waves[index].offset
-        passes_high = (kind == "setup") != (kind in self.backwards)
+        passes_high = (kind in ("setup", "recovery")) != (kind in self.backwards)
         return offset >= self.boundaries[kind] if passes_high else offset <= self.boundaries[kind]
 
 
@@ -437,7 +488,8 @@ def search_config(**changes):
     return dataclasses.replace(load(CONFIG).search, **changes)
 
 
-BOUNDARIES = {"setup": 435.03 * PS, "hold": 409.47 * PS, "hold from new": 400.21 * PS}
+BOUNDARIES = {"setup": 435.03 * PS, "hold": 409.47 * PS, "hold from new": 400.21 * PS,
+              "recovery": 170.37 * PS, "removal": 91.62 * PS}
 
 
 # the first round holds both ends of every search and the references; searches of one prior value share ends
@@ -472,6 +524,41 @@ def test_hold_offset_is_the_least_over_both_prior_values(monkeypatch, tmp_path, 
     lesser = "old" if old < new else "new"
     assert result["hold offset fall"] == result[f"hold offset fall, FF2 at {lesser}"]
     assert result["hold offset fall"] == pytest.approx(min(old, new), abs=0.1 * PS)
+
+
+def test_reset_offsets_are_the_passing_ends(monkeypatch, tmp_path):
+    design = paths.DESIGN["reset"]
+    fake = FakePath(monkeypatch, design, BOUNDARIES)
+    config = search_config()
+    result = paths.measure_edge(design, "rise", None, config, tmp_path)
+    print({key: value / PS for key, value in result.items() if "offset" in key})
+
+    # recovery passes late and removal early, each within the resolution of its boundary
+    assert BOUNDARIES["recovery"] <= result["recovery offset rise"] < BOUNDARIES["recovery"] + config.resolution
+    assert BOUNDARIES["removal"] - config.resolution < result["removal offset rise"] <= BOUNDARIES["removal"]
+    assert result["arrival rise"] == 350 * PS
+
+    # both searches share their ends, and every copy preconditions the capture flop through the launch data
+    assert len(fake.runs[0]) == 3
+    assert all(copy.prior == "new" for copies in fake.runs for copy in copies)
+    assert result["rounds rise"] == len(fake.runs)
+
+
+def test_reset_search_running_backwards_fails(monkeypatch, tmp_path):
+    FakePath(monkeypatch, paths.DESIGN["reset"], BOUNDARIES, backwards=("removal",))
+    with pytest.raises(paths.BracketError, match=r"removal side, rise data: passes at the low end .* "
+                                                 r"\(searched on the negated offset\)"):
+        paths.measure_edge(paths.DESIGN["reset"], "rise", None, search_config(), tmp_path)
+
+
+def test_reset_is_timed_on_the_release_only(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(paths, "measure_edge", lambda design, edge, *args: calls.append((design.name, edge)) or {})
+    monkeypatch.setattr(paths, "bench", lambda *args, **kwargs: None)
+    paths.measure(load(CONFIG), [paths.DESIGN["reset"]], tmp_path)
+    assert calls == [("reset", "rise")]
+    with pytest.raises(paths.PathError, match="RESET_B rising only"):
+        paths.DESIGN["reset"].copy_lines(0, paths.Copy("new", 0.0), False, make_bench(), paths.LAUNCH)
 
 
 def test_gated_clock_figures_come_from_the_rising_data_edge(monkeypatch, tmp_path):
@@ -583,7 +670,8 @@ def test_edges_cross_at_stated_times():
 def make_bench(**changes):
     ports = {paths.FLOP: ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"),
              paths.LATCH: ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"),
-             paths.CLOCK_GATE: ("CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK")}
+             paths.CLOCK_GATE: ("CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"),
+             paths.RESET_FLOP: ("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q")}
     values = dict(models="", options="", netlists={cell: Path(f"{cell}.spice") for cell in ports}, ports=ports,
                   vdd=1.8, temperature=25.0, levels=None, thresholds=thresholds(), tran_options=load(CONFIG).options,
                   constraint_load=2e-15, wire_cap=5e-15, clock_transition=0.05e-9, data_transition=0.05e-9)
@@ -653,8 +741,29 @@ def test_clock_gate_copy_pulses_at_the_offset():
     assert source(lines, "vd_1")[0] == (0.0, 0.0)
 
 
+def test_reset_copy_sets_clears_and_releases():
+    lines = paths.DESIGN["reset"].copy_lines(4, paths.Copy("new", 0.15e-9), True, make_bench(),
+                                             paths.LAUNCH).splitlines()
+    print("\n".join(lines))
+    assert lines[0] == "* copy 4, capture CLK at offset 150.000 ps"
+    assert f"xcapture_4 clk2_4 vpwr d2_4 vgnd vgnd vpwr vpwr q2_4 {paths.RESET_FLOP}" in lines
+    assert "cload_4 q2_4 0 2e-15" in lines and "cwire_4 d2_4 0 5e-15" in lines
+
+    # launch data high, low at the old-value edge, high again for the release at the launch edge
+    data = source(lines, "vd_4")
+    assert data[0] == (0.0, 1.8)
+    assert crossings(data) == pytest.approx([paths.OLD_DATA_EDGE, paths.DATA_EDGE])
+    assert crossings(source(lines, "vclk1_4")) == pytest.approx(
+        [0.2e-9, 0.7e-9, 1.4e-9, 1.9e-9, paths.LAUNCH])
+
+    # the capture flop clocks in its 1 at 1.0 ns, while RESET_B is high, well before the launch clears it
+    assert crossings(source(lines, "vclk2_4")) == pytest.approx(
+        [0.2e-9, 0.7e-9, 1.0e-9, 1.5e-9, paths.LAUNCH + 0.15e-9])
+
+
 @pytest.mark.parametrize("offsets", [(-1.0e-9, 0.5e-9), (0.5e-9, -1.0e-9)])
-@pytest.mark.parametrize("name, tail", [("ff2latch", paths.WINDOW), ("gated", paths.CLOCK_HIGH + paths.WINDOW)])
+@pytest.mark.parametrize("name, tail", [("ff2latch", paths.WINDOW), ("gated", paths.CLOCK_HIGH + paths.WINDOW),
+                                        ("reset", paths.WINDOW)])
 def test_deck_launch_and_stop_follow_the_extreme_offsets(monkeypatch, tmp_path, offsets, name, tail):
     decks = []
     monkeypatch.setattr(paths, "run_deck", lambda text, *args, **kwargs: decks.append(text) or {})
@@ -751,6 +860,28 @@ def test_latch_judged_on_following_or_keeping(q2, setup, hold):
     assert design.judge(waves, 0, "hold", True, setting, 6e-9, measured) is hold
 
 
+@pytest.mark.parametrize("q2, recovery, removal", [
+    (step(4.4, True), True, False),
+    ([(0.0, 0.0), (6.0, 0.0)], False, True),
+    (step(4.439, True), True, False),
+    (step(4.441, True), False, False),
+    (pulse(4.4, 4.8), False, False),
+    ([(0.0, 0.0), (4.2, 0.0), (4.3, 0.17), (4.4, 0.0), (6.0, 0.0)], False, True),
+    ([(0.0, 0.0), (4.2, 0.0), (4.3, 0.19), (4.4, 0.0), (6.0, 0.0)], False, False),
+    ([(0.0, 1.8), (2.3, 1.8), (2.5, 0.0), (6.0, 0.0)], False, False),
+], ids=["rises", "stays cleared", "just within P", "just past P", "falls back", "glitch under G", "glitch over G",
+        "cleared late"])
+def test_reset_flop_judged_on_rising_or_staying_cleared(q2, recovery, removal):
+    design = paths.DESIGN["reset"]
+    waves = waves_of(clk2=step(4.0, True), q2=q2)
+    setting = SimpleNamespace(levels=levels())
+    measured = {"recovery": 400 * PS}
+    assert design.judge(waves, 0, "recovery", True, setting, 6e-9, measured) is recovery
+    assert design.judge(waves, 0, "removal", True, setting, 6e-9, measured) is removal
+    with pytest.raises(paths.PathError, match="unknown check"):
+        design.judge(waves, 0, "setup", True, setting, 6e-9, measured)
+
+
 def test_reference_copy_must_pass():
     design = paths.DESIGN["gated"]
     setting = SimpleNamespace(levels=levels())
@@ -772,6 +903,7 @@ def test_reference_copy_must_pass():
     ("ff2latch", "arrival fall", 0.5),
     ("gated", "clock rise", 2.0),
     ("gated", "clock fall", 0.5),
+    ("reset", "arrival rise", 0.5),
 ])
 def test_hand_lookup_catches_a_factor_of_two(name, figure, factor):
     design = paths.DESIGN[name]
@@ -779,6 +911,24 @@ def test_hand_lookup_catches_a_factor_of_two(name, figure, factor):
     paths.check_hand(design, sta, HANDMADE)
     with pytest.raises(paths.PathError, match=f"{name}: OpenSTA's {figure}"):
         paths.check_hand(design, dict(sta, **{figure: sta[figure] * factor}), HANDMADE)
+
+
+def test_hand_reset_lookup_uses_the_rise_capacitance(tmp_path):
+    lookups = paths.DESIGN["reset"].hand(HANDMADE)
+    assert lookups.keys() == {"arrival rise"}
+
+    # the 5 fF wire and RESET_B's 3 fF rise capacitance; its 4 fF fall capacitance is 11.1 ps slower
+    launch = 0.3 + 0.04 / 0.49 * 0.1
+    assert lookups["arrival rise"] == pytest.approx((launch + (0.008 - 0.001) / 0.009 * 0.1) * 1e-9, abs=1e-16)
+    sta = paths.DESIGN["reset"].parse_report(report_text("reset"))
+    late = dict(sta, **{"arrival rise": (launch + (0.009 - 0.001) / 0.009 * 0.1) * 1e-9})
+    with pytest.raises(paths.PathError, match="reset: OpenSTA's arrival rise"):
+        paths.check_hand(paths.DESIGN["reset"], late, HANDMADE)
+
+    lib = tmp_path / "nocap.lib"
+    lib.write_text(HANDMADE.read_text().replace("rise_capacitance : 0.003;", ""))
+    with pytest.raises(paths.PathError, match="pin RESET_B has no rise_capacitance"):
+        paths.DESIGN["reset"].hand(lib)
 
 
 def test_hand_lookup_catches_a_swapped_clock_edge():
@@ -799,13 +949,15 @@ def test_exchanged_constraints_fail(tmp_path):
 
     # exchange setup and hold of both clock edges by text
     text = liberty.read_text()
-    missing = [cell for cell in (paths.FLOP, paths.LATCH, paths.CLOCK_GATE) if f"cell (\"{cell}\")" not in text]
+    missing = [cell for cell in (paths.FLOP, paths.LATCH, paths.CLOCK_GATE, paths.RESET_FLOP)
+               if f"cell (\"{cell}\")" not in text]
     if missing:
         pytest.fail(f"{liberty} lacks {', '.join(missing)}, so the gate cannot run")
-    for kind in ("rising", "falling"):
-        assert f"setup_{kind}" in text and f"hold_{kind}" in text
-        text = text.replace(f"setup_{kind}", "@exchange@").replace(f"hold_{kind}", f"setup_{kind}")
-        text = text.replace("@exchange@", f"hold_{kind}")
+    for late, early in (("setup", "hold"), ("recovery", "removal")):
+        for kind in ("rising", "falling") if late == "setup" else ("rising",):
+            assert f"{late}_{kind}" in text and f"{early}_{kind}" in text
+            text = text.replace(f"{late}_{kind}", "@exchange@").replace(f"{early}_{kind}", f"{late}_{kind}")
+            text = text.replace("@exchange@", f"{early}_{kind}")
     exchanged = tmp_path / "exchanged.lib"
     exchanged.write_text(text)
 

@@ -178,18 +178,19 @@ def test_clock_gate_hold_edges(data_rising):
 
 
 @pytest.mark.parametrize("timing_type, offset_ns, clock_ns, reset_ns", [
-    ("recovery_rising", 0.3, 2.25, 1.95),
-    ("recovery_rising", -0.2, 1.825, 2.025),
-    ("removal_rising", 0.3, 1.825, 2.125),
-    ("removal_rising", -0.2, 2.15, 1.95),
+    ("recovery_rising", 0.3, 2.75, 2.45),
+    ("recovery_rising", -0.2, 2.325, 2.525),
+    ("removal_rising", 0.3, 2.325, 2.625),
+    ("removal_rising", -0.2, 2.65, 2.45),
 ])
 def test_reset_flop_recovery_and_removal_edges(timing_type, offset_ns, clock_ns, reset_ns):
     spec = arcs.cell_spec("sky130_fd_sc_hd__dfrtp_4")
     probe = arcs.constraint_probe(spec, timing_type, True, offset_ns * NS, 0.4 * NS, 0.2 * NS, 2e-15,
                                   derate_thresholds(), 1.8, reference=(0.3 * NS,))
 
-    # RESET_B's 0.5 ns ramp crosses 0.25 ns in and CLK's 0.25 ns ramp 0.125 ns in; the later of the two lead
-    # times puts the edges past 1.7 ns, recovery with RESET_B first and removal with CLK first
+    # RESET_B falls over a 0.5 ns ramp from 0.7 ns, so the measured edges may start 1.0 ns after 1.2 ns.
+    # RESET_B's rising ramp crosses 0.25 ns in and CLK's 0.25 ns ramp 0.125 ns in; the later of the two lead
+    # times puts the edges past 2.2 ns, recovery with RESET_B first and removal with CLK first
     clock = crossings_of(probe.sources["CLK"])
     reset = crossings_of(probe.sources["RESET_B"])
     print(f"{timing_type} {offset_ns} ns: CLK {clock}, RESET_B {reset}")
@@ -197,11 +198,11 @@ def test_reset_flop_recovery_and_removal_edges(timing_type, offset_ns, clock_ns,
     assert clock == [(pytest.approx(0.05 * NS + fast, abs=1e-18), True),
                      (pytest.approx(0.35 * NS + fast, abs=1e-18), False),
                      (pytest.approx(clock_ns * NS, abs=1e-18), True)]
-    assert reset == [(pytest.approx(0.7 * NS + fast, abs=1e-18), False),
+    assert reset == [(pytest.approx(0.95 * NS, abs=1e-18), False),
                      (pytest.approx(reset_ns * NS, abs=1e-18), True)]
     lead = clock_ns - reset_ns if timing_type.startswith("recovery") else reset_ns - clock_ns
     assert lead == pytest.approx(offset_ns)
-    assert min(clock_ns - 0.125, reset_ns - 0.25) == pytest.approx(1.7)
+    assert min(clock_ns - 0.125, reset_ns - 0.25) == pytest.approx(2.2)
 
     # the 30 % to 70 % time of RESET_B's measured edge is its transition times the derate
     lower = crossings_of(probe.sources["RESET_B"], 0.3 * 1.8)[-1][0]

@@ -334,4 +334,93 @@ library (handmade_paths) {
             internal_node : "M0";
         }
     }
+    cell (sky130_fd_sc_hd__dfrtp_4) {
+        area : 25;
+        ff (IQ, IQ_N) {
+            clear : "!RESET_B";
+            clocked_on : "CLK";
+            next_state : "D";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            capacitance : 0.002;
+            rise_capacitance : 0.002;
+            fall_capacitance : 0.002;
+        }
+        pin (D) {
+            direction : input;
+            capacitance : 0.002;
+            rise_capacitance : 0.002;
+            fall_capacitance : 0.002;
+        }
+        pin (RESET_B) {
+            direction : input;
+            capacitance : 0.004;
+            rise_capacitance : 0.003;
+            fall_capacitance : 0.004;
+            timing () {
+                related_pin : "CLK";
+                timing_type : recovery_rising;
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.2, -0.1", "-0.2, -0.1");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : removal_rising;
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.3, 0.4", "0.3, 0.4");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            timing () {
+                related_pin : "CLK";
+                timing_type : rising_edge;
+                timing_sense : non_unate;
+                cell_rise (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.35, 0.45", "0.45, 0.55");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.35, 0.45", "0.45, 0.55");
+                }
+                rise_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+                fall_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+            }
+            timing () {
+                related_pin : "RESET_B";
+                timing_type : clear;
+                timing_sense : positive_unate;
+                cell_fall (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.25, 0.35", "0.35, 0.45");
+                }
+                fall_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+            }
+        }
+    }
 }

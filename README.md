@@ -48,7 +48,7 @@ make check             # characterises the CI sample only, then runs the tests, 
 | `bistable unseen CONFIG` | solves fresh constraint points off the grid and compares them with the interpolated tables |
 | `bistable kitcompare CONFIG --csv FILE` | constraint agreement with the kit's tables, from the pairs that signoff writes |
 | `bistable crosscheck CONFIG` | written setup, hold, recovery, removal and pin capacitance against a separately written ngspice deck |
-| `bistable paths CONFIG` | times the flop-to-flop, flop-to-latch and gated-clock paths in OpenSTA and in ngspice, arrival and capture |
+| `bistable paths CONFIG` | times the flop-to-flop, flop-to-latch, gated-clock and reset-release paths in OpenSTA and in ngspice, arrival and capture |
 | `bistable synth CONFIG` | maps `synth/regs.v` onto the library with Yosys |
 | `bistable refine CONFIG` | the grid study that chooses the committed grids, for every cell or those that `--cells` names |
 | `bistable bench CONFIG` | solves the corners of every constraint table in chunks of alter-driven probes and again with one ngspice process per probe, on the same workers, and prints both costs and their ratio |
