@@ -123,7 +123,7 @@ def cmd_refine(args):
         if cell not in config.cells:
             raise config_module.ConfigError(f"{cell} is not in {config.path}")
     result = refine.run(config, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
-                        report_path=Path(args.report), classes=args.classes, cells=args.cells)
+                        report_path=Path(args.report), classes=args.classes, cells=args.cells, cap_ps=args.cap_ps)
     return 0 if result["passed"] else 1
 
 
@@ -180,6 +180,7 @@ def main(argv=None):
     sub.add_argument("--report", default="build/reports/refine.txt")
     sub.add_argument("--classes", nargs="*", help="timing classes to study, such as hold_rising")
     sub.add_argument("--cells", nargs="*", help="cells to study, every cell of the configuration if not given")
+    sub.add_argument("--cap-ps", type=float, help="hold the bound to at most this many ps")
     sub = command("bench", cmd_bench, "compare probe costs of chunked runs and one ngspice process per probe")
     sub.add_argument("--workers", type=workers, default=0)
     sub.add_argument("--report", default="build/reports/bench.txt")

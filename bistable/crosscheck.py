@@ -40,6 +40,10 @@ TIME_GRID = 1e-15
 # that Q has fallen to its rail and the storage has settled before the measured edges
 RESET_HELD = 1.0e-9
 
+# RESET_B falls over as much as 2.5 ns, so the measured edges of recovery and removal come this much later,
+# which leaves room for a reference released FAR_SETUP before CLK
+RESET_LATER = 2.5e-9
+
 # timing types whose constrained edge precedes the related one, and those of an asynchronous reset
 LEADING = ("setup", "recovery")
 RESET_TYPES = ("recovery", "removal")
@@ -260,10 +264,11 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
         raise CrosscheckError(f"{timing_type} is checked on a reset flop with RESET_B rising only, "
                               f"not on kind {kind} with RESET_B {'rising' if data_rising else 'falling'}")
     fast = ramp(thresholds, FAST, True)
+    measured = MEASURED + (RESET_LATER if reset else 0.0)
     old, new = (0.0, vdd) if data_rising else (vdd, 0.0)
     data_ramp = ramp(thresholds, constrained_slew, data_rising)
     data_share = crossing_share(thresholds, data_rising)
-    data_cross = None if offset is None else (MEASURED - offset if setup else MEASURED + offset)
+    data_cross = None if offset is None else (measured - offset if setup else measured + offset)
     data_start = None if offset is None else data_cross - data_share * data_ramp
 
     # build the constrained pin, which a hold instance starts on the new value and then parks on the old one;
@@ -284,7 +289,7 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
     if kind in ("flop_both_outputs", "flop_reset"):
         clock_ramp = ramp(thresholds, related_slew, True)
         clock = Wave(0.0).move(PRESET_RISE, fast, vdd).move(PRESET_FALL, fast, 0.0)
-        clock.cross(MEASURED, clock_ramp, vdd, crossing_share(thresholds, True))
+        clock.cross(measured, clock_ramp, vdd, crossing_share(thresholds, True))
         clock_start = clock.points[-2][0]
 
         # recovery clocks the 1 on D into Q, removal keeps Q cleared through the whole window
@@ -292,7 +297,7 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
             sources = {"CLK": clock.points, "RESET_B": data.points}
             steady["D"] = vdd
             if setup:
-                checks = (Edge("Q", True, MEASURED),)
+                checks = (Edge("Q", True, measured),)
             else:
                 start = clock_start if data_start is None else min(clock_start, data_start)
                 checks = (Level("Q", False, start),)
@@ -339,7 +344,7 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
 
     # hold the remaining inputs steady to the end
     last = max(points[-1][0] for points in sources.values())
-    end = max(MEASURED + WINDOW, last + SETTLE)
+    end = max(measured + WINDOW, last + SETTLE)
     for pin, level in steady.items():
         sources[pin] = [(0.0, level), (end, level)]
     return Stimulus(sources=sources, checks=checks, end=end)

@@ -588,6 +588,17 @@ class Design:
     def references(self, rising):
         return {}
 
+    def figures(self, edge, offsets, measured, rounds):
+        """Arrival, both capture offsets and the reference delay of the late check's copy."""
+        late, early = self.checks
+        return {
+            f"arrival {edge}": measured["arrival"],
+            f"{late} offset {edge}": offsets[late],
+            f"{early} offset {edge}": offsets[early],
+            f"reference {edge}": measured[late],
+            f"rounds {edge}": rounds,
+        }
+
     def stop(self, launch, offsets):
         # round up to whole picoseconds, so the deck states the stop time exactly
         return math.ceil((launch + max(offsets) + WINDOW) * 1e12) * 1e-12
@@ -779,15 +790,6 @@ class FlopToLatch(Design):
             "arrival": arrival(waves, setup, rising, bench, launch),
         }
 
-    def figures(self, edge, offsets, measured, rounds):
-        return {
-            f"arrival {edge}": measured["arrival"],
-            f"setup offset {edge}": offsets["setup"],
-            f"hold offset {edge}": offsets["hold"],
-            f"reference {edge}": measured["setup"],
-            f"rounds {edge}": rounds,
-        }
-
     details = (("latch D-to-Q, GATE open", "reference {}"),)
 
 
@@ -959,15 +961,6 @@ class ResetRelease(Design):
         return {
             "recovery": delays(waves, recovery, self.release(recovery), bench, tstop, "released")[0],
             "arrival": arrival(waves, recovery, rising, bench, launch),
-        }
-
-    def figures(self, edge, offsets, measured, rounds):
-        return {
-            f"arrival {edge}": measured["arrival"],
-            f"recovery offset {edge}": offsets["recovery"],
-            f"removal offset {edge}": offsets["removal"],
-            f"reference {edge}": measured["recovery"],
-            f"rounds {edge}": rounds,
         }
 
     details = (("capture CLK-to-Q, reset released", "reference {}"),)

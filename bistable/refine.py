@@ -24,6 +24,15 @@ def bound_ps(value_ps):
     return max(BOUND_PCT / 100 * abs(value_ps), FLOOR_PS)
 
 
+def capped(cap_ps):
+    """The study's bound, or that bound held to at most CAP_PS where a check downstream needs more."""
+    if cap_ps is None:
+        return bound_ps
+    if not cap_ps > 0:
+        raise ValueError(f"a cap of {cap_ps!r} ps must be positive")
+    return lambda value_ps: min(bound_ps(value_ps), cap_ps)
+
+
 def midpoints(axis):
     return [0.5 * (low + high) for low, high in zip(axis, axis[1:])]
 
@@ -47,7 +56,7 @@ def subdivide(axis, marked, errors, cap):
     return added
 
 
-def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
+def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print, bound=bound_ps):
     """Refine two axes until every cell of every table passes the bound.
 
     SOLVE takes a list of points and a dict of predicted values per point (possibly empty)
@@ -82,9 +91,9 @@ def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
             known.update(solve(between, guesses(between, (axis_1, axis_2))))
 
         # axis errors as shares of the bound, worst over rows, columns and tables
-        error_1 = [max(abs(known[(x, y)][name] - interpolated(name, x, y)) / bound_ps(known[(x, y)][name])
+        error_1 = [max(abs(known[(x, y)][name] - interpolated(name, x, y)) / bound(known[(x, y)][name])
                        for y in axis_2 for name in table_names) for x in mids_1]
-        error_2 = [max(abs(known[(x, y)][name] - interpolated(name, x, y)) / bound_ps(known[(x, y)][name])
+        error_2 = [max(abs(known[(x, y)][name] - interpolated(name, x, y)) / bound(known[(x, y)][name])
                        for x in axis_1 for name in table_names) for y in mids_2]
         insert_1, insert_2 = set(), set()
         worst_centre = 0.0
@@ -92,9 +101,9 @@ def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print):
             for l, y in enumerate(mids_2):
                 for name in table_names:
                     value = known[(x, y)][name]
-                    centre = abs(value - interpolated(name, x, y)) / bound_ps(value)
+                    centre = abs(value - interpolated(name, x, y)) / bound(value)
                     worst_centre = max(worst_centre, centre)
-                    budget = error_1[k] + error_2[l] + 2 * resolution_ps / bound_ps(value)
+                    budget = error_1[k] + error_2[l] + 2 * resolution_ps / bound(value)
                     if budget > 1 or centre > 1:
                         if error_1[k] >= error_2[l] or error_1[k] > TARGET_SHARE:
                             insert_1.add(k)
@@ -140,12 +149,14 @@ def _rounded(values):
 
 
 def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work",
-        report_path=Path("build/reports/refine.txt"), log=print, classes=None, cells=None):
+        report_path=Path("build/reports/refine.txt"), log=print, classes=None, cells=None, cap_ps=None):
+    bound = capped(cap_ps)
     header = read_header(config.corner.liberty_header)
     levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
                                     config.criteria.glitch_pct)
     resolution_ps = config.search.resolution * 1e12
-    lines = [f"Grid study, bound {BOUND_PCT:g} % or {FLOOR_PS:g} ps, resolution {resolution_ps:g} ps, "
+    cap = "" if cap_ps is None else f", held to at most {cap_ps:g} ps"
+    lines = [f"Grid study, bound {BOUND_PCT:g} % or {FLOOR_PS:g} ps{cap}, resolution {resolution_ps:g} ps, "
              f"criterion {config.criteria.table}", ""]
     fragment = []
     missed = []
@@ -195,7 +206,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 axis_1, axis_2, history, _ = study(grid["constrained"], grid["related"], solve,
                                                    arc.tables, resolution_ps,
                                                    (COUNT_LIMIT, COUNT_LIMIT),
-                                                   lambda text: log(f"{arc.timing_class}: {text.strip()}"))
+                                                   lambda text: log(f"{arc.timing_class}: {text.strip()}"), bound)
                 missed.extend([] if history[-1]["passed"] else [f"{cell} {arc.timing_class}"])
                 return (_summary(cell, arc.timing_class, history, ("constrained", "related")),
                         [f"[grids.{cell}.{arc.timing_class}]", f"constrained = {_rounded(axis_1)}",
@@ -223,7 +234,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
 
                 log(f"{cell} {arc.timing_class}: study from {len(grid['transition'])} x {len(grid['load_ff'])}")
                 axis_1, axis_2, history, _ = study(grid["transition"], grid["load_ff"], solve, names, 0.0,
-                                                   (COUNT_LIMIT, COUNT_LIMIT))
+                                                   (COUNT_LIMIT, COUNT_LIMIT), bound=bound)
                 missed.extend([] if history[-1]["passed"] else [f"{cell} {arc.timing_class}"])
                 lines += _summary(cell, arc.timing_class, history, ("transition", "load"))
                 fragment += [f"[grids.{cell}.{arc.timing_class}]", f"transition = {_rounded(axis_1)}",

@@ -146,6 +146,8 @@ Grids
 
 The committed grids come from ``bistable refine``, which starts from the grids of the run configuration and solves the midpoint of every interval on both axes and the centre of every cell. Where the axis errors and twice the resolution add up to more than 5 % or 2 ps, it splits the interval into as many parts as the square root of its error share asks for, and it goes on until every midpoint and every cell centre passes. An axis holds at most 24 points, a count limit that only stops a runaway study, and an arc that misses its bound there is reported and the command exits 1. The grid points of the first pass are solved from the full window, and every other point starts from a warm bracket around its interpolation on the grid already solved.
 
+``--cap-ps`` holds the bound to at most the given length, for a table whose entries a check downstream uses as a small difference. dfrtp_4's removal_rising is studied with ``--cap-ps 3``. The reset-release path's removal offset is the arrival less the removal time, about 50 ps, so its 10 % bound leaves 5 ps for the table. Between the grid points of the plain study, removal at the path's slews (RESET_B 0.1096 ns, CLK 0.05 ns) was interpolated 10.3 ps above its solved value of 313.3 ps, inside 5 % but 21 % on the path's offset. Removal is flat up to a RESET_B transition of about 0.05 ns and then climbs, and the plain grid's first interval ran from 0.01 to 0.255 ns.
+
 Release library and CI sample
 -----------------------------
 

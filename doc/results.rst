@@ -79,6 +79,48 @@ The dlxtp_1 and dlclkp_2 grids were studied from the kit's index values (0.01, 0
 
 The first passes missed by a factor of up to 8.8 (dlxtp_1 hold_falling on its constrained axis), so the kit's 3 by 3 constraint grids are far too coarse for 5 % or 2 ps between points. Every delay grid passed on the kit's own 7 by 7 points. The study was not repeated with the later start. The release library's delay tables are judged between grid points by signoff's arcs check.
 
+The dfrtp_4 grids were studied from the kit's index values (its seven loads run to 551 fF) with the probes of commit 142979a, the constraint arcs on 6 workers and the delay arcs on 2, side by side:
+
+::
+
+   bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__dfrtp_4 \
+       --classes setup_rising hold_rising recovery_rising removal_rising --workers 6
+   bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__dfrtp_4 --classes rising_edge clear --workers 2
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - passes
+     - grids of the passes
+     - last pass: first axis, second axis, cell centres
+   * - dfrtp_4 setup_rising
+     - 3
+     - 3 x 3, 7 x 10, 10 x 13
+     - 0.33, 0.38, 0.61
+   * - dfrtp_4 hold_rising
+     - 3
+     - 3 x 3, 9 x 9, 12 x 14
+     - 0.33, 0.44, 0.38
+   * - dfrtp_4 recovery_rising
+     - 3
+     - 3 x 3, 6 x 8, 8 x 13
+     - 0.33, 0.56, 0.61
+   * - dfrtp_4 removal_rising
+     - 2
+     - 3 x 3, 4 x 5
+     - 0.55, 0.25, 0.50
+   * - dfrtp_4 rising_edge (CLK to Q)
+     - 1
+     - 7 x 7
+     - 0.26, 0.26, 0.31
+   * - dfrtp_4 clear (RESET_B to Q)
+     - 3
+     - 7 x 7, 8 x 9, 9 x 9
+     - 0.29, 0.38, 0.37
+
+The first pass of recovery_rising missed by a factor of 14.2 at a cell centre, because the recovery surface bends sharply between its corners: -209.6 ps at 0.01 ns on both pins, -211.7 ps at 0.5 ns and +23.1 ps at 1.5 ns. The clear arc's first pass had both axes within the bound but their sum past it, and the study added two transitions in the last interval (0.863 and 1.075 ns), where the slew of the CLK-low side state bends. The recovery and removal probes were then changed to let RESET_B fall with the constrained transition (``doc/method.rst``, Probes), and the study was run again on those two arcs from the committed grids with the code of commit e995384 (``--classes recovery_rising removal_rising --workers 8``). Both passed in their first pass: recovery_rising 8 x 13 at 0.33, 0.56 and 0.62, removal_rising 4 x 5 at 0.71, 0.25 and 0.50.
+
 Library
 -------
 

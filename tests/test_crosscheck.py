@@ -18,6 +18,7 @@ LATCH = "sky130_fd_sc_hd__dlxtp_1"
 GATE = "sky130_fd_sc_hd__dlclkp_2"
 RESET_FLOP = "sky130_fd_sc_hd__dfrtp_4"
 CI_LIBRARY = ROOT / "build" / "lib" / "ci" / "bistable_ci.lib"
+RESET_MEASURED = crosscheck.MEASURED + crosscheck.RESET_LATER
 
 
 def store(tmp_path, name, cell, setup_ns, hold_ns, index_1, index_2, transpose=False, grids=None):
@@ -177,26 +178,26 @@ def test_reset_flop_stimulus_places_each_crossing_by_hand():
     clock, reset = made.sources["CLK"], made.sources["RESET_B"]
     assert crossings_of(clock) == pytest.approx([crosscheck.PRESET_RISE + 0.5 * ramp_of(crosscheck.FAST),
                                                  crosscheck.PRESET_FALL + 0.5 * ramp_of(crosscheck.FAST),
-                                                 crosscheck.MEASURED])
+                                                 RESET_MEASURED])
     assert clock[-1][0] - clock[-2][0] == pytest.approx(ramp_of(0.2e-9))
     assert reset[0] == (0.0, 1.8)
-    assert crossings_of(reset) == pytest.approx([fall, crosscheck.MEASURED - 60e-12])
+    assert crossings_of(reset) == pytest.approx([fall, RESET_MEASURED - 60e-12])
     assert reset[-1][0] - reset[-2][0] == pytest.approx(ramp_of(0.4e-9))
     assert made.sources["D"] == [(0.0, 1.8), (made.end, 1.8)]
-    assert made.checks == (Edge("Q", True, crosscheck.MEASURED),)
+    assert made.checks == (Edge("Q", True, RESET_MEASURED),)
 
     print("removal: RESET_B rises 300 ps after CLK, and Q must stay low from the first of the two ramps")
     made = crosscheck.stimulus("flop_reset", "removal_rising", True, 300e-12, 0.4e-9, 0.2e-9, t, 1.8)
     clock, reset = made.sources["CLK"], made.sources["RESET_B"]
-    assert crossings_of(clock)[-1] == pytest.approx(crosscheck.MEASURED)
-    assert crossings_of(reset) == pytest.approx([fall, crosscheck.MEASURED + 300e-12])
-    clock_start = crosscheck.MEASURED - 0.5 * ramp_of(0.2e-9)
+    assert crossings_of(clock)[-1] == pytest.approx(RESET_MEASURED)
+    assert crossings_of(reset) == pytest.approx([fall, RESET_MEASURED + 300e-12])
+    clock_start = RESET_MEASURED - 0.5 * ramp_of(0.2e-9)
     assert made.checks == (Level("Q", False, pytest.approx(clock_start)),)
-    assert made.end >= crosscheck.MEASURED + 300e-12 + 0.5 * ramp_of(0.4e-9) + crosscheck.SETTLE
+    assert made.end >= RESET_MEASURED + 300e-12 + 0.5 * ramp_of(0.4e-9) + crosscheck.SETTLE
 
     # a removal before CLK starts the watch at the RESET_B ramp
     made = crosscheck.stimulus("flop_reset", "removal_rising", True, -300e-12, 0.4e-9, 0.2e-9, t, 1.8)
-    start = crosscheck.MEASURED - 300e-12 - 0.5 * ramp_of(0.4e-9)
+    start = RESET_MEASURED - 300e-12 - 0.5 * ramp_of(0.4e-9)
     assert made.checks == (Level("Q", False, pytest.approx(start)),)
 
 
@@ -221,7 +222,7 @@ def test_reset_stimulus_is_refused_where_it_cannot_hold():
     # RESET_B must stay low RESET_HELD after its fall, whose ramp is the constrained one; the rising ramp of
     # 0.4 ns starts 0.25 ns before its crossing
     fall_end = crosscheck.OLD_EDGE + ramp_of(0.4e-9)
-    limit = crosscheck.MEASURED - (fall_end + crosscheck.RESET_HELD + 0.5 * ramp_of(0.4e-9))
+    limit = RESET_MEASURED - (fall_end + crosscheck.RESET_HELD + 0.5 * ramp_of(0.4e-9))
     print(f"largest recovery that leaves RESET_B low long enough: {limit * 1e12:.1f} ps")
     crosscheck.stimulus("flop_reset", "recovery_rising", True, limit - 1e-12, 0.4e-9, 0.2e-9, t, 1.8)
     with pytest.raises(CrosscheckError, match="less than the 1000 ps"):
@@ -232,7 +233,7 @@ def test_recovery_instance_judged_by_hand():
     # Q low after the reset, rising 0.1 ns into its ramp; the reference 0.4 ns allows 0.44 ns
     checks = crosscheck.stimulus("flop_reset", "recovery_rising", True, -200e-12, 0.4e-9, 0.4e-9, header(),
                                  1.8).checks
-    launch = crosscheck.MEASURED * 1e9
+    launch = RESET_MEASURED * 1e9
     for start, passes in ((launch + 0.3395, True), (launch + 0.3405, False)):
         points = [(0, 1.8), (1.0, 1.8), (1.2, 0), (start, 0), (start + 0.2, 1.8), (10, 1.8)]
         passed, delays, notes = judged(checks, points, [0.4e-9])
@@ -281,11 +282,11 @@ def test_reset_flop_cases_take_the_tables_each_arc_has(tmp_path):
     assert recovery["outside"]["offset"] == pytest.approx(-211.7e-12 - 10.585e-12)
     assert (recovery["inside"]["constrained"], recovery["inside"]["related"]) == (0.5, 0.5)
     assert crossings_of(recovery["inside"]["stimulus"].sources["RESET_B"])[-1] == \
-        pytest.approx(crosscheck.MEASURED + 201.115e-12)
+        pytest.approx(RESET_MEASURED + 201.115e-12)
     removal = by_key[("removal_rising", "rise_constraint", "outside")]
     assert removal["offset"] == pytest.approx(558.1e-12 - 27.905e-12)
     assert crossings_of(removal["stimulus"].sources["RESET_B"])[-1] == \
-        pytest.approx(crosscheck.MEASURED + 530.195e-12)
+        pytest.approx(RESET_MEASURED + 530.195e-12)
     assert isinstance(removal["stimulus"].checks[0], Level)
 
 

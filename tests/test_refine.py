@@ -81,3 +81,35 @@ def test_grid_points_cold_first_then_predicted():
     # later passes predict their new grid points from the grid before them
     for points, predicted in calls[2:]:
         assert set(predicted) == set(points)
+
+
+@pytest.mark.parametrize("value, bound", [(300.0, 3.0), (-300.0, 3.0), (50.0, 2.5), (20.0, 2.0)])
+def test_capped_bound(value, bound):
+    from bistable.refine import bound_ps, capped
+
+    # 5 % or 2 ps, and no more than 3 ps once capped
+    assert capped(3.0)(value) == pytest.approx(bound)
+    assert capped(None)(value) == pytest.approx(bound_ps(value))
+
+
+@pytest.mark.parametrize("cap", [0.0, -1.0])
+def test_capped_bound_must_be_positive(cap):
+    from bistable.refine import capped
+
+    with pytest.raises(ValueError, match="must be positive"):
+        capped(cap)
+
+
+def test_cap_refines_where_the_bound_alone_passes():
+    from bistable.refine import capped
+
+    # a bump of 8 ps in the middle of the first interval passes 5 % of about 300 ps but not a cap of 3 ps
+    def bent(x, y):
+        bump = 4 * (x - 0.01) * (0.5 - x) / 0.49 ** 2 if x < 0.5 else 0.0
+        return 300 + 20 * y + 8 * bump
+
+    plain = study(AXIS, AXIS, solver(bent, bent), NAMES, 0.1, (24, 24))
+    held = study(AXIS, AXIS, solver(bent, bent), NAMES, 0.1, (24, 24), bound=capped(3.0))
+    print(f"plain {plain[0]}, capped {held[0]}")
+    assert plain[0] == AXIS and plain[2][-1]["passed"]
+    assert len(held[0]) > len(AXIS) and held[2][-1]["passed"]
