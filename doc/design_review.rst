@@ -297,7 +297,11 @@ These faults were found while dfrtp_4 was built, by its grid study, by its delay
      - ``tests/test_store.py`` refuses both, and eight other records unlike the reset flop's kind (a fall table on recovery or removal, a cell_rise on the clear arc, a missing arc, the ff group without clear, RESET_B missing, an arc off its grid).
    * - R4
      - high
-     - The reset-release path on a first dfrtp_4 library (3 by 3 tables, RESET_B falling in 10 ps in the probes): OpenSTA's offset of zero removal slack was 36.5 ps against ngspice's 51.7 ps, 29 % off against the 10 % bound. The removal time remembers how RESET_B fell: after the path flop's fall of about 110 ps it came out 5 ps lower than after a 10 ps fall, whatever the time held low after it. The other 10 ps came from the coarse table.
-     - The recovery and removal probes let RESET_B fall with the constrained transition as well, and the measured edges start 1.0 ns after that fall ends. The cross-check's own stimulus does the same. The grid study of recovery and removal was run again with these probes.
-     - ``bistable paths`` in every CI run on the release library, and ``tests/test_thresholds.py``, which places both RESET_B edges by hand on the header with a derate of 0.5. At the path's slews the probe gives 313.3 ps against 312.8 ps on the path.
-
+     - The reset-release path on a first dfrtp_4 library (3 by 3 tables, RESET_B falling in 10 ps in the probes): OpenSTA's offset of zero removal slack was 36.5 ps against ngspice's 51.7 ps, 29 % off against the 10 % bound. The removal time remembers how RESET_B fell: after the path flop's fall of about 110 ps it came out 5 ps lower than after a 10 ps fall, whatever the time held low after it. The other 10 ps came from the coarse table. With the fall fixed and the grid of the plain study (4 by 5), the path still missed, at 20.88 %, because removal at the path's slews was interpolated 10.3 ps above its solved 313.3 ps. That lies inside the table's 5 % bound, but the path's offset is the arrival less the removal, about 50 ps, so 10 % of it leaves 5 ps.
+     - The recovery and removal probes let RESET_B fall with the constrained transition as well, and the measured edges start 1.0 ns after that fall ends. The cross-check's own stimulus does the same. The removal grid is studied with its bound held to 3 ps (``bistable refine --cap-ps 3``), which grew it to 12 by 11, with four points in the first interval of the plain grid's RESET_B axis.
+     - ``bistable paths`` in every CI run on the release library, ``tests/test_thresholds.py``, which places both RESET_B edges by hand on the header with a derate of 0.5, and ``tests/test_refine.py``, which checks the capped bound just either side of the cap and a bump that the cap refines and the plain bound does not. At the path's slews the probe gives 313.3 ps against 312.8 ps on the path.
+   * - R5
+     - low
+     - Once RESET_B fell with the constrained transition, the cross-check's recovery reference at a RESET_B transition of 1.5 ns (the middle point of the CI library's 2 by 2 tables) had to rise 1.05 ns before its 2.5 ns fall ended, and the cross-check stopped with an error on every copy of the CI library.
+     - The cross-check measures recovery and removal 2.5 ns later than the other tables, so a reference released 2.5 ns ahead of CLK still leaves RESET_B low for 1 ns after a 2.5 ns fall.
+     - ``tests/test_crosscheck.py`` places every crossing of both instances by hand and refuses a release 1 ps too early, and its four planted swaps pass on the CI library.

@@ -121,6 +121,15 @@ The dfrtp_4 grids were studied from the kit's index values (its seven loads run 
 
 The first pass of recovery_rising missed by a factor of 14.2 at a cell centre, because the recovery surface bends sharply between its corners: -209.6 ps at 0.01 ns on both pins, -211.7 ps at 0.5 ns and +23.1 ps at 1.5 ns. The clear arc's first pass had both axes within the bound but their sum past it, and the study added two transitions in the last interval (0.863 and 1.075 ns), where the slew of the CLK-low side state bends. The recovery and removal probes were then changed to let RESET_B fall with the constrained transition (``doc/method.rst``, Probes), and the study was run again on those two arcs from the committed grids with the code of commit e995384 (``--classes recovery_rising removal_rising --workers 8``). Both passed in their first pass: recovery_rising 8 x 13 at 0.33, 0.56 and 0.62, removal_rising 4 x 5 at 0.71, 0.25 and 0.50.
 
+On a library with that 4 by 5 removal grid the reset-release path missed its bound (removal offset 40.9 ps in OpenSTA against 51.7 ps in ngspice, 20.88 %), so removal_rising was studied once more from it with the bound held to 3 ps, with the probes of commit e995384 and the ``--cap-ps`` option of commit ecdf9c3:
+
+::
+
+   bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__dfrtp_4 --classes removal_rising \
+       --cap-ps 3 --workers 8
+
+It passed in its third pass, at 12 x 11 (passes 4 x 5, 10 x 9, 12 x 11; last pass 0.53, 0.34 and 0.53 of the capped bound). The solved removal at the path's slews (RESET_B 0.1096 ns, CLK 0.05 ns) is 313.28 ps, and bilinear interpolation between four points of the new grid, solved alone, gives 313.53 ps.
+
 Library
 -------
 

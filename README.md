@@ -50,7 +50,7 @@ make check             # characterises the CI sample only, then runs the tests, 
 | `bistable crosscheck CONFIG` | written setup, hold, recovery, removal and pin capacitance against a separately written ngspice deck |
 | `bistable paths CONFIG` | times the flop-to-flop, flop-to-latch, gated-clock and reset-release paths in OpenSTA and in ngspice, arrival and capture |
 | `bistable synth CONFIG` | maps `synth/regs.v` onto the library with Yosys |
-| `bistable refine CONFIG` | the grid study that chooses the committed grids, for every cell or those that `--cells` names |
+| `bistable refine CONFIG` | the grid study that chooses the committed grids, for every cell or those that `--cells` names, and the timing classes that `--classes` names; `--cap-ps` holds its bound to at most that many ps |
 | `bistable bench CONFIG` | solves the corners of every constraint table in chunks of alter-driven probes and again with one ngspice process per probe, on the same workers, and prints both costs and their ratio |
 | `bistable tie CONFIG --release LIB` | recomputes the release library's provenance hash from the checkout, and compares every entry of the fresh CI library with the release library's |
 
