@@ -34,7 +34,7 @@ First review
      - high
      - Refinement as first planned costs 8 to 12 CPU-h, far over the CI limit.
      - Grids are chosen once by ``bistable refine`` and committed in the run configuration. The reference is measured once per point. The corners of every table are solved from the full window, and finer waves start from brackets around predictions from the points already solved. CI solves a fixed sample (``configs/ci.toml``), and the whole library is built by ``make library`` outside CI and committed.
-     - The timed ``.ci/run`` on a clean clone pinned to 2 cores and the timed ``make library`` run, both in ``doc/results.rst``. The release run of the three cells built so far took 13.6 probes and 1.8 CPU-s of ngspice per constraint point, within the budget of 16 probes.
+     - The timed ``.ci/run`` on a clean clone pinned to 2 cores and the timed ``make library`` run, both in ``doc/results.rst``. The release run of the four cells built so far took 13.9 probes and 2.0 CPU-s of ngspice per constraint point, within the budget of 16 probes.
    * - 5
      - high
      - dfrtp_4 RESET_B to Q fall_transition has its knee in the last slew interval, and a delay grid capped at 7 points cannot add a point.
@@ -94,7 +94,7 @@ The second review read the plan and the specification and simulated nothing. Its
      - high
      - CI signs off a sample of cells, so a writer fault on a cell outside the sample lands unseen, and the six cells cost more than the CI limit on 2 cores.
      - CI characterises every cell and every arc of the library at a fixed sample of points (``configs/ci.toml``), and runs ``signoff run signoff/ci.toml`` whole on that library, with the planted writer fault. It also runs ``signoff run signoff/bistable.toml`` whole on the committed release library, and every accuracy gate judges that library. Decks are split by count, not by the number of workers, so a 2-core run renders the same decks.
-     - ``.ci/run`` (``make check``). Three of the six cells are built, so the six-cell budget is projected from the measured share of a constraint table and stands in ``signoff/pending``.
+     - ``.ci/run`` (``make check``). Four of the six cells are built, so the six-cell budget is projected from the measured share of a constraint table and stands in ``signoff/pending``.
    * - 2
      - medium
      - Recovery, removal and pin capacitance have no independent check, so a factor of 2 or an exchange passes every row.

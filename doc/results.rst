@@ -133,7 +133,7 @@ It passed in its third pass, at 12 x 11 (passes 4 x 5, 10 x 9, 12 x 11; last pas
 Library
 -------
 
-``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine, at the code of commit f98e8f5 (copied into ``doc/samples`` by the commit that follows it), in 17 min 30 s with the CI sample and the tie check, and 71.7 CPU-min of user time. The run's provenance hash is ``f32a42e5d7ee8f03422736691a5e6e0dce348506489769958b4ef06f7dc5a694``.
+``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine, at the code of commit ecdf9c3 (copied into ``doc/samples`` by commit 0ebc7b8), in 30 min 24 s with the netlists, the CI sample and the tie check. The run's provenance hash is ``ae1c436e0ff981941452ba96663dce66f6351dbadbddb486f98ace9ec81c1616``.
 
 .. list-table::
    :header-rows: 1
@@ -149,36 +149,41 @@ Library
      - 864
      - 12,709
      - 14.7
-     - 1,604
-     - 0.126
+     - 1,682
+     - 0.132
      - 325
    * - dlxtp_1
      - 1,024
      - 12,942
      - 12.6
-     - 1,472
-     - 0.114
-     - 285
+     - 1,393
+     - 0.108
+     - 271
    * - dlclkp_2
      - 462
      - 6,354
      - 13.8
-     - 857
-     - 0.135
-     - 231
+     - 1,061
+     - 0.167
+     - 292
+   * - dfrtp_4
+     - 832
+     - 12,080
+     - 14.5
+     - 2,107
+     - 0.174
+     - 546
    * - library
-     - 2,350
-     - 32,005
-     - 13.6
-     - 3,933
-     - 0.123
-     - 841
+     - 3,182
+     - 44,085
+     - 13.9
+     - 6,242
+     - 0.142
+     - 1,434
 
-A run of the same grids at commit cfa18a7 wrote every entry as this one did, as printed, with the same probe counts, and took 18 min 8 s. Commits 7897619 and f98e8f5 only gathered the placement of the measured edges into one function and dropped unused marks, and every probe they render is the same as before, bit for bit, but they moved the method code's hash and so the provenance.
+The probes and CPU-s are those of the constraint points, references included. The dfrtp_4 tables took 15.4 probes a point for setup_rising, 14.8 for hold_rising, 17.9 for recovery_rising, whose surface bends most, and 9.4 for removal_rising, where both criteria share one boundary. Every entry of dfxbp_1, dlxtp_1 and dlclkp_2 is the same as in the previous release library (commit 04b7a96), as printed, with the same probe counts.
 
-The constraint points of each cell are the corners of its tables (the CI sample, 16 points a cell, 391 to 426 probes, 24.4 to 26.6 a point) and then waves of finer strides, each started from a prediction. The delay probes add 49 points a delay arc, 196 in all. dlclkp_2 kept few of the 8 workers busy, because its rounds hold fewer searches and its delay probes at 296 fF run 9 ns of settling.
-
-Against the release library of commit a9ab4c3, which held dfxbp_1 alone, every dfxbp_1 constraint entry is the same as printed, with the same probe counts. Its delay and slew entries moved by at most 0.001 ps and its pin capacitances by at most 1e-5 fF, because probe breakpoints that lay a whole number of time steps apart now move by 1 fs (``doc/method.rst``, Delays and capacitance).
+The constraint points of each cell are the corners of its tables (the CI sample, 16 points a cell and 24 for dfrtp_4) and then waves of finer strides, each started from a prediction. The delay probes add 49 points a delay arc, and 81 points in two side states for dfrtp_4's clear arc.
 
 Pin capacitance at a 0.1 ns transition, the largest over the side states:
 
@@ -220,13 +225,28 @@ Pin capacitance at a 0.1 ns transition, the largest over the side states:
      - 1.8972
      - 1.9005
      - 1.8988
+   * - dfrtp_4
+     - CLK
+     - 2.0713
+     - 2.0709
+     - 2.0711
+   * - dfrtp_4
+     - D
+     - 2.1525
+     - 2.1523
+     - 2.1524
+   * - dfrtp_4
+     - RESET_B
+     - 3.7920
+     - 3.7692
+     - 3.7785
 
-The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml``, and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's. ``make sample`` committed both libraries with their provenance records.
+The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml``, and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's. ``make sample`` copied both libraries with their provenance records.
 
 CI
 --
 
-``.ci/run`` was run to its end on a clean clone of main (commit 04b7a96) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1`` while the other 6 cores were idle. It ended with exit 0 in 677 s (11.3 min), within the 45-minute budget.
+``.ci/run`` was run to its end on a clean clone of main (commit 4890890) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1``, while the other 6 cores ran the test suite for its first 7 minutes and were idle after. It ended with exit 0 in 1,260 s (21.0 min), within the 45-minute budget.
 
 .. list-table::
    :header-rows: 1
@@ -235,41 +255,39 @@ CI
      - time (s)
      - share
    * - apt and pip installs, netlist extraction, ``bistable liberty configs/ci.toml``
-     - 28
-     - 4 %
-   * - ``bistable characterise configs/ci.toml`` (2 workers; dfxbp_1 59, dlxtp_1 63, dlclkp_2 76)
-     - 198
-     - 29 %
-   * - ``pytest`` (682 tests)
-     - 236
-     - 35 %
+     - 24
+     - 2 %
+   * - ``bistable characterise configs/ci.toml`` (2 workers; dfxbp_1 82, dlxtp_1 66, dlclkp_2 73, dfrtp_4 264)
+     - 485
+     - 38 %
+   * - ``pytest`` (787 tests)
+     - 460
+     - 37 %
    * - ``signoff run signoff/ci.toml``
-     - 27
+     - 45
      - 4 %
    * - ``signoff run signoff/bistable.toml``
-     - 9
+     - 13
      - 1 %
    * - ``bistable tie``, ``bistable kitcompare`` and ``bistable synth``
-     - 7
-     - 1 %
-   * - ``bistable unseen`` (50 points)
-     - 48
-     - 7 %
+     - 6
+     - 0 %
+   * - ``bistable unseen`` (74 points)
+     - 60
+     - 5 %
    * - ``bistable crosscheck``
-     - 30
-     - 4 %
-   * - ``bistable paths`` (three designs)
-     - 94
-     - 14 %
+     - 62
+     - 5 %
+   * - ``bistable paths`` (four designs)
+     - 105
+     - 8 %
 
-An earlier run of the same steps at commit 136fd98, whose libraries held the same entries, took 601 s while the other 6 cores ran the gates, with paths at 64 s and pytest at 212 s, so the step times vary by about a third from run to run on this machine.
-
-The CI sample took 1,403 probes in 112 ngspice runs and 313 CPU-s of ngspice: 196 delay points, the six pin capacitances, and 48 constraint points solved cold in 1,207 probes (24.4 to 26.6 a point). One constraint table of the sample costs about 15 s on 2 cores and about 4 s of unseen points. The six cells of the specification solve 46 constraint tables in the sample, and the three cells built so far solve 12. With the delays, sign-off, cross-check and paths of the other three cells that projects to about 27 min on 2 cores, within the 45-minute budget. It can only be measured when dfrtp_4, sdfxtp_1 and edfxtp_1 are built, so it stands in ``signoff/pending``.
+The CI sample took 2,232 probes in 172 ngspice runs and 760 CPU-s of ngspice: 326 delay points in 407 probes (dfrtp_4's 81 clear points in two side states), the nine pin capacitances, and 72 constraint points solved cold in 1,825 probes (24.4 to 26.6 a point). dfrtp_4 alone took 418 CPU-s, most of it in its delay probes, whose loads run to 551 fF. Against the run on three cells (677 s at commit 04b7a96), the sample grew by 287 s and pytest by 224 s, mostly the planted swaps of the cross-check and the exchanged constraints of the path check, which now include dfrtp_4 and the reset-release design. The six cells of the specification solve 46 constraint tables in the sample, and the four cells built so far solve 18. The other 28, at about 15 s a table in the sample and 4 s in unseen points, add about 9 min, and their CLK-to-Q arcs in several side states, tests, cross-check and scan-shift path a few minutes more, about 36 min on 2 cores in all, within the 45-minute budget. It can only be measured when sdfxtp_1 and edfxtp_1 are built, so it stands in ``signoff/pending``.
 
 Gates
 -----
 
-All from the 2-core ``.ci/run`` on commit 04b7a96 above, on the committed release library (the CI sign-off on the fresh CI library).
+All from the 2-core ``.ci/run`` on commit 4890890 above, on the committed release library (the CI sign-off on the fresh CI library).
 
 .. list-table::
    :header-rows: 1
@@ -278,31 +296,31 @@ All from the 2-core ``.ci/run`` on commit 04b7a96 above, on the committed releas
      - figure
      - bound
    * - ``signoff run signoff/ci.toml``
-     - SIGNOFF PASS, with the rebuilt check against ``doc/samples/bistable_ci.lib``, 58 of 58 arcs items and both planted faults (exchanged setup/hold, shifted raw file names) among its 6 passed checks
+     - SIGNOFF PASS, with the rebuilt check against ``doc/samples/bistable_ci.lib``, 79 of 79 arcs items and both planted faults (exchanged setup/hold, shifted raw file names) among its 6 passed checks
      - SIGNOFF PASS
    * - ``signoff run signoff/bistable.toml``
-     - SIGNOFF PASS, OpenSTA and Yosys read the library with no warning, 58 of 58 arcs items
+     - SIGNOFF PASS, OpenSTA and Yosys read the library with no warning, 79 of 79 arcs items
      - SIGNOFF PASS
    * - provenance tie
-     - the checkout hashes to the release library's ``f32a42e5...``
+     - the checkout hashes to the release library's ``ae1c436e...``
      - equal
    * - entry tie
      - every entry and index value of the fresh CI library equals the release library's, as printed
      - equal
    * - constraint agreement with the kit (``bistable kitcompare``)
-     - median 14.25 % over 2,350 entries; per cell and table below
+     - median 12.91 % over 3,182 entries; per cell and table below
      - 25 %
-   * - unseen points (``bistable unseen``, 50 points)
-     - worst 1.69 ps against 2.86 ps (dfxbp_1 setup_rising rise_constraint at D 0.0126 ns, CLK 0.0421 ns); dlxtp_1 worst 0.56 ps against 2.08 ps (hold_falling rise at D 0.0272 ns, GATE 1.3917 ns), dlclkp_2 worst 1.12 ps against 3.91 ps (hold_rising rise at GATE 0.2387 ns, CLK 0.3628 ns)
+   * - unseen points (``bistable unseen``, 74 points)
+     - worst 1.69 ps against 2.86 ps (dfxbp_1 setup_rising rise_constraint at D 0.0126 ns, CLK 0.0421 ns); dlxtp_1 worst 0.56 ps against 2.08 ps (hold_falling rise at D 0.0272 ns, GATE 1.3917 ns), dlclkp_2 worst 1.12 ps against 3.91 ps (hold_rising rise at GATE 0.2387 ns, CLK 0.3628 ns), dfrtp_4 worst 0.66 ps against 2.00 ps (setup_rising fall at D 0.0529 ns, CLK 1.3375 ns) and 0.75 ps against 2.66 ps on its recovery_rising (RESET_B 1.2667 ns, CLK 1.425 ns)
      - 5 % or 2 ps
    * - cross-check (``bistable crosscheck``)
-     - every setup and hold of the three cells at the middle point of its grid works 5 % or 2 ps on its passing side and fails as far on the other; every pin capacitance within 0.33 % to 1.95 % of a resistor-driven charge
+     - every setup, hold, recovery and removal of the four cells at the middle point of its grid works 5 % or 2 ps on its passing side and fails as far on the other; dfrtp_4 recovery at RESET_B 0.6667 ns, CLK 0.5 ns (written -152.7 ps) gives Q 553.9 ps at -145.1 ps and 560.3 ps at -160.3 ps against a limit of 557.0 ps, and removal at 0.5 ns on both (written 551.1 ps) holds Q at 0.000 V at 578.6 ps and lets it rise to 1.800 V at 523.5 ps; every pin capacitance within 0.33 % to 1.95 % of a resistor-driven charge
      - 5 %
    * - timed paths (``bistable paths``)
-     - worst 2.41 % (flop to latch, setup offset of falling data: OpenSTA 382.8 ps, ngspice 392.27 ps); flop to flop worst 0.98 %, gated clock worst 1.24 %
+     - worst 3.83 % (reset release, recovery offset: OpenSTA 165.0 ps, ngspice 171.57 ps); removal offset 51.0 against 51.70 ps (1.35 %), arrival 364.50 against 364.52 ps; flop to flop worst 0.98 %, flop to latch worst 2.41 %, gated clock worst 1.24 %
      - 10 %
    * - Yosys mapping (``bistable synth``)
-     - 16 of 16 registers mapped, 12 onto dfxbp_1 and 4 onto dlxtp_1
+     - 20 of 20 registers mapped, 12 onto dfxbp_1, 4 onto dfrtp_4 and 4 onto dlxtp_1
      - every register
 
 Kit agreement per cell and table, error over max(\|kit\|, 10 ps), from the same run:
@@ -338,13 +356,29 @@ Kit agreement per cell and table, error over max(\|kit\|, 10 ps), from the same 
      - hold_rising rise / fall
      - 135 / 135
      - 13.58 / 20.25
+   * - dfrtp_4
+     - setup_rising rise / fall
+     - 130 / 130
+     - 19.75 / 8.66
+   * - dfrtp_4
+     - hold_rising rise / fall
+     - 168 / 168
+     - 26.96 / 7.89
+   * - dfrtp_4
+     - recovery_rising rise
+     - 104
+     - 5.67
+   * - dfrtp_4
+     - removal_rising rise
+     - 132
+     - 3.14
 
-The cell medians are 14.22 % (dfxbp_1), 12.73 % (dlxtp_1) and 18.66 % (dlclkp_2). The gate is the library's median, and one table, dlclkp_2 setup_rising fall_constraint (GATE falls before CLK, GCLK must stay within G of ground), lies over 25 % on its own, at 29.63 %. Its largest error is an entry of 65.5 ps against the kit's 5.3 ps. The goal of 10 % is met by no cell. Where the project's criteria and the kit's differ was not studied.
+The cell medians are 14.22 % (dfxbp_1), 12.73 % (dlxtp_1), 18.66 % (dlclkp_2) and 8.10 % (dfrtp_4). The gate is the library's median. Two tables lie over 25 % on their own: dlclkp_2 setup_rising fall_constraint (GATE falls before CLK, GCLK must stay within G of ground) at 29.63 %, whose largest error is an entry of 65.5 ps against the kit's 5.3 ps, and dfrtp_4 hold_rising rise_constraint at 26.96 %, whose largest error is -45.1 ps against the kit's 4.4 ps. The goal of 10 % is met by dfrtp_4 alone. Where the project's criteria and the kit's differ was not studied.
 
 Speed
 -----
 
-The architecture's budget is at most 16 probes per constraint point, both criteria and the reference, as a mean over a run. The release run above took 13.6, and the cold CI sample points 24.4 to 26.6 each, against about 28 expected.
+The architecture's budget is at most 16 probes per constraint point, both criteria and the reference, as a mean over a run. The release run above took 13.9, and the cold CI sample points 24.4 to 26.6 each, against about 28 expected.
 
 ``bistable bench configs/sky130hd_tt.toml --workers 8`` solved the 16 corner points of the four dfxbp_1 constraint tables twice on the same 8 workers, on an otherwise idle machine, at commit 943c237, when dfxbp_1 was the only cell:
 

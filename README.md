@@ -20,9 +20,9 @@ make check             # characterises the CI sample only, then runs the tests, 
 
 | command | builds | time on this machine |
 |---|---|---|
-| `make library` | `build/lib/tt/bistable_tt.lib` from every point of the committed grids, the CI sample's points first, and `build/lib/ci/bistable_ci.lib` from the sample alone | 17.5 min with 8 workers on 8 cores |
+| `make library` | `build/lib/tt/bistable_tt.lib` from every point of the committed grids, the CI sample's points first, and `build/lib/ci/bistable_ci.lib` from the sample alone | 30 min with 8 workers on 8 cores |
 | `make sample` | copies both libraries and their provenance records into `doc/samples/`, to be committed | seconds |
-| `make check` | `build/lib/ci/bistable_ci.lib` only, then judges it and the committed release library | 11 min for `.ci/run` on 2 cores |
+| `make check` | `build/lib/ci/bistable_ci.lib` only, then judges it and the committed release library | 21 min for `.ci/run` on 2 cores |
 
 `.ci/run` installs the system and Python packages it uses and then calls `make check`.
 
