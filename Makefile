@@ -5,6 +5,7 @@ CONFIG ?= configs/sky130hd_tt.toml
 CI_CONFIG ?= configs/ci.toml
 WORKERS ?= 0
 RELEASE_LIB ?= doc/samples/bistable_tt.lib
+RELEASE_ORDERS ?= doc/samples/bistable_tt.orders.json
 SIGNOFF_CSV ?= build/signoff/bistable/models/reference.tt.csv
 
 .PHONY: install netlists library ci-library check test bench refine sample clean
@@ -42,7 +43,7 @@ check: ci-library
 	    "bistable tie $(CONFIG) --release $(RELEASE_LIB)" \
 	    "bistable kitcompare $(CONFIG) --csv $(SIGNOFF_CSV) --lib $(RELEASE_LIB)" \
 	    "bistable unseen $(CONFIG) --lib $(RELEASE_LIB) --workers $(WORKERS)" \
-	    "bistable crosscheck $(CONFIG) --lib $(RELEASE_LIB)" \
+	    "bistable crosscheck $(CONFIG) --lib $(RELEASE_LIB) --orders $(RELEASE_ORDERS)" \
 	    "bistable paths $(CONFIG) --lib $(RELEASE_LIB)" \
 	    "bistable synth $(CONFIG) --lib $(RELEASE_LIB)"; do \
 	  echo "=== $$step"; \
@@ -58,6 +59,8 @@ sample:
 	mkdir -p doc/samples
 	cp build/lib/tt/bistable_tt.lib build/lib/tt/bistable_tt.provenance.json doc/samples/
 	cp build/lib/ci/bistable_ci.lib build/lib/ci/bistable_ci.provenance.json doc/samples/
+	$(PYTHON) -c "from bistable import config, store; store.write_orders(config.load('$(CONFIG)'), '$(RELEASE_ORDERS)')"
+	$(PYTHON) -c "from bistable import paths; paths.write_samples('doc/samples/bistable_tt.lib', 'doc/samples')"
 
 bench: install
 	bistable bench $(CONFIG) --workers $(WORKERS)

@@ -39,6 +39,16 @@ OLD_VALUE_EDGE = FLOP.old_value_edge
 FIRST_FREE = FLOP.first_free
 FAST_TRANSITION = 0.01e-9
 
+# The enable flop's DE probes clock Q to the opposite of its starting value and back, so that the second
+# preconditioning pulse is a real transition of Q even where the measured clock edge leaves Q alone.
+# Both pulses stay high 0.5 ns, because a 0.3 ns pulse left Q falling back to 1 after it was clocked
+# low. D changes 0.5 ns before the second pulse, because its setup fall reaches about 310 ps at fast
+# edges. D takes its side-state level and DE its old level 1.0 ns before the measured edges.
+ENABLE = Timeline(pre_rise=0.05e-9, pre_fall=0.55e-9, old_value_edge=1.8e-9, first_free=2.8e-9)
+ENABLE_D_RESTORE = 0.6e-9
+ENABLE_SECOND_RISE = 1.1e-9
+ENABLE_SECOND_FALL = 1.6e-9
+
 # observation margins after the measured edges
 OUTPUT_WINDOW = 1.5e-9
 INPUT_SETTLE = 0.5e-9
@@ -54,6 +64,8 @@ CELL_KINDS = {
     "sky130_fd_sc_hd__dlxtp_1": "latch_high",
     "sky130_fd_sc_hd__dlclkp_2": "clock_gate",
     "sky130_fd_sc_hd__dfrtp_4": "flop_reset",
+    "sky130_fd_sc_hd__sdfxtp_1": "flop_scan",
+    "sky130_fd_sc_hd__edfxtp_1": "flop_enable",
 }
 
 BOTH_CONSTRAINTS = ("rise_constraint", "fall_constraint")
@@ -76,6 +88,18 @@ class CellSpec:
     capacitance_states: dict
     attributes: dict = field(default_factory=dict)
     held: dict = field(default_factory=dict)
+    test_cell: dict = None
+
+
+@dataclass(frozen=True)
+class Side:
+    """Levels that the other inputs hold through a probe: 0, 1, or "old" for the constrained pin's old level."""
+
+    label: str
+    levels: tuple
+
+    def resolved(self, old_level):
+        return {pin: old_level if level == "old" else level for pin, level in self.levels}
 
 
 @dataclass(frozen=True)
@@ -87,6 +111,7 @@ class ConstraintArc:
     when: str = None
     sdf_cond: str = None
     tables: tuple = BOTH_CONSTRAINTS
+    sides: tuple = (None,)
 
     @property
     def edges(self):
@@ -212,6 +237,78 @@ def cell_spec(name):
             },
             held={"RESET_B": 1.0},
         )
+    if kind == "flop_scan":
+        # the data pin that is not selected sits at the constrained pin's old level
+        not_scan = Side("SCE=0", (("SCE", 0), ("SCD", "old")))
+        scan = Side("SCE=1", (("SCE", 1), ("D", "old")))
+        orders = (Side("D=0 SCD=1", (("D", 0), ("SCD", 1))), Side("D=1 SCD=0", (("D", 1), ("SCD", 0))))
+        return CellSpec(
+            name=name,
+            kind=kind,
+            ports=("CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"),
+            inputs=("CLK", "D", "SCD", "SCE"),
+            outputs=("Q",),
+            clock="CLK",
+            storage={"group": "ff", "names": ["IQ", "IQ_N"],
+                     "attributes": {"clocked_on": "CLK", "next_state": "(D&!SCE) | (SCD&SCE)"}},
+            pins=(
+                {"name": "CLK", "direction": "input", "clock": True},
+                {"name": "D", "direction": "input", "clock": False, "attributes": {"nextstate_type": "data"}},
+                {"name": "SCD", "direction": "input", "clock": False,
+                 "attributes": {"nextstate_type": "scan_in"}},
+                {"name": "SCE", "direction": "input", "clock": False,
+                 "attributes": {"nextstate_type": "scan_enable"}},
+                {"name": "Q", "direction": "output", "function": "IQ"},
+            ),
+            constraint_arcs=(
+                ConstraintArc("D", "CLK", "setup_rising", "setup_rising", "!SCE", "SCE == 1'b0", sides=(not_scan,)),
+                ConstraintArc("D", "CLK", "hold_rising", "hold_rising", "!SCE", "SCE == 1'b0", sides=(not_scan,)),
+                ConstraintArc("SCD", "CLK", "setup_rising", "SCD_setup_rising", "SCE", "SCE == 1'b1", sides=(scan,)),
+                ConstraintArc("SCD", "CLK", "hold_rising", "SCD_hold_rising", "SCE", "SCE == 1'b1", sides=(scan,)),
+                ConstraintArc("SCE", "CLK", "setup_rising", "SCE_setup_rising", sides=orders),
+                ConstraintArc("SCE", "CLK", "hold_rising", "SCE_hold_rising", sides=orders),
+            ),
+            delay_arcs=(DelayArc("CLK", ("Q",), "rising_edge", "non_unate", "rising_edge"),),
+            capacitance_states={
+                "CLK": [{"D": 0.0, "SCD": 0.0, "SCE": 0.0}, {"D": 1.0, "SCD": 1.0, "SCE": 1.0}],
+                "D": [{"CLK": 0.0, "SCD": 0.0, "SCE": 0.0}, {"CLK": 1.0, "SCD": 0.0, "SCE": 0.0}],
+                "SCD": [{"CLK": 0.0, "D": 0.0, "SCE": 1.0}, {"CLK": 1.0, "D": 0.0, "SCE": 1.0}],
+                "SCE": [{"CLK": 0.0, "D": 0.0, "SCD": 1.0}, {"CLK": 0.0, "D": 1.0, "SCD": 0.0}],
+            },
+            test_cell={"next_state": "D", "pins": {"SCD": "test_scan_in", "SCE": "test_scan_enable",
+                                                   "Q": "test_scan_out"}},
+        )
+    if kind == "flop_enable":
+        enabled = Side("DE=1", (("DE", 1),))
+        orders = (Side("D=1 Q=0", (("D", 1),)), Side("D=0 Q=1", (("D", 0),)))
+        return CellSpec(
+            name=name,
+            kind=kind,
+            ports=("CLK", "D", "DE", "VGND", "VNB", "VPB", "VPWR", "Q"),
+            inputs=("CLK", "D", "DE"),
+            outputs=("Q",),
+            clock="CLK",
+            storage={"group": "ff", "names": ["IQ", "IQ_N"],
+                     "attributes": {"clocked_on": "CLK", "next_state": "(D&DE) | (IQ&!DE)"}},
+            pins=(
+                {"name": "CLK", "direction": "input", "clock": True},
+                {"name": "D", "direction": "input", "clock": False},
+                {"name": "DE", "direction": "input", "clock": False},
+                {"name": "Q", "direction": "output", "function": "IQ"},
+            ),
+            constraint_arcs=(
+                ConstraintArc("D", "CLK", "setup_rising", "setup_rising", "DE", "DE == 1'b1", sides=(enabled,)),
+                ConstraintArc("D", "CLK", "hold_rising", "hold_rising", "DE", "DE == 1'b1", sides=(enabled,)),
+                ConstraintArc("DE", "CLK", "setup_rising", "DE_setup_rising", sides=orders),
+                ConstraintArc("DE", "CLK", "hold_rising", "DE_hold_rising", sides=orders),
+            ),
+            delay_arcs=(DelayArc("CLK", ("Q",), "rising_edge", "non_unate", "rising_edge"),),
+            capacitance_states={
+                "CLK": [{"D": 0.0, "DE": 0.0}, {"D": 1.0, "DE": 1.0}],
+                "D": [{"CLK": 0.0, "DE": 1.0}, {"CLK": 1.0, "DE": 1.0}],
+                "DE": [{"CLK": 0.0, "D": 0.0}, {"CLK": 0.0, "D": 1.0}],
+            },
+        )
     raise KeyError(f"{name} has no kind in bistable.arcs")
 
 
@@ -279,8 +376,12 @@ def _place(timeline, setup, offset, thresholds, related_slew, related_rising, co
 
 
 def flop_constraint_probe(timing_type, data_rising, offset, constrained_slew, related_slew, load,
-                          thresholds, vdd, reference=None):
-    """A setup or hold probe of a D flip-flop; OFFSET is the setup or hold time in seconds."""
+                          thresholds, vdd, reference=None, pin="D", inverted=False):
+    """A setup or hold probe of a D flip-flop; OFFSET is the setup or hold time in seconds.
+
+    PIN is the constrained pin, which Q follows, or follows inverted where INVERTED (a scan flop's SCE with D
+    high and SCD low).
+    """
     setup = timing_type.startswith("setup")
     fast = thresholds.ramp(FAST_TRANSITION, True)
     placed = _place(FLOP, setup, offset, thresholds, related_slew, True, constrained_slew, data_rising)
@@ -288,7 +389,7 @@ def flop_constraint_probe(timing_type, data_rising, offset, constrained_slew, re
     data_start, data_ramp = placed.constrained_start, placed.constrained_ramp
 
     # the captured value and the opposite value preconditioned on Q
-    captured_high = data_rising if setup else not data_rising
+    captured_high = (data_rising if setup else not data_rising) != inverted
     old_data = 0.0 if data_rising else vdd
     new_data = vdd - old_data
     pre_data = new_data if (setup is False) else old_data
@@ -306,7 +407,58 @@ def flop_constraint_probe(timing_type, data_rising, offset, constrained_slew, re
         Hold(high=captured_high),
     ]
     return Probe(
-        sources={"CLK": _source(0.0, clock_edges), "D": _source(pre_data, data_edges)},
+        sources={"CLK": _source(0.0, clock_edges), pin: _source(pre_data, data_edges)},
+        load=load,
+        expected={"Q": expected},
+        end=end,
+        marks={"clock_cross": placed.related_cross, "data_cross": placed.constrained_cross},
+    )
+
+
+def enable_constraint_probe(timing_type, data_rising, offset, constrained_slew, related_slew, load, thresholds, vdd,
+                            reference=None, data_high=True):
+    """A DE setup_rising or hold_rising probe of an enable flop, with D at DATA_HIGH and Q starting opposite.
+
+    Where DE is high at the measured clock edge, Q must take D within P of the CLK-to-Q reference and keep it.
+    Where DE is low there, Q must keep its value, and the probe's real transition is the second
+    preconditioning pulse, which clocks Q from D's level to the opposite one.
+    """
+    setup = timing_type.startswith("setup")
+    fast = thresholds.ramp(FAST_TRANSITION, True)
+    placed = _place(ENABLE, setup, offset, thresholds, related_slew, True, constrained_slew, data_rising)
+
+    start_high = not data_high
+    data = vdd if data_high else 0.0
+    old_enable = 0.0 if data_rising else vdd
+    new_enable = vdd - old_enable
+    enabled_at_clock = data_rising if setup else not data_rising
+
+    # two preconditioning pulses with DE high: Q to D's level, then to the opposite
+    clock_edges = [(ENABLE.pre_rise, fast, vdd), (ENABLE.pre_fall, fast, 0.0),
+                   (ENABLE_SECOND_RISE, fast, vdd), (ENABLE_SECOND_FALL, fast, 0.0),
+                   (placed.related_start, placed.related_ramp, vdd)]
+    data_edges = [(ENABLE_D_RESTORE, fast, vdd - data), (ENABLE.old_value_edge, fast, data)]
+    enable_edges = [] if old_enable == vdd else [(ENABLE.old_value_edge, fast, old_enable)]
+    enable_edges.append((placed.constrained_start, placed.constrained_ramp, new_enable))
+
+    end = max(placed.related_start + placed.related_ramp + OUTPUT_WINDOW,
+              placed.constrained_start + placed.constrained_ramp + INPUT_SETTLE)
+    if enabled_at_clock:
+        expected = [
+            Hold(high=start_high, start=ENABLE.first_free),
+            Transition(rising=data_high, launch="v(clk)", launch_rising=True, after=ENABLE.first_free,
+                       reference=_first(reference)),
+            Hold(high=data_high),
+        ]
+    else:
+        expected = [
+            Transition(rising=start_high, launch="v(clk)", launch_rising=True, after=ENABLE.pre_fall,
+                       reference=_first(reference)),
+            Hold(high=start_high),
+        ]
+    return Probe(
+        sources={"CLK": _source(0.0, clock_edges), "D": _source(data, data_edges),
+                 "DE": _source(vdd, enable_edges)},
         load=load,
         expected={"Q": expected},
         end=end,
@@ -416,8 +568,8 @@ def reset_constraint_probe(timing_type, data_rising, offset, constrained_slew, r
     """A recovery_rising or removal_rising probe of RESET_B against CLK, with D high throughout.
 
     A clocked 1 sets Q high and RESET_B then pulls it low, falling with the constrained transition, so that
-    the measured edges start from a real transition. Recovery is judged on Q rising at CLK within P of the CLK-to-Q reference. Removal is judged
-    on Q staying low after the reset has pulled it down.
+    the measured edges start from a real transition. Recovery is judged on Q rising at CLK within P of the
+    CLK-to-Q reference. Removal is judged on Q staying low after the reset has pulled it down.
     """
     if not data_rising:
         raise ValueError("recovery and removal are measured with RESET_B rising only")
@@ -466,7 +618,7 @@ CONSTRAINT_PROBES = {
     "flop_reset": flop_constraint_probe,
 }
 
-# timing types judged as setup is: the constrained edge precedes the related one
+# timing types whose constrained edge precedes the related one, as a setup's does
 LEADING = ("setup", "recovery")
 
 
@@ -478,16 +630,66 @@ def _held(spec, probe, vdd):
     return probe
 
 
+class SideStateError(ValueError):
+    pass
+
+
+def next_state(spec, levels):
+    """The value that SPEC's storage takes at a clock edge with LEVELS on its inputs, or None where it keeps IQ."""
+    expression = spec.storage["attributes"]["next_state"]
+    for symbol, word in (("&", " and "), ("|", " or "), ("!", " not ")):
+        expression = expression.replace(symbol, word)
+    names = {pin: bool(level) for pin, level in levels.items()}
+    captured = {bool(eval(expression, {"__builtins__": {}}, {**names, "IQ": stored})) for stored in (False, True)}
+    return captured.pop() if len(captured) == 1 else None
+
+
+def follows(spec, pin, levels):
+    """1 where the captured value follows PIN with the other inputs at LEVELS, -1 where it is inverted.
+
+    Raises SideStateError where PIN cannot reach Q, or where the captured value also depends on IQ.
+    """
+    captured = [next_state(spec, {**levels, pin: level}) for level in (0, 1)]
+    if captured[0] == captured[1]:
+        raise SideStateError(f"{pin} cannot reach Q with {_shown(levels)}")
+    if None in captured:
+        raise SideStateError(f"{pin} with {_shown(levels)}: the captured value depends on IQ as well")
+    return 1 if captured[1] else -1
+
+
+def _shown(levels):
+    return " ".join(f"{pin}={int(level)}" for pin, level in sorted(levels.items()))
+
+
 def constraint_probe(spec, timing_type, data_rising, offset, constrained_slew, related_slew, load, thresholds, vdd,
-                     reference=None):
-    """A constraint probe of SPEC's kind; REFERENCE holds the reference delay of each expected transition."""
+                     reference=None, pin=None, side=None):
+    """A constraint probe of SPEC's kind; REFERENCE holds the reference delay of each expected transition.
+
+    PIN is the constrained pin (the kind's data pin by default) and SIDE the side state that the other inputs
+    hold through the probe.
+    """
+    arguments = (timing_type, data_rising, offset, constrained_slew, related_slew, load, thresholds, vdd)
+    levels = {} if side is None else side.resolved(0 if data_rising else 1)
     if timing_type.startswith(("recovery", "removal")):
-        make = reset_constraint_probe
+        probe = reset_constraint_probe(*arguments, reference=reference)
+    elif spec.kind == "flop_enable" and pin == "DE":
+        probe = enable_constraint_probe(*arguments, reference=reference, data_high=bool(levels.pop("D")))
+    elif spec.kind in ("flop_scan", "flop_enable"):
+        pin = pin or "D"
+        inverted = follows(spec, pin, levels) < 0
+        probe = flop_constraint_probe(*arguments, reference=reference, pin=pin, inverted=inverted)
     else:
-        make = CONSTRAINT_PROBES[spec.kind]
-    probe = make(timing_type, data_rising, offset, constrained_slew, related_slew, load, thresholds, vdd,
-                 reference=reference)
-    return _held(spec, probe, vdd)
+        probe = CONSTRAINT_PROBES[spec.kind](*arguments, reference=reference)
+    return _held(spec, _steady(probe, levels, vdd), vdd)
+
+
+def _steady(probe, levels, vdd):
+    """PROBE with every pin of LEVELS held at its level throughout."""
+    for name, level in levels.items():
+        if name in probe.sources:
+            raise ValueError(f"{name} is driven by the probe and cannot also hold a side state")
+        probe.sources[name] = [(0.0, level * vdd), (probe.end, level * vdd)]
+    return probe
 
 
 def reference_offset(timing_type, data_rising, constrained_slew, related_slew, thresholds):
@@ -595,6 +797,17 @@ def delay_probes(spec, arc, transition, load, thresholds, vdd):
         # with CLK high the output edge is faster at slow RESET_B ramps, with CLK low slower
         return [(f"CLK={int(high)}", clear_delay_probe(RESET, transition, load, thresholds, vdd, clock_high=high))
                 for high in (False, True)]
+    if spec.kind == "flop_scan":
+        # D moves with SCE low and SCD moves with SCE high, the other data pin at either level
+        states = [("D", {"SCE": 0, "SCD": level}) for level in (0, 1)]
+        states += [("SCD", {"SCE": 1, "D": level}) for level in (0, 1)]
+        return [(_shown(levels), _steady(edge_delay_probe(FLOP, "CLK", data, {"Q": True}, transition, load,
+                                                          thresholds, vdd), levels, vdd))
+                for data, levels in states]
+    if spec.kind == "flop_enable":
+        # with DE low the clock edge leaves Q alone, so DE high is the only side state with an output edge
+        probe = edge_delay_probe(FLOP, "CLK", "D", {"Q": True}, transition, load, thresholds, vdd)
+        return [("DE=1", _steady(probe, {"DE": 1}, vdd))]
     if spec.kind == "latch_high" and arc.timing_type == "rising_edge":
         return [(None, edge_delay_probe(LATCH, "GATE", "D", {"Q": True}, transition, load, thresholds, vdd))]
     if spec.kind == "latch_high" and arc.timing_type == "combinational":

@@ -100,7 +100,8 @@ def cmd_crosscheck(args):
 
     config = _config(args)
     lib = Path(args.lib) if args.lib else config.lib_dir / f"{config.library}.lib"
-    result = crosscheck.run(config, lib, netlist_dir=args.netlists, work_dir=args.work, report_path=args.report)
+    result = crosscheck.run(config, lib, netlist_dir=args.netlists, work_dir=args.work, report_path=args.report,
+                            results_dir=args.results, orders_path=args.orders)
     return 0 if result["passed"] else 1
 
 
@@ -162,7 +163,7 @@ def main(argv=None):
     sub.add_argument("--csv", required=True)
     sub.add_argument("--lib", help="written library whose constraint tables must all be paired")
     sub.add_argument("--report-dir", default="build/reports")
-    sub = command("paths", cmd_paths, "time the flop-to-flop, flop-to-latch and gated-clock paths in OpenSTA and ngspice")
+    sub = command("paths", cmd_paths, "time the path designs in OpenSTA and ngspice and check their SDF")
     sub.add_argument("--lib")
     sub.add_argument("--report", default="build/reports/paths.txt")
     sub = command("synth", cmd_synth, "map a small design with Yosys onto the library")
@@ -171,6 +172,8 @@ def main(argv=None):
     sub = command("crosscheck", cmd_crosscheck, "written setup and hold against a separate ngspice deck")
     sub.add_argument("--lib")
     sub.add_argument("--report", default="build/reports/crosscheck.txt")
+    sub.add_argument("--results", help="results folder of the orders of SCE and DE, the configuration's by default")
+    sub.add_argument("--orders", help="orders file written beside the library by `make sample`, used instead")
     sub = command("tie", cmd_tie, "committed release library against the checkout and the fresh CI library")
     sub.add_argument("--release", default="doc/samples/bistable_tt.lib")
     sub.add_argument("--sample", default="build/lib/ci/bistable_ci.lib")

@@ -1,5 +1,6 @@
 """Written constraint values against a separate simulation"""
 
+import json
 import re
 from contextlib import ExitStack
 from dataclasses import dataclass
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import arcs, deck, ngspice
+from . import arcs, deck, ngspice, store
 from .netlist import SUPPLIES, extracted, instance_line, subckt_ports
 from .pool import FolderLock
 from .thresholds import read_header
@@ -48,8 +49,22 @@ RESET_LATER = 2.5e-9
 LEADING = ("setup", "recovery")
 RESET_TYPES = ("recovery", "removal")
 
+# The enable flop's DE instances clock Q twice with DE high, to D's level and then to the opposite one, so
+# that Q has made a real transition even where the measured clock edge must leave it alone. D and DE take
+# their levels for the measured edges after the second pulse.
+ENABLE_SECOND_RISE = 1.2e-9
+ENABLE_SECOND_FALL = 1.6e-9
+ENABLE_RESTORE = 2.0e-9
+
+# kinds judged on a clocked Q, and the data and select inputs of the flops with a multiplexer in front
+FLOPS = ("flop_both_outputs", "flop_reset", "flop_scan", "flop_enable")
+SELECTED = {"flop_scan": ("D", "SCD", "SCE"), "flop_enable": ("D", "DE")}
+
 # rail nets of the deck
 RAILS = {"ground": "0", "power": "vdd"}
+
+# fail an ngspice run that has not ended after an hour
+DECK_TIMEOUT = 3600
 
 
 class CrosscheckError(Exception):
@@ -68,8 +83,16 @@ def parsed(lib_path):
         raise CrosscheckError(f"{lib_path}: Liberty that cannot be read ({type(error).__name__})") from error
 
 
-def read_constraint(lib_path, cell, pin, timing_type, table):
-    """Index and values of one constraint table of the written Liberty, axes by name."""
+def _text(value):
+    return None if value is None else str(value).strip('"')
+
+
+def read_constraint(lib_path, cell, pin, timing_type, table, when=None, sdf_cond=None):
+    """Index and values of one constraint table of the written Liberty, axes by name.
+
+    The timing group must carry exactly the WHEN and SDF_COND given, because the value is checked with the
+    other inputs in that state.
+    """
     library = parsed(lib_path)
     templates = {}
     for group in library.get_groups("lu_table_template"):
@@ -84,6 +107,10 @@ def read_constraint(lib_path, cell, pin, timing_type, table):
             for timing in pin_group.get_groups("timing"):
                 if str(timing["timing_type"]).strip('"') != timing_type:
                     continue
+                condition = (_text(timing["when"]), _text(timing["sdf_cond"]))
+                if condition != (when, sdf_cond):
+                    raise CrosscheckError(f"{cell} {pin} {timing_type} is written with when {condition[0]!r} and "
+                                          f"sdf_cond {condition[1]!r}, not {when!r} and {sdf_cond!r}")
                 found = timing.get_groups(table)
                 if len(found) != 1:
                     raise CrosscheckError(f"{cell} {pin} {timing_type} has {len(found)} {table} tables")
@@ -101,9 +128,9 @@ def read_constraint(lib_path, cell, pin, timing_type, table):
     raise CrosscheckError(f"{lib_path}: no {timing_type} {table} on {cell} pin {pin}")
 
 
-def value_at(lib_path, cell, pin, timing_type, table, constrained, related):
+def value_at(lib_path, cell, pin, timing_type, table, constrained, related, when=None, sdf_cond=None):
     """The written value at a grid point given by constrained and related transition (ns)."""
-    first, index_1, index_2, values = read_constraint(lib_path, cell, pin, timing_type, table)
+    first, index_1, index_2, values = read_constraint(lib_path, cell, pin, timing_type, table, when, sdf_cond)
     if first == "constrained_pin_transition":
         i, j = index_1.index(constrained), index_2.index(related)
     else:
@@ -111,9 +138,9 @@ def value_at(lib_path, cell, pin, timing_type, table, constrained, related):
     return values[i][j]
 
 
-def middle_point(lib_path, cell, pin, timing_type, table):
+def middle_point(lib_path, cell, pin, timing_type, table, when=None, sdf_cond=None):
     """Constrained and related transition (ns) at the middle index of each axis of a written table, and its value."""
-    first, index_1, index_2, values = read_constraint(lib_path, cell, pin, timing_type, table)
+    first, index_1, index_2, values = read_constraint(lib_path, cell, pin, timing_type, table, when, sdf_cond)
     i, j = len(index_1) // 2, len(index_2) // 2
     if first == "constrained_pin_transition":
         return index_1[i], index_2[j], values[i][j]
@@ -255,14 +282,44 @@ class Wave:
         return self.move(crossing - share * duration, duration, target)
 
 
-def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_slew, thresholds, vdd):
+def checked_levels(kind, pin, levels):
+    """LEVELS as 0 or 1 for every other data or select input of a multiplexed flop, and none for other kinds."""
+    levels = dict(levels or {})
+    wanted = set(SELECTED.get(kind, ())) - {pin}
+    if kind in SELECTED and pin not in SELECTED[kind]:
+        raise CrosscheckError(f"{pin} is not a data or select input of kind {kind}")
+    if set(levels) != wanted or any(level not in (0, 1) for level in levels.values()):
+        raise CrosscheckError(f"{kind} {pin}: side state {levels} must hold each of {sorted(wanted)} at 0 or 1")
+    return levels
+
+
+def captured(kind, levels):
+    """The value that a clock edge stores with the inputs at LEVELS, for a flop whose Q follows its inputs."""
+    if kind == "flop_scan":
+        return bool(levels["SCD"] if levels["SCE"] else levels["D"])
+    if kind == "flop_enable":
+        if not levels["DE"]:
+            raise CrosscheckError("with DE low the enable flop keeps Q, so the edge captures nothing")
+        return bool(levels["D"])
+    return bool(levels["D"])
+
+
+def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_slew, thresholds, vdd, pin=None,
+             levels=None):
     """Sources and expected outputs of one instance; OFFSET (s) is the setup, hold, recovery or removal time,
-    None for no constrained edge at all, and DATA_RISING picks rise_constraint."""
+    None for no constrained edge at all, and DATA_RISING picks rise_constraint.
+
+    PIN is the constrained pin of a flop (D by default), and LEVELS holds every other data and select input of
+    a scan or enable flop at 0 or 1 through the whole instance.
+    """
     setup = timing_type.startswith(LEADING)
     reset = timing_type.startswith(RESET_TYPES)
     if reset and (kind != "flop_reset" or not data_rising):
         raise CrosscheckError(f"{timing_type} is checked on a reset flop with RESET_B rising only, "
                               f"not on kind {kind} with RESET_B {'rising' if data_rising else 'falling'}")
+    pin = pin or "D"
+    levels = checked_levels(kind, pin, levels)
+    enable = kind == "flop_enable" and pin == "DE"
     fast = ramp(thresholds, FAST, True)
     measured = MEASURED + (RESET_LATER if reset else 0.0)
     old, new = (0.0, vdd) if data_rising else (vdd, 0.0)
@@ -274,23 +331,32 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
     # build the constrained pin, which a hold instance starts on the new value and then parks on the old one;
     # RESET_B is parked low the same way, so that it pulls a clocked 1 on Q down before it is released
     # RESET_B falls with the constrained transition, because the removal time depends on how it fell
-    parked = reset or not setup
-    park_ramp = ramp(thresholds, constrained_slew, not data_rising) if reset else fast
-    data = Wave(new if parked else old)
-    if parked:
-        data.move(OLD_EDGE, park_ramp, old)
+    # DE stays high through the enable flop's preconditioning and then takes its old level
+    if enable:
+        data = Wave(vdd)
+        if old != vdd:
+            data.move(ENABLE_RESTORE, fast, old)
+    else:
+        parked = reset or not setup
+        park_ramp = ramp(thresholds, constrained_slew, not data_rising) if reset else fast
+        data = Wave(new if parked else old)
+        if parked:
+            data.move(OLD_EDGE, park_ramp, old)
     if data_cross is not None:
         if reset and data_start < OLD_EDGE + park_ramp + RESET_HELD:
             raise CrosscheckError(f"RESET_B rises {(data_start - OLD_EDGE - park_ramp) * 1e12:.1f} ps after its "
                                   f"fall, less than the {RESET_HELD * 1e12:.0f} ps that Q needs to settle low")
         data.cross(data_cross, data_ramp, new, data_share)
-    steady = {}
+    steady = {name: level * vdd for name, level in levels.items()}
 
-    if kind in ("flop_both_outputs", "flop_reset"):
+    if kind in FLOPS:
         clock_ramp = ramp(thresholds, related_slew, True)
         clock = Wave(0.0).move(PRESET_RISE, fast, vdd).move(PRESET_FALL, fast, 0.0)
+        if enable:
+            clock.move(ENABLE_SECOND_RISE, fast, vdd).move(ENABLE_SECOND_FALL, fast, 0.0)
         clock.cross(measured, clock_ramp, vdd, crossing_share(thresholds, True))
         clock_start = clock.points[-2][0]
+        start = clock_start if data_start is None else min(clock_start, data_start)
 
         # recovery clocks the 1 on D into Q, removal keeps Q cleared through the whole window
         if reset:
@@ -299,12 +365,25 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
             if setup:
                 checks = (Edge("Q", True, measured),)
             else:
-                start = clock_start if data_start is None else min(clock_start, data_start)
                 checks = (Level("Q", False, start),)
+
+        # expect D on Q where DE is high at the measured edge, and the opposite value kept where it is low
+        elif enable:
+            high = bool(steady.pop("D"))
+            side, opposite = (vdd, 0.0) if high else (0.0, vdd)
+            enabled = (new if setup else old) == vdd
+            sources = {"CLK": clock.points, "DE": data.points,
+                       "D": Wave(side).move(OLD_EDGE, fast, opposite).move(ENABLE_RESTORE, fast, side).points}
+            checks = (Edge("Q", high, MEASURED),) if enabled else (Level("Q", not high, start),)
+
+        # store the opposite of the value that the measured edge captures with the preconditioning pulse
         else:
-            captured_high = data_rising if setup else not data_rising
-            sources = {"CLK": clock.points, "D": data.points}
-            checks = (Edge("Q", captured_high, MEASURED),)
+            before = captured(kind, {**levels, pin: int(data.points[0][1] == vdd)})
+            after = captured(kind, {**levels, pin: int((new if setup else old) == vdd)})
+            if before == after:
+                raise CrosscheckError(f"{kind} {pin} with {levels}: the measured clock edge does not move Q")
+            sources = {"CLK": clock.points, pin: data.points}
+            checks = (Edge("Q", after, MEASURED),)
             if kind == "flop_reset":
                 steady["RESET_B"] = vdd
 
@@ -469,49 +548,205 @@ def instance_lines(index, cell, ports, sources, outputs, load):
     return lines
 
 
-def margin_of(written):
-    """Distance (s) of the inside and outside instances from a written value."""
-    return max(MARGIN_PCT / 100 * abs(written), MARGIN_PS * 1e-12)
+def margin_of(value):
+    """Distance (s) of the inside and outside instances from the value under check."""
+    return max(MARGIN_PCT / 100 * abs(value), MARGIN_PS * 1e-12)
 
 
-def cases_of(spec, lib_path, thresholds, vdd):
-    """Reference, inside and outside instances of every constraint table that an arc has, at its middle point."""
+# each order of a select pin at its own stored value
+
+
+def orders_of(config, cell, lib_path, orders_path):
+    """A cell's per-order tables from the orders file committed beside the library, from the library's own run."""
+    record_path = Path(lib_path).with_name(Path(lib_path).stem + ".provenance.json")
+    try:
+        release_hash = json.loads(record_path.read_text())["hash"]
+        return store.read_orders(orders_path, cell, config.corner.name, release_hash)
+    except (OSError, ValueError, KeyError, TypeError) as error:
+        raise CrosscheckError(f"{cell}: cannot read the provenance record {record_path}: {error}") from error
+    except store.StoreError as error:
+        raise CrosscheckError(f"{cell}: {error}") from error
+
+
+def results_of(config, cell, results_dir=None):
+    """A cell's results store, read and checked by bistable.store; its per-order tables are checked here."""
+    path = Path(results_dir or config.results_dir) / f"{cell}.json"
+    try:
+        data = store.read(path)
+    except store.StoreError as error:
+        raise CrosscheckError(f"{cell}: {error}") from error
+    if data["cell"] != cell or data["corner"] != config.corner.name:
+        raise CrosscheckError(f"{path} holds {data['cell']} at corner {data['corner']}, not {cell} at "
+                              f"{config.corner.name}")
+    return data
+
+
+def _table_of(tables, name, rows, columns, where):
+    table = tables.get(name) if isinstance(tables, dict) else None
+    if not isinstance(table, list) or len(table) != rows or any(
+            not isinstance(row, list) or len(row) != columns or not all(store.is_number(v) for v in row)
+            for row in table):
+        raise CrosscheckError(f"{where}: {name} is not a table of {rows} by {columns} finite numbers")
+    return table
+
+
+def stored_orders(cell, arc, results, criterion):
+    """The stored tables of each order of ARC under CRITERION, by side label, and the axes of the entry.
+
+    A store without the per-order list, or with one that does not hold exactly the arc's orders and levels
+    on the entry's own axes, fails and names the arc.
+    """
+    where = f"{cell} {arc.pin} {arc.timing_type}"
+    labels = [side.label for side in arc.sides]
+    if results is None:
+        raise CrosscheckError(f"{where}: no results store to read the values of its orders {labels} from")
+    entries = [entry for entry in results.get("timing", ())
+               if isinstance(entry, dict) and entry.get("kind") == "constraint" and entry.get("pin") == arc.pin
+               and entry.get("related_pin") == arc.related_pin and entry.get("timing_type") == arc.timing_type
+               and entry.get("when") == arc.when]
+    if len(entries) != 1:
+        raise CrosscheckError(f"{where}: the results store holds {len(entries)} entries of the arc")
+    entry = entries[0]
+    sides = entry.get("sides")
+    if not isinstance(sides, list) or not sides:
+        raise CrosscheckError(f"{where}: the results store has no per-order tables (\"sides\"), so its orders "
+                              f"{', '.join(labels)} cannot be checked at their own values")
+    axes = {entry.get("variable_1"): entry.get("index_1"), entry.get("variable_2"): entry.get("index_2")}
+    if set(axes) != {"constrained_pin_transition", "related_pin_transition"} or not all(
+            isinstance(axis, list) and axis for axis in axes.values()):
+        raise CrosscheckError(f"{where}: the results entry has axes {sorted(map(str, axes))}")
+    rows, columns = len(entry["index_1"]), len(entry["index_2"])
+
+    # take every order once, with the levels that the cell's kind gives it
+    wanted = {side.label: dict(side.levels) for side in arc.sides}
+    found = {}
+    for item in sides:
+        label = item.get("side") if isinstance(item, dict) else None
+        if label not in wanted or label in found:
+            raise CrosscheckError(f"{where}: stored order {label!r} is not one of {labels} or comes twice")
+        if item.get("levels") != wanted[label]:
+            raise CrosscheckError(f"{where}: stored order {label} has levels {item.get('levels')}, "
+                                  f"not {wanted[label]}")
+        tables = item.get("criteria", {}).get(criterion) if isinstance(item.get("criteria"), dict) else None
+        found[label] = {name: _table_of(tables, name, rows, columns, f"{where} order {label} {criterion}")
+                        for name in arc.tables}
+    missing = [label for label in labels if label not in found]
+    if missing:
+        raise CrosscheckError(f"{where}: the results store lacks order {', '.join(missing)}")
+    return axes, entry["variable_1"], found
+
+
+def _position(axis, value, where):
+    """Index of VALUE on a stored axis, compared as the Liberty prints both."""
+    printed = [f"{v:.7g}" for v in axis]
+    if f"{value:.7g}" not in printed:
+        raise CrosscheckError(f"{where}: the written point {value:g} ns is not on the stored axis {axis}")
+    return printed.index(f"{value:.7g}")
+
+
+def stored_value(orders, label, table, constrained, related, where):
+    """One order's stored value (ns) at the written point."""
+    axes, first, tables = orders
+    i = _position(axes["constrained_pin_transition"], constrained, where)
+    j = _position(axes["related_pin_transition"], related, where)
+    if first != "constrained_pin_transition":
+        i, j = j, i
+    return tables[label][table][i][j]
+
+
+def order_rows(cell, cases):
+    """The written value of every table with orders against the larger of its orders' stored values."""
+    groups = {}
+    for case in cases:
+        if case["orders"]:
+            key = (case["arc"].pin, case["arc"].timing_type, case["table"])
+            group = groups.setdefault(key, {"case": case, "stored": {}})
+            group["stored"][case["side"]] = case["value_ns"]
+    rows = []
+    for (pin, timing_type, table), group in groups.items():
+        case, stored = group["case"], group["stored"]
+        larger = max(stored, key=stored.get)
+        rows.append({
+            "cell": cell, "kind": "orders", "pin": pin, "related_pin": case["arc"].related_pin,
+            "timing_type": timing_type, "table": table, "written_ps": case["written_ns"] * 1e3,
+            "stored_ps": {label: value * 1e3 for label, value in stored.items()}, "larger": larger,
+            "as_expected": f"{stored[larger]:.7g}" == f"{case['written_ns']:.7g}",
+        })
+    return rows
+
+
+def resolved(side, data_rising):
+    """A side state's levels, with the constrained pin's old level in place of "old"."""
+    if side is None:
+        return {}
+    old = 0 if data_rising else 1
+    return {pin: old if level == "old" else level for pin, level in side.levels}
+
+
+def cases_of(spec, lib_path, thresholds, vdd, results=None, criterion=None):
+    """Reference, inside and outside instances of every constraint table that an arc has, at its middle point.
+
+    An arc with one side state is checked at the written value. An arc with several (the orders of a select
+    pin) is checked at each order's own stored value in RESULTS under CRITERION, because the written table is
+    the larger of them and leaves the other far from tight.
+    """
     cases = []
     for arc in spec.constraint_arcs:
         leading = arc.timing_type.startswith(LEADING)
+        orders = len(arc.sides) > 1
+        stored = stored_orders(spec.name, arc, results, criterion) if orders else None
         for data_rising in arc.edges:
             table = "rise_constraint" if data_rising else "fall_constraint"
-            constrained, related, value = middle_point(lib_path, spec.name, arc.pin, arc.timing_type, table)
-            written = value * 1e-9
-            margin = margin_of(written)
-            offsets = [("inside", written + margin), ("outside", written - margin)]
-            made = {label: stimulus(spec.kind, arc.timing_type, data_rising, offset, constrained * 1e-9,
-                                    related * 1e-9, thresholds, vdd) for label, offset in offsets}
+            constrained, related, written_ns = middle_point(lib_path, spec.name, arc.pin, arc.timing_type, table,
+                                                            arc.when, arc.sdf_cond)
+            where = f"{spec.name} {arc.pin} {arc.timing_type} {table}"
+            if orders:
+                values = [(side, stored_value(stored, side.label, table, constrained, related, where))
+                          for side in arc.sides]
+            else:
+                values = [(arc.sides[0], written_ns)]
+            for side, value_ns in values:
+                value = value_ns * 1e-9
+                margin = margin_of(value)
+                levels = resolved(side, data_rising)
+                offsets = [("inside", value + margin), ("outside", value - margin)]
 
-            # add a reference for a table whose outputs move, with the constrained edge far away or left out
-            if any(isinstance(check, Edge) for check in made["inside"].checks):
-                far = FAR_SETUP if leading else None
-                made = {"reference": stimulus(spec.kind, arc.timing_type, data_rising, far, constrained * 1e-9,
-                                              related * 1e-9, thresholds, vdd), **made}
-                offsets = [("reference", far), *offsets]
-            for label, offset in offsets:
-                cases.append({"arc": arc, "table": table, "written": written, "label": label, "offset": offset,
-                              "constrained": constrained, "related": related, "stimulus": made[label]})
+                def made(offset):
+                    return stimulus(spec.kind, arc.timing_type, data_rising, offset, constrained * 1e-9,
+                                    related * 1e-9, thresholds, vdd, pin=arc.pin, levels=levels)
+
+                # add a reference for a table whose outputs move, with the constrained edge far away or left out
+                inside = made(offsets[0][1])
+                if any(isinstance(check, Edge) for check in inside.checks):
+                    offsets.insert(0, ("reference", FAR_SETUP if leading else None))
+                for label, offset in offsets:
+                    cases.append({
+                        "arc": arc, "table": table, "side": None if side is None else side.label,
+                        "levels": levels, "orders": orders, "written_ns": written_ns, "value_ns": value_ns,
+                        "written": written_ns * 1e-9, "value": value, "label": label, "offset": offset,
+                        "constrained": constrained, "related": related,
+                        "stimulus": inside if label == "inside" else made(offset),
+                    })
     return cases
 
 
 def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", report_path=None, log=print,
-        cells=None):
+        cells=None, results_dir=None, orders_path=None):
+    """Cross-check CELLS of the written library LIB_PATH.
+
+    The per-order values of arcs with orders come from ORDERS_PATH, the orders file of the library's own run,
+    where it is given, and otherwise from the results store in RESULTS_DIR (the configuration's by default).
+    """
     # lock every cell's folder before anything runs
     cells = list(cells or config.cells)
     folders = {cell: Path(work_dir) / config.name / cell / "crosscheck" for cell in cells}
     with ExitStack() as locks:
         for folder in folders.values():
             locks.enter_context(FolderLock(folder))
-        return _run(config, lib_path, netlist_dir, folders, report_path, log)
+        return _run(config, lib_path, netlist_dir, folders, report_path, log, results_dir, orders_path)
 
 
-def _run(config, lib_path, netlist_dir, folders, report_path, log):
+def _run(config, lib_path, netlist_dir, folders, report_path, log, results_dir, orders_path):
     header = read_header(config.corner.liberty_header)
     thresholds = header.thresholds
     vdd = config.corner.vdd
@@ -522,8 +757,15 @@ def _run(config, lib_path, netlist_dir, folders, report_path, log):
         netlist = extracted(netlist_dir, cell)
         spec = arcs.cell_spec(cell)
         ports = subckt_ports(netlist.read_text(), cell)
-        cases = cases_of(spec, lib_path, thresholds, vdd)
+        results = None
+        if any(len(arc.sides) > 1 for arc in spec.constraint_arcs):
+            if orders_path:
+                results = orders_of(config, cell, lib_path, orders_path)
+            else:
+                results = results_of(config, cell, results_dir)
+        cases = cases_of(spec, lib_path, thresholds, vdd, results, config.criteria.table)
         written_pins = written_capacitance(lib_path, cell)
+        rows += order_rows(cell, cases)
 
         # render one deck, one instance per case and per pin and side state
         capacitance_cases = [(pin, state) for pin, states in spec.capacitance_states.items() for state in states]
@@ -545,7 +787,7 @@ def _run(config, lib_path, netlist_dir, folders, report_path, log):
         )
         log(f"{cell}: {len(cases)} constraint instances and {len(capacitance_cases)} charge instances, "
             f"{stop * 1e9:g} ns")
-        waves = ngspice.run(text, folder, "crosscheck", saves, stop)
+        waves = ngspice.run(text, folder, "crosscheck", saves, stop, timeout=DECK_TIMEOUT)
         measured = {}
         for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", (folder / "crosscheck.log").read_text(),
                                       re.MULTILINE):
@@ -564,17 +806,20 @@ def _run(config, lib_path, netlist_dir, folders, report_path, log):
         for index, case in enumerate(cases):
             arc, table, label = case["arc"], case["table"], case["label"]
             outputs = {pin: waves[f"v({net(pin, index)})"] for pin in spec.outputs}
-            key = (arc.timing_type, table)
+            key = (arc.pin, arc.timing_type, table, case["side"])
             passed, delays, notes = judge(case["stimulus"].checks, time, outputs, stop, limits,
                                           references.get(key))
             if label == "reference":
                 if not passed:
-                    raise CrosscheckError(f"{cell} {arc.timing_type} {table}: reference instance failed: "
-                                          f"{'; '.join(notes)}")
+                    side = f" with {case['side']}" if case["side"] else ""
+                    raise CrosscheckError(f"{cell} {arc.pin} {arc.timing_type} {table}{side}: reference instance "
+                                          f"failed: {'; '.join(notes)}")
                 references[key] = delays
             rows.append({
                 "cell": cell, "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-                "table": table, "written_ps": case["written"] * 1e12, "constrained_ns": case["constrained"],
+                "table": table, "side": case["side"], "orders": case["orders"],
+                "written_ps": case["written"] * 1e12, "value_ps": case["value"] * 1e12,
+                "constrained_ns": case["constrained"],
                 "related_ns": case["related"], "label": label,
                 "offset_ps": None if case["offset"] is None else case["offset"] * 1e12,
                 "delays_ps": [None if delay is None else delay * 1e12 for delay in delays], "notes": notes,
@@ -591,6 +836,7 @@ def _report(rows, config, report_path, log):
         f"Written constraints against a separate ngspice deck, at the middle index of each axis of every "
         f"written constraint table, P {config.criteria.pushout_pct:g} %, G {config.criteria.glitch_pct:g} %",
         f"Each value must work at +{MARGIN_PCT:g} % or {MARGIN_PS:g} ps and fail at the same margin below it,",
+        "each order of a select pin at its own stored value, whose larger must be the written one,",
         f"and each pin capacitance must lie within {CAPACITANCE_PCT:g} % of a resistor-driven charge",
         "",
     ]
@@ -603,11 +849,20 @@ def _report(rows, config, report_path, log):
                 f"(at most {CAPACITANCE_PCT:g} %){mark}"
             )
             continue
+        if row.get("kind") == "orders":
+            stored = ", ".join(f"{label} {value:.1f} ps" for label, value in row["stored_ps"].items())
+            lines.append(
+                f"{row['cell']:28} {row['pin']} {row['timing_type']:13} {row['table']:15} "
+                f"written {row['written_ps']:.1f} ps, stored orders {stored}, larger {row['larger']}{mark}"
+            )
+            continue
         offset = "no edge" if row["offset_ps"] is None else f"{row['offset_ps']:.1f} ps"
+        side = f" with {row['side']}" if row.get("side") else ""
+        value = (f"stored {row['value_ps']:.1f} ps" if row.get("orders") else f"written {row['written_ps']:.1f} ps")
         lines.append(
-            f"{row['cell']:28} {row['pin']} {row['timing_type']:13} {row['table']:15} "
+            f"{row['cell']:28} {row['pin']} {row['timing_type']:13} {row['table']:15}{side} "
             f"{row['pin']} {row['constrained_ns']:g} ns, {row['related_pin']} {row['related_ns']:g} ns, "
-            f"written {row['written_ps']:.1f} ps, {row['label']} at {offset}: {'; '.join(row['notes'])}, "
+            f"{value}, {row['label']} at {offset}: {'; '.join(row['notes'])}, "
             f"{'works' if row['passed'] else 'fails'}{mark}"
         )
     lines.append(f"crosscheck: {'PASS' if ok else 'FAIL'}")

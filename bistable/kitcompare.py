@@ -18,7 +18,8 @@ BIN_PCT = 5.0
 BIN_COUNT = 10
 BAR_WIDTH = 40
 
-ARC_NAME = re.compile(r"^[^\s-]+-[^\s-]+$")
+# signoff names an arc RELATED-PIN, and RELATED-PIN@WHEN where the timing group has a when
+ARC_NAME = re.compile(r"^[^\s@-]+-[^\s@-]+(@[^\s@]+)?$")
 INDEX = re.compile(r"^\d+( \d+)?$")
 
 
@@ -57,6 +58,18 @@ def is_constraint(timing_type):
     return timing_type.startswith(CONSTRAINT_PREFIXES)
 
 
+def arc_name(related, pin, when=None):
+    """The arc column that signoff writes for a timing group of PIN, as its behaviour.Arc.name spells it.
+
+    signoff drops the white space around every operator of the when and writes "*" as "&". A group without
+    a when, or with when "1", is RELATED-PIN alone.
+    """
+    name = f"{related}-{pin}"
+    if when is None or when == "1":
+        return name
+    return name + "@" + re.sub(r"\s*([^\w\s])\s*", r"\1", when).replace("*", "&")
+
+
 def error_pct(own, kit, floor_ps):
     return abs(own - kit) / max(abs(kit), floor_ps) * 100.0
 
@@ -80,8 +93,9 @@ def read_pairs(csv_path, floor_ps):
         raise KitCompareError(f"{csv_path} repeats a column name")
     position = {name: header.index(name) for name in COLUMNS}
 
-    # parse every row, refusing any that does not read cleanly
+    # parse every row, refusing any that does not read cleanly or repeats an entry
     entries = []
+    first_line = {}
     for line, row in enumerate(rows[1:], start=2):
         where = f"{csv_path}:{line}"
         if len(row) != len(header):
@@ -90,7 +104,7 @@ def read_pairs(csv_path, floor_ps):
         if not all(field.values()):
             raise KitCompareError(f"{where}: empty field")
         if not ARC_NAME.match(field["arc"]):
-            raise KitCompareError(f"{where}: arc {field['arc']!r} is not RELATED-PIN")
+            raise KitCompareError(f"{where}: arc {field['arc']!r} is neither RELATED-PIN nor RELATED-PIN@WHEN")
         if not INDEX.match(field["index"]):
             raise KitCompareError(f"{where}: index {field['index']!r} is not one or two integers")
         constraint = is_constraint(field["timing_type"])
@@ -104,6 +118,10 @@ def read_pairs(csv_path, floor_ps):
             raise KitCompareError(f"{where}: own_ps or kit_ps is not a number") from error
         if not (math.isfinite(own) and math.isfinite(kit)):
             raise KitCompareError(f"{where}: own_ps or kit_ps is not finite")
+        entry_key = tuple(field[name] for name in ("cell", "arc", "timing_type", "table", "index"))
+        if entry_key in first_line:
+            raise KitCompareError(f"{where}: the entry of line {first_line[entry_key]} again")
+        first_line[entry_key] = line
         entries.append(
             Entry(
                 line=line,
@@ -140,36 +158,46 @@ def _result_files(results_paths):
 
 
 def written_arcs(lib_path):
-    """(cell, arc, timing_type, table) of every constraint table of a written library."""
+    """(cell, pin, related pin, timing_type, when, table) of every constraint table of a written library."""
     from .liberty import LibertyError, read_written
 
     try:
         tables, _ = read_written(lib_path)
     except LibertyError as error:
         raise KitCompareError(str(error)) from error
-    return {(cell, f"{related}-{pin}", timing_type, table)
-            for cell, pin, related, timing_type, _, table in tables if is_constraint(timing_type)}
+    return [key for key in tables if is_constraint(key[3])]
+
+
+def stored_arcs(path):
+    """(cell, pin, related pin, timing_type, when, table) of every constraint table of one results file."""
+    try:
+        data = store.read(path)
+    except store.StoreError as error:
+        raise KitCompareError(str(error)) from error
+    return [(data["cell"], timing["pin"], timing["related_pin"], timing["timing_type"], timing.get("when"), table)
+            for timing in data["timing"] if timing["kind"] == "constraint" for table in timing["tables"]]
 
 
 def library_arcs(results_paths):
-    """(cell, arc, timing_type, table) of every constraint table in the results store or written library."""
-    arcs = set()
+    """(cell, arc, timing_type, table) of every constraint table in the results store or written library.
+
+    The arc is named as signoff's CSV names it, so a table with a when pairs only with rows that carry the
+    same when. Two tables that signoff would write under one name cannot be told apart, and fail.
+    """
+    named = {}
     for path in _result_files(results_paths):
-        if path.suffix == ".lib":
-            arcs |= written_arcs(path)
-            continue
-        try:
-            data = store.read(path)
-        except store.StoreError as error:
-            raise KitCompareError(str(error)) from error
-        for timing in data["timing"]:
-            if timing["kind"] == "constraint":
-                arc = f"{timing['related_pin']}-{timing['pin']}"
-                for table in timing["tables"]:
-                    arcs.add((data["cell"], arc, timing["timing_type"], table))
-    if not arcs:
+        found = written_arcs(path) if path.suffix == ".lib" else stored_arcs(path)
+        for cell, pin, related, timing_type, when, table in found:
+            key = (cell, arc_name(related, pin, when), timing_type, table)
+            named.setdefault(key, []).append(when)
+    if not named:
         raise KitCompareError("the library holds no constraint arc")
-    return arcs
+    for (cell, arc, timing_type, table), whens in sorted(named.items()):
+        if len(whens) > 1:
+            shown = ", ".join("no when" if when is None else f"when {when!r}" for when in whens)
+            raise KitCompareError(f"{cell} {arc} {timing_type} {table} is written {len(whens)} times ({shown}), "
+                                  f"which signoff's CSV cannot tell apart")
+    return set(named)
 
 
 def histogram(errors):
@@ -316,7 +344,8 @@ def run(csv_path, results_paths, report_dir, bound_pct=25.0, floor_ps=10.0):
     except KitCompareError as error:
         reasons.append(str(error))
 
-    # pair every constraint table of the library
+    # pair every constraint table of the library, and every constraint row of the CSV, by cell, arc name
+    # (with its when), timing type and table
     constraints = [entry for entry in entries if entry.constraint]
     if entries and not constraints:
         reasons.append(f"{csv_path} holds no constraint entry")
@@ -324,6 +353,9 @@ def run(csv_path, results_paths, report_dir, bound_pct=25.0, floor_ps=10.0):
     missing = sorted(arcs - paired) if entries else []
     for cell, arc, timing_type, table in missing:
         reasons.append(f"{cell} {arc} {timing_type} {table} has no pair with the kit")
+    strangers = sorted(paired - arcs) if arcs else []
+    for cell, arc, timing_type, table in strangers:
+        reasons.append(f"{cell} {arc} {timing_type} {table} is paired in {csv_path} but is no table of the library")
 
     # judge the median over all constraint entries
     median = statistics.median(entry.error_pct for entry in constraints) if constraints else None
@@ -379,6 +411,7 @@ def run(csv_path, results_paths, report_dir, bound_pct=25.0, floor_ps=10.0):
         "cells": cells,
         "tables": tables,
         "missing": missing,
+        "strangers": strangers,
         "reasons": reasons,
         "report": str(text_path),
     }

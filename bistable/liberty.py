@@ -268,6 +268,8 @@ def _cell_lines(data, templates):
     lines.append(f"    {storage['group']} ({names}) {{")
     lines += [f"        {key} : {_quote(value)};" for key, value in storage["attributes"].items()]
     lines.append("    }")
+    if data.get("test_cell"):
+        lines += _indent(_test_cell_lines(data))
 
     # write the signal pins with the arcs that end on them
     for pin in data["pins"]:
@@ -289,6 +291,28 @@ def _cell_lines(data, templates):
             if arc["pin"] == pin["name"]:
                 body += _timing_lines(arc, templates[_template_key(arc)])
         lines += _indent(body, 2)
+        lines.append("    }")
+    lines.append("}")
+    return lines
+
+
+def _test_cell_lines(data):
+    """The scan flop's non-scan view, as the kit's own scan cells carry it."""
+    test_cell = data["test_cell"]
+    storage = data["storage"]
+    names = ", ".join(_quote(name) for name in storage["names"])
+    attributes = {**storage["attributes"], "next_state": test_cell["next_state"]}
+    lines = ["test_cell () {", f"    {storage['group']} ({names}) {{"]
+    lines += [f"        {key} : {_quote(value)};" for key, value in attributes.items()]
+    lines.append("    }")
+    for pin in data["pins"]:
+        if pin["direction"] == "internal":
+            continue
+        lines += [f"    pin ({_quote(pin['name'])}) {{", f"        direction : {_quote(pin['direction'])};"]
+        if pin.get("function") is not None:
+            lines.append(f"        function : {_quote(pin['function'])};")
+        if pin["name"] in test_cell["pins"]:
+            lines.append(f"        signal_type : {_quote(test_cell['pins'][pin['name']])};")
         lines.append("    }")
     lines.append("}")
     return lines

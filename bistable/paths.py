@@ -7,11 +7,12 @@ import resource
 import shutil
 import subprocess
 import threading
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import deck, netlist, ngspice
+from . import __version__, deck, netlist, ngspice
 from .crossings import Hold, Levels, MeasurementError, Transition, first_crossing, judge
 from .pool import FolderLock
 from .search import Bracket
@@ -21,6 +22,8 @@ FLOP = "sky130_fd_sc_hd__dfxbp_1"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 CLOCK_GATE = "sky130_fd_sc_hd__dlclkp_2"
 RESET_FLOP = "sky130_fd_sc_hd__dfrtp_4"
+SCAN_FLOP = "sky130_fd_sc_hd__sdfxtp_1"
+ENABLE_FLOP = "sky130_fd_sc_hd__edfxtp_1"
 STA_DIR = Path(__file__).resolve().parent.parent / "sta"
 NETLIST_DIR = Path("build/netlists")
 REPORT_PATH = Path("build/reports/paths.txt")
@@ -33,6 +36,16 @@ CLOCK_TRANSITION = 0.05e-9
 DATA_TRANSITION = 0.05e-9
 PERIOD = 10e-9
 BRACKET = (0.0, 1.0e-9)
+
+# scan-shift wire, the path's wire capacitance spread along this resistance in equal pi segments
+SCAN_RESISTANCE = 2000.0
+SCAN_SEGMENTS = 2
+
+# Resistive shielding hides part of an RC wire from its driver, so OpenSTA's clock-to-output into the scan
+# wire may lie this far below the lumped table lookup, and never above it. A fast driver edge also reaches the
+# far end of the wire a little before the Elmore delay, by up to WIRE_TOLERANCE.
+SHIELDING_TOLERANCE = 5e-12
+WIRE_TOLERANCE = 1e-12
 
 # ngspice processes at once, and the time after which a tool run counts as failed
 PROCESSES = 3
@@ -317,11 +330,16 @@ def parse_latency(lines, pin):
     return figures
 
 
-def report_sections(text, names):
-    """Lines of each '== NAME' section of an OpenSTA script's output; every name must appear once."""
+def report_sections(text, names, strict=False):
+    """Lines of each '== NAME' section of an OpenSTA script's output; every name must appear once.
+
+    A STRICT script fails on any warning, wherever it stands.
+    """
     sections = {}
     current = None
     for line in text.splitlines():
+        if strict and re.match(r"^\s*Warning", line):
+            raise ReportError(f"OpenSTA warned: {line.strip()}")
         if line.startswith("== "):
             current = line[3:].strip()
             if current in sections:
@@ -375,8 +393,8 @@ def sta_figures(checks, latency=None, names=CHECKS, edges=EDGES):
 
 
 def run_sta(lib_path, work_dir, script="ff2ff.tcl", clock_transition=CLOCK_TRANSITION,
-            data_transition=DATA_TRANSITION, wire_cap=WIRE_CAP, period=PERIOD, timeout=None):
-    """Run one of the sta/ scripts on LIB_PATH and return its output."""
+            data_transition=DATA_TRANSITION, wire_cap=WIRE_CAP, period=PERIOD, timeout=None, inputs=None):
+    """Run one of the sta/ scripts on LIB_PATH and return its output; INPUTS adds environment variables."""
     timeout = STA_TIMEOUT if timeout is None else timeout
     lib_path = Path(lib_path).resolve()
     if not lib_path.is_file():
@@ -394,6 +412,7 @@ def run_sta(lib_path, work_dir, script="ff2ff.tcl", clock_transition=CLOCK_TRANS
         BISTABLE_WIRE_PF=f"{wire_cap * 1e12:.6g}",
         BISTABLE_LATCH_OPEN_NS=f"{LATCH_OPEN_NS:.6g}",
         BISTABLE_LATCH_CLOSE_NS=f"{LATCH_CLOSE_NS:.6g}",
+        **(inputs or {}),
     )
     log = work_dir / f"{Path(script).stem}.txt"
     try:
@@ -559,6 +578,16 @@ class Design:
     searches = ()
     latency_pin = None
 
+    # nets that carry the lumped wire, and the clock ports, for the SDF script
+    wire_nets = ("path",)
+    clock_ports = ("clk_launch", "clk_capture")
+
+    # a strict design fails on any OpenSTA warning
+    strict = False
+
+    # node names saved from every copy besides the launch and capture clocks, the capture pin and Q
+    saved = ()
+
     @property
     def script(self):
         return f"{self.name}.tcl"
@@ -573,7 +602,7 @@ class Design:
 
     def parse_report(self, text):
         """Figures of the path from the output of its sta/ script."""
-        sections = report_sections(text, self.sections())
+        sections = report_sections(text, self.sections(), self.strict)
         instance, pin = self.endpoint
         checks = {(check, edge): parse_check(check, edge, sections[f"{check} {edge}"], instance, pin)
                   for check in self.checks for edge in self.edges}
@@ -584,6 +613,18 @@ class Design:
         """Launch clock-to-output at the path's slew and load, looked up in the written tables."""
         return table_lookups(lib_path, FLOP, "Q", "CLK", "rising_edge", "arrival", self.cells[1], self.endpoint[1],
                              wire_cap, clock_transition)
+
+    def hand_window(self, name):
+        """How far OpenSTA's figure NAME may lie below and above its hand lookup."""
+        return HAND_TOLERANCE, HAND_TOLERANCE
+
+    def pieces(self, text):
+        """Figures of the OpenSTA report that only the hand lookup checks."""
+        return {}
+
+    def sta_inputs(self, folder, wire_cap=WIRE_CAP):
+        """Environment of the design's OpenSTA scripts beyond the common settings."""
+        return {}
 
     def references(self, rising):
         return {}
@@ -622,7 +663,7 @@ def simulate(design, copies, rising, bench, folder, name):
     text = "\n\n".join(design.copy_lines(i, copy, rising, bench, launch) for i, copy in enumerate(copies))
     vectors = []
     for i in range(len(copies)):
-        vectors += [f"v(clk1_{i})", f"v(clk2_{i})", f"v(d2_{i})", f"v(q2_{i})"]
+        vectors += [f"v({node}_{i})" for node in ("clk1", "clk2", "d2", "q2") + design.saved]
     saves = "\n".join(f".save {' '.join(vectors[i:i + 8])}" for i in range(0, len(vectors), 8))
     includes = "\n".join(f".include {bench.netlists[cell]}" for cell in dict.fromkeys(design.cells))
     deck_text = deck.render(
@@ -743,6 +784,7 @@ class FlopToLatch(Design):
     name = "ff2latch"
     title = f"{FLOP} to {LATCH} D, latch closing on GATE falling"
     cells = (FLOP, LATCH)
+    clock_ports = ("clk", "gate")
     searches = (SearchPlan("setup", False), SearchPlan("hold", True))
 
     def references(self, rising):
@@ -804,6 +846,8 @@ class GatedClock(Design):
     cells = (FLOP, CLOCK_GATE, FLOP)
     endpoint = ("clock_gate", "GATE")
     latency_pin = "gated/CLK"
+    wire_nets = ("gate", "gclk")
+    clock_ports = ("clk",)
     searches = (SearchPlan("setup", False), SearchPlan("hold", True))
 
     def references(self, rising):
@@ -905,6 +949,7 @@ class ResetRelease(Design):
     cells = (FLOP, RESET_FLOP)
     endpoint = ("capture", "RESET_B")
     checks = ("recovery", "removal")
+    wire_nets = ("reset_b",)
 
     # recovery and removal are rise_constraint tables, so only the release of the reset is timed
     edges = ("rise",)
@@ -966,8 +1011,218 @@ class ResetRelease(Design):
     details = (("capture CLK-to-Q, reset released", "reference {}"),)
 
 
-DESIGNS = (FlopToFlop(), FlopToLatch(), GatedClock(), ResetRelease())
+# scan shift
+
+
+@dataclass(frozen=True)
+class Wire:
+    """An RC ladder of equal pi segments from a driver pin to one load pin."""
+
+    resistance: float
+    capacitance: float
+    segments: int
+
+    def elements(self, nodes):
+        """Resistors (node, node, ohms) and grounded capacitors (node, farads) on NODES, driver first."""
+        if len(nodes) != self.segments + 1:
+            raise PathError(f"a wire of {self.segments} segments needs {self.segments + 1} nodes, not {len(nodes)}")
+        resistance = self.resistance / self.segments
+        capacitance = self.capacitance / self.segments
+        resistors = [(nodes[k], nodes[k + 1], resistance) for k in range(self.segments)]
+        capacitors = [(node, capacitance / 2 if k in (0, self.segments) else capacitance)
+                      for k, node in enumerate(nodes)]
+        return resistors, capacitors
+
+    def elmore(self, load):
+        """Elmore delay from the driver pin to a load pin of capacitance LOAD."""
+        resistance = self.resistance / self.segments
+        capacitance = self.capacitance / self.segments
+        delay = 0.0
+        downstream = load + capacitance / 2
+        for _ in range(self.segments):
+            delay += resistance * downstream
+            downstream += capacitance
+        return delay
+
+
+def scan_wire(wire_cap=WIRE_CAP):
+    return Wire(SCAN_RESISTANCE, wire_cap, SCAN_SEGMENTS)
+
+
+def wire_nodes(wire, driver, load, inner):
+    """Node names of WIRE: DRIVER, the inner nodes from INNER(k), and LOAD."""
+    return [driver] + [inner(k) for k in range(1, wire.segments)] + [load]
+
+
+def spef_text(wire, design="scan", net="path", driver="launch:Q", load="capture:SCD"):
+    """SPEF of the one net NET of DESIGN, in ohms and femtofarads, pin capacitances left to the Liberty."""
+    resistors, capacitors = wire.elements(wire_nodes(wire, driver, load, lambda k: f"{net}:{k}"))
+    lines = [
+        f"// Generated by bistable.paths.spef_text (bistable/paths.py) from the {design} design's wire; do not edit.",
+        '*SPEF "IEEE 1481-1998"',
+        f'*DESIGN "{design}"',
+        '*DATE ""',
+        '*VENDOR "bistable-drift-bench"',
+        '*PROGRAM "bistable.paths"',
+        f'*VERSION "{__version__}"',
+        '*DESIGN_FLOW "PIN_CAP NONE"',
+        "*DIVIDER /",
+        "*DELIMITER :",
+        "*BUS_DELIMITER [ ]",
+        "*T_UNIT 1 PS",
+        "*C_UNIT 1 FF",
+        "*R_UNIT 1 OHM",
+        "*L_UNIT 1 HENRY",
+        "",
+        f"*D_NET {net} {wire.capacitance * 1e15:.6g}",
+        "*CONN",
+        f"*I {driver} O",
+        f"*I {load} I",
+        "*CAP",
+    ]
+    lines += [f"{number} {node} {farads * 1e15:.6g}" for number, (node, farads) in enumerate(capacitors, 1)]
+    lines.append("*RES")
+    lines += [f"{number} {first} {second} {ohms:.6g}"
+              for number, (first, second, ohms) in enumerate(resistors, 1)]
+    lines += ["*END", ""]
+    return "\n".join(lines)
+
+
+def wire_lines(wire, nodes, index):
+    """Deck lines of WIRE on NODES in copy INDEX."""
+    resistors, capacitors = wire.elements(nodes)
+    lines = [f"rwire{k}_{index} {first} {second} {ohms:.6g}" for k, (first, second, ohms) in enumerate(resistors, 1)]
+    lines += [f"cwire{k}_{index} {node} 0 {farads:.6g}" for k, (node, farads) in enumerate(capacitors)]
+    return lines
+
+
+def wire_delay(waves, index, rising, bench, launch):
+    """Launch Q at its output threshold to the capture pin at its input threshold, after the launch edge."""
+    time_axis = waves["time"]
+    levels = bench.levels
+    driver = first_crossing(time_axis, waves[f"v(q1_{index})"], levels.output_rise if rising else levels.output_fall,
+                            rising, launch)
+    if driver is None:
+        raise MeasurementError("the launch flop's Q never crossed its threshold after the launch edge")
+    load = first_crossing(time_axis, waves[f"v(d2_{index})"], levels.input_rise if rising else levels.input_fall,
+                          rising, launch)
+    if load is None:
+        raise MeasurementError("the capture pin never crossed its threshold after the launch edge")
+    return load - driver
+
+
+class ScanShift(FlopToFlop):
+    """Two sdfxtp_1 in shift mode, the launch Q driving the capture SCD through an RC wire that a SPEF carries."""
+
+    name = "scan"
+    title = f"{SCAN_FLOP} Q to the SCD pin of a second {SCAN_FLOP} through an RC wire, SCE high"
+    cells = (SCAN_FLOP, SCAN_FLOP)
+    endpoint = ("capture", "SCD")
+    wire_nets = ()
+    strict = True
+    saved = ("q1",)
+
+    def sta_inputs(self, folder, wire_cap=WIRE_CAP):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "scan.spef"
+        path.write_text(spef_text(scan_wire(wire_cap)))
+        return {"BISTABLE_SPEF": str(path.resolve())}
+
+    def hand(self, lib_path, wire_cap=WIRE_CAP, clock_transition=CLOCK_TRANSITION):
+        """Clock-to-output at the whole wire and pin capacitance, plus the wire's Elmore delay to the SCD pin."""
+        from . import liberty
+
+        lookups = table_lookups(lib_path, SCAN_FLOP, "Q", "CLK", "rising_edge", "arrival", SCAN_FLOP, "SCD",
+                                wire_cap, clock_transition)
+        try:
+            _, figures = liberty.read_written(lib_path)
+        except liberty.LibertyError as error:
+            raise PathError(str(error)) from error
+        wire = scan_wire(wire_cap)
+        for edge in EDGES:
+            elmore = wire.elmore(figures[(SCAN_FLOP, "SCD", f"{edge}_capacitance")] * 1e-12)
+            lookups[f"arrival {edge}"] += elmore
+            lookups[f"wire {edge}"] = elmore
+        return lookups
+
+    def hand_window(self, name):
+        if name.startswith("arrival"):
+            return SHIELDING_TOLERANCE, HAND_TOLERANCE
+        return WIRE_TOLERANCE, HAND_TOLERANCE
+
+    def pieces(self, text):
+        """The wire's delay to the capture pin of each data edge, from the setup and hold reports."""
+        sections = report_sections(text, self.sections(), self.strict)
+        instance, pin = self.endpoint
+        pattern = re.compile(rf"^\s*(?:{NUMBER}\s+)*({NUMBER})\s+{NUMBER}\s+([\^v]) {instance}/{pin} \(")
+        pieces = {}
+        for edge in EDGES:
+            found = []
+            for check in self.checks:
+                found += [(float(match.group(1)), match.group(2))
+                          for match in map(pattern.match, sections[f"{check} {edge}"]) if match]
+            mark = "^" if edge == "rise" else "v"
+            if len(found) != len(self.checks) or any(sign != mark for _, sign in found):
+                raise ReportError(f"{edge}: {instance}/{pin} lines are {found}, one {mark} line a check expected")
+            delays = [delay for delay, _ in found]
+            if max(delays) - min(delays) > 1e-4:
+                raise ReportError(f"{edge}: the wire delays {delays} of the checks differ")
+            pieces[f"wire {edge}"] = delays[0] * 1e-9
+        return pieces
+
+    def copy_lines(self, index, copy, rising, bench, launch):
+        i = index
+
+        # D sits at SCD's old level, the side state of the SCD tables
+        old = "vgnd" if rising else "vpwr"
+        wire = scan_wire(bench.wire_cap)
+        nodes = wire_nodes(wire, f"q1_{i}", f"d2_{i}", lambda k: f"w{k}_{i}")
+        return "\n".join(
+            [
+                f"* copy {i}, FF2 at the {copy.prior} value, offset {copy.offset * 1e12:.3f} ps",
+                f"vclk1_{i} clk1_{i} 0 {pulses(LAUNCH_PRECONDITION, launch, bench)}",
+                f"vclk2_{i} clk2_{i} 0 {pulses(CAPTURE_PRECONDITION, launch + copy.offset, bench)}",
+                f"vd_{i} d1_{i} 0 {launch_data(rising, copy.prior, bench)}",
+                place(f"xlaunch_{i}", SCAN_FLOP, bench,
+                      {"CLK": f"clk1_{i}", "D": old, "SCD": f"d1_{i}", "SCE": "vpwr", "Q": f"q1_{i}"}),
+            ]
+            + wire_lines(wire, nodes, i)
+            + [
+                place(f"xcapture_{i}", SCAN_FLOP, bench,
+                      {"CLK": f"clk2_{i}", "D": old, "SCD": f"d2_{i}", "SCE": "vpwr", "Q": f"q2_{i}"}),
+                f"cload_{i} q2_{i} 0 {bench.constraint_load:.6g}",
+            ]
+        )
+
+    def measure(self, waves, index, rising, bench, tstop, launch):
+        measured = super().measure(waves, index, rising, bench, tstop, launch)
+        measured["wire"] = wire_delay(waves, index["setup"], rising, bench, launch)
+        return measured
+
+    def figures(self, edge, offsets, measured, rounds):
+        figures = super().figures(edge, offsets, measured, rounds)
+        figures[f"wire {edge}"] = measured["wire"]
+        return figures
+
+    details = FlopToFlop.details + (("wire, launch Q to capture SCD", "wire {}"),)
+
+
+class EnableFlop(Design):
+    """One edfxtp_1, written to SDF for its conditional checks and not timed."""
+
+    name = "enable"
+    title = f"{ENABLE_FLOP}, SDF only"
+    cells = (ENABLE_FLOP,)
+    wire_nets = ()
+    clock_ports = ("clk",)
+
+
+DESIGNS = (FlopToFlop(), FlopToLatch(), GatedClock(), ResetRelease(), ScanShift())
 DESIGN = {design.name: design for design in DESIGNS}
+
+# designs whose SDF is written and read back, the timed ones and the enable flop
+SDF_DESIGNS = DESIGNS + (EnableFlop(),)
 
 
 # hand lookups
@@ -993,14 +1248,267 @@ def table_lookups(lib_path, cell, pin, related, timing_type, name, load_cell, lo
     return out
 
 
-def check_hand(design, sta, lib_path, wire_cap=WIRE_CAP):
-    """OpenSTA's arrivals must be the table lookup done by hand, which catches a swapped edge or a wrong load."""
+def check_hand(design, sta, lib_path, wire_cap=WIRE_CAP, text=None):
+    """OpenSTA's arrivals must be the table lookup done by hand, which catches a swapped edge or a wrong load.
+
+    TEXT is the design's OpenSTA output, which holds the figures that only the lookup checks.
+    """
+    figures = dict(sta)
+    if text is not None:
+        figures.update(design.pieces(text))
     for name, expected in design.hand(lib_path, wire_cap).items():
-        if abs(sta[name] - expected) > HAND_TOLERANCE:
-            raise PathError(f"{design.name}: OpenSTA's {name} {sta[name] * 1e12:.2f} ps differs from the table "
-                            f"lookup {expected * 1e12:.2f} ps by more than {HAND_TOLERANCE * 1e12:g} ps")
-        print(f"paths: {design.name} OpenSTA {name} {sta[name] * 1e12:.2f} ps, table lookup "
+        if name not in figures:
+            raise PathError(f"{design.name}: OpenSTA gives no {name} to compare with the table lookup")
+        below, above = design.hand_window(name)
+        difference = figures[name] - expected
+        if not -below <= difference <= above:
+            raise PathError(f"{design.name}: OpenSTA's {name} {figures[name] * 1e12:.2f} ps differs from the table "
+                            f"lookup {expected * 1e12:.2f} ps by {difference * 1e12:+.2f} ps, outside "
+                            f"-{below * 1e12:g} to +{above * 1e12:g} ps")
+        print(f"paths: {design.name} OpenSTA {name} {figures[name] * 1e12:.2f} ps, table lookup "
               f"{expected * 1e12:.2f} ps", flush=True)
+
+
+# SDF
+
+SDF_CHECKS = {"setup": "SETUP", "hold": "HOLD", "recovery": "RECOVERY", "removal": "REMOVAL"}
+SDF_CLOCK_EDGES = {"rising": "posedge", "falling": "negedge"}
+SDF_DATA_EDGES = {"rise_constraint": "posedge", "fall_constraint": "negedge"}
+SDF_TOKEN = re.compile(r'\s*(?:([()])|("[^"]*")|([^\s()"]+))')
+SDF_SAMPLES = ("scan", "enable", "reset")
+ANNOTATION_LINES = [
+    re.compile(r"^\s+Not\s*$"),
+    re.compile(r"^(?:Check|Delay) type\s+Total\s+Annotated\s+Annotated\s*$"),
+    re.compile(r"^-+$"),
+]
+
+
+class SdfError(PathError):
+    pass
+
+
+def _plain(value):
+    return getattr(value, "value", value)
+
+
+def _condition(text):
+    return None if text is None else "".join(str(text).split())
+
+
+def sdf_tree(text):
+    """The SDF as nested lists of words, with whole-line // comments dropped."""
+    body = "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("//"))
+    stack = [[]]
+    position = 0
+    while body[position:].strip():
+        match = SDF_TOKEN.match(body, position)
+        if match is None:
+            raise SdfError(f"unreadable SDF text {body[position:position + 40]!r}")
+        position = match.end()
+        bracket, quoted, word = match.groups()
+        if bracket == "(":
+            stack.append([])
+        elif bracket == ")":
+            if len(stack) == 1:
+                raise SdfError("the SDF closes a group that it never opened")
+            group = stack.pop()
+            stack[-1].append(group)
+        else:
+            stack[-1].append(quoted or word)
+    if len(stack) != 1:
+        raise SdfError("the SDF ends inside a group")
+    if len(stack[0]) != 1 or not isinstance(stack[0][0], list) or stack[0][0][:1] != ["DELAYFILE"]:
+        raise SdfError("the SDF is not one DELAYFILE group")
+    return stack[0][0]
+
+
+def sdf_port(spec):
+    """Edge, pin and condition of one port of a timing check, such as (COND SCE == 1'b0 (posedge D))."""
+    condition = None
+    if isinstance(spec, list) and spec[:1] == ["COND"]:
+        words = spec[1:-1]
+        if not words or any(isinstance(word, list) for word in words):
+            raise SdfError(f"unreadable COND {spec}")
+        condition = " ".join(words)
+        spec = spec[-1]
+    if (isinstance(spec, list) and len(spec) == 2 and spec[0] in ("posedge", "negedge")
+            and isinstance(spec[1], str)):
+        return spec[0], spec[1], condition
+    raise SdfError(f"unreadable timing check port {spec}")
+
+
+def sdf_checks(text):
+    """Every timing check of the SDF with its min and max value.
+
+    A check is keyed by instance, cell, check, data edge, pin, condition, clock edge and clock pin.
+    """
+    checks = []
+    for cell in sdf_tree(text)[1:]:
+        if not isinstance(cell, list) or cell[:1] != ["CELL"]:
+            continue
+        fields = {group[0]: group[1:] for group in cell[1:] if isinstance(group, list) and group}
+        if "CELLTYPE" not in fields or "INSTANCE" not in fields:
+            raise SdfError("an SDF cell lacks its CELLTYPE or INSTANCE")
+        celltype = "".join(fields["CELLTYPE"]).strip('"')
+        instance = "".join(fields["INSTANCE"])
+        for group in cell[1:]:
+            if not isinstance(group, list) or group[:1] != ["TIMINGCHECK"]:
+                continue
+            for entry in group[1:]:
+                if not isinstance(entry, list) or len(entry) != 4 or entry[0] not in SDF_CHECKS.values():
+                    raise SdfError(f"{instance}: unreadable timing check {entry}")
+                keyword, data, clock, value = entry
+                data_edge, pin, condition = sdf_port(data)
+                clock_edge, clock_pin, clock_condition = sdf_port(clock)
+                if clock_condition is not None and _condition(clock_condition) != _condition(condition):
+                    raise SdfError(f"{instance}: {keyword} {pin} has COND {condition} on the data and "
+                                   f"{clock_condition} on the clock")
+                number = r"-?\d+(?:\.\d+)?"
+                triple = value[0] if isinstance(value, list) and len(value) == 1 else None
+                match = re.fullmatch(rf"({number})::({number})", triple) if isinstance(triple, str) else None
+                if match is None:
+                    raise SdfError(f"{instance}: {keyword} {pin} has the unreadable value {value}")
+                checks.append(((instance, celltype, keyword, data_edge, pin, condition, clock_edge, clock_pin),
+                               (float(match.group(1)), float(match.group(2)))))
+    return checks
+
+
+def liberty_checks(lib_path):
+    """The SDF timing checks that an instance of each cell of a written library must get, by cell.
+
+    Each check is (check, data edge, pin, condition, clock edge, clock pin), with the condition written without
+    spaces.
+    """
+    from liberty.parser import parse_liberty
+
+    try:
+        library = parse_liberty(Path(lib_path).read_text())
+    except OSError as error:
+        raise SdfError(f"cannot read {lib_path}: {error.strerror}") from error
+    except Exception as error:
+        raise SdfError(f"{lib_path}: Liberty that cannot be read ({type(error).__name__}: {error})") from error
+    expected = {}
+    for cell in library.get_groups("cell"):
+        checks = expected.setdefault(_plain(cell.args[0]), Counter())
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                kind, _, direction = str(_plain(timing.get("timing_type"))).partition("_")
+                if kind not in SDF_CHECKS:
+                    continue
+                if direction not in SDF_CLOCK_EDGES:
+                    raise SdfError(f"{lib_path}: {_plain(cell.args[0])} pin {_plain(pin.args[0])} has the timing "
+                                   f"type {_plain(timing.get('timing_type'))}, which no SDF check stands for")
+                for table in timing.groups:
+                    if table.group_name in SDF_DATA_EDGES:
+                        checks[(SDF_CHECKS[kind], SDF_DATA_EDGES[table.group_name], _plain(pin.args[0]),
+                                _condition(_plain(timing.get("sdf_cond"))), SDF_CLOCK_EDGES[direction],
+                                _plain(timing.get("related_pin")))] += 1
+    return expected
+
+
+def compare_sdf(checks, expected):
+    """Each instance's checks must be exactly those of its cell in the library."""
+    found = {}
+    for (instance, celltype, *check), _ in checks:
+        check[3] = _condition(check[3])
+        found.setdefault((instance, celltype), Counter())[tuple(check)] += 1
+    for (instance, celltype), counter in found.items():
+        if celltype not in expected:
+            raise SdfError(f"{instance}: {celltype} is not in the library")
+        missing = expected[celltype] - counter
+        extra = counter - expected[celltype]
+        if missing or extra:
+            shown = [f"{'missing' if group is missing else 'unexpected'} {' '.join(str(word) for word in key)}"
+                     for group in (missing, extra) for key in group]
+            raise SdfError(f"{instance} ({celltype}): {'; '.join(shown)}")
+
+
+def parse_annotation(lines, what):
+    """Rows of report_annotated_check or report_annotated_delay; every arc must be annotated."""
+    rows = {}
+    total = None
+    for line in lines:
+        if not line.strip() or any(pattern.match(line) for pattern in ANNOTATION_LINES):
+            continue
+        row = re.fullmatch(r"(\S.*?)\s+(\d+)\s+(\d+)\s+(\d+)\s*", line)
+        summed = re.fullmatch(r"\s+(\d+)\s+(\d+)\s+(\d+)\s*", line)
+        if row:
+            rows[row.group(1)] = tuple(int(value) for value in row.groups()[1:])
+        elif summed and total is None:
+            total = tuple(int(value) for value in summed.groups())
+        else:
+            raise ReportError(f"{what}: unparsed line {line!r}")
+    if not rows or total is None:
+        raise ReportError(f"{what}: no annotation table")
+    for name, (count, annotated, missing) in rows.items():
+        if annotated + missing != count:
+            raise ReportError(f"{what}: the counts of {name} do not add up")
+        if missing:
+            raise ReportError(f"{what}: {missing} of {count} {name} are not annotated")
+    if tuple(map(sum, zip(*rows.values()))) != total:
+        raise ReportError(f"{what}: the rows do not add up to the total")
+    return rows
+
+
+def sdf_inputs(design, folder, wire_cap=WIRE_CAP):
+    inputs = {"BISTABLE_DESIGN": design.name, "BISTABLE_SPEF": "", "BISTABLE_WIRE_NETS": " ".join(design.wire_nets),
+              "BISTABLE_CLOCK_PORTS": " ".join(design.clock_ports)}
+    inputs.update(design.sta_inputs(folder, wire_cap))
+    return inputs
+
+
+def write_sdf(design, lib_path, sdf_path, work_dir, wire_cap=WIRE_CAP):
+    """Write DESIGN's SDF on LIB_PATH with OpenSTA, under a first line that names its generator."""
+    work_dir = Path(work_dir)
+    written = (work_dir / f"{design.name}.sta.sdf").resolve()
+    inputs = dict(sdf_inputs(design, work_dir, wire_cap), BISTABLE_SDF=str(written))
+    text = run_sta(lib_path, work_dir, "sdf_write.tcl", wire_cap=wire_cap, inputs=inputs)
+    report_sections(text, [], strict=True)
+    try:
+        body = written.read_text()
+    except OSError as error:
+        raise SdfError(f"OpenSTA wrote no SDF for {design.name}: {error.strerror}") from error
+    written.unlink()
+    sdf_path = Path(sdf_path)
+    sdf_path.parent.mkdir(parents=True, exist_ok=True)
+    sdf_path.write_text(f"// Generated by bistable.paths.write_sdf (bistable/paths.py, sta/sdf_write.tcl) with "
+                        f"OpenSTA write_sdf from {Path(lib_path).name}; do not edit.\n" + body)
+    return sdf_path
+
+
+def read_sdf_back(design, lib_path, sdf_path, work_dir):
+    """Annotation of DESIGN read with its SDF in a fresh OpenSTA; any warning fails."""
+    inputs = dict(sdf_inputs(design, work_dir), BISTABLE_SDF=str(Path(sdf_path).resolve()))
+    text = run_sta(lib_path, work_dir, "sdf_read.tcl", inputs=inputs)
+    sections = report_sections(text, ["checks", "delays"], strict=True)
+    return {"checks": parse_annotation(sections["checks"], f"{design.name} SDF checks"),
+            "delays": parse_annotation(sections["delays"], f"{design.name} SDF delays")}
+
+
+def check_sdf(design, lib_path, work_dir, wire_cap=WIRE_CAP, sdf_path=None, expected=None):
+    """Write DESIGN's SDF, check its timing checks against the library, and read it back."""
+    work_dir = Path(work_dir) / design.name
+    sdf_path = write_sdf(design, lib_path, sdf_path or work_dir / f"{design.name}.sdf", work_dir, wire_cap)
+    checks = sdf_checks(sdf_path.read_text())
+    if not checks:
+        raise SdfError(f"{sdf_path}: no timing checks")
+    compare_sdf(checks, liberty_checks(lib_path) if expected is None else expected)
+    annotation = read_sdf_back(design, lib_path, sdf_path, work_dir)
+    conditional = sum(1 for (key, _) in checks if key[5] is not None)
+    print(f"paths: {design.name} SDF {sdf_path}, {len(checks)} checks, {conditional} with COND, read back whole",
+          flush=True)
+    return {"path": str(sdf_path), "checks": len(checks), "conditional": conditional, "annotation": annotation}
+
+
+def write_samples(lib_path, out_dir, wire_cap=WIRE_CAP, work_dir=WORK_DIR / "samples"):
+    """The committed samples: the scan design's SPEF and the SDF of the designs that SDF_SAMPLES names."""
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "paths_scan.spef").write_text(spef_text(scan_wire(wire_cap)))
+    expected = liberty_checks(lib_path)
+    designs = {design.name: design for design in SDF_DESIGNS}
+    return [check_sdf(designs[name], lib_path, work_dir, wire_cap, out_dir / f"paths_{name}.sdf", expected)["path"]
+            for name in SDF_SAMPLES]
 
 
 # ngspice runs
@@ -1085,7 +1593,8 @@ def write_report(path, result):
         "Timed paths",
         "",
         f"Liberty: {result['liberty']}",
-        f"Wire {result['wire_cap'] * 1e15:g} fF, clock and data transitions "
+        f"Wire {result['wire_cap'] * 1e15:g} fF, on the scan design behind {SCAN_RESISTANCE:g} Ohm in "
+        f"{SCAN_SEGMENTS} segments, clock and data transitions "
         f"{CLOCK_TRANSITION * 1e12:g} ps and {DATA_TRANSITION * 1e12:g} ps, "
         f"offsets at the passing end, resolution {result['resolution'] * 1e12:g} ps",
     ]
@@ -1116,6 +1625,11 @@ def write_report(path, result):
         if None not in rounds:
             lines.append(f"{'ngspice rounds':<34}" + "".join(f"{count:>10}" for count in rounds))
         lines.append(f"{'worst':<20}{design['worst']}, {design['worst_error'] * 100:.2f} %")
+    if result.get("sdf"):
+        lines += ["", "SDF, written by OpenSTA and read back with every check and delay annotated", "",
+                  f"{'design':<12}{'checks':>8}{'with COND':>12}  file"]
+        lines += [f"{name:<12}{sdf['checks']:>8}{sdf['conditional']:>12}  {sdf['path']}"
+                  for name, sdf in result["sdf"].items()]
     lines += [
         "",
         f"Worst: {result['worst']}, {result['worst_error'] * 100:.2f} %",
@@ -1133,22 +1647,29 @@ def _cpu():
 
 
 def run(config, lib_path, report_path=REPORT_PATH, work_dir=WORK_DIR, measured=None, wire_cap=WIRE_CAP,
-        designs=DESIGNS, netlist_dir=NETLIST_DIR):
+        designs=DESIGNS, netlist_dir=NETLIST_DIR, sdf_designs=SDF_DESIGNS):
     """Time every design with OpenSTA on LIB_PATH and compare it with ngspice; MEASURED reuses ngspice figures."""
     with FolderLock(work_dir):
-        return _run(config, lib_path, report_path, Path(work_dir), measured, wire_cap, designs, netlist_dir)
+        return _run(config, lib_path, report_path, Path(work_dir), measured, wire_cap, designs, netlist_dir,
+                    sdf_designs)
 
 
-def _run(config, lib_path, report_path, work_dir, measured, wire_cap, designs, netlist_dir):
+def _run(config, lib_path, report_path, work_dir, measured, wire_cap, designs, netlist_dir, sdf_designs):
     start = _cpu()
 
     # run OpenSTA first, because it is quick and fails early
     sta = {}
     for design in designs:
         print(f"paths: {design.name} OpenSTA on {lib_path}", flush=True)
-        text = run_sta(lib_path, work_dir / design.name / "sta", design.script, wire_cap=wire_cap)
+        folder = work_dir / design.name / "sta"
+        text = run_sta(lib_path, folder, design.script, wire_cap=wire_cap, inputs=design.sta_inputs(folder, wire_cap))
         sta[design.name] = design.parse_report(text)
-        check_hand(design, sta[design.name], lib_path, wire_cap)
+        check_hand(design, sta[design.name], lib_path, wire_cap, text)
+
+    # write the SDF of every design, check it against the library and read it back
+    expected = liberty_checks(lib_path) if sdf_designs else {}
+    sdf = {design.name: check_sdf(design, lib_path, work_dir / "sdf", wire_cap, expected=expected)
+           for design in sdf_designs}
 
     # simulate unless the ngspice figures are given
     if measured is None:
@@ -1177,6 +1698,7 @@ def _run(config, lib_path, report_path, work_dir, measured, wire_cap, designs, n
         "worst": worst,
         "worst_error": error,
         "ngspice": measured,
+        "sdf": sdf,
         "cpu_seconds": _cpu() - start,
     }
     write_report(report_path, result)

@@ -171,9 +171,17 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 grid = config.grid(cell, arc.timing_class)
                 runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
 
+                # each side state's table is studied as a table of its own
+                def table_name(side, rising):
+                    name = "rise_constraint" if rising else "fall_constraint"
+                    return name if side is None else f"{name} {side.label}"
+
+                names = [table_name(side, rising) for side in arc.sides for rising in arc.edges]
+
                 def solve(points, predicted):
-                    batch = [tables.ConstraintPoint(arc, rising, x * 1e-9, y * 1e-9, config.criteria.constraint_load)
-                             for x, y in points for rising in arc.edges]
+                    layout = [(x, y, side, rising) for x, y in points for side in arc.sides for rising in arc.edges]
+                    batch = [tables.ConstraintPoint(arc, rising, x * 1e-9, y * 1e-9, config.criteria.constraint_load,
+                                                    side=side) for x, y, side, rising in layout]
                     # only the table's criterion shapes the grid
                     needed = (config.criteria.table,)
 
@@ -187,24 +195,20 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                         tables.solve_in_waves(runner, [(arc, axes, batch)], needed, log_arc)
                     else:
                         # start a predicted point from a warm bracket around its prediction
-                        for point, (x, y) in zip(batch, [p for p in points for _ in arc.edges]):
+                        for point, (x, y, side, rising) in zip(batch, layout):
                             if (x, y) in predicted:
-                                name = "rise_constraint" if point.data_rising else "fall_constraint"
-                                point.guesses[config.criteria.table] = predicted[(x, y)][name] * 1e-12
+                                point.guesses[config.criteria.table] = (
+                                    predicted[(x, y)][table_name(side, rising)] * 1e-12)
                         tables.solve_constraints(runner, batch, log_arc, criteria=needed)
                     out = {}
-                    count = len(arc.edges)
-                    for index, point in enumerate(points):
-                        out[point] = {
-                            ("rise_constraint" if solved.data_rising else "fall_constraint"):
-                                solved.values[config.criteria.table] * 1e12
-                            for solved in batch[count * index:count * (index + 1)]
-                        }
+                    for point, (x, y, side, rising) in zip(batch, layout):
+                        out.setdefault((x, y), {})[table_name(side, rising)] = (
+                            point.values[config.criteria.table] * 1e12)
                     return out
 
                 log(f"{cell} {arc.timing_class}: study from {grid['constrained']} x {grid['related']}")
                 axis_1, axis_2, history, _ = study(grid["constrained"], grid["related"], solve,
-                                                   arc.tables, resolution_ps,
+                                                   names, resolution_ps,
                                                    (COUNT_LIMIT, COUNT_LIMIT),
                                                    lambda text: log(f"{arc.timing_class}: {text.strip()}"), bound)
                 missed.extend([] if history[-1]["passed"] else [f"{cell} {arc.timing_class}"])

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import tempfile
 from pathlib import Path
 
@@ -16,6 +17,7 @@ CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 CRITERIA = ("pushout", "pass_fail")
 STORAGE_GROUPS = ("ff", "latch", "statetable")
 DIRECTIONS = ("input", "output", "inout", "internal")
+SIDE_LEVELS = (0, 1, "old")
 
 # axes each kind of arc may use, in either order
 KIND_VARIABLES = {
@@ -37,6 +39,108 @@ class StoreError(Exception):
 
 def is_number(value):
     return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+# Conditions
+
+CONDITION_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|(.))")
+
+
+def parse_when(text):
+    """A `when` condition as a tree of ("pin", name), ("not", x), ("and", a, b) and ("or", a, b).
+
+    Only !, &, | and parentheses are taken. Liberty's other operators (+, *, ^, ', a space for and) are refused
+    rather than read, so a condition never means something other than what the store's checks evaluate.
+    """
+    if not isinstance(text, str) or not text.strip():
+        raise StoreError(f"when {text!r} is empty")
+    tokens = []
+    for name, symbol in CONDITION_TOKEN.findall(text.strip()):
+        if symbol and symbol not in "!&|()":
+            raise StoreError(f"when {text!r} holds {symbol!r}, which is not one of ! & | ( )")
+        tokens.append(("pin", name) if name else (symbol, None))
+    position = 0
+
+    def peek():
+        return tokens[position][0] if position < len(tokens) else None
+
+    def take():
+        nonlocal position
+        position += 1
+        return tokens[position - 1]
+
+    def either():
+        tree = both()
+        while peek() == "|":
+            take()
+            tree = ("or", tree, both())
+        return tree
+
+    def both():
+        tree = single()
+        while peek() == "&":
+            take()
+            tree = ("and", tree, single())
+        return tree
+
+    def single():
+        kind = peek()
+        if kind == "!":
+            take()
+            return ("not", single())
+        if kind == "(":
+            take()
+            tree = either()
+            if peek() != ")":
+                raise StoreError(f"when {text!r} has an unbalanced parenthesis")
+            take()
+            return tree
+        if kind == "pin":
+            return ("pin", take()[1])
+        found = "its end" if kind is None else repr(kind)
+        raise StoreError(f"when {text!r} has {found} where a pin, ! or ( must stand")
+
+    tree = either()
+    if position < len(tokens):
+        kind, name = tokens[position]
+        found = "an unbalanced parenthesis" if kind == ")" else f"{name or kind!r} after a whole condition"
+        raise StoreError(f"when {text!r} has {found}")
+    return tree
+
+
+def condition_pins(tree):
+    if tree[0] == "pin":
+        return {tree[1]}
+    return set().union(*(condition_pins(part) for part in tree[1:]))
+
+
+def condition_holds(tree, levels):
+    """Whether TREE is true with every pin at its level (0 or 1) in LEVELS."""
+    kind = tree[0]
+    if kind == "pin":
+        return levels[tree[1]] == 1
+    if kind == "not":
+        return not condition_holds(tree[1], levels)
+    if kind == "and":
+        return condition_holds(tree[1], levels) and condition_holds(tree[2], levels)
+    return condition_holds(tree[1], levels) or condition_holds(tree[2], levels)
+
+
+def sdf_condition(tree):
+    """The SDF form of a parsed condition: "SCE == 1'b0" for !SCE, && and || between terms."""
+    kind = tree[0]
+    if kind == "pin":
+        return f"{tree[1]} == 1'b1"
+    if kind == "not":
+        inner = tree[1]
+        if inner[0] == "pin":
+            return f"{inner[1]} == 1'b0"
+        return f"!({sdf_condition(inner)})"
+    parts = []
+    for part in tree[1:]:
+        text = sdf_condition(part)
+        parts.append(f"({text})" if kind == "and" and part[0] == "or" else text)
+    return (" && " if kind == "and" else " || ").join(parts)
 
 
 def cell_path(config, cell):
@@ -117,12 +221,61 @@ def read_run(config, netlist_dir="build/netlists", cells=None):
     return loaded
 
 
+# Orders of the select pins, committed beside the release library
+
+ORDER_FIELDS = ("kind", "pin", "related_pin", "timing_type", "when", "sdf_cond", "variable_1", "variable_2",
+                "index_1", "index_2", "criterion", "sides")
+
+
+def orders_extract(cells):
+    """The per-order tables of every arc with two orders or more, from the checked records of one run."""
+    if not cells:
+        raise StoreError("no cell to take the orders of")
+    hashes = {data["provenance"]["hash"] for data in cells}
+    if len(hashes) != 1:
+        raise StoreError(f"the records come from {len(hashes)} runs")
+    out = {"format": 1, "provenance": hashes.pop(), "cells": {}}
+    for data in cells:
+        entries = [{name: arc[name] for name in ORDER_FIELDS} for arc in data["timing"]
+                   if arc.get("kind") == "constraint" and len(arc.get("sides", ())) > 1]
+        if entries:
+            out["cells"][data["cell"]] = {"corner": data["corner"], "timing": entries}
+    return out
+
+
+def write_orders(config, out_path, netlist_dir="build/netlists"):
+    """Write the orders of CONFIG's run, read as `bistable liberty` reads it, for `bistable crosscheck --orders`."""
+    return _replace(out_path, orders_extract(read_run(config, netlist_dir)))
+
+
+def read_orders(path, cell, corner, release_hash):
+    """One cell's entry of an orders file, in the form of a results record, from the run of RELEASE_HASH."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except (OSError, ValueError) as error:
+        raise StoreError(f"cannot read the orders file {path}: {error}") from error
+    if not isinstance(data, dict) or data.get("format") != 1 or not isinstance(data.get("cells"), dict):
+        raise StoreError(f"{path} is not an orders file of format 1")
+    if data.get("provenance") != release_hash:
+        raise StoreError(f"{path} comes from the run {data.get('provenance')}, the library from {release_hash}; "
+                         f"rebuild both with `make library sample`")
+    record = data["cells"].get(cell)
+    if not isinstance(record, dict) or record.get("corner") != corner or not isinstance(record.get("timing"), list):
+        raise StoreError(f"{path} holds no orders of {cell} at corner {corner}")
+    return {"cell": cell, "corner": corner, "timing": record["timing"]}
+
+
 # Writing
 
 def write(path, data):
     """Store one cell's results under a temporary name and rename it over PATH."""
-    path = Path(path)
     check(data, path)
+    return _replace(path, data)
+
+
+def _replace(path, data):
+    path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
     try:
@@ -193,13 +346,15 @@ def _check_cell(data, where):
     # check the signal pins
     if not isinstance(data["pins"], list):
         raise StoreError(f"{where}: pins must be a list")
-    names = set()
+    names, inputs = set(), set()
     for pin in data["pins"]:
         if not isinstance(pin, dict) or pin.get("direction") not in DIRECTIONS:
             raise StoreError(f"{where}: pin {pin!r} has no direction")
         if pin.get("name") in names:
             raise StoreError(f"{where}: pin {pin.get('name')} is listed twice")
         names.add(pin.get("name"))
+        if pin["direction"] in ("input", "inout"):
+            inputs.add(pin["name"])
         attributes = pin.get("attributes", {})
         if not isinstance(attributes, dict) or not all(
                 isinstance(value, (str, bool)) for value in attributes.values()):
@@ -217,13 +372,34 @@ def _check_cell(data, where):
         label = f"{where} arc {number}"
         if not isinstance(arc, dict):
             raise StoreError(f"{label} is not an object")
-        check_arc(arc, f"{label} ({arc.get('timing_type')} {arc.get('related_pin')}->{arc.get('pin')})")
+        label += f" ({arc.get('timing_type')} {arc.get('related_pin')}->{arc.get('pin')})"
+        check_arc(arc, label)
         for key in ("pin", "related_pin"):
             if arc[key] not in names:
                 raise StoreError(f"{label}: {key} {arc[key]} is not a pin of the cell")
+        for side in arc.get("sides", []):
+            for pin in side["levels"]:
+                if pin not in inputs:
+                    raise StoreError(f"{label} side {side['side']}: holds {pin}, "
+                                     f"which is not an input pin of the cell")
         if arc_key(arc) in seen:
             raise StoreError(f"{where}: {arc_label(arc_key(arc))} is stored twice")
         seen.add(arc_key(arc))
+
+    # check the test cell of a scan flop
+    if "test_cell" in data:
+        test_cell = data["test_cell"]
+        if not isinstance(test_cell, dict) or sorted(test_cell) != ["next_state", "pins"]:
+            raise StoreError(f"{where}: test_cell must hold next_state and pins")
+        if not isinstance(test_cell["next_state"], str) or not test_cell["next_state"]:
+            raise StoreError(f"{where}: test_cell next_state must be text")
+        if not isinstance(test_cell["pins"], dict) or not test_cell["pins"]:
+            raise StoreError(f"{where}: test_cell pins must map pins to their signal_type")
+        for pin, signal_type in test_cell["pins"].items():
+            if pin not in names:
+                raise StoreError(f"{where}: test_cell pin {pin} is not a pin of the cell")
+            if not isinstance(signal_type, str) or not signal_type:
+                raise StoreError(f"{where}: test_cell pin {pin} has no signal_type")
 
 
 def _check_axis(values, where):
@@ -245,6 +421,7 @@ def check_arc(arc, where):
     for key in ("when", "sdf_cond"):
         if arc.get(key) is not None and not isinstance(arc[key], str):
             raise StoreError(f"{where}: {key} must be a string or null")
+    condition = _check_condition(arc, where)
 
     # check the axes by name
     two_dimensional = arc.get("variable_2") is not None
@@ -272,6 +449,103 @@ def check_arc(arc, where):
             if criterion not in CRITERIA:
                 raise StoreError(f"{where}: unknown criterion {criterion!r}")
             _check_tables(tables, kind, rows, columns, f"{where} {criterion}")
+    if "sides" in arc:
+        if kind != "constraint":
+            raise StoreError(f"{where}: a {kind} arc holds side states")
+        _check_sides(arc, condition, rows, columns, where)
+
+
+def _check_condition(arc, where):
+    """The parsed `when` of ARC, None without one; its sdf_cond must be the SDF form of the same condition."""
+    when, sdf_cond = arc.get("when"), arc.get("sdf_cond")
+    if when is None:
+        if sdf_cond is not None:
+            raise StoreError(f"{where}: sdf_cond {sdf_cond!r} is given without a when")
+        return None
+    try:
+        condition = parse_when(when)
+    except StoreError as error:
+        raise StoreError(f"{where}: {error}") from None
+    for pin in (arc.get("pin"), arc.get("related_pin")):
+        if pin in condition_pins(condition):
+            raise StoreError(f"{where}: when {when!r} names {pin}, a pin of the arc itself")
+    wanted = sdf_condition(condition)
+    if sdf_cond != wanted:
+        raise StoreError(f"{where}: sdf_cond {sdf_cond!r} is not the SDF form {wanted!r} of when {when!r}")
+    return condition
+
+
+def _check_sides(arc, condition, rows, columns, where):
+    """Each side state's tables, and the written tables as the larger over the side states at every entry."""
+    sides = arc["sides"]
+    if not isinstance(sides, list) or not sides:
+        raise StoreError(f"{where}: sides must be a list of side states")
+    criteria = arc.get("criteria")
+    if not isinstance(criteria, dict) or not criteria:
+        raise StoreError(f"{where}: an arc with side states lacks the tables of its criteria")
+    labels = []
+    for number, side in enumerate(sides):
+        if not isinstance(side, dict) or not isinstance(side.get("side"), str) or not side["side"]:
+            raise StoreError(f"{where}: side state {number} has no label")
+        label = f"{where} side {side['side']}"
+        if side["side"] in labels:
+            raise StoreError(f"{label} is stored twice")
+        labels.append(side["side"])
+
+        # check the levels, which hold no pin of the arc itself
+        levels = side.get("levels")
+        if not isinstance(levels, dict) or not levels:
+            raise StoreError(f"{label}: levels must map pins to 0, 1 or \"old\"")
+        for pin, level in levels.items():
+            if isinstance(level, bool) or level not in SIDE_LEVELS:
+                raise StoreError(f"{label}: level {level!r} of {pin} is not 0, 1 or \"old\"")
+            if pin in (arc["pin"], arc["related_pin"]):
+                raise StoreError(f"{label}: holds {pin}, a pin of the arc itself")
+
+        # check that the levels meet the arc's condition
+        if condition is not None:
+            unset = sorted(pin for pin in condition_pins(condition) if levels.get(pin) not in (0, 1))
+            if unset:
+                raise StoreError(f"{label}: when {arc['when']!r} names {', '.join(unset)}, "
+                                 f"which the side state does not hold at 0 or 1")
+            if not condition_holds(condition, levels):
+                raise StoreError(f"{label}: levels {_shown(levels)} make when {arc['when']!r} false")
+
+        # check both criteria on the arc's own grid
+        tables = side.get("criteria")
+        if not isinstance(tables, dict) or sorted(tables) != sorted(criteria):
+            raise StoreError(f"{label}: criteria {sorted(tables) if isinstance(tables, dict) else tables!r} "
+                             f"are not the arc's {sorted(criteria)}")
+        for criterion, named in tables.items():
+            _check_tables(named, "constraint", rows, columns, f"{label} {criterion}")
+            if sorted(named) != sorted(criteria[criterion]):
+                raise StoreError(f"{label} {criterion}: tables {sorted(named)} are not the arc's "
+                                 f"{sorted(criteria[criterion])}")
+
+    # compare every written entry with the larger over the side states, setup and hold alike
+    for criterion, named in criteria.items():
+        for name, table in named.items():
+            _check_larger(table, [side["criteria"][criterion][name] for side in sides], labels,
+                          f"{where} {criterion} {name}")
+    written = arc.get("criterion")
+    if written not in criteria:
+        raise StoreError(f"{where}: the written criterion {written!r} is not among the arc's criteria")
+    for name, table in arc["tables"].items():
+        if name not in criteria[written]:
+            raise StoreError(f"{where}: written table {name} has no {written} tables of its side states")
+        _check_larger(table, [side["criteria"][written][name] for side in sides], labels, f"{where} {name}")
+
+
+def _check_larger(table, side_tables, labels, where, at=()):
+    if isinstance(table, list):
+        for number, entry in enumerate(table):
+            _check_larger(entry, [side[number] for side in side_tables], labels, where, at + (number,))
+        return
+    larger = max(side_tables)
+    if table != larger:
+        side = labels[side_tables.index(larger)]
+        raise StoreError(f"{where} entry {list(at)} is {table!r}, not the larger over the side states "
+                         f"({larger!r}, side {side})")
 
 
 def _check_tables(tables, kind, rows, columns, where):
@@ -345,6 +619,10 @@ def check_run(data, config, fields, path):
     wanted_attributes = {pin["name"]: pin.get("attributes", {}) for pin in spec.pins}
     if stored_attributes != wanted_attributes:
         raise StoreError(f"{where}: pin attributes {_shown(stored_attributes)} are not the cell's")
+    if data.get("test_cell") != spec.test_cell:
+        stored_test_cell, wanted_test_cell = (json.dumps(value, sort_keys=True)
+                                              for value in (data.get("test_cell"), spec.test_cell))
+        raise StoreError(f"{where}: test_cell {stored_test_cell} is not the cell's {wanted_test_cell}")
 
     # every arc of the cell on its configured grid, and no other
     expected = expected_arcs(config, spec)
@@ -357,7 +635,7 @@ def check_run(data, config, fields, path):
     extra = [arc_label(key) for key in found if key not in expected]
     if extra:
         raise StoreError(f"{where}: holds {', '.join(extra)}, which the cell's kind does not have")
-    for key, (index_1, index_2, tables) in expected.items():
+    for key, (index_1, index_2, tables, wanted) in expected.items():
         arc = found[key]
         if (arc["variable_1"], arc.get("variable_2")) != ARC_VARIABLES[key[0]]:
             raise StoreError(f"{where}: {arc_label(key)} has axes {arc['variable_1']}, {arc.get('variable_2')}, "
@@ -380,18 +658,39 @@ def check_run(data, config, fields, path):
             if arc["tables"] != criteria[config.criteria.table]:
                 raise StoreError(f"{where}: {arc_label(key)} writes tables that are not its "
                                  f"{config.criteria.table} criterion's")
+            _check_run_sides(arc, wanted, f"{where}: {arc_label(key)}")
+
+
+def _check_run_sides(arc, wanted, where):
+    """The arc's sdf_cond and side states as its cell's kind defines them, labels in order."""
+    if arc.get("sdf_cond") != wanted.sdf_cond:
+        raise StoreError(f"{where} has sdf_cond {arc.get('sdf_cond')!r}, not {wanted.sdf_cond!r}")
+    sides = [side for side in wanted.sides if side is not None]
+    if not sides:
+        if "sides" in arc:
+            raise StoreError(f"{where} holds side states, and the cell's arc has none")
+        return
+    if "sides" not in arc:
+        raise StoreError(f"{where} lacks its side states {[side.label for side in sides]}")
+    stored = [side["side"] for side in arc["sides"]]
+    if stored != [side.label for side in sides]:
+        raise StoreError(f"{where} holds side states {stored}, not {[side.label for side in sides]} in that order")
+    for stored_side, side in zip(arc["sides"], sides):
+        if stored_side["levels"] != dict(side.levels):
+            raise StoreError(f"{where} side {side.label} holds levels {_shown(stored_side['levels'])}, "
+                             f"not {_shown(dict(side.levels))}")
 
 
 def expected_arcs(config, spec):
-    """(index_1, index_2, table names) of every arc of SPEC, keyed as arc_key keys them."""
+    """(index_1, index_2, table names, arc of SPEC) of every arc of SPEC, keyed as arc_key keys them."""
     expected = {}
     for arc in spec.delay_arcs:
         grid = config.grid(spec.name, arc.timing_class)
         for output in arc.outputs:
             expected[("delay", output, arc.related_pin, arc.timing_type, None)] = (
-                list(grid["transition"]), [value / 1000 for value in grid["load_ff"]], arc.tables)
+                list(grid["transition"]), [value / 1000 for value in grid["load_ff"]], arc.tables, arc)
     for arc in spec.constraint_arcs:
         grid = config.grid(spec.name, arc.timing_class)
         expected[("constraint", arc.pin, arc.related_pin, arc.timing_type, arc.when)] = (
-            list(grid["constrained"]), list(grid["related"]), arc.tables)
+            list(grid["constrained"]), list(grid["related"]), arc.tables, arc)
     return expected

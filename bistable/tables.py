@@ -33,13 +33,17 @@ class ConstraintPoint:
 
     def key(self):
         """What makes two probes the same probe: outcomes are shared only between searches of one key."""
-        return (self.arc.pin, self.arc.related_pin, self.arc.timing_type, self.arc.when, self.side,
+        return (self.arc.pin, self.arc.related_pin, self.arc.timing_type, self.arc.when, self.side_label,
                 self.data_rising, self.constrained_slew, self.related_slew, self.load)
+
+    @property
+    def side_label(self):
+        return None if self.side is None else self.side.label
 
     @property
     def label(self):
         edge = "rise" if self.data_rising else "fall"
-        side = f" with {self.side}" if self.side else ""
+        side = f" with {self.side_label}" if self.side else ""
         return (f"{self.arc.pin} {self.arc.timing_type} {edge}_constraint{side} at {self.arc.pin} "
                 f"{self.constrained_slew * 1e9:g} ns, {self.arc.related_pin} {self.related_slew * 1e9:g} ns")
 
@@ -98,10 +102,14 @@ class Runner:
 
 
 def constraint_probe(runner, point, offset, reference):
-    return arcs.constraint_probe(
-        runner.spec, point.arc.timing_type, point.data_rising, offset, point.constrained_slew, point.related_slew,
-        point.load, runner.header.thresholds, runner.config.corner.vdd, reference=reference,
-    )
+    try:
+        return arcs.constraint_probe(
+            runner.spec, point.arc.timing_type, point.data_rising, offset, point.constrained_slew,
+            point.related_slew, point.load, runner.header.thresholds, runner.config.corner.vdd, reference=reference,
+            pin=point.arc.pin, side=point.side,
+        )
+    except arcs.SideStateError as error:
+        raise CharacterisationError(f"{runner.spec.name} {point.label}: {error}") from error
 
 
 def measure_references(runner, points):
@@ -281,13 +289,15 @@ def measure_delays(runner, arc, transitions, loads):
 
 
 def constraint_points(config, spec, arc):
+    """Every point of ARC's grid, for each edge of the constrained pin and each side state of the arc."""
     grid = config.grid(spec.name, arc.timing_class)
     points = []
-    for data_rising in arc.edges:
-        for constrained in grid["constrained"]:
-            for related in grid["related"]:
-                points.append(ConstraintPoint(arc, data_rising, constrained * 1e-9, related * 1e-9,
-                                              config.criteria.constraint_load))
+    for side in arc.sides:
+        for data_rising in arc.edges:
+            for constrained in grid["constrained"]:
+                for related in grid["related"]:
+                    points.append(ConstraintPoint(arc, data_rising, constrained * 1e-9, related * 1e-9,
+                                                  config.criteria.constraint_load, side=side))
     return points, grid
 
 
@@ -358,8 +368,9 @@ def predict(solved, wave, criteria, half_width):
     """
     waiting = {id(point) for point in wave}
     for _, grid, points in solved:
-        for data_rising in (True, False):
-            table = [point for point in points if point.data_rising == data_rising]
+        for data_rising, side in sorted({(point.data_rising, point.side_label or "") for point in points}):
+            table = [point for point in points
+                     if point.data_rising == data_rising and (point.side_label or "") == side]
             for criterion in criteria:
                 known = {_grid_position(grid, point): point.values[criterion]
                          for point in table if criterion in point.values}
@@ -399,7 +410,8 @@ def solve_in_waves(runner, solved, criteria=CRITERIA, log=print):
         solve_constraints(runner, wave, log, criteria)
 
 
-def constraint_entry(config, arc, grid, points):
+def side_tables(arc, grid, points):
+    """Each criterion's tables of ARC from the points of one side state, in nanoseconds."""
     rows, columns = len(grid["constrained"]), len(grid["related"])
     per_criterion = {}
     for criterion in CRITERIA:
@@ -414,7 +426,32 @@ def constraint_entry(config, arc, grid, points):
                 i, j = _grid_position(grid, point)
                 table[i][j] = point.values[criterion] * 1e9
             per_criterion[criterion][name] = table
-    return {
+    return per_criterion
+
+
+def larger(tables, where):
+    """Every entry the larger over the side states' TABLES, for setup and hold alike."""
+    if not tables:
+        raise CharacterisationError(f"{where}: no side state was solved")
+    out = {}
+    for criterion in tables[0]:
+        out[criterion] = {}
+        for name, first in tables[0][criterion].items():
+            shapes = [[len(row) for row in side[criterion][name]] for side in tables]
+            if any(shape != shapes[0] for shape in shapes):
+                raise CharacterisationError(f"{where}: side states solved tables of different shapes")
+            out[criterion][name] = [[max(side[criterion][name][i][j] for side in tables)
+                                     for j in range(len(row))] for i, row in enumerate(first)]
+    return out
+
+
+def constraint_entry(config, arc, grid, points):
+    """The results entry of one constraint arc, with each side state's tables where the arc has several."""
+    sides = list(arc.sides)
+    per_side = [side_tables(arc, grid, [point for point in points if point.side == side]) for side in sides]
+    where = f"{arc.pin} {arc.timing_type}"
+    per_criterion = per_side[0] if len(sides) == 1 else larger(per_side, where)
+    entry = {
         "kind": "constraint", "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
         "when": arc.when, "sdf_cond": arc.sdf_cond,
         "variable_1": "constrained_pin_transition", "variable_2": "related_pin_transition",
@@ -423,6 +460,10 @@ def constraint_entry(config, arc, grid, points):
         "tables": per_criterion[config.criteria.table],
         "criteria": per_criterion,
     }
+    if sides != [None]:
+        entry["sides"] = [{"side": side.label, "levels": dict(side.levels), "criteria": tables}
+                          for side, tables in zip(sides, per_side)]
+    return entry
 
 
 def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_dir="build/work", log=print,
@@ -473,7 +514,8 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
         solve_in_waves(runner, solved, CRITERIA, log)
         for arc, grid, points in solved:
             timing.append(constraint_entry(config, arc, grid, points))
-            stats[arc.timing_type] = {"points": len(points), "probes": sum(point.probes for point in points)}
+            stats[f"{arc.pin} {arc.timing_type}"] = {"points": len(points),
+                                                     "probes": sum(point.probes for point in points)}
         stats["all"] = {
             "points": len(everything),
             "probes": sum(point.probes for point in everything),
@@ -513,6 +555,7 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
         "pg_pins": netlist_module.pg_pins(spec.ports),
         "storage": spec.storage,
         "attributes": spec.attributes,
+        **({"test_cell": spec.test_cell} if spec.test_cell else {}),
         "pins": pins,
         "timing": timing,
         "statistics": {

@@ -161,6 +161,48 @@ The second plan moved CI to a fixed sample of every arc, warm-started the search
      - The reference always keeps the configured full window, whatever the point's bracket.
      - ``tests/test_tables.py`` checks that a warm point gets the same reference probe as a cold one, and ``tests/test_arcs.py`` that every reference probe passes its own criterion with a positive delay.
 
+Review of the drift bench and the last three cells
+--------------------------------------------------
+
+The drift bench, the reset-release and scan-shift paths, the SPEF written from the path deck and the side states of the scan and enable flops were reviewed by reading, and the plan was fixed before they were built. Findings 20, 22, 23 and 24 belong to the drift bench, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - 20
+     - high
+     - A check at tt_100C_1v80 against the tt baseline. The tt section of the model library holds no temperature, so a provenance that named only the corner would call a 24 ps move of setup irreproducible.
+     - Baselines are to be named by the kit corner, and their provenance is the run's own, with vdd, temperature, the resolved section text and the method code.
+     - Not covered yet: the drift bench is not built, and it stands in ``signoff/pending``.
+   * - 21
+     - high
+     - sdfxtp_1 SCE setup rise at 0.01 ns on both pins works down to a much smaller setup with Q rising than with Q falling, so the written worst is far from tight for the other order. signoff disturbs a select pin 30 % short of its written value for either stored level, where the faster order still works, so its arcs check fails.
+     - SCE and DE are solved in both orders, each order's tables of both criteria are stored in the results, and the written table takes the larger. Both sign-off configurations set ``differs = {side_states = "..."}`` in ``[models]`` with the measured figures, and ``bistable crosscheck`` tests each order at its own stored value, 5 % or 2 ps on either side.
+     - ``bistable crosscheck`` and both sign-off runs in every CI run. ``tests/test_crosscheck.py`` exchanges the two orders' stored tables in a copy of the results, for SCE of sdfxtp_1 and for DE of edfxtp_1, and expects the cross-check to fail. ``tests/test_tables.py`` checks that the written table is the larger order's with the larger value in either order, and that two orders at one point never share outcomes.
+   * - 22
+     - medium
+     - A stimulus change in ``arcs.py`` moves dfxbp_1 hold by 4 ps, and a baseline without the method code calls it irreproducible. A baseline recorded before the scan and enable flops existed would never check them.
+     - The baseline is to hold the method code and its list of arcs, and a library arc that the baseline lacks is to fail the check.
+     - Not covered yet: the drift bench is not built. The method code is already in every results file's provenance (second review, 4).
+   * - 23
+     - medium
+     - The doubled master inverter together with a reltol change. With only the netlist's hash in the baseline the netlist cannot be put back, and what cannot be put back is blamed on the model file.
+     - The baseline is to hold each cell's netlist text, and what cannot be put back is to be reported against all such changed fields together.
+     - Not covered yet: the drift bench is not built, and the rule and the fault stand in ``signoff/pending``.
+   * - 24
+     - medium
+     - The 15 CPU-min drift budget recounted at about 6,050 probes, with a tmax of 2 ps costing about 3 times more a probe, and two changes rerunning every entry twice.
+     - The budget is to be stated per change kind in probes and CPU-s, measured with the store not used, and put-back reruns only the largest drifted entry of each table.
+     - Not covered yet: the drift bench is not built, and its budget stands in ``signoff/pending``.
+
+Outcome reuse keyed by side state, a lesser point of the second plan's review, is built: a point's key holds its side state's label, so one SCE or DE order never brackets the other (``tests/test_tables.py``).
+
 Bad inputs
 ----------
 
@@ -305,3 +347,23 @@ These faults were found while dfrtp_4 was built, by its grid study, by its delay
      - Once RESET_B fell with the constrained transition, the cross-check's recovery reference at a RESET_B transition of 1.5 ns (the middle point of the CI library's 2 by 2 tables) had to rise 1.05 ns before its 2.5 ns fall ended, and the cross-check stopped with an error on every copy of the CI library.
      - The cross-check measures recovery and removal 2.5 ns later than the other tables, so a reference released 2.5 ns ahead of CLK still leaves RESET_B low for 1 ns after a 2.5 ns fall.
      - ``tests/test_crosscheck.py`` places every crossing of both instances by hand and refuses a release 1 ps too early, and its four planted swaps pass on the CI library.
+
+Scan and enable flops
+---------------------
+
+These faults were found while sdfxtp_1 and edfxtp_1 were built, by a first characterisation of both cells on the kit's 3 by 3 grids and by the tests of the new probes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - S1
+     - high
+     - The first DE probes of edfxtp_1 set Q with two CLK pulses of 0.3 ns, as the plain flop's probes do. With D high and Q to start low, the second pulse clocked Q low and Q rose back to 1 about 0.5 ns later with CLK low, so the reference probe of DE setup rise at 0.01 ns failed its own criterion and the run stopped. A second pulse of 0.4 ns or more left Q low.
+     - Both preconditioning pulses of the DE probes stay high 0.5 ns, and D moves 0.5 ns before the second pulse, because D's setup fall is about 310 ps at fast edges (311.7 ps at 0.01 ns on both pins in that first characterisation).
+     - ``tests/test_arcs.py`` simulates the reference probe of every arc, order and edge at the four corners of the slew range and places the enable probe's edges by hand. The first characterisation of both cells then solved every point.

@@ -44,6 +44,42 @@ The clock gate (dlclkp_2) is judged on GCLK over a whole CLK pulse, which stays 
 
 The reset flop (dfrtp_4) is probed for D setup and hold exactly as the plain flop, with RESET_B held high from the start. Its recovery and removal probes hold D high throughout. A CLK pulse from 0.05 to 0.35 ns clocks a 1 into Q, and RESET_B falls from 0.7 ns with the constrained transition, so Q makes a real transition to 0 before the measured edges, which start 1.0 ns after the end of that fall. RESET_B then rises with the constrained transition and CLK with the related one. The removal time remembers how RESET_B fell. On the reset-release path, whose flop pulls RESET_B down in about 110 ps, removal came out 5 ps lower than after a 10 ps fall, and 1 ns or 2 ns more of reset did not change that. On a first library of 3 by 3 tables the path check's removal offset missed ngspice's by 29 % (36.5 against 51.7 ps), 10 ps of it from the coarse table and 5 ps from the fast fall. With both edges at the table's transition the probe gives 313.3 ps at that point (RESET_B 0.1096 ns, CLK 0.05 ns) against 312.8 ps on the path. Recovery is the time by which RESET_B's delay-threshold crossing precedes CLK's, and Q must rise on CLK within P of the CLK-to-Q reference, which is taken with RESET_B released a full window before CLK. Removal is the time by which RESET_B's crossing follows CLK's, and Q must stay within G of ground from the reset's fall to the end of the window. The reference delay of a removal probe is the RESET_B-to-Q delay of that fall, which does not depend on the offset, so its pushout criterion is decided by the glitch limit alone. Both are rise_constraint tables only, because RESET_B is measured rising.
 
+The scan flop (sdfxtp_1) and the enable flop (edfxtp_1) are probed with every input other than CLK and the constrained pin held at a side state for the whole transient. The side state is the one that the arc's ``when`` names, and the results store keeps it with each arc, so a test can compare the two.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell and pin
+     - when
+     - side state
+     - captured value
+   * - sdfxtp_1 D
+     - !SCE
+     - SCE low, SCD at D's old level
+     - D
+   * - sdfxtp_1 SCD
+     - SCE
+     - SCE high, D at SCD's old level
+     - SCD
+   * - sdfxtp_1 SCE
+     - none
+     - D low and SCD high, or D high and SCD low
+     - SCD where SCE is high at the clock edge, else D
+   * - edfxtp_1 D
+     - DE
+     - DE high
+     - D
+   * - edfxtp_1 DE
+     - none
+     - D high with Q starting low, or D low with Q starting high
+     - D where DE is high at the clock edge, else Q's own value
+
+The data pin that is not selected sits where the constrained pin started, so the two inputs of the scan multiplexer differ once the constrained pin moves. D, SCD and edfxtp_1's D are probed as the plain flop's D. The probe builder evaluates the cell's next_state function with the side state and refuses a pin that cannot move Q there (D with SCE high, D with DE low), so the run stops naming the point before any probe is simulated and no value is written for it. SCE is probed in both orders. With D low and SCD high Q follows SCE, and with D high and SCD low it follows SCE inverted, so each order of each table has a real transition of Q at the measured clock edge. The two orders can differ by a factor of 2 or more at one point, and the Results give the measured figures.
+
+DE is probed in both orders too, with D unequal to Q. Two preconditioning pulses of 0.5 ns (from 0.05 and 1.1 ns) with DE high clock Q to D's side-state level and then, after D moves at 0.6 ns, to the opposite, so the second pulse is a real transition of Q. D returns to its side-state level and DE goes to its old level at 1.8 ns, and the measured edges start at 2.8 ns. Where DE is high at the measured clock edge (setup rise, hold fall), Q must take D within P of the CLK-to-Q reference and keep it. Where DE is low there (setup fall, hold rise), Q must keep its value within G, and the reference delay is that of the second pulse, so the pushout criterion is decided by the glitch limit alone, as for a blocked clock-gate probe. Pulses of 0.3 ns, as the plain flop uses, left edfxtp_1's Q falling back to 1 about 0.5 ns after the second pulse had clocked it low, and D's setup fall at fast edges is about 310 ps, so D moves 0.5 ns before that pulse.
+
+Each order is solved as its own search, and outcomes are keyed by the point and the order, so one order never brackets the other. Both orders' tables of both criteria are stored in the results, and the written table takes the larger value at every point, for setup and hold alike.
+
 .. list-table::
    :header-rows: 1
 
@@ -135,7 +171,7 @@ Every characterisation prints the probes per constraint point and the ngspice CP
 Delays and capacitance
 ----------------------
 
-A delay probe has two measured edges of the arc's related pin. For a flop's CLK (and the latch's GATE) both are rising, and D moves between them, so Q rises and Q_N falls on the first and the reverse on the second. For a combinational arc (the latch's D to Q with GATE held open, the clock gate's CLK to GCLK with GATE held high) the related pin rises and then falls, and the output follows it. The clear arc of the reset flop (RESET_B to Q) has one measured edge: a CLK pulse clocks a 1 into Q with D high, and RESET_B falls with the table's transition, so only cell_fall and fall_transition are written. It is measured with CLK low and with CLK high again (from 0.7 ns), and each table takes the larger of the two at every point, so a delay and its slew can come from different side states. With CLK high the output edge stays sharp at slow RESET_B ramps (63 ps at 1.5 ns and 0.5 fF against 83 ps with CLK low), while the delays differ by less than 4 %. Before each edge the outputs must sit within G of their old rails, so a load too heavy for the preconditioning edge to settle is an error. Both outputs carry the table's load. Output slews of a few tens of picoseconds need a finer largest time step than the constraint searches, so delay and capacitance decks use ``delay_tmax_ps`` (2 ps) where constraint decks use ``tmax_ps`` (10 ps).
+A delay probe has two measured edges of the arc's related pin. For a flop's CLK (and the latch's GATE) both are rising, and D moves between them, so Q rises and Q_N falls on the first and the reverse on the second. For a combinational arc (the latch's D to Q with GATE held open, the clock gate's CLK to GCLK with GATE held high) the related pin rises and then falls, and the output follows it. The clear arc of the reset flop (RESET_B to Q) has one measured edge: a CLK pulse clocks a 1 into Q with D high, and RESET_B falls with the table's transition, so only cell_fall and fall_transition are written. It is measured with CLK low and with CLK high again (from 0.7 ns), and each table takes the larger of the two at every point, so a delay and its slew can come from different side states. With CLK high the output edge stays sharp at slow RESET_B ramps (63 ps at 1.5 ns and 0.5 fF against 83 ps with CLK low), while the delays differ by less than 4 %. The CLK-to-Q arc of the scan flop is measured in four side states, with D moving and SCE low (SCD low or high) and with SCD moving and SCE high (D low or high), and each table takes the largest. The enable flop's CLK-to-Q is measured with DE high, because with DE low the clock edge leaves Q alone. Before each edge the outputs must sit within G of their old rails, so a load too heavy for the preconditioning edge to settle is an error. Both outputs carry the table's load. Output slews of a few tens of picoseconds need a finer largest time step than the constraint searches, so delay and capacitance decks use ``delay_tmax_ps`` (2 ps) where constraint decks use ``tmax_ps`` (10 ps).
 
 Pin capacitance is the charge drawn from the pin's source over each edge, divided by the supply, with the other inputs held at each side state by their own sources and the largest kept. The side states of a pin are the probes of one chunk. Delay probes run in chunks too. Each edge's charge is integrated over 4 ns after its ramp, and the current left at the end, flowing on for 1 ns, may carry at most 0.1 % of that charge. The GATE pin of dlclkp_2 with CLK low still drew 7.8 nA 1 ns after its falling edge and 1.5 nA 3 ns after, through an internal stack node that settles slowly, which failed that test with the earlier 1 ns window.
 
@@ -145,6 +181,8 @@ Grids
 -----
 
 The committed grids come from ``bistable refine``, which starts from the grids of the run configuration and solves the midpoint of every interval on both axes and the centre of every cell. Where the axis errors and twice the resolution add up to more than 5 % or 2 ps, it splits the interval into as many parts as the square root of its error share asks for, and it goes on until every midpoint and every cell centre passes. An axis holds at most 24 points, a count limit that only stops a runaway study, and an arc that misses its bound there is reported and the command exits 1. The grid points of the first pass are solved from the full window, and every other point starts from a warm bracket around its interpolation on the grid already solved.
+
+An arc with two orders is studied with each order's tables as tables of their own, so each order meets the bound between points and not only the larger of the two.
 
 ``--cap-ps`` holds the bound to at most the given length, for a table whose entries a check downstream uses as a small difference. dfrtp_4's removal_rising is studied with ``--cap-ps 3``. The reset-release path's removal offset is the arrival less the removal time, about 50 ps, so its 10 % bound leaves 5 ps for the table. Between the grid points of the plain study, removal at the path's slews (RESET_B 0.1096 ns, CLK 0.05 ns) was interpolated 10.3 ps above its solved value of 313.3 ps, inside 5 % but 21 % on the path's offset. Removal is flat up to a RESET_B transition of about 0.05 ns and then climbs, and the plain grid's first interval ran from 0.01 to 0.255 ns.
 
@@ -174,7 +212,7 @@ Magic writes the coupling capacitors of a layout in a different order and number
 Unseen points
 -------------
 
-``bistable unseen`` reads every constraint table of the library that it is given, matches its axes by name, and solves fresh points with the project's bisection, each started from a bracket around the table's own value. For each table it takes four points off the grid in both axes (fractions 0.3 to 0.7 of an interval, never its midpoint): one in the last interval of both axes, one in the first interval of the constrained axis and the last of the related one, the reverse, and one near the middle of the table. It adds the points that a separate check once found out of bound (``FOUND`` in ``bistable/unseen.py``), which stay on the list after the grid passes them. The gate fails when any point is off its interpolated table value by more than 5 % or 2 ps, whichever is larger.
+``bistable unseen`` reads every constraint table of the library that it is given, matches its axes by name, and solves fresh points with the project's bisection, each started from a bracket around the table's own value. For each table it takes four points off the grid in both axes (fractions 0.3 to 0.7 of an interval, never its midpoint): one in the last interval of both axes, one in the first interval of the constrained axis and the last of the related one, the reverse, and one near the middle of the table. It adds the points that a separate check once found out of bound (``FOUND`` in ``bistable/unseen.py``), which stay on the list after the grid passes them. Every point is solved at the side state of its arc. SCE of sdfxtp_1 and DE of edfxtp_1 are solved in both orders, and the larger value is compared with the table, because the library writes the larger. The report gives each order's value below its point, and a point that lacks one fails the command. The gate fails when any point is off its interpolated table value by more than 5 % or 2 ps, whichever is larger.
 
 Cross-check
 -----------
@@ -211,18 +249,35 @@ Cross-check
    * - dfrtp_4
      - removal_rising
      - Q stays within G of ground from the first of the CLK and RESET_B ramps to the end of the window
+   * - sdfxtp_1
+     - D, SCD setup_rising, hold_rising
+     - as dfxbp_1, with SCE low and SCD at D's old level for D, and SCE high and D at SCD's old level for SCD
+   * - sdfxtp_1
+     - SCE setup_rising, hold_rising, in the orders D=0 SCD=1 and D=1 SCD=0
+     - as dfxbp_1, where Q follows SCE in the first order and SCE inverted in the second
+   * - edfxtp_1
+     - D setup_rising, hold_rising
+     - as dfxbp_1, with DE held high
+   * - edfxtp_1
+     - DE setup_rising rise, hold_rising fall, in the orders D=1 and D=0
+     - Q moves to D within P of the CLK-to-Q reference and then stays within G of its rail
+   * - edfxtp_1
+     - DE setup_rising fall, hold_rising rise, in the orders D=1 and D=0
+     - Q keeps the value opposite D within G from the first of the CLK and DE ramps to the end of the window
 
-Recovery and removal have a rise_constraint table only. With D high, a CLK pulse from 0.1 to 0.5 ns stores a 1, and RESET_B falls at 0.8 ns and stays low for at least 1 ns before it rises, so Q has fallen to ground before the measured edges. The written capacitance of every input pin must lie within 5 % of the charge drawn through a 20 kOhm resistor over a rising and a falling step, divided by the supply and taken at the side state that draws the most. ``tests/test_crosscheck.py`` swaps setup with hold, recovery with removal, and the rise with the fall table of every timing group that holds both, and negates the recovery and removal values, in copies of the CI library, and every cell that a copy changes must show an unexpected outcome.
+The timing group of every written table must carry the arc's own ``when`` and ``sdf_cond``. The written SCE and DE tables are the larger of their two orders, which leaves the other order far from tight. Each order is therefore checked at its own value from the results store, the entry's ``sides`` list under the configuration's table criterion, with the margin taken from that value, and the larger of the two stored values must equal the written value as the Liberty prints it. The store is read from the configuration's ``results_dir`` unless ``--results`` names another folder or ``--orders`` names an orders file. CI builds no release results, so it reads ``doc/samples/bistable_tt.orders.json``, which ``make sample`` writes beside the release library from that run's results and which must carry the provenance hash of the library's own record. A store or orders file that lacks ``sides`` for these arcs, or holds other orders or levels, stops the command and names the arc. In the DE instances of edfxtp_1, DE is high while a CLK pulse from 0.1 to 0.5 ns stores D's level and a second from 1.2 to 1.6 ns, with D opposite, stores the other value, so Q makes a real transition before the measured edges. D returns to its level and DE takes its old level at 2.0 ns.
+
+Recovery and removal have a rise_constraint table only. With D high, a CLK pulse from 0.1 to 0.5 ns stores a 1, and RESET_B falls at 0.8 ns and stays low for at least 1 ns before it rises, so Q has fallen to ground before the measured edges. The written capacitance of every input pin must lie within 5 % of the charge drawn through a 20 kOhm resistor over a rising and a falling step, divided by the supply and taken at the side state that draws the most. ``tests/test_crosscheck.py`` swaps setup with hold, recovery with removal, and the rise with the fall table of every timing group that holds both, and negates the recovery and removal values, in copies of the CI library, and every cell that a copy changes must show an unexpected outcome. It also exchanges the stored tables of the two orders of SCE and, separately, of DE in copies of the CI sample's results, and the cross-check must then fail in the rows of those orders and in no other.
 
 Kit comparison
 --------------
 
-``bistable kitcompare`` reads the pairs of table entries that signoff writes and takes the error of each as ``|own - kit| / max(|kit|, 10 ps)``. The gate is the median over every constraint entry of the library, which must be at most 25 %. The report also gives the median and the worst entry of each cell and of each constraint table (cell, arc, timing type, rise or fall table), so you can see which tables pull the median. These figures are not judged. A line that cannot be read fails the comparison.
+``bistable kitcompare`` reads the pairs of table entries that signoff writes and takes the error of each as ``|own - kit| / max(|kit|, 10 ps)``. signoff names an arc by its related pin and pin, and adds the ``when`` of a conditional arc after an ``@`` with the white space around its operators removed (``CLK-D@!SCE``, ``CLK-SCD@SCE``, ``CLK-D@DE``). Each constraint table of the library is paired with the rows of the same cell, arc name, timing type and table, and every table must have at least one row. A constraint row that names no table of the library, an entry that appears twice, and two tables of the library that signoff would write under one name fail the comparison. The kit's constraint arcs of sdfxtp_1 and edfxtp_1 have no ``when``, so signoff pairs each conditional table with the kit's single table of the same pin and timing type. The gate is the median over every constraint entry of the library, which must be at most 25 %. The report also gives the median and the worst entry of each cell and of each constraint table (cell, arc, timing type, rise or fall table), so you can see which tables pull the median. These figures are not judged. A line that cannot be read fails the comparison.
 
 Timed paths
 -----------
 
-``bistable paths CONFIG --lib LIBRARY`` times four small designs in OpenSTA on the library that you give it, simulates each of them at transistor level in ngspice, and compares the two. Each design has its own Verilog netlist and Tcl script under ``sta/`` and its own deck template under ``bistable/decks/``, and one runner drives them all.
+``bistable paths CONFIG --lib LIBRARY`` times five small designs in OpenSTA on the library that you give it, simulates each of them at transistor level in ngspice, and compares the two. Each design has its own Verilog netlist and Tcl script under ``sta/`` and its own deck template under ``bistable/decks/``, and one runner drives them all.
 
 .. list-table::
    :header-rows: 1
@@ -247,8 +302,12 @@ Timed paths
      - ``sta/reset.v``, ``sta/reset.tcl``, ``path_reset.sp``
      - dfxbp_1 Q into the RESET_B pin of a dfrtp_4 whose D is tied high
      - RESET_B recovery_rising and removal_rising at CLK rising, RESET_B rising only
+   * - scan
+     - ``sta/scan.v``, ``sta/scan.tcl``, ``path_scan.sp``
+     - sdfxtp_1 Q through an RC wire into the SCD pin of a second sdfxtp_1, SCE tied high on both
+     - SCD setup_rising and hold_rising (when SCE) at CLK rising
 
-In every design the launch flop drives a 5 fF wire to the capture pin, and every clock and data input has a 50 ps transition. In the gated design GCLK drives the same 5 fF wire to the CLK pin of the gated flop. The report (``build/reports/paths.txt``) lists every figure of every design with its OpenSTA value, its ngspice value and its error, the worst figure of each design, and the worst over all of them. The gate passes when every figure lies within 10 % of ngspice's.
+In every design the launch flop drives a 5 fF wire to the capture pin, and every clock and data input has a 50 ps transition. In the gated design GCLK drives the same 5 fF wire to the CLK pin of the gated flop. In the scan design the 5 fF lie along 2 kOhm in two pi segments (1 kOhm each, with 1.25, 2.5 and 1.25 fF from the launch Q to the capture SCD). ``bistable/paths.py`` writes that wire as a SPEF of the path net, which ``sta/scan.tcl`` reads with ``read_spef``, and the scan deck takes its resistors and capacitors from the same function, so OpenSTA and ngspice time the same net. ``doc/samples/paths_scan.spef`` is a copy of it. The report (``build/reports/paths.txt``) lists every figure of every design with its OpenSTA value, its ngspice value and its error, the worst figure of each design, and the worst over all of them. The gate passes when every figure lies within 10 % of ngspice's.
 
 .. list-table::
    :header-rows: 1
@@ -275,7 +334,7 @@ In every design the launch flop drives a 5 fF wire to the capture pin, and every
      - network latency of the gated flop's CLK (``report_clock_latency``)
      - CLK to GCLK of a whole pulse, at the gated flop's CLK pin
 
-Before any simulation, OpenSTA's arrivals and clock latencies must equal a table lookup done by hand within 0.5 ps. The lookup reads cell_rise or cell_fall of the launch flop's CLK to Q, and of the clock gate's CLK to GCLK, at 50 ps into the wire plus the rise_capacitance or fall_capacitance of the pin it drives. A swapped edge, a doubled table or a wrong load therefore stops the run. The reset design has a rising arrival only. The latch's own GATE to Q and D to Q arcs are not on any timed path, so they are not looked up.
+Before any simulation, OpenSTA's arrivals and clock latencies must equal a table lookup done by hand within 0.5 ps. The lookup reads cell_rise or cell_fall of the launch flop's CLK to Q, and of the clock gate's CLK to GCLK, at 50 ps into the wire plus the rise_capacitance or fall_capacitance of the pin it drives. A swapped edge, a doubled table or a wrong load therefore stops the run. The reset design has a rising arrival only. In the scan design the lookup is taken at the whole wire and SCD's pin capacitance and the wire's Elmore delay to SCD is added. The wire hides part of its capacitance from the driver, so OpenSTA's arrival may lie up to 5 ps below that sum and 0.5 ps above it. OpenSTA's delay of the wire itself must lie between 1 ps below and 0.5 ps above the Elmore delay, so a SPEF read in the wrong unit or with a wrong resistance stops the run too. Any warning that OpenSTA prints for the scan design fails the run, a SPEF that names an unknown pin among them. The latch's own GATE to Q and D to Q arcs are not on any timed path, so they are not looked up.
 
 ngspice finds each capture offset, the time from the launch clock edge to the closing capture edge at which the capture cell's outcome changes, with the same bisection as the tables (``search.Bracket``). Each search ends at the configured resolution (0.1 ps) and takes the passing end. The setup side passes at large offsets. The hold side passes at small ones and is searched on the negated offset. Every open search of one design and data edge puts its probe into the same deck as a copy of the design, one deck a round. The first deck also holds the reference copies, whose capture edge lies far from the data edge, and those give the reference delays and the arrival. Every outcome is judged by the pushout criterion with P and G of the run configuration (10 % each).
 
@@ -325,6 +384,11 @@ A passed pulse must rise within P of its reference CLK to GCLK delay, stay withi
 
 OpenSTA takes the dlclkp_2 library's setup_rising and hold_rising tables of GATE as clock gating checks (the report names the clock gate a "clock gating-check end-point"). The capture clock reaches the clock gate's CLK without cells, so the offsets follow from the slacks as in the flop path.
 
+Scan shift
+~~~~~~~~~~
+
+Both flops have SCE tied to the supply, so OpenSTA takes the SCD checks, whose ``when`` is SCE, and leaves out those of D. The launch flop's SCD carries the launch data. Both flops hold D at SCD's old level, the side state of the SCD tables, so D is tied low for a rising data edge and high for a falling one. The capture flop is judged as the flop-to-flop path's FF2, and its hold side is searched from both prior values. The report also gives ngspice's delay of the wire, from the launch Q to the capture SCD, which is not judged.
+
 Reset release
 ~~~~~~~~~~~~~
 
@@ -345,4 +409,11 @@ The CLK to Q delay is measured in a reference copy whose CLK rises 1.5 ns after 
 Runs and failures
 ~~~~~~~~~~~~~~~~~
 
-The seven searches (two data edges of each of the first three designs and the release of the reset design) run at most three ngspice processes at once, and every deck sets ``.option num_threads=1`` through the run configuration's options line. The command fails, and writes no report, when OpenSTA or ngspice is missing, when a section or a check is missing from an OpenSTA report (OpenSTA prints "No paths found." for a check that the library lacks), when a report line does not parse, when OpenSTA runs longer than 120 s or an ngspice deck longer than 600 s, or when a search cannot form its bracket. When one search fails, the queued searches are not started and the running ones stop at their next round. A figure past the bound never fails the command early. It is reported with its error, and the command exits 1.
+The nine searches (two data edges of each of the first three designs and of the scan design, and the release of the reset design) run at most three ngspice processes at once, and every deck sets ``.option num_threads=1`` through the run configuration's options line. The command fails, and writes no report, when OpenSTA or ngspice is missing, when a section or a check is missing from an OpenSTA report (OpenSTA prints "No paths found." for a check that the library lacks), when a report line does not parse, when OpenSTA runs longer than 120 s or an ngspice deck longer than 600 s, or when a search cannot form its bracket. When one search fails, the queued searches are not started and the running ones stop at their next round. A figure past the bound never fails the command early. It is reported with its error, and the command exits 1.
+
+SDF
+~~~
+
+Before any simulation, ``bistable paths`` has OpenSTA write the SDF of every design (``sta/sdf_write.tcl``, ``write_sdf -no_timestamp -digits 4``) with the same wires and transitions, and of one edfxtp_1 on its own (``sta/enable.v``), which is not timed and stands only for the enable flop's conditional checks. The SETUP, HOLD, RECOVERY and REMOVAL checks of every instance must be exactly those of its cell in the library, one for each table of a timing group with the table's data edge and the group's ``sdf_cond`` as the COND, such as ``(SETUP (COND SCE == 1'b0 (posedge D)) (COND SCE == 1'b0 (posedge CLK)) ...)``. A fresh OpenSTA then reads the design and the SDF (``sta/sdf_read.tcl``), and every check and delay must be annotated with no warning. A missing, unbalanced or unreadable SDF, a missing, extra or changed check, or any warning fails the command, and no report is written. The report lists each SDF with its checks and those with a COND.
+
+``doc/samples`` holds the SDF of the scan, enable and reset designs (``paths_scan.sdf``, ``paths_enable.sdf``, ``paths_reset.sdf``) and the scan design's SPEF, written from the release library by ``bistable.paths.write_samples``. ``tests/test_paths.py`` makes them afresh from the release library and expects the same text.

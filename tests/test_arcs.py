@@ -13,9 +13,11 @@ FLOP = "sky130_fd_sc_hd__dfxbp_1"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 GATE = "sky130_fd_sc_hd__dlclkp_2"
 RESET = "sky130_fd_sc_hd__dfrtp_4"
-CELLS = (FLOP, LATCH, GATE, RESET)
+SCAN = "sky130_fd_sc_hd__sdfxtp_1"
+ENABLE = "sky130_fd_sc_hd__edfxtp_1"
+CELLS = (FLOP, LATCH, GATE, RESET, SCAN, ENABLE)
 TIMELINES = {"flop_both_outputs": arcs.FLOP, "latch_high": arcs.LATCH, "clock_gate": arcs.CLOCK_GATE,
-             "flop_reset": arcs.FLOP}
+             "flop_reset": arcs.FLOP, "flop_scan": arcs.FLOP, "flop_enable": arcs.FLOP}
 SLEW_CORNERS = ((0.01e-9, 0.01e-9), (1.5e-9, 0.01e-9), (0.01e-9, 1.5e-9), (1.5e-9, 1.5e-9))
 VDD = 1.8
 
@@ -40,17 +42,20 @@ def judged(probe, wave, levels):
     return judge(wave, f"v({output.lower()})", expected, levels, probe.end)
 
 
-def reference_probe(run, header, spec, timing_type, data_rising, constrained, related, reference=None):
+def reference_probe(run, header, spec, timing_type, data_rising, constrained, related, reference=None, pin=None,
+                    side=None):
     offset = arcs.reference_offset(timing_type, data_rising, constrained, related, header.thresholds)
     return arcs.constraint_probe(spec, timing_type, data_rising, offset, constrained, related,
                                  run.criteria.constraint_load, header.thresholds, run.corner.vdd,
-                                 reference=reference)
+                                 reference=reference, pin=pin, side=side)
 
 
-def timeline_of(spec, timing_type):
-    """The timeline of a probe: recovery, removal and the clear arc use the reset flop's own."""
+def timeline_of(spec, timing_type, pin=None):
+    """The timeline of a probe: recovery, removal and the clear arc use the reset flop's own, DE the enable's."""
     if timing_type.startswith(("recovery", "removal")) or timing_type == "clear":
         return arcs.RESET
+    if spec.kind == "flop_enable" and pin == "DE":
+        return arcs.ENABLE
     return TIMELINES[spec.kind]
 
 
@@ -70,18 +75,19 @@ def test_every_reference_probe_passes_its_own_criterion(setting, cell, tmp_path)
 
     # collect the corners of the slew ranges, both edges of every constraint arc
     for arc in spec.constraint_arcs:
-        for data_rising in arc.edges:
-            for constrained, related in SLEW_CORNERS:
-                probe = reference_probe(run, header, spec, arc.timing_type, data_rising, constrained, related)
-                cases.append((arc.timing_type, data_rising, constrained, related, probe))
+        for side in arc.sides:
+            for data_rising in arc.edges:
+                for constrained, related in SLEW_CORNERS:
+                    probe = reference_probe(run, header, spec, arc.timing_type, data_rising, constrained, related,
+                                            pin=arc.pin, side=side)
+                    cases.append((arc, side, data_rising, constrained, related, probe))
     print(f"{cell}: simulating {len(cases)} reference probes")
     waves = batch.simulate(run, spec, [case[-1] for case in cases], tmp_path, "reference", netlist_of(cell))
 
     # judge each probe against its own expected output
-    for (timing_type, data_rising, constrained, related, probe), wave in zip(cases, waves, strict=True):
+    for (arc, side, data_rising, constrained, related, probe), wave in zip(cases, waves, strict=True):
         outcome = judged(probe, wave, levels)
-        pin = next(arc.pin for arc in spec.constraint_arcs if arc.timing_type == timing_type)
-        label = (f"{timing_type} {'rise' if data_rising else 'fall'} {pin} "
+        label = (f"{arc.timing_type} {'rise' if data_rising else 'fall'} {arc.pin}{f' with {side.label}' if side else ''} "
                  f"{constrained * 1e9:g} ns {spec.clock} {related * 1e9:g} ns")
         print(f"{label}: delays {[round(delay * 1e12, 2) for delay in outcome.delays if delay is not None]} ps")
         assert outcome.pass_fail and outcome.pushout, f"{label}: {outcome.reasons}"
@@ -108,17 +114,18 @@ def test_flop_probe_is_judged_against_its_reference(setting, tmp_path):
 
 
 @pytest.mark.ngspice
-@pytest.mark.parametrize("cell", (LATCH, GATE, RESET))
+@pytest.mark.parametrize("cell", (LATCH, GATE, RESET, SCAN, ENABLE))
 def test_late_setup_and_early_hold_fail_both_criteria(setting, cell, tmp_path):
     run, header, levels = setting
     spec = arcs.cell_spec(cell)
     netlist = netlist_of(cell)
     slew = 0.1e-9
-    cases = [(arc.timing_type, data_rising) for arc in spec.constraint_arcs for data_rising in arc.edges]
+    cases = [(arc, side, data_rising) for arc in spec.constraint_arcs for side in arc.sides
+             for data_rising in arc.edges]
 
     # measure the reference delays of every case first
-    references = [reference_probe(run, header, spec, timing_type, data_rising, slew, slew)
-                  for timing_type, data_rising in cases]
+    references = [reference_probe(run, header, spec, arc.timing_type, data_rising, slew, slew, pin=arc.pin, side=side)
+                  for arc, side, data_rising in cases]
     waves = batch.simulate(run, spec, references, tmp_path, "reference", netlist)
     delays = []
     for probe, wave in zip(references, waves, strict=True):
@@ -127,15 +134,17 @@ def test_late_setup_and_early_hold_fail_both_criteria(setting, cell, tmp_path):
         delays.append(tuple(outcome.delays))
 
     # put the constrained edge 0.5 ns on the wrong side, setup too late and hold too early
-    probes = [arcs.constraint_probe(spec, timing_type, data_rising, -0.5e-9, slew, slew, run.criteria.constraint_load,
-                                    header.thresholds, run.corner.vdd, reference=reference)
-              for (timing_type, data_rising), reference in zip(cases, delays)]
+    probes = [arcs.constraint_probe(spec, arc.timing_type, data_rising, -0.5e-9, slew, slew,
+                                    run.criteria.constraint_load, header.thresholds, run.corner.vdd,
+                                    reference=reference, pin=arc.pin, side=side)
+              for (arc, side, data_rising), reference in zip(cases, delays)]
     waves = batch.simulate(run, spec, probes, tmp_path, "wrong_side", netlist)
-    for (timing_type, data_rising), probe, wave in zip(cases, probes, waves, strict=True):
+    for (arc, side, data_rising), probe, wave in zip(cases, probes, waves, strict=True):
         outcome = judged(probe, wave, levels)
-        print(f"{cell} {timing_type} {'rise' if data_rising else 'fall'} at -0.5 ns: {outcome.reasons}")
-        assert not outcome.pass_fail, (timing_type, data_rising)
-        assert not outcome.pushout, (timing_type, data_rising)
+        label = f"{arc.pin} {arc.timing_type} {'rise' if data_rising else 'fall'}{f' with {side.label}' if side else ''}"
+        print(f"{cell} {label} at -0.5 ns: {outcome.reasons}")
+        assert not outcome.pass_fail, label
+        assert not outcome.pushout, label
 
 
 @pytest.mark.ngspice
@@ -180,18 +189,21 @@ def level_at(points, time):
 
 
 def preconditioning(timeline):
-    return {time for time in (timeline.pre_rise, timeline.pre_fall, timeline.old_value_edge, timeline.open_at)
-            if time is not None}
+    times = {timeline.pre_rise, timeline.pre_fall, timeline.old_value_edge, timeline.open_at}
+    if timeline is arcs.ENABLE:
+        times |= {arcs.ENABLE_D_RESTORE, arcs.ENABLE_SECOND_RISE, arcs.ENABLE_SECOND_FALL}
+    return {time for time in times if time is not None}
 
 
 def constraint_cases():
     for cell in CELLS:
         spec = arcs.cell_spec(cell)
         for arc in spec.constraint_arcs:
-            for data_rising in arc.edges:
-                for offset in (-0.6e-9, -0.05e-9, 0.0, 0.05e-9, 0.6e-9):
-                    for constrained, related in SLEW_CORNERS:
-                        yield spec, arc.timing_type, data_rising, offset, constrained, related
+            for side in arc.sides:
+                for data_rising in arc.edges:
+                    for offset in (-0.6e-9, -0.05e-9, 0.0, 0.05e-9, 0.6e-9):
+                        for constrained, related in SLEW_CORNERS:
+                            yield spec, arc, side, data_rising, offset, constrained, related
 
 
 def early_edges(probe, timeline):
@@ -207,11 +219,11 @@ def early_edges(probe, timeline):
 def test_constraint_edges_start_after_the_first_free_time(setting):
     _, header, _ = setting
     count = 0
-    for spec, timing_type, data_rising, offset, constrained, related in constraint_cases():
-        timeline = timeline_of(spec, timing_type)
-        probe = arcs.constraint_probe(spec, timing_type, data_rising, offset, constrained, related, 2e-15,
-                                      header.thresholds, VDD, reference=(50e-12, 60e-12))
-        assert early_edges(probe, timeline) == [], (spec.name, timing_type, data_rising, offset)
+    for spec, arc, side, data_rising, offset, constrained, related in constraint_cases():
+        timeline = timeline_of(spec, arc.timing_type, arc.pin)
+        probe = arcs.constraint_probe(spec, arc.timing_type, data_rising, offset, constrained, related, 2e-15,
+                                      header.thresholds, VDD, reference=(50e-12, 60e-12), pin=arc.pin, side=side)
+        assert early_edges(probe, timeline) == [], (spec.name, arc.pin, arc.timing_type, data_rising, offset)
         assert probe.marks["clock_cross"] >= timeline.first_free
         assert probe.marks["data_cross"] >= timeline.first_free
         count += 1
@@ -342,3 +354,117 @@ def test_clock_gate_preconditioning(setting, timing_type, data_rising):
     print(f"clock gate {timing_type} {'rise' if data_rising else 'fall'}: "
           f"{'passes' if passes else 'blocks'} the measured pulse; GATE {gate}")
 
+
+
+# Side states of the scan and enable flops
+
+@pytest.mark.parametrize("cell, pin, levels, expected", [
+    (SCAN, "D", {"SCE": 0, "SCD": 1}, 1),
+    (SCAN, "SCD", {"SCE": 1, "D": 0}, 1),
+    (SCAN, "SCE", {"D": 0, "SCD": 1}, 1),
+    (SCAN, "SCE", {"D": 1, "SCD": 0}, -1),
+    (ENABLE, "D", {"DE": 1}, 1),
+])
+def test_captured_value_follows_the_constrained_pin(cell, pin, levels, expected):
+    assert arcs.follows(arcs.cell_spec(cell), pin, levels) == expected
+
+
+@pytest.mark.parametrize("cell, pin, levels, says", [
+    (SCAN, "D", {"SCE": 1, "SCD": 0}, "D cannot reach Q with SCD=0 SCE=1"),
+    (SCAN, "SCD", {"SCE": 0, "D": 1}, "SCD cannot reach Q"),
+    (SCAN, "SCE", {"D": 1, "SCD": 1}, "SCE cannot reach Q"),
+    (ENABLE, "D", {"DE": 0}, "D cannot reach Q with DE=0"),
+    (ENABLE, "DE", {"D": 1}, "depends on IQ"),
+])
+def test_side_state_where_the_pin_cannot_set_q_is_refused(cell, pin, levels, says):
+    with pytest.raises(arcs.SideStateError, match=says):
+        arcs.follows(arcs.cell_spec(cell), pin, levels)
+
+
+def steady_level(points):
+    """The one level of a source that never moves."""
+    assert edges_of(points) == [], points
+    return points[0][1]
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_scan_select_orders_expect_opposite_q_edges(setting, timing_type, data_rising):
+    _, header, _ = setting
+    spec = arcs.cell_spec(SCAN)
+    arc = next(arc for arc in spec.constraint_arcs if arc.pin == "SCE" and arc.timing_type == timing_type)
+    setup = timing_type.startswith("setup")
+    edges = []
+    for side in arc.sides:
+        probe = arcs.constraint_probe(spec, timing_type, data_rising, 0.1e-9, 0.2e-9, 0.3e-9, 2e-15,
+                                      header.thresholds, VDD, reference=(300e-12,), pin="SCE", side=side)
+        levels = dict(side.levels)
+        assert steady_level(probe.sources["D"]) == levels["D"] * VDD
+        assert steady_level(probe.sources["SCD"]) == levels["SCD"] * VDD
+
+        # the captured value is SCD's where SCE is high at the clock edge, D's where it is low
+        select_at_clock = data_rising if setup else not data_rising
+        captured = levels["SCD"] if select_at_clock else levels["D"]
+        hold, transition, held = probe.expected["Q"]
+        assert transition.rising is bool(captured) and held.high is bool(captured)
+        assert hold.high is not bool(captured)
+        assert transition.launch == "v(clk)"
+        edges.append(transition.rising)
+    assert edges[0] != edges[1]
+    print(f"SCE {timing_type} {'rise' if data_rising else 'fall'}: Q rises in order {edges}")
+
+
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_unselected_data_pin_sits_at_the_old_level(setting, data_rising):
+    _, header, _ = setting
+    spec = arcs.cell_spec(SCAN)
+    old = 0.0 if data_rising else VDD
+    for arc in spec.constraint_arcs[:4]:
+        side, = arc.sides
+        probe = arcs.constraint_probe(spec, arc.timing_type, data_rising, 0.1e-9, 0.2e-9, 0.3e-9, 2e-15,
+                                      header.thresholds, VDD, reference=(300e-12,), pin=arc.pin, side=side)
+        other = "SCD" if arc.pin == "D" else "D"
+        assert steady_level(probe.sources[other]) == old
+        assert steady_level(probe.sources["SCE"]) == (0.0 if arc.pin == "D" else VDD)
+        assert len(edges_of(probe.sources[arc.pin])) in (1, 2)
+
+
+@pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])
+@pytest.mark.parametrize("data_rising", [True, False])
+@pytest.mark.parametrize("data_high", [True, False])
+def test_enable_preconditioning_by_hand(setting, timing_type, data_rising, data_high):
+    _, header, _ = setting
+    spec = arcs.cell_spec(ENABLE)
+    arc = next(arc for arc in spec.constraint_arcs if arc.pin == "DE" and arc.timing_type == timing_type)
+    side = arc.sides[0 if data_high else 1]
+    assert dict(side.levels) == {"D": int(data_high)}
+    probe = arcs.constraint_probe(spec, timing_type, data_rising, 0.1e-9, 0.2e-9, 0.3e-9, 2e-15,
+                                  header.thresholds, VDD, reference=(300e-12,), pin="DE", side=side)
+    clock, data, enable = probe.sources["CLK"], probe.sources["D"], probe.sources["DE"]
+    timeline = arcs.ENABLE
+    data_level = VDD if data_high else 0.0
+
+    # two clock pulses with DE high: Q to D's level, then to the opposite
+    starts = [edge[0] for edge in edges_of(clock)]
+    assert starts[:4] == [timeline.pre_rise, timeline.pre_fall, arcs.ENABLE_SECOND_RISE, arcs.ENABLE_SECOND_FALL]
+    assert level_at(enable, timeline.pre_fall) == VDD and level_at(enable, arcs.ENABLE_SECOND_FALL) == VDD
+    assert level_at(data, timeline.pre_fall) == data_level
+    assert level_at(data, arcs.ENABLE_SECOND_FALL) == VDD - data_level
+
+    # D back at its side level and DE at its old level 1.0 ns before the measured edges
+    assert level_at(data, timeline.first_free) == data_level
+    assert level_at(enable, timeline.first_free) == (0.0 if data_rising else VDD)
+    assert edges_of(data)[-1][0] == timeline.old_value_edge
+    assert starts[4] >= timeline.first_free and edges_of(enable)[-1][0] >= timeline.first_free
+
+    # DE high at the clock edge: Q takes D; DE low: Q keeps the opposite level from the second pulse
+    enabled = data_rising if timing_type.startswith("setup") else not data_rising
+    if enabled:
+        hold, transition, held = probe.expected["Q"]
+        assert hold == Hold(high=not data_high, start=timeline.first_free)
+        assert transition.rising is data_high and transition.after == timeline.first_free
+    else:
+        transition, held = probe.expected["Q"]
+        assert transition.rising is not data_high
+        assert timeline.pre_fall <= transition.after < arcs.ENABLE_SECOND_RISE
+    assert held == Hold(high=data_high if enabled else not data_high)

@@ -15,7 +15,8 @@ CONFIGS = Path(__file__).resolve().parents[1] / "configs"
 FULL = CONFIGS / "sky130hd_tt.toml"
 CI = CONFIGS / "ci.toml"
 CELL = "sky130_fd_sc_hd__dfxbp_1"
-CELLS = ("sky130_fd_sc_hd__dfxbp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__dfrtp_4")
+CELLS = ("sky130_fd_sc_hd__dfxbp_1", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__dfrtp_4",
+         "sky130_fd_sc_hd__sdfxtp_1", "sky130_fd_sc_hd__edfxtp_1")
 CELLS_LINE = "cells = [" + ", ".join(f'"{cell}"' for cell in CELLS) + "]"
 
 

@@ -17,6 +17,8 @@ CELL = "sky130_fd_sc_hd__dfxbp_1"
 LATCH = "sky130_fd_sc_hd__dlxtp_1"
 GATE = "sky130_fd_sc_hd__dlclkp_2"
 RESET_FLOP = "sky130_fd_sc_hd__dfrtp_4"
+SCAN = "sky130_fd_sc_hd__sdfxtp_1"
+ENABLE = "sky130_fd_sc_hd__edfxtp_1"
 CI_LIBRARY = ROOT / "build" / "lib" / "ci" / "bistable_ci.lib"
 RESET_MEASURED = crosscheck.MEASURED + crosscheck.RESET_LATER
 
@@ -680,3 +682,425 @@ def test_instance_on_a_cell_without_q_n_fails():
         crosscheck.instance_lines(0, CELL, ports, sources, ("Q", "Q_N"), 2e-15)
     with pytest.raises(netlist.NetlistError, match=f"x0: port SET_B of {CELL} is left unconnected"):
         crosscheck.instance_lines(0, CELL, PORTS + ["SET_B"], sources, ("Q", "Q_N"), 2e-15)
+
+
+# scan and enable flops, each order of SCE and DE at its own stored value
+
+CASE_STORES = {SCAN: "scan_flop.json", ENABLE: "enable_flop.json"}
+SELECT = {SCAN: "SCE", ENABLE: "DE"}
+
+
+def order_library(tmp_path, cell, edit=None):
+    """A written library of a case store and the store itself; EDIT may change the store's data first."""
+    data = json.loads((CASES / "crosscheck" / CASE_STORES[cell]).read_text())
+    if edit:
+        edit(data)
+    path = tmp_path / CASE_STORES[cell]
+    path.write_text(json.dumps(data))
+    out = tmp_path / f"{cell}.lib"
+    liberty.write_library([path], thresholds.read_header(CASES / "header_derate05.lib"), "test", out)
+    return out, data
+
+
+def entry_of(data, pin, timing_type):
+    return next(arc for arc in data["timing"] if arc.get("pin") == pin and arc["timing_type"] == timing_type)
+
+
+def test_scan_flop_d_and_scd_instances_hold_the_other_inputs():
+    t = header()
+    print("D setup rise with SCE low and SCD at D's old level")
+    made = crosscheck.stimulus("flop_scan", "setup_rising", True, 100e-12, 0.4e-9, 0.2e-9, t, 1.8, pin="D",
+                               levels={"SCE": 0, "SCD": 0})
+    assert crossings_of(made.sources["D"]) == pytest.approx([crosscheck.MEASURED - 100e-12])
+    assert crossings_of(made.sources["CLK"])[-1] == pytest.approx(crosscheck.MEASURED)
+    assert made.sources["SCE"] == [(0.0, 0.0), (made.end, 0.0)]
+    assert made.sources["SCD"] == [(0.0, 0.0), (made.end, 0.0)]
+    assert made.checks == (Edge("Q", True, crosscheck.MEASURED),)
+
+    print("SCD hold fall with SCE high and D at SCD's old level: SCD parks high and falls 50 ps after CLK")
+    made = crosscheck.stimulus("flop_scan", "hold_rising", False, 50e-12, 0.4e-9, 0.2e-9, t, 1.8, pin="SCD",
+                               levels={"SCE": 1, "D": 1})
+    assert made.sources["SCD"][0] == (0.0, 0.0)
+    assert crossings_of(made.sources["SCD"]) == pytest.approx(
+        [crosscheck.OLD_EDGE + 0.5 * ramp_of(crosscheck.FAST), crosscheck.MEASURED + 50e-12])
+    assert made.sources["SCE"] == [(0.0, 1.8), (made.end, 1.8)] and made.sources["D"] == [(0.0, 1.8), (made.end, 1.8)]
+    assert made.checks == (Edge("Q", True, crosscheck.MEASURED),)
+
+
+@pytest.mark.parametrize("timing_type, rising, levels, q_rises", [
+    ("setup_rising", True, {"D": 0, "SCD": 1}, True), ("setup_rising", True, {"D": 1, "SCD": 0}, False),
+    ("setup_rising", False, {"D": 0, "SCD": 1}, False), ("setup_rising", False, {"D": 1, "SCD": 0}, True),
+    ("hold_rising", True, {"D": 0, "SCD": 1}, False), ("hold_rising", True, {"D": 1, "SCD": 0}, True),
+    ("hold_rising", False, {"D": 0, "SCD": 1}, True), ("hold_rising", False, {"D": 1, "SCD": 0}, False)])
+def test_scan_flop_sce_orders_by_hand(timing_type, rising, levels, q_rises):
+    # with D=0 SCD=1 Q follows SCE, with D=1 SCD=0 it follows SCE inverted
+    t = header()
+    setup = timing_type.startswith("setup")
+    offset = 200e-12 if setup else -150e-12
+    made = crosscheck.stimulus("flop_scan", timing_type, rising, offset, 0.4e-9, 0.2e-9, t, 1.8, pin="SCE",
+                               levels=levels)
+    sce = made.sources["SCE"]
+    print(f"{timing_type} SCE {'rise' if rising else 'fall'} with {levels}: {made.checks}")
+    expected = [crosscheck.MEASURED - offset if setup else crosscheck.MEASURED + offset]
+    if not setup:
+        expected.insert(0, crosscheck.OLD_EDGE + 0.5 * ramp_of(crosscheck.FAST))
+    assert crossings_of(sce) == pytest.approx(expected)
+    assert sce[-1][1] == (1.8 if rising else 0.0)
+    for pin, level in levels.items():
+        assert made.sources[pin] == [(0.0, 1.8 * level), (made.end, 1.8 * level)]
+    assert made.checks == (Edge("Q", q_rises, crosscheck.MEASURED),)
+
+
+def test_enable_flop_d_instance_holds_de_high():
+    t = header()
+    plain = crosscheck.stimulus("flop_both_outputs", "setup_rising", False, 80e-12, 0.4e-9, 0.2e-9, t, 1.8)
+    made = crosscheck.stimulus("flop_enable", "setup_rising", False, 80e-12, 0.4e-9, 0.2e-9, t, 1.8, pin="D",
+                               levels={"DE": 1})
+    assert made.sources["CLK"] == plain.sources["CLK"] and made.sources["D"] == plain.sources["D"]
+    assert made.sources["DE"] == [(0.0, 1.8), (made.end, 1.8)]
+    assert made.checks == plain.checks
+
+
+@pytest.mark.parametrize("timing_type, rising, high", [
+    ("setup_rising", True, True), ("setup_rising", True, False), ("setup_rising", False, True),
+    ("setup_rising", False, False), ("hold_rising", True, True), ("hold_rising", True, False),
+    ("hold_rising", False, True), ("hold_rising", False, False)])
+def test_enable_flop_de_orders_by_hand(timing_type, rising, high):
+    t = header()
+    setup = timing_type.startswith("setup")
+    offset = 300e-12 if setup else -200e-12
+    made = crosscheck.stimulus("flop_enable", timing_type, rising, offset, 0.4e-9, 0.2e-9, t, 1.8, pin="DE",
+                               levels={"D": int(high)})
+    clock, data, enable = made.sources["CLK"], made.sources["D"], made.sources["DE"]
+    half_fast = 0.5 * ramp_of(crosscheck.FAST)
+
+    # expect two pulses with DE high, D at its level for the first and opposite for the second
+    print(f"{timing_type} DE {'rise' if rising else 'fall'} with D={int(high)}")
+    assert crossings_of(clock) == pytest.approx([
+        crosscheck.PRESET_RISE + half_fast, crosscheck.PRESET_FALL + half_fast,
+        crosscheck.ENABLE_SECOND_RISE + half_fast, crosscheck.ENABLE_SECOND_FALL + half_fast,
+        crosscheck.MEASURED])
+    assert data[0] == (0.0, 1.8 * high) and data[-1][1] == 1.8 * high
+    assert crossings_of(data) == pytest.approx([crosscheck.OLD_EDGE + half_fast,
+                                                crosscheck.ENABLE_RESTORE + half_fast])
+
+    # check that DE starts high and takes its old level after the second pulse
+    edge = crosscheck.MEASURED - offset if setup else crosscheck.MEASURED + offset
+    assert enable[0] == (0.0, 1.8)
+    if rising:
+        assert crossings_of(enable) == pytest.approx([crosscheck.ENABLE_RESTORE + half_fast, edge])
+    else:
+        assert crossings_of(enable) == pytest.approx([edge])
+
+    # expect D on Q with DE high at the clock, and the opposite value kept with DE low
+    if rising == setup:
+        assert made.checks == (Edge("Q", high, crosscheck.MEASURED),)
+    else:
+        clock_start = crosscheck.MEASURED - 0.5 * ramp_of(0.2e-9)
+        start = min(clock_start, edge - 0.5 * ramp_of(0.4e-9))
+        assert made.checks == (Level("Q", not high, pytest.approx(start)),)
+
+
+def test_side_levels_are_refused_where_they_cannot_hold():
+    t = header()
+    refused = [
+        ("flop_scan", "D", {"SCE": 0}, "must hold each of"),
+        ("flop_scan", "SCE", {"D": 0, "SCD": 1, "CLK": 0}, "must hold each of"),
+        ("flop_scan", "SCE", {"D": 0, "SCD": 2}, "must hold each of"),
+        ("flop_scan", "CLK", {"D": 0, "SCD": 1, "SCE": 0}, "not a data or select input"),
+        ("flop_scan", "SCE", {"D": 1, "SCD": 1}, "does not move Q"),
+        ("flop_scan", "D", {"SCE": 1, "SCD": 0}, "does not move Q"),
+        ("flop_enable", "D", {"DE": 0}, "keeps Q"),
+        ("flop_enable", "DE", {}, "must hold each of"),
+        ("flop_both_outputs", "D", {"SCE": 0}, "must hold each of"),
+    ]
+    for kind, pin, levels, message in refused:
+        print(f"{kind} {pin} with {levels}")
+        with pytest.raises(CrosscheckError, match=message):
+            crosscheck.stimulus(kind, "setup_rising", True, 100e-12, 0.4e-9, 0.2e-9, t, 1.8, pin=pin, levels=levels)
+
+
+def test_scan_flop_cases_check_each_order_at_its_own_value(tmp_path):
+    t = header()
+    lib, data = order_library(tmp_path, SCAN)
+    cases = crosscheck.cases_of(arcs.cell_spec(SCAN), lib, t, 1.8, data, "pushout")
+    by_key = {(case["arc"].pin, case["arc"].timing_type, case["table"], case["side"], case["label"]): case
+              for case in cases}
+    assert len(by_key) == len(cases) == 48
+
+    # place D and SCD at the written value, the other data pin at the constrained pin's old level
+    case = by_key[("D", "setup_rising", "fall_constraint", "SCE=0", "outside")]
+    assert case["levels"] == {"SCE": 0, "SCD": 1} and not case["orders"]
+    assert case["offset"] == pytest.approx(299e-12 - 14.95e-12)
+    case = by_key[("SCD", "hold_rising", "rise_constraint", "SCE=1", "inside")]
+    assert case["levels"] == {"SCE": 1, "D": 0}
+    assert case["offset"] == pytest.approx(-173e-12 + 8.65e-12)
+
+    # place each SCE order at its stored value with the margin of that value
+    for (timing_type, table, side), stored in {
+            ("setup_rising", "rise_constraint", "D=0 SCD=1"): 203e-12,
+            ("setup_rising", "rise_constraint", "D=1 SCD=0"): 251e-12,
+            ("setup_rising", "fall_constraint", "D=0 SCD=1"): 316e-12,
+            ("setup_rising", "fall_constraint", "D=1 SCD=0"): 287e-12,
+            ("hold_rising", "rise_constraint", "D=0 SCD=1"): -166e-12,
+            ("hold_rising", "rise_constraint", "D=1 SCD=0"): -157e-12,
+            ("hold_rising", "fall_constraint", "D=0 SCD=1"): -188e-12,
+            ("hold_rising", "fall_constraint", "D=1 SCD=0"): -287e-12}.items():
+        inside = by_key[("SCE", timing_type, table, side, "inside")]
+        outside = by_key[("SCE", timing_type, table, side, "outside")]
+        print(f"SCE {timing_type} {table} {side}: {inside['offset'] * 1e12:.2f} and {outside['offset'] * 1e12:.2f} ps")
+        margin = 0.05 * abs(stored)
+        assert inside["offset"] == pytest.approx(stored + margin)
+        assert outside["offset"] == pytest.approx(stored - margin)
+        assert inside["levels"] == outside["levels"] == {"D": int(side[2]), "SCD": int(side[-1])}
+        reference = by_key[("SCE", timing_type, table, side, "reference")]
+        assert reference["offset"] == (crosscheck.FAR_SETUP if timing_type == "setup_rising" else None)
+    rows = crosscheck.order_rows(SCAN, cases)
+    assert [(row["timing_type"], row["table"], row["larger"]) for row in rows] == [
+        ("setup_rising", "rise_constraint", "D=1 SCD=0"), ("setup_rising", "fall_constraint", "D=0 SCD=1"),
+        ("hold_rising", "rise_constraint", "D=1 SCD=0"), ("hold_rising", "fall_constraint", "D=0 SCD=1")]
+    assert all(row["as_expected"] for row in rows)
+
+
+def test_enable_flop_cases_judge_de_low_on_the_glitch_limit(tmp_path):
+    t = header()
+    lib, data = order_library(tmp_path, ENABLE)
+    cases = crosscheck.cases_of(arcs.cell_spec(ENABLE), lib, t, 1.8, data, "pushout")
+    found = {}
+    for case in cases:
+        if case["arc"].pin == "DE":
+            key = (case["arc"].timing_type, case["table"], case["side"])
+            found.setdefault(key, []).append(case["label"])
+    print(found)
+
+    # expect no reference where DE is low at the clock edge, because Q stays where it was
+    for side in ("D=1 Q=0", "D=0 Q=1"):
+        assert found[("setup_rising", "rise_constraint", side)] == ["reference", "inside", "outside"]
+        assert found[("setup_rising", "fall_constraint", side)] == ["inside", "outside"]
+        assert found[("hold_rising", "rise_constraint", side)] == ["inside", "outside"]
+        assert found[("hold_rising", "fall_constraint", side)] == ["reference", "inside", "outside"]
+    case = next(case for case in cases if case["arc"].pin == "DE" and case["table"] == "fall_constraint"
+                and case["side"] == "D=0 Q=1" and case["label"] == "outside"
+                and case["arc"].timing_type == "setup_rising")
+    assert case["offset"] == pytest.approx(350e-12 - 17.5e-12) and case["levels"] == {"D": 0}
+    assert isinstance(case["stimulus"].checks[0], Level) and case["stimulus"].checks[0].high is True
+    assert [row["larger"] for row in crosscheck.order_rows(ENABLE, cases)] == [
+        "D=1 Q=0", "D=0 Q=1", "D=0 Q=1", "D=1 Q=0"]
+
+
+def order_cases(first, second, written):
+    arc = arcs.cell_spec(SCAN).constraint_arcs[4]
+    return [{"orders": True, "arc": arc, "table": "rise_constraint", "side": side, "value_ns": value,
+             "written_ns": written} for side, value in (("D=0 SCD=1", first), ("D=1 SCD=0", second))]
+
+
+def test_order_rows_take_the_larger_stored_value_in_either_order():
+    assert crosscheck.order_rows(SCAN, order_cases(0.2, 0.25, 0.25))[0]["larger"] == "D=1 SCD=0"
+    assert crosscheck.order_rows(SCAN, order_cases(0.25, 0.2, 0.25))[0]["larger"] == "D=0 SCD=1"
+    assert crosscheck.order_rows(SCAN, order_cases(-0.3, -0.2, -0.2))[0]["as_expected"] is True
+    for first, second in ((0.2, 0.25), (0.25, 0.2)):
+        assert crosscheck.order_rows(SCAN, order_cases(first, second, 0.2))[0]["as_expected"] is False
+
+    # compare to the seven digits that the Liberty prints, where one step in the last is a different value
+    assert crosscheck.order_rows(SCAN, order_cases(0.1, 0.25054809584, 0.2505481))[0]["as_expected"] is True
+    assert crosscheck.order_rows(SCAN, order_cases(0.1, 0.25054809584, 0.2505482))[0]["as_expected"] is False
+
+    # leave out an arc without orders
+    cases = order_cases(0.2, 0.25, 0.25)
+    for case in cases:
+        case["orders"] = False
+    assert crosscheck.order_rows(SCAN, cases) == []
+
+
+def garbles(cell):
+    """Edits of a case store's per-order list of the select pin's setup arc, each of which must fail."""
+    pin = SELECT[cell]
+
+    def edit(change):
+        return lambda data: change(entry_of(data, pin, "setup_rising"))
+
+    def side(number, change):
+        return edit(lambda entry: change(entry["sides"][number]))
+
+    return {
+        "missing": (edit(lambda entry: entry.pop("sides")), "no per-order tables"),
+        "empty": (edit(lambda entry: entry.update(sides=[])), "no per-order tables"),
+        "not a list": (edit(lambda entry: entry.update(sides={"a": 1})), "no per-order tables"),
+        "one order": (edit(lambda entry: entry["sides"].pop()), "lacks order"),
+        "twice": (edit(lambda entry: entry["sides"].append(entry["sides"][0])), "comes twice"),
+        "label": (side(0, lambda item: item.update(side="D=0")), "'D=0' is not one of"),
+        "not an object": (edit(lambda entry: entry["sides"].__setitem__(0, "D=0")), "None is not one of"),
+        "levels": (side(1, lambda item: item["levels"].update({next(iter(item["levels"])): 1 - next(iter(
+            item["levels"].values()))})), "has levels"),
+        "criterion": (side(0, lambda item: item["criteria"].pop("pushout")), "pushout: rise_constraint is not"),
+        "table": (side(1, lambda item: item["criteria"]["pushout"].pop("fall_constraint")), "fall_constraint is not"),
+        "row": (side(0, lambda item: item["criteria"]["pushout"]["rise_constraint"][1].pop()), "3 by 3"),
+        "text": (side(1, lambda item: item["criteria"]["pushout"]["rise_constraint"][1].__setitem__(1, "0.2")),
+                 "3 by 3 finite"),
+        "null": (side(0, lambda item: item["criteria"]["pushout"]["fall_constraint"][2].__setitem__(0, None)),
+                 "3 by 3 finite"),
+        "axis": (edit(lambda entry: entry.update(index_1=[0.01, 0.6, 1.5])), "not on the stored axis"),
+    }
+
+
+@pytest.mark.parametrize("cell", [SCAN, ENABLE])
+def test_missing_or_garbled_sides_fail_naming_the_arc(tmp_path, cell):
+    t = header()
+    spec = arcs.cell_spec(cell)
+    lib, data = order_library(tmp_path, cell)
+    crosscheck.cases_of(spec, lib, t, 1.8, data, "pushout")
+    for name, (edit, message) in garbles(cell).items():
+        garbled = copy.deepcopy(data)
+        edit(garbled)
+        print(f"{cell} {name}: {message}")
+        with pytest.raises(CrosscheckError, match=f"{cell} {SELECT[cell]} setup_rising") as error:
+            crosscheck.cases_of(spec, lib, t, 1.8, garbled, "pushout")
+        assert message in str(error.value)
+
+    # fail without a store, and with a store that lacks the criterion asked for
+    with pytest.raises(CrosscheckError, match=f"{cell} {SELECT[cell]} setup_rising: no results store"):
+        crosscheck.cases_of(spec, lib, t, 1.8, None, "pushout")
+    with pytest.raises(CrosscheckError, match="pass_fail"):
+        edited = copy.deepcopy(data)
+        for entry in edited["timing"]:
+            for item in entry.get("sides", ()):
+                item["criteria"].pop("pass_fail")
+        crosscheck.cases_of(spec, lib, t, 1.8, edited, "pass_fail")
+
+
+def test_results_of_a_cell_must_be_there_and_read(tmp_path):
+    run = config.load("configs/ci.toml")
+    with pytest.raises(CrosscheckError, match="cannot read results file"):
+        crosscheck.results_of(run, SCAN, tmp_path)
+    (tmp_path / f"{SCAN}.json").write_text((CASES / "crosscheck" / "scan_flop.json").read_text()[:2000])
+    with pytest.raises(CrosscheckError, match="not valid JSON"):
+        crosscheck.results_of(run, SCAN, tmp_path)
+    (tmp_path / f"{SCAN}.json").write_text((CASES / "crosscheck" / "scan_flop.json").read_text())
+    assert crosscheck.results_of(run, SCAN, tmp_path)["cell"] == SCAN
+    (tmp_path / f"{ENABLE}.json").write_text((CASES / "crosscheck" / "scan_flop.json").read_text())
+    with pytest.raises(CrosscheckError, match=f"holds {SCAN} at corner tt, not {ENABLE}"):
+        crosscheck.results_of(run, ENABLE, tmp_path)
+
+
+def test_written_condition_must_be_the_arcs(tmp_path):
+    t = header()
+    lib, data = order_library(tmp_path, SCAN)
+    text = lib.read_text()
+    assert crosscheck.middle_point(lib, SCAN, "D", "setup_rising", "rise_constraint", "!SCE", "SCE == 1'b0") \
+        == pytest.approx((0.5, 0.5, 0.182))
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text.replace('when : "!SCE";', "", 1))
+    with pytest.raises(CrosscheckError, match="D setup_rising is written with when None"):
+        crosscheck.cases_of(arcs.cell_spec(SCAN), cut, t, 1.8, data, "pushout")
+    cut.write_text(text.replace("sdf_cond : \"SCE == 1'b1\";", "", 1))
+    with pytest.raises(CrosscheckError, match="SCD setup_rising is written with when 'SCE' and sdf_cond None"):
+        crosscheck.cases_of(arcs.cell_spec(SCAN), cut, t, 1.8, data, "pushout")
+
+
+def test_scan_and_enable_instances_drive_every_input():
+    for cell, kind, pin, levels in ((SCAN, "flop_scan", "SCE", {"D": 0, "SCD": 1}),
+                                    (SCAN, "flop_scan", "D", {"SCE": 0, "SCD": 1}),
+                                    (ENABLE, "flop_enable", "DE", {"D": 1}),
+                                    (ENABLE, "flop_enable", "D", {"DE": 1})):
+        spec = arcs.cell_spec(cell)
+        made = crosscheck.stimulus(kind, "hold_rising", True, 50e-12, 0.4e-9, 0.2e-9, header(), 1.8, pin=pin,
+                                   levels=levels)
+        lines = crosscheck.instance_lines(2, cell, list(spec.ports), made.sources, spec.outputs, 2e-15)
+        print(lines[0])
+        assert sorted(line.split()[0] for line in lines[1:]) == sorted(
+            [f"v{name.lower()}2" for name in spec.inputs] + ["cq2"])
+    lines, _ = crosscheck.capacitance_lines(0, SCAN, list(arcs.cell_spec(SCAN).ports), "SCE",
+                                            {"CLK": 0, "D": 1, "SCD": 0}, 1.8, arcs.cell_spec(SCAN).inputs)
+    assert lines[0] == f"xc0 0 vdd 0 cp0 0 0 vdd vdd cfloat0_q {SCAN}"
+
+
+def swapped_orders(data, pin):
+    """Deliberate test bug: the two orders of PIN trade their stored tables in a copy of a results store, so that
+    each order is checked at the other's value."""
+    data = copy.deepcopy(data)
+    for entry in data["timing"]:
+        if entry.get("pin") == pin and entry["kind"] == "constraint":
+            first, second = entry["sides"]
+            first["criteria"], second["criteria"] = second["criteria"], first["criteria"]
+    return data
+
+
+def test_order_swap_by_hand(tmp_path):
+    lib, data = order_library(tmp_path, SCAN)
+    planted = swapped_orders(data, "SCE")
+    for timing_type in ("setup_rising", "hold_rising"):
+        before, after = entry_of(data, "SCE", timing_type), entry_of(planted, "SCE", timing_type)
+        assert [item["side"] for item in after["sides"]] == ["D=0 SCD=1", "D=1 SCD=0"]
+        assert after["sides"][0]["criteria"] == before["sides"][1]["criteria"]
+        assert after["sides"][1]["criteria"] == before["sides"][0]["criteria"]
+        assert after["tables"] == before["tables"]
+    assert entry_of(planted, "D", "setup_rising") == entry_of(data, "D", "setup_rising")
+
+    # keep the written larger value, so that only the simulation can see the swap
+    cases = crosscheck.cases_of(arcs.cell_spec(SCAN), lib, header(), 1.8, planted, "pushout")
+    assert all(row["as_expected"] for row in crosscheck.order_rows(SCAN, cases))
+
+
+@pytest.mark.ngspice
+@pytest.mark.slow
+@pytest.mark.parametrize("cell", [SCAN, ENABLE])
+def test_planted_order_swap_in_a_copy_of_the_results_fails(tmp_path, cell):
+    run = config.load("configs/ci.toml")
+    source = Path(run.results_dir) / f"{cell}.json"
+    assert CI_LIBRARY.is_file() and source.is_file(), f"{CI_LIBRARY} or {source} is missing; `make test` writes both"
+    pin = SELECT[cell]
+    data = json.loads(source.read_text())
+    results = tmp_path / "results"
+    results.mkdir()
+    (results / source.name).write_text(json.dumps(swapped_orders(data, pin)))
+
+    # expect unexpected rows in the swapped orders alone, in setup and in hold
+    print(f"cross-check {cell} of {CI_LIBRARY} with the orders of {pin} swapped in a copy of {source}")
+    result = crosscheck.run(run, CI_LIBRARY, netlist_dir=ROOT / "build" / "netlists", work_dir=tmp_path / "work",
+                            cells=[cell], results_dir=results)
+    assert result["passed"] is False
+    unexpected = [row for row in result["rows"] if not row["as_expected"]]
+    assert all(row["pin"] == pin and row.get("orders") for row in unexpected), unexpected
+    assert {row["timing_type"] for row in unexpected} == {"setup_rising", "hold_rising"}
+
+
+@pytest.mark.parametrize("stored, margin", [(0.0399, 2e-12), (0.0401, 2.005e-12), (-0.0399, 2e-12)])
+def test_order_margin_is_taken_from_its_own_value(tmp_path, stored, margin):
+    def edit(data):
+        entry = entry_of(data, "SCE", "setup_rising")
+        entry["sides"][0]["criteria"]["pushout"]["rise_constraint"][1][1] = stored
+
+    lib, data = order_library(tmp_path, SCAN, edit)
+    cases = crosscheck.cases_of(arcs.cell_spec(SCAN), lib, header(), 1.8, data, "pushout")
+    offsets = {case["label"]: case["offset"] for case in cases if case["arc"].pin == "SCE"
+               and case["arc"].timing_type == "setup_rising" and case["table"] == "rise_constraint"
+               and case["side"] == "D=0 SCD=1"}
+    print(f"order at {stored * 1e3:.1f} ps, written 251 ps: {offsets}")
+    assert offsets["inside"] == pytest.approx(stored * 1e-9 + margin)
+    assert offsets["outside"] == pytest.approx(stored * 1e-9 - margin)
+
+
+def test_orders_file_must_come_from_the_library_run(tmp_path):
+    from types import SimpleNamespace
+
+    from bistable import store
+
+    records = [{"cell": "sky130_fd_sc_hd__sdfxtp_1", "corner": "tt", "provenance": {"hash": "a" * 64},
+                "timing": [{"kind": "constraint", "pin": "SCE", "related_pin": "CLK", "timing_type": "setup_rising",
+                            "when": None, "sdf_cond": None, "variable_1": "constrained_pin_transition",
+                            "variable_2": "related_pin_transition", "index_1": [0.01], "index_2": [0.01],
+                            "criterion": "pushout", "sides": [{}, {}]}]}]
+    orders = tmp_path / "lib.orders.json"
+    store._replace(orders, store.orders_extract(records))
+    lib = tmp_path / "lib.lib"
+    config = SimpleNamespace(corner=SimpleNamespace(name="tt"))
+
+    # the library's own record must carry the orders file's hash
+    (tmp_path / "lib.provenance.json").write_text('{"hash": "' + "a" * 64 + '"}')
+    assert crosscheck.orders_of(config, "sky130_fd_sc_hd__sdfxtp_1", lib, orders)["timing"][0]["pin"] == "SCE"
+    (tmp_path / "lib.provenance.json").write_text('{"hash": "' + "b" * 64 + '"}')
+    with pytest.raises(crosscheck.CrosscheckError, match="rebuild both"):
+        crosscheck.orders_of(config, "sky130_fd_sc_hd__sdfxtp_1", lib, orders)
+    (tmp_path / "lib.provenance.json").unlink()
+    with pytest.raises(crosscheck.CrosscheckError, match="cannot read the provenance record"):
+        crosscheck.orders_of(config, "sky130_fd_sc_hd__sdfxtp_1", lib, orders)

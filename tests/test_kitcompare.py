@@ -171,3 +171,89 @@ def test_garbled_line_among_three_cells_fails(tmp_path):
     assert outcome["median_pct"] is None and outcome["tables"] == {} and outcome["cells"] == {}
     assert any("per_table_garbled.csv:10" in reason for reason in outcome["reasons"])
     assert "Result: FAIL" in (tmp_path / "report" / "kitcompare.txt").read_text()
+
+
+# scan and enable flops, whose D and SCD arcs carry a when
+
+SCAN_ENABLE = CASES / "scan_enable.lib"
+SCAN = "sky130_fd_sc_hd__sdfxtp_1"
+ENABLE = "sky130_fd_sc_hd__edfxtp_1"
+
+
+@pytest.mark.parametrize("related, pin, when, name", [
+    ("CLK", "D", None, "CLK-D"),
+    ("CLK", "D", "1", "CLK-D"),
+    ("CLK", "D", "!SCE", "CLK-D@!SCE"),
+    ("CLK", "D", "! SCE", "CLK-D@!SCE"),
+    ("CLK", "SCD", "SCE", "CLK-SCD@SCE"),
+    ("CLK", "D", "DE * !SCE", "CLK-D@DE&!SCE"),
+])
+def test_arc_name_as_signoff_writes_it(related, pin, when, name):
+    print(f"name {related}-{pin} with when {when!r}")
+    assert kitcompare.arc_name(related, pin, when) == name
+
+
+def test_library_arcs_carry_the_when():
+    print("name the constraint tables of scan_enable.lib")
+    arcs = kitcompare.library_arcs([SCAN_ENABLE])
+    assert len(arcs) == 20
+    names = {(cell, arc) for cell, arc, _, _ in arcs}
+    assert names == {(SCAN, "CLK-D@!SCE"), (SCAN, "CLK-SCD@SCE"), (SCAN, "CLK-SCE"),
+                     (ENABLE, "CLK-D@DE"), (ENABLE, "CLK-DE")}
+
+
+def test_scan_and_enable_pairs(tmp_path, capsys):
+    # errors 2 to 24 % on the twelve scan flop tables and 5 to 40 % on the eight enable flop tables
+    outcome = compare("scan_enable_paired.csv", tmp_path, results=SCAN_ENABLE)
+    assert outcome["passed"], outcome["reasons"]
+    assert outcome["constraint_count"] == 20
+    assert outcome["median_pct"] == pytest.approx(15.5)
+
+    print("check the medians per cell and per table")
+    assert outcome["cells"][SCAN]["median_pct"] == pytest.approx(13.0)
+    assert outcome["cells"][ENABLE]["median_pct"] == pytest.approx(22.5)
+    assert outcome["cells"][ENABLE]["worst_pct"] == pytest.approx(40.0)
+    assert outcome["tables"][(SCAN, "CLK-D@!SCE", "hold_rising", "fall_constraint")]["median_pct"] == \
+        pytest.approx(8.0)
+    assert outcome["tables"][(ENABLE, "CLK-DE", "setup_rising", "rise_constraint")]["median_pct"] == \
+        pytest.approx(25.0)
+    shown = capsys.readouterr().out.splitlines()
+    row = next(line for line in shown if line.split()[:2] == [SCAN, "CLK-SCD@SCE"] and "hold_rising" in line
+               and "rise_constraint" in line)
+    assert row.split()[4:7] == ["1", "14.00", "14.00"]
+    row = next(line for line in shown if line.split()[:1] == [ENABLE] and len(line.split()) == 6)
+    assert row.split()[1:4] == ["8", "22.50", "40.00"]
+
+
+def test_rows_without_the_when_fail(tmp_path):
+    # the same rows with CLK-D and CLK-SCD for the arcs that have a when
+    outcome = compare("scan_enable_no_when.csv", tmp_path, results=SCAN_ENABLE)
+    assert not outcome["passed"]
+    assert len(outcome["missing"]) == 12 and len(outcome["strangers"]) == 12
+    assert (SCAN, "CLK-D@!SCE", "setup_rising", "rise_constraint") in outcome["missing"]
+    assert (ENABLE, "CLK-D", "hold_rising", "fall_constraint") in outcome["strangers"]
+    assert any("CLK-SCD setup_rising rise_constraint is paired" in reason for reason in outcome["reasons"])
+
+
+def test_rows_of_another_library_fail(tmp_path):
+    print("pair the dfxbp_1 rows of median_odd.csv against scan_enable.lib")
+    outcome = compare("median_odd.csv", tmp_path, results=SCAN_ENABLE)
+    assert not outcome["passed"]
+    assert len(outcome["missing"]) == 20
+    assert ("sky130_fd_sc_hd__dfxbp_1", "CLK-D", "setup_rising", "rise_constraint") in outcome["strangers"]
+
+
+def test_repeated_entry_fails(tmp_path):
+    # the last line repeats the SCD setup_rising fall_constraint entry of line 8
+    outcome = compare("scan_enable_repeated.csv", tmp_path, results=SCAN_ENABLE)
+    assert not outcome["passed"] and outcome["median_pct"] is None
+    assert any("scan_enable_repeated.csv:23: the entry of line 8 again" in reason for reason in outcome["reasons"])
+
+
+def test_one_name_for_two_tables_fails(tmp_path):
+    print("pair against a library whose D has setup_rising when !SCE and when ! SCE")
+    with pytest.raises(kitcompare.KitCompareError, match="written 2 times"):
+        kitcompare.library_arcs([CASES / "when_twice.lib"])
+    outcome = compare("scan_enable_paired.csv", tmp_path, results=CASES / "when_twice.lib")
+    assert not outcome["passed"]
+    assert any("signoff's CSV cannot tell apart" in reason for reason in outcome["reasons"])

@@ -10,10 +10,11 @@ from pathlib import Path
 import pytest
 from liberty.parser import parse_liberty
 
-from bistable import liberty
+from bistable import config, liberty
 from bistable.liberty import LibertyError, write_library
 from bistable.thresholds import THRESHOLD_KEYS, read_header
 
+ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
 STORE = CASES / "liberty"
 HEADER = CASES / "header_derate05.lib"
@@ -620,3 +621,193 @@ def test_opensta_reads_reset_flop(written_reset, tmp_path):
     assert arcs[("CLK -> Q", "Reg Clk to Q")] == ["^ -> ^", "^ -> v"]
     print(f"OpenSTA arcs of {RESET_FF}: {sorted(arcs)}")
 
+
+# Scan and enable flops from the CI sample's own results
+
+# the CI sample's own results store, written by `make ci-library` before the tests run
+CI_RESULTS = ROOT / "build" / "results" / "ci"
+CI_CONFIG = ROOT / "configs" / "ci.toml"
+SCAN_FF = "sky130_fd_sc_hd__sdfxtp_1"
+ENABLE_FF = "sky130_fd_sc_hd__edfxtp_1"
+TOOL_TIMEOUT = 120
+
+
+def ci_paths(cells):
+    paths = [CI_RESULTS / f"{cell}.json" for cell in cells]
+    missing = [str(path) for path in paths if not path.is_file()]
+    if missing:
+        pytest.fail(f"no results in {', '.join(missing)}; run `make ci-library` before the tests")
+    return paths
+
+
+@pytest.fixture
+def written_flops(tmp_path):
+    run = config.load(CI_CONFIG)
+    path = write_library(ci_paths([SCAN_FF, ENABLE_FF]), read_header(run.corner.liberty_header), run.library,
+                         tmp_path / "lib" / "flops.lib")
+    print(f"wrote {path}")
+    return path
+
+
+def complaints(output):
+    return [line for line in output.splitlines() if re.search(r"warning|error", line, re.IGNORECASE)]
+
+
+def run_tool(command, name):
+    executable = shutil.which(command[0])
+    assert executable, f"{name} ({command[0]}) is not on PATH"
+    try:
+        result = subprocess.run([executable, *command[1:]], capture_output=True, text=True, timeout=TOOL_TIMEOUT,
+                                check=False)
+    except subprocess.TimeoutExpired:
+        pytest.fail(f"{name} ran longer than {TOOL_TIMEOUT} s")
+    output = result.stdout + result.stderr
+    print(output)
+    return result.returncode, output
+
+
+def opensta_reads(path, tmp_path, commands=()):
+    script = tmp_path / "read_flops.tcl"
+    script.write_text("\n".join([f"read_liberty {path}", *commands]) + "\n")
+    return run_tool(["sta", "-no_init", "-no_splash", "-exit", str(script)], "OpenSTA")
+
+
+def yosys_reads(path):
+    return run_tool(["yosys", "-p", f'read_liberty -lib "{path}"'], "Yosys")
+
+
+def opensta_arcs(lines):
+    """OpenSTA's constraint arcs of one report_lib_cell, as (pins, role) to the arc's when or None."""
+    report = [line.strip() for line in lines[lines.index("Timing arcs") + 1:] if line.strip()]
+    found = {}
+    for number, line in enumerate(report):
+        if re.fullmatch(r"\w+ -> \w+", line) and report[number + 1] in ("setup", "hold"):
+            following = report[number + 2]
+            found[(line, report[number + 1])] = following[len("when "):] if following.startswith("when ") else None
+    return found
+
+
+def test_opensta_reads_scan_and_enable_flops(written_flops, tmp_path):
+    library = config.load(CI_CONFIG).library
+    commands = [f'puts "cells [llength [get_lib_cells {library}/*]]"']
+    commands += [f"report_lib_cell {library}/{cell}" for cell in (SCAN_FF, ENABLE_FF)]
+    status, output = opensta_reads(written_flops, tmp_path, commands)
+    assert status == 0
+    assert not complaints(output), complaints(output)
+    lines = output.splitlines()
+    assert "cells 2" in lines
+
+    # read the conditions as OpenSTA took them, one report per cell
+    enable_report = next(number for number, line in enumerate(lines) if line == f"Cell {ENABLE_FF}")
+    scan = opensta_arcs(lines[:enable_report])
+    enable = opensta_arcs(lines[enable_report:])
+    for role in ("setup", "hold"):
+        assert scan[("CLK -> D", role)] == "!SCE"
+        assert scan[("CLK -> SCD", role)] == "SCE"
+        assert scan[("CLK -> SCE", role)] is None
+        assert enable[("CLK -> D", role)] == "DE"
+        assert enable[("CLK -> DE", role)] is None
+    print(f"OpenSTA read {len(scan)} scan flop and {len(enable)} enable flop constraint arcs without a warning")
+
+
+def test_yosys_reads_scan_and_enable_flops(written_flops):
+    status, output = yosys_reads(written_flops)
+    assert status == 0
+    assert not complaints(output), complaints(output)
+    assert "Imported 2 cell types from liberty file." in output.splitlines()
+    print("Yosys read both cells without a warning")
+
+
+def test_tool_complaints_caught(written_flops, tmp_path):
+    text = written_flops.read_text()
+    opening = 'test_cell () {\n            ff ("IQ", "IQ_N") {'
+    assert text.count('when : "!SCE";') == 2 and text.count(opening) == 1
+
+    # Deliberate test bug: a condition on a pin that the cell lacks, which OpenSTA must warn about.
+    unknown_pin = tmp_path / "unknown_pin.lib"
+    unknown_pin.write_text(text.replace('when : "!SCE";', 'when : "!SCX";', 1))
+    status, output = opensta_reads(unknown_pin, tmp_path)
+    assert any("SCX" in line for line in complaints(output)), output
+
+    # Deliberate test bug: a test_cell storage group cut short, which Yosys must refuse.
+    garbled = tmp_path / "garbled.lib"
+    garbled.write_text(text.replace(opening, opening.replace('"IQ_N")', '"IQ_N"')))
+    status, output = yosys_reads(garbled)
+    assert status != 0 and complaints(output), output
+    print("a condition on an unknown pin and a garbled test_cell are both reported")
+
+
+def test_conditions_written_as_stored(written_flops):
+    stored = {}
+    for path in ci_paths([SCAN_FF, ENABLE_FF]):
+        data = json.loads(path.read_text())
+        for arc in data["timing"]:
+            stored[(data["cell"], arc["pin"], arc["related_pin"], arc["timing_type"])] = (arc["when"], arc["sdf_cond"])
+
+    # collect every timing group's condition in the same form
+    written = {}
+    for name, cell in cells_of(written_flops).items():
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                key = (name, text_of(pin.args[0]), text_of(timing["related_pin"]), text_of(timing["timing_type"]))
+                assert key not in written, key
+                written[key] = tuple(None if timing[attribute] is None else text_of(timing[attribute])
+                                     for attribute in ("when", "sdf_cond"))
+    assert written == stored
+    conditional = sorted(key for key, (when, _) in stored.items() if when is not None)
+    assert len(conditional) == 6, conditional
+    for key in conditional:
+        print(f"{' '.join(key)}: when {written[key][0]!r}, sdf_cond {written[key][1]!r}")
+
+
+def test_scan_flop_test_cell(written_flops):
+    scan_data, enable_data = (json.loads(path.read_text()) for path in ci_paths([SCAN_FF, ENABLE_FF]))
+    cells = cells_of(written_flops)
+    scan = cells[SCAN_FF]
+    test_cell, = scan.get_groups("test_cell")
+    assert not cells[ENABLE_FF].get_groups("test_cell")
+
+    # check the non-scan view of the storage
+    storage, = test_cell.get_groups("ff")
+    assert [text_of(name) for name in storage.args] == ["IQ", "IQ_N"]
+    assert text_of(storage["clocked_on"]) == "CLK"
+    assert text_of(storage["next_state"]) == scan_data["test_cell"]["next_state"] == "D"
+    assert text_of(scan.get_groups("ff")[0]["next_state"]) == "(D&!SCE) | (SCD&SCE)"
+
+    # check every signal pin with its direction and scan role
+    pins = {text_of(pin.args[0]): pin for pin in test_cell.get_groups("pin")}
+    assert list(pins) == [pin["name"] for pin in scan_data["pins"]]
+    for stored in scan_data["pins"]:
+        pin = pins[stored["name"]]
+        assert text_of(pin["direction"]) == stored["direction"]
+        signal_type = scan_data["test_cell"]["pins"].get(stored["name"])
+        assert (None if pin["signal_type"] is None else text_of(pin["signal_type"])) == signal_type
+    assert text_of(pins["Q"]["function"]) == "IQ"
+    assert {name: text_of(pin["signal_type"]) for name, pin in pins.items() if pin["signal_type"] is not None} == {
+        "SCD": "test_scan_in", "SCE": "test_scan_enable", "Q": "test_scan_out"}
+
+    # check the stored attributes on the cells' own pins
+    for data in (scan_data, enable_data):
+        written = {text_of(pin.args[0]): pin for pin in cells[data["cell"]].get_groups("pin")}
+        for stored in data["pins"]:
+            for attribute, value in stored.get("attributes", {}).items():
+                assert text_of(written[stored["name"]][attribute]) == value, (data["cell"], stored["name"])
+            assert written[stored["name"]]["signal_type"] is None
+    assert {pin["name"]: pin["attributes"]["nextstate_type"] for pin in scan_data["pins"] if "attributes" in pin} == {
+        "D": "data", "SCD": "scan_in", "SCE": "scan_enable"}
+    print(f"test_cell of {SCAN_FF} with pins {list(pins)}")
+
+
+def test_garbled_test_cell_refused(tmp_path, header):
+    data = json.loads(FLOP.read_text())
+    data["test_cell"] = {"next_state": "D", "pins": {"SCD": "test_scan_in"}}
+    broken = tmp_path / "ff.json"
+    broken.write_text(json.dumps(data))
+    with pytest.raises(LibertyError, match="test_cell pin SCD is not a pin of the cell"):
+        write_library([broken], header, LIBRARY, tmp_path / "out" / "ff.lib")
+    data["test_cell"] = {"pins": {"Q": "test_scan_out"}}
+    broken.write_text(json.dumps(data))
+    with pytest.raises(LibertyError, match="test_cell must hold next_state and pins"):
+        write_library([broken], header, LIBRARY, tmp_path / "out" / "ff.lib")
+    assert not (tmp_path / "out").exists()
+    print("a test_cell naming a pin that the cell lacks, and one without next_state, are refused")

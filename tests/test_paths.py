@@ -1,7 +1,9 @@
 """Timed-path gate"""
 
 import dataclasses
+import math
 import os
+import re
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -17,8 +19,9 @@ from bistable.thresholds import read_header
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "paths"
 CONFIG = ROOT / "configs" / "sky130hd_tt.toml"
-RELEASE_LIBERTY = ROOT / "doc" / "samples" / "bistable_tt.lib"
-HANDMADE = CASES / "handmade.lib"
+SAMPLES = ROOT / "doc" / "samples"
+RELEASE_LIBERTY = SAMPLES / "bistable_tt.lib"
+HANDMADE = CASES / "handmade_scan.lib"
 PS = 1e-12
 
 
@@ -42,7 +45,14 @@ HANDMADE_FIGURES = {
               "arrival fall": 372.6, "setup offset fall": 553.9, "hold offset fall": 462.6,
               "clock rise": 254.8, "clock fall": 274.8},
     "reset": {"arrival rise": 385.9, "recovery offset rise": 210.0, "removal offset rise": 61.9},
+    "scan": {"arrival rise": 388.2, "setup offset rise": 516.3, "hold offset rise": 448.2,
+             "arrival fall": 370.5, "setup offset fall": 538.7, "hold offset fall": 460.5},
 }
+
+
+def sta_text(lib, folder, design):
+    """Output of DESIGN's OpenSTA script on LIB, with the design's own inputs such as its SPEF."""
+    return paths.run_sta(lib, folder, design.script, inputs=design.sta_inputs(folder))
 
 
 @pytest.mark.parametrize("name", list(HANDMADE_FIGURES))
@@ -193,7 +203,7 @@ def test_error_line_fails():
 
 def test_sta_on_test_liberty(tmp_path):
     for design in paths.DESIGNS:
-        figures = design.parse_report(paths.run_sta(HANDMADE, tmp_path / design.name, design.script))
+        figures = design.parse_report(sta_text(HANDMADE, tmp_path / design.name, design))
         for key, value in HANDMADE_FIGURES[design.name].items():
             assert figures[key] == pytest.approx(value * PS, abs=0.01 * PS), (design.name, key)
 
@@ -228,6 +238,18 @@ def test_sta_on_test_liberty(tmp_path):
     assert arrival - 0.2 + share == pytest.approx(0.2100, abs=1e-4)
     assert arrival - (0.3 + share) == pytest.approx(0.0619, abs=1e-4)
 
+    # The scan flop's clock-to-output starts at 0.31 ns rising and 0.29 ns falling, with the wire's 5 fF and
+    # SCD's 1.9 fF rise or 2.1 fF fall capacitance, and the 2 kOhm wire adds 2 kOhm times 2.5 fF and the pin.
+    # OpenSTA sees less than the whole wire, so its arrival lies up to 5 ps below the sum.
+    rise = 0.31 + 0.04 / 0.49 * 0.1 + (0.0069 - 0.001) / 0.009 * 0.1 + 2000 * (2.5e-15 + 1.9e-15) * 1e9
+    fall = 0.29 + 0.04 / 0.49 * 0.1 + (0.0071 - 0.001) / 0.009 * 0.1 + 2000 * (2.5e-15 + 2.1e-15) * 1e9
+    assert -0.005 < 0.3882 - rise < 0 and -0.005 < 0.3705 - fall < 0
+
+    # SCD setup is 0.12 rising and 0.16 falling plus 0.1 ns times the 50 ps clock's share, hold -0.06 and -0.09
+    assert 0.3882 + 0.12 + 0.04 / 0.49 * 0.1 == pytest.approx(0.5163, abs=1e-4)
+    assert 0.3705 + 0.16 + 0.04 / 0.49 * 0.1 == pytest.approx(0.5387, abs=1e-4)
+    assert 0.3882 + 0.06 == pytest.approx(0.4482) and 0.3705 + 0.09 == pytest.approx(0.4605)
+
 
 def test_sta_missing_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
@@ -248,19 +270,22 @@ def test_garbage_liberty_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name, cell", [("ff2ff", paths.FLOP), ("ff2latch", paths.LATCH),
-                                        ("gated", paths.CLOCK_GATE), ("reset", paths.RESET_FLOP)])
+                                        ("gated", paths.CLOCK_GATE), ("reset", paths.RESET_FLOP),
+                                        ("scan", paths.SCAN_FLOP)])
 def test_cell_missing_from_liberty_fails(tmp_path, name, cell):
     other = tmp_path / "other.lib"
     other.write_text(HANDMADE.read_text().replace(f"cell ({cell})", "cell (other)"))
     design = paths.DESIGN[name]
     with pytest.raises(paths.ReportError, match="black box"):
-        design.parse_report(paths.run_sta(other, tmp_path, design.script))
+        design.parse_report(sta_text(other, tmp_path, design))
 
 
-def drop_timing(text, cell, timing_type):
-    """The library text without CELL's timing group of TIMING_TYPE."""
+def drop_timing(text, cell, timing_type, pin=None):
+    """The library text without CELL's timing group of TIMING_TYPE, on PIN if given."""
     head, _, body = text.partition(f"cell ({cell})")
-    group = body.rindex("timing () {", 0, body.index(f"timing_type : {timing_type};"))
+    # the cell's own pin, not the test_cell's
+    start = body.index(f"\n        pin ({pin})") if pin else 0
+    group = body.rindex("timing () {", 0, body.index(f"timing_type : {timing_type};", start))
     start = body.rindex("\n", 0, group) + 1
 
     # find the group's closing brace
@@ -272,19 +297,21 @@ def drop_timing(text, cell, timing_type):
     return head + f"cell ({cell})" + body[:start] + body[end + 2:]
 
 
-@pytest.mark.parametrize("name, cell, timing_type", [
-    ("ff2latch", paths.LATCH, "setup_falling"),
-    ("ff2latch", paths.LATCH, "hold_falling"),
-    ("gated", paths.CLOCK_GATE, "setup_rising"),
-    ("gated", paths.CLOCK_GATE, "hold_rising"),
-    ("reset", paths.RESET_FLOP, "recovery_rising"),
-    ("reset", paths.RESET_FLOP, "removal_rising"),
+@pytest.mark.parametrize("name, cell, timing_type, pin", [
+    ("ff2latch", paths.LATCH, "setup_falling", None),
+    ("ff2latch", paths.LATCH, "hold_falling", None),
+    ("gated", paths.CLOCK_GATE, "setup_rising", None),
+    ("gated", paths.CLOCK_GATE, "hold_rising", None),
+    ("reset", paths.RESET_FLOP, "recovery_rising", None),
+    ("reset", paths.RESET_FLOP, "removal_rising", None),
+    ("scan", paths.SCAN_FLOP, "setup_rising", "SCD"),
+    ("scan", paths.SCAN_FLOP, "hold_rising", "SCD"),
 ])
-def test_liberty_without_a_check_fails(tmp_path, name, cell, timing_type):
+def test_liberty_without_a_check_fails(tmp_path, name, cell, timing_type, pin):
     lib = tmp_path / "lacking.lib"
-    lib.write_text(drop_timing(HANDMADE.read_text(), cell, timing_type))
+    lib.write_text(drop_timing(HANDMADE.read_text(), cell, timing_type, pin))
     design = paths.DESIGN[name]
-    text = paths.run_sta(lib, tmp_path, design.script)
+    text = sta_text(lib, tmp_path, design)
     with pytest.raises(paths.ReportError, match="No paths found|no library"):
         design.parse_report(text)
 
@@ -342,7 +369,8 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
 def fake_netlists(folder):
     folder.mkdir()
     ports = {paths.FLOP: "CLK D VGND VNB VPB VPWR Q Q_N", paths.LATCH: "D GATE VGND VNB VPB VPWR Q",
-             paths.CLOCK_GATE: "CLK GATE VGND VNB VPB VPWR GCLK", paths.RESET_FLOP: "CLK D RESET_B VGND VNB VPB VPWR Q"}
+             paths.CLOCK_GATE: "CLK GATE VGND VNB VPB VPWR GCLK", paths.RESET_FLOP: "CLK D RESET_B VGND VNB VPB VPWR Q",
+             paths.SCAN_FLOP: "CLK D SCD SCE VGND VNB VPB VPWR Q"}
     for cell, line in ports.items():
         (folder / f"{cell}.spice").write_text(f".subckt {cell} {line}\n.ends\n")
     return folder
@@ -419,7 +447,7 @@ def handmade_measured(errors):
 
 @pytest.mark.parametrize("error, status", [(0.1001, "fail"), (0.0999, "pass")])
 @pytest.mark.parametrize("name, figure", [("ff2latch", "hold offset fall"), ("gated", "clock fall"),
-                                          ("reset", "removal offset rise")])
+                                          ("reset", "removal offset rise"), ("scan", "arrival fall")])
 def test_run_at_the_bound(tmp_path, error, status, name, figure):
     measured = handmade_measured({name: {figure: error}})
     result = paths.run(load(CONFIG), HANDMADE, tmp_path / "paths.txt", tmp_path / "work", measured=measured)
@@ -431,6 +459,11 @@ def test_run_at_the_bound(tmp_path, error, status, name, figure):
     assert f"Status: {status}" in text
     for design in paths.DESIGNS:
         assert f"{design.name}: {design.title}" in text
+
+    # every design's SDF is written and read back, and the report lists it
+    assert "SDF, written by OpenSTA and read back with every check and delay annotated" in text
+    for name, checks, conditional in (("scan", 24, 16), ("enable", 8, 4), ("reset", 6, 0)):
+        assert re.search(rf"^{name} +{checks} +{conditional}  \S+{name}\.sdf$", text, re.MULTILINE), name
 
 
 @pytest.mark.parametrize("designs", [paths.DESIGNS, paths.DESIGNS[::-1]], ids=["in order", "reversed"])
@@ -476,7 +509,7 @@ class FakePath:
     @staticmethod
     def measure(waves, index, rising, bench, tstop, launch):
         return {"setup": 300 * PS, "hold": 310 * PS, "rise": 150 * PS, "fall": 160 * PS, "recovery": 320 * PS,
-                "arrival": 350 * PS}
+                "arrival": 350 * PS, "wire": 9 * PS}
 
     def judge(self, waves, index, kind, rising, bench, tstop, measured):
         offset = waves[index].offset
@@ -493,7 +526,7 @@ BOUNDARIES = {"setup": 435.03 * PS, "hold": 409.47 * PS, "hold from new": 400.21
 
 
 # the first round holds both ends of every search and the references; searches of one prior value share ends
-@pytest.mark.parametrize("name, first", [("ff2ff", 6), ("ff2latch", 3), ("gated", 3)])
+@pytest.mark.parametrize("name, first", [("ff2ff", 6), ("ff2latch", 3), ("gated", 3), ("scan", 6)])
 def test_offsets_are_the_passing_ends(monkeypatch, tmp_path, name, first):
     design = paths.DESIGN[name]
     fake = FakePath(monkeypatch, design, BOUNDARIES)
@@ -504,7 +537,8 @@ def test_offsets_are_the_passing_ends(monkeypatch, tmp_path, name, first):
     # setup passes high and hold passes low, and each value is a passing offset within the resolution
     setup = result["setup offset rise"]
     assert BOUNDARIES["setup"] <= setup < BOUNDARIES["setup"] + config.resolution
-    holds = [(entry.kind, result[f"hold offset rise{', FF2 at ' + entry.prior if name == 'ff2ff' else ''}"])
+    both = name in ("ff2ff", "scan")
+    holds = [(entry.kind, result[f"hold offset rise{', FF2 at ' + entry.prior if both else ''}"])
              for entry in design.searches if entry.kind != "setup"]
     for kind, value in holds:
         assert BOUNDARIES[kind] - config.resolution < value <= BOUNDARIES[kind]
@@ -516,9 +550,10 @@ def test_offsets_are_the_passing_ends(monkeypatch, tmp_path, name, first):
     assert all(len(copies) <= len(design.searches) for copies in fake.runs[1:])
 
 
+@pytest.mark.parametrize("name", ["ff2ff", "scan"])
 @pytest.mark.parametrize("old, new", [(409.47 * PS, 400.21 * PS), (400.21 * PS, 409.47 * PS)])
-def test_hold_offset_is_the_least_over_both_prior_values(monkeypatch, tmp_path, old, new):
-    design = paths.DESIGN["ff2ff"]
+def test_hold_offset_is_the_least_over_both_prior_values(monkeypatch, tmp_path, old, new, name):
+    design = paths.DESIGN[name]
     FakePath(monkeypatch, design, dict(BOUNDARIES, **{"hold": old, "hold from new": new}))
     result = paths.measure_edge(design, "fall", None, search_config(), tmp_path)
     lesser = "old" if old < new else "new"
@@ -671,7 +706,8 @@ def make_bench(**changes):
     ports = {paths.FLOP: ("CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"),
              paths.LATCH: ("D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"),
              paths.CLOCK_GATE: ("CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"),
-             paths.RESET_FLOP: ("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q")}
+             paths.RESET_FLOP: ("CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"),
+             paths.SCAN_FLOP: ("CLK", "D", "SCD", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q")}
     values = dict(models="", options="", netlists={cell: Path(f"{cell}.spice") for cell in ports}, ports=ports,
                   vdd=1.8, temperature=25.0, levels=None, thresholds=thresholds(), tran_options=load(CONFIG).options,
                   constraint_load=2e-15, wire_cap=5e-15, clock_transition=0.05e-9, data_transition=0.05e-9)
@@ -763,7 +799,7 @@ def test_reset_copy_sets_clears_and_releases():
 
 @pytest.mark.parametrize("offsets", [(-1.0e-9, 0.5e-9), (0.5e-9, -1.0e-9)])
 @pytest.mark.parametrize("name, tail", [("ff2latch", paths.WINDOW), ("gated", paths.CLOCK_HIGH + paths.WINDOW),
-                                        ("reset", paths.WINDOW)])
+                                        ("reset", paths.WINDOW), ("scan", paths.WINDOW)])
 def test_deck_launch_and_stop_follow_the_extreme_offsets(monkeypatch, tmp_path, offsets, name, tail):
     decks = []
     monkeypatch.setattr(paths, "run_deck", lambda text, *args, **kwargs: decks.append(text) or {})
@@ -904,13 +940,15 @@ def test_reference_copy_must_pass():
     ("gated", "clock rise", 2.0),
     ("gated", "clock fall", 0.5),
     ("reset", "arrival rise", 0.5),
+    ("scan", "arrival fall", 2.0),
 ])
 def test_hand_lookup_catches_a_factor_of_two(name, figure, factor):
     design = paths.DESIGN[name]
-    sta = design.parse_report(report_text(name))
-    paths.check_hand(design, sta, HANDMADE)
+    text = report_text(name)
+    sta = design.parse_report(text)
+    paths.check_hand(design, sta, HANDMADE, text=text)
     with pytest.raises(paths.PathError, match=f"{name}: OpenSTA's {figure}"):
-        paths.check_hand(design, dict(sta, **{figure: sta[figure] * factor}), HANDMADE)
+        paths.check_hand(design, dict(sta, **{figure: sta[figure] * factor}), HANDMADE, text=text)
 
 
 def test_hand_reset_lookup_uses_the_rise_capacitance(tmp_path):
@@ -949,7 +987,8 @@ def test_exchanged_constraints_fail(tmp_path):
 
     # exchange setup and hold of both clock edges by text
     text = liberty.read_text()
-    missing = [cell for cell in (paths.FLOP, paths.LATCH, paths.CLOCK_GATE, paths.RESET_FLOP)
+    missing = [cell for cell in (paths.FLOP, paths.LATCH, paths.CLOCK_GATE, paths.RESET_FLOP, paths.SCAN_FLOP,
+                                 paths.ENABLE_FLOP)
                if f"cell (\"{cell}\")" not in text]
     if missing:
         pytest.fail(f"{liberty} lacks {', '.join(missing)}, so the gate cannot run")
@@ -1023,3 +1062,447 @@ def drop_gate_lookup(tmp_path):
     lib = tmp_path / "nogclk.lib"
     lib.write_text(drop_timing(HANDMADE.read_text(), paths.CLOCK_GATE, "combinational"))
     return lib
+
+
+# scan-shift wire and its SPEF
+
+
+def test_wire_by_hand():
+    wire = paths.Wire(2000.0, 5e-15, 2)
+    resistors, capacitors = wire.elements(["a", "b", "c"])
+    assert resistors == [("a", "b", 1000.0), ("b", "c", 1000.0)]
+    assert capacitors == [("a", 1.25e-15), ("b", 2.5e-15), ("c", 1.25e-15)]
+
+    # 1 kOhm into 2.5 fF and the far pin, then 1 kOhm into 1.25 fF and the pin: 2 kOhm times (2.5 fF + pin)
+    assert wire.elmore(2e-15) == pytest.approx(1000 * 5.75e-15 + 1000 * 3.25e-15, abs=1e-18)
+    assert wire.elmore(2e-15) == pytest.approx(9e-12, abs=1e-18)
+
+    # three segments of 1 kOhm into 1, 2, 2 and 1 fF: 5, 3 and 1 ps
+    assert paths.Wire(3000.0, 6e-15, 3).elmore(0.0) == pytest.approx(9e-12, abs=1e-18)
+    with pytest.raises(paths.PathError, match="needs 3 nodes, not 2"):
+        wire.elements(["a", "c"])
+
+
+def spef_values(text):
+    """Resistors and capacitors of the SPEF's one net, in ohms and farads, by node names."""
+    section = None
+    resistors, capacitors = {}, {}
+    for line in text.splitlines():
+        if line in ("*CAP", "*RES", "*END", "*CONN"):
+            section = line
+            continue
+        words = line.split()
+        if section == "*CAP":
+            capacitors[words[1]] = float(words[2]) * 1e-15
+        elif section == "*RES":
+            resistors[(words[1], words[2])] = float(words[3])
+    return resistors, capacitors
+
+
+def deck_values(lines):
+    resistors, capacitors = {}, {}
+    for line in lines:
+        words = line.split()
+        if line.startswith("rwire"):
+            resistors[(words[1], words[2])] = float(words[3])
+        elif line.startswith("cwire"):
+            assert words[2] == "0"
+            capacitors[words[1]] = float(words[3])
+    return resistors, capacitors
+
+
+def test_spef_numbers_are_the_decks():
+    spef = paths.spef_text(paths.scan_wire())
+    lines = paths.DESIGN["scan"].copy_lines(0, paths.Copy("old", 0.2e-9), True, make_bench(),
+                                            paths.LAUNCH).splitlines()
+    print(spef)
+    print("\n".join(lines))
+
+    # one point by hand: the first half of the 2 kOhm wire and the 5 fF wire's middle quarter pair
+    assert "1 launch:Q path:1 1000" in spef.splitlines()
+    assert "rwire1_0 q1_0 w1_0 1000" in lines
+    assert "2 path:1 2.5" in spef.splitlines()
+    assert "cwire1_0 w1_0 0 2.5e-15" in lines
+
+    # every element, with the SPEF's nodes named as the deck's
+    nodes = {"launch:Q": "q1_0", "path:1": "w1_0", "capture:SCD": "d2_0"}
+    resistors, capacitors = spef_values(spef)
+    deck_resistors, deck_capacitors = deck_values(lines)
+    assert {(nodes[a], nodes[b]): ohms for (a, b), ohms in resistors.items()} == deck_resistors
+    assert {nodes[node]: farads for node, farads in capacitors.items()} == pytest.approx(deck_capacitors, abs=1e-21)
+    assert sum(deck_resistors.values()) == paths.SCAN_RESISTANCE
+    assert sum(deck_capacitors.values()) == pytest.approx(paths.WIRE_CAP, abs=1e-21)
+    assert "*D_NET path 5" in spef.splitlines()
+
+
+def test_spef_sample_is_the_generators():
+    sample = (SAMPLES / "paths_scan.spef").read_text()
+    assert sample.startswith("// Generated by bistable.paths.spef_text")
+    assert sample == paths.spef_text(paths.scan_wire())
+
+
+def test_scan_copy_shifts_through_the_wire():
+    design = paths.DESIGN["scan"]
+    for rising, old in ((True, "vgnd"), (False, "vpwr")):
+        lines = design.copy_lines(2, paths.Copy("new", 0.3e-9), rising, make_bench(), paths.LAUNCH).splitlines()
+        print("\n".join(lines))
+        assert lines[0] == "* copy 2, FF2 at the new value, offset 300.000 ps"
+
+        # both flops in shift mode, D at SCD's old level, the launch SCD from the data source
+        assert f"xlaunch_2 clk1_2 {old} d1_2 vpwr vgnd vgnd vpwr vpwr q1_2 {paths.SCAN_FLOP}" in lines
+        assert f"xcapture_2 clk2_2 {old} d2_2 vpwr vgnd vgnd vpwr vpwr q2_2 {paths.SCAN_FLOP}" in lines
+        assert [line for line in lines if line.startswith(("rwire", "cwire"))] == [
+            "rwire1_2 q1_2 w1_2 1000", "rwire2_2 w1_2 d2_2 1000",
+            "cwire0_2 q1_2 0 1.25e-15", "cwire1_2 w1_2 0 2.5e-15", "cwire2_2 d2_2 0 1.25e-15"]
+        assert "cload_2 q2_2 0 2e-15" in lines
+        assert crossings(source(lines, "vclk2_2"))[-1] == pytest.approx(paths.LAUNCH + 0.3e-9)
+
+
+def test_scan_deck_saves_the_launch_output(monkeypatch, tmp_path):
+    decks = []
+    monkeypatch.setattr(paths, "run_deck", lambda text, folder, name, vectors, tstop: decks.append(vectors) or {})
+    paths.simulate(paths.DESIGN["scan"], [paths.Copy("old", 0.0)], True, make_bench(), tmp_path, "round00")
+    assert decks == [["v(clk1_0)", "v(clk2_0)", "v(d2_0)", "v(q2_0)", "v(q1_0)"]]
+
+
+def test_wire_delay_from_the_waves():
+    setting = SimpleNamespace(levels=levels())
+    waves = waves_of(q1=step(4.0, True), d2=step(4.009, True))
+    assert paths.wire_delay(waves, 0, True, setting, 3.6e-9) == pytest.approx(9 * PS, abs=1e-15)
+    flat = waves_of(q1=step(4.0, True), d2=[(0.0, 0.0), (6.0, 0.0)])
+    with pytest.raises(paths.MeasurementError, match="capture pin never crossed"):
+        paths.wire_delay(flat, 0, True, setting, 3.6e-9)
+    with pytest.raises(paths.MeasurementError, match="launch flop's Q never crossed"):
+        paths.wire_delay(waves, 0, False, setting, 3.6e-9)
+
+
+def spef_case(tmp_path, old, new):
+    text = paths.spef_text(paths.scan_wire())
+    assert old in text
+    path = tmp_path / "case.spef"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def scan_with_spef(tmp_path, spef):
+    design = paths.DESIGN["scan"]
+    text = paths.run_sta(HANDMADE, tmp_path / "sta", design.script, inputs={"BISTABLE_SPEF": str(spef)})
+    sta = design.parse_report(text)
+    paths.check_hand(design, sta, HANDMADE, text=text)
+    return sta
+
+
+def test_scan_with_its_own_spef_passes(tmp_path):
+    sta = scan_with_spef(tmp_path, spef_case(tmp_path, "*END", "*END"))
+    assert sta["arrival rise"] == pytest.approx(388.2 * PS, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("old, new, error, message", [
+    ("*RES\n", "*RESX\n", paths.PathError, "sta exited 1"),
+    ("*END\n", "", paths.PathError, "sta exited 1"),
+    ("3 capture:SCD 1.25", "3 capture:SCX 1.25", paths.ReportError, "OpenSTA warned: Warning .*capture:SCX not found"),
+    ("*C_UNIT 1 FF", "*C_UNIT 1 PF", paths.PathError, "scan: OpenSTA's arrival rise"),
+    ("*R_UNIT 1 OHM", "*R_UNIT 1 KOHM", paths.PathError, "scan: OpenSTA's arrival rise"),
+    ("path:1 capture:SCD 1000", "path:1 capture:SCD 2000", paths.PathError, "scan: OpenSTA's wire rise"),
+], ids=["syntax", "truncated", "unknown pin", "pF", "kOhm", "doubled resistor"])
+def test_garbled_spef_fails(tmp_path, old, new, error, message):
+    with pytest.raises(error, match=message):
+        scan_with_spef(tmp_path, spef_case(tmp_path, old, new))
+
+
+def test_missing_spef_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="sta exited 1"):
+        scan_with_spef(tmp_path, tmp_path / "nokit.spef")
+    assert "cannot read file" in (tmp_path / "sta" / "scan.txt").read_text()
+    design = paths.DESIGN["scan"]
+    with pytest.raises(paths.PathError, match="sta exited 1"):
+        paths.run_sta(HANDMADE, tmp_path / "unset", design.script)
+
+
+@pytest.mark.parametrize("where", ["== units", "== hold fall"])
+def test_warning_fails_the_scan_report(where):
+    text = report_text("scan").replace(where, f"Warning 1647: scan.spef line 20, pin capture:SCX not found.\n{where}")
+    with pytest.raises(paths.ReportError, match="OpenSTA warned: Warning 1647"):
+        paths.DESIGN["scan"].parse_report(text)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("^ capture/SCD", "v capture/SCD", "capture/SCD"),
+    ("0.1170    0.0087    0.3882 ^ capture/SCD", "0.1170    0.0O87    0.3882 ^ capture/SCD", "unparsed"),
+    ("-0.1282    9.8718   library setup time", "-0.1282    9.8718   library setup", "library setup time"),
+])
+def test_garbled_scan_report_fails(old, new, message):
+    text = report_text("scan")
+    assert old in text
+    with pytest.raises(paths.ReportError, match=message):
+        paths.DESIGN["scan"].parse_report(text.replace(old, new, 1))
+
+
+def test_scan_wire_delays_of_the_checks_must_agree():
+    design = paths.DESIGN["scan"]
+    text = report_text("scan")
+    assert design.pieces(text) == pytest.approx({"wire rise": 8.7 * PS, "wire fall": 9.1 * PS}, abs=1e-16)
+
+    # the hold report of the rising edge with a wire 0.2 ps longer, and the arrival to match
+    head, _, tail = text.partition("== hold rise\n")
+    tail = tail.replace("0.0087    0.3882 ^ capture/SCD", "0.0089    0.3884 ^ capture/SCD", 1)
+    with pytest.raises(paths.ReportError, match="rise: the wire delays"):
+        design.pieces(head + "== hold rise\n" + tail)
+
+
+def scan_hand():
+    design = paths.DESIGN["scan"]
+    return design, design.hand(HANDMADE)
+
+
+@pytest.mark.parametrize("name, shift, passes", [
+    ("arrival rise", -4.99, True), ("arrival rise", -5.01, False),
+    ("arrival fall", 0.49, True), ("arrival fall", 0.51, False),
+    ("wire rise", -0.99, True), ("wire rise", -1.01, False),
+    ("wire fall", 0.49, True), ("wire fall", 0.51, False),
+])
+def test_scan_hand_window_just_either_side(name, shift, passes):
+    design, hand = scan_hand()
+    assert hand == pytest.approx({"arrival rise": 392.52 * PS, "arrival fall": 375.14 * PS,
+                                  "wire rise": 8.8 * PS, "wire fall": 9.2 * PS}, abs=0.01 * PS)
+    sta = dict(hand, **{name: hand[name] + shift * PS})
+    if passes:
+        paths.check_hand(design, sta, HANDMADE)
+    else:
+        with pytest.raises(paths.PathError, match=f"scan: OpenSTA's {name} .* outside"):
+            paths.check_hand(design, sta, HANDMADE)
+
+
+def test_scan_hand_lookup_needs_the_wire_delay():
+    design = paths.DESIGN["scan"]
+    sta = design.parse_report(report_text("scan"))
+    with pytest.raises(paths.PathError, match="OpenSTA gives no wire rise"):
+        paths.check_hand(design, sta, HANDMADE)
+
+
+def test_scan_hand_lookup_uses_each_edges_pin_capacitance(tmp_path):
+    # SCD's rise capacitance is 1.9 fF and its fall capacitance 2.1 fF
+    design, hand = scan_hand()
+    assert hand["wire rise"] == pytest.approx(2000 * (2.5e-15 + 1.9e-15), abs=1e-18)
+    assert hand["wire fall"] == pytest.approx(2000 * (2.5e-15 + 2.1e-15), abs=1e-18)
+    lib = tmp_path / "nocap.lib"
+    lib.write_text(HANDMADE.read_text().replace("rise_capacitance : 0.0019;", ""))
+    with pytest.raises(paths.PathError, match="pin SCD has no rise_capacitance"):
+        design.hand(lib)
+
+
+# SDF
+
+
+def test_sdf_of_every_design_reads_back(tmp_path):
+    expected = {"ff2ff": (8, 0), "ff2latch": (8, 0), "gated": (12, 0), "reset": (6, 0), "scan": (24, 16),
+                "enable": (8, 4)}
+    assert [design.name for design in paths.SDF_DESIGNS] == list(expected)
+    for design in paths.SDF_DESIGNS:
+        result = paths.check_sdf(design, HANDMADE, tmp_path)
+        print(design.name, result)
+        assert (result["checks"], result["conditional"]) == expected[design.name]
+        text = Path(result["path"]).read_text()
+        assert text.startswith("// Generated by bistable.paths.write_sdf (bistable/paths.py, sta/sdf_write.tcl) "
+                               "with OpenSTA write_sdf from handmade_scan.lib; do not edit.\n(DELAYFILE\n")
+        assert "(DATE" not in text
+        assert all(missing == 0 for table in result["annotation"].values() for _, _, missing in table.values())
+
+    # the scan wire's Elmore delay stands in the SDF as the interconnect of the path net
+    scan = (tmp_path / "scan" / "scan.sdf").read_text()
+    assert "(INTERCONNECT launch/Q capture/SCD (0.0087::0.0087) (0.0091::0.0091))" in scan
+
+
+def test_sdf_checks_by_hand():
+    checks = paths.sdf_checks((CASES / "sdf_scan.sdf").read_text())
+    assert len(checks) == 24
+    key = ("capture", paths.SCAN_FLOP, "SETUP", "posedge", "D", "SCE == 1'b0", "posedge", "CLK")
+    assert dict(checks)[key] == (0.1082, 0.1082)
+    key = ("launch", paths.SCAN_FLOP, "HOLD", "negedge", "SCE", None, "posedge", "CLK")
+    assert dict(checks)[key] == (-0.07, -0.07)
+
+
+def test_liberty_checks_by_hand():
+    expected = paths.liberty_checks(HANDMADE)
+    assert sum(expected[paths.SCAN_FLOP].values()) == 12
+    assert expected[paths.SCAN_FLOP][("SETUP", "negedge", "SCD", "SCE==1'b1", "posedge", "CLK")] == 1
+    assert expected[paths.ENABLE_FLOP][("HOLD", "posedge", "D", "DE==1'b1", "posedge", "CLK")] == 1
+    assert expected[paths.LATCH][("SETUP", "negedge", "D", None, "negedge", "GATE")] == 1
+
+    # recovery and removal are rise_constraint tables only, so RESET_B has no negedge check
+    assert sorted(key for key in expected[paths.RESET_FLOP]) == [
+        ("RECOVERY", "posedge", "RESET_B", None, "posedge", "CLK"),
+        ("REMOVAL", "posedge", "RESET_B", None, "posedge", "CLK")]
+
+
+def test_liberty_checks_need_the_library(tmp_path):
+    with pytest.raises(paths.SdfError, match="cannot read"):
+        paths.liberty_checks(tmp_path / "nokit.lib")
+    garbage = tmp_path / "garbage.lib"
+    garbage.write_text("library (nokit) {\n  cell (x) {\n")
+    with pytest.raises(paths.SdfError, match="cannot be read"):
+        paths.liberty_checks(garbage)
+    odd = tmp_path / "odd.lib"
+    odd.write_text(HANDMADE.read_text().replace("timing_type : recovery_rising;", "timing_type : recovery_sideways;"))
+    with pytest.raises(paths.SdfError, match="recovery_sideways, which no SDF check stands for"):
+        paths.liberty_checks(odd)
+
+
+CAPTURE_SETUP = "    (SETUP (COND SCE == 1'b0 (posedge D)) (COND SCE == 1'b0 (posedge CLK)) (0.1082::0.1082))\n"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("(0.1082::0.1082))\n", "(0.1082::0.1082)\n", "ends inside a group"),
+    ("(TIMESCALE 1ns)\n", "(TIMESCALE 1ns))\n", "closes a group that it never opened"),
+    ("(0.1082::0.1082)", "(0.1O82::0.1082)", "unreadable value"),
+    ("(0.1082::0.1082)", "(0.1082)", "unreadable value"),
+(CAPTURE_SETUP, CAPTURE_SETUP.replace("1'b0", "1'b1"),
+     r"missing SETUP posedge D SCE==1'b0 .*; unexpected SETUP posedge D SCE==1'b1"),
+    (CAPTURE_SETUP, "    (SETUP (posedge D) (posedge CLK) (0.1082::0.1082))\n",
+     r"missing SETUP posedge D SCE==1'b0 posedge CLK; unexpected SETUP posedge D None posedge CLK"),
+    ("(COND SCE == 1'b0 (posedge CLK)) (0.1082", "(COND SCE == 1'b1 (posedge CLK)) (0.1082",
+     "COND SCE == 1'b0 on the data and SCE == 1'b1 on the clock"),
+    (CAPTURE_SETUP, "", r"capture \(sky130_fd_sc_hd__sdfxtp_1\): missing SETUP posedge D"),
+    (CAPTURE_SETUP, CAPTURE_SETUP * 2, "unexpected SETUP posedge D"),
+    ("(negedge SCD)", "(negedge SCX)", "unexpected HOLD negedge SCX"),
+    ("(SETUP (posedge SCE)", "(SETUPHOLD (posedge SCE)", "unreadable timing check"),
+    ('(CELLTYPE "sky130_fd_sc_hd__sdfxtp_1")', '(CELLTYPE "nokit")', "nokit is not in the library"),
+    ('  (CELLTYPE "sky130_fd_sc_hd__sdfxtp_1")\n', "", "lacks its CELLTYPE"),
+    ("(DELAYFILE", "(DELAYFYLE", "not one DELAYFILE group"),
+], ids=["unclosed", "unopened", "value", "one value", "cond swapped", "cond dropped", "cond split", "dropped",
+        "doubled", "unknown pin", "setuphold", "cell", "no celltype", "delayfile"])
+def test_garbled_sdf_fails(old, new, message):
+    text = (CASES / "sdf_scan.sdf").read_text()
+    assert old in text
+    with pytest.raises(paths.SdfError, match=message):
+        paths.compare_sdf(paths.sdf_checks(text.replace(old, new, 1)), paths.liberty_checks(HANDMADE))
+
+
+def test_sdf_case_matches_the_library():
+    paths.compare_sdf(paths.sdf_checks((CASES / "sdf_scan.sdf").read_text()), paths.liberty_checks(HANDMADE))
+
+
+@pytest.mark.parametrize("old, new, error, message", [
+    (CAPTURE_SETUP, CAPTURE_SETUP.replace("1'b0", "1'b1"), paths.ReportError,
+     "OpenSTA warned: Warning .* setup check not found"),
+    (CAPTURE_SETUP, "", paths.ReportError, "1 of 6 cell setup arcs are not annotated"),
+    ("(negedge SCD)", "(negedge SCX)", paths.ReportError, "OpenSTA warned: Warning .*port SCX not found"),
+    ("(0.1082::0.1082))\n", "(0.1082::0.1082)\n", paths.PathError, "sta exited 1"),
+], ids=["cond swapped", "dropped", "unknown pin", "unclosed"])
+def test_sdf_read_back_fails(tmp_path, old, new, error, message):
+    text = (CASES / "sdf_scan.sdf").read_text()
+    assert old in text
+    sdf = tmp_path / "case.sdf"
+    sdf.write_text(text.replace(old, new, 1))
+    with pytest.raises(error, match=message):
+        paths.read_sdf_back(paths.DESIGN["scan"], HANDMADE, sdf, tmp_path)
+
+
+def test_sdf_case_reads_back(tmp_path):
+    result = paths.read_sdf_back(paths.DESIGN["scan"], HANDMADE, CASES / "sdf_scan.sdf", tmp_path)
+    assert result["checks"] == {"cell setup arcs": (6, 6, 0), "cell hold arcs": (6, 6, 0)}
+
+
+def test_missing_sdf_fails(tmp_path):
+    with pytest.raises(paths.PathError, match="sta exited 1"):
+        paths.read_sdf_back(paths.DESIGN["scan"], HANDMADE, tmp_path / "nokit.sdf", tmp_path)
+    assert "cannot read file" in (tmp_path / "sdf_read.txt").read_text()
+
+
+def test_sdf_not_written_fails(tmp_path, monkeypatch):
+    # an OpenSTA run that ends cleanly without writing the file
+    monkeypatch.setattr(paths, "run_sta", lambda *args, **kwargs: "== units\n time 1ns\n capacitance 1pF\n== end\n")
+    with pytest.raises(paths.SdfError, match="OpenSTA wrote no SDF for scan"):
+        paths.write_sdf(paths.DESIGN["scan"], HANDMADE, tmp_path / "scan.sdf", tmp_path)
+
+
+def test_sdf_of_a_cell_missing_from_the_library_fails(tmp_path):
+    other = tmp_path / "other.lib"
+    other.write_text(HANDMADE.read_text().replace(f"cell ({paths.ENABLE_FLOP})", "cell (other)"))
+    with pytest.raises(paths.ReportError, match="OpenSTA warned: .*black box"):
+        paths.check_sdf(paths.SDF_DESIGNS[-1], other, tmp_path)
+
+
+def test_sdf_warning_fails():
+    text = (CASES / "sdf_read_scan.txt").read_text()
+    paths.report_sections(text, ["checks", "delays"], strict=True)
+    warned = "Warning 192: scan.sdf line 47, cell sky130_fd_sc_hd__sdfxtp_1 D -> CLK setup check not found.\n" + text
+    with pytest.raises(paths.ReportError, match="OpenSTA warned: Warning 192"):
+        paths.report_sections(warned, ["checks", "delays"], strict=True)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell setup arcs                       6           6           0",
+     "cell setup arcs                       6           5           1", "1 of 6 cell setup arcs are not annotated"),
+    ("cell setup arcs                       6           6           0",
+     "cell setup arcs                       6           6           1", "counts of cell setup arcs do not add up"),
+    ("cell setup arcs                       6           6           0",
+     "cell setup arcs                       6           6           O", "unparsed line"),
+    ("                                     12          12           0",
+     "                                     13          13           0", "rows do not add up"),
+    ("Check type                        Total    Annotated   Annotated",
+     "Check kind                        Total    Annotated   Annotated", "unparsed line"),
+])
+def test_garbled_annotation_fails(old, new, message):
+    text = (CASES / "sdf_read_scan.txt").read_text()
+    assert old in text
+    sections = paths.report_sections(text.replace(old, new, 1), ["checks", "delays"], strict=True)
+    with pytest.raises(paths.ReportError, match=message):
+        paths.parse_annotation(sections["checks"], "scan SDF checks")
+
+
+def test_empty_annotation_fails():
+    with pytest.raises(paths.ReportError, match="no annotation table"):
+        paths.parse_annotation(["", "----"], "scan SDF checks")
+
+
+def test_run_with_an_sdf_that_fails_writes_no_report(tmp_path):
+    # no timed design holds the enable flop, so only its SDF finds it missing
+    lib = tmp_path / "lacking.lib"
+    lib.write_text(HANDMADE.read_text().replace(f"cell ({paths.ENABLE_FLOP})", "cell (other)"))
+    with pytest.raises(paths.ReportError, match="black box"):
+        paths.run(load(CONFIG), lib, tmp_path / "paths.txt", tmp_path / "work", measured=handmade_measured({}))
+    assert not (tmp_path / "paths.txt").exists()
+
+
+def sdf_entries(name):
+    """Timing checks of a committed SDF sample, keyed without instance and value."""
+    text = (SAMPLES / f"paths_{name}.sdf").read_text()
+    assert text.startswith("// Generated by bistable.paths.write_sdf (bistable/paths.py, sta/sdf_write.tcl) with "
+                           "OpenSTA write_sdf from ")
+    checks = paths.sdf_checks(text)
+    assert all(math.isfinite(value) for _, values in checks for value in values)
+    return {key[1:] for key, _ in checks}
+
+
+@pytest.mark.parametrize("name, cell, entries", [
+    ("scan", paths.SCAN_FLOP, [(check, edge, pin, condition)
+                               for check in ("SETUP", "HOLD") for edge in ("posedge", "negedge")
+                               for pin, condition in (("D", "SCE == 1'b0"), ("SCD", "SCE == 1'b1"), ("SCE", None))]),
+    ("enable", paths.ENABLE_FLOP, [(check, edge, pin, condition)
+                                   for check in ("SETUP", "HOLD") for edge in ("posedge", "negedge")
+                                   for pin, condition in (("D", "DE == 1'b1"), ("DE", None))]),
+    ("reset", paths.RESET_FLOP, [("RECOVERY", "posedge", "RESET_B", None), ("REMOVAL", "posedge", "RESET_B", None)]),
+])
+def test_sdf_sample_holds_the_checks(name, cell, entries):
+    found = sdf_entries(name)
+    print("\n".join(" ".join(str(word) for word in key) for key in sorted(found, key=str)))
+    for check, edge, pin, condition in entries:
+        assert (cell, check, edge, pin, condition, "posedge", "CLK") in found, (check, edge, pin, condition)
+
+    # the listed pins have no other check, so RESET_B is released rising only
+    pins = {pin for _, _, pin, _ in entries}
+    assert {key[1:5] for key in found if key[0] == cell and key[3] in pins} == set(entries)
+
+
+def test_sdf_samples_are_current(tmp_path):
+    liberty = Path(os.environ.get("BISTABLE_RELEASE_LIBERTY", RELEASE_LIBERTY))
+    text = liberty.read_text()
+    missing = [cell for cell in (paths.SCAN_FLOP, paths.ENABLE_FLOP, paths.RESET_FLOP)
+               if f'cell ("{cell}")' not in text]
+    if missing:
+        pytest.fail(f"{liberty} lacks {', '.join(missing)}, so the samples cannot be made from it")
+    written = paths.write_samples(liberty, tmp_path / "samples", work_dir=tmp_path / "work")
+    for path in written + [str(tmp_path / "samples" / "paths_scan.spef")]:
+        name = Path(path).name
+        assert Path(path).read_text() == (SAMPLES / name).read_text(), f"{name} is stale; write_samples makes it"

@@ -2,6 +2,7 @@
 
 import copy
 import json
+import math
 import re
 import shutil
 from pathlib import Path
@@ -666,3 +667,381 @@ def test_reset_record_unlike_its_kind(case, tmp_path, capsys):
     assert re.search(message, err), err
     assert not (tmp_path / "lib").exists()
 
+
+
+# Conditions of an arc and the side states it was solved in
+
+CONDITIONS = {
+    "!SCE": "SCE == 1'b0",
+    "SCE": "SCE == 1'b1",
+    "DE": "DE == 1'b1",
+    " ( SCE ) ": "SCE == 1'b1",
+    "!(SCE)": "SCE == 1'b0",
+    "D&!SCE": "D == 1'b1 && SCE == 1'b0",
+    "(D&!SCE) | (SCD&SCE)": "D == 1'b1 && SCE == 1'b0 || SCD == 1'b1 && SCE == 1'b1",
+    "(D|SCD)&SCE": "(D == 1'b1 || SCD == 1'b1) && SCE == 1'b1",
+    "!(D|SCD)": "!(D == 1'b1 || SCD == 1'b1)",
+}
+
+
+@pytest.mark.parametrize("when", sorted(CONDITIONS))
+def test_condition_and_its_sdf_form(when):
+    tree = store.parse_when(when)
+    assert store.sdf_condition(tree) == CONDITIONS[when]
+    print(f"{when!r} -> {CONDITIONS[when]!r}")
+
+
+@pytest.mark.parametrize("levels, holds", [({"D": 1, "SCD": 0, "SCE": 0}, True), ({"D": 0, "SCD": 1, "SCE": 0}, False),
+                                          ({"D": 0, "SCD": 1, "SCE": 1}, True), ({"D": 1, "SCD": 0, "SCE": 1}, False)])
+def test_condition_evaluated(levels, holds):
+    tree = store.parse_when("(D&!SCE) | (SCD&SCE)")
+    assert store.condition_pins(tree) == {"D", "SCD", "SCE"}
+    assert store.condition_holds(tree, levels) is holds
+
+
+GARBLED_CONDITIONS = {
+    "(!SCE": "unbalanced parenthesis",
+    "!SCE)": "unbalanced parenthesis",
+    "(SCE))": "unbalanced parenthesis",
+    "SCE+D": "holds '\\+'",
+    "SCE*D": "holds '\\*'",
+    "SCE^D": "holds '\\^'",
+    "SCE'": "holds \"'\"",
+    "~SCE": "holds '~'",
+    "SCE == 1'b0": "holds '='",
+    "SCE D": "'D' after a whole condition",
+    "SCE&&D": "'&' where a pin",
+    "!": "its end where a pin",
+    "": "is empty",
+    "1": "holds '1'",
+}
+
+
+@pytest.mark.parametrize("when", sorted(GARBLED_CONDITIONS))
+def test_garbled_condition_refused(when):
+    with pytest.raises(store.StoreError, match=GARBLED_CONDITIONS[when]) as caught:
+        store.parse_when(when)
+    print(caught.value)
+
+
+SCAN_CELL = "sky130_fd_sc_hd__sdfxtp_1"
+ENABLE_CELL = "sky130_fd_sc_hd__edfxtp_1"
+CI_CONFIG = ROOT / "configs" / "ci.toml"
+
+
+def ci_record(cell):
+    path = CI_RESULTS / f"{cell}.json"
+    if not path.is_file():
+        pytest.fail(f"{path} does not exist; run `make ci-library` before the tests")
+    return json.loads(path.read_text())
+
+
+def constraint_arc(data, pin, timing_type):
+    return next(arc for arc in data["timing"] if arc["kind"] == "constraint" and arc["pin"] == pin
+                and arc["timing_type"] == timing_type)
+
+
+def holds(when, levels):
+    """WHEN evaluated on its own, apart from the store's parser."""
+    expression = when.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return bool(eval(expression, {"__builtins__": {}}, {pin: bool(level) for pin, level in levels.items()}))
+
+
+def test_conditions_agree_with_side_states_in_the_ci_store():
+    run = config.load(CI_CONFIG)
+    conditional = sided = 0
+    for cell in run.cells:
+        path = CI_RESULTS / f"{cell}.json"
+        data = store.read(path) if path.is_file() else ci_record(cell)
+
+        # check it against its kind, with the run's own provenance so that only the cell is judged
+        store.check_run(data, run, data["provenance"]["fields"], path)
+        spec = arcs.cell_spec(cell)
+        for wanted in spec.constraint_arcs:
+            arc = constraint_arc(data, wanted.pin, wanted.timing_type)
+            assert (arc["when"], arc["sdf_cond"]) == (wanted.when, wanted.sdf_cond)
+            sides = arc.get("sides", [])
+            assert [side["side"] for side in sides] == [side.label for side in wanted.sides if side is not None]
+            sided += bool(sides)
+            if arc["when"] is None:
+                continue
+            conditional += 1
+            named = set(re.findall(r"\w+", arc["when"]))
+            assert sides, f"{cell} {arc['pin']} {arc['timing_type']} has a when and no side state"
+            for side in sides:
+                levels = side["levels"]
+                assert all(levels.get(pin) in (0, 1) for pin in named), (cell, arc["pin"], side["side"])
+                assert holds(arc["when"], levels), (cell, arc["pin"], side["side"])
+                print(f"{cell} {arc['pin']} {arc['timing_type']} when {arc['when']}: side {side['side']} "
+                      f"holds {levels}")
+    assert conditional == 6 and sided == 10, (conditional, sided)
+    print(f"{conditional} conditional arcs and {sided} arcs with side states agree")
+
+
+def written_entry(arc):
+    return arc["criteria"]["pushout"]["rise_constraint"], arc["tables"]["rise_constraint"]
+
+
+def set_sides_at_origin(arc, first, second):
+    """Entry [0][0] of the pushout rise_constraint: FIRST and SECOND in the two side states, the written one unset."""
+    arc["sides"][0]["criteria"]["pushout"]["rise_constraint"][0][0] = first
+    arc["sides"][1]["criteria"]["pushout"]["rise_constraint"][0][0] = second
+
+
+def larger_written(first, second, written):
+    def edit(data):
+        arc = constraint_arc(data, "SCE", "hold_rising")
+        base = arc["tables"]["rise_constraint"][0][0]
+        set_sides_at_origin(arc, base + first, base + second)
+        for table in written_entry(arc):
+            table[0][0] = base + written
+    return edit
+
+
+def one_step_below(data):
+    arc = constraint_arc(data, "SCE", "hold_rising")
+    base = arc["tables"]["rise_constraint"][0][0]
+    set_sides_at_origin(arc, base - 0.005, base)
+    for table in written_entry(arc):
+        table[0][0] = math.nextafter(base, -math.inf)
+
+
+def scan_d_when(when, sdf_cond=None):
+    def edit(data):
+        arc = constraint_arc(data, "D", "setup_rising")
+        arc["when"] = when
+        if sdf_cond is not None:
+            arc["sdf_cond"] = sdf_cond
+    return edit
+
+
+def scan_d_level(pin, level):
+    def edit(data):
+        levels = constraint_arc(data, "D", "hold_rising")["sides"][0]["levels"]
+        if level is None:
+            del levels[pin]
+        else:
+            levels[pin] = level
+    return edit
+
+
+def scan_sce_level(pin, level):
+    def edit(data):
+        constraint_arc(data, "SCE", "setup_rising")["sides"][1]["levels"][pin] = level
+    return edit
+
+
+def enable_d_level(data):
+    constraint_arc(data, "D", "setup_rising")["sides"][0]["levels"]["DE"] = 0
+
+
+def side_without_pass_fail(data):
+    del constraint_arc(data, "SCE", "setup_rising")["sides"][0]["criteria"]["pass_fail"]
+
+
+def side_row_short(data):
+    constraint_arc(data, "SCE", "setup_rising")["sides"][1]["criteria"]["pass_fail"]["fall_constraint"].pop()
+
+
+def no_sides(data):
+    constraint_arc(data, "SCE", "setup_rising")["sides"] = []
+
+
+# edits that the file's own checks refuse, each on a copy of a CI record
+SIDE_FILE_TAMPERED = {
+    "when SCE on the D arc": (SCAN_CELL, scan_d_when("SCE", "SCE == 1'b1"),
+                              r"setup_rising CLK->D\) side SCE=0: levels .* make when 'SCE' false"),
+    "when SCE on the D arc with sdf_cond left": (SCAN_CELL, scan_d_when("SCE"),
+                                                 r"sdf_cond \"SCE == 1'b0\" is not the SDF form \"SCE == 1'b1\""),
+    "sdf_cond unlike its when": (SCAN_CELL, scan_d_when("!SCE", "SCE == 1'b1"), "is not the SDF form"),
+    "sdf_cond without a when": (SCAN_CELL, scan_d_when(None), "sdf_cond .* is given without a when"),
+    "when garbled": (SCAN_CELL, scan_d_when("(!SCE", "SCE == 1'b0"), "unbalanced parenthesis"),
+    "when with an unknown operator": (SCAN_CELL, scan_d_when("!SCE+D", "SCE == 1'b0"), "holds '\\+'"),
+    "when naming the constrained pin": (SCAN_CELL, scan_d_when("!D", "D == 1'b0"), "names D, a pin of the arc"),
+    "side SCE=1 under when !SCE": (SCAN_CELL, scan_d_level("SCE", 1), "make when '!SCE' false"),
+    "side without SCE under when !SCE": (SCAN_CELL, scan_d_level("SCE", None),
+                                         "names SCE, which the side state does not hold at 0 or 1"),
+    "side SCE old under when !SCE": (SCAN_CELL, scan_d_level("SCE", "old"), "names SCE, which the side state"),
+    "level x": (SCAN_CELL, scan_sce_level("D", "x"), "level 'x' of D is not 0, 1 or \"old\""),
+    "level true": (SCAN_CELL, scan_sce_level("D", True), "level True of D is not 0, 1"),
+    "level 2": (SCAN_CELL, scan_sce_level("SCD", 2), "level 2 of SCD is not 0, 1"),
+    "side holding the constrained pin": (SCAN_CELL, scan_sce_level("SCE", 0), "holds SCE, a pin of the arc itself"),
+    "side holding the output": (SCAN_CELL, scan_sce_level("Q", 0), "holds Q, which is not an input pin"),
+    "side holding an unknown pin": (SCAN_CELL, scan_sce_level("SCX", 0), "holds SCX, which is not an input pin"),
+    "written entry below side 1": (SCAN_CELL, larger_written(0.005, 0.0, 0.0),
+                                   r"entry \[0, 0\] is .*not the larger over the side states .*side D=0 SCD=1"),
+    "written entry below side 2": (SCAN_CELL, larger_written(0.0, 0.005, 0.0),
+                                   r"entry \[0, 0\] is .*not the larger over the side states .*side D=1 SCD=0"),
+    "written entry above both sides": (SCAN_CELL, larger_written(0.0, -0.005, 0.005),
+                                       "not the larger over the side states"),
+    "written entry one step below side 2": (SCAN_CELL, one_step_below,
+                                            r"not the larger over the side states .*side D=1 SCD=0"),
+    "side without its pass_fail tables": (SCAN_CELL, side_without_pass_fail, r"criteria \['pushout'\] are not"),
+    "side table a row short": (SCAN_CELL, side_row_short, r"fall_constraint has \d+ rows for \d+ entries"),
+    "empty sides": (SCAN_CELL, no_sides, "sides must be a list of side states"),
+    "side DE=0 under when DE": (ENABLE_CELL, enable_d_level, "make when 'DE' false"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(SIDE_FILE_TAMPERED))
+def test_side_states_refused(case, tmp_path):
+    cell, edit, message = SIDE_FILE_TAMPERED[case]
+    data = ci_record(cell)
+    edit(data)
+    with pytest.raises(store.StoreError, match=message) as caught:
+        store.read(stored(tmp_path / f"{cell}.json", data))
+    assert cell in str(caught.value)
+    print(caught.value)
+
+
+@pytest.mark.parametrize("first, second", [(0.005, 0.0), (0.0, 0.005)], ids=["side 1 larger", "side 2 larger"])
+def test_larger_side_written(first, second, tmp_path):
+    data = ci_record(SCAN_CELL)
+    larger_written(first, second, max(first, second))(data)
+    arc = constraint_arc(store.read(stored(tmp_path / f"{SCAN_CELL}.json", data)), "SCE", "hold_rising")
+    print(f"written {arc['tables']['rise_constraint'][0][0]} over sides "
+          f"{[side['criteria']['pushout']['rise_constraint'][0][0] for side in arc['sides']]}")
+
+
+def rewritten(arc):
+    """ARC's written tables as the larger over the side states it still holds, as a run would write them."""
+    for criterion, named in arc["criteria"].items():
+        for name in named:
+            named[name] = [[max(side["criteria"][criterion][name][i][j] for side in arc["sides"])
+                            for j in range(len(row))] for i, row in enumerate(named[name])]
+    arc["tables"] = copy.deepcopy(arc["criteria"][arc["criterion"]])
+
+
+def drop_side(pin, timing_type, number):
+    def edit(data):
+        arc = constraint_arc(data, pin, timing_type)
+        del arc["sides"][number]
+        rewritten(arc)
+    return edit
+
+
+def swap_sides(data):
+    arc = constraint_arc(data, "SCE", "setup_rising")
+    arc["sides"].reverse()
+
+
+def drop_sides_key(data):
+    del constraint_arc(data, "SCE", "hold_rising")["sides"]
+
+
+def drop_d_sides_key(data):
+    del constraint_arc(data, "D", "setup_rising")["sides"]
+
+
+def other_levels(data):
+    constraint_arc(data, "SCE", "setup_rising")["sides"][0]["levels"] = {"D": 0, "SCD": 0}
+
+
+def relabelled(data):
+    constraint_arc(data, "SCE", "hold_rising")["sides"][1]["side"] = "D=1 SCD=1"
+
+
+def sides_on_a_reset_flop(data):
+    arc = constraint_arc(data, "D", "setup_rising")
+    arc["sides"] = [{"side": "RESET_B=1", "levels": {"RESET_B": 1}, "criteria": copy.deepcopy(arc["criteria"])}]
+
+
+def no_test_cell(data):
+    del data["test_cell"]
+
+
+def other_test_cell(data):
+    data["test_cell"]["pins"]["SCE"] = "test_scan_in"
+
+
+def enable_flop_with_test_cell(data):
+    data["test_cell"] = {"next_state": "D", "pins": {"DE": "test_scan_enable"}}
+
+
+# edits that leave the file consistent on its own and that only the cell's kind refuses
+SIDE_RUN_TAMPERED = {
+    "SCE side D=1 SCD=0 missing": (SCAN_CELL, drop_side("SCE", "setup_rising", 1),
+                                   r"holds side states \['D=0 SCD=1'\], not \['D=0 SCD=1', 'D=1 SCD=0'\]"),
+    "SCE side D=0 SCD=1 missing": (SCAN_CELL, drop_side("SCE", "hold_rising", 0),
+                                   r"holds side states \['D=1 SCD=0'\], not"),
+    "SCE sides swapped": (SCAN_CELL, swap_sides,
+                          r"holds side states \['D=1 SCD=0', 'D=0 SCD=1'\], not \['D=0 SCD=1', 'D=1 SCD=0'\] "
+                          "in that order"),
+    "SCE sides key missing": (SCAN_CELL, drop_sides_key,
+                              r"constraint arc CLK->SCE hold_rising lacks its side states"),
+    "D sides key missing": (SCAN_CELL, drop_d_sides_key,
+                            r"constraint arc CLK->D setup_rising when !SCE lacks its side states \['SCE=0'\]"),
+    "SCE side with other levels": (SCAN_CELL, other_levels, "side D=0 SCD=1 holds levels"),
+    "SCE side relabelled": (SCAN_CELL, relabelled, r"holds side states \['D=0 SCD=1', 'D=1 SCD=1'\]"),
+    "test_cell missing": (SCAN_CELL, no_test_cell, "test_cell null is not the cell's"),
+    "test_cell with another signal_type": (SCAN_CELL, other_test_cell, "test_cell .* is not the cell's"),
+    "test_cell on the enable flop": (ENABLE_CELL, enable_flop_with_test_cell, "test_cell .* is not the cell's null"),
+    "DE side D=0 Q=1 missing": (ENABLE_CELL, drop_side("DE", "setup_rising", 1),
+                                r"holds side states \['D=1 Q=0'\], not \['D=1 Q=0', 'D=0 Q=1'\]"),
+    "side states on the reset flop": (RESET_CELL, sides_on_a_reset_flop,
+                                      "setup_rising holds side states, and the cell's arc has none"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(SIDE_RUN_TAMPERED))
+def test_side_states_unlike_the_cells(case, tmp_path):
+    cell, edit, message = SIDE_RUN_TAMPERED[case]
+    data = ci_record(cell)
+    edit(data)
+
+    # check that the copy passes on its own, then judge it by its kind under the run's own provenance
+    path = stored(tmp_path / f"{cell}.json", data)
+    data = store.read(path)
+    with pytest.raises(store.StoreError, match=message) as caught:
+        store.check_run(data, config.load(CI_CONFIG), data["provenance"]["fields"], path)
+    assert cell in str(caught.value)
+    print(caught.value)
+
+
+# Orders file beside the release library
+
+def order_records():
+    sides = [{"side": "D=0 SCD=1", "levels": {"D": 0, "SCD": 1}, "criteria": {"pushout": {"rise_constraint": [[0.1]]}}},
+             {"side": "D=1 SCD=0", "levels": {"D": 1, "SCD": 0}, "criteria": {"pushout": {"rise_constraint": [[0.2]]}}}]
+    scan = {"cell": "sky130_fd_sc_hd__sdfxtp_1", "corner": "tt", "provenance": {"hash": "a" * 64}, "timing": [
+        {"kind": "constraint", "pin": "SCE", "related_pin": "CLK", "timing_type": "setup_rising", "when": None,
+         "sdf_cond": None, "variable_1": "constrained_pin_transition", "variable_2": "related_pin_transition",
+         "index_1": [0.01], "index_2": [0.01], "criterion": "pushout", "tables": {}, "sides": sides},
+        {"kind": "constraint", "pin": "D", "related_pin": "CLK", "timing_type": "setup_rising", "when": "!SCE",
+         "sides": sides[:1]},
+        {"kind": "delay", "pin": "Q"},
+    ]}
+    flop = {"cell": "sky130_fd_sc_hd__dfxbp_1", "corner": "tt", "provenance": {"hash": "a" * 64}, "timing": []}
+    return [scan, flop]
+
+
+def test_orders_file_keeps_only_arcs_with_two_orders(tmp_path):
+    extract = store.orders_extract(order_records())
+    assert extract["provenance"] == "a" * 64
+    assert list(extract["cells"]) == ["sky130_fd_sc_hd__sdfxtp_1"]
+    entry, = extract["cells"]["sky130_fd_sc_hd__sdfxtp_1"]["timing"]
+    assert entry["pin"] == "SCE" and "tables" not in entry and len(entry["sides"]) == 2
+    path = tmp_path / "orders.json"
+    store._replace(path, extract)
+    record = store.read_orders(path, "sky130_fd_sc_hd__sdfxtp_1", "tt", "a" * 64)
+    assert record["timing"] == [entry] and record["cell"] == "sky130_fd_sc_hd__sdfxtp_1"
+
+
+def test_orders_file_of_another_run_or_garbled_fails(tmp_path):
+    records = order_records()
+    path = tmp_path / "orders.json"
+    store._replace(path, store.orders_extract(records))
+    with pytest.raises(store.StoreError, match="rebuild both"):
+        store.read_orders(path, "sky130_fd_sc_hd__sdfxtp_1", "tt", "b" * 64)
+    with pytest.raises(store.StoreError, match="no orders of"):
+        store.read_orders(path, "sky130_fd_sc_hd__edfxtp_1", "tt", "a" * 64)
+    with pytest.raises(store.StoreError, match="no orders of"):
+        store.read_orders(path, "sky130_fd_sc_hd__sdfxtp_1", "ff", "a" * 64)
+    path.write_text(path.read_text()[:-20])
+    with pytest.raises(store.StoreError, match="cannot read"):
+        store.read_orders(path, "sky130_fd_sc_hd__sdfxtp_1", "tt", "a" * 64)
+    with pytest.raises(store.StoreError, match="cannot read"):
+        store.read_orders(tmp_path / "missing.json", "sky130_fd_sc_hd__sdfxtp_1", "tt", "a" * 64)
+    records[1]["provenance"] = {"hash": "c" * 64}
+    with pytest.raises(store.StoreError, match="2 runs"):
+        store.orders_extract(records)

@@ -161,8 +161,10 @@ def test_outcomes_are_shared_within_a_side_state_only(fake_probes):
     arc = arcs.ConstraintArc("SCE", "CLK", "setup_rising", "setup_rising")
 
     # two side states at one point, with boundaries far apart in both orders
-    first = tables.ConstraintPoint(arc, True, 0.1e-9, 0.1e-9, 2e-15, side="D=1 SCD=0")
-    second = tables.ConstraintPoint(arc, True, 0.1e-9, 0.1e-9, 2e-15, side="D=0 SCD=1")
+    first = tables.ConstraintPoint(arc, True, 0.1e-9, 0.1e-9, 2e-15,
+                                   side=arcs.Side("D=1 SCD=0", (("D", 1), ("SCD", 0))))
+    second = tables.ConstraintPoint(arc, True, 0.1e-9, 0.1e-9, 2e-15,
+                                    side=arcs.Side("D=0 SCD=1", (("D", 0), ("SCD", 1))))
     assert first.key() != second.key()
     boundaries = {first.key(): (80.05e-12, 20.05e-12), second.key(): (20.15e-12, -40.15e-12)}
     for order in ((first, second), (second, first)):
@@ -214,7 +216,7 @@ def test_release_run_solves_the_ci_sample_first_in_its_order(monkeypatch):
         whole, nothing = tables.split_sample(solved["sample"])
         assert nothing == []
         assert keys(first) == keys(whole)
-        assert len(first) == 4 * sum(len(arc.edges) for arc in spec.constraint_arcs)
+        assert len(first) == 4 * sum(len(arc.edges) * len(arc.sides) for arc in spec.constraint_arcs)
         assert len(first) + len(rest) == sum(len(points) for _, _, points in solved["release"])
 
 
@@ -293,3 +295,95 @@ def test_slowest_refuses_a_missing_or_different_table():
         tables.slowest([], "test")
     with pytest.raises(MeasurementError, match="different tables"):
         tables.slowest([{"Q": {"cell_fall": 0.9, "fall_transition": 0.08}}, {"Q": {"cell_fall": 0.9}}], "test")
+
+
+# Side states of the scan and enable flops
+
+ORDERS = (arcs.Side("D=0 SCD=1", (("D", 0), ("SCD", 1))), arcs.Side("D=1 SCD=0", (("D", 1), ("SCD", 0))))
+
+
+def side_points(arc, values):
+    """Points of a 2 by 2 grid in each order, VALUES[order][edge] in ps at every point."""
+    grid = {"constrained": (0.01, 1.5), "related": (0.01, 0.5)}
+    points = []
+    for side, by_edge in zip(arc.sides, values):
+        for data_rising in arc.edges:
+            for i, constrained in enumerate(grid["constrained"]):
+                for j, related in enumerate(grid["related"]):
+                    point = tables.ConstraintPoint(arc, data_rising, constrained * 1e-9, related * 1e-9, 2e-15,
+                                                   side=side)
+                    value = (by_edge[data_rising] + 10 * i + j) * 1e-12
+                    point.values = {"pushout": value, "pass_fail": value - 30e-12}
+                    points.append(point)
+    return grid, points
+
+
+@pytest.mark.parametrize("larger", [0, 1])
+def test_entry_takes_the_larger_order_at_every_point(larger):
+    from types import SimpleNamespace
+
+    arc = arcs.ConstraintArc("SCE", "CLK", "setup_rising", "SCE_setup_rising", sides=ORDERS)
+    high = {True: 175.0, False: 60.0}
+    low = {True: 75.0, False: 90.0}
+    values = [low, low]
+    values[larger] = high
+    grid, points = side_points(arc, values)
+    config = SimpleNamespace(criteria=SimpleNamespace(table="pushout"))
+    entry = tables.constraint_entry(config, arc, grid, points)
+
+    # rise from the order given 175 ps, fall from the other one's 90 ps, both criteria
+    assert entry["tables"]["rise_constraint"] == [[pytest.approx(0.175), pytest.approx(0.176)],
+                                                  [pytest.approx(0.185), pytest.approx(0.186)]]
+    assert entry["tables"]["fall_constraint"][0][0] == pytest.approx(0.090)
+    assert entry["criteria"]["pass_fail"]["rise_constraint"][1][1] == pytest.approx(0.156)
+    assert [side["side"] for side in entry["sides"]] == ["D=0 SCD=1", "D=1 SCD=0"]
+    assert entry["sides"][larger]["criteria"]["pushout"]["rise_constraint"][0][0] == pytest.approx(0.175)
+    assert entry["sides"][1 - larger]["criteria"]["pushout"]["rise_constraint"][0][0] == pytest.approx(0.075)
+    assert entry["sides"][0]["levels"] == {"D": 0, "SCD": 1}
+    print(f"order {larger} larger: rise {entry['tables']['rise_constraint']}")
+
+
+def test_entry_of_one_side_state_keeps_it():
+    from types import SimpleNamespace
+
+    side = arcs.Side("SCE=0", (("SCE", 0), ("SCD", "old")))
+    arc = arcs.ConstraintArc("D", "CLK", "setup_rising", "setup_rising", "!SCE", "SCE == 1'b0", sides=(side,))
+    grid, points = side_points(arc, [{True: 130.0, False: 200.0}])
+    entry = tables.constraint_entry(SimpleNamespace(criteria=SimpleNamespace(table="pushout")), arc, grid, points)
+    assert entry["when"] == "!SCE" and entry["sdf_cond"] == "SCE == 1'b0"
+    assert entry["sides"] == [{"side": "SCE=0", "levels": {"SCE": 0, "SCD": "old"}, "criteria": entry["criteria"]}]
+
+
+def test_larger_refuses_tables_of_different_shapes():
+    one = {"pushout": {"rise_constraint": [[1.0, 2.0]]}}
+    other = {"pushout": {"rise_constraint": [[1.0]]}}
+    with pytest.raises(tables.CharacterisationError, match="different shapes"):
+        tables.larger([one, other], "SCE setup_rising")
+    with pytest.raises(tables.CharacterisationError, match="no side state"):
+        tables.larger([], "SCE setup_rising")
+
+
+def test_pin_that_cannot_reach_q_fails_the_run_naming_the_point(monkeypatch):
+    from types import SimpleNamespace
+
+    from bistable import config, thresholds
+
+    monkeypatch.chdir(Path(__file__).resolve().parents[1])
+    run = config.load("configs/sky130hd_tt.toml")
+    header = thresholds.read_header(run.corner.liberty_header)
+    spec = arcs.cell_spec("sky130_fd_sc_hd__sdfxtp_1")
+
+    # D setup with SCE high: the captured value is SCD's, so no value of D can be measured
+    wrong = arcs.Side("SCE=1", (("SCE", 1), ("SCD", "old")))
+    arc = arcs.ConstraintArc("D", "CLK", "setup_rising", "setup_rising", "SCE", "SCE == 1'b1", sides=(wrong,))
+    point = tables.ConstraintPoint(arc, True, 0.01e-9, 0.5e-9, 2e-15, side=wrong)
+    simulated = []
+    runner = SimpleNamespace(spec=spec, config=run, header=header,
+                             outcomes=lambda probes, tag: simulated.append(probes))
+    with pytest.raises(tables.CharacterisationError) as error:
+        tables.solve_constraints(runner, [point], log=lambda text: None)
+    message = str(error.value)
+    print(message)
+    assert "D setup_rising rise_constraint with SCE=1 at D 0.01 ns, CLK 0.5 ns" in message
+    assert "D cannot reach Q" in message
+    assert point.values == {} and simulated == []

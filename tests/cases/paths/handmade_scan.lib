@@ -1,6 +1,6 @@
-/* Test data for the timed-path gate. Every table holds made-up round
-   numbers, chosen only to exercise the OpenSTA side of the gate. They are
-   not characterised and must not be used to time anything. */
+/* Test data for the timed-path gate, with the scan and enable flops. Every table
+   holds made-up round numbers, chosen only to exercise the OpenSTA side of the
+   gate. They are not characterised and must not be used to time anything. */
 library (handmade_paths) {
     delay_model : table_lookup;
     time_unit : "1ns";
@@ -414,6 +414,302 @@ library (handmade_paths) {
                     index_1 ("0.01, 0.5");
                     index_2 ("0.001, 0.01");
                     values ("0.25, 0.35", "0.35, 0.45");
+                }
+                fall_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+            }
+        }
+    }
+    cell (sky130_fd_sc_hd__sdfxtp_1) {
+        area : 30;
+        ff (IQ, IQ_N) {
+            clocked_on : "CLK";
+            next_state : "(D&!SCE) | (SCD&SCE)";
+        }
+        test_cell () {
+            ff (IQ, IQ_N) {
+                clocked_on : "CLK";
+                next_state : "D";
+            }
+            pin (CLK) {
+                direction : input;
+            }
+            pin (D) {
+                direction : input;
+            }
+            pin (SCD) {
+                direction : input;
+                signal_type : test_scan_in;
+            }
+            pin (SCE) {
+                direction : input;
+                signal_type : test_scan_enable;
+            }
+            pin (Q) {
+                direction : output;
+                function : "IQ";
+                signal_type : test_scan_out;
+            }
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            capacitance : 0.002;
+            rise_capacitance : 0.002;
+            fall_capacitance : 0.002;
+        }
+        pin (D) {
+            direction : input;
+            nextstate_type : data;
+            capacitance : 0.002;
+            rise_capacitance : 0.002;
+            fall_capacitance : 0.002;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                when : "!SCE";
+                sdf_cond : "SCE == 1'b0";
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.1, 0.2", "0.1, 0.2");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.2, 0.3", "0.2, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                when : "!SCE";
+                sdf_cond : "SCE == 1'b0";
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.05, -0.05", "-0.05, -0.05");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.1, -0.1", "-0.1, -0.1");
+                }
+            }
+        }
+        pin (SCD) {
+            direction : input;
+            nextstate_type : scan_in;
+            capacitance : 0.002;
+            rise_capacitance : 0.0019;
+            fall_capacitance : 0.0021;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                when : "SCE";
+                sdf_cond : "SCE == 1'b1";
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.12, 0.12", "0.22, 0.22");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.16, 0.16", "0.26, 0.26");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                when : "SCE";
+                sdf_cond : "SCE == 1'b1";
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.06, -0.06", "-0.06, -0.06");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.09, -0.09", "-0.09, -0.09");
+                }
+            }
+        }
+        pin (SCE) {
+            direction : input;
+            nextstate_type : scan_enable;
+            capacitance : 0.003;
+            rise_capacitance : 0.003;
+            fall_capacitance : 0.003;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.15, 0.25", "0.15, 0.25");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.1, 0.2", "0.1, 0.2");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.04, -0.04", "-0.04, -0.04");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.07, -0.07", "-0.07, -0.07");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            timing () {
+                related_pin : "CLK";
+                timing_type : rising_edge;
+                timing_sense : non_unate;
+                cell_rise (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.31, 0.41", "0.41, 0.51");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.29, 0.39", "0.39, 0.49");
+                }
+                rise_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+                fall_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
+                }
+            }
+        }
+    }
+    cell (sky130_fd_sc_hd__edfxtp_1) {
+        area : 30;
+        ff (IQ, IQ_N) {
+            clocked_on : "CLK";
+            next_state : "(D&DE) | (IQ&!DE)";
+        }
+        pin (CLK) {
+            direction : input;
+            clock : true;
+            capacitance : 0.002;
+            rise_capacitance : 0.002;
+            fall_capacitance : 0.002;
+        }
+        pin (D) {
+            direction : input;
+            capacitance : 0.002;
+            rise_capacitance : 0.002;
+            fall_capacitance : 0.002;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                when : "DE";
+                sdf_cond : "DE == 1'b1";
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.1, 0.2", "0.1, 0.2");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.2, 0.3", "0.2, 0.3");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                when : "DE";
+                sdf_cond : "DE == 1'b1";
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.05, -0.05", "-0.05, -0.05");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.1, -0.1", "-0.1, -0.1");
+                }
+            }
+        }
+        pin (DE) {
+            direction : input;
+            capacitance : 0.003;
+            rise_capacitance : 0.003;
+            fall_capacitance : 0.003;
+            timing () {
+                related_pin : "CLK";
+                timing_type : setup_rising;
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.2, 0.3", "0.2, 0.3");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("0.15, 0.25", "0.15, 0.25");
+                }
+            }
+            timing () {
+                related_pin : "CLK";
+                timing_type : hold_rising;
+                rise_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.08, -0.08", "-0.08, -0.08");
+                }
+                fall_constraint (constraint_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.01, 0.5");
+                    values ("-0.06, -0.06", "-0.06, -0.06");
+                }
+            }
+        }
+        pin (Q) {
+            direction : output;
+            function : "IQ";
+            timing () {
+                related_pin : "CLK";
+                timing_type : rising_edge;
+                timing_sense : non_unate;
+                cell_rise (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.3, 0.4", "0.4, 0.5");
+                }
+                cell_fall (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.3, 0.4", "0.4, 0.5");
+                }
+                rise_transition (delay_2x2) {
+                    index_1 ("0.01, 0.5");
+                    index_2 ("0.001, 0.01");
+                    values ("0.05, 0.15", "0.05, 0.15");
                 }
                 fall_transition (delay_2x2) {
                     index_1 ("0.01, 0.5");

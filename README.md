@@ -10,6 +10,8 @@ The library holds these cells at the typical corner.
 | `sky130_fd_sc_hd__dlxtp_1` | latch transparent while GATE is high, `latch` group | D setup_falling and hold_falling (GATE) | GATE to Q, rising_edge; D to Q, combinational |
 | `sky130_fd_sc_hd__dlclkp_2` | integrated clock gate, `clock_gating_integrated_cell : "latch_posedge"` with a statetable | GATE setup_rising and hold_rising (CLK) | CLK to GCLK, combinational |
 | `sky130_fd_sc_hd__dfrtp_4` | flip-flop with active-low reset, `ff` group with `clear : "!RESET_B"` | D setup_rising and hold_rising (CLK) with RESET_B high; RESET_B recovery_rising and removal_rising (CLK), rise_constraint only | CLK to Q, rising_edge; RESET_B to Q, clear, cell_fall and fall_transition only |
+| `sky130_fd_sc_hd__sdfxtp_1` | scan flip-flop, `ff` group with next_state `(D&!SCE) \| (SCD&SCE)` and a `test_cell` | D setup_rising and hold_rising when `!SCE`; SCD setup_rising and hold_rising when `SCE`; SCE setup_rising and hold_rising, the larger of its two orders (CLK) | CLK to Q, rising_edge, the slowest of four side states |
+| `sky130_fd_sc_hd__edfxtp_1` | flip-flop with data enable, `ff` group with next_state `(D&DE) \| (IQ&!DE)` | D setup_rising and hold_rising when `DE`; DE setup_rising and hold_rising, the larger of its two orders (CLK) | CLK to Q, rising_edge, with DE high |
 
 The release library is built outside CI and committed, and CI characterises a fixed sample of it afresh and ties the two together. On a fresh machine of the project's kind:
 
@@ -32,7 +34,7 @@ make check             # characterises the CI sample only, then runs the tests, 
 |---|---|
 | ngspice 45 | every transient |
 | Magic | C-only extraction of the kit's cell layouts |
-| OpenSTA (`sta`) | reading the Liberty and timing the flop-to-flop, flop-to-latch, gated-clock and reset-release paths |
+| OpenSTA (`sta`) | reading the Liberty, timing the flop-to-flop, flop-to-latch, gated-clock, reset-release and scan-shift paths, and writing and reading back their SDF |
 | Yosys | mapping a small sequential design onto the library |
 | `signoff` | the sign-off of the written library |
 
@@ -48,7 +50,7 @@ make check             # characterises the CI sample only, then runs the tests, 
 | `bistable unseen CONFIG` | solves fresh constraint points off the grid and compares them with the interpolated tables |
 | `bistable kitcompare CONFIG --csv FILE` | constraint agreement with the kit's tables, from the pairs that signoff writes |
 | `bistable crosscheck CONFIG` | written setup, hold, recovery, removal and pin capacitance against a separately written ngspice deck |
-| `bistable paths CONFIG` | times the flop-to-flop, flop-to-latch, gated-clock and reset-release paths in OpenSTA and in ngspice, arrival and capture |
+| `bistable paths CONFIG` | times the flop-to-flop, flop-to-latch, gated-clock, reset-release and scan-shift paths in OpenSTA and in ngspice, arrival and capture, and checks the SDF that OpenSTA writes for them |
 | `bistable synth CONFIG` | maps `synth/regs.v` onto the library with Yosys |
 | `bistable refine CONFIG` | the grid study that chooses the committed grids, for every cell or those that `--cells` names, and the timing classes that `--classes` names; `--cap-ps` holds its bound to at most that many ps |
 | `bistable bench CONFIG` | solves the corners of every constraint table in chunks of alter-driven probes and again with one ngspice process per probe, on the same workers, and prints both costs and their ratio |
@@ -94,8 +96,8 @@ Each run locks its work folder through a `.lock` file beside it. A second run on
 | constraint agreement with the kit | median error at most 25 % over max(\|kit\|, 10 ps), the specification's figure |
 | unseen constraint points | worst error at most 5 % or 2 ps, whichever is larger |
 | cross-check of written values | setup, hold, recovery and removal work 5 % or 2 ps above the written value and fail as far below it; pin capacitance within 5 % |
-| timed paths (flop to flop, flop to latch, gated clock, reset release) | arrival and capture offsets within 10 % of ngspice |
-| Yosys mapping | every register of `synth/regs.v` mapped onto the library |
+| timed paths (flop to flop, flop to latch, gated clock, reset release, scan shift) | arrival and capture offsets within 10 % of ngspice, and each design's SDF holding every check of the library with its COND and read back whole with no warning |
+| Yosys mapping | every register of `synth/regs.v` mapped onto the library, its enabled register `held_q` onto edfxtp_1, and none onto sdfxtp_1 |
 
 When a tie fails, the report names the provenance fields or the entries that differ. Rebuild the release library with `make library sample` and commit it.
 
