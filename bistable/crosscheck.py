@@ -1,7 +1,9 @@
 """Written constraint values against a separate simulation"""
 
 import json
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from contextlib import ExitStack
 from dataclasses import dataclass
 from pathlib import Path
@@ -748,84 +750,98 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
 
 def _run(config, lib_path, netlist_dir, folders, report_path, log, results_dir, orders_path):
     header = read_header(config.corner.liberty_header)
+    limits = Limits.of(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
+                       config.criteria.glitch_pct)
+
+    # one deck a cell, as many at once as the process has cores
+    def cell_rows(job):
+        cell, folder = job
+        return _cell_rows(config, cell, folder, lib_path, netlist_dir, header, limits, log, results_dir, orders_path)
+
+    workers = max(1, min(len(folders), len(os.sched_getaffinity(0))))
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        per_cell = list(pool.map(cell_rows, folders.items()))
+    return _report([row for rows in per_cell for row in rows], config, report_path, log)
+
+
+def _cell_rows(config, cell, folder, lib_path, netlist_dir, header, limits, log, results_dir, orders_path):
+    """Every row of one cell: its stored orders, pin capacitances and constraint instances, judged."""
     thresholds = header.thresholds
     vdd = config.corner.vdd
     load = config.criteria.constraint_load
-    limits = Limits.of(thresholds, vdd, config.criteria.pushout_pct, config.criteria.glitch_pct)
     rows = []
-    for cell, folder in folders.items():
-        netlist = extracted(netlist_dir, cell)
-        spec = arcs.cell_spec(cell)
-        ports = subckt_ports(netlist.read_text(), cell)
-        results = None
-        if any(len(arc.sides) > 1 for arc in spec.constraint_arcs):
-            if orders_path:
-                results = orders_of(config, cell, lib_path, orders_path)
-            else:
-                results = results_of(config, cell, results_dir)
-        cases = cases_of(spec, lib_path, thresholds, vdd, results, config.criteria.table)
-        written_pins = written_capacitance(lib_path, cell)
-        rows += order_rows(cell, cases)
+    netlist = extracted(netlist_dir, cell)
+    spec = arcs.cell_spec(cell)
+    ports = subckt_ports(netlist.read_text(), cell)
+    results = None
+    if any(len(arc.sides) > 1 for arc in spec.constraint_arcs):
+        if orders_path:
+            results = orders_of(config, cell, lib_path, orders_path)
+        else:
+            results = results_of(config, cell, results_dir)
+    cases = cases_of(spec, lib_path, thresholds, vdd, results, config.criteria.table)
+    written_pins = written_capacitance(lib_path, cell)
+    rows += order_rows(cell, cases)
 
-        # render one deck, one instance per case and per pin and side state
-        capacitance_cases = [(pin, state) for pin, states in spec.capacitance_states.items() for state in states]
-        lines, measures = [], []
-        for index, (pin, state) in enumerate(capacitance_cases):
-            instance, charge = capacitance_lines(index, cell, ports, pin, state, vdd, spec.inputs)
-            lines += instance
-            measures += charge
-        for index, case in enumerate(cases):
-            lines += instance_lines(index, cell, ports, case["stimulus"].sources, spec.outputs, load)
-        stop = max(case["stimulus"].end for case in cases)
-        saves = [f"v({net(pin, index)})" for index in range(len(cases)) for pin in spec.outputs]
-        text = deck.render(
-            "crosscheck.sp", cell=cell, corner=config.corner.name, count=len(cases),
-            models=deck.model_lines(config.corner), netlist=netlist.resolve(),
-            temperature=f"{config.corner.temperature:g}", options=deck.options_line(config.options),
-            vdd=f"{vdd:g}", instances="\n".join(lines), measures="\n".join(measures),
-            tran=deck.tran_line(config.options, stop), raw="crosscheck.raw", saves=" ".join(saves),
-        )
-        log(f"{cell}: {len(cases)} constraint instances and {len(capacitance_cases)} charge instances, "
-            f"{stop * 1e9:g} ns")
-        waves = ngspice.run(text, folder, "crosscheck", saves, stop, timeout=DECK_TIMEOUT)
-        measured = {}
-        for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", (folder / "crosscheck.log").read_text(),
-                                      re.MULTILINE):
-            measured[name.lower()] = float(value)
+    # render one deck, one instance per case and per pin and side state
+    capacitance_cases = [(pin, state) for pin, states in spec.capacitance_states.items() for state in states]
+    lines, measures = [], []
+    for index, (pin, state) in enumerate(capacitance_cases):
+        instance, charge = capacitance_lines(index, cell, ports, pin, state, vdd, spec.inputs)
+        lines += instance
+        measures += charge
+    for index, case in enumerate(cases):
+        lines += instance_lines(index, cell, ports, case["stimulus"].sources, spec.outputs, load)
+    stop = max(case["stimulus"].end for case in cases)
+    saves = [f"v({net(pin, index)})" for index in range(len(cases)) for pin in spec.outputs]
+    text = deck.render(
+        "crosscheck.sp", cell=cell, corner=config.corner.name, count=len(cases),
+        models=deck.model_lines(config.corner), netlist=netlist.resolve(),
+        temperature=f"{config.corner.temperature:g}", options=deck.options_line(config.options),
+        vdd=f"{vdd:g}", instances="\n".join(lines), measures="\n".join(measures),
+        tran=deck.tran_line(config.options, stop), raw="crosscheck.raw", saves=" ".join(saves),
+    )
+    log(f"{cell}: {len(cases)} constraint instances and {len(capacitance_cases)} charge instances, "
+        f"{stop * 1e9:g} ns")
+    waves = ngspice.run(text, folder, "crosscheck", saves, stop, timeout=DECK_TIMEOUT)
+    measured = {}
+    for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", (folder / "crosscheck.log").read_text(),
+                                  re.MULTILINE):
+        measured[name.lower()] = float(value)
 
-        # compare written capacitance with the largest charge over the side states
-        for pin in spec.capacitance_states:
-            if pin not in written_pins:
-                raise CrosscheckError(f"{lib_path}: {cell} pin {pin} is not written as an input")
-            rows.append(capacitance_row(cell, pin, written_pins[pin],
-                                        largest_charge(cell, pin, capacitance_cases, measured, vdd)))
+    # compare written capacitance with the largest charge over the side states
+    for pin in spec.capacitance_states:
+        if pin not in written_pins:
+            raise CrosscheckError(f"{lib_path}: {cell} pin {pin} is not written as an input")
+        rows.append(capacitance_row(cell, pin, written_pins[pin],
+                                    largest_charge(cell, pin, capacitance_cases, measured, vdd)))
 
-        # judge each instance, the references first
-        references = {}
-        time = waves["time"]
-        for index, case in enumerate(cases):
-            arc, table, label = case["arc"], case["table"], case["label"]
-            outputs = {pin: waves[f"v({net(pin, index)})"] for pin in spec.outputs}
-            key = (arc.pin, arc.timing_type, table, case["side"])
-            passed, delays, notes = judge(case["stimulus"].checks, time, outputs, stop, limits,
-                                          references.get(key))
-            if label == "reference":
-                if not passed:
-                    side = f" with {case['side']}" if case["side"] else ""
-                    raise CrosscheckError(f"{cell} {arc.pin} {arc.timing_type} {table}{side}: reference instance "
-                                          f"failed: {'; '.join(notes)}")
-                references[key] = delays
-            rows.append({
-                "cell": cell, "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
-                "table": table, "side": case["side"], "orders": case["orders"],
-                "written_ps": case["written"] * 1e12, "value_ps": case["value"] * 1e12,
-                "constrained_ns": case["constrained"],
-                "related_ns": case["related"], "label": label,
-                "offset_ps": None if case["offset"] is None else case["offset"] * 1e12,
-                "delays_ps": [None if delay is None else delay * 1e12 for delay in delays], "notes": notes,
-                "passed": passed, "as_expected": passed == (label != "outside"),
-            })
-    return _report(rows, config, report_path, log)
+    # judge each instance, the references first
+    references = {}
+    time = waves["time"]
+    for index, case in enumerate(cases):
+        arc, table, label = case["arc"], case["table"], case["label"]
+        outputs = {pin: waves[f"v({net(pin, index)})"] for pin in spec.outputs}
+        key = (arc.pin, arc.timing_type, table, case["side"])
+        passed, delays, notes = judge(case["stimulus"].checks, time, outputs, stop, limits,
+                                      references.get(key))
+        if label == "reference":
+            if not passed:
+                side = f" with {case['side']}" if case["side"] else ""
+                raise CrosscheckError(f"{cell} {arc.pin} {arc.timing_type} {table}{side}: reference instance "
+                                      f"failed: {'; '.join(notes)}")
+            references[key] = delays
+        rows.append({
+            "cell": cell, "pin": arc.pin, "related_pin": arc.related_pin, "timing_type": arc.timing_type,
+            "table": table, "side": case["side"], "orders": case["orders"],
+            "written_ps": case["written"] * 1e12, "value_ps": case["value"] * 1e12,
+            "constrained_ns": case["constrained"],
+            "related_ns": case["related"], "label": label,
+            "offset_ps": None if case["offset"] is None else case["offset"] * 1e12,
+            "delays_ps": [None if delay is None else delay * 1e12 for delay in delays], "notes": notes,
+            "passed": passed, "as_expected": passed == (label != "outside"),
+        })
+    return rows
 
 
 def _report(rows, config, report_path, log):

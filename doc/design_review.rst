@@ -367,3 +367,8 @@ These faults were found while sdfxtp_1 and edfxtp_1 were built, by a first chara
      - The first DE probes of edfxtp_1 set Q with two CLK pulses of 0.3 ns, as the plain flop's probes do. With D high and Q to start low, the second pulse clocked Q low and Q rose back to 1 about 0.5 ns later with CLK low, so the reference probe of DE setup rise at 0.01 ns failed its own criterion and the run stopped. A second pulse of 0.4 ns or more left Q low.
      - Both preconditioning pulses of the DE probes stay high 0.5 ns, and D moves 0.5 ns before the second pulse, because D's setup fall is about 310 ps at fast edges (311.7 ps at 0.01 ns on both pins in that first characterisation).
      - ``tests/test_arcs.py`` simulates the reference probe of every arc, order and edge at the four corners of the slew range and places the enable probe's edges by hand. The first characterisation of both cells then solved every point.
+   * - S2
+     - medium
+     - Both sign-off configurations set ``differs = {side_states = "..."}`` for SCE and DE. With it, signoff's arcs check accepts a delay of any side state and says so in a note, so it no longer checks that the CLK-to-Q tables of sdfxtp_1, measured in four side states, are the slowest.
+     - No change to the sign-off configurations, which the specification sets. The project's own ``tables.slowest`` takes the largest value over the side states at every point, and the gap stands in ``signoff/pending`` as a ``tool:`` row.
+     - ``tests/test_tables.py`` checks the largest with unequal side states in both orders. In the sign-off run on the release library of commit 05f6b38, signoff's items gave the side states of sdfxtp_1 CLK to Q fall at 163 fF as 823.1 to 823.2 ps against 822.2 ps written.

@@ -130,10 +130,75 @@ On a library with that 4 by 5 removal grid the reset-release path missed its bou
 
 It passed in its third pass, at 12 x 11 (passes 4 x 5, 10 x 9, 12 x 11; last pass 0.53, 0.34 and 0.53 of the capped bound). The solved removal at the path's slews (RESET_B 0.1096 ns, CLK 0.05 ns) is 313.28 ps, and bilinear interpolation between four points of the new grid, solved alone, gives 313.53 ps.
 
+The sdfxtp_1 and edfxtp_1 grids were studied from the kit's index values with the probes of commit 05f6b38 (that commit differs from the code of the study in comments alone), one run a cell on 4 workers each, side by side, while other checks were being developed on the same machine. The sdfxtp_1 study took 34.5 min and the edfxtp_1 study 27 min.
+
+::
+
+   bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__sdfxtp_1 --workers 4
+   bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__edfxtp_1 --workers 4
+
+Each order of SCE and DE is studied as a table of its own, so the figures of those rows are the worst over both orders and both edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - passes
+     - grids of the passes
+     - last pass: first axis, second axis, cell centres
+   * - sdfxtp_1 setup_rising (D when !SCE)
+     - 2
+     - 3 x 3, 6 x 10
+     - 0.49, 0.38, 0.60
+   * - sdfxtp_1 hold_rising (D when !SCE)
+     - 3
+     - 3 x 3, 6 x 10, 9 x 14
+     - 0.47, 0.31, 0.75
+   * - sdfxtp_1 SCD_setup_rising (SCD when SCE)
+     - 2
+     - 3 x 3, 5 x 8
+     - 0.36, 0.57, 0.32
+   * - sdfxtp_1 SCD_hold_rising (SCD when SCE)
+     - 3
+     - 3 x 3, 5 x 9, 7 x 10
+     - 0.57, 0.33, 0.42
+   * - sdfxtp_1 SCE_setup_rising, both orders
+     - 3
+     - 3 x 3, 6 x 8, 7 x 11
+     - 0.37, 0.32, 0.34
+   * - sdfxtp_1 SCE_hold_rising, both orders
+     - 3
+     - 3 x 3, 7 x 9, 9 x 11
+     - 0.41, 0.31, 0.35
+   * - sdfxtp_1 rising_edge (CLK to Q)
+     - 1
+     - 7 x 7
+     - 0.32, 0.09, 0.32
+   * - edfxtp_1 setup_rising (D when DE)
+     - 3
+     - 3 x 3, 6 x 8, 7 x 9
+     - 0.27, 0.43, 0.34
+   * - edfxtp_1 hold_rising (D when DE)
+     - 3
+     - 3 x 3, 6 x 8, 8 x 10
+     - 0.33, 0.37, 0.55
+   * - edfxtp_1 DE_setup_rising, both orders
+     - 3
+     - 3 x 3, 6 x 8, 7 x 9
+     - 0.39, 0.38, 0.35
+   * - edfxtp_1 DE_hold_rising, both orders
+     - 3
+     - 3 x 3, 6 x 8, 7 x 9
+     - 0.39, 0.40, 0.36
+   * - edfxtp_1 rising_edge (CLK to Q)
+     - 1
+     - 7 x 7
+     - 0.30, 0.37, 0.37
+
 Library
 -------
 
-``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine, at the code of commit ecdf9c3 (copied into ``doc/samples`` by commit 0ebc7b8), in 30 min 24 s with the netlists, the CI sample and the tie check. The run's provenance hash is ``ae1c436e0ff981941452ba96663dce66f6351dbadbddb486f98ace9ec81c1616``.
+``make library WORKERS=8`` built the release library from the committed grids on an otherwise idle machine, at the code of commit 05f6b38, in 50 min 20 s with the netlists, the CI sample and the tie check, within the 60-minute budget for six cells. The six cells took 39.6 min of it. The run's provenance hash is ``aed4cd85932c8da1eadab9335d7b61a66c16b0297045e052688f2fed88c9b513``.
 
 .. list-table::
    :header-rows: 1
@@ -149,41 +214,106 @@ Library
      - 864
      - 12,709
      - 14.7
-     - 1,682
-     - 0.132
-     - 325
+     - 1,388
+     - 0.109
+     - 277
    * - dlxtp_1
      - 1,024
      - 12,942
      - 12.6
-     - 1,393
-     - 0.108
-     - 271
+     - 1,256
+     - 0.097
+     - 250
    * - dlclkp_2
      - 462
      - 6,354
      - 13.8
-     - 1,061
-     - 0.167
-     - 292
+     - 926
+     - 0.146
+     - 253
    * - dfrtp_4
      - 832
      - 12,080
      - 14.5
-     - 2,107
-     - 0.174
-     - 546
+     - 1,918
+     - 0.159
+     - 468
+   * - sdfxtp_1
+     - 1,296
+     - 22,396
+     - 17.3
+     - 3,849
+     - 0.172
+     - 648
+   * - edfxtp_1
+     - 790
+     - 12,042
+     - 15.2
+     - 2,491
+     - 0.207
+     - 479
    * - library
-     - 3,182
-     - 44,085
-     - 13.9
-     - 6,242
-     - 0.142
-     - 1,434
+     - 5,268
+     - 78,523
+     - 14.9
+     - 11,828
+     - 0.151
+     - 2,375
 
-The probes and CPU-s are those of the constraint points, references included. The dfrtp_4 tables took 15.4 probes a point for setup_rising, 14.8 for hold_rising, 17.9 for recovery_rising, whose surface bends most, and 9.4 for removal_rising, where both criteria share one boundary. Every entry of dfxbp_1, dlxtp_1 and dlclkp_2 is the same as in the previous release library (commit 04b7a96), as printed, with the same probe counts.
+The probes and CPU-s are those of the constraint points, references included, and a point of SCE or DE is one order of one point. Every entry of the four cells of the previous release library (commit 0ebc7b8) is the same, as printed, with the same probe counts. sdfxtp_1 took more probes a point than the other cells (19.5 for D setup_rising, 20.5 for SCD setup_rising, 16.2 to 17.4 for the rest), and so did edfxtp_1's D tables (18.3 and 16.9). Why was not studied. The library's mean of 14.9 stays within the budget of 16.
 
-The constraint points of each cell are the corners of its tables (the CI sample, 16 points a cell and 24 for dfrtp_4) and then waves of finer strides, each started from a prediction. The delay probes add 49 points a delay arc, and 81 points in two side states for dfrtp_4's clear arc.
+The two orders of SCE and DE, pushout criterion, from this run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - order
+     - at 0.01 ns on both pins (ps)
+     - at 1.5 ns on both pins (ps)
+     - largest difference between the orders (ps)
+   * - sdfxtp_1 SCE setup_rising rise
+     - D=0 SCD=1 / D=1 SCD=0
+     - 145.9 / 276.0
+     - 307.5 / 212.1
+     - 131.9
+   * - sdfxtp_1 SCE setup_rising fall
+     - D=0 SCD=1 / D=1 SCD=0
+     - 218.1 / 210.9
+     - 503.6 / 533.0
+     - 100.0
+   * - sdfxtp_1 SCE hold_rising rise
+     - D=0 SCD=1 / D=1 SCD=0
+     - -86.3 / -143.6
+     - -264.1 / -132.7
+     - 131.4
+   * - sdfxtp_1 SCE hold_rising fall
+     - D=0 SCD=1 / D=1 SCD=0
+     - -101.5 / -153.1
+     - -394.2 / -507.6
+     - 160.0
+   * - edfxtp_1 DE setup_rising rise
+     - D=1 Q=0 / D=0 Q=1
+     - 118.6 / 346.7
+     - 293.6 / 253.9
+     - 230.6
+   * - edfxtp_1 DE setup_rising fall
+     - D=1 Q=0 / D=0 Q=1
+     - 228.4 / 181.0
+     - 540.1 / 507.1
+     - 144.3
+   * - edfxtp_1 DE hold_rising rise
+     - D=1 Q=0 / D=0 Q=1
+     - -115.4 / -275.5
+     - -292.3 / -194.7
+     - 162.8
+   * - edfxtp_1 DE hold_rising fall
+     - D=1 Q=0 / D=0 Q=1
+     - -218.9 / -175.1
+     - -533.0 / -503.5
+     - 138.2
+
+Which order is the larger changes across a table, so the written table follows one order at some points and the other elsewhere.
 
 Pin capacitance at a 0.1 ns transition, the largest over the side states:
 
@@ -240,8 +370,43 @@ Pin capacitance at a 0.1 ns transition, the largest over the side states:
      - 3.7920
      - 3.7692
      - 3.7785
+   * - sdfxtp_1
+     - CLK
+     - 2.0376
+     - 2.0371
+     - 2.0373
+   * - sdfxtp_1
+     - D
+     - 1.7983
+     - 1.7982
+     - 1.7983
+   * - sdfxtp_1
+     - SCD
+     - 1.9606
+     - 1.9483
+     - 1.9545
+   * - sdfxtp_1
+     - SCE
+     - 4.2207
+     - 4.2198
+     - 4.2202
+   * - edfxtp_1
+     - CLK
+     - 2.0374
+     - 2.0369
+     - 2.0371
+   * - edfxtp_1
+     - D
+     - 1.9892
+     - 1.9890
+     - 1.9891
+   * - edfxtp_1
+     - DE
+     - 3.6002
+     - 3.5905
+     - 3.5931
 
-The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml``, and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's. ``make sample`` copied both libraries with their provenance records.
+The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml``, and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's. ``make sample`` copied both libraries with their provenance records, wrote the orders of SCE and DE beside the release library (``doc/samples/bistable_tt.orders.json``, 89 kB) and wrote the SDF and SPEF samples from it.
 
 CI
 --
@@ -287,7 +452,7 @@ The CI sample took 2,232 probes in 172 ngspice runs and 760 CPU-s of ngspice: 32
 Gates
 -----
 
-All from the 2-core ``.ci/run`` on commit 4890890 above, on the committed release library (the CI sign-off on the fresh CI library).
+All from the 2-core ``.ci/run`` on commit CIRUN above, on the committed release library (the CI sign-off on the fresh CI library).
 
 .. list-table::
    :header-rows: 1
@@ -296,31 +461,34 @@ All from the 2-core ``.ci/run`` on commit 4890890 above, on the committed releas
      - figure
      - bound
    * - ``signoff run signoff/ci.toml``
-     - SIGNOFF PASS, with the rebuilt check against ``doc/samples/bistable_ci.lib``, 79 of 79 arcs items and both planted faults (exchanged setup/hold, shifted raw file names) among its 6 passed checks
+     - SIGNOFF PASS, with the rebuilt check against ``doc/samples/bistable_ci.lib``, 122 of 122 arcs items and both planted faults (exchanged setup/hold, shifted raw file names) among its 6 passed checks
      - SIGNOFF PASS
    * - ``signoff run signoff/bistable.toml``
-     - SIGNOFF PASS, OpenSTA and Yosys read the library with no warning, 79 of 79 arcs items
+     - SIGNOFF PASS, OpenSTA and Yosys read the library with no warning, 122 of 122 arcs items; the arcs check notes that delays may be of any side state (``signoff/pending``, ``spec:tool:side_state_delays``)
      - SIGNOFF PASS
    * - provenance tie
-     - the checkout hashes to the release library's ``ae1c436e...``
+     - the checkout hashes to the release library's ``aed4cd85...``
      - equal
    * - entry tie
      - every entry and index value of the fresh CI library equals the release library's, as printed
      - equal
    * - constraint agreement with the kit (``bistable kitcompare``)
-     - median 12.91 % over 3,182 entries; per cell and table below
+     - median 12.87 % over 4,664 entries; per cell and table below
      - 25 %
-   * - unseen points (``bistable unseen``, 74 points)
-     - worst 1.69 ps against 2.86 ps (dfxbp_1 setup_rising rise_constraint at D 0.0126 ns, CLK 0.0421 ns); dlxtp_1 worst 0.56 ps against 2.08 ps (hold_falling rise at D 0.0272 ns, GATE 1.3917 ns), dlclkp_2 worst 1.12 ps against 3.91 ps (hold_rising rise at GATE 0.2387 ns, CLK 0.3628 ns), dfrtp_4 worst 0.66 ps against 2.00 ps (setup_rising fall at D 0.0529 ns, CLK 1.3375 ns) and 0.75 ps against 2.66 ps on its recovery_rising (RESET_B 1.2667 ns, CLK 1.425 ns)
+   * - unseen points (``bistable unseen``, 154 points, 186 searches)
+     - worst 1.69 ps against 2.86 ps (dfxbp_1 setup_rising rise_constraint at D 0.0126 ns, CLK 0.0421 ns); sdfxtp_1 worst 0.94 ps against 2.00 ps (D hold_rising fall at D 0.0672 ns, CLK 1.3375 ns), edfxtp_1 worst 9.75 ps against 21.88 ps (DE hold_rising fall at DE 1.15 ns, CLK 1.4 ns); the other four cells as in the previous run
      - 5 % or 2 ps
    * - cross-check (``bistable crosscheck``)
-     - every setup, hold, recovery and removal of the four cells at the middle point of its grid works 5 % or 2 ps on its passing side and fails as far on the other; dfrtp_4 recovery at RESET_B 0.6667 ns, CLK 0.5 ns (written -152.7 ps) gives Q 553.9 ps at -145.1 ps and 560.3 ps at -160.3 ps against a limit of 557.0 ps, and removal at 0.5 ns on both (written 551.1 ps) holds Q at 0.000 V at 578.6 ps and lets it rise to 1.800 V at 523.5 ps; every pin capacitance within 0.33 % to 1.95 % of a resistor-driven charge
+     - every setup, hold, recovery and removal of the six cells at the middle point of its grid works 5 % or 2 ps on its passing side and fails as far on the other, each order of SCE and DE at its own stored value (SCE setup rise at SCE 0.3367 ns, CLK 0.5 ns: 175.3 ps with D low and SCD high, 253.4 ps written); the larger stored order equals the written value in all 8 SCE and DE tables; every pin capacitance within 0.33 % to 1.99 % of a resistor-driven charge
      - 5 %
    * - timed paths (``bistable paths``)
-     - worst 3.83 % (reset release, recovery offset: OpenSTA 165.0 ps, ngspice 171.57 ps); removal offset 51.0 against 51.70 ps (1.35 %), arrival 364.50 against 364.52 ps; flop to flop worst 0.98 %, flop to latch worst 2.41 %, gated clock worst 1.24 %
+     - worst 3.83 % (reset release, recovery offset: OpenSTA 165.0 ps, ngspice 171.57 ps); scan shift worst 1.14 % (hold offset fall, 483.2 against 488.77 ps) with its SPEF read with no warning, arrival rise 342.2 against 340.15 ps; flop to flop worst 0.98 %, flop to latch worst 2.41 %, gated clock worst 1.24 %
      - 10 %
+   * - SDF (``bistable paths``)
+     - OpenSTA wrote the SDF of six designs and read each back with every check and delay annotated and no warning; the scan design holds 24 checks, 16 with COND, the enable design 8 checks, 4 with COND, and the reset design the RECOVERY and REMOVAL checks of dfrtp_4
+     - no warning
    * - Yosys mapping (``bistable synth``)
-     - 20 of 20 registers mapped, 12 onto dfxbp_1, 4 onto dfrtp_4 and 4 onto dlxtp_1
+     - 24 of 24 registers mapped, 12 onto dfxbp_1, 4 onto dfrtp_4, 4 onto dlxtp_1 and the 4 enabled registers ``held_q`` onto edfxtp_1; none onto sdfxtp_1
      - every register
 
 Kit agreement per cell and table, error over max(\|kit\|, 10 ps), from the same run:
@@ -372,8 +540,48 @@ Kit agreement per cell and table, error over max(\|kit\|, 10 ps), from the same 
      - removal_rising rise
      - 132
      - 3.14
+   * - sdfxtp_1
+     - D setup_rising (when !SCE) rise / fall
+     - 60 / 60
+     - 27.23 / 4.37
+   * - sdfxtp_1
+     - D hold_rising (when !SCE) rise / fall
+     - 126 / 126
+     - 19.99 / 13.56
+   * - sdfxtp_1
+     - SCD setup_rising (when SCE) rise / fall
+     - 40 / 40
+     - 8.55 / 8.47
+   * - sdfxtp_1
+     - SCD hold_rising (when SCE) rise / fall
+     - 70 / 70
+     - 6.43 / 5.50
+   * - sdfxtp_1
+     - SCE setup_rising rise / fall
+     - 77 / 77
+     - 8.32 / 5.76
+   * - sdfxtp_1
+     - SCE hold_rising rise / fall
+     - 99 / 99
+     - 13.18 / 18.72
+   * - edfxtp_1
+     - D setup_rising (when DE) rise / fall
+     - 63 / 63
+     - 5.20 / 23.91
+   * - edfxtp_1
+     - D hold_rising (when DE) rise / fall
+     - 80 / 80
+     - 5.75 / 21.26
+   * - edfxtp_1
+     - DE setup_rising rise / fall
+     - 63 / 63
+     - 26.14 / 3.36
+   * - edfxtp_1
+     - DE hold_rising rise / fall
+     - 63 / 63
+     - 7.78 / 9.92
 
-The cell medians are 14.22 % (dfxbp_1), 12.73 % (dlxtp_1), 18.66 % (dlclkp_2) and 8.10 % (dfrtp_4). The gate is the library's median. Two tables lie over 25 % on their own: dlclkp_2 setup_rising fall_constraint (GATE falls before CLK, GCLK must stay within G of ground) at 29.63 %, whose largest error is an entry of 65.5 ps against the kit's 5.3 ps, and dfrtp_4 hold_rising rise_constraint at 26.96 %, whose largest error is -45.1 ps against the kit's 4.4 ps. The goal of 10 % is met by dfrtp_4 alone. Where the project's criteria and the kit's differ was not studied.
+signoff writes a conditional arc under its related pin, pin and ``when`` (``CLK-D@!SCE``), and the kit's sdfxtp_1 and edfxtp_1 arcs have no ``when``, so each of these tables is compared with the kit's single table of its pin and timing type. The kit's SCE and DE tables hold one value a point, and ours the larger of the two orders. The cell medians are 14.22 % (dfxbp_1), 12.73 % (dlxtp_1), 18.66 % (dlclkp_2), 8.10 % (dfrtp_4), 12.09 % (sdfxtp_1) and 13.64 % (edfxtp_1). The gate is the library's median. Four tables lie over 25 % on their own: dlclkp_2 setup_rising fall_constraint at 29.63 %, sdfxtp_1 D setup_rising rise_constraint at 27.23 %, dfrtp_4 hold_rising rise_constraint at 26.96 % and edfxtp_1 DE setup_rising rise_constraint at 26.14 %. The goal of 10 % is met by dfrtp_4 alone. Where the project's criteria and the kit's differ was not studied.
 
 Speed
 -----
