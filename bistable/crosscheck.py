@@ -68,6 +68,9 @@ RAILS = {"ground": "0", "power": "vdd"}
 # fail an ngspice run that has not ended after an hour
 DECK_TIMEOUT = 3600
 
+# constraint instances a deck, so that the decks of one cell can run side by side
+CHUNK_INSTANCES = 12
+
 
 class CrosscheckError(Exception):
     pass
@@ -752,24 +755,33 @@ def _run(config, lib_path, netlist_dir, folders, report_path, log, results_dir, 
     header = read_header(config.corner.liberty_header)
     limits = Limits.of(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
                        config.criteria.glitch_pct)
+    prepared = [_prepare(config, cell, folder, lib_path, netlist_dir, header, log, results_dir, orders_path)
+                for cell, folder in folders.items()]
 
-    # one deck a cell, as many at once as the process has cores
-    def cell_rows(job):
-        cell, folder = job
-        return _cell_rows(config, cell, folder, lib_path, netlist_dir, header, limits, log, results_dir, orders_path)
+    # run every deck of every cell, as many at once as the process has cores
+    decks = [(cell, deck_job) for cell in prepared for deck_job in cell["decks"]]
 
-    workers = max(1, min(len(folders), len(os.sched_getaffinity(0))))
+    def simulate(job):
+        cell, deck_job = job
+        waves = ngspice.run(deck_job["text"], cell["folder"], deck_job["name"], deck_job["saves"], deck_job["stop"],
+                            timeout=DECK_TIMEOUT)
+        log_text = (cell["folder"] / f"{deck_job['name']}.log").read_text()
+        return waves, log_text
+
+    workers = max(1, min(len(decks), len(os.sched_getaffinity(0))))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        per_cell = list(pool.map(cell_rows, folders.items()))
-    return _report([row for rows in per_cell for row in rows], config, report_path, log)
+        done = list(pool.map(simulate, decks))
+    for (cell, deck_job), (waves, log_text) in zip(decks, done):
+        deck_job["waves"], deck_job["log"] = waves, log_text
+    rows = [row for cell in prepared for row in _judged(cell, config, lib_path, limits)]
+    return _report(rows, config, report_path, log)
 
 
-def _cell_rows(config, cell, folder, lib_path, netlist_dir, header, limits, log, results_dir, orders_path):
-    """Every row of one cell: its stored orders, pin capacitances and constraint instances, judged."""
+def _prepare(config, cell, folder, lib_path, netlist_dir, header, log, results_dir, orders_path):
+    """One cell's cases and the decks that simulate them, at most CHUNK_INSTANCES constraint instances a deck."""
     thresholds = header.thresholds
     vdd = config.corner.vdd
     load = config.criteria.constraint_load
-    rows = []
     netlist = extracted(netlist_dir, cell)
     spec = arcs.cell_spec(cell)
     ports = subckt_ports(netlist.read_text(), cell)
@@ -780,36 +792,50 @@ def _cell_rows(config, cell, folder, lib_path, netlist_dir, header, limits, log,
         else:
             results = results_of(config, cell, results_dir)
     cases = cases_of(spec, lib_path, thresholds, vdd, results, config.criteria.table)
-    written_pins = written_capacitance(lib_path, cell)
-    rows += order_rows(cell, cases)
-
-    # render one deck, one instance per case and per pin and side state
     capacitance_cases = [(pin, state) for pin, states in spec.capacitance_states.items() for state in states]
-    lines, measures = [], []
-    for index, (pin, state) in enumerate(capacitance_cases):
-        instance, charge = capacitance_lines(index, cell, ports, pin, state, vdd, spec.inputs)
-        lines += instance
-        measures += charge
-    for index, case in enumerate(cases):
-        lines += instance_lines(index, cell, ports, case["stimulus"].sources, spec.outputs, load)
-    stop = max(case["stimulus"].end for case in cases)
-    saves = [f"v({net(pin, index)})" for index in range(len(cases)) for pin in spec.outputs]
-    text = deck.render(
-        "crosscheck.sp", cell=cell, corner=config.corner.name, count=len(cases),
-        models=deck.model_lines(config.corner), netlist=netlist.resolve(),
-        temperature=f"{config.corner.temperature:g}", options=deck.options_line(config.options),
-        vdd=f"{vdd:g}", instances="\n".join(lines), measures="\n".join(measures),
-        tran=deck.tran_line(config.options, stop), raw="crosscheck.raw", saves=" ".join(saves),
-    )
-    log(f"{cell}: {len(cases)} constraint instances and {len(capacitance_cases)} charge instances, "
-        f"{stop * 1e9:g} ns")
-    waves = ngspice.run(text, folder, "crosscheck", saves, stop, timeout=DECK_TIMEOUT)
+
+    # the charge instances go with the first deck
+    chunks = [list(range(start, min(start + CHUNK_INSTANCES, len(cases))))
+              for start in range(0, len(cases), CHUNK_INSTANCES)]
+    decks = []
+    for number, chunk in enumerate(chunks):
+        lines, measures = [], []
+        if number == 0:
+            for index, (pin, state) in enumerate(capacitance_cases):
+                instance, charge = capacitance_lines(index, cell, ports, pin, state, vdd, spec.inputs)
+                lines += instance
+                measures += charge
+        for index in chunk:
+            lines += instance_lines(index, cell, ports, cases[index]["stimulus"].sources, spec.outputs, load)
+        stop = max(cases[index]["stimulus"].end for index in chunk)
+        saves = [f"v({net(pin, index)})" for index in chunk for pin in spec.outputs]
+        name = f"crosscheck_{number}"
+        text = deck.render(
+            "crosscheck.sp", cell=cell, corner=config.corner.name, count=len(chunk),
+            models=deck.model_lines(config.corner), netlist=netlist.resolve(),
+            temperature=f"{config.corner.temperature:g}", options=deck.options_line(config.options),
+            vdd=f"{vdd:g}", instances="\n".join(lines), measures="\n".join(measures),
+            tran=deck.tran_line(config.options, stop), raw=f"{name}.raw", saves=" ".join(saves),
+        )
+        decks.append({"name": name, "text": text, "saves": saves, "stop": stop, "cases": chunk})
+    log(f"{cell}: {len(cases)} constraint instances in {len(decks)} decks and {len(capacitance_cases)} charge "
+        f"instances")
+    return {"cell": cell, "folder": Path(folder), "spec": spec, "cases": cases,
+            "capacitance_cases": capacitance_cases, "decks": decks}
+
+
+def _judged(prepared, config, lib_path, limits):
+    """Every row of one cell: its stored orders, pin capacitances and constraint instances, judged."""
+    cell, spec, cases = prepared["cell"], prepared["spec"], prepared["cases"]
+    vdd = config.corner.vdd
+    rows = order_rows(cell, cases)
+    written_pins = written_capacitance(lib_path, cell)
     measured = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", (folder / "crosscheck.log").read_text(),
-                                  re.MULTILINE):
+    for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", prepared["decks"][0]["log"], re.MULTILINE):
         measured[name.lower()] = float(value)
 
     # compare written capacitance with the largest charge over the side states
+    capacitance_cases = prepared["capacitance_cases"]
     for pin in spec.capacitance_states:
         if pin not in written_pins:
             raise CrosscheckError(f"{lib_path}: {cell} pin {pin} is not written as an input")
@@ -818,9 +844,11 @@ def _cell_rows(config, cell, folder, lib_path, netlist_dir, header, limits, log,
 
     # judge each instance, the references first
     references = {}
-    time = waves["time"]
+    deck_of = {index: deck_job for deck_job in prepared["decks"] for index in deck_job["cases"]}
     for index, case in enumerate(cases):
         arc, table, label = case["arc"], case["table"], case["label"]
+        waves, stop = deck_of[index]["waves"], deck_of[index]["stop"]
+        time = waves["time"]
         outputs = {pin: waves[f"v({net(pin, index)})"] for pin in spec.outputs}
         key = (arc.pin, arc.timing_type, table, case["side"])
         passed, delays, notes = judge(case["stimulus"].checks, time, outputs, stop, limits,

@@ -217,7 +217,7 @@ Unseen points
 Cross-check
 -----------
 
-``bistable crosscheck`` simulates the written library once more in a deck of its own (``bistable/decks/crosscheck.sp``), with its own timeline and its own reading of the waveforms, so that a fault shared by the probes and the tables cannot hide. For each constraint table it takes the middle index of each axis of the written table, which is the last point of a table of four corners. One instance places the constrained edge 5 % or 2 ps, whichever is larger, on the passing side of the written value and must work, and another places it as far on the failing side and must fail. A table whose output moves also gets a reference instance, with the constrained edge 2.5 ns ahead of the related edge for setup and left out for hold, and its delays are the reference of P.
+``bistable crosscheck`` simulates the written library once more in decks of its own (``bistable/decks/crosscheck.sp``), with its own timeline and its own reading of the waveforms, so that a fault shared by the probes and the tables cannot hide. Each deck holds at most 12 constraint instances, the first deck of a cell also holds its charge instances, and the decks of every cell run side by side on the cores the process may use. For each constraint table it takes the middle index of each axis of the written table, which is the last point of a table of four corners. One instance places the constrained edge 5 % or 2 ps, whichever is larger, on the passing side of the written value and must work, and another places it as far on the failing side and must fail. A table whose output moves also gets a reference instance, with the constrained edge 2.5 ns ahead of the related edge for setup and left out for hold, and its delays are the reference of P.
 
 .. list-table::
    :header-rows: 1
