@@ -94,7 +94,7 @@ The second review read the plan and the specification and simulated nothing. Its
      - high
      - CI signs off a sample of cells, so a writer fault on a cell outside the sample lands unseen, and the six cells cost more than the CI limit on 2 cores.
      - CI characterises every cell and every arc of the library at a fixed sample of points (``configs/ci.toml``), and runs ``signoff run signoff/ci.toml`` whole on that library, with the planted writer fault. It also runs ``signoff run signoff/bistable.toml`` whole on the committed release library, and every accuracy gate judges that library. Decks are split by count, not by the number of workers, so a 2-core run renders the same decks.
-     - ``.ci/run`` (``make check``). Four of the six cells are built, so the six-cell budget is projected from the measured share of a constraint table and stands in ``signoff/pending``.
+     - ``.ci/run`` (``make check``). With all six cells in the sample it took 2,052 s on 2 cores on a clean clone of commit bd54dc5 (``doc/results.rst``).
    * - 2
      - medium
      - Recovery, removal and pin capacitance have no independent check, so a factor of 2 or an exchange passes every row.

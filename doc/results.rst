@@ -411,7 +411,7 @@ The same ``make library`` then characterised the CI sample alone from ``configs/
 CI
 --
 
-``.ci/run`` was run to its end on a clean clone of main (commit 4890890) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1``, while the other 6 cores ran the test suite for its first 7 minutes and were idle after. It ended with exit 0 in 1,260 s (21.0 min), within the 45-minute budget.
+``.ci/run`` was run to its end on a clean clone of main (commit bd54dc5) with an empty HOME, pinned to 2 cores with ``taskset -c 0,1``, while the other 6 cores were idle. It ended with exit 0 in 2,052 s (34.2 min), within the 45-minute budget, with all six cells in the sample.
 
 .. list-table::
    :header-rows: 1
@@ -420,39 +420,39 @@ CI
      - time (s)
      - share
    * - apt and pip installs, netlist extraction, ``bistable liberty configs/ci.toml``
-     - 24
-     - 2 %
-   * - ``bistable characterise configs/ci.toml`` (2 workers; dfxbp_1 82, dlxtp_1 66, dlclkp_2 73, dfrtp_4 264)
-     - 485
-     - 38 %
-   * - ``pytest`` (787 tests)
-     - 460
-     - 37 %
+     - 28
+     - 1 %
+   * - ``bistable characterise configs/ci.toml`` (2 workers; dfxbp_1 74, dlxtp_1 53, dlclkp_2 57, dfrtp_4 267, sdfxtp_1 243, edfxtp_1 186)
+     - 880
+     - 43 %
+   * - ``pytest`` (1,061 tests)
+     - 578
+     - 28 %
    * - ``signoff run signoff/ci.toml``
-     - 45
-     - 4 %
+     - 97
+     - 5 %
    * - ``signoff run signoff/bistable.toml``
-     - 13
+     - 30
      - 1 %
    * - ``bistable tie``, ``bistable kitcompare`` and ``bistable synth``
      - 6
      - 0 %
-   * - ``bistable unseen`` (74 points)
-     - 60
-     - 5 %
+   * - ``bistable unseen`` (154 points, 186 searches)
+     - 210
+     - 10 %
    * - ``bistable crosscheck``
-     - 62
-     - 5 %
-   * - ``bistable paths`` (four designs)
-     - 105
-     - 8 %
+     - 85
+     - 4 %
+   * - ``bistable paths`` (five designs and the SDF of six)
+     - 138
+     - 7 %
 
-The CI sample took 2,232 probes in 172 ngspice runs and 760 CPU-s of ngspice: 326 delay points in 407 probes (dfrtp_4's 81 clear points in two side states), the nine pin capacitances, and 72 constraint points solved cold in 1,825 probes (24.4 to 26.6 a point). dfrtp_4 alone took 418 CPU-s, most of it in its delay probes, whose loads run to 551 fF. Against the run on three cells (677 s at commit 04b7a96), the sample grew by 287 s and pytest by 224 s, mostly the planted swaps of the cross-check and the exchanged constraints of the path check, which now include dfrtp_4 and the reset-release design. The six cells of the specification solve 46 constraint tables in the sample, and the four cells built so far solve 18. The other 28, at about 15 s a table in the sample and 4 s in unseen points, add about 9 min, and their CLK-to-Q arcs in several side states, tests, cross-check and scan-shift path a few minutes more, about 36 min on 2 cores in all, within the 45-minute budget. It can only be measured when sdfxtp_1 and edfxtp_1 are built, so it stands in ``signoff/pending``.
+The CI sample took 5,336 probes in 377 ngspice runs and 1,451 CPU-s of ngspice: the delay points of every committed delay grid (sdfxtp_1's in four side states), the 16 pin capacitances, and 184 constraint points solved cold in 4,684 probes (23.6 to 27.0 a point, a point of SCE or DE counted once an order). Before commit bd54dc5 the cross-check simulated each cell in one deck, and the planted swaps of its tests each simulate every cell. The seven slow cross-check tests took 543 s in a full pytest run on all 8 cores before that commit, and 166 s on 6 cores after it (``taskset -c 2-7``), with at most 12 instances a deck and the decks side by side. A ``.ci/run`` on commit 7ed2bf9, before the change, was stopped during pytest and gives no figure.
 
 Gates
 -----
 
-All from the 2-core ``.ci/run`` on commit CIRUN above, on the committed release library (the CI sign-off on the fresh CI library).
+All from the 2-core ``.ci/run`` on commit bd54dc5 above, on the committed release library (the CI sign-off on the fresh CI library).
 
 .. list-table::
    :header-rows: 1
@@ -476,10 +476,10 @@ All from the 2-core ``.ci/run`` on commit CIRUN above, on the committed release 
      - median 12.87 % over 4,664 entries; per cell and table below
      - 25 %
    * - unseen points (``bistable unseen``, 154 points, 186 searches)
-     - worst 1.69 ps against 2.86 ps (dfxbp_1 setup_rising rise_constraint at D 0.0126 ns, CLK 0.0421 ns); sdfxtp_1 worst 0.94 ps against 2.00 ps (D hold_rising fall at D 0.0672 ns, CLK 1.3375 ns), edfxtp_1 worst 9.75 ps against 21.88 ps (DE hold_rising fall at DE 1.15 ns, CLK 1.4 ns); the other four cells as in the previous run
+     - worst 1.69 ps against 2.86 ps (dfxbp_1 setup_rising rise_constraint at D 0.0126 ns, CLK 0.0421 ns); sdfxtp_1 worst 0.94 ps against 2.00 ps (D hold_rising fall at D 0.0672 ns, CLK 1.3375 ns), edfxtp_1 worst 9.75 ps against 21.88 ps (DE hold_rising fall at DE 1.15 ns, CLK 1.4 ns); dlxtp_1, dlclkp_2 and dfrtp_4 worst 0.56 of 2.08, 1.12 of 3.91 and 0.66 of 2.00 ps
      - 5 % or 2 ps
    * - cross-check (``bistable crosscheck``)
-     - every setup, hold, recovery and removal of the six cells at the middle point of its grid works 5 % or 2 ps on its passing side and fails as far on the other, each order of SCE and DE at its own stored value (SCE setup rise at SCE 0.3367 ns, CLK 0.5 ns: 175.3 ps with D low and SCD high, 253.4 ps written); the larger stored order equals the written value in all 8 SCE and DE tables; every pin capacitance within 0.33 % to 1.99 % of a resistor-driven charge
+     - every setup, hold, recovery and removal of the six cells at the middle point of its grid works 5 % or 2 ps on its passing side and fails as far on the other, each order of SCE and DE at its own stored value (SCE setup rise at SCE 0.3367 ns, CLK 0.3775 ns: 175.3 ps with D low and SCD high, 253.4 ps written); the larger stored order equals the written value in all 8 SCE and DE tables; every pin capacitance within 0.33 % to 2.00 % of a resistor-driven charge (sdfxtp_1 D, 1.7983 against 1.7631 fF)
      - 5 %
    * - timed paths (``bistable paths``)
      - worst 3.83 % (reset release, recovery offset: OpenSTA 165.0 ps, ngspice 171.57 ps); scan shift worst 1.14 % (hold offset fall, 483.2 against 488.77 ps) with its SPEF read with no warning, arrival rise 342.2 against 340.15 ps; flop to flop worst 0.98 %, flop to latch worst 2.41 %, gated clock worst 1.24 %
@@ -586,7 +586,7 @@ signoff writes a conditional arc under its related pin, pin and ``when`` (``CLK-
 Speed
 -----
 
-The architecture's budget is at most 16 probes per constraint point, both criteria and the reference, as a mean over a run. The release run above took 13.9, and the cold CI sample points 24.4 to 26.6 each, against about 28 expected.
+The architecture's budget is at most 16 probes per constraint point, both criteria and the reference, as a mean over a run. The release run above took 14.9, and the cold CI sample points 23.6 to 27.0 each, against about 28 expected.
 
 ``bistable bench configs/sky130hd_tt.toml --workers 8`` solved the 16 corner points of the four dfxbp_1 constraint tables twice on the same 8 workers, on an otherwise idle machine, at commit 943c237, when dfxbp_1 was the only cell:
 
