@@ -41,6 +41,7 @@ check: ci-library
 	    "signoff run signoff/ci.toml" \
 	    "signoff run signoff/bistable.toml" \
 	    "bistable tie $(CONFIG) --release $(RELEASE_LIB)" \
+	    "bistable drift $(CI_CONFIG) --store-only" \
 	    "bistable kitcompare $(CONFIG) --csv $(SIGNOFF_CSV) --lib $(RELEASE_LIB)" \
 	    "bistable unseen $(CONFIG) --lib $(RELEASE_LIB) --workers $(WORKERS)" \
 	    "bistable crosscheck $(CONFIG) --lib $(RELEASE_LIB) --orders $(RELEASE_ORDERS)" \

@@ -137,6 +137,34 @@ def cmd_bench(args):
     return 0
 
 
+def cmd_drift(args):
+    from . import drift
+
+    if args.no_store and args.store_only:
+        raise drift.DriftError("--no-store and --store-only exclude each other")
+    if args.record:
+        if args.store_only:
+            raise drift.DriftError("--record takes no --store-only")
+        if args.settings or args.cells or args.classes or args.edges or args.delay_points is not None \
+                or args.pins is not None:
+            raise drift.DriftError("--record writes the whole sample of the configuration as it is; "
+                                   "it takes no --set and no part of the sample")
+        drift.record(args.config, args.baseline, netlist_dir=args.netlists, work_dir=args.work, workers=args.workers,
+                     use_store=not args.no_store)
+        return 0
+    selection = drift.Selection(
+        cells=tuple(args.cells) if args.cells else None,
+        classes=tuple(args.classes) if args.classes else None,
+        edges=tuple(args.edges) if args.edges else None,
+        delay_points=args.delay_points,
+        pins=tuple(args.pins) if args.pins is not None else None,
+    )
+    result = drift.check(args.config, args.settings, args.baseline, selection, netlist_dir=args.netlists,
+                         work_dir=args.work, workers=args.workers, use_store=not args.no_store,
+                         report_path=Path(args.report), store_only=args.store_only)
+    return 1 if result["drifted"] else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="bistable", description="Characterise sequential cells of sky130A.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -187,6 +215,22 @@ def main(argv=None):
     sub = command("bench", cmd_bench, "compare probe costs of chunked runs and one ngspice process per probe")
     sub.add_argument("--workers", type=workers, default=0)
     sub.add_argument("--report", default="build/reports/bench.txt")
+
+    sub = command("drift", cmd_drift, "check the CI sample against the stored baseline of its corner")
+    sub.add_argument("--record", action="store_true", help="write the baseline instead of checking it")
+    sub.add_argument("--baseline", help="baseline file, baselines/CORNER.json of the run's own corner by default")
+    sub.add_argument("--set", dest="settings", action="append", default=[], metavar="SECTION.KEY=VALUE",
+                     help="a change of one provenance field of the configuration, such as ngspice.reltol=1e-4")
+    sub.add_argument("--workers", type=workers, default=0)
+    sub.add_argument("--no-store", action="store_true", help="simulate even where the results store holds the run")
+    sub.add_argument("--store-only", action="store_true", help="fail rather than simulate what the store lacks")
+    sub.add_argument("--cells", nargs="*", help="check these cells only")
+    sub.add_argument("--classes", nargs="*", help="check these timing classes only, such as setup_rising")
+    sub.add_argument("--edges", nargs="*", choices=("rise_constraint", "fall_constraint"),
+                     help="check these constraint tables only")
+    sub.add_argument("--delay-points", type=int, help="check the first N points of each delay grid only")
+    sub.add_argument("--pins", nargs="*", help="check the capacitance of these pins only (none when empty)")
+    sub.add_argument("--report", default="build/reports/drift.txt")
 
     args = parser.parse_args(argv)
 

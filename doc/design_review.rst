@@ -48,8 +48,8 @@ First review
    * - 7
      - medium
      - The tolerance fault changes tstep while tmax is in the deck, so nothing drifts and the test fails on a clean copy.
-     - The baseline is to be written by the drift command itself, the tolerance set from measured noise, and the option change chosen by its measured drift.
-     - Not covered yet: the drift bench and its tolerance fault are not built and stand in ``signoff/pending``.
+     - The baseline is written by ``bistable drift --record`` from the CI sample, which every run solves cold in the same chunks, so an unchanged configuration renders the same decks. The tolerance is 0.2 ps or 0.1 %, above the measured spread (none: reruns of the whole sample on 3 workers and with 7 probes a chunk reproduced every entry exactly) and at most a third of the drift of the fault's option change, tmax 10 to 20 ps (3.11 ps, twelve times the tolerance at that entry).
+     - ``tests/test_drift_changes.py``: ``test_tstep_alone_moves_nothing`` expects no drift from tstep 10 to 20 ps because tmax is in every deck, and ``test_coarser_tmax_flagged_with_its_cause`` expects the tmax drift flagged with its cause. The ``drift_tolerance`` fault in ``signoff/ci.toml`` widens the tolerance in a copy, and that test fails there. The spread runs are in ``doc/results.rst``.
    * - 8
      - medium
      - A changed G is a cache hit judged at the old level, and an interrupted run leaves a library built from two model versions.
@@ -58,8 +58,8 @@ First review
    * - 9
      - medium
      - A baseline taken with one criterion and constraint load, checked with another, is called irreproducible instead of naming the change.
-     - The provenance holds the criterion, the constraint load, the windows and a hash of the deck templates (``bistable/provenance.py``).
-     - Not covered yet: the drift report is not built and stands in ``signoff/pending``.
+     - The provenance holds the criterion, the constraint load, the windows and a hash of the deck templates (``bistable/provenance.py``), and ``bistable drift`` names every field that changed as the cause of a drift.
+     - ``tests/test_drift.py``: ``test_each_changed_field_named`` gives the baseline each configuration field in turn at another value (method, abstol, tstep, tmax, delay tmax, criterion, P, G, constraint load, capacitance transition, window, resolution, widen count, max rounds, warm window, batch size, temperature) and expects that field named, and ``test_each_fixed_field_named`` does the same for the ngspice version, the deck templates and the thresholds.
    * - 10
      - medium
      - Constraint entries 20 % high throughout pass a 25 % median.
@@ -103,8 +103,8 @@ The second review read the plan and the specification and simulated nothing. Its
    * - 3
      - medium
      - A drift report that lists every changed provenance field blames a comment-only model change for a reltol drift, and blames another cell's netlist for an irreproducible drift.
-     - To be built with the drift bench: drifted points are rerun with each changed option, and the cell's own netlist, put back one at a time, and a changed model file is blamed only for what remains.
-     - Not covered yet: the drift bench is not built, and the rule stands in ``signoff/pending``.
+     - Where more than one field changed, the largest drifted entry of each table is rerun with each changed option, and the cell's own netlist, put back one at a time, and what cannot be put back (model files among them) is named only for the share that remains. A netlist change counts only for its own cell's entries.
+     - ``tests/test_drift_changes.py::test_two_changes_each_named_for_its_share`` (doubled inverter and reltol 1e-4, each named with its share) and ``tests/test_drift.py::test_other_cells_netlist_never_blamed``. A comment-only model change together with reltol was run once (``doc/results.rst``, Drift).
    * - 4
      - medium
      - The provenance omits the measurement code, so results of two measurement methods mix in one library and a deliberate code change reads as irreproducible.
@@ -134,7 +134,7 @@ The second plan moved CI to a fixed sample of every arc, warm-started the search
      - high
      - CI sample points are the corners of their tables, up to 517 ps apart, so a corner predicted from another needs more doublings than a cold search.
      - The sample's points are the first wave, solved cold from the configured window and alone (``tables.plan_waves`` in ``bistable/tables.py``).
-     - ``tests/test_tables.py`` checks that the release run's first search is exactly the CI run's, in the same order. The timed 2-core ``.ci/run`` in ``doc/results.rst`` gives the sample's cost. The drift budget waits for the drift bench, which stands in ``signoff/pending``.
+     - ``tests/test_tables.py`` checks that the release run's first search is exactly the CI run's, in the same order. The timed 2-core ``.ci/run`` in ``doc/results.rst`` gives the sample's cost. The drift budget is measured in ``doc/results.rst`` (Drift).
    * - 15
      - high
      - The grid study adds a row and the release library is not rebuilt. The corners do not move, so a corner-only tie, ``[[rebuilt]]`` and signoff all pass on the old grid.
@@ -164,7 +164,7 @@ The second plan moved CI to a fixed sample of every arc, warm-started the search
 Review of the drift bench and the last three cells
 --------------------------------------------------
 
-The drift bench, the reset-release and scan-shift paths, the SPEF written from the path deck and the side states of the scan and enable flops were reviewed by reading, and the plan was fixed before they were built. Findings 20, 22, 23 and 24 belong to the drift bench, which is not built yet.
+The drift bench, the reset-release and scan-shift paths, the SPEF written from the path deck and the side states of the scan and enable flops were reviewed by reading, and the plan was fixed before they were built. Findings 20, 22, 23 and 24 belong to the drift bench.
 
 .. list-table::
    :header-rows: 1
@@ -178,8 +178,8 @@ The drift bench, the reset-release and scan-shift paths, the SPEF written from t
    * - 20
      - high
      - A check at tt_100C_1v80 against the tt baseline. The tt section of the model library holds no temperature, so a provenance that named only the corner would call a 24 ps move of setup irreproducible.
-     - Baselines are to be named by the kit corner, and their provenance is the run's own, with vdd, temperature, the resolved section text and the method code.
-     - Not covered yet: the drift bench is not built, and it stands in ``signoff/pending``.
+     - Baselines are named by the kit corner of the run's Liberty header (``baselines/tt_025C_1v80.json``), and their provenance is the run's own, with vdd, temperature, the kit corner, the digest of the resolved section text and the method code. A change of corner is checked against another corner's baseline only with ``--baseline``.
+     - ``tests/test_drift_changes.py::test_corner_change_needs_its_baseline``: the tt_100C_1v80 header at 100 C is refused without ``--baseline``, and with the tt_025C_1v80 baseline every drift is named "corner" (setup at 1.5/0.01 ns moved by -26.55 ps).
    * - 21
      - high
      - sdfxtp_1 SCE setup rise at 0.01 ns on both pins works down to a much smaller setup with Q rising than with Q falling, so the written worst is far from tight for the other order. signoff disturbs a select pin 30 % short of its written value for either stored level, where the faster order still works, so its arcs check fails.
@@ -188,18 +188,18 @@ The drift bench, the reset-release and scan-shift paths, the SPEF written from t
    * - 22
      - medium
      - A stimulus change in ``arcs.py`` moves dfxbp_1 hold by 4 ps, and a baseline without the method code calls it irreproducible. A baseline recorded before the scan and enable flops existed would never check them.
-     - The baseline is to hold the method code and its list of arcs, and a library arc that the baseline lacks is to fail the check.
-     - Not covered yet: the drift bench is not built. The method code is already in every results file's provenance (second review, 4).
+     - The baseline holds the method code and the list of every cell's arcs and input pins. A changed method code is named and the report asks for ``--record``, and a library cell or arc that the baseline lacks stops the check, naming it.
+     - ``tests/test_drift.py``: ``test_changed_method_asks_for_a_new_record``, ``test_baseline_without_a_library_cell`` and ``test_baseline_without_an_arc``.
    * - 23
      - medium
      - The doubled master inverter together with a reltol change. With only the netlist's hash in the baseline the netlist cannot be put back, and what cannot be put back is blamed on the model file.
-     - The baseline is to hold each cell's netlist text, and what cannot be put back is to be reported against all such changed fields together.
-     - Not covered yet: the drift bench is not built, and the rule and the fault stand in ``signoff/pending``.
+     - The baseline holds each cell's netlist text, which must hash to its provenance, so the netlist can be put back. What cannot be put back is reported against all such changed fields together, and a model file is named alone only when it is the only one.
+     - ``tests/test_drift_changes.py::test_two_changes_each_named_for_its_share`` names the netlist and reltol each with its share. The ``master_inverter_length`` fault in ``signoff/ci.toml`` doubles the inverter in the netlist step of a copy, and ``bistable drift`` names the netlist of dfxbp_1 there. ``tests/test_drift.py::test_causes_of_two_fixed_changes`` names a model file and the ngspice version together.
    * - 24
      - medium
      - The 15 CPU-min drift budget recounted at about 6,050 probes, with a tmax of 2 ps costing about 3 times more a probe, and two changes rerunning every entry twice.
-     - The budget is to be stated per change kind in probes and CPU-s, measured with the store not used, and put-back reruns only the largest drifted entry of each table.
-     - Not covered yet: the drift bench is not built, and its budget stands in ``signoff/pending``.
+     - The budget is stated per change kind in probes and CPU-s, measured with the store not used, and put-back reruns only the largest drifted entry of each table.
+     - The cost report of every drift run, the whole check with the store not used and the runs of each change kind in ``doc/results.rst`` (Drift). The whole check misses the 15 CPU-min goal and stands in ``signoff/pending``.
 
 Outcome reuse keyed by side state, a lesser point of the second plan's review, is built: a point's key holds its side state's label, so one SCE or DE order never brackets the other (``tests/test_tables.py``).
 

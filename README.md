@@ -1,6 +1,6 @@
 # bistable-drift-bench
 
-bistable-drift-bench characterises the setup, hold, recovery, removal and clock-to-output timing of sequential cells of the sky130A `sky130_fd_sc_hd` library with ngspice and writes Liberty that OpenSTA and Yosys read. Every number in the written library comes from the bench's own ngspice runs on the kit's device models (`libs.tech/combined/sky130.lib.spice`) and on netlists that Magic extracts from the kit's layouts.
+bistable-drift-bench characterises the setup, hold, recovery, removal and clock-to-output timing of sequential cells of the sky130A `sky130_fd_sc_hd` library with ngspice and writes Liberty that OpenSTA and Yosys read. Every number in the written library comes from the bench's own ngspice runs on the kit's device models (`libs.tech/combined/sky130.lib.spice`) and on netlists that Magic extracts from the kit's layouts. Whenever a model file, an ngspice option or a corner changes, `bistable drift` solves the CI sample again and compares it with a committed baseline, entry by entry, and names the provenance field that moved each drifted entry (`doc/drift.rst`).
 
 The library holds these cells at the typical corner.
 
@@ -56,6 +56,7 @@ make check             # characterises the CI sample only, then runs the tests, 
 | `bistable synth CONFIG` | maps `synth/regs.v` onto the library with Yosys |
 | `bistable refine CONFIG` | the grid study that chooses the committed grids, for every cell or those that `--cells` names, and the timing classes that `--classes` names; `--cap-ps` holds its bound to at most that many ps |
 | `bistable bench CONFIG` | solves the corners of every constraint table in chunks of alter-driven probes and again with one ngspice process per probe, on the same workers, and prints both costs and their ratio |
+| `bistable drift CONFIG` | solves the CI sample's points (or reads them from the results store when it holds this run) and compares them with `baselines/CORNER.json` of the run's kit corner; `--set SECTION.KEY=VALUE` states a change, `--baseline` names another corner's baseline, `--record` writes the baseline; exits 1 when an entry drifted (`doc/drift.rst`) |
 | `bistable tie CONFIG --release LIB` | recomputes the release library's provenance hash from the checkout, and compares every entry of the fresh CI library with the release library's |
 
 A run configuration (`configs/sky130hd_tt.toml`) names the corner, the shipped Liberty header whose thresholds are used, the cells, the committed grids, the ngspice options, the search limits, the pushout limit P, the glitch limit G, the table criterion and the constraint load. An unknown key, a missing file, a cell that is not in the kit, or a kit that is not installed stops the command before any simulation, and so does any of the checks below. `configs/ci.toml` is a sample configuration: it names its own run, library and folders and takes everything else from the release configuration that its `sample_of` names. Its constraint tables hold the four corners of each committed grid, and its delay tables and pin capacitances are the whole committed grid.
@@ -88,13 +89,14 @@ Each run locks its work folder through a `.lock` file beside it. A second run on
 
 ## Gates
 
-`make check` runs every gate below after the tests and both sign-off runs, and fails when any of them fails. Every gate but the CI sign-off judges the committed release library `doc/samples/bistable_tt.lib`.
+`make check` runs every gate below after the tests and both sign-off runs, and fails when any of them fails. Every gate but the CI sign-off and the drift check judges the committed release library `doc/samples/bistable_tt.lib`.
 
 | gate | bound |
 |---|---|
 | `signoff run signoff/ci.toml` on the fresh CI library and `signoff run signoff/bistable.toml` on the committed release library | last line SIGNOFF PASS, or SIGNOFF OPEN with every failure listed in `signoff/pending` |
 | provenance tie (`bistable tie`) | the provenance hash recomputed from the checkout (grids, method code, options, models, netlists) equals the release library's |
 | entry tie (`bistable tie`) | every entry and index value of the fresh CI library equals the release library's at the same point, as printed |
+| drift (`bistable drift configs/ci.toml --store-only`) | every entry of the fresh CI sample within the drift tolerance of `baselines/tt_025C_1v80.json`, read from the results store, so that nothing is simulated |
 | constraint agreement with the kit | median error at most 25 % over max(\|kit\|, 10 ps), the specification's figure |
 | unseen constraint points | worst error at most 5 % or 2 ps, whichever is larger |
 | cross-check of written values | setup, hold, recovery and removal work 5 % or 2 ps above the written value and fail as far below it, each order of SCE and DE at its own stored value; pin capacitance within 5 % |
