@@ -3,10 +3,8 @@
 import dataclasses
 import hashlib
 import json
-import math
 import os
 import shutil
-import tempfile
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -839,13 +837,7 @@ def record(config_path, baseline_path=None, netlist_dir="build/netlists", work_d
         "provenance": {"hash": provenance.digest(fields), "fields": fields},
         "cells": cells,
     }
-    path.parent.mkdir(parents=True, exist_ok=True)
-    handle, temporary = tempfile.mkstemp(prefix=f".{path.name}.", suffix=".tmp", dir=path.parent)
-    with os.fdopen(handle, "w") as stream:
-        os.fchmod(stream.fileno(), 0o644)
-        json.dump(data, stream, indent=1)
-        stream.write("\n")
-    os.replace(temporary, path)
+    store._replace(path, data)
     log(f"recorded {path}: {len(values)} entries of {len(cells)} cells at {corner}, values from "
         f"{', '.join(sorted(set(sources.values())))}")
     for line in cost.lines():

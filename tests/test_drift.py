@@ -786,3 +786,26 @@ def test_double_master_inverter_patch(tmp_path):
         differing = [(old, new) for old, new in zip(words, new_words) if old != new]
         assert differing == [("l=0.15", "l=0.3")]
         assert after == before.replace(" l=0.15", " l=0.3")
+
+
+# Planted tolerance fault
+
+def test_widen_drift_tolerance_patch(tmp_path):
+    patch = shutil.which("patch")
+    assert patch, "patch is not on PATH"
+    shutil.copytree(ROOT / "bistable", tmp_path / "bistable", ignore=shutil.ignore_patterns("__pycache__"))
+    result = subprocess.run([patch, "-p1", "--batch", "--forward", "-d", str(tmp_path), "-i",
+                             str(Path(__file__).parent / "faults" / "widen_drift_tolerance.patch")],
+                            capture_output=True, text=True, check=False)
+    print(result.stdout + result.stderr)
+    assert result.returncode == 0, "widen_drift_tolerance.patch no longer applies to bistable/drift.py"
+    assert "offset" not in result.stdout and "fuzz" not in result.stdout, \
+        "widen_drift_tolerance.patch applies only with an offset or fuzz"
+
+    # read the patched figures in a process of its own
+    script = "from bistable import drift; print(drift.TOLERANCE_PS, drift.TOLERANCE_PCT)"
+    done = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, cwd=tmp_path,
+                          env={"PYTHONPATH": str(tmp_path)}, check=False)
+    assert done.returncode == 0, done.stderr
+    print(f"patched tolerance: {done.stdout.strip()}")
+    assert [float(word) for word in done.stdout.split()] == [5.0, 2.0]
