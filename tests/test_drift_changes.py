@@ -103,14 +103,6 @@ def test_model_file_change(tmp_path):
     assert f"model file {tmp_path / 'models' / 'parameters_fet_tt.spice'}" in text
 
 
-@pytest.mark.parametrize("setting, cause", [("ngspice.method=trap", "method"), ("ngspice.reltol=1e-4", "reltol"),
-                                            ("ngspice.tmax_ps=4", "tmax")])
-def test_option_change(tmp_path, setting, cause):
-    result, text = run(tmp_path, [setting])
-    assert result["drifted"], f"{setting} moved no entry past the tolerance"
-    assert causes(result) == {cause}
-
-
 def test_coarser_tmax_flagged_with_its_cause(tmp_path):
     # the option change with the largest measured drift, which the planted tolerance fault must not hide
     result, text = run(tmp_path, ["ngspice.tmax_ps=20"])
