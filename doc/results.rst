@@ -613,3 +613,159 @@ The architecture's budget is at most 16 probes per constraint point, both criter
      - 34
 
 One process per probe costs 3.32 times the CPU-s of the chunks, and both reach the same values to the last digit. Each round of the cold corners holds 32 probes, so the chunked run kept only 2 of the 8 workers busy and took longer on the clock, while one process per probe spread the same round over every worker.
+
+Drift
+-----
+
+The committed baseline ``baselines/tt_025C_1v80.json`` was written by ``bistable drift configs/ci.toml --record`` from the CI sample that ``make ci-library`` had just characterised on 6 workers, with the method code of commit 3eaa3fa, which this work did not change. Its 2,146 entries were read from the results store, and ``bistable tie`` found that CI library equal to the committed release library, entry for entry. The drift runs below used the same method code. Each is named by the drift command's commit, and where a run was started before a commit, its ``bistable/drift.py`` differed from that commit only in how the report names and prints causes, never in what is simulated.
+
+Spread
+~~~~~~
+
+Two whole reruns of the sample, with the store not used, were compared with the baseline side by side on the 8-core machine (each on 3 workers, with the first runs of the change kinds on the remaining 2 cores), just before commit 7685bce:
+
+.. list-table::
+   :header-rows: 1
+
+   * - rerun
+     - ngspice runs
+     - largest difference of any of the 2,146 entries
+   * - ``--no-store --workers 3``, the same chunks as the baseline's 6-worker run
+     - 393
+     - 0.000
+   * - ``--set search.batch_size=7 --workers 3``, other chunk compositions
+     - 825
+     - 0.000
+
+Every entry was reproduced exactly, so the tolerance does not have to cover any spread of the runs themselves. It is set to 0.2 ps or 0.1 % of the baseline value, whichever is larger, because two bisections of one point that end one step apart can differ by up to 0.14 ps (``doc/design_review.rst``, finding 16), and because a third of the drift of the tolerance fault's option change must stay above it.
+
+Each change kind
+~~~~~~~~~~~~~~~~
+
+Each change was checked on dfxbp_1, the four corners of the setup_rising rise_constraint table with both criteria and the first delay point (CLK 0.01 ns, 0.5 fF), 16 entries, against the committed baseline. All but the last three rows are tests of ``tests/test_drift_changes.py``. The last three are runs of the same part, ``bistable drift configs/ci.toml --cells sky130_fd_sc_hd__dfxbp_1 --classes setup_rising rising_edge --edges rise_constraint --delay-points 1 --pins --set KEY=VALUE``, taken out of CI for its time (see CI below). All were run at commit 8bc07f9 with ``python3 -m pytest -s tests/test_drift_changes.py`` on 8 workers of an otherwise idle machine, before the three were taken out. The CPU-s are ngspice's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - setup_rising, largest
+     - CLK->Q, largest
+     - CLK->Q_N, largest
+     - entries drifted
+     - cause named
+     - probes
+     - CPU-s
+   * - none (``--no-store``)
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0
+     - none
+     - 113
+     - 35.4
+   * - tt_100C_1v80 header and 100 C, with ``--baseline``
+     - -26.550 (pushout, 1.5/0.01 ns)
+     - -3.035 (cell_fall)
+     - -4.816 (cell_rise)
+     - 15
+     - corner
+     - 112
+     - 34.0
+   * - the tt section's ``parameters_fet_tt.spice`` with the nfet_01v8 threshold 20 mV up
+     - +112.915 (pass_fail, 1.5/0.01 ns)
+     - +18.190 (cell_rise)
+     - +21.994 (cell_fall)
+     - 16
+     - model file parameters_fet_tt.spice
+     - 109
+     - 30.1
+   * - tmax 10 -> 20 ps
+     - -3.113 (pushout, 1.5/0.01 ns)
+     - 0.000
+     - 0.000
+     - 8
+     - tmax
+     - 113
+     - 24.7
+   * - tstep 10 -> 20 ps
+     - 0.000
+     - 0.000
+     - 0.000
+     - 0
+     - none drifted
+     - 113
+     - 34.4
+   * - doubled master-latch inverter and reltol 1e-4
+     - +124.268 (pushout, 1.5/0.01 ns)
+     - +21.252 (cell_rise)
+     - +21.860 (cell_fall)
+     - 14
+     - netlist of dfxbp_1 in every table, reltol in both constraint tables
+     - 117 and 63 put back
+     - 37.1 and 30.5 put back
+   * - method gear -> trap
+     - +0.854 (pass_fail, 0.01/1.5 ns)
+     - +0.071
+     - +0.071
+     - 5
+     - method
+     - 113
+     - 30.9
+   * - reltol 1e-3 -> 1e-4
+     - -0.610 (pushout, 0.01/0.01 ns)
+     - -0.005
+     - -0.004
+     - 4
+     - reltol
+     - 113
+     - 32.9
+   * - tmax 10 -> 4 ps
+     - +0.977 (pushout, 0.01/1.5 ns)
+     - 0.000
+     - 0.000
+     - 4
+     - tmax
+     - 113
+     - 55.2
+
+The "none" row is an earlier run of the same part, before commit 7685bce. tstep alone moved nothing, as expected, because ngspice takes its largest step from tmax, which every deck gives, and uses tstep only for the first step and the stop time. tmax 4 ps cost 1.7 times the CPU-s of the baseline's 10 ps, and 20 ps 0.7 times. tmax 5 ps and 2 ps could not be checked: ngspice aborted a setup probe with "Timestep too small" on the D source at about 5.6 ns, in the fifth and sixth bisection rounds (``spec:drift:tmax_abort`` in ``signoff/pending``). The delay tables do not move with tmax, because delay probes take their largest step from ``delay_tmax_ps`` (2 ps), and halving that to 1 ps moved no entry of the part by more than 0.094 ps (a run of the same part before commit 7685bce).
+
+The tolerance fault's option change is tmax 10 -> 20 ps, the largest drift of the three option changes of the issue (method, reltol, tmax). Its largest drift, 3.113 ps at an entry of 252.3 ps, is 12 times the tolerance there (0.252 ps). The planted patch widens the tolerance to 5 ps or 2 %, and the test of that change fails.
+
+With the doubled inverter and reltol 1e-4, the largest drifted entry of each of the 8 tables was rerun twice, once with each change put back. The inverter's share was the whole drift of every table (+124.57 ps of +124.27 ps at the pushout entry), and reltol's share was -0.43 and -0.31 ps in the two constraint tables, above their tolerances of 0.25 and 0.20 ps, and at most 0.005 ps in the six delay and slew tables. A run with reltol 1e-4 and a copy of ``parameters_fet_tt.spice`` that differs from the kit's by one comment line (at commit 8bc07f9) gave the model file a share of 0.000 ps in both tables, so reltol alone was named for the 4 drifted entries.
+
+Whole check
+~~~~~~~~~~~
+
+``taskset -c 0,1 bistable drift configs/ci.toml --no-store --workers 2`` checked the whole sample, with the store not used, on 2 cores while the other 6 were idle, just before commit 7685bce. It found no drift in 22.7 min.
+
+.. list-table::
+   :header-rows: 1
+
+   * - probe kind
+     - probes
+     - ngspice runs
+     - CPU-s
+     - CPU-s a probe
+   * - constraint (184 points cold, both criteria)
+     - 4,684
+     - 329
+     - 1,272.4
+     - 0.272
+   * - delay and slew (every delay grid, 2 ps tmax)
+     - 652
+     - 48
+     - 935.9
+     - 1.435
+   * - pin capacitance (16 pins)
+     - 34
+     - 16
+     - 76.6
+     - 2.254
+   * - all
+     - 5,370
+     - 393
+     - 2,284.9 (38.1 CPU-min)
+     -
+
+That is 2.5 times the goal of 15 CPU-min for a change that keeps the probe cost, and the goal is not met (``spec:drift:budget`` in ``signoff/pending``). Both cores ran ngspice throughout, so the figure is for two busy cores, not for one idle core, and the constraint probes cost 0.272 CPU-s here against 0.151 in the release run of commit 05f6b38 on 8 workers, so the load of this machine explains part of the gap. The rest needs fewer probes per cold sample point (25.5 now) and cheaper delay probes, whose 652 probes take 41 % of the CPU-s. A change of tmax to 20 ps costs about 0.7 times and to 4 ps about 1.7 times as much a constraint probe (the table above), and put-back reruns cost the largest drifted entry of each table once more per change (63 probes for two changes on the part above). In CI the check reads the store and simulates nothing.
