@@ -1,6 +1,7 @@
 """Drift of each change kind on a part of the sample"""
 
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -22,13 +23,11 @@ PART = drift.Selection(cells=(FLOP,), classes=("setup_rising", "rising_edge"), e
 HOT_HEADER = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_100C_1v80.lib"
 
 
-def run(tmp_path, settings, netlist_dir="build/netlists", baseline=None):
+def run(tmp_path, settings, netlist_dir="build/netlists", baseline=None, log=print):
     report = tmp_path / "drift.txt"
     result = drift.check(CONFIG, settings, baseline, PART, netlist_dir=netlist_dir, work_dir=tmp_path / "work",
-                         workers=0, report_path=report)
-    text = report.read_text()
-    print(text)
-    return result, text
+                         workers=0, report_path=report, log=log)
+    return result, report.read_text()
 
 
 def causes(result):
@@ -82,25 +81,52 @@ def doubled_netlists(folder):
     return folder
 
 
-def test_corner_change_needs_its_baseline(tmp_path):
+@pytest.fixture(scope="module")
+def side_by_side(tmp_path_factory):
+    """The changes of the tests below, started together in threads of their own.
+
+    Each check runs one ngspice at a time, because every round of four points fits in one chunk, so running
+    them side by side keeps both cores of a CI machine busy. The CPU-s in their reports count the ngspice runs
+    of every check that ended in the same interval, so they are not the cost of one change.
+    """
+    def quiet(*_):
+        pass
+
+    folder = tmp_path_factory.mktemp("changes")
+    jobs = {
+        "corner": dict(settings=[f"corner.liberty_header={HOT_HEADER}", "corner.temperature=100"],
+                       baseline=BASELINE),
+        "model": dict(settings=[f"corner.model_lib={changed_model_library(folder / 'models')}"]),
+        "tstep": dict(settings=["ngspice.tstep_ps=20"]),
+        "tmax5": dict(settings=["ngspice.tmax_ps=5"]),
+        "two": dict(settings=["ngspice.reltol=1e-4"], netlist_dir=doubled_netlists(folder / "netlists")),
+    }
+    executor = ThreadPoolExecutor(max_workers=len(jobs))
+    futures = {name: executor.submit(run, folder / name, log=quiet, **job) for name, job in jobs.items()}
+    yield {"folder": folder, **futures}
+    executor.shutdown(wait=True)
+
+
+def test_corner_change_needs_its_baseline(tmp_path, side_by_side):
     settings = [f"corner.liberty_header={HOT_HEADER}", "corner.temperature=100"]
     print("tt_100C_1v80 without --baseline")
     with pytest.raises(drift.DriftError, match=r"no baseline for corner tt_100C_1v80.*--baseline"):
         run(tmp_path, settings)
 
     print("tt_100C_1v80 against the tt_025C_1v80 baseline")
-    result, text = run(tmp_path, settings, baseline=BASELINE)
+    result, text = side_by_side["corner"].result()
+    print(text)
     assert result["drifted"], "100 C moved no entry past the tolerance"
     assert causes(result) == {"corner"}
     assert "corner tt_025C_1v80 -> tt_100C_1v80 (temperature 25 -> 100 C)" in text
 
 
-def test_model_file_change(tmp_path):
-    library = changed_model_library(tmp_path / "models")
-    result, text = run(tmp_path, [f"corner.model_lib={library}"])
+def test_model_file_change(side_by_side):
+    result, text = side_by_side["model"].result()
+    print(text)
     assert result["drifted"], "a 20 mV nfet threshold moved no entry past the tolerance"
     assert causes(result) == {"model file parameters_fet_tt.spice"}
-    assert f"model file {tmp_path / 'models' / 'parameters_fet_tt.spice'}" in text
+    assert f"model file {side_by_side['folder'] / 'models' / 'parameters_fet_tt.spice'}" in text
 
 
 def test_coarser_tmax_flagged_with_its_cause(tmp_path):
@@ -116,22 +142,24 @@ def test_coarser_tmax_flagged_with_its_cause(tmp_path):
 @pytest.mark.xfail(raises=SimulationError, strict=True,
                    reason="ngspice 45 aborts a setup probe with 'Timestep too small' when tmax is 5 ps and tstep "
                           "10 ps; listed in signoff/pending as spec:drift:tmax_abort")
-def test_tmax_dividing_tstep(tmp_path):
-    result, text = run(tmp_path, ["ngspice.tmax_ps=5"])
+def test_tmax_dividing_tstep(side_by_side):
+    result, text = side_by_side["tmax5"].result()
+    print(text)
     assert causes(result) <= {"tmax"}
 
 
-def test_tstep_alone_moves_nothing(tmp_path):
+def test_tstep_alone_moves_nothing(side_by_side):
     # ngspice takes its largest step from tmax, which every deck gives, and tstep only sizes the first step
-    result, text = run(tmp_path, ["ngspice.tstep_ps=20"])
+    result, text = side_by_side["tstep"].result()
+    print(text)
     assert not result["drifted"], "tstep 10 -> 20 ps moved an entry although tmax is in every deck"
     assert "tstep 10 -> 20 ps" in text
     assert "NO DRIFT" in text
 
 
-def test_two_changes_each_named_for_its_share(tmp_path):
-    netlists = doubled_netlists(tmp_path / "netlists")
-    result, text = run(tmp_path, ["ngspice.reltol=1e-4"], netlist_dir=netlists)
+def test_two_changes_each_named_for_its_share(side_by_side):
+    result, text = side_by_side["two"].result()
+    print(text)
     assert result["drifted"]
     assert result["put_back_cost"].kinds, "no entry was rerun with a change put back"
     print(f"causes: {sorted(causes(result))}")

@@ -105,4 +105,6 @@ Each run locks its work folder through a `.lock` file beside it. A second run on
 
 When a tie fails, the report names the provenance fields or the entries that differ. Rebuild the release library with `make library sample` and commit it.
 
+When the drift check fails, `build/reports/drift.txt` names each drifted entry and the changed provenance field that moved it. A drift that you made on purpose (a new method, a new model release) is accepted by recording the baseline again with `bistable drift configs/ci.toml --record` after `make ci-library`, and committing `baselines/tt_025C_1v80.json`. A drift with no changed field is irreproducible and must be found, never recorded.
+
 The method is described in `doc/method.rst`, the latest figures in `doc/results.rst`, and the design review in `doc/design_review.rst`. What is not met yet is listed in `signoff/pending`.
