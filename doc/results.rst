@@ -768,4 +768,63 @@ Whole check
      - 2,284.9 (38.1 CPU-min)
      -
 
-That is 2.5 times the goal of 15 CPU-min for a change that keeps the probe cost, and the goal is not met (``spec:drift:budget`` in ``signoff/pending``). Both cores ran ngspice throughout, so the figure is for two busy cores, not for one idle core, and the constraint probes cost 0.272 CPU-s here against 0.151 in the release run of commit 05f6b38 on 8 workers, so the load of this machine explains part of the gap. The rest needs fewer probes per cold sample point (25.5 now) and cheaper delay probes, whose 652 probes take 41 % of the CPU-s. A change of tmax to 20 ps costs about 0.7 times and to 4 ps about 1.7 times as much a constraint probe (the table above), and put-back reruns cost the largest drifted entry of each table once more per change (63 probes for two changes on the part above). In CI the check reads the store and simulates nothing.
+That is 2.5 times the goal of 15 CPU-min for a change that keeps the probe cost, and the goal is not met (``spec:drift:budget`` in ``signoff/pending``). Both cores ran ngspice throughout, so the figure is for two busy cores, not for one idle core. The constraint probes cost 0.272 CPU-s here against 0.151 in the release run of commit 05f6b38 on 8 workers, and the CI runs below show the machine 1.3 to 1.7 times slower on this day than in earlier runs, but how much of the gap that explains was not measured. Meeting the goal needs fewer probes per cold sample point (25.5 now) and cheaper delay probes, whose 652 probes take 41 % of the CPU-s. A change of tmax to 20 ps costs about 0.7 times and to 4 ps about 1.7 times as much a constraint probe (the table above), and put-back reruns cost the largest drifted entry of each table once more per change (63 probes for two changes on the part above). In CI the check reads the store and simulates nothing.
+
+CI with the drift bench
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``.ci/run`` was run to its end twice on a clean clone of main with an empty HOME, pinned to 2 cores with ``taskset -c 0,1``, while the other 6 cores were idle. Both ended with exit 0, every test passing, SIGNOFF PASS on both configurations with the two drift faults caught, and no drift.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - commit e719ff7 (s)
+     - commit 72304d6 (s)
+     - commit bd54dc5 (s), before the drift bench
+   * - installs, netlist extraction, ``bistable liberty``
+     - 39
+     - 36
+     - 28
+   * - ``bistable characterise configs/ci.toml``
+     - 1,346
+     - 1,448
+     - 880
+   * - ``pytest``
+     - 1,008
+     - 833
+     - 578
+   * - ``signoff run signoff/ci.toml`` (its four faults)
+     - 165 (109)
+     - 132 (88)
+     - 97
+   * - ``signoff run signoff/bistable.toml``
+     - 43
+     - 39
+     - 30
+   * - ``bistable drift configs/ci.toml --store-only``
+     - 2
+     - 2
+     -
+   * - ``bistable unseen``
+     - 367
+     - 306
+     - 210
+   * - ``bistable crosscheck``
+     - 139
+     - 79
+     - 85
+   * - ``bistable paths``
+     - 206
+     - 190
+     - 138
+   * - other gates
+     - 9
+     - 7
+     - 6
+   * - all
+     - 3,324 (55.4 min)
+     - 3,072 (51.2 min)
+     - 2,052 (34.2 min)
+
+Both runs are over the 45-minute budget, which stands in ``signoff/pending`` (``spec:budget:ci_2core``). The steps that the drift bench did not touch took 1.3 to 1.7 times as long as in the run of commit bd54dc5 (the CI sample 1,448 s against 880 s with the same probes), so on this day the CI without the drift bench would have taken about 2,880 s, over the budget too. The drift bench adds its tests (``tests/test_drift.py`` 24 s and ``tests/test_drift_changes.py`` 99 s on the same 2 cores, measured alone after the runs), its two faults in the CI sign-off and the 2 s gate, about 190 s in all. Commit e719ff7 ran the change kinds one after another, and commit 72304d6 runs them side by side.

@@ -26,7 +26,7 @@ make check             # characterises the CI sample only, then runs the tests, 
 |---|---|---|
 | `make library` | `build/lib/tt/bistable_tt.lib` from every point of the committed grids, the CI sample's points first, and `build/lib/ci/bistable_ci.lib` from the sample alone | 50 min with 8 workers on 8 cores |
 | `make sample` | copies both libraries and their provenance records into `doc/samples/`, writes the orders of SCE and DE beside the release library (`bistable_tt.orders.json`, read by the cross-check in CI) and the SDF and SPEF samples, to be committed | seconds |
-| `make check` | `build/lib/ci/bistable_ci.lib` only, then judges it and the committed release library | 34 min for `.ci/run` on 2 cores |
+| `make check` | `build/lib/ci/bistable_ci.lib` only, then judges it and the committed release library, and checks the fresh sample against the drift baseline | 51 min for `.ci/run` on 2 cores (commit 72304d6, `doc/results.rst`) |
 
 `.ci/run` installs the system and Python packages it uses and then calls `make check`.
 
