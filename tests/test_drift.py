@@ -29,7 +29,7 @@ IDENTITY = ("kind", "pin", "table", "related_pin", "timing_type", "when", "side"
 # a step just past or just inside a limit, in the unit of the entry
 STEP = 1e-6
 
-# the baseline value at which the ps figure and the percentage give the same tolerance (100 ps)
+# the baseline value at which the ps figure and the percentage give the same tolerance
 CROSSOVER = drift.TOLERANCE_PS / (drift.TOLERANCE_PCT / 100)
 
 
