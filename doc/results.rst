@@ -773,7 +773,7 @@ That is 2.5 times the goal of 15 CPU-min for a change that keeps the probe cost,
 CI with the drift bench
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-``.ci/run`` was run to its end twice on a clean clone of main with an empty HOME, pinned to 2 cores with ``taskset -c 0,1``, while the other 6 cores were idle. Both ended with exit 0, every test passing, SIGNOFF PASS on both configurations with the two drift faults caught, and no drift.
+``.ci/run`` was run to its end three times on a clean clone of main with an empty HOME, pinned to 2 cores with ``taskset -c 0,1``, while the other 6 cores were idle. Each ended with exit 0, every test passing, SIGNOFF PASS on both configurations with the two drift faults caught, and no drift. Commit 750c72a differs from 72304d6 in documents and ``signoff/pending`` alone.
 
 .. list-table::
    :header-rows: 1
@@ -781,50 +781,62 @@ CI with the drift bench
    * - step
      - commit e719ff7 (s)
      - commit 72304d6 (s)
+     - commit 750c72a (s)
      - commit bd54dc5 (s), before the drift bench
    * - installs, netlist extraction, ``bistable liberty``
      - 39
      - 36
+     - 38
      - 28
    * - ``bistable characterise configs/ci.toml``
      - 1,346
      - 1,448
+     - 1,178
      - 880
    * - ``pytest``
      - 1,008
      - 833
+     - 944
      - 578
    * - ``signoff run signoff/ci.toml`` (its four faults)
      - 165 (109)
      - 132 (88)
+     - 158 (108)
      - 97
    * - ``signoff run signoff/bistable.toml``
      - 43
      - 39
+     - 44
      - 30
    * - ``bistable drift configs/ci.toml --store-only``
+     - 2
      - 2
      - 2
      -
    * - ``bistable unseen``
      - 367
      - 306
+     - 340
      - 210
    * - ``bistable crosscheck``
      - 139
      - 79
+     - 128
      - 85
    * - ``bistable paths``
      - 206
      - 190
+     - 213
      - 138
    * - other gates
      - 9
      - 7
+     - 9
      - 6
    * - all
      - 3,324 (55.4 min)
      - 3,072 (51.2 min)
+     - 3,054 (50.9 min)
      - 2,052 (34.2 min)
 
-Both runs are over the 45-minute budget, which stands in ``signoff/pending`` (``spec:budget:ci_2core``). The steps that the drift bench did not touch took 1.3 to 1.7 times as long as in the run of commit bd54dc5 (the CI sample 1,448 s against 880 s with the same probes), so on this day the CI without the drift bench would have taken about 2,880 s, over the budget too. The drift bench adds its tests (``tests/test_drift.py`` 24 s and ``tests/test_drift_changes.py`` 99 s on the same 2 cores, measured alone after the runs), its two faults in the CI sign-off and the 2 s gate, about 190 s in all. Commit e719ff7 ran the change kinds one after another, and commit 72304d6 runs them side by side.
+All three runs are over the 45-minute budget, which stands in ``signoff/pending`` (``spec:budget:ci_2core``). The steps that the drift bench did not touch took 1.3 to 1.7 times as long as in the run of commit bd54dc5 (the CI sample 1,178 to 1,448 s against 880 s with the same probes), so on this day the CI without the drift bench would have taken about 2,860 to 2,880 s, over the budget too. The drift bench adds its tests (``tests/test_drift.py`` 24 s and ``tests/test_drift_changes.py`` 99 s on the same 2 cores, measured alone after the runs), its two faults in the CI sign-off and the 2 s gate, about 190 s in all. Commit e719ff7 ran the change kinds one after another, and commit 72304d6 runs them side by side.
