@@ -278,7 +278,17 @@ def plan_entries(config, spec, entries):
     return plan
 
 
-def plan_entries_of(plan, spec, config):
+def _delay_entry(cell, arc, output, name, transition, load):
+    """A delay or slew entry at TRANSITION ns and LOAD fF, its point in ns and pF as the results store has it."""
+    return Entry(cell, "delay", output, name, (transition, load / 1000), arc.related_pin, arc.timing_type)
+
+
+def _constraint_entry(cell, arc, side_label, rising, constrained, related, criterion):
+    return Entry(cell, "constraint", arc.pin, _edge_name(rising), (constrained, related), arc.related_pin,
+                 arc.timing_type, arc.when, side_label, criterion)
+
+
+def plan_entries_of(plan, spec):
     """Every entry that PLAN yields, with the criteria and tables a run writes."""
     cell = spec.name
     out = []
@@ -286,12 +296,11 @@ def plan_entries_of(plan, spec, config):
         for transition, load in pairs:
             for output in arc.outputs:
                 for name in arc.tables:
-                    out.append(Entry(cell, "delay", output, name, (transition, load / 1000), arc.related_pin,
-                                     arc.timing_type))
+                    out.append(_delay_entry(cell, arc, output, name, transition, load))
     for arc, side, rising, constrained, related in plan.constraints:
         for criterion in store.CRITERIA:
-            out.append(Entry(cell, "constraint", arc.pin, _edge_name(rising), (constrained, related), arc.related_pin,
-                             arc.timing_type, arc.when, side.label if side else None, criterion))
+            out.append(_constraint_entry(cell, arc, side.label if side else None, rising, constrained, related,
+                                         criterion))
     for pin in plan.pins:
         for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
             out.append(Entry(cell, "capacitance", pin, key))
@@ -358,9 +367,7 @@ def solve(config, cell, plan, netlist_dir, work_dir, workers, log=print):
             for (transition, load), figure in zip(pairs, figures):
                 for output in arc.outputs:
                     for name in arc.tables:
-                        entry = Entry(cell, "delay", output, name, (transition, load / 1000), arc.related_pin,
-                                      arc.timing_type)
-                        values[entry] = figure[output][name] * 1000
+                        values[_delay_entry(cell, arc, output, name, transition, load)] = figure[output][name] * 1000
 
         # constraint points, every arc in the same rounds
         points = [tables.ConstraintPoint(arc, rising, constrained * 1e-9, related * 1e-9,
@@ -373,8 +380,7 @@ def solve(config, cell, plan, netlist_dir, work_dir, workers, log=print):
             cost.add("constraint", runner.probes - before[0], runner.decks - before[1], runner.cpu - before[2])
             for (arc, side, rising, constrained, related), point in zip(plan.constraints, points):
                 for criterion, value in point.values.items():
-                    entry = Entry(cell, "constraint", arc.pin, _edge_name(rising), (constrained, related),
-                                  arc.related_pin, arc.timing_type, arc.when, point.side_label, criterion)
+                    entry = _constraint_entry(cell, arc, point.side_label, rising, constrained, related, criterion)
                     values[entry] = value * 1e9 * 1000
 
         # pin capacitances
@@ -416,9 +422,8 @@ def section_digest(config):
     return digest.hexdigest()
 
 
-def drift_fields(config, netlist_dir):
-    """The run's own provenance with the kit corner and the section digest beside it."""
-    fields = provenance.run_fields(config, netlist_dir)
+def drift_fields(config, fields):
+    """The run's own provenance FIELDS with the kit corner and the section digest beside them."""
     return {**fields, "kit_corner": kit_corner(config), "section_text": section_digest(config)}
 
 
@@ -760,7 +765,7 @@ def _tables_of(entries):
 
 # Values of a run
 
-def store_values(config, cell, fields, netlist_dir):
+def store_values(config, cell, fields):
     """The cell's entries from the results store, or None when the store holds no run of this provenance."""
     path = store.cell_path(config, cell)
     if not path.is_file():
@@ -772,9 +777,10 @@ def store_values(config, cell, fields, netlist_dir):
     return record_entries(data)
 
 
-def run_values(config, selection, netlist_dir, work_dir, workers, use_store=True, log=print, store_only=False):
-    """Entries of the selected sample points under CONFIG, read from the store where it holds this run."""
-    fields = provenance.run_fields(config, netlist_dir)
+def run_values(config, fields, selection, netlist_dir, work_dir, workers, use_store=True, log=print,
+               store_only=False):
+    """Entries of the selected sample points under CONFIG, whose run provenance is FIELDS, read from the store
+    where it holds this run."""
     values = {}
     cost = Cost()
     sources = {}
@@ -785,8 +791,8 @@ def run_values(config, selection, netlist_dir, work_dir, workers, use_store=True
         plan = plan_cell(config, spec, selection)
         if plan.empty():
             continue
-        wanted = plan_entries_of(plan, spec, config)
-        stored = store_values(config, cell, fields, netlist_dir) if use_store else None
+        wanted = plan_entries_of(plan, spec)
+        stored = store_values(config, cell, fields) if use_store else None
         if stored is not None:
             missing = [entry for entry in wanted if entry not in stored]
             if missing:
@@ -820,9 +826,10 @@ def record(config_path, baseline_path=None, netlist_dir="build/netlists", work_d
     config = with_settings(config_module.load(config_path), {}, Path(work_dir) / "drift" / "config")
     corner = kit_corner(config)
     path = Path(baseline_path) if baseline_path else default_path(corner)
-    values, cost, sources = run_values(config, Selection(), netlist_dir, Path(work_dir) / "drift" / "record",
+    run = provenance.run_fields(config, netlist_dir)
+    values, cost, sources = run_values(config, run, Selection(), netlist_dir, Path(work_dir) / "drift" / "record",
                                        workers, use_store, log)
-    fields = drift_fields(config, netlist_dir)
+    fields = drift_fields(config, run)
     cells = {}
     for cell in config.cells:
         spec = arcs.cell_spec(cell)
@@ -914,7 +921,7 @@ def _netlist_folder(netlist_dir, folder, cells_text):
 def put_back(config, baseline, found, drifted, netlist_dir, work_dir, workers, log):
     """Causes of each table's largest drift, found by rerunning it with each change put back in turn.
 
-    Returns {table group: (causes text, {change name: share})}.
+    Returns {table group: (causes text, {change name: share}, largest drifted item)} and the reruns' cost.
     """
     movable = [change for change in found if change.can_put_back]
     fixed = [change for change in found if not change.can_put_back]
@@ -1019,8 +1026,9 @@ def check(config_path, settings=(), baseline_path=None, selection=Selection(), n
     check_library(config, baseline, path)
     check_selection(config, selection)
 
-    found = changes(baseline["provenance"]["fields"], drift_fields(config, netlist_dir))
-    now, cost, sources = run_values(config, selection, netlist_dir, Path(work_dir) / "drift" / "check", workers,
+    run = provenance.run_fields(config, netlist_dir)
+    found = changes(baseline["provenance"]["fields"], drift_fields(config, run))
+    now, cost, sources = run_values(config, run, selection, netlist_dir, Path(work_dir) / "drift" / "check", workers,
                                     use_store, log, store_only)
     stored = baseline_entries(baseline)
     drifted, largest = compare(stored, now)
