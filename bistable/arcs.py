@@ -2,6 +2,7 @@
 
 from dataclasses import dataclass, field, replace
 
+from . import store
 from .crossings import Hold, Transition
 
 
@@ -70,6 +71,12 @@ CELL_KINDS = {
 
 BOTH_CONSTRAINTS = ("rise_constraint", "fall_constraint")
 RISE_CONSTRAINT = ("rise_constraint",)
+
+
+def constraint_table(rising):
+    """The constraint table of a rising (True) or falling constrained edge."""
+    return "rise_constraint" if rising else "fall_constraint"
+
 ALL_DELAYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 FALL_DELAYS = ("cell_fall", "fall_transition")
 
@@ -116,8 +123,7 @@ class ConstraintArc:
     @property
     def edges(self):
         """The constrained pin's edges that the arc has a table for, True for rising."""
-        return tuple(rising for rising, name in ((True, "rise_constraint"), (False, "fall_constraint"))
-                     if name in self.tables)
+        return tuple(rising for rising in (True, False) if constraint_table(rising) in self.tables)
 
 
 @dataclass(frozen=True)
@@ -618,7 +624,7 @@ CONSTRAINT_PROBES = {
     "flop_reset": flop_constraint_probe,
 }
 
-# timing types whose constrained edge precedes the related one, as a setup's does
+# timing types whose constrained edge comes before the related edge, as in a setup check
 LEADING = ("setup", "recovery")
 
 
@@ -636,11 +642,16 @@ class SideStateError(ValueError):
 
 def next_state(spec, levels):
     """The value that SPEC's storage takes at a clock edge with LEVELS on its inputs, or None where it keeps IQ."""
-    expression = spec.storage["attributes"]["next_state"]
-    for symbol, word in (("&", " and "), ("|", " or "), ("!", " not ")):
-        expression = expression.replace(symbol, word)
-    names = {pin: bool(level) for pin, level in levels.items()}
-    captured = {bool(eval(expression, {"__builtins__": {}}, {**names, "IQ": stored})) for stored in (False, True)}
+    text = spec.storage["attributes"]["next_state"]
+    try:
+        tree = store.parse_when(text)
+    except store.StoreError as error:
+        raise SideStateError(f"{spec.name} next_state: {error}") from error
+    unknown = store.condition_pins(tree) - set(levels) - {"IQ"}
+    if unknown:
+        names = ", ".join(sorted(unknown))
+        raise SideStateError(f"{spec.name} next_state {text!r} names {names}, which hold no level")
+    captured = {store.condition_holds(tree, {**levels, "IQ": stored}) for stored in (0, 1)}
     return captured.pop() if len(captured) == 1 else None
 
 

@@ -333,15 +333,18 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
     data_cross = None if offset is None else (measured - offset if setup else measured + offset)
     data_start = None if offset is None else data_cross - data_share * data_ramp
 
-    # build the constrained pin, which a hold instance starts on the new value and then parks on the old one;
-    # RESET_B is parked low the same way, so that it pulls a clocked 1 on Q down before it is released
-    # RESET_B falls with the constrained transition, because the removal time depends on how it fell
-    # DE stays high through the enable flop's preconditioning and then takes its old level
+    # build the constrained pin
     if enable:
+
+        # DE stays high through the enable flop's preconditioning and then takes its old level
         data = Wave(vdd)
         if old != vdd:
             data.move(ENABLE_RESTORE, fast, old)
     else:
+
+        # A hold instance starts on the new value and then parks on the old one. RESET_B is parked low the same
+        # way, so that it pulls a clocked 1 on Q down before it is released, and it falls with the constrained
+        # transition, because the removal time depends on how it fell.
         parked = reset or not setup
         park_ramp = ramp(thresholds, constrained_slew, not data_rising) if reset else fast
         data = Wave(new if parked else old)
@@ -379,7 +382,7 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
             enabled = (new if setup else old) == vdd
             sources = {"CLK": clock.points, "DE": data.points,
                        "D": Wave(side).move(OLD_EDGE, fast, opposite).move(ENABLE_RESTORE, fast, side).points}
-            checks = (Edge("Q", high, MEASURED),) if enabled else (Level("Q", not high, start),)
+            checks = (Edge("Q", high, measured),) if enabled else (Level("Q", not high, start),)
 
         # store the opposite of the value that the measured edge captures with the preconditioning pulse
         else:
@@ -388,7 +391,7 @@ def stimulus(kind, timing_type, data_rising, offset, constrained_slew, related_s
             if before == after:
                 raise CrosscheckError(f"{kind} {pin} with {levels}: the measured clock edge does not move Q")
             sources = {"CLK": clock.points, pin: data.points}
-            checks = (Edge("Q", after, MEASURED),)
+            checks = (Edge("Q", after, measured),)
             if kind == "flop_reset":
                 steady["RESET_B"] = vdd
 
@@ -701,7 +704,7 @@ def cases_of(spec, lib_path, thresholds, vdd, results=None, criterion=None):
         orders = len(arc.sides) > 1
         stored = stored_orders(spec.name, arc, results, criterion) if orders else None
         for data_rising in arc.edges:
-            table = "rise_constraint" if data_rising else "fall_constraint"
+            table = arcs.constraint_table(data_rising)
             constrained, related, written_ns = middle_point(lib_path, spec.name, arc.pin, arc.timing_type, table,
                                                             arc.when, arc.sdf_cond)
             where = f"{spec.name} {arc.pin} {arc.timing_type} {table}"

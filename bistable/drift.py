@@ -70,7 +70,8 @@ CONFIGURATION_FIELDS = {
 
 # provenance fields that a baseline must hold
 REQUIRED_FIELDS = tuple(name for name, _ in CONFIGURATION_FIELDS.values()) + (
-    "kit_corner", "section_text", "models", "netlists", "ngspice", "thresholds", "decks", "method_code")
+    "kit_corner", "section_text", "models", "netlists", "ngspice", "spinit", "python", "thresholds", "decks",
+    "method_code")
 
 # fields of the corner, named together as one change
 CORNER_FIELDS = ("kit_corner", "section", "vdd", "temperature")
@@ -79,7 +80,8 @@ CORNER_FIELDS = ("kit_corner", "section", "vdd", "temperature")
 LAYOUT_FIELDS = ("cells", "grids")
 
 LABELS = {"pushout_pct": "P", "glitch_pct": "G", "constraint_load": "constraint load", "method_code": "method code",
-          "decks": "deck templates", "ngspice": "ngspice version", "capacitance_transition": "capacitance transition",
+          "decks": "deck templates", "ngspice": "ngspice version", "spinit": "ngspice spinit",
+          "python": "Python version", "capacitance_transition": "capacitance transition",
           "warm_window": "warm window", "widen_count": "widen count", "max_rounds": "max rounds",
           "batch_size": "batch size", "delay_tmax": "delay tmax", "criterion": "criterion"}
 
@@ -224,10 +226,6 @@ class Plan:
         return not (self.constraints or any(self.delays.values()) or self.pins)
 
 
-def _edge_name(rising):
-    return "rise_constraint" if rising else "fall_constraint"
-
-
 def plan_cell(config, spec, selection):
     """The sample points of one cell that SELECTION keeps, in the order a sample run solves them."""
     plan = Plan()
@@ -244,7 +242,7 @@ def plan_cell(config, spec, selection):
         grid = config.grid(spec.name, arc.timing_class)
         for side in arc.sides:
             for rising in arc.edges:
-                if selection.edges is not None and _edge_name(rising) not in selection.edges:
+                if selection.edges is not None and arcs.constraint_table(rising) not in selection.edges:
                     continue
                 for constrained in grid["constrained"]:
                     for related in grid["related"]:
@@ -261,7 +259,8 @@ def plan_entries(config, spec, entries):
     delays = {(entry.related_pin, entry.timing_type, entry.pin, entry.point) for entry in entries
               if entry.kind == "delay"}
     constraints = {(entry.pin, entry.related_pin, entry.timing_type, entry.when, entry.side,
-                    entry.table == "rise_constraint", entry.point) for entry in entries if entry.kind == "constraint"}
+                    entry.table == arcs.constraint_table(True), entry.point)
+                   for entry in entries if entry.kind == "constraint"}
     pins = {entry.pin for entry in entries if entry.kind == "capacitance"}
     plan = Plan()
     for arc, pairs in whole.delays.items():
@@ -284,7 +283,7 @@ def _delay_entry(cell, arc, output, name, transition, load):
 
 
 def _constraint_entry(cell, arc, side_label, rising, constrained, related, criterion):
-    return Entry(cell, "constraint", arc.pin, _edge_name(rising), (constrained, related), arc.related_pin,
+    return Entry(cell, "constraint", arc.pin, arcs.constraint_table(rising), (constrained, related), arc.related_pin,
                  arc.timing_type, arc.when, side_label, criterion)
 
 
@@ -525,7 +524,7 @@ def changes(base, now):
         if key in handled or base.get(key) == now.get(key):
             continue
         label = LABELS.get(key, key)
-        if key in ("ngspice", "decks", "method_code"):
+        if key in ("ngspice", "spinit", "python", "decks", "method_code"):
             out.append(Change(label, label, False))
         elif key in PUT_BACK:
             out.append(Change(key, f"{label} {_shown_change(key, base.get(key), now.get(key))}", True))

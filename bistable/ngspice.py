@@ -1,7 +1,9 @@
 """ngspice batch runs"""
 
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -31,6 +33,7 @@ FATAL_PATTERNS = [
     r"\binterrupted\b",
     r"\bignored\b",
     r"unsupported integration method",
+    r"can't find the initialization file",
 ]
 FATAL = re.compile("|".join(FATAL_PATTERNS), re.IGNORECASE)
 
@@ -44,6 +47,23 @@ def version():
         if "ngspice-" in line:
             return line.strip(" *")
     raise SimulationError("ngspice --version printed no version line")
+
+
+def spinit():
+    """The start-up file that every run of the project reads: scripts/spinit under the share folder of the
+    ngspice that PATH gives.
+    """
+    found = shutil.which("ngspice")
+    if found is None:
+        raise SimulationError("ngspice is not on PATH")
+    path = Path(found).resolve().parent.parent / "share" / "ngspice" / "scripts" / "spinit"
+    if not path.is_file():
+        raise SimulationError(f"ngspice's installed start-up file {path} does not exist")
+    return path
+
+
+def spinit_digest():
+    return hashlib.sha256(spinit().read_bytes()).hexdigest()
 
 
 def check_log(text, deck, allowed=None):
@@ -65,12 +85,12 @@ def _invoke(deck_text, folder, name, arguments, timeout=None):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
 
-    # one thread, and no user or folder start-up file; the decks also set num_threads=1, which ngspice obeys
-    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_NO_DATASEEDS="1")
-    env.pop("SPICE_SCRIPTS", None)
+    # Read no .spiceinit (-n), because ngspice 45 reads $HOME/.spiceinit even in batch mode, and point
+    # SPICE_SCRIPTS at the installed spinit, which the provenance hashes. The decks set num_threads=1 too.
+    env = dict(os.environ, OMP_NUM_THREADS="1", SPICE_NO_DATASEEDS="1", SPICE_SCRIPTS=str(spinit().parent))
     try:
         result = subprocess.run(
-            ["ngspice", "-b", *arguments, deck.name],
+            ["ngspice", "-n", "-b", *arguments, deck.name],
             cwd=folder,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,

@@ -1,19 +1,22 @@
 """Provenance of a run"""
 
+import ast
 import hashlib
 import json
 import re
+import sys
 from pathlib import Path
 
 from . import deck, ngspice
 
 INCLUDE = re.compile(r"^\s*\.(include|inc|lib)\s+[\"']?([^\"'\s]+)", re.IGNORECASE)
 
-# sources whose change moves measured values
+# modules that solve a point; every package module they import enters the method digest too
 METHOD_SOURCES = (
     "arcs.py", "batch.py", "capacitance.py", "crossings.py", "deck.py", "ngspice.py", "rawfile.py", "search.py",
     "tables.py",
 )
+PACKAGE = Path(__file__).parent
 
 
 class ProvenanceError(Exception):
@@ -54,15 +57,84 @@ def model_files(corner):
     return included_files(includes)
 
 
-def method_digest():
+def _module_path(package, name):
+    """The file of package module NAME ("tables", "paths.sdf"), or None where the package has no such module."""
+    base = package.joinpath(*name.split("."))
+    for path in (base.with_suffix(".py"), base / "__init__.py"):
+        if path.is_file():
+            return path
+    return None
+
+
+def _code_tree(path, name):
+    """PATH's syntax tree without docstrings, so that comments, docstrings and layout never enter the digest."""
+    try:
+        tree = ast.parse(path.read_text(), filename=str(path))
+    except (OSError, UnicodeDecodeError) as error:
+        raise ProvenanceError(f"method module {name} ({path}) cannot be read: {error}") from error
+    except SyntaxError as error:
+        raise ProvenanceError(
+            f"method module {name} ({path}) does not parse: {error.msg}, line {error.lineno}") from error
+    for node in ast.walk(tree):
+        if isinstance(node, (ast.Module, ast.ClassDef, ast.FunctionDef, ast.AsyncFunctionDef)):
+            body = node.body
+            if body and isinstance(body[0], ast.Expr) and isinstance(body[0].value, ast.Constant) \
+                    and isinstance(body[0].value.value, str):
+                node.body = body[1:] or [ast.Pass()]
+    return tree
+
+
+def _imported(tree, name, package_name):
+    """Package modules that TREE imports anywhere in its code, as dotted names inside the package."""
+    parent = name.split(".")[:-1]
+    out = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom):
+            if node.level:
+                base = parent[:len(parent) - (node.level - 1)] if node.level > 1 else parent
+                target = base + (node.module.split(".") if node.module else [])
+            elif node.module and node.module.split(".")[0] == package_name:
+                target = node.module.split(".")[1:]
+            else:
+                continue
+            if target:
+                out.add(".".join(target))
+            for alias in node.names:
+                out.add(".".join(target + [alias.name]))
+        elif isinstance(node, ast.Import):
+            for alias in node.names:
+                parts = alias.name.split(".")
+                if parts[0] == package_name and len(parts) > 1:
+                    out.add(".".join(parts[1:]))
+    return out
+
+
+def method_modules(package=None, roots=METHOD_SOURCES):
+    """Syntax trees of the ROOTS modules and of every package module they import, followed transitively."""
+    package = Path(package or PACKAGE)
+    queue = [Path(root).stem for root in roots]
+    for root in queue:
+        if _module_path(package, root) is None:
+            raise ProvenanceError(f"method module {root} does not exist in {package}")
+    trees = {}
+    while queue:
+        name = queue.pop()
+        if name in trees:
+            continue
+        path = _module_path(package, name)
+        tree = _code_tree(path, name)
+        trees[name] = tree
+
+        # a name imported from a module is not a module of its own
+        queue += [found for found in _imported(tree, name, package.name) if _module_path(package, found)]
+    return dict(sorted(trees.items()))
+
+
+def method_digest(package=None, roots=METHOD_SOURCES):
     digest = hashlib.sha256()
-    package = Path(__file__).parent
-    for name in METHOD_SOURCES:
-        path = package / name
-        if not path.is_file():
-            raise ProvenanceError(f"method source {path} does not exist")
-        digest.update(Path(name).name.encode())
-        digest.update(path.read_bytes())
+    for name, tree in method_modules(package, roots).items():
+        digest.update(name.encode() + b"\0")
+        digest.update(ast.dump(tree, include_attributes=False).encode() + b"\0")
     return digest.hexdigest()
 
 
@@ -87,6 +159,8 @@ def fields(config, header, netlists):
         "models": model_files(config.corner),
         "netlists": {Path(p).name: sha256_file(p) for p in sorted(netlists)},
         "ngspice": ngspice.version(),
+        "spinit": ngspice.spinit_digest(),
+        "python": f"{sys.version_info.major}.{sys.version_info.minor}",
         "method": config.options.method,
         "reltol": config.options.reltol,
         "abstol": config.options.abstol,

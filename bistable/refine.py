@@ -173,7 +173,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
 
                 # each side state's table is studied as a table of its own
                 def table_name(side, rising):
-                    name = "rise_constraint" if rising else "fall_constraint"
+                    name = arcs.constraint_table(rising)
                     return name if side is None else f"{name} {side.label}"
 
                 names = [table_name(side, rising) for side in arc.sides for rising in arc.edges]

@@ -416,9 +416,8 @@ def side_tables(arc, grid, points):
     per_criterion = {}
     for criterion in CRITERIA:
         per_criterion[criterion] = {}
-        for data_rising, name in ((True, "rise_constraint"), (False, "fall_constraint")):
-            if name not in arc.tables:
-                continue
+        for data_rising in arc.edges:
+            name = arcs.constraint_table(data_rising)
             table = [[None] * columns for _ in range(rows)]
             for point in points:
                 if point.data_rising != data_rising:

@@ -93,7 +93,7 @@ def plan(written, cell, spec):
     out = []
     for arc in spec.constraint_arcs:
         for data_rising in arc.edges:
-            table = "rise_constraint" if data_rising else "fall_constraint"
+            table = arcs.constraint_table(data_rising)
             try:
                 entry = liberty.written_arc(written, (cell, arc.pin, arc.related_pin, arc.timing_type, arc.when, table))
             except liberty.LibertyError as error:

@@ -108,8 +108,8 @@ The second review read the plan and the specification and simulated nothing. Its
    * - 4
      - medium
      - The provenance omits the measurement code, so results of two measurement methods mix in one library and a deliberate code change reads as irreproducible.
-     - The provenance holds ``method_code``, the SHA-256 of the measurement, search, deck and reader sources, so the writer's provenance check refuses results of two methods.
-     - ``tests/test_provenance.py`` checks that a changed method source changes the digest and that a missing source fails, and ``tests/test_liberty.py`` that mixed provenance is refused.
+     - The provenance holds ``method_code``, the digest of the code of the measurement, search, deck and reader modules and of every package module they import (row 29), so the writer's provenance check refuses results of two methods.
+     - ``tests/test_provenance.py`` checks that a changed method module changes the digest and that a missing one fails, and ``tests/test_liberty.py`` that mixed provenance is refused.
 
 Review of the second plan
 -------------------------
@@ -203,6 +203,46 @@ The drift bench, the reset-release and scan-shift paths, the SPEF written from t
 
 Outcome reuse keyed by side state, a lesser point of the second plan's review, is built: a point's key holds its side state's label, so one SCE or DE order never brackets the other (``tests/test_tables.py``).
 
+Review of the corners and the cache
+-----------------------------------
+
+The Corners and Cache sections of the plan and its changed Verification and Budgets lines were reviewed by reading and by checks of single ngspice runs, and the plan was fixed before they were built. The ss and ff corners and the probe cache are not built yet, so findings 25 and 26 and the cache half of finding 27 stand in ``signoff/pending`` (``spec:corner:ss``, ``spec:corner:ff`` and ``spec:cache``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - 25
+     - high
+     - CI on 2 cores with ss and ff beside tt. The tt-only run took 2,052 s, and ss probes cost about twice tt's, so samples and gates like tt's at ss and ff would take about 82 min.
+     - Each corner's CI work is a small named set (sample cells, a short unseen list, one timed path) with its own budget row, measured on 2 cores at ss before ff is planned. The README lists what only the release sign-off checks at ss and ff.
+     - Not built. The ss corner stands in ``signoff/pending`` as ``spec:corner:ss`` and ff as ``spec:corner:ff``.
+   * - 26
+     - medium
+     - An ss CI sample under the one ``signoff/ci.toml`` fails every tt-only cell's ``present`` items, and a grid taken from tt covers a third of the kit's ss range.
+     - One sign-off configuration per corner sample, with its own cells and ``[[rebuilt]]`` entry. Every corner's grids start from that corner's kit index values and are studied there.
+     - Not built, as row 25.
+   * - 27
+     - high
+     - ngspice 45 reads ``$HOME/.spiceinit`` in batch mode, so an option there changes every probe while no provenance field changes.
+     - Every ngspice run of the project starts with ``-n`` and with ``SPICE_SCRIPTS`` set to the scripts folder of the ngspice on PATH, and the SHA-256 of that folder's ``spinit`` is the provenance field ``spinit`` beside the version line. Every option the project needs is in the deck. The cache key and the release run without the cache belong to the cache, which is not built.
+     - ``tests/test_batch.py::test_spiceinit_in_home_changes_no_probe`` runs a dfxbp_1 setup probe with a ``.spiceinit`` in HOME that shunts every node (``option rshunt=1e5``): Q crosses at the same times as with an empty HOME, and with ``-n`` taken out of the command Q never crosses. ``tests/test_ngspice.py::test_spiceinit_in_home_changes_no_run`` does the same with ``option temp=150`` on a diode. ``tests/test_ngspice.py`` checks the command line and ``SPICE_SCRIPTS`` of every run, a missing ``spinit`` and a changed one, and ``tests/test_tie.py::test_changed_spinit_makes_the_release_stale`` that a changed ``spinit`` makes the release library stale.
+   * - 28
+     - medium
+     - The 15 CPU-min drift budget priced every probe at dfxbp_1's constraint cost, while delay probes at 2 ps tmax cost about three times as much.
+     - The cost is reported per probe kind with the store not used, and 15 CPU-min at tt stays the goal with its gap named. In CI the drift check reads the stored sample and simulates nothing. The two drift faults have no budget row of their own, and their time is counted in the 2-core CI row.
+     - The whole drift check with the store not used (``doc/results.rst``, Drift), which stands in ``signoff/pending`` as ``spec:drift:budget``.
+   * - 29
+     - medium
+     - The method digest covered a fixed list of files that left out ``interpolate.py``, which centres the warm brackets, so an edit there moved release entries while the provenance stayed the same. A digest of whole files also made a comment edit cost a rebuild.
+     - The method digest is taken over the syntax trees, without docstrings, of the modules that solve a point and of every package module that they import, followed transitively (``provenance.method_modules``). Python's major and minor version is the provenance field ``python``, because the form of a syntax tree differs between versions.
+     - ``tests/test_tie.py``: ``test_interpolate_edit_makes_the_release_stale`` (one operator of ``interpolate.py`` changed in a copy of the package), ``test_comment_and_docstring_edits_keep_the_release_current`` and ``test_other_python_makes_the_release_stale``. ``tests/test_provenance.py`` checks on a small package that comment, docstring and layout edits keep the digest, that a changed constant, operator, name or lazily imported module changes it, and that a module that does not parse fails with its name.
+
 Bad inputs
 ----------
 
@@ -286,7 +326,7 @@ These faults were found while dlxtp_1 and dlclkp_2 were built, by the CI sample 
      - high
      - The CLK-to-GCLK delay probe of dlclkp_2 at a transition of 1.5 ns and 0.5 fF aborted with "Timestep too small" at the end of CLK's 2.5 ns falling ramp, and so did D to Q of dlxtp_1 at the same point, which stopped the run. With ``delay_tmax_ps`` at 2 ps the ramp lasts exactly 1250 steps. Moving the ramp's end in 1 ps steps over 61 probes, 17 aborted.
      - A breakpoint that lies a whole number of tmax steps after the probe's previous breakpoint is moved 1 fs later (``batch.stated_sources``), and the own-probe check expects the moved times. A step that divides the 1 fs grid is refused, and so is a move that would make a source's times stop rising.
-     - A scan of all 196 delay probes of the three cells' committed starting grids, one probe a deck: 2 aborted before the fix and none after. ``tests/test_batch.py`` runs the aborting probe through ``batch.simulate``, and checks the moves, gaps just off a whole number of steps in both directions, and the refused step.
+     - A scan of all 196 delay probes of the three cells' committed starting grids, one probe a deck: 2 aborted before the fix and none after. ``tests/test_batch.py`` runs the aborting probe through ``batch.simulate``, and checks the moves, gaps just off a whole number of steps in both directions, and the refused step. The cross-check's decks are a separate implementation and move no breakpoint. ``tests/test_crosscheck.py::test_clock_gate_deck_with_a_whole_step_clk_fall_runs_through`` builds its dlclkp_2 deck at the aborting ramp (CLK falls from 8.75 to 11.25 ns, 250 whole steps of its 10 ps tmax, asserted from the deck's own PWL times) and runs it: it ran through, so the cross-check was left unchanged. One deck that runs is weak evidence, because only about a third of such probes aborted in the characterisation.
    * - L2
      - medium
      - The GATE pin of dlclkp_2 with CLK low still drew 7.8 nA 1 ns after its falling edge, through an internal stack node that settles slowly, so the capacitance's settling test failed and the cell could not be characterised. A longer window alone did not help, because the test multiplied the current left by the window's own length.

@@ -11,7 +11,7 @@ Delay and slew thresholds and the slew derate are read from the shipped Liberty 
 Probes
 ------
 
-A probe is one transient of one cell instance with its own sources and output load. Probes run in chunks of up to ``batch_size`` (16), one ngspice batch process per chunk, from ``bistable/decks/probe.sp``. The deck holds a single instance of the cell, and its ``.control`` block sets each probe's sources and loads with ``alter``, runs ``tran`` to that probe's own stop time and writes that probe's binary raw file. The models are parsed once per chunk, and each transient takes its own time steps, so a probe's waveforms do not depend on the other probes of its chunk or on the number of workers. ``tests/test_batch.py`` runs one probe alone and in the fifth place of a chunk of eight and gets the same crossing times to 1e-16 s. Each worker runs one ngspice process at a time in its own run folder. ngspice 45 evaluates the device models on two OpenMP threads unless ``num_threads`` says otherwise, and it ignores ``OMP_NUM_THREADS``, so every deck sets ``.option num_threads=1``. One chunk of 16 setup and hold probes took 2.5 to 3.2 CPU-s on one thread and 4.0 to 4.5 CPU-s on two with the machine otherwise idle (three runs of each), and 2.8 to 3.0 CPU-s against 21 to 31 CPU-s while a library run kept eight two-thread chunks busy on the 8 cores (two runs of each).
+A probe is one transient of one cell instance with its own sources and output load. Probes run in chunks of up to ``batch_size`` (16), one ngspice batch process per chunk, from ``bistable/decks/probe.sp``. The deck holds a single instance of the cell, and its ``.control`` block sets each probe's sources and loads with ``alter``, runs ``tran`` to that probe's own stop time and writes that probe's binary raw file. The models are parsed once per chunk, and each transient takes its own time steps, so a probe's waveforms do not depend on the other probes of its chunk or on the number of workers. ``tests/test_batch.py`` runs one probe alone and in the fifth place of a chunk of eight and gets the same crossing times to 1e-16 s. Each worker runs one ngspice process at a time in its own run folder. ngspice 45 evaluates the device models on two OpenMP threads unless ``num_threads`` says otherwise, and it ignores ``OMP_NUM_THREADS``, so every deck sets ``.option num_threads=1``. ngspice also reads ``$HOME/.spiceinit`` in batch mode, so every run starts with ``-n``, which skips it, and with ``SPICE_SCRIPTS`` set to the ``share/ngspice/scripts`` folder of the ngspice on PATH, whose ``spinit`` the provenance hashes. Every option the method needs is in the deck. One chunk of 16 setup and hold probes took 2.5 to 3.2 CPU-s on one thread and 4.0 to 4.5 CPU-s on two with the machine otherwise idle (three runs of each), and 2.8 to 3.0 CPU-s against 21 to 31 CPU-s while a library run kept eight two-thread chunks busy on the 8 cores (two runs of each).
 
 A chunk fails, and nothing of it is measured or kept, when ngspice exits non-zero or prints an error or abort line, or when any raw file is missing, unreadable, lacks a vector, or is not its own probe's. ngspice goes on after a transient aborts inside a control block and exits 0, so every raw file is checked against its own probe. Its last time point must equal the probe's stop time, and every input must cross half the supply exactly where the probe's PWL points put it (within 1 fs, far below the 0.1 ps resolution). The failure names the probe by its place in the chunk. PWL times are stated on a 1 fs grid, because ngspice 45 aborted delay probes with a collapsed time step at a clock edge stated to 11 or 12 digits. The planted fault ``tests/faults/shift_raw_names.patch`` writes each probe's raw file under its neighbour's name. ``tests/test_batch.py`` applies it to a copy of the package and expects the own-probe check to fail, and ``signoff/ci.toml`` plants it as a ``[[fault]]``.
 
@@ -191,7 +191,7 @@ Release library and CI sample
 
 ``make library`` solves every point of every committed grid into ``build/results/tt`` and writes ``build/lib/tt/bistable_tt.lib``. The CI sample is its first wave, solved alone and cold, and the later waves follow as described under Search.
 
-``configs/ci.toml`` names the CI sample. It takes every setting of the release configuration and keeps only the four corners of each constraint grid, with every delay grid and every pin capacitance whole, in its own results folder ``build/results/ci``. Because its points are exactly the release run's first search, in the same order, both runs render the same decks and print the same values. ``make sample`` commits both libraries with their provenance records (``doc/samples/*.provenance.json``).
+``configs/ci.toml`` names the CI sample. It takes every setting of the release configuration and keeps only the four corners of each constraint grid, with every delay grid and every pin capacitance whole, in its own results folder ``build/results/ci``. Because its points are exactly the release run's first search, in the same order, both runs render the same decks and print the same values. ``make sample`` commits both libraries with their provenance records (``doc/samples/*.provenance.json``). The method code is the SHA-256 of the syntax trees, without docstrings, of the modules that solve a point (``provenance.METHOD_SOURCES``) and of every package module that they import, followed transitively, so an edit of a comment or docstring leaves the release library current, while any edit of code that can move a value makes it stale. The syntax tree's form differs between Python versions, so Python's major and minor version is a field of its own.
 
 In CI the release library is not rebuilt. ``bistable tie`` ties it to the checkout in two ways.
 
@@ -201,7 +201,7 @@ In CI the release library is not rebuilt. ``bistable tie`` ties it to the checko
    * - tie
      - fails when
    * - provenance
-     - the hash of the provenance recomputed from the checkout (corner, models, every cell's netlist, ngspice version, options, search settings, criteria, thresholds, deck templates, method code, cells and grids) differs from the hash that the release library carries; the report names each field that differs
+     - the hash of the provenance recomputed from the checkout (corner, models, every cell's netlist, ngspice version, the SHA-256 of its ``spinit``, Python's major and minor version, options, search settings, criteria, thresholds, deck templates, method code, cells and grids) differs from the hash that the release library carries; the report names each field that differs
    * - entries
      - an entry or index value of the fresh CI library differs from the release library's at the same point, as printed, or a table or pin capacitance is written in one library only
 
@@ -307,7 +307,7 @@ Timed paths
      - sdfxtp_1 Q through an RC wire into the SCD pin of a second sdfxtp_1, SCE tied high on both
      - SCD setup_rising and hold_rising (when SCE) at CLK rising
 
-In every design the launch flop drives a 5 fF wire to the capture pin, and every clock and data input has a 50 ps transition. In the gated design GCLK drives the same 5 fF wire to the CLK pin of the gated flop. In the scan design the 5 fF lie along 2 kOhm in two pi segments (1 kOhm each, with 1.25, 2.5 and 1.25 fF from the launch Q to the capture SCD). ``bistable/paths.py`` writes that wire as a SPEF of the path net, which ``sta/scan.tcl`` reads with ``read_spef``, and the scan deck takes its resistors and capacitors from the same function, so OpenSTA and ngspice time the same net. ``doc/samples/paths_scan.spef`` is a copy of it. The report (``build/reports/paths.txt``) lists every figure of every design with its OpenSTA value, its ngspice value and its error, the worst figure of each design, and the worst over all of them. The gate passes when every figure lies within 10 % of ngspice's.
+In every design the launch flop drives a 5 fF wire to the capture pin, and every clock and data input has a 50 ps transition. In the gated design GCLK drives the same 5 fF wire to the CLK pin of the gated flop. In the scan design the 5 fF lie along 2 kOhm in two pi segments (1 kOhm each, with 1.25, 2.5 and 1.25 fF from the launch Q to the capture SCD). ``bistable/paths/wires.py`` writes that wire as a SPEF of the path net, which ``sta/scan.tcl`` reads with ``read_spef``, and the scan deck takes its resistors and capacitors from the same function, so OpenSTA and ngspice time the same net. ``doc/samples/paths_scan.spef`` is a copy of it. The report (``build/reports/paths.txt``) lists every figure of every design with its OpenSTA value, its ngspice value and its error, the worst figure of each design, and the worst over all of them. The gate passes when every figure lies within 10 % of ngspice's.
 
 .. list-table::
    :header-rows: 1
@@ -409,7 +409,7 @@ The CLK to Q delay is measured in a reference copy whose CLK rises 1.5 ns after 
 Runs and failures
 ~~~~~~~~~~~~~~~~~
 
-The nine searches (two data edges of each of the first three designs and of the scan design, and the release of the reset design) run at most three ngspice processes at once, and every deck sets ``.option num_threads=1`` through the run configuration's options line. The command fails, and writes no report, when OpenSTA or ngspice is missing, when a section or a check is missing from an OpenSTA report (OpenSTA prints "No paths found." for a check that the library lacks), when a report line does not parse, when OpenSTA runs longer than 120 s or an ngspice deck longer than 600 s, or when a search cannot form its bracket. When one search fails, the queued searches are not started and the running ones stop at their next round. A figure past the bound never fails the command early. It is reported with its error, and the command exits 1.
+The gate is the package ``bistable/paths``: the runner and report in ``gate.py``, the testbench and its bisection in ``testbench.py`` and ``bisection.py``, the OpenSTA runs and report parsing in ``sta.py``, one module per design (``flop_to_flop.py``, ``flop_to_latch.py``, ``gated_clock.py``, ``reset_release.py``, ``scan_shift.py``, and ``enable_flop.py`` for the SDF sample alone), the SDF code in ``sdf.py`` and the scan wire and its SPEF in ``wires.py``. The nine searches (two data edges of each of the first three designs and of the scan design, and the release of the reset design) run at most three ngspice processes at once, and every deck sets ``.option num_threads=1`` through the run configuration's options line. The command fails, and writes no report, when OpenSTA or ngspice is missing, when a section or a check is missing from an OpenSTA report (OpenSTA prints "No paths found." for a check that the library lacks), when a report line does not parse, when OpenSTA runs longer than 120 s or an ngspice deck longer than 600 s, or when a search cannot form its bracket. When one search fails, the queued searches are not started and the running ones stop at their next round. A figure past the bound never fails the command early. It is reported with its error, and the command exits 1.
 
 SDF
 ~~~

@@ -1,5 +1,6 @@
 """Reference probes of every arc"""
 
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
@@ -379,6 +380,57 @@ def test_captured_value_follows_the_constrained_pin(cell, pin, levels, expected)
 def test_side_state_where_the_pin_cannot_set_q_is_refused(cell, pin, levels, says):
     with pytest.raises(arcs.SideStateError, match=says):
         arcs.follows(arcs.cell_spec(cell), pin, levels)
+
+
+# next_state of every clocked kind against its truth table
+def truth_row(cell, inputs, stored):
+    """The captured value that the kit's function gives for one row, written out per cell."""
+    if cell == SCAN:
+        return inputs["SCD"] if inputs["SCE"] else inputs["D"]
+    if cell == ENABLE:
+        return inputs["D"] if inputs["DE"] else stored
+    return inputs["D"]
+
+
+@pytest.mark.parametrize("cell, pins", [
+    (FLOP, ("D",)),
+    (RESET, ("D",)),
+    (SCAN, ("D", "SCD", "SCE")),
+    (ENABLE, ("D", "DE")),
+])
+def test_next_state_matches_the_truth_table_with_iq_at_both_levels(cell, pins):
+    spec = arcs.cell_spec(cell)
+    rows = 0
+    for code in range(2 ** len(pins)):
+        inputs = {pin: (code >> index) & 1 for index, pin in enumerate(pins)}
+        captured = {stored: truth_row(cell, inputs, stored) for stored in (0, 1)}
+        expected = captured[0] if captured[0] == captured[1] else None
+        assert arcs.next_state(spec, inputs) == expected, (inputs, captured)
+        rows += 1
+    print(f"{cell}: next_state {spec.storage['attributes']['next_state']!r} matches {rows} rows at IQ 0 and 1")
+
+
+def test_kinds_without_next_state_are_latches_or_a_state_table():
+    for cell in CELLS:
+        spec = arcs.cell_spec(cell)
+        if "next_state" not in spec.storage["attributes"]:
+            assert spec.storage["group"] in ("latch", "statetable"), cell
+
+
+@pytest.mark.parametrize("text, says", [
+    ("(D&DE", "unbalanced parenthesis"),
+    ("D+DE", "not one of"),
+    ("D&", "its end"),
+    ("D DE", "after a whole condition"),
+    ("", "empty"),
+    ("D&Q", "names Q, which hold no level"),
+])
+def test_garbled_next_state_fails(text, says):
+    spec = arcs.cell_spec(ENABLE)
+    storage = {**spec.storage, "attributes": {**spec.storage["attributes"], "next_state": text}}
+    garbled = replace(spec, storage=storage)
+    with pytest.raises(arcs.SideStateError, match=says):
+        arcs.next_state(garbled, {"D": 1, "DE": 1})
 
 
 def steady_level(points):

@@ -337,3 +337,36 @@ def test_slow_clock_gate_delay_probe_runs_through(tmp_path, monkeypatch):
     print(f"CLK crosses at {clock * 1e9} ns, GCLK at {gated * 1e9} ns")
     np.testing.assert_allclose(clock, [first + ramp / 2, second + ramp / 2], rtol=0, atol=1e-15)
     assert len(gated) == 2 and all(gated > clock)
+
+
+@pytest.mark.ngspice
+def test_spiceinit_in_home_changes_no_probe(setting, tmp_path, monkeypatch):
+    from bistable import ngspice
+
+    run, header, path = setting
+    spec = arcs.cell_spec(CELL)
+    probe = eight_probes(header)[4]
+    empty, poisoned = tmp_path / "empty", tmp_path / "poisoned"
+    empty.mkdir()
+    poisoned.mkdir()
+    (poisoned / ".spiceinit").write_text("option rshunt=1e5\n")
+
+    def q_crossings(home, label):
+        monkeypatch.setenv("HOME", str(home))
+        waves, = batch.simulate(run, spec, [probe], tmp_path / label, label, path)
+        return crossings(waves["time"], waves["v(q)"], 0.9)
+
+    print("simulating one probe with an empty HOME and with a .spiceinit that shunts every node")
+    clean = q_crossings(empty, "clean")
+    shunted = q_crossings(poisoned, "shunted")
+    print(f"Q crosses at {clean * 1e12} ps and {shunted * 1e12} ps")
+    assert clean.size >= 1
+    np.testing.assert_array_equal(shunted, clean)
+
+    # show that the file would change the probe if ngspice read it
+    real = subprocess.run
+    monkeypatch.setattr(ngspice.subprocess, "run", lambda arguments, **options: real(
+        [word for word in arguments if word != "-n"], **options))
+    read = q_crossings(poisoned, "read")
+    print(f"with the file read, Q crosses at {read * 1e12} ps")
+    assert read.size != clean.size or np.any(np.abs(read - clean) > 1e-12)

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bistable import arcs, config, crosscheck, liberty, netlist, thresholds
+from bistable import arcs, config, crosscheck, liberty, netlist, ngspice, thresholds
 from bistable.crosscheck import CrosscheckError, Edge, Level
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -335,6 +335,75 @@ def test_clock_gate_stimulus_passes_or_blocks_the_pulse(timing_type, rising, pas
     else:
         assert made.checks == (Level("GCLK", False, pytest.approx(clock[1][0])),)
     assert made.end >= fall + 0.5 * ramp_of(0.2e-9) + crosscheck.SETTLE
+
+
+# a CLK fall a whole number of steps long, as in the delay probes that aborted
+
+
+def deck_times(text):
+    """PWL times of every source of a deck, by source name, and the tmax of its transient."""
+    sources = {name: [float(word) for word in body.split()[0::2]]
+               for name, body in re.findall(r"^(v\w+) \w+ 0 pwl\(([^)]*)\)", text, re.MULTILINE)}
+    tran = re.search(r"^\.tran \S+ \S+ 0 (\S+)$", text, re.MULTILINE)
+    assert tran, "the deck has no .tran line with a tmax"
+    return sources, float(tran.group(1))
+
+
+@pytest.mark.ngspice
+def test_clock_gate_deck_with_a_whole_step_clk_fall_runs_through(tmp_path):
+    run = config.load(ROOT / "configs" / "ci.toml")
+    header = thresholds.read_header(run.corner.liberty_header)
+    fall = crosscheck.ramp(header.thresholds, 1.5e-9, False)
+    assert fall == pytest.approx(2.5e-9, rel=1e-12)
+
+    # write the clock gate with 1.5 ns at the middle of the related axis
+    data = json.loads((CASES / "liberty" / "clock_gate.json").read_text())
+    data["cell"] = GATE
+    for arc in data["timing"]:
+        if arc["kind"] == "constraint":
+            arc["index_2"] = [0.015, 1.5]
+    path = tmp_path / "clock_gate.json"
+    path.write_text(json.dumps(data))
+    lib = liberty.write_library([path], header, "slow_clock", tmp_path / "slow_clock.lib")
+    assert crosscheck.middle_point(lib, GATE, "GATE", "setup_rising", "rise_constraint")[1] == 1.5
+
+    # build the decks with the cross-check's own code
+    cell_netlist = netlist.extract(run.corner.kit_root, GATE, tmp_path / "netlists")
+    prepared = crosscheck._prepare(run, GATE, tmp_path / "work", lib, cell_netlist.parent, header, print,
+                                   None, None)
+    assert prepared["decks"]
+
+    for job in prepared["decks"]:
+        sources, tmax = deck_times(job["text"])
+        assert tmax == pytest.approx(run.options.tmax, rel=1e-12)
+        assert "num_threads=1" in job["text"]
+        breakpoints = sorted({time for times in sources.values() for time in times})
+
+        # check every CLK fall from the deck's own times before anything runs
+        clocks = {name: times for name, times in sources.items() if name.startswith("vclk")}
+        assert len(clocks) == len(job["cases"])
+        falls = set()
+        for name, times in clocks.items():
+            start, end = times[-2], times[-1]
+            falls.add((start, end))
+            assert end - start == pytest.approx(fall, abs=1e-18), f"{name}: CLK falls from {start} s to {end} s"
+            previous = breakpoints[breakpoints.index(end) - 1]
+            steps = (end - previous) / tmax
+            assert previous == start, f"{name}: a breakpoint at {previous} s lies inside the CLK fall"
+            assert steps >= 1 and abs(steps - round(steps)) < 1e-6, f"{name}: CLK fall of {steps} steps"
+            print(f"{job['name']} {name}: CLK falls from {start * 1e9:g} ns to {end * 1e9:g} ns, "
+                  f"{steps:.9f} steps of {tmax * 1e12:g} ps, no breakpoint between")
+
+        # run the deck as the cross-check runs it
+        waves = ngspice.run(job["text"], prepared["folder"], job["name"], job["saves"], job["stop"],
+                            timeout=crosscheck.DECK_TIMEOUT)
+        time = waves["time"]
+        print(f"{job['name']}: ran to {time[-1] * 1e9:g} ns in {len(time)} points")
+        for start, end in sorted(falls):
+            landed = int(np.searchsorted(time, end - 0.5e-15))
+            print(f"{job['name']}: the step into {end * 1e9:g} ns went from {time[landed - 1] * 1e9:.6f} ns "
+                  f"to {time[landed] * 1e9:.6f} ns")
+            assert time[-1] >= end
 
 
 # judging waveforms by hand

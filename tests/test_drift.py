@@ -339,7 +339,7 @@ def fields_by_hand():
         "section_text": "d" * 64,
         "models": {f"{folder}/{MODEL}": "a" * 64, f"{folder}/sky130_fd_pr__pfet_01v8__tt.pm3.spice": "e" * 64},
         "netlists": {f"{FLOP}.spice": "b" * 64},
-        "ngspice": "ngspice-45 : Circuit level simulation program",
+        "ngspice": "ngspice-45 : Circuit level simulation program", "spinit": "9" * 64, "python": "3.11",
         "method": "gear", "reltol": 1e-3, "abstol": 1e-12,
         "thresholds": {"input_rise": 50.0, "output_rise": 50.0},
         "criterion": "pushout", "pushout_pct": 10.0, "glitch_pct": 10.0,
@@ -615,7 +615,8 @@ def test_each_changed_field_named(recorded, tmp_path, key, value, cause):
     assert [(item.entry, item.causes) for item in result["drifted"]] == [(entry, cause)]
 
 
-@pytest.mark.parametrize("field, cause", [("ngspice", "ngspice version"), ("decks", "deck templates"),
+@pytest.mark.parametrize("field, cause", [("ngspice", "ngspice version"), ("spinit", "ngspice spinit"),
+                                          ("python", "Python version"), ("decks", "deck templates"),
                                           ("thresholds", "thresholds")])
 def test_each_fixed_field_named(recorded, tmp_path, field, cause):
     data = copy.deepcopy(recorded.data)

@@ -1,6 +1,7 @@
 """ngspice runner"""
 
 import math
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -117,3 +118,74 @@ def test_check_log_benign(line):
 def test_unknown_method(tmp_path):
     log = assert_fails("unknown_method", tmp_path, "unsupported integration method")
     assert "ci_curOpt" in log
+
+
+# start-up files
+
+def fake_install(root, spinit_text=None):
+    """An ngspice that records its arguments and environment, with its share folder laid out as installed."""
+    (root / "bin").mkdir(parents=True)
+    fake = root / "bin" / "ngspice"
+    fake.write_text(f"#!/bin/sh\nprintf '%s\\n' \"$@\" > {root}/arguments\n"
+                    f"printf '%s\\n' \"$SPICE_SCRIPTS\" > {root}/scripts\n")
+    fake.chmod(0o755)
+    if spinit_text is not None:
+        scripts = root / "share" / "ngspice" / "scripts"
+        scripts.mkdir(parents=True)
+        (scripts / "spinit").write_text(spinit_text)
+    return fake
+
+
+def test_every_run_skips_spiceinit_and_reads_the_installed_spinit(tmp_path, monkeypatch):
+    fake_install(tmp_path / "install", "alias exit quit\n")
+    monkeypatch.setenv("PATH", str(tmp_path / "install" / "bin"))
+    monkeypatch.setenv("SPICE_SCRIPTS", str(tmp_path / "elsewhere"))
+    ngspice.run_control("* deck\n.end\n", tmp_path / "run", "deck")
+    arguments = (tmp_path / "install" / "arguments").read_text().split()
+    print(f"ngspice called with {arguments}")
+    assert arguments[:2] == ["-n", "-b"]
+    assert (tmp_path / "install" / "scripts").read_text().strip() == str(tmp_path / "install" / "share" / "ngspice"
+                                                                           / "scripts")
+
+
+def test_missing_installed_spinit_fails(tmp_path, monkeypatch):
+    fake_install(tmp_path / "install")
+    monkeypatch.setenv("PATH", str(tmp_path / "install" / "bin"))
+    with pytest.raises(ngspice.SimulationError, match="start-up file .*spinit does not exist"):
+        ngspice.run_control("* deck\n.end\n", tmp_path / "run", "deck")
+    assert not (tmp_path / "install" / "arguments").exists()
+
+
+def test_spinit_digest_follows_the_file(tmp_path, monkeypatch):
+    fake_install(tmp_path / "install", "alias exit quit\n")
+    monkeypatch.setenv("PATH", str(tmp_path / "install" / "bin"))
+    before = ngspice.spinit_digest()
+    (tmp_path / "install" / "share" / "ngspice" / "scripts" / "spinit").write_text("alias exit quit\nset x\n")
+    assert ngspice.spinit_digest() != before
+
+
+def test_missing_spinit_line_is_fatal():
+    with pytest.raises(ngspice.SimulationError):
+        ngspice.check_log("Warning: can't find the initialization file spinit.\n", "deck.sp")
+
+
+@pytest.mark.ngspice
+def test_spiceinit_in_home_changes_no_run(tmp_path, monkeypatch):
+    home = tmp_path / "home"
+    home.mkdir()
+    (home / ".spiceinit").write_text("option temp=150\n")
+    monkeypatch.setenv("HOME", str(home))
+    deck = "* diode\n.option num_threads=1\nv1 a 0 pwl(0 0 1n 0.7)\nd1 a 0 dmod\n.model dmod d(is=1e-14)\n" \
+           ".tran 10p 1n\n.end\n"
+
+    # check that ngspice itself reads the file when it is started without -n
+    (tmp_path / "plain.sp").write_text(deck)
+    plain = subprocess.run(["ngspice", "-b", "-r", "plain.raw", "plain.sp"], capture_output=True, text=True,
+                           cwd=tmp_path)
+    assert "TEMP = 150" in plain.stdout, plain.stdout[-2000:]
+
+    waves = ngspice.run(deck, tmp_path / "run", "diode", ["i(v1)"], 1e-9)
+    log_text = (tmp_path / "run" / "diode.log").read_text()
+    print(f"current at 0.7 V {waves['i(v1)'][-1]:.4g} A")
+    assert "TEMP = 27" in log_text
+    assert waves["i(v1)"][-1] == pytest.approx(-5.67e-3, rel=0.01)

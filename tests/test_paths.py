@@ -323,9 +323,16 @@ def test_sta_timeout_fails(tmp_path, monkeypatch):
     fake.write_text("#!/bin/sh\nexec /bin/sleep 30\n")
     fake.chmod(0o755)
     monkeypatch.setenv("PATH", str(bin_dir))
-    monkeypatch.setattr(paths, "STA_TIMEOUT", 1)
+    monkeypatch.setattr(paths.sta, "STA_TIMEOUT", 1)
     with pytest.raises(paths.PathError, match="timed out after 1 s"):
         paths.run_sta(HANDMADE, tmp_path / "work", "gated.tcl")
+
+
+def installed_spinit(root):
+    """The share folder beside a fake ngspice in ROOT/bin, laid out as an installed one."""
+    scripts = root / "share" / "ngspice" / "scripts"
+    scripts.mkdir(parents=True)
+    (scripts / "spinit").write_text("alias exit quit\n")
 
 
 def test_ngspice_timeout_fails(tmp_path, monkeypatch):
@@ -334,8 +341,9 @@ def test_ngspice_timeout_fails(tmp_path, monkeypatch):
     fake = bin_dir / "ngspice"
     fake.write_text("#!/bin/sh\nexec /bin/sleep 30\n")
     fake.chmod(0o755)
+    installed_spinit(tmp_path)
     monkeypatch.setenv("PATH", str(bin_dir))
-    monkeypatch.setattr(paths, "NGSPICE_TIMEOUT", 1)
+    monkeypatch.setattr(paths.testbench, "NGSPICE_TIMEOUT", 1)
     with pytest.raises(ngspice.SimulationError, match="timed out after 1 s"):
         paths.run_deck("* title\n.end\n", tmp_path / "run", "deck", ["v(q2_0)"], 1e-9)
 
@@ -357,7 +365,7 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
     def broken(*args, **kwargs):
         raise ngspice.SimulationError("path_ff2ff.sp: ngspice reported: timestep too small")
 
-    monkeypatch.setattr(paths, "simulate", broken)
+    monkeypatch.setattr(paths.gate, "simulate", broken)
     for design in paths.DESIGNS:
         with pytest.raises(ngspice.SimulationError):
             paths.measure_edge(design, "rise", None, load(CONFIG).search, tmp_path)
@@ -391,8 +399,9 @@ def test_run_without_ngspice_fails(tmp_path, monkeypatch, script):
     if script:
         (bin_dir / "ngspice").write_text("#!/bin/sh\n" + script)
         (bin_dir / "ngspice").chmod(0o755)
+        installed_spinit(tmp_path)
     monkeypatch.setenv("PATH", str(bin_dir))
-    monkeypatch.setattr(paths, "NGSPICE_TIMEOUT", 1)
+    monkeypatch.setattr(paths.testbench, "NGSPICE_TIMEOUT", 1)
     with pytest.raises(ngspice.SimulationError, match="not on PATH" if not script else "timed out"):
         paths.run(load(CONFIG), HANDMADE, tmp_path / "paths.txt", tmp_path / "work",
                   netlist_dir=fake_netlists(tmp_path / "netlists"))
@@ -498,7 +507,7 @@ class FakePath:
         self.boundaries = boundaries
         self.backwards = backwards
         self.runs = []
-        monkeypatch.setattr(paths, "simulate", self.simulate)
+        monkeypatch.setattr(paths.gate, "simulate", self.simulate)
         monkeypatch.setattr(design, "measure", self.measure)
         monkeypatch.setattr(design, "judge", self.judge)
 
@@ -588,8 +597,8 @@ def test_reset_search_running_backwards_fails(monkeypatch, tmp_path):
 
 def test_reset_is_timed_on_the_release_only(monkeypatch, tmp_path):
     calls = []
-    monkeypatch.setattr(paths, "measure_edge", lambda design, edge, *args: calls.append((design.name, edge)) or {})
-    monkeypatch.setattr(paths, "bench", lambda *args, **kwargs: None)
+    monkeypatch.setattr(paths.gate, "measure_edge", lambda design, edge, *args: calls.append((design.name, edge)) or {})
+    monkeypatch.setattr(paths.gate, "bench", lambda *args, **kwargs: None)
     paths.measure(load(CONFIG), [paths.DESIGN["reset"]], tmp_path)
     assert calls == [("reset", "rise")]
     with pytest.raises(paths.PathError, match="RESET_B rising only"):
@@ -659,8 +668,8 @@ def test_failed_search_stops_the_others(monkeypatch, tmp_path):
         time.sleep(0.05)
         return copies, paths.LAUNCH, 10e-9
 
-    monkeypatch.setattr(paths, "simulate", simulate)
-    monkeypatch.setattr(paths, "bench", lambda *args, **kwargs: None)
+    monkeypatch.setattr(paths.gate, "simulate", simulate)
+    monkeypatch.setattr(paths.gate, "bench", lambda *args, **kwargs: None)
     for design in paths.DESIGNS:
         monkeypatch.setattr(design, "measure", FakePath.measure)
         monkeypatch.setattr(design, "judge", lambda waves, index, *args: waves[index].offset >= 0.5e-9)
@@ -802,7 +811,7 @@ def test_reset_copy_sets_clears_and_releases():
                                         ("reset", paths.WINDOW), ("scan", paths.WINDOW)])
 def test_deck_launch_and_stop_follow_the_extreme_offsets(monkeypatch, tmp_path, offsets, name, tail):
     decks = []
-    monkeypatch.setattr(paths, "run_deck", lambda text, *args, **kwargs: decks.append(text) or {})
+    monkeypatch.setattr(paths.testbench, "run_deck", lambda text, *args, **kwargs: decks.append(text) or {})
     copies = [paths.Copy("old", offset) for offset in offsets]
     _, launch, tstop = paths.simulate(paths.DESIGN[name], copies, True, make_bench(), tmp_path, "round00")
 
@@ -819,7 +828,7 @@ def test_every_deck_sets_one_thread(tmp_path, monkeypatch):
     options = paths.deck.options_line(load(CONFIG).options)
     assert "num_threads=1" in options
     decks = []
-    monkeypatch.setattr(paths, "run_deck", lambda text, *args, **kwargs: decks.append(text) or {})
+    monkeypatch.setattr(paths.testbench, "run_deck", lambda text, *args, **kwargs: decks.append(text) or {})
     for design in paths.DESIGNS:
         template = paths.deck.DECKS / design.template
         assert template.read_text().startswith(f"* bistable timed path {design.name}:")
@@ -1160,7 +1169,8 @@ def test_scan_copy_shifts_through_the_wire():
 
 def test_scan_deck_saves_the_launch_output(monkeypatch, tmp_path):
     decks = []
-    monkeypatch.setattr(paths, "run_deck", lambda text, folder, name, vectors, tstop: decks.append(vectors) or {})
+    monkeypatch.setattr(paths.testbench, "run_deck",
+                        lambda text, folder, name, vectors, tstop: decks.append(vectors) or {})
     paths.simulate(paths.DESIGN["scan"], [paths.Copy("old", 0.0)], True, make_bench(), tmp_path, "round00")
     assert decks == [["v(clk1_0)", "v(clk2_0)", "v(d2_0)", "v(q2_0)", "v(q1_0)"]]
 
@@ -1303,7 +1313,7 @@ def test_sdf_of_every_design_reads_back(tmp_path):
         print(design.name, result)
         assert (result["checks"], result["conditional"]) == expected[design.name]
         text = Path(result["path"]).read_text()
-        assert text.startswith("// Generated by bistable.paths.write_sdf (bistable/paths.py, sta/sdf_write.tcl) "
+        assert text.startswith("// Generated by bistable.paths.write_sdf (bistable/paths/sdf.py, sta/sdf_write.tcl) "
                                "with OpenSTA write_sdf from handmade_scan.lib; do not edit.\n(DELAYFILE\n")
         assert "(DATE" not in text
         assert all(missing == 0 for table in result["annotation"].values() for _, _, missing in table.values())
@@ -1411,7 +1421,7 @@ def test_missing_sdf_fails(tmp_path):
 
 def test_sdf_not_written_fails(tmp_path, monkeypatch):
     # an OpenSTA run that ends cleanly without writing the file
-    monkeypatch.setattr(paths, "run_sta", lambda *args, **kwargs: "== units\n time 1ns\n capacitance 1pF\n== end\n")
+    monkeypatch.setattr(paths.sdf, "run_sta", lambda *args, **kwargs: "== units\n time 1ns\n capacitance 1pF\n== end\n")
     with pytest.raises(paths.SdfError, match="OpenSTA wrote no SDF for scan"):
         paths.write_sdf(paths.DESIGN["scan"], HANDMADE, tmp_path / "scan.sdf", tmp_path)
 
@@ -1468,7 +1478,7 @@ def test_run_with_an_sdf_that_fails_writes_no_report(tmp_path):
 def sdf_entries(name):
     """Timing checks of a committed SDF sample, keyed without instance and value."""
     text = (SAMPLES / f"paths_{name}.sdf").read_text()
-    assert text.startswith("// Generated by bistable.paths.write_sdf (bistable/paths.py, sta/sdf_write.tcl) with "
+    assert text.startswith("// Generated by bistable.paths.write_sdf (bistable/paths/sdf.py, sta/sdf_write.tcl) with "
                            "OpenSTA write_sdf from ")
     checks = paths.sdf_checks(text)
     assert all(math.isfinite(value) for _, values in checks for value in values)

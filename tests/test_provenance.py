@@ -1,8 +1,11 @@
 """Provenance tests"""
 
+import sys
+from pathlib import Path
+
 import pytest
 
-from bistable import provenance
+from bistable import ngspice, provenance
 from bistable.provenance import ProvenanceError
 
 
@@ -40,38 +43,102 @@ def test_missing_include(models):
         provenance.included_files([models / "top.spice"])
 
 
-def test_method_code_enters_the_provenance(tmp_path, monkeypatch):
-    from bistable import provenance
+# Method digest over syntax trees
 
-    # a change to any measurement or search source must change the method digest
-    source = tmp_path / "measure.py"
-    source.write_text("LEVEL = 0.5\n")
-    monkeypatch.setattr(provenance, "METHOD_SOURCES", ("crossings.py", str(source)))
-    before = provenance.method_digest()
-    source.write_text("LEVEL = 0.4\n")
-    after = provenance.method_digest()
-    assert before != after
+MODULES = {
+    "__init__.py": '"""toy package"""\n\nVERSION = "1"\n',
+    "solve.py": '"""Solver"""\n\nfrom . import step\nfrom .level import THRESHOLD\n\n\n'
+                'def solve(value):\n    """Scale VALUE."""\n    # scale first\n    return step.scale(value) - THRESHOLD\n',
+    "step.py": 'def scale(value):\n    return value * 2\n\n\ndef late():\n    from .late import OFFSET\n    return OFFSET\n',
+    "level.py": "THRESHOLD = 0.5\n",
+    "late.py": "OFFSET = 1\n",
+    "report.py": "WIDTH = 80\n",
+}
+
+
+@pytest.fixture
+def package(tmp_path):
+    root = tmp_path / "toy"
+    root.mkdir()
+    for name, text in MODULES.items():
+        (root / name).write_text(text)
+    return root
+
+
+def toy_digest(package):
+    return provenance.method_digest(package, ("solve.py",))
+
+
+def edited(package, name, old, new):
+    path = package / name
+    text = path.read_text()
+    assert old in text, (name, old)
+    path.write_text(text.replace(old, new, 1))
+
+
+def test_imported_modules_are_followed_transitively(package):
+    found = list(provenance.method_modules(package, ("solve.py",)))
+    print(f"method modules of the toy package: {found}")
+    assert found == ["late", "level", "solve", "step"]
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("solve.py", "# scale first", "# scale the value first, then subtract"),
+    ("solve.py", '"""Scale VALUE."""', '"""Scale VALUE and subtract the threshold."""'),
+    ("solve.py", '"""Solver"""', '"""Solver of the toy package"""'),
+    ("step.py", "    return value * 2\n", "\n    return value * 2  # doubled\n"),
+    ("report.py", "80", "100"),
+    ("__init__.py", '"1"', '"2"'),
+], ids=["comment", "function docstring", "module docstring", "layout", "module not imported", "package version"])
+def test_edit_that_moves_no_value_keeps_the_digest(package, name, old, new):
+    before = toy_digest(package)
+    edited(package, name, old, new)
+    assert toy_digest(package) == before
+
+
+@pytest.mark.parametrize("name, old, new", [
+    ("level.py", "0.5", "0.4"),
+    ("step.py", "value * 2", "value + 2"),
+    ("step.py", "def scale(value):\n    return value", "def scale(amount):\n    return amount"),
+    ("late.py", "1", "2"),
+    ("solve.py", "- THRESHOLD", "+ THRESHOLD"),
+], ids=["constant", "operator", "name", "import inside a function", "sign"])
+def test_edit_of_code_changes_the_digest(package, name, old, new):
+    before = toy_digest(package)
+    edited(package, name, old, new)
+    after = toy_digest(package)
+    assert after != before
     assert provenance.digest({"method_code": before}) != provenance.digest({"method_code": after})
 
 
-def test_method_sources_exist():
-    from pathlib import Path
+def test_module_that_does_not_parse_fails_with_its_name(package):
+    edited(package, "step.py", "return value * 2", "return value * ")
+    with pytest.raises(ProvenanceError, match=r"method module step .*does not parse"):
+        toy_digest(package)
 
-    from bistable import provenance
 
-    package = Path(provenance.__file__).parent
+def test_missing_method_module_fails(package):
+    with pytest.raises(ProvenanceError, match="method module no_such_module does not exist"):
+        provenance.method_digest(package, ("solve.py", "no_such_module.py"))
+
+
+def test_method_modules_of_the_package():
+    found = provenance.method_modules()
+    print(f"method modules: {', '.join(found)}")
     for name in provenance.METHOD_SOURCES:
-        assert (package / name).is_file(), name
+        assert name.removesuffix(".py") in found
+    assert "interpolate" in found
+    assert "drift" not in found
 
 
-def test_missing_method_source_fails(monkeypatch):
-    import pytest
+def test_python_version_is_a_field_of_its_own(monkeypatch):
+    from bistable import config
+    from bistable.thresholds import read_header
 
-    from bistable import provenance
-
-    monkeypatch.setattr(provenance, "METHOD_SOURCES", ("no_such_module.py",))
-    with pytest.raises(provenance.ProvenanceError):
-        provenance.method_digest()
+    release = config.load(Path(__file__).resolve().parents[1] / "configs" / "sky130hd_tt.toml")
+    fields = provenance.fields(release, read_header(release.corner.liberty_header), [])
+    assert fields["python"] == f"{sys.version_info.major}.{sys.version_info.minor}"
+    assert fields["spinit"] == ngspice.spinit_digest()
 
 
 def test_only_characterisation_templates_enter_the_digest(tmp_path, monkeypatch):

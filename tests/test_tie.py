@@ -1,6 +1,7 @@
 """Tie checks between the release library, the checkout and the CI library"""
 
 import json
+import sys
 from pathlib import Path
 
 import pytest
@@ -83,6 +84,69 @@ def test_damaged_record_cannot_be_checked(checkout, damage, message):
     damage(lib)
     with pytest.raises(TieError, match=message):
         tie.check_provenance(release, lib, netlists)
+
+
+@pytest.fixture
+def package_copy(tmp_path, monkeypatch):
+    """A copy of the package whose modules the method digest reads."""
+    import shutil
+
+    copy = tmp_path / "bistable"
+    shutil.copytree(Path(provenance.__file__).parent, copy, ignore=shutil.ignore_patterns("__pycache__"))
+    monkeypatch.setattr(provenance, "PACKAGE", copy)
+    return copy
+
+
+def edit(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, (path.name, old)
+    path.write_text(text.replace(old, new))
+
+
+def test_interpolate_edit_makes_the_release_stale(checkout, package_copy):
+    release, lib, netlists = checkout
+
+    # take the inner interval at the last grid point, which moves a warm bracket's centre there
+    edit(package_copy / "interpolate.py", "elif x >= axis[-1]:", "elif x > axis[-1]:")
+    result = tie.check_provenance(release, lib, netlists)
+    print(result)
+    assert not result["passed"]
+    assert [line.split(":")[0] for line in result["differences"]] == ["method_code"]
+
+
+def test_comment_and_docstring_edits_keep_the_release_current(checkout, package_copy):
+    release, lib, netlists = checkout
+    edit(package_copy / "arcs.py", '"""Cell kinds, arcs and probe timelines"""', '"""Cell kinds, arcs and timelines"""')
+    edit(package_copy / "interpolate.py", "    # use the first or last interval outside the axis, so the lookup extrapolates\n",
+         "    # outside the axis, extrapolate from the first or last interval\n")
+    result = tie.check_provenance(release, lib, netlists)
+    print(result)
+    assert result["passed"]
+
+
+def test_changed_spinit_makes_the_release_stale(checkout, monkeypatch):
+    from bistable import ngspice
+
+    release, lib, netlists = checkout
+    monkeypatch.setattr(ngspice, "spinit_digest", lambda: "0" * 64)
+    result = tie.check_provenance(release, lib, netlists)
+    print(result)
+    assert not result["passed"]
+    assert [line.split(":")[0] for line in result["differences"]] == ["spinit"]
+
+
+def test_other_python_makes_the_release_stale(checkout):
+    release, lib, netlists = checkout
+    record = json.loads(tie.record_path(lib).read_text())
+    record["fields"]["python"] = "3.13"
+    record["hash"] = provenance.digest(record["fields"])
+    tie.record_path(lib).write_text(json.dumps(record))
+    lib.write_text(f"/* banner\n   run provenance {record['hash']}. */\nlibrary (x) {{\n}}\n")
+    result = tie.check_provenance(release, lib, netlists)
+    print(result)
+    assert not result["passed"]
+    assert result["differences"] == [f"python: committed \"3.13\", checkout \"{sys.version_info.major}."
+                                     f"{sys.version_info.minor}\""]
 
 
 def test_record_of_another_library(checkout):

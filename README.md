@@ -83,7 +83,7 @@ A configuration is checked whole when it is loaded, before any simulation. Every
 | `capacitance_transition_ns` | above 0, at most 10 ns |
 | `--workers` | 0 (every core the process may use) up to that number of cores |
 
-Each cell's results are written to `build/results/CORNER/CELL.json` under a temporary name and then renamed. Every command that reads the results store goes through `bistable/store.py`, which recomputes the provenance hash from the file's own fields and checks the corner and the shape of every table. `bistable liberty` also computes the provenance that a run of the configuration would have now (grids, criterion, P, G, options, models, netlists and method code) and refuses results that differ in any field, naming each one. It refuses a cell that lacks an arc or a pin of its kind or holds one more, too. The library folder is made only when there is a library to write. The store tests read the CI sample's own results, so `make test` characterises the sample first.
+Each cell's results are written to `build/results/CORNER/CELL.json` under a temporary name and then renamed. Every command that reads the results store goes through `bistable/store.py`, which recomputes the provenance hash from the file's own fields and checks the corner and the shape of every table. `bistable liberty` also computes the provenance that a run of the configuration would have now (grids, criterion, P, G, options, models, netlists, the ngspice version and its `spinit`, the Python version and the method code) and refuses results that differ in any field, naming each one. It refuses a cell that lacks an arc or a pin of its kind or holds one more, too. The library folder is made only when there is a library to write. The store tests read the CI sample's own results, so `make test` characterises the sample first.
 
 Each run locks its work folder through a `.lock` file beside it. A second run on the same folder, or on a folder that holds it, stops at once and names the first run's process, command and start time. The lock files may stay where they are. When one ngspice run of a round fails, the queued runs of that round are not started, and the error says how many were left.
 
