@@ -77,7 +77,7 @@ The dlxtp_1 and dlclkp_2 grids were studied from the kit's index values (0.01, 0
      - 7 x 7
      - 0.56, 0.28, 0.58
 
-The first passes missed by a factor of up to 8.8 (dlxtp_1 hold_falling on its constrained axis), so the kit's 3 by 3 constraint grids are far too coarse for 5 % or 2 ps between points. Every delay grid passed on the kit's own 7 by 7 points. The study was not repeated with the later start. The release library's delay tables are judged between grid points by signoff's arcs check.
+The first passes missed by a factor of up to 8.8 (dlxtp_1 hold_falling on its constrained axis), so the kit's 3 by 3 constraint grids are far too coarse for 5 % or 2 ps between points. Every delay grid passed on the kit's own 7 by 7 points. The D-to-Q study of dlxtp_1 was run again with the first edge at 2.0 ns, as the release probes make it, with the code of commit 61c8b3d on 2 workers (``bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__dlxtp_1 --classes combinational --workers 2``, 29 s). It passed in one pass on the committed 7 by 7 grid, at 0.26 of the bound on the transition axis, 0.09 on the load axis and 0.27 at cell centres, so that grid is unchanged. The CLK-to-GCLK study of dlclkp_2 was not repeated with the later start. The release library's delay tables are judged between grid points by signoff's arcs check.
 
 The dfrtp_4 grids were studied from the kit's index values (its seven loads run to 551 fF) with the probes of commit 142979a, the constraint arcs on 6 workers and the delay arcs on 2, side by side:
 
@@ -407,6 +407,8 @@ Pin capacitance at a 0.1 ns transition, the largest over the side states:
      - 3.5931
 
 The same ``make library`` then characterised the CI sample alone from ``configs/ci.toml``, and ``bistable tie`` found every entry and index value of that library equal to the release library's, as printed, and the checkout's provenance equal to the release library's. ``make sample`` copied both libraries with their provenance records, wrote the orders of SCE and DE beside the release library (``doc/samples/bistable_tt.orders.json``, 89 kB) and wrote the SDF and SPEF samples from it.
+
+Both libraries were built again at commit 535f464, whose provenance holds the new method digest over syntax trees, the SHA-256 of ngspice's ``spinit`` and the Python version, and whose ngspice runs start with ``-n`` (``make library WORKERS=7``, 50 min 12 s, with a full pytest run at lower priority on the same machine for its first 13 minutes). Each cell took the same number of constraint points and probes as in the table above. Every index value, every table entry and every pin figure of the release library and of the CI library equals the previous release's (commit 61c8b3d) as printed, 72 tables and 48 pin figures in each, and only the banner's provenance hash changed, to ``b1bcb8e6775d93f5fa3b9e64a3c43427574fd0f29c6cd42112ca23cb88d1bbf8``. No grid changed, because the D-to-Q study of dlxtp_1 kept its grid. ``bistable tie`` passed, and ``signoff run signoff/bistable.toml`` gave SIGNOFF PASS on the new release library. The drift baseline was recorded again from the CI sample of ``make ci-library`` at the same code, and only its provenance fields changed.
 
 CI
 --
