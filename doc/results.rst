@@ -781,31 +781,37 @@ CI with the drift bench
    :header-rows: 1
 
    * - step
+     - commit 8cb751b (s)
      - commit e719ff7 (s)
      - commit 72304d6 (s)
      - commit 750c72a (s)
      - commit bd54dc5 (s), before the drift bench
    * - installs, netlist extraction, ``bistable liberty``
+     - 24
      - 39
      - 36
      - 38
      - 28
    * - ``bistable characterise configs/ci.toml``
+     - 746
      - 1,346
      - 1,448
      - 1,178
      - 880
    * - ``pytest``
+     - 599
      - 1,008
      - 833
      - 944
      - 578
    * - ``signoff run signoff/ci.toml`` (its four faults)
+     - 129 (94)
      - 165 (109)
      - 132 (88)
      - 158 (108)
      - 97
    * - ``signoff run signoff/bistable.toml``
+     - 24
      - 43
      - 39
      - 44
@@ -814,31 +820,39 @@ CI with the drift bench
      - 2
      - 2
      - 2
+     - 2
      -
    * - ``bistable unseen``
+     - 173
      - 367
      - 306
      - 340
      - 210
    * - ``bistable crosscheck``
+     - 104
      - 139
      - 79
      - 128
      - 85
    * - ``bistable paths``
+     - 105
      - 206
      - 190
      - 213
      - 138
    * - other gates
+     - 7
      - 9
      - 7
      - 9
      - 6
    * - all
+     - 1,913 (31.9 min)
      - 3,324 (55.4 min)
      - 3,072 (51.2 min)
      - 3,054 (50.9 min)
      - 2,052 (34.2 min)
+
+The run of commit 8cb751b, after the repairs of issue 21 and the rebuild for the new provenance, was made the same way and ended with exit 0 in 1,913 s (31.9 min), with 1,191 tests passing and one listed expected failure, SIGNOFF PASS on both configurations with the four faults caught, and no drift. Its characterise figure is the sum of the six cells' wall times, and the installs figure is what remains of the whole. It was made on a quieter day than the three runs before it, with the same CI sample (5,336 probes), so the budget row stays at their slower figures.
 
 All three runs are over the 45-minute budget, which stands in ``signoff/pending`` (``spec:budget:ci_2core``). The steps that the drift bench did not touch took 1.3 to 1.7 times as long as in the run of commit bd54dc5 (the CI sample 1,178 to 1,448 s against 880 s with the same probes), so on this day the CI without the drift bench would have taken about 2,860 to 2,880 s, over the budget too. The drift bench adds its tests (``tests/test_drift.py`` 24 s and ``tests/test_drift_changes.py`` 99 s on the same 2 cores, measured alone after the runs), its two faults in the CI sign-off and the 2 s gate, about 190 s in all. Commit e719ff7 ran the change kinds one after another, and commit 72304d6 runs them side by side.
