@@ -4,6 +4,7 @@ import dataclasses
 import math
 import os
 import re
+import shutil
 import time
 from pathlib import Path
 from types import SimpleNamespace
@@ -11,9 +12,9 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from bistable import ngspice, paths
+from bistable import deck, ngspice, paths
 from bistable.config import load
-from bistable.crossings import Levels
+from bistable.crossings import Levels, MeasurementError
 from bistable.thresholds import read_header
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -356,9 +357,9 @@ def test_ngspice_missing_fails(tmp_path, monkeypatch):
 
 @pytest.mark.ngspice
 def test_ngspice_error_fails(tmp_path):
-    deck = "* unknown subcircuit\nx1 a b nothing\nv1 a 0 1\n.tran 1p 10p\n.end\n"
+    text = "* unknown subcircuit\nx1 a b nothing\nv1 a 0 1\n.tran 1p 10p\n.end\n"
     with pytest.raises(ngspice.SimulationError):
-        paths.run_deck(deck, tmp_path / "run", "deck", ["v(a)"], 10e-12)
+        paths.run_deck(text, tmp_path / "run", "deck", ["v(a)"], 10e-12)
 
 
 def test_failed_simulation_fails(tmp_path, monkeypatch):
@@ -395,7 +396,7 @@ def test_run_without_sta_fails(tmp_path, monkeypatch):
 def test_run_without_ngspice_fails(tmp_path, monkeypatch, script):
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
-    (bin_dir / "sta").symlink_to(paths.shutil.which("sta"))
+    (bin_dir / "sta").symlink_to(shutil.which("sta"))
     if script:
         (bin_dir / "ngspice").write_text("#!/bin/sh\n" + script)
         (bin_dir / "ngspice").chmod(0o755)
@@ -825,12 +826,12 @@ def test_deck_launch_and_stop_follow_the_extreme_offsets(monkeypatch, tmp_path, 
 
 
 def test_every_deck_sets_one_thread(tmp_path, monkeypatch):
-    options = paths.deck.options_line(load(CONFIG).options)
+    options = deck.options_line(load(CONFIG).options)
     assert "num_threads=1" in options
     decks = []
     monkeypatch.setattr(paths.testbench, "run_deck", lambda text, *args, **kwargs: decks.append(text) or {})
     for design in paths.DESIGNS:
-        template = paths.deck.DECKS / design.template
+        template = deck.DECKS / design.template
         assert template.read_text().startswith(f"* bistable timed path {design.name}:")
         paths.simulate(design, [paths.Copy("old", 0.0)], True, make_bench(options=options), tmp_path, "x")
     assert all(options in text.splitlines() for text in decks)
@@ -931,7 +932,7 @@ def test_reference_copy_must_pass():
     design = paths.DESIGN["gated"]
     setting = SimpleNamespace(levels=levels())
     blocked = waves_of(clk1=step(3.6, True), clk2=CLOCK, d2=step(3.95, True), q2=[(0.0, 0.0), (6.0, 0.0)])
-    with pytest.raises(paths.MeasurementError, match="whole pulse"):
+    with pytest.raises(MeasurementError, match="whole pulse"):
         design.measure(blocked, {"pulse": 0}, True, setting, 6e-9, 3.6e-9)
     whole = waves_of(clk1=step(3.6, True), clk2=CLOCK, d2=step(3.95, True), q2=pulse(4.15, 5.16))
     measured = design.measure(whole, {"pulse": 0}, True, setting, 6e-9, 3.6e-9)
@@ -1180,9 +1181,9 @@ def test_wire_delay_from_the_waves():
     waves = waves_of(q1=step(4.0, True), d2=step(4.009, True))
     assert paths.wire_delay(waves, 0, True, setting, 3.6e-9) == pytest.approx(9 * PS, abs=1e-15)
     flat = waves_of(q1=step(4.0, True), d2=[(0.0, 0.0), (6.0, 0.0)])
-    with pytest.raises(paths.MeasurementError, match="capture pin never crossed"):
+    with pytest.raises(MeasurementError, match="capture pin never crossed"):
         paths.wire_delay(flat, 0, True, setting, 3.6e-9)
-    with pytest.raises(paths.MeasurementError, match="launch flop's Q never crossed"):
+    with pytest.raises(MeasurementError, match="launch flop's Q never crossed"):
         paths.wire_delay(waves, 0, False, setting, 3.6e-9)
 
 

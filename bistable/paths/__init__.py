@@ -1,10 +1,5 @@
 """Timed path gate"""
 
-# Keep shutil and deck importable from the package, because the tests reach them as paths.shutil and paths.deck.
-import shutil
-
-from .. import deck
-from ..crossings import MeasurementError
 from .common import (BOUND, CLOCK_GATE, CLOCK_HIGH, DATA_EDGE, EARLIEST_CAPTURE, ENABLE_FLOP, FLOP, GATE_OPEN, LATCH,
                      LAUNCH, OLD_DATA_EDGE, RESET_FLOP, SCAN_FLOP, SCAN_RESISTANCE, WINDOW, WIRE_CAP, BracketError,
                      PathError, ReportError)
