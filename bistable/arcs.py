@@ -77,6 +77,7 @@ def constraint_table(rising):
     """The constraint table of a rising (True) or falling constrained edge."""
     return "rise_constraint" if rising else "fall_constraint"
 
+
 ALL_DELAYS = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 FALL_DELAYS = ("cell_fall", "fall_transition")
 
