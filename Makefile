@@ -16,11 +16,12 @@ install:
 netlists: install
 	bistable netlist $(CONFIG)
 
-# the release library: the CI sample's points first, then every other point of every committed grid
+# the release library: the CI sample's points first, then every other point of every committed grid; the
+# sample's points are simulated without reading the probe cache, so that the tie compares two fresh runs
 library: netlists
-	bistable characterise $(CONFIG) --workers $(WORKERS)
+	bistable characterise $(CONFIG) --workers $(WORKERS) --fresh-sample
 	bistable liberty $(CONFIG)
-	bistable characterise $(CI_CONFIG) --workers $(WORKERS)
+	bistable characterise $(CI_CONFIG) --workers $(WORKERS) --fresh-sample
 	bistable liberty $(CI_CONFIG)
 	bistable tie $(CONFIG) --release build/lib/tt/bistable_tt.lib --report build/reports/tie_build.txt
 

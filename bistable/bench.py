@@ -25,9 +25,9 @@ def fixed_points(config, spec):
     return sample
 
 
-def solve(config, spec, netlist, pool, levels, header):
+def solve(config, spec, netlist, pool, levels, header, cache=None):
     points = fixed_points(config, spec)
-    runner = tables.Runner(config, spec, netlist, pool, levels, header, lambda text: None)
+    runner = tables.Runner(config, spec, netlist, pool, levels, header, lambda text: None, cache=cache)
     started = time.time()
     tables.solve_constraints(runner, points, lambda text: None)
     return {
@@ -40,7 +40,7 @@ def solve(config, spec, netlist, pool, levels, header):
 
 
 def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work",
-        report_path=Path("build/reports/bench.txt"), log=print):
+        report_path=Path("build/reports/bench.txt"), log=print, cache=None):
     """Solve one fixed set of points twice on the same workers and report both costs and their ratio."""
     header = thresholds_module.read_header(config.corner.liberty_header)
     levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
@@ -50,6 +50,8 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
         (f"chunks of up to {config.search.batch_size} alter-driven probes", config),
         ("one ngspice process per probe", single),
     )
+    # both ways must simulate every probe, so the cache is written but never read
+    writer = None if cache is None else cache.unread()
     lines = []
     for cell in config.cells:
         spec = arcs.cell_spec(cell)
@@ -58,7 +60,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
         with Pool(workers, Path(work_dir) / config.name / cell / "bench") as pool:
             for label, mode in modes:
                 log(f"{cell}: {label} on {pool.workers} workers")
-                result = solve(mode, spec, netlist, pool, levels, header)
+                result = solve(mode, spec, netlist, pool, levels, header, writer)
                 log(f"  {result['probes']} probes in {result['runs']} ngspice runs, {result['cpu']:.1f} CPU-s, "
                     f"{result['wall']:.0f} s")
                 results.append((label, result))

@@ -1,5 +1,6 @@
 """Input pin capacitance"""
 
+import os
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -114,23 +115,37 @@ def charge(time, current, start, end):
     return float(np.sum(0.5 * (i[1:] + i[:-1]) * np.diff(t)))
 
 
-def edge_capacitance(time, current, window, vdd, rising, label):
+def edge_charge(time, current, window, label):
+    """The charge over WINDOW and the current at its end, which is all that an edge's capacitance takes."""
     start, end = window
     if time[0] > start or time[-1] < end:
         raise CapacitanceError(f"{label}: waveform does not cover {start:.4g} to {end:.4g} s")
+    return [charge(time, current, start, end), float(np.interp(end, time, current))]
+
+
+def capacitance_of(observed, end, vdd, rising, label):
+    """Capacitance in farads from an edge's charge and end current, as `edge_charge` gives them."""
+    total, end_current = observed
 
     # ngspice counts source current into the positive terminal, so a rising pin draws a negative charge
-    total = charge(time, current, start, end)
     if total == 0 or (total < 0) != rising:
         raise CapacitanceError(f"{label}: pin source delivered {total:.4g} C, of the wrong sign")
-    left = abs(float(np.interp(end, time, current))) * LEFT_HORIZON
+    left = abs(end_current) * LEFT_HORIZON
     if left > SETTLED_SHARE * abs(total):
         raise CapacitanceError(f"{label}: pin current has not settled by {end:.4g} s")
     return abs(total) / vdd
 
 
-def simulate(config, cell, pin, side_states, netlist_path, work_dir, transition):
-    """Rise and fall capacitance in farads for every side state, from one probe run."""
+def edge_capacitance(time, current, window, vdd, rising, label):
+    return capacitance_of(edge_charge(time, current, window, label), window[1], vdd, rising, label)
+
+
+def simulate(config, cell, pin, side_states, netlist_path, work_dir, transition, cache=None):
+    """Rise and fall capacitance in farads for every side state, from one probe run.
+
+    With a CACHE, each side state's charges are looked up under the key of the deck that would run its probe
+    alone, and only the probes it lacks are simulated.
+    """
     netlist_path = Path(netlist_path)
     try:
         cell_text = netlist_path.read_text()
@@ -159,19 +174,33 @@ def simulate(config, cell, pin, side_states, netlist_path, work_dir, transition)
             level = vdd if state[name] else 0.0
             sources[name] = [(0.0, level), (times["tstop"], level)]
         probes.append(Probe(sources=sources, load=0.0, expected={}, end=times["tstop"], currents=(pin,)))
-    folder = Path(work_dir) / f"capacitance_{cell}_{pin}"
-    runs = batch.simulate(config, instance, probes, folder, "capacitance", netlist_path,
-                          config.options.delay_tmax)
-    vector = f"i({batch.source_name(pin)})"
+    tmax = config.options.delay_tmax
+    labels = [f"{cell} {pin} state {state}" for state in side_states]
+    settings = {"kind": "capacitance", "pin": pin, "rise": list(times["rise"]), "fall": list(times["fall"])}
+    keys = [cache.probe_key(config, instance, probe, netlist_path, tmax, settings) for probe in probes] \
+        if cache is not None else [None] * len(probes)
+    found = [cache.get(key) for key in keys] if cache is not None else [None] * len(probes)
+    misses = [index for index, value in enumerate(found) if value is None]
 
     # integrate the charge over each edge and its settling
+    if misses:
+        before = os.times()
+        runs = batch.simulate(config, instance, [probes[index] for index in misses],
+                              Path(work_dir) / f"capacitance_{cell}_{pin}", "capacitance", netlist_path, tmax)
+        after = os.times()
+        share = ((after.children_user - before.children_user) + (after.children_system - before.children_system)) \
+            / len(misses)
+        vector = f"i({batch.source_name(pin)})"
+        for index, waves in zip(misses, runs):
+            time, current = waves["time"], waves[vector]
+            found[index] = {"rise": edge_charge(time, current, times["rise"], f"{labels[index]} rise"),
+                            "fall": edge_charge(time, current, times["fall"], f"{labels[index]} fall")}
     results = []
-    for state, waves in zip(side_states, runs):
-        time = waves["time"]
-        current = waves[vector]
-        label = f"{cell} {pin} state {state}"
-        rise = edge_capacitance(time, current, times["rise"], vdd, True, f"{label} rise")
-        fall = edge_capacitance(time, current, times["fall"], vdd, False, f"{label} fall")
+    for index, (state, observed, label) in enumerate(zip(side_states, found, labels)):
+        rise = capacitance_of(observed["rise"], times["rise"][1], vdd, True, f"{label} rise")
+        fall = capacitance_of(observed["fall"], times["fall"][1], vdd, False, f"{label} fall")
+        if cache is not None and index in misses:
+            cache.put(keys[index], observed, share)
         results.append({"state": dict(state), "rise": rise, "fall": fall})
     return results
 
@@ -192,8 +221,8 @@ def largest(results):
     return picked
 
 
-def measure(config, cell, pin, side_states, netlist_path, work_dir, transition):
+def measure(config, cell, pin, side_states, netlist_path, work_dir, transition, cache=None):
     """Capacitance of PIN in pF, the largest over SIDE_STATES; TRANSITION is the table transition in seconds."""
     if not 0 < transition < 1e-6:
         raise CapacitanceError(f"transition {transition!r} must be positive and given in seconds")
-    return largest(simulate(config, cell, pin, side_states, netlist_path, work_dir, transition))
+    return largest(simulate(config, cell, pin, side_states, netlist_path, work_dir, transition, cache))

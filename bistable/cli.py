@@ -25,6 +25,13 @@ def _config(args):
     return config_module.load(args.config)
 
 
+def _cache(args):
+    """The probe cache that --cache names, or None under --no-cache."""
+    from .cache import Cache
+
+    return None if args.no_cache else Cache(Path(args.cache))
+
+
 def cmd_netlist(args):
     from . import netlist
 
@@ -43,7 +50,8 @@ def cmd_characterise(args):
     for cell in cells:
         if cell not in config.cells:
             raise config_module.ConfigError(f"{cell} is not in {config.path}")
-        tables.characterise(config, cell, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work)
+        tables.characterise(config, cell, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
+                            cache=args.probe_cache, fresh_sample=args.fresh_sample)
     return 0
 
 
@@ -64,7 +72,7 @@ def cmd_unseen(args):
     config = _config(args)
     lib = Path(args.lib) if args.lib else config.lib_dir / f"{config.library}.lib"
     result = unseen.run(config, lib, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
-                        report_path=Path(args.report))
+                        report_path=Path(args.report), cache=args.probe_cache)
     return 0 if result["passed"] else 1
 
 
@@ -101,7 +109,7 @@ def cmd_crosscheck(args):
     config = _config(args)
     lib = Path(args.lib) if args.lib else config.lib_dir / f"{config.library}.lib"
     result = crosscheck.run(config, lib, netlist_dir=args.netlists, work_dir=args.work, report_path=args.report,
-                            results_dir=args.results, orders_path=args.orders)
+                            results_dir=args.results, orders_path=args.orders, cache=args.probe_cache)
     return 0 if result["passed"] else 1
 
 
@@ -124,7 +132,8 @@ def cmd_refine(args):
         if cell not in config.cells:
             raise config_module.ConfigError(f"{cell} is not in {config.path}")
     result = refine.run(config, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
-                        report_path=Path(args.report), classes=args.classes, cells=args.cells, cap_ps=args.cap_ps)
+                        report_path=Path(args.report), classes=args.classes, cells=args.cells, cap_ps=args.cap_ps,
+                        cache=args.probe_cache)
     return 0 if result["passed"] else 1
 
 
@@ -133,7 +142,7 @@ def cmd_bench(args):
 
     config = _config(args)
     bench.run(config, workers=args.workers, netlist_dir=args.netlists, work_dir=args.work,
-              report_path=Path(args.report))
+              report_path=Path(args.report), cache=args.probe_cache)
     return 0
 
 
@@ -150,7 +159,7 @@ def cmd_drift(args):
             raise drift.DriftError("--record writes the whole sample of the configuration as it is; "
                                    "it takes no --set and no part of the sample")
         drift.record(args.config, args.baseline, netlist_dir=args.netlists, work_dir=args.work, workers=args.workers,
-                     use_store=not args.no_store)
+                     use_store=not args.no_store, cache=args.probe_cache)
         return 0
     selection = drift.Selection(
         cells=tuple(args.cells) if args.cells else None,
@@ -161,7 +170,7 @@ def cmd_drift(args):
     )
     result = drift.check(args.config, args.settings, args.baseline, selection, netlist_dir=args.netlists,
                          work_dir=args.work, workers=args.workers, use_store=not args.no_store,
-                         report_path=Path(args.report), store_only=args.store_only)
+                         report_path=Path(args.report), store_only=args.store_only, cache=args.probe_cache)
     return 1 if result["drifted"] else 0
 
 
@@ -182,6 +191,8 @@ def main(argv=None):
     sub = command("characterise", cmd_characterise, "solve every table and write the results store")
     sub.add_argument("--workers", type=workers, default=0)
     sub.add_argument("--cells", nargs="*")
+    sub.add_argument("--fresh-sample", action="store_true",
+                     help="simulate the CI sample's points without reading the cache, as the release run does")
     command("liberty", cmd_liberty, "write Liberty from the results store")
     sub = command("unseen", cmd_unseen, "check constraint tables at unseen points")
     sub.add_argument("--workers", type=workers, default=0)
@@ -232,7 +243,14 @@ def main(argv=None):
     sub.add_argument("--pins", nargs="*", help="check the capacitance of these pins only (none when empty)")
     sub.add_argument("--report", default="build/reports/drift.txt")
 
+    # every command that simulates through the probe cache
+    for name in ("characterise", "unseen", "crosscheck", "refine", "bench", "drift"):
+        sub = commands.choices[name]
+        sub.add_argument("--cache", default="build/cache", metavar="DIR", help="probe cache folder (build/cache)")
+        sub.add_argument("--no-cache", action="store_true", help="simulate every probe and keep none")
+
     args = parser.parse_args(argv)
+    args.probe_cache = _cache(args) if hasattr(args, "no_cache") else None
 
     # report progress line by line, also through a pipe
     sys.stdout.reconfigure(line_buffering=True)
@@ -246,6 +264,11 @@ def main(argv=None):
         for note in getattr(error, "__notes__", []):
             print(f"bistable {args.command}: {note}", file=sys.stderr)
         return 2
+    finally:
+        if hasattr(args, "no_cache"):
+            from .cache import summary
+
+            print(f"bistable {args.command}: {summary(args.probe_cache)}")
 
 
 if __name__ == "__main__":

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 from liberty.parser import parse_liberty
 
-from . import arcs, deck, ngspice, store
+from . import arcs, deck, ngspice, provenance, store
 from .netlist import SUPPLIES, extracted, instance_line, subckt_ports
 from .pool import FolderLock
 from .thresholds import read_header
@@ -476,8 +476,36 @@ class Limits:
                    1 + pushout_pct / 100, glitch_pct / 100 * vdd)
 
 
-def judge(checks, time, outputs, end, limits, references=None):
+def observe_checks(checks, time, outputs, end, limits):
+    """What judging CHECKS takes from the waveforms, a list per check: a level's worst value, or an edge's
+    crossing, the time it came within G of its rail (None where it never did before its stop) and the worst
+    value from there.
+    """
+    out = []
+    for check in checks:
+        values = outputs[check.output]
+        if isinstance(check, Level):
+            out.append([worst_value(time, values, check.start, end, check.high)])
+            continue
+        level = limits.output_rise if check.rising else limits.output_fall
+        crossed = first_crossing(time, values, level, check.rising, check.launch)
+        if crossed is None:
+            out.append([None, None, None])
+            continue
+        stop = end if check.until is None else check.until
+        rail = limits.vdd - limits.glitch if check.rising else limits.glitch
+        settled = first_crossing(time, values, rail, check.rising, crossed)
+        if settled is None or settled >= stop:
+            out.append([crossed, None, None])
+            continue
+        out.append([crossed, settled, worst_value(time, values, settled, stop, check.rising, with_start=False)])
+    return out
+
+
+def judge_observed(checks, observed, limits, references=None):
     """Passed or not, the delay of each Edge (None for a Level or a missing edge), and the reasons in words."""
+    if len(observed) != len(checks):
+        raise CrosscheckError(f"an observation of {len(observed)} checks for {len(checks)} checks")
     passed = True
     delays = []
     notes = []
@@ -485,10 +513,9 @@ def judge(checks, time, outputs, end, limits, references=None):
     def near_rail(value, high):
         return value >= limits.vdd - limits.glitch if high else value <= limits.glitch
 
-    for number, check in enumerate(checks):
-        values = outputs[check.output]
+    for number, (check, figures) in enumerate(zip(checks, observed)):
         if isinstance(check, Level):
-            worst = worst_value(time, values, check.start, end, check.high)
+            worst, = figures
             delays.append(None)
             notes.append(f"{check.output} held {'high' if check.high else 'low'}, worst {worst:.3f} V")
             if not near_rail(worst, check.high):
@@ -497,9 +524,8 @@ def judge(checks, time, outputs, end, limits, references=None):
             continue
 
         # find the edge and compare its delay with the reference
+        crossed, settled, worst = figures
         word = "rise" if check.rising else "fall"
-        level = limits.output_rise if check.rising else limits.output_fall
-        crossed = first_crossing(time, values, level, check.rising, check.launch)
         if crossed is None:
             passed = False
             delays.append(None)
@@ -519,20 +545,21 @@ def judge(checks, time, outputs, end, limits, references=None):
             note += " before its launch"
 
         # judge the new level from the time it comes within G of its rail
-        stop = end if check.until is None else check.until
-        rail = limits.vdd - limits.glitch if check.rising else limits.glitch
-        settled = first_crossing(time, values, rail, check.rising, crossed)
-        if settled is None or settled >= stop:
+        if settled is None:
             passed = False
             note += ", never within G of its rail"
         else:
-            worst = worst_value(time, values, settled, stop, check.rising, with_start=False)
             note += f", worst {worst:.3f} V"
             if not near_rail(worst, check.rising):
                 passed = False
                 note += " (past G)"
         notes.append(note)
     return passed, delays, notes
+
+
+def judge(checks, time, outputs, end, limits, references=None):
+    """Passed or not, the delay of each Edge (None for a Level or a missing edge), and the reasons in words."""
+    return judge_observed(checks, observe_checks(checks, time, outputs, end, limits), limits, references)
 
 
 # the deck
@@ -739,7 +766,7 @@ def cases_of(spec, lib_path, thresholds, vdd, results=None, criterion=None):
 
 
 def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", report_path=None, log=print,
-        cells=None, results_dir=None, orders_path=None):
+        cells=None, results_dir=None, orders_path=None, cache=None):
     """Cross-check CELLS of the written library LIB_PATH.
 
     The per-order values of arcs with orders come from ORDERS_PATH, the orders file of the library's own run,
@@ -751,31 +778,66 @@ def run(config, lib_path, netlist_dir="build/netlists", work_dir="build/work", r
     with ExitStack() as locks:
         for folder in folders.values():
             locks.enter_context(FolderLock(folder))
-        return _run(config, lib_path, netlist_dir, folders, report_path, log, results_dir, orders_path)
+        return _run(config, lib_path, netlist_dir, folders, report_path, log, results_dir, orders_path, cache)
 
 
-def _run(config, lib_path, netlist_dir, folders, report_path, log, results_dir, orders_path):
+def _measures(log_text):
+    """The .measure results that a deck's log prints, by lower-case name."""
+    return {name.lower(): float(value)
+            for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", log_text, re.MULTILINE)}
+
+
+def _observed(cell, deck_job, waves, log_text, limits):
+    """What a deck gives its cases and its charge instances: the cache keeps this and never the waveforms."""
+    spec = cell["spec"]
+    instances = []
+    for index in deck_job["cases"]:
+        outputs = {pin: waves[f"v({net(pin, index)})"] for pin in spec.outputs}
+        instances.append(observe_checks(cell["cases"][index]["stimulus"].checks, waves["time"], outputs,
+                                        deck_job["stop"], limits))
+    return {"instances": instances, "measured": _measures(log_text)}
+
+
+def _run(config, lib_path, netlist_dir, folders, report_path, log, results_dir, orders_path, cache=None):
     header = read_header(config.corner.liberty_header)
     limits = Limits.of(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
                        config.criteria.glitch_pct)
     prepared = [_prepare(config, cell, folder, lib_path, netlist_dir, header, log, results_dir, orders_path)
                 for cell, folder in folders.items()]
 
-    # run every deck of every cell, as many at once as the process has cores
+    # look every deck up in the cache, whose key holds its cases' checks and the limits
     decks = [(cell, deck_job) for cell in prepared for deck_job in cell["decks"]]
+    if cache is not None:
+        code = provenance.method_digest(roots=("crosscheck.py",))
+        for cell, deck_job in decks:
+            settings = {"kind": "crosscheck", "limits": [limits.vdd, limits.output_rise, limits.output_fall,
+                                                         limits.pushout, limits.glitch],
+                        "stop": deck_job["stop"], "outputs": list(cell["spec"].outputs),
+                        "checks": [repr(cell["cases"][index]["stimulus"].checks) for index in deck_job["cases"]]}
+            deck_job["key"] = cache.key(deck_job["text"], settings, code)
+            deck_job["observed"] = cache.get(deck_job["key"])
+    missing = [(cell, deck_job) for cell, deck_job in decks if deck_job.get("observed") is None]
 
+    # run every other deck of every cell, as many at once as the process has cores
     def simulate(job):
         cell, deck_job = job
         waves = ngspice.run(deck_job["text"], cell["folder"], deck_job["name"], deck_job["saves"], deck_job["stop"],
                             timeout=DECK_TIMEOUT)
         log_text = (cell["folder"] / f"{deck_job['name']}.log").read_text()
-        return waves, log_text
+        return _observed(cell, deck_job, waves, log_text, limits)
 
-    workers = max(1, min(len(decks), len(os.sched_getaffinity(0))))
+    workers = max(1, min(len(missing), len(os.sched_getaffinity(0))))
+    before = os.times()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        done = list(pool.map(simulate, decks))
-    for (cell, deck_job), (waves, log_text) in zip(decks, done):
-        deck_job["waves"], deck_job["log"] = waves, log_text
+        done = list(pool.map(simulate, missing))
+    after = os.times()
+    share = ((after.children_user - before.children_user) + (after.children_system - before.children_system)) \
+        / max(1, len(missing))
+    for (cell, deck_job), observed in zip(missing, done):
+        deck_job["observed"] = observed
+        if cache is not None:
+            charges = len(cell["capacitance_cases"]) if deck_job is cell["decks"][0] else 0
+            cache.put(deck_job["key"], observed, share, probes=len(deck_job["cases"]) + charges)
     rows = [row for cell in prepared for row in _judged(cell, config, lib_path, limits)]
     return _report(rows, config, report_path, log)
 
@@ -833,9 +895,7 @@ def _judged(prepared, config, lib_path, limits):
     vdd = config.corner.vdd
     rows = order_rows(cell, cases)
     written_pins = written_capacitance(lib_path, cell)
-    measured = {}
-    for name, value in re.findall(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", prepared["decks"][0]["log"], re.MULTILINE):
-        measured[name.lower()] = float(value)
+    measured = prepared["decks"][0]["observed"]["measured"]
 
     # compare written capacitance with the largest charge over the side states
     capacitance_cases = prepared["capacitance_cases"]
@@ -850,12 +910,10 @@ def _judged(prepared, config, lib_path, limits):
     deck_of = {index: deck_job for deck_job in prepared["decks"] for index in deck_job["cases"]}
     for index, case in enumerate(cases):
         arc, table, label = case["arc"], case["table"], case["label"]
-        waves, stop = deck_of[index]["waves"], deck_of[index]["stop"]
-        time = waves["time"]
-        outputs = {pin: waves[f"v({net(pin, index)})"] for pin in spec.outputs}
+        deck_job = deck_of[index]
+        observed = deck_job["observed"]["instances"][deck_job["cases"].index(index)]
         key = (arc.pin, arc.timing_type, table, case["side"])
-        passed, delays, notes = judge(case["stimulus"].checks, time, outputs, stop, limits,
-                                      references.get(key))
+        passed, delays, notes = judge_observed(case["stimulus"].checks, observed, limits, references.get(key))
         if label == "reference":
             if not passed:
                 side = f" with {case['side']}" if case["side"] else ""

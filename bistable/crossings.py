@@ -134,75 +134,107 @@ def output_slew(time, values, levels, rising, after):
     return None if low is None or high is None else low - high
 
 
-def judge(waves, output, expected, levels, end):
-    """Judge one output against its expected sequence of holds and transitions, both criteria."""
+def observe(waves, output, expected, levels, end):
+    """What judging OUTPUT takes from the waveforms: a list per segment of EXPECTED, and the final value.
+
+    A hold gives the worst value of its pass-fail window and of its pushout window (None where a window has
+    no start or is empty). A transition gives its launch, its crossing, its slew and the time at which it
+    came within G of its rail (None where it never did). The lists hold only finite numbers and None, so
+    that a cached observation is judged exactly as a fresh one.
+    """
     time = waves["time"]
     values = waves[output]
     for name, vector in waves.items():
         if np.shape(vector) != np.shape(time):
             raise MeasurementError(f"{name} holds {np.size(vector)} points, the time axis {np.size(time)}")
-    vdd = levels.vdd
-    glitch = levels.glitch_pct / 100 * vdd
-    outcome = Outcome(pass_fail=True, pushout=True)
+    glitch = levels.glitch_pct / 100 * levels.vdd
+    segments = []
+    launches = {}
 
-    # the window each hold covers ends at the launch of the next transition
+    # the launch of every transition, which also ends the hold before it
+    for index, segment in enumerate(expected):
+        if isinstance(segment, Transition):
+            launch_level = levels.input_rise if segment.launch_rising else levels.input_fall
+            launched = first_crossing(time, waves[segment.launch], launch_level, segment.launch_rising,
+                                      segment.after)
+            if launched is None:
+                raise MeasurementError(f"launching pin {segment.launch} never crossed its threshold")
+            launches[index] = launched
+
     cursor_pf = cursor_po = None
     for index, segment in enumerate(expected):
         if isinstance(segment, Hold):
             start_pf = segment.start if segment.start is not None else cursor_pf
             start_po = segment.start if segment.start is not None else cursor_po
-            stop = end
-            following = expected[index + 1] if index + 1 < len(expected) else None
-            if isinstance(following, Transition):
-                launch_level = levels.input_rise if following.launch_rising else levels.input_fall
-                stop = first_crossing(time, waves[following.launch], launch_level, following.launch_rising, following.after)
-                if stop is None:
-                    raise MeasurementError(f"launching pin {following.launch} never crossed its threshold")
+            stop = launches.get(index + 1, end)
+            worst_pf = None if start_pf is None else extreme(time, values, start_pf, stop, high=not segment.high)
+            worst_po = None if start_po is None else extreme(time, values, start_po, stop, high=not segment.high)
+            segments.append([worst_pf, worst_po])
+            continue
+        launched = launches[index]
+        level = levels.output_rise if segment.rising else levels.output_fall
+        crossed = first_crossing(time, values, level, segment.rising, launched)
+        if crossed is None:
+            segments.append([launched, None, None, None])
+            cursor_pf = cursor_po = None
+            continue
+        slew = output_slew(time, values, levels, segment.rising, launched)
+        rail = levels.vdd - glitch if segment.rising else glitch
+        settled = first_crossing(time, values, rail, segment.rising, crossed)
+        segments.append([launched, crossed, slew, settled])
+        cursor_pf = crossed
+        cursor_po = settled
+    return {"segments": segments, "final": float(values[-1])}
+
+
+def decide(observed, output, expected, levels, end):
+    """Both criteria of OUTPUT from its observation, as `observe` gives it."""
+    segments = observed["segments"]
+    if len(segments) != len(expected):
+        raise MeasurementError(f"{output}: observation of {len(segments)} segments for {len(expected)} expected")
+    vdd = levels.vdd
+    glitch = levels.glitch_pct / 100 * vdd
+    outcome = Outcome(pass_fail=True, pushout=True)
+    for index, (segment, figures) in enumerate(zip(expected, segments)):
+        if isinstance(segment, Hold):
+            worst_pf, worst_po = figures
+            following = segments[index + 1] if index + 1 < len(segments) else None
+            stop = following[0] if following is not None and isinstance(expected[index + 1], Transition) else end
             threshold = levels.output_rise if segment.high else levels.output_fall
-            if start_pf is not None:
-                worst = extreme(time, values, start_pf, stop, high=not segment.high)
-                if worst is not None and (worst < threshold - EDGE if segment.high else worst > threshold + EDGE):
-                    outcome.pass_fail = False
-                    outcome.reasons.append(f"pass_fail: {output} left its level before {stop:.4g}")
-            if start_po is not None:
-                worst = extreme(time, values, start_po, stop, high=not segment.high)
-                if worst is not None:
-                    outcome.extremes.append(worst)
-                    if worst < vdd - glitch - EDGE if segment.high else worst > glitch + EDGE:
-                        outcome.pushout = False
-                        outcome.reasons.append(f"pushout: {output} glitched to {worst:.3f} V before {stop:.4g}")
+            if worst_pf is not None and (worst_pf < threshold - EDGE if segment.high else worst_pf > threshold + EDGE):
+                outcome.pass_fail = False
+                outcome.reasons.append(f"pass_fail: {output} left its level before {stop:.4g}")
+            if worst_po is not None:
+                outcome.extremes.append(worst_po)
+                if worst_po < vdd - glitch - EDGE if segment.high else worst_po > glitch + EDGE:
+                    outcome.pushout = False
+                    outcome.reasons.append(f"pushout: {output} glitched to {worst_po:.3f} V before {stop:.4g}")
             continue
 
         # a transition launched by its pin
-        launch_level = levels.input_rise if segment.launch_rising else levels.input_fall
-        launched = first_crossing(time, waves[segment.launch], launch_level, segment.launch_rising, segment.after)
-        if launched is None:
-            raise MeasurementError(f"launching pin {segment.launch} never crossed its threshold")
-        level = levels.output_rise if segment.rising else levels.output_fall
-        crossed = first_crossing(time, values, level, segment.rising, launched)
+        launched, crossed, slew, settled = figures
         if crossed is None:
             outcome.pass_fail = False
             outcome.pushout = False
             outcome.delays.append(None)
             outcome.slews.append(None)
             outcome.reasons.append(f"{output} never made its {'rise' if segment.rising else 'fall'}")
-            cursor_pf = cursor_po = None
             continue
         delay = crossed - launched
         outcome.delays.append(delay)
-        outcome.slews.append(output_slew(time, values, levels, segment.rising, launched))
-        cursor_pf = crossed
+        outcome.slews.append(slew)
         if segment.reference is not None and delay > (1 + levels.pushout_pct / 100) * segment.reference:
             outcome.pushout = False
             outcome.reasons.append(
                 f"pushout: delay {delay * 1e12:.2f} ps over {1 + levels.pushout_pct / 100:g} x {segment.reference * 1e12:.2f} ps"
             )
-        # the following hold is judged once the output has come within G of its rail
-        rail = vdd - glitch if segment.rising else glitch
-        settled = first_crossing(time, values, rail, segment.rising, crossed)
         if settled is None:
             outcome.pushout = False
             outcome.reasons.append(f"pushout: {output} never came within the glitch limit of its rail")
-        cursor_po = settled
-    outcome.final = float(values[-1])
+    outcome.final = observed["final"]
     return outcome
+
+
+def judge(waves, output, expected, levels, end):
+    """Judge one output against its expected sequence of holds and transitions, both criteria."""
+    return decide(observe(waves, output, expected, levels, end), output, expected, levels, end)

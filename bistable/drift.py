@@ -342,7 +342,7 @@ def _children_cpu():
     return times.children_user + times.children_system
 
 
-def solve(config, cell, plan, netlist_dir, work_dir, workers, log=print):
+def solve(config, cell, plan, netlist_dir, work_dir, workers, log=print, cache=None):
     """Values of every entry of PLAN for one cell, solved through the CI sample's own steps."""
     from . import capacitance
 
@@ -354,7 +354,7 @@ def solve(config, cell, plan, netlist_dir, work_dir, workers, log=print):
     values = {}
     cost = Cost()
     with Pool(workers, Path(work_dir) / cell) as pool:
-        runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
+        runner = tables.Runner(config, spec, netlist, pool, levels, header, log, cache=cache)
 
         # delay points, arc by arc as a sample run takes them
         for arc, pairs in plan.delays.items():
@@ -387,7 +387,7 @@ def solve(config, cell, plan, netlist_dir, work_dir, workers, log=print):
             before = _children_cpu()
             measured = capacitance.measure(config, cell, pin, spec.capacitance_states[pin], netlist,
                                            Path(work_dir) / cell / "capacitance",
-                                           config.criteria.capacitance_transition)
+                                           config.criteria.capacitance_transition, cache)
             cost.add("capacitance", len(spec.capacitance_states[pin]), 1, _children_cpu() - before)
             for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
                 values[Entry(cell, "capacitance", pin, key)] = measured[key] * 1000
@@ -777,7 +777,7 @@ def store_values(config, cell, fields):
 
 
 def run_values(config, fields, selection, netlist_dir, work_dir, workers, use_store=True, log=print,
-               store_only=False):
+               store_only=False, cache=None):
     """Entries of the selected sample points under CONFIG, whose run provenance is FIELDS, read from the store
     where it holds this run."""
     values = {}
@@ -803,7 +803,7 @@ def run_values(config, fields, selection, netlist_dir, work_dir, workers, use_st
         if store_only:
             raise DriftError(f"{store.cell_path(config, cell)} does not hold the sample of {config.path} as the "
                              f"checkout stands, and --store-only forbids simulating it")
-        solved, spent = solve(config, cell, plan, netlist_dir, Path(work_dir), workers, log)
+        solved, spent = solve(config, cell, plan, netlist_dir, Path(work_dir), workers, log, cache)
         missing = [entry for entry in wanted if entry not in solved]
         if missing:
             raise DriftError(f"{cell}: the run solved no value for {_describe(missing[0])}")
@@ -820,14 +820,14 @@ def _describe(entry):
 # Record
 
 def record(config_path, baseline_path=None, netlist_dir="build/netlists", work_dir="build/work", workers=0,
-           use_store=True, log=print):
+           use_store=True, log=print, cache=None):
     """Write the baseline of CONFIG's kit corner from its CI sample, read from the store or solved afresh."""
     config = with_settings(config_module.load(config_path), {}, Path(work_dir) / "drift" / "config")
     corner = kit_corner(config)
     path = Path(baseline_path) if baseline_path else default_path(corner)
     run = provenance.run_fields(config, netlist_dir)
     values, cost, sources = run_values(config, run, Selection(), netlist_dir, Path(work_dir) / "drift" / "record",
-                                       workers, use_store, log)
+                                       workers, use_store, log, cache=cache)
     fields = drift_fields(config, run)
     cells = {}
     for cell in config.cells:
@@ -917,7 +917,7 @@ def _netlist_folder(netlist_dir, folder, cells_text):
     return folder
 
 
-def put_back(config, baseline, found, drifted, netlist_dir, work_dir, workers, log):
+def put_back(config, baseline, found, drifted, netlist_dir, work_dir, workers, log, cache=None):
     """Causes of each table's largest drift, found by rerunning it with each change put back in turn.
 
     Returns {table group: (causes text, {change name: share}, largest drifted item)} and the reruns' cost.
@@ -951,7 +951,7 @@ def put_back(config, baseline, found, drifted, netlist_dir, work_dir, workers, l
         for cell in sorted({entry.cell for entry in entries}):
             spec = arcs.cell_spec(cell)
             plan = plan_entries(variant, spec, [entry for entry in entries if entry.cell == cell])
-            solved, spent = solve(variant, cell, plan, netlists, folder / "work", workers, log)
+            solved, spent = solve(variant, cell, plan, netlists, folder / "work", workers, log, cache)
             values.update(solved)
             cost.merge(spent)
         reruns[name] = values
@@ -1006,7 +1006,8 @@ def check_selection(config, selection):
 
 
 def check(config_path, settings=(), baseline_path=None, selection=Selection(), netlist_dir="build/netlists",
-          work_dir="build/work", workers=0, use_store=True, report_path=None, log=print, store_only=False):
+          work_dir="build/work", workers=0, use_store=True, report_path=None, log=print, store_only=False,
+          cache=None):
     """Check the CI sample of CONFIG against its kit corner's baseline; returns the report's summary."""
     settings = parse_settings(settings)
     config = with_settings(config_module.load(config_path), settings, Path(work_dir) / "drift" / "config")
@@ -1028,7 +1029,7 @@ def check(config_path, settings=(), baseline_path=None, selection=Selection(), n
     run = provenance.run_fields(config, netlist_dir)
     found = changes(baseline["provenance"]["fields"], drift_fields(config, run))
     now, cost, sources = run_values(config, run, selection, netlist_dir, Path(work_dir) / "drift" / "check", workers,
-                                    use_store, log, store_only)
+                                    use_store, log, store_only, cache)
     stored = baseline_entries(baseline)
     drifted, largest = compare(stored, now)
 
@@ -1048,7 +1049,7 @@ def check(config_path, settings=(), baseline_path=None, selection=Selection(), n
             for item in items:
                 item.causes = causes_of(relevant)
         else:
-            named, spent = put_back(config, baseline, relevant, items, netlist_dir, work_dir, workers, log)
+            named, spent = put_back(config, baseline, relevant, items, netlist_dir, work_dir, workers, log, cache)
             put_back_cost.merge(spent)
             shares.update(named)
             for item in items:

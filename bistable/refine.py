@@ -149,7 +149,7 @@ def _rounded(values):
 
 
 def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work",
-        report_path=Path("build/reports/refine.txt"), log=print, classes=None, cells=None, cap_ps=None):
+        report_path=Path("build/reports/refine.txt"), log=print, classes=None, cells=None, cap_ps=None, cache=None):
     bound = capped(cap_ps)
     header = read_header(config.corner.liberty_header)
     levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
@@ -169,7 +169,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
             # constraint grids, every arc's study in its own thread so their rounds share the pool
             def constraint_study(arc):
                 grid = config.grid(cell, arc.timing_class)
-                runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
+                runner = tables.Runner(config, spec, netlist, pool, levels, header, log, cache=cache)
 
                 # each side state's table is studied as a table of its own
                 def table_name(side, rising):
@@ -229,7 +229,7 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 grid = config.grid(cell, arc.timing_class)
                 names = [f"{output}:{table}" for output in arc.outputs for table in arc.tables]
 
-                runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
+                runner = tables.Runner(config, spec, netlist, pool, levels, header, log, cache=cache)
 
                 def solve(points, predicted, arc=arc, runner=runner):
                     figures = tables.measure_delay_points(runner, arc, [(x * 1e-9, y * 1e-15) for x, y in points])

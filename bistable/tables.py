@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import arcs, batch, interpolate, netlist as netlist_module, provenance, store, thresholds as thresholds_module
-from .crossings import Levels, MeasurementError, extreme, first_crossing, judge, output_slew
+from .crossings import Levels, MeasurementError, decide, extreme, first_crossing, observe, output_slew
 from .pool import Pool
 from .search import Bracket, SearchError
 
@@ -49,9 +49,13 @@ class ConstraintPoint:
 
 
 class Runner:
-    """Splits probes of one cell into chunks and runs each chunk as one ngspice run on the pool."""
+    """Splits probes of one cell into chunks and runs each chunk as one ngspice run on the pool.
 
-    def __init__(self, config, spec, netlist, pool, levels, header, log=print):
+    With a CACHE, each probe's observation is looked up under the key of the deck that would run it alone, and
+    only the probes it lacks are simulated, in chunks of their own.
+    """
+
+    def __init__(self, config, spec, netlist, pool, levels, header, log=print, cache=None):
         self.config = config
         self.spec = spec
         self.netlist = netlist
@@ -59,12 +63,16 @@ class Runner:
         self.levels = levels
         self.header = header
         self.log = log
+        self.cache = cache
         self.decks = 0
         self.probes = 0
+        self.hits = 0
         self.cpu = 0.0
 
     def run(self, probes, tag, tmax=None):
         """Simulate PROBES in batches and return each probe's waveforms, in order."""
+        if not probes:
+            return []
         order = sorted(range(len(probes)), key=lambda index: probes[index].end)
         # split by count alone, so the decks and their results do not depend on the number of workers
         count = -(-len(order) // self.config.search.batch_size)
@@ -91,14 +99,49 @@ class Runner:
                 out[index] = wave
         return out
 
+    def measure(self, probes, tag, observe, settings, derive, tmax=None):
+        """DERIVE(probe, observation) of every probe, in order.
+
+        OBSERVE(probe, waves) gives the small record that the cache keeps, and SETTINGS(probe) every setting
+        applied in Python that the record depends on, which joins the key.
+        """
+        if self.cache is None:
+            return [derive(probe, observe(probe, wave)) for probe, wave in zip(probes, self.run(probes, tag, tmax))]
+        keys = [self.cache.probe_key(self.config, self.spec, probe, self.netlist, tmax, settings(probe))
+                for probe in probes]
+        found = [self.cache.get(key) for key in keys]
+        misses = [index for index, value in enumerate(found) if value is None]
+        self.hits += len(probes) - len(misses)
+        cpu_before = self.cpu
+        waves = self.run([probes[index] for index in misses], tag, tmax)
+        share = (self.cpu - cpu_before) / len(misses) if misses else 0.0
+        out = [None if value is None else derive(probe, value) for probe, value in zip(probes, found)]
+
+        # a probe whose figures cannot be derived fails the run and is not kept
+        for index, wave in zip(misses, waves):
+            observed = observe(probes[index], wave)
+            out[index] = derive(probes[index], observed)
+            self.cache.put(keys[index], observed, share)
+        return out
+
     def outcomes(self, probes, tag):
         """Both criteria of every constraint probe, judged on the output that its expected waveform names."""
-        waves = self.run(probes, tag)
-        out = []
-        for probe, wave in zip(probes, waves):
+        levels = self.levels
+
+        def settings(probe):
             (output, expected), = probe.expected.items()
-            out.append(judge(wave, f"v({output.lower()})", expected, self.levels, probe.end))
-        return out
+            return {"kind": "constraint", "levels": list(levels.key()), "output": output,
+                    "expected": repr(expected), "end": probe.end}
+
+        def observed(probe, wave):
+            (output, expected), = probe.expected.items()
+            return observe(wave, f"v({output.lower()})", expected, levels, probe.end)
+
+        def derived(probe, observation):
+            (output, expected), = probe.expected.items()
+            return decide(observation, f"v({output.lower()})", expected, levels, probe.end)
+
+        return self.measure(probes, tag, observed, settings, derived)
 
 
 def constraint_probe(runner, point, offset, reference):
@@ -211,13 +254,28 @@ def measure_delay_points(runner, arc, pairs):
     sided = [arcs.delay_probes(runner.spec, arc, transition, load, header.thresholds, vdd)
              for transition, load in pairs]
     probes = [probe for states in sided for _, probe in states]
+    labels = {}
+    for (transition, load), states in zip(pairs, sided):
+        where = f"at transition {transition * 1e9:g} ns, load {load * 1e15:g} fF"
+        for side, probe in states:
+            labels[id(probe)] = f"{where}{f' with {side}' if side else ''}"
+
+    def settings(probe):
+        return {"kind": "delay", "levels": list(runner.levels.key()), "edges": repr(probe.marks["edges"]),
+                "outputs": list(arc.outputs)}
+
     # output slews of a few tens of picoseconds need a finer largest step than the constraint searches
-    waves = iter(runner.run(probes, "delay", tmax=runner.config.options.delay_tmax))
+    figures = iter(runner.measure(
+        probes, "delay",
+        lambda probe, wave: _edge_observations(runner, arc, probe, wave, labels[id(probe)]),
+        settings,
+        lambda probe, observed: _edge_figures(runner, arc, probe, observed, labels[id(probe)]),
+        tmax=runner.config.options.delay_tmax,
+    ))
     out = []
     for (transition, load), states in zip(pairs, sided):
         where = f"at transition {transition * 1e9:g} ns, load {load * 1e15:g} fF"
-        measured = [_edge_figures(runner, arc, probe, next(waves), f"{where}{f' with {side}' if side else ''}")
-                    for side, probe in states]
+        measured = [next(figures) for _ in states]
         out.append(slowest(measured, f"{runner.spec.name} {arc.related_pin} {arc.timing_type} {where}"))
     return out
 
@@ -237,33 +295,57 @@ def slowest(measured, where):
     return out
 
 
-def _edge_figures(runner, arc, probe, wave, where):
-    """Delay and written transition of every output at every measured edge of one delay probe."""
-    header = runner.header
+def _edge_name(number):
+    return ("first", "second")[number] if number < 2 else f"edge {number + 1}"
+
+
+def _edge_observations(runner, arc, probe, wave, where):
+    """Per measured edge of one delay probe: its launch, and for each output the level it left from, its
+    crossing and its slew.
+    """
     levels = runner.levels
-    glitch = levels.glitch_pct / 100 * levels.vdd
     time_axis = wave["time"]
-    figures = {output: {} for output in arc.outputs}
+    out = []
     for number, (after, pin, pin_rising, moves) in enumerate(probe.marks["edges"]):
-        edge = ("first", "second")[number] if number < 2 else f"edge {number + 1}"
         threshold = levels.input_rise if pin_rising else levels.input_fall
         launched = first_crossing(time_axis, wave[f"v({pin.lower()})"], threshold, pin_rising, after)
         if launched is None:
-            raise MeasurementError(f"{runner.spec.name}: {pin} never crossed at the {edge} edge {where}")
+            raise MeasurementError(f"{runner.spec.name}: {pin} never crossed at the {_edge_name(number)} edge "
+                                   f"{where}")
+        outputs = []
         for output in arc.outputs:
             rising = moves[output]
             level = levels.output_rise if rising else levels.output_fall
             values = wave[f"v({output.lower()})"]
+            start = extreme(time_axis, values, after - 0.1e-9, launched, high=not rising)
+            crossed = first_crossing(time_axis, values, level, rising, launched)
+            slew = output_slew(time_axis, values, levels, rising, launched)
+            outputs.append([start, crossed, slew])
+        out.append([launched, outputs])
+    return out
+
+
+def _edge_figures(runner, arc, probe, observed, where):
+    """Delay and written transition of every output at every measured edge of one delay probe."""
+    header = runner.header
+    levels = runner.levels
+    glitch = levels.glitch_pct / 100 * levels.vdd
+    edges = probe.marks["edges"]
+    if len(observed) != len(edges):
+        raise MeasurementError(f"{runner.spec.name} {where}: observation of {len(observed)} edges for "
+                               f"{len(edges)} measured")
+    figures = {output: {} for output in arc.outputs}
+    for number, ((after, pin, pin_rising, moves), (launched, outputs)) in enumerate(zip(edges, observed)):
+        edge = _edge_name(number)
+        for output, (start, crossed, slew) in zip(arc.outputs, outputs, strict=True):
+            rising = moves[output]
 
             # the output must sit at its old rail when the edge is launched
-            start = extreme(time_axis, values, after - 0.1e-9, launched, high=not rising)
             if start is None or (start > glitch if rising else start < levels.vdd - glitch):
                 raise MeasurementError(
                     f"{runner.spec.name} {output} {where}: not settled at its old rail when the {edge} "
                     f"edge was launched"
                 )
-            crossed = first_crossing(time_axis, values, level, rising, launched)
-            slew = output_slew(time_axis, values, levels, rising, launched)
             if crossed is None or slew is None or crossed - launched <= 0:
                 raise MeasurementError(
                     f"{runner.spec.name} {output} {'rise' if rising else 'fall'} {where}: no complete output edge"
@@ -396,12 +478,17 @@ def _grid_position(grid, point):
             grid["related"].index(round(point.related_slew * 1e9, 12)))
 
 
-def solve_in_waves(runner, solved, criteria=CRITERIA, log=print):
-    """Solve every point of the (arc, grid, points) tables in SOLVED, the corners cold and the rest warm."""
+def solve_in_waves(runner, solved, criteria=CRITERIA, log=print, later_cache=False):
+    """Solve every point of the (arc, grid, points) tables in SOLVED, the corners cold and the rest warm.
+
+    The waves after the corners use LATER_CACHE where it is given, and the runner's cache otherwise.
+    """
     for number, (wave, stride) in enumerate(plan_waves(solved)):
         if stride is None:
             log(f"  wave {number}: {len(wave)} corner points from the full window")
         else:
+            if later_cache is not False:
+                runner.cache = later_cache
             # widen the bracket with the spacing its prediction spans
             half_width = runner.config.search.warm_window * stride
             predict(solved, wave, criteria, half_width)
@@ -466,8 +553,12 @@ def constraint_entry(config, arc, grid, points):
 
 
 def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_dir="build/work", log=print,
-                 measure_capacitance=True):
-    """Solve every table of CELL at the configured corner and write its results file."""
+                 measure_capacitance=True, cache=None, fresh_sample=False):
+    """Solve every table of CELL at the configured corner and write its results file.
+
+    With FRESH_SAMPLE the CI sample's points (every delay table, the corners of every constraint table and
+    every pin capacitance) are simulated without reading CACHE, though what they give is written to it.
+    """
     started = time.time()
     header = thresholds_module.read_header(config.corner.liberty_header)
     spec = arcs.cell_spec(cell)
@@ -478,7 +569,8 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
     timing = []
     stats = {}
     with Pool(workers, Path(work_dir) / config.name / cell) as pool:
-        runner = Runner(config, spec, netlist, pool, levels, header, log)
+        sample_cache = cache.unread() if cache is not None and fresh_sample else cache
+        runner = Runner(config, spec, netlist, pool, levels, header, log, cache=sample_cache)
         log(f"{cell}: {pool.workers} workers, corner {config.corner.name}, "
             f"P {config.criteria.pushout_pct:g} %, G {config.criteria.glitch_pct:g} %")
 
@@ -506,11 +598,11 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
             solved.append((arc, grid, points))
         everything = [point for _, _, points in solved for point in points]
         log(f" {len(spec.constraint_arcs)} constraint arcs: {len(everything)} points")
-        cpu_before, wall_before = runner.cpu, time.time()
+        cpu_before, wall_before, probes_before = runner.cpu, time.time(), runner.probes
 
         # solve the CI sample first and alone, so that a sample run renders the same decks and prints the same
         # values, then each finer wave from brackets around its prediction
-        solve_in_waves(runner, solved, CRITERIA, log)
+        solve_in_waves(runner, solved, CRITERIA, log, later_cache=cache)
         for arc, grid, points in solved:
             timing.append(constraint_entry(config, arc, grid, points))
             stats[f"{arc.pin} {arc.timing_type}"] = {"points": len(points),
@@ -519,14 +611,16 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
             "points": len(everything),
             "probes": sum(point.probes for point in everything),
             "ngspice_cpu_seconds": round(runner.cpu - cpu_before, 1),
+            "simulated": runner.probes - probes_before,
             "wall_seconds": round(time.time() - wall_before, 1),
         }
         stats["waves"] = [{"stride": stride, "points": len(wave), "probes": sum(point.probes for point in wave)}
                           for wave, stride in plan_waves(solved)]
         constraint_probes = stats["all"]["probes"]
+        simulated = stats["all"]["simulated"]
         log(f"  constraints: {len(everything)} points, {constraint_probes} probes, "
-            f"{constraint_probes / len(everything):.1f} probes per point, "
-            f"{stats['all']['ngspice_cpu_seconds'] / max(1, constraint_probes):.3f} ngspice CPU-s per probe")
+            f"{constraint_probes / len(everything):.1f} probes per point, {simulated} simulated, "
+            f"{stats['all']['ngspice_cpu_seconds'] / max(1, simulated):.3f} ngspice CPU-s per simulated probe")
 
         # pin capacitance
         pins = [dict(pin) for pin in spec.pins]
@@ -538,12 +632,14 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
                 measured = capacitance.measure(
                     config, cell, pin["name"], spec.capacitance_states[pin["name"]], netlist,
                     Path(work_dir) / config.name / cell / "capacitance", config.criteria.capacitance_transition,
+                    sample_cache,
                 )
                 for key in ("rise_capacitance", "fall_capacitance", "capacitance"):
                     pin[key] = measured[key]
         cpu = runner.cpu
         decks = runner.decks
         probes = runner.probes
+        hits = runner.hits
 
     result = {
         "format": 1,
@@ -562,10 +658,11 @@ def characterise(config, cell, workers=None, netlist_dir="build/netlists", work_
             "ngspice_cpu_seconds": round(cpu, 1),
             "decks": decks,
             "probes": probes,
+            "cache_hits": hits,
             "constraints": stats,
         },
     }
     path = store.write(store.cell_path(config, cell), result)
-    log(f"{cell}: {probes} probes in {decks} ngspice runs, {cpu:.0f} CPU-s of ngspice, "
+    log(f"{cell}: {probes} probes in {decks} ngspice runs and {hits} from the cache, {cpu:.0f} CPU-s of ngspice, "
         f"{time.time() - started:.0f} s; wrote {path}")
     return path

@@ -143,7 +143,7 @@ def row_of(cell, planned, solved, criterion):
 
 
 def run(config, lib_path, workers=None, netlist_dir="build/netlists", work_dir="build/work",
-        report_path=Path("build/reports/unseen.txt"), log=print):
+        report_path=Path("build/reports/unseen.txt"), log=print, cache=None):
     """Fresh bisection at the fixed unseen points of every constraint table of LIB_PATH."""
     header = read_header(config.corner.liberty_header)
     levels = Levels.from_thresholds(header.thresholds, config.corner.vdd, config.criteria.pushout_pct,
@@ -161,7 +161,7 @@ def run(config, lib_path, workers=None, netlist_dir="build/netlists", work_dir="
         points = [point for _, by_side in planned for point in by_side.values()]
         log(f"{cell}: {len(planned)} unseen points, {len(points)} searches")
         with Pool(workers, Path(work_dir) / config.name / cell / "unseen") as pool:
-            runner = tables.Runner(config, spec, netlist, pool, levels, header, log)
+            runner = tables.Runner(config, spec, netlist, pool, levels, header, log, cache=cache)
             tables.solve_constraints(runner, points, log, criteria=(criterion,))
         rows += [row_of(cell, point, by_side, criterion) for point, by_side in planned]
 

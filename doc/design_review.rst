@@ -53,8 +53,8 @@ First review
    * - 8
      - medium
      - A changed G is a cache hit judged at the old level, and an interrupted run leaves a library built from two model versions.
-     - Results files carry the run's provenance hash, are written by rename, and the Liberty writer refuses mixed provenance. The cache key is to include the measurement settings.
-     - ``tests/test_liberty.py`` refuses mixed provenance in both file orders and checks the write by rename. The cache is not built yet, so the cache test is not written.
+     - Results files carry the run's provenance hash, are written by rename, and the Liberty writer refuses mixed provenance. The probe cache's key holds every setting applied in Python (thresholds, P, G, the expected output and its windows), and an entry keeps the crossings, the worst value of every hold window and the final value, from which both criteria are judged afresh on every run.
+     - ``tests/test_liberty.py`` refuses mixed provenance in both file orders and checks the write by rename. ``tests/test_cache.py``: ``test_pushout_and_glitch_limits_change_the_key`` (P and G each doubled), ``test_output_threshold_changes_the_key``, and ``test_criteria_are_judged_afresh_from_a_kept_observation``, where one kept observation passes pushout at G 10 % and fails it at G 0.01 %.
    * - 9
      - medium
      - A baseline taken with one criterion and constraint load, checked with another, is called irreproducible instead of naming the change.
@@ -206,7 +206,7 @@ Outcome reuse keyed by side state, a lesser point of the second plan's review, i
 Review of the corners and the cache
 -----------------------------------
 
-The Corners and Cache sections of the plan and its changed Verification and Budgets lines were reviewed by reading and by checks of single ngspice runs, and the plan was fixed before they were built. The ss and ff corners and the probe cache are not built yet, so findings 25 and 26 and the cache half of finding 27 stand in ``signoff/pending`` (``spec:corner:ss``, ``spec:corner:ff`` and ``spec:cache``).
+The Corners and Cache sections of the plan and its changed Verification and Budgets lines were reviewed by reading and by checks of single ngspice runs, and the plan was fixed before they were built. The ss and ff corners are not built yet, so findings 25 and 26 stand in ``signoff/pending`` (``spec:corner:ss`` and ``spec:corner:ff``).
 
 .. list-table::
    :header-rows: 1
@@ -230,8 +230,8 @@ The Corners and Cache sections of the plan and its changed Verification and Budg
    * - 27
      - high
      - ngspice 45 reads ``$HOME/.spiceinit`` in batch mode, so an option there changes every probe while no provenance field changes.
-     - Every ngspice run of the project starts with ``-n`` and with ``SPICE_SCRIPTS`` set to the scripts folder of the ngspice on PATH, and the SHA-256 of that folder's ``spinit`` is the provenance field ``spinit`` beside the version line. Every option the project needs is in the deck. The cache key and the release run without the cache belong to the cache, which is not built.
-     - ``tests/test_batch.py::test_spiceinit_in_home_changes_no_probe`` runs a dfxbp_1 setup probe with a ``.spiceinit`` in HOME that shunts every node (``option rshunt=1e5``): Q crosses at the same times as with an empty HOME, and with ``-n`` taken out of the command Q never crosses. ``tests/test_ngspice.py::test_spiceinit_in_home_changes_no_run`` does the same with ``option temp=150`` on a diode. ``tests/test_ngspice.py`` checks the command line and ``SPICE_SCRIPTS`` of every run, a missing ``spinit`` and a changed one, and ``tests/test_tie.py::test_changed_spinit_makes_the_release_stale`` that a changed ``spinit`` makes the release library stale.
+     - Every ngspice run of the project starts with ``-n`` and with ``SPICE_SCRIPTS`` set to the scripts folder of the ngspice on PATH, and the SHA-256 of that folder's ``spinit`` is the provenance field ``spinit`` beside the version line. Every option the project needs is in the deck. The same digest is part of every probe cache key, and ``make library`` simulates the CI sample's points without reading the cache (``--fresh-sample``), so the entry tie compares two fresh runs.
+     - ``tests/test_batch.py::test_spiceinit_in_home_changes_no_probe`` runs a dfxbp_1 setup probe with a ``.spiceinit`` in HOME that shunts every node (``option rshunt=1e5``): Q crosses at the same times as with an empty HOME, and with ``-n`` taken out of the command Q never crosses. ``tests/test_ngspice.py::test_spiceinit_in_home_changes_no_run`` does the same with ``option temp=150`` on a diode. ``tests/test_ngspice.py`` checks the command line and ``SPICE_SCRIPTS`` of every run, a missing ``spinit`` and a changed one, and ``tests/test_tie.py::test_changed_spinit_makes_the_release_stale`` that a changed ``spinit`` makes the release library stale. ``tests/test_cache.py::test_ngspice_version_line_and_spinit_change_the_key`` checks the key, and ``test_unread_view_writes_but_never_reads`` the view that ``--fresh-sample`` uses. The warm release run of ``doc/results.rst`` (Probe cache) simulated every probe of the sample without reading the cache.
    * - 28
      - medium
      - The 15 CPU-min drift budget priced every probe at dfxbp_1's constraint cost, while delay probes at 2 ps tmax cost about three times as much.
@@ -412,3 +412,33 @@ These faults were found while sdfxtp_1 and edfxtp_1 were built, by a first chara
      - Both sign-off configurations set ``differs = {side_states = "..."}`` for SCE and DE. With it, signoff's arcs check accepts a delay of any side state and says so in a note, so it no longer checks that the CLK-to-Q tables of sdfxtp_1, measured in four side states, are the slowest.
      - No change to the sign-off configurations, which the specification sets. The project's own ``tables.slowest`` takes the largest value over the side states at every point, and the gap stands in ``signoff/pending`` as a ``tool:`` row.
      - ``tests/test_tables.py`` checks the largest with unequal side states in both orders. In the sign-off run on the release library of commit 05f6b38, signoff's items gave the side states of sdfxtp_1 CLK to Q fall at 163 fF as 823.1 to 823.2 ps against 822.2 ps written.
+
+Probe cache
+-----------
+
+These faults were found while the probe cache was built, by its tests and by reading its users.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - C1
+     - high
+     - The first include-tree digest was kept per file under the file's own identity and change time, with the digests of its includes folded in. A model file that included a second file kept its old digest when only the second file changed, so every key stayed and the cache gave the old model's values.
+     - Each file's own contents are hashed once per process under its identity and change time, and the tree is walked again for every key, so every file of the tree is looked at each time.
+     - ``tests/test_cache.py::test_changed_model_file_changes_the_key[included_in_turn]``, which failed on the first version. The planted fault ``cache_key_without_include_contents`` (``signoff/ci.toml``) takes each include by its file name, and both cases of that test must fail on it.
+   * - C2
+     - medium
+     - The instances of a cross-check deck share one transient and its time steps, and each is judged up to the deck's stop time, so an instance kept under a deck of its own would not hold what its own deck gives.
+     - A cross-check deck is kept whole, under the key of its text, with the checks of its cases, the limits and the digest of the cross-check's code.
+     - The cross-check run twice on the release library in ``doc/results.rst`` (Probe cache): the second run read every deck and its report was the same.
+   * - C3
+     - medium
+     - ``bistable bench`` solves the same points twice, in chunks and one probe per process, to compare their costs. Through the cache its second way would read every probe that the first wrote and report no cost.
+     - The bench writes what it simulates and never reads the cache.
+     - ``tests/test_cache.py::test_unread_view_writes_but_never_reads``. The bench was not run in this change.

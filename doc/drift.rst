@@ -49,7 +49,7 @@ Every key that ``--set`` takes is the configuration value behind one named prove
 
 A run checks the baseline of its own kit corner. A change of corner (another header, temperature or supply) is checked against another corner's baseline only when ``--baseline`` names it, and a corner with no baseline stops with a message that names the baseline to record. A cell or arc of the library that the baseline lacks stops the check and names it.
 
-``--cells``, ``--classes``, ``--edges``, ``--delay-points`` and ``--pins`` check a part of the sample, which the tests use to keep each change kind cheap. ``--no-store`` simulates even where the store holds the run, and ``--store-only`` fails rather than simulate, which is how ``make check`` runs it on the fresh CI sample.
+``--cells``, ``--classes``, ``--edges``, ``--delay-points`` and ``--pins`` check a part of the sample, which the tests use to keep each change kind cheap. ``--no-store`` simulates even where the store holds the run, and ``--store-only`` fails rather than simulate, which is how ``make check`` runs it on the fresh CI sample. What the check and its put-back reruns simulate goes through the probe cache, so a second check of the same change reads every probe from the cache, while ``--no-cache`` simulates them all again.
 
 Reading the drift table
 -----------------------

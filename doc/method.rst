@@ -189,7 +189,7 @@ An arc with two orders is studied with each order's tables as tables of their ow
 Release library and CI sample
 -----------------------------
 
-``make library`` solves every point of every committed grid into ``build/results/tt`` and writes ``build/lib/tt/bistable_tt.lib``. The CI sample is its first wave, solved alone and cold, and the later waves follow as described under Search.
+``make library`` solves every point of every committed grid into ``build/results/tt`` and writes ``build/lib/tt/bistable_tt.lib``. The CI sample is its first wave, solved alone and cold, and the later waves follow as described under Search. With ``--fresh-sample`` the sample's points (every delay table, the corners of every constraint table and every pin capacitance) are simulated without reading the probe cache, so that the entry tie below always compares two fresh runs, while the later waves read it.
 
 ``configs/ci.toml`` names the CI sample. It takes every setting of the release configuration and keeps only the four corners of each constraint grid, with every delay grid and every pin capacitance whole, in its own results folder ``build/results/ci``. Because its points are exactly the release run's first search, in the same order, both runs render the same decks and print the same values. ``make sample`` commits both libraries with their provenance records (``doc/samples/*.provenance.json``). The method code is the SHA-256 of the syntax trees, without docstrings, of the modules that solve a point (``provenance.METHOD_SOURCES``) and of every package module that they import, followed transitively, so an edit of a comment or docstring leaves the release library current, while any edit of code that can move a value makes it stale. The syntax tree's form differs between Python versions, so Python's major and minor version is a field of its own.
 
@@ -206,6 +206,15 @@ In CI the release library is not rebuilt. ``bistable tie`` ties it to the checko
      - an entry or index value of the fresh CI library differs from the release library's at the same point, as printed, or a table or pin capacitance is written in one library only
 
 Either failure means that the committed release library is stale. Rebuild it with ``make library sample``.
+
+Probe cache
+-----------
+
+A probe's measurement is kept in the probe cache (``bistable/cache.py``) under the SHA-256 of the deck that would run that probe alone, rendered as a chunk of one with the fixed name ``probe``. Every ``.include`` and ``.lib`` path of that deck is replaced by the digest of the file's contents and of every file that it includes in turn, in the order included, so the key moves with a model file changed at its own path and stays when the checkout or the kit moves. The key also holds the ngspice version line, the SHA-256 of ``spinit``, Python's major and minor version, the method code's digest and every setting applied in Python: the thresholds, P and G (``Levels.key``), and the probe's expected output with its holds, transitions and stop time, or the measured edges of a delay probe, or the charge windows of a capacitance probe. A probe has the same key alone and in any chunk, so a probe solved in one chunk of one run is found again in another.
+
+The entry holds an observation, never a waveform. For a constraint probe ``crossings.observe`` gives the worst value of each hold's pass-fail and pushout windows, each transition's launch, crossing, slew and the time at which it came within G of its rail, and the final value, and ``crossings.decide`` judges both criteria from them on every run, so a kept probe and a fresh one give the same outcome to the bit. A delay probe keeps each edge's launch and each output's starting level, crossing and slew, and a capacitance probe each edge's charge and end current. An entry is one line of JSON with its own key and the ngspice CPU-s that its run cost, and may not exceed 512 bytes a probe. The largest entry of the CI sample's 4,878 probes took 451 bytes (a DE probe of edfxtp_1 with five segments). Only the probes that the cache lacks are simulated, in chunks of their own, and an observation is written only after its figures were derived, so a failed run or measurement is never kept.
+
+A cross-check deck is kept whole, under the key of its own text with the checks and limits of its cases and the digest of ``bistable/crosscheck.py`` and the modules that it imports, because its instances share one transient.
 
 Magic writes the coupling capacitors of a layout in a different order and numbering on every extraction. ``bistable netlist`` sorts them by their nodes and value and numbers them afresh, so the netlist and its hash do not change when nothing else did.
 

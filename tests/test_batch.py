@@ -20,14 +20,8 @@ STEP = 2e-12
 
 
 @pytest.fixture(scope="module")
-def setting(tmp_path_factory):
-    from bistable import netlist
-
-    run = config.load(ROOT / "configs" / "sky130hd_tt.toml")
-    folder = tmp_path_factory.mktemp("netlists")
-    path = netlist.extract(run.corner.kit_root, CELL, folder)
-    header = thresholds.read_header(run.corner.liberty_header)
-    return run, header, path
+def setting(flop_setting):
+    return flop_setting
 
 
 def eight_probes(header):

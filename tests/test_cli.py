@@ -24,3 +24,17 @@ def test_workers_on_the_command_line(capsys):
         cli.main(["characterise", "configs/ci.toml", "--workers", "-1"])
     assert caught.value.code == 2
     assert "--workers: -1 is outside 0 to" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("command", ["characterise", "unseen", "crosscheck", "refine", "bench", "drift"])
+def test_every_simulating_command_reports_its_cache(tmp_path, capsys, command):
+    missing = str(tmp_path / "nokit.toml")
+    assert cli.main([command, missing, "--no-cache"]) == 2
+    assert "cache: not used (--no-cache)" in capsys.readouterr().out
+    assert cli.main([command, missing, "--cache", str(tmp_path / "kept")]) == 2
+    assert f"cache {tmp_path / 'kept'}: 0 hits, 0 misses, 0.0 ngspice CPU-s saved" in capsys.readouterr().out
+
+
+def test_commands_that_do_not_simulate_take_no_cache(tmp_path):
+    with pytest.raises(SystemExit):
+        cli.main(["liberty", str(tmp_path / "nokit.toml"), "--no-cache"])

@@ -85,6 +85,14 @@ A configuration is checked whole when it is loaded, before any simulation. Every
 
 Each cell's results are written to `build/results/CORNER/CELL.json` under a temporary name and then renamed. Every command that reads the results store goes through `bistable/store.py`, which recomputes the provenance hash from the file's own fields and checks the corner and the shape of every table. `bistable liberty` also computes the provenance that a run of the configuration would have now (grids, criterion, P, G, options, models, netlists, the ngspice version and its `spinit`, the Python version and the method code) and refuses results that differ in any field, naming each one. It refuses a cell that lacks an arc or a pin of its kind or holds one more, too. The library folder is made only when there is a library to write. The store tests read the CI sample's own results, so `make test` characterises the sample first.
 
+## Probe cache
+
+Every probe that `characterise`, `refine`, `unseen`, `crosscheck`, `bench` and `drift` solve is kept in the probe cache, `build/cache/` unless `--cache DIR` names another folder. An entry holds what the measurement takes from the waveforms (the crossings, the worst value of each hold window and the final value, or a pin's charge), never the waveforms, at most 512 bytes a probe. Its key is the SHA-256 of the deck that would run the probe alone, with each included file replaced by the digest of its contents and of every file that it includes in turn, together with the ngspice version line, the installed `spinit`, the Python version, the method code and every setting applied in Python (thresholds, P, G, the expected output and its windows). A changed model file, netlist, option or setting therefore misses, and a moved checkout or kit keeps its keys. The criteria are judged afresh from the kept figures on every run. A cross-check deck is kept whole under the key of its own text.
+
+`--no-cache` simulates every probe and keeps none. Each command ends with a line that gives the cache's hits, misses and the ngspice CPU-s that the hits saved. To clear the cache, delete its folder (`rm -rf build/cache`, or `make clean`, which removes all of `build/`). An entry that cannot be parsed, holds a number that is not finite, or holds another key than its file name stops the run and names the file. Delete that file or the whole cache. A failed run is never kept.
+
+`make library` solves the CI sample's points (every delay table, the corners of every constraint table and every pin capacitance) with `--fresh-sample`, which simulates them without reading the cache and keeps what they give, so that the entry tie always compares two fresh runs. `bench` writes what it simulates and reads nothing, because a hit would void the cost it measures. `bistable paths` simulates its path decks every time and does not use the cache. CI starts from a clean clone with no cache, so `make ci-library` simulates the sample afresh and fills `build/cache/`. The later CI steps that simulate (`unseen` and `crosscheck`) look their probes up there, but none of them is a probe of the sample, so they simulate every probe too. The tests use caches of their own in temporary folders.
+
 Each run locks its work folder through a `.lock` file beside it. A second run on the same folder, or on a folder that holds it, stops at once and names the first run's process, command and start time. The lock files may stay where they are. When one ngspice run of a round fails, the queued runs of that round are not started, and the error says how many were left.
 
 ## Gates
