@@ -212,7 +212,7 @@ Probe cache
 
 A probe's measurement is kept in the probe cache (``bistable/cache.py``) under the SHA-256 of the deck that would run that probe alone, rendered as a chunk of one with the fixed name ``probe``. Every ``.include`` and ``.lib`` path of that deck is replaced by the digest of the file's contents and of every file that it includes in turn, in the order included, so the key moves with a model file changed at its own path and stays when the checkout or the kit moves. The key also holds the ngspice version line, the SHA-256 of ``spinit``, Python's major and minor version, the method code's digest and every setting applied in Python: the thresholds, P and G (``Levels.key``), and the probe's expected output with its holds, transitions and stop time, or the measured edges of a delay probe, or the charge windows of a capacitance probe. A probe has the same key alone and in any chunk, so a probe solved in one chunk of one run is found again in another.
 
-The entry holds an observation, never a waveform. For a constraint probe ``crossings.observe`` gives the worst value of each hold's pass-fail and pushout windows, each transition's launch, crossing, slew and the time at which it came within G of its rail, and the final value, and ``crossings.decide`` judges both criteria from them on every run, so a kept probe and a fresh one give the same outcome to the bit. A delay probe keeps each edge's launch and each output's starting level, crossing and slew, and a capacitance probe each edge's charge and end current. An entry is one line of JSON with its own key and the ngspice CPU-s that its run cost, and may not exceed 512 bytes a probe. The largest entry of the CI sample's 4,878 probes took 451 bytes (a DE probe of edfxtp_1 with five segments). Only the probes that the cache lacks are simulated, in chunks of their own, and an observation is written only after its figures were derived, so a failed run or measurement is never kept.
+The entry holds an observation, never a waveform. For a constraint probe ``crossings.observe`` gives the worst value of each hold's pass-fail and pushout windows, each transition's launch, crossing, slew and the time at which it came within G of its rail, and the final value, and ``crossings.decide`` judges both criteria from them on every run, so a kept probe and a fresh one give the same outcome to the bit. A delay probe keeps each edge's launch and each output's starting level, crossing and slew, and a capacitance probe each edge's charge and end current. An entry is one line of JSON with its own key and the ngspice CPU-s that its run cost, and may not exceed 512 bytes a probe. In the release rebuild of ``doc/results.rst`` (Probe cache) the entries took 294 bytes on average and 454 bytes at most, for a constraint probe with five segments. Only the probes that the cache lacks are simulated, in chunks of their own, and an observation is written only after its figures were derived, so a failed run or measurement is never kept.
 
 A cross-check deck is kept whole, under the key of its own text with the checks and limits of its cases and the digest of ``bistable/crosscheck.py`` and the modules that it imports, because its instances share one transient.
 

@@ -616,6 +616,53 @@ The architecture's budget is at most 16 probes per constraint point, both criter
 
 One process per probe costs 3.32 times the CPU-s of the chunks, and both reach the same values to the last digit. Each round of the cold corners holds 32 probes, so the chunked run kept only 2 of the 8 workers busy and took longer on the clock, while one process per probe spread the same round over every worker.
 
+Probe cache
+-----------
+
+The release library was rebuilt for the method code of the probe cache, at the code of commit 9556bb4, with ``make library WORKERS=6`` on an empty cache, while tests and the runs below shared the machine (1 h 2 min). The release step simulated 79,209 probes: 73,839 were looked up in the empty cache and missed, and the CI sample's 5,370 were simulated without reading it (``--fresh-sample``), and its CI step simulated the sample's 5,370 probes again without reading it. All 72 tables (6,394 entries) and 48 pin figures of the release library, and the 1,882 entries of the CI library, are the same as printed as those of commit e0db5b2, and both ties passed. The running process had loaded an earlier form of ``cache.py`` whose include-tree digests took longer to compute and gave the same keys, as the warm runs below show by finding every entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - measurement
+     - run
+     - figure
+   * - (a) CI sample cold, then again with its cache
+     - ``taskset -c 6,7 bistable characterise configs/ci.toml --workers 2 --cache DIR`` twice, DIR empty before the first, at commit 9556bb4's code, with the library run above on the other cores
+     - cold: 5,370 probes simulated (5,336 constraint and delay probes in 377 ngspice runs, and 34 capacitance probes), 923 s, 1,538 CPU-s of Python and ngspice together. Warm: no probe simulated, 5,370 hits, 17 s, 16.8 CPU-s, which is 1.1 % of the cold CPU-s (budget 5 %). The warm run wrote the same results files as the cold one, provenance hash included.
+   * - (a) CPU-s that the hits saved
+     - the same two runs
+     - the warm run reported 1,511.6 ngspice CPU-s saved. The cold run's six cells reported 1,466 ngspice CPU-s for their constraint and delay probes, and the saved figure also holds the 34 capacitance probes, which that sum leaves out. ``tests/test_cache.py`` checks on one probe that a hit saves the CPU-s of the run that wrote it, to 0.5 ms.
+   * - (b) release run with dfxbp_1's netlist text changed
+     - the release step of ``make library`` run by hand, so that the netlist step would not extract the netlist again, in a copy of the checkout whose ``build/netlists/sky130_fd_sc_hd__dfxbp_1.spice`` had the width of one pfet (X4, gate D) changed from 0.42 to 0.46, ``taskset -c 4-7 python3 -m bistable.cli characterise configs/sky130hd_tt.toml --workers 4 --fresh-sample --cache`` with the cache of the release rebuild above, at commit aae89ce
+     - 61,556 hits and 12,291 misses, and every miss was a probe of dfxbp_1: its 12,769 constraint and delay probes less the 478 of its CI sample. Every other cell simulated exactly the probes of its CI sample (dlxtp_1 488, dlclkp_2 440, dfrtp_4 829, sdfxtp_1 1,924, edfxtp_1 1,180) and read all the others, and the 5,373 probes of the sample, capacitance included, were simulated without reading the cache, as the release run must. 1,253 s on 4 cores, with 9,433.9 ngspice CPU-s saved.
+   * - (c) release library built warm
+     - the steps of ``make library`` after the netlist step, run by hand with ``taskset -c 4-7 python3 -m bistable.cli`` and 4 workers in the checkout at commit aae89ce with the cache of the release rebuild and of (b), then ``bistable tie`` against the committed release library
+     - release step: 73,839 hits, no miss, and the sample's 5,370 probes simulated without reading the cache, 740 s on 4 cores with 11,049.7 ngspice CPU-s saved; the CI step simulated its 5,370 probes in 622 s. Both written libraries are the committed ones byte for byte, and both ties passed against the new release library and against the committed one.
+   * - (d) size of the cache
+     - ``build/cache`` after the release rebuild above
+     - 79,203 entries for 79,209 probes (6 keys were shared by two probes each), 294 bytes an entry on average, 303 the median and 454 the largest (a constraint probe with five segments), against 512 allowed. The entries take 23.3 MB, but each file takes a 4 kB block on this machine's file system, so the folder holds 328 MB of disk.
+
+The other commands were each run twice with the code of this change on 2 cores (``taskset -c 6,7``), with an empty cache before the first run, while the library run kept the other cores busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - command
+     - first run
+     - second run
+   * - ``bistable crosscheck configs/sky130hd_tt.toml --lib doc/samples/bistable_tt.lib --orders doc/samples/bistable_tt.orders.json``
+     - 12 decks simulated, 92 s
+     - 12 hits, 5 s, 168.7 ngspice CPU-s saved, the same report. The report of both runs equals, line for line, the report of the same command at commit e0db5b2, which had no cache.
+   * - ``bistable unseen configs/sky130hd_tt.toml --lib doc/samples/bistable_tt.lib --workers 2``
+     - 1,670 probes simulated, 227 s, PASS
+     - 1,670 hits, 5 s, 304.7 ngspice CPU-s saved, the same report
+   * - ``bistable drift configs/ci.toml --set ngspice.reltol=1e-4 --set ngspice.tmax_ps=20`` on dfxbp_1's setup_rising rise_constraint corners and first delay point, with the baseline of commit e0db5b2
+     - 113 probes for the check and 81 for its put-back reruns simulated, 41 s
+     - 194 hits, 3 s, 38.3 ngspice CPU-s saved, the same report but for its cost lines
+
+``bistable bench`` and ``bistable refine`` were not run through the cache in this change.
+
 Drift
 -----
 
@@ -781,36 +828,42 @@ CI with the drift bench
    :header-rows: 1
 
    * - step
+     - commit aae89ce (s)
      - commit 8cb751b (s)
      - commit e719ff7 (s)
      - commit 72304d6 (s)
      - commit 750c72a (s)
      - commit bd54dc5 (s), before the drift bench
    * - installs, netlist extraction, ``bistable liberty``
+     - 27
      - 24
      - 39
      - 36
      - 38
      - 28
    * - ``bistable characterise configs/ci.toml``
+     - 847
      - 746
      - 1,346
      - 1,448
      - 1,178
      - 880
    * - ``pytest``
+     - 692
      - 599
      - 1,008
      - 833
      - 944
      - 578
    * - ``signoff run signoff/ci.toml`` (its four faults)
+     - 101 (74, five faults)
      - 129 (94)
      - 165 (109)
      - 132 (88)
      - 158 (108)
      - 97
    * - ``signoff run signoff/bistable.toml``
+     - 24
      - 24
      - 43
      - 39
@@ -821,32 +874,38 @@ CI with the drift bench
      - 2
      - 2
      - 2
+     - 2
      -
    * - ``bistable unseen``
+     - 177
      - 173
      - 367
      - 306
      - 340
      - 210
    * - ``bistable crosscheck``
+     - 66
      - 104
      - 139
      - 79
      - 128
      - 85
    * - ``bistable paths``
+     - 129
      - 105
      - 206
      - 190
      - 213
      - 138
    * - other gates
+     - 4
      - 7
      - 9
      - 7
      - 9
      - 6
    * - all
+     - 2,069 (34.5 min)
      - 1,913 (31.9 min)
      - 3,324 (55.4 min)
      - 3,072 (51.2 min)
@@ -855,4 +914,6 @@ CI with the drift bench
 
 The run of commit 8cb751b, after the repairs of issue 21 and the rebuild for the new provenance, was made the same way and ended with exit 0 in 1,913 s (31.9 min), with 1,191 tests passing and one listed expected failure, SIGNOFF PASS on both configurations with the four faults caught, and no drift. Its characterise figure is the sum of the six cells' wall times, and the installs figure is what remains of the whole. It was made on a quieter day than the three runs before it, with the same CI sample (5,336 probes), so the budget row stays at their slower figures.
 
-All three runs are over the 45-minute budget, which stands in ``signoff/pending`` (``spec:budget:ci_2core``). The steps that the drift bench did not touch took 1.3 to 1.7 times as long as in the run of commit bd54dc5 (the CI sample 1,178 to 1,448 s against 880 s with the same probes), so on this day the CI without the drift bench would have taken about 2,860 to 2,880 s, over the budget too. The drift bench adds its tests (``tests/test_drift.py`` 24 s and ``tests/test_drift_changes.py`` 99 s on the same 2 cores, measured alone after the runs), its two faults in the CI sign-off and the 2 s gate, about 190 s in all. Commit e719ff7 ran the change kinds one after another, and commit 72304d6 runs them side by side.
+The run of commit aae89ce, with the probe cache, its tests and its planted fault, ended with exit 0 in 2,069 s (34.5 min), with 1,232 tests passing and one listed expected failure, SIGNOFF PASS on both configurations with the five faults caught, and no drift. It was made the same way while the runs of the probe cache measurements kept 4 of the other 6 cores busy. Its CI sample was simulated afresh (0 hits, 5,370 misses), and ``unseen`` (1,670 misses) and ``crosscheck`` (12 misses) found nothing that the sample had written.
+
+The three runs of commits e719ff7, 72304d6 and 750c72a are over the 45-minute budget, which stands in ``signoff/pending`` (``spec:budget:ci_2core``). The steps that the drift bench did not touch took 1.3 to 1.7 times as long as in the run of commit bd54dc5 (the CI sample 1,178 to 1,448 s against 880 s with the same probes), so on this day the CI without the drift bench would have taken about 2,860 to 2,880 s, over the budget too. The drift bench adds its tests (``tests/test_drift.py`` 24 s and ``tests/test_drift_changes.py`` 99 s on the same 2 cores, measured alone after the runs), its two faults in the CI sign-off and the 2 s gate, about 190 s in all. Commit e719ff7 ran the change kinds one after another, and commit 72304d6 runs them side by side.

@@ -89,7 +89,7 @@ Each cell's results are written to `build/results/CORNER/CELL.json` under a temp
 
 Every probe that `characterise`, `refine`, `unseen`, `crosscheck`, `bench` and `drift` solve is kept in the probe cache, `build/cache/` unless `--cache DIR` names another folder. An entry holds what the measurement takes from the waveforms (the crossings, the worst value of each hold window and the final value, or a pin's charge), never the waveforms, at most 512 bytes a probe. Its key is the SHA-256 of the deck that would run the probe alone, with each included file replaced by the digest of its contents and of every file that it includes in turn, together with the ngspice version line, the installed `spinit`, the Python version, the method code and every setting applied in Python (thresholds, P, G, the expected output and its windows). A changed model file, netlist, option or setting therefore misses, and a moved checkout or kit keeps its keys. The criteria are judged afresh from the kept figures on every run. A cross-check deck is kept whole under the key of its own text.
 
-`--no-cache` simulates every probe and keeps none. Each command ends with a line that gives the cache's hits, misses and the ngspice CPU-s that the hits saved. To clear the cache, delete its folder (`rm -rf build/cache`, or `make clean`, which removes all of `build/`). An entry that cannot be parsed, holds a number that is not finite, or holds another key than its file name stops the run and names the file. Delete that file or the whole cache. A failed run is never kept.
+`--no-cache` simulates every probe and keeps none. Each command ends with a line that gives the cache's hits, misses and the ngspice CPU-s that the hits saved. A release run leaves about 79,000 entries, 23 MB of text that takes 330 MB of disk on a file system with 4 kB blocks. To clear the cache, delete its folder (`rm -rf build/cache`, or `make clean`, which removes all of `build/`). An entry that cannot be parsed, holds a number that is not finite, or holds another key than its file name stops the run and names the file. Delete that file or the whole cache. A failed run is never kept.
 
 `make library` solves the CI sample's points (every delay table, the corners of every constraint table and every pin capacitance) with `--fresh-sample`, which simulates them without reading the cache and keeps what they give, so that the entry tie always compares two fresh runs. `bench` writes what it simulates and reads nothing, because a hit would void the cost it measures. `bistable paths` simulates its path decks every time and does not use the cache. CI starts from a clean clone with no cache, so `make ci-library` simulates the sample afresh and fills `build/cache/`. The later CI steps that simulate (`unseen` and `crosscheck`) look their probes up there, but none of them is a probe of the sample, so they simulate every probe too. The tests use caches of their own in temporary folders.
 
