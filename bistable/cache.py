@@ -20,7 +20,6 @@ PROBE_BYTES = 512
 
 DEFAULT_FOLDER = Path("build/cache")
 
-INCLUDE = re.compile(r"^(\s*\.(?:include|inc|lib)\s+)([\"']?)([^\"'\s]+)\2(.*)$", re.IGNORECASE)
 KEY = re.compile(r"[0-9a-f]{64}")
 
 
@@ -39,14 +38,14 @@ def _stamp(path):
     return status.st_ino, status.st_size, status.st_mtime_ns, status.st_ctime_ns
 
 
-def _included(path, line):
-    """The file that one .include or .lib line of PATH names, or None for a line that opens a section."""
-    match = INCLUDE.match(line)
-    if not match:
+def _named(line):
+    """The match of an .include or .lib line that names a file, with the path as group 2, or None."""
+    match = provenance.INCLUDE.match(line)
+
+    # a .lib line with one word opens a section of its own file
+    if match is None or (match.group(1).lower() == "lib" and len(line.split()) <= 2):
         return None
-    if match.group(1).strip().lower() == ".lib" and not match.group(4).strip():
-        return None
-    return (path.parent / match.group(3)).resolve()
+    return match
 
 
 def _walk(path, trail, files):
@@ -61,8 +60,9 @@ def _walk(path, trail, files):
     files.append((str(path), stamp))
     digest = hashlib.sha256(data)
     for line in data.decode(errors="replace").splitlines():
-        target = _included(path, line)
-        if target is not None:
+        match = _named(line)
+        if match is not None:
+            target = (path.parent / match.group(2)).resolve()
             digest.update(b"\0" + _walk(target, trail + (path,), files).encode())
     return digest.hexdigest()
 
@@ -95,12 +95,12 @@ def keyed_text(text):
     """Deck TEXT with the path of every .include and .lib line replaced by the digest of the file's tree."""
     out = []
     for line in text.splitlines():
-        match = INCLUDE.match(line)
-        if match and not (match.group(1).strip().lower() == ".lib" and not match.group(4).strip()):
-            path = Path(match.group(3))
+        match = _named(line)
+        if match is not None:
+            path = Path(match.group(2))
             if not path.is_absolute():
                 raise CacheError(f"a probe deck includes {path} by a relative path, which has no single file")
-            line = f"{match.group(1)}sha256:{tree_digest(path)}{match.group(4)}"
+            line = f"{line[:match.start(2)]}sha256:{tree_digest(path)}{line[match.end(2):]}"
         out.append(line)
     return "\n".join(out)
 
