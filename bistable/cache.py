@@ -140,7 +140,6 @@ class Tally:
         self.hits = 0
         self.misses = 0
         self.unread = 0
-        self.written = 0
         self.saved = 0.0
 
 
@@ -159,25 +158,30 @@ class Cache:
     def unread(self):
         return Cache(self.folder, read=False, tally=self.tally, fixed=self._fixed)
 
-    def fixed(self):
-        """The parts of every key that one run shares: ngspice, its spinit, Python and the method code."""
+    def fixed(self, code=None):
+        """The parts of every key that one run shares: ngspice, its spinit, Python and the measuring code,
+        which is the method code unless CODE gives another digest.
+        """
         if not self._fixed:
             self._fixed.update({
                 "ngspice": ngspice.version(),
                 "spinit": ngspice.spinit_digest(),
                 "python": f"{sys.version_info.major}.{sys.version_info.minor}",
-                "method_code": provenance.method_digest(),
             })
-        return self._fixed
+
+        # the method digest parses every method module, so it is taken only by a run that keys with it
+        if code is None:
+            if "method_code" not in self._fixed:
+                self._fixed["method_code"] = provenance.method_digest()
+            code = self._fixed["method_code"]
+        return {**{name: value for name, value in self._fixed.items() if name != "method_code"},
+                "method_code": code}
 
     def key(self, deck_text, settings, code=None):
         """Key of a deck and the settings applied in Python to what it gives; CODE replaces the method code's
         digest for a deck measured by other code.
         """
-        fixed = dict(self.fixed())
-        if code is not None:
-            fixed["method_code"] = code
-        payload = {"format": FORMAT, "deck": keyed_text(deck_text), "settings": settings, **fixed}
+        payload = {"format": FORMAT, "deck": keyed_text(deck_text), "settings": settings, **self.fixed(code)}
         try:
             text = json.dumps(payload, sort_keys=True, allow_nan=False)
         except (TypeError, ValueError) as error:
@@ -248,8 +252,6 @@ class Cache:
             except OSError:
                 pass
             raise CacheError(f"cache entry {path} cannot be written: {error.strerror or error}") from error
-        with self.tally.lock:
-            self.tally.written += 1
 
     def summary(self):
         tally = self.tally
