@@ -720,17 +720,33 @@ def _settle(load):
     return SETTLE_BASE + load * SETTLE_PER_FARAD
 
 
-def edge_delay_probe(timeline, clock, data, outputs, transition, load, thresholds, vdd):
-    """Two measured clock edges with D moved in between: OUTPUTS rise (or fall, for False) on the first."""
+def delay_lead(window):
+    """How far ahead of a measured edge's delay threshold every other pin of a delay probe has settled.
+
+    A data edge inside the cell's setup region pushes the output out, so every other pin keeps its level for
+    the whole search window (its far end) before the measured edge crosses.
+    """
+    return max(abs(value) for value in window)
+
+
+def edge_delay_probe(timeline, clock, data, outputs, transition, load, thresholds, vdd, lead):
+    """Two measured clock edges with D moved in between: OUTPUTS rise (or fall, for False) on the first.
+
+    D's edges end at least LEAD ahead of the clock's delay-threshold crossing that they precede.
+    """
     fast = thresholds.ramp(FAST_TRANSITION, True)
     clock_ramp = thresholds.ramp(transition, True)
+    clock_at = crossing_fraction(thresholds, True) * clock_ramp
     settle = _settle(load)
 
-    # the preconditioning edge must settle through the load before the first measured edge
-    first = max(timeline.first_free, timeline.pre_rise + fast + settle)
+    # let the preconditioning edge settle through the load, and D's old-value edge lead the first edge
+    first = max(timeline.first_free, timeline.pre_rise + fast + settle,
+                timeline.old_value_edge + fast + lead - clock_at)
     first_end = first + clock_ramp + settle
     data_fall = first_end + fast + 0.1e-9
-    second = data_fall + fast + 0.3e-9
+
+    # start the second clock ramp once D's fall has ended, crossing at least LEAD after it
+    second = data_fall + fast + max(0.0, lead - clock_at)
     end = second + clock_ramp + settle
     clock_edges = [
         (timeline.pre_rise, fast, vdd), (timeline.pre_fall, fast, 0.0),
@@ -750,17 +766,17 @@ def edge_delay_probe(timeline, clock, data, outputs, transition, load, threshold
     )
 
 
-def flop_delay_probe(transition, load, thresholds, vdd):
+def flop_delay_probe(transition, load, thresholds, vdd, lead):
     """Two measured clock edges: Q rises on the first and falls on the second."""
-    return edge_delay_probe(FLOP, "CLK", "D", {"Q": True, "Q_N": False}, transition, load, thresholds, vdd)
+    return edge_delay_probe(FLOP, "CLK", "D", {"Q": True, "Q_N": False}, transition, load, thresholds, vdd, lead)
 
 
-def through_delay_probe(timeline, launch, enable, outputs, transition, load, thresholds, vdd):
-    """LAUNCH rises and then falls with ENABLE held high from the start; OUTPUTS follow it."""
+def through_delay_probe(timeline, launch, enable, outputs, transition, load, thresholds, vdd, lead):
+    """LAUNCH rises and then falls with ENABLE held high from the start, at least LEAD ahead; OUTPUTS follow it."""
     rise_ramp = thresholds.ramp(transition, True)
     fall_ramp = thresholds.ramp(transition, False)
     settle = _settle(load)
-    first = timeline.first_free
+    first = max(timeline.first_free, lead - crossing_fraction(thresholds, True) * rise_ramp)
     second = first + rise_ramp + settle
     end = second + fall_ramp + settle
     return Probe(
@@ -774,16 +790,21 @@ def through_delay_probe(timeline, launch, enable, outputs, transition, load, thr
     )
 
 
-def clear_delay_probe(timeline, transition, load, thresholds, vdd, clock_high=False):
-    """A clocked 1 on Q, then RESET_B falls with D high and CLK low (or high again): Q falls."""
+def clear_delay_probe(timeline, transition, load, thresholds, vdd, lead, clock_high=False):
+    """A clocked 1 on Q, then RESET_B falls with D high and CLK low (or high again): Q falls.
+
+    CLK's last edge ends at least LEAD ahead of RESET_B's delay-threshold crossing.
+    """
     fast = thresholds.ramp(FAST_TRANSITION, True)
     fall_ramp = thresholds.ramp(transition, False)
     settle = _settle(load)
-    first = max(timeline.first_free, timeline.pre_rise + fast + settle)
-    end = first + fall_ramp + settle
     clock_edges = [(timeline.pre_rise, fast, vdd), (timeline.pre_fall, fast, 0.0)]
     if clock_high:
         clock_edges.append((timeline.old_value_edge, fast, vdd))
+    clock_settled = clock_edges[-1][0] + fast
+    first = max(timeline.first_free, timeline.pre_rise + fast + settle,
+                clock_settled + lead - crossing_fraction(thresholds, False) * fall_ramp)
+    end = first + fall_ramp + settle
     return Probe(
         sources={"CLK": _source(0.0, clock_edges), "D": [(0.0, vdd), (end, vdd)],
                  "RESET_B": _source(vdd, [(first, fall_ramp, 0.0)])},
@@ -794,37 +815,41 @@ def clear_delay_probe(timeline, transition, load, thresholds, vdd, clock_high=Fa
     )
 
 
-def delay_probes(spec, arc, transition, load, thresholds, vdd):
+def delay_probes(spec, arc, transition, load, thresholds, vdd, lead):
     """The probes of one point of ARC, one per side state, as (side state, probe) pairs.
 
     Each probe carries the measured edges of ARC's related pin in marks["edges"], with the way each output
-    moves. The written table is the slowest side state's, table by table.
+    moves, and every other pin settles at least LEAD ahead of them. The written table is the slowest side
+    state's, table by table.
     """
     if spec.kind == "flop_both_outputs":
-        return [(None, flop_delay_probe(transition, load, thresholds, vdd))]
+        return [(None, flop_delay_probe(transition, load, thresholds, vdd, lead))]
     if spec.kind == "flop_reset" and arc.timing_type == "rising_edge":
-        probe = edge_delay_probe(FLOP, "CLK", "D", {"Q": True}, transition, load, thresholds, vdd)
+        probe = edge_delay_probe(FLOP, "CLK", "D", {"Q": True}, transition, load, thresholds, vdd, lead)
         return [(None, _held(spec, probe, vdd))]
     if spec.kind == "flop_reset" and arc.timing_type == "clear":
         # with CLK high the output edge is faster at slow RESET_B ramps, with CLK low slower
-        return [(f"CLK={int(high)}", clear_delay_probe(RESET, transition, load, thresholds, vdd, clock_high=high))
+        return [(f"CLK={int(high)}", clear_delay_probe(RESET, transition, load, thresholds, vdd, lead,
+                                                      clock_high=high))
                 for high in (False, True)]
     if spec.kind == "flop_scan":
         # D moves with SCE low and SCD moves with SCE high, the other data pin at either level
         states = [("D", {"SCE": 0, "SCD": level}) for level in (0, 1)]
         states += [("SCD", {"SCE": 1, "D": level}) for level in (0, 1)]
         return [(_shown(levels), _steady(edge_delay_probe(FLOP, "CLK", data, {"Q": True}, transition, load,
-                                                          thresholds, vdd), levels, vdd))
+                                                          thresholds, vdd, lead), levels, vdd))
                 for data, levels in states]
     if spec.kind == "flop_enable":
         # with DE low the clock edge leaves Q alone, so DE high is the only side state with an output edge
-        probe = edge_delay_probe(FLOP, "CLK", "D", {"Q": True}, transition, load, thresholds, vdd)
+        probe = edge_delay_probe(FLOP, "CLK", "D", {"Q": True}, transition, load, thresholds, vdd, lead)
         return [("DE=1", _steady(probe, {"DE": 1}, vdd))]
     if spec.kind == "latch_high" and arc.timing_type == "rising_edge":
-        return [(None, edge_delay_probe(LATCH, "GATE", "D", {"Q": True}, transition, load, thresholds, vdd))]
+        return [(None, edge_delay_probe(LATCH, "GATE", "D", {"Q": True}, transition, load, thresholds, vdd,
+                                        lead))]
     if spec.kind == "latch_high" and arc.timing_type == "combinational":
-        return [(None, through_delay_probe(LATCH, "D", "GATE", arc.outputs, transition, load, thresholds, vdd))]
+        return [(None, through_delay_probe(LATCH, "D", "GATE", arc.outputs, transition, load, thresholds, vdd,
+                                           lead))]
     if spec.kind == "clock_gate" and arc.timing_type == "combinational":
         return [(None, through_delay_probe(CLOCK_GATE, "CLK", "GATE", arc.outputs, transition, load, thresholds,
-                                           vdd))]
+                                           vdd, lead))]
     raise KeyError(f"{spec.name}: no delay probe for {arc.related_pin} {arc.timing_type}")

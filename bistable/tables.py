@@ -251,7 +251,8 @@ def measure_delay_points(runner, arc, pairs):
     """
     header = runner.header
     vdd = runner.config.corner.vdd
-    sided = [arcs.delay_probes(runner.spec, arc, transition, load, header.thresholds, vdd)
+    lead = arcs.delay_lead(runner.config.search.window)
+    sided = [arcs.delay_probes(runner.spec, arc, transition, load, header.thresholds, vdd, lead)
              for transition, load in pairs]
     probes = [probe for states in sided for _, probe in states]
     labels = {}

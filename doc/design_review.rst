@@ -243,6 +243,46 @@ The Corners and Cache sections of the plan and its changed Verification and Budg
      - The method digest is taken over the syntax trees, without docstrings, of the modules that solve a point and of every package module that they import, followed transitively (``provenance.method_modules``). Python's major and minor version is the provenance field ``python``, because the form of a syntax tree differs between versions.
      - ``tests/test_tie.py``: ``test_interpolate_edit_makes_the_release_stale`` (one operator of ``interpolate.py`` changed in a copy of the package), ``test_comment_and_docstring_edits_keep_the_release_current`` and ``test_other_python_makes_the_release_stale``. ``tests/test_provenance.py`` checks on a small package that comment, docstring and layout edits keep the digest, that a changed constant, operator, name or lazily imported module changes it, and that a module that does not parse fails with its name.
 
+Review of the probe costs and the drift screen
+----------------------------------------------
+
+The changed Search, Simulation, Drift and Budgets parts of the plan were reviewed by replaying the project's search on the sample points of the tt baseline and by single ngspice probes side by side. Finding 34 came from a separately written testbench of one arc. The drift screen and the delay probes' own stop times are not built yet and stand in ``signoff/pending`` (``spec:drift:screen`` and ``spec:probe:delay_stop``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 30 28 30
+
+   * - #
+     - severity
+     - failing case
+     - fix
+     - test or run that covers it
+   * - 30
+     - high
+     - A drift screen around the baseline's band, given the doubled master inverter, which moves dfxbp_1 setup rise at D 1.5 ns, CLK 0.01 ns by 124.6 ps, past eight doublings of a 0.3 ps band, so the check raises "no bracket formed".
+     - An entry that fails the screen is solved by the sample's own cold search with the same window. Not built, because the screen is not built.
+     - None yet. Today every entry is solved cold, and the inverter fault in ``signoff/ci.toml`` is caught that way.
+   * - 31
+     - medium
+     - A budget of 20 probes a cold sample point, where a replay of the search on the 184 sample points gives 25.4.
+     - The cold point stays at about 25 probes, and a lever is taken only where a run over the whole sample shows a saving of two probes a point or more. No lever has been taken.
+     - The CI sample runs in ``doc/results.rst`` (23.6 to 27.0 probes a point). A profile of a cold point per cell kind was not made.
+   * - 32
+     - medium
+     - A delay probe priced at 2.5 times a constraint probe, with entries held to 0.2 ps, where a 2.5 ps step already errs by 0.21 ps and a delay probe at the lightest point costs 3.5 times a constraint probe.
+     - The 2 ps step stays. Stop times and settles from the point's own output edge, and the cost ratio reported by every run, are not built.
+     - The step errors in the measurements before the first issue. The rest stands in ``signoff/pending`` as ``spec:probe:delay_stop``.
+   * - 33
+     - low
+     - An unchanged drift check after ``make ci-library`` is answered by the warm probe cache, so its cost says nothing of the probes.
+     - Every drift cost is measured with the results store and the probe cache unused.
+     - The whole drift check in ``doc/results.rst`` (Drift), run at commit 7685bce, before the probe cache existed.
+   * - 34
+     - high
+     - edfxtp_1 CLK-to-Q fall at 0.01 ns, 0.5 fF: D 0.3 ns ahead, inside setup, gave 380.6 ps against 325.4 ps.
+     - Every unmeasured pin settles a full window (1.2 ns) ahead of each measured edge.
+     - ``tests/test_delay_probes.py``, and the rebuild in ``doc/results.rst``.
+
 Bad inputs
 ----------
 

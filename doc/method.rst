@@ -173,6 +173,8 @@ Delays and capacitance
 
 A delay probe has two measured edges of the arc's related pin. For a flop's CLK (and the latch's GATE) both are rising, and D moves between them, so Q rises and Q_N falls on the first and the reverse on the second. For a combinational arc (the latch's D to Q with GATE held open, the clock gate's CLK to GCLK with GATE held high) the related pin rises and then falls, and the output follows it. The clear arc of the reset flop (RESET_B to Q) has one measured edge: a CLK pulse clocks a 1 into Q with D high, and RESET_B falls with the table's transition, so only cell_fall and fall_transition are written. It is measured with CLK low and with CLK high again (from 0.7 ns), and each table takes the larger of the two at every point, so a delay and its slew can come from different side states. With CLK high the output edge stays sharp at slow RESET_B ramps (63 ps at 1.5 ns and 0.5 fF against 83 ps with CLK low), while the delays differ by less than 4 %. The CLK-to-Q arc of the scan flop is measured in four side states, with D moving and SCE low (SCD low or high) and with SCD moving and SCE high (D low or high), and each table takes the largest. The enable flop's CLK-to-Q is measured with DE high, because with DE low the clock edge leaves Q alone. Before each edge the outputs must sit within G of their old rails, so a load too heavy for the preconditioning edge to settle is an error. Both outputs carry the table's load. Output slews of a few tens of picoseconds need a finer largest time step than the constraint searches, so delay and capacitance decks use ``delay_tmax_ps`` (2 ps) where constraint decks use ``tmax_ps`` (10 ps).
 
+Every pin other than the measured one settles at least a full search window ahead of each measured edge's delay-threshold crossing, because a data edge inside the cell's setup region pushes the output out and the table would then hold a pushout. The lead is the far end of ``window_ps`` (1.2 ns), from ``arcs.delay_lead``. In a flop or latch probe, D rises at 0.5 ns (0.6 ns for the latch) and the first measured edge crosses 1.2 ns after D's ramp has ended or later. D falls 0.1 ns after the first measured clock pulse has ended, and the second clock ramp starts once D's fall has ended, crossing 1.2 ns after it or later, so at transitions of about 1.2 ns and more the ramp's own half sets the gap. The clear arc's last CLK edge keeps the same lead before RESET_B crosses, and the held pins of a combinational arc hold their level from the start. ``tests/test_delay_probes.py`` checks the lead of every unmeasured edge of every probe kind, and simulates each kind at 0.01 ns and 0.5 fF with its data and side edges two windows ahead and again with them one window ahead. The largest move was 0.037 ps (dlxtp_1 GATE to Q fall), within the test's limit of 0.05 ps. Moving the preconditioning pulse and the first measured edge a further window away as well moves dfxbp_1's CLK-to-Q rise by 0.15 ps, which stands in ``signoff/pending`` (``spec:probe:delay_settle``).
+
 Pin capacitance is the charge drawn from the pin's source over each edge, divided by the supply, with the other inputs held at each side state by their own sources and the largest kept. The side states of a pin are the probes of one chunk. Delay probes run in chunks too. Each edge's charge is integrated over 4 ns after its ramp, and the current left at the end, flowing on for 1 ns, may carry at most 0.1 % of that charge. The GATE pin of dlclkp_2 with CLK low still drew 7.8 nA 1 ns after its falling edge and 1.5 nA 3 ns after, through an internal stack node that settles slowly, which failed that test with the earlier 1 ns window.
 
 ngspice 45 aborted a CLK-to-GCLK delay probe of dlclkp_2 (transition 1.5 ns, 0.5 fF) with "Timestep too small" at the end of CLK's 2.5 ns falling ramp, with ``delay_tmax_ps`` at 2 ps. The ramp lasts exactly 1250 steps of 2 ps, and after a quiet stretch of steps of exactly tmax the time lands a few 1e-24 s short of the breakpoint. Moving the end of the same ramp in 1 ps steps from 7.280 to 7.340 ns, 17 of 61 probes aborted, none with tmax at 1, 2.5 or 10 ps, and none once the breakpoint moved by 1 fs. The probe decks therefore move a breakpoint that lies a whole number of tmax steps after the previous breakpoint of the probe 1 fs later (``batch.stated_sources``), and the own-probe check expects the moved times.

@@ -233,14 +233,15 @@ def test_constraint_edges_start_after_the_first_free_time(setting):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_delay_edges_start_after_the_first_free_time(setting, cell):
-    _, header, _ = setting
+    run, header, _ = setting
+    lead = arcs.delay_lead(run.search.window)
     spec = arcs.cell_spec(cell)
     found = {}
     for arc in spec.delay_arcs:
         timeline = timeline_of(spec, arc.timing_type)
         for transition in (0.01e-9, 1.5e-9):
             for load in (0.5e-15, 300e-15):
-                for side, probe in arcs.delay_probes(spec, arc, transition, load, header.thresholds, VDD):
+                for side, probe in arcs.delay_probes(spec, arc, transition, load, header.thresholds, VDD, lead):
                     early = early_edges(probe, timeline)
                     early += [(pin, after) for after, pin, _, _ in probe.marks["edges"]
                               if after < timeline.first_free]

@@ -300,7 +300,8 @@ def test_slow_clock_gate_delay_probe_runs_through(tmp_path, monkeypatch):
     netlist = ROOT / "build" / "netlists" / f"{CLOCK_GATE}.spice"
     assert netlist.is_file(), f"{netlist} does not exist; run `bistable netlist` first"
     step = run.options.delay_tmax
-    (_, probe), = arcs.delay_probes(spec, arc, 1.5e-9, 0.5e-15, header.thresholds, run.corner.vdd)
+    (_, probe), = arcs.delay_probes(spec, arc, 1.5e-9, 0.5e-15, header.thresholds, run.corner.vdd,
+                                  arcs.delay_lead(run.search.window))
 
     # check that this probe's CLK fall ramp ends a whole number of delay steps after it starts
     stated = batch.stated_sources({pin: probe.sources[pin] for pin in spec.inputs}, step)

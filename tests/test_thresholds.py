@@ -68,6 +68,7 @@ def test_missing_header(tmp_path):
 # Edge placement of the latch and clock gate probes against a hand calculation
 
 NS = 1e-9
+LEAD = 1.2 * NS
 HALF = 0.9
 
 
@@ -89,7 +90,7 @@ def derate_thresholds():
 def test_through_probe_edges(cell, launch, enable, output):
     spec = arcs.cell_spec(cell)
     arc = next(arc for arc in spec.delay_arcs if arc.timing_type == "combinational")
-    (_, probe), = arcs.delay_probes(spec, arc, 0.2 * NS, 2e-15, derate_thresholds(), 1.8)
+    (_, probe), = arcs.delay_probes(spec, arc, 0.2 * NS, 2e-15, derate_thresholds(), 1.8, LEAD)
 
     # a 0.2 ns transition is a 0.25 ns ramp (0.2 x 0.5 / 0.4), so the 50 % crossing lies 0.125 ns in, and the
     # second edge follows the end of the first after 0.8 ns + 30 ps per fF
@@ -118,7 +119,7 @@ def test_through_probe_edges(cell, launch, enable, output):
 def test_latch_gate_edge_probe(load_ff, first_ns):
     spec = arcs.cell_spec("sky130_fd_sc_hd__dlxtp_1")
     arc = next(arc for arc in spec.delay_arcs if arc.timing_type == "rising_edge")
-    (_, probe), = arcs.delay_probes(spec, arc, 0.2 * NS, load_ff * 1e-15, derate_thresholds(), 1.8)
+    (_, probe), = arcs.delay_probes(spec, arc, 0.2 * NS, load_ff * 1e-15, derate_thresholds(), 1.8, LEAD)
 
     # the first edge waits for the preconditioning pulse (0.05 ns + a 0.0125 ns ramp) to settle through the
     # load, 0.8 ns + 30 ps per fF, which passes 2.0 ns at 37.917 fF
@@ -126,7 +127,9 @@ def test_latch_gate_edge_probe(load_ff, first_ns):
     first = first_ns * NS
     first_end = first + 0.25 * NS + settle
     data_fall = first_end + 0.0125 * NS + 0.1 * NS
-    second = data_fall + 0.0125 * NS + 0.3 * NS
+
+    # GATE's second ramp starts once D's fall has ended and crosses 1.2 ns after it
+    second = data_fall + 0.0125 * NS + LEAD - 0.125 * NS
     gate = crossings_of(probe.sources["GATE"])
     print(f"{load_ff} fF: GATE crosses at {[(round(t / NS, 6), rising) for t, rising in gate]} ns")
     wanted = [(0.05 * NS + 0.00625 * NS, True), (0.45 * NS + 0.00625 * NS, False), (first + 0.125 * NS, True),
@@ -231,7 +234,7 @@ def test_reset_flop_refuses_a_falling_reset_constraint():
 def test_reset_flop_clear_probe_edges(clock_high):
     spec = arcs.cell_spec("sky130_fd_sc_hd__dfrtp_4")
     arc = next(arc for arc in spec.delay_arcs if arc.timing_type == "clear")
-    probes = dict(arcs.delay_probes(spec, arc, 0.4 * NS, 2e-15, derate_thresholds(), 1.8))
+    probes = dict(arcs.delay_probes(spec, arc, 0.4 * NS, 2e-15, derate_thresholds(), 1.8, LEAD))
     assert sorted(probes) == ["CLK=0", "CLK=1"]
     probe = probes[f"CLK={int(clock_high)}"]
 
