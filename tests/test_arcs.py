@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from bistable import arcs, batch, config, thresholds
-from bistable.crossings import Hold, Levels, Transition, judge
+from bistable import arcs, batch
+from bistable.crossings import Hold, Transition, judge
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build" / "netlists"
@@ -24,12 +24,8 @@ VDD = 1.8
 
 
 @pytest.fixture(scope="module")
-def setting():
-    run = config.load(ROOT / "configs" / "sky130hd_tt.toml")
-    header = thresholds.read_header(run.corner.liberty_header)
-    levels = Levels.from_thresholds(header.thresholds, run.corner.vdd, run.criteria.pushout_pct,
-                                    run.criteria.glitch_pct)
-    return run, header, levels
+def setting(tt_setting):
+    return tt_setting
 
 
 def netlist_of(cell):

@@ -6,8 +6,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from bistable import arcs, batch, config, liberty, netlist as netlist_module, tables, thresholds
-from bistable.crossings import Levels, first_crossing
+from bistable import arcs, batch, liberty, netlist as netlist_module, tables
+from bistable.crossings import first_crossing
 from bistable.pool import Pool
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -33,12 +33,8 @@ STILL = 0.05e-12
 
 
 @pytest.fixture(scope="module")
-def setting():
-    run = config.load(ROOT / "configs" / "sky130hd_tt.toml")
-    header = thresholds.read_header(run.corner.liberty_header)
-    levels = Levels.from_thresholds(header.thresholds, run.corner.vdd, run.criteria.pushout_pct,
-                                    run.criteria.glitch_pct)
-    return run, header, levels
+def setting(tt_setting):
+    return tt_setting
 
 
 def arc_of(spec, related_pin):
