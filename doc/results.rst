@@ -663,6 +663,115 @@ The other commands were each run twice with the code of this change on 2 cores (
 
 ``bistable bench`` and ``bistable refine`` were not run through the cache in this change.
 
+Delay probes
+------------
+
+Both libraries were rebuilt for the delay probes of ``doc/method.rst`` (Delays and capacitance), whose unmeasured pins settle a full search window ahead of each measured edge, at the code of commit 6e502ae. ``make library WORKERS=7`` ran on an empty cache in 37 min 19 s, while the delay grid study below used 2 more cores for its first 11 minutes. Each cell took the same constraint points and probes as in the release run of the Library section, and every constraint table, index value and pin figure is the same as printed. ``bistable tie`` passed, with the provenance hash ``13945ff4152ab84d208f0d5aacc836c4e2b95a1184939765cdd81c68bffd8df6``, and the drift baseline was recorded again from the CI library of the same run. 24 of the 34 delay tables moved. The two libraries were compared entry by entry with ``liberty.read_written`` by a script written for this comparison, which is not committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - entries moved
+     - largest move (ps)
+     - at transition, load
+   * - edfxtp_1 CLK to Q cell_fall
+     - 49 of 49
+     - -57.20 (716.85 to 659.65)
+     - 0.01 ns, 64.7 fF
+   * - edfxtp_1 CLK to Q fall_transition
+     - 49 of 49
+     - -0.84 (54.76 to 53.92)
+     - 0.01 ns, 0.5 fF
+   * - sdfxtp_1 CLK to Q cell_fall
+     - 49 of 49
+     - +2.69 (835.18 to 837.87)
+     - 0.0531 ns, 163 fF
+   * - dfrtp_4 CLK to Q cell_fall
+     - 49 of 49
+     - +1.39 (578.22 to 579.61)
+     - 0.01 ns, 53.4 fF
+   * - dfxbp_1 CLK to Q cell_fall
+     - 49 of 49
+     - +1.22 (833.65 to 834.87)
+     - 0.01 ns, 159 fF
+   * - dlxtp_1 GATE to Q cell_fall
+     - 49 of 49
+     - +0.82 (785.58 to 786.41)
+     - 0.01 ns, 160 fF
+   * - dfxbp_1 CLK to Q_N cell_rise
+     - 49 of 49
+     - +0.63 (1529.81 to 1530.44)
+     - 0.01 ns, 159 fF
+   * - the other 17 tables that moved
+     - 5 to 49
+     - 0.08 at most
+     -
+
+The GATE-to-Q rise tables of dlxtp_1 did not move, because the latch's first measured edge already came 1.4 ns after D's edge. Nor did the tables of dlxtp_1 D to Q and dlclkp_2 CLK to GCLK, whose held pins keep one level from time zero, 2.0 ns ahead of the first measured edge. Only edfxtp_1 held a pushout. Its written CLK-to-Q fall at 0.5 fF now grows with the clock transition (324.59, 329.42, 340.35 and 364.98 ps at 0.01, 0.023, 0.053 and 0.122 ns), and ``tests/test_delay_probes.py::test_enable_flop_clk_to_q_fall_against_a_data_edge_far_ahead`` gives 325.35 ps and a fall transition of 53.94 ps at 0.01 ns and 0.5 fF with D 2.5 ns ahead of the clock, 0.76 and 0.02 ps from the written 324.59 and 53.92 ps (bounds 16.27 and 2.70 ps). The same test on the release library of commit da16ce7 found 380.60 ps written, 55.25 ps over.
+
+The other moves come from the longer time between the first measured edge and the second, not from D. Scripts written for this study, not committed, ran the probes of the code of commit 6e502ae with the lead changed. At sdfxtp_1's largest move (0.0531 ns, 163 fF) the whole probe gave a cell_fall of 836.82, 837.87 and 838.07 ps with leads of 0.3, 1.2 and 2.4 ns, the slowest of the four side states each time, while moving D alone from two windows ahead to one changed it by 0.005 ps. At such loads Q is still settling towards its rail from the first edge when the second comes, because each edge waits only 0.8 ns and 30 ps per fF (``spec:probe:delay_stop`` in ``signoff/pending``). At 0.01 ns and 0.5 fF, moving every data and side edge from two windows ahead to one moved each probe kind's figures by at most the amounts below (``tests/test_delay_probes.py``, run before commit 6e502ae with its code), and the whole dfxbp_1 probe at one window against two moved CLK-to-Q rise by 0.152 ps and Q_N fall by 0.158 ps (``spec:probe:delay_settle``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - probe kind
+     - largest move (ps)
+   * - dfxbp_1 CLK to Q and Q_N
+     - 0.0136
+   * - dlxtp_1 GATE to Q
+     - 0.0366
+   * - dlxtp_1 D to Q, dlclkp_2 CLK to GCLK (the measured edges a window later)
+     - 0.0000
+   * - dfrtp_4 CLK to Q
+     - 0.0033
+   * - dfrtp_4 RESET_B to Q, CLK low and high
+     - 0.0317
+   * - sdfxtp_1 CLK to Q, four side states
+     - 0.0091
+   * - edfxtp_1 CLK to Q
+     - 0.0156
+
+The delay grids were studied again with the new probes, from the committed grids, on every arc whose probe changed (``bistable refine configs/sky130hd_tt.toml --classes rising_edge clear --workers 2 --cache DIR`` with DIR empty, at the code of commit 6e502ae, 11 min 20 s). Every arc passed in its first pass, so no grid changed. The shares of the bound (transition axis, load axis, cell centres) are 0.30, 0.12, 0.31 for dfxbp_1, 0.32, 0.09, 0.33 for dlxtp_1, 0.26, 0.25, 0.31 for dfrtp_4 rising_edge, 0.29, 0.38, 0.37 for its clear arc, 0.32, 0.09, 0.32 for sdfxtp_1 and 0.30, 0.37, 0.37 for edfxtp_1, the figures of the Grids section but for dfrtp_4 rising_edge's load axis (0.26 there). The combinational arcs were not studied again, because their probes did not change.
+
+The longer probes cost little. Each cell's whole committed delay grid was simulated with the delay probes of commit da16ce7 and with those of commit 6e502ae, one worker each, the eight runs side by side in two batches on cores of their own while the first 2-core CI run below used two others:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - delay probes
+     - ngspice CPU-s, da16ce7
+     - ngspice CPU-s, 6e502ae
+     - ratio
+   * - dfxbp_1
+     - 49
+     - 26.0
+     - 29.2
+     - 1.12
+   * - dfrtp_4 (CLK to Q and two side states of the clear arc)
+     - 211
+     - 160.8
+     - 162.4
+     - 1.01
+   * - sdfxtp_1 (four side states)
+     - 196
+     - 118.1
+     - 128.5
+     - 1.09
+   * - edfxtp_1
+     - 49
+     - 37.1
+     - 39.4
+     - 1.06
+   * - the four cells
+     - 505
+     - 342.0
+     - 359.5
+     - 1.05
+
+A flop probe at 0.01 ns grew by 1.1 ns at light loads and by 0.9 ns at heavy ones, whose first edge waits for the preconditioning pulse to settle anyway, and one at 1.5 ns became 0.3 ns shorter, because its second clock ramp now starts where D's fall ends and its own half crosses past the lead.
+
 Drift
 -----
 
@@ -828,6 +937,7 @@ CI with the drift bench
    :header-rows: 1
 
    * - step
+     - commit 6e502ae (s)
      - commit aae89ce (s)
      - commit 8cb751b (s)
      - commit e719ff7 (s)
@@ -835,6 +945,7 @@ CI with the drift bench
      - commit 750c72a (s)
      - commit bd54dc5 (s), before the drift bench
    * - installs, netlist extraction, ``bistable liberty``
+     - 21
      - 27
      - 24
      - 39
@@ -842,6 +953,7 @@ CI with the drift bench
      - 38
      - 28
    * - ``bistable characterise configs/ci.toml``
+     - 574
      - 847
      - 746
      - 1,346
@@ -849,6 +961,7 @@ CI with the drift bench
      - 1,178
      - 880
    * - ``pytest``
+     - 428
      - 692
      - 599
      - 1,008
@@ -856,6 +969,7 @@ CI with the drift bench
      - 944
      - 578
    * - ``signoff run signoff/ci.toml`` (its four faults)
+     - 82 (60, five faults)
      - 101 (74, five faults)
      - 129 (94)
      - 165 (109)
@@ -863,6 +977,7 @@ CI with the drift bench
      - 158 (108)
      - 97
    * - ``signoff run signoff/bistable.toml``
+     - 21
      - 24
      - 24
      - 43
@@ -870,6 +985,7 @@ CI with the drift bench
      - 44
      - 30
    * - ``bistable drift configs/ci.toml --store-only``
+     - 1
      - 2
      - 2
      - 2
@@ -877,6 +993,7 @@ CI with the drift bench
      - 2
      -
    * - ``bistable unseen``
+     - 140
      - 177
      - 173
      - 367
@@ -884,6 +1001,7 @@ CI with the drift bench
      - 340
      - 210
    * - ``bistable crosscheck``
+     - 45
      - 66
      - 104
      - 139
@@ -891,6 +1009,7 @@ CI with the drift bench
      - 128
      - 85
    * - ``bistable paths``
+     - 91
      - 129
      - 105
      - 206
@@ -899,12 +1018,14 @@ CI with the drift bench
      - 138
    * - other gates
      - 4
+     - 4
      - 7
      - 9
      - 7
      - 9
      - 6
    * - all
+     - 1,407 (23.5 min)
      - 2,069 (34.5 min)
      - 1,913 (31.9 min)
      - 3,324 (55.4 min)
@@ -915,5 +1036,7 @@ CI with the drift bench
 The run of commit 8cb751b, after the repairs of issue 21 and the rebuild for the new provenance, was made the same way and ended with exit 0 in 1,913 s (31.9 min), with 1,191 tests passing and one listed expected failure, SIGNOFF PASS on both configurations with the four faults caught, and no drift. Its characterise figure is the sum of the six cells' wall times, and the installs figure is what remains of the whole. It was made on a quieter day than the three runs before it, with the same CI sample (5,336 probes), so the budget row stays at their slower figures.
 
 The run of commit aae89ce, with the probe cache, its tests and its planted fault, ended with exit 0 in 2,069 s (34.5 min), with 1,232 tests passing and one listed expected failure, SIGNOFF PASS on both configurations with the five faults caught, and no drift. It was made the same way while the runs of the probe cache measurements kept 4 of the other 6 cores busy. Its CI sample was simulated afresh (0 hits, 5,370 misses), and ``unseen`` (1,670 misses) and ``crosscheck`` (12 misses) found nothing that the sample had written.
+
+The run of commit 6e502ae, with the delay probes and the rebuilt libraries of Delay probes, ended with exit 0 in 1,407 s (23.5 min), with 1,254 tests passing and two listed expected failures, SIGNOFF PASS on both configurations with 122 of 122 arcs items each and the five faults caught, and no drift. It was made the same way while the cost runs of Delay probes kept two to four of the other 6 cores busy for most of its first 7 minutes. Its CI sample took 5,336 constraint and delay probes, as before. The constraint tables and pin figures did not change, and the kit median (12.87 %), the worst unseen point (1.69 ps against 2.86 ps) and the 24 mapped registers are those of the Gates section. The timed paths, whose arrivals take the delay tables, gave flop to flop worst 0.93 %, flop to latch 2.36 %, gated clock 1.22 %, reset release 3.83 % (recovery offset) and scan shift 1.04 % (hold offset rise).
 
 The three runs of commits e719ff7, 72304d6 and 750c72a are over the 45-minute budget, which stands in ``signoff/pending`` (``spec:budget:ci_2core``). The steps that the drift bench did not touch took 1.3 to 1.7 times as long as in the run of commit bd54dc5 (the CI sample 1,178 to 1,448 s against 880 s with the same probes), so on this day the CI without the drift bench would have taken about 2,860 to 2,880 s, over the budget too. The drift bench adds its tests (``tests/test_drift.py`` 24 s and ``tests/test_drift_changes.py`` 99 s on the same 2 cores, measured alone after the runs), its two faults in the CI sign-off and the 2 s gate, about 190 s in all. Commit e719ff7 ran the change kinds one after another, and commit 72304d6 runs them side by side.
