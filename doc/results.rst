@@ -1039,6 +1039,6 @@ The run of commit aae89ce, with the probe cache, its tests and its planted fault
 
 The run of commit 6e502ae, with the delay probes and the rebuilt libraries of Delay probes, ended with exit 0 in 1,407 s (23.5 min), with 1,254 tests passing and two listed expected failures, SIGNOFF PASS on both configurations with 122 of 122 arcs items each and the five faults caught, and no drift. It was made the same way while the cost runs of Delay probes kept two to four of the other 6 cores busy for most of its first 7 minutes. Its CI sample took 5,336 constraint and delay probes, as before. The constraint tables and pin figures did not change, and the kit median (12.87 %), the worst unseen point (1.69 ps against 2.86 ps) and the 24 mapped registers are those of the Gates section. The timed paths, whose arrivals take the delay tables, gave flop to flop worst 0.93 %, flop to latch 2.36 %, gated clock 1.22 %, reset release 3.83 % (recovery offset) and scan shift 1.04 % (hold offset rise).
 
-A second run, at commit 2c07036, which differs from 6e502ae in a shared test fixture and in documents alone, was made the same way with the other 6 cores idle. It ended with exit 0 in 1,415 s (23.6 min), the slower of the two: installs 17 s, CI sample 556 s, pytest 446 s, the CI sign-off 80 s (faults 59 s), the release sign-off 19 s, unseen 153 s, cross-check 49 s, paths 89 s and the other gates 7 s, with the same tests, sign-off results and path figures.
+A second run, at commit 2c07036, which differs from 6e502ae in a shared test fixture and in documents alone, was made the same way with the other 6 cores idle. It ended with exit 0 in 1,415 s (23.6 min), the slower of the two: installs 17 s, CI sample 556 s, pytest 446 s, the CI sign-off 80 s (faults 59 s), the release sign-off 19 s, unseen 153 s, cross-check 49 s, paths 89 s and the drift check and the other gates 6 s, with the same tests, sign-off results and path figures.
 
 The three runs of commits e719ff7, 72304d6 and 750c72a are over the 45-minute budget, which stands in ``signoff/pending`` (``spec:budget:ci_2core``). The steps that the drift bench did not touch took 1.3 to 1.7 times as long as in the run of commit bd54dc5 (the CI sample 1,178 to 1,448 s against 880 s with the same probes), so on this day the CI without the drift bench would have taken about 2,860 to 2,880 s, over the budget too. The drift bench adds its tests (``tests/test_drift.py`` 24 s and ``tests/test_drift_changes.py`` 99 s on the same 2 cores, measured alone after the runs), its two faults in the CI sign-off and the 2 s gate, about 190 s in all. Commit e719ff7 ran the change kinds one after another, and commit 72304d6 runs them side by side.
