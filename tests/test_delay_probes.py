@@ -102,8 +102,7 @@ def delayed(probe, lead):
 
 def simulated_figures(run, header, levels, spec, arc, probes, folder):
     """Delay and transition figures of each probe on its own, through the characterisation's own measurement."""
-    netlist = NETLISTS / f"{spec.name}.spice"
-    assert netlist.is_file(), f"{netlist} does not exist; run `bistable netlist` first"
+    netlist = netlist_module.extracted(NETLISTS, spec.name)
     queue = iter([[(None, probe)] for probe in probes])
     with pytest.MonkeyPatch.context() as patch, Pool(2, folder) as pool:
         patch.setattr(arcs, "delay_probes", lambda *arguments: next(queue))
@@ -250,7 +249,7 @@ def release_entry(key, transition_ns, load_pf):
 
 @pytest.mark.ngspice
 def test_enable_flop_clk_to_q_fall_against_a_data_edge_far_ahead(setting, tmp_path):
-    run, header, levels = setting
+    run, header, _ = setting
     spec = arcs.cell_spec(ENABLE)
     vdd = run.corner.vdd
     thresholds_ = header.thresholds
