@@ -314,3 +314,42 @@ def test_run_with_an_order_unsolved_fails(scan_enable_run, monkeypatch, tmp_path
         unseen.run(run, SCAN_ENABLE, work_dir=tmp_path / "work", report_path=tmp_path / "unseen.txt",
                    log=lambda text: None)
     assert not (tmp_path / "unseen.txt").exists()
+
+
+# sdfxtp_1 SCD hold fall, whose when "SCE" names no level of D, so the table must hold at either level
+
+ROOT = Path(__file__).resolve().parent.parent
+RELEASE_LIB = ROOT / "doc" / "samples" / "bistable_tt.lib"
+NETLISTS = ROOT / "build" / "netlists"
+DATA_LEVELS = tuple(arcs.Side(f"SCE=1 D={level}", (("SCE", 1), ("D", level))) for level in (0, 1))
+
+
+@pytest.mark.xfail(strict=True, reason="spec:constraint:sdfxtp_1_scd_hold, the SCD tables are solved with D at "
+                                       "SCD's old level only")
+@pytest.mark.parametrize("constrained, related", [(0.07125, 0.040625), (0.378, 0.625)])
+def test_scan_data_hold_fall_at_both_levels_of_d(tt_setting, tmp_path, constrained, related):
+    import dataclasses
+
+    from bistable import tables
+    from bistable.netlist import extracted
+    from bistable.pool import Pool
+
+    run, header, levels = tt_setting
+    criterion = run.criteria.table
+    spec = arcs.cell_spec(SCAN)
+    arc = dataclasses.replace(arc_of(SCAN, "SCD", "hold_rising"), sides=DATA_LEVELS)
+    written, _ = liberty.read_written(RELEASE_LIB)
+    entry = liberty.written_arc(written, (SCAN, "SCD", "CLK", "hold_rising", "SCE", "fall_constraint"))
+    planned, by_side = searches([(arc, False, "fall_constraint", entry, constrained, related)],
+                                run.criteria.constraint_load, criterion)[0]
+
+    # solve both levels of D with the project's bisection, and judge the larger against the written table
+    print(f"solve SCD hold fall at {constrained}/{related} ns with D low and with D high")
+    with Pool(2, tmp_path / "work") as pool:
+        runner = tables.Runner(run, spec, extracted(NETLISTS, SCAN), pool, levels, header, log=lambda *_: None)
+        tables.solve_constraints(runner, list(by_side.values()), lambda *_: None, criteria=(criterion,))
+    row = row_of(SCAN, planned, by_side, criterion)
+    judge_points([row])
+    print(", ".join(f"{label}: {value:.2f} ps" for label, value in row["sides"].items()),
+          f"written {row['table_ps']:.2f} ps, error {row['error_ps']:.2f} ps against {row['bound_ps']:.2f} ps", sep=", ")
+    assert row["ratio"] <= 1.0
