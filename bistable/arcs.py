@@ -245,9 +245,10 @@ def cell_spec(name):
             held={"RESET_B": 1.0},
         )
     if kind == "flop_scan":
-        # the data pin that is not selected sits at the constrained pin's old level
+        # SCD sits at D's old level while D is selected. The SCD tables are solved at both levels of D and
+        # take the larger, because when "SCE" names no level of D and D low pushes SCD hold fall out.
         not_scan = Side("SCE=0", (("SCE", 0), ("SCD", "old")))
-        scan = Side("SCE=1", (("SCE", 1), ("D", "old")))
+        scan = tuple(Side(f"SCE=1 D={level}", (("SCE", 1), ("D", level))) for level in (0, 1))
         orders = (Side("D=0 SCD=1", (("D", 0), ("SCD", 1))), Side("D=1 SCD=0", (("D", 1), ("SCD", 0))))
         return CellSpec(
             name=name,
@@ -270,8 +271,8 @@ def cell_spec(name):
             constraint_arcs=(
                 ConstraintArc("D", "CLK", "setup_rising", "setup_rising", "!SCE", "SCE == 1'b0", sides=(not_scan,)),
                 ConstraintArc("D", "CLK", "hold_rising", "hold_rising", "!SCE", "SCE == 1'b0", sides=(not_scan,)),
-                ConstraintArc("SCD", "CLK", "setup_rising", "SCD_setup_rising", "SCE", "SCE == 1'b1", sides=(scan,)),
-                ConstraintArc("SCD", "CLK", "hold_rising", "SCD_hold_rising", "SCE", "SCE == 1'b1", sides=(scan,)),
+                ConstraintArc("SCD", "CLK", "setup_rising", "SCD_setup_rising", "SCE", "SCE == 1'b1", sides=scan),
+                ConstraintArc("SCD", "CLK", "hold_rising", "SCD_hold_rising", "SCE", "SCE == 1'b1", sides=scan),
                 ConstraintArc("SCE", "CLK", "setup_rising", "SCE_setup_rising", sides=orders),
                 ConstraintArc("SCE", "CLK", "hold_rising", "SCE_hold_rising", sides=orders),
             ),

@@ -211,7 +211,8 @@ def main(argv=None):
     sub = command("crosscheck", cmd_crosscheck, "written setup and hold against a separate ngspice deck")
     sub.add_argument("--lib")
     sub.add_argument("--report", default="build/reports/crosscheck.txt")
-    sub.add_argument("--results", help="results folder of the orders of SCE and DE, the configuration's by default")
+    sub.add_argument("--results",
+                     help="results folder of the side states of SCE, SCD and DE, the configuration's by default")
     sub.add_argument("--orders", help="orders file written beside the library by `make sample`, used instead")
     sub = command("tie", cmd_tie, "committed release library against the checkout and the fresh CI library")
     sub.add_argument("--release", default="doc/samples/bistable_tt.lib")

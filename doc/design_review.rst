@@ -431,7 +431,7 @@ These faults were found while dfrtp_4 was built, by its grid study, by its delay
 Scan and enable flops
 ---------------------
 
-These faults were found while sdfxtp_1 and edfxtp_1 were built, by a first characterisation of both cells on the kit's 3 by 3 grids and by the tests of the new probes.
+These faults were found while sdfxtp_1 and edfxtp_1 were built, by a first characterisation of both cells on the kit's 3 by 3 grids and by the tests of the new probes, and S3 later by a direct bisection against the release library.
 
 .. list-table::
    :header-rows: 1
@@ -452,6 +452,11 @@ These faults were found while sdfxtp_1 and edfxtp_1 were built, by a first chara
      - Both sign-off configurations set ``differs = {side_states = "..."}`` for SCE and DE. With it, signoff's arcs check accepts a delay of any side state and says so in a note, so it no longer checks that the CLK-to-Q tables of sdfxtp_1, measured in four side states, are the slowest.
      - No change to the sign-off configurations, which the specification sets. The project's own ``tables.slowest`` takes the largest value over the side states at every point, and the gap stands in ``signoff/pending`` as a ``tool:`` row.
      - ``tests/test_tables.py`` checks the largest with unequal side states in both orders. In the sign-off run on the release library of commit 05f6b38, signoff's items gave the side states of sdfxtp_1 CLK to Q fall at 163 fF as 823.1 to 823.2 ps against 822.2 ps written.
+   * - S3
+     - high
+     - sdfxtp_1 SCD hold fall at 0.07125/0.040625 ns, D low: -144.4 ps against -161.1 ps written, because SCD was solved with D at its old level only.
+     - Both levels of D are solved, and the larger written.
+     - ``tests/test_unseen.py::test_scan_data_hold_fall_at_both_levels_of_d``
 
 Probe cache
 -----------

@@ -59,7 +59,7 @@ The scan flop (sdfxtp_1) and the enable flop (edfxtp_1) are probed with every in
      - D
    * - sdfxtp_1 SCD
      - SCE
-     - SCE high, D at SCD's old level
+     - SCE high, D low or D high
      - SCD
    * - sdfxtp_1 SCE
      - none
@@ -74,7 +74,7 @@ The scan flop (sdfxtp_1) and the enable flop (edfxtp_1) are probed with every in
      - D high with Q starting low, or D low with Q starting high
      - D where DE is high at the clock edge, else Q's own value
 
-The data pin that is not selected sits where the constrained pin started, so the two inputs of the scan multiplexer differ once the constrained pin moves. D, SCD and edfxtp_1's D are probed as the plain flop's D. The probe builder evaluates the cell's next_state function with the side state and refuses a pin that cannot move Q there (D with SCE high, D with DE low), so the run stops naming the point before any probe is simulated and no value is written for it. SCE is probed in both orders. With D low and SCD high Q follows SCE, and with D high and SCD low it follows SCE inverted, so each order of each table has a real transition of Q at the measured clock edge. The two orders can differ by a factor of 2 or more at one point, and the Results give the measured figures.
+While D is selected, SCD sits where D started, so the two inputs of the scan multiplexer differ once D moves. The ``when`` of the SCD tables (SCE) names no level of D, so a timing tool applies them whatever D is. SCD is therefore probed with D low and with D high, and each written SCD table is the larger of the two at every point. D, SCD and edfxtp_1's D are probed as the plain flop's D. The probe builder evaluates the cell's next_state function with the side state and refuses a pin that cannot move Q there (D with SCE high, D with DE low), so the run stops naming the point before any probe is simulated and no value is written for it. SCE is probed in both orders. With D low and SCD high Q follows SCE, and with D high and SCD low it follows SCE inverted, so each order of each table has a real transition of Q at the measured clock edge. The two orders can differ by a factor of 2 or more at one point, and the Results give the measured figures.
 
 DE is probed in both orders too, with D unequal to Q. Two preconditioning pulses of 0.5 ns (from 0.05 and 1.1 ns) with DE high clock Q to D's side-state level and then, after D moves at 0.6 ns, to the opposite, so the second pulse is a real transition of Q. D returns to its side-state level and DE goes to its old level at 1.8 ns, and the measured edges start at 2.8 ns. Where DE is high at the measured clock edge (setup rise, hold fall), Q must take D within P of the CLK-to-Q reference and keep it. Where DE is low there (setup fall, hold rise), Q must keep its value within G, and the reference delay is that of the second pulse, so the pushout criterion is decided by the glitch limit alone, as for a blocked clock-gate probe. Pulses of 0.3 ns, as the plain flop uses, left edfxtp_1's Q falling back to 1 about 0.5 ns after the second pulse had clocked it low, and D's setup fall at fast edges is about 310 ps, so D moves 0.5 ns before that pulse.
 
@@ -262,7 +262,7 @@ Cross-check
      - Q stays within G of ground from the first of the CLK and RESET_B ramps to the end of the window
    * - sdfxtp_1
      - D, SCD setup_rising, hold_rising
-     - as dfxbp_1, with SCE low and SCD at D's old level for D, and SCE high and D at SCD's old level for SCD
+     - as dfxbp_1, with SCE low and SCD at D's old level for D, and SCE high and D low or high for SCD
    * - sdfxtp_1
      - SCE setup_rising, hold_rising, in the orders D=0 SCD=1 and D=1 SCD=0
      - as dfxbp_1, where Q follows SCE in the first order and SCE inverted in the second
@@ -276,7 +276,7 @@ Cross-check
      - DE setup_rising fall, hold_rising rise, in the orders D=1 and D=0
      - Q keeps the value opposite D within G from the first of the CLK and DE ramps to the end of the window
 
-The timing group of every written table must carry the arc's own ``when`` and ``sdf_cond``. The written SCE and DE tables are the larger of their two orders, which leaves the other order far from tight. Each order is therefore checked at its own value from the results store, the entry's ``sides`` list under the configuration's table criterion, with the margin taken from that value, and the larger of the two stored values must equal the written value as the Liberty prints it. The store is read from the configuration's ``results_dir`` unless ``--results`` names another folder or ``--orders`` names an orders file. CI builds no release results, so it reads ``doc/samples/bistable_tt.orders.json``, which ``make sample`` writes beside the release library from that run's results and which must carry the provenance hash of the library's own record. A store or orders file that lacks ``sides`` for these arcs, or holds other orders or levels, stops the command and names the arc. In the DE instances of edfxtp_1, DE is high while a CLK pulse from 0.1 to 0.5 ns stores D's level and a second from 1.2 to 1.6 ns, with D opposite, stores the other value, so Q makes a real transition before the measured edges. D returns to its level and DE takes its old level at 2.0 ns.
+The timing group of every written table must carry the arc's own ``when`` and ``sdf_cond``. The written SCE and DE tables are the larger of their two orders, and the SCD tables the larger over both levels of D, which leaves the other side state far from tight. Each side state is therefore checked at its own value from the results store, the entry's ``sides`` list under the configuration's table criterion, with the margin taken from that value, and the larger of the two stored values must equal the written value as the Liberty prints it. The store is read from the configuration's ``results_dir`` unless ``--results`` names another folder or ``--orders`` names an orders file. CI builds no release results, so it reads ``doc/samples/bistable_tt.orders.json``, which ``make sample`` writes beside the release library from that run's results and which must carry the provenance hash of the library's own record. A store or orders file that lacks ``sides`` for these arcs, or holds other orders or levels, stops the command and names the arc. In the DE instances of edfxtp_1, DE is high while a CLK pulse from 0.1 to 0.5 ns stores D's level and a second from 1.2 to 1.6 ns, with D opposite, stores the other value, so Q makes a real transition before the measured edges. D returns to its level and DE takes its old level at 2.0 ns.
 
 Recovery and removal have a rise_constraint table only. With D high, a CLK pulse from 0.1 to 0.5 ns stores a 1, and RESET_B falls at 0.8 ns and stays low for at least 1 ns before it rises, so Q has fallen to ground before the measured edges. The written capacitance of every input pin must lie within 5 % of the charge drawn through a 20 kOhm resistor over a rising and a falling step, divided by the supply and taken at the side state that draws the most. ``tests/test_crosscheck.py`` swaps setup with hold, recovery with removal, and the rise with the fall table of every timing group that holds both, and negates the recovery and removal values, in copies of the CI library, and every cell that a copy changes must show an unexpected outcome. It also exchanges the stored tables of the two orders of SCE and, separately, of DE in copies of the CI sample's results, and the cross-check must then fail in the rows of those orders and in no other.
 
@@ -398,7 +398,7 @@ OpenSTA takes the dlclkp_2 library's setup_rising and hold_rising tables of GATE
 Scan shift
 ~~~~~~~~~~
 
-Both flops have SCE tied to the supply, so OpenSTA takes the SCD checks, whose ``when`` is SCE, and leaves out those of D. The launch flop's SCD carries the launch data. Both flops hold D at SCD's old level, the side state of the SCD tables, so D is tied low for a rising data edge and high for a falling one. The capture flop is judged as the flop-to-flop path's FF2, and its hold side is searched from both prior values. The report also gives ngspice's delay of the wire, from the launch Q to the capture SCD, which is not judged.
+Both flops have SCE tied to the supply, so OpenSTA takes the SCD checks, whose ``when`` is SCE, and leaves out those of D. The launch flop's SCD carries the launch data. Both flops share D, as the port ``d`` of ``sta/scan.v``. D is tied to SCD's old level for the setup side. The capture flop is judged as the flop-to-flop path's FF2, and its hold side is searched from both prior values, each with D at SCD's old level and again at its new level, because the SCD hold tables hold at either. The hold offset is the least of the four, and the report gives each of them. The report also gives ngspice's delay of the wire, from the launch Q to the capture SCD, which is not judged.
 
 Reset release
 ~~~~~~~~~~~~~

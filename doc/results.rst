@@ -137,7 +137,7 @@ The sdfxtp_1 and edfxtp_1 grids were studied from the kit's index values with th
    bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__sdfxtp_1 --workers 4
    bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__edfxtp_1 --workers 4
 
-Each order of SCE and DE is studied as a table of its own, so the figures of those rows are the worst over both orders and both edges.
+Each order of SCE and DE is studied as a table of its own, so the figures of those rows are the worst over both orders and both edges. The SCD rows are those of that study, with D at SCD's old level. Both SCD classes were studied again once each level of D had tables of its own, and SCD_hold_rising gained a constrained transition (SCD at both levels of D).
 
 .. list-table::
    :header-rows: 1
@@ -771,6 +771,93 @@ The longer probes cost little. Each cell's whole committed delay grid was simula
      - 1.05
 
 A flop probe at 0.01 ns grew by 1.1 ns at light loads and by 0.9 ns at heavy ones, whose first edge waits for the preconditioning pulse to settle anyway, and one at 1.5 ns became 0.3 ns shorter, because its second clock ramp now starts where D's fall ends and its own half crosses past the lead.
+
+SCD at both levels of D
+-----------------------
+
+The SCD tables of sdfxtp_1 carry ``when : "SCE"``, which names no level of D, and were solved with D at SCD's old level only until commit 1e37477. ``tests/test_unseen.py::test_scan_data_hold_fall_at_both_levels_of_d`` solves SCD hold_rising fall_constraint with the project's bisection at two points with D low and with D high and judges the larger against the written table. On the release library of commit 1e37477 it failed at both points:
+
+.. list-table::
+   :header-rows: 1
+
+   * - SCD, CLK transition
+     - D low (ps)
+     - D high (ps)
+     - written (ps)
+     - error and bound (ps)
+   * - 0.07125 ns, 0.040625 ns
+     - -144.40
+     - -162.31
+     - -161.09
+     - 16.69, 7.22
+   * - 0.378 ns, 0.625 ns
+     - -183.35
+     - -194.13
+     - -194.42
+     - 11.06, 9.17
+
+Every SCD table is now solved at both levels of D and written as the larger. The grid study ran on the two SCD classes from the committed grids, with the side states of this change, in a clone on 6 workers (``bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__sdfxtp_1 --classes SCD_setup_rising SCD_hold_rising --workers 6``, 13,524 probes, 5.5 min). SCD_setup_rising passed in its first pass (5 x 8, at 0.36, 0.57 and 0.32 of the bound on the constrained axis, the related axis and at cell centres). SCD_hold_rising gained the constrained transition 0.07125 ns and passed at 8 x 10 in its second pass (0.34, 0.33 and 0.30).
+
+Both libraries were then rebuilt (``make library WORKERS=7``, 40 min 10 s, while short test runs used one or two other cores, provenance hash ``b024662b56cdea7a7e3814b80c6a40526c65d0b460ace0c8e83caa66b30d54b7``). sdfxtp_1 took 1,556 constraint points (1,296 before), 26,955 probes (17.3 a point) and 576 s, and its CI sample 80 points in 2,165 probes (27.1 a point). ``bistable tie`` passed, and the drift baseline was recorded again from the CI library of the same run (2,178 entries). Compared entry by entry with the release library of commit 1e37477 (a script written for this comparison, not committed), three tables moved and every other table and pin figure is the same as printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - entries moved
+     - largest move (ps)
+     - at SCD, CLK transition
+   * - SCD hold_rising fall_constraint
+     - 80 of 80
+     - +32.36 (-558.62 to -526.26)
+     - 1.5 ns, 0.1325 ns
+   * - SCD hold_rising rise_constraint
+     - 80 of 80
+     - +18.92 (-331.62 to -312.70)
+     - 1.5 ns, 0.01 ns
+   * - SCD setup_rising fall_constraint
+     - 6 of 40
+     - +1.34 (98.74 to 100.09)
+     - 0.01 ns, 1.5 ns
+
+The entries of the new constrained transition are compared with the old table's interpolation there. The stored levels of D, pushout criterion, from this run (``doc/samples/bistable_tt.orders.json``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - table
+     - at 0.01 ns on both pins, D low / D high (ps)
+     - at 1.5 ns on both pins, D low / D high (ps)
+     - D low minus D high, over the table (ps)
+   * - SCD setup_rising rise
+     - 161.5 / 159.7
+     - 315.5 / 308.9
+     - +0.9 to +8.8
+   * - SCD setup_rising fall
+     - 269.8 / 273.4
+     - 586.0 / 588.9
+     - -12.5 to +1.3
+   * - SCD hold_rising rise
+     - -102.7 / -97.9
+     - -284.7 / -276.2
+     - -18.9 to -1.4
+   * - SCD hold_rising fall
+     - -127.9 / -145.3
+     - -471.8 / -487.6
+     - +6.0 to +32.4
+
+D low is the larger at every point of the hold fall table and D high at every point of the hold rise table, so both hold tables took the level that the old side state had left out. The setup tables moved by 1.34 ps at most, because the old level was already the larger almost everywhere.
+
+The checks that take part, on the rebuilt release library, each run once at the code of this change:
+
+* ``test_scan_data_hold_fall_at_both_levels_of_d`` gives -144.34 ps with D low against -144.43 ps written at 0.07125/0.040625 ns, and -183.34 against -183.25 ps at 0.378/0.625 ns, 0.09 ps each.
+* ``bistable unseen`` (3 workers) holds both points on its list of found points and solves every SCD point at both levels. It passed, with the same worst as before (dfxbp_1 setup_rising rise at 0.0126/0.0421 ns, 1.69 ps against 2.86 ps). The SCD rows lie within 1.78 ps of their tables (hold fall at 1.15/1.425 ns, bound 19.23 ps).
+* ``bistable crosscheck`` passed with each level of D at its own stored value in all four SCD tables. At the middle point of SCD hold fall (0.5 ns on both pins) the stored values are -235.0 ps with D low, which is written, and -247.9 ps with D high.
+* ``bistable paths`` passed (worst 3.83 %, the reset-release recovery offset). The scan-shift hold side searched with D at SCD's new level gives the hold offsets 471.92 ps for a falling and 457.76 ps for a rising data edge, against 488.28 and 462.89 ps with D at the old level, and OpenSTA gives 468.20 and 453.70 ps on the rebuilt library (0.79 % and 0.89 %).
+* ``bistable kitcompare`` on signoff's pairs gives a library median of 12.93 % over 4,684 entries. The SCD hold medians are 6.24 % (rise) and 8.28 % (fall), against 6.43 % and 5.50 % in the Gates section, and sdfxtp_1's median is 12.65 %.
+* ``signoff run signoff/bistable.toml`` and ``signoff run signoff/ci.toml`` gave SIGNOFF PASS, 122 of 122 arcs items each.
+
+The cross-check's margin of 5 % or 2 ps is wider than the gap between the two levels at many points, so a swap of the two levels' stored tables is not certain to be caught there, and no test plants one.
 
 Drift
 -----

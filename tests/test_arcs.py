@@ -468,14 +468,28 @@ def test_unselected_data_pin_sits_at_the_old_level(setting, data_rising):
     _, header, _ = setting
     spec = arcs.cell_spec(SCAN)
     old = 0.0 if data_rising else VDD
-    for arc in spec.constraint_arcs[:4]:
+    for arc in spec.constraint_arcs[:2]:
         side, = arc.sides
         probe = arcs.constraint_probe(spec, arc.timing_type, data_rising, 0.1e-9, 0.2e-9, 0.3e-9, 2e-15,
                                       header.thresholds, VDD, reference=(300e-12,), pin=arc.pin, side=side)
-        other = "SCD" if arc.pin == "D" else "D"
-        assert steady_level(probe.sources[other]) == old
-        assert steady_level(probe.sources["SCE"]) == (0.0 if arc.pin == "D" else VDD)
+        assert steady_level(probe.sources["SCD"]) == old
+        assert steady_level(probe.sources["SCE"]) == 0.0
         assert len(edges_of(probe.sources[arc.pin])) in (1, 2)
+
+
+@pytest.mark.parametrize("data_rising", [True, False])
+def test_scan_data_tables_hold_d_at_either_level(setting, data_rising):
+    _, header, _ = setting
+    spec = arcs.cell_spec(SCAN)
+    for arc in spec.constraint_arcs[2:4]:
+        assert arc.pin == "SCD" and [side.label for side in arc.sides] == ["SCE=1 D=0", "SCE=1 D=1"]
+        for level, side in enumerate(arc.sides):
+            probe = arcs.constraint_probe(spec, arc.timing_type, data_rising, 0.1e-9, 0.2e-9, 0.3e-9, 2e-15,
+                                          header.thresholds, VDD, reference=(300e-12,), pin="SCD", side=side)
+            assert steady_level(probe.sources["D"]) == level * VDD
+            assert steady_level(probe.sources["SCE"]) == VDD
+            assert len(edges_of(probe.sources["SCD"])) in (1, 2)
+        print(f"SCD {arc.timing_type} {'rise' if data_rising else 'fall'}: D held low in one probe, high in the other")
 
 
 @pytest.mark.parametrize("timing_type", ["setup_rising", "hold_rising"])

@@ -753,7 +753,7 @@ def test_instance_on_a_cell_without_q_n_fails():
         crosscheck.instance_lines(0, CELL, PORTS + ["SET_B"], sources, ("Q", "Q_N"), 2e-15)
 
 
-# scan and enable flops, each order of SCE and DE at its own stored value
+# scan and enable flops, each side state of SCE, SCD and DE at its own stored value
 
 CASE_STORES = {SCAN: "scan_flop.json", ENABLE: "enable_flop.json"}
 SELECT = {SCAN: "SCE", ENABLE: "DE"}
@@ -895,15 +895,27 @@ def test_scan_flop_cases_check_each_order_at_its_own_value(tmp_path):
     cases = crosscheck.cases_of(arcs.cell_spec(SCAN), lib, t, 1.8, data, "pushout")
     by_key = {(case["arc"].pin, case["arc"].timing_type, case["table"], case["side"], case["label"]): case
               for case in cases}
-    assert len(by_key) == len(cases) == 48
+    assert len(by_key) == len(cases) == 60
 
-    # place D and SCD at the written value, the other data pin at the constrained pin's old level
+    # place D at the written value, SCD at D's old level
     case = by_key[("D", "setup_rising", "fall_constraint", "SCE=0", "outside")]
     assert case["levels"] == {"SCE": 0, "SCD": 1} and not case["orders"]
     assert case["offset"] == pytest.approx(299e-12 - 14.95e-12)
-    case = by_key[("SCD", "hold_rising", "rise_constraint", "SCE=1", "inside")]
-    assert case["levels"] == {"SCE": 1, "D": 0}
-    assert case["offset"] == pytest.approx(-173e-12 + 8.65e-12)
+
+    # place SCD at the stored value of each level of D, with the margin of that value
+    for (timing_type, table, level), stored in {
+            ("setup_rising", "rise_constraint", 0): 203e-12, ("setup_rising", "rise_constraint", 1): 204e-12,
+            ("setup_rising", "fall_constraint", 0): 347e-12, ("setup_rising", "fall_constraint", 1): 345e-12,
+            ("hold_rising", "rise_constraint", 0): -178e-12, ("hold_rising", "rise_constraint", 1): -173e-12,
+            ("hold_rising", "fall_constraint", 0): -248e-12, ("hold_rising", "fall_constraint", 1): -266e-12}.items():
+        side = f"SCE=1 D={level}"
+        inside = by_key[("SCD", timing_type, table, side, "inside")]
+        outside = by_key[("SCD", timing_type, table, side, "outside")]
+        print(f"SCD {timing_type} {table} {side}: {inside['offset'] * 1e12:.2f} and {outside['offset'] * 1e12:.2f} ps")
+        margin = max(0.05 * abs(stored), 2e-12)
+        assert inside["offset"] == pytest.approx(stored + margin)
+        assert outside["offset"] == pytest.approx(stored - margin)
+        assert inside["levels"] == outside["levels"] == {"SCE": 1, "D": level} and inside["orders"]
 
     # place each SCE order at its stored value with the margin of that value
     for (timing_type, table, side), stored in {
@@ -925,9 +937,15 @@ def test_scan_flop_cases_check_each_order_at_its_own_value(tmp_path):
         reference = by_key[("SCE", timing_type, table, side, "reference")]
         assert reference["offset"] == (crosscheck.FAR_SETUP if timing_type == "setup_rising" else None)
     rows = crosscheck.order_rows(SCAN, cases)
-    assert [(row["timing_type"], row["table"], row["larger"]) for row in rows] == [
-        ("setup_rising", "rise_constraint", "D=1 SCD=0"), ("setup_rising", "fall_constraint", "D=0 SCD=1"),
-        ("hold_rising", "rise_constraint", "D=1 SCD=0"), ("hold_rising", "fall_constraint", "D=0 SCD=1")]
+    assert [(row["pin"], row["timing_type"], row["table"], row["larger"]) for row in rows] == [
+        ("SCD", "setup_rising", "rise_constraint", "SCE=1 D=1"),
+        ("SCD", "setup_rising", "fall_constraint", "SCE=1 D=0"),
+        ("SCD", "hold_rising", "rise_constraint", "SCE=1 D=1"),
+        ("SCD", "hold_rising", "fall_constraint", "SCE=1 D=0"),
+        ("SCE", "setup_rising", "rise_constraint", "D=1 SCD=0"),
+        ("SCE", "setup_rising", "fall_constraint", "D=0 SCD=1"),
+        ("SCE", "hold_rising", "rise_constraint", "D=1 SCD=0"),
+        ("SCE", "hold_rising", "fall_constraint", "D=0 SCD=1")]
     assert all(row["as_expected"] for row in rows)
 
 
@@ -1026,8 +1044,10 @@ def test_missing_or_garbled_sides_fail_naming_the_arc(tmp_path, cell):
             crosscheck.cases_of(spec, lib, t, 1.8, garbled, "pushout")
         assert message in str(error.value)
 
-    # fail without a store, and with a store that lacks the criterion asked for
-    with pytest.raises(CrosscheckError, match=f"{cell} {SELECT[cell]} setup_rising: no results store"):
+    # fail without a store, at the first arc with several side states, and with a store that lacks the criterion
+    first = next(arc.pin for arc in spec.constraint_arcs if len(arc.sides) > 1)
+    assert first == {SCAN: "SCD", ENABLE: "DE"}[cell]
+    with pytest.raises(CrosscheckError, match=f"{cell} {first} setup_rising: no results store"):
         crosscheck.cases_of(spec, lib, t, 1.8, None, "pushout")
     with pytest.raises(CrosscheckError, match="pass_fail"):
         edited = copy.deepcopy(data)

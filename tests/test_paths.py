@@ -519,7 +519,7 @@ class FakePath:
     @staticmethod
     def measure(waves, index, rising, bench, tstop, launch):
         return {"setup": 300 * PS, "hold": 310 * PS, "rise": 150 * PS, "fall": 160 * PS, "recovery": 320 * PS,
-                "arrival": 350 * PS, "wire": 9 * PS}
+                "arrival": 350 * PS, "wire": 9 * PS, "hold, D at new": 312 * PS}
 
     def judge(self, waves, index, kind, rising, bench, tstop, measured):
         offset = waves[index].offset
@@ -532,11 +532,12 @@ def search_config(**changes):
 
 
 BOUNDARIES = {"setup": 435.03 * PS, "hold": 409.47 * PS, "hold from new": 400.21 * PS,
+              "hold, D at new": 404.12 * PS, "hold from new, D at new": 411.86 * PS,
               "recovery": 170.37 * PS, "removal": 91.62 * PS}
 
 
 # the first round holds both ends of every search and the references; searches of one prior value share ends
-@pytest.mark.parametrize("name, first", [("ff2ff", 6), ("ff2latch", 3), ("gated", 3), ("scan", 6)])
+@pytest.mark.parametrize("name, first", [("ff2ff", 6), ("ff2latch", 3), ("gated", 3), ("scan", 11)])
 def test_offsets_are_the_passing_ends(monkeypatch, tmp_path, name, first):
     design = paths.DESIGN[name]
     fake = FakePath(monkeypatch, design, BOUNDARIES)
@@ -548,7 +549,9 @@ def test_offsets_are_the_passing_ends(monkeypatch, tmp_path, name, first):
     setup = result["setup offset rise"]
     assert BOUNDARIES["setup"] <= setup < BOUNDARIES["setup"] + config.resolution
     both = name in ("ff2ff", "scan")
-    holds = [(entry.kind, result[f"hold offset rise{', FF2 at ' + entry.prior if both else ''}"])
+    at_new_d = {"old": "", "new": ", D at new"}
+    names = {entry.kind: f", FF2 at {entry.prior}{at_new_d[entry.data]}" if both else "" for entry in design.searches}
+    holds = [(entry.kind, result[f"hold offset rise{names[entry.kind]}"])
              for entry in design.searches if entry.kind != "setup"]
     for kind, value in holds:
         assert BOUNDARIES[kind] - config.resolution < value <= BOUNDARIES[kind]
@@ -564,11 +567,37 @@ def test_offsets_are_the_passing_ends(monkeypatch, tmp_path, name, first):
 @pytest.mark.parametrize("old, new", [(409.47 * PS, 400.21 * PS), (400.21 * PS, 409.47 * PS)])
 def test_hold_offset_is_the_least_over_both_prior_values(monkeypatch, tmp_path, old, new, name):
     design = paths.DESIGN[name]
-    FakePath(monkeypatch, design, dict(BOUNDARIES, **{"hold": old, "hold from new": new}))
+    FakePath(monkeypatch, design, dict(BOUNDARIES, **{"hold": old, "hold from new": new, "hold, D at new": 430 * PS,
+                                                      "hold from new, D at new": 430 * PS}))
     result = paths.measure_edge(design, "fall", None, search_config(), tmp_path)
     lesser = "old" if old < new else "new"
     assert result["hold offset fall"] == result[f"hold offset fall, FF2 at {lesser}"]
     assert result["hold offset fall"] == pytest.approx(min(old, new), abs=0.1 * PS)
+
+
+SCAN_HOLDS = {"hold": "FF2 at old", "hold from new": "FF2 at new", "hold, D at new": "FF2 at old, D at new",
+              "hold from new, D at new": "FF2 at new, D at new"}
+
+
+@pytest.mark.parametrize("least", list(SCAN_HOLDS))
+@pytest.mark.parametrize("reverse", [False, True])
+def test_scan_hold_offset_is_the_least_over_both_levels_of_d(monkeypatch, tmp_path, least, reverse):
+    # each hold search in turn lies lowest, the others above it in one order and in the reverse
+    others = [kind for kind in SCAN_HOLDS if kind != least]
+    if reverse:
+        others.reverse()
+    boundaries = dict(BOUNDARIES, **{least: 395.55 * PS},
+                      **{kind: (401.0 + 4.0 * rank) * PS for rank, kind in enumerate(others)})
+    design = paths.DESIGN["scan"]
+    fake = FakePath(monkeypatch, design, boundaries)
+    result = paths.measure_edge(design, "fall", None, search_config(), tmp_path)
+    print({key: round(value / PS, 2) for key, value in result.items() if "offset" in key})
+    assert result["hold offset fall"] == result[f"hold offset fall, {SCAN_HOLDS[least]}"]
+    assert result["hold offset fall"] == pytest.approx(395.55 * PS, abs=0.1 * PS)
+
+    # the searches at D's new level run on copies with D at that level, the others with D at the old one
+    levels = {(copy.prior, copy.data) for copies in fake.runs for copy in copies}
+    assert levels == {("old", "old"), ("new", "old"), ("old", "new"), ("new", "new")}
 
 
 def test_reset_offsets_are_the_passing_ends(monkeypatch, tmp_path):
@@ -1156,11 +1185,21 @@ def test_scan_copy_shifts_through_the_wire():
     for rising, old in ((True, "vgnd"), (False, "vpwr")):
         lines = design.copy_lines(2, paths.Copy("new", 0.3e-9), rising, make_bench(), paths.LAUNCH).splitlines()
         print("\n".join(lines))
-        assert lines[0] == "* copy 2, FF2 at the new value, offset 300.000 ps"
+        assert lines[0] == "* copy 2, FF2 at the new value, D at the old level, offset 300.000 ps"
 
         # both flops in shift mode, D at SCD's old level, the launch SCD from the data source
         assert f"xlaunch_2 clk1_2 {old} d1_2 vpwr vgnd vgnd vpwr vpwr q1_2 {paths.SCAN_FLOP}" in lines
         assert f"xcapture_2 clk2_2 {old} d2_2 vpwr vgnd vgnd vpwr vpwr q2_2 {paths.SCAN_FLOP}" in lines
+
+        # and D at SCD's new level, everything else the same
+        new = {"vgnd": "vpwr", "vpwr": "vgnd"}[old]
+        at_new = design.copy_lines(2, paths.Copy("new", 0.3e-9, "new"), rising, make_bench(),
+                                   paths.LAUNCH).splitlines()
+        assert at_new[0] == "* copy 2, FF2 at the new value, D at the new level, offset 300.000 ps"
+        assert [line.replace(f" {new} d", f" {old} d") for line in at_new[1:]] == lines[1:]
+        assert f"xcapture_2 clk2_2 {new} d2_2 vpwr vgnd vgnd vpwr vpwr q2_2 {paths.SCAN_FLOP}" in at_new
+    with pytest.raises(paths.PathError, match="unknown level of D 'high'"):
+        design.copy_lines(0, paths.Copy("old", 0.0, "high"), True, make_bench(), paths.LAUNCH)
         assert [line for line in lines if line.startswith(("rwire", "cwire"))] == [
             "rwire1_2 q1_2 w1_2 1000", "rwire2_2 w1_2 d2_2 1000",
             "cwire0_2 q1_2 0 1.25e-15", "cwire1_2 w1_2 0 2.5e-15", "cwire2_2 d2_2 0 1.25e-15"]

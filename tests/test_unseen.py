@@ -127,13 +127,14 @@ def test_plan_without_a_table_fails(written):
         plan(tables, CELL, arcs.cell_spec(CELL))
 
 
-# scan and enable flops, whose SCE and DE tables are the larger of two orders
+# scan and enable flops, whose SCE, SCD and DE tables are the larger of two side states
 
 SCAN_ENABLE = CASES / "kitcompare" / "scan_enable.lib"
 SCAN = "sky130_fd_sc_hd__sdfxtp_1"
 ENABLE = "sky130_fd_sc_hd__edfxtp_1"
-ORDERS = {("SCE", SCAN): ["D=0 SCD=1", "D=1 SCD=0"], ("DE", ENABLE): ["D=1 Q=0", "D=0 Q=1"]}
-ONE_SIDE = {("D", SCAN): "SCE=0", ("SCD", SCAN): "SCE=1", ("D", ENABLE): "DE=1"}
+ORDERS = {("SCE", SCAN): ["D=0 SCD=1", "D=1 SCD=0"], ("SCD", SCAN): ["SCE=1 D=0", "SCE=1 D=1"],
+          ("DE", ENABLE): ["D=1 Q=0", "D=0 Q=1"]}
+ONE_SIDE = {("D", SCAN): "SCE=0", ("D", ENABLE): "DE=1"}
 
 
 @pytest.fixture(scope="module")
@@ -156,7 +157,10 @@ def test_plan_covers_every_new_table(scan_enable, cell, count):
         by_table.setdefault((arc.pin, arc.timing_type, table), (entry, []))[1].append((constrained, related))
     assert len(by_table) == count
     for key, (entry, points) in by_table.items():
-        assert len(points) == len(set(points)) == 4, key
+        found = FOUND.get((cell,) + key, ())
+        assert len(points) == len(set(points)) == 4 + len(found), key
+        assert points[4:] == list(found), key
+        points = points[:4]
 
         # the first and the last interval of both axes, never on the grid
         for axis, values in ((entry["index_1"], [x for x, _ in points]), (entry["index_2"], [y for _, y in points])):
@@ -191,7 +195,7 @@ def test_every_order_is_searched(scan_enable, cell):
             assert point.side.label == label
             assert point.guesses["pushout"] == pytest.approx(table_value)
             assert (point.constrained_slew, point.related_slew) == (constrained * 1e-9, related * 1e-9)
-    assert sum(len(by_side) for _, by_side in planned) == (64 if cell == SCAN else 48)
+    assert sum(len(by_side) for _, by_side in planned) == (84 if cell == SCAN else 48)
 
 
 def test_existing_cells_search_without_a_side(written):
@@ -295,12 +299,13 @@ def test_report_gives_each_order(scan_enable_run, monkeypatch, tmp_path):
     outcome = unseen.run(run, SCAN_ENABLE, work_dir=tmp_path / "work", report_path=tmp_path / "unseen.txt",
                          log=lambda text: None)
     assert outcome["passed"]
-    assert len(outcome["rows"]) == 80
+    assert len(outcome["rows"]) == 82
     sided = [row for row in outcome["rows"] if row["sides"]]
-    assert len(sided) == 32 and {row["pin"] for row in sided} == {"SCE", "DE"}
+    assert len(sided) == 50 and {row["pin"] for row in sided} == {"SCE", "SCD", "DE"}
     assert all(row["solved_ps"] == pytest.approx(row["table_ps"] + 1.0) for row in sided)
     text = (tmp_path / "unseen.txt").read_text()
     assert text.count("with D=0 SCD=1: ") == text.count("with D=1 SCD=0: ") == 16
+    assert text.count("with SCE=1 D=0: ") == text.count("with SCE=1 D=1: ") == 18
     assert text.count("with D=1 Q=0: ") == text.count("with D=0 Q=1: ") == 16
     assert text.rstrip().endswith("unseen points: PASS")
 
@@ -324,8 +329,6 @@ NETLISTS = ROOT / "build" / "netlists"
 DATA_LEVELS = tuple(arcs.Side(f"SCE=1 D={level}", (("SCE", 1), ("D", level))) for level in (0, 1))
 
 
-@pytest.mark.xfail(strict=True, reason="spec:constraint:sdfxtp_1_scd_hold, the SCD tables are solved with D at "
-                                       "SCD's old level only")
 @pytest.mark.parametrize("constrained, related", [(0.07125, 0.040625), (0.378, 0.625)])
 def test_scan_data_hold_fall_at_both_levels_of_d(tt_setting, tmp_path, constrained, related):
     import dataclasses
@@ -350,6 +353,7 @@ def test_scan_data_hold_fall_at_both_levels_of_d(tt_setting, tmp_path, constrain
         tables.solve_constraints(runner, list(by_side.values()), lambda *_: None, criteria=(criterion,))
     row = row_of(SCAN, planned, by_side, criterion)
     judge_points([row])
-    print(", ".join(f"{label}: {value:.2f} ps" for label, value in row["sides"].items()),
-          f"written {row['table_ps']:.2f} ps, error {row['error_ps']:.2f} ps against {row['bound_ps']:.2f} ps", sep=", ")
+    solved = ", ".join(f"{label}: {value:.2f} ps" for label, value in row["sides"].items())
+    print(f"{solved}, written {row['table_ps']:.2f} ps, error {row['error_ps']:.2f} ps against "
+          f"{row['bound_ps']:.2f} ps")
     assert row["ratio"] <= 1.0

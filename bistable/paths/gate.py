@@ -47,19 +47,23 @@ def measure_edge(design, edge, bench, search_config, work_dir, stopping=None):
     rising = edge == "rise"
     folder = Path(work_dir) / design.name / edge
     sides = [open_side(entry.kind, edge, entry.passes_low, search_config) for entry in design.searches]
-    prior = {entry.kind: entry.prior for entry in design.searches}
+    plans = {entry.kind: entry for entry in design.searches}
     references = design.references(rising)
     state = {"round": 0, "measured": None}
+
+    def copy_of(side, offset):
+        plan = plans[side.kind]
+        return Copy(plan.prior, offset, plan.data)
 
     # probes of different searches that need the same stimulus share one copy
     def evaluate(batch):
         if stopping is not None and stopping.is_set():
             raise PathError(f"{design.name} {edge} data stopped, because another search failed")
         first = state["measured"] is None
-        wanted = {Copy(prior[side.kind], x) for side, x in batch}
+        wanted = {copy_of(side, x) for side, x in batch}
         if first:
             wanted |= set(references.values())
-        copies = sorted(wanted, key=lambda copy: (copy.prior, copy.offset))
+        copies = sorted(wanted, key=lambda copy: (copy.prior, copy.data, copy.offset))
         name = f"round{state['round']:02d}"
         print(f"paths: {design.name}, {edge} data, {name}, {len(copies)} copies", flush=True)
         waves, launch, tstop = simulate(design, copies, rising, bench, folder, name)
@@ -69,7 +73,7 @@ def measure_edge(design, edge, bench, search_config, work_dir, stopping=None):
             places = {key: index[copy] for key, copy in references.items()}
             state["measured"] = design.measure(waves, places, rising, bench, tstop, launch)
         return [
-            design.judge(waves, index[Copy(prior[side.kind], x)], side.kind, rising, bench, tstop, state["measured"])
+            design.judge(waves, index[copy_of(side, x)], side.kind, rising, bench, tstop, state["measured"])
             for side, x in batch
         ]
 

@@ -99,19 +99,25 @@ def place(name, cell, bench, signals):
 
 @dataclass(frozen=True)
 class Copy:
-    """One copy of the path: the capture cell's value before its capture edge (old or new) and the offset."""
+    """One copy of the path: the capture cell's value before its capture edge (old or new), the offset, and
+    the level (old or new) of a side input that a design sets apart from the launched data.
+    """
 
     prior: str
     offset: float
+    data: str = "old"
 
 
 @dataclass(frozen=True)
 class SearchPlan:
-    """One offset search of each data edge and the prior value of the capture cell that it starts from."""
+    """One offset search of each data edge, the prior value of the capture cell that it starts from, and the
+    level of the design's side input.
+    """
 
     kind: str
     passes_low: bool
     prior: str = "old"
+    data: str = "old"
 
 
 def arrival(waves, index, rising, bench, launch):

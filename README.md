@@ -10,7 +10,7 @@ The library holds these cells at the typical corner.
 | `sky130_fd_sc_hd__dlxtp_1` | latch transparent while GATE is high, `latch` group | D setup_falling and hold_falling (GATE) | GATE to Q, rising_edge; D to Q, combinational |
 | `sky130_fd_sc_hd__dlclkp_2` | integrated clock gate, `clock_gating_integrated_cell : "latch_posedge"` with a statetable | GATE setup_rising and hold_rising (CLK) | CLK to GCLK, combinational |
 | `sky130_fd_sc_hd__dfrtp_4` | flip-flop with active-low reset, `ff` group with `clear : "!RESET_B"` | D setup_rising and hold_rising (CLK) with RESET_B high; RESET_B recovery_rising and removal_rising (CLK), rise_constraint only | CLK to Q, rising_edge; RESET_B to Q, clear, cell_fall and fall_transition only |
-| `sky130_fd_sc_hd__sdfxtp_1` | scan flip-flop, `ff` group with next_state `(D&!SCE) \| (SCD&SCE)` and a `test_cell` | D setup_rising and hold_rising when `!SCE`; SCD setup_rising and hold_rising when `SCE`; SCE setup_rising and hold_rising, the larger of its two orders (CLK) | CLK to Q, rising_edge, the slowest of four side states |
+| `sky130_fd_sc_hd__sdfxtp_1` | scan flip-flop, `ff` group with next_state `(D&!SCE) \| (SCD&SCE)` and a `test_cell` | D setup_rising and hold_rising when `!SCE`; SCD setup_rising and hold_rising when `SCE`, the larger over both levels of D; SCE setup_rising and hold_rising, the larger of its two orders (CLK) | CLK to Q, rising_edge, the slowest of four side states |
 | `sky130_fd_sc_hd__edfxtp_1` | flip-flop with data enable, `ff` group with next_state `(D&DE) \| (IQ&!DE)` | D setup_rising and hold_rising when `DE`; DE setup_rising and hold_rising, the larger of its two orders (CLK) | CLK to Q, rising_edge, with DE high |
 
 Each conditional arc is written with its `when` and its `sdf_cond` in SDF condition syntax (`SCE == 1'b0`).
@@ -25,7 +25,7 @@ make check             # characterises the CI sample only, then runs the tests, 
 | command | builds | time on this machine |
 |---|---|---|
 | `make library` | `build/lib/tt/bistable_tt.lib` from every point of the committed grids, the CI sample's points first, and `build/lib/ci/bistable_ci.lib` from the sample alone | 50 min with 8 workers on 8 cores |
-| `make sample` | copies both libraries and their provenance records into `doc/samples/`, writes the orders of SCE and DE beside the release library (`bistable_tt.orders.json`, read by the cross-check in CI) and the SDF and SPEF samples, to be committed | seconds |
+| `make sample` | copies both libraries and their provenance records into `doc/samples/`, writes the side states of SCE, DE and SCD beside the release library (`bistable_tt.orders.json`, read by the cross-check in CI) and the SDF and SPEF samples, to be committed | seconds |
 | `make check` | `build/lib/ci/bistable_ci.lib` only, then judges it and the committed release library, and checks the fresh sample against the drift baseline | 51 min for `.ci/run` on 2 cores (commit 72304d6, `doc/results.rst`) |
 
 `.ci/run` installs the system and Python packages it uses and then calls `make check`.
@@ -107,7 +107,7 @@ Each run locks its work folder through a `.lock` file beside it. A second run on
 | drift (`bistable drift configs/ci.toml --store-only`) | every entry of the fresh CI sample within the drift tolerance of `baselines/tt_025C_1v80.json`, read from the results store, so that nothing is simulated |
 | constraint agreement with the kit | median error at most 25 % over max(\|kit\|, 10 ps), the specification's figure |
 | unseen constraint points | worst error at most 5 % or 2 ps, whichever is larger |
-| cross-check of written values | setup, hold, recovery and removal work 5 % or 2 ps above the written value and fail as far below it, each order of SCE and DE at its own stored value; pin capacitance within 5 % |
+| cross-check of written values | setup, hold, recovery and removal work 5 % or 2 ps above the written value and fail as far below it, each order of SCE and DE and each level of D under SCD at its own stored value; pin capacitance within 5 % |
 | timed paths (flop to flop, flop to latch, gated clock, reset release, scan shift) | arrival and capture offsets within 10 % of ngspice, and each design's SDF holding every check of the library with its COND and read back whole with no warning |
 | Yosys mapping | every register of `synth/regs.v` mapped onto the library, its enabled register `held_q` onto edfxtp_1, and none onto sdfxtp_1 |
 
