@@ -1198,13 +1198,13 @@ def test_scan_copy_shifts_through_the_wire():
         assert at_new[0] == "* copy 2, FF2 at the new value, D at the new level, offset 300.000 ps"
         assert [line.replace(f" {new} d", f" {old} d") for line in at_new[1:]] == lines[1:]
         assert f"xcapture_2 clk2_2 {new} d2_2 vpwr vgnd vgnd vpwr vpwr q2_2 {paths.SCAN_FLOP}" in at_new
-    with pytest.raises(paths.PathError, match="unknown level of D 'high'"):
-        design.copy_lines(0, paths.Copy("old", 0.0, "high"), True, make_bench(), paths.LAUNCH)
         assert [line for line in lines if line.startswith(("rwire", "cwire"))] == [
             "rwire1_2 q1_2 w1_2 1000", "rwire2_2 w1_2 d2_2 1000",
             "cwire0_2 q1_2 0 1.25e-15", "cwire1_2 w1_2 0 2.5e-15", "cwire2_2 d2_2 0 1.25e-15"]
         assert "cload_2 q2_2 0 2e-15" in lines
         assert crossings(source(lines, "vclk2_2"))[-1] == pytest.approx(paths.LAUNCH + 0.3e-9)
+    with pytest.raises(paths.PathError, match="unknown level of D 'high'"):
+        design.copy_lines(0, paths.Copy("old", 0.0, "high"), True, make_bench(), paths.LAUNCH)
 
 
 def test_scan_deck_saves_the_launch_output(monkeypatch, tmp_path):
