@@ -321,37 +321,46 @@ def test_run_with_an_order_unsolved_fails(scan_enable_run, monkeypatch, tmp_path
     assert not (tmp_path / "unseen.txt").exists()
 
 
-# sdfxtp_1 SCD hold fall, whose when "SCE" names no level of D, so the table must hold at either level
+# points where the written table, the larger of the side states, was found out of bound
 
 ROOT = Path(__file__).resolve().parent.parent
 RELEASE_LIB = ROOT / "doc" / "samples" / "bistable_tt.lib"
 NETLISTS = ROOT / "build" / "netlists"
-DATA_LEVELS = tuple(arcs.Side(f"SCE=1 D={level}", (("SCE", 1), ("D", level))) for level in (0, 1))
+
+LARGER_ROWS = [
+    # SCD's when "SCE" names no level of D, so the table must hold at either level
+    (SCAN, "SCD", "hold_rising", "SCE", False, 0.07125, 0.040625),
+    (SCAN, "SCD", "hold_rising", "SCE", False, 0.378, 0.625),
+    # the larger order changes from D high to D low inside the interval DE 0.5 to 1.0 ns
+    pytest.param(ENABLE, "DE", "hold_rising", None, True, 0.75, 1.0,
+                 marks=pytest.mark.xfail(strict=True, reason="spec:constraint:edfxtp_1_de_hold_crease, the grid "
+                                                             "study judges each order's table but not the larger")),
+]
 
 
-@pytest.mark.parametrize("constrained, related", [(0.07125, 0.040625), (0.378, 0.625)])
-def test_scan_data_hold_fall_at_both_levels_of_d(tt_setting, tmp_path, constrained, related):
-    import dataclasses
-
+@pytest.mark.parametrize("cell, pin, timing_type, when, data_rising, constrained, related", LARGER_ROWS)
+def test_written_table_at_the_larger_side_state(tt_setting, tmp_path, cell, pin, timing_type, when, data_rising,
+                                                 constrained, related):
     from bistable import tables
     from bistable.netlist import extracted
     from bistable.pool import Pool
 
     run, header, levels = tt_setting
     criterion = run.criteria.table
-    spec = arcs.cell_spec(SCAN)
-    arc = dataclasses.replace(arc_of(SCAN, "SCD", "hold_rising"), sides=DATA_LEVELS)
+    arc = arc_of(cell, pin, timing_type)
+    table = arcs.constraint_table(data_rising)
     written, _ = liberty.read_written(RELEASE_LIB)
-    entry = liberty.written_arc(written, (SCAN, "SCD", "CLK", "hold_rising", "SCE", "fall_constraint"))
-    planned, by_side = searches([(arc, False, "fall_constraint", entry, constrained, related)],
+    entry = liberty.written_arc(written, (cell, pin, "CLK", timing_type, when, table))
+    planned, by_side = searches([(arc, data_rising, table, entry, constrained, related)],
                                 run.criteria.constraint_load, criterion)[0]
 
-    # solve both levels of D with the project's bisection, and judge the larger against the written table
-    print(f"solve SCD hold fall at {constrained}/{related} ns with D low and with D high")
+    # solve every side state with the project's bisection, and judge the larger against the written table
+    print(f"solve {cell} {pin} {timing_type} {table} at {constrained}/{related} ns in each side state")
     with Pool(2, tmp_path / "work") as pool:
-        runner = tables.Runner(run, spec, extracted(NETLISTS, SCAN), pool, levels, header, log=lambda *_: None)
+        runner = tables.Runner(run, arcs.cell_spec(cell), extracted(NETLISTS, cell), pool, levels, header,
+                               log=lambda *_: None)
         tables.solve_constraints(runner, list(by_side.values()), lambda *_: None, criteria=(criterion,))
-    row = row_of(SCAN, planned, by_side, criterion)
+    row = row_of(cell, planned, by_side, criterion)
     judge_points([row])
     solved = ", ".join(f"{label}: {value:.2f} ps" for label, value in row["sides"].items())
     print(f"{solved}, written {row['table_ps']:.2f} ps, error {row['error_ps']:.2f} ps against "
