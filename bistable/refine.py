@@ -56,6 +56,32 @@ def subdivide(axis, marked, errors, cap):
     return added
 
 
+def side_table(side, rising):
+    name = arcs.constraint_table(rising)
+    return name if side is None else f"{name} {side.label}"
+
+
+def written_tables(arc):
+    """The written table of each edge of ARC, named with the side-state tables it takes the larger of.
+
+    An arc of one side state writes its table as solved, so it has none.
+    """
+    if len(arc.sides) < 2:
+        return {}
+    return {f"{arcs.constraint_table(rising)} written": [side_table(side, rising) for side in arc.sides]
+            for rising in arc.edges}
+
+
+def add_written(values, written):
+    """Add to VALUES, one point's solved tables, the larger over the side states of every written table."""
+    for name, parts in written.items():
+        missing = [part for part in parts if part not in values]
+        if missing:
+            raise ValueError(f"{name}: no value of {', '.join(missing)}")
+        values[name] = max(values[part] for part in parts)
+    return values
+
+
 def study(axis_1, axis_2, solve, table_names, resolution_ps, caps, log=print, bound=bound_ps):
     """Refine two axes until every cell of every table passes the bound.
 
@@ -157,7 +183,9 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
     resolution_ps = config.search.resolution * 1e12
     cap = "" if cap_ps is None else f", held to at most {cap_ps:g} ps"
     lines = [f"Grid study, bound {BOUND_PCT:g} % or {FLOOR_PS:g} ps{cap}, resolution {resolution_ps:g} ps, "
-             f"criterion {config.criteria.table}", ""]
+             f"criterion {config.criteria.table}",
+             "Where an arc has several side states, each side state's table and the written larger one are judged.",
+             ""]
     fragment = []
     missed = []
     for cell in cells or config.cells:
@@ -171,12 +199,10 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                 grid = config.grid(cell, arc.timing_class)
                 runner = tables.Runner(config, spec, netlist, pool, levels, header, log, cache=cache)
 
-                # each side state's table is studied as a table of its own
-                def table_name(side, rising):
-                    name = arcs.constraint_table(rising)
-                    return name if side is None else f"{name} {side.label}"
-
-                names = [table_name(side, rising) for side in arc.sides for rising in arc.edges]
+                # each side state's table, and the larger of them that the library writes, which creases
+                # where the larger side state changes
+                written = written_tables(arc)
+                names = [side_table(side, rising) for side in arc.sides for rising in arc.edges] + list(written)
 
                 def solve(points, predicted):
                     layout = [(x, y, side, rising) for x, y in points for side in arc.sides for rising in arc.edges]
@@ -198,13 +224,13 @@ def run(config, workers=None, netlist_dir="build/netlists", work_dir="build/work
                         for point, (x, y, side, rising) in zip(batch, layout):
                             if (x, y) in predicted:
                                 point.guesses[config.criteria.table] = (
-                                    predicted[(x, y)][table_name(side, rising)] * 1e-12)
+                                    predicted[(x, y)][side_table(side, rising)] * 1e-12)
                         tables.solve_constraints(runner, batch, log_arc, criteria=needed)
                     out = {}
                     for point, (x, y, side, rising) in zip(batch, layout):
-                        out.setdefault((x, y), {})[table_name(side, rising)] = (
+                        out.setdefault((x, y), {})[side_table(side, rising)] = (
                             point.values[config.criteria.table] * 1e12)
-                    return out
+                    return {point: add_written(values, written) for point, values in out.items()}
 
                 log(f"{cell} {arc.timing_class}: study from {grid['constrained']} x {grid['related']}")
                 axis_1, axis_2, history, _ = study(grid["constrained"], grid["related"], solve,

@@ -15,12 +15,14 @@ PICKS = ((-1, 0.3, -1, 0.7), (0, 0.7, -1, 0.35), (-1, 0.65, 0, 0.3), ("middle", 
 BOUND_PCT = 5.0
 FLOOR_PS = 2.0
 
-# points found out of bound against an earlier library, by a separately written bisection or by the project's
-# own with a side state that the tables then lacked, kept on the list once the library passes them:
+# points found out of bound against an earlier library, by a separately written bisection, by the project's
+# own with a side state that the tables then lacked, or where the larger side state changes between grid points,
+# kept on the list once the library passes them:
 # (constrained, related) transitions in ns, keyed by cell, pin, type and table
 FOUND = {
     ("sky130_fd_sc_hd__dfxbp_1", "D", "setup_rising", "rise_constraint"): ((0.0126, 0.0421), (0.0100, 0.0700)),
     ("sky130_fd_sc_hd__sdfxtp_1", "SCD", "hold_rising", "fall_constraint"): ((0.07125, 0.040625), (0.378, 0.625)),
+    ("sky130_fd_sc_hd__edfxtp_1", "DE", "hold_rising", "rise_constraint"): ((0.75, 1.0),),
 }
 
 

@@ -431,7 +431,7 @@ These faults were found while dfrtp_4 was built, by its grid study, by its delay
 Scan and enable flops
 ---------------------
 
-These faults were found while sdfxtp_1 and edfxtp_1 were built, by a first characterisation of both cells on the kit's 3 by 3 grids and by the tests of the new probes, and S3 later by a direct bisection against the release library.
+These faults were found while sdfxtp_1 and edfxtp_1 were built, by a first characterisation of both cells on the kit's 3 by 3 grids and by the tests of the new probes, and S3 and S4 later by direct bisection against the release library.
 
 .. list-table::
    :header-rows: 1
@@ -456,7 +456,12 @@ These faults were found while sdfxtp_1 and edfxtp_1 were built, by a first chara
      - high
      - sdfxtp_1 SCD hold fall at 0.07125/0.040625 ns, D low: -144.4 ps against -161.1 ps written, because SCD was solved with D at its old level only.
      - Both levels of D are solved, and the larger written.
-     - ``tests/test_unseen.py::test_scan_data_hold_fall_at_both_levels_of_d``
+     - ``tests/test_unseen.py::test_written_table_at_the_larger_side_state``
+   * - S4
+     - medium
+     - edfxtp_1 DE hold rise at 0.75/1.0 ns: -197.4 ps written against -212.0 ps, because the larger order changes between grid points.
+     - The grid study also judges the written table.
+     - ``tests/test_refine.py``, ``tests/test_unseen.py``
 
 Probe cache
 -----------

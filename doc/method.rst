@@ -184,7 +184,7 @@ Grids
 
 The committed grids come from ``bistable refine``, which starts from the grids of the run configuration and solves the midpoint of every interval on both axes and the centre of every cell. Where the axis errors and twice the resolution add up to more than 5 % or 2 ps, it splits the interval into as many parts as the square root of its error share asks for, and it goes on until every midpoint and every cell centre passes. An axis holds at most 24 points, a count limit that only stops a runaway study, and an arc that misses its bound there is reported and the command exits 1. The grid points of the first pass are solved from the full window, and every other point starts from a warm bracket around its interpolation on the grid already solved.
 
-An arc with two orders is studied with each order's tables as tables of their own, so each order meets the bound between points and not only the larger of the two.
+An arc with several side states (the orders of SCE and DE, and the levels of D for SCD) is studied with each side state's tables as tables of their own, so each meets the bound between points. The written table, the larger of them at every grid point, is judged as well, at the same midpoints and cell centres against the larger of the side states solved there. It creases where the larger side state changes, and a bilinear patch across the crease can miss both surfaces by more than either misses alone, so the crease gets grid points of its own.
 
 ``--cap-ps`` holds the bound to at most the given length, for a table whose entries a check downstream uses as a small difference. dfrtp_4's removal_rising is studied with ``--cap-ps 3``. The reset-release path's removal offset is the arrival less the removal time, about 50 ps, so its 10 % bound leaves 5 ps for the table. Between the grid points of the plain study, removal at the path's slews (RESET_B 0.1096 ns, CLK 0.05 ns) was interpolated 10.3 ps above its solved value of 313.3 ps, inside 5 % but 21 % on the path's offset. Removal is flat up to a RESET_B transition of about 0.05 ns and then climbs, and the plain grid's first interval ran from 0.01 to 0.255 ns.
 

@@ -137,7 +137,7 @@ The sdfxtp_1 and edfxtp_1 grids were studied from the kit's index values with th
    bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__sdfxtp_1 --workers 4
    bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__edfxtp_1 --workers 4
 
-Each order of SCE and DE is studied as a table of its own, so the figures of those rows are the worst over both orders and both edges. The SCD rows are those of that study, with D at SCD's old level. Both SCD classes were studied again once each level of D had tables of its own, and SCD_hold_rising gained a constrained transition (SCD at both levels of D).
+Each order of SCE and DE is studied as a table of its own, so the figures of those rows are the worst over both orders and both edges. The SCD rows are those of that study, with D at SCD's old level. Both SCD classes were studied again once each level of D had tables of its own, and SCD_hold_rising gained a constrained transition (SCD at both levels of D). All six classes with side states were studied again with their written tables judged too, and the two DE classes gained grid points (Written tables at the crease).
 
 .. list-table::
    :header-rows: 1
@@ -775,7 +775,7 @@ A flop probe at 0.01 ns grew by 1.1 ns at light loads and by 0.9 ns at heavy one
 SCD at both levels of D
 -----------------------
 
-The SCD tables of sdfxtp_1 carry ``when : "SCE"``, which names no level of D, and were solved with D at SCD's old level only until commit 1e37477. ``tests/test_unseen.py::test_scan_data_hold_fall_at_both_levels_of_d`` solves SCD hold_rising fall_constraint with the project's bisection at two points with D low and with D high and judges the larger against the written table. On the release library of commit 1e37477 it failed at both points:
+The SCD tables of sdfxtp_1 carry ``when : "SCE"``, which names no level of D, and were solved with D at SCD's old level only until commit 1e37477. ``tests/test_unseen.py::test_written_table_at_the_larger_side_state`` solves SCD hold_rising fall_constraint with the project's bisection at two points with D low and with D high and judges the larger against the written table. On the release library of commit 1e37477 it failed at both points:
 
 .. list-table::
    :header-rows: 1
@@ -850,7 +850,7 @@ D low is the larger at every point of the hold fall table and D high at every po
 
 The checks that take part, on the rebuilt release library, each run once at the code of this change:
 
-* ``test_scan_data_hold_fall_at_both_levels_of_d`` gives -144.34 ps with D low against -144.43 ps written at 0.07125/0.040625 ns, and -183.34 against -183.25 ps at 0.378/0.625 ns, 0.09 ps each.
+* ``test_written_table_at_the_larger_side_state`` gives -144.34 ps with D low against -144.43 ps written at 0.07125/0.040625 ns, and -183.34 against -183.25 ps at 0.378/0.625 ns, 0.09 ps each.
 * ``bistable unseen`` (3 workers) holds both points on its list of found points and solves every SCD point at both levels. It passed, with the same worst as before (dfxbp_1 setup_rising rise at 0.0126/0.0421 ns, 1.69 ps against 2.86 ps). The SCD rows lie within 1.78 ps of their tables (hold fall at 1.15/1.425 ns, bound 19.23 ps).
 * ``bistable crosscheck`` passed with each level of D at its own stored value in all four SCD tables. At the middle point of SCD hold fall (0.5 ns on both pins) the stored values are -235.0 ps with D low, which is written, and -247.9 ps with D high.
 * ``bistable paths`` passed (worst 3.83 %, the reset-release recovery offset). The scan-shift hold side searched with D at SCD's new level gives the hold offsets 471.92 ps for a falling and 457.76 ps for a rising data edge, against 488.28 and 462.89 ps with D at the old level, and OpenSTA gives 468.20 and 453.70 ps on the rebuilt library (0.79 % and 0.89 %).
@@ -858,6 +858,65 @@ The checks that take part, on the rebuilt release library, each run once at the 
 * ``signoff run signoff/bistable.toml`` and ``signoff run signoff/ci.toml`` gave SIGNOFF PASS, 122 of 122 arcs items each.
 
 The cross-check's margin of 5 % or 2 ps is wider than the gap between the two levels at many points, so a swap of the two levels' stored tables is not certain to be caught there, and no test plants one.
+
+Written tables at the crease
+----------------------------
+
+The SCE, DE and SCD tables are written as the larger of their side states at every grid point. Where the larger side state changes inside an interval, the written surface creases there, and a bilinear patch across the crease can miss both side states by more than either misses alone. ``tests/test_unseen.py::test_written_table_at_the_larger_side_state`` solves edfxtp_1 DE hold_rising rise_constraint at DE 0.75 ns, CLK 1.0 ns with the project's bisection in both orders and judges the larger against the written table. On the release library of commit e9f340a it gave -213.24 ps with D=1 Q=0 and -212.02 ps with D=0 Q=1, against -197.40 ps written, an error of 14.62 ps against a bound of 10.60 ps.
+
+The grid study now judges the written table as well (``doc/method.rst``, Grids). It ran on the six classes with side states from the committed grids, at the code of this change, one run a cell on 3 workers each, side by side, in a clone whose probes went to the main checkout's probe cache:
+
+::
+
+   bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__edfxtp_1 --classes DE_setup_rising DE_hold_rising --workers 3
+   bistable refine configs/sky130hd_tt.toml --cells sky130_fd_sc_hd__sdfxtp_1 \
+       --classes SCE_setup_rising SCE_hold_rising SCD_setup_rising SCD_hold_rising --workers 3
+
+The edfxtp_1 run took 14 min with 20,329 probes (3,246 read from the cache), and the sdfxtp_1 run 17.5 min with 33,174 (3,270 read from the cache).
+
+.. list-table::
+   :header-rows: 1
+
+   * - arc
+     - passes
+     - grids of the passes
+     - last pass: first axis, second axis, cell centres
+   * - sdfxtp_1 SCD_setup_rising
+     - 1
+     - 5 x 8
+     - 0.36, 0.57, 0.32
+   * - sdfxtp_1 SCD_hold_rising
+     - 1
+     - 8 x 10
+     - 0.34, 0.33, 0.30
+   * - sdfxtp_1 SCE_setup_rising
+     - 1
+     - 7 x 11
+     - 0.64, 0.32, 0.58
+   * - sdfxtp_1 SCE_hold_rising
+     - 1
+     - 9 x 11
+     - 0.60, 0.31, 0.85
+   * - edfxtp_1 DE_setup_rising
+     - 2
+     - 7 x 9, 8 x 9
+     - 0.47, 0.38, 0.41
+   * - edfxtp_1 DE_hold_rising
+     - 3
+     - 7 x 9, 9 x 11, 10 x 11
+     - 0.52, 0.39, 0.35
+
+The first pass of DE_hold_rising missed at 1.01 of the bound on the DE axis and 1.38 at cell centres, which each order's table alone had passed. DE_setup_rising passed each of its midpoints and centres in its first pass (0.64, 0.38 and 0.35), but its two axis errors together with the resolution came past the bound, and it gained the DE transition 1.25 ns. DE_hold_rising gained 0.625, 0.75 and 1.25 ns on the DE axis and 0.43875 and 0.666667 ns on the CLK axis.
+
+``make library WORKERS=7`` rebuilt both libraries from the new grids in 17 min 26 s, because the four cells whose grids did not change read almost every probe of their later waves from the cache. The tie passed, and the provenance hash is ``70211035d362803804714baafceb04758c109f23f2584e2224f76297dcf75a3a``. The four DE tables of edfxtp_1 moved, and every other table and pin figure of the release library, the CI library and the drift baseline (2,178 entries) is the same as printed. At the old grid points of the DE tables the values moved by at most 0.085 ps. At the new points they lie below the old tables' interpolation by up to 8.64 ps (setup rise at 1.25/1.16667 ns), 4.90 ps (setup fall at 1.25/1.5 ns), 12.40 ps (hold rise at 0.625/1.16667 ns) and 14.74 ps (hold fall at 0.75/0.833333 ns).
+
+The checks that take part, on the rebuilt release library, each run once at the code of this change:
+
+* ``test_written_table_at_the_larger_side_state`` gives -213.16 ps with D=1 Q=0 and -212.04 ps with D=0 Q=1 against -207.82 ps written at DE 0.75 ns, CLK 1.0 ns, an error of 4.22 ps against 10.60 ps. Its two SCD points are unchanged (0.09 ps each).
+* ``bistable unseen`` (3 workers) holds that point on its list of found points. It passed, with the same worst as before (dfxbp_1 setup_rising rise at 0.0126/0.0421 ns, 1.69 ps against 2.86 ps). The other DE points lie within 1.22 ps of their tables.
+* ``bistable crosscheck`` and ``bistable paths`` passed (paths worst 3.83 %, the reset-release recovery offset), and the SDF samples did not change.
+* ``bistable kitcompare`` on signoff's pairs gives a library median of 12.75 % over 4,796 entries, and edfxtp_1's median is 12.05 %. The DE setup rise table lies at 24.44 %.
+* ``signoff run signoff/bistable.toml`` and ``signoff run signoff/ci.toml`` gave SIGNOFF PASS, 122 of 122 arcs items each.
 
 Drift
 -----

@@ -113,3 +113,75 @@ def test_cap_refines_where_the_bound_alone_passes():
     print(f"plain {plain[0]}, capped {held[0]}")
     assert plain[0] == AXIS and plain[2][-1]["passed"]
     assert len(held[0]) > len(AXIS) and held[2][-1]["passed"]
+
+
+# written tables of arcs with several side states
+
+def test_written_tables_of_an_arc_with_several_side_states():
+    from bistable import arcs
+    from bistable.refine import written_tables
+
+    cell = arcs.cell_spec("sky130_fd_sc_hd__edfxtp_1")
+    enable = next(arc for arc in cell.constraint_arcs if arc.timing_class == "DE_hold_rising")
+    data = next(arc for arc in cell.constraint_arcs if arc.timing_class == "hold_rising")
+    assert written_tables(data) == {}
+    assert written_tables(enable) == {
+        "rise_constraint written": ["rise_constraint D=1 Q=0", "rise_constraint D=0 Q=1"],
+        "fall_constraint written": ["fall_constraint D=1 Q=0", "fall_constraint D=0 Q=1"],
+    }
+
+
+@pytest.mark.parametrize("first, second", [(-213.0, -212.0), (-212.0, -213.0)])
+def test_written_is_the_larger_in_either_order(first, second):
+    from bistable.refine import add_written
+
+    values = add_written({"rise a": first, "rise b": second}, {"rise written": ["rise a", "rise b"]})
+    assert values["rise written"] == -212.0
+
+
+def test_written_without_a_side_state_fails():
+    from bistable.refine import add_written
+
+    with pytest.raises(ValueError, match="rise written: no value of rise b"):
+        add_written({"rise a": -213.0}, {"rise written": ["rise a", "rise b"]})
+
+
+CREASE = 0.8
+
+
+def crossing_solver(asked=None):
+    from bistable.refine import add_written
+
+    # two planes that cross near x = CREASE, inside the interval 0.5 to 1.5, so each side is exact in a bilinear
+    # table and the larger is not; the four corners of the larger all differ
+    def solve(points, predicted):
+        if asked is not None:
+            asked.extend(points)
+        return {(x, y): add_written({"rise a": -200 + 60 * (x - CREASE) + 5 * y, "rise b": -200 - 60 * (x - CREASE) + 3 * y},
+                                    {"rise written": ["rise a", "rise b"]}) for x, y in points}
+
+    return solve
+
+
+def test_each_side_alone_misses_the_crease():
+    axis_1, axis_2, history, _ = study(AXIS, AXIS, crossing_solver(), ("rise a", "rise b"), 0.1, (24, 24))
+    assert (axis_1, axis_2) == (AXIS, AXIS) and history[-1]["passed"]
+
+
+def test_written_table_refines_across_the_crease():
+    from bistable import interpolate
+
+    names = ("rise a", "rise b", "rise written")
+    axis_1, axis_2, history, _ = study(AXIS, AXIS, crossing_solver(), names, 0.1, (24, 24))
+    print(f"axis 1 {axis_1} in {len(history)} passes")
+    assert history[0]["worst_axis_1"] > 1 and history[-1]["passed"]
+    assert axis_2 == AXIS
+    assert any(low < CREASE < high for low, high in zip(axis_1, axis_1[1:]) if high - low < 0.5)
+
+    # off the grid in both axes and in the last interval, the written table holds its bound
+    solved = crossing_solver()
+    grid = solved([(x, y) for x in axis_1 for y in axis_2], {})
+    values = [[grid[(x, y)]["rise written"] for y in axis_2] for x in axis_1]
+    for x, y in [(0.77, 0.3), (0.83, 1.2), (1.45, 1.4)]:
+        direct = solved([(x, y)], {})[(x, y)]["rise written"]
+        assert abs(interpolate.lookup(axis_1, axis_2, values, x, y) - direct) <= max(0.05 * abs(direct), 2.0)

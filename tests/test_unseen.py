@@ -195,7 +195,7 @@ def test_every_order_is_searched(scan_enable, cell):
             assert point.side.label == label
             assert point.guesses["pushout"] == pytest.approx(table_value)
             assert (point.constrained_slew, point.related_slew) == (constrained * 1e-9, related * 1e-9)
-    assert sum(len(by_side) for _, by_side in planned) == (84 if cell == SCAN else 48)
+    assert sum(len(by_side) for _, by_side in planned) == (84 if cell == SCAN else 50)
 
 
 def test_existing_cells_search_without_a_side(written):
@@ -299,14 +299,14 @@ def test_report_gives_each_order(scan_enable_run, monkeypatch, tmp_path):
     outcome = unseen.run(run, SCAN_ENABLE, work_dir=tmp_path / "work", report_path=tmp_path / "unseen.txt",
                          log=lambda text: None)
     assert outcome["passed"]
-    assert len(outcome["rows"]) == 82
+    assert len(outcome["rows"]) == 83
     sided = [row for row in outcome["rows"] if row["sides"]]
-    assert len(sided) == 50 and {row["pin"] for row in sided} == {"SCE", "SCD", "DE"}
+    assert len(sided) == 51 and {row["pin"] for row in sided} == {"SCE", "SCD", "DE"}
     assert all(row["solved_ps"] == pytest.approx(row["table_ps"] + 1.0) for row in sided)
     text = (tmp_path / "unseen.txt").read_text()
     assert text.count("with D=0 SCD=1: ") == text.count("with D=1 SCD=0: ") == 16
     assert text.count("with SCE=1 D=0: ") == text.count("with SCE=1 D=1: ") == 18
-    assert text.count("with D=1 Q=0: ") == text.count("with D=0 Q=1: ") == 16
+    assert text.count("with D=1 Q=0: ") == text.count("with D=0 Q=1: ") == 17
     assert text.rstrip().endswith("unseen points: PASS")
 
 
@@ -331,10 +331,8 @@ LARGER_ROWS = [
     # SCD's when "SCE" names no level of D, so the table must hold at either level
     (SCAN, "SCD", "hold_rising", "SCE", False, 0.07125, 0.040625),
     (SCAN, "SCD", "hold_rising", "SCE", False, 0.378, 0.625),
-    # the larger order changes from D high to D low inside the interval DE 0.5 to 1.0 ns
-    pytest.param(ENABLE, "DE", "hold_rising", None, True, 0.75, 1.0,
-                 marks=pytest.mark.xfail(strict=True, reason="spec:constraint:edfxtp_1_de_hold_crease, the grid "
-                                                             "study judges each order's table but not the larger")),
+    # found where the larger order changed inside one grid interval (D high at DE 0.5 ns, D low at 1.0 ns)
+    (ENABLE, "DE", "hold_rising", None, True, 0.75, 1.0),
 ]
 
 
