@@ -1189,4 +1189,6 @@ A second run, at commit 2c07036, which differs from 6e502ae in a shared test fix
 
 The run of commit 3501bf6, with the SCD tables at both levels of D and the rebuilt libraries of SCD at both levels of D, was made the same way with the other 6 cores idle. It ended with exit 0 in 1,607 s (26.8 min), with 1,266 tests passing and two listed expected failures, SIGNOFF PASS on both configurations with 122 of 122 arcs items each and the five faults caught, and no drift: installs 19 s, CI sample 639 s (sdfxtp_1 197 s, 80 constraint points in 2,165 probes), pytest 520 s, the CI sign-off 85 s (faults 63 s), the release sign-off 21 s, unseen 160 s, cross-check 47 s, paths 110 s and the drift check and the other gates 6 s. Against the run of commit 2c07036 above, the CI sample holds 16 more constraint points of sdfxtp_1, and unseen, cross-check and paths each solve the second level of D. Which share of the 192 s more each of these took was not measured.
 
+The run of commit 819f9ba, with the written tables judged by the grid study and the rebuilt libraries of Written tables at the crease, was made the same way while the other 6 cores were idle except for two single constraint searches of about 20 s each. It ended with exit 0 in 1,523 s (25.4 min), with 1,273 tests passing and two listed expected failures, SIGNOFF PASS on both configurations with 122 of 122 arcs items each and the five faults caught, and no drift: installs and the CI sample 638 s, pytest 483 s, the CI sign-off 82 s (faults 60 s), the release sign-off 17 s, unseen 140 s, cross-check 47 s, paths 111 s and the drift check and the other gates 5 s. The CI sample is the same as in the run of commit 3501bf6, because the corners of the DE tables did not move.
+
 The three runs of commits e719ff7, 72304d6 and 750c72a are over the 45-minute budget, which stands in ``signoff/pending`` (``spec:budget:ci_2core``). The steps that the drift bench did not touch took 1.3 to 1.7 times as long as in the run of commit bd54dc5 (the CI sample 1,178 to 1,448 s against 880 s with the same probes), so on this day the CI without the drift bench would have taken about 2,860 to 2,880 s, over the budget too. The drift bench adds its tests (``tests/test_drift.py`` 24 s and ``tests/test_drift_changes.py`` 99 s on the same 2 cores, measured alone after the runs), its two faults in the CI sign-off and the 2 s gate, about 190 s in all. Commit e719ff7 ran the change kinds one after another, and commit 72304d6 runs them side by side.
