@@ -149,15 +149,14 @@ def test_written_without_a_side_state_fails():
 CREASE = 0.8
 
 
-def crossing_solver(asked=None):
+def crossing_solver():
     from bistable.refine import add_written
 
     # two planes that cross near x = CREASE, inside the interval 0.5 to 1.5, so each side is exact in a bilinear
     # table and the larger is not; the four corners of the larger all differ
     def solve(points, predicted):
-        if asked is not None:
-            asked.extend(points)
-        return {(x, y): add_written({"rise a": -200 + 60 * (x - CREASE) + 5 * y, "rise b": -200 - 60 * (x - CREASE) + 3 * y},
+        return {(x, y): add_written({"rise a": -200 + 60 * (x - CREASE) + 5 * y,
+                                     "rise b": -200 - 60 * (x - CREASE) + 3 * y},
                                     {"rise written": ["rise a", "rise b"]}) for x, y in points}
 
     return solve
